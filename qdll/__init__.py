@@ -1,0 +1,1 @@
+"""Benches, measurements and the phase-domain model of the quarter-cycle shifter."""

@@ -1,0 +1,2 @@
+.PHONY: ctrl
+ctrl:
