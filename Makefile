@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all cells test loop line clean
+.PHONY: all cells kit test loop line clean
 
-all: cells ctrl
+all: cells kit ctrl
 
 # LEAF CELLS
 cells: $(CELLS)
@@ -14,6 +14,12 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem --rcfile cells/xschemrc -n -s -q -x -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/cells/$*.log)"; exit 1; }
+
+# KIT CELLS FROM THE CDL
+kit: build/kit/BUFx2_ASAP7_75t_R.spice
+
+build/kit/%.spice: qdll/kit.py
+	$(PYTHON) -m qdll.kit build/kit
 
 # CONTROLLER
 include rtl/ctrl.mk
@@ -25,9 +31,11 @@ loop: all
 line: all
 	$(SIGNOFF) sim signoff/qdll.toml line --corner ss
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/qdll.toml
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ def corner():
         "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
         "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP") or 25),
         "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
         "rscale": float(os.environ.get("SIGNOFF_RSCALE") or 1),
         "cscale": float(os.environ.get("SIGNOFF_CSCALE") or 1),
@@ -54,7 +54,10 @@ def run(deck, folder, name):
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise SimulationError(f"ngspice exit {result.returncode} on {folder / name}.sp: {tail(text + result.stderr)}")
-    fatal = [line for line in text.splitlines() if re.search(r"(?i)^\s*(error|fatal)\b|simulation interrupted|timestep too small", line)]
+    # ngspice drops a resistor or capacitor line that lacks its value with only a warning
+    # and runs on, so that warning is fatal here too.
+    fatal = [line for line in text.splitlines()
+             if re.search(r"(?i)^\s*(error|fatal)\b|simulation interrupted|timestep too small|is not a valid \w+ instance line", line)]
     if fatal:
         raise SimulationError(f"ngspice on {folder / name}.sp: {fatal[0].strip()}")
     return text
@@ -67,20 +70,28 @@ def tail(text, lines=8):
 def read_wrdata(path, stop=None):
     """Columns of an ngspice wrdata file as (time, [signals...]).
 
-    wrdata repeats the time column before every signal; the first copy is kept.
-    With STOP, a file whose last time falls short of it raises, because that run
-    ended early.
+    wrdata repeats the time column before every signal; the first copy is kept, and
+    copies that differ from it (a file written with wr_singlescale) raise. With STOP,
+    a file whose last time falls short of it raises, because that run ended early.
     """
     path = pathlib.Path(path)
     if not path.is_file():
         raise SimulationError(f"no wrdata file {path}")
+    if path.stat().st_size == 0:
+        raise SimulationError(f"empty wrdata file {path}")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SimulationError(f"unreadable wrdata file {path}: {error}") from None
     if data.shape[0] < 2 or data.shape[1] < 2 or data.shape[1] % 2:
         raise SimulationError(f"wrdata file {path} has shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"wrdata file {path} holds a NaN or an infinity")
     time = data[:, 0]
+    if np.any(data[:, 2::2] != time[:, None]):
+        raise SimulationError(f"wrdata file {path} has time columns that disagree")
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"wrdata file {path} has time running backwards")
     if stop is not None and time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{path} ends at {time[-1]:.4g} s, before the stop time {stop:.4g} s")
     return time, [data[:, i] for i in range(1, data.shape[1], 2)]
@@ -88,5 +99,8 @@ def read_wrdata(path, stop=None):
 
 def cpu_seconds(log_text):
     """CPU time that ngspice reports in its log (rusage), or None where it is missing."""
-    found = re.findall(r"(?i)total (?:analysis|elapsed) time\D*([0-9.]+)", log_text)
+    # analysis time is CPU time, elapsed time is wall time and only a fallback
+    number = r"\D*?([0-9.]+(?:[eE][-+]?[0-9]+)?)"
+    found = (re.findall(r"(?i)total analysis time" + number, log_text)
+             or re.findall(r"(?i)total elapsed time" + number, log_text))
     return float(found[-1]) if found else None

@@ -1,0 +1,403 @@
+import math
+import pathlib
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from qdll.measure import crossings, edge_delays  # noqa: E402
+from qdll.spice import SimulationError, corner, read_wrdata, run  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FAST_PERIOD = 312.5e-12
+SLOW_PERIOD = 625e-12
+CLOCK_EDGE = 20e-12
+SOURCE_OHMS = 50
+MAX_STEP = 0.2e-12
+MATCH_STEP = 0.5e-12
+WORKERS = 2
+
+PRESET_FALL = 30e-12            # the clock source starts high and falls here
+FIRST_EDGE = 150e-12            # source time of the first detector clock edge
+FLIP_SPAN = 8e-12               # data lead at the source, both ends of the search
+FLIP_STEPS = 20
+TAU_OFFSETS = (300e-15, 100e-15, 30e-15, 10e-15)
+CLEAN = 0.1                     # share of vdd a settled output may sit off its rail
+
+DIVIDER_CYCLES = 20
+DIVIDER_SETTLE = 2              # output periods dropped after power-up
+DIVIDER_STARTS = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+
+# FIGURES FROM WAVEFORMS
+
+def decision(q, qb, vdd):
+    """1 or 0 for a clean full-swing output pair, None otherwise."""
+    high, low = (1 - CLEAN) * vdd, CLEAN * vdd
+    if q > high and qb < low:
+        return 1
+    if q < low and qb > high:
+        return 0
+    return None
+
+
+def regeneration_tau(offsets, delays):
+    """Time constant from resolution delay against the log of the input offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if offsets.size < 3 or offsets.shape != delays.shape:
+        raise ValueError("regeneration_tau needs three or more offset and delay pairs")
+    if np.any(offsets <= 0) or not np.all(np.isfinite(delays)):
+        raise ValueError("regeneration_tau needs positive offsets and finite delays")
+    slope = np.polyfit(np.log(offsets), delays, 1)[0]
+    return -slope
+
+
+def worst_ratio(periods, input_period, expected=4.0):
+    """The output period, in input periods, that lies furthest from EXPECTED."""
+    ratios = np.asarray(periods, dtype=float) / input_period
+    if ratios.size == 0:
+        raise ValueError("no output periods")
+    return ratios[np.argmax(np.abs(ratios - expected))]
+
+
+# DECK
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
+
+
+def edges_to_points(start_level, toggles, vdd, stop):
+    """PWL points of a source that starts at START_LEVEL and toggles at each time given."""
+    level = start_level
+    points = [(0.0, level * vdd)]
+    for when in sorted(toggles):
+        points += [(when, level * vdd), (when + CLOCK_EDGE, (1 - level) * vdd)]
+        level = 1 - level
+    points.append((stop, level * vdd))
+    return points
+
+
+def clock_points(rises, period, vdd, stop):
+    """A clock source that starts high, so the dividers' flops hold their preset state."""
+    toggles = [PRESET_FALL] + [rise + half for rise in rises for half in (0, period / 2)]
+    return pwl(edges_to_points(1, toggles, vdd, stop))
+
+
+def data_points(toggles, vdd, stop):
+    return pwl(edges_to_points(1, toggles, vdd, stop))
+
+
+def wires(nets):
+    return [f"Cw_{net} {net} VSS {{cwire*cscale}}" for net in nets]
+
+
+def line_load(net, exact, gates):
+    """A line's entry gates and an outbuf input, or inverter inputs (GATES) that give
+    about the same 20 to 80% edge in a third of the simulation time."""
+    if exact:
+        return [f"X{net}_line {net} VDD VSS dummy"]
+    names = [f"{net}_load{index}" for index in range(len(gates))]
+    return [f"X{name} {net} {name} VDD VSS {gate}" for name, gate in zip(names, gates)] + wires(names)
+
+
+def clock_driver(tag, source, exact=True):
+    """ck0 as inbuf delivers it, with line A and clkdet on it."""
+    return [
+        f"* CK0 DRIVER {tag}",
+        f"Vck{tag} ck_src{tag} 0 {source}",
+        f"Rck{tag} ck_src{tag} ck_in{tag} {{{SOURCE_OHMS}*rscale}}",
+        f"Xck1{tag} ck_in{tag} ck_mid{tag} VDD VSS inv_s8",
+        f"Xck2a{tag} ck_mid{tag} ck0{tag} VDD VSS inv_s16 $ the inbuf output stage",
+        f"Xck2b{tag} ck_mid{tag} ck0{tag} VDD VSS inv_s16",
+        f"Xclkdet{tag} ck0{tag} det{tag} VDD VSS inv_s4",
+    ] + line_load(f"ck0{tag}", exact, ["inv_s16", "inv_s16", "inv_s8"]) + wires(f"{net}{tag}" for net in ("ck_in", "ck_mid", "ck0", "det"))
+
+
+def data_driver(tag, source, exact=True):
+    """ck180 as line B's restorer delivers it, with line B's dummy output load."""
+    return [
+        f"* CK180 DRIVER {tag}",
+        f"Vdt{tag} dt_src{tag} 0 {source}",
+        f"Rdt{tag} dt_src{tag} dt_in{tag} {{{SOURCE_OHMS}*rscale}}",
+        f"Xdt1{tag} dt_in{tag} dt_mid{tag} VDD VSS inv_s4",
+        f"Xdt2{tag} dt_mid{tag} ck180{tag} VDD VSS inv_s16 $ restorer of line B",
+    ] + line_load(f"ck180{tag}", exact, ["inv_s16", "inv_s16", "inv_s16", "inv_s8"]) + wires(f"{net}{tag}" for net in ("dt_in", "dt_mid", "ck180"))
+
+
+def detector_lines(tag, clock, data):
+    return [
+        f"* DETECTOR {tag}",
+        f"Xrep{tag} {clock} ckr{tag} VDD VSS rep",
+        f"Xinv_fb{tag} {data} ckfb{tag} VDD VSS inv_fb",
+        f"Xpd{tag} ckfb{tag} ckr{tag} q{tag} qb{tag} VDD VSS pd",
+        f"Xlead{tag} VSS VDD q{tag} lead_buf{tag} BUFx2_ASAP7_75t_R $ controller input",
+    ] + wires([f"lead_buf{tag}"])
+
+
+def divider_lines(tag, clock):
+    return [
+        f"* DIVIDER {tag}",
+        f"Xdiv{tag} {clock} ck_ctl{tag} VDD VSS div4",
+        f"Xctl{tag} VSS VDD ck_ctl{tag} ctl_buf{tag} BUFx2_ASAP7_75t_R $ toward the controller",
+    ] + wires([f"ctl_buf{tag}"])
+
+
+def detector_state(tag):
+    """A held 0 in the detector, which the clock source (high at the start) keeps."""
+    return {f"xpd{tag}.t0": 0, f"xpd{tag}.t1": 1, f"xpd{tag}.t2": 0, f"q{tag}": 0, f"qb{tag}": 1}
+
+
+def divider_state(tag, a, b):
+    return {f"xdiv{tag}.a": a, f"xdiv{tag}.b": b}
+
+
+def deck(setup, body, probes, stop, name, initial, max_step=MAX_STEP):
+    """INITIAL maps latch and flop nodes to their level at the start, in units of vdd."""
+    vdd = setup["vdd"]
+    lines = [
+        f"* blocks bench, {name}",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+    ] + [f".include {ROOT / 'blocks' / block}.sp" for block in ("rep", "inv_fb", "pd", "div4", "dummy")] + [
+        ".param cwire=0.15f",
+        "",
+        "* SUPPLY",
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        "",
+    ] + body + [""]
+
+    # Held latches are bistable and the divider's outputs float, so the operating
+    # point needs every stored state given.
+    lines += [
+        ".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in initial.items()),
+        ".options method=trap",
+        f".tran 0.1p {stop:.6e} 0 {max_step:.3e}",
+        ".control",
+        "run",
+        f"wrdata {name}.dat " + " ".join(f"v({net})" for net in probes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(setup, body, probes, stop, name, initial, max_step=MAX_STEP):
+    folder = setup["dir"] / name
+    run(deck(setup, body, probes, stop, name, initial, max_step), folder, name)
+    time, columns = read_wrdata(folder / f"{name}.dat", stop=stop)
+    if len(columns) != len(probes):
+        raise SimulationError(f"{name}: {len(columns)} signals written, {len(probes)} expected")
+    return time, dict(zip(probes, columns))
+
+
+# REP AGAINST INV_FB
+# ck180 falls as ck0 rises, which is the locked loop, so the detector sees its usual inputs.
+
+def delay_match(setup):
+    vdd = setup["vdd"]
+    cycles = 6
+    stop = FIRST_EDGE + cycles * FAST_PERIOD
+    rises = [FIRST_EDGE + n * FAST_PERIOD for n in range(cycles)]
+    clock = clock_points(rises, FAST_PERIOD, vdd, stop)
+    data = data_points([rise + half for rise in rises for half in (0, FAST_PERIOD / 2)], vdd, stop)
+    body = clock_driver("m", clock) + data_driver("m", data) + detector_lines("m", "ck0m", "ck180m") + divider_lines("m", "ck0m")
+    time, wave = simulate(setup, body, ["ck0m", "ckrm", "ck180m", "ckfbm"], stop, "match",
+                          {**detector_state("m"), **divider_state("m", 0, 1)}, MATCH_STEP)
+    late = FIRST_EDGE + FAST_PERIOD
+
+    def edges(net, edge):
+        found = crossings(time, wave[net + "m"], vdd / 2, edge)
+        return found[found > late]
+
+    rep_rise = edge_delays(edges("ck0", "rise"), edges("ckr", "rise"), drop_tail=True).mean()
+    rep_fall = edge_delays(edges("ck0", "fall"), edges("ckr", "fall"), drop_tail=True).mean()
+    inv_rise = edge_delays(edges("ck180", "fall"), edges("ckfb", "rise"), drop_tail=True).mean()
+    inv_fall = edge_delays(edges("ck180", "rise"), edges("ckfb", "fall"), drop_tail=True).mean()
+    return {
+        "rep_rise_ps": rep_rise * 1e12,
+        "rep_fall_ps": rep_fall * 1e12,
+        "invfb_rise_ps": inv_rise * 1e12,
+        "invfb_fall_ps": inv_fall * 1e12,
+        "rep_minus_invfb_rise_ps": (rep_rise - inv_rise) * 1e12,
+        "rep_minus_invfb_fall_ps": (rep_fall - inv_fall) * 1e12,
+        "rep_minus_invfb_ps": ((rep_rise + rep_fall) - (inv_rise + inv_fall)) / 2 * 1e12,
+    }
+
+
+# DETECTOR DECISIONS
+# Two copies per run: one holds 0 and one holds 1 before the test edge, so every
+# decision is made against the opposite state and either side's settling shows.
+
+def detector_run(setup, lead, name):
+    """Decision, pin offset and resolution delays for a data lead LEAD at the source."""
+    vdd = setup["vdd"]
+    second = FIRST_EDGE + FAST_PERIOD
+    stop = second + FAST_PERIOD / 2 + 40e-12
+    clock = clock_points([FIRST_EDGE, second], FAST_PERIOD, vdd, stop)
+
+    # The data source is inverted by inv_fb, so ckfb rises where the source falls.
+    from_low = [FIRST_EDGE + FAST_PERIOD / 4, FIRST_EDGE + 0.6 * FAST_PERIOD, second - lead]
+    from_high = [FIRST_EDGE - FAST_PERIOD / 4, FIRST_EDGE + FAST_PERIOD / 4, second - lead]
+    body = clock_driver("c", clock, exact=False) + [
+        "Xdiv_in ck0c div_in VDD VSS inv_s4 $ input stage of div4",
+        "Cw_div_in div_in VSS {cwire*cscale}",
+    ]
+    for tag, toggles in (("a", from_low), ("b", from_high)):
+        body += data_driver(tag, data_points(toggles, vdd, stop), exact=False) + detector_lines(tag, "ck0c", f"ck180{tag}")
+    probes = ["ck0c"] + [f"{net}{tag}" for tag in "ab" for net in ("ck180", "ckr", "ckfb", "q", "qb")]
+    time, wave = simulate(setup, body, probes, stop, name, {**detector_state("a"), **detector_state("b")})
+
+    result = {"decisions": [], "resolve": {}}
+    for tag, start in (("a", 0), ("b", 1)):
+        clock_rise = crossings(time, wave["ckr" + tag], vdd / 2, "rise")
+        data_rise = crossings(time, wave["ckfb" + tag], vdd / 2, "rise")
+        if clock_rise.size < 2 or data_rise.size < 2:
+            raise SimulationError(f"{name}: detector inputs did not toggle")
+        sample = clock_rise[1]
+        if tag == "a":
+            result["offset"] = sample - data_rise[np.argmin(np.abs(data_rise - sample))]
+            ck0_rise = crossings(time, wave["ck0c"], vdd / 2, "rise")[1]
+            ck180_fall = crossings(time, wave["ck180a"], vdd / 2, "fall")
+            result["offset_ck"] = ck0_rise - ck180_fall[np.argmin(np.abs(ck180_fall - ck0_rise))]
+        check = sample + FAST_PERIOD / 2
+        q, qb = wave["q" + tag], wave["qb" + tag]
+        before = decision(np.interp(sample, time, q), np.interp(sample, time, qb), vdd)
+        if before != start:
+            raise SimulationError(f"{name}: copy {tag} held {before} before the test edge, not {start}")
+        settled = decision(np.interp(check, time, q), np.interp(check, time, qb), vdd)
+        result["decisions"].append(settled)
+        if settled is not None and settled != start:
+            moved = crossings(time, q, vdd / 2, "rise" if settled else "fall")
+            moved = moved[moved > sample]
+            if moved.size:
+                result["resolve"][settled] = moved[0] - sample
+    first, second_copy = result["decisions"]
+    result["decision"] = first if first == second_copy else None
+    return result
+
+
+def flip_search(decide, low, high, steps):
+    """Bracket the data lead at which the decision flips from 0 to 1.
+
+    DECIDE maps a lead to 0, 1 or None (no clean decision). Returns the last lead
+    known to give 0, the first known to give 1, and the results at both.
+    """
+    results = {low: decide(low), high: decide(high)}
+    if results[low]["decision"] != 0 or results[high]["decision"] != 1:
+        raise SimulationError(f"detector gives {results[low]['decision']} at {low:.3e} s and "
+                              f"{results[high]['decision']} at {high:.3e} s, not 0 and 1")
+    unclean = []
+    for step in range(steps):
+        if not unclean:
+            middle = (low + high) / 2
+        elif step % 2:
+            middle = (low + min(unclean)) / 2
+        else:
+            middle = (max(unclean) + high) / 2
+        results[middle] = decide(middle)
+        outcome = results[middle]["decision"]
+        if outcome is None:
+            unclean.append(middle)
+        elif outcome == 0:
+            if unclean and middle > min(unclean):
+                raise SimulationError(f"detector gives 0 at {middle:.3e} s above an unclean lead")
+            low = middle
+        else:
+            if unclean and middle < max(unclean):
+                raise SimulationError(f"detector gives 1 at {middle:.3e} s below an unclean lead")
+            high = middle
+    return low, high, results[low], results[high]
+
+
+def detector_search(setup):
+    count = iter(range(FLIP_STEPS + 2))
+
+    def decide(lead):
+        return detector_run(setup, lead, f"pd{next(count):02d}")
+
+    return flip_search(decide, -FLIP_SPAN, FLIP_SPAN, FLIP_STEPS)
+
+
+def detector_tau(setup, pool, low, high):
+    """Each side is measured from its own edge of the bracket, because the copy that
+    holds 0 flips at HIGH and the copy that holds 1 flips at LOW."""
+    leads = [(sign, offset) for sign in (1, -1) for offset in TAU_OFFSETS]
+    names = [f"tau_{'lead' if sign > 0 else 'lag'}{index}" for sign in (1, -1) for index in range(len(TAU_OFFSETS))]
+    runs = list(pool.map(lambda lead, name: detector_run(setup, (high if lead[0] > 0 else low) + lead[0] * lead[1], name),
+                         leads, names))
+    figures = {}
+    for sign, settled, side in ((1, 1, "lead"), (-1, 0, "lag")):
+        offsets, delays = [], []
+        for (lead_sign, offset), result in zip(leads, runs):
+            if lead_sign != sign:
+                continue
+            if settled not in result["resolve"]:
+                raise SimulationError(f"no clean {side} decision {offset * 1e15:g} fs from the flip")
+            offsets.append(offset)
+            delays.append(result["resolve"][settled])
+        figures[f"pd_tau_{side}_ps"] = regeneration_tau(offsets, delays) * 1e12
+    figures["pd_tau_ps"] = max(figures["pd_tau_lead_ps"], figures["pd_tau_lag_ps"])
+    return figures
+
+
+# DIVIDER
+# Four copies start from the four states of the Johnson pair.
+
+def divider(setup, period, name):
+    vdd = setup["vdd"]
+    stop = FIRST_EDGE + DIVIDER_CYCLES * period
+    rises = [FIRST_EDGE + n * period for n in range(DIVIDER_CYCLES)]
+    clock = clock_points(rises, period, vdd, stop)
+    tags = [f"s{a}{b}" for a, b in DIVIDER_STARTS]
+    body = clock_driver("c", clock, exact=False)
+    initial = {}
+    for tag, (a, b) in zip(tags, DIVIDER_STARTS):
+        body += divider_lines(tag, "ck0c")
+        initial.update(divider_state(tag, a, b))
+    time, wave = simulate(setup, body, ["ck0c"] + [f"ck_ctl{tag}" for tag in tags], stop, name, initial, MATCH_STEP)
+    falls = crossings(time, wave["ck0c"], vdd / 2, "fall")
+    periods, lags = [], []
+    for tag in tags:
+        outputs = crossings(time, wave["ck_ctl" + tag], vdd / 2, "rise")
+        if outputs.size < DIVIDER_SETTLE + 3:
+            raise SimulationError(f"{name}: copy {tag} gave {outputs.size} output edges")
+        periods += list(np.diff(outputs[DIVIDER_SETTLE:]))
+        for edge in outputs[DIVIDER_SETTLE:]:
+            lags.append(edge - falls[falls < edge].max())
+    return worst_ratio(periods, period), max(lags)
+
+
+# MAIN
+
+def main():
+    setup = corner()
+    figures = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        search = pool.submit(detector_search, setup)
+
+        figures.update(delay_match(setup))
+        ratio, lag = divider(setup, FAST_PERIOD, "div_fast")
+        figures["div4_ratio"] = ratio
+        figures["div4_out_after_ck0_fall_ps"] = lag * 1e12
+        ratio, _ = divider(setup, SLOW_PERIOD, "div_slow")
+        figures["div4_ratio_1g6"] = ratio
+        figures["div4_ok_1g6"] = int(abs(ratio - 4) < 0.01)
+
+        # Both chains shift rigidly with the source, so the span at the source is the span at the pins.
+        low, high, at_low, at_high = search.result()
+        figures["pd_offset_ps"] = (at_low["offset"] + at_high["offset"]) / 2 * 1e12
+        figures["pd_offset_ck_ps"] = (at_low["offset_ck"] + at_high["offset_ck"]) / 2 * 1e12
+        figures["pd_window_ps"] = (high - low) * 1e12
+        figures.update(detector_tau(setup, pool, low, high))
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0 if all(math.isfinite(value) for value in figures.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,278 @@
+"""Edge, delay and lock measurements on simulated waveforms and code series."""
+
+import numpy as np
+
+RUNT_LOW = 0.2  # rail zones for glitch counting, as fractions of vdd
+RUNT_HIGH = 0.8
+EDGE_HYSTERESIS = 0.1  # edge_times band around vdd/2, as a fraction of vdd
+
+
+# INPUT CHECKS
+
+def _number(value, name):
+    number = float(value)
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is {value}, not a finite number")
+    return number
+
+
+def _series(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D series, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a NaN or an infinity")
+    return array
+
+
+def _trace(t, v):
+    time = _series(t, "time")
+    value = _series(v, "signal")
+    if time.size != value.size:
+        raise ValueError(f"time has {time.size} samples but the signal has {value.size}")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not monotonic")
+    return time, value
+
+
+def _times(edges, name, allow_empty=False):
+    array = np.asarray(edges, dtype=float).ravel()
+    if array.size == 0:
+        if allow_empty:
+            return array
+        raise ValueError(f"no {name}")
+    array = _series(array, name)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} are not strictly increasing")
+    return array
+
+
+# EDGES
+
+def crossings(t, v, level, edge="both", hysteresis=0.0):
+    """Times at which v crosses level, interpolated, counting only moves from beyond one side of level +/- hysteresis to beyond the other."""
+    time, value = _trace(t, v)
+    level = _number(level, "level")
+    hysteresis = _number(hysteresis, "hysteresis")
+    if hysteresis < 0:
+        raise ValueError(f"hysteresis {hysteresis} is negative")
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge must be rise, fall or both, not {edge!r}")
+
+    # band state of every sample, 0 inside the band
+    state = np.zeros(value.size, dtype=int)
+    state[value > level + hysteresis] = 1
+    state[value < level - hysteresis] = -1
+    outside = np.flatnonzero(state)
+    flips = np.flatnonzero(np.diff(state[outside]))
+    after = outside[flips + 1]
+    rising = state[after] > 0
+
+    # A flip is dated by the last pass through the level before the far side of the
+    # band is reached, so ringing inside the band on the way gives one edge.
+    up = np.flatnonzero((value[:-1] < level) & (value[1:] >= level))
+    down = np.flatnonzero((value[:-1] > level) & (value[1:] <= level))
+    index = np.empty(after.size, dtype=int)
+    index[rising] = up[np.searchsorted(up, after[rising]) - 1]
+    index[~rising] = down[np.searchsorted(down, after[~rising]) - 1]
+
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+    if edge == "rise":
+        return times[rising]
+    if edge == "fall":
+        return times[~rising]
+    return times
+
+
+def edge_times(t, v, vdd, edge):
+    """Crossings of vdd/2 with a band of 10% of vdd either side."""
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise ValueError(f"vdd {vdd} is not positive")
+    return crossings(t, v, vdd / 2, edge, hysteresis=EDGE_HYSTERESIS * vdd)
+
+
+def edge_delays(ref_edges, out_edges, max_delay=None, drop_tail=False):
+    """Delay from each reference edge to the first output edge at or after it; raises when one has no match."""
+    reference = _times(ref_edges, "reference edges")
+    output = _times(out_edges, "output edges", allow_empty=True)
+
+    # reference edges after the last output edge, when the run ends first
+    if drop_tail:
+        reference = reference[reference <= output[-1]] if output.size else reference[:0]
+        if reference.size == 0:
+            raise ValueError("no reference edge before the last output edge")
+
+    index = np.searchsorted(output, reference, side="left")
+    unmatched = index >= output.size
+    if np.any(unmatched):
+        raise ValueError(f"reference edge at {reference[unmatched][0]:.6g} s has no output edge after it")
+    delay = output[index] - reference
+    if max_delay is not None:
+        late = delay > _number(max_delay, "max_delay")
+        if np.any(late):
+            raise ValueError(f"reference edge at {reference[late][0]:.6g} s has no output edge within {max_delay:.6g} s")
+
+    # Two reference edges on the same output edge mean an output edge is missing.
+    shared = np.flatnonzero(np.diff(index) == 0)
+    if shared.size:
+        raise ValueError(f"reference edges at {reference[shared[0]]:.6g} s and the next share one output edge")
+    return delay
+
+
+def periods(edges):
+    """Intervals between successive edges."""
+    edges = _times(edges, "edges")
+    if edges.size < 2:
+        raise ValueError("a period needs at least two edges")
+    return np.diff(edges)
+
+
+def mean_period(edges):
+    """Mean interval between successive edges."""
+    return float(np.mean(periods(edges)))
+
+
+# FIGURES
+
+def peak_to_peak(x):
+    """Largest minus smallest value."""
+    values = _series(x, "values")
+    return float(values.max() - values.min())
+
+
+def worst(named_values, sense="max"):
+    """Name and value of the worst entry of a dict: the largest, the smallest (sense min) or the largest magnitude (sense abs)."""
+    named_values = dict(named_values)
+    if not named_values:
+        raise ValueError("nothing to pick a worst from")
+    names = list(named_values)
+    values = _series([named_values[name] for name in names], "values")
+    if sense == "max":
+        key = values
+    elif sense == "min":
+        key = -values
+    elif sense == "abs":
+        key = np.abs(values)
+    else:
+        raise ValueError(f"sense must be max, min or abs, not {sense!r}")
+    index = int(np.argmax(key))
+    return names[index], float(values[index])
+
+
+# LOCK
+
+def settle(errors, tolerance, hold):
+    """Lock decision as (locked, index): every |error| from index on is within tolerance, and locked needs hold such samples."""
+    error = _series(errors, "errors")
+    tolerance = _number(tolerance, "tolerance")
+    if tolerance < 0:
+        raise ValueError(f"tolerance {tolerance} is negative")
+    if int(hold) != hold or hold < 1:
+        raise ValueError(f"hold must be a positive whole number, not {hold}")
+
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    index = int(outside[-1]) + 1 if outside.size else 0
+    if index == error.size:
+        return False, None
+    return bool(error.size - index >= hold), index
+
+
+def limit_cycle(codes):
+    """Peak-to-peak span and number of direction reversals of a settled code sequence."""
+    code = _series(codes, "codes")
+    steps = np.diff(code)
+    steps = steps[steps != 0]
+    reversals = int(np.count_nonzero(np.diff(np.sign(steps))))
+    return float(code.max() - code.min()), reversals
+
+
+# GLITCHES
+
+def _match(expected, actual, tolerance):
+    matched_expected = np.zeros(expected.size, dtype=bool)
+    matched_actual = np.zeros(actual.size, dtype=bool)
+    deviation = []
+    for i, target in enumerate(expected):
+        first = np.searchsorted(actual, target - tolerance, side="left")
+        last = np.searchsorted(actual, target + tolerance, side="right")
+        candidates = [j for j in range(first, last) if not matched_actual[j]]
+        if not candidates:
+            continue
+        j = min(candidates, key=lambda k: abs(actual[k] - target))
+        matched_expected[i] = True
+        matched_actual[j] = True
+        deviation.append(actual[j] - target)
+    return matched_expected, matched_actual, deviation
+
+
+def count_glitches(t, v, vdd, ref_edges, delay, tolerance, invert=False):
+    """Missing, extra and runt edges of v against reference edges plus delay, as (counts, largest signed deviation of matched edges)."""
+    time, value = _trace(t, v)
+    vdd = _number(vdd, "vdd")
+    tolerance = _number(tolerance, "tolerance")
+    if vdd <= 0 or tolerance <= 0:
+        raise ValueError("vdd and tolerance must be positive")
+
+    # expected edges, per output polarity
+    if isinstance(ref_edges, dict):
+        ref_rise, ref_fall = ref_edges["rise"], ref_edges["fall"]
+    else:
+        ref_rise, ref_fall = ref_edges
+    ref_rise = _times(ref_rise, "reference rising edges", allow_empty=True)
+    ref_fall = _times(ref_fall, "reference falling edges", allow_empty=True)
+    delay_rise, delay_fall = (delay, delay) if np.ndim(delay) == 0 else delay
+    delay_rise = _number(delay_rise, "rise delay")
+    delay_fall = _number(delay_fall, "fall delay")
+    if invert:
+        ref_rise, ref_fall = ref_fall, ref_rise
+    expected = {"rise": ref_rise + delay_rise, "fall": ref_fall + delay_fall}
+
+    # Edges near either end of the trace can't be judged, so only those at least one
+    # tolerance inside it are counted. Matching still uses all of them.
+    start, stop = time[0] + tolerance, time[-1] - tolerance
+    inside = {name: (edges >= start) & (edges <= stop) for name, edges in expected.items()}
+    if not any(np.any(mask) for mask in inside.values()):
+        raise ValueError("no expected edge lies inside the trace")
+
+    # full-swing edges and matching
+    band = (0.5 - RUNT_LOW) * vdd
+    missing = extra = 0
+    deviations = []
+    for name in ("rise", "fall"):
+        actual = crossings(time, value, vdd / 2, name, hysteresis=band)
+        matched_expected, matched_actual, deviation = _match(expected[name], actual, tolerance)
+        missing += int(np.count_nonzero(~matched_expected & inside[name]))
+        extra += int(np.count_nonzero(~matched_actual & (actual >= start) & (actual <= stop)))
+        deviations += deviation
+
+    # A runt leaves a rail zone and comes back to it without reaching the other rail.
+    low = value < RUNT_LOW * vdd
+    high = value > RUNT_HIGH * vdd
+    rail = np.flatnonzero(low | high)
+    returns = (np.diff(rail) > 1) & (high[rail][1:] == high[rail][:-1])
+    runts = int(np.count_nonzero(returns))
+
+    counts = {"missing": missing, "extra": extra, "runts": runts, "total": missing + extra + runts}
+    if not deviations:
+        return counts, float("nan")
+    deviations = np.asarray(deviations)
+    return counts, float(deviations[np.argmax(np.abs(deviations))])
+
+
+# QUARTER-CYCLE ERROR
+
+def quarter_error(in_rise, in_fall, out_rise, out_fall, period):
+    """Mean rising-edge and falling-edge delay minus T/4, and the worse of the two by magnitude."""
+    period = _number(period, "period")
+    if period <= 0:
+        raise ValueError(f"period {period} is not positive")
+    rise = edge_delays(in_rise, out_rise, max_delay=period, drop_tail=True)
+    fall = edge_delays(in_fall, out_fall, max_delay=period, drop_tail=True)
+    rise_error = float(np.mean(rise)) - period / 4
+    fall_error = float(np.mean(fall)) - period / 4
+    worse = rise_error if abs(rise_error) >= abs(fall_error) else fall_error
+    return rise_error, fall_error, worse

@@ -1,0 +1,359 @@
+// Code controller of the quarter-cycle DLL: sequencer, bang-bang filter, chain steering and registers.
+
+module qdll_ctrl (
+    input  logic        ck_ctl,
+    input  logic        rst_n,
+    input  logic        lead,      // 1: line too short, step up
+    input  logic        ck_alive,
+    input  logic        standby,
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    output logic [7:0]  reg_rdata,
+    output logic [11:0] sel_e,     // chain E, tap 2j
+    output logic [11:0] sel_o,     // chain O, tap 2j+1
+    output logic [7:0]  wsel,
+    output logic        en,
+    output logic        lock,
+    output logic        lol,
+    output logic        oor
+);
+
+  // STATES AND CONSTANTS
+  localparam logic [2:0] STARTUP = 3'd0;
+  localparam logic [2:0] SEARCH  = 3'd1;
+  localparam logic [2:0] ACQUIRE = 3'd2;
+  localparam logic [2:0] TRACK   = 3'd3;
+  localparam logic [2:0] STANDBY = 3'd4;
+  localparam logic [2:0] WAKE    = 3'd5;
+
+  localparam logic [7:0] CODE_MAX = 8'd184;
+  localparam logic [2:0] STARTUP_FLUSH = 3'd7;  // 8 cycles
+  localparam logic [2:0] WAKE_FLUSH    = 3'd2;  // 2 cycles after en rises
+
+  localparam logic [3:0] ADDR_NBW     = 4'h0;
+  localparam logic [3:0] ADDR_WAKE    = 4'h1;
+  localparam logic [3:0] ADDR_LOL     = 4'h2;
+  localparam logic [3:0] ADDR_PRESET  = 4'h3;
+  localparam logic [3:0] ADDR_COMMAND = 4'h4;
+  localparam logic [3:0] ADDR_CODE    = 4'h8;
+  localparam logic [3:0] ADDR_TAP_E   = 4'h9;
+  localparam logic [3:0] ADDR_TAP_O   = 4'hA;
+  localparam logic [3:0] ADDR_STATUS  = 4'hB;
+  localparam logic [3:0] ADDR_WSEL    = 4'hC;
+
+  // RESET AND INPUT SYNCHRONISERS
+  logic reset_meta, reset_n;
+  always_ff @(posedge ck_ctl or negedge rst_n)
+    if (!rst_n) {reset_n, reset_meta} <= 2'b00;
+    else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+
+  // Reset by rst_n itself, so standby is already sampled when reset_n releases
+  // and the lines stay gated through a reset taken in standby.
+  logic standby_meta, standby_sync;
+  always_ff @(posedge ck_ctl or negedge rst_n)
+    if (!rst_n) {standby_sync, standby_meta} <= 2'b00;
+    else          {standby_sync, standby_meta} <= {standby_meta, standby};
+
+  // ck_ctl stops together with the input clock, so a stop is caught by an
+  // asynchronous set and seen in the clock domain once the clock returns.
+  // Reset sets the same pair to keep it out of X.
+  logic lost_set_n, lost_meta, lost_sync;
+  assign lost_set_n = ck_alive && rst_n;
+  always_ff @(posedge ck_ctl or negedge lost_set_n)
+    if (!lost_set_n) {lost_sync, lost_meta} <= 2'b11;
+    else           {lost_sync, lost_meta} <= {lost_meta, 1'b0};
+
+  // The detector output gets half a controller cycle to resolve here before
+  // the decision flops take it on the rising edge.
+  logic lead_fall;
+  always_ff @(negedge ck_ctl or negedge reset_n)
+    if (!reset_n) lead_fall <= 1'b0;
+    else          lead_fall <= lead;
+
+  // REGISTERS
+  logic [3:0] n_bw, lol_count;
+  logic [7:0] wake_count, preset;
+  logic       load_request, search_request;
+
+  always_ff @(posedge ck_ctl or negedge reset_n)
+    if (!reset_n) begin
+      n_bw       <= 4'd4;
+      wake_count <= 8'd16;
+      lol_count  <= 4'd8;
+      preset     <= 8'd0;
+    end else if (reg_we) begin
+      case (reg_addr)
+        ADDR_NBW:    n_bw       <= (reg_wdata[7:0] < 8'd2) ? 4'd2 : (reg_wdata[7:0] > 8'd15) ? 4'd15 : reg_wdata[3:0];
+        ADDR_WAKE:   wake_count <= reg_wdata;
+        ADDR_LOL:    lol_count  <= (reg_wdata[7:0] < 8'd1) ? 4'd1 : (reg_wdata[7:0] > 8'd15) ? 4'd15 : reg_wdata[3:0];
+        ADDR_PRESET: preset     <= (reg_wdata > CODE_MAX) ? CODE_MAX : reg_wdata;
+        default: ;
+      endcase
+    end
+
+  assign load_request   = reg_we && reg_addr == ADDR_COMMAND && reg_wdata[0];
+  assign search_request = reg_we && reg_addr == ADDR_COMMAND && reg_wdata[1];
+
+  // CONTROLLER STATE
+  logic [2:0] state, state_next;
+  logic [7:0] code, code_next;
+  logic [11:0] sel_e_next, sel_o_next;
+  logic [7:0] wsel_next;
+  logic [2:0] flush, flush_next;
+  logic [7:0] timer, timer_next;
+  logic [3:0] interval, interval_next;
+  logic [3:0] run, run_next;
+  logic [1:0] reversals, reversals_next;
+  logic       last_up, last_up_next, have_last, have_last_next;
+  logic       pending, pending_next, pending_up, pending_up_next;
+  logic       lock_q, lock_next, lol_next, oor_next;
+
+  // CHAIN POSITIONS
+  logic [3:0] index_e, index_o;
+  always_comb begin
+    index_e = 4'd0;
+    index_o = 4'd0;
+    for (int j = 0; j < 12; j++) begin
+      if (sel_e[j]) index_e = index_e | 4'(j);
+      if (sel_o[j]) index_o = index_o | 4'(j);
+    end
+  end
+
+  // slice i takes chain O when set
+  function automatic logic [7:0] weights(input logic odd, input logic [2:0] fine);
+    for (int i = 0; i < 8; i++)
+      weights[i] = odd ? (3'(i) >= fine) : (3'(i) < fine);
+  endfunction
+
+  function automatic logic [11:0] one_hot(input logic [3:0] position);
+    one_hot = 12'd1 << position;
+  endfunction
+
+  // STEP OR CHAIN MOVE
+  logic       step_request, step_up, step_blocked, move_e, move_o;
+  logic [7:0] step_code;
+  logic [4:0] step_coarse;
+  logic [3:0] need_e, need_o;
+  logic       use_e, use_o;
+
+  always_comb begin
+    step_up      = pending ? pending_up : lead_fall;
+    step_blocked = step_up ? (code == CODE_MAX) : (code == 8'd0);
+    step_code    = step_up ? code + 8'd1 : code - 8'd1;
+    step_coarse  = step_code[7:3];
+    use_e  = !step_coarse[0] || step_code[2:0] != 3'd0;
+    use_o  =  step_coarse[0] || step_code[2:0] != 3'd0;
+    need_e = 4'(step_coarse >> 1) + 4'(step_coarse[0]);
+    need_o = 4'(step_coarse >> 1);
+    move_e = use_e && index_e != need_e;
+    move_o = use_o && index_o != need_o;
+  end
+
+  // NEXT STATE
+  logic decide, reversal;
+
+  always_comb begin
+    state_next      = state;
+    code_next       = code;
+    sel_e_next      = sel_e;
+    sel_o_next      = sel_o;
+    wsel_next       = wsel;
+    flush_next      = flush;
+    timer_next      = timer;
+    interval_next   = interval;
+    run_next        = run;
+    reversals_next  = reversals;
+    last_up_next    = last_up;
+    have_last_next  = have_last;
+    pending_next    = 1'b0;
+    pending_up_next = pending_up;
+    lock_next       = lock_q;
+    lol_next        = lol;
+    oor_next        = oor;
+    decide          = 1'b0;
+    step_request    = 1'b0;
+
+    // correction schedule
+    case (state)
+      ACQUIRE: decide = !pending;
+      TRACK:   decide = !pending && interval == 4'd0;
+      WAKE:    decide = !pending && flush == 3'd0 && timer != 8'd0;
+      default: ;
+    endcase
+    step_request = decide || pending;
+    reversal     = decide && have_last && (lead_fall != last_up);
+
+    // direction history
+    if (decide) begin
+      have_last_next = 1'b1;
+      last_up_next   = lead_fall;
+      if (reversal && reversals != 2'd2) reversals_next = reversals + 2'd1;
+      if (reversal && reversals == 2'd1) lock_next = 1'b1;
+      if (state == TRACK) begin
+        run_next = (have_last && !reversal && run != 4'd15) ? run + 4'd1 : 4'd1;
+        if (run_next >= lol_count) begin
+          lol_next  = 1'b1;
+          lock_next = 1'b0;
+        end
+      end
+    end
+
+    // code and chains; a chain that must move shifts first and the step waits a cycle
+    if (step_request) begin
+      if (step_blocked) begin
+        oor_next = 1'b1;
+      end else if (move_e || move_o) begin
+        if (move_e) sel_e_next = (need_e > index_e) ? sel_e << 1 : sel_e >> 1;
+        if (move_o) sel_o_next = (need_o > index_o) ? sel_o << 1 : sel_o >> 1;
+        pending_next    = 1'b1;
+        pending_up_next = step_up;
+      end else begin
+        code_next = step_code;
+        wsel_next = weights(step_code[3], step_code[2:0]);
+        oor_next  = 1'b0;
+      end
+    end
+
+    // sequencing
+    case (state)
+      STARTUP: begin
+        if (flush == 3'd0) state_next = SEARCH;
+        else flush_next = flush - 3'd1;
+      end
+
+      // SEARCH is a stub in this version: it hands straight to ACQUIRE from the current code.
+      SEARCH: state_next = ACQUIRE;
+
+      ACQUIRE: if (reversal) begin
+        state_next    = TRACK;
+        interval_next = n_bw - 4'd1;
+        run_next      = 4'd0;
+      end
+
+      TRACK: begin
+        if (decide) interval_next = n_bw - 4'd1;
+        else if (interval != 4'd0) interval_next = interval - 4'd1;
+      end
+
+      WAKE: begin
+        if (flush != 3'd0) begin
+          flush_next = flush - 3'd1;
+        end else if (timer != 8'd0) begin
+          timer_next = timer - 8'd1;
+        end else if (!pending) begin
+          state_next    = TRACK;
+          interval_next = n_bw - 4'd1;
+          run_next      = 4'd0;
+        end
+      end
+
+      STANDBY: begin
+        if (load_request) begin
+          code_next  = preset;
+          sel_e_next = one_hot((preset[7:3] == 5'd23) ? 4'd11 : 4'((preset[7:3] + 5'd1) >> 1));
+          sel_o_next = one_hot(4'(preset[7:3] >> 1));
+          wsel_next  = weights(preset[3], preset[2:0]);
+        end
+        if (!standby_sync) begin
+          state_next = WAKE;
+          flush_next = WAKE_FLUSH;
+          timer_next = wake_count;
+        end
+      end
+
+      default: state_next = STARTUP;
+    endcase
+
+    // host search request
+    if (search_request && state != STANDBY && state != STARTUP) state_next = SEARCH;
+
+    // stopped input clock
+    if (lost_sync) begin
+      lock_next = 1'b0;
+      if (state == STARTUP || state == SEARCH) begin
+        state_next = STARTUP;
+        flush_next = STARTUP_FLUSH;
+      end else if (state != STANDBY) begin
+        state_next = WAKE;
+        flush_next = WAKE_FLUSH;
+        timer_next = wake_count;
+      end
+    end
+
+    if (standby_sync) begin
+      state_next = STANDBY;
+      lock_next  = 1'b0;
+    end
+
+    // fresh acquisition history on entry to ACQUIRE or WAKE
+    if ((state_next == ACQUIRE || state_next == WAKE) && state_next != state) begin
+      reversals_next = 2'd0;
+      have_last_next = 1'b0;
+      lock_next      = 1'b0;
+      lol_next       = 1'b0;
+      run_next       = 4'd0;
+    end
+  end
+
+  always_ff @(posedge ck_ctl or negedge reset_n)
+    if (!reset_n) begin
+      state      <= STARTUP;
+      code       <= 8'd0;
+      sel_e      <= 12'd1;
+      sel_o      <= 12'd1;
+      wsel       <= 8'd0;
+      en         <= 1'b0;
+      flush      <= STARTUP_FLUSH;
+      timer      <= 8'd0;
+      interval   <= 4'd0;
+      run        <= 4'd0;
+      reversals  <= 2'd0;
+      last_up    <= 1'b0;
+      have_last  <= 1'b0;
+      pending    <= 1'b0;
+      pending_up <= 1'b0;
+      lock_q     <= 1'b0;
+      lol        <= 1'b0;
+      oor        <= 1'b0;
+    end else begin
+      state      <= state_next;
+      code       <= code_next;
+      sel_e      <= sel_e_next;
+      sel_o      <= sel_o_next;
+      wsel       <= wsel_next;
+      en         <= state_next != STANDBY;
+      flush      <= flush_next;
+      timer      <= timer_next;
+      interval   <= interval_next;
+      run        <= run_next;
+      reversals  <= reversals_next;
+      last_up    <= last_up_next;
+      have_last  <= have_last_next;
+      pending    <= pending_next;
+      pending_up <= pending_up_next;
+      lock_q     <= lock_next;
+      lol        <= lol_next;
+      oor        <= oor_next;
+    end
+
+  // lock drops at once when the input clock stops
+  assign lock = lock_q && ck_alive;
+
+  // READ-BACK
+  always_ff @(posedge ck_ctl or negedge reset_n)
+    if (!reset_n) reg_rdata <= 8'd0;
+    else case (reg_addr)
+      ADDR_NBW:    reg_rdata <= {4'd0, n_bw};
+      ADDR_WAKE:   reg_rdata <= wake_count;
+      ADDR_LOL:    reg_rdata <= {4'd0, lol_count};
+      ADDR_PRESET: reg_rdata <= preset;
+      ADDR_CODE:   reg_rdata <= code;
+      ADDR_TAP_E:  reg_rdata <= {3'd0, index_e, 1'b0};
+      ADDR_TAP_O:  reg_rdata <= {3'd0, index_o, 1'b1};
+      ADDR_STATUS: reg_rdata <= {2'd0, state, oor, lol, lock};
+      ADDR_WSEL:   reg_rdata <= wsel;
+      default:     reg_rdata <= 8'd0;
+    endcase
+
+endmodule

@@ -1,0 +1,120 @@
+import importlib.util
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from qdll.spice import SimulationError
+
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "blocks.py"
+spec = importlib.util.spec_from_file_location("blocks_bench", BENCH)
+blocks = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(blocks)
+
+PS = 1e-12
+FS = 1e-15
+
+
+# DECISIONS
+
+def test_decision_levels():
+    assert blocks.decision(0.69, 0.01, 0.7) == 1
+    assert blocks.decision(0.01, 0.69, 0.7) == 0
+    assert blocks.decision(0.50, 0.01, 0.7) is None
+    assert blocks.decision(0.69, 0.69, 0.7) is None
+
+
+# REGENERATION TIME CONSTANT
+
+def test_tau_of_an_exact_exponential_latch():
+    offsets = np.array([1000, 300, 100, 30, 10]) * FS
+    delays = 20 * PS - 5 * PS * np.log(offsets / (1000 * FS))
+    assert blocks.regeneration_tau(offsets, delays) == pytest.approx(5 * PS, rel=1e-6)
+
+
+def test_tau_sign_follows_the_slope():
+    offsets = np.array([1000, 100, 10]) * FS
+    delays = 20 * PS + 3 * PS * np.log(offsets / FS)
+    assert blocks.regeneration_tau(offsets, delays) == pytest.approx(-3 * PS, rel=1e-6)
+
+
+@pytest.mark.parametrize("offsets, delays", [
+    ([1e-12, 1e-13], [1e-11, 2e-11]),
+    ([1e-12, -1e-13, 1e-14], [1e-11, 2e-11, 3e-11]),
+    ([1e-12, 1e-13, 1e-14], [1e-11, math.nan, 3e-11]),
+    ([1e-12, 1e-13, 1e-14], [1e-11, 2e-11]),
+])
+def test_tau_refuses_garbled_input(offsets, delays):
+    with pytest.raises(ValueError):
+        blocks.regeneration_tau(offsets, delays)
+
+
+# DIVIDER RATIO
+
+@pytest.mark.parametrize("periods", [[4.05, 3.9, 4.0], [3.9, 4.05, 4.0]])
+def test_worst_ratio_in_either_order(periods):
+    period = 312.5 * PS
+    assert blocks.worst_ratio(np.array(periods) * period, period) == pytest.approx(3.9)
+
+
+def test_worst_ratio_of_a_divide_by_two():
+    period = 625 * PS
+    assert blocks.worst_ratio([2 * period] * 3, period) == pytest.approx(2.0)
+
+
+def test_worst_ratio_needs_periods():
+    with pytest.raises(ValueError):
+        blocks.worst_ratio([], 312.5 * PS)
+
+
+# FLIP SEARCH
+
+def fake_detector(flip, half_window=0.0):
+    def decide(lead):
+        if abs(lead - flip) <= half_window:
+            return {"decision": None}
+        return {"decision": int(lead > flip)}
+    return decide
+
+
+def test_flip_search_brackets_a_sharp_flip():
+    span, steps = 8 * PS, 15
+    low, high, at_low, at_high = blocks.flip_search(fake_detector(1.234 * PS), -span, span, steps)
+    assert low < 1.234 * PS < high
+    assert high - low == pytest.approx(2 * span / 2 ** steps)
+    assert at_low["decision"] == 0 and at_high["decision"] == 1
+
+
+def test_flip_search_brackets_an_unclean_window():
+    low, high, _, _ = blocks.flip_search(fake_detector(-2 * PS, 0.45 * PS), -8 * PS, 8 * PS, 16)
+    assert -2.6 * PS < low < -2.45 * PS
+    assert -1.55 * PS < high < -1.4 * PS
+
+
+def test_flip_search_refuses_a_reversed_detector():
+    def reversed_detector(lead):
+        return {"decision": int(lead < 0)}
+    with pytest.raises(SimulationError):
+        blocks.flip_search(reversed_detector, -8 * PS, 8 * PS, 4)
+
+
+def test_flip_search_refuses_a_non_monotonic_detector():
+    def noisy(lead):
+        if abs(lead) < 1 * PS:
+            return {"decision": None}
+        if 3 * PS < lead < 5 * PS:
+            return {"decision": 0}
+        return {"decision": int(lead > 0)}
+    with pytest.raises(SimulationError):
+        blocks.flip_search(noisy, -8 * PS, 8 * PS, 12)
+
+
+# SOURCES
+
+def test_source_points_toggle_with_clock_edges():
+    points = blocks.edges_to_points(1, [100 * PS, 50 * PS], 0.7, 300 * PS)
+    assert points[0] == (0.0, 0.7)
+    assert points[1:3] == [(50 * PS, 0.7), (70 * PS, 0.0)]
+    assert points[3:5] == [(100 * PS, 0.0), (120 * PS, 0.7)]
+    assert points[-1] == (300 * PS, 0.7)

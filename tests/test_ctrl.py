@@ -1,0 +1,97 @@
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl/qdll_ctrl.sv"
+BENCHES = ROOT / "tests/ctrl"
+
+
+def simulate(folder, bench, rtl=RTL):
+    """Compile BENCH with the controller in Icarus, run it and return its output."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    binary = folder / f"{bench}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(rtl), str(BENCHES / f"{bench}.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300, cwd=folder)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
+    assert found, f"no '{name}' in the bench output:\n{output[-2000:]}"
+    return int(found[-1])
+
+
+def verdict(output):
+    lines = [line for line in output.splitlines() if line in ("PASS", "FAIL")]
+    assert lines, f"bench printed no verdict:\n{output[-2000:]}"
+    return lines[-1]
+
+
+# RESET
+def test_reset_leaves_no_unknown_output(tmp_path):
+    output = simulate(tmp_path, "tb_reset")
+    assert figure(output, "unknowns") == 0, output
+    assert figure(output, "checks") > 400
+    assert verdict(output) == "PASS"
+
+
+def test_reset_bench_catches_an_unreset_output(tmp_path):
+    # a copy of the controller whose wsel register has no reset value
+    broken = tmp_path / "qdll_ctrl.sv"
+    text = RTL.read_text()
+    assert "      wsel       <= 8'd0;\n" in text
+    broken.write_text(text.replace("      wsel       <= 8'd0;\n", "", 1))
+    output = simulate(tmp_path, "tb_reset", rtl=broken)
+    assert figure(output, "unknowns") > 0
+    assert verdict(output) == "FAIL"
+
+
+# FUNCTION
+def test_controller_bench(tmp_path):
+    output = simulate(tmp_path, "tb_ctrl")
+    assert figure(output, "errors") == 0, output
+    assert figure(output, "checks") > 10000
+    assert verdict(output) == "PASS"
+
+
+@pytest.mark.parametrize("original, mutant, reason", [
+    ("weights[i] = odd ? (3'(i) >= fine) : (3'(i) < fine);",
+     "weights[i] = odd ? (3'(i) < fine) : (3'(i) >= fine);",
+     "even and odd slice maps swapped"),
+    ("use_e  = !step_coarse[0] || step_code[2:0] != 3'd0;",
+     "use_e  = 1'b1;",
+     "chain E moves eagerly"),
+    ("ADDR_NBW:    n_bw       <= (reg_wdata[7:0] < 8'd2) ? 4'd2",
+     "ADDR_NBW:    n_bw       <= (reg_wdata[7:0] < 8'd1) ? 4'd2",
+     "N_bw clamp lets 1 through"),
+    ("if (reversal && reversals == 2'd1) lock_next = 1'b1;",
+     "if (reversal && reversals == 2'd0) lock_next = 1'b1;",
+     "lock at the first reversal"),
+])
+def test_controller_bench_catches(tmp_path, original, mutant, reason):
+    text = RTL.read_text()
+    assert original in text, reason
+    broken = tmp_path / "qdll_ctrl.sv"
+    broken.write_text(text.replace(original, mutant, 1))
+    output = simulate(tmp_path, "tb_ctrl", rtl=broken)
+    assert verdict(output) == "FAIL", reason
+
+
+# COSIM LIBRARY
+def test_cosim_library_builds_with_expected_ports():
+    for tool in ("make", "ngspice", "verilator"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    build = subprocess.run(["make", "-s", "-C", str(ROOT), "ctrl"], capture_output=True, text=True, timeout=600)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert (ROOT / "build/ctrl/qdll_ctrl_cosim.so").is_file()
+    assert (ROOT / "build/ctrl/ports.txt").read_text().split() == ["ins", "chains", "status"]

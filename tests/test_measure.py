@@ -1,0 +1,343 @@
+import numpy as np
+import pytest
+
+from qdll import measure
+
+PS = 1e-12
+VDD = 0.7
+PERIOD = 400 * PS
+RISES = 100 * PS + PERIOD * np.arange(5)  # 40% duty, so rise and fall are told apart
+FALLS = 260 * PS + PERIOD * np.arange(5)
+STOP = 2100 * PS
+
+
+# SYNTHETIC WAVEFORMS
+
+def square(rises, falls, vdd=VDD, edge=20 * PS, step=0.7 * PS, stop=STOP):
+    """Ramp-edged square wave whose 50% points are exactly the given edge times."""
+    events = sorted([(c, True) for c in rises] + [(c, False) for c in falls])
+    level = 0.0 if events[0][1] else vdd
+    points, values = [0.0], [level]
+    for center, rising in events:
+        points += [center - edge / 2, center + edge / 2]
+        values += [level, vdd if rising else 0.0]
+        level = values[-1]
+    time = np.arange(0.0, stop, step)
+    return time, np.interp(time, points, values)
+
+
+def bump(time, value, center, width, height):
+    """Add a triangular excursion of the given signed height."""
+    return value + height * np.clip(1 - np.abs(time - center) / (width / 2), 0, None)
+
+
+def near(actual, expected, tolerance=1e-3 * PS):
+    actual = np.asarray(actual)
+    expected = np.asarray(expected)
+    return actual.shape == expected.shape and np.allclose(actual, expected, rtol=0, atol=tolerance)
+
+
+# CROSSINGS
+
+def test_crossings_square_wave():
+    time, value = square(RISES, FALLS)
+    assert near(measure.crossings(time, value, VDD / 2, "rise"), RISES)
+    assert near(measure.crossings(time, value, VDD / 2, "fall"), FALLS)
+    assert near(measure.crossings(time, value, VDD / 2), np.sort(np.concatenate([RISES, FALLS])))
+
+
+def test_crossings_off_center_level():
+    # on a 20 ps ramp the 20% point is 6 ps before the center on a rise, 6 ps after on a fall
+    time, value = square(RISES, FALLS)
+    assert near(measure.crossings(time, value, 0.2 * VDD, "rise"), RISES - 6 * PS)
+    assert near(measure.crossings(time, value, 0.2 * VDD, "fall"), FALLS + 6 * PS)
+
+
+def test_crossings_hysteresis_rejects_ringing():
+    # rise to 0.40, ring down to 0.30, rise through 0.35 again at 13 ps and on to 0.7
+    time = np.linspace(0, 100 * PS, 10001)
+    value = np.interp(time, [0, 10 * PS, 12 * PS, 20 * PS, 100 * PS], [0, 0.40, 0.30, 0.7, 0.7])
+    assert near(measure.crossings(time, value, 0.35), [8.75 * PS, 11 * PS, 13 * PS])
+    assert near(measure.crossings(time, value, 0.35, hysteresis=0.07), [13 * PS])
+    assert near(measure.crossings(time, value, 0.35, "fall", hysteresis=0.07), [])
+
+
+def test_crossings_start_inside_band():
+    time = np.linspace(0, 50 * PS, 501)
+    value = np.interp(time, [0, 20 * PS, 30 * PS], [0.35, 0.35, 0.0])
+    # a level it never was above gives no falling edge, a start above it gives one
+    assert near(measure.crossings(time, value, 0.35), [])
+    assert near(measure.crossings(time, value, 0.28, "fall", hysteresis=0.05), [(20 + 10 * 0.07 / 0.35) * PS])
+
+
+@pytest.mark.parametrize("time, value", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+    ([0.0, np.inf, 2.0], [0.0, 1.0, 0.0]),
+])
+def test_crossings_bad_input(time, value):
+    with pytest.raises(ValueError):
+        measure.crossings(time, value, 0.5)
+
+
+def test_crossings_bad_options():
+    time, value = square(RISES, FALLS)
+    with pytest.raises(ValueError):
+        measure.crossings(time, value, VDD / 2, "up")
+    with pytest.raises(ValueError):
+        measure.crossings(time, value, VDD / 2, hysteresis=-0.01)
+    with pytest.raises(ValueError):
+        measure.crossings(time, value, np.nan)
+
+
+def test_edge_times():
+    vdd = 0.665
+    time, value = square(RISES, FALLS, vdd=vdd)
+    assert near(measure.edge_times(time, value, vdd, "rise"), RISES)
+    assert near(measure.edge_times(time, value, vdd, "fall"), FALLS)
+
+    # a bump to 55% of vdd stays inside the band
+    value = bump(time, value, 380 * PS, 20 * PS, 0.55 * vdd)
+    assert measure.crossings(time, value, vdd / 2, "rise").size == RISES.size + 1
+    assert near(measure.edge_times(time, value, vdd, "rise"), RISES)
+    with pytest.raises(ValueError):
+        measure.edge_times(time, value, 0.0, "rise")
+
+
+# DELAYS AND PERIODS
+
+def test_edge_delays_known():
+    delay = np.array([30, 35, 28, 31, 0]) * PS
+    outputs = np.concatenate([[50 * PS], RISES + delay])  # an early output edge is ignored
+    assert near(measure.edge_delays(RISES, outputs), delay)
+
+
+def test_edge_delays_no_match():
+    outputs = RISES + 30 * PS
+    with pytest.raises(ValueError):
+        measure.edge_delays(RISES, np.delete(outputs, 2))
+    with pytest.raises(ValueError):
+        measure.edge_delays(RISES, outputs[:-1])
+    with pytest.raises(ValueError):
+        measure.edge_delays(RISES, outputs, max_delay=25 * PS)
+    with pytest.raises(ValueError):
+        measure.edge_delays([], outputs)
+    with pytest.raises(ValueError):
+        measure.edge_delays(RISES[::-1], outputs)
+    with pytest.raises(ValueError):
+        measure.edge_delays(RISES, [], drop_tail=True)
+
+
+def test_edge_delays_drop_tail():
+    outputs = RISES[:-2] + 30 * PS
+    assert near(measure.edge_delays(RISES, outputs, drop_tail=True), [30 * PS] * 3)
+    assert near(measure.edge_delays(RISES, outputs, max_delay=30.5 * PS, drop_tail=True), [30 * PS] * 3)
+
+
+def test_periods():
+    edges = np.array([0, 400, 810, 1200, 1590]) * PS
+    assert near(measure.periods(edges), np.array([400, 410, 390, 390]) * PS)
+    assert measure.mean_period(edges) == pytest.approx(397.5 * PS, rel=1e-12)
+    for bad in ([], [1 * PS], [0, 400 * PS, 300 * PS], [0, np.nan]):
+        with pytest.raises(ValueError):
+            measure.periods(bad)
+        with pytest.raises(ValueError):
+            measure.mean_period(bad)
+
+
+# FIGURES
+
+def test_peak_to_peak():
+    assert measure.peak_to_peak([3.0, -2.0, 5.0, 1.0]) == pytest.approx(7.0)
+    assert measure.peak_to_peak([-4.0, -1.5]) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        measure.peak_to_peak([])
+    with pytest.raises(ValueError):
+        measure.peak_to_peak([1.0, np.nan])
+
+
+def test_worst_both_orders():
+    assert measure.worst({"ss": 1.0, "ff": 3.0}) == ("ff", 3.0)
+    assert measure.worst({"ff": 3.0, "ss": 1.0}) == ("ff", 3.0)
+    assert measure.worst({"ss": 1.0, "ff": 3.0}, "min") == ("ss", 1.0)
+    assert measure.worst({"ff": 3.0, "ss": 1.0}, "min") == ("ss", 1.0)
+    assert measure.worst({"tt": -4.0, "ss": 3.0}, "abs") == ("tt", -4.0)
+    assert measure.worst({"ss": 3.0, "tt": -4.0}, "abs") == ("tt", -4.0)
+    assert measure.worst({"tt": -4.0, "ss": 3.0}) == ("ss", 3.0)
+
+
+def test_worst_bad_input():
+    with pytest.raises(ValueError):
+        measure.worst({})
+    with pytest.raises(ValueError):
+        measure.worst({"tt": 1.0, "ss": np.nan})
+    with pytest.raises(ValueError):
+        measure.worst({"tt": 1.0}, "largest")
+
+
+# LOCK
+
+def test_settle_known():
+    errors = [5.0, -4.0, 3.0, 0.5, -0.8, 0.2, 1.0, -0.1]
+    assert measure.settle(errors, 1.0, 5) == (True, 3)
+    assert measure.settle(errors, 1.0, 6) == (False, 3)
+    assert measure.settle(errors, 0.9, 1) == (True, 7)
+
+
+def test_settle_sign_and_late_excursion():
+    # a negative error beyond the tolerance counts as much as a positive one
+    assert measure.settle([0.1, 0.2, -1.5, 0.1, 0.0], 1.0, 2) == (True, 3)
+    assert measure.settle([0.1, 0.2, 1.5, 0.1, 0.0], 1.0, 2) == (True, 3)
+    assert measure.settle([0.0, 0.0, 0.0, 0.0], 1.0, 4) == (True, 0)
+
+
+def test_settle_never_or_short():
+    assert measure.settle([0.0, 0.1, 2.0], 1.0, 1) == (False, None)
+    assert measure.settle([3.0, 0.1], 1.0, 2) == (False, 1)
+    with pytest.raises(ValueError):
+        measure.settle([0.0, np.nan, 0.0], 1.0, 1)
+    with pytest.raises(ValueError):
+        measure.settle([], 1.0, 1)
+    with pytest.raises(ValueError):
+        measure.settle([0.0, 0.0], 1.0, 0)
+
+
+def test_limit_cycle():
+    assert measure.limit_cycle([40, 41, 40, 41, 42, 41, 41, 40]) == (2.0, 3)
+    assert measure.limit_cycle([40, 40, 41, 41, 40, 40]) == (1.0, 1)
+    assert measure.limit_cycle([38, 39, 40, 41]) == (3.0, 0)
+    assert measure.limit_cycle([40, 41, 43, 42]) == (3.0, 1)
+    assert measure.limit_cycle([40]) == (0.0, 0)
+    with pytest.raises(ValueError):
+        measure.limit_cycle([])
+    with pytest.raises(ValueError):
+        measure.limit_cycle([40, np.nan])
+
+
+# GLITCHES
+
+RISE_DELAY = 30 * PS
+FALL_DELAY = 45 * PS
+
+
+def delayed_output(rises=RISES + RISE_DELAY, falls=FALLS + FALL_DELAY):
+    return square(rises, falls, stop=STOP)
+
+
+def test_glitches_clean():
+    time, value = delayed_output()
+    counts, deviation = measure.count_glitches(time, value, VDD, (RISES, FALLS), (RISE_DELAY, FALL_DELAY), 5 * PS)
+    assert counts == {"missing": 0, "extra": 0, "runts": 0, "total": 0}
+    assert abs(deviation) < 1e-3 * PS
+
+
+def test_glitches_swapped_delays_fail():
+    time, value = delayed_output()
+    counts, _ = measure.count_glitches(time, value, VDD, (RISES, FALLS), (FALL_DELAY, RISE_DELAY), 5 * PS)
+    assert counts["missing"] == 10 and counts["extra"] == 10
+    counts, _ = measure.count_glitches(time, value, VDD, (FALLS, RISES), (RISE_DELAY, FALL_DELAY), 5 * PS)
+    assert counts["missing"] == 10 and counts["extra"] == 10
+
+
+def test_glitches_inverted_output():
+    time, value = square(FALLS + RISE_DELAY, RISES + FALL_DELAY)
+    counts, _ = measure.count_glitches(time, value, VDD, {"rise": RISES, "fall": FALLS},
+                                       (RISE_DELAY, FALL_DELAY), 5 * PS, invert=True)
+    assert counts["total"] == 0
+
+
+def test_glitches_missing_and_extra_pulse():
+    time, value = delayed_output(np.delete(RISES, 2) + RISE_DELAY, np.delete(FALLS, 2) + FALL_DELAY)
+    counts, _ = measure.count_glitches(time, value, VDD, (RISES, FALLS), (RISE_DELAY, FALL_DELAY), 5 * PS)
+    assert counts == {"missing": 2, "extra": 0, "runts": 0, "total": 2}
+
+    rises = np.sort(np.append(RISES + RISE_DELAY, 780 * PS))
+    falls = np.sort(np.append(FALLS + FALL_DELAY, 840 * PS))
+    time, value = delayed_output(rises, falls)
+    counts, _ = measure.count_glitches(time, value, VDD, (RISES, FALLS), (RISE_DELAY, FALL_DELAY), 5 * PS)
+    assert counts == {"missing": 0, "extra": 2, "runts": 0, "total": 2}
+
+
+@pytest.mark.parametrize("center, height", [
+    (420 * PS, 0.6 * VDD),    # crosses vdd/2, misses 80%
+    (420 * PS, 0.3 * VDD),    # crosses 20%, misses vdd/2
+    (620 * PS, -0.55 * VDD),  # dip from high through vdd/2
+    (620 * PS, -0.25 * VDD),  # dip through 80% only
+])
+def test_glitches_runts(center, height):
+    time, value = delayed_output()
+    value = bump(time, value, center, 30 * PS, height)
+    counts, _ = measure.count_glitches(time, value, VDD, (RISES, FALLS), (RISE_DELAY, FALL_DELAY), 5 * PS)
+    assert counts == {"missing": 0, "extra": 0, "runts": 1, "total": 1}
+
+
+def test_glitches_largest_deviation_both_orders():
+    for first, second in ((-5 * PS, 3 * PS), (3 * PS, -5 * PS)):
+        rises = RISES + RISE_DELAY
+        falls = FALLS + FALL_DELAY
+        rises[1] += first
+        falls[3] += second
+        time, value = delayed_output(rises, falls)
+        counts, deviation = measure.count_glitches(time, value, VDD, (RISES, FALLS), (RISE_DELAY, FALL_DELAY), 8 * PS)
+        assert counts["total"] == 0
+        assert deviation == pytest.approx(-5 * PS, abs=1e-3 * PS)
+
+
+def test_glitches_bad_input():
+    time, value = delayed_output()
+    with pytest.raises(ValueError):
+        measure.count_glitches(time, np.where(time > 1e-9, np.nan, value), VDD, (RISES, FALLS), 30 * PS, 5 * PS)
+    with pytest.raises(ValueError):
+        measure.count_glitches(time, value, VDD, ([], []), 30 * PS, 5 * PS)
+    with pytest.raises(ValueError):
+        measure.count_glitches(time, value, VDD, (RISES + 1e-6, FALLS + 1e-6), 30 * PS, 5 * PS)
+    with pytest.raises(ValueError):
+        measure.count_glitches(time[:-1], value, VDD, (RISES, FALLS), 30 * PS, 5 * PS)
+
+
+# QUARTER-CYCLE ERROR
+
+def test_quarter_error_known():
+    # rise 3 ps late, fall 4 ps early against T/4
+    out_rise = RISES + PERIOD / 4 + 3 * PS
+    out_fall = FALLS + PERIOD / 4 - 4 * PS
+    rise, fall, worse = measure.quarter_error(RISES, FALLS, out_rise, out_fall, PERIOD)
+    assert rise == pytest.approx(3 * PS, abs=1e-3 * PS)
+    assert fall == pytest.approx(-4 * PS, abs=1e-3 * PS)
+    assert worse == pytest.approx(-4 * PS, abs=1e-3 * PS)
+
+    rise, fall, worse = measure.quarter_error(RISES, FALLS, out_fall - FALLS + RISES, out_rise - RISES + FALLS, PERIOD)
+    assert (rise, fall) == (pytest.approx(-4 * PS, abs=1e-3 * PS), pytest.approx(3 * PS, abs=1e-3 * PS))
+    assert worse == pytest.approx(-4 * PS, abs=1e-3 * PS)
+
+
+def test_quarter_error_worse_both_orders():
+    for rise_shift, fall_shift in ((5 * PS, -2 * PS), (-2 * PS, 5 * PS)):
+        _, _, worse = measure.quarter_error(RISES, FALLS, RISES + PERIOD / 4 + rise_shift,
+                                            FALLS + PERIOD / 4 + fall_shift, PERIOD)
+        assert worse == pytest.approx(5 * PS, abs=1e-3 * PS)
+
+
+def test_quarter_error_from_waveforms():
+    time, ck0 = square(RISES, FALLS)
+    _, ck90 = square(RISES + 101.5 * PS, FALLS + 98 * PS)
+    rise, fall, worse = measure.quarter_error(measure.edge_times(time, ck0, VDD, "rise"),
+                                              measure.edge_times(time, ck0, VDD, "fall"),
+                                              measure.edge_times(time, ck90, VDD, "rise"),
+                                              measure.edge_times(time, ck90, VDD, "fall"), PERIOD)
+    assert rise == pytest.approx(1.5 * PS, abs=1e-3 * PS)
+    assert fall == pytest.approx(-2 * PS, abs=1e-3 * PS)
+    assert worse == pytest.approx(-2 * PS, abs=1e-3 * PS)
+
+
+def test_quarter_error_bad_input():
+    out_rise = RISES + PERIOD / 4
+    out_fall = FALLS + PERIOD / 4
+    with pytest.raises(ValueError):
+        measure.quarter_error(RISES, FALLS, np.delete(out_rise, 1), out_fall, PERIOD)
+    with pytest.raises(ValueError):
+        measure.quarter_error(RISES, FALLS, out_rise, [], PERIOD)
+    with pytest.raises(ValueError):
+        measure.quarter_error(RISES, FALLS, out_rise, out_fall, -PERIOD)
