@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all cells kit test loop line clean
+.PHONY: all cells kit test loop line line-walk results clean
 
 all: cells kit ctrl
 
@@ -31,11 +31,18 @@ loop: all
 line: all
 	$(SIGNOFF) sim signoff/qdll.toml line --corner ss
 
+# The boundary walk takes hours a corner, so it is a sweep outside CI.
+line-walk: all
+	$(SIGNOFF) sim sweeps/line-walk.toml line --corner ss
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+results:
+	$(PYTHON) doc/results.py build/signoff/qdll
 
 clean:
 	rm -rf build

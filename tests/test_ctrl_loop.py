@@ -77,12 +77,3 @@ def test_run_without_wake_fails():
     signals[run_loop.PROBES.index("en")] = np.zeros_like(time)
     with pytest.raises(run_loop.spice.SimulationError):
         run_loop.analyse(time, signals)
-
-
-def test_kit_buffer_ports_and_devices():
-    text = run_loop.kit_buffer()
-    lines = text.splitlines()
-    assert lines[0] == ".subckt BUFx2_ASAP7_75t_R VSS VDD A Y"
-    devices = [line for line in lines if line.startswith("N")]
-    assert len(devices) == 4
-    assert not any("w=" in line.lower() for line in devices)

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and arithmetic only.
+Each fault below was shown with a concrete case, and the plan was changed for it. No
+limit of the specification was eased. The last column names the bench or run that
+covers the fault, and says where that bench comes with a later part; such parts stand in
+``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - At SS and 3.2 GHz a mid-range first probe (c = 12) puts 2·D well past T. The
+       periodic detector then reads "too short", and the search settles at 270° with
+       ``lock`` set and no flag.
+     - serious
+     - SEARCH probes c = 0, then 1, 3, 7, 15, 23 upward and bisects the last interval,
+       so no probe reaches 2·D = T.
+     - Later parts: model cold-lock rows (counted only when the final 2·D is within one
+       coarse step of T/2), logic-bench cases with each corner's line table, ten
+       transistor reference cycles at SS with c = 12. SEARCH is not built yet.
+   * - 2
+     - Dmin is about 8 gate delays, not 5. Dmin + s is about 73 ps at SS against
+       78.1 ps, and slower devices or doubled wires push it over.
+     - serious
+     - slvt in the whole clock path, interpolator C mostly device capacitance, budget
+       restated as about 10 gate delays, with the fallback levers named (drop the
+       restorer, then shorten the exit path).
+     - ``line`` bench at SS (``spare_low_steps``, ``dmin_ps``); the slow-cold crossing
+       and the doubled-wire run are later runs.
+   * - 3
+     - At Δt/RC = 1 the fine steps spread from 0.66 to 1.63 LSB, the limit-cycle mean
+       sits up to 1.5 ps off, and inbuf skew was missing from the split: 5.2 to 5.5 ps
+       against 5 ps.
+     - serious
+     - Δt/RC ≤ 0.75 at FF (largest step 1.4 LSB), 4 fins in the lines' signal path,
+       inbuf rise/fall skew ≤ 0.5 ps, rep within 0.5 ps of inv_fb, budget 4.1 ps.
+     - ``line`` bench step table and largest fine step at every corner; ``loop``
+       quarter error with its mismatch run (mismatch run is a later part).
+   * - 4
+     - WAKE's fixed 16 corrections followed by four TRACK reversals take 136 to 200
+       cycles to declare lock, over the 128-cycle limit; holding ``lock`` through
+       standby would hide drift or a rate change.
+     - serious
+     - ``lock`` clears at standby and is set again at the second reversal after wake,
+       while WAKE's every-cycle corrections run on.
+     - ``loop`` bench (WAKE from 8 fine steps off); model relock rows and the logic
+       bench's standby cases are later parts.
+   * - 5
+     - A reversal just after a coarse boundary moved the idle chain back and gave it
+       weight before it flushed: a late edge every 8 cycles and 6 to 7 ps of dither.
+     - minor
+     - A chain moves only when the next step needs its new tap, and that step waits one
+       controller cycle. A reversal never moves a chain.
+     - ``line`` bench code walk reversing at every boundary (``glitches``, per-edge
+       deviation); controller self-check bench.
+   * - 6
+     - A preset written in TRACK moved both chains and ``wsel`` on one edge; presets
+       185 to 255 selected no tap; N_bw of 1 was not above the loop delay.
+     - minor
+     - LOAD acts only while ``en`` is low and is followed by WAKE; preset clamped to
+       184; N_bw clamped to 2 to 15.
+     - Controller self-check bench (LOAD in TRACK ignored, 200 reads back 184, N_bw 1
+       reads back 2).
+   * - 7
+     - With ``ck_in`` stopped, ``ck_ctl`` stops too, so ``lock`` stays set and drift
+       during the stop goes uncorrected.
+     - minor
+     - ``clkdet`` clears ``lock`` and sends the controller to WAKE when the clock
+       returns.
+     - Later part: ``clkdet`` with the full controller, and a loop case that stops
+       ``ck_in`` for 100 ns in TRACK.
+   * - 8
+     - STARTUP was tabled as 16 input cycles and each probe as 3 controller cycles;
+       cold lock came to about 300 cycles, not 220.
+     - minor
+     - Cycle counts corrected (about 230 cycles with the sampling of finding 9).
+     - Later parts: logic-bench per-state cycle counts, model cold-lock rows.
+   * - 9
+     - Sampled once, half an input cycle after the detector, ``lead`` had about 130 ps
+       to resolve, an MTBF of seconds at SS.
+     - serious
+     - ``lead`` is sampled on ck_ctl's falling edge and again on its rising edge: over
+       700 ps to resolve and a loop delay of about 3 input cycles.
+     - ``loop`` bench (±1 step limit cycle in WAKE); datasheet MTBF from a small-signal
+       analysis of the detector latch is a later part.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - At SS a wake after a 1.6 to 3.2 GHz rate change starts with 2·D just above T.
+       WAKE steps up toward the 270° point about 41 fine steps away, and with a large
+       ``wake_count`` (or several short wakes, since codes are held) it gets there and
+       sets ``lock``. ``lol`` counts only in TRACK, so it never acts.
+     - serious
+     - Rule for the controller: the last code held with ``lock`` set is stored, and in
+       WAKE or unlocked TRACK the controller searches again once k is 24 steps from it.
+     - Later parts: logic-bench cases for a 1.6 to 3.2 GHz change with the largest
+       ``wake_count`` and with repeated short wakes. SEARCH is not built yet.
+   * - 11
+     - The detector controls only the lines' falling-edge delay. A rise/fall delay
+       difference in the line moves the rising edge, on which receive flops sample, by
+       the full difference, and a bench that measures only falling edges misses it.
+     - serious
+     - The quarter error is measured on both output edges, each against the same edge
+       of the input, and the worse is reported. The line's rise/fall difference is a
+       term of the budget.
+     - ``line`` bench (``rise_fall_skew_ps``); ``loop`` bench quarter error on both
+       edges.

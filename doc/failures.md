@@ -1,0 +1,62 @@
+# Design failures
+
+Each entry is a failure met while the first loop was built, with its cause and the fix
+that was made. Runs named here are schematic runs at the corner given.
+
+## Detector and replica
+
+- **The detector flipped 3 ps off at TT.** In the usual six-gate form A2 is a NAND2
+  against A1's NAND3, so the data input won every close race. A2 is now a NAND3 with
+  one input held high, and the balancing gate on the data input is a NAND2.
+- **The decision depended on the previous output by about 0.9 ps.** t1 and t2 entered
+  the output latch on the top pin, whose load followed the held output. They now enter
+  on the bottom pin, and about 0.02 ps remains (inside the sampling window).
+- **rep could not match inv_fb's edge.** The pass gate gives an edge about twice as
+  slow as the inverter's (8.2 ps against 4.3 ps at TT), and with the 50% delays matched
+  the lock point sat 1.7 ps off. rep is now about 1 ps faster than inv_fb at the 50%
+  points, which puts the combined flip point within 0.4 ps of ck180 falling as ck0
+  rises at TT, SS and FF (`blocks` bench, `pd_offset_ck_ps`). The plan's 0.5 ps match
+  of rep and inv_fb on their own is not met. The combined figure is the one that sets
+  the lock point.
+- **inv_s4 as inv_fb rose about 1 ps slower than it fell.** The symmetric pass gate
+  cannot follow that, so inv_fb is an inverter with 5 p and 4 n fins.
+
+## Divider
+
+- **div4 divides by 3 at 1.6 GHz at FF, 125 °C, 0.665 V.** The slvt TSPC flops' dynamic
+  nodes leak through the 312 ps half cycle. This crossing is not one of the signoff
+  corners, but it lies inside the specification's ranges. Not fixed yet. An rvt flop
+  divided correctly there in scratch runs, but its operating point did not converge at
+  SS and −40 °C. It stays open under `crossing_runs` in `signoff/pending`.
+
+## Controller and co-simulation
+
+- **ngspice's Verilator shim reads output bits with an `int` shift**, so no output
+  vector may exceed 31 bits. The controller has 44 outputs, so the wrapper has two output
+  vectors (`chains` and `status`). `rtl/ctrl.mk` stops the build if Verilator's port
+  order differs from `rtl/ctrl.sp`.
+- **d_cosim delays its outputs by 1 ns by default.** That added a controller cycle of
+  loop delay, and WAKE cycled over ±2 steps instead of ±1. Every deck now sets
+  `delay=20p` on the `ctrl_cosim` model.
+- **`en` went high for two cycles after a reset taken in standby.** The standby
+  synchroniser was reset by the internal synchronised reset. It is now reset by
+  `rst_n`, and the controller bench checks this.
+- **vlnggen writes a library with no base name** when the sources end in `.sv`, so
+  `rtl/ctrl.mk` renames it.
+- **Icarus 13 reports `$isunknown` true on any concatenation**, so the reset test uses
+  a reduction XOR compared against `1'bx`.
+
+## Benches and kit
+
+- **The kit's extracted BUFx2 gives ngspice no operating point.** Decks holding it
+  stalled in their first picoseconds or ended with NaN on every node. The cell is now
+  taken from the kit's CDL netlist (`qdll/kit.py`), with the same ports.
+- **The behavioural line had no DC solution.** Its ramp and hold nodes floated. The
+  ramps now bend toward a high rail and carry a 1 nS leak.
+- **The detector bench had no DC operating point.** TSPC outputs float and the held
+  latches are bistable. The bench starts the clock high and sets the state nodes with
+  `.ic`.
+- **A fixed 2 ps time step moved the line delay by 2.4 ps** against 0.5 ps steps, and
+  1 ps steps by 1.7 ps (trap). The loop bench runs at 1 ps. The lock point follows the
+  simulated delays, so the loop's own figures are consistent, but absolute delays carry
+  this bias.
