@@ -44,9 +44,13 @@ Plan review
        against 5 ps.
      - serious
      - Δt/RC ≤ 0.75 at FF (largest step 1.4 LSB), 4 fins in the lines' signal path,
-       inbuf rise/fall skew ≤ 0.5 ps, rep within 0.5 ps of inv_fb, budget 4.1 ps.
-     - ``line`` bench step table and largest fine step at every corner; ``loop``
-       quarter error with its mismatch run (mismatch run is a later part).
+       inbuf rise/fall skew ≤ 0.5 ps, rep within 0.5 ps of inv_fb, budget 4.1 ps. As
+       built, rep leads inv_fb by about 1 ps on purpose, because the detector reads
+       rep's slower edge late. The combined flip point sits within 0.4 ps of the ideal
+       one, which is the figure that enters the budget.
+     - ``line`` bench step table and largest fine step at every corner; ``blocks``
+       bench (``pd_offset_ck_ps``); ``loop`` quarter error with its mismatch run
+       (mismatch run is a later part).
    * - 4
      - WAKE's fixed 16 corrections followed by four TRACK reversals take 136 to 200
        cycles to declare lock, over the 128-cycle limit; holding ``lock`` through

@@ -1,0 +1,141 @@
+"""Delay codes of a line and the select settings that carry them."""
+
+from dataclasses import dataclass
+
+TAPS = 24
+TAPS_PER_CHAIN = 12
+SLICES = 8
+TOP = SLICES * (TAPS - 1)
+
+
+@dataclass(frozen=True)
+class Setting:
+    tap_e: int  # even tap held by chain E
+    tap_o: int  # odd tap held by chain O
+    wsel: tuple  # 1 where a slice takes chain O
+
+    def weight_o(self):
+        return sum(self.wsel)
+
+    def weight_e(self):
+        return SLICES - sum(self.wsel)
+
+    def bits(self):
+        """Select levels by line port name."""
+        levels = {f"sel_e{j}": int(self.tap_e == 2 * j) for j in range(TAPS_PER_CHAIN)}
+        levels.update({f"sel_o{j}": int(self.tap_o == 2 * j + 1) for j in range(TAPS_PER_CHAIN)})
+        for i, bit in enumerate(self.wsel):
+            levels[f"wsel{i}"] = bit
+        return levels
+
+
+def split(code):
+    if not 0 <= code <= TOP:
+        raise ValueError(f"code {code} outside 0..{TOP}")
+    return divmod(code, SLICES)
+
+
+def setting(code):
+    """The select setting of a code, both chains placed as the code's own coarse step puts them."""
+    coarse, fine = split(code)
+    if coarse % 2 == 0:
+        wsel = tuple(int(i < fine) for i in range(SLICES))
+        return Setting(coarse, min(coarse + 1, TAPS - 1), wsel)
+    wsel = tuple(int(i >= fine) for i in range(SLICES))
+    return Setting(min(coarse + 1, TAPS - 2), coarse, wsel)
+
+
+def code_of(current):
+    """The code a setting delivers, or None where its weights rest on taps that are not neighbours."""
+    weight_o = current.weight_o()
+    if weight_o == 0:
+        return SLICES * current.tap_e
+    if weight_o == SLICES:
+        return SLICES * current.tap_o
+    if abs(current.tap_e - current.tap_o) != 1:
+        return None
+    early = min(current.tap_e, current.tap_o)
+    late_weight = weight_o if current.tap_o > current.tap_e else SLICES - weight_o
+    code = SLICES * early + late_weight
+    return code if setting(code).wsel == current.wsel else None
+
+
+def _needed_taps(code):
+    """Taps each chain must hold to carry a code; None where the chain carries no weight."""
+    coarse, fine = split(code)
+    taps = {"e": None, "o": None}
+    taps["e" if coarse % 2 == 0 else "o"] = coarse
+    if fine:
+        taps["o" if coarse % 2 == 0 else "e"] = coarse + 1
+    return taps
+
+
+def step(current, code):
+    """Settings for successive controller cycles that take CURRENT to CODE.
+
+    A chain moves only when the code needs weight on its new tap, and it moves
+    carrying no weight: the weight follows one cycle later, after the chain has
+    flushed. Where the move would strand weight on the moving chain (a jump of
+    more than one step), that weight is first pulled onto the other chain.
+    """
+    target = setting(code)
+    needed = _needed_taps(code)
+    tap_e = current.tap_e if needed["e"] is None else needed["e"]
+    tap_o = current.tap_o if needed["o"] is None else needed["o"]
+    final = Setting(tap_e, tap_o, target.wsel)
+    moving = [chain for chain, old, new in (("e", current.tap_e, tap_e), ("o", current.tap_o, tap_o)) if old != new]
+    if not moving:
+        return [final] if final != current else []
+    if len(moving) == 2:
+        raise ValueError(f"both chains would move from {current} to code {code}")
+
+    # MOVE WITH NO WEIGHT
+    chain = moving[0]
+    settings = []
+    loaded = current.weight_e() if chain == "e" else current.weight_o()
+    wsel = current.wsel
+    if loaded:
+        wsel = tuple([1 if chain == "e" else 0] * SLICES)
+        settings.append(Setting(current.tap_e, current.tap_o, wsel))
+    settings.append(Setting(tap_e, tap_o, wsel))
+    settings.append(final)
+    return settings
+
+
+def walk(codes, start=None):
+    """Yield (code in force, setting) for every controller cycle of a code sequence.
+
+    Each code of CODES is asked for on one cycle; a chain move stretches that
+    request by the cycles step() needs. The code in force is the one the
+    setting delivers, which during a move is still the previous code.
+    """
+    codes = iter(codes)
+    if start is None:
+        first = next(codes)
+        current = setting(first)
+        yield code_of(current), current
+    else:
+        current = start
+    for code in codes:
+        settings = step(current, code) or [current]
+        for current in settings:
+            yield code_of(current), current
+
+
+def boundary_walk(low=0, high=TOP):
+    """Codes that cross every coarse boundary in LOW..HIGH and reverse there.
+
+    At each boundary 8c the walk crosses up and reverses one cycle later, crosses
+    again and reverses four cycles later, then crosses a third time and goes on to
+    8c + 1, which moves the idle chain, comes back down across the boundary (the
+    moved chain moves back) and jumps up to the next boundary.
+    """
+    codes = []
+    for boundary in range(SLICES, TOP + 1, SLICES):
+        if boundary - 1 < low or boundary > high:
+            continue
+        below = boundary - 1
+        codes += [below, boundary, below, boundary, boundary, boundary, boundary, below, boundary]
+        if boundary < TOP:
+            codes += [boundary + 1, boundary, below]
+    return codes

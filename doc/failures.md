@@ -3,6 +3,20 @@
 Each entry is a failure met while the first loop was built, with its cause and the fix
 that was made. Runs named here are schematic runs at the corner given.
 
+## Line
+
+- **The high end missed at FF.** Dmax was 154.2 ps, under T/4 at 1.6 GHz, because the
+  coarse step was only 5.6 ps there. The low end had room to spare, so each chain stage
+  was given extra gate load, which raised the step by about 28%.
+- **`Setting.bits()` first returned the selects interleaved** (e0, o0, e1, ...), which
+  put codes on the wrong taps. It now follows the line's port order, and a test holds it.
+- **The line's rising edge is 2 to 3.6 ps faster than its falling edge** at every
+  corner (probe runs of the first line). The loop sets only the falling-edge delay, so
+  the rising edge of `ck90` lands early: the TT loop run gave a rising-edge quarter error
+  of −3.9 ps against −0.9 ps on the falling edge. Not fixed yet. The likely causes are
+  the tri-state slices' p stack and the entry signal on the bottom n device of the chain
+  gates.
+
 ## Detector and replica
 
 - **The detector flipped 3 ps off at TT.** In the usual six-gate form A2 is a NAND2
@@ -45,6 +59,15 @@ that was made. Runs named here are schematic runs at the corner given.
   `rtl/ctrl.mk` renames it.
 - **Icarus 13 reports `$isunknown` true on any concatenation**, so the reset test uses
   a reduction XOR compared against `1'bx`.
+
+## Loop
+
+- **The transistor loop is slow to simulate.** The BSIM-CMG device evaluation takes
+  most of the time, at about 40 to 55 CPU seconds per ns of simulated time for the
+  whole loop at a 1 ps step. The first TT run took 45 minutes in all, over the 30-minute
+  budget of a corner. The line was cut down to fewer devices, the lock code is now
+  estimated from one static run instead of a bisection, and the register writes before
+  the wake were packed closer.
 
 ## Benches and kit
 
