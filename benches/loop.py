@@ -19,6 +19,7 @@ EDGE = 20e-12
 SOURCE_OHMS = 50
 CLOCK_DELAY = 100e-12
 TIME_STEP = "1p"
+POWER_RAMP = 100e-12  # the loop starts from a supply ramp, since its latches and TSPC nodes give no operating point at FF
 
 OFFSET_STEPS = 8  # preset below the lock code, in fine steps
 LOCK_TOLERANCE_STEPS = 2
@@ -46,8 +47,9 @@ CODE_PORTS = (["en"] + [f"sel_e{j}" for j in range(12)] + [f"sel_o{j}" for j in 
 
 # DECK PIECES
 
-def preamble(corner, title):
+def preamble(corner, title, power_up=False):
     includes = "\n".join(f".include {ROOT / 'blocks' / name}.sp" for name in BLOCKS)
+    supply = f"Vdd VDD 0 pwl(0 0 {POWER_RAMP} {{vdd}})" if power_up else "Vdd VDD 0 {vdd}"
     return f"""{title}
 .include {corner['header']}
 .include {corner['netlist']}
@@ -55,7 +57,7 @@ def preamble(corner, title):
 .param cwire=0.15f
 .options method=trap
 
-Vdd VDD 0 {{vdd}}
+{supply}
 Vss VSS 0 0
 Vclock source 0 pulse(0 {{vdd}} {CLOCK_DELAY} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 Rclock source ck_in {SOURCE_OHMS}
@@ -134,7 +136,7 @@ def loop_deck(corner, preset, stop):
              + " ".join(f"reg_rdata{bit}" for bit in range(8)) + " VDD VSS")
     probes = " ".join(f"v({name})" for name in PROBES + ["ck_out", "ck_ctl", "lead", "lock"]
                       + [f"reg_rdata{bit}" for bit in range(8)])
-    deck = (preamble(corner, f"qdll transistor loop, {corner['name']}")
+    deck = (preamble(corner, f"qdll transistor loop, {corner['name']}", power_up=True)
             + f".include {ROOT / 'rtl/ctrl.sp'}\n"
             + f'.model ctrl_cosim d_cosim simulation="{COSIM}" delay=20p\n'
             + core_line()
@@ -145,7 +147,7 @@ def loop_deck(corner, preset, stop):
             + f"Xctrl {ports} ctrl\n"
             + f"""
 .control
-tran {TIME_STEP} {stop:.6g}
+tran {TIME_STEP} {stop:.6g} uic
 wrdata loop.txt {probes}
 .endc
 .end

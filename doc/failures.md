@@ -10,12 +10,27 @@ that was made. Runs named here are schematic runs at the corner given.
   was given extra gate load, which raised the step by about 28%.
 - **`Setting.bits()` first returned the selects interleaved** (e0, o0, e1, ...), which
   put codes on the wrong taps. It now follows the line's port order, and a test holds it.
-- **The line's rising edge is 2 to 3.6 ps faster than its falling edge** at every
-  corner (probe runs of the first line). The loop sets only the falling-edge delay, so
-  the rising edge of `ck90` lands early: the TT loop run gave a rising-edge quarter error
-  of −3.9 ps against −0.9 ps on the falling edge. Not fixed yet. The likely causes are
-  the tri-state slices' p stack and the entry signal on the bottom n device of the chain
-  gates.
+- **The first line's rising edge was 2 to 3.6 ps faster than its falling edge** at every
+  corner. The loop sets only the falling-edge delay, so the rising edge of `ck90` landed
+  early: the TT loop run on that line gave a rising-edge quarter error of −3.9 ps against
+  −0.9 ps on the falling edge. The entry gates are now NAND3s with the clock on the input
+  whose n device sits at the output, and the select and enable below it static. The
+  skew fell to −0.2 to −1.2 ps (`line` bench, SS to FF), and the TT loop's rising-edge
+  error to −1.6 ps against −0.9 ps falling. The residue still enters the quarter error.
+- **Each line held about 100 devices that did no timing work** (select gating and gate
+  loads that set the coarse step), and the loop ran over its CPU budget. The select
+  gating went into the NAND3 entry gates, and the gate loads became capacitors of the
+  same TT value (0.496 fF, from a charge run of an inv_s4 input). Two lines and the
+  dummy fell from 1668 to 1344 transistors.
+- **The coarse step spreads more over corners with capacitor loads.** An ideal
+  capacitor follows `cscale`, not the devices, so it reads 0.57 fF at SS against a
+  gate's 0.44 fF, and 0.42 fF at FF against 0.58 fF. The coarse step moved from 11.9 to
+  12.7 ps at SS and from 7.2 to 6.9 ps at FF. Both range rows keep more than three
+  steps spare, so this was accepted.
+- **A sweep could have timed an edge on the wrong code.** Codes change at the clock
+  source, but delays are timed from the line input, which lags the source by about
+  31 ps at SS. The sweep's cycle length now includes that lag, and the bench fails on
+  any edge that arrives after its code has given way.
 
 ## Detector and replica
 
@@ -67,7 +82,8 @@ that was made. Runs named here are schematic runs at the corner given.
   whole loop at a 1 ps step. The first TT run took 45 minutes in all, over the 30-minute
   budget of a corner. The line was cut down to fewer devices, the lock code is now
   estimated from one static run instead of a bisection, and the register writes before
-  the wake were packed closer.
+  the wake were packed closer. The TT loop run then took 24.6 CPU minutes, and the
+  whole bench 28.4.
 
 ## Benches and kit
 
