@@ -49,7 +49,7 @@ def limit_text(spec):
     return " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
 
 
-def tables(run_folder, name="qdll"):
+def tables(run_folder, label, name="qdll"):
     run_folder = pathlib.Path(run_folder)
     values_path = run_folder / "spec/values.csv"
     if not values_path.is_file():
@@ -70,7 +70,7 @@ def tables(run_folder, name="qdll"):
             where = ", ".join(row["where"] for row in measured)
             netlist = measured[0]["netlist"]
             bench = spec["figure"].split(".")[0]
-            run = f"`{bench}` bench, {netlist}"
+            run = f"`{bench}` bench, {netlist}, {label}"
         else:
             figure, where, run = "not measured", "", ""
         if spec.get("stretch"):
@@ -89,21 +89,21 @@ def tables(run_folder, name="qdll"):
             continue
         corners = [log.parent.name for log in logs]
         found = [figures_of(log) for log in logs]
-        lines += ["", f"Figures of the `{bench}` bench (schematic, {run_folder.relative_to(ROOT) if run_folder.is_relative_to(ROOT) else run_folder}):", "",
+        lines += ["", f"Figures of the `{bench}` bench (schematic, {label}):", "",
                   "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
         for figure in names:
             lines.append(f"| {figure} | " + " | ".join(each.get(figure, "not printed") for each in found) + " |")
     return "\n".join(lines)
 
 
-def main(run_folder="build/signoff/qdll"):
+def main(run_folder="build/signoff/qdll", label="the last signoff run"):
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         raise ResultsError("README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + tables(ROOT / run_folder) + "\n" + END + tail)
+    readme.write_text(head + BEGIN + "\n" + tables(ROOT / run_folder, label) + "\n" + END + tail)
     return 0
 
 
