@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic only.
+The plan's review came before any circuit was drawn and worked by reading and arithmetic alone.
 Each fault below was shown with a concrete case, and the plan was changed for it. No
 limit of the specification was eased. The last column names the bench or run that
 covers the fault, and says where that bench comes with a later part; such parts stand in
