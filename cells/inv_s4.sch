@@ -4,18 +4,35 @@ K {}
 V {}
 S {}
 E {}
-T {equal p and n fins: slvt p and n drive about alike, so rise and fall match} -120 -180 0 0 0.3 0.3 {}
-C {devices/pmos4.sym} 0 -60 0 0 {name=M1 model=pmos_slvt nfin=4 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -20 -60 0 0 {name=l1 lab=A}
-C {devices/lab_pin.sym} 20 -90 0 1 {name=l2 lab=VDD}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l4 lab=Y}
-C {devices/nmos4.sym} 0 60 0 0 {name=M2 model=nmos_slvt nfin=4 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -20 60 0 0 {name=l5 lab=A}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l6 lab=Y}
-C {devices/lab_pin.sym} 20 60 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 20 90 0 1 {name=l8 lab=VSS}
-C {devices/ipin.sym} -160 -20 0 0 {name=p1 lab=A}
-C {devices/opin.sym} 160 -20 0 0 {name=p2 lab=Y}
-C {devices/iopin.sym} 160 -120 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} 160 120 0 0 {name=p4 lab=VSS}
+T {M1
+pmos_slvt
+nfin=4} 50 -85 0 0 0.2 0.2 {}
+T {M2
+nmos_slvt
+nfin=4} 50 35 0 0 0.2 0.2 {}
+T {as wide as M2: slvt p and n
+drive about alike} 130 -80 0 0 0.2 0.2 {}
+N 20 -140 40 -140 {lab=VDD}
+N 40 -140 320 -140 {lab=VDD}
+N 20 -140 20 -90 {lab=VDD}
+N 40 -140 40 -60 {lab=VDD}
+N 20 -60 40 -60 {lab=VDD}
+N 20 -30 20 0 {lab=Y}
+N 20 0 20 30 {lab=Y}
+N 20 0 320 0 {lab=Y}
+N 20 140 40 140 {lab=VSS}
+N 40 140 320 140 {lab=VSS}
+N 20 90 20 140 {lab=VSS}
+N 40 60 40 140 {lab=VSS}
+N 20 60 40 60 {lab=VSS}
+N -120 0 -60 0 {lab=A}
+N -60 -60 -60 0 {lab=A}
+N -60 0 -60 60 {lab=A}
+N -60 -60 -20 -60 {lab=A}
+N -60 60 -20 60 {lab=A}
+C {devices/pmos4.sym} 0 -60 0 0 {name=M1 model=pmos_slvt nfin=4 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/nmos4.sym} 0 60 0 0 {name=M2 model=nmos_slvt nfin=4 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/ipin.sym} -120 0 0 0 {name=p1 lab=A}
+C {devices/opin.sym} 320 0 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} 320 -140 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} 320 140 0 0 {name=p4 lab=VSS}

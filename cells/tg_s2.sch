@@ -4,18 +4,37 @@ K {}
 V {}
 S {}
 E {}
-T {always-on pass gate of rep, 2 fins each: its edge is about twice as slow as that of inv_fb, so it is sized to arrive about 1 ps early and the detector flips within 0.4 ps of lock} -200 -260 0 0 0.3 0.3 {}
-C {devices/pmos4.sym} 0 -80 0 0 {name=M1 model=pmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -20 -80 0 0 {name=l1 lab=VSS}
-C {devices/lab_pin.sym} 20 -110 0 1 {name=l2 lab=A}
-C {devices/lab_pin.sym} 20 -80 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l4 lab=Y}
-C {devices/nmos4.sym} 0 80 0 0 {name=M2 model=nmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l6 lab=Y}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l8 lab=A}
-C {devices/ipin.sym} -400 20 0 0 {name=p1 lab=A}
-C {devices/opin.sym} 400 60 0 0 {name=p2 lab=Y}
-C {devices/iopin.sym} 400 -300 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} 400 300 0 0 {name=p4 lab=VSS}
+T {M1
+pmos_slvt
+nfin=2} 80 -135 0 0 0.2 0.2 {}
+T {M2
+nmos_slvt
+nfin=2} 80 105 0 0 0.2 0.2 {}
+T {always-on pass gate of rep
+2 fins: it passes a slower edge than
+inv_fb, so it is sized to arrive
+about 1 ps early} 200 -110 0 0 0.2 0.2 {}
+N 0 -160 440 -160 {lab=VDD}
+N 0 -160 0 -100 {lab=VDD}
+N 0 -60 0 -40 {lab=VSS}
+N 0 60 0 40 {lab=VDD}
+N 0 100 0 160 {lab=VSS}
+N 0 160 440 160 {lab=VSS}
+N -180 0 -60 0 {lab=A}
+N -60 -100 -30 -100 {lab=A}
+N -60 -100 -60 0 {lab=A}
+N -60 0 -60 100 {lab=A}
+N -60 100 -30 100 {lab=A}
+N 30 -100 60 -100 {lab=Y}
+N 60 -100 60 0 {lab=Y}
+N 60 0 60 100 {lab=Y}
+N 30 100 60 100 {lab=Y}
+N 60 0 440 0 {lab=Y}
+C {devices/pmos4.sym} 0 -80 3 0 {name=M1 model=pmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/nmos4.sym} 0 80 1 0 {name=M2 model=nmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/lab_pin.sym} 0 -40 0 0 {name=l1 lab=VSS}
+C {devices/lab_pin.sym} 0 40 0 0 {name=l2 lab=VDD}
+C {devices/ipin.sym} -180 0 0 0 {name=p1 lab=A}
+C {devices/opin.sym} 440 0 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} 440 -160 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} 440 160 0 0 {name=p4 lab=VSS}

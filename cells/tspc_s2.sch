@@ -4,54 +4,116 @@ K {}
 V {}
 S {}
 E {}
-T {rising-edge TSPC flop with inverted output; 2 fins are ample at 3.2 GHz and keep the divider's load on ck0 small} -200 -260 0 0 0.3 0.3 {}
-C {devices/pmos4.sym} -160 -200 0 0 {name=M1 model=pmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -180 -200 0 0 {name=l1 lab=D}
-C {devices/lab_pin.sym} -140 -230 0 1 {name=l2 lab=VDD}
-C {devices/lab_pin.sym} -140 -200 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} -140 -170 0 1 {name=l4 lab=x1}
-C {devices/pmos4.sym} -160 -100 0 0 {name=M2 model=pmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -180 -100 0 0 {name=l5 lab=CK}
-C {devices/lab_pin.sym} -140 -130 0 1 {name=l6 lab=x1}
-C {devices/lab_pin.sym} -140 -100 0 1 {name=l7 lab=VDD}
-C {devices/lab_pin.sym} -140 -70 0 1 {name=l8 lab=s1}
-C {devices/nmos4.sym} -160 40 0 0 {name=M3 model=nmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -180 40 0 0 {name=l9 lab=D}
-C {devices/lab_pin.sym} -140 10 0 1 {name=l10 lab=s1}
-C {devices/lab_pin.sym} -140 40 0 1 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} -140 70 0 1 {name=l12 lab=VSS}
-C {devices/pmos4.sym} 0 -160 0 0 {name=M4 model=pmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -20 -160 0 0 {name=l13 lab=CK}
-C {devices/lab_pin.sym} 20 -190 0 1 {name=l14 lab=VDD}
-C {devices/lab_pin.sym} 20 -160 0 1 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l16 lab=s2}
-C {devices/nmos4.sym} 0 0 0 0 {name=M5 model=nmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l17 lab=s1}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l18 lab=s2}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l20 lab=x2}
-C {devices/nmos4.sym} 0 100 0 0 {name=M6 model=nmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l21 lab=CK}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l22 lab=x2}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l24 lab=VSS}
-C {devices/pmos4.sym} 160 -160 0 0 {name=M7 model=pmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} 140 -160 0 0 {name=l25 lab=s2}
-C {devices/lab_pin.sym} 180 -190 0 1 {name=l26 lab=VDD}
-C {devices/lab_pin.sym} 180 -160 0 1 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 180 -130 0 1 {name=l28 lab=QB}
-C {devices/nmos4.sym} 160 0 0 0 {name=M8 model=nmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} 140 0 0 0 {name=l29 lab=CK}
-C {devices/lab_pin.sym} 180 -30 0 1 {name=l30 lab=QB}
-C {devices/lab_pin.sym} 180 0 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 180 30 0 1 {name=l32 lab=x3}
-C {devices/nmos4.sym} 160 100 0 0 {name=M9 model=nmos_slvt nfin=2 format="N@name @pinlist @model l=20n nfin=@nfin"}
-C {devices/lab_pin.sym} 140 100 0 0 {name=l33 lab=s2}
-C {devices/lab_pin.sym} 180 70 0 1 {name=l34 lab=x3}
-C {devices/lab_pin.sym} 180 100 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 180 130 0 1 {name=l36 lab=VSS}
-C {devices/ipin.sym} -400 20 0 0 {name=p1 lab=D}
-C {devices/ipin.sym} -400 60 0 0 {name=p2 lab=CK}
-C {devices/opin.sym} 400 100 0 0 {name=p3 lab=QB}
-C {devices/iopin.sym} 400 -300 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} 400 300 0 0 {name=p5 lab=VSS}
+T {TSPC flop, rising edge, inverted output} -200 -320 0 0 0.3 0.3 {}
+T {2 fins throughout: ample at 3.2 GHz,
+and a light load on the divider's clock} 640 -200 0 0 0.2 0.2 {}
+T {M1
+pmos_slvt
+nfin=2} 50 -185 0 0 0.2 0.2 {}
+T {M2
+pmos_slvt
+nfin=2} 50 -85 0 0 0.2 0.2 {}
+T {M3
+nmos_slvt
+nfin=2} 50 155 0 0 0.2 0.2 {}
+T {M4
+pmos_slvt
+nfin=2} 290 -185 0 0 0.2 0.2 {}
+T {M5
+nmos_slvt
+nfin=2} 290 55 0 0 0.2 0.2 {}
+T {M6
+nmos_slvt
+nfin=2} 290 155 0 0 0.2 0.2 {}
+T {M7
+pmos_slvt
+nfin=2} 570 -185 0 0 0.2 0.2 {}
+T {M8
+nmos_slvt
+nfin=2} 570 55 0 0 0.2 0.2 {}
+T {M9
+nmos_slvt
+nfin=2} 570 155 0 0 0.2 0.2 {}
+N 20 -240 40 -240 {lab=VDD}
+N 40 -240 260 -240 {lab=VDD}
+N 260 -240 280 -240 {lab=VDD}
+N 280 -240 540 -240 {lab=VDD}
+N 540 -240 560 -240 {lab=VDD}
+N 560 -240 920 -240 {lab=VDD}
+N 20 260 40 260 {lab=VSS}
+N 40 260 260 260 {lab=VSS}
+N 260 260 280 260 {lab=VSS}
+N 280 260 540 260 {lab=VSS}
+N 540 260 560 260 {lab=VSS}
+N 560 260 920 260 {lab=VSS}
+N 20 -240 20 -190 {lab=VDD}
+N 20 -160 40 -160 {lab=VDD}
+N 20 -60 40 -60 {lab=VDD}
+N 40 -240 40 -160 {lab=VDD}
+N 40 -160 40 -60 {lab=VDD}
+N 20 -130 20 -110 {lab=x1}
+N 20 -110 20 -90 {lab=x1}
+N 20 -30 20 80 {lab=s1}
+N 20 80 20 150 {lab=s1}
+N 20 80 220 80 {lab=s1}
+N 20 210 20 260 {lab=VSS}
+N 20 180 40 180 {lab=VSS}
+N 40 180 40 260 {lab=VSS}
+N -200 60 -80 60 {lab=D}
+N -80 -160 -80 60 {lab=D}
+N -80 60 -80 180 {lab=D}
+N -80 -160 -20 -160 {lab=D}
+N -80 180 -20 180 {lab=D}
+N -200 -60 -20 -60 {lab=CK}
+N 260 -240 260 -190 {lab=VDD}
+N 260 -160 280 -160 {lab=VDD}
+N 280 -240 280 -160 {lab=VDD}
+N 260 -130 260 -40 {lab=s2}
+N 260 -40 260 50 {lab=s2}
+N 260 -40 440 -40 {lab=s2}
+N 260 110 260 130 {lab=x2}
+N 260 130 260 150 {lab=x2}
+N 260 210 260 260 {lab=VSS}
+N 260 80 280 80 {lab=VSS}
+N 260 180 280 180 {lab=VSS}
+N 280 80 280 180 {lab=VSS}
+N 280 180 280 260 {lab=VSS}
+N 440 -160 440 -40 {lab=s2}
+N 440 -40 440 180 {lab=s2}
+N 440 -160 500 -160 {lab=s2}
+N 440 180 500 180 {lab=s2}
+N 540 -240 540 -190 {lab=VDD}
+N 540 -160 560 -160 {lab=VDD}
+N 560 -240 560 -160 {lab=VDD}
+N 540 -130 540 -40 {lab=QB}
+N 540 -40 540 50 {lab=QB}
+N 540 -40 920 -40 {lab=QB}
+N 540 110 540 130 {lab=x3}
+N 540 130 540 150 {lab=x3}
+N 540 210 540 260 {lab=VSS}
+N 540 80 560 80 {lab=VSS}
+N 540 180 560 180 {lab=VSS}
+N 560 80 560 180 {lab=VSS}
+N 560 180 560 260 {lab=VSS}
+C {devices/pmos4.sym} 0 -160 0 0 {name=M1 model=pmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/pmos4.sym} 0 -60 0 0 {name=M2 model=pmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/nmos4.sym} 0 180 0 0 {name=M3 model=nmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/pmos4.sym} 240 -160 0 0 {name=M4 model=pmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/nmos4.sym} 240 80 0 0 {name=M5 model=nmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/nmos4.sym} 240 180 0 0 {name=M6 model=nmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/pmos4.sym} 520 -160 0 0 {name=M7 model=pmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/nmos4.sym} 520 80 0 0 {name=M8 model=nmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/nmos4.sym} 520 180 0 0 {name=M9 model=nmos_slvt nfin=2 hide_texts=true format="N@name @pinlist @model l=20n nfin=@nfin"}
+C {devices/lab_wire.sym} 20 -110 0 0 {name=l1 lab=x1}
+C {devices/lab_wire.sym} 20 80 0 0 {name=l2 lab=s1}
+C {devices/lab_wire.sym} 260 -40 0 0 {name=l3 lab=s2}
+C {devices/lab_wire.sym} 260 130 0 0 {name=l4 lab=x2}
+C {devices/lab_wire.sym} 540 130 0 0 {name=l5 lab=x3}
+C {devices/lab_pin.sym} 220 -160 0 0 {name=l6 lab=CK}
+C {devices/lab_pin.sym} 220 180 0 0 {name=l7 lab=CK}
+C {devices/lab_pin.sym} 500 80 0 0 {name=l8 lab=CK}
+C {devices/ipin.sym} -200 60 0 0 {name=p1 lab=D}
+C {devices/ipin.sym} -200 -60 0 0 {name=p2 lab=CK}
+C {devices/opin.sym} 920 -40 0 0 {name=p3 lab=QB}
+C {devices/iopin.sym} 920 -240 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} 920 260 0 0 {name=p5 lab=VSS}
