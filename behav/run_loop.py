@@ -23,7 +23,10 @@ CONTROL_PERIOD = 4 * PERIOD
 RESET_RELEASE = 4e-9
 WAKE_TIME = 20e-9
 STOP_TIME = 105e-9
+COLD_STOP_TIME = 90e-9
 EDGE = 20e-12
+COARSE_MAX = 23
+PROBE_CYCLES = 4
 
 ADDR_PRESET = 0x3
 ADDR_COMMAND = 0x4
@@ -36,6 +39,45 @@ PROBES = ["ck0", "ck90", "ck_ctl", "lead", "en", "lock", "lol", "oor", "xline_a.
 def lock_code():
     """Code where 2 D(k) = T/2, the ideal lock point of the behavioural loop."""
     return (PERIOD / 4 - DMIN) / (STEP / 8)
+
+
+def search_codes(period=PERIOD):
+    """Codes a cold SEARCH holds on the behavioural line: each probe, then the result if it differs from the last probe."""
+    def short(coarse):
+        return 2 * (DMIN + coarse * STEP) < period / 2
+
+    probes, low, high, coarse = [0], 0, None, 0
+    if not short(0):
+        return [0]
+    while high is None:
+        if coarse == COARSE_MAX:
+            return [8 * coarse for coarse in probes]
+        coarse = COARSE_MAX if coarse == 15 else 2 * coarse + 1
+        probes.append(coarse)
+        if short(coarse):
+            low = coarse
+        else:
+            high = coarse
+    while high - low > 1:
+        middle = (low + high) // 2
+        probes.append(middle)
+        if short(middle):
+            low = middle
+        else:
+            high = middle
+    codes = [8 * coarse for coarse in probes]
+    return codes if codes[-1] == 8 * low else codes + [8 * low]
+
+
+def runs(codes):
+    """(code, length) of each stretch of equal codes."""
+    found = []
+    for code in codes:
+        if found and found[-1][0] == code:
+            found[-1][1] += 1
+        else:
+            found.append([int(code), 1])
+    return [tuple(run) for run in found]
 
 
 # STIMULUS
@@ -76,15 +118,25 @@ def register_writes(preset):
     return lines
 
 
-def deck(preset, library):
+def cold_port():
+    """Register port held on the code address through a cold start."""
+    lines = [pwl("reg_we", "reg_we", [], 0)]
+    lines += [pwl(f"reg_addr{bit}", f"reg_addr{bit}", [], (ADDR_CODE >> bit) & 1) for bit in range(4)]
+    lines += [pwl(f"reg_wdata{bit}", f"reg_wdata{bit}", [], 0) for bit in range(8)]
+    return lines
+
+
+def deck(preset, library, cold=False):
     corner = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
-    stimulus = [
-        pwl("rst_n", "rst_n", [(RESET_RELEASE, 1)], 0),
-        pwl("standby", "standby", [(WAKE_TIME, 0)], 1),
-        "Vck_alive ck_alive VSS {vdd}",
-    ] + register_writes(preset)
+    stimulus = [pwl("rst_n", "rst_n", [(RESET_RELEASE, 1)], 0), "Vck_alive ck_alive VSS {vdd}"]
+    if cold:
+        stimulus += [pwl("standby", "standby", [], 0)] + cold_port()
+        title, stop = "qdll behavioural loop, cold start through SEARCH", COLD_STOP_TIME
+    else:
+        stimulus += [pwl("standby", "standby", [(WAKE_TIME, 0)], 1)] + register_writes(preset)
+        title, stop = "qdll behavioural loop, WAKE from a preset code", STOP_TIME
     probes = " ".join(f"v({name})" for name in PROBES)
-    return f"""qdll behavioural loop, WAKE from a preset code
+    return f"""{title}
 .include {corner}
 .temp 25
 .param vdd={VDD} cwire=0.15f rscale=1 cscale=1
@@ -106,7 +158,7 @@ def deck(preset, library):
 {chr(10).join(stimulus)}
 
 .control
-tran 2p {STOP_TIME} 0 1p
+tran 2p {stop} 0 1p
 wrdata loop.txt {probes}
 .endc
 .end
@@ -114,7 +166,8 @@ wrdata loop.txt {probes}
 
 
 # ANALYSIS
-def analyse(time, signals):
+def analyse(time, signals, start=WAKE_TIME):
+    """Per-cycle codes and lock from the first cycle with en high after START."""
     wave = dict(zip(PROBES, signals))
     half = VDD / 2
 
@@ -129,9 +182,9 @@ def analyse(time, signals):
     lock = at("lock") > half
     lol = at("lol") > half
 
-    wake = np.flatnonzero((samples > WAKE_TIME) & en)
+    wake = np.flatnonzero((samples > start) & en)
     if wake.size == 0:
-        raise spice.SimulationError("en never rose after standby was released")
+        raise spice.SimulationError(f"en never rose after {start * 1e9:.1f} ns")
     first = wake[0]
     cycles = code[first:]
     _, settle = measure.settle(cycles - lock_code(), 1.0, hold=8)
@@ -159,24 +212,49 @@ def analyse(time, signals):
     }
 
 
+def search_check(codes):
+    """Codes held by SEARCH in a cold run, and whether they match search_codes() with four cycles a probe.
+
+    The first stretch also holds the STARTUP cycles, and the last one is the
+    result, which is held until ACQUIRE takes its first step.
+    """
+    first_step = np.flatnonzero(np.abs(np.diff(codes)) == 1)
+    if first_step.size == 0:
+        raise spice.SimulationError("ACQUIRE took no step after SEARCH")
+    held = runs(codes[:first_step[0] + 1])
+    seen = [code for code, _ in held]
+    expected = search_codes()
+    lengths_ok = all(length == PROBE_CYCLES for _, length in held[1:-1])
+    return seen, expected, seen == expected and lengths_ok
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Behavioural loop from a preset code through WAKE to lock.")
+    parser = argparse.ArgumentParser(description="Behavioural loop from a preset code through WAKE to lock, or a cold start.")
     parser.add_argument("--out", default=str(ROOT / "build/behav/loop"), help="run folder")
     parser.add_argument("--offset", type=int, default=-8, help="preset code relative to the lock code")
+    parser.add_argument("--cold", action="store_true", help="start from reset with standby low, through SEARCH")
     args = parser.parse_args()
 
     subprocess.run(["make", "-s", "-C", str(ROOT), "ctrl"], check=True)
     library = ROOT / "build/ctrl/qdll_ctrl_cosim.so"
     preset = int(np.floor(lock_code())) + args.offset
     folder = pathlib.Path(args.out)
-    log = spice.run(deck(preset, library), folder, "loop")
-    time, signals = spice.read_wrdata(folder / "loop.txt", stop=STOP_TIME)
-    result = analyse(time, signals)
+    stop = COLD_STOP_TIME if args.cold else STOP_TIME
+    log = spice.run(deck(preset, library, cold=args.cold), folder, "loop")
+    time, signals = spice.read_wrdata(folder / "loop.txt", stop=stop)
+    result = analyse(time, signals, start=RESET_RELEASE if args.cold else WAKE_TIME)
 
     print(f"lock_code_ideal = {lock_code():.2f}")
-    print(f"preset_code = {preset}")
-    print("codes_from_wake = " + " ".join(str(k) for k in result["codes"]))
-    print("lock_from_wake = " + "".join("1" if x else "0" for x in result["lock"]))
+    search_ok = True
+    if args.cold:
+        seen, expected, search_ok = search_check(result["codes"])
+        print("search_codes = " + " ".join(map(str, seen)))
+        print("search_codes_expected = " + " ".join(map(str, expected)))
+        print(f"search_ok = {int(search_ok)}")
+    else:
+        print(f"preset_code = {preset}")
+    print("codes_from_en = " + " ".join(str(k) for k in result["codes"]))
+    print("lock_from_en = " + "".join("1" if x else "0" for x in result["lock"]))
     print(f"settle_cycles = {result['settle_cycles']}")
     print(f"limit_cycle_span = {result['limit_cycle_span']:.0f}")
     print(f"lock_cycle = {result['lock_cycle']}")
@@ -189,7 +267,7 @@ def main():
     seconds = spice.cpu_seconds(log)
     if seconds is not None:
         print(f"cpu_s = {seconds:.1f}")
-    healthy = result["final_lock"] and result["settle_cycles"] is not None and not result["lol"][-1]
+    healthy = search_ok and result["final_lock"] and result["settle_cycles"] is not None and not result["lol"][-1]
     return 0 if healthy else 1
 
 

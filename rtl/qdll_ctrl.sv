@@ -16,7 +16,8 @@ module qdll_ctrl (
     output logic        en,
     output logic        lock,
     output logic        lol,
-    output logic        oor
+    output logic        oor,
+    output logic        oor_fast   // with oor: input too fast for code 0
 );
 
   // STATES AND CONSTANTS
@@ -30,6 +31,8 @@ module qdll_ctrl (
   localparam logic [7:0] CODE_MAX = 8'd184;
   localparam logic [2:0] STARTUP_FLUSH = 3'd7;  // 8 cycles
   localparam logic [2:0] WAKE_FLUSH    = 3'd2;  // 2 cycles after en rises
+  localparam logic [4:0] COARSE_MAX    = 5'd23;
+  localparam logic [7:0] REARM_STEPS   = 8'd24;
 
   localparam logic [3:0] ADDR_NBW     = 4'h0;
   localparam logic [3:0] ADDR_WAKE    = 4'h1;
@@ -79,7 +82,7 @@ module qdll_ctrl (
   always_ff @(posedge ck_ctl or negedge reset_n)
     if (!reset_n) begin
       n_bw       <= 4'd4;
-      wake_count <= 8'd16;
+      wake_count <= 8'd32;
       lol_count  <= 4'd8;
       preset     <= 8'd0;
     end else if (reg_we) begin
@@ -107,7 +110,16 @@ module qdll_ctrl (
   logic [1:0] reversals, reversals_next;
   logic       last_up, last_up_next, have_last, have_last_next;
   logic       pending, pending_next, pending_up, pending_up_next;
-  logic       lock_q, lock_next, lol_next, oor_next;
+  logic       lock_q, lock_next, lol_next, oor_next, oor_fast_next;
+  logic [7:0] reference, reference_next;  // code the rearm rule measures from
+
+  // search: probe c, last "too short" c, first "too long" c
+  logic [4:0] probe, probe_next, low, low_next, high, high_next;
+  logic [1:0] phase, phase_next;          // 0 settle, 1 to 3 samples
+  logic [1:0] votes, votes_next;          // "too short" samples so far
+  logic       bisect, bisect_next;
+  logic       finishing, finishing_next;  // result applied, settling
+  logic       parked, parked_next;
 
   // CHAIN POSITIONS
   logic [3:0] index_e, index_o;
@@ -130,6 +142,15 @@ module qdll_ctrl (
     one_hot = 12'd1 << position;
   endfunction
 
+  // both chains as a preset load places them: {sel_e, sel_o, wsel}
+  function automatic logic [31:0] placement(input logic [7:0] value);
+    logic [4:0] coarse;
+    coarse = value[7:3];
+    placement = {one_hot((coarse == COARSE_MAX) ? 4'd11 : 4'((coarse + 5'd1) >> 1)),
+                 one_hot(4'(coarse >> 1)),
+                 weights(value[3], value[2:0])};
+  endfunction
+
   // STEP OR CHAIN MOVE
   logic       step_request, step_up, step_blocked, move_e, move_o;
   logic [7:0] step_code;
@@ -150,8 +171,22 @@ module qdll_ctrl (
     move_o = use_o && index_o != need_o;
   end
 
+  // SEARCH DECISION
+  logic       probe_short, interval_done;
+  logic [4:0] next_low, next_high, doubled;
+  logic [7:0] distance;
+
+  always_comb begin
+    probe_short   = (votes + {1'b0, lead_fall}) >= 2'd2;
+    next_low      = probe_short ? probe : low;
+    next_high     = probe_short ? high : probe;
+    interval_done = next_high - next_low == 5'd1;
+    doubled       = (probe == 5'd15) ? COARSE_MAX : {probe[3:0], 1'b1};
+    distance      = (code > reference) ? code - reference : reference - code;
+  end
+
   // NEXT STATE
-  logic decide, reversal;
+  logic decide, reversal, lost_lock, search_entry;
 
   always_comb begin
     state_next      = state;
@@ -171,8 +206,19 @@ module qdll_ctrl (
     lock_next       = lock_q;
     lol_next        = lol;
     oor_next        = oor;
+    oor_fast_next   = oor_fast;
+    reference_next  = lock_q ? code : reference;
+    probe_next      = probe;
+    low_next        = low;
+    high_next       = high;
+    phase_next      = phase;
+    votes_next      = votes;
+    bisect_next     = bisect;
+    finishing_next  = 1'b0;
+    parked_next     = parked;
     decide          = 1'b0;
     step_request    = 1'b0;
+    lost_lock       = 1'b0;
 
     // correction schedule
     case (state)
@@ -195,6 +241,7 @@ module qdll_ctrl (
         if (run_next >= lol_count) begin
           lol_next  = 1'b1;
           lock_next = 1'b0;
+          lost_lock = 1'b1;
         end
       end
     end
@@ -202,7 +249,8 @@ module qdll_ctrl (
     // code and chains; a chain that must move shifts first and the step waits a cycle
     if (step_request) begin
       if (step_blocked) begin
-        oor_next = 1'b1;
+        oor_next      = 1'b1;
+        oor_fast_next = !step_up;
       end else if (move_e || move_o) begin
         if (move_e) sel_e_next = (need_e > index_e) ? sel_e << 1 : sel_e >> 1;
         if (move_o) sel_o_next = (need_o > index_o) ? sel_o << 1 : sel_o >> 1;
@@ -211,7 +259,8 @@ module qdll_ctrl (
       end else begin
         code_next = step_code;
         wsel_next = weights(step_code[3], step_code[2:0]);
-        oor_next  = 1'b0;
+        oor_next      = 1'b0;
+        oor_fast_next = 1'b0;
       end
     end
 
@@ -222,8 +271,43 @@ module qdll_ctrl (
         else flush_next = flush - 3'd1;
       end
 
-      // SEARCH is a stub in this version: it hands straight to ACQUIRE from the current code.
-      SEARCH: state_next = ACQUIRE;
+      // Probes double up from c = 0 until the first "too long", then the last
+      // interval is bisected. The result waits out one settle cycle in place.
+      SEARCH: begin
+        if (finishing) begin
+          state_next = ACQUIRE;
+        end else if (!parked) begin
+          if (phase != 2'd3) begin
+            phase_next = phase + 2'd1;
+            if (phase != 2'd0) votes_next = votes + {1'b0, lead_fall};
+          end else begin
+            phase_next = 2'd0;
+            votes_next = 2'd0;
+            low_next   = next_low;
+            high_next  = next_high;
+            if (!bisect && !probe_short && probe == 5'd0) begin
+              parked_next   = 1'b1;
+              oor_next      = 1'b1;
+              oor_fast_next = 1'b1;
+            end else if (!bisect && probe_short && probe == COARSE_MAX) begin
+              parked_next   = 1'b1;
+              oor_next      = 1'b1;
+              oor_fast_next = 1'b0;
+            end else if (!bisect && probe_short) begin
+              probe_next = doubled;
+            end else if (interval_done) begin
+              probe_next     = next_low;
+              finishing_next = 1'b1;
+            end else begin
+              probe_next  = 5'((6'(next_low) + 6'(next_high)) >> 1);
+              bisect_next = 1'b1;
+            end
+            {sel_e_next, sel_o_next, wsel_next} = placement({probe_next, 3'd0});
+            code_next = {probe_next, 3'd0};
+            if (parked_next || finishing_next) reference_next = code_next;
+          end
+        end
+      end
 
       ACQUIRE: if (reversal) begin
         state_next    = TRACK;
@@ -250,10 +334,9 @@ module qdll_ctrl (
 
       STANDBY: begin
         if (load_request) begin
-          code_next  = preset;
-          sel_e_next = one_hot((preset[7:3] == 5'd23) ? 4'd11 : 4'((preset[7:3] + 5'd1) >> 1));
-          sel_o_next = one_hot(4'(preset[7:3] >> 1));
-          wsel_next  = weights(preset[3], preset[2:0]);
+          code_next      = preset;
+          reference_next = preset;
+          {sel_e_next, sel_o_next, wsel_next} = placement(preset);
         end
         if (!standby_sync) begin
           state_next = WAKE;
@@ -265,7 +348,10 @@ module qdll_ctrl (
       default: state_next = STARTUP;
     endcase
 
-    // host search request
+    // rearm, loss of lock and host request
+    if ((state == ACQUIRE || state == TRACK || state == WAKE) && !lock_q && distance >= REARM_STEPS)
+      state_next = SEARCH;
+    if (lost_lock) state_next = SEARCH;
     if (search_request && state != STANDBY && state != STARTUP) state_next = SEARCH;
 
     // stopped input clock
@@ -284,6 +370,25 @@ module qdll_ctrl (
     if (standby_sync) begin
       state_next = STANDBY;
       lock_next  = 1'b0;
+    end
+
+    // fresh search from probe c = 0
+    search_entry = state_next == SEARCH && (state != SEARCH || search_request);
+    if (search_entry) begin
+      probe_next     = 5'd0;
+      low_next       = 5'd0;
+      high_next      = COARSE_MAX;
+      phase_next     = 2'd0;
+      votes_next     = 2'd0;
+      bisect_next    = 1'b0;
+      finishing_next = 1'b0;
+      parked_next    = 1'b0;
+      pending_next   = 1'b0;
+      lock_next      = 1'b0;
+      oor_next       = 1'b0;
+      oor_fast_next  = 1'b0;
+      code_next      = 8'd0;
+      {sel_e_next, sel_o_next, wsel_next} = placement(8'd0);
     end
 
     // fresh acquisition history on entry to ACQUIRE or WAKE
@@ -316,6 +421,16 @@ module qdll_ctrl (
       lock_q     <= 1'b0;
       lol        <= 1'b0;
       oor        <= 1'b0;
+      oor_fast   <= 1'b0;
+      reference  <= 8'd0;
+      probe      <= 5'd0;
+      low        <= 5'd0;
+      high       <= COARSE_MAX;
+      phase      <= 2'd0;
+      votes      <= 2'd0;
+      bisect     <= 1'b0;
+      finishing  <= 1'b0;
+      parked     <= 1'b0;
     end else begin
       state      <= state_next;
       code       <= code_next;
@@ -335,6 +450,16 @@ module qdll_ctrl (
       lock_q     <= lock_next;
       lol        <= lol_next;
       oor        <= oor_next;
+      oor_fast   <= oor_fast_next;
+      reference  <= reference_next;
+      probe      <= probe_next;
+      low        <= low_next;
+      high       <= high_next;
+      phase      <= phase_next;
+      votes      <= votes_next;
+      bisect     <= bisect_next;
+      finishing  <= finishing_next;
+      parked     <= parked_next;
     end
 
   // lock drops at once when the input clock stops
@@ -351,7 +476,7 @@ module qdll_ctrl (
       ADDR_CODE:   reg_rdata <= code;
       ADDR_TAP_E:  reg_rdata <= {3'd0, index_e, 1'b0};
       ADDR_TAP_O:  reg_rdata <= {3'd0, index_o, 1'b1};
-      ADDR_STATUS: reg_rdata <= {2'd0, state, oor, lol, lock};
+      ADDR_STATUS: reg_rdata <= {1'b0, oor_fast, state, oor, lol, lock};
       ADDR_WSEL:   reg_rdata <= wsel;
       default:     reg_rdata <= 8'd0;
     endcase

@@ -25,7 +25,8 @@ module qdll_ctrl_cosim (
       .en        (status[11]),
       .lock      (status[10]),
       .lol       (status[9]),
-      .oor       (status[8])
+      .oor       (status[8]),
+      .oor_fast  ()
   );
 
 endmodule

@@ -77,3 +77,48 @@ def test_run_without_wake_fails():
     signals[run_loop.PROBES.index("en")] = np.zeros_like(time)
     with pytest.raises(run_loop.spice.SimulationError):
         run_loop.analyse(time, signals)
+
+
+# SEARCH ON THE BEHAVIOURAL LINE
+def test_search_codes_known_lock_points():
+    # 45 ps plus 10 ps a coarse step against T/4: 78.1 ps at 3.2 GHz, 156.3 ps at 1.6 GHz
+    assert run_loop.search_codes(312.5e-12) == [0, 8, 24, 56, 40, 32, 24]
+    assert run_loop.search_codes(625e-12) == [0, 8, 24, 56, 120, 88, 104, 96, 88]
+
+
+def test_search_codes_out_of_range():
+    assert run_loop.search_codes(100e-12) == [0]
+    assert run_loop.search_codes(2e-9) == [0, 8, 24, 56, 120, 184]
+
+
+def cold_codes(probe_lengths=(4, 4, 4, 4, 4)):
+    held = [0] * 14
+    for code, length in zip([8, 24, 56, 40, 32], probe_lengths):
+        held += [code] * length
+    return np.array(held + [24, 24, 25, 26, 27, 26, 27, 26])
+
+
+def test_search_check_accepts_the_expected_search():
+    seen, expected, ok = run_loop.search_check(cold_codes())
+    assert seen == [0, 8, 24, 56, 40, 32, 24]
+    assert seen == expected
+    assert ok
+
+
+def test_search_check_rejects_a_short_probe():
+    _, _, ok = run_loop.search_check(cold_codes((4, 4, 3, 4, 4)))
+    assert not ok
+
+
+def test_search_check_rejects_a_wrong_order():
+    codes = cold_codes()
+    forty, thirty_two = codes == 40, codes == 32
+    codes[forty], codes[thirty_two] = 32, 40
+    seen, _, ok = run_loop.search_check(codes)
+    assert seen == [0, 8, 24, 56, 32, 40, 24]
+    assert not ok
+
+
+def test_search_check_without_acquire_fails():
+    with pytest.raises(run_loop.spice.SimulationError):
+        run_loop.search_check(np.array([0] * 14 + [8] * 4 + [24] * 10))

@@ -12,7 +12,7 @@ module tb_ctrl;
   logic [7:0]  reg_wdata = 8'h00;
   logic [7:0]  reg_rdata, wsel;
   logic [11:0] sel_e, sel_o;
-  logic        en, lock, lol, oor;
+  logic        en, lock, lol, oor, oor_fast;
 
   qdll_ctrl dut (.*);
 
@@ -29,12 +29,17 @@ module tb_ctrl;
   endtask
 
   // DETECTOR STAND-IN
-  // The plant compares the code that the line outputs really select with a lock
-  // point between two codes, so the loop delay is one controller cycle as on chip.
-  bit  use_plant = 1'b0;
-  bit  forced_lead = 1'b0;
-  int  target_x2 = 53;  // lock point times two: 26.5
-  int  tap_e, tap_o, slices_o, line_code;
+  // The plant reads the code that the line outputs really select, so the loop
+  // delay is one controller cycle as on chip. Mode 1 is a lock point between two
+  // codes (target_x2 is twice the lock point). Mode 2 is a line of delay
+  // dmin + k fine steps in a detector that is periodic in the input period.
+  int      plant_mode = 0;  // 0 forced_lead, 1 lock point, 2 periodic line
+  bit      forced_lead = 1'b0;
+  int      target_x2 = 53;
+  longint  period_fs = 312500, dmin_fs = 30500, fine_fs = 1138;
+  logic [3:0] flip_mask = 4'b0000;  // search samples the plant inverts, by phase
+  int      tap_e, tap_o, slices_o, line_code;
+  bit      flip;
 
   always_comb begin
     tap_e = 0;
@@ -47,11 +52,21 @@ module tb_ctrl;
     line_code = (8 - slices_o) * tap_e + slices_o * tap_o;
   end
 
-  assign lead = use_plant ? (2 * line_code < target_x2) : forced_lead;
+  function automatic bit plant_short(input int code);
+    longint twice;
+    if (plant_mode == 1) return 2 * code < target_x2;
+    twice = 2 * (dmin_fs + code * fine_fs);
+    return (twice % period_fs) < period_fs / 2;
+  endfunction
+
+  always @* flip = dut.state == SEARCH && !dut.parked && !dut.finishing && flip_mask[dut.phase];
+
+  always @(line_code, plant_mode, forced_lead, target_x2, period_fs, dmin_fs, fine_fs, flip)
+    lead = (plant_mode == 0) ? forced_lead : plant_short(line_code) ^ flip;
 
   // CYCLE MONITOR
-  // Every cycle: one-hot chains, line code equal to the code, and either one
-  // fine step or one chain shifted by one place with no weight on it.
+  // Every cycle: one-hot chains and line code equal to the code. Outside SEARCH,
+  // either one fine step or one chain shifted by one place with no weight on it.
   int   moves = 0;
   logic [7:0]  last_code;
   logic [11:0] last_e, last_o;
@@ -79,7 +94,7 @@ module tb_ctrl;
       moved_e = place(sel_e) - place(last_e);
       moved_o = place(sel_o) - place(last_o);
       step = int'(dut.code) - int'(last_code);
-      if (en) begin
+      if (en && dut.state != SEARCH) begin
         check(moved_e * moved_e <= 1 && moved_o * moved_o <= 1, "chain jumped");
         check(step * step <= 1, $sformatf("code jumped from %0d to %0d", last_code, dut.code));
         check(!((moved_e != 0 || moved_o != 0) && step != 0), "chain moved in a step");
@@ -91,6 +106,14 @@ module tb_ctrl;
     last_e = sel_e;
     last_o = sel_o;
   end
+
+  // both chains as a preset load places them
+  function automatic bit placed(input int code);
+    int coarse = code / 8;
+    return tap_e == ((coarse % 2 == 0) ? coarse : (coarse == 23 ? 22 : coarse + 1))
+        && tap_o == ((coarse % 2 == 1) ? coarse : coarse + 1)
+        && wsel == weights(code);
+  endfunction
 
   // REGISTER PORT
   task automatic write(input logic [3:0] address, input logic [7:0] value);
@@ -136,8 +159,116 @@ module tb_ctrl;
     #2;
   endtask
 
+
+  // SEARCH FOLLOWER
+  // Entered in the cycle that SEARCH begins. Every probe in expected must hold
+  // its code, placed as a preset load places it, for four cycles, and the search
+  // must end on the result (one settle cycle, then ACQUIRE) or park.
+  localparam int PARK_FAST = -1, PARK_SLOW = -2;
+  int expected[$];
+
+  task automatic follow_search(input int result, input string name);
+    foreach (expected[i]) begin
+      check(dut.state == SEARCH && dut.code == 8 * expected[i] && placed(8 * expected[i]) && !lock && !oor,
+            $sformatf("%s: probe %0d gave state %0d code %0d oor %b, expected c = %0d",
+                      name, i, dut.state, dut.code, oor, expected[i]));
+      repeat (3) begin
+        @(posedge ck_ctl) #2;
+        check(dut.state == SEARCH && dut.code == 8 * expected[i],
+              $sformatf("%s: probe %0d (c = %0d) not held four cycles", name, i, expected[i]));
+      end
+      @(posedge ck_ctl) #2;
+    end
+    if (result < 0) begin
+      check(dut.state == SEARCH && dut.code == ((result == PARK_FAST) ? 0 : 184) && oor
+            && oor_fast == (result == PARK_FAST) && !lock,
+            $sformatf("%s: park gave state %0d code %0d oor %b oor_fast %b lock %b",
+                      name, dut.state, dut.code, oor, oor_fast, lock));
+    end else begin
+      check(dut.state == SEARCH && dut.code == 8 * result && placed(8 * result) && !oor,
+            $sformatf("%s: result state %0d code %0d, expected c = %0d", name, dut.state, dut.code, result));
+      @(posedge ck_ctl) #2;
+      check(dut.state == ACQUIRE && dut.code == 8 * result && dut.reference == 8 * result,
+            $sformatf("%s: after the settle cycle state %0d code %0d reference %0d",
+                      name, dut.state, dut.code, dut.reference));
+    end
+  endtask
+
+  task automatic wait_state(input logic [2:0] wanted, input int limit, input string name);
+    int count = 0;
+    while (dut.state != wanted && count < limit) begin
+      @(posedge ck_ctl) #2;
+      count++;
+    end
+    check(dut.state == wanted, $sformatf("%s: state %0d after %0d cycles, expected %0d", name, dut.state, count, wanted));
+  endtask
+
+  task automatic wait_lock(input int limit, input string name);
+    int count = 0;
+    while (!lock && count < limit) begin
+      @(posedge ck_ctl) #2;
+      count++;
+    end
+    check(lock, $sformatf("%s: no lock after %0d cycles (state %0d code %0d)", name, count, dut.state, dut.code));
+  endtask
+
+  // the code must stay on the two codes around the lock point, locked and in TRACK
+  task automatic hold_lock(input int low_code, input int count, input string name);
+    int lowest = 255, highest = 0, bad = 0;
+    repeat (count) begin
+      @(posedge ck_ctl) #2;
+      lowest = (dut.code < lowest) ? dut.code : lowest;
+      highest = (dut.code > highest) ? dut.code : highest;
+      if (!(lock && !lol && !oor && dut.state == TRACK)) bad++;
+    end
+    check(bad == 0, $sformatf("%s: %0d cycles out of locked TRACK", name, bad));
+    check(lowest >= low_code && highest <= low_code + 1,
+          $sformatf("%s: held %0d to %0d, expected %0d to %0d", name, lowest, highest, low_code, low_code + 1));
+  endtask
+
+  // reset with standby low: two synchroniser cycles, 8 STARTUP cycles, then SEARCH
+  task automatic cold_start(input int result, input string name);
+    int startup = 0;
+    standby = 1'b0;
+    rst_n = 1'b0;
+    cycles(3);
+    #300 rst_n = 1'b1;
+    wait (dut.reset_n);
+    #2;
+    // en follows one edge after the reset synchroniser lets go
+    while (dut.state == STARTUP && startup < 20) begin
+      if (startup > 0) check(en, $sformatf("%s: en low in STARTUP", name));
+      @(posedge ck_ctl) #2;
+      startup++;
+    end
+    check(startup == 8 && dut.state == SEARCH, $sformatf("%s: STARTUP took %0d cycles", name, startup));
+    follow_search(result, name);
+  endtask
+
+  // wake with the plant moved in standby; the rule must fire exactly at 24 steps, or never
+  task automatic wake_after_change(input bit rearm, input string name);
+    int distance, locked_code;
+    locked_code = dut.code;
+    standby = 1'b1;
+    cycles(4);
+    check(!lock && dut.state == STANDBY, $sformatf("%s: standby", name));
+    check(dut.reference >= locked_code - 1 && dut.reference <= locked_code + 1,
+          $sformatf("%s: reference %0d for locked code %0d", name, dut.reference, locked_code));
+    standby = 1'b0;
+    wait (dut.state == WAKE);
+    #2;
+    for (int cycle = 0; cycle < 120 && dut.state != SEARCH && !lock; cycle++) begin
+      distance = (dut.code > dut.reference) ? dut.code - dut.reference : dut.reference - dut.code;
+      @(posedge ck_ctl) #2;
+      check((dut.state == SEARCH) == (distance >= 24),
+            $sformatf("%s: state %0d one cycle after code %0d with reference %0d", name, dut.state, dut.code, dut.reference));
+    end
+    if (rearm) check(dut.state == SEARCH, $sformatf("%s: no SEARCH after the wake (code %0d)", name, dut.code));
+    else check(dut.state != SEARCH && lock, $sformatf("%s: state %0d lock %b after the wake", name, dut.state, lock));
+  endtask
+
   logic [7:0] value;
-  int coarse, settle, reversals, first_lock, last_dir, dir, code_min, code_max, previous;
+  int coarse, settle, reversals, first_lock, last_dir, dir, code_min, code_max, previous, blocked;
 
   initial begin
     // RESET INTO STANDBY
@@ -146,6 +277,7 @@ module tb_ctrl;
     cycles(2);
     read(4'hB, value);
     check(state_of(value) == STANDBY && !en && !lock, $sformatf("after reset with standby: status %b en %b", value, en));
+    read(4'h1, value); check(value == 8'd32, $sformatf("wake_count reset value %0d", value));
 
     // CLAMPS
     write(4'h0, 8'd1);   read(4'h0, value); check(value == 8'd2, $sformatf("N_bw 1 read %0d", value));
@@ -157,7 +289,6 @@ module tb_ctrl;
     write(4'h3, 8'd184); read(4'h3, value); check(value == 8'd184, $sformatf("preset 184 read %0d", value));
     write(4'h2, 8'd0);   read(4'h2, value); check(value == 8'd1, $sformatf("lol count 0 read %0d", value));
     write(4'h2, 8'd8);
-    read(4'h1, value); check(value == 8'd16, $sformatf("wake_count default %0d", value));
 
     // CODE MAPPING THROUGH PRESET LOADS
     for (int code = 0; code <= 184; code++) begin
@@ -165,7 +296,7 @@ module tb_ctrl;
       write(4'h3, 8'(code));
       write(4'h4, 8'h01);
       cycles(1);
-      check(dut.code == code, $sformatf("LOAD %0d gave %0d", code, dut.code));
+      check(dut.code == code && dut.reference == code, $sformatf("LOAD %0d gave %0d", code, dut.code));
       check(tap_e == ((coarse % 2 == 0) ? coarse : (coarse == 23 ? 22 : coarse + 1)), $sformatf("code %0d: chain E on %0d", code, tap_e));
       check(tap_o == ((coarse % 2 == 1) ? coarse : coarse + 1), $sformatf("code %0d: chain O on %0d", code, tap_o));
       check(wsel == weights(code), $sformatf("code %0d: wsel %b", code, wsel));
@@ -176,43 +307,10 @@ module tb_ctrl;
       end
     end
 
-    // FULL SWEEP UP IN ACQUIRE
-    forced_lead = 1'b1;
-    reset(1'b0);
-    moves = 0;
-    wait (dut.state == ACQUIRE);
-    check(dut.code == 0 && en, "ACQUIRE did not start from code 0 with en high");
-    fork : sweep_up
-      wait (dut.code == 184);
-      begin cycles(400); check(0, "sweep up did not reach 184"); end
-    join_any
-    disable sweep_up;
-    cycles(3);
-    check(dut.code == 184 && oor, $sformatf("top end: code %0d oor %b", dut.code, oor));
-    check(moves == 22, $sformatf("sweep up moved chains %0d times, not 22", moves));
-    check(dut.state == ACQUIRE, "left ACQUIRE without a reversal");
-
-    // SWEEP DOWN IN TRACK, WITH LOL
-    moves = 0;
-    decide(1'b0);
-    cycles(1);
-    check(dut.state == TRACK && !oor, $sformatf("first reversal gave state %0d oor %b", dut.state, oor));
-    cycles(8 * 4 + 2);
-    check(lol && !lock, $sformatf("8 corrections down: lol %b lock %b", lol, lock));
-    fork : sweep_down
-      wait (dut.code == 0);
-      begin cycles(1200); check(0, "sweep down did not reach 0"); end
-    join_any
-    disable sweep_down;
-    cycles(8);
-    check(dut.code == 0 && oor, $sformatf("bottom end: code %0d oor %b", dut.code, oor));
-    check(moves == 22, $sformatf("sweep down moved chains %0d times, not 22", moves));
-
     // REVERSALS AT A COARSE BOUNDARY
-    standby = 1'b1;
-    cycles(4);
     write(4'h3, 8'd23);
     write(4'h4, 8'h01);
+    plant_mode = 0;
     forced_lead = 1'b1;
     standby = 1'b0;
     fork : to_boundary
@@ -238,7 +336,6 @@ module tb_ctrl;
     check(dut.code == 23 && tap_e == 2, $sformatf("step after move down: code %0d E %0d", dut.code, tap_e));
 
     // LOAD IGNORED WITH EN HIGH
-    value = dut.code;
     write(4'h3, 8'd100);
     write(4'h4, 8'h01);
     cycles(2);
@@ -251,7 +348,8 @@ module tb_ctrl;
     write(4'h3, 8'd18);
     write(4'h4, 8'h01);
     cycles(1);
-    use_plant = 1'b1;
+    plant_mode = 1;
+    target_x2 = 53;
     @(negedge ck_ctl) standby = 1'b0;
     wait (en);
     @(posedge ck_ctl) #2;
@@ -267,7 +365,8 @@ module tb_ctrl;
     code_min = 255;
     code_max = 0;
     previous = 18;
-    for (int cycle = 0; cycle < 16; cycle++) begin
+    for (int cycle = 0; cycle < 32; cycle++) begin
+      check(dut.state == WAKE, $sformatf("left WAKE after %0d of 32 corrections", cycle));
       dir = int'(dut.code) - previous;
       if (dir != 0 && last_dir != 0 && dir != last_dir) reversals++;
       if (dir != 0) last_dir = dir;
@@ -292,15 +391,7 @@ module tb_ctrl;
     check(dut.state == TRACK, $sformatf("state %0d after wake_count corrections", dut.state));
 
     // TRACK HOLDS
-    code_min = 255;
-    code_max = 0;
-    for (int cycle = 0; cycle < 200; cycle++) begin
-      code_min = (dut.code < code_min) ? dut.code : code_min;
-      code_max = (dut.code > code_max) ? dut.code : code_max;
-      check(lock && !lol, $sformatf("TRACK lost lock at cycle %0d", cycle));
-      @(posedge ck_ctl) #2;
-    end
-    check(code_min >= 26 && code_max <= 27, $sformatf("TRACK wandered from %0d to %0d", code_min, code_max));
+    hold_lock(26, 200, "track after wake");
 
     // STOPPED INPUT CLOCK
     ck_alive = 1'b0;
@@ -309,22 +400,237 @@ module tb_ctrl;
     ck_alive = 1'b1;
     cycles(3);
     check(dut.state == WAKE && !lock, $sformatf("after ck_alive returned: state %0d lock %b", dut.state, lock));
-    cycles(24);
+    cycles(40);
     check(dut.state == TRACK && lock, $sformatf("after the wake on clock return: state %0d lock %b", dut.state, lock));
 
-    // HOST SEARCH REQUEST
+    // HOST SEARCH FROM TRACK
     write(4'h4, 8'h02);
-    cycles(1);
-    check(dut.state == ACQUIRE && !lock, $sformatf("SEARCH request gave state %0d lock %b", dut.state, lock));
-    cycles(12);
-    check(dut.state == TRACK && dut.code >= 26 && dut.code <= 27, $sformatf("after SEARCH: state %0d code %0d", dut.state, dut.code));
-    cycles(8 * 4);
-    check(lock, "no lock after the second reversal from ACQUIRE");
+    expected = '{0, 1, 3, 7, 5, 4};
+    follow_search(3, "search command in TRACK");
+    wait_lock(40, "search command in TRACK");
+    hold_lock(26, 100, "search command in TRACK");
 
-    // LOSS OF LOCK ON A LARGE DRIFT
-    target_x2 = 2 * 60;
-    cycles(4 * 9 + 4);
-    check(lol && !lock, $sformatf("drift of 33 steps: lol %b lock %b", lol, lock));
+    // MAJORITY OF THREE
+    // One flipped sample, or the discarded settle sample with one more, changes
+    // nothing. Two flipped votes turn every probe, so probe 0 reads "too long".
+    for (int mask = 1; mask < 16; mask++) begin
+      bit outvoted;
+      outvoted = $countones(mask[3:1]) >= 2;
+      flip_mask = 4'(mask);
+      write(4'h4, 8'h02);
+      if (outvoted) begin
+        expected = '{0};
+        follow_search(PARK_FAST, $sformatf("flip mask %b", flip_mask));
+        flip_mask = 4'b0000;
+        write(4'h4, 8'h02);
+      end
+      expected = '{0, 1, 3, 7, 5, 4};
+      follow_search(3, $sformatf("flip mask %b", flip_mask));
+      flip_mask = 4'b0000;
+      wait_lock(40, $sformatf("flip mask %b", mask));
+    end
+
+    // LOL RESTARTS SEARCH
+    target_x2 = 2 * 60 + 1;
+    wait_state(SEARCH, 60, "lol");
+    check(lol && !lock, $sformatf("lol %b lock %b on entering SEARCH", lol, lock));
+    check(dut.code == 0, "lol search did not start from c = 0");
+    expected = '{0, 1, 3, 7, 15, 11, 9, 8};
+    follow_search(7, "lol");
+    check(!lol, "lol still set in ACQUIRE");
+    wait_lock(40, "after lol");
+    hold_lock(60, 100, "after lol");
+
+    // COLD STARTS AT KNOWN LOCK POINTS
+    target_x2 = 9;
+    expected = '{0, 1};
+    cold_start(0, "lock point 4.5");
+    wait_lock(40, "lock point 4.5");
+    hold_lock(4, 60, "lock point 4.5");
+
+    target_x2 = 17;
+    expected = '{0, 1, 3, 2};
+    cold_start(1, "lock point 8.5");
+    wait_lock(40, "lock point 8.5");
+    hold_lock(8, 60, "lock point 8.5");
+
+    target_x2 = 53;
+    expected = '{0, 1, 3, 7, 5, 4};
+    cold_start(3, "lock point 26.5");
+    wait_lock(40, "lock point 26.5");
+    hold_lock(26, 60, "lock point 26.5");
+
+    target_x2 = 201;
+    expected = '{0, 1, 3, 7, 15, 11, 13, 12};
+    cold_start(12, "lock point 100.5");
+    wait_lock(40, "lock point 100.5");
+    hold_lock(100, 60, "lock point 100.5");
+
+    target_x2 = 361;
+    expected = '{0, 1, 3, 7, 15, 23, 19, 21, 22};
+    cold_start(22, "lock point 180.5");
+    wait_lock(40, "lock point 180.5");
+    hold_lock(180, 60, "lock point 180.5");
+
+    target_x2 = 367;
+    expected = '{0, 1, 3, 7, 15, 23, 19, 21, 22};
+    cold_start(22, "lock point 183.5");
+    wait_lock(40, "lock point 183.5");
+    hold_lock(183, 60, "lock point 183.5");
+
+    // OUT OF RANGE, FAST: PARKED AT 0 UNTIL THE SEARCH COMMAND
+    target_x2 = -1;
+    expected = '{0};
+    cold_start(PARK_FAST, "too fast");
+    // the rate comes back in range, but the park holds until the command
+    target_x2 = 53;
+    blocked = 0;
+    repeat (100) begin
+      @(posedge ck_ctl) #2;
+      if (!(dut.state == SEARCH && dut.code == 0 && oor && oor_fast && !lock && placed(0))) blocked++;
+    end
+    check(blocked == 0, $sformatf("fast park left in %0d of 100 cycles", blocked));
+    read(4'hB, value);
+    check(value == {1'b0, 1'b1, SEARCH, 1'b1, 1'b0, 1'b0}, $sformatf("parked fast: status %b", value));
+    target_x2 = -1;
+    write(4'h4, 8'h02);
+    follow_search(PARK_FAST, "search command, still too fast");
+    target_x2 = 53;
+    write(4'h4, 8'h02);
+    expected = '{0, 1, 3, 7, 5, 4};
+    follow_search(3, "search command after the fast park");
+    wait_lock(40, "search command after the fast park");
+    hold_lock(26, 60, "search command after the fast park");
+
+    // OUT OF RANGE, SLOW: PARKED AT 184, LEFT BY STANDBY
+    target_x2 = 400;
+    expected = '{0, 1, 3, 7, 15, 23};
+    cold_start(PARK_SLOW, "too slow");
+    cycles(100);
+    check(dut.state == SEARCH && dut.code == 184 && oor && !oor_fast && !lock, "slow park did not hold");
+    read(4'hB, value);
+    check(value == {1'b0, 1'b0, SEARCH, 1'b1, 1'b0, 1'b0}, $sformatf("parked slow: status %b", value));
+    standby = 1'b1;
+    cycles(4);
+    check(dut.state == STANDBY && !en, "standby from the slow park");
+    standby = 1'b0;
+    // the wake from 184 is blocked, and lol in TRACK searches and parks again
+    wait_state(WAKE, 8, "wake from the slow park");
+    wait_state(SEARCH, 120, "still too slow after the wake");
+    check(lol && oor == 1'b0, "lol search from 184");
+    follow_search(PARK_SLOW, "still too slow after the wake");
+
+    // HOST SEARCH FROM WAKE
+    target_x2 = 53;
+    standby = 1'b1;
+    cycles(4);
+    write(4'h3, 8'd100);
+    write(4'h4, 8'h01);
+    standby = 1'b0;
+    wait_state(WAKE, 8, "search command in WAKE");
+    cycles(4);
+    check(dut.state == WAKE && dut.code < 100, $sformatf("wake from 100: state %0d code %0d", dut.state, dut.code));
+    write(4'h4, 8'h02);
+    expected = '{0, 1, 3, 7, 5, 4};
+    follow_search(3, "search command in WAKE");
+    wait_lock(40, "search command in WAKE");
+    hold_lock(26, 60, "search command in WAKE");
+
+    // RATE CHANGES AND DRIFT IN STANDBY, PERIODIC DETECTOR
+    // TT-like line: 30.5 ps plus 1.138 ps a step. Locked at 1.6 GHz, then the rate
+    // goes to 3.2 GHz with 2D just past T, where the detector reads "too short"
+    // and the wake walks up towards 270 degrees until the rule searches.
+    plant_mode = 2;
+    period_fs = 625000;
+    dmin_fs = 30500;
+    expected = '{0, 1, 3, 7, 15, 11, 13, 14};
+    cold_start(13, "1.6 GHz");
+    wait_lock(40, "1.6 GHz");
+    hold_lock(110, 60, "1.6 GHz");
+
+    period_fs = 312500;
+    dmin_fs = 31500;
+    wake_after_change(1'b1, "1.6 to 3.2 GHz");
+    expected = '{0, 1, 3, 7, 5, 6};
+    follow_search(5, "1.6 to 3.2 GHz");
+    wait_lock(40, "1.6 to 3.2 GHz");
+    hold_lock(40, 200, "1.6 to 3.2 GHz");
+
+    // a 40 C drift of 10 steps relocks in WAKE with no search
+    dmin_fs = 31500 - 10 * 1138;
+    wake_after_change(1'b0, "drift of 10 steps");
+    wait_state(TRACK, 40, "drift of 10 steps");
+    hold_lock(50, 200, "drift of 10 steps");
+
+    period_fs = 625000;
+    wake_after_change(1'b1, "3.2 to 1.6 GHz");
+    expected = '{0, 1, 3, 7, 15, 11, 13, 14};
+    follow_search(14, "3.2 to 1.6 GHz");
+    wait_lock(40, "3.2 to 1.6 GHz");
+    hold_lock(119, 300, "3.2 to 1.6 GHz");
+
+    // TRACKING SWEEP OVER THE WHOLE RANGE
+    // A lock point that moves one step every 16 cycles is tracked in lock from
+    // one end to the other, with one lazy chain move at each boundary.
+    plant_mode = 1;
+    target_x2 = 9;
+    expected = '{0, 1};
+    cold_start(0, "sweep start");
+    wait_lock(40, "sweep start");
+    cycles(40);
+    moves = 0;
+    blocked = 0;
+    for (int lock_point = 5; lock_point <= 183; lock_point++) begin
+      target_x2 = 2 * lock_point + 1;
+      repeat (16) begin
+        @(posedge ck_ctl) #2;
+        if (!(lock && dut.state == TRACK)) blocked++;
+      end
+    end
+    cycles(16);
+    check(blocked == 0 && dut.code >= 183, $sformatf("sweep up: %0d cycles out of lock, code %0d", blocked, dut.code));
+    check(moves == 22, $sformatf("sweep up moved chains %0d times, not 22", moves));
+
+    // past the top: blocked corrections raise oor, then lol searches and parks
+    target_x2 = 400;
+    wait_state(SEARCH, 60, "past the top");
+    check(lol && !lock, "past the top: no lol");
+    expected = '{0, 1, 3, 7, 15, 23};
+    follow_search(PARK_SLOW, "past the top");
+
+    target_x2 = 367;
+    write(4'h4, 8'h02);
+    expected = '{0, 1, 3, 7, 15, 23, 19, 21, 22};
+    follow_search(22, "sweep down start");
+    wait_lock(40, "sweep down start");
+    cycles(40);
+    moves = 0;
+    blocked = 0;
+    for (int lock_point = 182; lock_point >= 4; lock_point--) begin
+      target_x2 = 2 * lock_point + 1;
+      repeat (16) begin
+        @(posedge ck_ctl) #2;
+        if (!(lock && dut.state == TRACK)) blocked++;
+      end
+    end
+    cycles(16);
+    check(blocked == 0 && dut.code <= 5, $sformatf("sweep down: %0d cycles out of lock, code %0d", blocked, dut.code));
+    check(moves == 22, $sformatf("sweep down moved chains %0d times, not 22", moves));
+
+    // past the bottom
+    target_x2 = -1;
+    fork : to_bottom
+      begin
+        wait (dut.code == 0 && oor);
+        #2;
+        check(oor_fast && dut.state == TRACK, $sformatf("blocked at 0: oor_fast %b state %0d", oor_fast, dut.state));
+      end
+      begin cycles(100); check(0, "the bottom end was not reached"); end
+    join_any
+    disable to_bottom;
+    wait_state(SEARCH, 60, "past the bottom");
+    expected = '{0};
+    follow_search(PARK_FAST, "past the bottom");
 
     $display("checks = %0d", checks);
     $display("errors = %0d", errors);
@@ -334,7 +640,7 @@ module tb_ctrl;
   end
 
   initial begin
-    #(PERIOD * 20000);
+    #(PERIOD * 100000);
     $display("FAIL timeout");
     $finish;
   end

@@ -9,7 +9,7 @@ module tb_reset;
   logic [7:0]  reg_wdata = 8'h00;
   logic [7:0]  reg_rdata, wsel;
   logic [11:0] sel_e, sel_o;
-  logic        en, lock, lol, oor;
+  logic        en, lock, lol, oor, oor_fast;
   int          checks = 0, unknowns = 0;
 
   qdll_ctrl dut (.*);
@@ -20,11 +20,11 @@ module tb_reset;
   // reduction, which is X when any bit is X or Z, is used instead.
   task automatic check_outputs(input string when);
     checks++;
-    if ((^{reg_rdata, sel_e, sel_o, wsel, en, lock, lol, oor}) === 1'bx) begin
+    if ((^{reg_rdata, sel_e, sel_o, wsel, en, lock, lol, oor, oor_fast}) === 1'bx) begin
       unknowns++;
       if (unknowns <= 10)
-        $display("FAIL unknown output %s at %0t: rdata=%b sel_e=%b sel_o=%b wsel=%b en=%b lock=%b lol=%b oor=%b",
-                 when, $time, reg_rdata, sel_e, sel_o, wsel, en, lock, lol, oor);
+        $display("FAIL unknown output %s at %0t: rdata=%b sel_e=%b sel_o=%b wsel=%b en=%b lock=%b lol=%b oor=%b oor_fast=%b",
+                 when, $time, reg_rdata, sel_e, sel_o, wsel, en, lock, lol, oor, oor_fast);
     end
   endtask
 

@@ -6,23 +6,83 @@ data is registered, so it is valid one `ck_ctl` cycle after `reg_addr` is set.
 | addr | name | access | bits | reset | notes |
 |---|---|---|---|---|---|
 | 0x0 | N_bw | R/W | [3:0] | 4 | writes below 2 read back 2, above 15 read back 15 |
-| 0x1 | wake_count | R/W | [7:0] | 16 | every-cycle corrections after a wake |
+| 0x1 | wake_count | R/W | [7:0] | 32 | correction cycles after a wake |
 | 0x2 | lol count | R/W | [3:0] | 8 | corrections in one direction that raise `lol`, clamped to 1 to 15 |
 | 0x3 | preset code | R/W | [7:0] | 0 | clamped to 184 |
-| 0x4 | command | W | [0] LOAD, [1] SEARCH | | LOAD acts only while `en` is low, and the next wake starts from the preset code. SEARCH is ignored in STANDBY and STARTUP. Reads 0. |
+| 0x4 | command | W | [0] LOAD, [1] SEARCH | | LOAD acts only while `en` is low, and the next wake starts from the preset code. SEARCH starts a new search from ACQUIRE, TRACK, WAKE or SEARCH, and is ignored in STANDBY and STARTUP. Reads 0. |
 | 0x8 | code k | R | [7:0] | 0 | |
 | 0x9 | chain E tap | R | [7:0] | 0 | even, 0 to 22 |
 | 0xA | chain O tap | R | [7:0] | 1 | odd, 1 to 23 |
-| 0xB | status | R | [5:3] state, [2] oor, [1] lol, [0] lock | 0 | state 0 STARTUP, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 STANDBY, 5 WAKE |
+| 0xB | status | R | [6] oor_fast, [5:3] state, [2] oor, [1] lol, [0] lock | 0 | state 0 STARTUP, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 STANDBY, 5 WAKE |
 | 0xC | wsel | R | [7:0] | 0 | |
+
+`oor_fast` is also a port of `qdll_ctrl`. It is meaningful only while `oor` is set: 1
+when the input is too fast for code 0, 0 when it is too slow for code 184. The d_cosim
+wrapper leaves it unconnected, so the co-simulated controller keeps its port vectors.
+
+## Sequence timing
+
+`lead` is sampled on the falling edge of `ck_ctl` and taken on the next rising edge,
+where every decision is made and every code change is registered. The lines see a new
+code one cycle before the read-back register at 0x8 shows it. Counts below are
+controller cycles, with input cycles (four to a controller cycle) in parentheses.
+
+| state | length | notes |
+|---|---|---|
+| reset synchroniser | 2 (8) | `en` rises one cycle after it lets go |
+| STARTUP | 8 (32) | lines enabled, codes held |
+| SEARCH, each probe | 4 (16) | 1 settle cycle, then 3 samples voted by majority |
+| SEARCH, result | 1 (4) | the result is placed and settles, then ACQUIRE |
+| SEARCH, whole | 4p + 1 to a result, 4p to a park, at most 37 (148) | p = 2 to 9 probes for a result, 1 or 6 for a park |
+| ACQUIRE | 1 (4) a correction | until the first reversal |
+| TRACK | N_bw (4·N_bw) a correction, 4 (16) by default | |
+| WAKE | 2 (8) flush, then wake_count (4·wake_count), 32 (128) by default | then TRACK |
+
+A step that needs a chain move waits one cycle: the idle chain shifts first and the
+step follows at the next edge. ACQUIRE and WAKE take their next decision after it, and
+in WAKE that cycle counts towards wake_count. TRACK keeps its N_bw cadence.
+
+## Search
+
+SEARCH works on coarse codes with f = 0. It probes c = 0, then c = 1, 3, 7, 15 and 23
+until the first probe that reads "too long", and then bisects the last interval down to
+adjacent taps. The result is the longest code that read "too short". Every probe places
+both chains as a preset load does, with the code's own tap on one chain and the idle
+chain on the neighbouring tap. Nothing is locked during a search, and the settle cycle
+absorbs the move.
+
+- c = 0 reading "too long" parks the code at 0 with `oor` and `oor_fast` set.
+- c = 23 reading "too short" parks the code at 184 with `oor` set and `oor_fast` low.
+- A parked search reads back as state SEARCH with `oor` set, and holds its code with
+  `lock` low even after the rate comes back in range. It is left by the SEARCH command,
+  by reset, by standby, or by a stopped input clock (which restarts STARTUP and then a
+  search).
+- A wake from a parked code is an ordinary wake. If the rate is back in range, the code
+  walks until the rearm rule below starts a search. If it is still out of range, the
+  corrections are blocked, and TRACK's `lol` starts a search that parks again.
+
+## Lock, loss of lock and rearm
+
+- `lock` is set at the second reversal after ACQUIRE or WAKE begins, and cleared by
+  standby, a stopped clock, `lol` and any entry to SEARCH.
+- In TRACK, a run of corrections in one direction as long as the lol count raises `lol`,
+  clears `lock` and starts a search. `lol` stays set through that search and clears on
+  entry to ACQUIRE or WAKE.
+- A reference code is loaded with k on every cycle that `lock` is set, at the end of
+  every search (result or park) and at every preset load.
+- In ACQUIRE, TRACK or WAKE with `lock` low, the controller starts a search once k is 24
+  steps (3 coarse steps) or more from the reference. The reference moves with the locked
+  code, so a 40 °C drift (under 12 steps) relocks in WAKE, while a rate change in
+  standby, which walks towards 270°, searches again and relocks at 90°.
 
 ## Behaviour where the plan is silent
 
-- `oor` is set when a correction is blocked at code 0 or 184, and clears at the next
-  step taken.
+- `oor` is also set when a correction is blocked at code 0 (with `oor_fast`) or at 184
+  (without). It clears at the next step taken and on entry to SEARCH.
+- ACQUIRE has no `lol`. If the rate leaves the range during ACQUIRE, its corrections are
+  blocked at one end, and it stays there with `oor` set until the SEARCH command.
 - `lock` is gated by `ck_alive`.
 - A clock stop, caught by an asynchronous set, sends ACQUIRE, TRACK and WAKE to WAKE, and
   STARTUP or SEARCH back to STARTUP.
 - `standby` passes through a two-flop synchroniser.
-- SEARCH is not built. The state hands straight to ACQUIRE from the current code, and
-  `lol` only raises its flag.
+- A SEARCH command during a search restarts it from c = 0.
