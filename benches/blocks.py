@@ -21,9 +21,6 @@ WORKERS = 2
 
 PRESET_FALL = 30e-12            # the clock source starts high and falls here
 FIRST_EDGE = 150e-12            # source time of the first detector clock edge
-FLIP_SPAN = 8e-12               # data lead at the source, both ends of the search
-FLIP_STEPS = 20
-TAU_OFFSETS = (300e-15, 100e-15, 30e-15, 10e-15)
 CLEAN = 0.1                     # share of vdd a settled output may sit off its rail
 
 DIVIDER_CYCLES = 20
@@ -313,37 +310,6 @@ def flip_search(decide, low, high, steps):
     return low, high, results[low], results[high]
 
 
-def detector_search(setup):
-    count = iter(range(FLIP_STEPS + 2))
-
-    def decide(lead):
-        return detector_run(setup, lead, f"pd{next(count):02d}")
-
-    return flip_search(decide, -FLIP_SPAN, FLIP_SPAN, FLIP_STEPS)
-
-
-def detector_tau(setup, pool, low, high):
-    """Each side is measured from its own edge of the bracket, because the copy that
-    holds 0 flips at HIGH and the copy that holds 1 flips at LOW."""
-    leads = [(sign, offset) for sign in (1, -1) for offset in TAU_OFFSETS]
-    names = [f"tau_{'lead' if sign > 0 else 'lag'}{index}" for sign in (1, -1) for index in range(len(TAU_OFFSETS))]
-    runs = list(pool.map(lambda lead, name: detector_run(setup, (high if lead[0] > 0 else low) + lead[0] * lead[1], name),
-                         leads, names))
-    figures = {}
-    for sign, settled, side in ((1, 1, "lead"), (-1, 0, "lag")):
-        offsets, delays = [], []
-        for (lead_sign, offset), result in zip(leads, runs):
-            if lead_sign != sign:
-                continue
-            if settled not in result["resolve"]:
-                raise SimulationError(f"no clean {side} decision {offset * 1e15:g} fs from the flip")
-            offsets.append(offset)
-            delays.append(result["resolve"][settled])
-        figures[f"pd_tau_{side}_ps"] = regeneration_tau(offsets, delays) * 1e12
-    figures["pd_tau_ps"] = max(figures["pd_tau_lead_ps"], figures["pd_tau_lag_ps"])
-    return figures
-
-
 # DIVIDER
 # Four copies start from the four states of the Johnson pair.
 
@@ -377,22 +343,14 @@ def main():
     setup = corner()
     figures = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        search = pool.submit(detector_search, setup)
-
-        figures.update(delay_match(setup))
+        match = pool.submit(delay_match, setup)
         ratio, lag = divider(setup, FAST_PERIOD, "div_fast")
         figures["div4_ratio"] = ratio
         figures["div4_out_after_ck0_fall_ps"] = lag * 1e12
         ratio, _ = divider(setup, SLOW_PERIOD, "div_slow")
         figures["div4_ratio_1g6"] = ratio
         figures["div4_ok_1g6"] = int(abs(ratio - 4) < 0.01)
-
-        # Both chains shift rigidly with the source, so the span at the source is the span at the pins.
-        low, high, at_low, at_high = search.result()
-        figures["pd_offset_ps"] = (at_low["offset"] + at_high["offset"]) / 2 * 1e12
-        figures["pd_offset_ck_ps"] = (at_low["offset_ck"] + at_high["offset_ck"]) / 2 * 1e12
-        figures["pd_window_ps"] = (high - low) * 1e12
-        figures.update(detector_tau(setup, pool, low, high))
+        figures.update(match.result())
 
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

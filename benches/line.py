@@ -141,7 +141,7 @@ def deck(setup, clock, changes, stop, name):
         "Xout ck90 ck_out VDD VSS outbuf",
         "Cload ck_out VSS {20f*cscale}",
         "",
-        ".options method=trap reltol=1e-4",
+        ".options method=trap reltol=1e-4 klu",
         f".tran 1p {stop:.6e}",
         ".control",
         "run",

@@ -7,12 +7,14 @@ X0 ck ckb VDD VSS inv_s4          $ the only gate of div4 that loads ck0
 * JOHNSON PAIR
 * Two inverting flops plus one inverter make three inversions around the ring.
 * All four states lie on the one count cycle, so any power-up state divides.
-XFA b ckb a VDD VSS tspc_s2
-X1 a an VDD VSS inv_s4
-XFB an ckb b VDD VSS tspc_s2
+* The flops are static because TSPC nodes leaked through the 312 ps half cycle
+* at 1.6 GHz, FF, 125 C and 0.665 V.
+XFA b ckb a VDD VSS msff_s1
+X1 a an VDD VSS inv_s1
+XFB an ckb b VDD VSS msff_s1
 
 * OUTPUT
-X2 a out VDD VSS inv_s4          $ keeps the kit buffer off the dynamic node a
+X2 a out VDD VSS inv_s4
 
 * WIRES
 C0 ckb VSS {cwire*cscale}

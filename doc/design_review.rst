@@ -131,3 +131,87 @@ Second review
        term of the budget.
      - ``line`` bench (``rise_fall_skew_ps``); ``loop`` bench quarter error on both
        edges.
+
+Review of the first loop
+------------------------
+
+The first loop was reviewed against its own runs and waveforms. Each item below was
+repaired in the design or its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - div4 divides by 3 at 1.6 GHz at FF, 125 °C and 0.665 V, a crossing inside the
+       specification's ranges. Its slvt dynamic nodes leak through the 312 ps half
+       cycle.
+     - serious
+     - The divider was mended (see ``doc/failures.md``).
+     - ``div4`` bench, ratio exactly 4 at 1.6 and 3.2 GHz at every corner and at
+       −40 and 125 °C with 0.665 and 0.735 V (rows ``div4_ratio`` and
+       ``div4_ratio_crossings``).
+   * - ``locked`` rested on the phase alone, and the run ended four controller cycles
+       into TRACK with ``lock`` high for about 4 ns. Every dither figure was WAKE's.
+     - minor
+     - ``locked`` also needs the controller's ``lock`` high through the whole hold
+       window, and the run goes on into TRACK for at least two of its limit-cycle
+       periods. The bench sets ``wake_count`` and N_bw through the register port and
+       prints what it set.
+     - ``loop`` bench (``locked``, ``dither_wake_pp_ps``, ``dither_track_pp_ps``).
+   * - The ``blocks`` bench's detector figures were taken before the dummy changed,
+       and no row read them.
+     - minor
+     - The ``blocks`` bench was dropped. The ``model`` bench measures the detector's
+       offset, window and latch time constant on the final netlist and feeds them to
+       the model.
+     - ``model`` bench.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - The rearm rule's reference never moved. At TT, locked at 3.2 GHz near k = 41,
+       a rate change to 1.6 GHz in standby sends WAKE up until the rule starts SEARCH
+       at k = 65. The search ends at k = 104, 63 steps from the reference, and since
+       ACQUIRE runs without ``lock`` the rule fires again at once, so ``lock`` is
+       never set.
+     - serious
+     - The reference code is loaded with k while ``lock`` is set, at the end of every
+       SEARCH and at every preset load.
+     - ``logic`` bench rate-change cases in both directions with every corner's line
+       table, run through to ``lock`` at 90°; Icarus controller testbench.
+   * - 13
+     - The walk through every coarse boundary at the controller's cadence is about
+       250 ns of one line a corner, 111 to 312 CPU minutes, far over CI's budget.
+     - serious
+     - CI runs short decks from preset codes under KLU; the walk through every
+       boundary is the target ``make line-walk``.
+     - ``line`` bench CPU time a corner; the glitch row stays open until the short
+       walk lands.
+   * - 14
+     - With 16 WAKE corrections, a drift of 16 steps over two boundaries takes 136
+       input cycles to ``lock``.
+     - minor
+     - ``wake_count`` resets to 32. A drift of n steps over b boundaries then reaches
+       ``lock`` after 8 + 4·(n + 2 + b) input cycles, within 128 for n + b ≤ 28.
+     - ``model`` bench relock rows; ``logic`` bench drift case.
+   * - 15
+     - At 5 GHz the probe c = 0 reads "too short" at every corner, and 1.2 GHz locks
+       with the SS and TT tables, so those inputs are not out of range.
+     - minor
+     - The out-of-range cases use inputs beyond each table's reach, above 1/(4·Dmin)
+       and below 1/(4·Dmax).
+     - ``logic`` bench out-of-range cases, both ``oor_fast`` values.

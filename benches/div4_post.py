@@ -1,0 +1,103 @@
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from qdll.measure import crossings  # noqa: E402
+from qdll.spice import SimulationError, read_wrdata  # noqa: E402
+
+DATA = "div4.dat"
+STOP = 10.1e-9
+RATE_NAMES = ("3g2", "1g6")
+STATES = ("00", "01", "10", "11")
+COLUMNS = 2 * (1 + len(STATES)) + 1  # per rate ck0 and each copy's ck_ctl, then the power supply current
+MIN_PERIODS = 3  # output periods each copy must give
+MIN_INPUT_CYCLES = 15
+HYSTERESIS = 0.1  # share of vdd
+EXPECTED = 4
+
+
+# FIGURES FROM WAVEFORMS
+
+def cycle_counts(time, ck0, ck_ctl, vdd):
+    """Input cycles in each output period, counted as falling ck0 edges between
+    successive rising ck_ctl edges, and the lag of each ck_ctl rise after the last ck0 fall."""
+    falls = crossings(time, ck0, vdd / 2, "fall", HYSTERESIS * vdd)
+    if falls.size < MIN_INPUT_CYCLES:
+        raise SimulationError(f"ck0 fell {falls.size} times, {MIN_INPUT_CYCLES} or more expected")
+
+    # A flop moves only on a falling ck0 edge, so anything earlier is the start-up.
+    rises = crossings(time, ck_ctl, vdd / 2, "rise", HYSTERESIS * vdd)
+    rises = rises[rises > falls[0]]
+    if rises.size < MIN_PERIODS + 1:
+        raise SimulationError(f"ck_ctl rose {rises.size} times after ck0 started, so the divider stopped")
+    before = np.searchsorted(falls, rises)
+    return np.diff(before), rises - falls[before - 1]
+
+
+def worst_ratio(counts, expected=EXPECTED):
+    """The count that lies furthest from EXPECTED (the first of equals)."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise ValueError("no output periods")
+    return int(counts[np.argmax(np.abs(counts - expected))])
+
+
+def average_power(time, current, vdd, start, stop):
+    """Power drawn from a supply at VDD between START and STOP; ngspice gives a
+    source's current into its positive node, so delivered power is -vdd * i."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or stop <= start:
+        raise SimulationError("no samples in the power window")
+    t, i = time[inside], current[inside]
+    return -vdd * np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
+
+
+def figures(path, vdd):
+    time, signals = read_wrdata(path, stop=STOP)
+    if len(signals) != COLUMNS:
+        raise SimulationError(f"{path} holds {len(signals)} signals, {COLUMNS} expected")
+    result = {}
+    worst = []
+    for index, rate in enumerate(RATE_NAMES):
+        first = index * (1 + len(STATES))
+        ck0 = signals[first]
+        counts, lags = [], []
+        for offset, state in enumerate(STATES, start=1):
+            try:
+                count, lag = cycle_counts(time, ck0, signals[first + offset], vdd)
+            except SimulationError as error:
+                raise SimulationError(f"copy {rate} {state}: {error}") from None
+            counts += list(count)
+            lags += list(lag)
+            if index == 0 and state == "00":
+                rises = crossings(time, signals[first + offset], vdd / 2, "rise", HYSTERESIS * vdd)
+                power = average_power(time, signals[-1], vdd, rises[-1 - MIN_PERIODS], rises[-1])
+        result[f"ratio_{rate}"] = worst_ratio(counts)
+        result[f"lag_{rate}_ps"] = max(lags) * 1e12
+        worst.append(result[f"ratio_{rate}"])
+    result["ratio"] = worst_ratio(worst)
+    result["power_3g2_uw"] = power * 1e6
+    return result
+
+
+# MAIN
+
+def main():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        found = figures(folder / DATA, vdd)
+    except (KeyError, ValueError, SimulationError) as error:
+        print(f"div4_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

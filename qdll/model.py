@@ -1,0 +1,645 @@
+"""Phase-domain model of the loop: line table, periodic detector and the controller cycle by cycle."""
+
+import csv
+import dataclasses
+import pathlib
+
+import numpy as np
+
+from qdll import codes
+
+TOP = codes.TOP
+SLICES = codes.SLICES
+INPUT_CYCLES_PER_CONTROL = 4
+
+# RTL state encoding of rtl/qdll_ctrl.sv
+STATES = ("STARTUP", "SEARCH", "ACQUIRE", "TRACK", "STANDBY", "WAKE")
+STARTUP, SEARCH, ACQUIRE, TRACK, STANDBY, WAKE = STATES
+
+STARTUP_FLUSH = 7  # 8 cycles
+WAKE_FLUSH = 2
+REARM_STEPS = 24
+COARSE_MAX = 23
+PROBE_PHASES = 4  # one settle cycle, three samples
+
+# REGISTER MAP
+ADDR_NBW = 0x0
+ADDR_WAKE = 0x1
+ADDR_LOL = 0x2
+ADDR_PRESET = 0x3
+ADDR_COMMAND = 0x4
+COMMAND_LOAD = 0x01
+COMMAND_SEARCH = 0x02
+
+
+class ModelError(ValueError):
+    pass
+
+
+# LINE
+
+class Line:
+    """Delay D(k) of one line at code k = 8c + f, interpolated linearly between measured codes.
+
+    CODES must rise strictly from 0 to 184 and DELAYS (seconds) be finite and positive.
+    The measured table is usually the coarse codes (f = 0) plus fine tables around
+    the codes of interest, so D is exact at every measured code and linear between.
+    """
+
+    def __init__(self, table_codes, delays):
+        table_codes = np.asarray(table_codes)
+        delays = np.asarray(delays, dtype=float)
+        if table_codes.ndim != 1 or table_codes.shape != delays.shape or table_codes.size < 2:
+            raise ModelError("a line table needs one delay per code and at least two codes")
+        if not np.all(np.equal(np.mod(table_codes, 1), 0)):
+            raise ModelError("line codes must be whole numbers")
+        table_codes = table_codes.astype(int)
+        if np.any(np.diff(table_codes) <= 0):
+            raise ModelError("line codes must rise strictly")
+        if table_codes[0] != 0 or table_codes[-1] != TOP:
+            raise ModelError(f"a line table must span codes 0 to {TOP}, not {table_codes[0]} to {table_codes[-1]}")
+        if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+            raise ModelError("line delays must be finite and positive")
+        self.codes = table_codes
+        self.delays = delays
+
+    @classmethod
+    def from_table(cls, path, edge="fall"):
+        """Line from a delay table as the line bench writes it (line_delays.csv).
+
+        Columns run, code, rise_ps, fall_ps. Rows of a fine run replace those of the
+        coarse run at the same code, and two fine rows of one code are averaged.
+        """
+        if edge not in ("rise", "fall"):
+            raise ModelError(f"edge must be rise or fall, not {edge!r}")
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise ModelError(f"no line table {path}")
+        coarse, fine = {}, {}
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"run", "code", f"{edge}_ps"} <= set(reader.fieldnames):
+                raise ModelError(f"{path} lacks the columns run, code and {edge}_ps")
+            for number, row in enumerate(reader, start=2):
+                try:
+                    code = int(row["code"])
+                    delay = float(row[f"{edge}_ps"]) * 1e-12
+                except (TypeError, ValueError):
+                    raise ModelError(f"{path} line {number} is not a code and a delay: {row}") from None
+                (coarse if row["run"] == "coarse" else fine).setdefault(code, []).append(delay)
+        table = {code: float(np.mean(values)) for code, values in coarse.items()}
+        table.update({code: float(np.mean(values)) for code, values in fine.items()})
+        if not table:
+            raise ModelError(f"{path} holds no delays")
+        ordered = sorted(table)
+        return cls(ordered, [table[code] for code in ordered])
+
+    def delay(self, k):
+        """D(k) in seconds; K may be an array or fractional."""
+        k = np.asarray(k, dtype=float)
+        if np.any(k < 0) or np.any(k > TOP):
+            raise ModelError(f"code outside 0..{TOP}")
+        value = np.interp(k, self.codes, self.delays)
+        return float(value) if value.ndim == 0 else value
+
+    def coarse_step(self):
+        """Mean coarse step, D(184) - D(0) over 23 steps."""
+        return (self.delay(TOP) - self.delay(0)) / (TOP // SLICES)
+
+    def lock_code(self, period, offset=0.0):
+        """Fractional code at which 2·D(k) + offset first reaches T/2, or None outside the range."""
+        two_d = 2 * self.delay(np.arange(TOP + 1)) + offset
+        target = period / 2
+        above = np.flatnonzero(two_d >= target)
+        if two_d[0] >= target or above.size == 0:
+            return None
+        k = int(above[0])
+        return k - 1 + (target - two_d[k - 1]) / (two_d[k] - two_d[k - 1])
+
+    def scaled(self, table_codes, factors):
+        """This line with D(k) multiplied by a factor interpolated linearly over the codes given."""
+        table_codes = np.asarray(table_codes, dtype=float)
+        factors = np.asarray(factors, dtype=float)
+        if table_codes.shape != factors.shape or table_codes.size < 1 or np.any(np.diff(table_codes) <= 0):
+            raise ModelError("scale factors need rising codes, one factor each")
+        if not np.all(np.isfinite(factors)) or np.any(factors <= 0):
+            raise ModelError("scale factors must be finite and positive")
+        return Line(self.codes, self.delays * np.interp(self.codes, table_codes, factors))
+
+
+# DRIFT
+
+@dataclasses.dataclass(frozen=True)
+class Sensitivity:
+    """Relative change of D per kelvin and per volt, by code (linear in k between the codes given)."""
+    codes: tuple
+    per_kelvin: tuple
+    per_volt: tuple
+
+    def factors(self, temp_change=0.0, vdd_change=0.0):
+        return 1 + np.asarray(self.per_kelvin) * temp_change + np.asarray(self.per_volt) * vdd_change
+
+
+def sensitivity(table_codes, delays, delays_temp, temp_change, delays_low=None, delays_high=None, vdd_change=None):
+    """Sensitivity from delays at the corner, at a temperature TEMP_CHANGE away and, optionally,
+    at the supply VDD_CHANGE below and above the corner's, all at the same codes."""
+    delays = np.asarray(delays, dtype=float)
+    if np.any(delays <= 0) or not np.all(np.isfinite(delays)) or temp_change == 0:
+        raise ModelError("sensitivity needs positive delays and a temperature change")
+    per_kelvin = (np.asarray(delays_temp, dtype=float) / delays - 1) / temp_change
+    if delays_low is None:
+        per_volt = np.zeros_like(delays)
+    else:
+        per_volt = (np.asarray(delays_high, dtype=float) - np.asarray(delays_low, dtype=float)) / (2 * vdd_change) / delays
+    if not (np.all(np.isfinite(per_kelvin)) and np.all(np.isfinite(per_volt))):
+        raise ModelError("sensitivity is not finite")
+    return Sensitivity(tuple(int(c) for c in table_codes), tuple(per_kelvin), tuple(per_volt))
+
+
+def drifted(line, sens, temp_change=0.0, vdd_change=0.0):
+    """The line after a change of temperature and supply."""
+    return line.scaled(sens.codes, sens.factors(temp_change, vdd_change))
+
+
+# DETECTOR
+
+class Detector:
+    """Bang-bang detector, periodic in the input period T (Digital Delay Lock Techniques, Sect. 6.4).
+
+    Its phase error is e = T/2 - ((2·D + offset) mod T), in (-T/2, T/2]. That is the
+    rising edge of ckr minus the rising edge of ckfb nearest to it, so e > 0 means the
+    lines are short. `lead` is 1 (step up) for e > window/2, 0 for e < -window/2, and
+    drawn from a seeded generator inside the window. OFFSET is the detector's flip
+    point as ck0 rising minus ck180 falling, so the loop settles at 2·D = T/2 - offset.
+    """
+
+    def __init__(self, offset=0.0, window=0.0, seed=1):
+        if not (np.isfinite(offset) and np.isfinite(window)) or window < 0:
+            raise ModelError("detector offset and window must be finite, the window not negative")
+        self.offset = float(offset)
+        self.window = float(window)
+        self.seed = seed
+        self.random = np.random.default_rng(seed)
+
+    def phase_error(self, two_d, period):
+        return period / 2 - np.mod(two_d + self.offset, period)
+
+    def lead(self, two_d, period):
+        error = self.phase_error(two_d, period)
+        if error > self.window / 2:
+            return 1
+        if error < -self.window / 2:
+            return 0
+        return int(self.random.integers(2))
+
+
+# CONTROLLER
+
+@dataclasses.dataclass
+class Inputs:
+    """Controller inputs as a rising edge of ck_ctl samples them."""
+    rst_n: int = 1
+    standby: int = 0
+    ck_alive: int = 1
+    reg_we: int = 0
+    reg_addr: int = 0
+    reg_wdata: int = 0
+
+
+def weights(odd, fine):
+    """wsel of a code: slice i takes chain O where set."""
+    return tuple(int(i >= fine) if odd else int(i < fine) for i in range(SLICES))
+
+
+class Controller:
+    """rtl/qdll_ctrl.sv cycle for cycle: call falling_edge(lead) and rising_edge(inputs) in turn.
+
+    Every register of the RTL is an attribute of the same name (tap indices index_e and
+    index_o stand for the one-hot sel_e and sel_o). `lead_fall` is the detector output
+    taken at the falling edge of ck_ctl, and the rising edge decides on it. Reset
+    (rst_n low) is asynchronous: reset() clears everything, and the two-flop reset
+    synchroniser lets the state machine run from the third rising edge after release.
+    """
+
+    def __init__(self, n_bw=4, wake_count=32, lol_count=8):
+        self.reset()
+        self.n_bw, self.wake_count, self.lol_count = n_bw, wake_count, lol_count
+
+    def reset(self):
+        self.reset_meta = self.reset_n = 0
+        self.standby_meta = self.standby_sync = 0
+        self.lost_meta = self.lost_sync = 1
+        self.lead_fall = 0
+        self.n_bw, self.wake_count, self.lol_count, self.preset = 4, 32, 8, 0
+        self._clear_core()
+
+    def _clear_core(self):
+        for field in dataclasses.fields(_Snapshot):
+            setattr(self, field.name, field.default)
+        self.en = 0
+
+    # OUTPUTS
+
+    @property
+    def lock(self):
+        return self.lock_q
+
+    def setting(self):
+        """The select setting driven to the lines."""
+        return codes.Setting(2 * self.index_e, 2 * self.index_o + 1, self.wsel)
+
+    # CLOCK EDGES
+
+    def falling_edge(self, lead):
+        if self.reset_n:
+            self.lead_fall = int(bool(lead))
+
+    def rising_edge(self, inputs=None):
+        inputs = inputs or Inputs()
+        if not inputs.rst_n:
+            self.reset()
+            return
+        reset_n_before = self.reset_n
+        standby_sync, lost_sync = self.standby_sync, self.lost_sync
+        self.reset_n, self.reset_meta = self.reset_meta, 1
+        self.standby_sync, self.standby_meta = self.standby_meta, int(bool(inputs.standby))
+        if not inputs.ck_alive:
+            self.lost_sync = self.lost_meta = 1
+        else:
+            self.lost_sync, self.lost_meta = self.lost_meta, 0
+        if not reset_n_before:
+            return
+        self._registers(inputs)
+        self._next(inputs, standby_sync, lost_sync)
+
+    def _registers(self, inputs):
+        self._load_request = inputs.reg_we and inputs.reg_addr == ADDR_COMMAND and inputs.reg_wdata & COMMAND_LOAD
+        self._search_request = inputs.reg_we and inputs.reg_addr == ADDR_COMMAND and inputs.reg_wdata & COMMAND_SEARCH
+        self._old = (self.n_bw, self.wake_count, self.lol_count, self.preset)
+        if not inputs.reg_we:
+            return
+        data = inputs.reg_wdata & 0xFF
+        if inputs.reg_addr == ADDR_NBW:
+            self.n_bw = min(max(data, 2), 15)
+        elif inputs.reg_addr == ADDR_WAKE:
+            self.wake_count = data
+        elif inputs.reg_addr == ADDR_LOL:
+            self.lol_count = min(max(data, 1), 15)
+        elif inputs.reg_addr == ADDR_PRESET:
+            self.preset = min(data, TOP)
+
+    def _step(self, up):
+        """Code, chain moves and tap indices of one step from the current code."""
+        step_code = self.code + 1 if up else self.code - 1
+        blocked = (self.code == TOP) if up else (self.code == 0)
+        coarse, fine = divmod(step_code, SLICES)
+        use_e = coarse % 2 == 0 or fine != 0
+        use_o = coarse % 2 == 1 or fine != 0
+        need_e = coarse // 2 + coarse % 2
+        need_o = coarse // 2
+        move_e = use_e and self.index_e != need_e
+        move_o = use_o and self.index_o != need_o
+        return step_code, blocked, need_e, need_o, move_e, move_o
+
+    def _next(self, inputs, standby_sync, lost_sync):
+        n_bw, wake_count, lol_count, preset = self._old
+        old = _Snapshot(**{field.name: getattr(self, field.name) for field in dataclasses.fields(_Snapshot)})
+        new = dataclasses.replace(old)
+        new.pending = 0
+        new.finishing = 0
+        new.reference = old.code if old.lock_q else old.reference
+        lost_lock = 0
+        up = old.pending_up if old.pending else self.lead_fall
+        step_code, blocked, need_e, need_o, move_e, move_o = self._step(up)
+
+        # correction schedule
+        decide = 0
+        if old.state == ACQUIRE:
+            decide = not old.pending
+        elif old.state == TRACK:
+            decide = not old.pending and old.interval == 0
+        elif old.state == WAKE:
+            decide = not old.pending and old.flush == 0 and old.timer != 0
+        step_request = decide or old.pending
+        reversal = decide and old.have_last and self.lead_fall != old.last_up
+
+        # direction history
+        if decide:
+            new.have_last = 1
+            new.last_up = self.lead_fall
+            if reversal and old.reversals != 2:
+                new.reversals = old.reversals + 1
+            if reversal and old.reversals == 1:
+                new.lock_q = 1
+            if old.state == TRACK:
+                new.run = old.run + 1 if (old.have_last and not reversal and old.run != 15) else 1
+                if new.run >= lol_count:
+                    new.lol = 1
+                    new.lock_q = 0
+                    lost_lock = 1
+
+        # code and chains; a chain that must move shifts first and the step waits a cycle
+        if step_request:
+            if blocked:
+                new.oor = 1
+                new.oor_fast = int(not up)
+            elif move_e or move_o:
+                if move_e:
+                    new.index_e = old.index_e + (1 if need_e > old.index_e else -1)
+                if move_o:
+                    new.index_o = old.index_o + (1 if need_o > old.index_o else -1)
+                new.pending = 1
+                new.pending_up = up
+            else:
+                new.code = step_code
+                new.wsel = weights((step_code >> 3) & 1, step_code & 7)
+                new.oor = new.oor_fast = 0
+
+        # sequencing
+        if old.state == STARTUP:
+            if old.flush == 0:
+                new.state = SEARCH
+            else:
+                new.flush = old.flush - 1
+        elif old.state == SEARCH:
+            self._search(old, new)
+        elif old.state == ACQUIRE:
+            if reversal:
+                new.state = TRACK
+                new.interval = n_bw - 1
+                new.run = 0
+        elif old.state == TRACK:
+            if decide:
+                new.interval = n_bw - 1
+            elif old.interval != 0:
+                new.interval = old.interval - 1
+        elif old.state == WAKE:
+            if old.flush != 0:
+                new.flush = old.flush - 1
+            elif old.timer != 0:
+                new.timer = old.timer - 1
+            elif not old.pending:
+                new.state = TRACK
+                new.interval = n_bw - 1
+                new.run = 0
+        elif old.state == STANDBY:
+            if self._load_request:
+                _place(new, preset)
+                new.reference = preset
+            if not standby_sync:
+                new.state = WAKE
+                new.flush = WAKE_FLUSH
+                new.timer = wake_count
+
+        # rearm, loss of lock and host request
+        if old.state in (ACQUIRE, TRACK, WAKE) and not old.lock_q and abs(old.code - old.reference) >= REARM_STEPS:
+            new.state = SEARCH
+        if lost_lock:
+            new.state = SEARCH
+        if self._search_request and old.state not in (STANDBY, STARTUP):
+            new.state = SEARCH
+
+        # stopped input clock
+        if lost_sync:
+            new.lock_q = 0
+            if old.state in (STARTUP, SEARCH):
+                new.state = STARTUP
+                new.flush = STARTUP_FLUSH
+            elif old.state != STANDBY:
+                new.state = WAKE
+                new.flush = WAKE_FLUSH
+                new.timer = wake_count
+
+        if standby_sync:
+            new.state = STANDBY
+            new.lock_q = 0
+
+        # fresh search from probe c = 0
+        if new.state == SEARCH and (old.state != SEARCH or self._search_request):
+            new.probe, new.low, new.high = 0, 0, COARSE_MAX
+            new.phase = new.votes = new.bisect = new.finishing = new.parked = 0
+            new.pending = new.lock_q = new.oor = new.oor_fast = 0
+            _place(new, 0)
+
+        # fresh acquisition history on entry to ACQUIRE or WAKE
+        if new.state in (ACQUIRE, WAKE) and new.state != old.state:
+            new.reversals = 0
+            new.have_last = 0
+            new.lock_q = 0
+            new.lol = 0
+            new.run = 0
+
+        for field in dataclasses.fields(_Snapshot):
+            setattr(self, field.name, getattr(new, field.name))
+        self.en = int(new.state != STANDBY)
+
+    # SEARCH
+    # Doubling probes at f = 0 from c = 0 until the first "too long", then bisection of
+    # the last interval (Digital Delay Lock Techniques, Sect. 6.6.4). A probe settles one
+    # cycle (phase 0) and is read by a majority of the samples of phases 1 to 3.
+
+    def _search(self, old, new):
+        if old.finishing:
+            new.state = ACQUIRE
+            return
+        if old.parked:
+            return
+        if old.phase != PROBE_PHASES - 1:
+            new.phase = old.phase + 1
+            if old.phase != 0:
+                new.votes = old.votes + self.lead_fall
+            return
+        short = old.votes + self.lead_fall >= 2
+        low = old.probe if short else old.low
+        high = old.high if short else old.probe
+        new.phase = new.votes = 0
+        new.low, new.high = low, high
+        if not old.bisect and not short and old.probe == 0:
+            new.parked, new.oor, new.oor_fast = 1, 1, 1
+        elif not old.bisect and short and old.probe == COARSE_MAX:
+            new.parked, new.oor, new.oor_fast = 1, 1, 0
+        elif not old.bisect and short:
+            new.probe = COARSE_MAX if old.probe == 15 else 2 * old.probe + 1
+        elif high - low == 1:
+            new.probe = low
+            new.finishing = 1
+        else:
+            new.probe = (low + high) // 2
+            new.bisect = 1
+        _place(new, SLICES * new.probe)
+        if new.parked or new.finishing:
+            new.reference = new.code
+
+
+def _place(registers, code):
+    """Code, taps and weights of CODE as a preset load places them."""
+    coarse, fine = divmod(code, SLICES)
+    registers.code = code
+    registers.index_e = 11 if coarse == 23 else (coarse + 1) // 2
+    registers.index_o = coarse // 2
+    registers.wsel = weights(coarse % 2, fine)
+
+
+@dataclasses.dataclass
+class _Snapshot:
+    state: str = STARTUP
+    code: int = 0
+    index_e: int = 0
+    index_o: int = 0
+    wsel: tuple = (0,) * SLICES
+    flush: int = STARTUP_FLUSH
+    timer: int = 0
+    interval: int = 0
+    run: int = 0
+    reversals: int = 0
+    last_up: int = 0
+    have_last: int = 0
+    pending: int = 0
+    pending_up: int = 0
+    lock_q: int = 0
+    lol: int = 0
+    oor: int = 0
+    oor_fast: int = 0
+    reference: int = 0
+    probe: int = 0
+    low: int = 0
+    high: int = COARSE_MAX
+    phase: int = 0
+    votes: int = 0
+    bisect: int = 0
+    finishing: int = 0
+    parked: int = 0
+
+
+# LOOP
+
+@dataclasses.dataclass
+class Trace:
+    """One row per rising edge of ck_ctl.
+
+    cycles: input cycles from the release (reset or standby) to that edge, 4 per
+    controller cycle, with the release taken just after the edge before the first row.
+    code, state, lock, oor: the controller's registers just after the edge.
+    error: the detector's phase error in seconds for the code in force after the edge,
+    as Detector.phase_error gives it (ckr rising minus ckfb rising, positive when the
+    lines are short); NaN while the lines are gated.
+    """
+    cycles: np.ndarray
+    state: np.ndarray
+    code: np.ndarray
+    lock: np.ndarray
+    oor: np.ndarray
+    error: np.ndarray
+
+    def first(self, mask):
+        """Input cycles at the first row where MASK holds, or None."""
+        index = np.flatnonzero(mask)
+        return int(self.cycles[index[0]]) if index.size else None
+
+    def lock_cycles(self):
+        return self.first(self.lock == 1)
+
+
+def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=None):
+    """Close the loop for CYCLES controller cycles and return the Trace.
+
+    INPUTS maps a row index to the Inputs of that rising edge (default: running). LINE_B,
+    when given, is the second line's table; otherwise both lines follow LINE. LINE may be
+    a callable of the row index returning a Line, for drift during the run.
+    """
+    inputs = inputs or {}
+    rows = {name: [] for name in ("cycles", "state", "code", "lock", "oor", "error")}
+    lead = controller.lead_fall
+    for row in range(cycles):
+        controller.rising_edge(inputs.get(row, Inputs()))
+        line_now = line(row) if callable(line) else line
+        second = line_b or line_now
+        if controller.en:
+            two_d = line_now.delay(controller.code) + second.delay(controller.code)
+            error = float(detector.phase_error(two_d, period))
+            lead = detector.lead(two_d, period)
+        else:
+            error = np.nan
+        controller.falling_edge(lead)
+        rows["cycles"].append(INPUT_CYCLES_PER_CONTROL * (row + 1))
+        rows["state"].append(controller.state)
+        rows["code"].append(controller.code)
+        rows["lock"].append(controller.lock)
+        rows["oor"].append(controller.oor)
+        rows["error"].append(error)
+    return Trace(**{name: np.asarray(values) for name, values in rows.items()})
+
+
+def cold_lock(line, detector, period, cycles=256):
+    """Trace from reset release, every register at its reset value."""
+    return run_loop(Controller(), line, detector, period, cycles)
+
+
+def wake_response(line, detector, period, preset, n_bw=4, wake_count=32, cycles=40):
+    """Loop response from standby at a preset code, as the transistor loop bench runs it.
+
+    The controller starts out of reset in STANDBY with N_bw and wake_count written,
+    the preset loaded (which also loads the rearm reference), and the detector holding
+    the decision of the preset code. Standby is released just after the rising edge
+    before the first row of the Trace, so row i is the (i + 1)th rising edge after the
+    release and its `cycles` is 4·(i + 1) input cycles from the release. The trace's
+    error has the loop bench's sign: rising edge of ckr minus rising edge of ckfb.
+    """
+    controller = Controller()
+    setup = [Inputs(standby=1)] * 4 + [
+        Inputs(standby=1, reg_we=1, reg_addr=ADDR_NBW, reg_wdata=n_bw),
+        Inputs(standby=1, reg_we=1, reg_addr=ADDR_WAKE, reg_wdata=wake_count),
+        Inputs(standby=1, reg_we=1, reg_addr=ADDR_PRESET, reg_wdata=preset),
+        Inputs(standby=1, reg_we=1, reg_addr=ADDR_COMMAND, reg_wdata=COMMAND_LOAD),
+        Inputs(standby=1),
+    ]
+    for edge in setup:
+        controller.rising_edge(edge)
+    if controller.state != STANDBY or controller.code != min(preset, TOP):
+        raise ModelError(f"standby set-up ended in {controller.state} at code {controller.code}")
+    controller.falling_edge(detector.lead(2 * line.delay(controller.code), period))
+    return run_loop(controller, line, detector, period, cycles)
+
+
+# JITTER
+
+def supply_jitter_pp(sensitivity, ripple_pp, ripple_freq, path_delay):
+    """Peak-to-peak time-interval error of a path for sinusoidal supply ripple.
+
+    SENSITIVITY is the path delay's change per volt (s/V). Each edge sees the supply
+    averaged over its flight time (Digital Delay Lock Techniques, Sect. 6.8, Eq. 6.46,
+    6.47 and 6.52), which scales the ripple by sinc(f·D).
+    """
+    values = (sensitivity, ripple_pp, ripple_freq, path_delay)
+    if not all(np.isfinite(value) for value in values) or ripple_pp < 0 or ripple_freq < 0 or path_delay <= 0:
+        raise ModelError("supply jitter needs finite figures, a positive path delay and no negative ripple")
+    return abs(sensitivity) * ripple_pp * abs(np.sinc(ripple_freq * path_delay))
+
+
+def jitter_transfer(line, detector, period, frequency, amplitude, cycles=512, settle=256):
+    """Peak-to-peak output phase over peak-to-peak input phase for a sinusoidal input
+    phase modulation, with the loop locked first.
+
+    The detector compares a rising input edge with the falling edge half a period
+    earlier sent through both lines, so it sees the modulation's change over half a
+    period, and the output edge carries the input's phase plus D of the code in force.
+    """
+    if frequency <= 0 or amplitude <= 0:
+        raise ModelError("jitter transfer needs a positive frequency and amplitude")
+    controller = Controller()
+    run_loop(controller, line, detector, period, settle)
+    if not controller.lock:
+        raise ModelError("no lock before the jitter transfer run")
+    omega = 2 * np.pi * frequency * period
+    inputs, outputs = [], []
+    for row in range(cycles):
+        controller.rising_edge(Inputs())
+        delay = line.delay(controller.code)
+        first = INPUT_CYCLES_PER_CONTROL * row
+        phase = amplitude * np.sin(omega * np.arange(first, first + INPUT_CYCLES_PER_CONTROL))
+        inputs += list(phase)
+        outputs += list(phase + delay)
+        sample = first + INPUT_CYCLES_PER_CONTROL // 2
+        seen = amplitude * (np.sin(omega * sample) - np.sin(omega * (sample - 0.5)))
+        controller.falling_edge(detector.lead(2 * delay - seen, period))
+    return float(np.ptp(outputs) / np.ptp(inputs))

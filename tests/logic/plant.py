@@ -1,0 +1,87 @@
+import pathlib
+
+from qdll import codes, model
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+TABLES = ROOT / "tests/cases"
+
+# The line tables hold no temperature data, so a drift scales every code's delay
+# by 0.3 %/K. That is the upper end of the design estimate for 40 C (7 to 11 fine
+# steps at the 3.2 GHz code with the fast corner's step), and about three times
+# the 0.1 %/K that the model bench measured on the schematic at TT.
+DRIFT_PER_KELVIN = 3e-3
+REACH_MARGIN = 1.25          # out-of-range inputs sit this far beyond the table's reach
+
+
+class PlantError(RuntimeError):
+    pass
+
+
+def table(corner):
+    path = TABLES / f"line_table_{corner}.csv"
+    if not path.is_file():
+        raise PlantError(f"no line table {path}")
+    return path
+
+
+class Plant:
+    """Both lines on one table and the bang-bang detector, from the phase-domain model."""
+
+    def __init__(self, corner, frequency):
+        self.corner = corner
+        self.table = model.Line.from_table(table(corner))
+        self.line = self.table
+        self.detector = model.Detector(seed=1)
+        self.period = 1.0 / frequency
+
+    def delay(self, code):
+        return self.line.delay(code)
+
+    def lead(self, code):
+        return self.detector.lead(2 * self.line.delay(code), self.period)
+
+    def lock_code(self):
+        return self.line.lock_code(self.period)
+
+    def at_quarter(self, code):
+        """2D within one coarse step of T/2, taken as the code within 8 of the lock code."""
+        target = self.lock_code()
+        return target is not None and abs(code - target) <= codes.SLICES
+
+    def beyond_reach(self, side):
+        """An input frequency that no code can bring to 2D = T/2."""
+        if side == "fast":
+            return REACH_MARGIN / (4 * self.table.delay(0))
+        return 1 / (REACH_MARGIN * 4 * self.table.delay(codes.TOP))
+
+    def set_rate(self, frequency):
+        self.period = 1.0 / frequency
+
+    def drift(self, kelvin):
+        """Shift the line by KELVIN; return the change of D in seconds at the lock code before the shift."""
+        before = self.line
+        code = self.lock_code() or 0.0
+        sensitivity = model.Sensitivity((0, codes.TOP), (DRIFT_PER_KELVIN,) * 2, (0.0, 0.0))
+        self.line = model.drifted(self.line, sensitivity, temp_change=kelvin)
+        return self.line.delay(code) - before.delay(code)
+
+
+def model_lock_after(edges, first):
+    """Input cycles from edge FIRST to the model controller's first lock, under the same inputs and lines.
+
+    EDGES holds the inputs, line and period of every rising edge of the RTL's run.
+    The model's controller runs through all of them with its own detector, and
+    its count is taken as the harness takes the RTL's: 4 input cycles an edge,
+    the edge FIRST included.
+    """
+    controller = model.Controller()
+    detector = model.Detector(seed=1)
+    lead = 0
+    for index, (inputs, line, period) in enumerate(edges):
+        controller.rising_edge(inputs)
+        if controller.en:
+            lead = detector.lead(2 * line.delay(controller.code), period)
+        controller.falling_edge(lead)
+        if index >= first and controller.lock:
+            return model.INPUT_CYCLES_PER_CONTROL * (index - first + 1)
+    return None

@@ -1,0 +1,170 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from qdll.spice import SimulationError
+
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "div4_post.py"
+spec = importlib.util.spec_from_file_location("div4_post", BENCH)
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+PS = 1e-12
+VDD = 0.7
+STEP = 1 * PS
+EDGE = 10 * PS
+LAG = 50 * PS
+FIRST_FALL = 100 * PS
+PERIODS = {"3g2": 312.5 * PS, "1g6": 625 * PS}
+
+
+# SYNTHETIC WAVEFORMS
+
+def square(time, toggles, start):
+    """A rail-to-rail wave that starts at START (0 or 1) and toggles at each time given, with linear edges."""
+    level = np.full(time.size, float(start))
+    for index, when in enumerate(sorted(toggles)):
+        new = start if index % 2 else 1 - start
+        ramp = np.clip((time - when) / EDGE, 0, 1)
+        level = np.where(time >= when, (1 - new) + (2 * new - 1) * ramp, level)
+    return level * VDD
+
+
+def clock_and_output(time, period, ratio, phase):
+    """ck0 starting high, and a ck_ctl that rises LAG after every RATIO-th ck0 fall, from fall PHASE on."""
+    falls = FIRST_FALL + period * np.arange(int(time[-1] / period) + 1)
+    falls = falls[falls < time[-1] - EDGE]
+    ck0 = square(time, sorted(list(falls) + list(falls + period / 2)), 1)
+    rises = falls[phase::ratio] + LAG
+    high = ratio // 2 * period
+    toggles = [edge for rise in rises for edge in (rise, rise + high)]
+    return ck0, square(time, [edge for edge in toggles if edge < time[-1] - EDGE], 0)
+
+
+def write_wrdata(path, time, signals):
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+def synthetic(path, ratios=None, current=-10e-6, stop=post.STOP):
+    """A div4.dat with each copy dividing by RATIOS[rate] and a constant supply current."""
+    ratios = ratios or {"3g2": 4, "1g6": 4}
+    time = np.arange(0, stop + STEP / 2, STEP)
+    signals = []
+    for rate in post.RATE_NAMES:
+        for phase, state in enumerate(post.STATES):
+            ck0, out = clock_and_output(time, PERIODS[rate], ratios[rate], phase)
+            if phase == 0:
+                signals.append(ck0)
+            signals.append(out)
+    signals.append(np.full(time.size, current))
+    write_wrdata(path, time, signals)
+    return path
+
+
+# RATIO, LAG AND POWER
+
+def test_divide_by_four(tmp_path):
+    found = post.figures(synthetic(tmp_path / "div4.dat"), VDD)
+    assert found["ratio_3g2"] == 4
+    assert found["ratio_1g6"] == 4
+    assert found["ratio"] == 4
+    assert found["lag_3g2_ps"] == pytest.approx(LAG / PS, abs=0.5)
+    assert found["lag_1g6_ps"] == pytest.approx(LAG / PS, abs=0.5)
+    assert found["power_3g2_uw"] == pytest.approx(7.0, rel=1e-3)
+
+
+def test_divide_by_three_at_one_rate(tmp_path):
+    found = post.figures(synthetic(tmp_path / "div4.dat", {"3g2": 4, "1g6": 3}), VDD)
+    assert found["ratio_3g2"] == 4
+    assert found["ratio_1g6"] == 3
+    assert found["ratio"] == 3
+
+
+@pytest.mark.parametrize("ratios", [{"3g2": 3, "1g6": 4}, {"3g2": 4, "1g6": 3}])
+def test_worst_rate_in_either_order(tmp_path, ratios):
+    assert post.figures(synthetic(tmp_path / "div4.dat", ratios), VDD)["ratio"] == 3
+
+
+@pytest.mark.parametrize("counts, worst", [([4, 3, 4], 3), ([3, 4, 4], 3), ([4, 4, 6], 6), ([6, 4, 5], 6)])
+def test_worst_count_in_either_order(counts, worst):
+    assert post.worst_ratio(counts) == worst
+
+
+def test_power_sign(tmp_path):
+    found = post.figures(synthetic(tmp_path / "div4.dat", current=+10e-6), VDD)
+    assert found["power_3g2_uw"] == pytest.approx(-7.0, rel=1e-3)
+
+
+# BROKEN INPUT
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        post.figures(tmp_path / "div4.dat", VDD)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "div4.dat"
+    path.write_text("time v(ck0_f)\n1e-12 0.7 oops\n")
+    with pytest.raises(SimulationError):
+        post.figures(path, VDD)
+
+
+def test_short_run_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        post.figures(synthetic(tmp_path / "div4.dat", stop=post.STOP / 2), VDD)
+
+
+def test_missing_signal_fails(tmp_path):
+    path = tmp_path / "div4.dat"
+    time = np.arange(0, post.STOP + STEP / 2, STEP)
+    write_wrdata(path, time, [np.zeros(time.size)] * (post.COLUMNS - 1))
+    with pytest.raises(SimulationError):
+        post.figures(path, VDD)
+
+
+def test_stopped_divider_fails(tmp_path):
+    path = tmp_path / "div4.dat"
+    time = np.arange(0, post.STOP + STEP / 2, STEP)
+    ck0, out = clock_and_output(time, PERIODS["3g2"], 4, 0)
+    stuck = np.full(time.size, VDD)
+    write_wrdata(path, time, [ck0, out, stuck, out, out] * 2 + [np.zeros(time.size)])
+    with pytest.raises(SimulationError, match="stopped"):
+        post.figures(path, VDD)
+
+
+def test_main_fails_outside_signoff(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main() == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    assert post.main() == 1
+
+
+def test_main_prints_figures(monkeypatch, tmp_path, capsys):
+    synthetic(tmp_path / "div4.dat", {"3g2": 4, "1g6": 3})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    assert post.main() == 0
+    printed = capsys.readouterr().out
+    assert "ratio = 3\n" in printed
+    assert "ratio_3g2 = 4\n" in printed
+
+
+# DECK AGAINST POST
+
+def test_deck_writes_the_columns_that_post_reads():
+    deck = (BENCH.parent / "div4.sp").read_text()
+    line = next(text for text in deck.splitlines() if text.startswith("wrdata "))
+    words = line.split()
+    assert words[1] == post.DATA
+    expected = []
+    for rate in ("f", "s"):
+        expected += [f"v(ck0_{rate})"] + [f"v(ctl_{rate}{state})" for state in post.STATES]
+    expected.append("i(vdd_power)")
+    assert words[2:] == expected
+    assert f".tran 0.5p {post.STOP * 1e9:g}n " in deck

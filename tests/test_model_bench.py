@@ -1,0 +1,270 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from qdll import model
+
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
+spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PS = 1e-12
+FS = 1e-15
+FAST = 312.5 * PS
+SLOW = 625 * PS
+VDD = 0.7
+STEP = 0.25 * PS
+CODES = np.arange(model.TOP + 1)
+
+
+def linear(dmin=30 * PS, step=8 * PS):
+    return model.Line(CODES, dmin + CODES * step / 8)
+
+
+def square(time, rises, high, edge=10 * PS):
+    """Pulses with linear edges whose mid-points rise at RISES and fall HIGH later."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += np.clip((time - rise + edge / 2) / edge, 0, 1) - np.clip((time - rise - high + edge / 2) / edge, 0, 1)
+    return VDD * wave
+
+
+# HIGH TIME
+
+@pytest.mark.parametrize("high", [40 * PS, 55 * PS])
+def test_high_time_error_known_answer(high):
+    time = np.arange(0, 2000 * PS, STEP)
+    wave = square(time, [100 * PS, 600 * PS, 1100 * PS], high + 1.5 * PS)
+    assert bench.high_time_error(time, wave, VDD, high) == pytest.approx(1.5 * PS, abs=0.05 * PS)
+
+
+def test_high_time_error_of_a_short_pulse_is_negative():
+    time = np.arange(0, 1000 * PS, STEP)
+    wave = square(time, [100 * PS, 500 * PS], 37 * PS)
+    assert bench.high_time_error(time, wave, VDD, 40 * PS) == pytest.approx(-3 * PS, abs=0.05 * PS)
+
+
+def test_high_time_error_needs_pulses():
+    time = np.arange(0, 1000 * PS, STEP)
+    with pytest.raises(ValueError):
+        bench.high_time_error(time, np.zeros_like(time), VDD, 40 * PS)
+
+
+# STAGE DELAYS
+
+def test_stage_delays_known_answer_and_last_cycles():
+    time = np.arange(0, 2000 * PS, STEP)
+    rises = [100 * PS, 600 * PS, 1100 * PS]
+    stage_in = square(time, rises, 50 * PS)
+    stage_out = square(time, [rise + 3 * PS for rise in rises], 50 * PS + 18 * PS)
+    assert bench.stage_delays(time, stage_in, stage_out, VDD, 2) == pytest.approx([21 * PS] * 2, abs=0.05 * PS)
+
+
+def test_stage_delays_refuse_a_missing_edge():
+    time = np.arange(0, 2000 * PS, STEP)
+    stage_in = square(time, [100 * PS, 600 * PS, 1100 * PS], 50 * PS)
+    stage_out = square(time, [103 * PS, 1103 * PS], 68 * PS)
+    with pytest.raises(ValueError):
+        bench.stage_delays(time, stage_in, stage_out, VDD, 3)
+
+
+# PERIODIC DECISIONS
+
+def periodic_waves(lead_level, feedback_start, error, cycles=14, period=FAST):
+    """ckr rising every period from 100 ps, ckfb rising ERROR before it from FEEDBACK_START on,
+    and the detector output at LEAD_LEVEL."""
+    time = np.arange(0, 100 * PS + (cycles + 1) * period, STEP)
+    rises = 100 * PS + period * np.arange(cycles)
+    ckr = square(time, rises, period / 2)
+    ckfb = square(time, [rise - error for rise in rises if rise - error >= feedback_start], period / 2)
+    lead = np.full_like(time, VDD * lead_level)
+    return time, ckr, ckfb, lead
+
+
+@pytest.mark.parametrize("level, error", [(1, 20 * PS), (0, -35 * PS)])
+def test_periodic_decisions_known_answer(level, error):
+    time, ckr, ckfb, lead = periodic_waves(level, 600 * PS, error)
+    result = bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 1, 10)
+    assert list(result["decisions"]) == [level] * 10
+    assert result["errors"] == pytest.approx([error] * 10, abs=0.05 * PS)
+    assert result["agrees"] == level
+
+
+def test_periodic_decisions_skip_cycles_before_feedback():
+    # the output reads 1 early on and 0 once ckfb toggles, so only the late cycles count
+    time, ckr, ckfb, lead = periodic_waves(0, 1500 * PS, 20 * PS)
+    lead[time < 1500 * PS] = VDD
+    result = bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 0, 8)
+    assert result["agrees"] == 1
+
+
+def test_periodic_decisions_skip_a_feedback_that_starts_high():
+    # ckfb high from the start reads as "too short" until the first real edge arrives
+    time, ckr, ckfb, lead = periodic_waves(0, 1500 * PS, 20 * PS)
+    ckfb[time < 1400 * PS] = VDD
+    lead[time < 1500 * PS] = VDD
+    result = bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 0, 8)
+    assert result["agrees"] == 1
+
+
+def test_periodic_decisions_one_wrong_cycle_disagrees():
+    time, ckr, ckfb, lead = periodic_waves(1, 400 * PS, 20 * PS)
+    lead[(time > 100 * PS + 9 * FAST) & (time < 100 * PS + 10 * FAST)] = 0
+    assert bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 1, 10)["agrees"] == 0
+
+
+def test_periodic_decisions_need_ten_fed_cycles():
+    time, ckr, ckfb, lead = periodic_waves(1, 2500 * PS, 20 * PS)
+    with pytest.raises(ValueError):
+        bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 1, 10)
+
+
+def test_periodic_decisions_need_feedback():
+    time, ckr, _, lead = periodic_waves(1, 0, 20 * PS)
+    with pytest.raises(ValueError):
+        bench.periodic_decisions(time, ckr, np.zeros_like(time), lead, VDD, FAST, 1, 10)
+
+
+def test_aliased_errors_pick_the_nearest_edge():
+    reference = np.array([1000, 1312.5]) * PS
+    feedback = np.array([700, 990, 1340]) * PS
+    assert bench.aliased_errors(reference, feedback, FAST) == pytest.approx([10 * PS, -27.5 * PS])
+
+
+def test_aliased_errors_refuse_far_feedback():
+    with pytest.raises(ValueError):
+        bench.aliased_errors([1000 * PS], [1200 * PS], FAST)
+    with pytest.raises(ValueError):
+        bench.aliased_errors([1000 * PS], [], FAST)
+
+
+# LIMIT CYCLE
+
+def test_limit_cycle_known_answer():
+    cycles = 4 * np.arange(1, 13)
+    series = [41, 41, 42, 42, 42, 42, 41, 41, 41, 41, 42, 42]
+    assert bench.limit_cycle(cycles, series) == (1.0, 32.0)
+
+
+def test_limit_cycle_every_cycle_and_wider():
+    cycles = 4 * np.arange(1, 9)
+    assert bench.limit_cycle(cycles, [40, 41, 42, 41, 40, 41, 42, 41]) == (2.0, 16.0)
+
+
+@pytest.mark.parametrize("cycles, series", [
+    ([4, 8, 12, 16], [40, 41, 42, 43]),
+    ([4, 8, 12], [40, 41]),
+    ([4, 4, 8, 12], [40, 41, 40, 41]),
+    ([4, 8, 12, 16], [40, 41, float("nan"), 41]),
+])
+def test_limit_cycle_refuses_garbled_input(cycles, series):
+    with pytest.raises(ValueError):
+        bench.limit_cycle(cycles, series)
+
+
+# DETECTOR TIME CONSTANT POINTS
+
+def test_side_points_keep_one_side_within_reach():
+    results = {
+        1.0 * PS: {"decision": 1, "resolve": {1: 30 * PS}},
+        0.3 * PS: {"decision": 1, "resolve": {1: 35 * PS}},
+        0.25 * PS: {"decision": 0, "resolve": {0: 36 * PS}},
+        3.0 * PS: {"decision": 1, "resolve": {1: 25 * PS}},
+        0.28 * PS: {"decision": None, "resolve": {}},
+    }
+    offsets, delays = bench.side_points(results, 0.27 * PS, 1, 0, 1 * PS)
+    assert offsets == pytest.approx([0.73 * PS, 0.03 * PS])
+    assert delays == pytest.approx([30 * PS, 35 * PS])
+    offsets, delays = bench.side_points(results, 0.27 * PS, 0, 0, 1 * PS)
+    assert offsets == pytest.approx([0.02 * PS]) and delays == pytest.approx([36 * PS])
+    offsets, _ = bench.side_points(results, 0.27 * PS, 1, 0.05 * PS, 1 * PS)
+    assert offsets == pytest.approx([0.73 * PS])
+
+
+# CODES AND TEMPERATURES
+
+def test_fine_window_holds_the_lock_code():
+    window, lock = bench.fine_window(linear(), FAST, 1.5 * PS)
+    assert lock == pytest.approx(47.375)
+    assert window == list(range(44, 51))
+    window, _ = bench.fine_window(linear(), SLOW, 0.0)
+    assert window == list(range(123, 130))
+    window, _ = bench.fine_window(linear(dmin=76 * PS), FAST, 0.0)
+    assert window == list(range(0, 7))
+
+
+def test_fine_window_out_of_range():
+    assert bench.fine_window(linear(dmin=90 * PS), FAST, 0.0) == (None, None)
+    assert bench.fine_window(linear(step=1 * PS), SLOW, 0.0) == (None, None)
+
+
+@pytest.mark.parametrize("corner, other", [(125, 85), (25, 65), (-40, 0), (85, 45)])
+def test_other_temperature_goes_toward_the_middle(corner, other):
+    assert bench.other_temperature(corner) == other
+
+
+def test_periodic_code_at_ss_and_from_the_table():
+    line = linear(dmin=40 * PS, step=12.5 * PS)
+    assert bench.periodic_code(line, FAST, "ss") == 96
+    # 2·D = 1.25 T, 195.3 ps of D, falls nearest c = 12 on this line too
+    assert bench.periodic_code(line, FAST, "tt") == 96
+    assert bench.periodic_code(linear(), FAST, "tt") == 8 * 21
+
+
+def test_periodic_code_refuses_an_aliasing_code():
+    assert bench.periodic_code(linear(dmin=30 * PS, step=5 * PS), FAST, "ss") is None
+    assert bench.periodic_code(linear(step=4 * PS), FAST, "tt") is None
+
+
+# SUPPLY
+
+def test_sweep_plan_steps_the_supply_between_cycles():
+    rises, stop, changes, supply = bench.sweep_plan([40, 41, 41, 41], [50 * PS] * 4, [0.0, 0.0, 0.01, -0.01])
+    assert len(rises) == 5 and len(changes) == 4
+    assert [offset for _, offset in supply] == [0.01, -0.01]
+    assert supply[0][0] == pytest.approx(rises[3] - bench.CODE_LEAD)
+    assert supply[1][0] == pytest.approx(rises[4] - bench.CODE_LEAD)
+    text = bench.supply_source(supply)
+    assert text.startswith("Vdd VDD 0 pwl(0 {vdd} ") and "{vdd+0.01}" in text and "{vdd+-0.01}" in text
+    assert bench.supply_source(None) == "Vdd VDD 0 {vdd}"
+
+
+# PREDICTIONS
+
+def test_cold_lock_figure_counts_a_lock_at_quarter_period():
+    cycles, reason, _ = bench.cold_lock_figure(linear(), model.Detector(), FAST)
+    assert (cycles, reason) == (164, "")
+
+
+def test_cold_lock_figure_refuses_a_lock_at_three_quarters():
+    # a line whose first odd tap already sits past T: c = 1 aliases to "too short" and the
+    # search climbs to the lock at 2·D = 3T/2
+    delays = 30 * PS + CODES * 1 * PS
+    delays[CODES >= 8] += 150 * PS
+    line = model.Line(CODES, delays)
+    cycles, reason, trace = bench.cold_lock_figure(line, model.Detector(), FAST)
+    assert cycles == bench.NOT_COUNTED and "coarse step" in reason
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_relock_worst_in_both_orders(order):
+    # 48.125 against 46.125: three steps down from 49 with one chain move, two up from 46
+    lines = [linear(), linear(dmin=32 * PS)]
+    if order:
+        lines.reverse()
+    cycles, reason = bench.relock_worst(lines[0], lines[1], model.Detector(), FAST)
+    assert (cycles, reason) == (8 + 4 * (3 + 2 + 1 + 3), "")
+
+
+def test_cold_lock_figure_out_of_range():
+    cycles, reason, _ = bench.cold_lock_figure(linear(step=4 * PS), model.Detector(), SLOW)
+    assert cycles == bench.NOT_COUNTED and "oor" in reason
+
+
+def test_relock_figure_reports_no_lock():
+    far = linear(dmin=20 * PS)
+    cycles, reason = bench.relock_figure(linear(dmin=95 * PS), far, model.Detector(), FAST)
+    assert cycles == bench.NOT_COUNTED and reason

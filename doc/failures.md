@@ -74,6 +74,28 @@ that was made. Runs named here are schematic runs at the corner given.
   `rtl/ctrl.mk` renames it.
 - **Icarus 13 reports `$isunknown` true on any concatenation**, so the reset test uses
   a reduction XOR compared against `1'bx`.
+- **The bisection midpoint of c = 15 and c = 23 overflowed a 5-bit sum.** The sum is
+  now six bits wide. The Icarus testbench probes lock points in the last coarse step.
+- **Two planted controller bugs could not fail the Icarus testbench.** Rounding the
+  bisection midpoint up changes nothing, because every interval that the doubling probes
+  leave has a power-of-two length. A park that probes again looks the same as one that
+  holds unless the rate changes, so the testbench now brings the rate back into range
+  during a park.
+- **WAKE outgrew the transistor loop run.** With `wake_count` at 32, WAKE lasts 34
+  controller cycles, and the loop run of 20 cycles after the wake ended inside it. The
+  loop bench now writes `wake_count` and N_bw through the register port and says so.
+- **A rate change alone did not show the walk to 270°.** Locked at 1.6 GHz, 2·D at
+  3.2 GHz dithers on both sides of T, so whether WAKE walked toward 270° was a coin flip,
+  and with the rearm rule removed most rate-change cases still passed. The logic bench's
+  rate-change cases now add 10 °C of heating in standby. With the rule removed, the TT
+  and SS cases then lock at 2·D of about 470 ps and fail.
+- **Register writes just after reset were lost.** The reset synchroniser holds the
+  registers for two `ck_ctl` cycles after `rst_n` rises, so the logic bench's clamp case
+  read N_bw 4. The case waits four cycles before its writes.
+- **cocotb's runner stopped at the first failed test under pytest.** It reads
+  `PYTEST_CURRENT_TEST`, which the logic bench clears while the runner works. cocotb also
+  renames parametrized tests with long names to index numbers, so each case is passed as
+  a `cocotb.Param` with its name.
 
 ## Loop
 

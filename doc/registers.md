@@ -1,7 +1,9 @@
 # Controller registers
 
 Registers are written on the rising edge of `ck_ctl` while `reg_we` is asserted. Read
-data is registered, so it is valid one `ck_ctl` cycle after `reg_addr` is set.
+data is registered, so it is valid one `ck_ctl` cycle after `reg_addr` is set. Writes
+are ignored until the reset synchroniser lets go, two `ck_ctl` cycles after `rst_n`
+rises.
 
 | addr | name | access | bits | reset | notes |
 |---|---|---|---|---|---|
