@@ -23,7 +23,7 @@ def _bench(name):
 
 line_bench = _bench("line")
 loop_bench = _bench("loop")
-blocks_bench = _bench("blocks")
+detector_runs = _bench("detector")
 
 FAST_PERIOD = 312.5e-12
 SLOW_PERIOD = 625e-12
@@ -369,7 +369,7 @@ def side_points(results, flip, settled, near, reach):
 
 def detector_figures(setup):
     """Offset (ck0 rising minus ck180 falling at the flip), window and latch time constant,
-    from the detector decks of benches/blocks.py.
+    from the detector decks of benches/detector.py.
 
     The time constant is fitted to the flip search's own runs near the flip, one side
     at a time, and a side with fewer than three of them gets runs of its own.
@@ -378,11 +378,11 @@ def detector_figures(setup):
     count = iter(range(100))
 
     def decide(lead, name=None):
-        result = blocks_bench.detector_run(setup, lead, name or f"pd{next(count):02d}")
+        result = detector_runs.detector_run(setup, lead, name or f"pd{next(count):02d}")
         results[lead] = result
         return result
 
-    low, high, at_low, at_high = blocks_bench.flip_search(decide, -FLIP_SPAN, FLIP_SPAN, FLIP_STEPS)
+    low, high, at_low, at_high = detector_runs.flip_search(decide, -FLIP_SPAN, FLIP_SPAN, FLIP_STEPS)
     figures = {
         "pd_offset_ck_ps": (at_low["offset_ck"] + at_high["offset_ck"]) / 2 * 1e12,
         "pd_offset_ps": (at_low["offset"] + at_high["offset"]) / 2 * 1e12,
@@ -396,7 +396,7 @@ def detector_figures(setup):
                 decide(flip + sign * offset, f"tau_{side}{index}")
             offsets, delays = side_points(results, flip, settled, TAU_NEAR, TAU_REACH)
         try:
-            figures[f"pd_tau_{side}_ps"] = blocks_bench.regeneration_tau(offsets, delays) * 1e12
+            figures[f"pd_tau_{side}_ps"] = detector_runs.regeneration_tau(offsets, delays) * 1e12
         except ValueError as error:
             raise spice.SimulationError(f"detector {side} side: {error}") from None
     figures["pd_tau_ps"] = max(figures["pd_tau_lead_ps"], figures["pd_tau_lag_ps"])

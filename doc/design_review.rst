@@ -26,9 +26,11 @@ Plan review
      - serious
      - SEARCH probes c = 0, then 1, 3, 7, 15, 23 upward and bisects the last interval,
        so no probe reaches 2·D = T.
-     - Later parts: model cold-lock rows (counted only when the final 2·D is within one
-       coarse step of T/2), logic-bench cases with each corner's line table, ten
-       transistor reference cycles at SS with c = 12. SEARCH is not built yet.
+     - ``model`` bench cold-lock rows at every corner (counted only when the final 2·D
+       is within one coarse step of T/2); ``logic`` bench cold-lock cases with each
+       corner's line table at 1.6 and 3.2 GHz; ten transistor reference cycles at
+       T < 2·D < 3T/2 (c = 12 at SS) reading "too short" as the model does (row
+       ``periodic_detector``).
    * - 2
      - Dmin is about 8 gate delays, not 5. Dmin + s is about 73 ps at SS against
        78.1 ps, and slower devices or doubled wires push it over.
@@ -48,9 +50,8 @@ Plan review
        built, rep leads inv_fb by about 1 ps on purpose, because the detector reads
        rep's slower edge late. The combined flip point sits within 0.4 ps of the ideal
        one, which is the figure that enters the budget.
-     - ``line`` bench step table and largest fine step at every corner; ``blocks``
-       bench (``pd_offset_ck_ps``); ``loop`` quarter error with its mismatch run
-       (mismatch run is a later part).
+     - ``line`` bench step table and largest fine step at every corner; ``model``
+       bench (``pd_offset_ck_ps``); ``loop`` quarter error with its mismatch run.
    * - 4
      - WAKE's fixed 16 corrections followed by four TRACK reversals take 136 to 200
        cycles to declare lock, over the 128-cycle limit; holding ``lock`` through
@@ -58,8 +59,8 @@ Plan review
      - serious
      - ``lock`` clears at standby and is set again at the second reversal after wake,
        while WAKE's every-cycle corrections run on.
-     - ``loop`` bench (WAKE from 8 fine steps off); model relock rows and the logic
-       bench's standby cases are later parts.
+     - ``loop`` bench (WAKE from 8 fine steps off, ``lock`` held through the hold
+       window); ``model`` bench relock rows; ``logic`` bench drift cases.
    * - 5
      - A reversal just after a coarse boundary moved the idle chain back and gave it
        weight before it flushed: a late edge every 8 cycles and 6 to 7 ps of dither.
@@ -67,7 +68,8 @@ Plan review
      - A chain moves only when the next step needs its new tap, and that step waits one
        controller cycle. A reversal never moves a chain.
      - ``line`` bench code walk reversing at every boundary (``glitches``, per-edge
-       deviation); controller self-check bench.
+       deviation; open, see finding 13); Icarus controller testbench, which checks
+       every cycle that a chain moves only without weight.
    * - 6
      - A preset written in TRACK moved both chains and ``wsel`` on one edge; presets
        185 to 255 selected no tap; N_bw of 1 was not above the loop delay.
@@ -82,14 +84,15 @@ Plan review
      - minor
      - ``clkdet`` clears ``lock`` and sends the controller to WAKE when the clock
        returns.
-     - Later part: ``clkdet`` with the full controller, and a loop case that stops
-       ``ck_in`` for 100 ns in TRACK.
+     - ``logic`` bench stopped-clock case (``ck_alive`` low for 100 ns in TRACK). The
+       ``clkdet`` block and the transistor loop case are not built yet.
    * - 8
      - STARTUP was tabled as 16 input cycles and each probe as 3 controller cycles;
        cold lock came to about 300 cycles, not 220.
      - minor
      - Cycle counts corrected (about 230 cycles with the sampling of finding 9).
-     - Later parts: logic-bench per-state cycle counts, model cold-lock rows.
+     - ``logic`` bench cycle counts of the RTL against the model's controller;
+       ``model`` bench cold-lock rows (168 to 216 input cycles at TT, SS and FF).
    * - 9
      - Sampled once, half an input cycle after the detector, ``lead`` had about 130 ps
        to resolve, an MTBF of seconds at SS.
@@ -119,8 +122,8 @@ Second review
      - serious
      - Rule for the controller: the last code held with ``lock`` set is stored, and in
        WAKE or unlocked TRACK the controller searches again once k is 24 steps from it.
-     - Later parts: logic-bench cases for a 1.6 to 3.2 GHz change with the largest
-       ``wake_count`` and with repeated short wakes. SEARCH is not built yet.
+     - ``logic`` bench rate-change cases in both directions with the largest
+       ``wake_count`` and with repeated short wakes, run through to ``lock`` at 90°.
    * - 11
      - The detector controls only the lines' falling-edge delay. A rise/fall delay
        difference in the line moves the rising edge, on which receive flops sample, by

@@ -1,31 +1,22 @@
-import math
 import pathlib
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from qdll.measure import crossings, edge_delays  # noqa: E402
-from qdll.spice import SimulationError, corner, read_wrdata, run  # noqa: E402
+from qdll.measure import crossings  # noqa: E402
+from qdll.spice import SimulationError, read_wrdata, run  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FAST_PERIOD = 312.5e-12
-SLOW_PERIOD = 625e-12
 CLOCK_EDGE = 20e-12
 SOURCE_OHMS = 50
 MAX_STEP = 0.2e-12
-MATCH_STEP = 0.5e-12
-WORKERS = 2
 
 PRESET_FALL = 30e-12            # the clock source starts high and falls here
 FIRST_EDGE = 150e-12            # source time of the first detector clock edge
 CLEAN = 0.1                     # share of vdd a settled output may sit off its rail
-
-DIVIDER_CYCLES = 20
-DIVIDER_SETTLE = 2              # output periods dropped after power-up
-DIVIDER_STARTS = ((0, 0), (0, 1), (1, 0), (1, 1))
 
 
 # FIGURES FROM WAVEFORMS
@@ -50,14 +41,6 @@ def regeneration_tau(offsets, delays):
         raise ValueError("regeneration_tau needs positive offsets and finite delays")
     slope = np.polyfit(np.log(offsets), delays, 1)[0]
     return -slope
-
-
-def worst_ratio(periods, input_period, expected=4.0):
-    """The output period, in input periods, that lies furthest from EXPECTED."""
-    ratios = np.asarray(periods, dtype=float) / input_period
-    if ratios.size == 0:
-        raise ValueError("no output periods")
-    return ratios[np.argmax(np.abs(ratios - expected))]
 
 
 # DECK
@@ -134,31 +117,19 @@ def detector_lines(tag, clock, data):
     ] + wires([f"lead_buf{tag}"])
 
 
-def divider_lines(tag, clock):
-    return [
-        f"* DIVIDER {tag}",
-        f"Xdiv{tag} {clock} ck_ctl{tag} VDD VSS div4",
-        f"Xctl{tag} VSS VDD ck_ctl{tag} ctl_buf{tag} BUFx2_ASAP7_75t_R $ toward the controller",
-    ] + wires([f"ctl_buf{tag}"])
-
-
 def detector_state(tag):
     """A held 0 in the detector, which the clock source (high at the start) keeps."""
     return {f"xpd{tag}.t0": 0, f"xpd{tag}.t1": 1, f"xpd{tag}.t2": 0, f"q{tag}": 0, f"qb{tag}": 1}
-
-
-def divider_state(tag, a, b):
-    return {f"xdiv{tag}.a": a, f"xdiv{tag}.b": b}
 
 
 def deck(setup, body, probes, stop, name, initial, max_step=MAX_STEP):
     """INITIAL maps latch and flop nodes to their level at the start, in units of vdd."""
     vdd = setup["vdd"]
     lines = [
-        f"* blocks bench, {name}",
+        f"* detector runs, {name}",
         f".include {setup['header']}",
         f".include {setup['netlist']}",
-    ] + [f".include {ROOT / 'blocks' / block}.sp" for block in ("rep", "inv_fb", "pd", "div4", "dummy")] + [
+    ] + [f".include {ROOT / 'blocks' / block}.sp" for block in ("rep", "inv_fb", "pd", "dummy")] + [
         ".param cwire=0.15f",
         "",
         "* SUPPLY",
@@ -167,11 +138,10 @@ def deck(setup, body, probes, stop, name, initial, max_step=MAX_STEP):
         "",
     ] + body + [""]
 
-    # Held latches are bistable and the divider's outputs float, so the operating
-    # point needs every stored state given.
+    # Held latches are bistable, so the operating point needs every stored state given.
     lines += [
         ".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in initial.items()),
-        ".options method=trap",
+        ".options method=trap klu",
         f".tran 0.1p {stop:.6e} 0 {max_step:.3e}",
         ".control",
         "run",
@@ -189,40 +159,6 @@ def simulate(setup, body, probes, stop, name, initial, max_step=MAX_STEP):
     if len(columns) != len(probes):
         raise SimulationError(f"{name}: {len(columns)} signals written, {len(probes)} expected")
     return time, dict(zip(probes, columns))
-
-
-# REP AGAINST INV_FB
-# ck180 falls as ck0 rises, which is the locked loop, so the detector sees its usual inputs.
-
-def delay_match(setup):
-    vdd = setup["vdd"]
-    cycles = 6
-    stop = FIRST_EDGE + cycles * FAST_PERIOD
-    rises = [FIRST_EDGE + n * FAST_PERIOD for n in range(cycles)]
-    clock = clock_points(rises, FAST_PERIOD, vdd, stop)
-    data = data_points([rise + half for rise in rises for half in (0, FAST_PERIOD / 2)], vdd, stop)
-    body = clock_driver("m", clock) + data_driver("m", data) + detector_lines("m", "ck0m", "ck180m") + divider_lines("m", "ck0m")
-    time, wave = simulate(setup, body, ["ck0m", "ckrm", "ck180m", "ckfbm"], stop, "match",
-                          {**detector_state("m"), **divider_state("m", 0, 1)}, MATCH_STEP)
-    late = FIRST_EDGE + FAST_PERIOD
-
-    def edges(net, edge):
-        found = crossings(time, wave[net + "m"], vdd / 2, edge)
-        return found[found > late]
-
-    rep_rise = edge_delays(edges("ck0", "rise"), edges("ckr", "rise"), drop_tail=True).mean()
-    rep_fall = edge_delays(edges("ck0", "fall"), edges("ckr", "fall"), drop_tail=True).mean()
-    inv_rise = edge_delays(edges("ck180", "fall"), edges("ckfb", "rise"), drop_tail=True).mean()
-    inv_fall = edge_delays(edges("ck180", "rise"), edges("ckfb", "fall"), drop_tail=True).mean()
-    return {
-        "rep_rise_ps": rep_rise * 1e12,
-        "rep_fall_ps": rep_fall * 1e12,
-        "invfb_rise_ps": inv_rise * 1e12,
-        "invfb_fall_ps": inv_fall * 1e12,
-        "rep_minus_invfb_rise_ps": (rep_rise - inv_rise) * 1e12,
-        "rep_minus_invfb_fall_ps": (rep_fall - inv_fall) * 1e12,
-        "rep_minus_invfb_ps": ((rep_rise + rep_fall) - (inv_rise + inv_fall)) / 2 * 1e12,
-    }
 
 
 # DETECTOR DECISIONS
@@ -308,54 +244,3 @@ def flip_search(decide, low, high, steps):
                 raise SimulationError(f"detector gives 1 at {middle:.3e} s below an unclean lead")
             high = middle
     return low, high, results[low], results[high]
-
-
-# DIVIDER
-# Four copies start from the four states of the Johnson pair.
-
-def divider(setup, period, name):
-    vdd = setup["vdd"]
-    stop = FIRST_EDGE + DIVIDER_CYCLES * period
-    rises = [FIRST_EDGE + n * period for n in range(DIVIDER_CYCLES)]
-    clock = clock_points(rises, period, vdd, stop)
-    tags = [f"s{a}{b}" for a, b in DIVIDER_STARTS]
-    body = clock_driver("c", clock, exact=False)
-    initial = {}
-    for tag, (a, b) in zip(tags, DIVIDER_STARTS):
-        body += divider_lines(tag, "ck0c")
-        initial.update(divider_state(tag, a, b))
-    time, wave = simulate(setup, body, ["ck0c"] + [f"ck_ctl{tag}" for tag in tags], stop, name, initial, MATCH_STEP)
-    falls = crossings(time, wave["ck0c"], vdd / 2, "fall")
-    periods, lags = [], []
-    for tag in tags:
-        outputs = crossings(time, wave["ck_ctl" + tag], vdd / 2, "rise")
-        if outputs.size < DIVIDER_SETTLE + 3:
-            raise SimulationError(f"{name}: copy {tag} gave {outputs.size} output edges")
-        periods += list(np.diff(outputs[DIVIDER_SETTLE:]))
-        for edge in outputs[DIVIDER_SETTLE:]:
-            lags.append(edge - falls[falls < edge].max())
-    return worst_ratio(periods, period), max(lags)
-
-
-# MAIN
-
-def main():
-    setup = corner()
-    figures = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        match = pool.submit(delay_match, setup)
-        ratio, lag = divider(setup, FAST_PERIOD, "div_fast")
-        figures["div4_ratio"] = ratio
-        figures["div4_out_after_ck0_fall_ps"] = lag * 1e12
-        ratio, _ = divider(setup, SLOW_PERIOD, "div_slow")
-        figures["div4_ratio_1g6"] = ratio
-        figures["div4_ok_1g6"] = int(abs(ratio - 4) < 0.01)
-        figures.update(match.result())
-
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    return 0 if all(math.isfinite(value) for value in figures.values()) else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -7,10 +7,10 @@ import pytest
 
 from qdll.spice import SimulationError
 
-BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "blocks.py"
-spec = importlib.util.spec_from_file_location("blocks_bench", BENCH)
-blocks = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(blocks)
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "detector.py"
+spec = importlib.util.spec_from_file_location("detector_runs", BENCH)
+detector = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(detector)
 
 PS = 1e-12
 FS = 1e-15
@@ -19,10 +19,10 @@ FS = 1e-15
 # DECISIONS
 
 def test_decision_levels():
-    assert blocks.decision(0.69, 0.01, 0.7) == 1
-    assert blocks.decision(0.01, 0.69, 0.7) == 0
-    assert blocks.decision(0.50, 0.01, 0.7) is None
-    assert blocks.decision(0.69, 0.69, 0.7) is None
+    assert detector.decision(0.69, 0.01, 0.7) == 1
+    assert detector.decision(0.01, 0.69, 0.7) == 0
+    assert detector.decision(0.50, 0.01, 0.7) is None
+    assert detector.decision(0.69, 0.69, 0.7) is None
 
 
 # REGENERATION TIME CONSTANT
@@ -30,13 +30,13 @@ def test_decision_levels():
 def test_tau_of_an_exact_exponential_latch():
     offsets = np.array([1000, 300, 100, 30, 10]) * FS
     delays = 20 * PS - 5 * PS * np.log(offsets / (1000 * FS))
-    assert blocks.regeneration_tau(offsets, delays) == pytest.approx(5 * PS, rel=1e-6)
+    assert detector.regeneration_tau(offsets, delays) == pytest.approx(5 * PS, rel=1e-6)
 
 
 def test_tau_sign_follows_the_slope():
     offsets = np.array([1000, 100, 10]) * FS
     delays = 20 * PS + 3 * PS * np.log(offsets / FS)
-    assert blocks.regeneration_tau(offsets, delays) == pytest.approx(-3 * PS, rel=1e-6)
+    assert detector.regeneration_tau(offsets, delays) == pytest.approx(-3 * PS, rel=1e-6)
 
 
 @pytest.mark.parametrize("offsets, delays", [
@@ -47,25 +47,7 @@ def test_tau_sign_follows_the_slope():
 ])
 def test_tau_refuses_garbled_input(offsets, delays):
     with pytest.raises(ValueError):
-        blocks.regeneration_tau(offsets, delays)
-
-
-# DIVIDER RATIO
-
-@pytest.mark.parametrize("periods", [[4.05, 3.9, 4.0], [3.9, 4.05, 4.0]])
-def test_worst_ratio_in_either_order(periods):
-    period = 312.5 * PS
-    assert blocks.worst_ratio(np.array(periods) * period, period) == pytest.approx(3.9)
-
-
-def test_worst_ratio_of_a_divide_by_two():
-    period = 625 * PS
-    assert blocks.worst_ratio([2 * period] * 3, period) == pytest.approx(2.0)
-
-
-def test_worst_ratio_needs_periods():
-    with pytest.raises(ValueError):
-        blocks.worst_ratio([], 312.5 * PS)
+        detector.regeneration_tau(offsets, delays)
 
 
 # FLIP SEARCH
@@ -80,14 +62,14 @@ def fake_detector(flip, half_window=0.0):
 
 def test_flip_search_brackets_a_sharp_flip():
     span, steps = 8 * PS, 15
-    low, high, at_low, at_high = blocks.flip_search(fake_detector(1.234 * PS), -span, span, steps)
+    low, high, at_low, at_high = detector.flip_search(fake_detector(1.234 * PS), -span, span, steps)
     assert low < 1.234 * PS < high
     assert high - low == pytest.approx(2 * span / 2 ** steps)
     assert at_low["decision"] == 0 and at_high["decision"] == 1
 
 
 def test_flip_search_brackets_an_unclean_window():
-    low, high, _, _ = blocks.flip_search(fake_detector(-2 * PS, 0.45 * PS), -8 * PS, 8 * PS, 16)
+    low, high, _, _ = detector.flip_search(fake_detector(-2 * PS, 0.45 * PS), -8 * PS, 8 * PS, 16)
     assert -2.6 * PS < low < -2.45 * PS
     assert -1.55 * PS < high < -1.4 * PS
 
@@ -96,7 +78,7 @@ def test_flip_search_refuses_a_reversed_detector():
     def reversed_detector(lead):
         return {"decision": int(lead < 0)}
     with pytest.raises(SimulationError):
-        blocks.flip_search(reversed_detector, -8 * PS, 8 * PS, 4)
+        detector.flip_search(reversed_detector, -8 * PS, 8 * PS, 4)
 
 
 def test_flip_search_refuses_a_non_monotonic_detector():
@@ -107,13 +89,13 @@ def test_flip_search_refuses_a_non_monotonic_detector():
             return {"decision": 0}
         return {"decision": int(lead > 0)}
     with pytest.raises(SimulationError):
-        blocks.flip_search(noisy, -8 * PS, 8 * PS, 12)
+        detector.flip_search(noisy, -8 * PS, 8 * PS, 12)
 
 
 # SOURCES
 
 def test_source_points_toggle_with_clock_edges():
-    points = blocks.edges_to_points(1, [100 * PS, 50 * PS], 0.7, 300 * PS)
+    points = detector.edges_to_points(1, [100 * PS, 50 * PS], 0.7, 300 * PS)
     assert points[0] == (0.0, 0.7)
     assert points[1:3] == [(50 * PS, 0.7), (70 * PS, 0.0)]
     assert points[3:5] == [(100 * PS, 0.0), (120 * PS, 0.7)]

@@ -44,7 +44,8 @@ that was made. Runs named here are schematic runs at the corner given.
   slow as the inverter's (8.2 ps against 4.3 ps at TT), and with the 50% delays matched
   the lock point sat 1.7 ps off. rep is now about 1 ps faster than inv_fb at the 50%
   points, which puts the combined flip point within 0.4 ps of ck180 falling as ck0
-  rises at TT, SS and FF (`blocks` bench, `pd_offset_ck_ps`). The plan's 0.5 ps match
+  rises at TT, SS and FF (`pd_offset_ck_ps`, then of the `blocks` bench and now of the
+  `model` bench). The plan's 0.5 ps match
   of rep and inv_fb on their own is not met. The combined figure is the one that sets
   the lock point.
 - **inv_s4 as inv_fb rose about 1 ps slower than it fell.** The symmetric pass gate
