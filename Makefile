@@ -3,9 +3,17 @@ SIGNOFF ?= signoff
 
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all cells kit test loop line line-walk results clean
+.PHONY: all python cells kit test loop line line-walk results clean
 
-all: cells kit ctrl
+all: python cells kit ctrl
+
+# PYTHON PACKAGES
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # LEAF CELLS
 cells: $(CELLS)

@@ -12,8 +12,13 @@ END = "<!-- results end -->"
 BENCH_FIGURES = {
     "line": ["dmin_ps", "coarse_step_ps", "spare_low_steps", "spare_high_steps", "largest_fine_step_lsb",
              "largest_fine_step_ps", "rise_fall_skew_ps", "glitches"],
-    "loop": ["lock_code_estimate", "preset_code", "locked", "settle_cycles", "systematic_error_rise_ps",
-             "systematic_error_fall_ps", "dither_pp_ps", "limit_cycle_span_steps", "start_offset_steps", "cpu_seconds"],
+    "loop": ["lock_code_estimate", "preset_code", "wake_count_set", "n_bw_set", "locked", "settle_cycles",
+             "lock_cycles", "systematic_error_rise_ps", "systematic_error_fall_ps", "dither_wake_pp_ps",
+             "dither_track_pp_ps", "mismatch_seeds", "mismatch_sigma_ps", "quarter_error_ps", "model_error_pct",
+             "limit_cycle_span_steps", "start_offset_steps", "cpu_seconds"],
+    "model": ["detector_offset_ps", "pd_window_ps", "pd_tau_ps", "cold_lock_cycles_1g6", "cold_lock_cycles_3g2",
+              "relock_cycles_1g6", "relock_cycles_3g2", "relock_drift_steps_1g6", "relock_drift_steps_3g2",
+              "limit_cycle_span_ps_3g2", "periodic_code", "periodic_sign_agrees", "cpu_seconds"],
 }
 
 
@@ -55,6 +60,7 @@ def tables(run_folder, label, name="qdll"):
     if not values_path.is_file():
         raise ResultsError(f"no {values_path}: run signoff first")
     limits = tomllib.loads((ROOT / f"signoff/{name}.limits.toml").read_text())
+    own = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
     pending = pending_rows(ROOT / "signoff/pending")
     values = {}
     with values_path.open() as handle:
@@ -62,12 +68,15 @@ def tables(run_folder, label, name="qdll"):
             values.setdefault(row["row"], []).append(row)
 
     lines = ["| row | limit | figure | corner | status | run |", "|---|---|---|---|---|---|"]
-    for spec in limits["spec"]:
+    for spec in limits["spec"] + own.get("spec", []):
         measured = values.get(spec["name"], [])
         key = f"{name}:spec:{spec['name']}"
         if measured:
             figure = ", ".join(f"{float(row['value']):g}" for row in measured)
             where = ", ".join(row["where"] for row in measured)
+            if "at" in spec:
+                figure, where = f"{min(float(row['value']) for row in measured):g} to {max(float(row['value']) for row in measured):g}", f"{len(measured)} runs: {', '.join(sorted({row['where'].split()[0] for row in measured}))} at " + "; ".join(
+                    f"{key} {', '.join(map(str, values))}" for key, values in spec["at"].items())
             netlist = measured[0]["netlist"]
             bench = spec["figure"].split(".")[0]
             run = f"`{bench}` bench, {netlist}, {label}"

@@ -53,11 +53,14 @@ that was made. Runs named here are schematic runs at the corner given.
 
 ## Divider
 
-- **div4 divides by 3 at 1.6 GHz at FF, 125 °C, 0.665 V.** The slvt TSPC flops' dynamic
-  nodes leak through the 312 ps half cycle. This crossing is not one of the signoff
-  corners, but it lies inside the specification's ranges. Not fixed yet. An rvt flop
-  divided correctly there in scratch runs, but its operating point did not converge at
-  SS and −40 °C. It stays open under `crossing_runs` in `signoff/pending`.
+- **div4 divided by 3 at 1.6 GHz at FF, 125 °C, 0.665 V.** The slvt TSPC flops' dynamic
+  nodes leaked through the 312 ps half cycle. This crossing is not one of the signoff
+  corners, but it lies inside the specification's ranges. An rvt TSPC flop divided
+  correctly there, but its operating point did not converge at SS and −40 °C. The flops
+  are now static master-slave flops with clocked feedback in both latches
+  (`cells/msff_s1.sch`), so no node floats while the clock rests. The `div4` bench gives a
+  ratio of 4 at every corner and at −40 and 125 °C with 0.665 and 0.735 V, where a copy
+  with the TSPC flops gives 3. The divider takes 3.8 µW at 3.2 GHz, TT.
 
 ## Controller and co-simulation
 
