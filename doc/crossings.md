@@ -57,8 +57,7 @@ given (a copy of the deck with a 100 ps supply ramp and no `.ic`), at SS, −40 
 |---|---|---|---|---|
 | slow and cold | line | Dmin 32.4 ps, coarse step 10.8 ps, spare steps 4.22 low and 11.6 high, largest fine step 1.25 LSB, rise minus fall −0.76 ps | yes | range_low, range_high met |
 | slow and cold | blocks | rep minus inv_fb −1.14 ps, div4 ratio 4 at 1.6 and 3.2 GHz | yes | none of its own |
-| slow and cold | model | stopped: its fine sweep did not finish in the bench's 30 minutes | not judged | cold_lock, relock and random_jitter not measured |
-| slow and cold | model, detector runs alone | detector offset 0.38 ps, window 0.03 ps, latch time constant 3.3 ps | yes | none of its own |
+| slow and cold | model | detector offset 0.39 ps, window 0.03 ps, time constant 3.3 ps, cold lock 168 and 208 cycles, relock 48 and 56 cycles, periodic sign agrees | yes | cold_lock, relock and periodic_detector met, random_jitter not printed |
 | slow and cold | div4 | ratio 4 at 1.6 and 3.2 GHz, ck_ctl 19.5 ps after ck0 falls, 2.99 µW at 3.2 GHz | yes | div4_ratio, div4_ratio_crossings met |
 | fast and hot at low supply | line | Dmin 32.0 ps, coarse step 8.58 ps, spare steps 5.38 low and 8.53 high, largest fine step 1.11 LSB, rise minus fall −1.69 ps | yes | range_low, range_high met |
 | fast and hot at low supply | blocks | rep minus inv_fb −0.98 ps, div4 ratio 4 at 1.6 and 3.2 GHz | yes | none of its own |
@@ -79,15 +78,11 @@ finished, and each `div4` run about 90 CPU seconds.
 
 ## What these runs leave open
 
-- The `model` bench did not finish at slow and cold. Its coarse run took 81 CPU seconds
-  there, but its fine run went past the bench's 30 minutes, against about 2 CPU minutes
-  at the other crossings. Copies of that fine deck cut to 0.6 ns and to 50 ps did not
-  finish within 5 CPU minutes, with a 1 ps largest time step and with the supply steps
-  taken out, so the transient stalls at its start. The coarse deck, which finishes
-  there, holds other codes and node sets. The detector figures in the table come from
-  the bench's detector runs alone (its `detector_figures`, started through `signoff sim`
-  from a command outside the project), and the model's cold-lock and relock rows are
-  not measured at this crossing.
+- The `model` bench first did not finish at slow and cold. Its fine line run stalled at
+  its first time steps under KLU, where the same deck with the default solver finished in
+  about 2 CPU minutes. The bench's line runs now keep the default solver, and the slow
+  and cold row above comes from that bench (`signoff sim signoff/qdll.toml model --corner
+  ss --at temp=-40 --at vdd=0.665 -j 1`, 606 CPU seconds).
 - The `line` bench prints no `glitches` figure, because the code walk through every
   coarse boundary is the sweep `make line-walk`. It was not run at any crossing.
 - The `model` bench prints no `random_jitter_ps` yet, so that row is not measured at any

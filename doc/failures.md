@@ -113,6 +113,10 @@ that was made. Runs named here are schematic runs at the corner given.
 
 ## Benches and kit
 
+- **KLU stalled the model bench's fine line run at SS, −40 °C and 0.665 V**, a crossing
+  run, and under KLU some line decks found no operating point at TT. The same decks with
+  the default solver finish (about 2 CPU minutes for the fine run), so the model bench's
+  line runs keep the default solver and its detector and core runs use KLU.
 - **The kit's extracted BUFx2 gives ngspice no operating point.** Decks holding it
   stalled in their first picoseconds or ended with NaN on every node. The cell is now
   taken from the kit's CDL netlist (`qdll/kit.py`), with the same ports.
