@@ -1,4 +1,5 @@
 import pathlib
+import re
 import resource
 import sys
 
@@ -6,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from qdll import codes, measure, spice  # noqa: E402
+from qdll import codes, measure, mismatch, model, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BLOCKS = ["inbuf", "line", "outbuf", "dummy", "inv_fb", "rep", "pd", "div4", "core"]
@@ -23,23 +24,46 @@ POWER_RAMP = 100e-12  # the loop starts from a supply ramp, since its latches an
 
 OFFSET_STEPS = 8  # preset below the lock code, in fine steps
 LOCK_TOLERANCE_STEPS = 2
-HOLD_CYCLES = 32  # input cycles inside the tolerance: four periods of WAKE's limit cycle
+HOLD_CYCLES = 40  # input cycles at the end of the run, ten controller cycles, for phase and lock word alike
 SEGMENT_CYCLES = 5  # input cycles a static code is held; the last three are measured
 SEGMENT_MEASURED = 3
 PROBE_CODES = (0, 80)  # the lock code is interpolated between these; 80 is past it at FF
+
+# CONTROLLER SET-UP
+WAKE_COUNT = 12  # short WAKE, so TRACK gets most of the run
+N_BW = 2
 RESET_RELEASE = 0.5 * CONTROL
-PRESET_WRITE = 3 * CONTROL  # after the two-flop reset synchroniser has let go
-LOAD_WRITE = 4.75 * CONTROL
 WRITE_HOLD = 1.5 * CONTROL  # every write spans at least one rising edge of ck_ctl
-STANDBY_RELEASE = 7 * CONTROL
-WAKE_CONTROL_CYCLES = 20  # controller cycles simulated after standby is released
-LIMIT_CYCLE_TAIL = 8  # controller cycles at the end of the run that show the limit cycle
+WRITE_SPACING = 1.75 * CONTROL
+WAKE_WRITE = 3 * CONTROL  # after the two-flop reset synchroniser has let go
+PRESET_WRITE = WAKE_WRITE + WRITE_SPACING
+LOAD_WRITE = PRESET_WRITE + WRITE_SPACING
+STANDBY_RELEASE = LOAD_WRITE + WRITE_SPACING
+NBW_WRITE = STANDBY_RELEASE + 0.25 * CONTROL  # N_bw is read only on entry to TRACK
+RUN_CONTROL_CYCLES = 30  # after release: sync and flush 5, WAKE 12 and a chain move, then 12 in TRACK
+TRACK_PERIODS = 2  # limit-cycle periods TRACK must show
+
+# MISMATCH RUN
+MISMATCH_SEEDS = tuple(range(1, 17))
+MISMATCH_CORES = 6  # cores a deck
+MISMATCH_CLOCK_DELAY = 30e-12  # first clock edge after the start from settled node voltages
+SETTLE_FACTOR = 1.3  # the idle chains settle from the far end, one whole line delay after the ramp
+SETTLE_MARGIN = 50e-12
+SHIFT_CHECK = 0.030  # V on every device of line A
+SHIFT_LEAST = 1e-12  # the shifted line must move by more than this
+
+# MODEL
+MODEL_LATENCY = 1  # input cycles from a rising edge of ck_ctl until its code shows at the detector (transistor loop, TT)
 
 # REGISTER MAP
+ADDR_NBW = 0x0
+ADDR_WAKE = 0x1
 ADDR_PRESET = 0x3
 ADDR_COMMAND = 0x4
-ADDR_CODE = 0x8
+ADDR_STATUS = 0xB
 COMMAND_LOAD = 0x01
+STATE_TRACK = 3
+STATE_WAKE = 5
 
 CODE_PORTS = (["en"] + [f"sel_e{j}" for j in range(12)] + [f"sel_o{j}" for j in range(12)]
               + [f"wsel{i}" for i in range(8)])
@@ -47,16 +71,21 @@ CODE_PORTS = (["en"] + [f"sel_e{j}" for j in range(12)] + [f"sel_o{j}" for j in 
 
 # DECK PIECES
 
-def preamble(corner, title, power_up=False):
-    includes = "\n".join(f".include {ROOT / 'blocks' / name}.sp" for name in BLOCKS)
-    supply = f"Vdd VDD 0 pwl(0 0 {POWER_RAMP} {{vdd}})" if power_up else "Vdd VDD 0 {vdd}"
-    return f"""{title}
-.include {corner['header']}
+def includes(corner):
+    blocks = "\n".join(f".include {ROOT / 'blocks' / name}.sp" for name in BLOCKS)
+    return f""".include {corner['header']}
 .include {corner['netlist']}
-{includes}
+{blocks}
 .param cwire=0.15f
 .options method=trap
+.options klu
+"""
 
+
+def preamble(corner, title, power_up=False):
+    supply = f"Vdd VDD 0 pwl(0 0 {POWER_RAMP} {{vdd}})" if power_up else "Vdd VDD 0 {vdd}"
+    return f"""{title}
+{includes(corner)}
 {supply}
 Vss VSS 0 0
 Vclock source 0 pulse(0 {{vdd}} {CLOCK_DELAY} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
@@ -127,15 +156,19 @@ def register_sources(writes, rdata_addr, standby_release, reset_release):
     return "".join(f"V{name} {name} 0 {pwl(points)}\n" for name, points in signals.items())
 
 
+WRITES = [(WAKE_WRITE, ADDR_WAKE, WAKE_COUNT), (PRESET_WRITE, ADDR_PRESET, None),
+          (LOAD_WRITE, ADDR_COMMAND, COMMAND_LOAD), (NBW_WRITE, ADDR_NBW, N_BW)]
+LOOP_PROBES = PROBES + ["ck_out", "ck_ctl", "lead", "lock"] + [f"reg_rdata{bit}" for bit in range(8)] + CODE_PORTS[1:]
+
+
 def loop_deck(corner, preset, stop):
-    writes = [(PRESET_WRITE, ADDR_PRESET, preset), (LOAD_WRITE, ADDR_COMMAND, COMMAND_LOAD)]
+    writes = [(start, addr, preset if data is None else data) for start, addr, data in WRITES]
     ports = ("ck_ctl_buffered lead_buffered rst_n standby ck_alive reg_we "
              + " ".join(f"reg_addr{bit}" for bit in range(4)) + " "
              + " ".join(f"reg_wdata{bit}" for bit in range(8)) + " "
              + " ".join(CODE_PORTS[1:]) + " en lock lol oor "
              + " ".join(f"reg_rdata{bit}" for bit in range(8)) + " VDD VSS")
-    probes = " ".join(f"v({name})" for name in PROBES + ["ck_out", "ck_ctl", "lead", "lock"]
-                      + [f"reg_rdata{bit}" for bit in range(8)])
+    probes = " ".join(f"v({name})" for name in LOOP_PROBES)
     deck = (preamble(corner, f"qdll transistor loop, {corner['name']}", power_up=True)
             + f".include {ROOT / 'rtl/ctrl.sp'}\n"
             + f'.model ctrl_cosim d_cosim simulation="{COSIM}" delay=20p\n'
@@ -143,10 +176,13 @@ def loop_deck(corner, preset, stop):
             + "Xck_ctl_buffer VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
             + "Xlead_buffer VSS VDD lead lead_buffered BUFx2_ASAP7_75t_R\n"
             + "Vck_alive ck_alive 0 {vdd}\n"
-            + register_sources(writes, ADDR_CODE, STANDBY_RELEASE, RESET_RELEASE)
+            + register_sources(writes, ADDR_STATUS, STANDBY_RELEASE, RESET_RELEASE)
             + f"Xctrl {ports} ctrl\n"
-            + f"""
+            + f""".save {probes}
+
 .control
+* XSPICE devices would cut trtol to 1; the default of every other bench is kept, so edges are integrated alike
+set xtrtol=7
 tran {TIME_STEP} {stop:.6g} uic
 wrdata loop.txt {probes}
 .endc
@@ -157,22 +193,25 @@ wrdata loop.txt {probes}
 
 # STATIC CODE RUNS
 
-def static_errors(corner, code_list, name):
-    """Detector phase error at each of the fixed codes, as the two lines' excess over T/2, in seconds.
-
-    Each term is one block's own delay, all under a period, so the error grows with
-    the code and never aliases, whatever the code.
-    """
+def static_runs(corner, code_list, name):
+    """Block delays at each of the fixed codes, as segment_delays gives them."""
     deck, start, stop = static_deck(corner, code_list)
     folder = corner["dir"] / name
     spice.run(deck, folder, "static")
     time, signals = spice.read_wrdata(folder / "static.txt", stop=stop)
-    return segment_errors(time, signals, start, len(code_list), corner["vdd"])
+    return segment_delays(time, signals, start, len(code_list), corner["vdd"])
 
 
-def segment_errors(time, signals, start, count, vdd):
-    """Detector phase error of each held code, from the probe waveforms of a static run."""
-    ck0, ck90, ck180, ckfb, ckr = signals
+def segment_delays(time, signals, start, count, vdd):
+    """Mean delays of each held code from the probe waveforms of a static run.
+
+    line_a, line_b and feedback follow a falling edge of ck0 through the two lines and
+    inv_fb to the rising edge of ckfb; replica is ck0 rising to ckr rising. The
+    detector phase error is their excess over T/2, in seconds. Each term is one
+    block's own delay, all under a period, so the error grows with the code and never
+    aliases, whatever the code.
+    """
+    ck0, ck90, ck180, ckfb, ckr = signals[:5]
     edges = {name: {edge: measure.edge_times(time, wave, vdd, edge) for edge in ("rise", "fall")}
              for name, wave in (("ck0", ck0), ("ck90", ck90), ("ck180", ck180), ("ckfb", ckfb), ("ckr", ckr))}
 
@@ -180,27 +219,242 @@ def segment_errors(time, signals, start, count, vdd):
         """Edges of NAME that the REFERENCE edges launch, one block later."""
         return reference + measure.edge_delays(reference, edges[name][edge], max_delay=PERIOD)
 
-    errors = []
+    segments = []
     for index in range(count):
         # The last cycle of a segment is left out, so every edge measured ran on its own code.
         end = start + (index + 1) * SEGMENT_CYCLES * PERIOD - PERIOD
         begin = end - SEGMENT_MEASURED * PERIOD
         falls = edges["ck0"]["fall"][(edges["ck0"]["fall"] >= begin) & (edges["ck0"]["fall"] < end)]
         rises = edges["ck0"]["rise"][(edges["ck0"]["rise"] >= begin) & (edges["ck0"]["rise"] < end)]
-        feedback = follow(follow(follow(falls, "ck90", "fall"), "ck180", "fall"), "ckfb", "rise")
+        middle = follow(falls, "ck90", "fall")
+        last = follow(middle, "ck180", "fall")
+        feedback = follow(last, "ckfb", "rise")
         replica = follow(rises, "ckr", "rise")
-        errors.append(float(np.mean(feedback - falls) - PERIOD / 2 - np.mean(replica - rises)))
-    return errors
+        delays = {"line_a": float(np.mean(middle - falls)), "line_b": float(np.mean(last - middle)),
+                  "feedback": float(np.mean(feedback - last)), "replica": float(np.mean(replica - rises))}
+        delays["error"] = delays["line_a"] + delays["line_b"] + delays["feedback"] - PERIOD / 2 - delays["replica"]
+        segments.append(delays)
+    return segments
 
 
-def lock_code(corner):
-    """Lock code interpolated between two static codes, and the error of one code step."""
+def segment_errors(time, signals, start, count, vdd):
+    """Detector phase error of each held code, from the probe waveforms of a static run."""
+    return [delays["error"] for delays in segment_delays(time, signals, start, count, vdd)]
+
+
+def static_errors(corner, code_list, name):
+    """Detector phase error at each of the fixed codes, in seconds."""
+    return [delays["error"] for delays in static_runs(corner, code_list, name)]
+
+
+def interpolate_lock(segments):
+    """Lock code interpolated between the two probe codes, and the error of one code step."""
     low, high = PROBE_CODES
-    error_low, error_high = static_errors(corner, PROBE_CODES, "static")
+    error_low, error_high = segments[0]["error"], segments[1]["error"]
     if not error_low < 0 < error_high:
         raise spice.SimulationError(f"lock code not within {low}..{high}: error {error_low * 1e12:.2f} ps at {low}, {error_high * 1e12:.2f} ps at {high}")
     step = (error_high - error_low) / (high - low)
     return low + (-error_low) / step, step
+
+
+def lock_code(corner):
+    """Lock code interpolated between two static codes, and the error of one code step."""
+    return interpolate_lock(static_runs(corner, PROBE_CODES, "static"))
+
+
+# MISMATCH RUN
+
+def core_variants(corner, entries):
+    """Subcircuit text and name of a core for each entry (label, seed, shift).
+
+    A seed gives both lines their own draws; a shift (volts) goes on every device of
+    line A and leaves line B nominal; neither leaves the core as it is.
+    """
+    line_text = (ROOT / "blocks/line.sp").read_text()
+    cell_text = corner["netlist"].read_text()
+    core_text = (ROOT / "blocks/core.sp").read_text()
+    text, names = "", []
+    for label, seed, shift in entries:
+        if seed is None and shift is None:
+            names.append("core")
+            continue
+        lines = {}
+        for copy, instance in (("a", "Xline_a"), ("b", "Xline_b")):
+            if shift is not None and copy == "b":
+                continue
+            name = f"line_{label}_{copy}"
+            netlist, _ = mismatch.flatten(line_text, cell_text, "line", name, seed, copy, shift=shift)
+            text += netlist
+            lines[instance] = name
+        names.append(f"core_{label}")
+        text += mismatch.rename_instances(core_text, "core", names[-1], lines)
+    return text, names
+
+
+def mismatch_deck(corner, code, entries, stop, initial=None):
+    """Cores side by side, each on its own clock source, all on the same static code.
+
+    Without INITIAL the supply ramps up and the clock stays low, and the deck ends with
+    the node voltages written as .ic lines. With INITIAL (node voltages of such a run,
+    core 0 nominal) every core starts from them, so the first clock edge needs no wait
+    for the lines' long idle chains to settle.
+    """
+    subcircuits, names = core_variants(corner, entries)
+    bits = codes.setting(code).bits()
+    ramp = initial is None
+    drivers = ""
+    for port in CODE_PORTS:
+        level = 1 if port == "en" else bits[port]
+        value = f"pwl(0 0 {POWER_RAMP} {{vdd*{level}}})" if ramp else f"{{vdd*{level}}}"
+        drivers += f"Va_{port} a_{port} 0 {value}\nXbuf_{port} VSS VDD a_{port} {port} BUFx2_ASAP7_75t_R\n"
+    clock_delay = 2 * stop if ramp else MISMATCH_CLOCK_DELAY
+    cores, conditions = "", ""
+    for index, (name, (_, seed, shift)) in enumerate(zip(names, entries)):
+        core = f"core{index}"
+        cores += (f"Vclock_{core} {core}_source 0 pulse(0 {{vdd}} {clock_delay:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})\n"
+                  f"Rclock_{core} {core}_source {core}_ck_in {SOURCE_OHMS}\n"
+                  f"Cout_{core} {core}_ck_out VSS {{20f*cscale}}\n"
+                  f"X{core} {core}_ck_in {core}_ck_out {core}_ck_ctl {core}_lead " + " ".join(CODE_PORTS) + f" VDD VSS {name}\n"
+                  f"X{core}_ck_ctl_load VSS VDD {core}_ck_ctl {core}_ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
+                  f"X{core}_lead_load VSS VDD {core}_lead {core}_lead_buffered BUFx2_ASAP7_75t_R\n")
+        if initial is not None:
+            flattened = set() if seed is None and shift is None else {"xline_a"} if seed is None else {"xline_a", "xline_b"}
+            conditions += core_conditions(initial, index, flattened, shared=index == 0)
+    supply = f"pwl(0 0 {POWER_RAMP} {{vdd}})" if ramp else "{vdd}"
+    if ramp:
+        control = f"tran {TIME_STEP} {stop:.6g} uic\nwrnodev settle.ic"
+    else:
+        probes = " ".join(f"v(xcore{index}.{node})" for index in range(len(names)) for node in ("ck0", "ck90", "ck180"))
+        # No uic here: with uic the BSIM-CMG devices start from no charge and upset the
+        # given node voltages, while an operating point with every node held converges at once.
+        control = f"tran {TIME_STEP} {stop:.6g}\nwrdata mismatch.txt {probes}"
+        conditions += f".save {probes}\n"
+    return (f"qdll line pair mismatch at code {code}, {corner['name']}\n" + includes(corner) + subcircuits
+            + f"\nVdd VDD 0 {supply}\nVss VSS 0 0\n" + drivers + cores + conditions
+            + f"""
+.control
+{control}
+.endc
+.end
+""")
+
+
+def read_conditions(path, stop):
+    """Node voltages that wrnodev wrote at the end of a run reaching STOP."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no node voltages {path}")
+    text = path.read_text()
+    recorded = re.search(r"Recorded at simulation time:\s*(\S+)", text)
+    if not recorded or float(recorded.group(1)) < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{path} was not written at the end of the settling run")
+    values = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+        if not found:
+            raise spice.SimulationError(f"{path}: unreadable line {line!r}")
+        values[found.group(1)] = float(found.group(2))
+    if not any(node.startswith("xcore0.") for node in values):
+        raise spice.SimulationError(f"{path} holds no node of the core")
+    return values
+
+
+def core_conditions(initial, index, flattened, shared):
+    """.ic lines for core INDEX from the nominal core 0; FLATTENED names its lines whose
+    cell-internal nodes are flat (instance_node). SHARED adds the nets of the code drivers."""
+    lines = []
+    for node, value in initial.items():
+        found = re.match(r"(x?core)0([._])(.*)", node)
+        if found is None:
+            if shared:
+                lines.append(f".ic v({node})={value:.6g}")
+            continue
+        prefix, separator, rest = found.groups()
+        parts = rest.split(".")
+        if prefix == "xcore" and separator == "." and len(parts) == 3 and parts[0] in flattened:
+            rest = f"{parts[0]}.{parts[1]}_{parts[2]}"
+        lines.append(f".ic v({prefix}{index}{separator}{rest})={value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def pair_delays(time, signals, vdd, count):
+    """Delays of line A (ck0 to ck90) and line B (ck90 to ck180) on the first rising and falling
+    clock edges of each of COUNT cores, probed as ck0, ck90, ck180 in turn."""
+    if len(signals) != 3 * count:
+        raise ValueError(f"{len(signals)} probes for {count} cores")
+    found = []
+    for index in range(count):
+        ck0, ck90, ck180 = signals[3 * index:3 * index + 3]
+        edges = {name: {edge: measure.edge_times(time, wave, vdd, edge) for edge in ("rise", "fall")}
+                 for name, wave in (("ck0", ck0), ("ck90", ck90), ("ck180", ck180))}
+        start = edges["ck0"]["rise"][:1]
+        if start.size == 0:
+            raise ValueError(f"core {index} saw no clock edge")
+        early = [name for name in ("ck90", "ck180") for edge in ("rise", "fall") if np.any(edges[name][edge] < start[0])]
+        if early or np.interp(start[0], time, ck90) > vdd / 2 or np.interp(start[0], time, ck180) > vdd / 2:
+            raise ValueError(f"core {index}: line outputs were not settled low at the first clock edge")
+        delays = {}
+        for edge in ("rise", "fall"):
+            first = edges["ck0"][edge][:1]
+            middle = first + measure.edge_delays(first, edges["ck90"][edge], max_delay=PERIOD / 2)
+            last = middle + measure.edge_delays(middle, edges["ck180"][edge], max_delay=PERIOD / 2)
+            delays[f"a_{edge}"] = float(middle[0] - first[0])
+            delays[f"b_{edge}"] = float(last[0] - middle[0])
+        found.append(delays)
+    return found
+
+
+def settle_time(segments):
+    """Supply ramp plus the longest delay of a line, extrapolated from the static run, with margin."""
+    low, high = PROBE_CODES
+    delay = [(segment["line_a"] + segment["line_b"]) / 2 for segment in segments]
+    longest = delay[0] + (delay[1] - delay[0]) * codes.TOP / (high - low)
+    return POWER_RAMP + SETTLE_FACTOR * longest + SETTLE_MARGIN
+
+
+def mismatch_run(corner, code, settle):
+    """Line delays of the nominal core, of the core with line A shifted, and of every seed."""
+    nominal = [("nominal", None, None)]
+    folder = corner["dir"] / "settle"
+    spice.run(mismatch_deck(corner, code, nominal, settle), folder, "settle")
+    initial = read_conditions(folder / "settle.ic", settle)
+
+    entries = nominal + [("shift", None, SHIFT_CHECK)] + [(f"seed{seed}", seed, None) for seed in MISMATCH_SEEDS]
+    stop = MISMATCH_CLOCK_DELAY + PERIOD + 3 * EDGE
+    results = {}
+    for first in range(0, len(entries), MISMATCH_CORES):
+        group = entries[first:first + MISMATCH_CORES]
+        folder = corner["dir"] / f"mismatch{first // MISMATCH_CORES}"
+        spice.run(mismatch_deck(corner, code, group, stop, initial), folder, "mismatch")
+        time, signals = spice.read_wrdata(folder / "mismatch.txt", stop=stop)
+        try:
+            delays = pair_delays(time, signals, corner["vdd"], len(group))
+        except ValueError as error:
+            raise spice.SimulationError(f"mismatch deck {folder}: {error}") from None
+        results.update({label: found for (label, _, _), found in zip(group, delays)})
+    return results
+
+
+def mismatch_figures(results):
+    """Known-answer shift, sigma of D_A - D_B on each edge and the worse of the two."""
+    nominal, shifted = results["nominal"], results["shift"]
+    seeds = [results[f"seed{seed}"] for seed in MISMATCH_SEEDS]
+    figures = {"shift_a_ps": (shifted["a_fall"] - nominal["a_fall"]) * 1e12,
+               "shift_b_ps": (shifted["b_fall"] - nominal["b_fall"]) * 1e12}
+    for edge in ("rise", "fall"):
+        figures[f"sigma_{edge}"] = measure.difference_sigma([seed[f"a_{edge}"] for seed in seeds],
+                                                            [seed[f"b_{edge}"] for seed in seeds])
+    figures["sigma"] = max(figures["sigma_rise"], figures["sigma_fall"])
+    return figures
+
+
+def check_shift(figures):
+    """A positive delvtrand lowers |Vth| in this BSIM-CMG, so the shifted line must be faster."""
+    if not (figures["shift_a_ps"] < -SHIFT_LEAST * 1e12 and abs(figures["shift_b_ps"]) < abs(figures["shift_a_ps"]) / 4):
+        raise spice.SimulationError(f"{SHIFT_CHECK * 1e3:.0f} mV delvtrand on line A moved it by {figures['shift_a_ps']:.3f} ps "
+                                    f"and line B by {figures['shift_b_ps']:.3f} ps: the offset is not taking effect")
 
 
 # LOOP RUN
@@ -214,34 +468,50 @@ def decode(time, bits, sample_times, vdd):
     return value
 
 
-def main():
-    corner = spice.corner()
-    vdd = corner["vdd"]
-    if not COSIM.is_file():
-        raise spice.SimulationError(f"no controller library {COSIM}; run make first")
+def decode_codes(time, selects, sample_times, vdd):
+    """Code in force at each instant, from the sel_e, sel_o and wsel waveforms; -1 where the
+    selects carry no code (a chain moving, or not one-hot)."""
+    levels = [np.interp(sample_times, time, wave) > vdd / 2 for wave in selects]
+    chain_e, chain_o, weights = levels[:12], levels[12:24], levels[24:32]
+    found = []
+    for index in range(len(sample_times)):
+        taps_e = [j for j in range(12) if chain_e[j][index]]
+        taps_o = [j for j in range(12) if chain_o[j][index]]
+        if len(taps_e) != 1 or len(taps_o) != 1:
+            found.append(-1)
+            continue
+        setting = codes.Setting(2 * taps_e[0], 2 * taps_o[0] + 1, tuple(int(weight[index]) for weight in weights))
+        code = codes.code_of(setting)
+        found.append(-1 if code is None else code)
+    return np.array(found)
 
-    lock_estimate, detector_step = lock_code(corner)
-    preset = max(0, int(round(lock_estimate)) - OFFSET_STEPS)
-    print(f"lock_code_estimate = {lock_estimate:.2f}")
-    print(f"preset_code = {preset}")
-    print(f"fine_step_ps = {detector_step / 2 * 1e12:.4f}")
 
-    stop = STANDBY_RELEASE + WAKE_CONTROL_CYCLES * CONTROL
-    deck, release = loop_deck(corner, preset, stop)
-    folder = corner["dir"] / "loop"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck, folder, "loop")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    analyse(folder / "loop.txt", vdd, preset, detector_step, stop, release)
-    print(f"cpu_seconds = {(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime):.1f}")
-    return 0
+def track_entry(sample_times, states, edges):
+    """Rising edge of ck_ctl at which TRACK begins: status is registered, so a sample taken
+    after edge n shows the state that edge n-1 set. STATES holds -1 where masked."""
+    valid = states >= 0
+    outside = np.flatnonzero(valid & (states != STATE_TRACK))
+    first = int(outside[-1]) + 1 if outside.size else 0
+    inside = np.flatnonzero(valid[first:] & (states[first:] == STATE_TRACK))
+    if inside.size == 0:
+        raise spice.SimulationError("the controller never reached TRACK to stay")
+    sample = sample_times[first + inside[0]]
+    before = edges[edges < sample]
+    if before.size < 2:
+        raise spice.SimulationError("TRACK read back before two controller edges")
+    return float(before[-2])
 
 
 def analyse(path, vdd, preset, detector_step, stop, release):
-    """Lock decision, quarter error, dither and limit cycle of a finished loop run."""
+    """Lock decision, quarter error, dither and limit cycles of a finished loop run; returns
+    the figures and the phase trajectory for the model comparison."""
     time, signals = spice.read_wrdata(path, stop=stop)
+    if len(signals) != len(LOOP_PROBES):
+        raise spice.SimulationError(f"{path} holds {len(signals)} signals, not {len(LOOP_PROBES)}")
     ck0, ck90, ck180, ckfb, ckr, ck_out, ck_ctl, lead, lock = signals[:9]
-    rdata = signals[9:]
+    rdata = signals[9:17]
+    selects = signals[17:]
+    found = {}
 
     # PER-CYCLE PHASE ERROR AT THE DETECTOR
     reference = measure.edge_times(time, ckr, vdd, "rise")
@@ -249,6 +519,8 @@ def analyse(path, vdd, preset, detector_step, stop, release):
     feedback = measure.edge_times(time, ckfb, vdd, "rise")
     pairs = []
     for edge in reference:
+        if feedback.size == 0:
+            break
         nearest = feedback[np.argmin(np.abs(feedback - edge))]
         if abs(nearest - edge) < PERIOD / 2:
             pairs.append((edge, edge - nearest))
@@ -256,49 +528,200 @@ def analyse(path, vdd, preset, detector_step, stop, release):
         raise spice.SimulationError(f"only {len(pairs)} detector cycles after wake")
     cycle_times, phase = np.array(pairs).T
     steps = phase / detector_step
-    locked, index = measure.settle(steps, LOCK_TOLERANCE_STEPS, HOLD_CYCLES)
-    print(f"locked = {int(locked)}")
-    if not locked:
-        print(f"final_error_steps = {steps[-1]:.3f}")
-        return
-    settled = cycle_times[index]
-    print(f"settle_cycles = {int(round((settled - release) / PERIOD))}")
 
-    # QUARTER ERROR AND DITHER AFTER SETTLING
+    # CONTROLLER EDGES, STATUS AND CODES
+    controller = measure.edge_times(time, ck_ctl, vdd, "rise")
+    after_release = controller[controller > release]
+    if after_release.size < 2:
+        raise spice.SimulationError("ck_ctl stopped after the standby release")
+    origin = after_release[0] - CONTROL
+    samples = controller[(controller > release) & (controller < stop - PERIOD)] + PERIOD
+    states = (decode(time, rdata, samples, vdd) >> 3) & 7
+    masked = (samples > NBW_WRITE) & (samples < NBW_WRITE + WRITE_HOLD + 2 * CONTROL)
+    states = np.where(masked, -1, states)
+    code_series = decode_codes(time, selects, samples, vdd)
+    trajectory = ((cycle_times - origin) / PERIOD, phase)
+
+    # LOCK: PHASE SETTLED AND LOCK WORD HELD OVER THE HOLD WINDOW
+    settled_ok, index = measure.settle(steps, LOCK_TOLERANCE_STEPS, HOLD_CYCLES)
+    window = (cycle_times[-HOLD_CYCLES], cycle_times[-1])
+    held = measure.held_high(time, lock, vdd, *window)
+    rises = measure.edge_times(time, lock, vdd, "rise")
+    rises = rises[rises > release]
+    found["phase_settled"] = int(settled_ok)
+    found["lock_held"] = int(held)
+    found["locked"] = int(settled_ok and held)
+    if rises.size:
+        found["lock_cycles"] = int(round((rises[0] - release) / PERIOD))
+    if not settled_ok:
+        found["final_error_steps"] = float(steps[-1])
+        return found, trajectory
+    settled = cycle_times[index]
+    found["settle_cycles"] = int(round((settled - release) / PERIOD))
+
+    # WAKE AND TRACK WINDOWS
+    entry = track_entry(samples, states, controller)
+    boundary = entry + CONTROL  # the last WAKE step has reached the output by then
+    found["track_entry_cycles"] = int(round((entry - release) / PERIOD))
+    if boundary <= settled:
+        raise spice.SimulationError("the loop settled after WAKE had ended, so WAKE shows no limit cycle")
+
+    # QUARTER ERROR AFTER SETTLING
     def after(edges):
         return edges[edges > settled]
 
     rise = {name: measure.edge_times(time, wave, vdd, "rise") for name, wave in (("ck0", ck0), ("ck90", ck90), ("out", ck_out))}
     fall = {name: measure.edge_times(time, wave, vdd, "fall") for name, wave in (("ck0", ck0), ("ck90", ck90), ("out", ck_out))}
     rise_error, fall_error, worse = measure.quarter_error(after(rise["ck0"]), after(fall["ck0"]), rise["ck90"], fall["ck90"], PERIOD)
-    print(f"systematic_error_rise_ps = {rise_error * 1e12:.3f}")
-    print(f"systematic_error_fall_ps = {fall_error * 1e12:.3f}")
-    print(f"systematic_error_ps = {worse * 1e12:.3f}")
+    found["systematic_error_rise_ps"] = rise_error * 1e12
+    found["systematic_error_fall_ps"] = fall_error * 1e12
+    found["systematic_error_ps"] = worse * 1e12
 
+    # DITHER IN WAKE AND IN TRACK
     source_rise = CLOCK_DELAY + EDGE / 2 + PERIOD * np.arange(int(stop / PERIOD) + 1)
     source_fall = source_rise + PERIOD / 2
-    dither = {}
-    for name, source, out in (("rise", source_rise, rise["out"]), ("fall", source_fall, fall["out"])):
-        start = source[source > settled - PERIOD]
-        delays = measure.edge_delays(start, out, max_delay=2 * PERIOD, drop_tail=True)
-        dither[name] = measure.peak_to_peak(delays)
-    print(f"dither_pp_rise_ps = {dither['rise'] * 1e12:.3f}")
-    print(f"dither_pp_fall_ps = {dither['fall'] * 1e12:.3f}")
-    print(f"dither_pp_ps = {measure.worst(dither)[1] * 1e12:.3f}")
+    for state, start, end in (("wake", settled, boundary), ("track", boundary, stop)):
+        dither = {name: measure.window_peak_to_peak(source, out, start, end, 2 * PERIOD)
+                  for name, source, out in (("rise", source_rise, rise["out"]), ("fall", source_fall, fall["out"]))}
+        found[f"dither_{state}_pp_ps"] = measure.worst(dither)[1] * 1e12
+    found["dither_pp_ps"] = max(found["dither_wake_pp_ps"], found["dither_track_pp_ps"])
 
-    # CODES READ BACK EACH CONTROLLER CYCLE
-    controller = measure.edge_times(time, ck_ctl, vdd, "rise")
-    samples = controller[(controller > release) & (controller < stop - PERIOD)] + PERIOD
-    code_series = decode(time, rdata, samples, vdd)
-    settled_codes = code_series[samples > settled]
-    if settled_codes.size < 4:
-        raise spice.SimulationError(f"only {settled_codes.size} controller cycles after settling")
-    span, reversals = measure.limit_cycle(code_series[-LIMIT_CYCLE_TAIL:])
-    print(f"limit_cycle_span_steps = {span:.0f}")
-    print(f"limit_cycle_reversals = {reversals}")
-    print(f"start_offset_steps = {np.mean(code_series[-LIMIT_CYCLE_TAIL:]) - preset:.2f}")
-    print(f"final_code = {code_series[-1]}")
-    print(f"lock_flag = {int(np.interp(stop - PERIOD, time, lock) > vdd / 2)}")
+    # LIMIT CYCLES FROM THE CODES
+    wake_codes = code_series[(samples > settled) & (samples < entry)]
+    track_codes = code_series[samples > boundary]
+    if np.any(wake_codes < 0) or np.any(track_codes < 0) or wake_codes.size < 2 or track_codes.size < 2:
+        raise spice.SimulationError("codes unreadable or too few after settling")
+    found["limit_cycle_span_steps"] = measure.limit_cycle(from_first_reversal(wake_codes))[0]
+    span, reversals = measure.limit_cycle(track_codes)
+    found["track_limit_cycle_span_steps"] = span
+    found["track_limit_cycle_periods"] = reversals / 2
+    found["start_offset_steps"] = float(np.mean(track_codes) - preset)
+    found["final_code"] = int(code_series[-1])
+    return found, trajectory
+
+
+def from_first_reversal(code_series):
+    """Codes from the one at which the direction first turns, so an approach to lock is left out."""
+    changes = np.flatnonzero(np.diff(code_series))
+    if changes.size < 2:
+        return code_series
+    directions = np.sign(np.diff(code_series)[changes])
+    turns = np.flatnonzero(directions[1:] != directions[:-1])
+    return code_series[changes[turns[0] + 1]:] if turns.size else code_series
+
+
+# MODEL COMPARISON
+
+def model_line(segments, lock_point):
+    """Line table for the model: the two probe codes of the static run and the nominal
+    delay at the mismatch run's code, extended linearly to the top code."""
+    low, high = PROBE_CODES
+    table = {low: (segments[0]["line_a"] + segments[0]["line_b"]) / 2,
+             high: (segments[1]["line_a"] + segments[1]["line_b"]) / 2}
+    slope = (table[high] - table[low]) / (high - low)
+    code, delay = lock_point
+    if low < code < high:
+        table[code] = delay
+    table[codes.TOP] = table[high] + slope * (codes.TOP - high)
+    ordered = sorted(table)
+    return model.Line(ordered, [table[k] for k in ordered])
+
+
+def model_comparison(segments, lock_point, preset, trajectory, tolerance, initial_offset, cycles):
+    """Settle cycles and trajectory of the model from the same start, against the transistor loop."""
+    line = model_line(segments, lock_point)
+    offset = float(np.mean([segment["feedback"] - segment["replica"] for segment in segments]))
+    detector = model.Detector(offset=offset, window=0.0, seed=1)
+    trace = model.wake_response(line, detector, PERIOD, preset, n_bw=N_BW, wake_count=WAKE_COUNT, cycles=cycles)
+    keep = np.isfinite(trace.error)
+    return measure.model_error(trajectory[0], trajectory[1], trace.cycles[keep] + MODEL_LATENCY, trace.error[keep],
+                               tolerance, initial_offset, HOLD_CYCLES)
+
+
+# BENCH
+
+def print_figures(found, names):
+    for name in names:
+        if name in found:
+            value = found[name]
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    if not COSIM.is_file():
+        raise spice.SimulationError(f"no controller library {COSIM}; run make first")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def cpu():
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (now.ru_utime - before.ru_utime) + (now.ru_stime - before.ru_stime)
+
+    # STATIC RUNS
+    segments = static_runs(corner, PROBE_CODES, "static")
+    lock_estimate, detector_step = interpolate_lock(segments)
+    preset = max(0, int(round(lock_estimate)) - OFFSET_STEPS)
+    mismatch_code = int(round(lock_estimate))
+    print(f"lock_code_estimate = {lock_estimate:.2f}")
+    print(f"preset_code = {preset}")
+    print(f"fine_step_ps = {detector_step / 2 * 1e12:.4f}")
+    print(f"wake_count_set = {WAKE_COUNT}")
+    print(f"n_bw_set = {N_BW}")
+    cpu_static = cpu()
+
+    # LOOP RUN
+    stop = STANDBY_RELEASE + RUN_CONTROL_CYCLES * CONTROL
+    deck, release = loop_deck(corner, preset, stop)
+    folder = corner["dir"] / "loop"
+    spice.run(deck, folder, "loop")
+    found, trajectory = analyse(folder / "loop.txt", vdd, preset, detector_step, stop, release)
+    cpu_loop = cpu() - cpu_static
+    print_figures(found, ["locked", "phase_settled", "lock_held", "lock_cycles", "final_error_steps", "settle_cycles",
+                          "track_entry_cycles", "systematic_error_rise_ps", "systematic_error_fall_ps", "systematic_error_ps",
+                          "dither_wake_pp_ps", "dither_track_pp_ps", "dither_pp_ps", "limit_cycle_span_steps",
+                          "track_limit_cycle_span_steps", "track_limit_cycle_periods", "start_offset_steps", "final_code"])
+
+    # MISMATCH RUN
+    results = mismatch_run(corner, mismatch_code, settle_time(segments))
+    figures = mismatch_figures(results)
+    check_shift(figures)
+    nominal = results["nominal"]
+    print(f"mismatch_code = {mismatch_code}")
+    print(f"mismatch_seeds = {len(MISMATCH_SEEDS)}")
+    print(f"shift_30mv_line_a_ps = {figures['shift_a_ps']:.3f}")
+    print(f"nominal_skew_ab_fall_ps = {(nominal['a_fall'] - nominal['b_fall']) * 1e12:.3f}")
+    print(f"mismatch_sigma_rise_ps = {figures['sigma_rise'] * 1e12:.3f}")
+    print(f"mismatch_sigma_fall_ps = {figures['sigma_fall'] * 1e12:.3f}")
+    print(f"mismatch_sigma_ps = {figures['sigma'] * 1e12:.3f}")
+    cpu_mismatch = cpu() - cpu_static - cpu_loop
+    if "systematic_error_rise_ps" in found:
+        total = measure.quarter_error_total(found["systematic_error_rise_ps"], found["systematic_error_fall_ps"], figures["sigma"] * 1e12)
+        print(f"quarter_error_ps = {total:.3f}")
+        print(f"quarter error {total:.2f} ps against the stretch row's 3 ps: {'met' if total <= 3 else 'missed'} "
+              f"by {abs(3 - total):.2f} ps")
+
+    # MODEL COMPARISON
+    if found["phase_settled"]:
+        lock_point = (mismatch_code, (nominal["a_fall"] + nominal["b_fall"]) / 2)
+        cycles = int(trajectory[0][-1] / model.INPUT_CYCLES_PER_CONTROL) + 1
+        agreement = model_comparison(segments, lock_point, preset, trajectory, LOCK_TOLERANCE_STEPS * detector_step,
+                                     (lock_estimate - preset) * detector_step, cycles)
+        print(f"model_settle_cycles = {agreement['settle_model']:.0f}")
+        print(f"transistor_settle_cycles = {agreement['settle_reference']:.0f}")
+        print(f"model_settle_error_pct = {agreement['settle_pct']:.2f}")
+        print(f"model_rms_error_pct = {agreement['rms_pct']:.2f}")
+        print(f"model_error_pct = {agreement['worse_pct']:.2f}")
+
+    print(f"cpu_static_seconds = {cpu_static:.1f}")
+    print(f"cpu_loop_seconds = {cpu_loop:.1f}")
+    print(f"cpu_mismatch_seconds = {cpu_mismatch:.1f}")
+    print(f"cpu_seconds = {cpu():.1f}")
+    if not found["locked"]:
+        return 0
+    if found["track_limit_cycle_periods"] < TRACK_PERIODS:
+        raise spice.SimulationError(f"TRACK showed {found['track_limit_cycle_periods']} limit-cycle periods, fewer than {TRACK_PERIODS}")
+    return 0
 
 
 if __name__ == "__main__":

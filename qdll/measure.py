@@ -276,3 +276,108 @@ def quarter_error(in_rise, in_fall, out_rise, out_fall, period):
     fall_error = float(np.mean(fall)) - period / 4
     worse = rise_error if abs(rise_error) >= abs(fall_error) else fall_error
     return rise_error, fall_error, worse
+
+
+# LOCK WORD AND WINDOWS
+
+def held_high(t, v, vdd, start, stop):
+    """True when v stays above vdd/2 over the whole window from start to stop, which must lie inside the trace."""
+    time, value = _trace(t, v)
+    vdd = _number(vdd, "vdd")
+    start = _number(start, "window start")
+    stop = _number(stop, "window stop")
+    if vdd <= 0:
+        raise ValueError(f"vdd {vdd} is not positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.6g} to {stop:.6g} s is empty or outside the trace ({time[0]:.6g} to {time[-1]:.6g} s)")
+    inside = value[(time >= start) & (time <= stop)]
+    ends = np.interp([start, stop], time, value)
+    return bool(np.all(inside > vdd / 2) and np.all(ends > vdd / 2))
+
+
+def window_peak_to_peak(ref_edges, out_edges, start, stop, max_delay):
+    """Peak-to-peak delay from the reference edges in [start, stop) to the output edges that follow them."""
+    reference = _times(ref_edges, "reference edges")
+    start = _number(start, "window start")
+    stop = _number(stop, "window stop")
+    reference = reference[(reference >= start) & (reference < stop)]
+    if reference.size < 2:
+        raise ValueError(f"fewer than two reference edges between {start:.6g} and {stop:.6g} s")
+    return peak_to_peak(edge_delays(reference, out_edges, max_delay=max_delay, drop_tail=True))
+
+
+# MISMATCH
+
+def difference_sigma(first, second):
+    """Sample standard deviation (n - 1) of the pairwise differences first - second."""
+    first = _series(first, "first delays")
+    second = _series(second, "second delays")
+    if first.size != second.size:
+        raise ValueError(f"{first.size} first delays but {second.size} second ones")
+    if first.size < 2:
+        raise ValueError("a standard deviation needs at least two pairs")
+    return float(np.std(first - second, ddof=1))
+
+
+def quarter_error_total(rise_error, fall_error, sigma):
+    """Worse systematic quarter error by magnitude plus the 3-sigma mismatch of the line pair, halved."""
+    rise_error = _number(rise_error, "rise error")
+    fall_error = _number(fall_error, "fall error")
+    sigma = _number(sigma, "sigma")
+    if sigma < 0:
+        raise ValueError(f"sigma {sigma} is negative")
+    return max(abs(rise_error), abs(fall_error)) + 3 * sigma / 2
+
+
+# MODEL AGREEMENT
+
+def on_grid(cycles, values, grid):
+    """Zero-order hold of a trajectory sampled at CYCLES, read at each point of GRID."""
+    cycles = _times(cycles, "trajectory cycles")
+    values = _series(values, "trajectory values")
+    grid = _series(grid, "grid")
+    if cycles.size != values.size:
+        raise ValueError(f"{cycles.size} cycles but {values.size} values")
+    index = np.searchsorted(cycles, grid, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("grid starts before the trajectory")
+    return values[index]
+
+
+def model_error(reference_cycles, reference_errors, model_cycles, model_errors, tolerance, initial_offset, hold):
+    """Agreement of a model trajectory with a reference one, both in input cycles from the same release.
+
+    Both are held onto the whole cycles they share. Settling is the first cycle from
+    which |error| stays within TOLERANCE to the end, and needs HOLD such cycles. The
+    result gives the settle cycles of each, their difference in percent of the
+    reference's, the RMS difference of the errors up to the later settling in percent
+    of INITIAL_OFFSET, and the worse of the two percentages.
+    """
+    reference_cycles = _times(reference_cycles, "reference cycles")
+    model_cycles = _times(model_cycles, "model cycles")
+    offset = abs(_number(initial_offset, "initial offset"))
+    if offset == 0:
+        raise ValueError("initial offset is zero")
+    first = np.ceil(max(reference_cycles[0], model_cycles[0]))
+    last = np.floor(min(reference_cycles[-1], model_cycles[-1]))
+    if last < first:
+        raise ValueError("the trajectories share no cycle")
+    grid = np.arange(first, last + 1)
+    reference = on_grid(reference_cycles, reference_errors, grid)
+    model = on_grid(model_cycles, model_errors, grid)
+
+    settled = {}
+    for name, errors in (("reference", reference), ("model", model)):
+        locked, index = settle(errors, tolerance, hold)
+        if not locked:
+            raise ValueError(f"the {name} trajectory does not settle for {hold} cycles")
+        settled[name] = float(grid[index])
+    if settled["reference"] <= 0:
+        raise ValueError("the reference settles at or before its release")
+
+    window = grid <= max(settled.values())
+    rms = float(np.sqrt(np.mean((model[window] - reference[window]) ** 2)))
+    settle_pct = abs(settled["model"] - settled["reference"]) / settled["reference"] * 100
+    rms_pct = rms / offset * 100
+    return {"settle_reference": settled["reference"], "settle_model": settled["model"],
+            "settle_pct": settle_pct, "rms_pct": rms_pct, "worse_pct": max(settle_pct, rms_pct)}

@@ -5,6 +5,8 @@ import re
 import numpy as np
 import pytest
 
+from qdll import codes
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
 loop = importlib.util.module_from_spec(spec)
@@ -12,7 +14,7 @@ spec.loader.exec_module(loop)
 
 VDD = 0.7
 EDGE = 10e-12
-STEP = 1e-12
+STEP = 2e-12
 T = loop.PERIOD
 DETECTOR_STEP = 2e-12
 INBUF = 25e-12
@@ -41,37 +43,64 @@ def write(path, time, signals):
     np.savetxt(path, np.column_stack(columns))
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
-
-
 # LOOP RUN
 
-def loop_run(tmp_path, rise_delay, fall_delay, errors_after_wake, codes_per_cycle, dither_rise=0.0):
-    stop = loop.STANDBY_RELEASE + loop.WAKE_CONTROL_CYCLES * loop.CONTROL
-    time = np.arange(0, stop + 2 * T, STEP)
-    count = int(stop / T) + 2
+STOP = loop.STANDBY_RELEASE + loop.RUN_CONTROL_CYCLES * loop.CONTROL
+TRACK_FROM = 18  # first controller edge after the release whose status reads TRACK
+
+
+def select_waves(time, edges, code_series):
+    """sel_e, sel_o and wsel waveforms that take each edge's code 20 ps after it."""
+    levels = [codes.setting(int(code)).bits() for code in code_series]
+    waves = []
+    for port in loop.CODE_PORTS[1:]:
+        level = np.array([bits[port] for bits in levels])
+        changes = np.diff(np.concatenate([[0], level]))
+        waves.append(wave(time, edges[changes == 1] + 20e-12, edges[changes == -1] + 20e-12))
+    return waves
+
+
+def loop_run(tmp_path, rise_delay, fall_delay, errors_after_wake, codes_per_cycle, dither_wake=0.0, dither_track=0.0,
+             lock_at=10, lock_drop=None, track_from=TRACK_FROM, garble_status=True):
+    """Waveforms of a loop run as the deck probes them. Dither alternates the rising output
+    edges by DITHER_WAKE before TRACK and the falling ones by DITHER_TRACK in it. LOCK_AT and
+    TRACK_FROM count controller edges after the release."""
+    time = np.arange(0, STOP + 2 * T, STEP)
+    count = int(STOP / T) + 2
     source = loop.CLOCK_DELAY + loop.EDGE / 2 + T * np.arange(count)
     ck0_rise = source + INBUF
     ck0_fall = ck0_rise + T / 2
     ck90_rise = ck0_rise + rise_delay
     ck90_fall = ck0_fall + fall_delay
-    out_rise = ck90_rise + 20e-12 + dither_rise * (np.arange(count) % 2)
-    out_fall = ck90_fall + 20e-12
     ckr_rise = ck0_rise + 5e-12
     error = np.full(count, errors_after_wake[0])
     after = np.nonzero(ckr_rise > loop.STANDBY_RELEASE)[0]
     error[after] = np.take(errors_after_wake, np.arange(after.size), mode="clip")
     ckfb_rise = ckr_rise - error * DETECTOR_STEP
+
+    # controller edges, status and codes
     controller = ck0_fall[::4] + 15e-12
+    first = int(np.searchsorted(controller, loop.STANDBY_RELEASE))
+    status = np.full(controller.size, loop.STATE_WAKE << 3 | 0)
+    status[:first + 3] = 4 << 3
+    status[first + track_from:] = loop.STATE_TRACK << 3
+    lock_time = controller[first + lock_at] + 20e-12
+    status[first + lock_at + 1:] |= 1
+    if garble_status:
+        status[(controller > loop.NBW_WRITE) & (controller < loop.NBW_WRITE + loop.WRITE_HOLD)] = loop.N_BW
     code = np.take(codes_per_cycle, np.arange(controller.size), mode="clip")
-    lock_rise = [loop.STANDBY_RELEASE + 10 * loop.CONTROL]
     bits = []
     for bit in range(8):
-        level = (code >> bit) & 1
-        # read-back changes a little after each rising edge of ck_ctl
+        level = (status >> bit) & 1
         changes = np.diff(np.concatenate([[0], level]))
         bits.append(wave(time, controller[changes == 1] + 20e-12, controller[changes == -1] + 20e-12))
+
+    # output dither by window
+    track_start = controller[min(first + track_from, controller.size) - 1] + loop.CONTROL
+    alternate = np.arange(count) % 2
+    out_rise = ck90_rise + 20e-12 + dither_wake * alternate * (ck90_rise < track_start)
+    out_fall = ck90_fall + 20e-12 + dither_track * alternate * (ck90_fall > track_start + T)
+    lock_edges = ([lock_time], [] if lock_drop is None else [controller[first + lock_drop] + 20e-12])
     signals = [
         wave(time, ck0_rise, ck0_fall),
         wave(time, ck90_rise, ck90_fall),
@@ -81,18 +110,18 @@ def loop_run(tmp_path, rise_delay, fall_delay, errors_after_wake, codes_per_cycl
         wave(time, out_rise, out_fall),
         clock(time, controller, 2 * T),
         np.zeros_like(time),
-        wave(time, lock_rise, []),
-    ] + bits
+        wave(time, *lock_edges),
+    ] + bits + select_waves(time, controller, code)
     path = tmp_path / "loop.txt"
     write(path, time, signals)
-    return path, stop, ckr_rise[after]
+    return path, ckr_rise[after], controller[first:]
 
 
 def codes_walk(preset, final):
-    """Read-back codes per controller cycle: held, a walk up, then a one-step limit cycle."""
-    held = [preset] * (int(loop.STANDBY_RELEASE / loop.CONTROL) + 1)
+    """Codes per controller edge: held, a walk up, then a one-step limit cycle."""
+    held = [preset] * (int(loop.STANDBY_RELEASE / loop.CONTROL) + 4)
     walk = list(range(preset, final + 1))
-    cycle = [final, final + 1] * 20
+    cycle = [final, final + 1] * 30
     return np.array(held + walk + cycle)
 
 
@@ -102,53 +131,103 @@ def ramp_errors(start, settle_at, cycles=400):
     return np.concatenate([errors, tail])
 
 
-def test_loop_known_answer(tmp_path, capsys):
-    path, stop, ckr_after = loop_run(tmp_path, T / 4 - 3e-12, T / 4 + 1e-12, ramp_errors(-8.1, 40), codes_walk(44, 52),
-                                     dither_rise=2e-12)
-    loop.analyse(path, VDD, 44, DETECTOR_STEP, stop, loop.STANDBY_RELEASE)
-    found = figures(capsys.readouterr().out)
-    assert found["locked"] == 1
+def analyse(path, preset=44):
+    return loop.analyse(path, VDD, preset, DETECTOR_STEP, STOP, loop.STANDBY_RELEASE)
+
+
+def test_loop_known_answer(tmp_path):
+    path, ckr_after, controller = loop_run(tmp_path, T / 4 - 3e-12, T / 4 + 1e-12, ramp_errors(-8.1, 40), codes_walk(44, 52),
+                                           dither_wake=2e-12, dither_track=3e-12)
+    found, trajectory = analyse(path)
+    assert found["locked"] == 1 and found["phase_settled"] == 1 and found["lock_held"] == 1
     # |error| first stays within 2 steps at 31 of the 40 ramp cycles (1.82 steps, after 2.025)
     assert found["settle_cycles"] == round((ckr_after[31] - loop.STANDBY_RELEASE) / T)
+    assert found["track_entry_cycles"] == round((controller[TRACK_FROM - 1] - loop.STANDBY_RELEASE) / T)
     assert found["systematic_error_rise_ps"] == pytest.approx(-3.0, abs=0.05)
     assert found["systematic_error_fall_ps"] == pytest.approx(1.0, abs=0.05)
     assert found["systematic_error_ps"] == pytest.approx(-3.0, abs=0.05)
-    assert found["dither_pp_rise_ps"] == pytest.approx(2.0, abs=0.05)
-    assert found["dither_pp_fall_ps"] == pytest.approx(0.0, abs=0.05)
-    assert found["dither_pp_ps"] == pytest.approx(2.0, abs=0.05)
-    assert found["limit_cycle_span_steps"] == 1
-    assert found["start_offset_steps"] == pytest.approx(8.5)
-    assert found["lock_flag"] == 1
+    assert found["dither_wake_pp_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["dither_track_pp_ps"] == pytest.approx(3.0, abs=0.05)
+    assert found["dither_pp_ps"] == pytest.approx(3.0, abs=0.05)
+    assert found["track_limit_cycle_span_steps"] == 1
+    assert found["track_limit_cycle_periods"] == 4.5  # eleven codes read in TRACK, nine reversals
+    assert found["start_offset_steps"] == pytest.approx(8 + 5 / 11)  # six reads of 52 and five of 53
+    assert found["lock_cycles"] == round((controller[10] + 20e-12 - loop.STANDBY_RELEASE) / T)
+    # trajectory in input cycles from one controller cycle before the first edge after the release
+    cycles, phase = trajectory
+    assert cycles[0] == pytest.approx((ckr_after[0] - controller[0] + loop.CONTROL) / T, abs=1e-6)
+    assert phase[0] == pytest.approx(-8.1 * DETECTOR_STEP, abs=0.05e-12)
 
 
-def test_loop_worse_edge_in_other_order(tmp_path, capsys):
-    path, stop, _ = loop_run(tmp_path, T / 4 + 1e-12, T / 4 - 3e-12, ramp_errors(-8, 40), codes_walk(44, 52))
-    loop.analyse(path, VDD, 44, DETECTOR_STEP, stop, loop.STANDBY_RELEASE)
-    found = figures(capsys.readouterr().out)
+def test_loop_dither_worse_in_wake(tmp_path):
+    path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52), dither_wake=4e-12, dither_track=1e-12)
+    found, _ = analyse(path)
+    assert found["dither_wake_pp_ps"] == pytest.approx(4.0, abs=0.05)
+    assert found["dither_track_pp_ps"] == pytest.approx(1.0, abs=0.05)
+    assert found["dither_pp_ps"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_loop_worse_edge_in_other_order(tmp_path):
+    path, _, _ = loop_run(tmp_path, T / 4 + 1e-12, T / 4 - 3e-12, ramp_errors(-8, 40), codes_walk(44, 52))
+    found, _ = analyse(path)
     assert found["systematic_error_rise_ps"] == pytest.approx(1.0, abs=0.05)
     assert found["systematic_error_fall_ps"] == pytest.approx(-3.0, abs=0.05)
     assert found["systematic_error_ps"] == pytest.approx(-3.0, abs=0.05)
 
 
-def test_loop_that_never_settles_is_not_locked(tmp_path, capsys):
+def test_lock_word_dropping_in_the_hold_window_is_not_locked(tmp_path):
+    path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52), lock_drop=loop.RUN_CONTROL_CYCLES - 3)
+    found, _ = analyse(path)
+    assert found["phase_settled"] == 1
+    assert found["lock_held"] == 0
+    assert found["locked"] == 0
+
+
+def test_lock_word_rising_inside_the_hold_window_is_not_locked(tmp_path):
+    path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52), lock_at=loop.RUN_CONTROL_CYCLES - 6)
+    found, _ = analyse(path)
+    assert found["phase_settled"] == 1 and found["lock_held"] == 0 and found["locked"] == 0
+
+
+def test_loop_that_never_settles_is_not_locked(tmp_path):
     errors = np.concatenate([np.linspace(-8, -3, 41), np.full(400, -3.0)])
-    path, stop, _ = loop_run(tmp_path, T / 4, T / 4, errors, codes_walk(44, 49))
-    loop.analyse(path, VDD, 44, DETECTOR_STEP, stop, loop.STANDBY_RELEASE)
-    found = figures(capsys.readouterr().out)
+    path, _, _ = loop_run(tmp_path, T / 4, T / 4, errors, codes_walk(44, 49))
+    found, _ = analyse(path)
     assert found["locked"] == 0
     assert found["final_error_steps"] == pytest.approx(-3.0, abs=0.05)
     assert "dither_pp_ps" not in found
 
 
-def test_loop_run_that_ends_early_fails(tmp_path):
-    path, stop, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52))
+def test_loop_that_never_reaches_track_fails(tmp_path):
+    path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52), track_from=100)
     with pytest.raises(loop.spice.SimulationError):
-        loop.analyse(path, VDD, 44, DETECTOR_STEP, stop + 5e-9, loop.STANDBY_RELEASE)
+        analyse(path)
+
+
+def test_loop_masks_the_status_read_during_the_n_bw_write(tmp_path):
+    entries = []
+    for garble in (True, False):
+        path, _, controller = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52), garble_status=garble)
+        entries.append(analyse(path)[0]["track_entry_cycles"])
+    assert entries == [round((controller[TRACK_FROM - 1] - loop.STANDBY_RELEASE) / T)] * 2
+
+
+def test_loop_run_that_ends_early_fails(tmp_path):
+    path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52))
+    with pytest.raises(loop.spice.SimulationError):
+        loop.analyse(path, VDD, 44, DETECTOR_STEP, STOP + 5e-9, loop.STANDBY_RELEASE)
 
 
 def test_loop_missing_file_fails(tmp_path):
     with pytest.raises(loop.spice.SimulationError):
         loop.analyse(tmp_path / "none.txt", VDD, 44, DETECTOR_STEP, 1e-9, 0.0)
+
+
+def test_loop_file_short_of_probes_fails(tmp_path):
+    time = np.arange(0, 1e-9, STEP)
+    write(tmp_path / "loop.txt", time, [np.zeros_like(time)] * 9)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.analyse(tmp_path / "loop.txt", VDD, 44, DETECTOR_STEP, 0.9e-9, 0.0)
 
 
 # STATIC RUNS
@@ -200,3 +279,274 @@ def test_decode_known_answer():
     bits = [wave(time, [2e-9], [6e-9]), np.zeros_like(time), wave(time, [4e-9], []), np.zeros_like(time)]
     values = loop.decode(time, bits, [1e-9, 3e-9, 5e-9, 7e-9], VDD)
     assert list(values) == [0, 1, 5, 4]
+
+
+# CONTROLLER READ-BACK
+
+def test_decode_codes_known_answer():
+    time = np.arange(0, 4e-9, STEP)
+    edges = np.array([0.5e-9, 1.5e-9, 2.5e-9])
+    waves = select_waves(time, edges, [39, 40, 41])
+    found = loop.decode_codes(time, waves, edges + 0.5e-9, VDD)
+    assert list(found) == [39, 40, 41]
+
+
+def test_decode_codes_marks_a_broken_select():
+    time = np.arange(0, 2e-9, STEP)
+    edges = np.array([0.5e-9])
+    waves = select_waves(time, edges, [41])
+    waves[0] = np.full_like(time, VDD)  # a second tap on chain E
+    assert list(loop.decode_codes(time, waves, [1e-9], VDD)) == [-1]
+
+
+def test_track_entry_reads_the_edge_before():
+    edges = 1e-9 * np.arange(1, 11)
+    samples = edges + 0.1e-9
+    states = np.array([4, 4, 5, 5, -1, 5, 3, 3, 3, 3])
+    assert loop.track_entry(samples, states, edges) == pytest.approx(edges[5])
+
+
+def test_track_entry_needs_track_to_stay():
+    edges = 1e-9 * np.arange(1, 7)
+    samples = edges + 0.1e-9
+    with pytest.raises(loop.spice.SimulationError):
+        loop.track_entry(samples, np.array([5, 5, 3, 3, 5, 5]), edges)
+
+
+# MISMATCH RUN
+
+def pair_waves(time, starts, delays):
+    """ck0, ck90 and ck180 for one core, from the first rising and falling edges and (a, b) delays per edge."""
+    rise, fall = starts
+    (a_rise, b_rise), (a_fall, b_fall) = delays
+    return [wave(time, [rise], [fall]), wave(time, [rise + a_rise], [fall + a_fall]),
+            wave(time, [rise + a_rise + b_rise], [fall + a_fall + b_fall])]
+
+
+def test_pair_delays_known_answer():
+    time = np.arange(0, 0.5e-9, 0.5e-12)
+    starts = (50e-12, 50e-12 + T / 2)
+    signals = (pair_waves(time, starts, ((76e-12, 77e-12), (78e-12, 75e-12)))
+               + pair_waves(time, starts, ((75e-12, 76.5e-12), (77e-12, 77e-12))))
+    found = loop.pair_delays(time, signals, VDD, 2)
+    assert found[0] == pytest.approx({"a_rise": 76e-12, "b_rise": 77e-12, "a_fall": 78e-12, "b_fall": 75e-12}, abs=0.02e-12)
+    assert found[1] == pytest.approx({"a_rise": 75e-12, "b_rise": 76.5e-12, "a_fall": 77e-12, "b_fall": 77e-12}, abs=0.02e-12)
+
+
+def test_pair_delays_fail_on_unsettled_or_missing_edges():
+    time = np.arange(0, 0.5e-9, 0.5e-12)
+    starts = (50e-12, 50e-12 + T / 2)
+    signals = pair_waves(time, starts, ((76e-12, 77e-12), (78e-12, 75e-12)))
+    unsettled = list(signals)
+    unsettled[1] = unsettled[1] + wave(time, [10e-12], [30e-12])
+    with pytest.raises(ValueError):
+        loop.pair_delays(time, unsettled, VDD, 1)
+    missing = list(signals)
+    missing[2] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        loop.pair_delays(time, missing, VDD, 1)
+    with pytest.raises(ValueError):
+        loop.pair_delays(time, signals, VDD, 2)
+
+
+def seeds_with(differences, base=78e-12):
+    return {f"seed{seed}": {"a_rise": base + difference, "b_rise": base, "a_fall": base, "b_fall": base - difference / 2}
+            for seed, difference in zip(loop.MISMATCH_SEEDS, differences)}
+
+
+def test_mismatch_figures_known_answer():
+    differences = 1e-12 * np.array([1, -1] * (len(loop.MISMATCH_SEEDS) // 2))
+    results = seeds_with(differences)
+    results["nominal"] = {"a_rise": 78e-12, "b_rise": 78e-12, "a_fall": 78e-12, "b_fall": 79e-12}
+    results["shift"] = {"a_rise": 74e-12, "b_rise": 78e-12, "a_fall": 73.5e-12, "b_fall": 78.9e-12}
+    figures = loop.mismatch_figures(results)
+    sigma = np.std(differences, ddof=1)
+    assert figures["sigma_rise"] == pytest.approx(sigma)
+    assert figures["sigma_fall"] == pytest.approx(sigma / 2)
+    assert figures["sigma"] == pytest.approx(sigma)
+    assert figures["shift_a_ps"] == pytest.approx(-4.5)
+    assert figures["shift_b_ps"] == pytest.approx(-0.1)
+    loop.check_shift(figures)
+
+
+def test_mismatch_figures_worse_edge_in_other_order():
+    differences = 1e-12 * np.array([2, -2] * (len(loop.MISMATCH_SEEDS) // 2))
+    results = {label: {"a_rise": d["a_rise"] - (d["a_rise"] - d["b_rise"]) * 0.75, "b_rise": d["b_rise"],
+                       "a_fall": d["a_fall"], "b_fall": d["b_fall"] - (d["a_rise"] - d["b_rise"]) * 0.5}
+               for label, d in seeds_with(differences).items()}
+    results["nominal"] = results["shift"] = {"a_rise": 1.0, "b_rise": 1.0, "a_fall": 1.0, "b_fall": 1.0}
+    figures = loop.mismatch_figures(results)
+    assert figures["sigma_rise"] == pytest.approx(np.std(differences, ddof=1) / 4)
+    assert figures["sigma_fall"] == pytest.approx(np.std(differences, ddof=1) * 1.0)
+    assert figures["sigma"] == pytest.approx(figures["sigma_fall"])
+
+
+def test_mismatch_figures_missing_seed_fails():
+    results = seeds_with(1e-12 * np.ones(len(loop.MISMATCH_SEEDS)))
+    results["nominal"] = results["shift"] = results["seed1"]
+    del results["seed3"]
+    with pytest.raises(KeyError):
+        loop.mismatch_figures(results)
+
+
+def test_shift_that_does_nothing_fails():
+    with pytest.raises(loop.spice.SimulationError):
+        loop.check_shift({"shift_a_ps": 0.0, "shift_b_ps": 0.0})
+    with pytest.raises(loop.spice.SimulationError):
+        loop.check_shift({"shift_a_ps": 4.0, "shift_b_ps": 0.0})  # slower: the sign is wrong
+    with pytest.raises(loop.spice.SimulationError):
+        loop.check_shift({"shift_a_ps": -4.0, "shift_b_ps": -4.0})  # both lines moved
+
+
+INITIAL = """* Intermediate Transient Solution
+* Circuit: test
+* Recorded at simulation time: 4.5e-10
+.ic v(vdd) = 0.7
+.ic v(en) = 0.700004
+.ic v(xcore0.ck90) = 1e-06
+.ic v(xcore0.xline_a.ae0) = 0.699996
+.ic v(xcore0.xline_a.xae0.mid1) = 0.00323
+.ic v(xcore0.xline_b.xae0.mid1) = 0.00322
+.ic v(xcore0_lead_load.an) = 0.7
+.ic v(core0_ck_in) = 0
+"""
+
+
+def test_read_conditions_and_map_to_flattened_lines(tmp_path):
+    path = tmp_path / "settle.ic"
+    path.write_text(INITIAL)
+    values = loop.read_conditions(path, 4.5e-10)
+    assert values["xcore0.xline_a.xae0.mid1"] == pytest.approx(0.00323)
+    lines = loop.core_conditions(values, 3, {"xline_a"}, shared=False).splitlines()
+    assert lines == [".ic v(xcore3.ck90)=1e-06", ".ic v(xcore3.xline_a.ae0)=0.699996", ".ic v(xcore3.xline_a.xae0_mid1)=0.00323",
+                     ".ic v(xcore3.xline_b.xae0.mid1)=0.00322", ".ic v(xcore3_lead_load.an)=0.7", ".ic v(core3_ck_in)=0"]
+    shared = loop.core_conditions(values, 0, set(), shared=True).splitlines()
+    assert shared[:2] == [".ic v(vdd)=0.7", ".ic v(en)=0.700004"]
+
+
+def test_read_conditions_fail(tmp_path):
+    path = tmp_path / "settle.ic"
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_conditions(path, 4.5e-10)
+    path.write_text(INITIAL)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_conditions(path, 5e-10)  # written before the end
+    path.write_text(INITIAL + ".ic v(xcore0.ck0 = 0.1\n")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_conditions(path, 4.5e-10)
+    path.write_text(INITIAL.replace("xcore0", "xother"))
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_conditions(path, 4.5e-10)
+
+
+def test_settle_time_follows_the_longest_line():
+    segments = [{"line_a": 30e-12, "line_b": 32e-12}, {"line_a": 110e-12, "line_b": 112e-12}]
+    longest = 31e-12 + 80e-12 * codes.TOP / 80
+    assert loop.settle_time(segments) == pytest.approx(loop.POWER_RAMP + loop.SETTLE_FACTOR * longest + loop.SETTLE_MARGIN)
+
+
+# MODEL COMPARISON
+
+SEGMENTS = [{"line_a": 30e-12, "line_b": 30e-12, "feedback": 6e-12, "replica": 5e-12},
+            {"line_a": 110e-12, "line_b": 110e-12, "feedback": 6e-12, "replica": 5e-12}]
+
+
+def test_model_line_holds_the_measured_points():
+    line = loop.model_line(SEGMENTS, (40, 77e-12))
+    assert list(line.codes) == [0, 40, 80, codes.TOP]
+    assert line.delay(40) == pytest.approx(77e-12)
+    assert line.delay(80) == pytest.approx(110e-12)
+    assert line.delay(codes.TOP) == pytest.approx(110e-12 + 104 * 1e-12)
+
+
+def model_trace(preset=30, cycles=40):
+    line = loop.model_line(SEGMENTS, (40, 70e-12))
+    detector = loop.model.Detector(offset=1e-12, window=0.0, seed=1)
+    return loop.model.wake_response(line, detector, T, preset, n_bw=loop.N_BW, wake_count=loop.WAKE_COUNT, cycles=cycles)
+
+
+def expand(trace, latency):
+    """Per-input-cycle trajectory that holds each row's error from LATENCY cycles after its edge."""
+    keep = np.isfinite(trace.error)
+    rows, errors = trace.cycles[keep], trace.error[keep]
+    whole = np.arange(rows[0] + latency, rows[-1] + latency + 1)
+    # detector edges fall a little before each whole cycle
+    return whole - 0.4, errors[np.searchsorted(rows, whole - latency, side="right") - 1]
+
+
+def test_model_comparison_of_the_model_itself_is_zero():
+    trajectory = expand(model_trace(), loop.MODEL_LATENCY)
+    step = 2e-12  # detector error of one code step
+    found = loop.model_comparison(SEGMENTS, (40, 70e-12), 30, trajectory, 2 * step, 9 * step, 40)
+    assert found["settle_pct"] == 0
+    assert found["rms_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_model_comparison_of_a_late_loop():
+    cycles, errors = expand(model_trace(), loop.MODEL_LATENCY + 4)  # transistor loop four cycles behind
+    found = loop.model_comparison(SEGMENTS, (40, 70e-12), 30, (cycles, errors), 4e-12, 18e-12, 40)
+    assert found["settle_reference"] == found["settle_model"] + 4
+    assert found["settle_pct"] == pytest.approx(400 / found["settle_reference"])
+    assert found["rms_pct"] > 0
+
+
+# MISMATCH DECKS
+
+def deck_corner(tmp_path):
+    return {"name": "tt", "header": tmp_path / "header.spice", "netlist": ROOT / "tests/cases/loop_line_cells.sp",
+            "dir": tmp_path, "vdd": VDD}
+
+
+def test_settling_deck_ramps_and_writes_node_voltages(tmp_path):
+    deck = loop.mismatch_deck(deck_corner(tmp_path), 41, [("nominal", None, None)], 460e-12)
+    assert "Vdd VDD 0 pwl(0 0 1e-10 {vdd})" in deck
+    assert "tran 1p 4.6e-10 uic\nwrnodev settle.ic" in deck
+    assert "Xcore0 core0_ck_in core0_ck_out core0_ck_ctl core0_lead en sel_e0" in deck
+    assert deck.count(".subckt") == 0 and ".ic " not in deck
+
+
+def test_seed_deck_starts_every_core_from_the_settled_voltages(tmp_path):
+    initial = {"en": 0.7, "xcore0.ck0": 0.0, "xcore0.xline_b.xae0.mid1": 0.003}
+    entries = [("nominal", None, None), ("shift", None, 0.03), ("seed4", 4, None)]
+    deck = loop.mismatch_deck(deck_corner(tmp_path), 41, entries, 400e-12, initial)
+    assert "tran 1p 4e-10\n" in deck and " uic" not in deck
+    assert deck.count(".ic v(en)") == 1
+    assert ".ic v(xcore1.xline_b.xae0.mid1)=0.003" in deck  # line B of the shifted core stays nominal
+    assert ".ic v(xcore2.xline_b.xae0_mid1)=0.003" in deck
+    assert "Xcore2 core2_ck_in" in deck and deck.rstrip().endswith(".end")
+    assert ".subckt line_shift_a " in deck and ".subckt line_shift_b " not in deck
+    assert ".subckt line_seed4_a " in deck and ".subckt line_seed4_b " in deck
+    assert "Xline_a ck0 ck90 en" in deck and " line_seed4_a\n" in deck
+    assert "delvtrand=3.000000e-02" in deck
+    assert "v(xcore2.ck180)" in deck
+
+
+# LOOP DECK
+
+def pwl_levels(deck, name, times):
+    """Levels of the PWL source of NAME at the given times, in units of vdd."""
+    found = re.search(rf"^V{name} {name} 0 pwl\(([^)]*)\)", deck, re.M)
+    values = found.group(1).replace("{vdd*", "").replace("}", "").split()
+    points = np.array(values, dtype=float).reshape(-1, 2)
+    return np.interp(times, points[:, 0], points[:, 1])
+
+
+def test_loop_deck_writes_the_registers_in_order(tmp_path):
+    deck, release = loop.loop_deck(deck_corner(tmp_path), 33, 50e-9)
+    middles = np.array([start for start, _, _ in loop.WRITES]) + loop.WRITE_HOLD / 2
+    addresses = sum(pwl_levels(deck, f"reg_addr{bit}", middles).round().astype(int) << bit for bit in range(4))
+    data = sum(pwl_levels(deck, f"reg_wdata{bit}", middles).round().astype(int) << bit for bit in range(8))
+    assert list(pwl_levels(deck, "reg_we", middles)) == [1, 1, 1, 1]
+    assert list(zip(addresses, data)) == [(0x1, 12), (0x3, 33), (0x4, 1), (0x0, 2)]
+    idle = sum(pwl_levels(deck, f"reg_addr{bit}", [release - 0.1e-9]).round().astype(int) << bit for bit in range(4))
+    assert list(idle) == [0xB]
+    assert pwl_levels(deck, "standby", [release - 1e-12])[0] == 1 and pwl_levels(deck, "standby", [release + 0.1e-9])[0] == 0
+    # wake_count, the preset and the load land before the release, N_bw after it
+    assert [start < release for start, _, _ in loop.WRITES] == [True, True, True, False]
+    assert ".options klu" in deck and "set xtrtol=7" in deck and "tran 1p 5e-08 uic" in deck
+
+
+def test_limit_cycle_leaves_the_approach_out():
+    assert list(loop.from_first_reversal(np.array([39, 40, 40, 41, 42, 41, 42]))) == [42, 41, 42]
+    assert list(loop.from_first_reversal(np.array([44, 43, 43, 42, 43, 42]))) == [42, 43, 42]
+    assert list(loop.from_first_reversal(np.array([39, 40, 41]))) == [39, 40, 41]

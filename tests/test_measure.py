@@ -341,3 +341,161 @@ def test_quarter_error_bad_input():
         measure.quarter_error(RISES, FALLS, out_rise, [], PERIOD)
     with pytest.raises(ValueError):
         measure.quarter_error(RISES, FALLS, out_rise, out_fall, -PERIOD)
+
+
+# LOCK WORD OVER A HOLD WINDOW
+
+def test_held_high_known():
+    time, value = square([500 * PS], [1500 * PS])
+    assert measure.held_high(time, value, VDD, 600 * PS, 1400 * PS)
+    assert not measure.held_high(time, value, VDD, 400 * PS, 1400 * PS)  # rises inside the window
+    assert not measure.held_high(time, value, VDD, 600 * PS, 1600 * PS)  # falls inside the window
+
+
+def test_held_high_catches_a_short_dip():
+    time, value = square([200 * PS], [2000 * PS])
+    value = bump(time, value, 1000 * PS, 6 * PS, -0.5)
+    assert not measure.held_high(time, value, VDD, 300 * PS, 1900 * PS)
+    assert measure.held_high(time, value, VDD, 1100 * PS, 1900 * PS)
+
+
+def test_held_high_bad_window():
+    time, value = square([200 * PS], [2000 * PS])
+    with pytest.raises(ValueError):
+        measure.held_high(time, value, VDD, 1000 * PS, 900 * PS)
+    with pytest.raises(ValueError):
+        measure.held_high(time, value, VDD, 1000 * PS, 3000 * PS)
+    with pytest.raises(ValueError):
+        measure.held_high(time[:-1], value, VDD, 300 * PS, 900 * PS)
+
+
+# DITHER IN A WINDOW
+
+def test_window_peak_to_peak_splits_windows():
+    reference = 100 * PS * np.arange(1, 13)
+    delays = np.array([30, 31, 30, 31, 30, 33, 29, 33, 29, 33, 29, 33]) * PS
+    first = measure.window_peak_to_peak(reference, reference + delays, 0, 550 * PS, 80 * PS)
+    second = measure.window_peak_to_peak(reference, reference + delays, 550 * PS, 1300 * PS, 80 * PS)
+    assert first == pytest.approx(1 * PS)
+    assert second == pytest.approx(4 * PS)
+
+
+def test_window_peak_to_peak_needs_two_edges():
+    reference = 100 * PS * np.arange(1, 6)
+    with pytest.raises(ValueError):
+        measure.window_peak_to_peak(reference, reference + 30 * PS, 250 * PS, 350 * PS, 80 * PS)
+    with pytest.raises(ValueError):
+        measure.window_peak_to_peak(reference, np.delete(reference, 2) + 30 * PS, 0, 600 * PS, 80 * PS)
+
+
+# MISMATCH
+
+def test_difference_sigma_known():
+    first = np.array([80, 81, 79, 80, 82, 78]) * PS
+    second = first - np.array([1, -1, 1, -1, 1, -1]) * PS
+    assert measure.difference_sigma(first, second) == pytest.approx(np.sqrt(6 / 5) * PS)
+    assert measure.difference_sigma(second, first) == pytest.approx(np.sqrt(6 / 5) * PS)
+
+
+def test_difference_sigma_ignores_a_common_offset():
+    first = np.array([1.0, 2.0, 3.0, 4.0]) * PS
+    assert measure.difference_sigma(first, first - 5 * PS) == pytest.approx(0, abs=1e-18)
+    assert measure.difference_sigma(first, 0 * first) == pytest.approx(np.std([1, 2, 3, 4], ddof=1) * PS)
+
+
+def test_difference_sigma_bad_input():
+    with pytest.raises(ValueError):
+        measure.difference_sigma([1.0], [2.0])
+    with pytest.raises(ValueError):
+        measure.difference_sigma([1.0, 2.0, 3.0], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        measure.difference_sigma([1.0, float("nan")], [1.0, 2.0])
+
+
+def test_quarter_error_total_known_both_orders():
+    assert measure.quarter_error_total(-1.5, 0.5, 0.8) == pytest.approx(2.7)
+    assert measure.quarter_error_total(0.5, -1.5, 0.8) == pytest.approx(2.7)
+    assert measure.quarter_error_total(1.0, 0.2, 0.0) == pytest.approx(1.0)
+
+
+def test_quarter_error_total_bad_input():
+    with pytest.raises(ValueError):
+        measure.quarter_error_total(1.0, 1.0, -0.1)
+    with pytest.raises(ValueError):
+        measure.quarter_error_total(float("nan"), 1.0, 0.1)
+    with pytest.raises(ValueError):
+        measure.quarter_error_total(1.0, "garbled", 0.1)
+
+
+# MODEL AGREEMENT
+
+def steps_then_zero(cycles, level, until):
+    """Error LEVEL before cycle UNTIL and a small alternation from there on."""
+    values = np.where(cycles < until, level, 0.5 * (-1) ** cycles)
+    return values.astype(float)
+
+
+def test_model_error_known_rms_dominates():
+    cycles = np.arange(0, 60)
+    reference = steps_then_zero(cycles, -8.0, 10)
+    model = steps_then_zero(cycles, -8.0, 12)
+    found = measure.model_error(cycles, reference, cycles, model, 2.0, 8.0, 20)
+    assert found["settle_reference"] == 10 and found["settle_model"] == 12
+    assert found["settle_pct"] == pytest.approx(20.0)
+    # cycles 10 and 11 differ by 8.5 and 7.5, over cycles 0 to 12
+    assert found["rms_pct"] == pytest.approx(100 * np.sqrt((8.5 ** 2 + 7.5 ** 2) / 13) / 8)
+    assert found["worse_pct"] == pytest.approx(found["rms_pct"])
+
+
+def test_model_error_known_settle_dominates_in_both_orders():
+    cycles = np.arange(0, 80)
+    reference = steps_then_zero(cycles, -2.5, 10)
+    model = steps_then_zero(cycles, -2.5, 20)
+    found = measure.model_error(cycles, reference, cycles, model, 2.0, 10.0, 20)
+    assert found["settle_pct"] == pytest.approx(100.0)
+    # cycles 10 to 19 differ by 3 and 2 in turn, over cycles 0 to 20
+    assert found["rms_pct"] == pytest.approx(100 * np.sqrt((5 * 3 ** 2 + 5 * 2 ** 2) / 21) / 10)
+    assert found["worse_pct"] == pytest.approx(100.0)
+    swapped = measure.model_error(cycles, model, cycles, reference, 2.0, 10.0, 20)
+    assert swapped["settle_pct"] == pytest.approx(50.0)
+    assert swapped["rms_pct"] == pytest.approx(found["rms_pct"])
+    assert swapped["worse_pct"] == pytest.approx(50.0)
+
+
+def test_model_error_holds_a_coarse_model_onto_cycles():
+    cycles = np.arange(0, 60)
+    reference = steps_then_zero(cycles, -8.0, 12)
+    coarse = np.arange(0, 60, 4)  # one model row every four cycles
+    model = steps_then_zero(coarse, -8.0, 12)
+    found = measure.model_error(cycles - 0.3, reference, coarse, model, 2.0, 8.0, 20)
+    assert found["settle_model"] == 12 and found["settle_reference"] == 12
+    assert found["settle_pct"] == 0
+
+
+def test_model_error_sign_counts():
+    cycles = np.arange(0, 60)
+    reference = steps_then_zero(cycles, -8.0, 10)
+    mirrored = steps_then_zero(cycles, 8.0, 10)
+    found = measure.model_error(cycles, reference, cycles, mirrored, 2.0, 8.0, 20)
+    assert found["settle_pct"] == 0
+    assert found["rms_pct"] == pytest.approx(100 * 16 * np.sqrt(10 / 11) / 8)
+
+
+def test_model_error_fails_on_bad_input():
+    cycles = np.arange(0, 60)
+    reference = steps_then_zero(cycles, -8.0, 10)
+    never = np.full(60, -8.0)
+    with pytest.raises(ValueError):
+        measure.model_error(cycles, reference, cycles, never, 2.0, 8.0, 20)
+    with pytest.raises(ValueError):
+        measure.model_error(cycles, reference, cycles + 100, reference, 2.0, 8.0, 20)
+    with pytest.raises(ValueError):
+        measure.model_error(cycles, reference, cycles, reference, 2.0, 0.0, 20)
+    with pytest.raises(ValueError):
+        measure.model_error(cycles, reference[:-1], cycles, reference, 2.0, 8.0, 20)
+    garbled = reference.copy()
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.model_error(cycles, garbled, cycles, reference, 2.0, 8.0, 20)
+    with pytest.raises(ValueError):
+        measure.model_error(cycles[::-1], reference, cycles, reference, 2.0, 8.0, 20)

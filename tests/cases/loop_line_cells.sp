@@ -1,0 +1,34 @@
+* the leaf cells of the line, copied from the cell netlist that signoff writes from cells/*.sch for a bench
+
+.subckt inv_s4 A Y VDD VSS
+NM1 Y A VDD VDD pmos_slvt l=20n nfin=4
+NM2 Y A VSS VSS nmos_slvt l=20n nfin=4
+.ends inv_s4
+
+.subckt inv_s16 A Y VDD VSS
+NM1 Y A VDD VDD pmos_slvt l=20n nfin=16
+NM2 Y A VSS VSS nmos_slvt l=20n nfin=16
+.ends inv_s16
+
+.subckt nand2_s4 A B Y VDD VSS
+NM1 Y A VDD VDD pmos_slvt l=20n nfin=4
+NM2 Y B VDD VDD pmos_slvt l=20n nfin=4
+NM3 Y A mid VSS nmos_slvt l=20n nfin=4
+NM4 mid B VSS VSS nmos_slvt l=20n nfin=4
+.ends nand2_s4
+
+.subckt nand3_s4 A B C Y VDD VSS
+NM1 Y A VDD VDD pmos_slvt l=20n nfin=4
+NM2 Y B VDD VDD pmos_slvt l=20n nfin=4
+NM3 Y C VDD VDD pmos_slvt l=20n nfin=4
+NM4 Y A mid1 VSS nmos_slvt l=20n nfin=4
+NM5 mid1 B mid2 VSS nmos_slvt l=20n nfin=4
+NM6 mid2 C VSS VSS nmos_slvt l=20n nfin=4
+.ends nand3_s4
+
+.subckt tinv_s4 A EN ENB Y VDD VSS
+NM1 pmid A VDD VDD pmos_slvt l=20n nfin=4
+NM2 Y ENB pmid VDD pmos_slvt l=20n nfin=4
+NM3 Y EN nmid VSS nmos_slvt l=20n nfin=4
+NM4 nmid A VSS VSS nmos_slvt l=20n nfin=4
+.ends tinv_s4

@@ -1,0 +1,126 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from qdll import mismatch
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+LINE = (CASES / "loop_line.sp").read_text()
+CELLS = (CASES / "loop_cells.sp").read_text()
+
+
+def devices(text):
+    return [line.split() for line in mismatch.logical_lines(text) if line.lower().startswith("n")]
+
+
+# DRAW
+
+def test_draw_is_reproducible():
+    first = mismatch.flatten(LINE, CELLS, "line", "line_x", 7, "a")
+    second = mismatch.flatten(LINE, CELLS, "line", "line_x", 7, "a")
+    assert first == second
+
+
+def test_draw_differs_between_devices_seeds_and_copies():
+    _, seven = mismatch.flatten(LINE, CELLS, "line", "line_x", 7, "a")
+    _, eight = mismatch.flatten(LINE, CELLS, "line", "line_x", 8, "a")
+    _, other = mismatch.flatten(LINE, CELLS, "line", "line_x", 7, "b")
+    assert len(set(seven.values())) == len(seven) == 6
+    assert all(seven[name] != eight[name] for name in seven)
+    assert all(seven[name] != other[name] for name in seven)
+
+
+def test_draw_scales_with_fins():
+    # 4000 draws of 1 fin against 4000 of 4 fins: sigma 15 mV and 7.5 mV within a few percent
+    one = [mismatch.offset(seed, "a", "x.nm1", 1) for seed in range(4000)]
+    four = [mismatch.offset(seed, "a", "x.nm1", 4) for seed in range(4000)]
+    assert np.std(one) == pytest.approx(0.015, rel=0.05)
+    assert np.std(four) == pytest.approx(0.0075, rel=0.05)
+    assert abs(np.mean(one)) < 3 * 0.015 / math.sqrt(4000)
+
+
+def test_draw_names_the_device_not_its_order():
+    assert mismatch.offset(3, "a", "Xgate.NM1", 4) == mismatch.offset(3, "a", "xgate.nm1", 4)
+    assert mismatch.offset(3, "a", "xgate.nm1", 4) != mismatch.offset(3, "a", "xgate.nm2", 4)
+
+
+def test_draw_bad_fins():
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.offset(1, "a", "x.nm1", 0)
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.offset(1, "a", "x.nm1", 2.5)
+
+
+# FLATTENING
+
+def test_flatten_connects_every_device():
+    text, offsets = mismatch.flatten(LINE, CELLS, "line", "line_x", 1, "a", shift=0.03)
+    rows = devices(text)
+    assert [row[:6] for row in rows] == [
+        ["nxgate_nm1", "mid", "in", "VDD", "VDD", "pmos_slvt"],
+        ["nxgate_nm2", "mid", "en", "VDD", "VDD", "pmos_slvt"],
+        ["nxgate_nm3", "mid", "in", "xgate_mid", "VSS", "nmos_slvt"],
+        ["nxgate_nm4", "xgate_mid", "en", "VSS", "VSS", "nmos_slvt"],
+        ["nxbuf_nm1", "out", "mid", "VDD", "VDD", "pmos_slvt"],
+        ["nxbuf_nm2", "out", "mid", "VSS", "VSS", "nmos_slvt"],
+    ]
+    assert all(row[-1] == "delvtrand=3.000000e-02" for row in rows)
+    assert "nfin=1" in rows[3]
+    assert set(offsets.values()) == {0.03}
+    header = mismatch.logical_lines(text)[0]
+    assert header == ".subckt line_x in out en VDD VSS"
+    assert "Cw_mid mid VSS {cwire*cscale}" in text
+
+
+def test_flatten_offsets_follow_fins():
+    text, offsets = mismatch.flatten(LINE, CELLS, "line", "line_x", 5, "b")
+    assert offsets["xgate.nm4"] == pytest.approx(mismatch.offset(5, "b", "xgate.nm4", 1))
+    assert offsets["xgate.nm3"] == pytest.approx(mismatch.offset(5, "b", "xgate.nm3", 4))
+    assert f"delvtrand={offsets['xgate.nm4']:.6e}" in text
+
+
+def test_rename_instances():
+    text = mismatch.rename_instances(LINE, "pair", "pair_x", {"Xline_a": "line_x"})
+    lines = mismatch.logical_lines(text)
+    assert lines[0] == ".subckt pair_x in out en VDD VSS"
+    assert lines[1] == "Xline_a in middle en VDD VSS line_x"
+    assert lines[2] == "Xline_b middle out en VDD VSS line"
+
+
+def test_flatten_and_rename_fail_on_bad_netlists():
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.flatten(LINE, CELLS, "nokit_line", "line_x", 1, "a")
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.flatten(LINE, CELLS.replace("nand2_s4", "nand9_s4"), "line", "line_x", 1, "a")
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.flatten(LINE, CELLS.replace("nfin=4", "nfin=four"), "line", "line_x", 1, "a")
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.flatten(LINE.replace("Xbuf mid out", "Xbuf mid"), CELLS, "line", "line_x", 1, "a")
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.flatten(LINE.replace(".ends line\n", ""), CELLS, "line", "line_x", 1, "a")
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.rename_instances(LINE, "pair", "pair_x", {"Xline_c": "line_x"})
+
+
+def test_inner_node_that_collides_fails():
+    line = LINE.replace("Cw_mid mid VSS", "Cw_mid xgate_mid VSS")
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.flatten(line, CELLS, "line", "line_x", 1, "a")
+
+
+# THE LINE ITSELF
+
+def test_whole_line_flattens_with_one_offset_a_device():
+    line = (ROOT / "blocks/line.sp").read_text()
+    cells = (CASES / "loop_line_cells.sp").read_text()
+    text, offsets = mismatch.flatten(line, cells, "line", "line_seed1_a", 1, "a")
+    blocks = mismatch.subcircuits(line)
+    library = mismatch.subcircuits(cells)
+    expected = sum(len(library[row.split()[-1].lower()][1]) for row in blocks["line"][1] if row[0] in "Xx")
+    assert len(offsets) == mismatch.device_count(text) == expected
+    assert all("delvtrand=" in row[-1] for row in devices(text))
+    # every device has four fins, so the draws scatter with 7.5 mV
+    assert np.std(list(offsets.values())) == pytest.approx(0.0075, rel=0.1)

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first loop was built, with its cause and the fix
+Each entry is a failure met while the design was built, with its cause and the fix
 that was made. Runs named here are schematic runs at the corner given.
 
 ## Line
@@ -110,6 +110,40 @@ that was made. Runs named here are schematic runs at the corner given.
   estimated from one static run instead of a bisection, and the register writes before
   the wake were packed closer. The TT loop run then took 24.6 CPU minutes, and the
   whole bench 28.4.
+
+- **The loop bench runs over its CPU budget.** With the run carried on into TRACK for two
+  limit-cycle periods, the loop run is 47.8 simulated ns at 1 ps steps, 36 to 40 CPU
+  minutes a corner under KLU, and the whole bench 46 to 50. A looser XSPICE truncation
+  tolerance and saving only the probed signals gained nothing, and 1.5 ps steps saved 27%
+  but moved the systematic error by 0.3 ps. The miss stands in `signoff/pending`
+  (`loop_cpu`).
+- **A positive `delvtrand` makes this BSIM-CMG device faster.** It lowers |Vth|, so
+  +30 mV on every device of line A shortens its delay by about 4 ps. The mismatch run's
+  known-answer check expects the shifted line to be faster.
+- **The mismatch cores glitched when started from a supply ramp.** The idle chains settle
+  from the far end about one line delay after the ramp, which the first clock edge met. A
+  settling run now writes the node voltages, and every seed deck starts from them with
+  `.ic` and no `uic`. With `uic` the uncharged devices pulled the given nodes to about
+  vdd/2 at the start.
+- **The WAKE limit-cycle span read three steps.** It was counted from settling and took in
+  the last approach steps. It is now counted from the first reversal.
+
+## Model
+
+- **The controller's wake is three cycles longer than the plan's relock budget.** The RTL
+  reaches `lock` after 8 + 4·(n + b + 5) input cycles for a drift of n steps over b
+  boundaries, where the plan has 8 + 4·(n + 2 + b). STANDBY's exit edge and WAKE's two
+  flush cycles were left out of the budget. The relock rows hold (36 to 76 cycles at the
+  corners), and the budget stays a listed miss in `tests/test_model.py`.
+- **The core deck found no operating point at FF under KLU.** The periodic-detector run
+  now starts from a supply ramp.
+- **The detector's flip point sits 3.2 to 4.0 ps from the source edges' crossing**, so a
+  search span of ±4 ps nearly missed it. The span is ±8 ps.
+- **Runs closer to the flip than the search bracket gave an 11 ps time constant at SS.**
+  The fit now uses runs 50 to 400 fs off the flip point, which gives 5.0 ps.
+- **The first circuit fault left every row passing.** Chain loads typed ten times too
+  small still let the line reach the 1.6 GHz end at FF (158 ps against 156 ps). The fault
+  that stands is a chain stage wired to the wrong tap.
 
 ## Benches and kit
 
