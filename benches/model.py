@@ -98,7 +98,7 @@ def supply_source(steps):
     return "Vdd VDD 0 pwl(" + " ".join(points) + ")"
 
 
-def line_deck(setup, clock, changes, stop, name, temp=None, supply=None):
+def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=False):
     """Line A in place: inbuf through a source resistor, codes through kit buffers,
     and on its output the loads it has in the core (line B's input and an outbuf input
     in `dummy`, outbuf into 20 fF, inv_fb's copy with the detector copy)."""
@@ -161,9 +161,7 @@ def line_deck(setup, clock, changes, stop, name, temp=None, supply=None):
         "Cw_ck_out ck_out VSS {cwire*cscale}",
         "Cw_ckfb_copy ckfb_copy VSS {cwire*cscale}",
         "",
-        # The line runs keep the default solver. Under KLU some of them found no operating
-        # point, and the fine run at SS and -40 C stalled at its first time steps.
-        ".options method=trap reltol=1e-4",
+        ".options method=trap reltol=1e-4" + (" klu" if klu else ""),
         f".tran 1p {stop:.6e}",
         ".control",
         "run",
@@ -202,7 +200,17 @@ def static_sweep(setup, sweep, bounds, name, temp=None, supply_offsets=None):
     rises, stop, changes, supply = sweep_plan(sweep, bounds, supply_offsets)
     clock = line_bench.clock_points(rises, HIGH_TIME, setup["vdd"], stop)
     folder = setup["dir"] / name
-    log = spice.run(line_deck(setup, clock, changes, stop, name, temp, supply), folder, name)
+    # The line runs start on the default solver, because under KLU the fine run at SS
+    # and -40 C stalled at its first time steps. Where the default solver finds no
+    # operating point (the fine run at FF), the run is repeated under KLU.
+    try:
+        log = spice.run(line_deck(setup, clock, changes, stop, name, temp, supply), folder, name)
+    except spice.SimulationError:
+        written = folder / f"{name}.log"
+        if not written.is_file() or "operating point could not" not in written.read_text(errors="replace"):
+            raise
+        print(f"model bench: run {name} found no operating point with the default solver, repeated under KLU")
+        log = spice.run(line_deck(setup, clock, changes, stop, name, temp, supply, klu=True), folder, name)
     seconds = spice.cpu_seconds(log)
     print(f"model bench: run {name} took {seconds if seconds is not None else 'unknown'} s of CPU")
     time, (ck_in, ck0, ck90, ck_out) = spice.read_wrdata(folder / f"{name}.dat", stop=stop)

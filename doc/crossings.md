@@ -80,8 +80,8 @@ finished, and each `div4` run about 90 CPU seconds.
 
 - The `model` bench first did not finish at slow and cold. Its fine line run stalled at
   its first time steps under KLU, where the same deck with the default solver finished in
-  about 2 CPU minutes. The bench's line runs now keep the default solver, and the slow
-  and cold row above comes from that bench (`signoff sim signoff/qdll.toml model --corner
+  about 2 CPU minutes. The bench's line runs now start on the default solver, and the
+  slow and cold row above comes from a run of that bench (`signoff sim signoff/qdll.toml model --corner
   ss --at temp=-40 --at vdd=0.665 -j 1`, 606 CPU seconds).
 - The `line` bench prints no `glitches` figure, because the code walk through every
   coarse boundary is the sweep `make line-walk`. It was not run at any crossing.

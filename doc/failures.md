@@ -147,10 +147,11 @@ that was made. Runs named here are schematic runs at the corner given.
 
 ## Benches and kit
 
-- **KLU stalled the model bench's fine line run at SS, −40 °C and 0.665 V**, a crossing
-  run, and under KLU some line decks found no operating point at TT. The same decks with
-  the default solver finish (about 2 CPU minutes for the fine run), so the model bench's
-  line runs keep the default solver and its detector and core runs use KLU.
+- **No one solver serves every line run of the model bench.** KLU stalled the fine line
+  run at SS, −40 °C and 0.665 V (a crossing run), where the default solver finishes it in
+  about 2 CPU minutes, and the default solver finds no operating point for the fine run
+  at FF, where KLU does. The line runs now start on the default solver and repeat under
+  KLU when the operating point fails. The detector and core runs use KLU.
 - **The kit's extracted BUFx2 gives ngspice no operating point.** Decks holding it
   stalled in their first picoseconds or ended with NaN on every node. The cell is now
   taken from the kit's CDL netlist (`qdll/kit.py`), with the same ports.
