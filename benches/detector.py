@@ -130,7 +130,6 @@ def deck(setup, body, probes, stop, name, initial, max_step=MAX_STEP):
         f".include {setup['header']}",
         f".include {setup['netlist']}",
     ] + [f".include {ROOT / 'blocks' / block}.sp" for block in ("rep", "inv_fb", "pd", "dummy")] + [
-        ".param cwire=0.15f",
         "",
         "* SUPPLY",
         "Vdd VDD 0 {vdd}",

@@ -3,7 +3,6 @@ div4 bench: the divider from each power-up state at 3.2 and 1.6 GHz
 .options klu
 .include ../blocks/inbuf.sp
 .include ../blocks/div4.sp
-.param cwire=0.15f
 
 * SUPPLY
 Vdd VDD 0 {vdd}

@@ -86,7 +86,6 @@ def deck(setup, clock, changes, stop, name):
         f".include {ROOT / 'blocks/line.sp'}",
         f".include {ROOT / 'blocks/outbuf.sp'}",
         f".include {ROOT / 'blocks/dummy.sp'}",
-        ".param cwire=0.15f",
         "",
         "* SUPPLY",
         "Vdd VDD 0 {vdd}",

@@ -76,7 +76,6 @@ def includes(corner):
     return f""".include {corner['header']}
 .include {corner['netlist']}
 {blocks}
-.param cwire=0.15f
 .options method=trap
 .options klu
 """

@@ -112,7 +112,6 @@ def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=Fal
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += [
-        ".param cwire=0.15f",
         "",
         "* SUPPLY",
         supply_source(supply),

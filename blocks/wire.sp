@@ -1,0 +1,2 @@
+* WIRE LOAD OF EVERY LOCAL NET
+.param cwire=0.15f
