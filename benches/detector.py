@@ -6,6 +6,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from qdll.measure import crossings  # noqa: E402
+from qdll.mtbf import MtbfError, pair_tau  # noqa: E402
 from qdll.spice import SimulationError, read_wrdata, run  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -41,6 +42,13 @@ def regeneration_tau(offsets, delays):
         raise ValueError("regeneration_tau needs positive offsets and finite delays")
     slope = np.polyfit(np.log(offsets), delays, 1)[0]
     return -slope
+
+
+def regeneration_fit(offsets, delays):
+    """Time constant and intercept of resolution delay = intercept - tau * ln(offset)."""
+    tau = regeneration_tau(offsets, delays)
+    intercept = float(np.mean(np.asarray(delays, dtype=float) + tau * np.log(np.asarray(offsets, dtype=float))))
+    return tau, intercept
 
 
 # DECK
@@ -243,3 +251,96 @@ def flip_search(decide, low, high, steps):
                 raise SimulationError(f"detector gives 1 at {middle:.3e} s below an unclean lead")
             high = middle
     return low, high, results[low], results[high]
+
+
+# LATCH SMALL-SIGNAL
+# The tied race leaves the master pair (A1 driving t2, A2 driving t3) balanced with
+# clk, d and t1 high. Each gate is biased at its own switching threshold, which a
+# self-biased copy finds, and loaded as in pd.sp: t2 by A2's pin C and C2's pin B,
+# t3 by A1's pin C and B1's pin B, which are the same gates.
+
+LATCH_SWEEP = "dec 10 1e6 1e11"
+GAIN_FREQUENCY = 1e6
+CAPACITANCE_FREQUENCY = 1e9
+BIAS_FILTER = ("1e9", "1")  # ohms and farads that keep the bias copy's signal off the gate under test
+
+LATCH_NODES = ("t2", "t3")
+LATCH_LOAD = ["X{tag}_c VDD VDD {out} {tag}_c VDD VSS nand3_s4", "X{tag}_b VDD {out} {tag}_b VDD VSS nand2_s4"]
+
+
+def latch_deck(setup, name):
+    resistance, capacitance = BIAS_FILTER
+    lines = [
+        f"* detector latch small-signal, {name}",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        "",
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+    ]
+    probes = []
+    for node in LATCH_NODES:
+        lines += [
+            "",
+            f"* {node.upper()}",
+            f"Xself_{node} VDD VDD m_{node} m_{node} VDD VSS nand3_s4",
+            f"Rbias_{node} m_{node} mf_{node} {resistance}",
+            f"Cbias_{node} mf_{node} 0 {capacitance}",
+            f"Egain_{node} gain_dc_{node} 0 mf_{node} 0 1",
+            f"Vgain_{node} gain_in_{node} gain_dc_{node} dc 0 ac 1",
+            f"Xgain_{node} VDD VDD gain_in_{node} gain_{node} VDD VSS nand3_s4",
+            f"Ehold_{node} hold_{node} 0 mf_{node} 0 1",
+            f"Xz_{node} VDD VDD hold_{node} z_{node} VDD VSS nand3_s4",
+            f"Iz_{node} 0 z_{node} dc 0 ac 1",
+        ]
+        for out in (f"gain_{node}", f"z_{node}"):
+            lines += [load.format(tag=f"l{out}", out=out) for load in LATCH_LOAD] + wires([out])
+        probes += [f"mag(v(gain_{node}))", f"real(v(z_{node}))", f"imag(v(z_{node}))"]
+    lines += [
+        "",
+        ".control",
+        f"ac {LATCH_SWEEP}",
+        f"wrdata {name}.dat " + " ".join(probes),
+        "op",
+        "print " + " ".join(f"v(m_{node}) v(gain_{node}) v(z_{node})" for node in LATCH_NODES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def gate_small_signal(frequency, gain, z_real, z_imag):
+    """Gain magnitude and output resistance at GAIN_FREQUENCY, and the node capacitance
+    from the output admittance at CAPACITANCE_FREQUENCY."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the latch sweep needs rising frequencies")
+    if not (frequency[0] <= GAIN_FREQUENCY and CAPACITANCE_FREQUENCY <= frequency[-1]):
+        raise ValueError("the latch sweep does not span the gain and capacitance frequencies")
+    impedance = np.asarray(z_real, dtype=float) + 1j * np.asarray(z_imag, dtype=float)
+    admittance = 1 / (np.interp(CAPACITANCE_FREQUENCY, frequency, impedance.real)
+                      + 1j * np.interp(CAPACITANCE_FREQUENCY, frequency, impedance.imag))
+    resistance = float(np.interp(GAIN_FREQUENCY, frequency, impedance.real))
+    capacitance = float(admittance.imag / (2 * np.pi * CAPACITANCE_FREQUENCY))
+    amplification = float(np.interp(GAIN_FREQUENCY, frequency, np.asarray(gain, dtype=float)))
+    if resistance <= 0 or capacitance <= 0 or amplification <= 1:
+        raise ValueError(f"gain {amplification:.3g}, {resistance:.3g} ohm and {capacitance:.3g} F do not make a regenerating gate")
+    return amplification, resistance, capacitance
+
+
+def latch_tau(setup, name="latch"):
+    """Time constant of the master pair at its balance point (small-signal), with each
+    gate's gain, output resistance and node capacitance."""
+    folder = setup["dir"] / name
+    run(latch_deck(setup, name), folder, name)
+    frequency, columns = read_wrdata(folder / f"{name}.dat")
+    if len(columns) != 3 * len(LATCH_NODES):
+        raise SimulationError(f"{name}: {len(columns)} signals written, {3 * len(LATCH_NODES)} expected")
+    gates = {}
+    try:
+        for index, node in enumerate(LATCH_NODES):
+            gates[node] = gate_small_signal(frequency, *columns[3 * index:3 * index + 3])
+        tau = pair_tau(gates["t2"], gates["t3"])
+    except (ValueError, MtbfError) as error:
+        raise SimulationError(f"{name}: {error}") from None
+    return tau, gates

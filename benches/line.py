@@ -6,8 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from qdll import codes  # noqa: E402
-from qdll.measure import count_glitches, edge_delays, edge_times, worst  # noqa: E402
+from qdll import codes, measure  # noqa: E402
+from qdll.measure import edge_delays, edge_times, worst  # noqa: E402
 from qdll.spice import SimulationError, corner, cpu_seconds, read_wrdata, run  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -30,6 +30,17 @@ CODE_LEAD = 40e-12  # codes change this long before a rising input edge
 BOUND_BASE = 45e-12  # delay bound of the coarse sweep, about 1.1 times the SS delay
 BOUND_SLOPE = 1.7e-12  # per code
 FINE_BOUND = 1.05  # fine sweep bound over the measured delay at its top code
+
+WALK_SOURCE_OHMS = 50
+WALK_RELTOL = "1e-4"
+WALK_STEP = "1p"
+WALK_MAX_STEP = "1p"
+WALK_TAIL = 3  # input cycles after the falling edge that takes the last change
+WALK_END = 60e-12  # run time past the last output edge judged
+WALK_REACH = FAST_PERIOD / 8  # an edge further than this from its window counts as missing and extra
+RUNT_WIDTH = FAST_PERIOD / 4  # narrowest full-swing pulse that is not a runt
+SELECT_GUARD = 20e-12  # a select that moves this soon before an edge enters may still set its delay
+EDGE_BAND = 0.1  # hysteresis of select crossings, as a fraction of vdd
 
 
 # DECK
@@ -259,12 +270,13 @@ def skew_at(target, table_codes, rise, fall):
 
 # STATIC SWEEP
 
-def static_delays(setup, sweep, bounds, name):
+def static_delays(setup, sweep, bounds, name, simulator=None):
     """Rising and falling delay of every code in SWEEP, one clock cycle each.
 
     Each cycle lasts as long as its code's delay bound needs. Codes change while
     the input is low and the output has settled, so every chain node rests at its
-    idle level and the next rising edge already sees the new code.
+    idle level and the next rising edge already sees the new code. SIMULATOR
+    runs the deck, the line bench's own by default.
     """
     start = 100e-12
     lengths = [HIGH_TIME + SOURCE_TO_LINE + bound + SETTLE + CODE_LEAD for bound in [bounds[0]] * WARM_CYCLES + list(bounds)]
@@ -274,7 +286,7 @@ def static_delays(setup, sweep, bounds, name):
     changes = [(0.0, codes.setting(sweep[0]))]
     for index, code in enumerate(sweep[1:], start=1):
         changes.append((rises[WARM_CYCLES + index] - CODE_LEAD, codes.setting(code)))
-    time, ck0, ck90 = simulate(setup, clock, changes, stop, name)
+    time, ck0, ck90 = (simulator or simulate)(setup, clock, changes, stop, name)
     deadlines = [when for when, _ in changes[1:]] + [stop]
     try:
         return sweep_delays(time, ck0, ck90, setup["vdd"], WARM_CYCLES, deadlines)
@@ -331,61 +343,338 @@ def characterize(setup):
     print(f"largest_fine_step_ps = {step_seconds * 1e12:.3f}")
     print(f"smallest_fine_step_lsb = {low_lsb:.3f}")
     print(f"rise_fall_skew_ps = {skew * 1e12:.3f}")
+    return {"largest_fine_step": step_seconds,
+            "codes": [codes.SLICES * float(np.clip(coarse_position(fall, target), 0, len(COARSE_CODES) - 1))
+                      for target in (QUARTER_FAST, QUARTER_SLOW)]}
+
+
+# WALK DECKS
+
+def walk_seeds(first):
+    """Level of every net of a walk deck while the clock is low, with div4 in the state whose next falling edge of ck0 raises ck_ctl."""
+    seeds = {"en": 1, "en_src": 1, "ck_in": 0, "xinbuf.b1": 1, "xinbuf.b2": 0, "xinbuf.b3": 1, "ck0": 0, "ck90": 0,
+             "ckfb_copy": 1, "xdummy.open_e": 1, "xdummy.open_o": 1, "xdummy.chain_e": 0, "xdummy.chain_o": 0,
+             "xdummy.out_mid": 1, "xdummy.out_end": 0,
+             "xpd_copy.t0": 1, "xpd_copy.t1": 1, "xpd_copy.t2": 1, "xpd_copy.t3": 0, "lead_copy": 0, "leadb_copy": 1,
+             "xdiv.ckb": 1, "xdiv.a": 1, "xdiv.an": 0, "xdiv.b": 1, "ck_ctl": 0, "ck_ctl_buffered": 0}
+    for flop in ("xfa", "xfb"):
+        seeds.update({f"xdiv.{flop}.ckn": 0, f"xdiv.{flop}.m": 0, f"xdiv.{flop}.mb": 1, f"xdiv.{flop}.mf": 0,
+                      f"xdiv.{flop}.s": 1, f"xdiv.{flop}.sb": 0})
+    seeds.update({f"xdummy.shut{i}": 1 for i in range(22)})
+    for port, level in first.bits().items():
+        seeds[port] = level
+    seeds.update(idle_levels("xa", first.bits()))
+    return seeds
+
+
+def moving_ports(settings):
+    """Line ports whose level differs between any two of SETTINGS, in port order."""
+    first = settings[0].bits()
+    return [port for port in first if any(current.bits()[port] != first[port] for current in settings)]
+
+
+def walk_deck(setup, clock, stop, name, static=None, flops=None):
+    """Line A in the core's surroundings, with dummy in place of line B.
+
+    STATIC holds (time, setting) changes driven straight into the select
+    buffers. FLOPS holds (time, setting) changes at the D inputs of
+    flip-flops clocked by ck_ctl, as the controller's outputs are.
+    """
+    vdd = setup["vdd"]
+    changes = static if static is not None else flops
+    ports = list(codes.setting(0).bits())
+    first = changes[0][1].bits()
+    moving = moving_ports([current for _, current in changes])
+    pins = [port if port in moving else f"held{first[port]}" for port in ports]
+    held = [level for level in (0, 1) if f"held{level}" in pins]
+    lines = [
+        f"* line walk, {name}",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+    ] + [f".include {ROOT / 'blocks' / block}.sp" for block in ("inbuf", "line", "dummy", "inv_fb", "pd", "div4")] + [
+        "",
+        "* SUPPLY",
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        "",
+        "* CLOCK SOURCE",
+        f"Vck src 0 {pwl(clock)}",
+        f"Rck src ck_in {WALK_SOURCE_OHMS}",
+        "Xinbuf ck_in ck0 VDD VSS inbuf",
+        "Xdiv ck0 ck_ctl VDD VSS div4",
+        "Xrep ck0 rep_in VDD VSS inv_s4 $ stand-ins for rep and clkdet",
+        "Xdet ck0 det_in VDD VSS inv_s4",
+        "Xck_ctl_buffer VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R",
+        "",
+        "* LINE UNDER TEST",
+        "XA ck0 ck90 en " + " ".join(pins) + " VDD VSS line",
+        "",
+        "* LOAD OF LINE A IN THE CORE",
+        "Xdummy ck90 VDD VSS dummy $ line B's entry gates and outbuf's input",
+        "Xfb_copy ck90 ckfb_copy VDD VSS inv_fb",
+        "Xpd_copy ckfb_copy VSS lead_copy leadb_copy VDD VSS pd",
+        "",
+        "* WIRE LOAD",
+    ]
+    lines += [f"Cw_{net} {net} VSS {{cwire*cscale}}"
+              for net in ("ck_in", "ck0", "rep_in", "det_in", "ck_ctl", "ck_ctl_buffered", "ck90", "ckfb_copy",
+                          "lead_copy", "leadb_copy", "en")]
+    lines += [
+        "",
+        "* CODES THROUGH KIT BUFFERS",
+        f"Ven en_src 0 {vdd}",
+        "Xben VSS VDD en_src en BUFx2_ASAP7_75t_R",
+    ]
+    # Selects that hold still through the run share one buffer a level, to save run time.
+    for level in held:
+        lines += [f"Vheld{level} held{level}_src 0 {vdd * level}",
+                  f"Xbheld{level} VSS VDD held{level}_src held{level} BUFx2_ASAP7_75t_R",
+                  f"Cw_held{level} held{level} VSS {{{pins.count(f'held{level}')}*cwire*cscale}}"]
+
+    if flops is None:
+        for port in moving:
+            lines.append(f"V{port} {port}_src 0 {pwl(select_points(changes, port, vdd, stop))}")
+    else:
+        # The controller's flops update 20 ps after ck_ctl, as d_cosim does in the loop deck.
+        lines += [
+            f".model walk_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1p fall_delay=1p",
+            f".model walk_dac dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} t_rise=15p t_fall=15p",
+            ".model walk_flop0 d_dff clk_delay=19p rise_delay=1p fall_delay=1p ic=0",
+            ".model walk_flop1 d_dff clk_delay=19p rise_delay=1p fall_delay=1p ic=1",
+            "aclock [ck_ctl_buffered] [d_ck_ctl] walk_adc",
+        ]
+        for port in moving:
+            lines.append(f"V{port} {port}_next 0 {pwl(select_points(changes, port, vdd, stop))}")
+        lines.append("anext [" + " ".join(f"{port}_next" for port in moving) + "] ["
+                     + " ".join(f"d_{port}_next" for port in moving) + "] walk_adc")
+        for port in moving:
+            lines.append(f"aflop_{port} d_{port}_next d_ck_ctl NULL NULL d_{port} NULL walk_flop{first[port]}")
+        lines.append("aout [" + " ".join(f"d_{port}" for port in moving) + "] ["
+                     + " ".join(f"{port}_src" for port in moving) + "] walk_dac")
+    for port in moving:
+        lines.append(f"Xb{port} VSS VDD {port}_src {port} BUFx2_ASAP7_75t_R")
+    lines += [f"Cw_{port} {port} VSS {{cwire*cscale}}" for port in moving]
+
+    # The operating point fails to converge at the slow and fast corners unless every
+    # net is seeded with its level while the clock is low.
+    seeds = {net: level for net, level in walk_seeds(changes[0][1]).items() if net not in ports or net in moving}
+    seeds.update({f"{port}_src": first[port] for port in moving})
+    seeds.update({f"held{level}": level for level in held})
+    items = list(seeds.items())
+    lines.append("")
+    for index in range(0, len(items), 8):
+        lines.append(".nodeset " + " ".join(f"v({net})={'{vdd}' if level else '0'}" for net, level in items[index:index + 8]))
+
+    probes = ["ck0", "ck90"] + ([] if flops is None else ["ck_ctl_buffered"] + moving)
+    lines += [
+        "",
+        f".options method=trap reltol={WALK_RELTOL} klu",
+        ".control",
+        "* XSPICE devices would cut trtol to 1, so the default is kept and both kinds of deck integrate alike",
+        "set xtrtol=7",
+        f"tran {WALK_STEP} {stop:.6e} 0 {WALK_MAX_STEP}",
+        "rusage all",
+        f"wrdata {name}.dat " + " ".join(f"v({net})" for net in probes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def walk_simulate(setup, clock, stop, name, static=None, flops=None):
+    deck = walk_deck(setup, clock, stop, name, static=static, flops=flops)
+
+    # KLU misses the operating point of some walk decks (the whole walk's table at TT),
+    # where the default solver finds it, so such a deck is repeated without KLU.
+    try:
+        log = run(deck, setup["dir"], name)
+    except SimulationError:
+        written = setup["dir"] / f"{name}.log"
+        if not written.is_file() or "operating point could not" not in written.read_text(errors="replace"):
+            raise
+        print(f"line bench: run {name} found no operating point under KLU, repeated with the default solver")
+        log = run(deck.replace(f"reltol={WALK_RELTOL} klu", f"reltol={WALK_RELTOL}"), setup["dir"], name)
+    seconds = cpu_seconds(log)
+    if seconds is None:
+        raise SimulationError(f"{name}: no CPU time in the log")
+    time, signals = read_wrdata(setup["dir"] / f"{name}.dat", stop=stop)
+    return time, signals, seconds
 
 
 # WALK THROUGH THE BOUNDARIES
 
-def walk(setup):
-    """Glitches and the largest per-edge deviation while the codes cross every coarse boundary at 3.2 GHz."""
-    cycles = list(codes.walk(codes.boundary_walk()))
+def expected_windows(inputs, polarity, changes, delays, guard):
+    """Expected output edge of every input edge of one polarity, as (polarity, nominal, low, high) rows.
+
+    CHANGES holds (start, code) for every code change at the line's select
+    pins, in time order, the first being the preset code with a start of
+    minus infinity. An edge is due after the delay of the code in force when it
+    enters. Any code that comes into force while it is inside the line, or
+    within GUARD before it enters, may set its delay instead.
+    """
+    starts = np.array([start for start, _ in changes], dtype=float)
+    if np.any(np.diff(starts) <= 0):
+        raise ValueError("code changes are not in time order")
+    rows = []
+    for entry in np.asarray(inputs, dtype=float):
+        now = int(np.searchsorted(starts, entry, side="right")) - 1
+        if now < 0:
+            raise ValueError(f"input edge at {entry:.6g} s comes before the preset code")
+        first = max(int(np.searchsorted(starts, entry - guard, side="right")) - 1, 0)
+        span = [delays[changes[first][1]]]
+        j = first + 1
+        while j < len(changes) and starts[j] <= entry + max(span):
+            span.append(delays[changes[j][1]])
+            j += 1
+        rows.append((polarity, entry + delays[changes[now][1]], entry + min(span), entry + max(span)))
+    return rows
+
+
+def select_windows(time, levels, settings, controller, vdd):
+    """First and last select crossing of every scheduled change.
+
+    Change n must start after rising edge n of ck_ctl and be over within half
+    an input cycle, and no select may move anywhere else.
+    """
+    ports = list(levels)
+    crossed = {port: measure.crossings(time, levels[port], vdd / 2, hysteresis=EDGE_BAND * vdd) for port in ports}
+    windows = []
+    used = {port: 0 for port in ports}
+    for n, (before, after) in enumerate(zip(settings, settings[1:])):
+        moved = [port for port in ports if before.bits()[port] != after.bits()[port]]
+        if not moved:
+            raise SimulationError(f"code change {n + 1} moves no select")
+        if n >= controller.size:
+            raise SimulationError(f"ck_ctl rose {controller.size} times for {len(settings) - 1} code changes")
+        opens, closes = controller[n], controller[n] + FAST_PERIOD / 2
+        times = []
+        for port in moved:
+            inside = crossed[port][(crossed[port] > opens) & (crossed[port] < closes)]
+            if inside.size != 1:
+                raise SimulationError(f"{port} crosses {inside.size} times after rising edge {n + 1} of ck_ctl, not once")
+            times.append(inside[0])
+            used[port] += 1
+        windows.append((min(times), max(times)))
+    stray = [port for port in ports if crossed[port].size != used[port]]
+    if stray:
+        raise SimulationError(f"{', '.join(stray)} moved outside the code changes")
+    return windows
+
+
+def walk_static(setup, walked):
+    """Rising and falling delay of every code the walk visits, from one static deck with the walk's load."""
+    spent = []
+
+    def simulator(setup, clock, changes, stop, name):
+        time, (ck0, ck90), seconds = walk_simulate(setup, clock, stop, name, static=changes)
+        spent.append(seconds)
+        print(f"line bench: run {name} took {seconds} s of CPU")
+        return time, ck0, ck90
+
+    rise, fall = static_delays(setup, walked, coarse_bounds(walked), "walk_table", simulator)
+    return dict(zip(walked, rise)), dict(zip(walked, fall)), spent[0]
+
+
+def walk_boundary(setup, boundary, table, tolerance):
+    """Counts, largest deviation and CPU seconds of one short deck at the controller's cadence across BOUNDARY."""
+    cycles = list(codes.walk(codes.boundary_codes(boundary)))
     forced = [code for code, _ in cycles]
-    visited = sorted(set(forced))
-    rise_list, fall_list = static_delays(setup, visited, coarse_bounds(visited), "walk_table")
-    table_rise = dict(zip(visited, rise_list))
-    table_fall = dict(zip(visited, fall_list))
-
+    settings = [current for _, current in cycles]
     period = FAST_PERIOD
-    warm = 8
     start = 100e-12
-    phase = 0.25 * period  # codes arrive a quarter cycle after the input rises
-    total = warm + CONTROLLER_CYCLE * len(cycles) + 2
-    stop = start + total * period
-    clock = clock_points(start + period * np.arange(total), period / 2, setup["vdd"], stop)
-    changes = [(0.0, cycles[0][1])]
-    for index, (_, current) in enumerate(cycles[1:], start=1):
-        changes.append((start + (warm + CONTROLLER_CYCLE * index) * period + phase, current))
-    time, ck0, ck90 = simulate(setup, clock, changes, stop, "walk")
+    changes = len(settings) - 1
+    longest = max(max(table["rise"][code], table["fall"][code]) for code in forced)
+    stop = start + (CONTROLLER_CYCLE * (changes - 1) + WALK_TAIL) * period + longest + WALK_END
+    count = int((stop - start) // period)
+    clock = clock_points(start + period * np.arange(count), period / 2 - CLOCK_EDGE, setup["vdd"], stop)
 
-    # Each input edge is expected at the delay of the code in force when it arrives.
-    # An edge that meets a change in flight may land one fine step off that.
+    # Each next code reaches the flops' D inputs an input cycle before the falling
+    # edge of ck0 that raises ck_ctl, so it is taken on that rising edge of ck_ctl.
+    loads = [(0.0, settings[0])] + [(start + CONTROLLER_CYCLE * n * period, current)
+                                    for n, current in enumerate(settings[1:])]
+    name = f"walk_{boundary}"
+    time, signals, seconds = walk_simulate(setup, clock, stop, name, flops=loads)
     vdd = setup["vdd"]
-    change_times = np.array([when for when, _ in changes])
+    ck0, ck90, ck_ctl = signals[:3]
+    levels = dict(zip(moving_ports(settings), signals[3:]))
+
+    # CONTROLLER PHASE
+    controller = measure.edge_times(time, ck_ctl, vdd, "rise")
+    for n, (when, _) in enumerate(loads[1:]):
+        if n >= controller.size or not when + period / 4 < controller[n] < when + period:
+            raise SimulationError(f"{name}: ck_ctl does not rise one input cycle after code change {n + 1} is loaded")
+    windows = select_windows(time, levels, settings, controller, vdd)
+    in_force = [(-np.inf, forced[0])] + [(window[0], code) for window, code in zip(windows, forced[1:])]
+
+    # EXPECTED AND ACTUAL EDGES
     expected = []
-    for edge, table in (("rise", table_rise), ("fall", table_fall)):
-        inputs = edge_times(time, ck0, vdd, edge)
-        inputs = inputs[inputs > start + warm * period]
-        in_force = np.searchsorted(change_times, inputs, side="right") - 1
-        expected.append(inputs + np.array([table[forced[k]] for k in in_force]))
-    trace = time > start + warm * period
-    counts, deviation = count_glitches(time[trace], ck90[trace], vdd, tuple(expected), 0.0, period / 4)
-    print(f"line bench: walk of {len(cycles)} controller cycles, missing {counts['missing']}, "
-          f"extra {counts['extra']}, runts {counts['runts']}")
-    print(f"glitches = {counts['total']}")
-    print(f"walk_deviation_ps = {abs(deviation) * 1e12:.3f}")
+    for edge, sign in (("rise", 1), ("fall", -1)):
+        inputs = measure.edge_times(time, ck0, vdd, edge)
+        expected += expected_windows(inputs, sign, in_force, table[edge], SELECT_GUARD)
+    cutoff = stop - WALK_END
+    expected = [row for row in expected if row[3] + WALK_REACH <= cutoff]
+    last = max(row[3] for row in expected) + WALK_REACH
+    when, polarity, runts = measure.output_events(time, ck90, vdd, RUNT_WIDTH)
+    edges = [(p, t) for p, t in zip(polarity, when) if t <= last]
+    runts = [t for t in runts if t <= last]
+    record = setup["dir"] / f"{name}.csv"
+    measure.write_walk_record(record, expected, edges, runts)
+    counts, deviation = measure.classify_edges(*measure.read_walk_record(record), tolerance, WALK_REACH)
+
+    chain = codes.moving_chain(boundary)
+    print(f"line bench: boundary {boundary} ({'no chain moves' if chain is None else f'chain {chain.upper()} moves'}), "
+          f"codes {' '.join(map(str, forced))}, {len(expected)} edges judged, late {counts['late']}, "
+          f"early {counts['early']}, missing {counts['missing']}, extra {counts['extra']}, runts {counts['runt']}, "
+          f"largest deviation {deviation * 1e12:.3f} ps, {seconds} s of CPU")
+    return counts, deviation, seconds
+
+
+def walk(setup, boundaries, tolerance):
+    """Glitches and the largest per-edge deviation while the codes cross BOUNDARIES at 3.2 GHz."""
+    walked = sorted({code for boundary in boundaries for code in codes.boundary_codes(boundary)})
+    rise, fall, seconds = walk_static(setup, walked)
+    table = {"rise": rise, "fall": fall}
+    write_table(setup["dir"] / "walk_delays.csv", [("walk", code, rise[code], fall[code]) for code in walked])
+    total = {"late": 0, "early": 0, "missing": 0, "extra": 0, "runt": 0, "total": 0}
+    deviations = {}
+    for boundary in boundaries:
+        counts, deviation, spent = walk_boundary(setup, boundary, table, tolerance)
+        seconds += spent
+        for kind in total:
+            total[kind] += counts[kind]
+        if np.isfinite(deviation):
+            deviations[boundary] = deviation
+    worst_boundary, deviation = worst(deviations, "abs")
+
+    print(f"line bench: walk_boundaries = {', '.join(map(str, boundaries))}")
+    print(f"line bench: static table of codes {', '.join(map(str, walked))} with the walk's load in walk_delays.csv, "
+          f"largest deviation at boundary {worst_boundary}")
+    print(f"glitches = {total['total']}")
+    for kind in ("late", "early", "missing", "extra", "runt"):
+        print(f"glitches_{kind} = {total[kind]}")
+    print(f"walk_boundary_count = {len(boundaries)}")
+    print(f"walk_deviation_ps = {deviation * 1e12:.3f}")
+    print(f"walk_tolerance_ps = {tolerance * 1e12:.3f}")
+    print(f"walk_cpu_s = {seconds:.1f}")
 
 
 def main():
     setup = corner()
-    if len(sys.argv) > 1 and sys.argv[1] == "walk":
-        walk(setup)
-        return
     if len(sys.argv) > 1 and sys.argv[1] == "probe":
         sweep = [0, 1, 4, 7, 8, 16, 24, 176, 184]
         rise, fall = static_delays(setup, sweep, coarse_bounds(sweep), "probe")
         for code, r, f in zip(sweep, rise, fall):
             print(f"code {code}: rise {r * 1e12:.2f} ps, fall {f * 1e12:.2f} ps")
         return
-    characterize(setup)
+    found = characterize(setup)
+    if len(sys.argv) > 1 and sys.argv[1] == "walk":
+        boundaries = list(codes.BOUNDARIES)
+    else:
+        boundaries = codes.walk_boundaries(found["codes"])
+
+    # An edge may land up to one largest fine step outside the delays of the codes in
+    # force while it crosses the line, since every correction of the loop moves it that far.
+    walk(setup, boundaries, found["largest_fine_step"])
 
 
 if __name__ == "__main__":

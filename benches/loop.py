@@ -1,3 +1,4 @@
+import multiprocessing
 import pathlib
 import re
 import resource
@@ -10,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from qdll import codes, measure, mismatch, model, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-BLOCKS = ["inbuf", "line", "outbuf", "dummy", "inv_fb", "rep", "pd", "div4", "core"]
+BLOCKS = ["inbuf", "line", "outbuf", "dummy", "inv_fb", "rep", "pd", "div4", "clkdet", "core"]
 COSIM = ROOT / "build/ctrl/qdll_ctrl_cosim.so"
 
 FREQ = 3.2e9
@@ -24,24 +25,36 @@ POWER_RAMP = 100e-12  # the loop starts from a supply ramp, since its latches an
 
 OFFSET_STEPS = 8  # preset below the lock code, in fine steps
 LOCK_TOLERANCE_STEPS = 2
-HOLD_CYCLES = 40  # input cycles at the end of the run, ten controller cycles, for phase and lock word alike
+HOLD_CYCLES = 20  # input cycles, five controller cycles, that the phase must stay settled and the lock word high at the end
 SEGMENT_CYCLES = 5  # input cycles a static code is held; the last three are measured
 SEGMENT_MEASURED = 3
 PROBE_CODES = (0, 80)  # the lock code is interpolated between these; 80 is past it at FF
 
 # CONTROLLER SET-UP
-WAKE_COUNT = 12  # short WAKE, so TRACK gets most of the run
+WAKE_COUNT = 12  # eight steps, the overshoot, a chain move and two reversals: lock comes on the last WAKE step at TT and SS
 N_BW = 2
-RESET_RELEASE = 0.5 * CONTROL
-WRITE_HOLD = 1.5 * CONTROL  # every write spans at least one rising edge of ck_ctl
-WRITE_SPACING = 1.75 * CONTROL
-WAKE_WRITE = 3 * CONTROL  # after the two-flop reset synchroniser has let go
-PRESET_WRITE = WAKE_WRITE + WRITE_SPACING
-LOAD_WRITE = PRESET_WRITE + WRITE_SPACING
-STANDBY_RELEASE = LOAD_WRITE + WRITE_SPACING
-NBW_WRITE = STANDBY_RELEASE + 0.25 * CONTROL  # N_bw is read only on entry to TRACK
-RUN_CONTROL_CYCLES = 30  # after release: sync and flush 5, WAKE 12 and a chain move, then 12 in TRACK
-TRACK_PERIODS = 2  # limit-cycle periods TRACK must show
+
+# The register port and standby change 0.2 T after a source edge. ck_ctl rises just after
+# ck0 falls, so every change sits about half an input cycle from a ck_ctl edge in any of
+# div4's power-up states, and a write held for one controller cycle spans one rising edge.
+PORT_PHASE = CLOCK_DELAY + 0.2 * PERIOD
+RESET_RELEASE = PORT_PHASE
+WRITE_HOLD = CONTROL - 2 * EDGE
+PRESET_WRITE = RESET_RELEASE + 2 * CONTROL  # first edge past the two-flop reset synchroniser
+WAKE_WRITE = PRESET_WRITE + CONTROL
+LOAD_WRITE = WAKE_WRITE + CONTROL
+NBW_WRITE = LOAD_WRITE + CONTROL  # N_bw is read only on entry to TRACK
+
+# Standby is released with the first write. Its synchroniser then leaves STANDBY on the
+# LOAD edge, which the controller still takes in STANDBY, so the wake starts from the
+# preset a controller cycle sooner than a load before the release would allow.
+STANDBY_RELEASE = PRESET_WRITE
+
+# Two TRACK corrections end the run. The first reverses WAKE's last step and the second
+# reverses again, so the TRACK window holds one code for a whole N_bw interval and the
+# other on both sides of it, which is all the TRACK dither and span read.
+TRACK_REVERSALS = 1
+RUN_CONTROL_CYCLES = 22.25  # synchroniser up to 3, flush 2, WAKE 12 and its exit edge, two N_bw intervals, and a read
 
 # MISMATCH RUN
 MISMATCH_SEEDS = tuple(range(1, 17))
@@ -94,7 +107,8 @@ Cout ck_out VSS {{20f*cscale}}
 
 
 def core_line():
-    return "Xcore ck_in ck_out ck_ctl lead " + " ".join(CODE_PORTS) + " VDD VSS core\n"
+    return ("Xcore ck_in ck_out ck_ctl lead ck_alive_core " + " ".join(CODE_PORTS) + " VDD VSS core\n"
+            + "Xck_alive_buffer VSS VDD ck_alive_core ck_alive BUFx2_ASAP7_75t_R\n")
 
 
 PROBES = ["xcore.ck0", "xcore.ck90", "xcore.ck180", "xcore.ckfb", "xcore.ckr"]
@@ -135,7 +149,6 @@ def register_sources(writes, rdata_addr, standby_release, reset_release):
         text = " ".join(f"{time:.6g} {{vdd*{level}}}" for time, level in points)
         return f"pwl({text})"
 
-    edge = 20e-12
     signals = {"reg_we": [(0, 0)]}
     signals.update({f"reg_addr{bit}": [(0, (rdata_addr >> bit) & 1)] for bit in range(4)})
     signals.update({f"reg_wdata{bit}": [(0, 0)] for bit in range(8)})
@@ -149,13 +162,13 @@ def register_sources(writes, rdata_addr, standby_release, reset_release):
             else:
                 value, idle = (data >> int(name[9:])) & 1, 0
             last = values[-1][1]
-            values += [(start, last), (start + edge, value), (end, value), (end + edge, idle)]
-    signals["rst_n"] = [(0, 0), (reset_release, 0), (reset_release + edge, 1)]
-    signals["standby"] = [(0, 1), (standby_release, 1), (standby_release + edge, 0)]
+            values += [(start, last), (start + EDGE, value), (end, value), (end + EDGE, idle)]
+    signals["rst_n"] = [(0, 0), (reset_release, 0), (reset_release + EDGE, 1)]
+    signals["standby"] = [(0, 1), (standby_release, 1), (standby_release + EDGE, 0)]
     return "".join(f"V{name} {name} 0 {pwl(points)}\n" for name, points in signals.items())
 
 
-WRITES = [(WAKE_WRITE, ADDR_WAKE, WAKE_COUNT), (PRESET_WRITE, ADDR_PRESET, None),
+WRITES = [(PRESET_WRITE, ADDR_PRESET, None), (WAKE_WRITE, ADDR_WAKE, WAKE_COUNT),
           (LOAD_WRITE, ADDR_COMMAND, COMMAND_LOAD), (NBW_WRITE, ADDR_NBW, N_BW)]
 LOOP_PROBES = PROBES + ["ck_out", "ck_ctl", "lead", "lock"] + [f"reg_rdata{bit}" for bit in range(8)] + CODE_PORTS[1:]
 
@@ -174,7 +187,6 @@ def loop_deck(corner, preset, stop):
             + core_line()
             + "Xck_ctl_buffer VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
             + "Xlead_buffer VSS VDD lead lead_buffered BUFx2_ASAP7_75t_R\n"
-            + "Vck_alive ck_alive 0 {vdd}\n"
             + register_sources(writes, ADDR_STATUS, STANDBY_RELEASE, RESET_RELEASE)
             + f"Xctrl {ports} ctrl\n"
             + f""".save {probes}
@@ -313,7 +325,8 @@ def mismatch_deck(corner, code, entries, stop, initial=None):
         cores += (f"Vclock_{core} {core}_source 0 pulse(0 {{vdd}} {clock_delay:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})\n"
                   f"Rclock_{core} {core}_source {core}_ck_in {SOURCE_OHMS}\n"
                   f"Cout_{core} {core}_ck_out VSS {{20f*cscale}}\n"
-                  f"X{core} {core}_ck_in {core}_ck_out {core}_ck_ctl {core}_lead " + " ".join(CODE_PORTS) + f" VDD VSS {name}\n"
+                  f"X{core} {core}_ck_in {core}_ck_out {core}_ck_ctl {core}_lead {core}_ck_alive " + " ".join(CODE_PORTS) + f" VDD VSS {name}\n"
+                  f"X{core}_ck_alive_load VSS VDD {core}_ck_alive {core}_ck_alive_buffered BUFx2_ASAP7_75t_R\n"
                   f"X{core}_ck_ctl_load VSS VDD {core}_ck_ctl {core}_ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
                   f"X{core}_lead_load VSS VDD {core}_lead {core}_lead_buffered BUFx2_ASAP7_75t_R\n")
         if initial is not None:
@@ -436,6 +449,40 @@ def mismatch_run(corner, code, settle):
     return results
 
 
+def start_mismatch(corner, code, settle):
+    """Mismatch run in a forked child beside the loop run; returns the child and the end of its pipe."""
+    context = multiprocessing.get_context("fork")
+    receiver, sender = context.Pipe(duplex=False)
+    child = context.Process(target=mismatch_child, args=(corner, code, settle, sender))
+    child.start()
+    sender.close()
+    return child, receiver
+
+
+def mismatch_child(corner, code, settle, sender):
+    try:
+        outcome = ("results", mismatch_run(corner, code, settle))
+    except Exception as error:  # raised again in the parent
+        outcome = ("error", f"{type(error).__name__}: {error}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    sender.send(outcome + (sum(item.ru_utime + item.ru_stime for item in usage),))
+    sender.close()
+
+
+def finish_mismatch(child, receiver):
+    """Results of the mismatch child, and the CPU seconds of the child and its simulations."""
+    try:
+        kind, payload, cpu = receiver.recv()
+    except EOFError:
+        kind, payload, cpu = "error", "the child ended without a result", None
+    child.join()
+    if kind != "results":
+        raise spice.SimulationError(f"mismatch run: {payload}")
+    if child.exitcode != 0:
+        raise spice.SimulationError(f"mismatch run ended with exit code {child.exitcode}")
+    return payload, cpu
+
+
 def mismatch_figures(results):
     """Known-answer shift, sigma of D_A - D_B on each edge and the worse of the two."""
     nominal, shifted = results["nominal"], results["shift"]
@@ -536,17 +583,22 @@ def analyse(path, vdd, preset, detector_step, stop, release):
     origin = after_release[0] - CONTROL
     samples = controller[(controller > release) & (controller < stop - PERIOD)] + PERIOD
     states = (decode(time, rdata, samples, vdd) >> 3) & 7
-    masked = (samples > NBW_WRITE) & (samples < NBW_WRITE + WRITE_HOLD + 2 * CONTROL)
+    masked = (samples > PRESET_WRITE) & (samples < NBW_WRITE + WRITE_HOLD + 2 * CONTROL)  # reads of the written registers
     states = np.where(masked, -1, states)
     code_series = decode_codes(time, selects, samples, vdd)
     trajectory = ((cycle_times - origin) / PERIOD, phase)
 
-    # LOCK: PHASE SETTLED AND LOCK WORD HELD OVER THE HOLD WINDOW
+    # WAKE FROM THE PRESET
+    loaded = code_series[samples > LOAD_WRITE + CONTROL + PERIOD]
+    if loaded.size == 0 or loaded[0] != preset:
+        raise spice.SimulationError(f"the wake started from code {loaded[0] if loaded.size else None}, not the preset {preset}")
+
+    # LOCK: PHASE SETTLED AND LOCK WORD HELD FROM ITS RISE TO THE END
     settled_ok, index = measure.settle(steps, LOCK_TOLERANCE_STEPS, HOLD_CYCLES)
-    window = (cycle_times[-HOLD_CYCLES], cycle_times[-1])
-    held = measure.held_high(time, lock, vdd, *window)
     rises = measure.edge_times(time, lock, vdd, "rise")
     rises = rises[rises > release]
+    held = bool(rises.size and rises[0] <= cycle_times[-HOLD_CYCLES]
+                and measure.held_high(time, lock, vdd, rises[0] + EDGE, cycle_times[-1]))
     found["phase_settled"] = int(settled_ok)
     found["lock_held"] = int(held)
     found["locked"] = int(settled_ok and held)
@@ -669,20 +721,26 @@ def main():
     print(f"n_bw_set = {N_BW}")
     cpu_static = cpu()
 
+    # MISMATCH RUN BESIDE THE LOOP RUN
+    sys.stdout.flush()  # the forked child would print the buffer again
+    child, receiver = start_mismatch(corner, mismatch_code, settle_time(segments))
+
     # LOOP RUN
-    stop = STANDBY_RELEASE + RUN_CONTROL_CYCLES * CONTROL
-    deck, release = loop_deck(corner, preset, stop)
-    folder = corner["dir"] / "loop"
-    spice.run(deck, folder, "loop")
-    found, trajectory = analyse(folder / "loop.txt", vdd, preset, detector_step, stop, release)
-    cpu_loop = cpu() - cpu_static
+    try:
+        stop = STANDBY_RELEASE + RUN_CONTROL_CYCLES * CONTROL
+        deck, release = loop_deck(corner, preset, stop)
+        folder = corner["dir"] / "loop"
+        spice.run(deck, folder, "loop")
+        found, trajectory = analyse(folder / "loop.txt", vdd, preset, detector_step, stop, release)
+    finally:
+        results, cpu_mismatch = finish_mismatch(child, receiver)
+    cpu_loop = cpu() - cpu_static - cpu_mismatch
     print_figures(found, ["locked", "phase_settled", "lock_held", "lock_cycles", "final_error_steps", "settle_cycles",
                           "track_entry_cycles", "systematic_error_rise_ps", "systematic_error_fall_ps", "systematic_error_ps",
                           "dither_wake_pp_ps", "dither_track_pp_ps", "dither_pp_ps", "limit_cycle_span_steps",
                           "track_limit_cycle_span_steps", "track_limit_cycle_periods", "start_offset_steps", "final_code"])
 
-    # MISMATCH RUN
-    results = mismatch_run(corner, mismatch_code, settle_time(segments))
+    # MISMATCH FIGURES
     figures = mismatch_figures(results)
     check_shift(figures)
     nominal = results["nominal"]
@@ -693,7 +751,6 @@ def main():
     print(f"mismatch_sigma_rise_ps = {figures['sigma_rise'] * 1e12:.3f}")
     print(f"mismatch_sigma_fall_ps = {figures['sigma_fall'] * 1e12:.3f}")
     print(f"mismatch_sigma_ps = {figures['sigma'] * 1e12:.3f}")
-    cpu_mismatch = cpu() - cpu_static - cpu_loop
     if "systematic_error_rise_ps" in found:
         total = measure.quarter_error_total(found["systematic_error_rise_ps"], found["systematic_error_fall_ps"], figures["sigma"] * 1e12)
         print(f"quarter_error_ps = {total:.3f}")
@@ -718,8 +775,9 @@ def main():
     print(f"cpu_seconds = {cpu():.1f}")
     if not found["locked"]:
         return 0
-    if found["track_limit_cycle_periods"] < TRACK_PERIODS:
-        raise spice.SimulationError(f"TRACK showed {found['track_limit_cycle_periods']} limit-cycle periods, fewer than {TRACK_PERIODS}")
+    if 2 * found["track_limit_cycle_periods"] < TRACK_REVERSALS:
+        raise spice.SimulationError(f"TRACK showed {found['track_limit_cycle_periods']} limit-cycle periods, "
+                                    f"fewer than {TRACK_REVERSALS} reversals")
     return 0
 
 

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from qdll import codes, measure, model, spice  # noqa: E402
+from qdll import codes, measure, model, mtbf, noise, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -61,6 +61,28 @@ PERIODIC_HOLDS = 3  # static segments of five input cycles, cut short after ten 
 PERIODIC_MARGIN = 60e-12  # inbuf, inv_fb and the detector's own delay
 PERIODIC_TARGET = 1.25  # 2·D in periods, midway between T and 3T/2
 
+# RANDOM JITTER
+KICK_CHARGE = 20e-18  # 10 aC gave the same sensitivities within 4%
+KICK_WIDTH = 2e-12  # base of the triangular current pulse
+KICK_LEAD = 0.25  # kick centre ahead of the node's mid-rail crossing, in 10-90% times
+KICK_WARM = 1
+KICK_REFERENCE_EVERY = 8
+KICK_REFERENCES = 3
+KICK_STEP = "2p"  # coarser than the sweeps' 1p, since only differences between edges of one run are read
+PATH_MARGIN = 2 * STAGE_BOUND
+NOISE_SWEEP = "dec 5 1e3 1e10"
+SLOWEST_N_BW = 15  # largest N_bw register value, so the slowest correction rate
+BIAS_FILTER = ("1e9", "1")  # ohms and farads that keep a bias copy's noise off the gate under test
+
+# MTBF
+# DFFHQNx1 and DFFLQNx1 in the kit's slow liberty (asap7sc7p5t_SEQ_RVT_SS, 0.63 V, 100 C)
+# need at most 27 ps of set-up and give QN within 134 ps, for input slews up to 40 ps
+# and loads up to 5.76 fF. Those bounds serve at every corner.
+FLOP_SETUP = 30e-12
+FLOP_CLOCK_TO_Q = 135e-12
+LEAD_BUFFER = 45e-12  # BUFx2 on lead in the same liberty, loads up to 2.88 fF
+MTBF_FLOOR = 10  # log10 years
+
 # LOOP PREDICTIONS
 COLD_CYCLES = 512  # controller cycles simulated
 RELOCK_CYCLES = 128
@@ -98,7 +120,7 @@ def supply_source(steps):
     return "Vdd VDD 0 pwl(" + " ".join(points) + ")"
 
 
-def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=False):
+def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=False, extra=(), probes=None, step="1p"):
     """Line A in place: inbuf through a source resistor, codes through kit buffers,
     and on its output the loads it has in the core (line B's input and an outbuf input
     in `dummy`, outbuf into 20 fF, inv_fb's copy with the detector copy)."""
@@ -160,12 +182,13 @@ def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=Fal
         "Cw_ck_out ck_out VSS {cwire*cscale}",
         "Cw_ckfb_copy ckfb_copy VSS {cwire*cscale}",
         "",
+    ] + list(extra) + [
         ".options method=trap reltol=1e-4" + (" klu" if klu else ""),
-        f".tran 1p {stop:.6e}",
+        f".tran {step} {stop:.6e}",
         ".control",
         "run",
         "rusage all",
-        f"wrdata {name}.dat v(ck_in) v(ck0) v(ck90) v(ck_out)",
+        f"wrdata {name}.dat " + " ".join(f"v({net})" for net in (probes or ("ck_in", "ck0", "ck90", "ck_out"))),
         ".endc",
         ".end",
     ]
@@ -369,7 +392,8 @@ def side_points(results, flip, settled, near, reach):
 
 def detector_figures(setup):
     """Offset (ck0 rising minus ck180 falling at the flip), window and latch time constant,
-    from the detector decks of benches/detector.py.
+    from the detector decks of benches/detector.py, and the (intercept, tau) fit of
+    each side for the MTBF.
 
     The time constant is fitted to the flip search's own runs near the flip, one side
     at a time, and a side with fewer than three of them gets runs of its own.
@@ -382,6 +406,7 @@ def detector_figures(setup):
         results[lead] = result
         return result
 
+    sides = []
     low, high, at_low, at_high = detector_runs.flip_search(decide, -FLIP_SPAN, FLIP_SPAN, FLIP_STEPS)
     figures = {
         "pd_offset_ck_ps": (at_low["offset_ck"] + at_high["offset_ck"]) / 2 * 1e12,
@@ -396,12 +421,290 @@ def detector_figures(setup):
                 decide(flip + sign * offset, f"tau_{side}{index}")
             offsets, delays = side_points(results, flip, settled, TAU_NEAR, TAU_REACH)
         try:
-            figures[f"pd_tau_{side}_ps"] = detector_runs.regeneration_tau(offsets, delays) * 1e12
+            tau, intercept = detector_runs.regeneration_fit(offsets, delays)
         except ValueError as error:
             raise spice.SimulationError(f"detector {side} side: {error}") from None
+        figures[f"pd_tau_{side}_ps"] = tau * 1e12
+        sides.append((intercept, tau))
     figures["pd_tau_ps"] = max(figures["pd_tau_lead_ps"], figures["pd_tau_lag_ps"])
     figures["pd_runs"] = len(results)
-    return figures
+    return figures, sides
+
+
+# RANDOM JITTER
+
+def jitter_nodes(code):
+    """The nodes that carry an edge from ck_in to ck_out at CODE, one kicked node for
+    each kind of stage, with the number of such nodes in the path.
+
+    Each entry is (label, net, count, kind, block). Below a chain's entry every stage
+    is four nand2 gates driven on pin A, where p and q carry the extra 0.496 fF and w
+    and y do not. Consecutive nodes switch in opposite directions, so q's rising edge
+    is p's falling one and the kick on p, taken on both output edges, stands for both
+    (count 2j), as the kick on w does for w, the inner y nodes, and on chain O also yo0
+    and offa, which carry the same load. ye0 and odd drive the interpolator and are
+    kicked on their own. A chain with no interpolator weight carries no edge.
+    """
+    current = codes.setting(code)
+    nodes = [
+        ("inbuf_b1", "xinbuf.b1", 1, "inv_s4", "inbuf"),
+        ("inbuf_b2", "xinbuf.b2", 1, "inv_s8", "inbuf"),
+        ("inbuf_b3", "xinbuf.b3", 1, "inv_s16", "inbuf"),
+        ("inbuf_out", "ck0", 1, "inv_s16_pair", "inbuf"),
+    ]
+    for chain, tap, weight in (("e", current.tap_e, current.weight_e()), ("o", current.tap_o, current.weight_o())):
+        if not weight:
+            continue
+        j = tap // 2
+        nodes += [(f"{chain}_entry", f"xa.a{chain}{j}", 1, "nand3_a", "line"),
+                  (f"{chain}_entry_y", f"xa.y{chain}{j}", 1, "nand2_b", "line")]
+        light = 2 * j - 1 if chain == "e" else 2 * j + 1
+        if j:
+            nodes += [(f"{chain}_p", f"xa.p{chain}{j}", 2 * j, "nand2_a", "line"),
+                      (f"{chain}_w", f"xa.w{chain}{j}", light, "nand2_a", "line")]
+        elif chain == "o":
+            nodes.append(("o_offa", "xa.offa", 1, "nand2_a", "line"))
+        if chain == "e" and j:
+            nodes.append(("e_end", "xa.ye0", 1, "nand2_a", "line"))
+        if chain == "o":
+            nodes.append(("o_odd", "xa.odd", 1, "nand2_a", "line"))
+    nodes += [
+        ("mix", "xa.mix", 1, "mix", "line"),
+        ("line_out", "ck90", 1, "inv_s16", "line"),
+        ("outbuf_mid", "xout.mid", 1, "inv_s4", "outbuf"),
+        ("outbuf_out", "ck_out", 1, "inv_s16", "outbuf"),
+    ]
+    return nodes
+
+
+def kick_source(net, centres, charge):
+    """Triangular current pulses of CHARGE into NET, centred at CENTRES.
+
+    The pulses are a behavioural source's function of time, because an independent
+    source's corners become breakpoints, and those alone moved a kicked edge by up to
+    0.1 ps against the unkicked ones at the same step settings. The table ends on a
+    flat segment, since a behavioural pwl extends its last segment's slope beyond it.
+    """
+    peak = 2 * charge / KICK_WIDTH
+    points = [(0.0, 0.0)]
+    for centre in sorted(centres):
+        points += [(centre - KICK_WIDTH / 2, 0.0), (centre, peak), (centre + KICK_WIDTH / 2, 0.0)]
+    points.append((points[-1][0] + KICK_WIDTH, 0.0))
+    pairs = ", ".join(f"{when:.6e}, {value:.6g}" for when, value in points)
+    return f"Bkick_{net.replace('.', '_')} VSS {net} I = pwl(time, {pairs})"
+
+
+def kick_plan(labels, warm=KICK_WARM, every=KICK_REFERENCE_EVERY, references=KICK_REFERENCES):
+    """Label kicked in each cycle, None for an unkicked one: WARM cycles first, then
+    every EVERY-th cycle unkicked, and unkicked cycles at the end up to REFERENCES."""
+    plan = [None] * warm
+    pending = list(labels)
+    while pending:
+        plan.append(None if len(plan) % every == every - 1 else pending.pop(0))
+    plan.append(None)
+    while plan[warm:].count(None) < references:
+        plan.append(None)
+    return plan
+
+
+def jitter_run(setup, code, plan, offsets, name, probes, line_delay):
+    """One transient of the path at CODE at 3.2 GHz, under KLU, with kicks per PLAN.
+
+    OFFSETS maps (label, edge) to the kick centre after the source edge, edge being
+    "rise" or "fall" of ck_in. Returns the time, the probed waves and the source edges.
+    """
+    start = 100e-12
+    rises = start + FAST_PERIOD * np.arange(len(plan))
+    stop = rises[-1] + FAST_PERIOD / 2 + CLOCK_EDGE + line_delay + PATH_MARGIN
+    clock = line_bench.clock_points(rises, FAST_PERIOD / 2, setup["vdd"], stop)
+    centres = {}
+    for index, label in enumerate(plan):
+        if label is None:
+            continue
+        for edge in ("rise", "fall"):
+            net, offset = offsets[(label, edge)]
+            centres.setdefault(net, []).append(source_edges(rises[index:index + 1], edge)[0] + offset)
+    extra = ["* CHARGE KICKS"] + [kick_source(net, times, KICK_CHARGE) for net, times in centres.items()] + [""]
+    folder = setup["dir"] / name
+    deck = line_deck(setup, clock, [(0.0, codes.setting(code))], stop, name, klu=True, extra=extra, probes=probes, step=KICK_STEP)
+    log = spice.run(deck, folder, name)
+    seconds = spice.cpu_seconds(log)
+    print(f"model bench: run {name} took {seconds if seconds is not None else 'unknown'} s of CPU")
+    time, waves = spice.read_wrdata(folder / f"{name}.dat", stop=stop)
+    return time, dict(zip(probes, waves)), rises
+
+
+def source_edges(rises, edge):
+    """Mid-points of the clock source's edges (CLOCK_EDGE ramps)."""
+    return rises + CLOCK_EDGE / 2 + (FAST_PERIOD / 2 if edge == "fall" else 0.0)
+
+
+def edge_pairs(time, wave, sources, vdd, bound):
+    """Time from each source edge to the crossing of WAVE that it causes, in order.
+
+    The wave rests before the first source edge and crosses mid-rail once for every
+    source edge, so the k-th crossing belongs to the k-th source edge even where the
+    path delay exceeds the spacing of the source edges.
+    """
+    sources = np.asarray(sources, dtype=float)
+    found = measure.crossings(time, wave, vdd / 2, "both", hysteresis=measure.EDGE_HYSTERESIS * vdd)
+    found = found[found > sources[0]]
+    if found.size != sources.size:
+        raise ValueError(f"{found.size} crossings after the first source edge, {sources.size} expected")
+    delays = found - sources
+    if np.any(delays <= 0) or np.any(delays > bound):
+        raise ValueError(f"a crossing falls outside 0 to {bound * 1e12:.0f} ps of its source edge")
+    return delays
+
+
+def all_source_edges(rises):
+    return np.sort(np.concatenate([source_edges(rises, "rise"), source_edges(rises, "fall")]))
+
+
+def node_timing(time, waves, nodes, rises, vdd, line_delay):
+    """For every node and ck_in edge, the net, the kick centre after the source edge,
+    the node's rail-to-rail time and its mid-rail crossing after the source edge, from
+    an unkicked run of one cycle."""
+    timing = {}
+    sources = all_source_edges(rises[:1])
+    for label, net, *_ in nodes:
+        wave = waves[net]
+        try:
+            delays = edge_pairs(time, wave, sources, vdd, line_delay + PATH_MARGIN)
+        except ValueError as error:
+            raise spice.SimulationError(f"jitter pilot: {net}: {error}") from None
+        for edge, source, delay in zip(("rise", "fall"), sources, delays):
+            crossing = source + delay
+            try:
+                duration = noise.ramp_duration(time, wave, vdd, crossing - 40e-12, crossing + 40e-12)
+            except noise.NoiseError as error:
+                raise spice.SimulationError(f"jitter pilot: {net}: {error}") from None
+            timing[(label, edge)] = (net, delay - KICK_LEAD * 0.8 * duration, duration, delay)
+    return timing
+
+
+def output_delays(time, ck_out, rises, vdd, line_delay):
+    """Path delays of the ck_in rising and falling source edges to ck_out."""
+    try:
+        delays = edge_pairs(time, ck_out, all_source_edges(rises), vdd, line_delay + PATH_MARGIN)
+    except ValueError as error:
+        raise spice.SimulationError(f"jitter kicks: {error}") from None
+    return {"rise": delays[0::2], "fall": delays[1::2]}
+
+
+def noise_deck(setup, kinds, current, name):
+    """Noise current into the output of each kind of stage, biased at the middle of its
+    transition: input and output both held at the stage's own switching threshold,
+    which a self-biased copy finds.
+
+    The output is held by a 0 V source whose current a CCVS turns into a voltage, so
+    the noise density at sense_KIND in V/sqrt(Hz) is the current density in A/sqrt(Hz).
+    """
+    gates = {
+        "inv_s4": ["X{tag} {a} {y} VDD VSS inv_s4"],
+        "inv_s8": ["X{tag} {a} {y} VDD VSS inv_s8"],
+        "inv_s16": ["X{tag} {a} {y} VDD VSS inv_s16"],
+        "inv_s16_pair": ["X{tag}a {a} {y} VDD VSS inv_s16", "X{tag}b {a} {y} VDD VSS inv_s16"],
+        "nand3_a": ["X{tag} {a} VDD VDD {y} VDD VSS nand3_s4"],
+        "nand2_a": ["X{tag} {a} VDD {y} VDD VSS nand2_s4"],
+        "nand2_b": ["X{tag} VDD {a} {y} VDD VSS nand2_s4"],
+    }
+    mix = []
+    for i, bit in enumerate(current.wsel):
+        level_o, level_e = ("VDD", "VSS") if bit else ("VSS", "VDD")
+        mix += [f"X{{tag}}o{i} {{a}} {level_o} {level_e} {{y}} VDD VSS tinv_s4",
+                f"X{{tag}}e{i} {{a}} {level_e} {level_o} {{y}} VDD VSS tinv_s4"]
+    gates["mix"] = mix
+    resistance, capacitance = BIAS_FILTER
+    lines = [
+        f"* model bench, {name}",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        "",
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        "Vnoise_in noise_in 0 dc 0 ac 1",
+        "Rnoise_in noise_in 0 1k",
+    ]
+    control = []
+    for index, kind in enumerate(kinds):
+        lines += ["", f"* {kind.upper()}"]
+        lines += [gate.format(tag=f"self_{kind}", a=f"m_{kind}", y=f"m_{kind}") for gate in gates[kind]]
+        lines += [
+            f"Rbias_{kind} m_{kind} mf_{kind} {resistance}",
+            f"Cbias_{kind} mf_{kind} 0 {capacitance}",
+            f"Ein_{kind} a_{kind} 0 mf_{kind} 0 1",
+            f"Eout_{kind} h_{kind} 0 mf_{kind} 0 1",
+            f"Vhold_{kind} y_{kind} h_{kind} 0",
+            f"Hsense_{kind} sense_{kind} 0 Vhold_{kind} 1",
+        ]
+        lines += [gate.format(tag=f"dut_{kind}", a=f"a_{kind}", y=f"y_{kind}") for gate in gates[kind]]
+        # Each noise analysis makes a spectrum plot and a totals plot, in that order.
+        control += [f"noise v(sense_{kind}) Vnoise_in {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+                    f"wrdata {name}_{kind}.dat onoise_spectrum"]
+    control += ["op"] + [f"print v(m_{kind}) i(Vhold_{kind})" for kind in kinds]
+    lines += ["", ".control"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_noise(setup, kinds, current, name="noise"):
+    """White level and flicker coefficient of each kind's noise current, and its bias."""
+    folder = setup["dir"] / name
+    spice.run(noise_deck(setup, kinds, current, name), folder, name)
+    levels = {}
+    for kind in kinds:
+        frequency, (density,) = spice.read_wrdata(folder / f"{name}_{kind}.dat")
+        try:
+            levels[kind] = noise.split_density(frequency, density)
+        except noise.NoiseError as error:
+            raise spice.SimulationError(f"noise of {kind}: {error}") from None
+    return levels
+
+
+def random_jitter(setup, code, line_delay):
+    """Estimated random jitter at CODE: the kicks give each node's sensitivity, the
+    noise deck its current noise, and their product summed over the path's nodes."""
+    nodes = jitter_nodes(code)
+    vdd = setup["vdd"]
+    probes = ["ck_in", "ck_out"] + [net for _, net, *_ in nodes if net not in ("ck_in", "ck_out")]
+
+    # PILOT
+    time, waves, rises = jitter_run(setup, code, [None], {}, "jitter_pilot", probes, line_delay)
+    timing = node_timing(time, waves, nodes, rises, vdd, line_delay)
+
+    # KICKS
+    labels = [label for label, *_ in nodes]
+    plan = kick_plan(labels)
+    offsets = {key: (net, offset) for key, (net, offset, *_) in timing.items()}
+    time, waves, rises = jitter_run(setup, code, plan, offsets, "jitter_kicks", ["ck_in", "ck_out"], line_delay)
+    sensitivity, floor = {}, {}
+    delays = output_delays(time, waves["ck_out"], rises, vdd, line_delay)
+    for edge in ("rise", "fall"):
+        try:
+            sensitivity[edge], floor[edge] = noise.kick_sensitivity(delays[edge][KICK_WARM:], plan[KICK_WARM:], KICK_CHARGE)
+        except noise.NoiseError as error:
+            raise spice.SimulationError(f"jitter kicks, {edge} edges: {error}") from None
+
+    # NOISE
+    levels = stage_noise(setup, sorted({kind for *_, kind, _ in nodes}), codes.setting(code))
+    low = noise.band_low(FAST_PERIOD, SLOWEST_N_BW)
+    variance = {}
+    table = []
+    for edge in ("rise", "fall"):
+        for label, net, count, kind, block in nodes:
+            white, flicker = levels[kind]
+            duration = timing[(label, edge)][2]
+            thermal, slow = noise.node_variance(sensitivity[edge][label], white, flicker, duration, FAST_PERIOD, low)
+            for source, value in (("thermal", thermal), ("flicker", slow)):
+                variance.setdefault(edge, {}).setdefault((block, source), 0.0)
+                variance[edge][(block, source)] += count * value
+            table.append((edge, label, net, count, kind, sensitivity[edge][label], duration, white, flicker, thermal, slow))
+    with open(setup["dir"] / "jitter_nodes.csv", "w") as handle:
+        handle.write("edge,label,net,count,kind,sensitivity_s_per_c,duration_ps,white_a2_per_hz,flicker_a2,thermal_ps2,flicker_ps2\n")
+        for edge, label, net, count, kind, gain, duration, white, flicker, thermal, slow in table:
+            handle.write(f"{edge},{label},{net},{count},{kind},{gain:.5g},{duration * 1e12:.3f},{white:.4g},{flicker:.4g},"
+                         f"{thermal * 1e24:.4g},{slow * 1e24:.4g}\n")
+    return variance, floor, low
 
 
 # MODEL PREDICTIONS
@@ -491,7 +794,8 @@ def main():
     shared = {}
 
     def detector_then_periodic():
-        found = detector_figures(setup)
+        found, shared["sides"] = detector_figures(setup)
+        shared["latch"] = detector_runs.latch_tau(setup)
         coarse_ready.wait()
         if "line" not in shared:
             return found, None
@@ -527,6 +831,12 @@ def main():
         temp = other_temperature(setup["temp"])
         drift_codes = sorted({int(round(windows[name][1])) for name in reached}) or [codes.TOP]
         hot = static_sweep(setup, drift_codes, [FINE_BOUND * 1.3 * rough.delay(code) for code in drift_codes], "temperature", temp)
+
+        # RANDOM JITTER AT THE 3.2 GHZ LOCK CODE
+        jitter = None
+        if windows["3g2"][0] is not None:
+            jitter_code = int(round(windows["3g2"][1]))
+            jitter = (jitter_code,) + random_jitter(setup, jitter_code, rough.delay(jitter_code))
         found, periodic = second.result()
 
     # LINE TABLE
@@ -611,6 +921,64 @@ def main():
         figures["periodic_core_error_ps"] = float(np.mean(check["errors"])) * 1e12
         figures["periodic_core_lead_ones"] = int(np.sum(check["decisions"]))
         figures["periodic_sign_agrees"] = check["agrees"]
+
+    # RANDOM JITTER
+    # An estimate: ngspice devices are silent in transient, so the kicks give each node's
+    # sensitivity and .noise its current noise. The kit's model cards carry no noise
+    # parameters, so BSIM-CMG's default thermal and flicker noise apply.
+    if jitter is None:
+        notes.append("random jitter: the line does not reach a quarter period at 3.2 GHz, so it is not estimated")
+    else:
+        jitter_code, variance, floor, low = jitter
+        notes.append("random_jitter_ps is an estimate from .noise at each stage's switching threshold and charge-kick "
+                     "sensitivities; the kit's model cards carry no noise parameters, so BSIM-CMG defaults apply")
+        figures["jitter_code"] = jitter_code
+        figures["jitter_band_low_mhz"] = low / 1e6
+        worst = max(variance, key=lambda edge: sum(variance[edge].values()))
+        for edge, parts in variance.items():
+            figures[f"random_jitter_{edge}_ps"] = noise.rms_ps(list(parts.values()))
+            figures[f"jitter_kick_floor_{edge}_fs"] = floor[edge] * KICK_CHARGE * 1e15
+        figures["random_jitter_ps"] = figures[f"random_jitter_{worst}_ps"]
+        for block in ("inbuf", "line", "outbuf"):
+            for source in ("thermal", "flicker"):
+                figures[f"random_jitter_{block}_{source}_ps"] = noise.rms_ps([variance[worst][(block, source)]])
+
+    # MTBF OF THE LEAD SYNCHRONISER
+    # Digital Delay Lock Techniques, Sect. 6.4.1, Eq. 6.29 and 6.30. The detector resolves
+    # from the ckr edge until the first flop samples lead on ck_ctl's falling edge, half an
+    # input cycle later, less the lead buffer's delay and that flop's set-up time. The
+    # first flop then resolves for half a controller cycle less its clock-to-output time
+    # and the second flop's set-up time, until ck_ctl rises.
+    # The window is taken from each side's fit of resolution delay against offset at the
+    # detector's time, because pd_window_ps is only the flip search's last step. Edges
+    # are spread over one line's fine step, though the detector sees the step of both
+    # lines, which puts more of them in the window.
+    latch_tau, latch_gates = shared["latch"]
+    detector_tau = max(latch_tau, found["pd_tau_ps"] * 1e-12)
+    figures["pd_latch_tau_ps"] = latch_tau * 1e12
+    figures["pd_latch_gain"] = latch_gates["t2"][0]
+    figures["pd_latch_node_ff"] = latch_gates["t2"][2] * 1e15
+    lock = line.lock_code(FAST_PERIOD, detector.offset)
+    if lock is None:
+        notes.append("mtbf: the line does not reach a quarter period at 3.2 GHz, so the step there is unknown")
+    else:
+        below = int(min(np.floor(lock), codes.TOP - 1))
+        resolution = line.delay(below + 1) - line.delay(below)
+        detector_time = FAST_PERIOD / 2 - LEAD_BUFFER - FLOP_SETUP
+        flop_time = FAST_PERIOD * model.INPUT_CYCLES_PER_CONTROL / 2 - FLOP_CLOCK_TO_Q - FLOP_SETUP
+        window = mtbf.window_at(shared["sides"], detector_time)
+        log_probability = mtbf.failure_log(window, resolution, model.INPUT_CYCLES_PER_CONTROL,
+                                           [(flop_time, detector_tau)])
+        figures["mtbf_detector_time_ps"] = detector_time * 1e12
+        figures["mtbf_flop_time_ps"] = flop_time * 1e12
+        figures["mtbf_window_fs"] = window * 1e15
+        figures["mtbf_step_ps"] = resolution * 1e12
+        figures["mtbf_tau_ps"] = detector_tau * 1e12
+        figures["mtbf_log10_years"] = mtbf.mtbf_log10_years(FAST_PERIOD, log_probability)
+        figures["mtbf_flop_tau_limit_ps"] = mtbf.longest_tau(window, resolution, model.INPUT_CYCLES_PER_CONTROL, [],
+                                                             flop_time, FAST_PERIOD, MTBF_FLOOR) * 1e12
+        notes.append("mtbf: the first flop is taken to regenerate with the detector latch's larger time constant; "
+                     "mtbf_flop_tau_limit_ps is the flop time constant at which the MTBF falls to 1e10 years")
 
     # PARAMETERS
     for name, value in (("n_bw", 4), ("wake_count", 32), ("lol_count", 8)):

@@ -1,4 +1,4 @@
-.subckt core ck_in ck_out ck_ctl lead en
+.subckt core ck_in ck_out ck_ctl lead ck_alive en
 + sel_e0 sel_e1 sel_e2 sel_e3 sel_e4 sel_e5 sel_e6 sel_e7 sel_e8 sel_e9 sel_e10 sel_e11
 + sel_o0 sel_o1 sel_o2 sel_o3 sel_o4 sel_o5 sel_o6 sel_o7 sel_o8 sel_o9 sel_o10 sel_o11
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7
@@ -30,6 +30,9 @@ Xfb ck180 ckfb VDD VSS inv_fb
 Xrep ck0 ckr VDD VSS rep
 Xpd ckfb ckr lead leadb VDD VSS pd
 Xdiv ck0 ck_ctl VDD VSS div4
+
+* CLOCK DETECTOR
+Xdet ck0 ck_alive VDD VSS clkdet
 
 * WIRE LOAD
 Cw_ck0 ck0 VSS {cwire*cscale}

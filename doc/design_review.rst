@@ -39,7 +39,8 @@ Plan review
        restated as about 10 gate delays, with the fallback levers named (drop the
        restorer, then shorten the exit path).
      - ``line`` bench at SS (``spare_low_steps``, ``dmin_ps``); the slow-cold crossing
-       and the doubled-wire run are later runs.
+       run in ``doc/crossings.md``; the doubled-wire run (``make wire2``, every net at
+       0.30 fF) in the datasheet's table of margins with doubled wire loads.
    * - 3
      - At Δt/RC = 1 the fine steps spread from 0.66 to 1.63 LSB, the limit-cycle mean
        sits up to 1.5 ps off, and inbuf skew was missing from the split: 5.2 to 5.5 ps
@@ -67,9 +68,11 @@ Plan review
      - minor
      - A chain moves only when the next step needs its new tap, and that step waits one
        controller cycle. A reversal never moves a chain.
-     - ``line`` bench code walk reversing at every boundary (``glitches``, per-edge
-       deviation; open, see finding 13); Icarus controller testbench, which checks
-       every cycle that a chain moves only without weight.
+     - ``line`` bench code walk at the controller's cadence over the boundaries next to
+       the 1.6 and 3.2 GHz codes and the first and last boundary, in both directions
+       with both chains moving (row ``glitch``); ``make line-walk`` over all 23
+       boundaries; Icarus controller testbench, which checks every cycle that a chain
+       moves only without weight.
    * - 6
      - A preset written in TRACK moved both chains and ``wsel`` on one edge; presets
        185 to 255 selected no tap; N_bw of 1 was not above the loop delay.
@@ -84,8 +87,11 @@ Plan review
      - minor
      - ``clkdet`` clears ``lock`` and sends the controller to WAKE when the clock
        returns.
-     - ``logic`` bench stopped-clock case (``ck_alive`` low for 100 ns in TRACK). The
-       ``clkdet`` block and the transistor loop case are not built yet.
+     - ``clkdet`` bench at every corner and at the four crossings (``ck_alive`` holds
+       at 1.6 and 3.2 GHz, falls within 20 ns of a stop low or high, rises within
+       8 input cycles of the return); ``logic`` bench stopped-clock case, with
+       ``ck_alive`` falling 20 ns after the last edge and low for 100 ns in TRACK;
+       ``clkdet`` sits in the core of the transistor loop.
    * - 8
      - STARTUP was tabled as 16 input cycles and each probe as 3 controller cycles;
        cold lock came to about 300 cycles, not 220.
@@ -99,8 +105,10 @@ Plan review
      - serious
      - ``lead`` is sampled on ck_ctl's falling edge and again on its rising edge: over
        700 ps to resolve and a loop delay of about 3 input cycles.
-     - ``loop`` bench (±1 step limit cycle in WAKE); datasheet MTBF from a small-signal
-       analysis of the detector latch is a later part.
+     - ``loop`` bench (±1 step limit cycle in WAKE); ``model`` bench row
+       ``detector_mtbf`` (at least 10^10 years at every corner): the latch's time
+       constant from an ``.ac`` analysis at its balance point, the window from the
+       transient fit, and the MTBF of Digital Delay Lock Techniques, Sect. 6.4.1.
 
 Second review
 -------------
@@ -202,8 +210,8 @@ Review of the revised plan
      - serious
      - CI runs short decks from preset codes under KLU; the walk through every
        boundary is the target ``make line-walk``.
-     - ``line`` bench CPU time a corner; the glitch row stays open until the short
-       walk lands.
+     - ``line`` bench walk CPU time a corner (``walk_cpu_s``, 17.5 to 18.8 CPU minutes
+       in the runs that built it); ``make line-walk``.
    * - 14
      - With 16 WAKE corrections, a drift of 16 steps over two boundaries takes 136
        input cycles to ``lock``.

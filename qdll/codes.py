@@ -122,20 +122,44 @@ def walk(codes, start=None):
             yield code_of(current), current
 
 
-def boundary_walk(low=0, high=TOP):
-    """Codes that cross every coarse boundary in LOW..HIGH and reverse there.
+BOUNDARIES = tuple(range(SLICES, TOP + 1, SLICES))
 
-    At each boundary 8c the walk crosses up and reverses one cycle later, crosses
-    again and reverses four cycles later, then crosses a third time and goes on to
-    8c + 1, which moves the idle chain, comes back down across the boundary (the
-    moved chain moves back) and jumps up to the next boundary.
+
+def moving_chain(boundary):
+    """Chain that moves when the code steps past BOUNDARY and back, or None at the last boundary."""
+    if boundary not in BOUNDARIES:
+        raise ValueError(f"{boundary} is not a coarse boundary")
+    if boundary == TOP:
+        return None
+    return "e" if (boundary // SLICES) % 2 else "o"
+
+
+def boundary_codes(boundary):
+    """Codes asked for on successive controller cycles of a short walk at BOUNDARY, from the preset code below it.
+
+    The walk crosses up, steps on (which moves the idle chain first), turns
+    and comes back down across the boundary (which moves that chain back).
+    At the last boundary no chain can move, so it only crosses and turns.
     """
-    codes = []
-    for boundary in range(SLICES, TOP + 1, SLICES):
-        if boundary - 1 < low or boundary > high:
-            continue
-        below = boundary - 1
-        codes += [below, boundary, below, boundary, boundary, boundary, boundary, below, boundary]
-        if boundary < TOP:
-            codes += [boundary + 1, boundary, below]
-    return codes
+    if moving_chain(boundary) is None:
+        return [boundary - 1, boundary, boundary - 1]
+    return [boundary - 1, boundary, boundary + 1, boundary, boundary - 1]
+
+
+def walk_boundaries(codes_near):
+    """Boundaries a short walk covers: the first and the last, and the one nearest each code of CODES_NEAR.
+
+    Where those leave one chain that never moves, the last code takes its
+    other neighbouring boundary instead, so both chains move in both directions.
+    """
+    nearest = []
+    for code in codes_near:
+        if not 0 <= code <= TOP:
+            raise ValueError(f"code {code} outside 0..{TOP}")
+        below = min(max(SLICES * int(code // SLICES), BOUNDARIES[0]), BOUNDARIES[-2])
+        above = below + SLICES
+        nearest.append((below, above) if code - below <= above - code else (above, below))
+    chosen = [BOUNDARIES[0], BOUNDARIES[-1]] + [first for first, _ in nearest]
+    if nearest and len({moving_chain(b) for b in chosen} - {None}) < 2:
+        chosen[-1] = nearest[-1][1]
+    return sorted(set(chosen))

@@ -381,3 +381,162 @@ def model_error(reference_cycles, reference_errors, model_cycles, model_errors, 
     rms_pct = rms / offset * 100
     return {"settle_reference": settled["reference"], "settle_model": settled["model"],
             "settle_pct": settle_pct, "rms_pct": rms_pct, "worse_pct": max(settle_pct, rms_pct)}
+
+
+# WALK EDGES
+
+WALK_KINDS = ("expected", "edge", "runt")
+POLARITY = {"rise": 1, "fall": -1}
+
+
+def output_events(t, v, vdd, min_width):
+    """Full-swing edges and runts of a clock trace, as (edge times, edge polarities, runt times).
+
+    An edge is a crossing of vdd/2 after which the trace reaches the far rail
+    zone (80% of vdd rising, 20% falling) before it crosses back. A pulse that
+    crosses vdd/2 and comes back short of that zone is a runt, and so is a
+    full-swing pulse narrower than MIN_WIDTH. A runt counts once, at its first
+    crossing, and its crossings are not edges. A crossing that has not reached
+    its far zone when the trace ends is left out.
+    """
+    time, value = _trace(t, v)
+    vdd = _number(vdd, "vdd")
+    min_width = _number(min_width, "min_width")
+    if vdd <= 0 or min_width <= 0:
+        raise ValueError("vdd and min_width must be positive")
+
+    # crossings of mid-rail
+    above = value >= vdd / 2
+    index = np.flatnonzero(above[1:] != above[:-1])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    when = t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)
+    polarity = np.where(above[index + 1], 1, -1)
+
+    # far rail zone reached before the next crossing
+    ends = np.append(index[1:] + 1, value.size)
+    reached = np.array([value[i + 1:end].max() >= RUNT_HIGH * vdd if p > 0 else value[i + 1:end].min() <= RUNT_LOW * vdd
+                        for i, end, p in zip(index, ends, polarity)], dtype=bool)
+
+    # short excursions
+    edges, runts = [], []
+    k = 0
+    while k < when.size:
+        if reached[k]:
+            edges.append(k)
+        elif k + 1 < when.size:
+            runts.append(when[k])
+            k += 1
+        k += 1
+
+    # narrow full-swing pulses
+    kept = []
+    k = 0
+    while k < len(edges):
+        if k + 1 < len(edges) and when[edges[k + 1]] - when[edges[k]] < min_width:
+            runts.append(when[edges[k]])
+            k += 2
+            continue
+        kept.append(edges[k])
+        k += 1
+    return when[kept], polarity[kept], np.sort(np.asarray(runts, dtype=float))
+
+
+def classify_edges(expected, edges, runts, tolerance, reach):
+    """Late, early, missing and extra edges and runts of a walk, and the largest deviation of a matched edge.
+
+    EXPECTED rows are (polarity, nominal, low, high): an output edge of that
+    polarity is due at NOMINAL and may land anywhere from LOW to HIGH. EDGES
+    rows are (polarity, time). An edge within REACH of a window is matched to
+    it, the nearest to its nominal time first; a matched edge more than
+    TOLERANCE past the window is late (or early), an unmatched window is a
+    missing edge, and an unmatched edge is extra. The deviation is the signed
+    time from nominal of the matched edge that lies furthest from it.
+    """
+    tolerance = _number(tolerance, "tolerance")
+    reach = _number(reach, "reach")
+    if tolerance <= 0 or reach <= tolerance:
+        raise ValueError(f"tolerance {tolerance} and reach {reach} must satisfy 0 < tolerance < reach")
+    expected = np.asarray(expected, dtype=float).reshape(-1, 4)
+    edges = np.asarray(edges, dtype=float).reshape(-1, 2)
+    runts = np.asarray(runts, dtype=float).ravel()
+    if expected.shape[0] == 0:
+        raise ValueError("no expected edge")
+    for name, array in (("expected", expected), ("edges", edges), ("runts", runts)):
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} hold a NaN or an infinity")
+    if not np.all(np.isin(expected[:, 0], (1, -1))) or not np.all(np.isin(edges[:, 0], (1, -1))):
+        raise ValueError("a polarity is neither rise nor fall")
+    if np.any(expected[:, 2] > expected[:, 1]) or np.any(expected[:, 1] > expected[:, 3]):
+        raise ValueError("an expected edge lies outside its own window")
+
+    counts = {"late": 0, "early": 0, "missing": 0, "extra": 0, "runt": int(runts.size)}
+    deviations = []
+    for sign in (1, -1):
+        due = expected[expected[:, 0] == sign]
+        due = due[np.argsort(due[:, 1], kind="stable")]
+        actual = np.sort(edges[edges[:, 0] == sign, 1])
+        taken = np.zeros(actual.size, dtype=bool)
+        for _, nominal, low, high in due:
+            candidates = np.flatnonzero(~taken & (actual >= low - reach) & (actual <= high + reach))
+            if candidates.size == 0:
+                counts["missing"] += 1
+                continue
+            j = candidates[np.argmin(np.abs(actual[candidates] - nominal))]
+            taken[j] = True
+            if actual[j] > high + tolerance:
+                counts["late"] += 1
+            elif actual[j] < low - tolerance:
+                counts["early"] += 1
+            deviations.append(actual[j] - nominal)
+        counts["extra"] += int(np.count_nonzero(~taken))
+    counts["total"] = sum(counts.values())
+    if not deviations:
+        return counts, float("nan")
+    deviations = np.asarray(deviations)
+    return counts, float(deviations[np.argmax(np.abs(deviations))])
+
+
+def write_walk_record(path, expected, edges, runts):
+    """Write a walk record: one row a expected window, output edge or runt, times in ps."""
+    names = {1: "rise", -1: "fall"}
+    rows = ["kind,polarity,time_ps,low_ps,high_ps"]
+    rows += [f"expected,{names[int(p)]},{n * 1e12:.4f},{lo * 1e12:.4f},{hi * 1e12:.4f}" for p, n, lo, hi in expected]
+    rows += [f"edge,{names[int(p)]},{when * 1e12:.4f},," for p, when in edges]
+    rows += [f"runt,,{when * 1e12:.4f},," for when in runts]
+    with open(path, "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+
+
+def read_walk_record(path):
+    """Expected windows, output edges and runts of a walk record, in seconds, as classify_edges takes them."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"no walk record: {error}") from None
+    if not lines or lines[0].strip() != "kind,polarity,time_ps,low_ps,high_ps":
+        raise ValueError(f"{path} does not begin with the walk record header")
+    expected, edges, runts = [], [], []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.strip().split(",")
+        if len(fields) != 5 or fields[0] not in WALK_KINDS:
+            raise ValueError(f"{path} line {number}: {line!r} is not a walk record row")
+        kind, polarity, when, low, high = fields
+        try:
+            when = float(when) * 1e-12
+            if kind == "expected":
+                expected.append((POLARITY[polarity], when, float(low) * 1e-12, float(high) * 1e-12))
+            elif kind == "edge":
+                if low or high:
+                    raise ValueError
+                edges.append((POLARITY[polarity], when))
+            else:
+                if polarity or low or high:
+                    raise ValueError
+                runts.append(when)
+        except (KeyError, ValueError):
+            raise ValueError(f"{path} line {number}: {line!r} has a bad field") from None
+    if not expected:
+        raise ValueError(f"{path} holds no expected edge")
+    return expected, edges, runts

@@ -608,7 +608,9 @@ def supply_jitter_pp(sensitivity, ripple_pp, ripple_freq, path_delay):
 
     SENSITIVITY is the path delay's change per volt (s/V). Each edge sees the supply
     averaged over its flight time (Digital Delay Lock Techniques, Sect. 6.8, Eq. 6.46,
-    6.47 and 6.52), which scales the ripple by sinc(f·D).
+    6.47 and 6.52), which scales the ripple by sinc(f·D). The time-interval error is
+    taken over the whole path delay, which is Eq. 6.57 with sin(pi·f·k·T) at 1 and the
+    reference's D/V_DD replaced by the measured sensitivity.
     """
     values = (sensitivity, ripple_pp, ripple_freq, path_delay)
     if not all(np.isfinite(value) for value in values) or ripple_pp < 0 or ripple_freq < 0 or path_delay <= 0:

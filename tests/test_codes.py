@@ -98,9 +98,51 @@ def test_walk_delays_weight_one_cycle_after_move():
     assert [code for code, _ in cycles] == [7, 8, 8, 9, 8, 8, 7]
 
 
-def test_boundary_walk_reverses_at_each_boundary():
-    walk = codes.boundary_walk()
-    for boundary in range(8, codes.TOP + 1, 8):
-        assert boundary in walk and boundary - 1 in walk
-    assert min(walk) == 7 and max(walk) == codes.TOP
-    assert all(code is not None for code, _ in codes.walk(walk))
+# SHORT WALKS
+
+def test_boundaries_and_moving_chain():
+    assert codes.BOUNDARIES[0] == 8 and codes.BOUNDARIES[-1] == codes.TOP and len(codes.BOUNDARIES) == 23
+    assert [codes.moving_chain(b) for b in (8, 16, 24, 176, 184)] == ["e", "o", "e", "o", None]
+    for bad in (0, 12, 192):
+        with pytest.raises(ValueError):
+            codes.moving_chain(bad)
+
+
+@pytest.mark.parametrize("boundary", codes.BOUNDARIES[:-1])
+def test_boundary_walk_moves_its_chain_both_ways(boundary):
+    cycles = list(codes.walk(codes.boundary_codes(boundary)))
+    assert [code for code, _ in cycles] == [boundary - 1, boundary, boundary, boundary + 1, boundary, boundary,
+                                             boundary - 1]
+    chain = codes.moving_chain(boundary)
+    taps = [getattr(current, f"tap_{chain}") for _, current in cycles]
+    low = boundary // 8 - 1
+    assert taps == [low, low, low + 2, low + 2, low + 2, low, low]
+    other = "o" if chain == "e" else "e"
+    assert len({getattr(current, f"tap_{other}") for _, current in cycles}) == 1
+
+
+def test_last_boundary_only_turns():
+    cycles = list(codes.walk(codes.boundary_codes(codes.TOP)))
+    assert [code for code, _ in cycles] == [codes.TOP - 1, codes.TOP, codes.TOP - 1]
+    assert len({(current.tap_e, current.tap_o) for _, current in cycles}) == 1
+
+
+def test_walk_boundaries_nearest_each_code():
+    assert codes.walk_boundaries([62, 150]) == [8, 64, 152, 184]
+    assert codes.walk_boundaries([41.9, 114.5]) == [8, 40, 112, 184]
+
+
+def test_walk_boundaries_move_both_chains():
+    # 24 and 72 both move chain E, as 8 does, so the last code takes 80 instead
+    chosen = codes.walk_boundaries([24.4, 73.6])
+    assert chosen == [8, 24, 80, 184]
+    assert {codes.moving_chain(b) for b in chosen} == {"e", "o", None}
+    assert codes.walk_boundaries([58, 155]) == [8, 56, 160, 184]
+    assert codes.walk_boundaries([3, 181]) == [8, 176, 184]
+
+
+def test_walk_boundaries_bad_code():
+    with pytest.raises(ValueError):
+        codes.walk_boundaries([24, 185])
+    with pytest.raises(ValueError):
+        codes.walk_boundaries([-1])

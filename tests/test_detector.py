@@ -100,3 +100,35 @@ def test_source_points_toggle_with_clock_edges():
     assert points[1:3] == [(50 * PS, 0.7), (70 * PS, 0.0)]
     assert points[3:5] == [(100 * PS, 0.0), (120 * PS, 0.7)]
     assert points[-1] == (300 * PS, 0.7)
+
+
+def test_regeneration_fit_intercept_known_answer():
+    offsets = np.array([400, 200, 100, 50]) * FS
+    delays = -100 * PS - 4 * PS * np.log(offsets)
+    tau, intercept = detector.regeneration_fit(offsets, delays)
+    assert tau == pytest.approx(4 * PS, rel=1e-6)
+    assert intercept == pytest.approx(-100 * PS, rel=1e-6)
+
+
+# LATCH SMALL-SIGNAL
+
+def single_pole(gain, resistance, capacitance):
+    frequency = np.logspace(6, 11, 51)
+    impedance = resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+    return frequency, np.full_like(frequency, gain), impedance.real, impedance.imag
+
+
+@pytest.mark.parametrize("capacitance", [2e-15, 4e-15])
+def test_gate_small_signal_known_answer(capacitance):
+    gain, resistance, found = detector.gate_small_signal(*single_pole(12.0, 20e3, capacitance))
+    assert gain == pytest.approx(12.0)
+    assert resistance == pytest.approx(20e3, rel=1e-3)
+    assert found == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_gate_small_signal_refuses_a_gate_without_gain_or_a_short_sweep():
+    with pytest.raises(ValueError):
+        detector.gate_small_signal(*single_pole(0.8, 20e3, 2e-15))
+    frequency, gain, real, imag = single_pole(12.0, 20e3, 2e-15)
+    with pytest.raises(ValueError):
+        detector.gate_small_signal(frequency[:20], gain[:20], real[:20], imag[:20])

@@ -211,3 +211,103 @@ def test_skew_bad_input():
         line.skew_at(78.125 * PS, [], [], [])
     with pytest.raises(ValueError):
         line.skew_at(78.125 * PS, [56], [np.nan], [1 * PS])
+
+
+# WALK
+
+WALK_DELAYS = {7: 50 * PS, 8: 52 * PS}
+WALK_CHANGES = [(-np.inf, 7), (1000 * PS, 8)]
+
+
+def test_expected_windows_known_answer():
+    inputs = np.array([100, 940, 960, 1010, 1030]) * PS
+    rows = line.expected_windows(inputs, -1, WALK_CHANGES, WALK_DELAYS, 20 * PS)
+    assert [row[0] for row in rows] == [-1] * 5
+    # before, in flight, in flight, entering within the guard, after
+    wanted = [(150, 150, 150), (990, 990, 990), (1010, 1010, 1012), (1062, 1060, 1062), (1082, 1082, 1082)]
+    for row, (nominal, low, high) in zip(rows, wanted):
+        assert row[1:] == pytest.approx((nominal * PS, low * PS, high * PS), abs=1e-6 * PS)
+
+
+def test_expected_windows_code_going_down():
+    rows = line.expected_windows([960 * PS], 1, [(-np.inf, 8), (1000 * PS, 7)], WALK_DELAYS, 20 * PS)
+    assert rows[0][1:] == pytest.approx((1012 * PS, 1010 * PS, 1012 * PS), abs=1e-6 * PS)
+
+
+def test_expected_windows_bad_changes():
+    with pytest.raises(ValueError):
+        line.expected_windows([100 * PS], 1, [(-np.inf, 7), (1000 * PS, 8), (900 * PS, 7)], WALK_DELAYS, 20 * PS)
+    with pytest.raises(ValueError):
+        line.expected_windows([100 * PS], 1, [(500 * PS, 7)], WALK_DELAYS, 20 * PS)
+
+
+def select_trace(levels_at, stop=3000 * PS):
+    """A select that starts low and steps at the given (time, level) points, with 15 ps ramps."""
+    return square([(when, level * VDD) for when, level in levels_at], stop, slope=15 * PS)
+
+
+def test_select_windows_known_answer():
+    before = line.codes.setting(7)
+    after = line.codes.step(before, 8)[0]
+    ports = line.moving_ports([before, after])
+    assert ports == ["wsel7"]
+    time, wsel7 = select_trace([(1040 * PS, 1)])
+    windows = line.select_windows(time, {"wsel7": wsel7}, [before, after], np.array([1000 * PS]), VDD)
+    assert windows[0] == pytest.approx((1047.5 * PS, 1047.5 * PS), abs=0.3 * PS)
+
+
+def test_select_windows_wrong_moves():
+    before = line.codes.setting(7)
+    after = line.codes.step(before, 8)[0]
+    time, late = select_trace([(1200 * PS, 1)])
+    with pytest.raises(line.SimulationError):
+        line.select_windows(time, {"wsel7": late}, [before, after], np.array([1000 * PS]), VDD)
+    _, twice = select_trace([(1040 * PS, 1), (2000 * PS, 0)])
+    with pytest.raises(line.SimulationError):
+        line.select_windows(time, {"wsel7": twice}, [before, after], np.array([1000 * PS]), VDD)
+    _, right = select_trace([(1040 * PS, 1)])
+    with pytest.raises(line.SimulationError):
+        line.select_windows(time, {"wsel7": right}, [before, after], np.array([]), VDD)
+
+
+def test_walk_deck_load_and_drivers(tmp_path):
+    setup = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    settings = [current for _, current in line.codes.walk(line.codes.boundary_codes(24))]
+    loads = [(0.0, settings[0])] + [(1e-9 * n, current) for n, current in enumerate(settings[1:], start=1)]
+    text = line.walk_deck(setup, [(0, 0), (1e-8, 0)], 1e-8, "walk_24", flops=loads)
+    assert "Xdummy ck90 VDD VSS dummy" in text and "Xfb_copy ck90" in text and "Xpd_copy ckfb_copy" in text
+    assert "\nXB " not in text and "Xout " not in text
+    assert "Rck src ck_in 50\n" in text and "klu" in text and "Xdiv ck0 ck_ctl" in text
+    moving = line.moving_ports(settings)
+    assert moving == ["sel_e1", "sel_e2", "wsel0", "wsel7"]
+    assert text.count("d_dff") == 2 and text.count("\naflop_") == len(moving)
+    assert all(f"Xb{port} VSS VDD {port}_src {port} BUFx2_ASAP7_75t_R" in text for port in moving)
+    assert "held0" in text and "held1" in text and "Xbsel_e0 " not in text
+
+
+def walk_setup(tmp_path):
+    return {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path}
+
+
+def test_walk_repeats_without_klu_only_on_a_missed_operating_point(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name, fail):
+        decks.append(deck)
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text(fail)
+            raise line.SimulationError("ngspice exit 1")
+        (folder / f"{name}.dat").write_text("0 0 0\n1e-08 0 0\n")
+        return "Total analysis time (seconds) = 2\n"
+
+    monkeypatch.setattr(line, "cpu_seconds", lambda log: 2.0)
+    monkeypatch.setattr(line, "read_wrdata", lambda path, stop: (np.array([0, stop]), [np.zeros(2), np.zeros(2)]))
+    monkeypatch.setattr(line, "run", lambda deck, folder, name: fake_run(deck, folder, name, "Error: The operating point could not be simulated successfully.\n"))
+    line.walk_simulate(walk_setup(tmp_path), [(0, 0), (1e-8, 0)], 1e-8, "walk_table", static=[(0.0, line.codes.setting(7))])
+    assert len(decks) == 2 and " klu" in decks[0] and " klu" not in decks[1]
+
+    decks.clear()
+    monkeypatch.setattr(line, "run", lambda deck, folder, name: fake_run(deck, folder, name, "Error: timestep too small\n"))
+    with pytest.raises(line.SimulationError):
+        line.walk_simulate(walk_setup(tmp_path), [(0, 0), (1e-8, 0)], 1e-8, "walk_table", static=[(0.0, line.codes.setting(7))])
+    assert len(decks) == 1

@@ -1,6 +1,10 @@
 import importlib.util
+import os
 import pathlib
 import re
+import resource
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -87,7 +91,8 @@ def loop_run(tmp_path, rise_delay, fall_delay, errors_after_wake, codes_per_cycl
     lock_time = controller[first + lock_at] + 20e-12
     status[first + lock_at + 1:] |= 1
     if garble_status:
-        status[(controller > loop.NBW_WRITE) & (controller < loop.NBW_WRITE + loop.WRITE_HOLD)] = loop.N_BW
+        for start, _, data in loop.WRITES:
+            status[(controller > start) & (controller < start + loop.WRITE_HOLD)] = 33 if data is None else data
     code = np.take(codes_per_cycle, np.arange(controller.size), mode="clip")
     bits = []
     for bit in range(8):
@@ -150,8 +155,8 @@ def test_loop_known_answer(tmp_path):
     assert found["dither_track_pp_ps"] == pytest.approx(3.0, abs=0.05)
     assert found["dither_pp_ps"] == pytest.approx(3.0, abs=0.05)
     assert found["track_limit_cycle_span_steps"] == 1
-    assert found["track_limit_cycle_periods"] == 4.5  # eleven codes read in TRACK, nine reversals
-    assert found["start_offset_steps"] == pytest.approx(8 + 5 / 11)  # six reads of 52 and five of 53
+    assert found["track_limit_cycle_periods"] == 1.0  # four codes read in TRACK, 53 52 53 52
+    assert found["start_offset_steps"] == pytest.approx(8.5)
     assert found["lock_cycles"] == round((controller[10] + 20e-12 - loop.STANDBY_RELEASE) / T)
     # trajectory in input cycles from one controller cycle before the first edge after the release
     cycles, phase = trajectory
@@ -175,18 +180,27 @@ def test_loop_worse_edge_in_other_order(tmp_path):
     assert found["systematic_error_ps"] == pytest.approx(-3.0, abs=0.05)
 
 
-def test_lock_word_dropping_in_the_hold_window_is_not_locked(tmp_path):
-    path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52), lock_drop=loop.RUN_CONTROL_CYCLES - 3)
-    found, _ = analyse(path)
-    assert found["phase_settled"] == 1
-    assert found["lock_held"] == 0
-    assert found["locked"] == 0
+def test_lock_word_dropping_before_the_end_is_not_locked(tmp_path):
+    for drop in (12, 20):
+        path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52), lock_drop=drop)
+        found, _ = analyse(path)
+        assert found["phase_settled"] == 1
+        assert found["lock_held"] == 0
+        assert found["locked"] == 0
 
 
 def test_lock_word_rising_inside_the_hold_window_is_not_locked(tmp_path):
-    path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52), lock_at=loop.RUN_CONTROL_CYCLES - 6)
-    found, _ = analyse(path)
-    assert found["phase_settled"] == 1 and found["lock_held"] == 0 and found["locked"] == 0
+    # the last 20 detector cycles start about 6.2 controller cycles before the end
+    for lock_at, held in ((16, 1), (18, 0)):
+        path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52), lock_at=lock_at)
+        found, _ = analyse(path)
+        assert found["phase_settled"] == 1 and found["lock_held"] == held and found["locked"] == held
+
+
+def test_wake_from_another_code_than_the_preset_fails(tmp_path):
+    path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), codes_walk(44, 52))
+    with pytest.raises(loop.spice.SimulationError, match="not the preset 45"):
+        analyse(path, preset=45)
 
 
 def test_loop_that_never_settles_is_not_locked(tmp_path):
@@ -501,7 +515,7 @@ def test_settling_deck_ramps_and_writes_node_voltages(tmp_path):
     deck = loop.mismatch_deck(deck_corner(tmp_path), 41, [("nominal", None, None)], 460e-12)
     assert "Vdd VDD 0 pwl(0 0 1e-10 {vdd})" in deck
     assert "tran 1p 4.6e-10 uic\nwrnodev settle.ic" in deck
-    assert "Xcore0 core0_ck_in core0_ck_out core0_ck_ctl core0_lead en sel_e0" in deck
+    assert "Xcore0 core0_ck_in core0_ck_out core0_ck_ctl core0_lead core0_ck_alive en sel_e0" in deck
     assert deck.count(".subckt") == 0 and ".ic " not in deck
 
 
@@ -532,21 +546,76 @@ def pwl_levels(deck, name, times):
 
 
 def test_loop_deck_writes_the_registers_in_order(tmp_path):
-    deck, release = loop.loop_deck(deck_corner(tmp_path), 33, 50e-9)
+    deck, release = loop.loop_deck(deck_corner(tmp_path), 33, 30e-9)
     middles = np.array([start for start, _, _ in loop.WRITES]) + loop.WRITE_HOLD / 2
     addresses = sum(pwl_levels(deck, f"reg_addr{bit}", middles).round().astype(int) << bit for bit in range(4))
     data = sum(pwl_levels(deck, f"reg_wdata{bit}", middles).round().astype(int) << bit for bit in range(8))
     assert list(pwl_levels(deck, "reg_we", middles)) == [1, 1, 1, 1]
-    assert list(zip(addresses, data)) == [(0x1, 12), (0x3, 33), (0x4, 1), (0x0, 2)]
-    idle = sum(pwl_levels(deck, f"reg_addr{bit}", [release - 0.1e-9]).round().astype(int) << bit for bit in range(4))
-    assert list(idle) == [0xB]
+    assert list(zip(addresses, data)) == [(0x3, 33), (0x1, 12), (0x4, 1), (0x0, 2)]
+    assert list(np.diff([start for start, _, _ in loop.WRITES])) == pytest.approx([loop.CONTROL] * 3)
+    idle = sum(pwl_levels(deck, f"reg_addr{bit}", [release - 0.1e-9, loop.NBW_WRITE + loop.CONTROL]).round().astype(int) << bit
+               for bit in range(4))
+    assert list(idle) == [0xB, 0xB]
     assert pwl_levels(deck, "standby", [release - 1e-12])[0] == 1 and pwl_levels(deck, "standby", [release + 0.1e-9])[0] == 0
-    # wake_count, the preset and the load land before the release, N_bw after it
-    assert [start < release for start, _, _ in loop.WRITES] == [True, True, True, False]
-    assert ".options klu" in deck and "set xtrtol=7" in deck and "tran 1p 5e-08 uic" in deck
+    assert pwl_levels(deck, "rst_n", [loop.RESET_RELEASE - 1e-12])[0] == 0
+    assert pwl_levels(deck, "rst_n", [loop.RESET_RELEASE + 0.1e-9])[0] == 1
+    assert release == loop.PRESET_WRITE
+    assert ".options klu" in deck and "set xtrtol=7" in deck and "tran 1p 3e-08 uic" in deck
+
+
+@pytest.mark.parametrize("lag", [0.3, 0.65, 0.99])
+@pytest.mark.parametrize("state", range(4))
+def test_set_up_holds_in_every_divider_phase(state, lag):
+    """ck_ctl rises LAG periods after a source edge, in one of four input cycles set by div4's power-up state."""
+    edges = loop.CLOCK_DELAY + (state + lag) * T + loop.CONTROL * np.arange(40)
+    for start, _, _ in loop.WRITES:
+        assert np.count_nonzero((edges > start) & (edges < start + loop.WRITE_HOLD + loop.EDGE)) == 1
+    after_reset = edges[edges > loop.RESET_RELEASE + loop.EDGE]
+    assert loop.PRESET_WRITE < after_reset[2] < loop.WAKE_WRITE  # the first edge out of the reset synchroniser
+    after_release = edges[edges > loop.STANDBY_RELEASE + loop.EDGE]
+    wake = after_release[2]
+    assert loop.LOAD_WRITE < wake < loop.NBW_WRITE  # STANDBY is left on the LOAD edge
+    # flush, WAKE_COUNT steps and the exit edge, then the second TRACK step, read one input cycle later
+    last_step = wake + (2 + loop.WAKE_COUNT + 1 + 2 * loop.N_BW) * loop.CONTROL
+    assert last_step + T < loop.STANDBY_RELEASE + loop.RUN_CONTROL_CYCLES * loop.CONTROL
 
 
 def test_limit_cycle_leaves_the_approach_out():
     assert list(loop.from_first_reversal(np.array([39, 40, 40, 41, 42, 41, 42]))) == [42, 41, 42]
     assert list(loop.from_first_reversal(np.array([44, 43, 43, 42, 43, 42]))) == [42, 43, 42]
     assert list(loop.from_first_reversal(np.array([39, 40, 41]))) == [39, 40, 41]
+
+
+# MISMATCH CHILD
+
+def test_mismatch_child_returns_results_and_its_cpu(monkeypatch):
+    def burn(corner, code, settle):
+        subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
+        return {"nominal": {"a_fall": code * 1e-12}}
+
+    monkeypatch.setattr(loop, "mismatch_run", burn)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    child, receiver = loop.start_mismatch({}, 41, 1e-9)
+    results, cpu = loop.finish_mismatch(child, receiver)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    assert results == {"nominal": {"a_fall": 41e-12}}
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    assert spent > 0.2
+    assert cpu == pytest.approx(spent, rel=0.1, abs=0.05)
+
+
+def test_mismatch_child_failure_is_raised(monkeypatch):
+    def fail(corner, code, settle):
+        raise loop.spice.SimulationError("mismatch deck stopped early")
+
+    monkeypatch.setattr(loop, "mismatch_run", fail)
+    child, receiver = loop.start_mismatch({}, 41, 1e-9)
+    with pytest.raises(loop.spice.SimulationError, match="stopped early"):
+        loop.finish_mismatch(child, receiver)
+
+
+def test_mismatch_child_that_dies_fails(monkeypatch):
+    monkeypatch.setattr(loop, "mismatch_run", lambda corner, code, settle: os._exit(3))
+    child, receiver = loop.start_mismatch({}, 41, 1e-9)
+    with pytest.raises(loop.spice.SimulationError, match="without a result"):
+        loop.finish_mismatch(child, receiver)

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -499,3 +501,155 @@ def test_model_error_fails_on_bad_input():
         measure.model_error(cycles, garbled, cycles, reference, 2.0, 8.0, 20)
     with pytest.raises(ValueError):
         measure.model_error(cycles[::-1], reference, cycles, reference, 2.0, 8.0, 20)
+
+
+# WALK EDGES
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+WALK_TOLERANCE = 1.9 * PS
+WALK_REACH = 39 * PS
+WALK_RUNT_WIDTH = 78 * PS
+
+
+def walk_counts(name, tolerance=WALK_TOLERANCE):
+    return measure.classify_edges(*measure.read_walk_record(CASES / name), tolerance, WALK_REACH)
+
+
+def test_walk_record_clean():
+    counts, deviation = walk_counts("walk_clean.csv")
+    assert counts == {"late": 0, "early": 0, "missing": 0, "extra": 0, "runt": 0, "total": 0}
+    assert deviation == pytest.approx(1.15 * PS, abs=1e-4 * PS)  # the edge that met a code change in flight
+
+
+@pytest.mark.parametrize("name, kind", [("walk_late.csv", "late"), ("walk_early.csv", "early"),
+                                        ("walk_missing.csv", "missing"), ("walk_extra.csv", "extra"),
+                                        ("walk_runt.csv", "runt")])
+def test_walk_record_one_glitch(name, kind):
+    counts, _ = walk_counts(name)
+    assert counts[kind] == 1 and counts["total"] == 1
+
+
+def test_walk_late_against_tolerance():
+    # one edge 1.5 ps past its window, one 2.25 ps past
+    counts, deviation = walk_counts("walk_late.csv")
+    assert counts["late"] == 1
+    assert deviation == pytest.approx(2.25 * PS, abs=1e-4 * PS)
+    assert walk_counts("walk_late.csv", WALK_TOLERANCE / 2)[0]["late"] == 2
+    assert walk_counts("walk_late.csv", WALK_TOLERANCE * 2)[0]["late"] == 0
+
+
+def test_walk_record_either_order(tmp_path):
+    for name in ("walk_clean.csv", "walk_early.csv"):
+        lines = (CASES / name).read_text().splitlines()
+        reverse = tmp_path / name
+        reverse.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+        forward = walk_counts(name)
+        backward = measure.classify_edges(*measure.read_walk_record(reverse), WALK_TOLERANCE, WALK_REACH)
+        assert forward[0] == backward[0]
+        assert forward[1] == pytest.approx(backward[1], abs=1e-6 * PS)
+    assert walk_counts("walk_early.csv")[1] == pytest.approx(-2.5 * PS, abs=1e-4 * PS)
+
+
+def test_walk_record_swapped_polarity(tmp_path):
+    text = (CASES / "walk_clean.csv").read_text()
+    swapped = text.replace("edge,rise", "edge,RISE").replace("edge,fall", "edge,rise").replace("edge,RISE", "edge,fall")
+    (tmp_path / "swapped.csv").write_text(swapped)
+    counts, _ = measure.classify_edges(*measure.read_walk_record(tmp_path / "swapped.csv"), WALK_TOLERANCE, WALK_REACH)
+    assert counts["missing"] == 8 and counts["extra"] == 8
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "kind,polarity,time_ps\nexpected,rise,190.0\n",
+    "kind,polarity,time_ps,low_ps,high_ps\n",
+    "kind,polarity,time_ps,low_ps,high_ps\nexpected,up,190.0,190.0,190.0\n",
+    "kind,polarity,time_ps,low_ps,high_ps\nexpected,rise,190.0,190.0,190.0\nglitch,rise,200.0,,\n",
+    "kind,polarity,time_ps,low_ps,high_ps\nexpected,rise,190.0,190.0,190.0\nedge,rise,190.0,1.0,\n",
+    "kind,polarity,time_ps,low_ps,high_ps\nexpected,rise,190.0,190.0\n",
+])
+def test_walk_record_bad_file(tmp_path, text):
+    path = tmp_path / "record.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_walk_record(path)
+
+
+def test_walk_record_garbled_case():
+    with pytest.raises(ValueError, match="line 15"):
+        measure.read_walk_record(CASES / "walk_garbled.csv")
+
+
+def test_classify_bad_input():
+    expected, edges, runts = measure.read_walk_record(CASES / "walk_clean.csv")
+    with pytest.raises(ValueError):
+        measure.classify_edges(expected, edges, runts, 0.0, WALK_REACH)
+    with pytest.raises(ValueError):
+        measure.classify_edges(expected, edges, runts, WALK_REACH, WALK_TOLERANCE)
+    with pytest.raises(ValueError):
+        measure.classify_edges([], edges, runts, WALK_TOLERANCE, WALK_REACH)
+    with pytest.raises(ValueError):
+        measure.classify_edges([(1, 190 * PS, 191 * PS, 192 * PS)], edges, runts, WALK_TOLERANCE, WALK_REACH)
+    with pytest.raises(ValueError):
+        measure.classify_edges(expected, [(1, np.nan)], runts, WALK_TOLERANCE, WALK_REACH)
+
+
+def test_walk_record_round_trip(tmp_path):
+    expected, edges, runts = measure.read_walk_record(CASES / "walk_runt.csv")
+    measure.write_walk_record(tmp_path / "copy.csv", expected, edges, runts)
+    again = measure.read_walk_record(tmp_path / "copy.csv")
+    assert np.allclose(again[0], expected, rtol=0, atol=1e-4 * PS)
+    assert np.allclose(again[1], edges, rtol=0, atol=1e-4 * PS)
+    assert np.allclose(again[2], runts, rtol=0, atol=1e-4 * PS)
+
+
+def test_output_events_clean():
+    time, value = square(RISES, FALLS)
+    when, polarity, runts = measure.output_events(time, value, VDD, WALK_RUNT_WIDTH)
+    assert near(when, np.sort(np.concatenate([RISES, FALLS])))
+    assert list(polarity) == [1, -1] * 5
+    assert runts.size == 0
+
+
+@pytest.mark.parametrize("center, height", [
+    (420 * PS, 0.6 * VDD),    # from low through vdd/2, short of 80%
+    (620 * PS, -0.55 * VDD),  # from high through vdd/2, short of 20%
+])
+def test_output_events_runt(center, height):
+    time, value = square(RISES, FALLS)
+    when, _, runts = measure.output_events(time, bump(time, value, center, 30 * PS, height), VDD, WALK_RUNT_WIDTH)
+    assert near(when, np.sort(np.concatenate([RISES, FALLS])))
+    assert runts.size == 1 and abs(runts[0] - center) < 15 * PS
+
+
+def test_output_events_bump_under_mid_rail():
+    time, value = square(RISES, FALLS)
+    when, _, runts = measure.output_events(time, bump(time, value, 420 * PS, 30 * PS, 0.4 * VDD), VDD, WALK_RUNT_WIDTH)
+    assert when.size == 10 and runts.size == 0
+
+
+def test_output_events_narrow_pulse():
+    # a full-swing pulse 40 ps wide in the middle of a low phase
+    time, value = square(np.sort(np.append(RISES, 360 * PS)), np.sort(np.append(FALLS, 400 * PS)))
+    when, _, runts = measure.output_events(time, value, VDD, WALK_RUNT_WIDTH)
+    assert when.size == 10 and runts.size == 1 and runts[0] == pytest.approx(360 * PS, abs=0.1 * PS)
+    when, _, runts = measure.output_events(time, value, VDD, 30 * PS)
+    assert when.size == 12 and runts.size == 0
+
+
+def test_output_events_trace_ends_in_edge():
+    time, value = square(RISES, FALLS)
+    keep = time < FALLS[-1] + 2 * PS
+    when, polarity, _ = measure.output_events(time[keep], value[keep], VDD, WALK_RUNT_WIDTH)
+    assert when.size == 9 and polarity[-1] == 1
+
+
+def test_output_events_bad_input():
+    time, value = square(RISES, FALLS)
+    with pytest.raises(ValueError):
+        measure.output_events(time, np.where(time > 1e-9, np.nan, value), VDD, WALK_RUNT_WIDTH)
+    with pytest.raises(ValueError):
+        measure.output_events(time, value, VDD, 0.0)
+    with pytest.raises(ValueError):
+        measure.output_events(time[:-1], value, VDD, WALK_RUNT_WIDTH)

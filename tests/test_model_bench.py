@@ -268,3 +268,124 @@ def test_relock_figure_reports_no_lock():
     far = linear(dmin=20 * PS)
     cycles, reason = bench.relock_figure(linear(dmin=95 * PS), far, model.Detector(), FAST)
     assert cycles == bench.NOT_COUNTED and reason
+
+
+# RANDOM JITTER
+
+def path_counts(code):
+    return {label: count for label, _, count, *_ in bench.jitter_nodes(code)}
+
+
+def test_jitter_nodes_count_every_gate_of_the_path():
+    # code 41: chain O enters at tap 5 (j = 2) with weight 7, chain E at tap 6 (j = 3) with weight 1
+    counts = path_counts(41)
+    assert counts["e_p"] == 6 and counts["e_w"] == 5 and counts["e_end"] == 1
+    assert counts["o_p"] == 4 and counts["o_w"] == 5 and counts["o_odd"] == 1
+    line_gates = sum(count for label, count in counts.items() if label[:2] in ("e_", "o_"))
+    assert line_gates == (2 + 4 * 3) + (2 + 4 * 2 + 2)
+    assert sum(1 for node in bench.jitter_nodes(41) if node[4] == "inbuf") == 4
+
+
+def test_jitter_nodes_leave_out_a_chain_without_weight():
+    counts = path_counts(24)  # c = 3, all eight slices on chain O
+    assert not any(label.startswith("e_") for label in counts)
+    assert counts["o_p"] == 2
+
+
+def test_jitter_nodes_at_the_first_taps():
+    assert "o_offa" in path_counts(8)
+    assert "e_p" not in path_counts(0)
+
+
+def test_kick_plan_has_references_between_and_after():
+    labels = [f"n{index}" for index in range(18)]
+    plan = bench.kick_plan(labels, warm=1, every=8, references=3)
+    assert plan[0] is None and plan[-1] is None
+    assert [label for label in plan if label] == labels
+    assert plan[1:].count(None) >= 3
+    short = bench.kick_plan(["a"], warm=1, every=8, references=3)
+    assert short[1:].count(None) == 3
+
+
+def test_kick_source_carries_its_charge():
+    line = bench.kick_source("xa.pe3", [100 * PS, 400 * PS], 20e-18)
+    assert line.startswith("Bkick_xa_pe3 VSS xa.pe3 I = pwl(time, ")
+    values = [float(value) for value in line.split("pwl(time, ")[1].rstrip(")").split(",")]
+    times, currents = values[0::2], values[1::2]
+    assert np.all(np.diff(times) > 0)
+    assert currents[0] == currents[-1] == currents[-2] == 0
+    assert np.trapezoid(currents, times) == pytest.approx(2 * 20e-18, rel=1e-3)
+
+
+def test_edge_pairs_known_answer():
+    time = np.arange(0, 2000 * PS, STEP)
+    sources = np.array([100, 300, 500, 700]) * PS
+    # path delay longer than the source spacing, as at SS
+    wave = square(time, [sources[0] + 230 * PS, sources[2] + 231 * PS], 201 * PS)
+    delays = bench.edge_pairs(time, wave, sources, VDD, 400 * PS)
+    assert delays == pytest.approx([230 * PS, 231 * PS, 231 * PS, 232 * PS], abs=0.05 * PS)
+
+
+def test_edge_pairs_refuse_a_missing_edge_or_a_late_one():
+    time = np.arange(0, 2000 * PS, STEP)
+    sources = np.array([100, 300, 500, 700]) * PS
+    wave = square(time, [sources[0] + 230 * PS], 201 * PS)
+    with pytest.raises(ValueError):
+        bench.edge_pairs(time, wave, sources, VDD, 400 * PS)
+    wave = square(time, [sources[0] + 230 * PS, sources[2] + 231 * PS], 201 * PS)
+    with pytest.raises(ValueError):
+        bench.edge_pairs(time, wave, sources, VDD, 200 * PS)
+
+
+def test_noise_deck_holds_each_kind_at_its_threshold_with_the_right_slices():
+    setup = {"header": "header.spice", "netlist": "cells.spice"}
+    deck = bench.noise_deck(setup, ["mix", "nand2_b"], bench.codes.setting(41), "noise")
+    lines = deck.splitlines()
+    dut = [line for line in lines if line.startswith("Xdut_mix")]
+    assert len(dut) == 16
+    # code 41 puts slices 1 to 7 on chain O: their O gates are enabled, slice 0 takes chain E
+    assert "Xdut_mixo0 a_mix VSS VDD y_mix VDD VSS tinv_s4" in lines
+    assert "Xdut_mixe0 a_mix VDD VSS y_mix VDD VSS tinv_s4" in lines
+    assert "Xdut_mixo3 a_mix VDD VSS y_mix VDD VSS tinv_s4" in lines
+    assert "Xdut_nand2_b VDD a_nand2_b y_nand2_b VDD VSS nand2_s4" in lines
+    assert "Xself_nand2_b VDD m_nand2_b m_nand2_b VDD VSS nand2_s4" in lines
+    assert any(line.startswith("noise v(sense_mix) Vnoise_in") for line in lines)
+    assert "setplot noise3" in lines
+
+
+# MAIN ON STUBBED RUNS
+
+def test_main_prints_the_noise_and_mtbf_figures(monkeypatch, tmp_path, capsys):
+    setup = {"name": "tt", "dir": tmp_path, "vdd": VDD, "temp": 25.0, "seed": 1, "header": "h", "netlist": "n"}
+
+    def static_sweep(setup, sweep, bounds, name, temp=None, supply_offsets=None):
+        fall = 30 * PS + np.asarray(sweep, dtype=float) * 1.15 * PS
+        return {"rise": fall, "fall": fall, "path": fall + 50 * PS, "duty": 0.0}
+
+    def detector_figures(setup):
+        figures = {"pd_offset_ck_ps": 0.4, "pd_offset_ps": 0.4, "pd_window_ps": 0.03125, "pd_tau_lead_ps": 3.0,
+                   "pd_tau_lag_ps": 3.2, "pd_tau_ps": 3.2, "pd_runs": 17}
+        return figures, [(-100 * PS, 3.0 * PS), (-95 * PS, 3.2 * PS)]
+
+    def periodic_check(setup, code, period, two_d, expected):
+        return {"decisions": np.full(10, expected), "errors": np.zeros(10), "agrees": 1}
+
+    def random_jitter(setup, code, line_delay):
+        parts = {(block, source): (0.05 * PS) ** 2 for block in ("inbuf", "line", "outbuf") for source in ("thermal", "flicker")}
+        return {"rise": parts, "fall": {key: value / 4 for key, value in parts.items()}}, {"rise": 0.1, "fall": 0.1}, 8e6
+
+    gate = (12.9, 21.6e3, 3.7e-15)
+    monkeypatch.setattr(bench.spice, "corner", lambda: setup)
+    monkeypatch.setattr(bench, "static_sweep", static_sweep)
+    monkeypatch.setattr(bench, "detector_figures", detector_figures)
+    monkeypatch.setattr(bench, "periodic_check", periodic_check)
+    monkeypatch.setattr(bench, "random_jitter", random_jitter)
+    monkeypatch.setattr(bench.detector_runs, "latch_tau", lambda setup: (6.7 * PS, {"t2": gate, "t3": gate}))
+    assert bench.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["random_jitter_ps"]) == pytest.approx(np.sqrt(6) * 0.05, rel=1e-3)
+    assert float(printed["random_jitter_line_thermal_ps"]) == pytest.approx(0.05, rel=1e-3)
+    assert float(printed["pd_latch_tau_ps"]) == pytest.approx(6.7)
+    assert float(printed["mtbf_tau_ps"]) == pytest.approx(6.7)
+    assert float(printed["mtbf_log10_years"]) > 10
+    assert float(printed["mtbf_flop_tau_limit_ps"]) > 6.7

@@ -8,6 +8,7 @@ from harness import CODE, COMMAND, LOAD, NBW, PRESET, SEARCH_COMMAND, WAKE_COUNT
 
 CASES = {case.name: case for case in catalogue()}
 SETTLED_CYCLES = 32      # controller cycles a lock must hold before the next step of a case
+ALIVE_FALL_NS = 20       # clkdet's limit for ck_alive to fall after the last input edge
 
 
 class Miss(Exception):
@@ -165,7 +166,7 @@ async def case_stopped_clock(dut, corner, rate):
     await hold_lock(harness)
     if harness.state() != "TRACK":
         raise Miss(f"in {harness.state()}, not TRACK, before the stop")
-    lock_at_drop = await harness.stop_clock(100, 10)
+    lock_at_drop = await harness.stop_clock(100, ALIVE_FALL_NS)
     first, returned = len(harness.records), harness.input_cycles
     await harness.run(8)
     states = states_since(harness, first)

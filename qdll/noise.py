@@ -1,0 +1,158 @@
+"""Random jitter estimate from device noise at the switching bias point and charge-kick sensitivities."""
+
+import numpy as np
+
+FIT_TOLERANCE = 0.1  # largest relative misfit of white plus 1/f to a noise table
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def _finite(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise NoiseError(f"{name} must be a non-empty 1-D series, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise NoiseError(f"{name} holds a NaN or an infinity")
+    return array
+
+
+def _positive(value, name):
+    number = float(value)
+    if not np.isfinite(number) or number <= 0:
+        raise NoiseError(f"{name} is {value}, not a positive number")
+    return number
+
+
+# NOISE TABLES
+
+def split_density(frequency, density):
+    """White level (A^2/Hz) and flicker coefficient K (A^2, for K/f) of a current noise
+    density table in A/sqrt(Hz), from a least-squares fit of white plus 1/f.
+
+    The fit is weighted by the density itself, so every decade counts alike, and a
+    table that white plus 1/f does not describe within FIT_TOLERANCE is refused.
+    """
+    frequency = _finite(frequency, "frequency")
+    density = _finite(density, "noise density")
+    if frequency.size != density.size:
+        raise NoiseError(f"{frequency.size} frequencies and {density.size} densities")
+    if frequency.size < 4:
+        raise NoiseError("a noise table needs four or more points")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("frequencies must be positive and rising")
+    if np.any(density <= 0):
+        raise NoiseError("a noise density must be positive")
+
+    power = density ** 2
+    basis = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(frequency), rcond=None)
+    if flicker < 0 and -flicker / frequency[0] < 1e-6 * white:
+        flicker = 0.0
+    if white <= 0 or flicker < 0:
+        raise NoiseError(f"white plus 1/f fit gives {white:.3g} A^2/Hz and {flicker:.3g} A^2, not both positive")
+    misfit = np.max(np.abs(white + flicker / frequency - power) / power)
+    if misfit > FIT_TOLERANCE:
+        raise NoiseError(f"white plus 1/f misses the noise table by {misfit:.0%}")
+    return float(white), float(flicker)
+
+
+def band_low(period, n_bw):
+    """Low edge of the jitter band, below which the loop removes the line's wander.
+
+    The controller corrects once every N_BW controller cycles of four input cycles,
+    and 1/N_bw is the loop's bandwidth (Digital Delay Lock Techniques, Sect. 6.6.3).
+    That rate is taken as an angular frequency, which puts the edge lower and so
+    counts more flicker.
+    """
+    return 1 / (_positive(period, "period") * 4 * _positive(n_bw, "n_bw") * 2 * np.pi)
+
+
+# KICK RESPONSE
+
+def kick_sensitivity(delays, labels, charge, least_references=3):
+    """Edge shift per unit charge (s/C) for every kicked edge, and the spread of the
+    unkicked edges in the same units.
+
+    DELAYS are input-to-output delays of edges of one direction, and LABELS name the
+    node kicked before each of them, or None for an unkicked reference edge.
+    """
+    delays = _finite(delays, "delays")
+    labels = list(labels)
+    charge = float(charge)
+    if not np.isfinite(charge) or charge == 0:
+        raise NoiseError(f"kick charge {charge} is not a usable number")
+    if len(labels) != delays.size:
+        raise NoiseError(f"{delays.size} delays and {len(labels)} labels")
+    kicked = [label for label in labels if label is not None]
+    if len(set(kicked)) != len(kicked):
+        raise NoiseError("a node is kicked on two edges of the same direction")
+    reference = delays[[label is None for label in labels]]
+    if reference.size < least_references:
+        raise NoiseError(f"{reference.size} unkicked edges, {least_references} needed as the reference")
+    middle = np.median(reference)
+    shifts = {label: (delay - middle) / charge for label, delay in zip(labels, delays) if label is not None}
+    return shifts, float(np.std(reference) / abs(charge))
+
+
+def ramp_duration(time, wave, vdd, start, stop):
+    """Rail-to-rail time of the first full transition in START..STOP, from its 10-90% time."""
+    time = _finite(time, "time")
+    wave = _finite(wave, "signal")
+    if time.size != wave.size:
+        raise NoiseError(f"time has {time.size} samples but the signal has {wave.size}")
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], wave[inside]
+    if t.size < 3:
+        raise NoiseError("no samples in the transition window")
+    low, high = 0.1 * vdd, 0.9 * vdd
+    rising = v[0] < vdd / 2
+    if rising:
+        first, second = np.flatnonzero(v >= low), np.flatnonzero(v >= high)
+    else:
+        first, second = np.flatnonzero(v <= high), np.flatnonzero(v <= low)
+    if first.size == 0 or second.size == 0:
+        raise NoiseError("no full transition in the window")
+
+    def cross(index, level):
+        if index == 0:
+            raise NoiseError("the window starts inside the transition")
+        v0, v1, t0, t1 = v[index - 1], v[index], t[index - 1], t[index]
+        return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+    begin = cross(first[0], low if rising else high)
+    end = cross(second[0], high if rising else low)
+    if end <= begin:
+        raise NoiseError("the transition does not move monotonically through 10 and 90%")
+    return (end - begin) / 0.8
+
+
+# JITTER
+
+def node_variance(sensitivity, white, flicker, duration, period, low):
+    """Thermal and flicker variances (s^2) of an output edge from one node's noise.
+
+    The node integrates its noise current for DURATION while it switches, so the
+    edge moves by SENSITIVITY times that charge. The edges sample the delay once a
+    period, which folds all of the white charge noise into the band up to half the
+    input rate. The band starts at LOW, below which the loop removes the wander.
+    Flicker is integrated over the same band, where the window's own sinc is flat
+    since DURATION is far below the period.
+    """
+    duration = _positive(duration, "duration")
+    period = _positive(period, "period")
+    low = _positive(low, "band low edge")
+    high = 1 / (2 * period)
+    if low >= high:
+        raise NoiseError(f"band from {low:.3g} Hz to {high:.3g} Hz is empty")
+    if white < 0 or flicker < 0 or not np.isfinite(white) or not np.isfinite(flicker):
+        raise NoiseError("noise levels must be finite and not negative")
+    gain = float(sensitivity) ** 2
+    thermal = gain * white / 2 * duration * (1 - low / high)
+    slow = gain * duration ** 2 * flicker * np.log(high / low)
+    return thermal, slow
+
+
+def rms_ps(variances):
+    return float(np.sqrt(np.sum(variances))) * 1e12

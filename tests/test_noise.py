@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from qdll import noise
+
+PS = 1e-12
+AC = 1e-18
+FAST = 312.5 * PS
+VDD = 0.7
+
+
+def table(white, flicker, slope=1.0):
+    frequency = np.logspace(3, 10, 36)
+    return frequency, np.sqrt(white + flicker / frequency ** slope)
+
+
+# NOISE TABLES
+
+@pytest.mark.parametrize("white, flicker", [(1e-23, 2e-17), (4e-24, 5e-16)])
+def test_split_density_known_answer(white, flicker):
+    found_white, found_flicker = noise.split_density(*table(white, flicker))
+    assert found_white == pytest.approx(white, rel=1e-6)
+    assert found_flicker == pytest.approx(flicker, rel=1e-6)
+
+
+def test_split_density_white_only():
+    white, flicker = noise.split_density(*table(2e-23, 0.0))
+    assert white == pytest.approx(2e-23, rel=1e-6)
+    assert flicker == pytest.approx(0.0, abs=1e-25)
+
+
+def test_split_density_refuses_a_table_that_is_not_white_plus_one_over_f():
+    with pytest.raises(noise.NoiseError):
+        noise.split_density(*table(1e-23, 1e-10, slope=2.0))
+
+
+@pytest.mark.parametrize("damage", ["nan", "negative", "short", "unsorted", "mismatch"])
+def test_split_density_refuses_garbled_tables(damage):
+    frequency, density = table(1e-23, 2e-17)
+    if damage == "nan":
+        density[5] = np.nan
+    elif damage == "negative":
+        density[5] = -density[5]
+    elif damage == "short":
+        frequency, density = frequency[:3], density[:3]
+    elif damage == "unsorted":
+        frequency = frequency[::-1]
+    else:
+        density = density[:-1]
+    with pytest.raises(noise.NoiseError):
+        noise.split_density(frequency, density)
+
+
+def test_band_low_known_answer():
+    assert noise.band_low(FAST, 15) == pytest.approx(1 / (FAST * 60 * 2 * np.pi))
+    with pytest.raises(noise.NoiseError):
+        noise.band_low(FAST, 0)
+
+
+# KICK RESPONSE
+
+def test_kick_sensitivity_known_answer_and_sign():
+    delays = np.array([100.0, 100.005, 100.0, 99.990, 100.0]) * PS
+    labels = [None, "early", None, "late", None]
+    shifts, floor = noise.kick_sensitivity(delays, labels, 5 * AC)
+    assert shifts["early"] == pytest.approx(5e-15 / 5e-18, rel=1e-6)
+    assert shifts["late"] == pytest.approx(-10e-15 / 5e-18, rel=1e-6)
+    assert floor == pytest.approx(0.0, abs=1e-6)
+
+
+def test_kick_sensitivity_reference_is_the_unkicked_edges():
+    delays = np.array([100.0, 100.0, 120.0, 100.0]) * PS
+    shifts, _ = noise.kick_sensitivity(delays, [None, None, "node", None], 10 * AC)
+    assert shifts["node"] == pytest.approx(20e-12 / 10e-18, rel=1e-6)
+
+
+@pytest.mark.parametrize("labels", [[None, "a", "a", None, None], [None, "a", "b", "c", None], [None, None, None, None]])
+def test_kick_sensitivity_refuses_bad_plans(labels):
+    with pytest.raises(noise.NoiseError):
+        noise.kick_sensitivity(np.full(5, 100 * PS), labels, 5 * AC)
+
+
+def test_kick_sensitivity_refuses_garbled_delays():
+    with pytest.raises(noise.NoiseError):
+        noise.kick_sensitivity([100 * PS, np.nan, 100 * PS, 100 * PS], [None, "a", None, None], 5 * AC)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_sensitivity([100 * PS] * 4, [None, "a", None, None], 0.0)
+
+
+def ramp(rising, duration, start=50 * PS, step=0.1 * PS):
+    time = np.arange(0, 150 * PS, step)
+    share = np.clip((time - start) / duration, 0, 1)
+    return time, VDD * (share if rising else 1 - share)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("duration", [10 * PS, 20 * PS])
+def test_ramp_duration_known_answer(rising, duration):
+    time, wave = ramp(rising, duration)
+    assert noise.ramp_duration(time, wave, VDD, 40 * PS, 90 * PS) == pytest.approx(duration, rel=1e-3)
+
+
+def test_ramp_duration_refuses_a_window_inside_the_transition_or_without_one():
+    time, wave = ramp(True, 20 * PS)
+    with pytest.raises(noise.NoiseError):
+        noise.ramp_duration(time, wave, VDD, 55 * PS, 100 * PS)
+    with pytest.raises(noise.NoiseError):
+        noise.ramp_duration(time, wave, VDD, 100 * PS, 140 * PS)
+
+
+# JITTER
+
+def test_node_variance_known_answer():
+    low = 1e6
+    high = 1 / (2 * FAST)
+    thermal, slow = noise.node_variance(1e4, 1e-23, 2e-17, 10 * PS, FAST, low)
+    assert thermal == pytest.approx(1e8 * 0.5e-23 * 10 * PS * (1 - low / high), rel=1e-9)
+    assert slow == pytest.approx(1e8 * (10 * PS) ** 2 * 2e-17 * np.log(high / low), rel=1e-9)
+
+
+def test_node_variance_scales_with_the_sensitivity_squared_and_the_duration():
+    base = noise.node_variance(1e4, 1e-23, 2e-17, 10 * PS, FAST, 1e6)
+    double_gain = noise.node_variance(2e4, 1e-23, 2e-17, 10 * PS, FAST, 1e6)
+    double_time = noise.node_variance(1e4, 1e-23, 2e-17, 20 * PS, FAST, 1e6)
+    assert double_gain[0] == pytest.approx(4 * base[0])
+    assert double_time[0] == pytest.approx(2 * base[0])
+    assert double_time[1] == pytest.approx(4 * base[1])
+
+
+def test_node_variance_refuses_an_empty_band_or_negative_noise():
+    with pytest.raises(noise.NoiseError):
+        noise.node_variance(1e4, 1e-23, 2e-17, 10 * PS, FAST, 2e9)
+    with pytest.raises(noise.NoiseError):
+        noise.node_variance(1e4, -1e-23, 2e-17, 10 * PS, FAST, 1e6)
+    with pytest.raises(noise.NoiseError):
+        noise.node_variance(1e4, 1e-23, 2e-17, 0.0, FAST, 1e6)
+
+
+def test_rms_ps_adds_variances():
+    assert noise.rms_ps([(3 * PS) ** 2, (4 * PS) ** 2]) == pytest.approx(5.0)

@@ -22,8 +22,9 @@ through `rep`, which stands in for `inv_fb`'s delay on the clock side. The contr
 (SystemVerilog, clocked at ck_in/4 by a static divider) finds the coarse tap by a
 doubling search and bisection, then runs a bang-bang filter on the code k = 8c + f:
 coarse tap c on two NAND distributed-mux chains and fine weight f/8 on an 8-slice
-tri-state interpolator. `clkdet` is not built yet, and `ck_alive` is tied high in the
-transistor loop.
+tri-state interpolator. `clkdet` holds `ck_alive` high while ck0 toggles and lets it
+fall within 20 ns of a stopped clock, so the controller drops `lock` and wakes again
+when the clock returns.
 
 | block | file | topology |
 |---|---|---|
@@ -35,6 +36,7 @@ transistor loop.
 | inv_fb | `blocks/inv_fb.sp` | one inverter (5 p, 4 n fins) |
 | pd | `blocks/pd.sp` | three-RS-latch flop with input balancing gates |
 | div4 | `blocks/div4.sp` | two static master-slave flops (`msff_s1`) in a Johnson ring |
+| clkdet | `blocks/clkdet.sp` | edge pulse into a two-device pull-up on a 15 fF hold node, series-device leaker, Schmitt inverter |
 | core | `blocks/core.sp` | the loop of the diagram, without the controller |
 | ctrl | `rtl/qdll_ctrl.sv`, `rtl/ctrl.sp` | controller, run in ngspice through d_cosim and Verilator, with a kit buffer on every control to the lines |
 
@@ -46,14 +48,20 @@ registers and state timing are listed in `doc/registers.md`, the review of the p
 
 The phase-domain model (`qdll/model.py`) holds the line's delay table, a detector that is
 periodic in the period T, and a cycle copy of the controller. It predicts cold lock,
-relock, the limit cycle, input-jitter transfer and supply-induced jitter.
+relock, the limit cycle, input-jitter transfer and supply-induced jitter. Random jitter
+(`qdll/noise.py`) is an estimate from `.noise` at the stages' switching points and
+charge-kick sensitivities; the kit's model cards carry no noise parameters, so the
+BSIM-CMG defaults apply. The detector's MTBF (`qdll/mtbf.py`) follows Digital Delay Lock
+Techniques, Sect. 6.4.1.
 
 | bench | what it runs | rows |
 |---|---|---|
-| `line` | one line in place, coarse sweep and fine sweep around the 3.2 GHz code | range_low, range_high |
-| `model` | the line's delays, the detector's offset, window and time constant, and the delay 40 °C toward mid-range, fed to the model; ten transistor reference cycles at T < 2·D < 3T/2 | cold_lock, relock, periodic_detector |
+| `line` | one line in place, coarse sweep and fine sweep around the 3.2 GHz code; a code walk at the controller's cadence over the boundaries next to the 1.6 and 3.2 GHz codes and the first and last boundary, both directions, from short decks at preset codes | range_low, range_high, glitch |
+| `model` | the line's delays, the detector's offset, window and time constant, and the delay 40 °C toward mid-range, fed to the model; ten transistor reference cycles at T < 2·D < 3T/2; the noise estimate and the detector latch's small-signal time constant | cold_lock, relock, random_jitter, periodic_detector, detector_mtbf_detector |
 | `loop` | the transistor loop with the controller in d_cosim from 8 fine steps off, through WAKE into TRACK; a fixed-seed mismatch run of line pairs; the model on the same start | lock, dither, quarter_error, model_agreement |
 | `div4` | the divider driven by inbuf, four power-up states, 1.6 and 3.2 GHz | div4_ratio, div4_ratio_crossings |
+| `ripple` | inbuf, line A at the corner's 1.6 GHz code from the committed line tables, outbuf into 20 fF and line A's core loads with `dummy` for line B; one cycle each at vdd ± 7 mV, then 14 mV p-p at 100 MHz on vdd for 15 ns | supply_jitter |
+| `clkdet` | the clock detector on inbuf with ck0's other first gates: 3.2 and 1.6 GHz, a stop low, a stop high and the returns | clkdet_detects, clkdet_fall_ns, clkdet_alive_min, clkdet_return_cycles and their crossings |
 | `logic` | the controller's RTL in Icarus under cocotb, closed around the model with the committed line tables (`tests/cases/line_table_*.csv`), and the reset test | logic_cases, logic_failures, logic_reset |
 
 ## Use

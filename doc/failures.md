@@ -32,6 +32,11 @@ that was made. Runs named here are schematic runs at the corner given.
   31 ps at SS. The sweep's cycle length now includes that lag, and the bench fails on
   any edge that arrives after its code has given way.
 
+- **The glitch walk's decks stopped at coarse time steps.** At a 3 ps and a 2 ps largest
+  step ngspice ended with "timestep too small" on ck_in and on a select source at TT and
+  FF. The walk decks now take 1 ps steps like the other line runs, which about doubled
+  their CPU time (17.5 to 18.8 CPU minutes a corner for the four boundaries of CI).
+
 ## Detector and replica
 
 - **The detector flipped 3 ps off at TT.** In the usual six-gate form A2 is a NAND2
@@ -51,6 +56,19 @@ that was made. Runs named here are schematic runs at the corner given.
 - **inv_s4 as inv_fb rose about 1 ps slower than it fell.** The symmetric pass gate
   cannot follow that, so inv_fb is an inverter with 5 p and 4 n fins.
 
+- **Kicks from independent sources moved the edges they probed.** The corners of a pulse
+  source become time-step breakpoints and shifted kicked edges by up to 0.1 ps. The
+  charge kicks of the noise run are behavioural `pwl(time)` currents.
+- **The first kicks read about ten times low.** They were timed from the start of the
+  source edge rather than its midpoint and landed 10 ps before the node's transition.
+  Kick and transition times are both taken at the midpoint.
+- **A behavioural `pwl` extends the slope of its last segment**, which drove ck_in into
+  "timestep too small". Every kick table now ends on a flat segment.
+- **The latch's balance point could not be held by `.op` with nodesets.** The run
+  settled on a stable state of the flop, and holding t2 alone left the input latch
+  bistable. The time constant comes from an `.ac` analysis of the master pair held at its
+  balance point, beside the transient fit.
+
 ## Divider
 
 - **div4 divided by 3 at 1.6 GHz at FF, 125 °C, 0.665 V.** The slvt TSPC flops' dynamic
@@ -61,6 +79,18 @@ that was made. Runs named here are schematic runs at the corner given.
   (`cells/msff_s1.sch`), so no node floats while the clock rests. The `div4` bench gives a
   ratio of 4 at every corner and at −40 and 125 °C with 0.665 and 0.735 V, where a copy
   with the TSPC flops gives 3. The divider takes 3.8 µW at 3.2 GHz, TT.
+
+## Clock detector
+
+- **The first `clkdet` never raised `ck_alive`.** A three-inverter pulse with four-fin
+  slvt pull-up devices charged the hold node only to 0.47 V at TT. The pulse is now
+  seven inverters long and the pull-up devices have eight fins.
+- **The clkdet deck found no operating point at −40 °C under KLU** (SS at both supplies,
+  TT at 0.735 V), even with nodesets on every net. The supply ramps from 0 V over
+  100 ps before the first clock edge.
+- **The first clkdet deck took up to 114 CPU seconds**, too close to its 3-minute budget
+  with the spread between machines. The bursts are shorter and each stop lasts 21 ns,
+  for 56.5 ns in all.
 
 ## Controller and co-simulation
 
@@ -164,3 +194,7 @@ that was made. Runs named here are schematic runs at the corner given.
   1 ps steps by 1.7 ps (trap). The loop bench runs at 1 ps. The lock point follows the
   simulated delays, so the loop's own figures are consistent, but absolute delays carry
   this bias.
+- **The ripple run stopped at FF with 2 ps steps** ("timestep too small" at ck_in on the
+  falling output edge), under KLU, the default solver, trap and gear alike. The ripple
+  bench takes 1.5 ps steps. The insertion delay moves by about 0.5 ps between 0.5 and
+  1 ps steps at TT, and the jitter, a difference of edges, by under 2%.

@@ -5,7 +5,8 @@
 simulations of one line in place at the corner in the file's name. Each holds the coarse
 sweep of every coarse code at f = 0 and a fine sweep over the two coarse steps around the
 3.2 GHz code. The logic bench reads them through the model's `Line.from_table`, so it needs
-no simulation of its own.
+no simulation of its own, and the ripple bench takes from them the code nearest T/4 at
+1.6 GHz, at which it holds line A.
 
 They were made at commit 918122f, before the line bench's transients took `.options klu`
 (which moves edge times by under 0.01 ps), by
