@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all python cells kit test loop line line-walk results clean
+.PHONY: all python cells kit test loop line line-walk wire2 results clean
 
 all: python cells kit ctrl
 
@@ -39,9 +39,25 @@ loop: all
 line: all
 	$(SIGNOFF) sim signoff/qdll.toml line --corner ss
 
-# The boundary walk takes hours a corner, so it is a sweep outside CI.
+# The walk through all 23 boundaries takes about two hours a corner, so it is a sweep outside CI.
 line-walk: all
-	$(SIGNOFF) sim sweeps/line-walk.toml line --corner ss
+	$(SIGNOFF) sim sweeps/line-walk.toml line --corner tt,ss,ff -j 3
+
+# Every bench with a row, at twice the wire load, outside CI. Run it with -j2. A failed run
+# leaves its exit status in build/wire2/RUN.status and the sweep goes on, so that the table
+# shows every run. A bench can exit 1 while it works, when a row it shares with a bench
+# that the sweep leaves out lacks its figure, so the table gives the verdict.
+WIRE2_RUNS := $(foreach bench,loop model line ripple clkdet div4,$(foreach corner,tt ss ff,$(bench)-$(corner)))
+WIRE2_BASE ?= build/signoff/qdll/spec/values.csv
+
+wire2: $(WIRE2_RUNS:%=build/wire2/%.status)
+	$(PYTHON) doc/wire_table.py --check --base "last signoff run=$(WIRE2_BASE)" \
+		--doubled $(wildcard $(WIRE2_RUNS:%=build/wire2/%/spec/values.csv)) > build/wire2/table.md
+
+build/wire2/%.status: sweeps/wire2.toml sweeps/wire2.sp | all
+	@mkdir -p build/wire2
+	$(SIGNOFF) sim sweeps/wire2.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) -j 1 \
+		--out build/wire2/$* > build/wire2/$*.log 2>&1; echo $$? > $@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -33,7 +33,7 @@ SOURCE_OHMS = 50
 WORKERS = 2
 
 # STATIC SWEEPS
-HIGH_TIME = 40e-12  # every edge crosses the line on its own, so the pulse need only survive it
+HIGH_TIME = 60e-12  # every edge crosses the line on its own; 40 ps shrank to a runt at code 184 at SS with doubled wires
 SOURCE_TO_LINE = 35e-12
 SETTLE = 10e-12
 CODE_LEAD = 30e-12

@@ -1,0 +1,2 @@
+* DOUBLED WIRE LOAD OF EVERY LOCAL NET
+.param cwire=0.30f

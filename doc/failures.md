@@ -37,6 +37,10 @@ that was made. Runs named here are schematic runs at the corner given.
   FF. The walk decks now take 1 ps steps like the other line runs, which about doubled
   their CPU time (17.5 to 18.8 CPU minutes a corner for the four boundaries of CI).
 
+- **The whole walk's table deck found no operating point at TT under KLU**, where the
+  default solver finds it at once. A walk deck that misses its operating point under KLU
+  is repeated with the default solver.
+
 ## Detector and replica
 
 - **The detector flipped 3 ps off at TT.** In the usual six-gate form A2 is a NAND2
@@ -141,12 +145,19 @@ that was made. Runs named here are schematic runs at the corner given.
   the wake were packed closer. The TT loop run then took 24.6 CPU minutes, and the
   whole bench 28.4.
 
-- **The loop bench runs over its CPU budget.** With the run carried on into TRACK for two
-  limit-cycle periods, the loop run is 47.8 simulated ns at 1 ps steps, 36 to 40 CPU
-  minutes a corner under KLU, and the whole bench 46 to 50. A looser XSPICE truncation
-  tolerance and saving only the probed signals gained nothing, and 1.5 ps steps saved 27%
-  but moved the systematic error by 0.3 ps. The miss stands in `signoff/pending`
-  (`loop_cpu`).
+- **The loop bench ran over its CPU budget.** Its register writes were held 1.5 ck_ctl
+  cycles and spaced 1.75, to span an edge whatever div4's phase, so standby was released
+  10.3 ns in. TRACK then ran two limit-cycle periods, for a 47.8 ns loop run (36 to 42
+  CPU minutes a corner under KLU), and the mismatch run followed it. A looser XSPICE
+  truncation tolerance and saving only the probed signals gained nothing, and 1.5 ps
+  steps saved 27% but moved the systematic error by 0.3 ps. The register port now changes
+  0.2 T after a source edge, half an input cycle from any ck_ctl edge, so each write is
+  held one cycle and the writes follow the reset synchroniser back to back. Standby is
+  released with the first write, and STANDBY is left on the LOAD edge. The run ends after
+  two TRACK corrections, and the mismatch run goes beside it in a second process. The
+  loop run is 30.5 ns (31.7k time points against 49.7k), 30 to 34 CPU minutes a corner
+  on a machine loaded at 7 to 10 on 8 cores. What remains over the plan's 30 minutes
+  stands in `signoff/pending` (`loop_cpu`).
 - **A positive `delvtrand` makes this BSIM-CMG device faster.** It lowers |Vth|, so
   +30 mV on every device of line A shortens its delay by about 4 ps. The mismatch run's
   known-answer check expects the shifted line to be faster.
@@ -177,6 +188,10 @@ that was made. Runs named here are schematic runs at the corner given.
 
 ## Benches and kit
 
+- **The model bench's coarse run failed at SS with doubled wire loads.** Its 40 ps test
+  pulse came out of the line at code 184 only 28 ps wide, and outbuf reached 0.36 V, so
+  the last output edge was missing. The pulse is 60 ps wide. A clock in range is high
+  for at least 156 ps.
 - **No one solver serves every line run of the model bench.** KLU stalled the fine line
   run at SS, −40 °C and 0.665 V (a crossing run), where the default solver finishes it in
   about 2 CPU minutes, and the default solver finds no operating point for the fine run
