@@ -61,9 +61,14 @@ build/wire2/%.status: sweeps/wire2.toml sweeps/wire2.sp | all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# signoff starts the runs in the order of the rows, so the third loop corner comes ninth,
+# behind the line and ripple runs. Nine at once start it with the others, since it is the
+# longest run and the ripple runs end within minutes.
+RUN_JOBS ?= 9
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(RUN_JOBS) $$config; done
 
 results:
 	$(PYTHON) doc/results.py build/signoff/qdll
