@@ -104,19 +104,50 @@ interpolator and restorer) drive mostly device capacitance. These figures are fr
 
 ### Runs that failed
 
-The `model` bench fails at SS with 0.30 fF (run `model-ss`), so the model rows have no
-SS figure. Its coarse static sweep ends with "reference edge at 2.04427e-09 s has no
-output edge after it". The sweep drives the line with 40 ps pulses (`HIGH_TIME` in
-`benches/model.py`), and at code 184 the line narrows that pulse to 28 ps at ck90 (rise
-at 2016 ps, fall at 2044 ps). `outbuf` then reaches only 0.36 V, and ck_out has no last
-edge. A clock in the specification's range is high for at least 156 ps, so this is a
-limit of the bench's test pulse and not of the line. A copy of the run with a longer
-sweep bound (`BOUND_SLOPE` 2.0 ps a code) failed in the same way. A run with a wider
-pulse was not made.
+The `model` bench failed at SS with 0.30 fF (run `model-ss` of commit 31c19eb), so the
+model rows have no SS figure. Its coarse static sweep ended with "reference edge at
+2.04427e-09 s has no output edge after it". The sweep drove the line with 40 ps pulses,
+and at code 184 the line narrowed that pulse to 28 ps at ck90, so `outbuf` reached only
+0.36 V and ck_out had no last edge. A clock in the specification's range is high for at
+least 156 ps, so this was a limit of the bench's test pulse and not of the line. The
+pulse is now 60 ps wide. The run repeated on commit 7264ca8 (`build/wire2/model-ss`)
+gets past it and then stops on the sweep's cycle bounds: a falling edge at SS comes
+1.7 ps after its code has given way, because the bounds (45 ps + 1.7 ps a code) were
+sized for 0.15 fF. The SS model rows at 0.30 fF stay open in `signoff/pending`
+(`doubled_wire_run`).
 
-The other `model` runs and every `line` run exit with status 1 as well, because the
-rows `random_jitter` and `glitch` take figures from those benches that they do not
-print yet. That is the same at 0.15 fF, and the table judges the rows that they feed.
+The other `model` runs and every `line` run of commit 31c19eb exit with status 1 as
+well, because the rows `random_jitter` and `glitch` take figures from those benches that
+they did not print yet. The table judges the rows that they feed.
+
+### Rows added after the sweep
+
+The rows of the ripple and clock-detector benches were run at 0.30 fF on commit 7264ca8
+(`make build/wire2/ripple-tt.status` and so on, folders `build/wire2/ripple-*` and
+`build/wire2/clkdet-*`). Their 0.15 fF figures come from `signoff sim` runs of the same
+benches while they were built (`build/signoff/ripple-*`, `build/signoff/clkdet-*`).
+Every figure is from the schematic.
+
+| row | corner | limit | 0.15 fF | 0.30 fF | margin at 0.30 fF | change |
+|---|---|---|---|---|---|---|
+| supply_jitter | tt | ≤ 6 ps | 2.89 | 3.26 | +2.74 | −0.37 |
+| supply_jitter | ss | ≤ 6 ps | 3.65 | 4.14 | +1.86 | −0.49 |
+| supply_jitter | ff | ≤ 6 ps | 2.23 | 2.47 | +3.53 | −0.24 |
+| clkdet_detects | tt, ss | = 1 | 1 | 1 | 0 | 0 |
+| clkdet_detects_crossings | tt, ss, 8 points | = 1 | 1 | 1 | 0 | 0 |
+| clkdet_fall_ns | tt | ≤ 20 ns | 4.01 | 4.18 | +15.8 | −0.17 |
+| clkdet_fall_ns | ss | ≤ 20 ns | 6.94 | 7.22 | +12.8 | −0.28 |
+| clkdet_fall_ns_crossings | tt, ss, worst | ≤ 20 ns | 6.94 | 7.22 | +12.8 | −0.28 |
+| clkdet_alive_min | tt | ≥ 0.8 of vdd | 0.9999 | 0.9999 | +0.2 | 0 |
+| clkdet_alive_min | ss | ≥ 0.8 of vdd | 0.9997 | 0.9998 | +0.2 | 0 |
+| clkdet_return_cycles | tt, ss | ≤ 8 input cycles | 3 | 2 | +6 | +1 |
+
+Supply jitter grows with the path delay and its supply sensitivity, and keeps 1.86 ps
+of margin at SS. The clock detector's hold node carries its own 15 fF, so a doubled
+wire moves its fall time by under 0.3 ns. The clkdet run at FF and the `line`, `model`
+(TT and FF) and `loop` runs of the rows added since 31c19eb (glitch, random_jitter,
+detector_mtbf) were stopped unfinished, to leave the machine to CI, and have no 0.30 fF
+figure.
 
 ### Run time
 
@@ -133,3 +164,29 @@ its four crossings. The 0.30 fF runs shared a machine whose cores were all busy.
 
 The loop bench takes 62 to 68 CPU minutes a corner at 0.30 fF, 11% to 16% more than at
 0.15 fF.
+
+## Walk through every coarse boundary
+
+The `line` bench in CI walks the boundaries next to the corner's 1.6 and 3.2 GHz codes
+and the first and last boundary (row `glitch`). `make line-walk` walks all 23 boundaries
+at TT, SS and FF with the same short decks: from code b − 1 up across b, on to b + 1 so
+that the idle chain moves, and back down across b to b − 1, one code change per ck_ctl
+cycle at 3.2 GHz, with both chains moving. A late, early, missing, extra or runt edge
+counts as a glitch.
+
+The sweep was started on commit 08199f2 (FF and SS before a walk deck's operating-point
+fallback was added, TT after it) and stopped unfinished, to leave the machine to CI. What
+ran, all from the schematic, with no glitch of any kind:
+
+| corner | boundaries walked | glitches | run |
+|---|---|---|---|
+| ss | 8, 16, 24, 32, 40, 48, 56 | 0 | `build/signoff/walk-full-ss` |
+| tt | 8, 16 | 0 | `build/signoff/walk-full-tt` |
+| ff | 8, 16, 24 | 0 | `build/signoff/walk-full-ff`, first run |
+
+The first FF run then stopped at boundary 32, whose deck found no operating point under
+KLU. A walk deck that misses its operating point is now repeated with the default
+solver, and the TT run took that path for its table deck. The other 13 to 21 boundaries
+of each corner have not been walked, and the sweep stays open in `signoff/pending`
+(`line_walk_full`).
+

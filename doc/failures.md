@@ -213,3 +213,7 @@ that was made. Runs named here are schematic runs at the corner given.
   falling output edge), under KLU, the default solver, trap and gear alike. The ripple
   bench takes 1.5 ps steps. The insertion delay moves by about 0.5 ps between 0.5 and
   1 ps steps at TT, and the jitter, a difference of edges, by under 2%.
+- **Background sweeps at low priority still slowed CI to a third.** Each sweep was
+  started in its own session, and the kernel shares the processor between sessions
+  before it applies `nice`, so three niced sweeps took as much as the whole CI run. CI
+  was restarted with nothing else running, and sweeps stay off the machine while CI runs.
