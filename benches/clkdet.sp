@@ -44,7 +44,8 @@ Cw_rep rep VSS {cwire*cscale}
 Cw_div4 div4 VSS {cwire*cscale}
 Cw_ctrl_alive ctrl_alive VSS {cwire*cscale}
 
-* Larger steps than 1 ps end in "timestep too small" at ck_in.
+* Larger steps than 1 ps end in "timestep too small" at ck_in: 2 ps steps in 2 of the 15 runs
+* (TT at -40 C and 0.735 V, FF at -40 C and 0.665 V), 3 and 5 ps steps at TT.
 .options method=trap
 .tran 1p 56.5n 0 1p
 .control

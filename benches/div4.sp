@@ -100,7 +100,8 @@ Cw_ctrl_s11 ctrl_s11 VSS {cwire*cscale}
 .ic v(xdiv_f00.a)={0*vdd} v(xdiv_f00.b)={0*vdd} v(xdiv_f01.a)={0*vdd} v(xdiv_f01.b)={1*vdd} v(xdiv_f10.a)={1*vdd} v(xdiv_f10.b)={0*vdd} v(xdiv_f11.a)={1*vdd} v(xdiv_f11.b)={1*vdd}
 .ic v(xdiv_s00.a)={0*vdd} v(xdiv_s00.b)={0*vdd} v(xdiv_s01.a)={0*vdd} v(xdiv_s01.b)={1*vdd} v(xdiv_s10.a)={1*vdd} v(xdiv_s10.b)={0*vdd} v(xdiv_s11.a)={1*vdd} v(xdiv_s11.b)={1*vdd}
 
-* 16 cycles at 1.6 GHz, 32 at 3.2 GHz
+* 16 cycles at 1.6 GHz, 32 at 3.2 GHz. 2 ps steps took 70% of the CPU time but ended in
+* "timestep too small" at ck_in_f in 1 of the 15 runs (TT at -40 C and 0.665 V).
 .options method=trap
 .tran 0.5p 10.1n 0 1p
 .control

@@ -17,8 +17,7 @@ QUARTER_FAST = FAST_PERIOD / 4
 QUARTER_SLOW = SLOW_PERIOD / 4
 CLOCK_EDGE = 20e-12
 SELECT_EDGE = 15e-12
-SOURCE_OHMS = 100
-LINE_B_CODE = 0
+SOURCE_OHMS = 50
 CONTROLLER_CYCLE = 4
 
 COARSE_CODES = list(range(0, codes.TOP + 1, codes.SLICES))
@@ -31,7 +30,6 @@ BOUND_BASE = 45e-12  # delay bound of the coarse sweep, about 1.1 times the SS d
 BOUND_SLOPE = 1.7e-12  # per code
 FINE_BOUND = 1.05  # fine sweep bound over the measured delay at its top code
 
-WALK_SOURCE_OHMS = 50
 WALK_RELTOL = "1e-4"
 WALK_STEP = "1p"
 WALK_MAX_STEP = "1p"
@@ -83,92 +81,6 @@ def idle_levels(instance, bits):
         levels[f"{instance}.wselb{i}"] = 1 - bits[f"wsel{i}"]
     levels.update({f"{instance}.offa": 1, f"{instance}.odd": 0, f"{instance}.mix": 1})
     return levels
-
-
-def deck(setup, clock, changes, stop, name):
-    vdd = setup["vdd"]
-    fixed = codes.setting(LINE_B_CODE).bits()
-    ports = list(fixed)
-    lines = [
-        f"* line bench, {name}",
-        f".include {setup['header']}",
-        f".include {setup['netlist']}",
-        f".include {ROOT / 'blocks/inbuf.sp'}",
-        f".include {ROOT / 'blocks/line.sp'}",
-        f".include {ROOT / 'blocks/outbuf.sp'}",
-        f".include {ROOT / 'blocks/dummy.sp'}",
-        "",
-        "* SUPPLY",
-        "Vdd VDD 0 {vdd}",
-        "Vss VSS 0 0",
-        "",
-        "* CLOCK SOURCE",
-        f"Vck src 0 {pwl(clock)}",
-        f"Rck src ck_in {{{SOURCE_OHMS}*rscale}}",
-        "Xinbuf ck_in ck0 VDD VSS inbuf",
-        "Xrep ck0 rep_in VDD VSS inv_s4 $ stand-ins for rep, div4 and clkdet",
-        "Xdiv ck0 div_in VDD VSS inv_s4",
-        "Xdet ck0 det_in VDD VSS inv_s4",
-        "Cw_rep rep_in VSS {cwire*cscale}",
-        "Cw_div div_in VSS {cwire*cscale}",
-        "Cw_det det_in VSS {cwire*cscale}",
-        "Cw_ck_in ck_in VSS {cwire*cscale}",
-        "Cw_ck0 ck0 VSS {cwire*cscale}",
-        "",
-        "* CODES THROUGH KIT BUFFERS",
-        f"Ven en_src 0 {vdd}",
-        "Xben VSS VDD en_src en BUFx2_ASAP7_75t_R",
-        "Cw_en en VSS {cwire*cscale}",
-    ]
-    for port in ports:
-        lines.append(f"V{port} {port}_src 0 {pwl(select_points(changes, port, vdd, stop))}")
-        lines.append(f"Xb{port} VSS VDD {port}_src {port} BUFx2_ASAP7_75t_R")
-        lines.append(f"Cw_{port} {port} VSS {{cwire*cscale}}")
-
-    # The operating point fails to converge at the slow and fast corners unless every
-    # net is seeded with its level while the clock is low.
-    first = changes[0][1].bits()
-    seeds = {"en": 1, "en_src": 1, "ck_in": 0, "xinbuf.b1": 1, "xinbuf.b2": 0, "xinbuf.b3": 1, "ck0": 0,
-             "ck90": 0, "ck180": 0, "xout.mid": 1, "ck_out": 0}
-    for port in ports:
-        seeds[port] = seeds[f"{port}_src"] = first[port]
-    seeds.update(idle_levels("xa", first))
-    seeds.update(idle_levels("xb", fixed))
-    for index in range(0, len(seeds), 8):
-        chunk = list(seeds.items())[index:index + 8]
-        lines.append(".nodeset " + " ".join(f"v({net})={'{vdd}' if level else '0'}" for net, level in chunk))
-
-    lines += [
-        "",
-        "* LINE UNDER TEST",
-        "XA ck0 ck90 en " + " ".join(ports) + " VDD VSS line",
-        "Cw_ck90 ck90 VSS {cwire*cscale}",
-        "",
-        "* NEXT STAGE",
-        "XB ck90 ck180 VDD " + " ".join("VDD" if fixed[port] else "VSS" for port in ports) + " VDD VSS line",
-        "Cw_ck180 ck180 VSS {cwire*cscale}",
-        "Xdummy ck180 VDD VSS dummy",
-        "Xout ck90 ck_out VDD VSS outbuf",
-        "Cload ck_out VSS {20f*cscale}",
-        "",
-        ".options method=trap reltol=1e-4 klu",
-        f".tran 1p {stop:.6e}",
-        ".control",
-        "run",
-        "rusage all",
-        f"wrdata {name}.dat v(ck0) v(ck90)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(setup, clock, changes, stop, name):
-    log = run(deck(setup, clock, changes, stop, name), setup["dir"], name)
-    seconds = cpu_seconds(log)
-    print(f"line bench: run {name} took {seconds if seconds is not None else 'unknown'} s of CPU")
-    time, (ck0, ck90) = read_wrdata(setup["dir"] / f"{name}.dat", stop=stop)
-    return time, ck0, ck90
 
 
 # MEASUREMENTS
@@ -270,13 +182,13 @@ def skew_at(target, table_codes, rise, fall):
 
 # STATIC SWEEP
 
-def static_delays(setup, sweep, bounds, name, simulator=None):
-    """Rising and falling delay of every code in SWEEP, one clock cycle each.
+def static_delays(setup, sweep, bounds, name):
+    """Rising and falling delay of every code in SWEEP, one clock cycle each, and the run's CPU seconds.
 
     Each cycle lasts as long as its code's delay bound needs. Codes change while
     the input is low and the output has settled, so every chain node rests at its
-    idle level and the next rising edge already sees the new code. SIMULATOR
-    runs the deck, the line bench's own by default.
+    idle level and the next rising edge already sees the new code. The deck is the
+    walk's: line A with its load in the core, dummy standing for line B.
     """
     start = 100e-12
     lengths = [HIGH_TIME + SOURCE_TO_LINE + bound + SETTLE + CODE_LEAD for bound in [bounds[0]] * WARM_CYCLES + list(bounds)]
@@ -286,12 +198,14 @@ def static_delays(setup, sweep, bounds, name, simulator=None):
     changes = [(0.0, codes.setting(sweep[0]))]
     for index, code in enumerate(sweep[1:], start=1):
         changes.append((rises[WARM_CYCLES + index] - CODE_LEAD, codes.setting(code)))
-    time, ck0, ck90 = (simulator or simulate)(setup, clock, changes, stop, name)
+    time, (ck0, ck90), seconds = walk_simulate(setup, clock, stop, name, static=changes)
+    print(f"line bench: run {name} took {seconds} s of CPU")
     deadlines = [when for when, _ in changes[1:]] + [stop]
     try:
-        return sweep_delays(time, ck0, ck90, setup["vdd"], WARM_CYCLES, deadlines)
+        rise, fall = sweep_delays(time, ck0, ck90, setup["vdd"], WARM_CYCLES, deadlines)
     except ValueError as error:
         raise SimulationError(f"{name}: {error}") from None
+    return rise, fall, seconds
 
 
 def coarse_bounds(sweep):
@@ -309,7 +223,7 @@ def write_table(path, rows):
 
 def characterize(setup):
     # COARSE CODES
-    rise, fall = static_delays(setup, COARSE_CODES, coarse_bounds(COARSE_CODES), "coarse")
+    rise, fall, _ = static_delays(setup, COARSE_CODES, coarse_bounds(COARSE_CODES), "coarse")
     rows = [("coarse", code, r, f) for code, r, f in zip(COARSE_CODES, rise, fall)]
     coarse_step = float(np.mean(np.diff(fall)))
     spare_low, spare_high = spare_steps(fall, QUARTER_FAST, QUARTER_SLOW)
@@ -320,7 +234,7 @@ def characterize(setup):
     first = int(np.clip(np.floor(coarse_position(fall, QUARTER_FAST)), 0, len(COARSE_CODES) - 3))
     fine_codes = list(range(first * codes.SLICES, (first + 2) * codes.SLICES + 1))
     bound = FINE_BOUND * max(rise[first + 2], fall[first + 2])
-    fine_rise, fine_fall = static_delays(setup, fine_codes, [bound] * len(fine_codes), "fine")
+    fine_rise, fine_fall, _ = static_delays(setup, fine_codes, [bound] * len(fine_codes), "fine")
     rows += [("fine", code, r, f) for code, r, f in zip(fine_codes, fine_rise, fine_fall)]
     write_table(setup["dir"] / "line_delays.csv", rows)
 
@@ -399,7 +313,7 @@ def walk_deck(setup, clock, stop, name, static=None, flops=None):
         "",
         "* CLOCK SOURCE",
         f"Vck src 0 {pwl(clock)}",
-        f"Rck src ck_in {WALK_SOURCE_OHMS}",
+        f"Rck src ck_in {SOURCE_OHMS}",
         "Xinbuf ck_in ck0 VDD VSS inbuf",
         "Xdiv ck0 ck_ctl VDD VSS div4",
         "Xrep ck0 rep_in VDD VSS inv_s4 $ stand-ins for rep and clkdet",
@@ -562,17 +476,9 @@ def select_windows(time, levels, settings, controller, vdd):
 
 
 def walk_static(setup, walked):
-    """Rising and falling delay of every code the walk visits, from one static deck with the walk's load."""
-    spent = []
-
-    def simulator(setup, clock, changes, stop, name):
-        time, (ck0, ck90), seconds = walk_simulate(setup, clock, stop, name, static=changes)
-        spent.append(seconds)
-        print(f"line bench: run {name} took {seconds} s of CPU")
-        return time, ck0, ck90
-
-    rise, fall = static_delays(setup, walked, coarse_bounds(walked), "walk_table", simulator)
-    return dict(zip(walked, rise)), dict(zip(walked, fall)), spent[0]
+    """Rising and falling delay of every code the walk visits, from one static deck."""
+    rise, fall, seconds = static_delays(setup, walked, coarse_bounds(walked), "walk_table")
+    return dict(zip(walked, rise)), dict(zip(walked, fall)), seconds
 
 
 def walk_boundary(setup, boundary, table, tolerance):
@@ -662,7 +568,7 @@ def main():
     setup = corner()
     if len(sys.argv) > 1 and sys.argv[1] == "probe":
         sweep = [0, 1, 4, 7, 8, 16, 24, 176, 184]
-        rise, fall = static_delays(setup, sweep, coarse_bounds(sweep), "probe")
+        rise, fall, _ = static_delays(setup, sweep, coarse_bounds(sweep), "probe")
         for code, r, f in zip(sweep, rise, fall):
             print(f"code {code}: rise {r * 1e12:.2f} ps, fall {f * 1e12:.2f} ps")
         return

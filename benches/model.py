@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import pathlib
 import resource
 import sys
@@ -30,7 +31,8 @@ SLOW_PERIOD = 625e-12
 PERIODS = {"3g2": FAST_PERIOD, "1g6": SLOW_PERIOD}
 CLOCK_EDGE = 20e-12
 SOURCE_OHMS = 50
-WORKERS = 2
+WORKERS = 2  # beside the coarse and fine runs: the detector and periodic runs, the temperature and jitter runs
+SPARE_CORES = 1  # cores left to others when the workers run
 
 # STATIC SWEEPS
 HIGH_TIME = 60e-12  # every edge crosses the line on its own; 40 ps shrank to a runt at code 184 at SS with doubled wires
@@ -38,7 +40,7 @@ SOURCE_TO_LINE = 35e-12
 SETTLE = 10e-12
 CODE_LEAD = 30e-12
 BOUND_BASE = 45e-12
-BOUND_SLOPE = 1.7e-12
+BOUND_SLOPE = 2.0e-12  # per code; the SS line takes about 1.85 ps a code with doubled wire loads
 FINE_BOUND = 1.1
 FINE_REACH = 3  # fine codes each side of a lock code; the relock drift is interpolated beyond
 WARM_CYCLES = 1
@@ -784,6 +786,23 @@ def relock_worst(line, other, detector, period):
 
 # MAIN
 
+class Deferred:
+    """A task run in the calling thread when its result is asked for, in place of a worker."""
+
+    def __init__(self, task):
+        self.task = task
+
+    def result(self):
+        return self.task()
+
+
+def worker_count(load, cores):
+    """Runs beside the main one: WORKERS where the machine has the cores to spare,
+    none where other benches keep it busy, since every run slows when more runs
+    than cores share it. The figures do not depend on it."""
+    return WORKERS if load + 1 + WORKERS + SPARE_CORES <= cores else 0
+
+
 def main():
     setup = spice.corner()
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -808,8 +827,12 @@ def main():
         error = float(detector.phase_error(two_d, FAST_PERIOD))
         return found, (code, expected, error, periodic_check(setup, code, FAST_PERIOD, two_d, expected))
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        second = pool.submit(detector_then_periodic)
+    load, cores = os.getloadavg()[0], os.cpu_count() or 1
+    workers = worker_count(load, cores)
+    print(f"model bench: {workers} runs beside the main one (load average {load:.1f} on {cores} cores)")
+    with ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:
+        submit = pool.submit if workers else Deferred
+        second = submit(detector_then_periodic)
         try:
             # COARSE TABLE
             coarse = static_sweep(setup, coarse_codes, coarse_bounds(coarse_codes), "coarse")
@@ -818,25 +841,29 @@ def main():
         finally:
             coarse_ready.set()
 
-        # FINE TABLES AND SUPPLY STEPS
+        # OTHER TEMPERATURE, THEN RANDOM JITTER AT THE 3.2 GHZ LOCK CODE, BESIDE THE FINE TABLES
         windows = {name: fine_window(rough, period, coarse["duty"]) for name, period in PERIODS.items()}
         reached = [name for name in PERIODS if windows[name][0] is not None]
+        temp = other_temperature(setup["temp"])
+        drift_codes = sorted({int(round(windows[name][1])) for name in reached}) or [codes.TOP]
+
+        def temperature_then_jitter():
+            hot = static_sweep(setup, drift_codes, [FINE_BOUND * 1.3 * rough.delay(code) for code in drift_codes],
+                               "temperature", temp)
+            if windows["3g2"][0] is None:
+                return hot, None
+            jitter_code = int(round(windows["3g2"][1]))
+            return hot, (jitter_code,) + random_jitter(setup, jitter_code, rough.delay(jitter_code))
+
+        third = submit(temperature_then_jitter)
+
+        # FINE TABLES AND SUPPLY STEPS
         fine_codes = [code for name in reached for code in windows[name][0] if code not in coarse_codes]
         supply_code = int(round(windows[reached[-1]][1])) if reached else codes.TOP
         sweep = fine_codes + [supply_code, supply_code]
         offsets = [0.0] * len(fine_codes) + [SUPPLY_STEP, -SUPPLY_STEP]
         fine = static_sweep(setup, sweep, [FINE_BOUND * rough.delay(code) for code in sweep], "fine", None, offsets)
-
-        # OTHER TEMPERATURE
-        temp = other_temperature(setup["temp"])
-        drift_codes = sorted({int(round(windows[name][1])) for name in reached}) or [codes.TOP]
-        hot = static_sweep(setup, drift_codes, [FINE_BOUND * 1.3 * rough.delay(code) for code in drift_codes], "temperature", temp)
-
-        # RANDOM JITTER AT THE 3.2 GHZ LOCK CODE
-        jitter = None
-        if windows["3g2"][0] is not None:
-            jitter_code = int(round(windows["3g2"][1]))
-            jitter = (jitter_code,) + random_jitter(setup, jitter_code, rough.delay(jitter_code))
+        hot, jitter = third.result()
         found, periodic = second.result()
 
     # LINE TABLE

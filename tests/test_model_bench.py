@@ -355,7 +355,8 @@ def test_noise_deck_holds_each_kind_at_its_threshold_with_the_right_slices():
 
 # MAIN ON STUBBED RUNS
 
-def test_main_prints_the_noise_and_mtbf_figures(monkeypatch, tmp_path, capsys):
+def fake_main(monkeypatch, tmp_path, capsys):
+    """The bench's main() around fake runs; returns the lines it printed."""
     setup = {"name": "tt", "dir": tmp_path, "vdd": VDD, "temp": 25.0, "seed": 1, "header": "h", "netlist": "n"}
 
     def static_sweep(setup, sweep, bounds, name, temp=None, supply_offsets=None):
@@ -382,10 +383,40 @@ def test_main_prints_the_noise_and_mtbf_figures(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "random_jitter", random_jitter)
     monkeypatch.setattr(bench.detector_runs, "latch_tau", lambda setup: (6.7 * PS, {"t2": gate, "t3": gate}))
     assert bench.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    return capsys.readouterr().out.splitlines()
+
+
+def test_main_prints_the_noise_and_mtbf_figures(monkeypatch, tmp_path, capsys):
+    printed = dict(line.split(" = ") for line in fake_main(monkeypatch, tmp_path, capsys) if " = " in line)
     assert float(printed["random_jitter_ps"]) == pytest.approx(np.sqrt(6) * 0.05, rel=1e-3)
     assert float(printed["random_jitter_line_thermal_ps"]) == pytest.approx(0.05, rel=1e-3)
     assert float(printed["pd_latch_tau_ps"]) == pytest.approx(6.7)
     assert float(printed["mtbf_tau_ps"]) == pytest.approx(6.7)
     assert float(printed["mtbf_log10_years"]) > 10
     assert float(printed["mtbf_flop_tau_limit_ps"]) > 6.7
+
+
+def test_worker_count_leaves_a_busy_machine_to_others():
+    assert bench.worker_count(0.0, 8) == bench.WORKERS
+    assert bench.worker_count(8 - 2 - bench.WORKERS, 8) == bench.WORKERS
+    assert bench.worker_count(8 - 2 - bench.WORKERS + 0.5, 8) == 0
+    assert bench.worker_count(12.0, 8) == 0
+    assert bench.worker_count(0.0, 2) == 0
+
+
+def test_deferred_runs_its_task_only_when_asked():
+    ran = []
+    task = bench.Deferred(lambda: ran.append(1) or 7)
+    assert ran == []
+    assert task.result() == 7 and ran == [1]
+
+
+def test_main_gives_the_same_figures_serial_and_in_parallel(monkeypatch, tmp_path, capsys):
+    printed = []
+    for load in (0.0, 50.0):
+        monkeypatch.setattr(bench.os, "getloadavg", lambda: (load, load, load))
+        folder = tmp_path / f"load{load:g}"
+        folder.mkdir()
+        printed.append([line for line in fake_main(monkeypatch, folder, capsys)
+                        if "beside the main one" not in line and not line.startswith("cpu_seconds")])
+    assert len(printed[0]) > 40 and printed[0] == printed[1]
