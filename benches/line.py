@@ -27,7 +27,7 @@ SOURCE_TO_LINE = 35e-12  # clock source edge start to line input, about 31 ps at
 SETTLE = 20e-12  # idle time after the latest output edge a cycle allows
 CODE_LEAD = 40e-12  # codes change this long before a rising input edge
 BOUND_BASE = 45e-12  # delay bound of the coarse sweep, about 1.1 times the SS delay
-BOUND_SLOPE = 1.7e-12  # per code
+BOUND_SLOPE = 1.9e-12  # per code; the SS line takes about 1.85 ps a code with doubled wire loads
 FINE_BOUND = 1.05  # fine sweep bound over the measured delay at its top code
 
 WALK_RELTOL = "1e-4"

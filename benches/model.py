@@ -71,6 +71,7 @@ KICK_WARM = 1
 KICK_REFERENCE_EVERY = 8
 KICK_REFERENCES = 3
 KICK_STEP = "2p"  # coarser than the sweeps' 1p, since only differences between edges of one run are read
+KICK_FALLBACK_STEP = "1p"
 PATH_MARGIN = 2 * STAGE_BOUND
 NOISE_SWEEP = "dec 5 1e3 1e10"
 SLOWEST_N_BW = 15  # largest N_bw register value, so the slowest correction rate
@@ -528,8 +529,20 @@ def jitter_run(setup, code, plan, offsets, name, probes, line_delay):
             centres.setdefault(net, []).append(source_edges(rises[index:index + 1], edge)[0] + offset)
     extra = ["* CHARGE KICKS"] + [kick_source(net, times, KICK_CHARGE) for net, times in centres.items()] + [""]
     folder = setup["dir"] / name
-    deck = line_deck(setup, clock, [(0.0, codes.setting(code))], stop, name, klu=True, extra=extra, probes=probes, step=KICK_STEP)
-    log = spice.run(deck, folder, name)
+
+    # At 2 ps steps the kick run stopped on "timestep too small" at ck_in at FF with doubled
+    # wire loads, so such a run is repeated at 1 ps.
+    def deck(step):
+        return line_deck(setup, clock, [(0.0, codes.setting(code))], stop, name, klu=True, extra=extra, probes=probes, step=step)
+
+    try:
+        log = spice.run(deck(KICK_STEP), folder, name)
+    except spice.SimulationError:
+        written = folder / f"{name}.log"
+        if not written.is_file() or "timestep too small" not in written.read_text(errors="replace").lower():
+            raise
+        print(f"model bench: run {name} stopped on a too small time step at {KICK_STEP}, repeated at {KICK_FALLBACK_STEP}")
+        log = spice.run(deck(KICK_FALLBACK_STEP), folder, name)
     seconds = spice.cpu_seconds(log)
     print(f"model bench: run {name} took {seconds if seconds is not None else 'unknown'} s of CPU")
     time, waves = spice.read_wrdata(folder / f"{name}.dat", stop=stop)

@@ -420,3 +420,30 @@ def test_main_gives_the_same_figures_serial_and_in_parallel(monkeypatch, tmp_pat
         printed.append([line for line in fake_main(monkeypatch, folder, capsys)
                         if "beside the main one" not in line and not line.startswith("cpu_seconds")])
     assert len(printed[0]) > 40 and printed[0] == printed[1]
+
+
+def test_kick_run_repeats_at_finer_steps_only_after_a_too_small_time_step(tmp_path, monkeypatch):
+    setup = {"name": "ff", "dir": tmp_path, "vdd": VDD, "header": "h", "netlist": "n"}
+    decks = []
+
+    def fake_run(deck, folder, name, fail):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text(fail)
+            raise bench.spice.SimulationError("ngspice exit 1")
+        return "Total analysis time (seconds) = 2\n"
+
+    def fake_read(path, stop):
+        return np.array([0, stop]), [np.zeros(2), np.zeros(2)]
+
+    monkeypatch.setattr(bench.spice, "read_wrdata", fake_read)
+    monkeypatch.setattr(bench.spice, "run", lambda deck, folder, name: fake_run(deck, folder, name, "doAnalyses: TRAN:  Timestep too small; time = 6.7575e-10\n"))
+    bench.jitter_run(setup, 41, [None], {}, "jitter_kicks", ["ck_in", "ck_out"], 80 * PS)
+    assert len(decks) == 2 and ".tran 2p " in decks[0] and ".tran 1p " in decks[1]
+
+    decks.clear()
+    monkeypatch.setattr(bench.spice, "run", lambda deck, folder, name: fake_run(deck, folder, name, "Error: no such vector\n"))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.jitter_run(setup, 41, [None], {}, "jitter_kicks", ["ck_in", "ck_out"], 80 * PS)
+    assert len(decks) == 1
