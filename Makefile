@@ -24,7 +24,7 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/cells/$*.log)"; exit 1; }
 
 # KIT CELLS FROM THE CDL
-kit: build/kit/BUFx2_ASAP7_75t_R.spice
+kit: build/kit/BUFx2_ASAP7_75t_R.spice build/kit/INVx1_ASAP7_75t_R.spice build/kit/DFFASRHQNx1_ASAP7_75t_R.spice
 
 build/kit/%.spice: qdll/kit.py
 	$(PYTHON) -m qdll.kit build/kit

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from qdll.measure import crossings  # noqa: E402
+from qdll.measure import crossings, worst  # noqa: E402
 from qdll.spice import SimulationError, corner, read_wrdata, run  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -22,9 +22,9 @@ def _bench(name):
 
 detector = _bench("detector")
 
-# Synthesis of rtl/qdll_ctrl.sv with the installed flow's asap7 platform (its DONT_USE list
-# drops the xp inverters) maps lead_fall to the kit's only flop with an asynchronous reset,
-# clocked through INVx1 because the kit has no negative-edge flop with a reset.
+# Yosys with the flow's asap7 liberty files and DONT_USE list (which drops the xp inverters)
+# maps lead_fall to the kit's only flop with an asynchronous reset, clocked through INVx1
+# because the kit has no negative-edge flop with a reset. SETn is tied high.
 FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 INVERTER = "INVx1_ASAP7_75t_R"
 BUFFER = "BUFx2_ASAP7_75t_R"
@@ -35,6 +35,7 @@ CLOCK_FALL = 60e-12  # source time of the ck_ctl falling edge under test
 SETTLE = 150e-12  # from the ck_ctl crossing to the decision check
 STOP = CLOCK_FALL + SETTLE + 50e-12
 MAX_STEP = 0.5e-12
+SHUNT_OHMS = 1e10
 
 FLIP_LOW = -25e-12  # lead of the data source edge over the clock source edge
 FLIP_HIGH = 5e-12
@@ -104,9 +105,12 @@ def deck(setup, lead, name):
         lines += flop_lines(tag) + [""]
 
     # The slave latches are bistable, so the operating point needs their state given.
+    # The flop's stacked nodes float between off devices, and at FF and -40 C the
+    # operating point ended in NaN, so every node gets a shunt to ground. At 10 Gohm
+    # it carries under 0.1 nA and holds a 1 fF node for microseconds.
     lines += [
         ".ic " + " ".join(held_state(tag, held, vdd) for tag, held, *_ in COPIES),
-        ".options method=trap klu",
+        f".options method=trap klu rshunt={SHUNT_OHMS:g}",
         f".tran 0.1p {STOP:.6e} 0 {MAX_STEP:.3e}",
         ".control",
         "run",
@@ -245,7 +249,7 @@ def flop_tau(setup):
         found = simulate(lead)["decisions"]
         if any(found[tag] != expected for tag in TAGS):
             raise SimulationError(f"flop gives {found} at a data lead of {lead:.3e} s, not {expected}")
-    details = {"clock_to_q": max(results[FLIP_HIGH]["delays"]["a"], results[FLIP_LOW]["delays"]["b"]),
+    details = {"clock_to_q": worst({"a": results[FLIP_HIGH]["delays"]["a"], "b": results[FLIP_LOW]["delays"]["b"]})[1],
                "clock_edge": results[FLIP_HIGH]["clock_edge"], "sides": {}, "pin_leads": {}}
 
     for tag, held, side, sign in COPIES:
@@ -273,7 +277,8 @@ def flop_tau(setup):
             leads, delays = side_points(results, tag, low, high, settled)
         details["sides"][side] = side_fit(leads, delays, low, high, side)
     details["runs"] = len(results)
-    return max(fit[0] for fit in details["sides"].values()), details
+    details["worst_side"], tau = worst({side: fit[0] for side, fit in details["sides"].items()})
+    return tau, details
 
 
 def main():

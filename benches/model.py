@@ -25,6 +25,7 @@ def _bench(name):
 line_bench = _bench("line")
 loop_bench = _bench("loop")
 detector_runs = _bench("detector")
+flop_runs = _bench("flop")
 
 FAST_PERIOD = 312.5e-12
 SLOW_PERIOD = 625e-12
@@ -428,7 +429,7 @@ def detector_figures(setup):
         except ValueError as error:
             raise spice.SimulationError(f"detector {side} side: {error}") from None
         figures[f"pd_tau_{side}_ps"] = tau * 1e12
-        sides.append((intercept, tau))
+        sides.append({"fit": (intercept, tau), "anchor": (offsets[-1], delays[-1])})
     figures["pd_tau_ps"] = max(figures["pd_tau_lead_ps"], figures["pd_tau_lag_ps"])
     figures["pd_runs"] = len(results)
     return figures, sides
@@ -828,6 +829,7 @@ def main():
     def detector_then_periodic():
         found, shared["sides"] = detector_figures(setup)
         shared["latch"] = detector_runs.latch_tau(setup)
+        shared["flop"] = flop_runs.flop_tau(setup)
         coarse_ready.wait()
         if "line" not in shared:
             return found, None
@@ -989,15 +991,22 @@ def main():
     # input cycle later, less the lead buffer's delay and that flop's set-up time. The
     # first flop then resolves for half a controller cycle less its clock-to-output time
     # and the second flop's set-up time, until ck_ctl rises.
-    # The window is taken from each side's fit of resolution delay against offset at the
-    # detector's time, because pd_window_ps is only the flip search's last step. Edges
-    # are spread over one line's fine step, though the detector sees the step of both
-    # lines, which puts more of them in the window.
+    # The window is carried from each side's run nearest the flip along the larger of the
+    # latch's small-signal and fitted time constants. The fits run 50 to 400 fs off the
+    # flip, where the delay grows more slowly than near it, so their own slope would
+    # shrink the window. Edges are spread over one line's fine step, though the detector
+    # sees the step of both lines, which puts more of them in the window.
     latch_tau, latch_gates = shared["latch"]
+    flop_tau, flop_fit = shared["flop"]
     detector_tau = max(latch_tau, found["pd_tau_ps"] * 1e-12)
     figures["pd_latch_tau_ps"] = latch_tau * 1e12
     figures["pd_latch_gain"] = latch_gates["t2"][0]
     figures["pd_latch_node_ff"] = latch_gates["t2"][2] * 1e15
+    figures["flop_tau_ps"] = flop_tau * 1e12
+    for side, fit in flop_fit["sides"].items():
+        figures[f"flop_tau_{side}_ps"] = fit[0] * 1e12
+    figures["flop_clock_to_q_ps"] = flop_fit["clock_to_q"] * 1e12
+    figures["flop_runs"] = flop_fit["runs"]
     lock = line.lock_code(FAST_PERIOD, detector.offset)
     if lock is None:
         notes.append("mtbf: the line does not reach a quarter period at 3.2 GHz, so the step there is unknown")
@@ -1006,19 +1015,21 @@ def main():
         resolution = line.delay(below + 1) - line.delay(below)
         detector_time = FAST_PERIOD / 2 - LEAD_BUFFER - FLOP_SETUP
         flop_time = FAST_PERIOD * model.INPUT_CYCLES_PER_CONTROL / 2 - FLOP_CLOCK_TO_Q - FLOP_SETUP
-        window = mtbf.window_at(shared["sides"], detector_time)
+        window = mtbf.window_from([side["anchor"] for side in shared["sides"]], detector_tau, detector_time)
         log_probability = mtbf.failure_log(window, resolution, model.INPUT_CYCLES_PER_CONTROL,
-                                           [(flop_time, detector_tau)])
+                                           [(flop_time, flop_tau)])
         figures["mtbf_detector_time_ps"] = detector_time * 1e12
         figures["mtbf_flop_time_ps"] = flop_time * 1e12
         figures["mtbf_window_fs"] = window * 1e15
+        figures["mtbf_window_fit_fs"] = mtbf.window_at([side["fit"] for side in shared["sides"]], detector_time) * 1e15
         figures["mtbf_step_ps"] = resolution * 1e12
         figures["mtbf_tau_ps"] = detector_tau * 1e12
         figures["mtbf_log10_years"] = mtbf.mtbf_log10_years(FAST_PERIOD, log_probability)
         figures["mtbf_flop_tau_limit_ps"] = mtbf.longest_tau(window, resolution, model.INPUT_CYCLES_PER_CONTROL, [],
                                                              flop_time, FAST_PERIOD, MTBF_FLOOR) * 1e12
-        notes.append("mtbf: the first flop is taken to regenerate with the detector latch's larger time constant; "
-                     "mtbf_flop_tau_limit_ps is the flop time constant at which the MTBF falls to 1e10 years")
+        notes.append("mtbf: the first flop is the kit's DFFASRHQNx1 on an inverted ck_ctl, its time constant from "
+                     "benches/flop.py; mtbf_flop_tau_limit_ps is the flop time constant at which the MTBF falls "
+                     "to 1e10 years")
 
     # PARAMETERS
     for name, value in (("n_bw", 4), ("wake_count", 32), ("lol_count", 8)):

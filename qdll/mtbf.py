@@ -33,6 +33,28 @@ def window_at(sides, time):
     return float(total)
 
 
+def window_from(anchors, tau, time):
+    """Width of data-to-clock offset (s) still unresolved TIME after the sampling edge,
+    carried from each side's run nearest the flip, (offset, resolution delay), along TAU.
+
+    Those runs start out of the small-signal region, where the delay grows more slowly
+    with a shrinking offset than it does near the flip, so TAU should be the largest
+    time constant known for the latch.
+    """
+    if not anchors:
+        raise MtbfError("no anchor run")
+    tau = _positive(tau, "tau")
+    if not np.isfinite(time):
+        raise MtbfError(f"time {time} is not finite")
+    total = 0.0
+    for offset, delay in anchors:
+        offset = _positive(offset, "anchor offset")
+        if not np.isfinite(delay):
+            raise MtbfError(f"anchor delay {delay} is not finite")
+        total += offset * np.exp(-(time - delay) / tau)
+    return float(total)
+
+
 def failure_log(window, resolution, issue_cycles, intervals):
     """Natural log of the probability per input cycle that `lead` is still unresolved
     where it is used.

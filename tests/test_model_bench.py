@@ -366,7 +366,8 @@ def fake_main(monkeypatch, tmp_path, capsys):
     def detector_figures(setup):
         figures = {"pd_offset_ck_ps": 0.4, "pd_offset_ps": 0.4, "pd_window_ps": 0.03125, "pd_tau_lead_ps": 3.0,
                    "pd_tau_lag_ps": 3.2, "pd_tau_ps": 3.2, "pd_runs": 17}
-        return figures, [(-100 * PS, 3.0 * PS), (-95 * PS, 3.2 * PS)]
+        return figures, [{"fit": (-100 * PS, 3.0 * PS), "anchor": (100 * FS, 40 * PS)},
+                         {"fit": (-95 * PS, 3.2 * PS), "anchor": (100 * FS, 42 * PS)}]
 
     def periodic_check(setup, code, period, two_d, expected):
         return {"decisions": np.full(10, expected), "errors": np.zeros(10), "agrees": 1}
@@ -382,6 +383,8 @@ def fake_main(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "periodic_check", periodic_check)
     monkeypatch.setattr(bench, "random_jitter", random_jitter)
     monkeypatch.setattr(bench.detector_runs, "latch_tau", lambda setup: (6.7 * PS, {"t2": gate, "t3": gate}))
+    flop = {"sides": {"lead": (4.7 * PS, 0.0), "lag": (4.8 * PS, 0.0)}, "clock_to_q": 31.7 * PS, "runs": 27}
+    monkeypatch.setattr(bench.flop_runs, "flop_tau", lambda setup: (4.8 * PS, flop))
     assert bench.main() == 0
     return capsys.readouterr().out.splitlines()
 
@@ -392,8 +395,19 @@ def test_main_prints_the_noise_and_mtbf_figures(monkeypatch, tmp_path, capsys):
     assert float(printed["random_jitter_line_thermal_ps"]) == pytest.approx(0.05, rel=1e-3)
     assert float(printed["pd_latch_tau_ps"]) == pytest.approx(6.7)
     assert float(printed["mtbf_tau_ps"]) == pytest.approx(6.7)
-    assert float(printed["mtbf_log10_years"]) > 10
-    assert float(printed["mtbf_flop_tau_limit_ps"]) > 6.7
+    assert float(printed["flop_tau_ps"]) == pytest.approx(4.8)
+    assert float(printed["flop_tau_lead_ps"]) == pytest.approx(4.7)
+
+    # Window from both anchors along the latch's 6.7 ps, the flop's own 4.8 ps after it.
+    detector_time = FAST / 2 - 45 * PS - 30 * PS
+    flop_time = 4 * FAST / 2 - 135 * PS - 30 * PS
+    window = 100 * FS * (np.exp(-(detector_time - 40 * PS) / (6.7 * PS)) + np.exp(-(detector_time - 42 * PS) / (6.7 * PS)))
+    step = 1.15 * PS
+    probability = window / (2 * 4 * step) * np.exp(-flop_time / (4.8 * PS))
+    years = FAST / probability / (365.25 * 24 * 3600)
+    assert float(printed["mtbf_window_fs"]) == pytest.approx(window / FS, rel=1e-4)
+    assert float(printed["mtbf_log10_years"]) == pytest.approx(np.log10(years), abs=1e-3)
+    assert float(printed["mtbf_flop_tau_limit_ps"]) > 4.8
 
 
 def test_worker_count_leaves_a_busy_machine_to_others():

@@ -111,3 +111,30 @@ def test_longest_tau_with_the_last_stage_alone():
     tau = mtbf.longest_tau(2 * FS, 1.5 * PS, 4, [], 400 * PS, FAST, 10)
     log_probability = mtbf.failure_log(2 * FS, 1.5 * PS, 4, [(400 * PS, tau)])
     assert mtbf.mtbf_log10_years(FAST, log_probability) == pytest.approx(10, abs=1e-9)
+
+
+def test_window_from_anchors_known_answer():
+    assert mtbf.window_from([(1e-13, 40e-12)], 5e-12, 40e-12) == pytest.approx(1e-13)
+    assert mtbf.window_from([(1e-13, 40e-12)], 5e-12, 45e-12) == pytest.approx(1e-13 / np.e)
+    both = mtbf.window_from([(1e-13, 40e-12), (3e-13, 35e-12)], 5e-12, 50e-12)
+    assert both == pytest.approx(1e-13 * np.exp(-2) + 3e-13 * np.exp(-3))
+
+
+def test_window_from_grows_with_tau_and_is_the_fit_window_on_its_own_line():
+    tau, intercept = 3e-12, -60e-12
+    offset = 1e-13
+    delay = intercept - tau * np.log(offset)
+    assert mtbf.window_from([(offset, delay)], tau, 80e-12) == pytest.approx(mtbf.window_at([(intercept, tau)], 80e-12))
+    assert mtbf.window_from([(offset, delay)], 2 * tau, 80e-12) > 1e3 * mtbf.window_from([(offset, delay)], tau, 80e-12)
+
+
+@pytest.mark.parametrize("anchors, tau, time", [
+    ([], 5e-12, 40e-12),
+    ([(0.0, 40e-12)], 5e-12, 40e-12),
+    ([(1e-13, float("nan"))], 5e-12, 40e-12),
+    ([(1e-13, 40e-12)], -5e-12, 40e-12),
+    ([(1e-13, 40e-12)], 5e-12, float("inf")),
+])
+def test_window_from_refuses_garbled_input(anchors, tau, time):
+    with pytest.raises(mtbf.MtbfError):
+        mtbf.window_from(anchors, tau, time)
