@@ -1,4 +1,3 @@
-import importlib.util
 import pathlib
 import resource
 import sys
@@ -7,20 +6,13 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from qdll import benches  # noqa: E402
 from qdll.measure import crossings, worst  # noqa: E402
 from qdll.spice import SimulationError, corner, read_wrdata, run  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def _bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-detector = _bench("detector")
+detector = benches.load("detector")
 
 # Yosys with the flow's asap7 liberty files and DONT_USE list (which drops the xp inverters)
 # maps lead_fall to the kit's only flop with an asynchronous reset, clocked through INVx1

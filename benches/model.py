@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import pathlib
 import resource
@@ -10,22 +9,15 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from qdll import codes, measure, model, mtbf, noise, spice  # noqa: E402
+from qdll import benches, codes, measure, model, mtbf, noise, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def _bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-line_bench = _bench("line")
-loop_bench = _bench("loop")
-detector_runs = _bench("detector")
-flop_runs = _bench("flop")
+line_bench = benches.load("line")
+loop_bench = benches.load("loop")
+detector_runs = benches.load("detector")
+flop_runs = benches.load("flop")
 
 FAST_PERIOD = 312.5e-12
 SLOW_PERIOD = 625e-12

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import pathlib
 import resource
@@ -8,13 +7,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from qdll import codes, measure, model, spice  # noqa: E402
+from qdll import benches, codes, measure, model, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-_spec = importlib.util.spec_from_file_location("line_bench", ROOT / "benches" / "line.py")
-line_bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(line_bench)
+line_bench = benches.load("line")
 
 PERIOD = 625e-12
 CLOCK_EDGE = 20e-12

@@ -73,6 +73,26 @@ that was made. Runs named here are schematic runs at the corner given.
   bistable. The time constant comes from an `.ac` analysis of the master pair held at its
   balance point, beside the transient fit.
 
+- **The detector's window was carried from its fits along too short a time constant.**
+  The fits take runs 50 to 400 fs off the flip and give 3.2 ps at TT, against 6.7 ps for
+  the latch from `.ac`, and the flop's delay read low in the same range (below). The MTBF
+  took the window at 81 ps from the fits' own slope. The window is now carried from each
+  side's nearest run along the larger of the two, which lowers the estimate.
+- **The controller's first flop was taken at the detector latch's time constant.** The
+  flop is measured now (`benches/flop.py`): the kit's DFFASRHQNx1 on an INVx1 from
+  ck_ctl, which is what synthesis with the kit's liberty gives for a negative-edge flop
+  with an asynchronous reset.
+- **The flop deck had no operating point at FF and -40 °C.** Its stacked nodes float
+  between off devices, and `.ic`, `.nodeset` and gmin settings did not help. Every flop
+  deck sets `rshunt=1e10`, under 0.1 nA a node.
+- **The flop's two held-state copies flip at different leads.** The held slave state
+  pushes back on the master through the open transmission gate, so the flip moves with
+  the previous output by 1.0 ps at TT and 1.85 ps at SS. Each copy's flip is searched
+  on its own.
+- **The flop's delay 50 to 400 fs off the flip read its time constant low** (3.9 and
+  3.3 ps at TT against a steady 4.8 to 4.9 ps from 0.2 to 30 fs). Its fit takes four
+  runs 1.5 to 30 fs off a 2 fs bracket and fails above 0.3 ps rms.
+
 ## Divider
 
 - **div4 divided by 3 at 1.6 GHz at FF, 125 °C, 0.665 V.** The slvt TSPC flops' dynamic
