@@ -107,8 +107,10 @@ Plan review
        700 ps to resolve and a loop delay of about 3 input cycles.
      - ``loop`` bench (±1 step limit cycle in WAKE); ``model`` bench row
        ``detector_mtbf`` (at least 10^10 years at every corner): the latch's time
-       constant from an ``.ac`` analysis at its balance point, the window from the
-       transient fit, and the MTBF of Digital Delay Lock Techniques, Sect. 6.4.1.
+       constant from an ``.ac`` analysis at its balance point, the window carried from
+       the detector runs nearest the flip along it, the controller's first flop (the
+       kit's DFFASRHQNx1) with its own time constant from a transient fit, and the MTBF
+       of Digital Delay Lock Techniques, Sect. 6.4.1.
 
 Second review
 -------------

@@ -57,7 +57,7 @@ Techniques, Sect. 6.4.1.
 | bench | what it runs | rows |
 |---|---|---|
 | `line` | line A with its loads in the core (`dummy` for line B, the feedback inverter and detector copies) and div4 on ck0, codes through kit buffers: coarse sweep and fine sweep around the 3.2 GHz code; a code walk at the controller's cadence over the boundaries next to the 1.6 and 3.2 GHz codes and the first and last boundary, both directions, from short decks at preset codes | range_low, range_high, glitch |
-| `model` | the line's delays, the detector's offset, window and time constant, and the delay 40 °C toward mid-range, fed to the model; ten transistor reference cycles at T < 2·D < 3T/2; the noise estimate and the detector latch's small-signal time constant | cold_lock, relock, random_jitter, periodic_detector, detector_mtbf |
+| `model` | the line's delays, the detector's offset, window and time constant, and the delay 40 °C toward mid-range, fed to the model; ten transistor reference cycles at T < 2·D < 3T/2; the noise estimate, the detector latch's small-signal time constant and the time constant of the controller's first flop (the kit's DFFASRHQNx1) | cold_lock, relock, random_jitter, periodic_detector, detector_mtbf |
 | `loop` | the transistor loop with the controller in d_cosim from 8 fine steps off, through WAKE into TRACK; a fixed-seed mismatch run of line pairs; the model on the same start | lock, dither, quarter_error, model_agreement |
 | `div4` | the divider driven by inbuf, four power-up states, 1.6 and 3.2 GHz | div4_ratio, div4_ratio_crossings |
 | `ripple` | inbuf, line A at the corner's 1.6 GHz code from the committed line tables, outbuf into 20 fF and line A's core loads with `dummy` for line B; one cycle each at vdd ± 7 mV, then 14 mV p-p at 100 MHz on vdd for 15 ns | supply_jitter |
