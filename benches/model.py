@@ -25,7 +25,6 @@ PERIODS = {"3g2": FAST_PERIOD, "1g6": SLOW_PERIOD}
 CLOCK_EDGE = 20e-12
 SOURCE_OHMS = 50
 WORKERS = 2  # beside the coarse and fine runs: the detector and periodic runs, the temperature and jitter runs
-SPARE_CORES = 1  # cores left to others when the workers run
 
 # STATIC SWEEPS
 HIGH_TIME = 60e-12  # every edge crosses the line on its own; 40 ps shrank to a runt at code 184 at SS with doubled wires
@@ -806,7 +805,7 @@ def worker_count(load, cores):
     """Runs beside the main one: WORKERS where the machine has the cores to spare,
     none where other benches keep it busy, since every run slows when more runs
     than cores share it. The figures do not depend on it."""
-    return WORKERS if load + 1 + WORKERS + SPARE_CORES <= cores else 0
+    return WORKERS if load + 1 + WORKERS <= cores else 0
 
 
 def main():

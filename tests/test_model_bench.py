@@ -412,8 +412,8 @@ def test_main_prints_the_noise_and_mtbf_figures(monkeypatch, tmp_path, capsys):
 
 def test_worker_count_leaves_a_busy_machine_to_others():
     assert bench.worker_count(0.0, 8) == bench.WORKERS
-    assert bench.worker_count(8 - 2 - bench.WORKERS, 8) == bench.WORKERS
-    assert bench.worker_count(8 - 2 - bench.WORKERS + 0.5, 8) == 0
+    assert bench.worker_count(8 - 1 - bench.WORKERS, 8) == bench.WORKERS
+    assert bench.worker_count(8 - 1 - bench.WORKERS + 0.5, 8) == 0
     assert bench.worker_count(12.0, 8) == 0
     assert bench.worker_count(0.0, 2) == 0
 
