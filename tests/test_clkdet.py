@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import pathlib
 import subprocess
@@ -7,13 +6,12 @@ import sys
 import numpy as np
 import pytest
 
+from qdll import benches
 from qdll.spice import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "clkdet_post.py"
-spec = importlib.util.spec_from_file_location("clkdet_post", BENCH)
-post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post)
+post = benches.load("clkdet_post")
 
 NS = 1e-9
 PS = 1e-12

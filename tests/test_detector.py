@@ -1,16 +1,12 @@
-import importlib.util
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
+from qdll import benches
 from qdll.spice import SimulationError
 
-BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "detector.py"
-spec = importlib.util.spec_from_file_location("detector_runs", BENCH)
-detector = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(detector)
+detector = benches.load("detector")
 
 PS = 1e-12
 FS = 1e-15

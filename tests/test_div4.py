@@ -1,15 +1,13 @@
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
+from qdll import benches
 from qdll.spice import SimulationError
 
 BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "div4_post.py"
-spec = importlib.util.spec_from_file_location("div4_post", BENCH)
-post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post)
+post = benches.load("div4_post")
 
 PS = 1e-12
 VDD = 0.7

@@ -1,16 +1,13 @@
-import importlib.util
 import pathlib
 import re
 
 import numpy as np
 import pytest
 
+from qdll import benches
 from qdll.spice import SimulationError
 
-BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "flop.py"
-spec = importlib.util.spec_from_file_location("flop_bench", BENCH)
-flop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(flop)
+flop = benches.load("flop")
 
 PS = 1e-12
 FS = 1e-15

@@ -1,13 +1,9 @@
-import importlib.util
-import pathlib
-
 import numpy as np
 import pytest
 
-BENCH = pathlib.Path(__file__).resolve().parents[1] / "benches/line.py"
-spec = importlib.util.spec_from_file_location("line_bench", BENCH)
-line = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(line)
+from qdll import benches
+
+line = benches.load("line")
 
 VDD = 0.7
 PS = 1e-12

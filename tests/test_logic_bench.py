@@ -1,20 +1,18 @@
-import importlib.util
 import pathlib
 import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic.py")
-logic = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(logic)
 
 sys.path.insert(0, str(ROOT / "tests/logic"))
 import catalogue  # noqa: E402
 import harness  # noqa: E402
 import plant  # noqa: E402
 
-from qdll import codes  # noqa: E402
+from qdll import benches, codes  # noqa: E402
+
+logic = benches.load("logic")
 
 
 # RESET BENCH

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import pathlib
 import re
@@ -9,12 +8,10 @@ import sys
 import numpy as np
 import pytest
 
-from qdll import codes
+from qdll import benches, codes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
-loop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop)
+loop = benches.load("loop")
 
 VDD = 0.7
 EDGE = 10e-12

@@ -1,15 +1,9 @@
-import importlib.util
-import pathlib
-
 import numpy as np
 import pytest
 
-from qdll import model
+from qdll import benches, model
 
-BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
-spec = importlib.util.spec_from_file_location("model_bench", BENCH)
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = benches.load("model")
 
 PS = 1e-12
 FS = 1e-15

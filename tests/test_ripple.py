@@ -1,17 +1,14 @@
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
-from qdll import model
+from qdll import benches, model
 from qdll.spice import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-spec = importlib.util.spec_from_file_location("ripple_bench", ROOT / "benches" / "ripple.py")
-ripple = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ripple)
+ripple = benches.load("ripple")
 
 VDD = 0.7
 PS = 1e-12
