@@ -1,5 +1,4 @@
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -8,7 +7,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from qdll import benches  # noqa: E402
 from qdll.measure import crossings, worst  # noqa: E402
-from qdll.spice import SimulationError, corner, read_wrdata, run  # noqa: E402
+from qdll.spice import SimulationError, read_wrdata, run  # noqa: E402
 
 
 
@@ -273,29 +272,15 @@ def flop_tau(setup):
     return tau, details
 
 
-def main():
-    setup = corner()
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    tau, details = flop_tau(setup)
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = {"flop_tau_ps": tau * 1e12}
+def figures(tau, details):
+    """Printed figures of a flop_tau() result."""
+    found = {"flop_tau_ps": tau * 1e12}
     for side in ("lead", "lag"):
-        figures[f"flop_tau_{side}_ps"] = details["sides"][side][0] * 1e12
-        figures[f"flop_flip_{side}_ps"] = details["sides"][side][2] * 1e12
-        figures[f"flop_fit_rms_{side}_ps"] = details["sides"][side][3] * 1e12
-        figures[f"flop_flip_pin_lead_{side}_ps"] = details["pin_leads"][side] * 1e12
-    figures["flop_clock_to_q_ps"] = details["clock_to_q"] * 1e12
-    figures["flop_clock_edge_ps"] = details["clock_edge"] * 1e12
-    figures["flop_runs"] = details["runs"]
-    figures["cpu_seconds"] = (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimulationError as error:
-        print(f"flop bench: {error}", file=sys.stderr)
-        sys.exit(1)
+        found[f"flop_tau_{side}_ps"] = details["sides"][side][0] * 1e12
+        found[f"flop_flip_{side}_ps"] = details["sides"][side][2] * 1e12
+        found[f"flop_fit_rms_{side}_ps"] = details["sides"][side][3] * 1e12
+        found[f"flop_flip_pin_lead_{side}_ps"] = details["pin_leads"][side] * 1e12
+    found["flop_clock_to_q_ps"] = details["clock_to_q"] * 1e12
+    found["flop_clock_edge_ps"] = details["clock_edge"] * 1e12
+    found["flop_runs"] = details["runs"]
+    return found

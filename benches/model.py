@@ -993,11 +993,7 @@ def main():
     figures["pd_latch_tau_ps"] = latch_tau * 1e12
     figures["pd_latch_gain"] = latch_gates["t2"][0]
     figures["pd_latch_node_ff"] = latch_gates["t2"][2] * 1e15
-    figures["flop_tau_ps"] = flop_tau * 1e12
-    for side, fit in flop_fit["sides"].items():
-        figures[f"flop_tau_{side}_ps"] = fit[0] * 1e12
-    figures["flop_clock_to_q_ps"] = flop_fit["clock_to_q"] * 1e12
-    figures["flop_runs"] = flop_fit["runs"]
+    figures.update(flop_runs.figures(flop_tau, flop_fit))
     lock = line.lock_code(FAST_PERIOD, detector.offset)
     if lock is None:
         notes.append("mtbf: the line does not reach a quarter period at 3.2 GHz, so the step there is unknown")

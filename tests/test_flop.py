@@ -295,3 +295,14 @@ def test_deck_moves_the_data_edge_ahead_of_the_clock_by_the_lead():
         text = flop.deck(SETUP, lead, "flop00")
         assert source_edge(text, "Vck") == pytest.approx(flop.CLOCK_FALL)
         assert source_edge(text, "Vck") - source_edge(text, "Vlead") == pytest.approx(lead)
+
+
+def test_figures_print_each_side_in_picoseconds():
+    details = {"sides": {"lead": (4.7 * PS, 60 * PS, -4.0 * PS, 0.1 * PS), "lag": (4.8 * PS, 55 * PS, -3.0 * PS, 0.2 * PS)},
+               "pin_leads": {"lead": 4.7 * PS, "lag": 3.7 * PS}, "clock_to_q": 31.7 * PS, "clock_edge": 17.2 * PS, "runs": 27}
+    found = flop.figures(4.8 * PS, details)
+    assert found["flop_tau_ps"] == pytest.approx(4.8)
+    assert found["flop_tau_lead_ps"] == pytest.approx(4.7) and found["flop_tau_lag_ps"] == pytest.approx(4.8)
+    assert found["flop_flip_lag_ps"] == pytest.approx(-3.0) and found["flop_fit_rms_lag_ps"] == pytest.approx(0.2)
+    assert found["flop_flip_pin_lead_lead_ps"] == pytest.approx(4.7)
+    assert found["flop_clock_to_q_ps"] == pytest.approx(31.7) and found["flop_runs"] == 27

@@ -377,7 +377,8 @@ def fake_main(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "periodic_check", periodic_check)
     monkeypatch.setattr(bench, "random_jitter", random_jitter)
     monkeypatch.setattr(bench.detector_runs, "latch_tau", lambda setup: (6.7 * PS, {"t2": gate, "t3": gate}))
-    flop = {"sides": {"lead": (4.7 * PS, 0.0), "lag": (4.8 * PS, 0.0)}, "clock_to_q": 31.7 * PS, "runs": 27}
+    flop = {"sides": {"lead": (4.7 * PS, 60 * PS, -4.0 * PS, 0.1 * PS), "lag": (4.8 * PS, 55 * PS, -3.0 * PS, 0.1 * PS)},
+            "pin_leads": {"lead": 4.7 * PS, "lag": 3.7 * PS}, "clock_to_q": 31.7 * PS, "clock_edge": 17.2 * PS, "runs": 27}
     monkeypatch.setattr(bench.flop_runs, "flop_tau", lambda setup: (4.8 * PS, flop))
     assert bench.main() == 0
     return capsys.readouterr().out.splitlines()
