@@ -63,7 +63,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # signoff starts the runs in the order of the rows, so the third loop corner comes ninth,
 # behind the line and ripple runs. Nine at once start it with the others, since it is the
-# longest run and the ripple runs end within minutes.
+# longest run and the ripple runs end within minutes. The other command benches lower their
+# own priority, so that the three loop runs keep their cores.
 RUN_JOBS ?= 9
 
 test: all

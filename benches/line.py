@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from qdll import codes, measure  # noqa: E402
 from qdll.measure import edge_delays, edge_times, worst  # noqa: E402
-from qdll.spice import SimulationError, corner, cpu_seconds, read_wrdata, run  # noqa: E402
+from qdll.spice import SimulationError, corner, cpu_seconds, lower_priority, read_wrdata, run  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FAST_PERIOD = 312.5e-12
@@ -565,6 +565,7 @@ def walk(setup, boundaries, tolerance):
 
 
 def main():
+    lower_priority()
     setup = corner()
     if len(sys.argv) > 1 and sys.argv[1] == "probe":
         sweep = [0, 1, 4, 7, 8, 16, 24, 176, 184]

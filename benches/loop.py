@@ -460,6 +460,7 @@ def start_mismatch(corner, code, settle):
 
 
 def mismatch_child(corner, code, settle, sender):
+    spice.lower_priority()
     try:
         outcome = ("results", mismatch_run(corner, code, settle))
     except Exception as error:  # raised again in the parent

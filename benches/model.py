@@ -809,6 +809,7 @@ def worker_count(load, cores):
 
 
 def main():
+    spice.lower_priority()
     setup = spice.corner()
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {}

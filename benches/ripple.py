@@ -261,6 +261,7 @@ def figures(path, vdd, run_plan=None, ripple_pp=RIPPLE_PP, ripple_freq=RIPPLE_FR
 # MAIN
 
 def main():
+    spice.lower_priority()
     setup = spice.corner()
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     process = os.environ.get("SIGNOFF_PROCESS") or setup["name"]

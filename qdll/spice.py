@@ -38,6 +38,19 @@ def osdi_path():
     return path
 
 
+LOWER_PRIORITY = 10  # nice increment of the benches that yield to the loop run
+
+
+def lower_priority():
+    """Let this process and the ngspice runs it starts yield the processor.
+
+    CI starts nine runs at once on eight cores, and the loop bench's transistor loop, the
+    longest of them, then took two thirds of a core. Every other command bench, and the
+    loop bench's own mismatch run, call this first, so that the loop runs keep their cores.
+    """
+    return os.nice(LOWER_PRIORITY)
+
+
 def run(deck, folder, name):
     """Write DECK as FOLDER/NAME.sp, run ngspice on one thread there, and return the log text.
 

@@ -1,4 +1,7 @@
+import os
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -155,3 +158,11 @@ def test_run_without_kit(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError, match="no BSIM-CMG model"):
         spice.run(small_deck("V1 a 0 0.7\nR1 a 0 1k"), tmp_path / "run", "good")
     assert not (tmp_path / "run" / "good.log").exists()
+
+
+def test_lower_priority_raises_the_nice_value_of_its_own_process():
+    code = ("import os; from qdll import spice; before = os.nice(0); spice.lower_priority(); "
+            "print(os.nice(0) - before)")
+    found = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True,
+                           cwd=pathlib.Path(__file__).resolve().parent.parent)
+    assert int(found.stdout) == min(spice.LOWER_PRIORITY, 19 - os.nice(0))

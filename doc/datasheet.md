@@ -172,21 +172,20 @@ and the first and last boundary (row `glitch`). `make line-walk` walks all 23 bo
 at TT, SS and FF with the same short decks: from code b − 1 up across b, on to b + 1 so
 that the idle chain moves, and back down across b to b − 1, one code change per ck_ctl
 cycle at 3.2 GHz, with both chains moving. A late, early, missing, extra or runt edge
-counts as a glitch.
+counts as a glitch. An edge may land anywhere between the delays of the codes it can
+see while it crosses the line, widened by the tolerance (the largest fine step of the
+corner's fine sweep).
 
-The sweep was started on commit 08199f2 (FF and SS before a walk deck's operating-point
-fallback was added, TT after it) and stopped unfinished, to leave the machine to CI. What
-ran, all from the schematic, with no glitch of any kind:
+The sweep ran on commit 0847694 (`build/signoff/qdll-walk.sim.line`), from the
+schematic at 0.15 fF, and every boundary passed at every corner:
 
-| corner | boundaries walked | glitches | run |
-|---|---|---|---|
-| ss | 8, 16, 24, 32, 40, 48, 56 | 0 | `build/signoff/walk-full-ss` |
-| tt | 8, 16 | 0 | `build/signoff/walk-full-tt` |
-| ff | 8, 16, 24 | 0 | `build/signoff/walk-full-ff`, first run |
+| corner | boundaries walked | glitches | largest deviation from the code in force | tolerance | walk CPU |
+|---|---|---|---|---|---|
+| tt | 8 to 184, all 23 | 0 | −1.33 ps at boundary 56 | 1.37 ps | 129 min |
+| ss | 8 to 184, all 23 | 0 | −1.97 ps at boundary 40 | 1.91 ps | 122 min |
+| ff | 8 to 184, all 23 | 0 | −0.99 ps at boundary 56 | 1.03 ps | 128 min |
 
-The first FF run then stopped at boundary 32, whose deck found no operating point under
-KLU. A walk deck that misses its operating point is now repeated with the default
-solver, and the TT run took that path for its table deck. The other 13 to 21 boundaries
-of each corner have not been walked, and the sweep stays open in `signoff/pending`
-(`line_walk_full`).
-
+The deviation is taken from the delay of the code in force, so an edge that crosses the
+line during a change can stand further from it than the tolerance while it stays inside
+its window. The walk CPU is the boundary decks and the static table of the 68 walked
+codes, on a machine that ran other sweeps beside it.
