@@ -212,8 +212,10 @@ Review of the revised plan
      - serious
      - CI runs short decks from preset codes under KLU; the walk through every
        boundary is the target ``make line-walk``.
-     - ``line`` bench walk CPU time a corner (``walk_cpu_s``, 17.5 to 18.8 CPU minutes
-       in the runs that built it); ``make line-walk``.
+     - ``line`` bench walk a corner in CI (``walk_cpu_s``, ngspice's wall-clock run time,
+       27 to 30 minutes at a load of 9 to 12 in the CI run of commit d7d7ce1);
+       ``make line-walk``, all 23 boundaries at TT, SS and FF with no glitch (commit
+       0847694).
    * - 14
      - With 16 WAKE corrections, a drift of 16 steps over two boundaries takes 136
        input cycles to ``lock``.

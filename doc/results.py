@@ -18,7 +18,8 @@ BENCH_FIGURES = {
              "limit_cycle_span_steps", "start_offset_steps", "cpu_seconds"],
     "model": ["detector_offset_ps", "pd_window_ps", "pd_tau_ps", "cold_lock_cycles_1g6", "cold_lock_cycles_3g2",
               "relock_cycles_1g6", "relock_cycles_3g2", "relock_drift_steps_1g6", "relock_drift_steps_3g2",
-              "limit_cycle_span_ps_3g2", "periodic_code", "periodic_sign_agrees", "cpu_seconds"],
+              "limit_cycle_span_ps_3g2", "periodic_code", "periodic_sign_agrees", "pd_latch_tau_ps", "flop_tau_ps",
+              "mtbf_window_fs", "random_jitter_ps", "cpu_seconds"],
 }
 
 

@@ -111,8 +111,10 @@ def read_wrdata(path, stop=None):
 
 
 def cpu_seconds(log_text):
-    """CPU time that ngspice reports in its log (rusage), or None where it is missing."""
-    # analysis time is CPU time, elapsed time is wall time and only a fallback
+    """Run time that ngspice reports in its log, or None where it is missing.
+
+    Both of ngspice's figures are wall-clock times, so this equals the CPU time only on an
+    idle core, and grows with the load of the machine."""
     number = r"\D*?([0-9.]+(?:[eE][-+]?[0-9]+)?)"
     found = (re.findall(r"(?i)total analysis time" + number, log_text)
              or re.findall(r"(?i)total elapsed time" + number, log_text))

@@ -85,12 +85,16 @@ Run the tests (unit tests, then `signoff run` on each configuration in `signoff/
 make test
 ```
 
-`.ci/run` installs what these need, builds everything and runs `make test`. The last whole run, on a clean clone of commit 87ab20d, took 67 minutes on
-8 cores against a budget of 60: signoff runs nine benches at a time and the loop and model
-benches each start a second ngspice process, so the three loop runs shared the cores for
-their first half. In that run the loop bench took 48 to 54 CPU minutes a corner (its loop
-run 32 to 36), the line bench about 50 (the glitch walk 20 to 21.5), the model bench 18 to
-21 and the ripple bench about 8, and the fault runs added 9 minutes.
+`.ci/run` installs what these need, builds everything and runs `make test`. signoff runs
+nine benches at a time, and every command bench but the loop's lowers its priority, so
+that the three loop runs, the longest, keep their cores. The last whole run, on a clean
+clone of commit d7d7ce1, took 59 minutes on 8 cores and failed: the `model` bench at FF,
+running its runs one after another at the lower priority, passed its 30-minute time-out,
+so no `model` row had a figure and the fault `line_stage_tap` could not be judged. Its
+time-out is 60 minutes since, and that has not been through CI. In that run the loop
+bench took 48 to 54 CPU minutes a corner (its loop run 33 to 37), the model bench about
+18 (TT, SS), and the ripple bench about 8, and the fault runs added 6.5 minutes. The
+results below are those of the last run that passed, on commit 87ab20d.
 `make line-walk` walks all 23 coarse boundaries at TT, SS and FF (about two hours a
 corner), and `make -j2 wire2` runs every bench with a row at doubled wire loads (0.30 fF
 on every local net, `sweeps/wire2.toml`); both are kept out of CI, and their records are

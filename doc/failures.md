@@ -238,14 +238,23 @@ that was made. Runs named here are schematic runs at the corner given.
   before it applies `nice`, so three niced sweeps took as much as the whole CI run. CI
   was restarted with nothing else running, and sweeps stay off the machine while CI runs.
 - **CI took 67 minutes against its 60.** Up to fifteen ngspice processes shared the 8
-  cores, and the large decks then took 1.5 to 2.6 times the CPU time they take with eight
-  to ten (the model bench's coarse run 247 s against 96 s, the ripple run 666 to 727 s
-  against 444 to 475 s). The line bench also simulated a whole line B behind line A in
-  its sweeps. The sweeps now take the walk's deck, with `dummy` and the feedback copies
-  on ck90 as in the core: 303 s and 183 s of CPU for the coarse and fine runs at TT
-  against 1131 s and 667 s in that CI, with every delay 0.15 ps longer. The model bench
-  runs its detector and its temperature and jitter runs beside the line runs only where
-  the load average leaves cores free, so in CI's first half it runs one process, not three.
+  cores, so the three loop runs, the longest, got about two thirds of a core each. The
+  line bench also simulated a whole line B behind line A in its sweeps. The sweeps now
+  take the walk's deck, with `dummy` and the feedback copies on ck90 as in the core, and
+  every delay is 0.15 ps longer. The model bench runs its detector and its temperature
+  and jitter runs beside the line runs only where the load average leaves cores free,
+  and every command bench but the loop's, and the loop's mismatch run, lower their
+  priority, so that the loop runs keep their cores.
+- **The model bench at FF ran past its 30-minute time-out in CI** (commit d7d7ce1). With
+  the loop runs holding their cores, the model bench ran its runs one after another at a
+  lower priority, and at FF it was in its last runs when signoff stopped it. Every model
+  row then had no figure, and the fault `line_stage_tap` could not show its row failing
+  on the fault alone. Its time-out is 60 minutes, like the loop and line benches'.
+- **The run times that the line and model benches print as CPU time are wall-clock
+  times.** They are ngspice's "Total analysis time", which matches the CPU time on an
+  idle core and grows with the load: 303 s for the line's coarse run at TT on a machine
+  at a load of 8, 586 s in CI at a load of 12. The `cpu_seconds` of the loop, model and
+  ripple benches come from `getrusage` and are CPU time.
 - **Larger steps for the clkdet and div4 decks stopped on "timestep too small" at ck_in.**
   2 ps steps cut their CPU time to 40% and 70% with figures within 0.3% at TT, but ended
   early in 2 of clkdet's 15 runs and 1 of div4's. Both stay at 1 ps.
