@@ -1,0 +1,205 @@
+import json
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from qdll import spice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow/run.sh"
+CORNERS = ("slow", "fast")
+RESULTS = "orfs/results/asap7/qdll_ctrl/base"
+REPORTS = "orfs/reports/asap7/qdll_ctrl/base"
+LOGS = "orfs/logs/asap7/qdll_ctrl/base"
+ELECTRICAL = ("max slew", "max capacitance", "max fanout")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FlowError(f"no report {path}")
+    return path.read_text(errors="replace")
+
+
+def only(pattern, text, what):
+    """The one match of PATTERN in TEXT; none or several is a garbled report."""
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"{what}: {len(found)} matching lines, 1 expected")
+    return found[0]
+
+
+# SIGN-OFF TIMING
+
+def timing_figures(text):
+    """Worst setup and hold slack in ps, the electrical violation counts and the worst slack
+    from lead_fall of one corner's OpenSTA log (flow/sta.tcl)."""
+    if not re.search(r"^\s*time 1ps\s*$", text, re.MULTILINE):
+        raise FlowError("the timing log does not report its time unit as 1ps")
+    figures = {
+        "setup_ps": float(only(rf"^worst slack max ({NUMBER})\s*$", text, "worst setup slack")),
+        "hold_ps": float(only(rf"^worst slack min ({NUMBER})\s*$", text, "worst hold slack")),
+    }
+    for check in ELECTRICAL:
+        figures[check] = int(only(rf"^{check} violation count (\d+)\s*$", text, f"{check} violations"))
+    figures["lead_fall_ps"] = float(only(rf"^lead_fall worst slack ({NUMBER})\s*$", text, "slack from lead_fall"))
+    return figures
+
+
+def worst_slack(figures):
+    return min(figures["setup_ps"], figures["hold_ps"])
+
+
+# ROUTED LAYOUT
+
+def drc_count(text):
+    """Violations in the detailed router's DRC report. Each starts on a 'violation type:'
+    line and goes on in indented lines, and an empty report is a clean route."""
+    count = 0
+    for line in text.splitlines():
+        if line.startswith("violation type:"):
+            count += 1
+        elif line.strip() and not (line[0].isspace() and count):
+            raise FlowError(f"unread line in the DRC report: {line.strip()[:80]}")
+    return count
+
+
+def layout_figures(text):
+    """Antenna net violations and unrouted nets from flow/layout.tcl's log."""
+    antenna = int(only(r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$", text, "antenna check"))
+    unrouted = int(only(r"^unrouted net count (\d+)\s*$", text, "unrouted nets"))
+    listed = len(re.findall(r"^unrouted net (?!count )\S+\s*$", text, re.MULTILINE))
+    if listed != unrouted:
+        raise FlowError(f"the layout log counts {unrouted} unrouted nets and lists {listed}")
+    return {"antenna": antenna, "unrouted": unrouted}
+
+
+# FLOW'S OWN REPORTS
+
+def flow_power(text):
+    """Total power in W at each corner from the power section of the flow's final report."""
+    start = text.find("finish report_power")
+    if start < 0:
+        raise FlowError("the final report has no power section")
+    section = text[start:]
+    power = {}
+    for corner in CORNERS:
+        block = re.search(rf"^Corner: {corner}\s*$(.*?)(?=^Corner: |^====|\Z)", section, re.MULTILINE | re.DOTALL)
+        if not block:
+            raise FlowError(f"the power section has no corner {corner}")
+        if "(Watts)" not in block.group(1):
+            raise FlowError(f"the power of corner {corner} is not in watts")
+        total = only(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+({NUMBER})\s+100\.0%\s*$", block.group(1),
+                     f"total power at {corner}")
+        power[corner] = float(total)
+    return power
+
+
+def design_figures(text):
+    """Cell count and areas in um2 from the flow's final metrics (JSON)."""
+    keys = {"cells": "finish__design__instance__count__stdcell",
+            "area_um2": "finish__design__instance__area__stdcell",
+            "die_area_um2": "finish__design__die__area"}
+    repeated = set()
+
+    def pairs(items):
+        found = {}
+        for key, value in items:
+            if key in found:
+                repeated.add(key)
+            found[key] = value
+        return found
+
+    try:
+        metrics = json.loads(text, object_pairs_hook=pairs)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"unreadable metrics: {error}") from None
+    figures = {}
+    for name, key in keys.items():
+        value = metrics.get(key) if isinstance(metrics, dict) else None
+        if key in repeated or isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise FlowError(f"the metrics hold no single number {key}")
+        figures[name] = value
+    return figures
+
+
+# FIGURES
+
+def collect(folder):
+    folder = pathlib.Path(folder)
+    for product in ("6_final.odb", "6_final.gds", "6_final.spef"):
+        if not (folder / RESULTS / product).is_file():
+            raise FlowError(f"the flow wrote no {product}")
+    timing = {corner: timing_figures(read(folder / f"sta_{corner}.log")) for corner in CORNERS}
+    layout = layout_figures(read(folder / "layout.log"))
+    figures = {"routing_drc": drc_count(read(folder / REPORTS / "5_route_drc.rpt")),
+               "antenna_nets": layout["antenna"],
+               "unrouted_nets": layout["unrouted"]}
+    for check in ELECTRICAL:
+        figures[check.replace(" ", "_") + "_violations"] = sum(timing[corner][check] for corner in CORNERS)
+    figures = {"violations": sum(figures.values()), **figures}
+    for corner in CORNERS:
+        figures[f"slack_{corner}_ps"] = worst_slack(timing[corner])
+        figures[f"setup_slack_{corner}_ps"] = timing[corner]["setup_ps"]
+        figures[f"hold_slack_{corner}_ps"] = timing[corner]["hold_ps"]
+        figures[f"lead_fall_slack_{corner}_ps"] = timing[corner]["lead_fall_ps"]
+    figures.update(design_figures(read(folder / LOGS / "6_report.json")))
+    power = flow_power(read(folder / REPORTS / "6_finish.rpt"))
+    figures["flow_power_uw"] = max(power.values()) * 1e6
+    for corner in CORNERS:
+        figures[f"flow_power_{corner}_uw"] = power[corner] * 1e6
+    return figures
+
+
+def cpu_minutes():
+    """User and system time of this process and of every child it waited for."""
+    spent = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in spent) / 60
+
+
+def run_flow(folder):
+    log = pathlib.Path(folder) / "run.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["bash", str(FLOW), str(folder)], stdout=output, stderr=subprocess.STDOUT, cwd=ROOT)
+    if done.returncode:
+        flow_log = pathlib.Path(folder) / "flow.log"
+        tail = flow_log.read_text(errors="replace").splitlines()[-5:] if flow_log.is_file() else []
+        raise FlowError(f"flow/run.sh exit {done.returncode} (see {log}): " + " | ".join(tail))
+
+
+def main():
+    spice.lower_priority()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("flow bench: not run by signoff: SIGNOFF_DIR unset", file=sys.stderr)
+        return 1
+    try:
+        run_flow(folder)
+        figures = collect(folder)
+    except FlowError as error:
+        print(f"flow bench: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_minutes"] = cpu_minutes()
+    print("flow bench: flow_power_uw is the stock flow's own estimate with its default activity at the SDC's "
+          "800 MHz, the larger of its slow and fast corners, not a simulated workload")
+    print("flow bench: slack and electrical figures are OpenSTA on 6_final.odb with its SPEF, one corner a "
+          "session, 5% derate")
+    print("flow bench: lead_fall_slack_slow_ps is the time the first lead flop has to resolve beyond its "
+          "clock-to-output and the decision flops' set-up, at the kit's slow corner")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+export PLATFORM = asap7
+export DESIGN_NAME = qdll_ctrl
+export DESIGN_NICKNAME = qdll_ctrl
+
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/qdll_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(DESIGN_DIR)/qdll_ctrl.sdc
+
+# CELLS
+# The decision logic behind lead_fall has half a controller cycle at the slow corner, which
+# the RVT cells missed by about 170 ps already at floorplan. The LVT flop leaks about a
+# sixth of the SLVT one.
+export ASAP7_USE_VT = LVT
+
+# The platform's adder map places FAx1 and HAxp5 cells (a size that its own don't-use list
+# keeps out elsewhere), and the decision path behind lead_fall came out 300 ps longer.
+export ADDER_MAP_FILE =
+
+# CORNERS
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 10
+
+# CLOCK TREE
+# The codes must leave within 244.5 ps of ck_ctl at the port, and the tree takes 110 ps of
+# that. The default root (BUFx8) gave 80 ps edges and left 9 ps of slack at the slow corner.
+export CTS_BUF_LIST = BUFx12f_ASAP7_75t_L BUFx16f_ASAP7_75t_L BUFx24_ASAP7_75t_L
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 1
+export PLACE_DENSITY = 0.55

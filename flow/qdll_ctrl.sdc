@@ -1,0 +1,79 @@
+current_design qdll_ctrl
+
+# Times in ps, loads in fF. Every delay below comes from a schematic run of another
+# bench's deck outside CI, not from a run of the flow bench, and no bench checks it yet. At 3.2 GHz the input cycle T is 312.5 ps, and
+# at 1.6 GHz every window below is wider, so the constraints hold the faster end.
+
+# CLOCK
+create_clock -name ck_ctl -period 1250 [get_ports ck_ctl]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVERS AND LOADS
+# Every input, ck_ctl included, comes through the kit's BUFx2, as in the div4 and detector
+# benches. The LVT view stands in for the RVT buffer there, because the flow loads LVT only.
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs]
+set_max_fanout 20 [current_design]
+
+# Each code drives one kit buffer (input 0.51 fF) and its route. Status and read-back go
+# to the host over a longer route.
+set codes [get_ports {sel_e[*] sel_o[*] wsel[*] en}]
+set host_outputs [get_ports {reg_rdata[*] lock lol oor oor_fast}]
+set_load 1.0 $codes
+set_load 2.0 $host_outputs
+
+# LEAD WINDOW
+# lead changes once an input cycle, d_lead after ck0 rises, and ck_ctl falls d_fall after
+# ck0 falls. The edge at the port samples the decision of the ck0 rise half an input cycle
+# before it, so lead is stable from -T/2 - d_fall + d_lead to T/2 - d_fall + d_lead.
+#   d_fall = 15.7 ps (FF) to 25.9 ps (SS), ck0 falling to ck_ctl falling, from the div4
+#            bench's deck at TT, SS and FF. The crossing runs record the rising edge
+#            (14 to 23 ps), which leads the falling one by 1.5 to 2.8 ps.
+#   d_lead = 19.8 ps (FF, lead rising) to 41.1 ps (SS, lead falling), ck0 rising to the
+#            lead buffer's output, from the detector deck of benches/detector.py with a
+#            25 ps data lead at TT, SS and FF. Slower resolutions near the flip are the
+#            MTBF row's.
+# -max counts from the falling edge before: 1250 - 156.25 - 15.7 + 41.1 = 1119.15.
+# -min counts from the sampling edge:       156.25 - 25.9 + 19.8 = 150.15.
+set_input_delay -clock ck_ctl -clock_fall -max 1120 [get_ports lead]
+set_input_delay -clock ck_ctl -clock_fall -min 150 [get_ports lead]
+
+# lead_fall reaches the rising-edge decision flops through the decision logic. That is a
+# half-cycle path, and it is timed as one, with no exception.
+
+# REGISTER PORT
+# The host launches on ck_ctl's rising edge after it leaves the IP, and its flops and wires
+# take half a controller cycle. Nothing it launches can arrive before that edge.
+set register_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
+set_input_delay -clock ck_ctl -max 625 $register_inputs
+set_input_delay -clock ck_ctl -min 0 $register_inputs
+set_output_delay -clock ck_ctl -max 625 $host_outputs
+set_output_delay -clock ck_ctl -min 0 $host_outputs
+
+# CODES
+# A code launched by ck_ctl rising (d_rise after ck0 falls) must be in line A before the
+# next falling ck0 edge enters it, one input cycle later. That edge is the one the detector
+# compares at the decision which the next falling-edge sample reads, so the loop delay
+# stays at about 3 input cycles. The rising edge between them may be in a line while the
+# code changes, as any edge in flight may, and then takes a delay between the two codes.
+#   T - d_rise - t_buffer = 312.5 - 23 - 45 = 244.5 ps from the port's edge to the pins,
+#   d_rise = 23 ps, ck0 falling to ck_ctl rising, the largest in the divider section of
+#   the crossing runs (div4 bench, every corner and crossing),
+#   t_buffer = 45 ps, the kit's BUFx2 at its slow corner for loads up to 2.88 fF (the lead
+#   buffer's figure in the model bench's MTBF).
+set line_codes [get_ports {sel_e[*] sel_o[*] wsel[*]}]
+set_output_delay -clock ck_ctl -max 1005.5 $line_codes
+set_output_delay -clock ck_ctl -min 0 $line_codes
+
+# en's buffer drives every entry gate of both lines, a larger load than the 2.88 fF above.
+# WAKE waits two flush cycles after en rises before any decision, and in STANDBY nothing
+# is read, so en gets half a controller cycle.
+set_output_delay -clock ck_ctl -max 625 [get_ports en]
+set_output_delay -clock ck_ctl -min 0 [get_ports en]
+
+# ASYNCHRONOUS INPUTS
+# rst_n clears the reset, standby and clock-loss synchronisers at once and is released
+# through reset_meta and reset_n, standby enters its two-flop synchroniser, and ck_alive
+# sets the clock-loss pair asynchronously and gates lock, which the host reads on its own
+# clock. None has a timing relation to ck_ctl.
+set_false_path -from [get_ports {rst_n standby ck_alive}]

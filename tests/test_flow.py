@@ -1,0 +1,143 @@
+import pathlib
+import shutil
+
+import pytest
+
+from qdll import benches
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+flow = benches.load("flow")
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# SIGN-OFF TIMING
+def test_setup_worse_than_hold():
+    figures = flow.timing_figures(case("flow_sta_setup_worse.log"))
+    assert figures == {"setup_ps": -12.5, "hold_ps": 3.2, "max slew": 1, "max capacitance": 0, "max fanout": 2,
+                       "lead_fall_ps": 15.55}
+    assert flow.worst_slack(figures) == -12.5
+
+
+def test_hold_worse_than_setup():
+    figures = flow.timing_figures(case("flow_sta_hold_worse.log"))
+    assert (figures["setup_ps"], figures["hold_ps"], figures["max capacitance"]) == (40.0, -7.25, 3)
+    assert flow.worst_slack(figures) == -7.25
+
+
+@pytest.mark.parametrize("name", ["flow_sta_ns.log", "flow_sta_no_hold.log", "flow_sta_doubled.log",
+                                  "flow_sta_crashed.log", "flow_sta_no_lead_fall.log", "flow_drc_three.rpt"])
+def test_timing_log_that_cannot_be_read_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.timing_figures(case(name))
+
+
+# ROUTED LAYOUT
+def test_clean_route_has_no_drc():
+    assert flow.drc_count(case("flow_drc_clean.rpt")) == 0
+
+
+def test_drc_violations_are_counted():
+    assert flow.drc_count(case("flow_drc_three.rpt")) == 3
+
+
+@pytest.mark.parametrize("name", ["flow_drc_garbled.rpt", "flow_layout.log"])
+def test_drc_report_with_unread_lines_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.drc_count(case(name))
+
+
+def test_antenna_and_unrouted_nets():
+    assert flow.layout_figures(case("flow_layout.log")) == {"antenna": 2, "unrouted": 2}
+
+
+@pytest.mark.parametrize("name", ["flow_layout_mismatch.log", "flow_layout_no_antenna.log", "flow_sta_setup_worse.log"])
+def test_layout_log_that_cannot_be_read_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.layout_figures(case(name))
+
+
+# FLOW'S OWN REPORTS
+def test_power_of_each_corner_when_fast_is_higher():
+    assert flow.flow_power(case("flow_finish_fast_higher.rpt")) == {"slow": 8.5e-4, "fast": 1.3e-3}
+
+
+def test_power_of_each_corner_when_slow_is_higher():
+    assert flow.flow_power(case("flow_finish_slow_higher.rpt")) == {"slow": 2.25e-3, "fast": 1.3e-3}
+
+
+@pytest.mark.parametrize("name", ["flow_finish_no_fast.rpt", "flow_finish_garbled.rpt", "flow_finish_milliwatts.rpt",
+                                  "flow_finish_no_power.rpt"])
+def test_power_report_that_cannot_be_read_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.flow_power(case(name))
+
+
+def test_cells_and_areas_from_metrics_with_repeated_power_keys():
+    assert flow.design_figures(case("flow_metrics.json")) == {"cells": 2049, "area_um2": 230.518,
+                                                              "die_area_um2": 503.015}
+
+
+@pytest.mark.parametrize("name", ["flow_metrics_repeated.json", "flow_metrics_missing.json", "flow_metrics_text.json",
+                                  "flow_metrics_truncated.json"])
+def test_metrics_that_cannot_be_read_fail(name):
+    with pytest.raises(flow.FlowError):
+        flow.design_figures(case(name))
+
+
+# WHOLE RUN FOLDER
+def run_folder(tmp_path, slow="flow_sta_setup_worse.log", fast="flow_sta_hold_worse.log",
+               power="flow_finish_slow_higher.rpt"):
+    results, reports, logs = (tmp_path / part for part in (flow.RESULTS, flow.REPORTS, flow.LOGS))
+    for folder in (results, reports, logs):
+        folder.mkdir(parents=True)
+    for product in ("6_final.odb", "6_final.gds", "6_final.spef"):
+        (results / product).write_text("")
+    shutil.copy(CASES / slow, tmp_path / "sta_slow.log")
+    shutil.copy(CASES / fast, tmp_path / "sta_fast.log")
+    shutil.copy(CASES / "flow_layout.log", tmp_path / "layout.log")
+    shutil.copy(CASES / "flow_drc_three.rpt", reports / "5_route_drc.rpt")
+    shutil.copy(CASES / power, reports / "6_finish.rpt")
+    shutil.copy(CASES / "flow_metrics.json", logs / "6_report.json")
+    return tmp_path
+
+
+def test_run_folder_figures(tmp_path):
+    figures = flow.collect(run_folder(tmp_path))
+    assert figures["violations"] == 3 + 2 + 2 + 1 + 3 + 2
+    assert (figures["routing_drc"], figures["antenna_nets"], figures["unrouted_nets"]) == (3, 2, 2)
+    assert (figures["max_slew_violations"], figures["max_capacitance_violations"],
+            figures["max_fanout_violations"]) == (1, 3, 2)
+    assert (figures["slack_slow_ps"], figures["slack_fast_ps"]) == (-12.5, -7.25)
+    assert figures["flow_power_uw"] == pytest.approx(2250)
+    assert figures["cells"] == 2049
+
+
+def test_corners_are_not_swapped(tmp_path):
+    figures = flow.collect(run_folder(tmp_path, slow="flow_sta_hold_worse.log", fast="flow_sta_setup_worse.log",
+                                      power="flow_finish_fast_higher.rpt"))
+    assert (figures["slack_slow_ps"], figures["slack_fast_ps"]) == (-7.25, -12.5)
+    assert (figures["setup_slack_slow_ps"], figures["hold_slack_fast_ps"]) == (40.0, 3.2)
+    assert (figures["lead_fall_slack_slow_ps"], figures["lead_fall_slack_fast_ps"]) == (297.85, 15.55)
+    assert figures["flow_power_uw"] == pytest.approx(1300)
+    assert figures["flow_power_slow_uw"] == pytest.approx(850)
+
+
+@pytest.mark.parametrize("missing", ["sta_fast.log", "layout.log", f"{flow.REPORTS}/5_route_drc.rpt",
+                                     f"{flow.RESULTS}/6_final.gds", f"{flow.LOGS}/6_report.json"])
+def test_run_folder_with_a_missing_report_fails(tmp_path, missing):
+    folder = run_folder(tmp_path)
+    (folder / missing).unlink()
+    with pytest.raises(flow.FlowError):
+        flow.collect(folder)
+
+
+def test_failed_flow_script_fails(tmp_path, monkeypatch):
+    script = tmp_path / "run.sh"
+    script.write_text("echo 'routing stopped' > \"$1/flow.log\"\nexit 2\n")
+    monkeypatch.setattr(flow, "FLOW", script)
+    with pytest.raises(flow.FlowError, match="exit 2"):
+        flow.run_flow(tmp_path)
