@@ -1,6 +1,8 @@
 import csv
 import pathlib
+import re
 import sys
+from time import monotonic
 
 import numpy as np
 
@@ -8,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from qdll import codes, measure  # noqa: E402
 from qdll.measure import edge_delays, edge_times, worst  # noqa: E402
-from qdll.spice import SimulationError, corner, cpu_seconds, lower_priority, read_wrdata, run  # noqa: E402
+from qdll.spice import SimulationError, corner, cpu_seconds, lower_priority, read_wrdata, run, spent  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FAST_PERIOD = 312.5e-12
@@ -33,12 +35,13 @@ FINE_BOUND = 1.05  # fine sweep bound over the measured delay at its top code
 WALK_RELTOL = "1e-4"
 WALK_STEP = "1p"
 WALK_MAX_STEP = "1p"
-WALK_TAIL = 3  # input cycles after the falling edge that takes the last change
+WALK_TAIL = 2  # input cycles after the falling edge that takes the last change
 WALK_END = 60e-12  # run time past the last output edge judged
 WALK_REACH = FAST_PERIOD / 8  # an edge further than this from its window counts as missing and extra
 RUNT_WIDTH = FAST_PERIOD / 4  # narrowest full-swing pulse that is not a runt
 SELECT_GUARD = 20e-12  # a select that moves this soon before an edge enters may still set its delay
 EDGE_BAND = 0.1  # hysteresis of select crossings, as a fraction of vdd
+SETTLE_CODE = 4  # slices on both chains, so every select level of the line has a node to copy
 
 
 # DECK
@@ -199,7 +202,6 @@ def static_delays(setup, sweep, bounds, name):
     for index, code in enumerate(sweep[1:], start=1):
         changes.append((rises[WARM_CYCLES + index] - CODE_LEAD, codes.setting(code)))
     time, (ck0, ck90), seconds = walk_simulate(setup, clock, stop, name, static=changes)
-    print(f"line bench: run {name} took {seconds} s of CPU")
     deadlines = [when for when, _ in changes[1:]] + [stop]
     try:
         rise, fall = sweep_delays(time, ck0, ck90, setup["vdd"], WARM_CYCLES, deadlines)
@@ -223,7 +225,7 @@ def write_table(path, rows):
 
 def characterize(setup):
     # COARSE CODES
-    rise, fall, _ = static_delays(setup, COARSE_CODES, coarse_bounds(COARSE_CODES), "coarse")
+    rise, fall, coarse_seconds = static_delays(setup, COARSE_CODES, coarse_bounds(COARSE_CODES), "coarse")
     rows = [("coarse", code, r, f) for code, r, f in zip(COARSE_CODES, rise, fall)]
     coarse_step = float(np.mean(np.diff(fall)))
     spare_low, spare_high = spare_steps(fall, QUARTER_FAST, QUARTER_SLOW)
@@ -234,7 +236,7 @@ def characterize(setup):
     first = int(np.clip(np.floor(coarse_position(fall, QUARTER_FAST)), 0, len(COARSE_CODES) - 3))
     fine_codes = list(range(first * codes.SLICES, (first + 2) * codes.SLICES + 1))
     bound = FINE_BOUND * max(rise[first + 2], fall[first + 2])
-    fine_rise, fine_fall, _ = static_delays(setup, fine_codes, [bound] * len(fine_codes), "fine")
+    fine_rise, fine_fall, fine_seconds = static_delays(setup, fine_codes, [bound] * len(fine_codes), "fine")
     rows += [("fine", code, r, f) for code, r, f in zip(fine_codes, fine_rise, fine_fall)]
     write_table(setup["dir"] / "line_delays.csv", rows)
 
@@ -259,7 +261,13 @@ def characterize(setup):
     print(f"rise_fall_skew_ps = {skew * 1e12:.3f}")
     return {"largest_fine_step": step_seconds,
             "codes": [codes.SLICES * float(np.clip(coarse_position(fall, target), 0, len(COARSE_CODES) - 1))
-                      for target in (QUARTER_FAST, QUARTER_SLOW)]}
+                      for target in (QUARTER_FAST, QUARTER_SLOW)],
+            "tables": {"fine": table_of(fine_codes, fine_rise, fine_fall), "coarse": table_of(COARSE_CODES, rise, fall)},
+            "cpu": {"coarse": coarse_seconds, "fine": fine_seconds}}
+
+
+def table_of(table_codes, rise, fall):
+    return {code: (float(r), float(f)) for code, r, f in zip(table_codes, rise, fall)}
 
 
 # WALK DECKS
@@ -287,12 +295,15 @@ def moving_ports(settings):
     return [port for port in first if any(current.bits()[port] != first[port] for current in settings)]
 
 
-def walk_deck(setup, clock, stop, name, static=None, flops=None):
+def walk_deck(setup, clock, stop, name, static=None, flops=None, settle=False):
     """Line A in the core's surroundings, with dummy in place of line B.
 
     STATIC holds (time, setting) changes driven straight into the select
     buffers. FLOPS holds (time, setting) changes at the D inputs of
-    flip-flops clocked by ck_ctl, as the controller's outputs are.
+    flip-flops clocked by ck_ctl, as the controller's outputs are. With
+    SETTLE the deck only solves its operating point and writes its node
+    voltages. Where setup holds "settled" node voltages, the operating point
+    starts from them.
     """
     vdd = setup["vdd"]
     changes = static if static is not None else flops
@@ -374,45 +385,166 @@ def walk_deck(setup, clock, stop, name, static=None, flops=None):
     seeds = {net: level for net, level in walk_seeds(changes[0][1]).items() if net not in ports or net in moving}
     seeds.update({f"{port}_src": first[port] for port in moving})
     seeds.update({f"held{level}": level for level in held})
-    items = list(seeds.items())
+    values = {net: "{vdd}" if level else "0" for net, level in seeds.items()}
+    if setup.get("settled"):
+        nets = list(setup["settled"]["voltages"]) + [f"held{level}" for level in held] + [f"xbheld{level}.an" for level in held]
+        values.update({net: f"{value:.6g}" for net, value in
+                       settled_values(setup["settled"], changes[0][1].bits(), nets, moving).items()})
+    items = list(values.items())
     lines.append("")
     for index in range(0, len(items), 8):
-        lines.append(".nodeset " + " ".join(f"v({net})={'{vdd}' if level else '0'}" for net, level in items[index:index + 8]))
+        lines.append(".nodeset " + " ".join(f"v({net})={value}" for net, value in items[index:index + 8]))
 
-    probes = ["ck0", "ck90"] + ([] if flops is None else ["ck_ctl_buffered"] + moving)
+    if settle:
+        analysis = ["op", "rusage all", f"wrnodev {name}.ic"]
+    else:
+        probes = ["ck0", "ck90"] + ([] if flops is None else ["ck_ctl_buffered"] + moving)
+        analysis = [f"tran {WALK_STEP} {stop:.6e} 0 {WALK_MAX_STEP}", "rusage all",
+                    f"wrdata {name}.dat " + " ".join(f"v({net})" for net in probes)]
     lines += [
         "",
         f".options method=trap reltol={WALK_RELTOL} klu",
         ".control",
         "* XSPICE devices would cut trtol to 1, so the default is kept and both kinds of deck integrate alike",
         "set xtrtol=7",
-        f"tran {WALK_STEP} {stop:.6e} 0 {WALK_MAX_STEP}",
-        "rusage all",
-        f"wrdata {name}.dat " + " ".join(f"v({net})" for net in probes),
+    ] + analysis + [
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+# SETTLED OPERATING POINT
+
+ENTRY_NET = re.compile(r"xa\.(x?)a([eo])(\d+)(\.\w+)?")
+SLICE_NET = re.compile(r"xa\.(?:xs([eo])(\d+)(\.\w+)|wselb(\d+))")
+PORT_NET = re.compile(r"(xb)?(sel_[eo]|wsel|held)(\d+)(\.an)?")
+
+
+def template_index(bits, kind, level):
+    """Index of a port of KIND (sel_e, sel_o or wsel) that BITS hold at LEVEL, or None."""
+    return next((int(port[len(kind):]) for port, bit in bits.items()
+                 if port.startswith(kind) and port[len(kind):].isdigit() and bit == level), None)
+
+
+def settled_values(settled, bits, nets, moving):
+    """Node voltages for the nets NETS of a deck whose line holds the select levels BITS.
+
+    SETTLED holds the node voltages of the settling run and the select levels
+    it held. A net of an entry gate, an interpolator slice or a select buffer
+    takes the value of its counterpart there whose select stands at the same
+    level; every other net of the line and its load rests at the same level
+    whatever the code. Nets driven by a source, and select nets that the deck
+    does not have (MOVING lists the selects on buffers of their own), are left out.
+    """
+    voltages, template = settled["voltages"], settled["bits"]
+    found = {}
+    for net in nets:
+        if net in ("vdd", "vss", "src") or net.endswith(("_src", "_next")):
+            continue
+        source = net
+        entry, slice_, port = ENTRY_NET.fullmatch(net), SLICE_NET.fullmatch(net), PORT_NET.fullmatch(net)
+        if entry:
+            x, chain, index, rest = entry.groups()
+            twin = template_index(template, f"sel_{chain}", bits[f"sel_{chain}{index}"])
+            source = None if twin is None else f"xa.{x}a{chain}{twin}{rest or ''}"
+        elif slice_:
+            chain, index, rest, inverted = slice_.groups()
+            twin = template_index(template, "wsel", bits[f"wsel{index if inverted is None else inverted}"])
+            source = None if twin is None else (f"xa.xs{chain}{twin}{rest}" if inverted is None else f"xa.wselb{twin}")
+        elif port:
+            buffer, kind, index, inside = port.groups()
+            if kind == "held":
+                level, kind = int(index), "sel_e"
+            elif f"{kind}{index}" in moving:
+                level = bits[f"{kind}{index}"]
+            else:
+                continue
+            twin = template_index(template, kind, level)
+            source = None if twin is None else f"{buffer or ''}{kind}{twin}{inside or ''}"
+        if source in voltages:
+            found[net] = voltages[source]
+    return found
+
+
+def read_settled(path):
+    """Node voltages that wrnodev wrote at the operating point."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no node voltages {path}")
+    text = path.read_text(errors="replace")
+    if not re.search(r"Recorded at simulation time:\s*0\b", text):
+        raise SimulationError(f"{path} was not written at the operating point")
+    voltages = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([^)]+)\) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", line.strip())
+        if not found:
+            raise SimulationError(f"{path}: unreadable line {line!r}")
+        voltages[found.group(1)] = float(found.group(2))
+    if not any(node.startswith("xa.") for node in voltages):
+        raise SimulationError(f"{path} holds no node of the line")
+    return voltages
+
+
+def settle(setup):
+    """Node voltages of the walk's deck at its operating point at SETTLE_CODE, and the run's CPU seconds.
+
+    Every select is on a buffer of its own here, so the later decks find a
+    counterpart for each of their nets. They start their operating point from
+    these voltages, which spares each of them the gmin stepping that the
+    seeded levels alone need.
+    """
+    sweep = [SETTLE_CODE] + COARSE_CODES
+    changes = [(1e-9 * n, codes.setting(code)) for n, code in enumerate(sweep)]
+    stop = 1e-9 * len(sweep)
+    deck = walk_deck(setup, [(0.0, 0.0), (stop, 0.0)], stop, "settle", static=changes, settle=True)
+    _, seconds = run_deck(setup, deck, "settle", None)
+    return {"voltages": read_settled(setup["dir"] / "settle.ic"), "bits": changes[0][1].bits()}, seconds
+
+
 def walk_simulate(setup, clock, stop, name, static=None, flops=None):
     deck = walk_deck(setup, clock, stop, name, static=static, flops=flops)
+    log, seconds = run_deck(setup, deck, name, stop)
+    time, signals = read_wrdata(setup["dir"] / f"{name}.dat", stop=stop)
+    return time, signals, seconds
 
+
+def operating_point_iterations(log):
+    """Newton iterations of the operating point, from the iteration counts in an ngspice log, or None."""
+    total = re.findall(r"Total iterations = (\d+)", log)
+    transient = re.findall(r"Transient iterations = (\d+)", log)
+    if not total:
+        return None
+    return int(total[-1]) - (int(transient[-1]) if transient else 0)
+
+
+def run_deck(setup, deck, name, stop):
+    """Log and CPU seconds of a walk deck that runs to STOP (None for an operating point alone),
+    a failed first try included."""
     # KLU misses the operating point of some walk decks (the whole walk's table at TT),
     # where the default solver finds it, so such a deck is repeated without KLU.
+    lost = 0.0
     try:
         log = run(deck, setup["dir"], name)
-    except SimulationError:
+    except SimulationError as error:
         written = setup["dir"] / f"{name}.log"
         if not written.is_file() or "operating point could not" not in written.read_text(errors="replace"):
             raise
-        print(f"line bench: run {name} found no operating point under KLU, repeated with the default solver")
+        lost = error.cpu_seconds or 0.0
+        print(f"line bench: run {name} found no operating point under KLU after {lost:.1f} CPU s, "
+              "repeated with the default solver")
         log = run(deck.replace(f"reltol={WALK_RELTOL} klu", f"reltol={WALK_RELTOL}"), setup["dir"], name)
     seconds = cpu_seconds(log)
     if seconds is None:
-        raise SimulationError(f"{name}: no CPU time in the log")
-    time, signals = read_wrdata(setup["dir"] / f"{name}.dat", stop=stop)
-    return time, signals, seconds
+        raise SimulationError(f"{name}: no CPU time for the run")
+    iterations = operating_point_iterations(log)
+    simulated = "operating point only" if stop is None else f"{stop * 1e9:.3f} ns simulated"
+    print(f"line bench: run {name}, {simulated}, operating point in "
+          f"{'unknown' if iterations is None else iterations} iterations, {seconds:.1f} CPU s and "
+          f"{log.wall_seconds:.1f} s wall")
+    return log, seconds + lost
 
 
 # WALK THROUGH THE BOUNDARIES
@@ -475,10 +607,31 @@ def select_windows(time, levels, settings, controller, vdd):
     return windows
 
 
-def walk_static(setup, walked):
-    """Rising and falling delay of every code the walk visits, from one static deck."""
-    rise, fall, seconds = static_delays(setup, walked, coarse_bounds(walked), "walk_table")
-    return dict(zip(walked, rise)), dict(zip(walked, fall)), seconds
+def walk_table(walked, tables):
+    """Source run, rising and falling delay of each walked code found in TABLES, which are tried in order,
+    and the walked codes that none of them holds."""
+    found, missing = {}, []
+    for code in walked:
+        source = next((name for name, table in tables.items() if code in table), None)
+        if source is None:
+            missing.append(code)
+        else:
+            found[code] = (source,) + tuple(tables[source][code])
+    return found, missing
+
+
+def walk_static(setup, walked, tables):
+    """Source run, rising and falling delay of every code the walk visits, and the CPU seconds spent on them.
+
+    Codes that the sweeps already hold come from them, since they ran on the same deck
+    and load; the rest take one static deck of their own.
+    """
+    found, missing = walk_table(walked, tables)
+    seconds = 0.0
+    if missing:
+        rise, fall, seconds = static_delays(setup, missing, coarse_bounds(missing), "walk_table")
+        found.update({code: ("walk_table", float(r), float(f)) for code, r, f in zip(missing, rise, fall)})
+    return {code: found[code] for code in walked}, seconds
 
 
 def walk_boundary(setup, boundary, table, tolerance):
@@ -531,21 +684,26 @@ def walk_boundary(setup, boundary, table, tolerance):
     print(f"line bench: boundary {boundary} ({'no chain moves' if chain is None else f'chain {chain.upper()} moves'}), "
           f"codes {' '.join(map(str, forced))}, {len(expected)} edges judged, late {counts['late']}, "
           f"early {counts['early']}, missing {counts['missing']}, extra {counts['extra']}, runts {counts['runt']}, "
-          f"largest deviation {deviation * 1e12:.3f} ps, {seconds} s of CPU")
+          f"largest deviation {deviation * 1e12:.3f} ps")
     return counts, deviation, seconds
 
 
-def walk(setup, boundaries, tolerance):
-    """Glitches and the largest per-edge deviation while the codes cross BOUNDARIES at 3.2 GHz."""
+def walk(setup, boundaries, tolerance, tables):
+    """Glitches and the largest per-edge deviation while the codes cross BOUNDARIES at 3.2 GHz,
+    and the CPU seconds of the walk's static table and of its decks."""
     walked = sorted({code for boundary in boundaries for code in codes.boundary_codes(boundary)})
-    rise, fall, seconds = walk_static(setup, walked)
-    table = {"rise": rise, "fall": fall}
-    write_table(setup["dir"] / "walk_delays.csv", [("walk", code, rise[code], fall[code]) for code in walked])
+    found, table_seconds = walk_static(setup, walked, tables)
+    table = {"rise": {code: found[code][1] for code in walked}, "fall": {code: found[code][2] for code in walked}}
+    write_table(setup["dir"] / "walk_delays.csv", [found[code][:1] + (code,) + found[code][1:] for code in walked])
+    sources = {}
+    for code in walked:
+        sources.setdefault(found[code][0], []).append(code)
     total = {"late": 0, "early": 0, "missing": 0, "extra": 0, "runt": 0, "total": 0}
     deviations = {}
+    deck_seconds = 0.0
     for boundary in boundaries:
-        counts, deviation, spent = walk_boundary(setup, boundary, table, tolerance)
-        seconds += spent
+        counts, deviation, seconds = walk_boundary(setup, boundary, table, tolerance)
+        deck_seconds += seconds
         for kind in total:
             total[kind] += counts[kind]
         if np.isfinite(deviation):
@@ -553,20 +711,36 @@ def walk(setup, boundaries, tolerance):
     worst_boundary, deviation = worst(deviations, "abs")
 
     print(f"line bench: walk_boundaries = {', '.join(map(str, boundaries))}")
-    print(f"line bench: static table of codes {', '.join(map(str, walked))} with the walk's load in walk_delays.csv, "
-          f"largest deviation at boundary {worst_boundary}")
+    print("line bench: static table of the walked codes with the walk's load in walk_delays.csv, "
+          + "; ".join(f"codes {', '.join(map(str, taken))} from run {name}" for name, taken in sources.items())
+          + f", largest deviation at boundary {worst_boundary}")
     print(f"glitches = {total['total']}")
     for kind in ("late", "early", "missing", "extra", "runt"):
         print(f"glitches_{kind} = {total[kind]}")
     print(f"walk_boundary_count = {len(boundaries)}")
     print(f"walk_deviation_ps = {deviation * 1e12:.3f}")
     print(f"walk_tolerance_ps = {tolerance * 1e12:.3f}")
-    print(f"walk_cpu_s = {seconds:.1f}")
+    return {"walk_table": table_seconds, "walk_decks": deck_seconds}
+
+
+def cpu_report(parts, total, runs, wall):
+    """Lines that give the CPU seconds of each part of the bench, the walk's, and the whole run's CPU minutes."""
+    if total + 1e-6 < sum(parts.values()):
+        raise SimulationError(f"the parts took {sum(parts.values()):.1f} CPU s, more than the {total:.1f} s of the whole run")
+    lines = [f"cpu_{part}_s = {seconds:.1f}" for part, seconds in parts.items()]
+    lines.append(f"walk_cpu_s = {parts.get('walk_table', 0.0) + parts.get('walk_decks', 0.0):.1f}")
+    lines.append(f"line bench: {runs} ngspice runs, CPU from getrusage of each ngspice process, "
+                 f"{wall / 60:.1f} minutes wall for the whole bench")
+    lines.append(f"cpu_minutes = {total / 60:.2f}")
+    return lines
 
 
 def main():
     lower_priority()
+    started, runs_before = spent()
+    wall_start = monotonic()
     setup = corner()
+    setup["settled"], settle_seconds = settle(setup)
     if len(sys.argv) > 1 and sys.argv[1] == "probe":
         sweep = [0, 1, 4, 7, 8, 16, 24, 176, 184]
         rise, fall, _ = static_delays(setup, sweep, coarse_bounds(sweep), "probe")
@@ -579,9 +753,15 @@ def main():
     else:
         boundaries = codes.walk_boundaries(found["codes"])
 
+    parts = {"settle": settle_seconds}
+    parts.update(found["cpu"])
+
     # An edge may land up to one largest fine step outside the delays of the codes in
     # force while it crosses the line, since every correction of the loop moves it that far.
-    walk(setup, boundaries, found["largest_fine_step"])
+    parts.update(walk(setup, boundaries, found["largest_fine_step"], found["tables"]))
+    finished, runs_after = spent()
+    for line in cpu_report(parts, finished - started, runs_after - runs_before, monotonic() - wall_start):
+        print(line)
 
 
 if __name__ == "__main__":

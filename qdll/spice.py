@@ -4,12 +4,16 @@ import os
 import pathlib
 import re
 import subprocess
+import tempfile
+import threading
+import time
 
 import numpy as np
 
 
 class SimulationError(RuntimeError):
-    pass
+    cpu_seconds = None  # of the failed run, where run() raised it
+    wall_seconds = None
 
 
 def corner():
@@ -51,29 +55,84 @@ def lower_priority():
     return os.nice(LOWER_PRIORITY)
 
 
+class RunLog(str):
+    """Log text of one ngspice run, with the CPU seconds (user and system) and wall-clock
+    seconds that the ngspice process took."""
+
+    cpu_seconds = None
+    wall_seconds = None
+
+
+_spent = {"cpu": 0.0, "runs": 0}
+_spent_lock = threading.Lock()
+
+
+def spent():
+    """CPU seconds of every ngspice run that run() has waited for in this process, and their number."""
+    with _spent_lock:
+        return _spent["cpu"], _spent["runs"]
+
+
+def _wait(command, folder):
+    """Run COMMAND in FOLDER to its end, and return its exit code, its standard error and its CPU and wall seconds.
+
+    The child is reaped by wait4, so its own resource usage is read, unmixed with that
+    of other runs that threads of the same bench may have going at the same time.
+    """
+    with tempfile.TemporaryFile() as printed:
+        started = time.monotonic()
+        child = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=printed)
+        try:
+            _, status, usage = os.wait4(child.pid, 0)
+        except BaseException:
+            child.kill()
+            child.wait()
+            raise
+        wall = time.monotonic() - started
+        child.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        with _spent_lock:
+            _spent["cpu"] += cpu
+            _spent["runs"] += 1
+        printed.seek(0)
+        return child.returncode, printed.read().decode(errors="replace"), cpu, wall
+
+
 def run(deck, folder, name):
     """Write DECK as FOLDER/NAME.sp, run ngspice on one thread there, and return the log text.
 
-    ngspice can stop early with exit code 0 (time step too small on ASAP7), so the
-    caller checks the end time of what the deck wrote, through read_wrdata(stop=...).
+    The text comes back as a RunLog that carries the run's CPU and wall-clock seconds; a
+    SimulationError raised here carries them too. ngspice can stop early with exit code 0
+    (time step too small on ASAP7), so the caller checks the end time of what the deck
+    wrote, through read_wrdata(stop=...).
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi_path()}\n")
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    try:
+        code, stderr, cpu, wall = _wait(["ngspice", "-b", f"{name}.sp", "-o", log.name], folder)
+    except OSError as error:
+        raise SimulationError(f"ngspice could not be started on {folder / name}.sp: {error}") from None
     text = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exit {result.returncode} on {folder / name}.sp: {tail(text + result.stderr)}")
-    # ngspice drops a resistor or capacitor line that lacks its value with only a warning
-    # and runs on, so that warning is fatal here too.
-    fatal = [line for line in text.splitlines()
-             if re.search(r"(?i)^\s*(error|fatal)\b|simulation interrupted|timestep too small|is not a valid \w+ instance line", line)]
-    if fatal:
-        raise SimulationError(f"ngspice on {folder / name}.sp: {fatal[0].strip()}")
-    return text
+    failure = None
+    if code != 0:
+        failure = f"ngspice exit {code} on {folder / name}.sp: {tail(text + stderr)}"
+    else:
+        # ngspice drops a resistor or capacitor line that lacks its value with only a warning
+        # and runs on, so that warning is fatal here too.
+        fatal = [line for line in text.splitlines()
+                 if re.search(r"(?i)^\s*(error|fatal)\b|simulation interrupted|timestep too small|is not a valid \w+ instance line", line)]
+        if fatal:
+            failure = f"ngspice on {folder / name}.sp: {fatal[0].strip()}"
+    if failure is not None:
+        error = SimulationError(failure)
+        error.cpu_seconds, error.wall_seconds = cpu, wall
+        raise error
+    result = RunLog(text)
+    result.cpu_seconds, result.wall_seconds = cpu, wall
+    return result
 
 
 def tail(text, lines=8):
@@ -111,10 +170,17 @@ def read_wrdata(path, stop=None):
 
 
 def cpu_seconds(log_text):
-    """Run time that ngspice reports in its log, or None where it is missing.
+    """CPU seconds of the run whose log run() returned, or None for any other text.
 
-    Both of ngspice's figures are wall-clock times, so this equals the CPU time only on an
-    idle core, and grows with the load of the machine."""
+    ngspice 45 writes no CPU time in its log. Its "Total analysis time" and "Total elapsed
+    time" are wall-clock times, which grow with the load of the machine, so log text read
+    from a file gives None here.
+    """
+    return getattr(log_text, "cpu_seconds", None)
+
+
+def analysis_seconds(log_text):
+    """Wall-clock seconds of the analyses that ngspice reports in its log, or None where they are missing."""
     number = r"\D*?([0-9.]+(?:[eE][-+]?[0-9]+)?)"
     found = (re.findall(r"(?i)total analysis time" + number, log_text)
              or re.findall(r"(?i)total elapsed time" + number, log_text))

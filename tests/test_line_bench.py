@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from qdll import benches
+from qdll import benches, spice
 
 line = benches.load("line")
 
@@ -292,18 +292,176 @@ def test_walk_repeats_without_klu_only_on_a_missed_operating_point(tmp_path, mon
         decks.append(deck)
         if len(decks) == 1:
             (folder / f"{name}.log").write_text(fail)
-            raise line.SimulationError("ngspice exit 1")
+            error = line.SimulationError("ngspice exit 1")
+            error.cpu_seconds = 3.0
+            raise error
         (folder / f"{name}.dat").write_text("0 0 0\n1e-08 0 0\n")
-        return "Total analysis time (seconds) = 2\n"
+        log = spice.RunLog("Total analysis time (seconds) = 99\n")
+        log.cpu_seconds, log.wall_seconds = 2.0, 4.0
+        return log
 
-    monkeypatch.setattr(line, "cpu_seconds", lambda log: 2.0)
     monkeypatch.setattr(line, "read_wrdata", lambda path, stop: (np.array([0, stop]), [np.zeros(2), np.zeros(2)]))
     monkeypatch.setattr(line, "run", lambda deck, folder, name: fake_run(deck, folder, name, "Error: The operating point could not be simulated successfully.\n"))
-    line.walk_simulate(walk_setup(tmp_path), [(0, 0), (1e-8, 0)], 1e-8, "walk_table", static=[(0.0, line.codes.setting(7))])
+    _, _, seconds = line.walk_simulate(walk_setup(tmp_path), [(0, 0), (1e-8, 0)], 1e-8, "walk_table", static=[(0.0, line.codes.setting(7))])
     assert len(decks) == 2 and " klu" in decks[0] and " klu" not in decks[1]
+    assert seconds == pytest.approx(5.0)
 
     decks.clear()
     monkeypatch.setattr(line, "run", lambda deck, folder, name: fake_run(deck, folder, name, "Error: timestep too small\n"))
     with pytest.raises(line.SimulationError):
         line.walk_simulate(walk_setup(tmp_path), [(0, 0), (1e-8, 0)], 1e-8, "walk_table", static=[(0.0, line.codes.setting(7))])
     assert len(decks) == 1
+
+
+def test_walk_simulate_fails_without_cpu_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(line, "read_wrdata", lambda path, stop: (np.array([0, stop]), [np.zeros(2), np.zeros(2)]))
+    monkeypatch.setattr(line, "run", lambda deck, folder, name: "Total analysis time (seconds) = 99\n")
+    with pytest.raises(line.SimulationError, match="no CPU time"):
+        line.walk_simulate(walk_setup(tmp_path), [(0, 0), (1e-8, 0)], 1e-8, "walk_7", static=[(0.0, line.codes.setting(7))])
+
+
+# WALK TABLE
+
+SWEEPS = {"fine": {code: (code * PS, code * PS + 0.5 * PS) for code in range(24, 41)},
+          "coarse": {code: (code * PS + 0.1 * PS, code * PS + 0.6 * PS) for code in range(0, 185, 8)}}
+
+
+def test_walk_table_takes_each_code_from_the_first_sweep_that_holds_it():
+    found, missing = line.walk_table([7, 8, 9, 23, 24, 25, 183, 184], SWEEPS)
+    assert missing == [7, 9, 23, 183]
+    assert found[8] == ("coarse", pytest.approx(8.1 * PS), pytest.approx(8.6 * PS))
+    assert found[24] == ("fine", pytest.approx(24 * PS), pytest.approx(24.5 * PS))
+    assert found[25] == ("fine", pytest.approx(25 * PS), pytest.approx(25.5 * PS))
+    found, _ = line.walk_table([24], dict(reversed(list(SWEEPS.items()))))
+    assert found[24] == ("coarse", pytest.approx(24.1 * PS), pytest.approx(24.6 * PS))
+
+
+def test_walk_static_runs_only_the_codes_the_sweeps_lack(monkeypatch):
+    asked = []
+
+    def fake_static(setup, sweep, bounds, name):
+        asked.append((list(sweep), name))
+        assert bounds == line.coarse_bounds(sweep)
+        return np.array(sweep) * 2 * PS, np.array(sweep) * 3 * PS, 42.0
+
+    monkeypatch.setattr(line, "static_delays", fake_static)
+    found, seconds = line.walk_static({}, [7, 8, 9, 24, 25], SWEEPS)
+    assert asked == [([7, 9], "walk_table")] and seconds == 42.0
+    assert list(found) == [7, 8, 9, 24, 25]
+    assert found[9] == ("walk_table", pytest.approx(18 * PS), pytest.approx(27 * PS))
+    assert found[8][0] == "coarse" and found[25][0] == "fine"
+
+    asked.clear()
+    found, seconds = line.walk_static({}, [8, 24, 25], SWEEPS)
+    assert asked == [] and seconds == 0.0 and [found[code][0] for code in (8, 24, 25)] == ["coarse", "fine", "fine"]
+
+
+# CPU REPORT
+
+def figures(lines):
+    return dict(text.split(" = ") for text in lines if " = " in text and not text.startswith("line bench"))
+
+
+def test_cpu_report_known_answer():
+    parts = {"coarse": 375.0, "fine": 217.0, "walk_table": 90.0, "walk_decks": 900.0}
+    found = figures(line.cpu_report(parts, 1620.0, 9, 1700.0))
+    assert found == {"cpu_coarse_s": "375.0", "cpu_fine_s": "217.0", "cpu_walk_table_s": "90.0",
+                     "cpu_walk_decks_s": "900.0", "walk_cpu_s": "990.0", "cpu_minutes": "27.00"}
+
+
+def test_cpu_report_parts_beyond_the_whole_run():
+    with pytest.raises(line.SimulationError, match="more than"):
+        line.cpu_report({"coarse": 400.0, "walk_decks": 300.0}, 600.0, 2, 700.0)
+
+
+# SETTLED OPERATING POINT
+
+SETTLED = {"bits": line.codes.setting(4).bits(),
+           "voltages": {"xa.xae0.mid1": 0.001, "xa.xae1.mid1": 0.031, "xa.ae0": 0.6649, "xa.ae1": 0.6650,
+                        "xa.xso0.nmid": 0.633, "xa.xso4.nmid": 0.030, "xa.xse0.nmid": 0.029, "xa.xse4.nmid": 0.632,
+                        "xa.wselb0": 0.0002, "xa.wselb4": 0.6648,
+                        "sel_e0": 0.6649, "sel_e1": 0.0003, "xbsel_e0.an": 0.0004, "xbsel_e1.an": 0.6647,
+                        "wsel0": 0.6646, "wsel4": 0.0005, "xbwsel0.an": 0.0006, "xbwsel4.an": 0.6645,
+                        "xdiv.a": 0.52, "src": 0.0, "sel_e0_src": 0.665, "vdd": 0.665}}
+
+
+def test_settled_values_copy_the_counterpart_at_the_same_level():
+    # Code 23 selects tap 2 of chain E (sel_e1) and puts slices 0 to 6 on chain O.
+    bits = line.codes.setting(23).bits()
+    nets = list(SETTLED["voltages"]) + ["xa.xae3.mid1", "xa.xso7.nmid", "xa.xse7.nmid", "xa.wselb7", "wsel7", "xbwsel7.an",
+                                        "held0", "xbheld0.an", "held1", "sel_e1_next"]
+    found = line.settled_values(SETTLED, bits, nets, ["sel_e1", "wsel7"])
+    assert found["xa.xae1.mid1"] == 0.001 and found["xa.xae0.mid1"] == 0.031 and found["xa.xae3.mid1"] == 0.031
+    assert found["xa.ae1"] == 0.6649 and found["xa.ae0"] == 0.6650
+    assert found["xa.xso0.nmid"] == 0.633 and found["xa.xso7.nmid"] == 0.030
+    assert found["xa.xse0.nmid"] == 0.029 and found["xa.xse7.nmid"] == 0.632
+    assert found["xa.wselb0"] == 0.0002 and found["xa.wselb7"] == 0.6648
+    assert found["sel_e1"] == 0.6649 and found["xbsel_e1.an"] == 0.0004
+    assert found["wsel7"] == 0.0005 and found["xbwsel7.an"] == 0.6645
+    assert found["held0"] == 0.0003 and found["xbheld0.an"] == 0.6647 and found["held1"] == 0.6649
+    assert found["xdiv.a"] == 0.52
+    assert not {"sel_e0", "xbsel_e0.an", "wsel0", "src", "sel_e0_src", "vdd", "sel_e1_next"} & set(found)
+
+
+def test_settled_values_in_the_other_order():
+    # Code 16 selects tap 2 of chain E with every slice on it, the levels of code 23's slices swapped.
+    bits = line.codes.setting(16).bits()
+    found = line.settled_values(SETTLED, bits, ["xa.xso0.nmid", "xa.xse0.nmid", "wsel0", "xbwsel0.an"], ["wsel0"])
+    assert found == {"xa.xso0.nmid": 0.030, "xa.xse0.nmid": 0.632, "wsel0": 0.0005, "xbwsel0.an": 0.6645}
+
+
+def test_settled_values_without_a_counterpart():
+    settled = {"bits": line.codes.setting(0).bits(), "voltages": {"xa.xso0.nmid": 0.030, "xa.xdiv": 0.1}}
+    assert line.settled_values(settled, line.codes.setting(4).bits(), ["xa.xso0.nmid", "xa.xdiv"], []) == {"xa.xdiv": 0.1}
+
+
+SETTLED_FILE = """* Intermediate Transient Solution
+* Circuit: * line walk, settle
+* Recorded at simulation time: 0
+.ic v(vdd) = 0.665
+.ic v(xa.ae0) = 0.66487
+.ic v(xa.xso0.nmid) = 3.07784e-02
+"""
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no node voltages"),
+    (SETTLED_FILE.replace("time: 0", "time: 3e-10"), "operating point"),
+    (SETTLED_FILE + ".ic v(xa.mix) = 0.6.6\n", "unreadable"),
+    (SETTLED_FILE + "Error: no such vector\n", "unreadable"),
+    ("".join(line_ + "\n" for line_ in SETTLED_FILE.splitlines() if "xa." not in line_), "no node of the line"),
+])
+def test_read_settled_bad_file(tmp_path, text, reason):
+    path = tmp_path / "settle.ic"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(line.SimulationError, match=reason):
+        line.read_settled(path)
+
+
+def test_read_settled_known_answer(tmp_path):
+    path = tmp_path / "settle.ic"
+    path.write_text(SETTLED_FILE)
+    assert line.read_settled(path) == {"vdd": 0.665, "xa.ae0": 0.66487, "xa.xso0.nmid": 0.0307784}
+
+
+def test_operating_point_iterations():
+    assert line.operating_point_iterations("Total iterations = 7909\nTransient iterations = 6302\n") == 1607
+    assert line.operating_point_iterations("Total iterations = 1222\nTransient iterations = 0\n") == 1222
+    assert line.operating_point_iterations("Total iterations = 12\n") == 12
+    assert line.operating_point_iterations("no counts\n") is None
+
+
+def test_settled_deck_starts_from_the_settled_voltages(tmp_path):
+    setup = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    settings = [current for _, current in line.codes.walk(line.codes.boundary_codes(24))]
+    loads = [(0.0, settings[0])] + [(1e-9 * n, current) for n, current in enumerate(settings[1:], start=1)]
+    plain = line.walk_deck(setup, [(0, 0), (1e-8, 0)], 1e-8, "walk_24", flops=loads)
+    assert "v(xdiv.a)={vdd}" in plain and "xa.xae1.mid1" not in plain
+    setup["settled"] = SETTLED
+    text = line.walk_deck(setup, [(0, 0), (1e-8, 0)], 1e-8, "walk_24", flops=loads)
+    assert "v(xdiv.a)=0.52" in text and "v(xa.xae1.mid1)=0.001" in text and "v(held0)=0.0003" in text
+    assert "v(src)" not in text and "_next)" not in text.split(".options")[0].split(".nodeset", 1)[1]
+    assert "\ntran 1p" in text
+    settle = line.walk_deck(setup, [(0, 0), (1e-8, 0)], 1e-8, "settle", static=[(0.0, line.codes.setting(4))], settle=True)
+    assert "\nop\n" in settle and "wrnodev settle.ic" in settle and "\ntran" not in settle

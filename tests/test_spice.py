@@ -2,6 +2,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import threading
 
 import numpy as np
 import pytest
@@ -80,10 +81,88 @@ def test_cpu_seconds(rc_run):
     _, log = rc_run
     seconds = spice.cpu_seconds(log)
     assert seconds is not None and 0 < seconds < 10
-    assert spice.cpu_seconds("Total elapsed time (seconds) = 0.005\nTotal analysis time (seconds) = 5.5E-05\n") == 5.5e-05
-    assert spice.cpu_seconds("Total analysis time (seconds) = 0.25\nTotal elapsed time (seconds) = 0.5\n") == 0.25
-    assert spice.cpu_seconds("Total elapsed time (seconds) = 0.25\n") == 0.25
+    assert seconds <= log.wall_seconds + 0.05
+
+
+def test_cpu_seconds_of_plain_log_text():
+    # ngspice's own figures are wall-clock times, so they are never taken for CPU time.
+    assert spice.cpu_seconds("Total elapsed time (seconds) = 0.005\nTotal analysis time (seconds) = 5.5E-05\n") is None
     assert spice.cpu_seconds("no figures here") is None
+
+
+def test_analysis_seconds():
+    assert spice.analysis_seconds("Total elapsed time (seconds) = 0.005\nTotal analysis time (seconds) = 5.5E-05\n") == 5.5e-05
+    assert spice.analysis_seconds("Total analysis time (seconds) = 0.25\nTotal elapsed time (seconds) = 0.5\n") == 0.25
+    assert spice.analysis_seconds("Total elapsed time (seconds) = 0.25\n") == 0.25
+    assert spice.analysis_seconds("no figures here") is None
+
+
+# CPU OF EACH RUN
+
+FAKE_NGSPICE = """#!{python}
+import sys, time
+burn, sleep, code = (float(word) for word in open(sys.argv[2]).readline().split()[1:])
+time.sleep(sleep)
+while time.process_time() < burn:
+    pass
+open(sys.argv[sys.argv.index("-o") + 1], "w").write("Total analysis time (seconds) = 99\\n")
+sys.exit(int(code))
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice first on PATH that sleeps, then spends CPU, then exits, as its deck's title line asks."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder) + os.pathsep + os.environ["PATH"])
+
+
+def fake_deck(burn, sleep=0.0, code=0):
+    return f"* {burn} {sleep} {code}\n.end\n"
+
+
+def test_run_measures_cpu_not_wall(tmp_path, fake_ngspice):
+    before, runs = spice.spent()
+    log = spice.run(fake_deck(0.4, sleep=0.8), tmp_path / "run", "slow")
+    assert log.cpu_seconds == pytest.approx(0.4, abs=0.12)
+    assert log.wall_seconds >= 1.2
+    assert spice.cpu_seconds(log) == log.cpu_seconds
+    assert spice.analysis_seconds(log) == 99
+    after, runs_after = spice.spent()
+    assert after - before == pytest.approx(log.cpu_seconds) and runs_after == runs + 1
+
+
+def test_run_cpu_of_runs_side_by_side(tmp_path, fake_ngspice):
+    # The longer run ends after the shorter one, so a difference of RUSAGE_CHILDREN
+    # around it would count both.
+    found = {}
+
+    def one(burn):
+        found[burn] = spice.cpu_seconds(spice.run(fake_deck(burn), tmp_path / f"run{burn}", "side"))
+
+    threads = [threading.Thread(target=one, args=(burn,)) for burn in (0.9, 0.3)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert found[0.9] == pytest.approx(0.9, abs=0.12)
+    assert found[0.3] == pytest.approx(0.3, abs=0.12)
+
+
+def test_failed_run_carries_its_cpu(tmp_path, fake_ngspice):
+    with pytest.raises(spice.SimulationError, match="exit 1") as failed:
+        spice.run(fake_deck(0.3, code=1), tmp_path / "run", "bad")
+    assert failed.value.cpu_seconds == pytest.approx(0.3, abs=0.12)
+
+
+def test_run_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(spice.SimulationError, match="could not be started"):
+        spice.run(small_deck("V1 a 0 0.7\nR1 a 0 1k"), tmp_path / "run", "none")
 
 
 # WRDATA FILES
