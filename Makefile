@@ -71,8 +71,16 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(RUN_JOBS) $$config; done
 
-results:
-	$(PYTHON) doc/results.py build/signoff/qdll
+# Every generator runs even when one fails, so that each part a run can fill is filled,
+# and the target fails after them.
+results: RUN ?= build/signoff/qdll
+results: RUN_LABEL ?= the last signoff run
+results: python
+	status=0; \
+	$(PYTHON) doc/results.py "$(RUN)" "$(RUN_LABEL)" || status=1; \
+	$(PYTHON) doc/plots.py "$(RUN)" --label "$(RUN_LABEL)" || status=1; \
+	$(PYTHON) doc/datasheet.py "$(RUN)" --label "$(RUN_LABEL)" || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

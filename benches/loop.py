@@ -679,15 +679,28 @@ def model_line(segments, lock_point):
     return model.Line(ordered, [table[k] for k in ordered])
 
 
-def model_comparison(segments, lock_point, preset, trajectory, tolerance, initial_offset, cycles):
-    """Settle cycles and trajectory of the model from the same start, against the transistor loop."""
+def model_comparison(segments, lock_point, preset, trajectory, tolerance, initial_offset, cycles, record=None):
+    """Settle cycles and trajectory of the model from the same start, against the transistor loop.
+    RECORD, where given, is the CSV that both trajectories are written to."""
     line = model_line(segments, lock_point)
     offset = float(np.mean([segment["feedback"] - segment["replica"] for segment in segments]))
     detector = model.Detector(offset=offset, window=0.0, seed=1)
     trace = model.wake_response(line, detector, PERIOD, preset, n_bw=N_BW, wake_count=WAKE_COUNT, cycles=cycles)
     keep = np.isfinite(trace.error)
+    if record is not None:
+        write_trajectory(record, trajectory, (trace.cycles[keep] + MODEL_LATENCY, trace.error[keep]))
     return measure.model_error(trajectory[0], trajectory[1], trace.cycles[keep] + MODEL_LATENCY, trace.error[keep],
                                tolerance, initial_offset, HOLD_CYCLES)
+
+
+def write_trajectory(path, transistor, predicted):
+    """Detector phase error (ckr rising minus ckfb rising) of the transistor loop and of the model,
+    against input cycles from the standby release."""
+    with open(path, "w") as handle:
+        handle.write("run,input_cycle,phase_ps\n")
+        for run, (cycles, phase) in (("transistor", transistor), ("model", predicted)):
+            for cycle, value in zip(cycles, phase):
+                handle.write(f"{run},{cycle:.3f},{value * 1e12:.4f}\n")
 
 
 # BENCH
@@ -763,7 +776,8 @@ def main():
         lock_point = (mismatch_code, (nominal["a_fall"] + nominal["b_fall"]) / 2)
         cycles = int(trajectory[0][-1] / model.INPUT_CYCLES_PER_CONTROL) + 1
         agreement = model_comparison(segments, lock_point, preset, trajectory, LOCK_TOLERANCE_STEPS * detector_step,
-                                     (lock_estimate - preset) * detector_step, cycles)
+                                     (lock_estimate - preset) * detector_step, cycles,
+                                     record=corner["dir"] / "loop_trajectory.csv")
         print(f"model_settle_cycles = {agreement['settle_model']:.0f}")
         print(f"transistor_settle_cycles = {agreement['settle_reference']:.0f}")
         print(f"model_settle_error_pct = {agreement['settle_pct']:.2f}")

@@ -616,3 +616,15 @@ def test_mismatch_child_that_dies_fails(monkeypatch):
     child, receiver = loop.start_mismatch({}, 41, 1e-9)
     with pytest.raises(loop.spice.SimulationError, match="without a result"):
         loop.finish_mismatch(child, receiver)
+
+
+def test_trajectory_file_reads_back_in_the_plot_script(tmp_path):
+    path = tmp_path / "loop_trajectory.csv"
+    transistor = (np.array([0.0, 4.0, 8.0]), np.array([-12e-12, -5e-12, 1e-12]))
+    predicted = (np.array([1.0, 5.0]), np.array([-11e-12, 2e-12]))
+    loop.write_trajectory(path, transistor, predicted)
+    rows = path.read_text().splitlines()
+    assert rows[0] == "run,input_cycle,phase_ps"
+    assert rows[1] == "transistor,0.000,-12.0000"
+    assert rows[-1] == "model,5.000,2.0000"
+    assert len(rows) == 6
