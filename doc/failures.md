@@ -206,6 +206,29 @@ that was made. Runs named here are schematic runs at the corner given.
   small still let the line reach the 1.6 GHz end at FF (158 ps against 156 ps). The fault
   that stands is a chain stage wired to the wrong tap.
 
+## Controller flow
+
+Figures here are from the `flow` bench on the routed layout, with OpenSTA at the kit's
+slow corner (0.63 V, 100 °C) and a 5% derate.
+
+- **The decision logic behind `lead_fall` missed its half cycle.** The path from the
+  falling-edge sample through the ±1 code and the chain-move compare to the select flops
+  missed by about 440 ps with the kit's RVT cells and the platform's adder map, which
+  places FAx1 and HAxp5 cells. Without the adder map it missed by about 170 ps at
+  floorplan. The flow now maps adders with the other logic and uses LVT cells, and the
+  path meets with 22.9 ps to spare. That slack is all that the first `lead` flop has to
+  resolve at this corner, where the MTBF takes 460 ps (`signoff/pending`,
+  `lead_fall_resolution`).
+- **The clock tree took most of the codes' budget.** The codes must leave within
+  244.5 ps of ck_ctl at the port. The default root (BUFx8) gave 80 ps edges and 113 ps
+  of insertion delay, which left 9 ps. A tree of BUFx12f to BUFx24 gives 107 ps and
+  15 ps of slack.
+- **OpenROAD crashed counting fanout violations** in a fresh session after any timing
+  update. `flow/sta.tcl` runs `report_check_types -max_fanout` first.
+- **Detailed routing takes two thirds of the flow's CPU time.** At 55% utilization the
+  flow took 24.4 CPU minutes, and at 30% the slow-corner setup slack fell to −4 ps. At
+  40% on one thread it takes 18.5 minutes.
+
 ## Benches and kit
 
 - **The model bench's coarse run failed at SS with doubled wire loads.** Its 40 ps test
@@ -253,8 +276,31 @@ that was made. Runs named here are schematic runs at the corner given.
 - **The run times that the line and model benches print as CPU time are wall-clock
   times.** They are ngspice's "Total analysis time", which matches the CPU time on an
   idle core and grows with the load: 303 s for the line's coarse run at TT on a machine
-  at a load of 8, 586 s in CI at a load of 12. The `cpu_seconds` of the loop, model and
-  ripple benches come from `getrusage` and are CPU time.
+  at a load of 8, 586 s in CI at a load of 12. `qdll.spice.run` now reaps each ngspice
+  process with `wait4` and returns its CPU time with the log, and the line bench prints
+  `cpu_minutes` and each part's CPU seconds. At SS the line bench took 28.6 CPU minutes
+  before the changes of the next entry, where CI had printed 53.
+- **Every line deck spent 10 to 16 CPU seconds on its operating point.** The seeded
+  levels left ngspice on dynamic gmin stepping (1,000 to 1,560 iterations at SS).
+  Voltages settled at another code did not help, because entry-gate and slice stack
+  nodes differ by up to 0.6 V with their selects. One settling run at code 4 now writes
+  the node voltages, and each deck copies every select-dependent net from its
+  counterpart at the same select level, so the operating point takes 5 to 12 iterations
+  and the delay table is unchanged. The walk's static table takes the walked codes that
+  the coarse and fine sweeps already hold, and the walk ends two input cycles after the
+  last change. The line bench at SS went from 28.6 to 26.3 CPU minutes, its walk from
+  18.7 to 15.6, with every printed figure unchanged.
+- **A `.nodeset` under KLU on a net driven only by sources and XSPICE inputs aborts the
+  run** ("KLU mode cannot create a new element", then "no such vector"). The settled
+  voltages leave out `src` and every `_src` and `_next` net.
 - **Larger steps for the clkdet and div4 decks stopped on "timestep too small" at ck_in.**
   2 ps steps cut their CPU time to 40% and 70% with figures within 0.3% at TT, but ended
   early in 2 of clkdet's 15 runs and 1 of div4's. Both stay at 1 ps.
+- **The controller's clock pins load `ck_ctl` with 65.9 fF before routing.** The power
+  bench puts that load on div4's output, because OpenSTA leaves out the power of nets
+  driven by an input port, so div4 carries the clock pins' charge (29.3 µW against
+  3.8 µW with one buffer as its load). Its output inverter then rises in 330 ps, and
+  ck_ctl crosses 179 ps after the input's falling edge, against 34 ps with the one kit
+  buffer that the loop, model and flop benches put on ck_ctl. After routing, div4 drives
+  the clock tree's first buffer instead. The timing of ck_ctl against `lead` with the
+  routed tree's input load has not been simulated.
