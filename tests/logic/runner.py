@@ -13,19 +13,25 @@ class RunnerError(RuntimeError):
     pass
 
 
+def icarus_runner(name):
+    """NAME from cocotb's runner module, once Icarus is known to be installed."""
+    try:
+        import cocotb_tools.runner
+    except ImportError as error:
+        raise RunnerError(f"cocotb is not installed: {error}") from None
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RunnerError(f"{tool} is not installed")
+    return getattr(cocotb_tools.runner, name)
+
+
 def run(folder, only=None):
     """Build the controller and run every case.
 
     Returns the simulator's log text, the xUnit file and the simulator's own
     complaint (None when it ended normally).
     """
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as error:
-        raise RunnerError(f"cocotb is not installed: {error}") from None
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RunnerError(f"{tool} is not installed")
+    get_runner = icarus_runner("get_runner")
 
     folder = pathlib.Path(folder).resolve()
     build = folder / "build"
@@ -82,13 +88,7 @@ def dump(folder, sources, vcd):
     models. Returns the simulator's log text and its complaint (None when it ended
     normally).
     """
-    try:
-        from cocotb_tools.runner import Icarus
-    except ImportError as error:
-        raise RunnerError(f"cocotb is not installed: {error}") from None
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RunnerError(f"{tool} is not installed")
+    Icarus = icarus_runner("Icarus")
 
     # cocotb gives vvp -none unless its own FST waves are on, and OpenSTA reads only VCD,
     # so -none is swapped for -vcd.
