@@ -61,15 +61,21 @@ build/wire2/%.status: sweeps/wire2.toml sweeps/wire2.sp | all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# signoff starts the runs in the order of the rows, so the third loop corner comes ninth,
-# behind the line and ripple runs. Nine at once start it with the others, since it is the
-# longest run and the ripple runs end within minutes. The other command benches lower their
-# own priority, so that the three loop runs keep their cores.
-RUN_JOBS ?= 9
+# signoff starts the runs in the order of the rows: line, ripple, loop, model, then power,
+# logic and flow, then the short clkdet and div4 runs. Ten at once start the three loop runs,
+# the longest, with the line runs and the TT model run, and the flow starts when that model
+# run ends, where with nine it waited for the first loop run. With eleven or more, the serial
+# line and model runs share too few cores and end last. The other command benches lower their
+# own priority, so that the loop runs keep their cores.
+RUN_JOBS ?= 10
 
+# The unit tests take one core for about two minutes, so they run beside the signoff runs and
+# print their log when they end. A failure of either fails the target.
 test: all
-	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(RUN_JOBS) $$config; done
+	@mkdir -p build
+	( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; status=$$?; cat build/pytest.log; exit $$status ) & tests=$$!; \
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(RUN_JOBS) $$config || { status=1; break; }; done; \
+	wait $$tests || status=1; exit $$status
 
 # Every generator runs even when one fails, so that each part a run can fill is filled,
 # and the target fails after them.

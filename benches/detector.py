@@ -188,10 +188,10 @@ def detector_run(setup, lead, name):
     ]
     for tag, toggles in (("a", from_low), ("b", from_high)):
         body += data_driver(tag, data_points(toggles, vdd, stop), exact=False) + detector_lines(tag, "ck0c", f"ck180{tag}")
-    probes = ["ck0c"] + [f"{net}{tag}" for tag in "ab" for net in ("ck180", "ckr", "ckfb", "q", "qb")]
+    probes = ["ck0c"] + [f"{net}{tag}" for tag in "ab" for net in ("ck180", "ckr", "ckfb", "q", "qb", "lead_buf")]
     time, wave = simulate(setup, body, probes, stop, name, {**detector_state("a"), **detector_state("b")})
 
-    result = {"decisions": [], "resolve": {}}
+    result = {"decisions": [], "resolve": {}, "lead_delay": {}}
     for tag, start in (("a", 0), ("b", 1)):
         clock_rise = crossings(time, wave["ckr" + tag], vdd / 2, "rise")
         data_rise = crossings(time, wave["ckfb" + tag], vdd / 2, "rise")
@@ -215,6 +215,10 @@ def detector_run(setup, lead, name):
             moved = moved[moved > sample]
             if moved.size:
                 result["resolve"][settled] = moved[0] - sample
+            buffered = crossings(time, wave["lead_buf" + tag], vdd / 2, "rise" if settled else "fall")
+            buffered = buffered[buffered > sample]
+            if buffered.size:
+                result["lead_delay"][settled] = buffered[0] - crossings(time, wave["ck0c"], vdd / 2, "rise")[1]
     first, second_copy = result["decisions"]
     result["decision"] = first if first == second_copy else None
     return result

@@ -106,6 +106,6 @@ Cw_ctrl_s11 ctrl_s11 VSS {cwire*cscale}
 .tran 0.5p 10.1n 0 1p
 .control
 run
-wrdata div4.dat v(ck0_f) v(ctl_f00) v(ctl_f01) v(ctl_f10) v(ctl_f11) v(ck0_s) v(ctl_s00) v(ctl_s01) v(ctl_s10) v(ctl_s11) i(vdd_power)
+wrdata div4.dat v(ck0_f) v(ctl_f00) v(ctl_f01) v(ctl_f10) v(ctl_f11) v(ck0_s) v(ctl_s00) v(ctl_s01) v(ctl_s10) v(ctl_s11) v(ctrl_f00) v(ctrl_f01) v(ctrl_f10) v(ctrl_f11) v(ctrl_s00) v(ctrl_s01) v(ctrl_s10) v(ctrl_s11) i(vdd_power)
 .endc
 .end

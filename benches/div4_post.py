@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from qdll import constraints  # noqa: E402
 from qdll.measure import crossings  # noqa: E402
 from qdll.spice import SimulationError, read_wrdata  # noqa: E402
 
@@ -13,7 +14,8 @@ DATA = "div4.dat"
 STOP = 10.1e-9
 RATE_NAMES = ("3g2", "1g6")
 STATES = ("00", "01", "10", "11")
-COLUMNS = 2 * (1 + len(STATES)) + 1  # per rate ck0 and each copy's ck_ctl, then the power supply current
+BUFFERED = 2 * (1 + len(STATES))  # first column of ck_ctl at the controller, after each copy's kit buffer
+COLUMNS = BUFFERED + 2 * len(STATES) + 1  # per rate ck0 and each copy's ck_ctl, both rates buffered, the supply current
 MIN_PERIODS = 3  # output periods each copy must give
 MIN_INPUT_CYCLES = 15
 HYSTERESIS = 0.1  # share of vdd
@@ -36,6 +38,18 @@ def cycle_counts(time, ck0, ck_ctl, vdd):
         raise SimulationError(f"ck_ctl rose {rises.size} times after ck0 started, so the divider stopped")
     before = np.searchsorted(falls, rises)
     return np.diff(before), rises - falls[before - 1]
+
+
+def fall_lags(time, ck0, ck_ctl, vdd):
+    """d_fall: the lag of each fall of ck_ctl at the controller after the last ck0 fall before it."""
+    falls = crossings(time, ck0, vdd / 2, "fall", HYSTERESIS * vdd)
+    if falls.size < MIN_INPUT_CYCLES:
+        raise SimulationError(f"ck0 fell {falls.size} times, {MIN_INPUT_CYCLES} or more expected")
+    drops = crossings(time, ck_ctl, vdd / 2, "fall", HYSTERESIS * vdd)
+    drops = drops[drops > falls[0]]
+    if drops.size < MIN_PERIODS:
+        raise SimulationError(f"ck_ctl fell {drops.size} times after ck0 started, so the divider stopped")
+    return drops - falls[np.searchsorted(falls, drops) - 1]
 
 
 def worst_ratio(counts, expected=EXPECTED):
@@ -65,10 +79,11 @@ def figures(path, vdd):
     for index, rate in enumerate(RATE_NAMES):
         first = index * (1 + len(STATES))
         ck0 = signals[first]
-        counts, lags = [], []
+        counts, lags, drops = [], [], []
         for offset, state in enumerate(STATES, start=1):
             try:
                 count, lag = cycle_counts(time, ck0, signals[first + offset], vdd)
+                drops += list(fall_lags(time, ck0, signals[BUFFERED + index * len(STATES) + offset - 1], vdd))
             except SimulationError as error:
                 raise SimulationError(f"copy {rate} {state}: {error}") from None
             counts += list(count)
@@ -78,10 +93,21 @@ def figures(path, vdd):
                 power = average_power(time, signals[-1], vdd, rises[-1 - MIN_PERIODS], rises[-1])
         result[f"ratio_{rate}"] = worst_ratio(counts)
         result[f"lag_{rate}_ps"] = max(lags) * 1e12
+        result[f"d_fall_min_{rate}_ps"] = min(drops) * 1e12
+        result[f"d_fall_max_{rate}_ps"] = max(drops) * 1e12
         worst.append(result[f"ratio_{rate}"])
     result["ratio"] = worst_ratio(worst)
     result["power_3g2_uw"] = power * 1e6
+    result["d_fall_min_ps"] = min(result[f"d_fall_min_{rate}_ps"] for rate in RATE_NAMES)
+    result["d_fall_max_ps"] = max(result[f"d_fall_max_{rate}_ps"] for rate in RATE_NAMES)
     return result
+
+
+def window_margin(result, sdc=constraints.SDC):
+    """How far d_fall sits inside the range that the SDC's lead window assumes."""
+    window = constraints.lead_window_ps(sdc)
+    return constraints.margin_ps(window["d_fall_min"], window["d_fall_max"],
+                                 [result["d_fall_min_ps"], result["d_fall_max_ps"]])
 
 
 # MAIN
@@ -91,9 +117,13 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         found = figures(folder / DATA, vdd)
+        found["d_fall_margin_ps"] = window_margin(found)
     except (KeyError, ValueError, SimulationError) as error:
         print(f"div4_post: {error}", file=sys.stderr)
         return 1
+    print("div4_post: d_fall is ck0 falling to ck_ctl falling at the controller's clock input, after the kit "
+          "buffer, at both rates and from every power-up state; d_fall_margin_ps is how far it sits inside the range that the controller's SDC "
+          "assumes for lead's window")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

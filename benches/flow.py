@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from qdll import spice  # noqa: E402
+from qdll import constraints, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow/run.sh"
@@ -42,8 +42,9 @@ def only(pattern, text, what):
 # SIGN-OFF TIMING
 
 def timing_figures(text):
-    """Worst setup and hold slack in ps, the electrical violation counts and the worst slack
-    from lead_fall of one corner's OpenSTA log (flow/sta.tcl)."""
+    """Worst setup and hold slack in ps, the electrical violation counts, the set-up and hold
+    slack of lead into lead_fall, and the worst slack and resolution time from lead_fall of
+    one corner's OpenSTA log (flow/sta.tcl)."""
     if not re.search(r"^\s*time 1ps\s*$", text, re.MULTILINE):
         raise FlowError("the timing log does not report its time unit as 1ps")
     figures = {
@@ -52,7 +53,10 @@ def timing_figures(text):
     }
     for check in ELECTRICAL:
         figures[check] = int(only(rf"^{check} violation count (\d+)\s*$", text, f"{check} violations"))
+    figures["lead_setup_ps"] = float(only(rf"^lead setup slack ({NUMBER})\s*$", text, "set-up slack of lead"))
+    figures["lead_hold_ps"] = float(only(rf"^lead hold slack ({NUMBER})\s*$", text, "hold slack of lead"))
     figures["lead_fall_ps"] = float(only(rf"^lead_fall worst slack ({NUMBER})\s*$", text, "slack from lead_fall"))
+    figures["resolution_ps"] = float(only(rf"^lead_fall resolution ({NUMBER})\s*$", text, "resolution from lead_fall"))
     return figures
 
 
@@ -135,7 +139,7 @@ def design_figures(text):
 
 # FIGURES
 
-def collect(folder):
+def collect(folder, sdc=constraints.SDC):
     folder = pathlib.Path(folder)
     for product in ("6_final.odb", "6_final.gds", "6_final.spef"):
         if not (folder / RESULTS / product).is_file():
@@ -152,7 +156,17 @@ def collect(folder):
         figures[f"slack_{corner}_ps"] = worst_slack(timing[corner])
         figures[f"setup_slack_{corner}_ps"] = timing[corner]["setup_ps"]
         figures[f"hold_slack_{corner}_ps"] = timing[corner]["hold_ps"]
+        figures[f"lead_setup_slack_{corner}_ps"] = timing[corner]["lead_setup_ps"]
+        figures[f"lead_hold_slack_{corner}_ps"] = timing[corner]["lead_hold_ps"]
         figures[f"lead_fall_slack_{corner}_ps"] = timing[corner]["lead_fall_ps"]
+        figures[f"lead_resolution_{corner}_ps"] = timing[corner]["resolution_ps"]
+    try:
+        bound = constraints.lead_resolution_ps(sdc)
+    except constraints.ConstraintError as error:
+        raise FlowError(str(error)) from None
+    figures["lead_resolution_ps"] = timing["slow"]["resolution_ps"]
+    figures["lead_resolution_bound_ps"] = bound
+    figures["lead_resolution_margin_ps"] = timing["slow"]["resolution_ps"] - bound
     figures.update(design_figures(read(folder / LOGS / "6_report.json")))
     power = flow_power(read(folder / REPORTS / "6_finish.rpt"))
     figures["flow_power_uw"] = max(power.values()) * 1e6
@@ -194,8 +208,12 @@ def main():
           "800 MHz, the larger of its slow and fast corners, not a simulated workload")
     print("flow bench: slack and electrical figures are OpenSTA on 6_final.odb with its SPEF, one corner a "
           "session, 5% derate")
-    print("flow bench: lead_fall_slack_slow_ps is the time the first lead flop has to resolve beyond its "
-          "clock-to-output and the decision flops' set-up, at the kit's slow corner")
+    print("flow bench: lead_resolution_ps is the time that the worst path from lead_fall leaves the first lead "
+          "flop to resolve beyond its clock-to-output and the next flop's set-up, at the kit's slow corner with the "
+          "5% derate; lead_resolution_bound_ps is the SDC's lead_resolution, which the model bench's MTBF uses, and "
+          "lead_fall_slack is the slack against the SDC's max delay from lead_fall")
+    print("flow bench: lead_setup_slack and lead_hold_slack are lead's window against lead_fall, with the clock "
+          "tree's insertion delay to that flop")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -500,6 +500,9 @@ def settle(setup):
     changes = [(1e-9 * n, codes.setting(code)) for n, code in enumerate(sweep)]
     stop = 1e-9 * len(sweep)
     deck = walk_deck(setup, [(0.0, 0.0), (stop, 0.0)], stop, "settle", static=changes, settle=True)
+    # The default solver finds this operating point in 2 to 16 CPU seconds at TT, SS and FF,
+    # within 1 uV of KLU's, where KLU spent 334 CPU s at FF before it gave up.
+    deck = deck.replace(f"reltol={WALK_RELTOL} klu", f"reltol={WALK_RELTOL}")
     _, seconds = run_deck(setup, deck, "settle", None)
     return {"voltages": read_settled(setup["dir"] / "settle.ic"), "bits": changes[0][1].bits()}, seconds
 
@@ -530,7 +533,8 @@ def run_deck(setup, deck, name, stop):
         log = run(deck, setup["dir"], name)
     except SimulationError as error:
         written = setup["dir"] / f"{name}.log"
-        if not written.is_file() or "operating point could not" not in written.read_text(errors="replace"):
+        if (f"reltol={WALK_RELTOL} klu" not in deck or not written.is_file()
+                or "operating point could not" not in written.read_text(errors="replace")):
             raise
         lost = error.cpu_seconds or 0.0
         print(f"line bench: run {name} found no operating point under KLU after {lost:.1f} CPU s, "

@@ -23,7 +23,7 @@ CLOCK_DELAY = 100e-12
 TIME_STEP = "1p"
 POWER_RAMP = 100e-12  # the loop starts from a supply ramp, since its latches and TSPC nodes give no operating point at FF
 
-OFFSET_STEPS = 8  # preset below the lock code, in fine steps
+OFFSET_STEPS = 6  # preset below the lock code, in fine steps
 LOCK_TOLERANCE_STEPS = 2
 HOLD_CYCLES = 20  # input cycles, five controller cycles, that the phase must stay settled and the lock word high at the end
 SEGMENT_CYCLES = 5  # input cycles a static code is held; the last three are measured
@@ -31,7 +31,7 @@ SEGMENT_MEASURED = 3
 PROBE_CODES = (0, 80)  # the lock code is interpolated between these; 80 is past it at FF
 
 # CONTROLLER SET-UP
-WAKE_COUNT = 12  # eight steps, the overshoot, a chain move and two reversals: lock comes on the last WAKE step at TT and SS
+WAKE_COUNT = 10  # six steps, the overshoot, a chain move and two reversals: lock comes on the last WAKE step at TT and SS
 N_BW = 2
 
 # The register port and standby change 0.2 T after a source edge. ck_ctl rises just after
@@ -50,15 +50,14 @@ NBW_WRITE = LOAD_WRITE + CONTROL  # N_bw is read only on entry to TRACK
 # preset a controller cycle sooner than a load before the release would allow.
 STANDBY_RELEASE = PRESET_WRITE
 
-# Two TRACK corrections end the run. The first reverses WAKE's last step and the second
-# reverses again, so the TRACK window holds one code for a whole N_bw interval and the
-# other on both sides of it, which is all the TRACK dither and span read.
-TRACK_REVERSALS = 1
-RUN_CONTROL_CYCLES = 22.25  # synchroniser up to 3, flush 2, WAKE 12 and its exit edge, two N_bw intervals, and a read
+# Three TRACK corrections end the run. The first reverses WAKE's last step and the next two
+# reverse again, so the TRACK window holds one whole limit-cycle period.
+TRACK_REVERSALS = 2
+RUN_CONTROL_CYCLES = 22.25  # synchroniser up to 3, flush 2, WAKE 10 and its exit edge, three N_bw intervals, and a read
 
 # MISMATCH RUN
 MISMATCH_SEEDS = tuple(range(1, 17))
-MISMATCH_CORES = 6  # cores a deck
+MISMATCH_CORES = 3  # cores a deck: at TT, 469 CPU s for the run against 530 s with 6 and 705 s with 18
 MISMATCH_CLOCK_DELAY = 30e-12  # first clock edge after the start from settled node voltages
 SETTLE_FACTOR = 1.3  # the idle chains settle from the far end, one whole line delay after the ramp
 SETTLE_MARGIN = 50e-12
@@ -485,15 +484,15 @@ def finish_mismatch(child, receiver):
 
 
 def mismatch_figures(results):
-    """Known-answer shift, sigma of D_A - D_B on each edge and the worse of the two."""
+    """Known-answer shift, and the sigma of each edge's per-seed quarter error with its 95% upper bound."""
     nominal, shifted = results["nominal"], results["shift"]
     seeds = [results[f"seed{seed}"] for seed in MISMATCH_SEEDS]
     figures = {"shift_a_ps": (shifted["a_fall"] - nominal["a_fall"]) * 1e12,
                "shift_b_ps": (shifted["b_fall"] - nominal["b_fall"]) * 1e12}
-    for edge in ("rise", "fall"):
-        figures[f"sigma_{edge}"] = measure.difference_sigma([seed[f"a_{edge}"] for seed in seeds],
-                                                            [seed[f"b_{edge}"] for seed in seeds])
-    figures["sigma"] = max(figures["sigma_rise"], figures["sigma_fall"])
+    delays = ([seed[name] for seed in seeds] for name in ("a_rise", "a_fall", "b_fall"))
+    for edge, errors in zip(("rise", "fall"), measure.seed_errors(*delays)):
+        figures[f"sigma_{edge}"] = measure.sample_sigma(errors)
+        figures[f"sigma_{edge}_upper95"] = measure.sigma_upper_bound(figures[f"sigma_{edge}"], len(errors))
     return figures
 
 
@@ -762,14 +761,19 @@ def main():
     print(f"mismatch_seeds = {len(MISMATCH_SEEDS)}")
     print(f"shift_30mv_line_a_ps = {figures['shift_a_ps']:.3f}")
     print(f"nominal_skew_ab_fall_ps = {(nominal['a_fall'] - nominal['b_fall']) * 1e12:.3f}")
-    print(f"mismatch_sigma_rise_ps = {figures['sigma_rise'] * 1e12:.3f}")
-    print(f"mismatch_sigma_fall_ps = {figures['sigma_fall'] * 1e12:.3f}")
-    print(f"mismatch_sigma_ps = {figures['sigma'] * 1e12:.3f}")
+    for edge in ("rise", "fall"):
+        print(f"mismatch_sigma_{edge}_ps = {figures[f'sigma_{edge}'] * 1e12:.3f}")
+    for edge in ("rise", "fall"):
+        print(f"mismatch_sigma_{edge}_upper95_ps = {figures[f'sigma_{edge}_upper95'] * 1e12:.3f}")
+    print(f"the upper95 sigma figures are one-sided 95% chi-square bounds from {len(MISMATCH_SEEDS)} seeds and gate no row")
     if "systematic_error_rise_ps" in found:
-        total = measure.quarter_error_total(found["systematic_error_rise_ps"], found["systematic_error_fall_ps"], figures["sigma"] * 1e12)
+        totals, edge, total = measure.quarter_error_total(found["systematic_error_rise_ps"], found["systematic_error_fall_ps"],
+                                                          figures["sigma_rise"] * 1e12, figures["sigma_fall"] * 1e12)
+        print(f"quarter_error_rise_ps = {totals['rise']:.3f}")
+        print(f"quarter_error_fall_ps = {totals['fall']:.3f}")
         print(f"quarter_error_ps = {total:.3f}")
-        print(f"quarter error {total:.2f} ps against the stretch row's 3 ps: {'met' if total <= 3 else 'missed'} "
-              f"by {abs(3 - total):.2f} ps")
+        print(f"quarter error {total:.2f} ps on the {'rising' if edge == 'rise' else 'falling'} edge, against the stretch row's 3 ps: "
+              f"{'met' if total <= 3 else 'missed'} by {abs(3 - total):.2f} ps")
 
     # MODEL COMPARISON
     if found["phase_settled"]:

@@ -1,3 +1,4 @@
+import copy
 import os
 import pathlib
 import resource
@@ -9,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from qdll import benches, codes, measure, model, mtbf, noise, spice  # noqa: E402
+from qdll import benches, codes, constraints, measure, model, mtbf, noise, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -47,6 +48,7 @@ FLIP_SPAN = 8e-12  # data lead at the source; the flip sat at +4.0 ps at SS
 FLIP_STEPS = 9  # brackets the flip within 31 fs
 TAU_NEAR = 50e-15  # runs from TAU_NEAR to TAU_REACH off the flip enter the time-constant fit:
 TAU_REACH = 400e-15  # nearer, the bracket's own width skews the offset, farther, the latch is not regenerating
+WINDOW_LEAD = 25e-12  # data lead either side of the flip at which d_lead is taken for lead's input window
 TAU_OFFSETS = (300e-15, 150e-15, 75e-15)  # extra runs for a side with fewer than three such runs
 
 # PERIODIC DETECTOR ON TRANSISTORS
@@ -68,13 +70,16 @@ PATH_MARGIN = 2 * STAGE_BOUND
 NOISE_SWEEP = "dec 5 1e3 1e10"
 SLOWEST_N_BW = 15  # largest N_bw register value, so the slowest correction rate
 BIAS_FILTER = ("1e9", "1")  # ohms and farads that keep a bias copy's noise off the gate under test
+CHAIN_GATE = "nand2_s6"  # every nand2 of the lines' chains
+CHAIN_OUTPUTS = {"e": "xa.ye0", "o": "xa.odd"}  # where each chain drives the interpolator
+EDGES = ("rise", "fall")
+JITTER_BLOCKS = ("inbuf", "line", "outbuf")
+JITTER_SOURCES = ("thermal", "flicker")
 
 # MTBF
 # DFFHQNx1 and DFFLQNx1 in the kit's slow liberty (asap7sc7p5t_SEQ_RVT_SS, 0.63 V, 100 C)
-# need at most 27 ps of set-up and give QN within 134 ps, for input slews up to 40 ps
-# and loads up to 5.76 fF. Those bounds serve at every corner.
+# need at most 27 ps of set-up for input slews up to 40 ps. That bound serves at every corner.
 FLOP_SETUP = 30e-12
-FLOP_CLOCK_TO_Q = 135e-12
 LEAD_BUFFER = 45e-12  # BUFx2 on lead in the same liberty, loads up to 2.88 fF
 MTBF_FLOOR = 10  # log10 years
 
@@ -89,7 +94,8 @@ NOT_COUNTED = 99999
 SUPPLY_RIPPLE_PP = 0.014
 SUPPLY_RIPPLE_FREQ = 100e6
 TRANSFER_FREQUENCIES = (10e6, 100e6, 400e6)
-TRANSFER_AMPLITUDE = 5e-12
+TRANSFER_AMPLITUDES = (5e-12, 20e-12)  # the bare jitter_transfer names take the first
+DUTY_CYCLES = (0.45, 0.5, 0.55)
 
 
 # DECK
@@ -324,7 +330,8 @@ def periodic_check(setup, code, period, two_d, expected_lead, count=10):
     """
     deck, start, stop = loop_bench.static_deck(setup, [code] * PERIODIC_HOLDS)
     first_feedback = loop_bench.CLOCK_DELAY + period / 2 + two_d + PERIODIC_MARGIN
-    end = min(stop, first_feedback + (count + 1) * period)
+    # The deck prints the stop time to six digits, and the read-back check compares against it.
+    end = float(f"{min(stop, first_feedback + (count + 1) * period):.6g}")
 
     # The core gives no operating point at FF under KLU, so it starts from a supply
     # ramp as the loop bench's own loop deck does.
@@ -423,22 +430,37 @@ def detector_figures(setup):
         sides.append({"fit": (intercept, tau), "anchor": (offsets[-1], delays[-1])})
     figures["pd_tau_ps"] = max(figures["pd_tau_lead_ps"], figures["pd_tau_lag_ps"])
     figures["pd_runs"] = len(results)
+
+    # d_lead, ck0 rising to lead at the controller, for lead's input window
+    for sign, settled, edge in ((1, 1, "rise"), (-1, 0, "fall")):
+        result = detector_runs.detector_run(setup, flip + sign * WINDOW_LEAD, f"window_{edge}")
+        if result["decision"] != settled or settled not in result["lead_delay"]:
+            raise spice.SimulationError(f"detector {sign * WINDOW_LEAD * 1e12:+.0f} ps from the flip gave no lead {edge}")
+        figures[f"d_lead_{edge}_ps"] = result["lead_delay"][settled] * 1e12
+    try:
+        window = constraints.lead_window_ps()
+        figures["d_lead_margin_ps"] = constraints.margin_ps(window["d_lead_min"], window["d_lead_max"],
+                                                            [figures["d_lead_rise_ps"], figures["d_lead_fall_ps"]])
+    except constraints.ConstraintError as error:
+        raise spice.SimulationError(f"lead window: {error}") from None
     return figures, sides
 
 
 # RANDOM JITTER
 
-def jitter_nodes(code):
+def jitter_nodes(code, idle=False):
     """The nodes that carry an edge from ck_in to ck_out at CODE, one kicked node for
     each kind of stage, with the number of such nodes in the path.
 
     Each entry is (label, net, count, kind, block). Below a chain's entry every stage
-    is four nand2 gates driven on pin A, where p and q carry the extra 0.496 fF and w
+    is four nand2 gates driven on pin A, where p and q carry the stage capacitor and w
     and y do not. Consecutive nodes switch in opposite directions, so q's rising edge
     is p's falling one and the kick on p, taken on both output edges, stands for both
     (count 2j), as the kick on w does for w, the inner y nodes, and on chain O also yo0
     and offa, which carry the same load. ye0 and odd drive the interpolator and are
-    kicked on their own. A chain with no interpolator weight carries no edge.
+    kicked on their own. A chain with no interpolator weight moves no output edge and is
+    left out, unless IDLE is set: its entry is still selected, so it carries the edge
+    as far as its own output.
     """
     current = codes.setting(code)
     nodes = [
@@ -448,7 +470,7 @@ def jitter_nodes(code):
         ("inbuf_out", "ck0", 1, "inv_s16_pair", "inbuf"),
     ]
     for chain, tap, weight in (("e", current.tap_e, current.weight_e()), ("o", current.tap_o, current.weight_o())):
-        if not weight:
+        if not weight and not idle:
             continue
         j = tap // 2
         nodes += [(f"{chain}_entry", f"xa.a{chain}{j}", 1, "nand3_a", "line"),
@@ -506,7 +528,8 @@ def jitter_run(setup, code, plan, offsets, name, probes, line_delay):
     """One transient of the path at CODE at 3.2 GHz, under KLU, with kicks per PLAN.
 
     OFFSETS maps (label, edge) to the kick centre after the source edge, edge being
-    "rise" or "fall" of ck_in. Returns the time, the probed waves and the source edges.
+    "rise" or "fall" of ck_in. Returns the time, the probed waves, the source edges and
+    the CPU seconds of the run and of a failed first attempt (None where unknown).
     """
     start = 100e-12
     rises = start + FAST_PERIOD * np.arange(len(plan))
@@ -527,18 +550,26 @@ def jitter_run(setup, code, plan, offsets, name, probes, line_delay):
     def deck(step):
         return line_deck(setup, clock, [(0.0, codes.setting(code))], stop, name, klu=True, extra=extra, probes=probes, step=step)
 
+    spent = []
     try:
         log = spice.run(deck(KICK_STEP), folder, name)
-    except spice.SimulationError:
+    except spice.SimulationError as error:
         written = folder / f"{name}.log"
         if not written.is_file() or "timestep too small" not in written.read_text(errors="replace").lower():
             raise
         print(f"model bench: run {name} stopped on a too small time step at {KICK_STEP}, repeated at {KICK_FALLBACK_STEP}")
+        spent.append(getattr(error, "cpu_seconds", None))
         log = spice.run(deck(KICK_FALLBACK_STEP), folder, name)
     seconds = spice.cpu_seconds(log)
     print(f"model bench: run {name} took {seconds if seconds is not None else 'unknown'} s of CPU")
+    spent.append(seconds)
     time, waves = spice.read_wrdata(folder / f"{name}.dat", stop=stop)
-    return time, dict(zip(probes, waves)), rises
+    return time, dict(zip(probes, waves)), rises, total_seconds(spent)
+
+
+def total_seconds(spent):
+    """Sum of CPU seconds, or None where one of them is unknown."""
+    return None if any(seconds is None for seconds in spent) else float(sum(spent))
 
 
 def source_edges(rises, edge):
@@ -613,8 +644,8 @@ def noise_deck(setup, kinds, current, name):
         "inv_s16": ["X{tag} {a} {y} VDD VSS inv_s16"],
         "inv_s16_pair": ["X{tag}a {a} {y} VDD VSS inv_s16", "X{tag}b {a} {y} VDD VSS inv_s16"],
         "nand3_a": ["X{tag} {a} VDD VDD {y} VDD VSS nand3_s4"],
-        "nand2_a": ["X{tag} {a} VDD {y} VDD VSS nand2_s4"],
-        "nand2_b": ["X{tag} VDD {a} {y} VDD VSS nand2_s4"],
+        "nand2_a": ["X{tag} {a} VDD {y} VDD VSS " + CHAIN_GATE],
+        "nand2_b": ["X{tag} VDD {a} {y} VDD VSS " + CHAIN_GATE],
     }
     mix = []
     for i, bit in enumerate(current.wsel):
@@ -655,9 +686,11 @@ def noise_deck(setup, kinds, current, name):
 
 
 def stage_noise(setup, kinds, current, name="noise"):
-    """White level and flicker coefficient of each kind's noise current, and its bias."""
+    """White level and flicker coefficient of each kind's noise current, and the run's CPU seconds."""
     folder = setup["dir"] / name
-    spice.run(noise_deck(setup, kinds, current, name), folder, name)
+    log = spice.run(noise_deck(setup, kinds, current, name), folder, name)
+    seconds = spice.cpu_seconds(log)
+    print(f"model bench: run {name} took {seconds if seconds is not None else 'unknown'} s of CPU")
     levels = {}
     for kind in kinds:
         frequency, (density,) = spice.read_wrdata(folder / f"{name}_{kind}.dat")
@@ -665,53 +698,207 @@ def stage_noise(setup, kinds, current, name="noise"):
             levels[kind] = noise.split_density(frequency, density)
         except noise.NoiseError as error:
             raise spice.SimulationError(f"noise of {kind}: {error}") from None
-    return levels
+    return levels, seconds
 
 
 def random_jitter(setup, code, line_delay):
-    """Estimated random jitter at CODE: the kicks give each node's sensitivity, the
-    noise deck its current noise, and their product summed over the path's nodes."""
-    nodes = jitter_nodes(code)
+    """Kicks and noise levels at CODE at 3.2 GHz: each node's sensitivity at ck_out, a
+    chain node's also at its own chain's output, each node's transition time, each
+    kind's noise current, and the CPU seconds of the runs."""
+    nodes = jitter_nodes(code, idle=True)
     vdd = setup["vdd"]
     probes = ["ck_in", "ck_out"] + [net for _, net, *_ in nodes if net not in ("ck_in", "ck_out")]
+    spent = []
 
     # PILOT
-    time, waves, rises = jitter_run(setup, code, [None], {}, "jitter_pilot", probes, line_delay)
+    time, waves, rises, seconds = jitter_run(setup, code, [None], {}, "jitter_pilot", probes, line_delay)
+    spent.append(seconds)
     timing = node_timing(time, waves, nodes, rises, vdd, line_delay)
 
     # KICKS
     labels = [label for label, *_ in nodes]
     plan = kick_plan(labels)
     offsets = {key: (net, offset) for key, (net, offset, *_) in timing.items()}
-    time, waves, rises = jitter_run(setup, code, plan, offsets, "jitter_kicks", ["ck_in", "ck_out"], line_delay)
-    sensitivity, floor = {}, {}
-    delays = output_delays(time, waves["ck_out"], rises, vdd, line_delay)
-    for edge in ("rise", "fall"):
-        try:
-            sensitivity[edge], floor[edge] = noise.kick_sensitivity(delays[edge][KICK_WARM:], plan[KICK_WARM:], KICK_CHARGE)
-        except noise.NoiseError as error:
-            raise spice.SimulationError(f"jitter kicks, {edge} edges: {error}") from None
+    outputs = ["ck_out"] + list(CHAIN_OUTPUTS.values())
+    time, waves, rises, seconds = jitter_run(setup, code, plan, offsets, "jitter_kicks", ["ck_in"] + outputs, line_delay)
+    spent.append(seconds)
+    shifts, floor = {net: {} for net in outputs}, {}
+    for net in outputs:
+        delays = output_delays(time, waves[net], rises, vdd, line_delay)
+        for edge in EDGES:
+            try:
+                shifts[net][edge], spread = noise.kick_sensitivity(delays[edge][KICK_WARM:], plan[KICK_WARM:], KICK_CHARGE)
+            except noise.NoiseError as error:
+                raise spice.SimulationError(f"jitter kicks, {edge} edges at {net}: {error}") from None
+            if net == "ck_out":
+                floor[edge] = spread
+    chain = {edge: {label: shifts[CHAIN_OUTPUTS[label[0]]][edge][label] for label in labels if chain_of(label)}
+             for edge in EDGES}
 
     # NOISE
-    levels = stage_noise(setup, sorted({kind for *_, kind, _ in nodes}), codes.setting(code))
-    low = noise.band_low(FAST_PERIOD, SLOWEST_N_BW)
-    variance = {}
-    table = []
-    for edge in ("rise", "fall"):
-        for label, net, count, kind, block in nodes:
-            white, flicker = levels[kind]
-            duration = timing[(label, edge)][2]
-            thermal, slow = noise.node_variance(sensitivity[edge][label], white, flicker, duration, FAST_PERIOD, low)
-            for source, value in (("thermal", thermal), ("flicker", slow)):
-                variance.setdefault(edge, {}).setdefault((block, source), 0.0)
-                variance[edge][(block, source)] += count * value
-            table.append((edge, label, net, count, kind, sensitivity[edge][label], duration, white, flicker, thermal, slow))
-    with open(setup["dir"] / "jitter_nodes.csv", "w") as handle:
-        handle.write("edge,label,net,count,kind,sensitivity_s_per_c,duration_ps,white_a2_per_hz,flicker_a2,thermal_ps2,flicker_ps2\n")
-        for edge, label, net, count, kind, gain, duration, white, flicker, thermal, slow in table:
-            handle.write(f"{edge},{label},{net},{count},{kind},{gain:.5g},{duration * 1e12:.3f},{white:.4g},{flicker:.4g},"
-                         f"{thermal * 1e24:.4g},{slow * 1e24:.4g}\n")
-    return variance, floor, low
+    levels, seconds = stage_noise(setup, sorted({kind for *_, kind, _ in nodes}), codes.setting(code))
+    spent.append(seconds)
+    return {"code": code, "timing": timing, "output": shifts["ck_out"], "chain": chain, "floor": floor,
+            "levels": levels, "cpu_seconds": total_seconds(spent)}
+
+
+def chain_of(label):
+    """Chain ("e" or "o") of a chain node's label, None for any other node."""
+    return label[0] if label[:2] in ("e_", "o_") else None
+
+
+def kicked_stand_in(measured, label, net):
+    """Label of the kicked node that stands for a chain node LABEL on NET at another code:
+    the node in the same place of a stage, on the same chain or else on the other one.
+    A chain's output node drives the interpolator, so it only stands for another output."""
+    kicked = {(name, kicked_net in CHAIN_OUTPUTS.values())
+              for name, kicked_net, *_ in jitter_nodes(measured["code"], idle=True)}
+    at_output = net in CHAIN_OUTPUTS.values()
+    other = {"e": "o", "o": "e"}[chain_of(label)] + label[1:]
+    for candidate in (label, other):
+        if (candidate, at_output) in kicked:
+            return candidate
+    raise spice.SimulationError(f"jitter: no node kicked at code {measured['code']} stands for {label} ({net})")
+
+
+def path_variance(measured, code, period, corner):
+    """Variance by edge, block and source at CODE and PERIOD, from the kicks and noise
+    levels of MEASURED at its own code, and one table row a node and edge.
+
+    A chain node moves ck_out by its shift at its chain's output times the chain's
+    interpolator weight at CODE. inbuf, the mix node, the restorer and outbuf keep the
+    sensitivity kicked at MEASURED's code. Line A keeps LOOP_SHARE of its variance
+    below CORNER and all of it above, and inbuf and outbuf keep all of it, in the band
+    from FLICKER_FLOOR to half the input rate.
+    """
+    current = codes.setting(code)
+    weights = {"e": current.weight_e() / codes.SLICES, "o": current.weight_o() / codes.SLICES}
+    bands = {"line": noise.band(period, noise.FLICKER_FLOOR, corner, noise.LOOP_SHARE),
+             "other": noise.band(period, noise.FLICKER_FLOOR)}
+    variance = {edge: {(block, source): 0.0 for block in JITTER_BLOCKS for source in JITTER_SOURCES} for edge in EDGES}
+    rows = []
+    for label, net, count, kind, block in jitter_nodes(code):
+        chain = chain_of(label)
+        kicked = kicked_stand_in(measured, label, net) if chain else label
+        if kind not in measured["levels"]:
+            raise spice.SimulationError(f"jitter: no noise level of {kind}")
+        white, flicker = measured["levels"][kind]
+        for edge in EDGES:
+            try:
+                if chain:
+                    gain = measured["chain"][edge][kicked] * weights[chain]
+                else:
+                    gain = measured["output"][edge][kicked]
+                duration = measured["timing"][(kicked, edge)][2]
+            except KeyError:
+                raise spice.SimulationError(
+                    f"jitter: no kick of {kicked} on {edge} edges at code {measured['code']}") from None
+            try:
+                thermal, slow = noise.node_variance(gain, white, flicker, duration, period, bands.get(block, bands["other"]))
+            except noise.NoiseError as error:
+                raise spice.SimulationError(f"jitter at code {code}, {label}: {error}") from None
+            variance[edge][(block, "thermal")] += count * thermal
+            variance[edge][(block, "flicker")] += count * slow
+            rows.append((edge, label, net, count, kind, kicked, gain, duration, white, flicker, thermal, slow))
+    return variance, rows
+
+
+def interpolator_gain(measured, chain, edge):
+    """Shift at ck_out over the shift at the chain's own output, fitted over the chain's
+    kicked nodes: near the chain's weight over 8 where the interpolator is linear."""
+    labels = [label for label in measured["chain"][edge] if chain_of(label) == chain]
+    local = np.array([measured["chain"][edge][label] for label in labels])
+    output = np.array([measured["output"][edge].get(label, np.nan) for label in labels])
+    if not labels or not np.all(np.isfinite(output)) or not np.any(local):
+        raise spice.SimulationError(f"jitter: no kick on chain {chain} to fit its interpolator gain on {edge} edges")
+    return float(local @ output / (local @ local))
+
+
+def limit_codes(line, detector, period):
+    """The codes either side of the lock code at PERIOD and every code within a coarse
+    step of it that the model's settled limit cycle visits; None where the line does
+    not reach the lock point. The model runs on a copy of DETECTOR, so that its draws
+    leave the bench's own detector as it was."""
+    lock = line.lock_code(period, detector.offset)
+    if lock is None:
+        return None
+    below = min(int(np.floor(lock)), codes.TOP - 1)
+    found = {below, below + 1}
+    trace = model.cold_lock(line, copy.deepcopy(detector), period, COLD_CYCLES)
+    if trace.lock_cycles() is not None:
+        found.update(int(code) for code in trace.code[-LIMIT_WINDOW:] if abs(code - lock) <= codes.SLICES)
+    return sorted(found)
+
+
+def range_codes(line, detector):
+    """Every code from the one below the 3.2 GHz lock code to the one above the 1.6 GHz
+    lock code, each with the input period at which it is the lock code, held to the
+    range's ends; None where the line does not reach both ends."""
+    ends = [line.lock_code(period, detector.offset) for period in (FAST_PERIOD, SLOW_PERIOD)]
+    if None in ends:
+        return None
+    first, last = int(np.floor(ends[0])), min(int(np.floor(ends[1])) + 1, codes.TOP)
+    return [(code, float(np.clip(4 * line.delay(code) + 2 * detector.offset, FAST_PERIOD, SLOW_PERIOD)))
+            for code in range(first, last + 1)]
+
+
+def jitter_parts(figures, prefix, parts):
+    figures[f"{prefix}_ps"] = noise.rms_ps(list(parts.values()))
+    for block in JITTER_BLOCKS:
+        for source in JITTER_SOURCES:
+            figures[f"{prefix}_{block}_{source}_ps"] = noise.rms_ps([parts[(block, source)]])
+
+
+def jitter_figures(measured, targets, span=None):
+    """Figures of the estimate at every code of TARGETS ({name: (period, codes)}, with
+    codes None where the line does not reach the lock point), the rows of its node
+    table and notes. random_jitter_ps is the worst over the frequencies, their codes
+    and both edges, and is left out where a frequency has no estimate.
+
+    SPAN lists (code, period) for every code between the ends, and gives the
+    random_jitter_range figures, the worst over the whole range."""
+    figures = {"jitter_kick_code": measured["code"], "jitter_band_low_mhz": noise.FLICKER_FLOOR / 1e6}
+    rows, notes, estimates = [], [], {}
+    for edge in EDGES:
+        figures[f"jitter_kick_floor_{edge}_fs"] = measured["floor"][edge] * KICK_CHARGE * 1e15
+        for chain in CHAIN_OUTPUTS:
+            figures[f"jitter_gain_{chain}_{edge}"] = interpolator_gain(measured, chain, edge)
+    for name, (period, found) in targets.items():
+        if not found:
+            notes.append(f"random jitter: the line does not reach a quarter period at {name}, "
+                         "so random_jitter_ps is not given")
+            continue
+        corner = noise.loop_corner(period, SLOWEST_N_BW)
+        figures[f"jitter_loop_corner_{name}_mhz"] = corner / 1e6
+        for code in found:
+            variance, table = path_variance(measured, code, period, corner)
+            rows += [(name, code) + row for row in table]
+            for edge, parts in variance.items():
+                estimates[(name, code, edge)] = parts
+            figures[f"random_jitter_{name}_code{code}_ps"] = max(noise.rms_ps(list(parts.values()))
+                                                                  for parts in variance.values())
+        worst = noise.worst_case({key: parts for key, parts in estimates.items() if key[0] == name})
+        jitter_parts(figures, f"random_jitter_{name}", estimates[worst])
+        figures[f"jitter_code_{name}"] = worst[1]
+    if estimates and {key[0] for key in estimates} == set(targets):
+        name, code, edge = noise.worst_case(estimates)
+        jitter_parts(figures, "random_jitter", estimates[(name, code, edge)])
+        for other in EDGES:
+            figures[f"random_jitter_{other}_ps"] = noise.rms_ps(list(estimates[(name, code, other)].values()))
+        figures["jitter_code"] = code
+        figures["jitter_worst_ghz"] = 1e-9 / targets[name][0]
+    if span:
+        between = {}
+        for code, period in span:
+            variance, table = path_variance(measured, code, period, noise.loop_corner(period, SLOWEST_N_BW))
+            rows += [("range", code) + row for row in table]
+            for edge, parts in variance.items():
+                between[(code, period, edge)] = parts
+        code, period, edge = noise.worst_case(between)
+        jitter_parts(figures, "random_jitter_range", between[(code, period, edge)])
+        figures["jitter_range_code"] = code
+        figures["jitter_range_ghz"] = 1e-9 / period
+    return figures, rows, notes
 
 
 # MODEL PREDICTIONS
@@ -848,7 +1035,7 @@ def main():
         finally:
             coarse_ready.set()
 
-        # OTHER TEMPERATURE, THEN RANDOM JITTER AT THE 3.2 GHZ LOCK CODE, BESIDE THE FINE TABLES
+        # OTHER TEMPERATURE, THEN THE JITTER KICKS AT THE 3.2 GHZ LOCK CODE, BESIDE THE FINE TABLES
         windows = {name: fine_window(rough, period, coarse["duty"]) for name, period in PERIODS.items()}
         reached = [name for name in PERIODS if windows[name][0] is not None]
         temp = other_temperature(setup["temp"])
@@ -860,7 +1047,7 @@ def main():
             if windows["3g2"][0] is None:
                 return hot, None
             jitter_code = int(round(windows["3g2"][1]))
-            return hot, (jitter_code,) + random_jitter(setup, jitter_code, rough.delay(jitter_code))
+            return hot, random_jitter(setup, jitter_code, rough.delay(jitter_code))
 
         third = submit(temperature_then_jitter)
 
@@ -939,9 +1126,24 @@ def main():
 
     # INPUT JITTER TRANSFER AT 3.2 GHZ
     if line.lock_code(FAST_PERIOD, detector.offset) is not None:
+        figures["jitter_transfer_amplitude_ps"] = TRANSFER_AMPLITUDES[0] * 1e12
         for frequency in TRANSFER_FREQUENCIES:
-            figures[f"jitter_transfer_{frequency / 1e6:g}mhz"] = model.jitter_transfer(
-                line, detector, FAST_PERIOD, frequency, TRANSFER_AMPLITUDE)
+            name = f"{frequency / 1e6:g}mhz"
+            for index, amplitude in enumerate(TRANSFER_AMPLITUDES):
+                transfer = model.jitter_transfer(line, detector, FAST_PERIOD, frequency, amplitude)
+                suffix = f"_{amplitude * 1e12:g}ps" if index else ""
+                figures[f"jitter_transfer_{name}{suffix}"] = transfer.gain
+                figures[f"jitter_transfer_phase_deg_{name}{suffix}"] = float(np.degrees(transfer.phase))
+            figures[f"jitter_transfer_limit_cycle_ps_{name}"] = transfer.limit_cycle * 1e12
+
+    # INPUT DUTY CYCLE AT 3.2 GHZ
+    for duty in DUTY_CYCLES:
+        name = f"duty{duty * 100:g}"
+        if line.lock_code(FAST_PERIOD, detector.offset + (duty - 0.5) * FAST_PERIOD) is None:
+            notes.append(f"duty cycle: the line does not reach the lock point at {duty:.0%} duty and 3.2 GHz")
+            continue
+        figures[f"{name}_quarter_error_ps"] = model.locked_quarter_error(line, detector, FAST_PERIOD, duty) * 1e12
+        figures[f"{name}_quarter_formula_ps"] = (1 - 2 * duty) * FAST_PERIOD / 4 * 1e12
 
     # PERIODIC DETECTOR
     if periodic is None:
@@ -963,26 +1165,42 @@ def main():
     if jitter is None:
         notes.append("random jitter: the line does not reach a quarter period at 3.2 GHz, so it is not estimated")
     else:
-        jitter_code, variance, floor, low = jitter
+        targets = {name: (period, limit_codes(line, detector, period)) for name, period in PERIODS.items()}
+        estimate, rows, jitter_notes = jitter_figures(jitter, targets, range_codes(line, detector))
+        figures.update(estimate)
+        notes += jitter_notes
         notes.append("random_jitter_ps is an estimate from .noise at each stage's switching threshold and charge-kick "
                      "sensitivities; the kit's model cards carry no noise parameters, so BSIM-CMG defaults apply")
-        figures["jitter_code"] = jitter_code
-        figures["jitter_band_low_mhz"] = low / 1e6
-        worst = max(variance, key=lambda edge: sum(variance[edge].values()))
-        for edge, parts in variance.items():
-            figures[f"random_jitter_{edge}_ps"] = noise.rms_ps(list(parts.values()))
-            figures[f"jitter_kick_floor_{edge}_fs"] = floor[edge] * KICK_CHARGE * 1e15
-        figures["random_jitter_ps"] = figures[f"random_jitter_{worst}_ps"]
-        for block in ("inbuf", "line", "outbuf"):
-            for source in ("thermal", "flicker"):
-                figures[f"random_jitter_{block}_{source}_ps"] = noise.rms_ps([variance[worst][(block, source)]])
+        notes.append(f"random jitter: the kicks run at the 3.2 GHz lock code {jitter['code']} alone; at every code, "
+                     "that one included, a chain node's shift at its own chain's output is weighted by the chain's "
+                     "interpolator weight, and the mix node, the restorer, inbuf and outbuf keep their kicked "
+                     "sensitivities; jitter_gain_* is the fitted gain from each chain's output to ck_out at the "
+                     "kicked code")
+        notes.append("random jitter: random_jitter_ps is the worse end, over the codes either side of each lock code "
+                     "and those the model's limit cycle visits; random_jitter_range_ps is the worst code between "
+                     "the ends, at the period that locks it")
+        notes.append(f"random jitter: the band runs from {noise.FLICKER_FLOOR / 1e3:g} kHz to half the input rate; "
+                     f"line A keeps {noise.LOOP_SHARE:g} of its variance below the loop corner "
+                     "(jitter_loop_corner_*_mhz), line B's share included, and inbuf and outbuf keep all of it; "
+                     "the wander that inv_fb, rep and the detector put on ck90 through the loop is not estimated")
+        if jitter["cpu_seconds"] is None:
+            notes.append("random jitter: the CPU time of a noise run is unknown, so jitter_cpu_seconds is not given")
+        else:
+            figures["jitter_cpu_seconds"] = jitter["cpu_seconds"]
+        with open(setup["dir"] / "jitter_nodes.csv", "w") as handle:
+            handle.write("frequency,code,edge,label,net,count,kind,kicked,sensitivity_s_per_c,duration_ps,"
+                         "white_a2_per_hz,flicker_a2,thermal_ps2,flicker_ps2\n")
+            for row in rows:
+                *names, gain, duration, white, flicker, thermal, slow = row
+                handle.write(",".join(str(item) for item in names) + f",{gain:.5g},{duration * 1e12:.3f},"
+                             f"{white:.4g},{flicker:.4g},{thermal * 1e24:.4g},{slow * 1e24:.4g}\n")
 
     # MTBF OF THE LEAD SYNCHRONISER
     # Digital Delay Lock Techniques, Sect. 6.4.1, Eq. 6.29 and 6.30. The detector resolves
     # from the ckr edge until the first flop samples lead on ck_ctl's falling edge, half an
     # input cycle later, less the lead buffer's delay and that flop's set-up time. The
-    # first flop then resolves for half a controller cycle less its clock-to-output time
-    # and the second flop's set-up time, until ck_ctl rises.
+    # first flop then resolves for the controller SDC's lead_resolution, which its max
+    # delay to the decision flops leaves and the flow bench checks on the routed paths.
     # The window is carried from each side's run nearest the flip along the larger of the
     # latch's small-signal and fitted time constants. The fits run 50 to 400 fs off the
     # flip, where the delay grows more slowly than near it, so their own slope would
@@ -995,6 +1213,9 @@ def main():
     figures["pd_latch_gain"] = latch_gates["t2"][0]
     figures["pd_latch_node_ff"] = latch_gates["t2"][2] * 1e15
     figures.update(flop_runs.figures(flop_tau, flop_fit))
+    notes.append(f"lead window: d_lead_rise_ps and d_lead_fall_ps are ck0 rising to the lead buffer's output at a "
+                 f"data lead of {WINDOW_LEAD * 1e12:.0f} ps either side of the flip; d_lead_margin_ps is how far they "
+                 f"sit inside the range that the controller's SDC assumes for lead's window")
     lock = line.lock_code(FAST_PERIOD, detector.offset)
     if lock is None:
         notes.append("mtbf: the line does not reach a quarter period at 3.2 GHz, so the step there is unknown")
@@ -1002,7 +1223,10 @@ def main():
         below = int(min(np.floor(lock), codes.TOP - 1))
         resolution = line.delay(below + 1) - line.delay(below)
         detector_time = FAST_PERIOD / 2 - LEAD_BUFFER - FLOP_SETUP
-        flop_time = FAST_PERIOD * model.INPUT_CYCLES_PER_CONTROL / 2 - FLOP_CLOCK_TO_Q - FLOP_SETUP
+        try:
+            flop_time = constraints.lead_resolution_ps() * 1e-12
+        except constraints.ConstraintError as error:
+            raise spice.SimulationError(f"mtbf: {error}") from None
         window = mtbf.window_from([side["anchor"] for side in shared["sides"]], detector_tau, detector_time)
         log_probability = mtbf.failure_log(window, resolution, model.INPUT_CYCLES_PER_CONTROL,
                                            [(flop_time, flop_tau)])
@@ -1018,6 +1242,9 @@ def main():
         notes.append("mtbf: the first flop is the kit's DFFASRHQNx1 on an inverted ck_ctl, its time constant from "
                      "benches/flop.py; mtbf_flop_tau_limit_ps is the flop time constant at which the MTBF falls "
                      "to 1e10 years")
+        notes.append("mtbf: mtbf_flop_time_ps is the controller SDC's lead_resolution, the time that its max delay "
+                     "from lead_fall leaves the first flop beyond its clock-to-output and the next flop's set-up; the "
+                     "flow bench prints what the routed paths leave at the slow corner (lead_resolution_ps)")
 
     # PARAMETERS
     for name, value in (("n_bw", 4), ("wake_count", 32), ("lol_count", 8)):

@@ -3,8 +3,8 @@
 * ENTRY GATES AS A LINE PRESENTS THEM
 Xopen_e in VDD VDD open_e VDD VSS nand3_s4 $ the two selected entries, each into its chain gate
 Xopen_o in VDD VDD open_o VDD VSS nand3_s4
-Xchain_e VDD open_e chain_e VDD VSS nand2_s4
-Xchain_o VDD open_o chain_o VDD VSS nand2_s4
+Xchain_e VDD open_e chain_e VDD VSS nand2_s6
+Xchain_o VDD open_o chain_o VDD VSS nand2_s6
 Xshut0 in VSS VDD shut0 VDD VSS nand3_s4
 Xshut1 in VSS VDD shut1 VDD VSS nand3_s4
 Xshut2 in VSS VDD shut2 VDD VSS nand3_s4

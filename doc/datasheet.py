@@ -30,6 +30,7 @@ SOURCES = {
     "model.relock_cycles_1g6": "model, fed by the bench's schematic runs",
     "model.relock_cycles_3g2": "model, fed by the bench's schematic runs",
     "model.random_jitter_ps": "estimate from schematic .noise and charge kicks",
+    "model.random_jitter_range_ps": "estimate from schematic .noise and charge kicks",
     "model.mtbf_log10_years": "estimate from schematic runs",
     "model.periodic_sign_agrees": "schematic core against the model",
     "loop.model_error_pct": "model against the schematic loop",
@@ -337,23 +338,36 @@ QUARTER_ROWS = [
     ("**Falling-edge systematic error**", printed("loop", "systematic_error_fall_ps"), "{:+.2f}"),
     ("Rise/fall skew in the loop", skew_term, "{:+.2f}"),
     ("**Rising-edge systematic error**", printed("loop", "systematic_error_rise_ps"), "{:+.2f}"),
-    ("3-sigma line-to-line mismatch, half of it", printed("loop", "mismatch_sigma_ps", 1.5), "{:.2f}"),
-    ("**Quarter error, worse edge plus mismatch**", printed("loop", "quarter_error_ps"), "{:.2f}"),
+    ("3-sigma of the falling edge's error over the seeds", printed("loop", "mismatch_sigma_fall_ps", 3.0), "{:.2f}"),
+    ("Falling edge, systematic plus mismatch", printed("loop", "quarter_error_fall_ps"), "{:.2f}"),
+    ("3-sigma of the rising edge's error over the seeds", printed("loop", "mismatch_sigma_rise_ps", 3.0), "{:.2f}"),
+    ("Rising edge, systematic plus mismatch", printed("loop", "quarter_error_rise_ps"), "{:.2f}"),
+    ("**Quarter error, worse edge**", printed("loop", "quarter_error_ps"), "{:.2f}"),
+    ("95% upper bound of the rising edge's sigma (gates nothing)", printed("loop", "mismatch_sigma_rise_upper95_ps"), "{:.2f}"),
 ]
 
 DUTY_ROWS = [
     ("ck0 high time minus the source's (ps)", printed("model", "ck0_high_time_error_ps"), "{:+.2f}"),
     ("Move of the quarter point (ps)", duty_term, "{:+.2f}"),
-]
+] + [row for duty in (45, 50, 55) for row in (
+    (f"Model's locked quarter error at {duty}% duty (ps)", printed("model", f"duty{duty}_quarter_error_ps"), "{:+.2f}"),
+    (f"(1 - 2d)·T/4 at {duty}% duty (ps)", printed("model", f"duty{duty}_quarter_formula_ps"), "{:+.2f}"),
+)]
 
 JITTER_ROWS = [
-    ("Code of the estimate (3.2 GHz lock)", printed("model", "jitter_code"), "{:.0f}"),
-    ("Low edge of the flicker band (MHz)", printed("model", "jitter_band_low_mhz"), "{:.2f}"),
+    ("Code of the worse end", printed("model", "jitter_code"), "{:.0f}"),
+    ("Frequency of the worse end (GHz)", printed("model", "jitter_worst_ghz"), "{:.1f}"),
+    ("Low edge of the band (MHz)", printed("model", "jitter_band_low_mhz"), "{:.2f}"),
 ] + [(f"{block} {source} (ps rms)", printed("model", f"random_jitter_{block}_{source}_ps"), "{:.3f}")
      for block in ("inbuf", "line", "outbuf") for source in ("thermal", "flicker")] + [
     ("Rising output edge (ps rms)", printed("model", "random_jitter_rise_ps"), "{:.3f}"),
     ("Falling output edge (ps rms)", printed("model", "random_jitter_fall_ps"), "{:.3f}"),
-    ("**Estimate, worse edge (ps rms)**", printed("model", "random_jitter_ps"), "{:.3f}"),
+    ("Estimate at 3.2 GHz (ps rms)", printed("model", "random_jitter_3g2_ps"), "{:.3f}"),
+    ("Estimate at 1.6 GHz (ps rms)", printed("model", "random_jitter_1g6_ps"), "{:.3f}"),
+    ("**Estimate, worse end and edge (ps rms)**", printed("model", "random_jitter_ps"), "{:.3f}"),
+    ("Worst code between the ends", printed("model", "jitter_range_code"), "{:.0f}"),
+    ("Its input frequency (GHz)", printed("model", "jitter_range_ghz"), "{:.2f}"),
+    ("**Estimate at the worst code between the ends (ps rms)**", printed("model", "random_jitter_range_ps"), "{:.3f}"),
 ]
 
 RIPPLE_ROWS = [
@@ -400,10 +414,17 @@ def transfer_rows(run):
     """One row for each modulation frequency that a model bench log prints, lowest first."""
     names = run.names("model", TRANSFER)
     if not names:
-        return [("Output over input phase, p-p", no_transfer, "{:.2f}")]
+        return [("Gain at the modulation frequency", no_transfer, "{:.3f}")]
     names.sort(key=lambda name: float(re.fullmatch(TRANSFER, name)[1]))
-    return [(f"Output over input phase, p-p, at {re.fullmatch(TRANSFER, name)[1]} MHz", printed("model", name), "{:.2f}")
-            for name in names]
+    rows = []
+    for name in names:
+        frequency = re.fullmatch(TRANSFER, name)[1]
+        rows += [(f"Gain at {frequency} MHz, 5 ps", printed("model", name), "{:.3f}"),
+                 (f"Gain at {frequency} MHz, 20 ps", printed("model", f"{name}_20ps"), "{:.3f}"),
+                 (f"Phase at {frequency} MHz, 5 ps (°)", printed("model", f"jitter_transfer_phase_deg_{frequency}mhz"), "{:+.2f}"),
+                 (f"Limit cycle's own component at {frequency} MHz (ps)",
+                  printed("model", f"jitter_transfer_limit_cycle_ps_{frequency}mhz"), "{:.3f}")]
+    return rows
 
 
 def core_instances(path=CORE):
@@ -496,7 +517,7 @@ def sections(run, specs, values, statuses, pending, instances, power):
     blocks["quarter"] = ["Terms in ps at 3.2 GHz. The offsets come from the `model` bench's schematic runs, and the "
                          f"loop's own figures from the `loop` bench (transistor loop and its mismatch run), both in "
                          f"{run.label}.", ""] + corner_table(run, QUARTER_ROWS)
-    blocks["duty"] = [sentence("model", "static schematic sweeps of line A in place", run), ""] + corner_table(run, DUTY_ROWS)
+    blocks["duty"] = [sentence("model", "static schematic sweeps of line A in place, and the model fed by them", run), ""] + corner_table(run, DUTY_ROWS)
     blocks["transfer"] = [sentence("model", "the model fed by the bench's schematic runs", run), ""] + corner_table(
         run, transfer_rows(run))
     blocks["jitter"] = [sentence("model", "estimate from schematic .noise and charge kicks", run), ""] + corner_table(

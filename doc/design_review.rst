@@ -230,3 +230,70 @@ Review of the revised plan
      - The out-of-range cases use inputs beyond each table's reach, above 1/(4·Dmin)
        and below 1/(4·Dmax).
      - ``logic`` bench out-of-range cases, both ``oor_fast`` values.
+
+Review of the controller, model and corners
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - ``lead_fall`` fed 12 to 20 cell levels of next-state logic before the
+       rising-edge flops, while the MTBF gave the first flop 460 ps to resolve. The
+       routed controller left it 22.9 ps at the slow corner.
+     - serious
+     - ``lead_fall`` selects, through one 2:1 selection in front of each flop it
+       reaches, between two next states computed from registered state, in a module
+       kept through synthesis. The SDC holds those paths with a ``set_max_delay`` from
+       its ``lead_resolution`` (370 ps), and the MTBF reads that value from the SDC.
+     - ``flow`` bench ``lead_resolution`` row at the slow corner; ``model`` bench
+       ``detector_mtbf`` with the SDC's value; ``logic`` bench cases and the Icarus
+       reset test on the new RTL.
+   * - 17
+     - Random jitter was estimated at the 3.2 GHz code only, and the loop's high-pass
+       was applied to every stage, inbuf and outbuf included.
+     - serious
+     - The estimate runs at both ends of the range, at the lock codes and the codes the
+       limit cycle visits, and at every code between them. Half of line A's variance
+       below the loop's corner stays, and inbuf and outbuf keep all of theirs, from a
+       low band edge of 10 kHz.
+     - ``model`` bench ``random_jitter_ps`` (worse end) and ``random_jitter_range_ps``
+       (worst code between the ends), with figures by block and source.
+   * - 18
+     - The rising edge's mismatch term was (a_rise − b_rise)/2, with variance 0.5σ²,
+       though the loop holds only a_fall + b_fall.
+     - serious
+     - Each seed's error is taken against the lock condition, (a_fall − b_fall)/2 on the
+       falling edge and a_rise − (a_fall + b_fall)/2 on the rising edge, and the row takes
+       the worse edge of its |systematic error| + 3σ. The 95% upper bound of each σ
+       (chi-square) is printed and gates nothing.
+     - ``loop`` bench ``quarter_error_ps``, ``quarter_error_rise_ps``,
+       ``quarter_error_fall_ps``; known-answer tests of the per-edge errors.
+   * - 19
+     - ``lead`` had no arrival window at the controller's first flop, so the flow did
+       not check where ck_ctl's falling edge samples it.
+     - serious
+     - The SDC gives ``lead`` a window against ck_ctl's falling edge from d_fall
+       (``div4`` bench) and d_lead (``model`` bench), both measured after the kit buffer.
+     - ``flow`` bench set-up and hold slack of the ``lead`` flop at the slow and fast
+       corners; rows ``lead_window_d_fall``, ``lead_window_d_fall_crossings`` and
+       ``lead_window_d_lead``.
+   * - 20
+     - The model's controller took N_bw of 0, 1, 2.5 or 16, the MTBF functions a negative
+       resolution time, and the model's loop delay could not be set.
+     - minor
+     - The model clamps N_bw, ``wake_count``, the lol count and the preset as the
+       registers do and refuses what is not a number; the MTBF functions refuse negative
+       or non-finite times and a window wider than the edges' spread. The loop delay is
+       a parameter with the RTL's value as its default. The input-jitter transfer is the
+       component at the modulation frequency, at 5 and 20 ps, with the limit cycle's own
+       part apart.
+     - ``tests/test_model.py`` (limit cycle against Eq. 6.39 and 6.40 of Digital Delay
+       Lock Techniques, Sect. 6.6.3, for several N_d and N_bw; bad inputs; the relock
+       budget 8 + 4·(n + b + 5)); ``tests/test_mtbf.py``.

@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from doc import datasheet  # noqa: E402
-from qdll import model  # noqa: E402
+from qdll import benches, model  # noqa: E402
 
 IMAGES = ROOT / "doc/img"
 SCRIPT = "doc/plots.py"
@@ -190,7 +190,8 @@ def trajectory_plot(run, path, link):
         raise PlotError(f"no loop bench trajectory ({TRAJECTORY}) in the run")
     draw_trajectory(series, path)
     return (f"![Lock transient of the transistor loop and the model]({link})\n\n"
-            f"Phase error at the detector, cycle by cycle, from a preset 8 fine steps below lock through WAKE into "
+            f"Phase error at the detector, cycle by cycle, from a preset {benches.load('loop').OFFSET_STEPS} fine steps "
+            f"below lock through WAKE into "
             f"TRACK at 3.2 GHz, {corner_words(series)}. The dots are the transistor loop (schematic) and the line is the "
             f"model's prediction from the same start, both from the `loop` bench (`spec/loop/CORNER/{TRAJECTORY}`) "
             f"in {run.label}.")
@@ -202,7 +203,7 @@ def jitter_plot(run, path, link):
         raise PlotError("no model bench log with the random jitter by source in the run")
     draw_jitter(series, path)
     return (f"![Random jitter by source]({link})\n\n"
-            f"Estimated random jitter at ck_out by block and noise source at the 3.2 GHz lock code, "
+            f"Estimated random jitter at ck_out by block and noise source at the worse end of the range, "
             f"{corner_words(series)}, from `.noise` at the switching points and charge-kick sensitivities of schematic "
             f"runs (BSIM-CMG default noise), as the `model` bench prints it in {run.label}.")
 

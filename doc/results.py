@@ -15,12 +15,13 @@ BENCH_FIGURES = {
              "largest_fine_step_ps", "rise_fall_skew_ps", "glitches"],
     "loop": ["lock_code_estimate", "preset_code", "wake_count_set", "n_bw_set", "locked", "settle_cycles",
              "lock_cycles", "systematic_error_rise_ps", "systematic_error_fall_ps", "dither_wake_pp_ps",
-             "dither_track_pp_ps", "mismatch_seeds", "mismatch_sigma_ps", "quarter_error_ps", "model_error_pct",
+             "dither_track_pp_ps", "mismatch_seeds", "mismatch_sigma_rise_ps", "mismatch_sigma_fall_ps",
+             "quarter_error_rise_ps", "quarter_error_fall_ps", "quarter_error_ps", "model_error_pct",
              "limit_cycle_span_steps", "start_offset_steps", "cpu_seconds"],
     "model": ["detector_offset_ps", "pd_window_ps", "pd_tau_ps", "cold_lock_cycles_1g6", "cold_lock_cycles_3g2",
               "relock_cycles_1g6", "relock_cycles_3g2", "relock_drift_steps_1g6", "relock_drift_steps_3g2",
               "limit_cycle_span_ps_3g2", "periodic_code", "periodic_sign_agrees", "pd_latch_tau_ps", "flop_tau_ps",
-              "mtbf_window_fs", "random_jitter_ps", "cpu_seconds"],
+              "mtbf_window_fs", "random_jitter_ps", "random_jitter_range_ps", "cpu_seconds"],
 }
 
 

@@ -7,9 +7,9 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/qdll_ctrl.sdc
 
 # CELLS
-# The decision logic behind lead_fall has half a controller cycle at the slow corner, which
-# the RVT cells missed by about 170 ps already at floorplan. The LVT flop leaks about a
-# sixth of the SLVT one.
+# LVT was chosen while lead_fall still drove the decision logic in its half cycle, which the
+# RVT cells missed by about 170 ps already at floorplan. RVT has not been tried with the
+# selection in front of the flops. The LVT flop leaks about a sixth of the SLVT one.
 export ASAP7_USE_VT = LVT
 
 # The platform's adder map places FAx1 and HAxp5 cells (a size that its own don't-use list

@@ -1,11 +1,13 @@
 current_design qdll_ctrl
 
-# Times in ps, loads in fF. Every delay below comes from a schematic run of another
-# bench's deck outside CI, not from a run of the flow bench, and no bench checks it yet. At 3.2 GHz the input cycle T is 312.5 ps, and
-# at 1.6 GHz every window below is wider, so the constraints hold the faster end.
+# Times in ps, loads in fF. The delays below are schematic figures of other benches, not of
+# the flow bench. At 3.2 GHz the input cycle T is 312.5 ps, and at 1.6 GHz every window
+# below is wider, so the constraints hold the faster end.
 
 # CLOCK
-create_clock -name ck_ctl -period 1250 [get_ports ck_ctl]
+# The flow reads the clock period for synthesis from the line that sets clk_period.
+set clk_period 1250
+create_clock -name ck_ctl -period $clk_period [get_ports ck_ctl]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -26,20 +28,40 @@ set_load 2.0 $host_outputs
 # lead changes once an input cycle, d_lead after ck0 rises, and ck_ctl falls d_fall after
 # ck0 falls. The edge at the port samples the decision of the ck0 rise half an input cycle
 # before it, so lead is stable from -T/2 - d_fall + d_lead to T/2 - d_fall + d_lead.
-#   d_fall = 15.7 ps (FF) to 25.9 ps (SS), ck0 falling to ck_ctl falling, from the div4
-#            bench's deck at TT, SS and FF. The crossing runs record the rising edge
-#            (14 to 23 ps), which leads the falling one by 1.5 to 2.8 ps.
-#   d_lead = 19.8 ps (FF, lead rising) to 41.1 ps (SS, lead falling), ck0 rising to the
-#            lead buffer's output, from the detector deck of benches/detector.py with a
-#            25 ps data lead at TT, SS and FF. Slower resolutions near the flip are the
-#            MTBF row's.
-# -max counts from the falling edge before: 1250 - 156.25 - 15.7 + 41.1 = 1119.15.
-# -min counts from the sampling edge:       156.25 - 25.9 + 19.8 = 150.15.
-set_input_delay -clock ck_ctl -clock_fall -max 1120 [get_ports lead]
-set_input_delay -clock ck_ctl -clock_fall -min 150 [get_ports lead]
+# Both delays end at the output of the kit buffer in front of the controller, and each
+# range below holds the schematic figures of a signoff sim with about 2 ps to spare. The
+# benches print how far their figures sit inside it (d_fall_margin_ps, d_lead_margin_ps),
+# so a circuit change that moves one outside cannot go unnoticed.
+#   d_fall, ck0 falling to ck_ctl falling: 21.8 ps (FF) to 37.5 ps (SS), div4 bench
+#           (d_fall_min_ps and d_fall_max_ps) at TT, SS and FF and their crossings.
+#   d_lead, ck0 rising to lead, 25 ps of data lead either side of the detector's flip:
+#           19.8 ps (FF, lead rising) to 41.2 ps (SS, lead falling), model bench
+#           (d_lead_rise_ps and d_lead_fall_ps) at TT, SS and FF. Slower resolutions near
+#           the flip are the MTBF row's.
+set half_input [expr {$clk_period / 8.0}]
+set d_fall_min 19
+set d_fall_max 40
+set d_lead_min 17
+set d_lead_max 44
 
-# lead_fall reaches the rising-edge decision flops through the decision logic. That is a
-# half-cycle path, and it is timed as one, with no exception.
+# -max counts from the falling edge before the sampling one, -min from the sampling edge.
+set_input_delay -clock ck_ctl -clock_fall -max [expr {$clk_period - $half_input - $d_fall_min + $d_lead_max}] [get_ports lead]
+set_input_delay -clock ck_ctl -clock_fall -min [expr {$half_input - $d_fall_max + $d_lead_min}] [get_ports lead]
+
+# LEAD SAMPLE TO THE DECISION FLOPS
+# lead_fall only selects between two precomputed next states in front of each flop that it
+# reaches, and a metastable sample resolves for whatever its half cycle leaves beyond that
+# selection. lead_resolution (ps) is the part that the paths must leave at the slow corner,
+# beyond lead_fall's own clock-to-output and the set-up of the flop at the end. The model
+# bench takes it as the first flop's resolution time in the MTBF, and the flow bench checks
+# the routed paths against it, so it is set here once.
+set lead_resolution 370
+set lead_max_delay [expr {$clk_period / 2 - $lead_resolution}]
+set lead_clock_pin [get_pins lead_fall*/CLK]
+if {[llength $lead_clock_pin] != 1} {
+  error "lead_fall is not one flop in the netlist"
+}
+set_max_delay $lead_max_delay -from $lead_clock_pin
 
 # REGISTER PORT
 # The host launches on ck_ctl's rising edge after it leaves the IP, and its flops and wires

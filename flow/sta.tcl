@@ -19,14 +19,30 @@ puts "max slew violation count [sta::max_slew_violation_count]"
 puts "max capacitance violation count [sta::max_capacitance_violation_count]"
 puts "max fanout violation count [sta::max_fanout_violation_count]"
 
-# The first lead flop resolves for what is left of its half cycle to the decision flops.
-set lead_paths [find_timing_paths -from [get_cells -hierarchical lead_fall*] -path_delay max]
-if {[llength $lead_paths] == 0} {
-  error "no timed path from lead_fall"
+# LEAD SAMPLE
+# A path end lives only until the next query, so each slack is printed at once.
+proc worst_slack {args} {
+  set paths [find_timing_paths {*}$args]
+  if {[llength $paths] == 0} {
+    error "no timed path $args"
+  }
+  return [sta::format_time [[lindex $paths 0] slack] 2]
 }
-puts "lead_fall worst slack [sta::format_time [[lindex $lead_paths 0] slack] 2]"
+
+set lead_clock_pin [get_pins lead_fall*/CLK]
+puts "lead setup slack [worst_slack -from [get_ports lead] -path_delay max]"
+puts "lead hold slack [worst_slack -from [get_ports lead] -path_delay min]"
+set lead_fall_slack [worst_slack -from $lead_clock_pin -path_delay max]
+puts "lead_fall worst slack $lead_fall_slack"
+
+# The max delay from lead_fall counts both clocks' insertion delays as the half-cycle check
+# does, so the half-cycle slack, which is the time left for the first flop to resolve, is
+# its slack plus the part of the half cycle that the SDC keeps back.
+puts "lead_fall resolution [format %.2f [expr {$lead_fall_slack + $clk_period / 2 - $lead_max_delay}]]"
 
 # PATHS
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap fanout}
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {slew cap fanout}
-report_checks -path_delay max -through [get_pins -hierarchical lead_fall*/QN] -format full_clock_expanded
+report_checks -path_delay max -from [get_ports lead] -format full_clock_expanded
+report_checks -path_delay min -from [get_ports lead] -format full_clock_expanded
+report_checks -path_delay max -from $lead_clock_pin -format full_clock_expanded

@@ -1,6 +1,7 @@
 """Edge, delay and lock measurements on simulated waveforms and code series."""
 
 import numpy as np
+from scipy import stats
 
 RUNT_LOW = 0.2  # rail zones for glitch counting, as fractions of vdd
 RUNT_HIGH = 0.8
@@ -308,25 +309,56 @@ def window_peak_to_peak(ref_edges, out_edges, start, stop, max_delay):
 
 # MISMATCH
 
-def difference_sigma(first, second):
-    """Sample standard deviation (n - 1) of the pairwise differences first - second."""
-    first = _series(first, "first delays")
-    second = _series(second, "second delays")
-    if first.size != second.size:
-        raise ValueError(f"{first.size} first delays but {second.size} second ones")
-    if first.size < 2:
-        raise ValueError("a standard deviation needs at least two pairs")
-    return float(np.std(first - second, ddof=1))
+def seed_errors(a_rise, a_fall, b_fall):
+    """Quarter error of each seed against the lock condition a_fall + b_fall = T/2, as (rising, falling) series.
+
+    The loop holds only the sum of the falling delays, so the falling edge of ck90 is off by
+    (a_fall - b_fall)/2 and the rising edge by a_rise - (a_fall + b_fall)/2.
+    """
+    a_rise = _series(a_rise, "line A rising delays")
+    a_fall = _series(a_fall, "line A falling delays")
+    b_fall = _series(b_fall, "line B falling delays")
+    if not a_rise.size == a_fall.size == b_fall.size:
+        raise ValueError(f"{a_rise.size}, {a_fall.size} and {b_fall.size} delays, not one of each a seed")
+    if a_rise.size < 2:
+        raise ValueError("a standard deviation needs at least two seeds")
+    lock = (a_fall + b_fall) / 2
+    return a_rise - lock, a_fall - lock
 
 
-def quarter_error_total(rise_error, fall_error, sigma):
-    """Worse systematic quarter error by magnitude plus the 3-sigma mismatch of the line pair, halved."""
-    rise_error = _number(rise_error, "rise error")
-    fall_error = _number(fall_error, "fall error")
+def sample_sigma(values):
+    """Sample standard deviation (n - 1)."""
+    values = _series(values, "values")
+    if values.size < 2:
+        raise ValueError("a standard deviation needs at least two values")
+    return float(np.std(values, ddof=1))
+
+
+def sigma_upper_bound(sigma, count, confidence=0.95):
+    """One-sided upper confidence bound of a standard deviation estimated from COUNT samples."""
     sigma = _number(sigma, "sigma")
+    confidence = _number(confidence, "confidence")
     if sigma < 0:
         raise ValueError(f"sigma {sigma} is negative")
-    return max(abs(rise_error), abs(fall_error)) + 3 * sigma / 2
+    if count != int(count) or count < 2:
+        raise ValueError(f"sample count {count} is not a whole number of at least 2")
+    if not 0 < confidence < 1:
+        raise ValueError(f"confidence {confidence} is not between 0 and 1")
+    freedom = int(count) - 1
+    return sigma * float(np.sqrt(freedom / stats.chi2.ppf(1 - confidence, freedom)))
+
+
+def quarter_error_total(rise_error, fall_error, rise_sigma, fall_sigma):
+    """Each edge's |systematic error| plus 3 sigma of its per-seed error, and the worse edge as (totals, edge, total)."""
+    totals = {}
+    for edge, error, sigma in (("rise", rise_error, rise_sigma), ("fall", fall_error, fall_sigma)):
+        error = _number(error, f"{edge} error")
+        sigma = _number(sigma, f"{edge} sigma")
+        if sigma < 0:
+            raise ValueError(f"{edge} sigma {sigma} is negative")
+        totals[edge] = abs(error) + 3 * sigma
+    edge, total = worst(totals)
+    return totals, edge, total
 
 
 # MODEL AGREEMENT

@@ -2,9 +2,11 @@
 
 import csv
 import dataclasses
+import numbers
 import pathlib
 
 import numpy as np
+import scipy.linalg
 
 from qdll import codes
 
@@ -30,10 +32,38 @@ ADDR_PRESET = 0x3
 ADDR_COMMAND = 0x4
 COMMAND_LOAD = 0x01
 COMMAND_SEARCH = 0x02
+REGISTER_RANGES = {"n_bw": (2, 15), "wake_count": (0, 255), "lol_count": (1, 15), "preset": (0, TOP)}
+REGISTER_NAMES = {ADDR_NBW: "n_bw", ADDR_WAKE: "wake_count", ADDR_LOL: "lol_count", ADDR_PRESET: "preset"}
+
+# The RTL samples lead on ck_ctl's falling edge and decides on it at the next rising edge,
+# which registers the code that the lines take at once. Every decision therefore sees the
+# outcome of the one before, which is Eq. 6.40 with no cycle of delay added.
+LOOP_DELAY = 0  # N_d, controller cycles
 
 
 class ModelError(ValueError):
     pass
+
+
+# INPUTS
+
+def whole_number(value, name):
+    """VALUE as an int; a bool, None, a string, NaN or a fraction is refused."""
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+        raise ModelError(f"{name} is {value!r}, not a number")
+    if not np.isfinite(value) or value != int(value):
+        raise ModelError(f"{name} is {value!r}, not a whole number")
+    return int(value)
+
+
+def register_value(name, value):
+    """VALUE as register NAME holds it after a write: the 8-bit port carries 0 to 255 and
+    the register clamps that to its own range."""
+    number = whole_number(value, name)
+    if not 0 <= number <= 0xFF:
+        raise ModelError(f"{name} is {number}, which the 8-bit register port cannot carry")
+    low, high = REGISTER_RANGES[name]
+    return min(max(number, low), high)
 
 
 # LINE
@@ -171,6 +201,9 @@ class Detector:
     lines are short. `lead` is 1 (step up) for e > window/2, 0 for e < -window/2, and
     drawn from a seeded generator inside the window. OFFSET is the detector's flip
     point as ck0 rising minus ck180 falling, so the loop settles at 2·D = T/2 - offset.
+
+    The lines carry ck0's falling edge, so an input of duty cycle DUTY (high time over T)
+    puts that edge (DUTY - 1/2)·T late and the loop settles at 2·D = (1 - DUTY)·T - offset.
     """
 
     def __init__(self, offset=0.0, window=0.0, seed=1):
@@ -181,11 +214,13 @@ class Detector:
         self.seed = seed
         self.random = np.random.default_rng(seed)
 
-    def phase_error(self, two_d, period):
-        return period / 2 - np.mod(two_d + self.offset, period)
+    def phase_error(self, two_d, period, duty=0.5):
+        if not (isinstance(duty, numbers.Real) and 0 < duty < 1):
+            raise ModelError(f"duty cycle {duty!r} is not between 0 and 1")
+        return period / 2 - np.mod(two_d + self.offset + (duty - 0.5) * period, period)
 
-    def lead(self, two_d, period):
-        error = self.phase_error(two_d, period)
+    def lead(self, two_d, period, duty=0.5):
+        error = self.phase_error(two_d, period, duty)
         if error > self.window / 2:
             return 1
         if error < -self.window / 2:
@@ -219,17 +254,32 @@ class Controller:
     taken at the falling edge of ck_ctl, and the rising edge decides on it. Reset
     (rst_n low) is asynchronous: reset() clears everything, and the two-flop reset
     synchroniser lets the state machine run from the third rising edge after release.
+    N_bw, wake_count and the lol count start as if written through the register port.
+
+    LOOP_DELAY is N_d of Digital Delay Lock Techniques, Sect. 6.6.3, in controller cycles:
+    that many rising-edge flops, cleared by reset, hold `lead_fall` before the decision
+    logic takes it, so the decision at rising edge n takes the sample of the falling edge
+    after rising edge n - 1 - N_d. Every use of `lead` is delayed alike, the search's
+    votes included.
     """
 
-    def __init__(self, n_bw=4, wake_count=32, lol_count=8):
+    def __init__(self, n_bw=4, wake_count=32, lol_count=8, loop_delay=LOOP_DELAY):
+        values = {name: register_value(name, value)
+                  for name, value in (("n_bw", n_bw), ("wake_count", wake_count), ("lol_count", lol_count))}
+        delay = whole_number(loop_delay, "loop_delay")
+        if delay < 0:
+            raise ModelError(f"loop_delay is {delay}, below zero")
+        self.loop_delay = delay
         self.reset()
-        self.n_bw, self.wake_count, self.lol_count = n_bw, wake_count, lol_count
+        self.n_bw, self.wake_count, self.lol_count = values["n_bw"], values["wake_count"], values["lol_count"]
 
     def reset(self):
         self.reset_meta = self.reset_n = 0
         self.standby_meta = self.standby_sync = 0
         self.lost_meta = self.lost_sync = 1
         self.lead_fall = 0
+        self.lead_delayed = [0] * self.loop_delay
+        self.decision = 0
         self.n_bw, self.wake_count, self.lol_count, self.preset = 4, 32, 8, 0
         self._clear_core()
 
@@ -269,24 +319,27 @@ class Controller:
             self.lost_sync, self.lost_meta = self.lost_meta, 0
         if not reset_n_before:
             return
+        if self.loop_delay:
+            self.decision = self.lead_delayed[-1]
+            self.lead_delayed = [self.lead_fall] + self.lead_delayed[:-1]
+        else:
+            self.decision = self.lead_fall
         self._registers(inputs)
         self._next(inputs, standby_sync, lost_sync)
 
     def _registers(self, inputs):
-        self._load_request = inputs.reg_we and inputs.reg_addr == ADDR_COMMAND and inputs.reg_wdata & COMMAND_LOAD
-        self._search_request = inputs.reg_we and inputs.reg_addr == ADDR_COMMAND and inputs.reg_wdata & COMMAND_SEARCH
         self._old = (self.n_bw, self.wake_count, self.lol_count, self.preset)
+        self._load_request = self._search_request = False
         if not inputs.reg_we:
             return
-        data = inputs.reg_wdata & 0xFF
-        if inputs.reg_addr == ADDR_NBW:
-            self.n_bw = min(max(data, 2), 15)
-        elif inputs.reg_addr == ADDR_WAKE:
-            self.wake_count = data
-        elif inputs.reg_addr == ADDR_LOL:
-            self.lol_count = min(max(data, 1), 15)
-        elif inputs.reg_addr == ADDR_PRESET:
-            self.preset = min(data, TOP)
+        data = whole_number(inputs.reg_wdata, "reg_wdata")
+        if not 0 <= data <= 0xFF:
+            raise ModelError(f"reg_wdata is {data}, which the 8-bit register port cannot carry")
+        self._load_request = inputs.reg_addr == ADDR_COMMAND and bool(data & COMMAND_LOAD)
+        self._search_request = inputs.reg_addr == ADDR_COMMAND and bool(data & COMMAND_SEARCH)
+        name = REGISTER_NAMES.get(inputs.reg_addr)
+        if name is not None:
+            setattr(self, name, register_value(name, data))
 
     def _step(self, up):
         """Code, chain moves and tap indices of one step from the current code."""
@@ -309,7 +362,7 @@ class Controller:
         new.finishing = 0
         new.reference = old.code if old.lock_q else old.reference
         lost_lock = 0
-        up = old.pending_up if old.pending else self.lead_fall
+        up = old.pending_up if old.pending else self.decision
         step_code, blocked, need_e, need_o, move_e, move_o = self._step(up)
 
         # correction schedule
@@ -321,12 +374,12 @@ class Controller:
         elif old.state == WAKE:
             decide = not old.pending and old.flush == 0 and old.timer != 0
         step_request = decide or old.pending
-        reversal = decide and old.have_last and self.lead_fall != old.last_up
+        reversal = decide and old.have_last and self.decision != old.last_up
 
         # direction history
         if decide:
             new.have_last = 1
-            new.last_up = self.lead_fall
+            new.last_up = self.decision
             if reversal and old.reversals != 2:
                 new.reversals = old.reversals + 1
             if reversal and old.reversals == 1:
@@ -447,9 +500,9 @@ class Controller:
         if old.phase != PROBE_PHASES - 1:
             new.phase = old.phase + 1
             if old.phase != 0:
-                new.votes = old.votes + self.lead_fall
+                new.votes = old.votes + self.decision
             return
-        short = old.votes + self.lead_fall >= 2
+        short = old.votes + self.decision >= 2
         low = old.probe if short else old.low
         high = old.high if short else old.probe
         new.phase = new.votes = 0
@@ -540,12 +593,13 @@ class Trace:
         return self.first(self.lock == 1)
 
 
-def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=None):
+def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=None, duty=0.5):
     """Close the loop for CYCLES controller cycles and return the Trace.
 
     INPUTS maps a row index to the Inputs of that rising edge (default: running). LINE_B,
     when given, is the second line's table; otherwise both lines follow LINE. LINE may be
-    a callable of the row index returning a Line, for drift during the run.
+    a callable of the row index returning a Line, for drift during the run. DUTY is the
+    input's duty cycle, which moves the falling edge that the lines carry.
     """
     inputs = inputs or {}
     rows = {name: [] for name in ("cycles", "state", "code", "lock", "oor", "error")}
@@ -556,8 +610,8 @@ def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=Non
         second = line_b or line_now
         if controller.en:
             two_d = line_now.delay(controller.code) + second.delay(controller.code)
-            error = float(detector.phase_error(two_d, period))
-            lead = detector.lead(two_d, period)
+            error = float(detector.phase_error(two_d, period, duty))
+            lead = detector.lead(two_d, period, duty)
         else:
             error = np.nan
         controller.falling_edge(lead)
@@ -570,12 +624,29 @@ def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=Non
     return Trace(**{name: np.asarray(values) for name, values in rows.items()})
 
 
-def cold_lock(line, detector, period, cycles=256):
+def cold_lock(line, detector, period, cycles=256, duty=0.5, loop_delay=LOOP_DELAY):
     """Trace from reset release, every register at its reset value."""
-    return run_loop(Controller(), line, detector, period, cycles)
+    return run_loop(Controller(loop_delay=loop_delay), line, detector, period, cycles, duty=duty)
 
 
-def wake_response(line, detector, period, preset, n_bw=4, wake_count=32, cycles=40):
+def locked_quarter_error(line, detector, period, duty=0.5, cycles=512, window=64, loop_delay=LOOP_DELAY):
+    """Line A's mean delay over the last WINDOW controller cycles of a cold lock, less T/4 (s).
+
+    WINDOW should hold whole limit cycles (8 controller cycles at the reset N_bw), so
+    that the mean sits between the codes that the limit cycle visits. The run takes a
+    fresh copy of DETECTOR with its seed.
+    """
+    window = whole_number(window, "window")
+    if not 0 < window <= cycles:
+        raise ModelError(f"window of {window} cycles does not fit a run of {cycles}")
+    detector = Detector(detector.offset, detector.window, detector.seed)
+    trace = cold_lock(line, detector, period, cycles, duty, loop_delay)
+    if not np.all(trace.lock[-window:] == 1):
+        raise ModelError(f"no steady lock over the last {window} of {cycles} controller cycles at duty cycle {duty}")
+    return float(np.mean(line.delay(trace.code[-window:]))) - period / 4
+
+
+def wake_response(line, detector, period, preset, n_bw=4, wake_count=32, cycles=40, loop_delay=LOOP_DELAY):
     """Loop response from standby at a preset code, as the transistor loop bench runs it.
 
     The controller starts out of reset in STANDBY with N_bw and wake_count written,
@@ -585,7 +656,10 @@ def wake_response(line, detector, period, preset, n_bw=4, wake_count=32, cycles=
     release and its `cycles` is 4·(i + 1) input cycles from the release. The trace's
     error has the loop bench's sign: rising edge of ckr minus rising edge of ckfb.
     """
-    controller = Controller()
+    n_bw = register_value("n_bw", n_bw)
+    wake_count = register_value("wake_count", wake_count)
+    preset = register_value("preset", preset)
+    controller = Controller(loop_delay=loop_delay)
     setup = [Inputs(standby=1)] * 4 + [
         Inputs(standby=1, reg_we=1, reg_addr=ADDR_NBW, reg_wdata=n_bw),
         Inputs(standby=1, reg_we=1, reg_addr=ADDR_WAKE, reg_wdata=wake_count),
@@ -595,7 +669,7 @@ def wake_response(line, detector, period, preset, n_bw=4, wake_count=32, cycles=
     ]
     for edge in setup:
         controller.rising_edge(edge)
-    if controller.state != STANDBY or controller.code != min(preset, TOP):
+    if controller.state != STANDBY or controller.code != preset:
         raise ModelError(f"standby set-up ended in {controller.state} at code {controller.code}")
     controller.falling_edge(detector.lead(2 * line.delay(controller.code), period))
     return run_loop(controller, line, detector, period, cycles)
@@ -618,21 +692,79 @@ def supply_jitter_pp(sensitivity, ripple_pp, ripple_freq, path_delay):
     return abs(sensitivity) * ripple_pp * abs(np.sinc(ripple_freq * path_delay))
 
 
-def jitter_transfer(line, detector, period, frequency, amplitude, cycles=512, settle=256):
-    """Peak-to-peak output phase over peak-to-peak input phase for a sinusoidal input
-    phase modulation, with the loop locked first.
+@dataclasses.dataclass(frozen=True)
+class Transfer:
+    """Input-jitter transfer at one modulation frequency.
+
+    gain and phase (radians, negative where the output lags) are those of the output
+    phase's component at the modulation frequency over the input phase's. limit_cycle
+    is the amplitude (s) of the output's component at that frequency in the same run
+    with no modulation.
+    """
+    gain: float
+    phase: float
+    limit_cycle: float
+
+
+def modulation_component(record, cycles_per_period):
+    """Complex amplitude a + jb of the component a·sin(ωn) + b·cos(ωn) in RECORD, one
+    sample an input cycle n, with ω = 2π / CYCLES_PER_PERIOD.
+
+    The sinusoid is fitted together with the record's mean by least squares, which over
+    whole periods of the modulation is the projection onto it. A record that is not a
+    whole number of periods is refused. A delay of τ samples shows as the phase -ωτ.
+    """
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1:
+        raise ModelError(f"the modulation record has the shape {record.shape}, not one row of samples")
+    if record.size == 0:
+        raise ModelError("the modulation record is empty")
+    if not np.all(np.isfinite(record)):
+        raise ModelError("the modulation record is not finite")
+    _whole_periods(record.size, cycles_per_period)
+    omega = 2 * np.pi / cycles_per_period
+    samples = np.arange(record.size)
+    basis = np.column_stack([np.sin(omega * samples), np.cos(omega * samples), np.ones(record.size)])
+    (sine, cosine, _), *_ = scipy.linalg.lstsq(basis, record)
+    return complex(sine, cosine)
+
+
+def _whole_periods(samples, cycles_per_period):
+    if not (np.isfinite(cycles_per_period) and cycles_per_period > 2):
+        raise ModelError(f"a modulation period of {cycles_per_period} input cycles is not above two")
+    periods = samples / cycles_per_period
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-9 * periods:
+        raise ModelError(f"{samples} input cycles are {periods:.6g} modulation periods, not a whole number")
+
+
+def jitter_transfer(line, detector, period, frequency, amplitude, cycles=640, settle=256, loop_delay=LOOP_DELAY):
+    """Transfer of a sinusoidal input phase modulation to the output, over CYCLES controller
+    cycles after SETTLE cycles of cold lock.
 
     The detector compares a rising input edge with the falling edge half a period
     earlier sent through both lines, so it sees the modulation's change over half a
     period, and the output edge carries the input's phase plus D of the code in force.
+    Both runs, with and without the modulation, start from a fresh controller and a
+    fresh copy of DETECTOR with its seed.
     """
-    if frequency <= 0 or amplitude <= 0:
+    if not (np.isfinite(frequency) and np.isfinite(amplitude)) or frequency <= 0 or amplitude <= 0:
         raise ModelError("jitter transfer needs a positive frequency and amplitude")
-    controller = Controller()
+    cycles_per_period = 1 / (frequency * period)
+    _whole_periods(INPUT_CYCLES_PER_CONTROL * cycles, cycles_per_period)
+    omega = 2 * np.pi / cycles_per_period
+    inputs, outputs = _modulated_run(line, detector, period, omega, amplitude, cycles, settle, loop_delay)
+    _, still = _modulated_run(line, detector, period, omega, 0.0, cycles, settle, loop_delay)
+    ratio = modulation_component(outputs, cycles_per_period) / modulation_component(inputs, cycles_per_period)
+    return Transfer(float(abs(ratio)), float(np.angle(ratio)), abs(modulation_component(still, cycles_per_period)))
+
+
+def _modulated_run(line, detector, period, omega, amplitude, cycles, settle, loop_delay):
+    """Input and output phase (s) of every input cycle, the input's A·sin(ωn)."""
+    controller = Controller(loop_delay=loop_delay)
+    detector = Detector(detector.offset, detector.window, detector.seed)
     run_loop(controller, line, detector, period, settle)
     if not controller.lock:
         raise ModelError("no lock before the jitter transfer run")
-    omega = 2 * np.pi * frequency * period
     inputs, outputs = [], []
     for row in range(cycles):
         controller.rising_edge(Inputs())
@@ -644,4 +776,4 @@ def jitter_transfer(line, detector, period, frequency, amplitude, cycles=512, se
         sample = first + INPUT_CYCLES_PER_CONTROL // 2
         seen = amplitude * (np.sin(omega * sample) - np.sin(omega * (sample - 0.5)))
         controller.falling_edge(detector.lead(2 * delay - seen, period))
-    return float(np.ptp(outputs) / np.ptp(inputs))
+    return np.asarray(inputs), np.asarray(outputs)

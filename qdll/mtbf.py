@@ -16,14 +16,20 @@ def _positive(value, name):
     return number
 
 
+def _resolution_time(value):
+    number = float(value)
+    if not np.isfinite(number) or number < 0:
+        raise MtbfError(f"resolution time {value} is not a finite time of zero or more")
+    return number
+
+
 def window_at(sides, time):
     """Width of data-to-clock offset (s) that the latch still leaves unresolved TIME
     after the sampling edge, from (intercept, tau) fits of resolution delay =
     intercept - tau * ln(offset), one for each side of the flip."""
     if not sides:
         raise MtbfError("no fitted side")
-    if not np.isfinite(time):
-        raise MtbfError(f"time {time} is not finite")
+    time = _resolution_time(time)
     total = 0.0
     for intercept, tau in sides:
         tau = _positive(tau, "tau")
@@ -44,8 +50,7 @@ def window_from(anchors, tau, time):
     if not anchors:
         raise MtbfError("no anchor run")
     tau = _positive(tau, "tau")
-    if not np.isfinite(time):
-        raise MtbfError(f"time {time} is not finite")
+    time = _resolution_time(time)
     total = 0.0
     for offset, delay in anchors:
         offset = _positive(offset, "anchor offset")
@@ -73,15 +78,15 @@ def _entry_log(window, resolution, issue_cycles):
     window = _positive(window, "window")
     resolution = _positive(resolution, "resolution")
     issue_cycles = _positive(issue_cycles, "issue cycles")
+    if window > 2 * resolution:
+        raise MtbfError(f"window {window:.3g} s is wider than the edges' spread of 2 x {resolution:.3g} s")
     return float(np.log(window / (2 * issue_cycles * resolution)))
 
 
 def _regeneration(intervals):
     exponent = 0.0
     for time, tau in intervals:
-        if not np.isfinite(time):
-            raise MtbfError(f"resolution time {time} is not finite")
-        exponent += time / _positive(tau, "tau")
+        exponent += _resolution_time(time) / _positive(tau, "tau")
     return exponent
 
 

@@ -3,6 +3,11 @@
 import numpy as np
 
 FIT_TOLERANCE = 0.1  # largest relative misfit of white plus 1/f to a noise table
+FLICKER_FLOOR = 10e3  # Hz, low edge of the jitter band
+
+# The loop holds D_A + D_B, so (dA - dB)/2 of the lines' slow wander stays at ck90.
+# With line B an independent copy of line A, that is half of line A's variance.
+LOOP_SHARE = 0.5
 
 
 class NoiseError(ValueError):
@@ -58,15 +63,37 @@ def split_density(frequency, density):
     return float(white), float(flicker)
 
 
-def band_low(period, n_bw):
-    """Low edge of the jitter band, below which the loop removes the line's wander.
+def loop_corner(period, n_bw):
+    """Corner of the loop's high-pass, below which the loop corrects the lines' wander.
 
     The controller corrects once every N_BW controller cycles of four input cycles,
     and 1/N_bw is the loop's bandwidth (Digital Delay Lock Techniques, Sect. 6.6.3).
-    That rate is taken as an angular frequency, which puts the edge lower and so
-    counts more flicker.
+    That rate is taken as an angular frequency, which puts the corner lower and so
+    leaves more of the lines' noise uncorrected.
     """
     return 1 / (_positive(period, "period") * 4 * _positive(n_bw, "n_bw") * 2 * np.pi)
+
+
+def band(period, floor, corner=None, share=1.0):
+    """Segments (low, high, weight) of the jitter band from FLOOR to half the input rate.
+
+    Noise that the loop corrects keeps SHARE of its variance below CORNER and all of
+    it above; without a corner the whole band counts.
+    """
+    period = _positive(period, "period")
+    floor = _positive(floor, "band low edge")
+    top = 1 / (2 * period)
+    if floor >= top:
+        raise NoiseError(f"band from {floor:.3g} Hz to {top:.3g} Hz is empty")
+    if corner is None:
+        return [(floor, top, 1.0)]
+    corner = _positive(corner, "loop corner")
+    share = float(share)
+    if not floor < corner < top:
+        raise NoiseError(f"loop corner {corner:.3g} Hz outside the band from {floor:.3g} Hz to {top:.3g} Hz")
+    if not 0 <= share <= 1:
+        raise NoiseError(f"share {share} below the loop corner is not between 0 and 1")
+    return [(floor, corner, share), (corner, top, 1.0)]
 
 
 # KICK RESPONSE
@@ -130,28 +157,49 @@ def ramp_duration(time, wave, vdd, start, stop):
 
 # JITTER
 
-def node_variance(sensitivity, white, flicker, duration, period, low):
+def node_variance(sensitivity, white, flicker, duration, period, segments):
     """Thermal and flicker variances (s^2) of an output edge from one node's noise.
 
     The node integrates its noise current for DURATION while it switches, so the
     edge moves by SENSITIVITY times that charge. The edges sample the delay once a
     period, which folds all of the white charge noise into the band up to half the
-    input rate. The band starts at LOW, below which the loop removes the wander.
-    Flicker is integrated over the same band, where the window's own sinc is flat
-    since DURATION is far below the period.
+    input rate. SEGMENTS (from band()) weight that band. Flicker is integrated over
+    the same segments, where the window's own sinc is flat since DURATION is far
+    below the period.
     """
     duration = _positive(duration, "duration")
     period = _positive(period, "period")
-    low = _positive(low, "band low edge")
-    high = 1 / (2 * period)
-    if low >= high:
-        raise NoiseError(f"band from {low:.3g} Hz to {high:.3g} Hz is empty")
+    top = 1 / (2 * period)
+    gain = float(sensitivity)
+    if not np.isfinite(gain):
+        raise NoiseError(f"sensitivity {sensitivity} is not a finite number")
     if white < 0 or flicker < 0 or not np.isfinite(white) or not np.isfinite(flicker):
         raise NoiseError("noise levels must be finite and not negative")
-    gain = float(sensitivity) ** 2
-    thermal = gain * white / 2 * duration * (1 - low / high)
-    slow = gain * duration ** 2 * flicker * np.log(high / low)
+    segments = list(segments)
+    if not segments:
+        raise NoiseError("no band to integrate over")
+    for low, high, weight in segments:
+        if not 0 < low < high <= top * (1 + 1e-9) or not 0 <= weight <= 1:
+            raise NoiseError(f"segment {low:.3g} to {high:.3g} Hz at weight {weight} "
+                             f"lies outside the band up to {top:.3g} Hz")
+    white_share = sum(weight * (high - low) for low, high, weight in segments) / top
+    log_width = sum(weight * np.log(high / low) for low, high, weight in segments)
+    thermal = gain ** 2 * white / 2 * duration * white_share
+    slow = gain ** 2 * duration ** 2 * flicker * log_width
     return thermal, slow
+
+
+def worst_case(variances):
+    """Key of the largest total in VARIANCES, a mapping of keys to {part: variance}."""
+    totals = {}
+    for key, parts in variances.items():
+        values = np.asarray(list(parts.values()), dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise NoiseError(f"variances of {key} are missing, negative or not finite")
+        totals[key] = float(np.sum(values))
+    if not totals:
+        raise NoiseError("no estimate to choose from")
+    return max(totals, key=totals.get)
 
 
 def rms_ps(variances):

@@ -67,8 +67,8 @@ module qdll_ctrl (
     if (!lost_set_n) {lost_sync, lost_meta} <= 2'b11;
     else           {lost_sync, lost_meta} <= {lost_meta, 1'b0};
 
-  // The detector output gets half a controller cycle to resolve here before
-  // the decision flops take it on the rising edge.
+  // The detector output resolves here for half a controller cycle, less the
+  // next-state selection, before the decision flops take it on the rising edge.
   logic lead_fall;
   always_ff @(negedge ck_ctl or negedge reset_n)
     if (!reset_n) lead_fall <= 1'b0;
@@ -151,255 +151,306 @@ module qdll_ctrl (
                  weights(value[3], value[2:0])};
   endfunction
 
-  // STEP OR CHAIN MOVE
-  logic       step_request, step_up, step_blocked, move_e, move_o;
-  logic [7:0] step_code;
-  logic [4:0] step_coarse;
-  logic [3:0] need_e, need_o;
-  logic       use_e, use_o;
 
-  always_comb begin
-    step_up      = pending ? pending_up : lead_fall;
-    step_blocked = step_up ? (code == CODE_MAX) : (code == 8'd0);
-    step_code    = step_up ? code + 8'd1 : code - 8'd1;
-    step_coarse  = step_code[7:3];
-    use_e  = !step_coarse[0] || step_code[2:0] != 3'd0;
-    use_o  =  step_coarse[0] || step_code[2:0] != 3'd0;
-    need_e = 4'(step_coarse >> 1) + 4'(step_coarse[0]);
-    need_o = 4'(step_coarse >> 1);
-    move_e = use_e && index_e != need_e;
-    move_o = use_o && index_o != need_o;
-  end
+  // NEXT STATE FOR EACH LEAD SAMPLE
+  // lead_fall arrives half a controller cycle after the rest of the state, so the decision
+  // logic runs twice on registered state, once for each value of the sample, and lead_fall
+  // only selects between the two results in front of the flops. Inside each block
+  // lead_fall is that block's constant, and the *_next names are the block's own.
+  localparam int LEAD_BITS = 91;  // next-state bits that depend on lead_fall
+  logic [LEAD_BITS+10:0] candidate [2];
+  logic [LEAD_BITS-1:0]  chosen;
 
-  // SEARCH DECISION
-  logic       probe_short, interval_done;
-  logic [4:0] next_low, next_high, doubled;
-  logic [7:0] distance;
+  for (genvar value = 0; value < 2; value++) begin : given_lead
+    localparam logic lead_fall = 1'(value);
 
-  always_comb begin
-    probe_short   = (votes + {1'b0, lead_fall}) >= 2'd2;
-    next_low      = probe_short ? probe : low;
-    next_high     = probe_short ? high : probe;
-    interval_done = next_high - next_low == 5'd1;
-    doubled       = (probe == 5'd15) ? COARSE_MAX : {probe[3:0], 1'b1};
-    distance      = (code > reference) ? code - reference : reference - code;
-  end
+    logic [2:0]  state_next;
+    logic [7:0]  code_next;
+    logic [11:0] sel_e_next, sel_o_next;
+    logic [7:0]  wsel_next;
+    logic [2:0]  flush_next;
+    logic [7:0]  timer_next;
+    logic [3:0]  interval_next, run_next;
+    logic [1:0]  reversals_next;
+    logic        last_up_next, have_last_next, pending_next, pending_up_next;
+    logic        lock_next, lol_next, oor_next, oor_fast_next;
+    logic [7:0]  reference_next;
+    logic [4:0]  probe_next, low_next, high_next;
+    logic [1:0]  phase_next, votes_next;
+    logic        bisect_next, finishing_next, parked_next;
 
-  // NEXT STATE
-  logic decide, reversal, lost_lock, search_entry;
+    // STEP OR CHAIN MOVE
+    logic       step_request, step_up, step_blocked, move_e, move_o;
+    logic [7:0] step_code;
+    logic [4:0] step_coarse;
+    logic [3:0] need_e, need_o;
+    logic       use_e, use_o;
 
-  always_comb begin
-    state_next      = state;
-    code_next       = code;
-    sel_e_next      = sel_e;
-    sel_o_next      = sel_o;
-    wsel_next       = wsel;
-    flush_next      = flush;
-    timer_next      = timer;
-    interval_next   = interval;
-    run_next        = run;
-    reversals_next  = reversals;
-    last_up_next    = last_up;
-    have_last_next  = have_last;
-    pending_next    = 1'b0;
-    pending_up_next = pending_up;
-    lock_next       = lock_q;
-    lol_next        = lol;
-    oor_next        = oor;
-    oor_fast_next   = oor_fast;
-    reference_next  = lock_q ? code : reference;
-    probe_next      = probe;
-    low_next        = low;
-    high_next       = high;
-    phase_next      = phase;
-    votes_next      = votes;
-    bisect_next     = bisect;
-    finishing_next  = 1'b0;
-    parked_next     = parked;
-    decide          = 1'b0;
-    step_request    = 1'b0;
-    lost_lock       = 1'b0;
-
-    // correction schedule
-    case (state)
-      ACQUIRE: decide = !pending;
-      TRACK:   decide = !pending && interval == 4'd0;
-      WAKE:    decide = !pending && flush == 3'd0 && timer != 8'd0;
-      default: ;
-    endcase
-    step_request = decide || pending;
-    reversal     = decide && have_last && (lead_fall != last_up);
-
-    // direction history
-    if (decide) begin
-      have_last_next = 1'b1;
-      last_up_next   = lead_fall;
-      if (reversal && reversals != 2'd2) reversals_next = reversals + 2'd1;
-      if (reversal && reversals == 2'd1) lock_next = 1'b1;
-      if (state == TRACK) begin
-        run_next = (have_last && !reversal && run != 4'd15) ? run + 4'd1 : 4'd1;
-        if (run_next >= lol_count) begin
-          lol_next  = 1'b1;
-          lock_next = 1'b0;
-          lost_lock = 1'b1;
-        end
-      end
+    always_comb begin
+      step_up      = pending ? pending_up : lead_fall;
+      step_blocked = step_up ? (code == CODE_MAX) : (code == 8'd0);
+      step_code    = step_up ? code + 8'd1 : code - 8'd1;
+      step_coarse  = step_code[7:3];
+      use_e  = !step_coarse[0] || step_code[2:0] != 3'd0;
+      use_o  =  step_coarse[0] || step_code[2:0] != 3'd0;
+      need_e = 4'(step_coarse >> 1) + 4'(step_coarse[0]);
+      need_o = 4'(step_coarse >> 1);
+      move_e = use_e && index_e != need_e;
+      move_o = use_o && index_o != need_o;
     end
 
-    // code and chains; a chain that must move shifts first and the step waits a cycle
-    if (step_request) begin
-      if (step_blocked) begin
-        oor_next      = 1'b1;
-        oor_fast_next = !step_up;
-      end else if (move_e || move_o) begin
-        if (move_e) sel_e_next = (need_e > index_e) ? sel_e << 1 : sel_e >> 1;
-        if (move_o) sel_o_next = (need_o > index_o) ? sel_o << 1 : sel_o >> 1;
-        pending_next    = 1'b1;
-        pending_up_next = step_up;
-      end else begin
-        code_next = step_code;
-        wsel_next = weights(step_code[3], step_code[2:0]);
-        oor_next      = 1'b0;
-        oor_fast_next = 1'b0;
-      end
+    // SEARCH DECISION
+    logic       probe_short, interval_done;
+    logic [4:0] next_low, next_high, doubled;
+    logic [7:0] distance;
+
+    always_comb begin
+      probe_short   = (votes + {1'b0, lead_fall}) >= 2'd2;
+      next_low      = probe_short ? probe : low;
+      next_high     = probe_short ? high : probe;
+      interval_done = next_high - next_low == 5'd1;
+      doubled       = (probe == 5'd15) ? COARSE_MAX : {probe[3:0], 1'b1};
+      distance      = (code > reference) ? code - reference : reference - code;
     end
 
-    // sequencing
-    case (state)
-      STARTUP: begin
-        if (flush == 3'd0) state_next = SEARCH;
-        else flush_next = flush - 3'd1;
-      end
+    // NEXT STATE
+    logic decide, reversal, lost_lock, search_entry;
 
-      // Probes double up from c = 0 until the first "too long", then the last
-      // interval is bisected. The result waits out one settle cycle in place.
-      SEARCH: begin
-        if (finishing) begin
-          state_next = ACQUIRE;
-        end else if (!parked) begin
-          if (phase != 2'd3) begin
-            phase_next = phase + 2'd1;
-            if (phase != 2'd0) votes_next = votes + {1'b0, lead_fall};
-          end else begin
-            phase_next = 2'd0;
-            votes_next = 2'd0;
-            low_next   = next_low;
-            high_next  = next_high;
-            if (!bisect && !probe_short && probe == 5'd0) begin
-              parked_next   = 1'b1;
-              oor_next      = 1'b1;
-              oor_fast_next = 1'b1;
-            end else if (!bisect && probe_short && probe == COARSE_MAX) begin
-              parked_next   = 1'b1;
-              oor_next      = 1'b1;
-              oor_fast_next = 1'b0;
-            end else if (!bisect && probe_short) begin
-              probe_next = doubled;
-            end else if (interval_done) begin
-              probe_next     = next_low;
-              finishing_next = 1'b1;
-            end else begin
-              probe_next  = 5'((6'(next_low) + 6'(next_high)) >> 1);
-              bisect_next = 1'b1;
-            end
-            {sel_e_next, sel_o_next, wsel_next} = placement({probe_next, 3'd0});
-            code_next = {probe_next, 3'd0};
-            if (parked_next || finishing_next) reference_next = code_next;
+    always_comb begin
+      state_next      = state;
+      code_next       = code;
+      sel_e_next      = sel_e;
+      sel_o_next      = sel_o;
+      wsel_next       = wsel;
+      flush_next      = flush;
+      timer_next      = timer;
+      interval_next   = interval;
+      run_next        = run;
+      reversals_next  = reversals;
+      last_up_next    = last_up;
+      have_last_next  = have_last;
+      pending_next    = 1'b0;
+      pending_up_next = pending_up;
+      lock_next       = lock_q;
+      lol_next        = lol;
+      oor_next        = oor;
+      oor_fast_next   = oor_fast;
+      reference_next  = lock_q ? code : reference;
+      probe_next      = probe;
+      low_next        = low;
+      high_next       = high;
+      phase_next      = phase;
+      votes_next      = votes;
+      bisect_next     = bisect;
+      finishing_next  = 1'b0;
+      parked_next     = parked;
+      decide          = 1'b0;
+      step_request    = 1'b0;
+      lost_lock       = 1'b0;
+
+      // correction schedule
+      case (state)
+        ACQUIRE: decide = !pending;
+        TRACK:   decide = !pending && interval == 4'd0;
+        WAKE:    decide = !pending && flush == 3'd0 && timer != 8'd0;
+        default: ;
+      endcase
+      step_request = decide || pending;
+      reversal     = decide && have_last && (lead_fall != last_up);
+
+      // direction history
+      if (decide) begin
+        have_last_next = 1'b1;
+        last_up_next   = lead_fall;
+        if (reversal && reversals != 2'd2) reversals_next = reversals + 2'd1;
+        if (reversal && reversals == 2'd1) lock_next = 1'b1;
+        if (state == TRACK) begin
+          run_next = (have_last && !reversal && run != 4'd15) ? run + 4'd1 : 4'd1;
+          if (run_next >= lol_count) begin
+            lol_next  = 1'b1;
+            lock_next = 1'b0;
+            lost_lock = 1'b1;
           end
         end
       end
 
-      ACQUIRE: if (reversal) begin
-        state_next    = TRACK;
-        interval_next = n_bw - 4'd1;
-        run_next      = 4'd0;
+      // code and chains; a chain that must move shifts first and the step waits a cycle
+      if (step_request) begin
+        if (step_blocked) begin
+          oor_next      = 1'b1;
+          oor_fast_next = !step_up;
+        end else if (move_e || move_o) begin
+          if (move_e) sel_e_next = (need_e > index_e) ? sel_e << 1 : sel_e >> 1;
+          if (move_o) sel_o_next = (need_o > index_o) ? sel_o << 1 : sel_o >> 1;
+          pending_next    = 1'b1;
+          pending_up_next = step_up;
+        end else begin
+          code_next = step_code;
+          wsel_next = weights(step_code[3], step_code[2:0]);
+          oor_next      = 1'b0;
+          oor_fast_next = 1'b0;
+        end
       end
 
-      TRACK: begin
-        if (decide) interval_next = n_bw - 4'd1;
-        else if (interval != 4'd0) interval_next = interval - 4'd1;
-      end
+      // sequencing
+      case (state)
+        STARTUP: begin
+          if (flush == 3'd0) state_next = SEARCH;
+          else flush_next = flush - 3'd1;
+        end
 
-      WAKE: begin
-        if (flush != 3'd0) begin
-          flush_next = flush - 3'd1;
-        end else if (timer != 8'd0) begin
-          timer_next = timer - 8'd1;
-        end else if (!pending) begin
+        // Probes double up from c = 0 until the first "too long", then the last
+        // interval is bisected. The result waits out one settle cycle in place.
+        SEARCH: begin
+          if (finishing) begin
+            state_next = ACQUIRE;
+          end else if (!parked) begin
+            if (phase != 2'd3) begin
+              phase_next = phase + 2'd1;
+              if (phase != 2'd0) votes_next = votes + {1'b0, lead_fall};
+            end else begin
+              phase_next = 2'd0;
+              votes_next = 2'd0;
+              low_next   = next_low;
+              high_next  = next_high;
+              if (!bisect && !probe_short && probe == 5'd0) begin
+                parked_next   = 1'b1;
+                oor_next      = 1'b1;
+                oor_fast_next = 1'b1;
+              end else if (!bisect && probe_short && probe == COARSE_MAX) begin
+                parked_next   = 1'b1;
+                oor_next      = 1'b1;
+                oor_fast_next = 1'b0;
+              end else if (!bisect && probe_short) begin
+                probe_next = doubled;
+              end else if (interval_done) begin
+                probe_next     = next_low;
+                finishing_next = 1'b1;
+              end else begin
+                probe_next  = 5'((6'(next_low) + 6'(next_high)) >> 1);
+                bisect_next = 1'b1;
+              end
+              {sel_e_next, sel_o_next, wsel_next} = placement({probe_next, 3'd0});
+              code_next = {probe_next, 3'd0};
+              if (parked_next || finishing_next) reference_next = code_next;
+            end
+          end
+        end
+
+        ACQUIRE: if (reversal) begin
           state_next    = TRACK;
           interval_next = n_bw - 4'd1;
           run_next      = 4'd0;
         end
-      end
 
-      STANDBY: begin
-        if (load_request) begin
-          code_next      = preset;
-          reference_next = preset;
-          {sel_e_next, sel_o_next, wsel_next} = placement(preset);
+        TRACK: begin
+          if (decide) interval_next = n_bw - 4'd1;
+          else if (interval != 4'd0) interval_next = interval - 4'd1;
         end
-        if (!standby_sync) begin
+
+        WAKE: begin
+          if (flush != 3'd0) begin
+            flush_next = flush - 3'd1;
+          end else if (timer != 8'd0) begin
+            timer_next = timer - 8'd1;
+          end else if (!pending) begin
+            state_next    = TRACK;
+            interval_next = n_bw - 4'd1;
+            run_next      = 4'd0;
+          end
+        end
+
+        STANDBY: begin
+          if (load_request) begin
+            code_next      = preset;
+            reference_next = preset;
+            {sel_e_next, sel_o_next, wsel_next} = placement(preset);
+          end
+          if (!standby_sync) begin
+            state_next = WAKE;
+            flush_next = WAKE_FLUSH;
+            timer_next = wake_count;
+          end
+        end
+
+        default: state_next = STARTUP;
+      endcase
+
+      // rearm, loss of lock and host request
+      if ((state == ACQUIRE || state == TRACK || state == WAKE) && !lock_q && distance >= REARM_STEPS)
+        state_next = SEARCH;
+      if (lost_lock) state_next = SEARCH;
+      if (search_request && state != STANDBY && state != STARTUP) state_next = SEARCH;
+
+      // stopped input clock
+      if (lost_sync) begin
+        lock_next = 1'b0;
+        if (state == STARTUP || state == SEARCH) begin
+          state_next = STARTUP;
+          flush_next = STARTUP_FLUSH;
+        end else if (state != STANDBY) begin
           state_next = WAKE;
           flush_next = WAKE_FLUSH;
           timer_next = wake_count;
         end
       end
 
-      default: state_next = STARTUP;
-    endcase
+      if (standby_sync) begin
+        state_next = STANDBY;
+        lock_next  = 1'b0;
+      end
 
-    // rearm, loss of lock and host request
-    if ((state == ACQUIRE || state == TRACK || state == WAKE) && !lock_q && distance >= REARM_STEPS)
-      state_next = SEARCH;
-    if (lost_lock) state_next = SEARCH;
-    if (search_request && state != STANDBY && state != STARTUP) state_next = SEARCH;
+      // fresh search from probe c = 0
+      search_entry = state_next == SEARCH && (state != SEARCH || search_request);
+      if (search_entry) begin
+        probe_next     = 5'd0;
+        low_next       = 5'd0;
+        high_next      = COARSE_MAX;
+        phase_next     = 2'd0;
+        votes_next     = 2'd0;
+        bisect_next    = 1'b0;
+        finishing_next = 1'b0;
+        parked_next    = 1'b0;
+        pending_next   = 1'b0;
+        lock_next      = 1'b0;
+        oor_next       = 1'b0;
+        oor_fast_next  = 1'b0;
+        code_next      = 8'd0;
+        {sel_e_next, sel_o_next, wsel_next} = placement(8'd0);
+      end
 
-    // stopped input clock
-    if (lost_sync) begin
-      lock_next = 1'b0;
-      if (state == STARTUP || state == SEARCH) begin
-        state_next = STARTUP;
-        flush_next = STARTUP_FLUSH;
-      end else if (state != STANDBY) begin
-        state_next = WAKE;
-        flush_next = WAKE_FLUSH;
-        timer_next = wake_count;
+      // fresh acquisition history on entry to ACQUIRE or WAKE
+      if ((state_next == ACQUIRE || state_next == WAKE) && state_next != state) begin
+        reversals_next = 2'd0;
+        have_last_next = 1'b0;
+        lock_next      = 1'b0;
+        lol_next       = 1'b0;
+        run_next       = 4'd0;
       end
     end
 
-    if (standby_sync) begin
-      state_next = STANDBY;
-      lock_next  = 1'b0;
-    end
-
-    // fresh search from probe c = 0
-    search_entry = state_next == SEARCH && (state != SEARCH || search_request);
-    if (search_entry) begin
-      probe_next     = 5'd0;
-      low_next       = 5'd0;
-      high_next      = COARSE_MAX;
-      phase_next     = 2'd0;
-      votes_next     = 2'd0;
-      bisect_next    = 1'b0;
-      finishing_next = 1'b0;
-      parked_next    = 1'b0;
-      pending_next   = 1'b0;
-      lock_next      = 1'b0;
-      oor_next       = 1'b0;
-      oor_fast_next  = 1'b0;
-      code_next      = 8'd0;
-      {sel_e_next, sel_o_next, wsel_next} = placement(8'd0);
-    end
-
-    // fresh acquisition history on entry to ACQUIRE or WAKE
-    if ((state_next == ACQUIRE || state_next == WAKE) && state_next != state) begin
-      reversals_next = 2'd0;
-      have_last_next = 1'b0;
-      lock_next      = 1'b0;
-      lol_next       = 1'b0;
-      run_next       = 4'd0;
-    end
+    assign candidate[value] = {state_next, code_next, sel_e_next, sel_o_next, wsel_next, interval_next, run_next,
+                               reversals_next, last_up_next, have_last_next, pending_next, pending_up_next,
+                               lock_next, lol_next, oor_next, oor_fast_next, reference_next, probe_next, low_next,
+                               high_next, phase_next, votes_next, bisect_next, finishing_next, parked_next,
+                               flush_next, timer_next};
   end
+
+  // LEAD SELECTION
+  qdll_lead_select select (
+      .lead_fall (lead_fall),
+      .if_low    (candidate[0][LEAD_BITS+10:11]),
+      .if_high   (candidate[1][LEAD_BITS+10:11]),
+      .chosen    (chosen)
+  );
+
+  assign {state_next, code_next, sel_e_next, sel_o_next, wsel_next, interval_next, run_next, reversals_next,
+          last_up_next, have_last_next, pending_next, pending_up_next, lock_next, lol_next, oor_next,
+          oor_fast_next, reference_next, probe_next, low_next, high_next, phase_next, votes_next, bisect_next,
+          finishing_next, parked_next} = chosen;
+
+  // flush and timer never depend on lead_fall
+  assign {flush_next, timer_next} = candidate[0][10:0];
 
   always_ff @(posedge ck_ctl or negedge reset_n)
     if (!reset_n) begin
@@ -480,5 +531,22 @@ module qdll_ctrl (
       ADDR_WSEL:   reg_rdata <= wsel;
       default:     reg_rdata <= 8'd0;
     endcase
+
+endmodule
+
+
+// Next-state selection by the lead sample, kept as a module of its own.
+
+// Synthesis flattens every other module, and ABC would then fold lead_fall back into the
+// decision logic behind the selection.
+(* keep_hierarchy *)
+module qdll_lead_select (
+    input  logic        lead_fall,
+    input  logic [90:0] if_low,
+    input  logic [90:0] if_high,
+    output logic [90:0] chosen
+);
+
+  assign chosen = lead_fall ? if_high : if_low;
 
 endmodule

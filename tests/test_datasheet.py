@@ -83,7 +83,7 @@ def test_figures_are_read_by_name_from_a_real_log():
     run = case_run()
     assert run.figure("model", "tt", "cold_lock_cycles_3g2") == 168
     assert run.figure("model", "ss", "cold_lock_cycles_3g2") == 164
-    assert run.figure("loop", "tt", "quarter_error_ps") == pytest.approx(2.45)
+    assert run.figure("loop", "tt", "quarter_error_ps") == pytest.approx(3.491)
     assert run.figure("line", "tt", "walk_boundary_count") == 4
 
 
@@ -218,8 +218,11 @@ def test_quarter_error_split_adds_up_with_each_sign():
     assert cells(lines, "Limit-cycle mean and remainder, by difference") == ["-0.40", "+0.20"]
     assert cells(lines, "**Falling-edge systematic error**") == ["-0.60", "+0.40"]
     assert cells(lines, "Rise/fall skew in the loop") == ["-0.80", "-0.20"]
-    assert cells(lines, "3-sigma line-to-line mismatch, half of it") == ["1.05", "1.35"]
-    assert cells(lines, "**Quarter error, worse edge plus mismatch**") == ["2.45", "1.75"]
+    assert cells(lines, "3-sigma of the rising edge's error over the seeds") == ["2.09", "0.90"]
+    assert cells(lines, "3-sigma of the falling edge's error over the seeds") == ["1.54", "1.80"]
+    assert cells(lines, "Rising edge, systematic plus mismatch") == ["3.49", "1.10"]
+    assert cells(lines, "Falling edge, systematic plus mismatch") == ["2.14", "2.20"]
+    assert cells(lines, "**Quarter error, worse edge**") == ["3.49", "2.20"]
 
 
 def test_duty_distortion_moves_the_quarter_by_minus_half():
@@ -227,19 +230,24 @@ def test_duty_distortion_moves_the_quarter_by_minus_half():
     lines = datasheet.corner_table(run, datasheet.DUTY_ROWS, corners=("tt", "ss"))
     assert cells(lines, "ck0 high time minus the source's (ps)") == ["+0.20", "-0.50"]
     assert cells(lines, "Move of the quarter point (ps)") == ["-0.10", "+0.25"]
+    assert cells(lines, "Model's locked quarter error at 45% duty (ps)") == ["+7.50", "+15.00"]
+    assert cells(lines, "(1 - 2d)·T/4 at 55% duty (ps)") == ["-7.81", "-7.81"]
 
 
 def test_transfer_rows_run_from_the_lowest_frequency_whatever_the_printed_order(tmp_path):
-    expected = [f"Output over input phase, p-p, at {frequency} MHz" for frequency in ("10", "100", "400")]
-    assert [label for label, *_ in datasheet.transfer_rows(case_run())] == expected
+    expected = [f"Gain at {frequency} MHz, 5 ps" for frequency in ("10", "100", "400")]
+    assert [label for label, *_ in datasheet.transfer_rows(case_run())][::4] == expected
 
     folder = copied_run(tmp_path)
     shutil.copy(CASES / "datasheet_model_transfer.log", folder / "spec/model/tt/command.log")
     run = datasheet.Run(folder, "copy")
-    assert [label for label, *_ in datasheet.transfer_rows(run)] == expected
+    assert [label for label, *_ in datasheet.transfer_rows(run)][::4] == expected
     lines = datasheet.corner_table(run, datasheet.transfer_rows(run), corners=("tt", "ss"))
-    assert cells(lines, "Output over input phase, p-p, at 400 MHz") == ["1.30", "1.25"]
-    assert cells(lines, "Output over input phase, p-p, at 10 MHz") == ["0.98", "1.00"]
+    assert cells(lines, "Gain at 400 MHz, 5 ps") == ["1.300", "1.250"]
+    assert cells(lines, "Gain at 10 MHz, 5 ps") == ["0.980", "1.001"]
+    assert cells(lines, "Gain at 100 MHz, 20 ps") == ["1.040", "2.020"]
+    assert cells(lines, "Phase at 400 MHz, 5 ps (°)") == ["-3.50", "-3.00"]
+    assert cells(lines, "Limit cycle's own component at 100 MHz (ps)") == ["0.800", "0.800"]
 
 
 def test_random_jitter_rows_by_block_and_source():
@@ -247,7 +255,10 @@ def test_random_jitter_rows_by_block_and_source():
     lines = datasheet.corner_table(run, datasheet.JITTER_ROWS, corners=("tt", "ss"))
     assert cells(lines, "line thermal (ps rms)") == ["0.150", "0.300"]
     assert cells(lines, "outbuf flicker (ps rms)") == ["0.010", "0.010"]
-    assert cells(lines, "**Estimate, worse edge (ps rms)**") == ["0.200", "0.200"]
+    assert cells(lines, "**Estimate, worse end and edge (ps rms)**") == ["0.200", "0.200"]
+    assert cells(lines, "Estimate at 3.2 GHz (ps rms)") == ["0.150", "0.300"]
+    assert cells(lines, "**Estimate at the worst code between the ends (ps rms)**") == ["0.210", "0.420"]
+    assert cells(lines, "Low edge of the band (MHz)") == ["0.01", "0.01"]
 
 
 # POWER AND FLOW

@@ -128,3 +128,58 @@ def test_gate_small_signal_refuses_a_gate_without_gain_or_a_short_sweep():
     frequency, gain, real, imag = single_pole(12.0, 20e3, 2e-15)
     with pytest.raises(ValueError):
         detector.gate_small_signal(frequency[:20], gain[:20], real[:20], imag[:20])
+
+
+# LEAD DELAY
+
+VDD = 0.7
+CK0_RISES = (150 * PS, 462.5 * PS)  # second rise is the test edge
+
+
+def ramp_wave(time, start, toggles):
+    """A rail-to-rail wave from START (0 or 1) that toggles at each time given, with 10 ps edges."""
+    level = np.full(time.size, float(start))
+    for index, when in enumerate(sorted(toggles)):
+        new = start if index % 2 else 1 - start
+        ramp = np.clip((time - when) / (10 * PS), 0, 1)
+        level = np.where(time >= when, (1 - new) + (2 * new - 1) * ramp, level)
+    return level * VDD
+
+
+def fake_simulation(moves):
+    """Waves of detector_run's two copies: MOVES maps a copy to (q edge, lead_buf edge) after
+    the sampling clock edge, or None where the copy holds its state."""
+    def simulate(setup, body, probes, stop, name, initial, max_step=None):
+        time = np.arange(0, stop, 0.1 * PS)
+        clock = [edge for rise in CK0_RISES for edge in (rise, rise + 156.25 * PS)]
+        wave = {"ck0c": ramp_wave(time, 0, clock)}
+        for tag, start in (("a", 0), ("b", 1)):
+            sample = CK0_RISES[1] + 10 * PS + 5 * PS  # ckr crosses half of vdd 5 ps into its edge
+            wave["ckr" + tag] = ramp_wave(time, 0, [edge + 10 * PS for edge in clock])
+            wave["ckfb" + tag] = ramp_wave(time, 0, [edge + 12 * PS for edge in clock])
+            wave["ck180" + tag] = ramp_wave(time, 1, [edge - 2 * PS for edge in clock])
+            move = moves.get(tag)
+            flips = [] if move is None else [sample + move[0]]
+            wave["q" + tag] = ramp_wave(time, start, flips)
+            wave["qb" + tag] = ramp_wave(time, 1 - start, flips)
+            wave["lead_buf" + tag] = ramp_wave(time, start, [] if move is None else [sample + move[1]])
+        assert probes == ["ck0c"] + [f"{net}{tag}" for tag in "ab" for net in ("ck180", "ckr", "ckfb", "q", "qb", "lead_buf")]
+        return time, {probe: wave[probe] for probe in probes}
+    return simulate
+
+
+@pytest.mark.parametrize("moves, settled, delay", [({"a": (20 * PS, 35 * PS)}, 1, 50 * PS),
+                                                   ({"b": (22 * PS, 38 * PS)}, 0, 53 * PS)])
+def test_lead_delay_known_answer_on_either_edge(monkeypatch, moves, settled, delay):
+    monkeypatch.setattr(detector, "simulate", fake_simulation(moves))
+    result = detector.detector_run({"vdd": VDD}, 0.0, "fake")
+    assert result["decision"] == settled
+    # ckr's 10 ps and its 5 ps to half of vdd, then the buffer's move, which crosses 5 ps into its edge as ck0 does
+    assert result["lead_delay"] == {settled: pytest.approx(delay, abs=0.2 * PS)}
+
+
+def test_lead_delay_needs_a_moving_buffer(monkeypatch):
+    monkeypatch.setattr(detector, "simulate", fake_simulation({"a": (20 * PS, 1e-9)}))
+    result = detector.detector_run({"vdd": VDD}, 0.0, "fake")
+    assert result["decision"] == 1
+    assert result["lead_delay"] == {}

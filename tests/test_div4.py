@@ -14,6 +14,7 @@ VDD = 0.7
 STEP = 1 * PS
 EDGE = 10 * PS
 LAG = 50 * PS
+FALL_LAG = 53 * PS
 FIRST_FALL = 100 * PS
 PERIODS = {"3g2": 312.5 * PS, "1g6": 625 * PS}
 
@@ -30,13 +31,14 @@ def square(time, toggles, start):
     return level * VDD
 
 
-def clock_and_output(time, period, ratio, phase):
-    """ck0 starting high, and a ck_ctl that rises LAG after every RATIO-th ck0 fall, from fall PHASE on."""
+def clock_and_output(time, period, ratio, phase, fall_lag=FALL_LAG):
+    """ck0 starting high, and a ck_ctl that rises LAG after every RATIO-th ck0 fall, from fall PHASE on,
+    and falls FALL_LAG after a ck0 fall."""
     falls = FIRST_FALL + period * np.arange(int(time[-1] / period) + 1)
     falls = falls[falls < time[-1] - EDGE]
     ck0 = square(time, sorted(list(falls) + list(falls + period / 2)), 1)
     rises = falls[phase::ratio] + LAG
-    high = ratio // 2 * period
+    high = ratio // 2 * period + fall_lag - LAG
     toggles = [edge for rise in rises for edge in (rise, rise + high)]
     return ck0, square(time, [edge for edge in toggles if edge < time[-1] - EDGE], 0)
 
@@ -48,17 +50,21 @@ def write_wrdata(path, time, signals):
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
-def synthetic(path, ratios=None, current=-10e-6, stop=post.STOP):
+def synthetic(path, ratios=None, current=-10e-6, stop=post.STOP, fall_lags=None):
     """A div4.dat with each copy dividing by RATIOS[rate] and a constant supply current."""
     ratios = ratios or {"3g2": 4, "1g6": 4}
+    fall_lags = fall_lags or {"3g2": FALL_LAG, "1g6": FALL_LAG}
     time = np.arange(0, stop + STEP / 2, STEP)
-    signals = []
+    signals, buffered = [], []
     for rate in post.RATE_NAMES:
         for phase, state in enumerate(post.STATES):
-            ck0, out = clock_and_output(time, PERIODS[rate], ratios[rate], phase)
+            # the divider's own output falls LAG after ck0, and the buffered one FALL_LAG after it
+            ck0, out = clock_and_output(time, PERIODS[rate], ratios[rate], phase, LAG)
             if phase == 0:
                 signals.append(ck0)
             signals.append(out)
+            buffered.append(clock_and_output(time, PERIODS[rate], ratios[rate], phase, fall_lags[rate])[1])
+    signals += buffered
     signals.append(np.full(time.size, current))
     write_wrdata(path, time, signals)
     return path
@@ -74,6 +80,35 @@ def test_divide_by_four(tmp_path):
     assert found["lag_3g2_ps"] == pytest.approx(LAG / PS, abs=0.5)
     assert found["lag_1g6_ps"] == pytest.approx(LAG / PS, abs=0.5)
     assert found["power_3g2_uw"] == pytest.approx(7.0, rel=1e-3)
+    assert found["d_fall_min_3g2_ps"] == pytest.approx(FALL_LAG / PS, abs=0.5)
+    assert found["d_fall_max_1g6_ps"] == pytest.approx(FALL_LAG / PS, abs=0.5)
+
+
+# FALLING-EDGE DELAY AGAINST THE LEAD WINDOW
+
+WINDOW = "set d_fall_min 40\nset d_fall_max 60\nset d_lead_min 18\nset d_lead_max 45\n"
+
+
+@pytest.mark.parametrize("lags, low, high", [({"3g2": 53 * PS, "1g6": 58 * PS}, 53, 58),
+                                             ({"3g2": 58 * PS, "1g6": 53 * PS}, 53, 58)])
+def test_fall_delay_range_in_either_order(tmp_path, lags, low, high):
+    found = post.figures(synthetic(tmp_path / "div4.dat", fall_lags=lags), VDD)
+    assert (found["d_fall_min_ps"], found["d_fall_max_ps"]) == (pytest.approx(low, abs=0.5), pytest.approx(high, abs=0.5))
+    sdc = tmp_path / "qdll_ctrl.sdc"
+    sdc.write_text(WINDOW)
+    assert post.window_margin(found, sdc) == pytest.approx(2, abs=0.5)
+    sdc.write_text(WINDOW.replace("set d_fall_max 60", "set d_fall_max 55"))
+    assert post.window_margin(found, sdc) == pytest.approx(-3, abs=0.5)
+
+
+def test_fall_delay_without_a_window_fails(tmp_path):
+    found = post.figures(synthetic(tmp_path / "div4.dat"), VDD)
+    with pytest.raises(ValueError):
+        post.window_margin(found, tmp_path / "none.sdc")
+    sdc = tmp_path / "qdll_ctrl.sdc"
+    sdc.write_text(WINDOW.replace("set d_fall_min 40\n", ""))
+    with pytest.raises(ValueError):
+        post.window_margin(found, sdc)
 
 
 def test_divide_by_three_at_one_rate(tmp_path):
@@ -130,7 +165,7 @@ def test_stopped_divider_fails(tmp_path):
     time = np.arange(0, post.STOP + STEP / 2, STEP)
     ck0, out = clock_and_output(time, PERIODS["3g2"], 4, 0)
     stuck = np.full(time.size, VDD)
-    write_wrdata(path, time, [ck0, out, stuck, out, out] * 2 + [np.zeros(time.size)])
+    write_wrdata(path, time, [ck0, out, stuck, out, out] * 2 + [out] * 8 + [np.zeros(time.size)])
     with pytest.raises(SimulationError, match="stopped"):
         post.figures(path, VDD)
 
@@ -151,6 +186,7 @@ def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "ratio = 3\n" in printed
     assert "ratio_3g2 = 4\n" in printed
+    assert "d_fall_margin_ps = " in printed
 
 
 # DECK AGAINST POST
@@ -163,6 +199,8 @@ def test_deck_writes_the_columns_that_post_reads():
     expected = []
     for rate in ("f", "s"):
         expected += [f"v(ck0_{rate})"] + [f"v(ctl_{rate}{state})" for state in post.STATES]
+    for rate in ("f", "s"):
+        expected += [f"v(ctrl_{rate}{state})" for state in post.STATES]
     expected.append("i(vdd_power)")
     assert words[2:] == expected
     assert f".tran 0.5p {post.STOP * 1e9:g}n " in deck

@@ -18,7 +18,7 @@ def case(name):
 def test_setup_worse_than_hold():
     figures = flow.timing_figures(case("flow_sta_setup_worse.log"))
     assert figures == {"setup_ps": -12.5, "hold_ps": 3.2, "max slew": 1, "max capacitance": 0, "max fanout": 2,
-                       "lead_fall_ps": 15.55}
+                       "lead_setup_ps": 212.4, "lead_hold_ps": 31.05, "lead_fall_ps": 15.55, "resolution_ps": 402.75}
     assert flow.worst_slack(figures) == -12.5
 
 
@@ -29,7 +29,8 @@ def test_hold_worse_than_setup():
 
 
 @pytest.mark.parametrize("name", ["flow_sta_ns.log", "flow_sta_no_hold.log", "flow_sta_doubled.log",
-                                  "flow_sta_crashed.log", "flow_sta_no_lead_fall.log", "flow_drc_three.rpt"])
+                                  "flow_sta_crashed.log", "flow_sta_no_lead_fall.log", "flow_sta_no_resolution.log",
+                                  "flow_sta_no_lead_hold.log", "flow_sta_garbled_resolution.log", "flow_drc_three.rpt"])
 def test_timing_log_that_cannot_be_read_fails(name):
     with pytest.raises(flow.FlowError):
         flow.timing_figures(case(name))
@@ -89,6 +90,15 @@ def test_metrics_that_cannot_be_read_fail(name):
 
 
 # WHOLE RUN FOLDER
+SDC = "set clk_period 1250\nset lead_resolution 380\n"
+
+
+def sdc(tmp_path, text=SDC):
+    path = tmp_path / "qdll_ctrl.sdc"
+    path.write_text(text)
+    return path
+
+
 def run_folder(tmp_path, slow="flow_sta_setup_worse.log", fast="flow_sta_hold_worse.log",
                power="flow_finish_slow_higher.rpt"):
     results, reports, logs = (tmp_path / part for part in (flow.RESULTS, flow.REPORTS, flow.LOGS))
@@ -106,7 +116,7 @@ def run_folder(tmp_path, slow="flow_sta_setup_worse.log", fast="flow_sta_hold_wo
 
 
 def test_run_folder_figures(tmp_path):
-    figures = flow.collect(run_folder(tmp_path))
+    figures = flow.collect(run_folder(tmp_path), sdc(tmp_path))
     assert figures["violations"] == 3 + 2 + 2 + 1 + 3 + 2
     assert (figures["routing_drc"], figures["antenna_nets"], figures["unrouted_nets"]) == (3, 2, 2)
     assert (figures["max_slew_violations"], figures["max_capacitance_violations"],
@@ -114,16 +124,31 @@ def test_run_folder_figures(tmp_path):
     assert (figures["slack_slow_ps"], figures["slack_fast_ps"]) == (-12.5, -7.25)
     assert figures["flow_power_uw"] == pytest.approx(2250)
     assert figures["cells"] == 2049
+    assert (figures["lead_resolution_ps"], figures["lead_resolution_bound_ps"]) == (402.75, 380)
+    assert figures["lead_resolution_margin_ps"] == pytest.approx(22.75)
 
 
 def test_corners_are_not_swapped(tmp_path):
     figures = flow.collect(run_folder(tmp_path, slow="flow_sta_hold_worse.log", fast="flow_sta_setup_worse.log",
-                                      power="flow_finish_fast_higher.rpt"))
+                                      power="flow_finish_fast_higher.rpt"), sdc(tmp_path))
     assert (figures["slack_slow_ps"], figures["slack_fast_ps"]) == (-7.25, -12.5)
     assert (figures["setup_slack_slow_ps"], figures["hold_slack_fast_ps"]) == (40.0, 3.2)
     assert (figures["lead_fall_slack_slow_ps"], figures["lead_fall_slack_fast_ps"]) == (297.85, 15.55)
     assert figures["flow_power_uw"] == pytest.approx(1300)
     assert figures["flow_power_slow_uw"] == pytest.approx(850)
+    assert (figures["lead_setup_slack_slow_ps"], figures["lead_hold_slack_slow_ps"]) == (180.0, -3.5)
+    assert (figures["lead_setup_slack_fast_ps"], figures["lead_hold_slack_fast_ps"]) == (212.4, 31.05)
+    assert (figures["lead_resolution_slow_ps"], figures["lead_resolution_fast_ps"]) == (455.1, 402.75)
+    assert figures["lead_resolution_ps"] == 455.1
+    assert figures["lead_resolution_margin_ps"] == pytest.approx(75.1)
+
+
+@pytest.mark.parametrize("text", [None, "set clk_period 1250\n", "set clk_period 1250\nset lead_resolution 700\n"])
+def test_run_folder_without_a_readable_bound_fails(tmp_path, text):
+    folder = run_folder(tmp_path)
+    path = tmp_path / "none.sdc" if text is None else sdc(tmp_path, text)
+    with pytest.raises(flow.FlowError):
+        flow.collect(folder, path)
 
 
 @pytest.mark.parametrize("missing", ["sta_fast.log", "layout.log", f"{flow.REPORTS}/5_route_drc.rpt",
@@ -132,7 +157,7 @@ def test_run_folder_with_a_missing_report_fails(tmp_path, missing):
     folder = run_folder(tmp_path)
     (folder / missing).unlink()
     with pytest.raises(flow.FlowError):
-        flow.collect(folder)
+        flow.collect(folder, sdc(tmp_path))
 
 
 def test_failed_flow_script_fails(tmp_path, monkeypatch):

@@ -313,6 +313,21 @@ def test_walk_repeats_without_klu_only_on_a_missed_operating_point(tmp_path, mon
     assert len(decks) == 1
 
 
+def test_settle_runs_on_the_default_solver_and_is_not_repeated(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        (folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+        raise line.SimulationError("ngspice exit 1")
+
+    monkeypatch.setattr(line, "run", fake_run)
+    with pytest.raises(line.SimulationError):
+        line.settle(walk_setup(tmp_path))
+    assert len(decks) == 1 and "\n.options method=trap reltol=1e-4\n" in decks[0] and "klu" not in decks[0]
+    assert "\nop\n" in decks[0] and "wrnodev settle.ic" in decks[0]
+
+
 def test_walk_simulate_fails_without_cpu_time(tmp_path, monkeypatch):
     monkeypatch.setattr(line, "read_wrdata", lambda path, stop: (np.array([0, stop]), [np.zeros(2), np.zeros(2)]))
     monkeypatch.setattr(line, "run", lambda deck, folder, name: "Total analysis time (seconds) = 99\n")

@@ -360,43 +360,56 @@ def test_pair_delays_fail_on_unsettled_or_missing_edges():
         loop.pair_delays(time, signals, VDD, 2)
 
 
-def seeds_with(differences, base=78e-12):
-    return {f"seed{seed}": {"a_rise": base + difference, "b_rise": base, "a_fall": base, "b_fall": base - difference / 2}
-            for seed, difference in zip(loop.MISMATCH_SEEDS, differences)}
+BOUND_16 = np.sqrt(15 / 7.261)  # 95% upper bound of sigma over its estimate from 16 seeds, from a chi-square table
+NOMINAL = {"a_rise": 78e-12, "b_rise": 78e-12, "a_fall": 78e-12, "b_fall": 79e-12}
+SHIFTED = {"a_rise": 74e-12, "b_rise": 78e-12, "a_fall": 73.5e-12, "b_fall": 78.9e-12}
+
+
+def seeds_with(spreads, base=78e-12):
+    """Seed delays whose spread goes on the named delays, each with its factor."""
+    differences = 1e-12 * np.array([1, -1] * (len(loop.MISMATCH_SEEDS) // 2))
+    results = {}
+    for seed, difference in zip(loop.MISMATCH_SEEDS, differences):
+        results[f"seed{seed}"] = {name: base + spreads.get(name, 0) * difference for name in ("a_rise", "b_rise", "a_fall", "b_fall")}
+    results["nominal"], results["shift"] = NOMINAL, SHIFTED
+    return results, np.std(differences, ddof=1)
 
 
 def test_mismatch_figures_known_answer():
-    differences = 1e-12 * np.array([1, -1] * (len(loop.MISMATCH_SEEDS) // 2))
-    results = seeds_with(differences)
-    results["nominal"] = {"a_rise": 78e-12, "b_rise": 78e-12, "a_fall": 78e-12, "b_fall": 79e-12}
-    results["shift"] = {"a_rise": 74e-12, "b_rise": 78e-12, "a_fall": 73.5e-12, "b_fall": 78.9e-12}
+    results, sigma = seeds_with({"a_rise": 1, "b_fall": -0.5})
     figures = loop.mismatch_figures(results)
-    sigma = np.std(differences, ddof=1)
-    assert figures["sigma_rise"] == pytest.approx(sigma)
-    assert figures["sigma_fall"] == pytest.approx(sigma / 2)
-    assert figures["sigma"] == pytest.approx(sigma)
+    # per seed, rising a_rise - (a_fall + b_fall)/2 = 1.25 d and falling (a_fall - b_fall)/2 = 0.25 d
+    assert figures["sigma_rise"] == pytest.approx(1.25 * sigma)
+    assert figures["sigma_fall"] == pytest.approx(0.25 * sigma)
+    assert figures["sigma_rise_upper95"] == pytest.approx(1.25 * sigma * BOUND_16, rel=1e-3)
+    assert figures["sigma_fall_upper95"] == pytest.approx(0.25 * sigma * BOUND_16, rel=1e-3)
     assert figures["shift_a_ps"] == pytest.approx(-4.5)
     assert figures["shift_b_ps"] == pytest.approx(-0.1)
     loop.check_shift(figures)
 
 
-def test_mismatch_figures_worse_edge_in_other_order():
-    differences = 1e-12 * np.array([2, -2] * (len(loop.MISMATCH_SEEDS) // 2))
-    results = {label: {"a_rise": d["a_rise"] - (d["a_rise"] - d["b_rise"]) * 0.75, "b_rise": d["b_rise"],
-                       "a_fall": d["a_fall"], "b_fall": d["b_fall"] - (d["a_rise"] - d["b_rise"]) * 0.5}
-               for label, d in seeds_with(differences).items()}
-    results["nominal"] = results["shift"] = {"a_rise": 1.0, "b_rise": 1.0, "a_fall": 1.0, "b_fall": 1.0}
+def test_mismatch_figures_larger_falling_spread():
+    results, sigma = seeds_with({"a_fall": 1, "b_fall": -1})
     figures = loop.mismatch_figures(results)
-    assert figures["sigma_rise"] == pytest.approx(np.std(differences, ddof=1) / 4)
-    assert figures["sigma_fall"] == pytest.approx(np.std(differences, ddof=1) * 1.0)
-    assert figures["sigma"] == pytest.approx(figures["sigma_fall"])
+    assert figures["sigma_rise"] == pytest.approx(0, abs=1e-18)
+    assert figures["sigma_fall"] == pytest.approx(sigma)
 
 
-def test_mismatch_figures_missing_seed_fails():
-    results = seeds_with(1e-12 * np.ones(len(loop.MISMATCH_SEEDS)))
-    results["nominal"] = results["shift"] = results["seed1"]
+def test_mismatch_figures_ignore_line_b_rising():
+    results, _ = seeds_with({"b_rise": 3})
+    figures = loop.mismatch_figures(results)
+    assert figures["sigma_rise"] == pytest.approx(0, abs=1e-18)
+    assert figures["sigma_fall"] == pytest.approx(0, abs=1e-18)
+
+
+def test_mismatch_figures_missing_or_garbled_seed_fails():
+    results, _ = seeds_with({"a_rise": 1})
     del results["seed3"]
     with pytest.raises(KeyError):
+        loop.mismatch_figures(results)
+    results, _ = seeds_with({"a_rise": 1})
+    results["seed5"] = dict(results["seed5"], a_fall=float("nan"))
+    with pytest.raises(ValueError):
         loop.mismatch_figures(results)
 
 
@@ -470,7 +483,7 @@ def test_model_line_holds_the_measured_points():
     assert line.delay(codes.TOP) == pytest.approx(110e-12 + 104 * 1e-12)
 
 
-def model_trace(preset=30, cycles=40):
+def model_trace(preset=34, cycles=40):
     line = loop.model_line(SEGMENTS, (40, 70e-12))
     detector = loop.model.Detector(offset=1e-12, window=0.0, seed=1)
     return loop.model.wake_response(line, detector, T, preset, n_bw=loop.N_BW, wake_count=loop.WAKE_COUNT, cycles=cycles)
@@ -488,14 +501,14 @@ def expand(trace, latency):
 def test_model_comparison_of_the_model_itself_is_zero():
     trajectory = expand(model_trace(), loop.MODEL_LATENCY)
     step = 2e-12  # detector error of one code step
-    found = loop.model_comparison(SEGMENTS, (40, 70e-12), 30, trajectory, 2 * step, 9 * step, 40)
+    found = loop.model_comparison(SEGMENTS, (40, 70e-12), 34, trajectory, 2 * step, 6 * step, 40)
     assert found["settle_pct"] == 0
     assert found["rms_pct"] == pytest.approx(0, abs=1e-9)
 
 
 def test_model_comparison_of_a_late_loop():
     cycles, errors = expand(model_trace(), loop.MODEL_LATENCY + 4)  # transistor loop four cycles behind
-    found = loop.model_comparison(SEGMENTS, (40, 70e-12), 30, (cycles, errors), 4e-12, 18e-12, 40)
+    found = loop.model_comparison(SEGMENTS, (40, 70e-12), 34, (cycles, errors), 4e-12, 12e-12, 40)
     assert found["settle_reference"] == found["settle_model"] + 4
     assert found["settle_pct"] == pytest.approx(400 / found["settle_reference"])
     assert found["rms_pct"] > 0
@@ -548,7 +561,7 @@ def test_loop_deck_writes_the_registers_in_order(tmp_path):
     addresses = sum(pwl_levels(deck, f"reg_addr{bit}", middles).round().astype(int) << bit for bit in range(4))
     data = sum(pwl_levels(deck, f"reg_wdata{bit}", middles).round().astype(int) << bit for bit in range(8))
     assert list(pwl_levels(deck, "reg_we", middles)) == [1, 1, 1, 1]
-    assert list(zip(addresses, data)) == [(0x3, 33), (0x1, 12), (0x4, 1), (0x0, 2)]
+    assert list(zip(addresses, data)) == [(0x3, 33), (0x1, 10), (0x4, 1), (0x0, 2)]
     assert list(np.diff([start for start, _, _ in loop.WRITES])) == pytest.approx([loop.CONTROL] * 3)
     idle = sum(pwl_levels(deck, f"reg_addr{bit}", [release - 0.1e-9, loop.NBW_WRITE + loop.CONTROL]).round().astype(int) << bit
                for bit in range(4))
@@ -572,8 +585,8 @@ def test_set_up_holds_in_every_divider_phase(state, lag):
     after_release = edges[edges > loop.STANDBY_RELEASE + loop.EDGE]
     wake = after_release[2]
     assert loop.LOAD_WRITE < wake < loop.NBW_WRITE  # STANDBY is left on the LOAD edge
-    # flush, WAKE_COUNT steps and the exit edge, then the second TRACK step, read one input cycle later
-    last_step = wake + (2 + loop.WAKE_COUNT + 1 + 2 * loop.N_BW) * loop.CONTROL
+    # flush, WAKE_COUNT steps and the exit edge, then the third TRACK step, read one input cycle later
+    last_step = wake + (2 + loop.WAKE_COUNT + 1 + (loop.TRACK_REVERSALS + 1) * loop.N_BW) * loop.CONTROL
     assert last_step + T < loop.STANDBY_RELEASE + loop.RUN_CONTROL_CYCLES * loop.CONTROL
 
 

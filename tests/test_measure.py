@@ -392,41 +392,121 @@ def test_window_peak_to_peak_needs_two_edges():
 
 # MISMATCH
 
-def test_difference_sigma_known():
-    first = np.array([80, 81, 79, 80, 82, 78]) * PS
-    second = first - np.array([1, -1, 1, -1, 1, -1]) * PS
-    assert measure.difference_sigma(first, second) == pytest.approx(np.sqrt(6 / 5) * PS)
-    assert measure.difference_sigma(second, first) == pytest.approx(np.sqrt(6 / 5) * PS)
+SEEDS = 16
+BASE = 78 * PS
+ALTERNATE = np.array([1.0, -1.0] * (SEEDS // 2)) * PS
 
 
-def test_difference_sigma_ignores_a_common_offset():
-    first = np.array([1.0, 2.0, 3.0, 4.0]) * PS
-    assert measure.difference_sigma(first, first - 5 * PS) == pytest.approx(0, abs=1e-18)
-    assert measure.difference_sigma(first, 0 * first) == pytest.approx(np.std([1, 2, 3, 4], ddof=1) * PS)
+def test_seed_errors_rising_spread_moves_only_the_rising_edge():
+    spread = np.linspace(-3, 3, SEEDS) * PS
+    rise, fall = measure.seed_errors(BASE + 2 * PS + spread, np.full(SEEDS, BASE), np.full(SEEDS, BASE - 1 * PS))
+    assert near(rise, 2.5 * PS + spread)
+    assert near(fall, np.full(SEEDS, 0.5 * PS))
+    assert measure.sample_sigma(fall) == pytest.approx(0, abs=1e-18)
+    assert measure.sample_sigma(rise) == pytest.approx(np.std(spread, ddof=1))
 
 
-def test_difference_sigma_bad_input():
+def test_seed_errors_falling_spread_moves_both_edges():
+    a_fall = BASE + np.array([3, -1, 1, -3]) * PS
+    b_fall = BASE + np.array([1, 1, -1, -1]) * PS
+    rise, fall = measure.seed_errors(np.full(4, BASE), a_fall, b_fall)
+    assert near(rise, np.array([-2, 0, 0, 2]) * PS)  # the lock point moves with the mean of the falling delays
+    assert near(fall, np.array([1, -1, 1, -1]) * PS)
+    assert measure.sample_sigma(rise) == pytest.approx(np.sqrt(8 / 3) * PS)
+    assert measure.sample_sigma(fall) == pytest.approx(np.sqrt(4 / 3) * PS)
+
+
+def test_seed_errors_halve_line_a_alone():
+    rise, fall = measure.seed_errors(np.full(SEEDS, BASE), BASE + ALTERNATE, np.full(SEEDS, BASE))
+    assert measure.sample_sigma(fall) == pytest.approx(np.sqrt(16 / 15) / 2 * PS)
+    assert measure.sample_sigma(rise) == pytest.approx(np.sqrt(16 / 15) / 2 * PS)
+    assert near(fall, ALTERNATE / 2) and near(rise, -ALTERNATE / 2)
+
+
+def test_seed_errors_of_independent_delays():
+    draws = np.random.default_rng(7).normal(BASE, 1 * PS, size=(3, 20000))
+    rise, fall = measure.seed_errors(*draws)
+    assert measure.sample_sigma(rise) == pytest.approx(np.sqrt(1.5) * PS, rel=0.02)
+    assert measure.sample_sigma(fall) == pytest.approx(np.sqrt(0.5) * PS, rel=0.02)
+
+
+def test_seed_errors_bad_input():
+    delays = np.full(SEEDS, BASE)
     with pytest.raises(ValueError):
-        measure.difference_sigma([1.0], [2.0])
+        measure.seed_errors(delays, delays, delays[:-1])
     with pytest.raises(ValueError):
-        measure.difference_sigma([1.0, 2.0, 3.0], [1.0, 2.0])
+        measure.seed_errors(delays[:1], delays[:1], delays[:1])
     with pytest.raises(ValueError):
-        measure.difference_sigma([1.0, float("nan")], [1.0, 2.0])
+        measure.seed_errors([], [], [])
+    with pytest.raises(ValueError):
+        measure.seed_errors(np.append(delays[1:], np.nan), delays, delays)
+    with pytest.raises(ValueError):
+        measure.seed_errors(["garbled"] * SEEDS, delays, delays)
+
+
+def test_sample_sigma_known():
+    assert measure.sample_sigma(ALTERNATE) == pytest.approx(np.sqrt(16 / 15) * PS)
+    assert measure.sample_sigma(2 * ALTERNATE + BASE) == pytest.approx(2 * np.sqrt(16 / 15) * PS)
+    with pytest.raises(ValueError):
+        measure.sample_sigma([1 * PS])
+    with pytest.raises(ValueError):
+        measure.sample_sigma([1 * PS, float("inf")])
+
+
+def test_sigma_upper_bound_against_the_table():
+    # lower 5% points of chi-square at 15, 9 and 1 degrees of freedom: 7.261, 3.325, 0.00393
+    assert measure.sigma_upper_bound(1 * PS, 16) == pytest.approx(np.sqrt(15 / 7.261) * PS, rel=1e-3)
+    assert measure.sigma_upper_bound(2 * PS, 16) == pytest.approx(2 * np.sqrt(15 / 7.261) * PS, rel=1e-3)
+    assert measure.sigma_upper_bound(1 * PS, 10) == pytest.approx(np.sqrt(9 / 3.325) * PS, rel=1e-3)
+    assert measure.sigma_upper_bound(1 * PS, 2) == pytest.approx(np.sqrt(1 / 0.00393) * PS, rel=1e-3)
+    assert measure.sigma_upper_bound(0.0, 16) == 0
+
+
+def test_sigma_upper_bound_bad_input():
+    with pytest.raises(ValueError):
+        measure.sigma_upper_bound(1 * PS, 1)
+    with pytest.raises(ValueError):
+        measure.sigma_upper_bound(1 * PS, 15.5)
+    with pytest.raises(ValueError):
+        measure.sigma_upper_bound(-1 * PS, 16)
+    with pytest.raises(ValueError):
+        measure.sigma_upper_bound(1 * PS, 16, confidence=1.0)
+    with pytest.raises(ValueError):
+        measure.sigma_upper_bound(float("nan"), 16)
+    with pytest.raises(ValueError):
+        measure.sigma_upper_bound(1 * PS, "garbled")
 
 
 def test_quarter_error_total_known_both_orders():
-    assert measure.quarter_error_total(-1.5, 0.5, 0.8) == pytest.approx(2.7)
-    assert measure.quarter_error_total(0.5, -1.5, 0.8) == pytest.approx(2.7)
-    assert measure.quarter_error_total(1.0, 0.2, 0.0) == pytest.approx(1.0)
+    totals, edge, total = measure.quarter_error_total(-1.5, 0.5, 0.2, 0.5)
+    assert totals == pytest.approx({"rise": 2.1, "fall": 2.0})
+    assert (edge, total) == ("rise", pytest.approx(2.1))
+    totals, edge, total = measure.quarter_error_total(0.5, -1.5, 0.5, 0.2)
+    assert totals == pytest.approx({"rise": 2.0, "fall": 2.1})
+    assert (edge, total) == ("fall", pytest.approx(2.1))
+
+
+def test_quarter_error_total_takes_each_edge_with_its_own_sigma():
+    # the larger systematic error loses to the other edge's larger spread
+    _, edge, total = measure.quarter_error_total(-1.5, 0.5, 0.1, 0.5)
+    assert (edge, total) == ("fall", pytest.approx(2.0))
+    _, edge, total = measure.quarter_error_total(0.5, -1.5, 0.5, 0.1)
+    assert (edge, total) == ("rise", pytest.approx(2.0))
+    totals, _, _ = measure.quarter_error_total(1.0, 0.2, 0.0, 0.0)
+    assert totals == pytest.approx({"rise": 1.0, "fall": 0.2})
 
 
 def test_quarter_error_total_bad_input():
     with pytest.raises(ValueError):
-        measure.quarter_error_total(1.0, 1.0, -0.1)
+        measure.quarter_error_total(1.0, 1.0, -0.1, 0.1)
     with pytest.raises(ValueError):
-        measure.quarter_error_total(float("nan"), 1.0, 0.1)
+        measure.quarter_error_total(1.0, 1.0, 0.1, -0.1)
     with pytest.raises(ValueError):
-        measure.quarter_error_total(1.0, "garbled", 0.1)
+        measure.quarter_error_total(float("nan"), 1.0, 0.1, 0.1)
+    with pytest.raises(ValueError):
+        measure.quarter_error_total(1.0, "garbled", 0.1, 0.1)
+    with pytest.raises(TypeError):
+        measure.quarter_error_total(1.0, 1.0, 0.1, None)
 
 
 # MODEL AGREEMENT

@@ -122,5 +122,8 @@ def test_whole_line_flattens_with_one_offset_a_device():
     expected = sum(len(library[row.split()[-1].lower()][1]) for row in blocks["line"][1] if row[0] in "Xx")
     assert len(offsets) == mismatch.device_count(text) == expected
     assert all("delvtrand=" in row[-1] for row in devices(text))
-    # every device has four fins, so the draws scatter with 7.5 mV
-    assert np.std(list(offsets.values())) == pytest.approx(0.0075, rel=0.1)
+    # the chains have six fins, so each draw is scaled by its own fin count
+    fins = {row[0][1:].replace("_", ".", 1): int(row[-2].split("=")[1]) for row in devices(text)}
+    assert {4, 6} <= set(fins.values())
+    scaled = [value * math.sqrt(fins[device]) for device, value in offsets.items()]
+    assert np.std(scaled) == pytest.approx(mismatch.SIGMA_ONE_FIN, rel=0.1)

@@ -24,6 +24,31 @@ def probes(trace):
     return [code for index, code in enumerate(placed) if index == 0 or code != placed[index - 1]]
 
 
+def bang_bang(target, start, loop_delay, n_bw, cycles):
+    """Digital Delay Lock Techniques, Eq. 6.39 and 6.40 in code steps, with a correction
+    every N_BW cycles and the error it takes LOOP_DELAY cycles old."""
+    codes = [start]
+    for n in range(cycles):
+        seen = codes[max(n - loop_delay, 0)]
+        step = 1 if seen < target else -1
+        codes.append(codes[-1] + (step if n % n_bw == 0 else 0))
+    return np.array(codes)
+
+
+def repeat_length(series):
+    """Shortest period of a sequence that repeats through its whole length."""
+    for length in range(1, series.size // 2 + 1):
+        if np.array_equal(series[length:], series[:-length]):
+            return length
+    return None
+
+
+def rotations(series, length):
+    """Every cyclic shift of one period of SERIES."""
+    period = list(series[:length])
+    return {tuple(period[shift:] + period[:shift]) for shift in range(length)}
+
+
 # LINE
 
 def test_line_interpolates_between_measured_codes():
@@ -168,14 +193,93 @@ def test_supply_jitter_refuses_garbled_figures(figures):
         model.supply_jitter_pp(*figures)
 
 
-def test_jitter_transfer_passes_slow_modulation_with_the_dither():
-    # a 10 MHz modulation passes whole, plus one fine step (1 ps) of limit cycle on 10 ps p-p
-    assert model.jitter_transfer(linear(), model.Detector(), FAST, 10e6, 5 * PS) == pytest.approx(1.1, abs=0.02)
+@pytest.mark.parametrize("amplitude", [1.0, 2.0])
+def test_modulation_component_of_a_delayed_sinusoid(amplitude):
+    # 40 samples a period, 3 samples late, on an offset of 70: gain AMPLITUDE, phase -2π·3/40
+    samples = np.arange(200)
+    record = 70 + amplitude * np.sin(2 * np.pi * (samples - 3) / 40)
+    component = model.modulation_component(record, 40)
+    assert abs(component) == pytest.approx(amplitude, rel=1e-9)
+    assert np.angle(component) == pytest.approx(-2 * np.pi * 3 / 40, abs=1e-9)
+    early = model.modulation_component(70 + np.sin(2 * np.pi * (samples + 3) / 40), 40)
+    assert np.angle(early) == pytest.approx(2 * np.pi * 3 / 40, abs=1e-9)
+
+
+def test_modulation_component_leaves_out_other_frequencies():
+    samples = np.arange(320)
+    record = 2 * np.cos(2 * np.pi * samples / 32) + 5 * np.sin(2 * np.pi * samples / 8)
+    assert model.modulation_component(record, 32) == pytest.approx(2j, abs=1e-9)
+    assert model.modulation_component(record, 8) == pytest.approx(5, abs=1e-9)
+    assert model.modulation_component(record, 320) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("record, cycles_per_period", [
+    (np.sin(2 * np.pi * np.arange(100) / 40), 40),
+    (np.sin(2 * np.pi * np.arange(20) / 40), 40),
+    ([], 40),
+    (np.ones(4), 2),
+    (np.ones(40), float("nan")),
+    (np.array([0.0] * 39 + [float("nan")]), 40),
+    (np.ones((2, 40)), 40),
+])
+def test_modulation_component_refuses_a_garbled_record(record, cycles_per_period):
+    with pytest.raises(model.ModelError):
+        model.modulation_component(record, cycles_per_period)
+
+
+def test_jitter_transfer_passes_slow_modulation_whole():
+    # The detector sees 0.05 ps of a 5 ps, 10 MHz modulation over half a period, so the
+    # loop holds its limit cycle, which has no 10 MHz part over 8 whole modulation periods.
+    for amplitude in (5 * PS, 10 * PS):
+        transfer = model.jitter_transfer(linear(), model.Detector(), FAST, 10e6, amplitude)
+        assert transfer.gain == pytest.approx(1, abs=1e-6)
+        assert transfer.phase == pytest.approx(0, abs=1e-6)
+        assert transfer.limit_cycle == pytest.approx(0, abs=1e-3 * PS)
+
+
+def test_jitter_transfer_gives_the_limit_cycle_apart():
+    # At N_bw = 4 the limit cycle is 16 input cycles at each of two codes, 1 ps apart,
+    # which is the 100 MHz period at 3.2 GHz: its fundamental is 1 / (16 sin(π/32)) ps.
+    transfer = model.jitter_transfer(linear(), model.Detector(), FAST, 100e6, 20 * PS)
+    assert transfer.limit_cycle == pytest.approx(PS / (16 * np.sin(np.pi / 32)), rel=1e-6)
+    doubled = model.jitter_transfer(linear(step=16 * PS), model.Detector(), FAST, 100e6, 20 * PS)
+    assert doubled.limit_cycle == pytest.approx(2 * transfer.limit_cycle, rel=1e-6)
+
+
+def test_jitter_transfer_refuses_a_run_of_no_whole_periods():
+    with pytest.raises(model.ModelError, match="not a whole number"):
+        model.jitter_transfer(linear(), model.Detector(), FAST, 10e6, 5 * PS, cycles=500)
+    with pytest.raises(model.ModelError):
+        model.jitter_transfer(linear(), model.Detector(), FAST, 2e9, 5 * PS)
 
 
 def test_jitter_transfer_needs_lock():
     with pytest.raises(model.ModelError):
         model.jitter_transfer(linear(dmin=90 * PS), model.Detector(), FAST, 10e6, 5 * PS)
+
+
+# DUTY CYCLE
+
+@pytest.mark.parametrize("duty", [0.45, 0.48, 0.5, 0.53, 0.55])
+def test_quarter_point_moves_with_the_duty_cycle(duty):
+    # fine steps of 0.5 ps: the limit cycle's mean lies within half a step of the lock point
+    line = linear(step=4 * PS)
+    error = model.locked_quarter_error(line, model.Detector(), FAST, duty)
+    assert error == pytest.approx((1 - 2 * duty) * FAST / 4, abs=0.25 * PS)
+
+
+def test_duty_cycle_moves_the_detector_flip():
+    # 2·D = (1 - d)·T: at 45% the lines need 171.875 ps, at 55% 140.625 ps
+    detector = model.Detector()
+    assert detector.phase_error(170 * PS, FAST, 0.45) == pytest.approx(1.875 * PS)
+    assert detector.phase_error(142 * PS, FAST, 0.55) == pytest.approx(-1.375 * PS)
+    assert detector.lead(170 * PS, FAST, 0.45) == 1 and detector.lead(170 * PS, FAST) == 0
+
+
+@pytest.mark.parametrize("duty", [0.0, 1.0, -0.2, float("nan"), None, "0.5"])
+def test_detector_refuses_a_duty_cycle_outside_zero_to_one(duty):
+    with pytest.raises(model.ModelError, match="duty cycle"):
+        model.Detector().phase_error(150 * PS, FAST, duty)
 
 
 # SEARCH
@@ -257,6 +361,25 @@ def test_wake_meets_the_budget_formula():
     assert cycles == 8 + 4 * (6 + 2 + 1)
 
 
+def test_wake_meets_the_corrected_budget_over_drifts_and_boundaries():
+    # The walk ends at the far code of the first reversal: the first code that reads long
+    # from below, the first that reads short from above. b counts the coarse steps between
+    # the preset and that code. Lock points sit at several fine positions, and n + b + 5
+    # stays within wake_count (32) and n under the rearm distance.
+    for dmin in (30, 25.625, 27.4, 31.9, 24.3):
+        line = linear(dmin=dmin * PS)
+        lock = line.lock_code(FAST)
+        below, above = int(np.floor(lock)), int(np.ceil(lock))
+        assert below != above
+        for preset in list(range(below - 21, below + 1)) + list(range(above, above + 22)):
+            far = above if preset <= below else below
+            n = abs(far - preset)
+            b = abs(far // model.SLICES - preset // model.SLICES)
+            cycles, trace = wake_cycles(preset, line)
+            assert cycles == 8 + 4 * (n + b + 5), (dmin, preset)
+            assert trace.code[-1] in (below, above)
+
+
 def test_wake_trace_origin_and_sign():
     cycles, trace = wake_cycles(40)
     assert list(trace.cycles[:3]) == [4, 8, 12]
@@ -302,7 +425,96 @@ def test_loss_of_lock_restarts_search():
     assert trace.code[-1] in (38, 39) and trace.lock[-1] == 1
 
 
+# LOOP DELAY
+
+def test_loop_delay_default_is_the_rtl_count():
+    # lead_fall is sampled at ck_ctl's falling edge, half a controller cycle after the
+    # rising edge that put the code on the lines, and the next rising edge decides on it.
+    # The detector's decision reaches the lines within one controller cycle, so no whole
+    # cycle is added to Eq. 6.40, and WAKE's every-cycle corrections swing over one step.
+    assert model.LOOP_DELAY == 0
+    assert model.Controller().loop_delay == 0
+    line = linear(dmin=25.625 * PS)
+    trace = model.wake_response(line, model.Detector(), FAST, 52, 4, 32, 30)
+    wake = trace.code[(trace.state == model.WAKE)][4:]
+    assert set(wake) == {52, 53} and repeat_length(wake) == 2
+    delayed = model.wake_response(line, model.Detector(), FAST, 52, 4, 32, 30, loop_delay=1)
+    wake = delayed.code[(delayed.state == model.WAKE)][4:]
+    assert set(wake) == {51, 52, 53, 54} and repeat_length(wake) == 6
+
+
+@pytest.mark.parametrize("loop_delay, n_bw", [
+    (0, 2), (0, 4), (1, 2), (3, 4), (0, 15), (14, 15),
+    (2, 2), (4, 4), (5, 4), (15, 15),
+    (4, 2), (6, 3), (7, 3), (8, 4),
+])
+def test_track_limit_cycle_follows_the_bang_bang_equations(loop_delay, n_bw):
+    # The lock point 52.5 lies mid-way in coarse step 6, so no step of the limit cycle
+    # waits for a chain move. wake_count 0 goes from the preset straight to TRACK.
+    line = linear(dmin=25.625 * PS)
+    assert line.lock_code(FAST) == pytest.approx(52.5)
+    trace = model.wake_response(line, model.Detector(), FAST, 52, n_bw, 0, 700, loop_delay=loop_delay)
+    settled = trace.code[-300:]
+    assert set(trace.state[-300:]) == {model.TRACK}
+    reference = bang_bang(52.5, 52, loop_delay, n_bw, 2000)[-300:]
+
+    # Sect. 6.6.3: floor(N_d / N_bw) wrong steps and an error within +-(that + 1) steps
+    wrong = loop_delay // n_bw
+    span = 2 * wrong + 1
+    period = 2 * span * n_bw
+    assert settled.max() - settled.min() == reference.max() - reference.min() == span
+    assert repeat_length(settled) == repeat_length(reference) == period
+    assert tuple(settled[:period]) in rotations(reference, period)
+    assert np.max(np.abs(settled - 52.5)) < wrong + 1
+
+
+def test_controller_refuses_a_negative_loop_delay():
+    with pytest.raises(model.ModelError, match="loop_delay"):
+        model.Controller(loop_delay=-1)
+    with pytest.raises(model.ModelError, match="loop_delay"):
+        model.Controller(loop_delay=1.5)
+
+
 # REGISTERS
+
+@pytest.mark.parametrize("name, value, held", [
+    ("n_bw", 0, 2), ("n_bw", 1, 2), ("n_bw", 2, 2), ("n_bw", 15, 15), ("n_bw", 16, 15), ("n_bw", 255, 15),
+    ("n_bw", np.int64(7), 7), ("n_bw", 6.0, 6),
+    ("lol_count", 0, 1), ("lol_count", 1, 1), ("lol_count", 16, 15),
+    ("wake_count", 0, 0), ("wake_count", 255, 255),
+])
+def test_controller_clamps_its_arguments_as_the_registers_do(name, value, held):
+    assert getattr(model.Controller(**{name: value}), name) == held
+
+
+@pytest.mark.parametrize("name", ["n_bw", "wake_count", "lol_count"])
+@pytest.mark.parametrize("value", [True, None, "4", float("nan"), float("inf"), 2.5, -1, 256])
+def test_controller_refuses_what_the_register_port_cannot_carry(name, value):
+    with pytest.raises(model.ModelError, match=name):
+        model.Controller(**{name: value})
+
+
+@pytest.mark.parametrize("name", ["n_bw", "wake_count", "preset"])
+@pytest.mark.parametrize("value", [False, None, "40", float("nan"), 40.5, 300])
+def test_wake_response_refuses_a_garbled_register_value(name, value):
+    arguments = {"n_bw": 4, "wake_count": 32, "preset": 40, name: value}
+    with pytest.raises(model.ModelError, match=name):
+        model.wake_response(linear(), model.Detector(), FAST, cycles=4, **arguments)
+
+
+def test_wake_response_clamps_the_preset():
+    trace = model.wake_response(linear(step=1 * PS), model.Detector(), SLOW, 200, 4, 32, 2)
+    assert trace.code[0] == model.TOP
+
+
+@pytest.mark.parametrize("data", [None, 2.5, 256, -1, "1"])
+def test_register_write_refuses_what_the_port_cannot_carry(data):
+    controller = model.Controller()
+    for _ in range(3):
+        controller.rising_edge()
+    with pytest.raises(model.ModelError, match="reg_wdata"):
+        controller.rising_edge(model.Inputs(reg_we=1, reg_addr=model.ADDR_NBW, reg_wdata=data))
+
 
 def test_register_clamps():
     controller = model.Controller()
@@ -311,6 +523,9 @@ def test_register_clamps():
     for address, data in ((model.ADDR_NBW, 1), (model.ADDR_LOL, 0), (model.ADDR_PRESET, 200)):
         controller.rising_edge(model.Inputs(reg_we=1, reg_addr=address, reg_wdata=data))
     assert (controller.n_bw, controller.lol_count, controller.preset) == (2, 1, 184)
+    for address, data in ((model.ADDR_NBW, 16), (model.ADDR_LOL, 200), (model.ADDR_WAKE, 255)):
+        controller.rising_edge(model.Inputs(reg_we=1, reg_addr=address, reg_wdata=data))
+    assert (controller.n_bw, controller.lol_count, controller.wake_count) == (15, 15, 255)
 
 
 def test_preset_load_only_in_standby():

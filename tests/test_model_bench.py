@@ -286,6 +286,13 @@ def test_jitter_nodes_leave_out_a_chain_without_weight():
     assert counts["o_p"] == 2
 
 
+def test_jitter_nodes_list_an_idle_chain_when_asked():
+    # code 24: chain E carries no weight but holds tap 4 (j = 2), so it still carries the edge to ye0
+    counts = {label: count for label, _, count, *_ in bench.jitter_nodes(24, idle=True)}
+    assert counts["e_p"] == 4 and counts["e_w"] == 3 and counts["e_end"] == 1
+    assert counts["o_p"] == 2
+
+
 def test_jitter_nodes_at_the_first_taps():
     assert "o_offa" in path_counts(8)
     assert "e_p" not in path_counts(0)
@@ -341,8 +348,8 @@ def test_noise_deck_holds_each_kind_at_its_threshold_with_the_right_slices():
     assert "Xdut_mixo0 a_mix VSS VDD y_mix VDD VSS tinv_s4" in lines
     assert "Xdut_mixe0 a_mix VDD VSS y_mix VDD VSS tinv_s4" in lines
     assert "Xdut_mixo3 a_mix VDD VSS y_mix VDD VSS tinv_s4" in lines
-    assert "Xdut_nand2_b VDD a_nand2_b y_nand2_b VDD VSS nand2_s4" in lines
-    assert "Xself_nand2_b VDD m_nand2_b m_nand2_b VDD VSS nand2_s4" in lines
+    assert "Xdut_nand2_b VDD a_nand2_b y_nand2_b VDD VSS nand2_s6" in lines
+    assert "Xself_nand2_b VDD m_nand2_b m_nand2_b VDD VSS nand2_s6" in lines
     assert any(line.startswith("noise v(sense_mix) Vnoise_in") for line in lines)
     assert "setplot noise3" in lines
 
@@ -367,8 +374,7 @@ def fake_main(monkeypatch, tmp_path, capsys):
         return {"decisions": np.full(10, expected), "errors": np.zeros(10), "agrees": 1}
 
     def random_jitter(setup, code, line_delay):
-        parts = {(block, source): (0.05 * PS) ** 2 for block in ("inbuf", "line", "outbuf") for source in ("thermal", "flicker")}
-        return {"rise": parts, "fall": {key: value / 4 for key, value in parts.items()}}, {"rise": 0.1, "fall": 0.1}, 8e6
+        return kicks(code, output={"inbuf_b1": KICK_SHIFT}, levels={"inv_s4": (0.0, FLICKER)})
 
     gate = (12.9, 21.6e3, 3.7e-15)
     monkeypatch.setattr(bench.spice, "corner", lambda: setup)
@@ -385,9 +391,19 @@ def fake_main(monkeypatch, tmp_path, capsys):
 
 
 def test_main_prints_the_noise_and_mtbf_figures(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench.constraints, "lead_resolution_ps", lambda: 380.0)
     printed = dict(line.split(" = ") for line in fake_main(monkeypatch, tmp_path, capsys) if " = " in line)
-    assert float(printed["random_jitter_ps"]) == pytest.approx(np.sqrt(6) * 0.05, rel=1e-3)
-    assert float(printed["random_jitter_line_thermal_ps"]) == pytest.approx(0.05, rel=1e-3)
+    # inbuf's flicker alone, from 10 kHz to 1.6 GHz at 3.2 GHz and to 0.8 GHz at 1.6 GHz
+    fast = KICK_SHIFT * KICK_TIME * np.sqrt(FLICKER * np.log(1.6e9 / 1e4)) / PS
+    slow = KICK_SHIFT * KICK_TIME * np.sqrt(FLICKER * np.log(0.8e9 / 1e4)) / PS
+    assert float(printed["random_jitter_ps"]) == pytest.approx(fast, rel=1e-6)
+    assert float(printed["random_jitter_3g2_inbuf_flicker_ps"]) == pytest.approx(fast, rel=1e-6)
+    assert float(printed["random_jitter_1g6_ps"]) == pytest.approx(slow, rel=1e-6)
+    assert float(printed["random_jitter_line_thermal_ps"]) == 0
+    assert float(printed["jitter_worst_ghz"]) == pytest.approx(3.2)
+    assert float(printed["jitter_band_low_mhz"]) == pytest.approx(0.01)
+    assert float(printed["jitter_cpu_seconds"]) == pytest.approx(30.0)
+    assert "jitter_code_1g6" in printed and "jitter_loop_corner_1g6_mhz" in printed
     assert float(printed["pd_latch_tau_ps"]) == pytest.approx(6.7)
     assert float(printed["mtbf_tau_ps"]) == pytest.approx(6.7)
     assert float(printed["flop_tau_ps"]) == pytest.approx(4.8)
@@ -395,14 +411,36 @@ def test_main_prints_the_noise_and_mtbf_figures(monkeypatch, tmp_path, capsys):
 
     # Window from both anchors along the latch's 6.7 ps, the flop's own 4.8 ps after it.
     detector_time = FAST / 2 - 45 * PS - 30 * PS
-    flop_time = 4 * FAST / 2 - 135 * PS - 30 * PS
+    flop_time = 380 * PS
     window = 100 * FS * (np.exp(-(detector_time - 40 * PS) / (6.7 * PS)) + np.exp(-(detector_time - 42 * PS) / (6.7 * PS)))
     step = 1.15 * PS
     probability = window / (2 * 4 * step) * np.exp(-flop_time / (4.8 * PS))
     years = FAST / probability / (365.25 * 24 * 3600)
     assert float(printed["mtbf_window_fs"]) == pytest.approx(window / FS, rel=1e-4)
     assert float(printed["mtbf_log10_years"]) == pytest.approx(np.log10(years), abs=1e-3)
+    assert float(printed["mtbf_flop_time_ps"]) == pytest.approx(380)
     assert float(printed["mtbf_flop_tau_limit_ps"]) > 4.8
+
+
+def test_main_prints_the_jitter_transfer_and_duty_figures(monkeypatch, tmp_path, capsys):
+    printed = dict(line.split(" = ") for line in fake_main(monkeypatch, tmp_path, capsys) if " = " in line)
+    figure = {name: float(value) for name, value in printed.items() if "transfer" in name or "duty" in name}
+    assert figure["jitter_transfer_amplitude_ps"] == 5
+    for name in ("jitter_transfer_10mhz", "jitter_transfer_10mhz_20ps", "jitter_transfer_400mhz"):
+        assert figure[name] == pytest.approx(1, abs=1e-4)
+    assert abs(figure["jitter_transfer_phase_deg_10mhz"]) < 1e-6
+
+    # The stubbed line's fine step is 1.15 ps, and N_bw 4 holds each of two codes for
+    # 16 input cycles, the period of 100 MHz: that fundamental is 1.15 / (16 sin(π/32)) ps.
+    assert figure["jitter_transfer_limit_cycle_ps_100mhz"] == pytest.approx(1.15 / (16 * np.sin(np.pi / 32)), rel=1e-4)
+    assert figure["jitter_transfer_limit_cycle_ps_10mhz"] == pytest.approx(0, abs=1e-6)
+    assert figure["jitter_transfer_100mhz"] > figure["jitter_transfer_100mhz_20ps"]
+
+    # With the 0.4 ps offset the loop settles on codes 48 and 49 at 45%, 41 and 42 at 50%
+    # and 34 and 35 at 55%; line A's mean is 30 + 1.15 (k + 0.5) ps against T/4.
+    for percent, below, formula in ((45, 48, 7.8125), (50, 41, 0.0), (55, 34, -7.8125)):
+        assert figure[f"duty{percent}_quarter_error_ps"] == pytest.approx(30 + 1.15 * (below + 0.5) - 78.125, abs=1e-6)
+        assert figure[f"duty{percent}_quarter_formula_ps"] == pytest.approx(formula, abs=1e-9)
 
 
 def test_worker_count_leaves_a_busy_machine_to_others():
@@ -456,3 +494,231 @@ def test_kick_run_repeats_at_finer_steps_only_after_a_too_small_time_step(tmp_pa
     with pytest.raises(bench.spice.SimulationError):
         bench.jitter_run(setup, 41, [None], {}, "jitter_kicks", ["ck_in", "ck_out"], 80 * PS)
     assert len(decks) == 1
+
+
+# RANDOM JITTER AT BOTH ENDS
+
+KICK_SHIFT = 1e4  # s/C
+KICK_TIME = 10 * PS
+WHITE = 1e-23
+FLICKER = 2e-17
+
+
+def kicks(code, output=None, chain=None, levels=None, fall_scale=1.0):
+    """Kick results at CODE as random_jitter() returns them: every node's shift at ck_out
+    and each chain node's at its chain's output, zero but for OUTPUT and CHAIN, and noise
+    levels zero but for LEVELS. Falling edges get FALL_SCALE times the rising shifts."""
+    nodes = bench.jitter_nodes(code, idle=True)
+    # the entry gates move their chains' outputs, at no noise of their own unless LEVELS gives nand3_a one
+    chain = {"e_entry": KICK_SHIFT, "o_entry": KICK_SHIFT, **(chain or {})}
+    shifts, local, timing = {}, {}, {}
+    for edge, scale in (("rise", 1.0), ("fall", fall_scale)):
+        shifts[edge] = {label: scale * (output or {}).get(label, 0.0) for label, *_ in nodes}
+        local[edge] = {label: scale * chain.get(label, 0.0) for label, *_ in nodes if label[:2] in ("e_", "o_")}
+        for label, net, *_ in nodes:
+            timing[(label, edge)] = (net, 20 * PS, KICK_TIME, 30 * PS)
+    kinds = {kind for *_, kind, _ in nodes}
+    found = {kind: (0.0, 0.0) for kind in kinds}
+    found.update(levels or {})
+    return {"code": code, "timing": timing, "output": shifts, "chain": local, "floor": {"rise": 0.0, "fall": 0.0},
+            "levels": found, "cpu_seconds": 30.0}
+
+
+def white_share(period, corner, share):
+    top = 1 / (2 * period)
+    return (share * (corner - 1e4) + (top - corner)) / top
+
+
+def test_path_variance_weights_a_chain_node_by_its_interpolator_weight():
+    # code 41: chain O at tap 5 (j = 2, four p and q nodes) with weight 7/8; code 44: weight 4/8
+    measured = kicks(41, chain={"o_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
+    corner = 8e6
+    share = white_share(FAST, corner, 0.5)
+    for code, weight in ((41, 7 / 8), (44, 4 / 8)):
+        variance, rows = bench.path_variance(measured, code, FAST, corner)
+        expected = 4 * (KICK_SHIFT * weight) ** 2 * WHITE / 2 * KICK_TIME * share
+        assert variance["rise"][("line", "thermal")] == pytest.approx(expected, rel=1e-9)
+        assert variance["rise"][("inbuf", "thermal")] == 0
+        assert sum(row[-2] for row in rows if row[0] == "rise") == pytest.approx(expected, rel=1e-9)
+
+
+def test_path_variance_counts_every_stage_at_a_longer_code():
+    # code 72 (c = 9): chain O alone at tap 9, j = 4, eight p and q nodes at full weight
+    measured = kicks(41, chain={"o_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
+    variance, _ = bench.path_variance(measured, 72, SLOW, 4e6)
+    expected = 8 * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(SLOW, 4e6, 0.5)
+    assert variance["rise"][("line", "thermal")] == pytest.approx(expected, rel=1e-9)
+
+
+def test_path_variance_keeps_half_of_the_line_below_the_corner_and_all_of_inbuf():
+    measured = kicks(41, output={"mix": KICK_SHIFT, "inbuf_b1": KICK_SHIFT},
+                     levels={"mix": (0.0, FLICKER), "inv_s4": (0.0, FLICKER)})
+    variance, _ = bench.path_variance(measured, 41, SLOW, 4e6)
+    unit = KICK_SHIFT ** 2 * KICK_TIME ** 2 * FLICKER
+    assert variance["fall"][("line", "flicker")] == pytest.approx(unit * (0.5 * np.log(400) + np.log(200)), rel=1e-9)
+    # inbuf_b1 and outbuf_mid are both inv_s4, and only inbuf_b1 was kicked
+    assert variance["fall"][("inbuf", "flicker")] == pytest.approx(unit * np.log(8e4), rel=1e-9)
+    assert variance["fall"][("outbuf", "flicker")] == 0
+
+
+def test_kicked_stand_in_takes_the_other_chain_where_a_stage_was_not_kicked():
+    # code 8 puts chain O at tap 1 (j = 0, no p or w nodes) and chain E at tap 2 (j = 1)
+    measured = kicks(8)
+    assert bench.kicked_stand_in(measured, "o_p", "xa.po2") == "e_p"
+    assert bench.kicked_stand_in(measured, "e_p", "xa.pe3") == "e_p"
+    assert bench.kicked_stand_in(measured, "o_odd", "xa.odd") == "o_odd"
+    with pytest.raises(bench.spice.SimulationError):
+        bench.kicked_stand_in(kicks(0), "o_p", "xa.po2")
+    # at code 0 chain E's entry drives ye0 itself, so chain O's entry stands for an inner y node
+    assert bench.kicked_stand_in(kicks(0), "e_entry_y", "xa.ye3") == "o_entry_y"
+    assert bench.kicked_stand_in(kicks(0), "e_entry_y", "xa.ye0") == "e_entry_y"
+
+
+@pytest.mark.parametrize("damage", ["level", "nan", "timing", "chain"])
+def test_path_variance_refuses_missing_or_garbled_kicks(damage):
+    measured = kicks(41, chain={"o_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
+    if damage == "level":
+        del measured["levels"]["mix"]
+    elif damage == "nan":
+        measured["chain"]["fall"]["o_p"] = float("nan")
+    elif damage == "timing":
+        del measured["timing"][("o_w", "rise")]
+    else:
+        del measured["chain"]["rise"]["e_entry"]
+    with pytest.raises(bench.spice.SimulationError):
+        bench.path_variance(measured, 41, FAST, 8e6)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_jitter_figures_pick_the_worse_frequency(reverse):
+    targets = [("3g2", (FAST, [24, 25])), ("1g6", (SLOW, [72, 73]))]
+    if reverse:
+        targets.reverse()
+
+    # Chain noise alone: code 72 has eight p and q nodes at full weight, code 24 two.
+    measured = kicks(41, chain={"o_p": KICK_SHIFT, "e_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
+    figures, rows, notes = bench.jitter_figures(measured, dict(targets))
+    corner = bench.noise.loop_corner(SLOW, bench.SLOWEST_N_BW)
+    expected = np.sqrt(8 * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(SLOW, corner, 0.5)) / PS
+    assert figures["random_jitter_ps"] == pytest.approx(expected, rel=1e-9)
+    assert figures["random_jitter_1g6_line_thermal_ps"] == pytest.approx(expected, rel=1e-9)
+    assert (figures["jitter_code"], figures["jitter_worst_ghz"]) == (72, pytest.approx(1.6))
+    assert figures["random_jitter_3g2_ps"] < figures["random_jitter_1g6_ps"]
+    assert not notes and {row[0] for row in rows} == {"3g2", "1g6"}
+
+    # inbuf's flicker alone: the same at every code, over a wider band at 3.2 GHz.
+    measured = kicks(41, output={"inbuf_b1": KICK_SHIFT}, levels={"inv_s4": (0.0, FLICKER)}, fall_scale=0.5)
+    figures, _, _ = bench.jitter_figures(measured, dict(targets))
+    expected = KICK_SHIFT * KICK_TIME * np.sqrt(FLICKER * np.log(1.6e9 / 1e4)) / PS
+    assert figures["random_jitter_ps"] == pytest.approx(expected, rel=1e-9)
+    assert figures["jitter_worst_ghz"] == pytest.approx(3.2) and figures["jitter_code"] in (24, 25)
+    assert figures["random_jitter_fall_ps"] == pytest.approx(expected / 2, rel=1e-9)
+    assert figures["random_jitter_1g6_ps"] < figures["random_jitter_3g2_ps"]
+
+
+def test_jitter_figures_give_no_estimate_without_both_frequencies():
+    measured = kicks(41, output={"inbuf_b1": KICK_SHIFT}, levels={"inv_s4": (0.0, FLICKER)})
+    figures, _, notes = bench.jitter_figures(measured, {"3g2": (FAST, [41, 42]), "1g6": (SLOW, None)})
+    assert "random_jitter_ps" not in figures and "random_jitter_3g2_ps" in figures
+    assert any("1g6" in note for note in notes)
+
+
+def test_interpolator_gain_known_answer():
+    measured = kicks(41, output={"o_p": 0.875 * KICK_SHIFT, "o_w": 0.875 * 2 * KICK_SHIFT},
+                     chain={"o_p": KICK_SHIFT, "o_w": 2 * KICK_SHIFT, "e_p": KICK_SHIFT, "o_entry": 0.0})
+    assert bench.interpolator_gain(measured, "o", "rise") == pytest.approx(0.875)
+    assert bench.interpolator_gain(measured, "e", "rise") == pytest.approx(0.0)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.interpolator_gain(kicks(41, chain={"o_entry": 0.0}), "o", "rise")
+
+
+def test_limit_codes_hold_both_sides_of_the_lock_code_and_leave_the_detector_alone():
+    detector = model.Detector(1.5 * PS, 0.5 * PS, seed=3)
+    untouched = model.Detector(1.5 * PS, 0.5 * PS, seed=3)
+    found = bench.limit_codes(linear(), detector, FAST)
+    assert {47, 48} <= set(found) and all(abs(code - 47.375) <= 8 for code in found)
+    assert detector.random.integers(1 << 30) == untouched.random.integers(1 << 30)
+    assert bench.limit_codes(linear(dmin=90 * PS), detector, FAST) is None
+
+
+def test_range_codes_span_both_ends_at_their_lock_periods():
+    # linear(): 3.2 GHz lock at 47.375, 1.6 GHz at 2·D + 1.5 ps = 312.5 ps, D = 155.5 ps, code 125.5
+    span = bench.range_codes(linear(), model.Detector(1.5 * PS))
+    assert [code for code, _ in span] == list(range(47, 127))
+    periods = dict(span)
+    assert periods[100] == pytest.approx(4 * 130 * PS + 3 * PS)
+    assert periods[47] == pytest.approx(FAST) and periods[126] == pytest.approx(SLOW)
+    assert bench.range_codes(linear(step=1 * PS), model.Detector()) is None
+
+
+def test_jitter_figures_give_the_worst_code_between_the_ends():
+    # chain O's p nodes alone: code 72 holds chain O alone at tap 9, eight p and q nodes at full weight
+    measured = kicks(41, chain={"o_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
+    period = 0.97 * SLOW
+    span = [(code, FAST + (period - FAST) * code / 72) for code in range(24, 75)]
+    figures, rows, _ = bench.jitter_figures(measured, {"3g2": (FAST, [24, 25]), "1g6": (SLOW, [73, 74])}, span)
+    corner = bench.noise.loop_corner(period, bench.SLOWEST_N_BW)
+    expected = np.sqrt(8 * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(period, corner, 0.5)) / PS
+    assert figures["jitter_range_code"] == 72
+    assert figures["random_jitter_range_ps"] == pytest.approx(expected, rel=1e-9)
+    assert figures["jitter_range_ghz"] == pytest.approx(1e-9 / period)
+    assert figures["random_jitter_range_ps"] > figures["random_jitter_ps"]
+    assert {row[1] for row in rows if row[0] == "range"} == set(range(24, 75))
+
+
+
+# LEAD WINDOW FROM THE DETECTOR RUNS
+
+def fake_detector_run(flip, rise_delay, fall_delay):
+    """A detector that flips at FLIP, resolves as an ideal latch of 3 ps and moves lead
+    RISE_DELAY or FALL_DELAY after ck0."""
+    def detector_run(setup, lead, name):
+        offset = abs(lead - flip)
+        decision = int(lead > flip)
+        resolve = 60 * PS - 3 * PS * np.log(max(offset, 1 * FS) / FS)
+        delay = rise_delay if decision else fall_delay
+        return {"decision": decision, "decisions": [decision, decision], "resolve": {decision: resolve},
+                "lead_delay": {decision: delay}, "offset": lead, "offset_ck": lead}
+    return detector_run
+
+
+def use_window(monkeypatch, path):
+    read = bench.constraints.lead_window_ps
+    monkeypatch.setattr(bench.constraints, "lead_window_ps", lambda: read(path))
+
+
+def window_sdc(tmp_path):
+    path = tmp_path / "qdll_ctrl.sdc"
+    path.write_text("set d_fall_min 19\nset d_fall_max 40\nset d_lead_min 17\nset d_lead_max 44\n")
+    return path
+
+
+@pytest.mark.parametrize("rise, fall, margin", [(20 * PS, 41 * PS, 3.0), (41 * PS, 20 * PS, 3.0),
+                                                (18 * PS, 30 * PS, 1.0)])
+def test_lead_delays_on_both_edges_against_the_window(monkeypatch, tmp_path, rise, fall, margin):
+    monkeypatch.setattr(bench.detector_runs, "detector_run", fake_detector_run(1.3 * PS, rise, fall))
+    use_window(monkeypatch, window_sdc(tmp_path))
+    figures, _ = bench.detector_figures({"vdd": VDD})
+    assert (figures["d_lead_rise_ps"], figures["d_lead_fall_ps"]) == (pytest.approx(rise / PS), pytest.approx(fall / PS))
+    assert figures["d_lead_margin_ps"] == pytest.approx(margin)
+
+
+def test_lead_delay_without_a_window_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.detector_runs, "detector_run", fake_detector_run(1.3 * PS, 20 * PS, 41 * PS))
+    use_window(monkeypatch, tmp_path / "none.sdc")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.detector_figures({"vdd": VDD})
+
+
+def test_lead_delay_without_a_moving_lead_fails(monkeypatch, tmp_path):
+    run = fake_detector_run(1.3 * PS, 20 * PS, 41 * PS)
+
+    def no_buffer_edge(setup, lead, name):
+        result = run(setup, lead, name)
+        if name.startswith("window"):
+            result["lead_delay"] = {}
+        return result
+    monkeypatch.setattr(bench.detector_runs, "detector_run", no_buffer_edge)
+    use_window(monkeypatch, window_sdc(tmp_path))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.detector_figures({"vdd": VDD})

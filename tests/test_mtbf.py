@@ -69,6 +69,38 @@ def test_failure_log_refuses_garbled_input(arguments):
         mtbf.failure_log(*arguments)
 
 
+@pytest.mark.parametrize("time", [-1 * PS, -np.inf, np.inf, np.nan])
+def test_failure_log_refuses_a_negative_or_endless_resolution_time(time):
+    with pytest.raises(mtbf.MtbfError, match="resolution time"):
+        mtbf.failure_log(2 * FS, 1.5 * PS, 4, [(100 * PS, 5 * PS), (time, 5 * PS)])
+    with pytest.raises(mtbf.MtbfError, match="resolution time"):
+        mtbf.longest_tau(2 * FS, 1.5 * PS, 4, [(time, 5 * PS)], 400 * PS, FAST, 10)
+
+
+def test_failure_log_takes_a_zero_resolution_time():
+    assert mtbf.failure_log(2 * FS, 1.5 * PS, 4, [(0.0, 5 * PS)]) == pytest.approx(np.log(2 * FS / (2 * 4 * 1.5 * PS)))
+
+
+@pytest.mark.parametrize("function, arguments", [
+    (mtbf.window_at, ([(-100 * PS, 3 * PS)], -1 * PS)),
+    (mtbf.window_at, ([(-100 * PS, 3 * PS)], np.nan)),
+    (mtbf.window_from, ([(1e-13, 40e-12)], 5e-12, -1 * PS)),
+    (mtbf.window_from, ([(1e-13, 40e-12)], 5e-12, -np.inf)),
+])
+def test_windows_refuse_a_negative_or_endless_resolution_time(function, arguments):
+    with pytest.raises(mtbf.MtbfError, match="resolution time"):
+        function(*arguments)
+
+
+def test_failure_log_refuses_a_window_wider_than_the_edges_spread():
+    # edges spread evenly over +-1.5 ps: a 3 ps window would catch every one of them
+    assert mtbf.failure_log(3 * PS, 1.5 * PS, 1, [(0.0, 5 * PS)]) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(mtbf.MtbfError, match="wider than the edges' spread"):
+        mtbf.failure_log(3.1 * PS, 1.5 * PS, 1, [(0.0, 5 * PS)])
+    with pytest.raises(mtbf.MtbfError, match="wider than the edges' spread"):
+        mtbf.longest_tau(3.1 * PS, 1.5 * PS, 4, [], 400 * PS, FAST, 10)
+
+
 def test_mtbf_refuses_a_certain_failure():
     with pytest.raises(mtbf.MtbfError):
         mtbf.mtbf_log10_years(FAST, 0.0)
@@ -77,7 +109,7 @@ def test_mtbf_refuses_a_certain_failure():
 
 
 def test_longest_tau_meets_the_floor_exactly():
-    fixed = [(-20 * PS, 5 * PS)]
+    fixed = [(20 * PS, 5 * PS)]
     tau = mtbf.longest_tau(2 * FS, 1.5 * PS, 4, fixed, 400 * PS, FAST, 10)
     log_probability = mtbf.failure_log(2 * FS, 1.5 * PS, 4, fixed + [(400 * PS, tau)])
     assert mtbf.mtbf_log10_years(FAST, log_probability) == pytest.approx(10, abs=1e-9)

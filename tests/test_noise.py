@@ -6,6 +6,7 @@ from qdll import noise
 PS = 1e-12
 AC = 1e-18
 FAST = 312.5 * PS
+SLOW = 625 * PS
 VDD = 0.7
 
 
@@ -51,10 +52,24 @@ def test_split_density_refuses_garbled_tables(damage):
         noise.split_density(frequency, density)
 
 
-def test_band_low_known_answer():
-    assert noise.band_low(FAST, 15) == pytest.approx(1 / (FAST * 60 * 2 * np.pi))
+def test_loop_corner_known_answer():
+    assert noise.loop_corner(FAST, 15) == pytest.approx(8.488e6, rel=1e-3)
+    assert noise.loop_corner(SLOW, 15) == pytest.approx(4.244e6, rel=1e-3)
     with pytest.raises(noise.NoiseError):
-        noise.band_low(FAST, 0)
+        noise.loop_corner(FAST, 0)
+
+
+def test_band_segments():
+    assert noise.band(FAST, 1e4) == [(1e4, 1.6e9, 1.0)]
+    assert noise.band(SLOW, 1e4, 4e6, 0.5) == [(1e4, 4e6, 0.5), (4e6, 0.8e9, 1.0)]
+
+
+@pytest.mark.parametrize("floor, corner, share", [(2e9, None, 1.0), (1e4, 5e3, 0.5), (1e4, 2e9, 0.5),
+                                                  (1e4, 4e6, 1.5), (1e4, 4e6, -0.1), (0.0, None, 1.0),
+                                                  (float("nan"), None, 1.0)])
+def test_band_refuses_an_empty_band_or_a_bad_corner(floor, corner, share):
+    with pytest.raises(noise.NoiseError):
+        noise.band(FAST, floor, corner, share)
 
 
 # KICK RESPONSE
@@ -113,27 +128,67 @@ def test_ramp_duration_refuses_a_window_inside_the_transition_or_without_one():
 def test_node_variance_known_answer():
     low = 1e6
     high = 1 / (2 * FAST)
-    thermal, slow = noise.node_variance(1e4, 1e-23, 2e-17, 10 * PS, FAST, low)
+    thermal, slow = noise.node_variance(1e4, 1e-23, 2e-17, 10 * PS, FAST, [(low, high, 1.0)])
     assert thermal == pytest.approx(1e8 * 0.5e-23 * 10 * PS * (1 - low / high), rel=1e-9)
     assert slow == pytest.approx(1e8 * (10 * PS) ** 2 * 2e-17 * np.log(high / low), rel=1e-9)
 
 
+def test_flicker_from_the_floor_known_answer():
+    # ln(1.6 GHz / 10 kHz) = 11.98: sensitivity 1e4 s/C, 10 ps, K = 2e-17 A^2
+    _, slow = noise.node_variance(1e4, 0.0, 2e-17, 10 * PS, FAST, noise.band(FAST, 1e4))
+    assert slow == pytest.approx(1e8 * 1e-22 * 2e-17 * 11.983, rel=1e-4)
+    assert noise.FLICKER_FLOOR == 1e4
+
+
+def test_loop_share_keeps_half_of_the_line_below_the_corner():
+    # 10 kHz to 4 MHz at one half and 4 MHz to 800 MHz whole: 0.5 * 5.991 + 5.298 = 8.294
+    bands = noise.band(SLOW, 1e4, 4e6, noise.LOOP_SHARE)
+    _, slow = noise.node_variance(1e4, 0.0, 2e-17, 10 * PS, SLOW, bands)
+    assert slow == pytest.approx(1e8 * 1e-22 * 2e-17 * 8.2942, rel=1e-4)
+    thermal, _ = noise.node_variance(1e4, 1e-23, 0.0, 10 * PS, SLOW, bands)
+    share = (0.5 * (4e6 - 1e4) + (0.8e9 - 4e6)) / 0.8e9
+    assert thermal == pytest.approx(1e8 * 0.5e-23 * 10 * PS * share, rel=1e-9)
+    assert noise.LOOP_SHARE == 0.5
+
+
 def test_node_variance_scales_with_the_sensitivity_squared_and_the_duration():
-    base = noise.node_variance(1e4, 1e-23, 2e-17, 10 * PS, FAST, 1e6)
-    double_gain = noise.node_variance(2e4, 1e-23, 2e-17, 10 * PS, FAST, 1e6)
-    double_time = noise.node_variance(1e4, 1e-23, 2e-17, 20 * PS, FAST, 1e6)
+    bands = noise.band(FAST, 1e6)
+    base = noise.node_variance(1e4, 1e-23, 2e-17, 10 * PS, FAST, bands)
+    double_gain = noise.node_variance(2e4, 1e-23, 2e-17, 10 * PS, FAST, bands)
+    double_time = noise.node_variance(1e4, 1e-23, 2e-17, 20 * PS, FAST, bands)
     assert double_gain[0] == pytest.approx(4 * base[0])
     assert double_time[0] == pytest.approx(2 * base[0])
     assert double_time[1] == pytest.approx(4 * base[1])
 
 
-def test_node_variance_refuses_an_empty_band_or_negative_noise():
+@pytest.mark.parametrize("arguments", [
+    (1e4, 1e-23, 2e-17, 10 * PS, FAST, [(1e6, 2e9, 1.0)]),
+    (1e4, 1e-23, 2e-17, 10 * PS, FAST, []),
+    (1e4, 1e-23, 2e-17, 10 * PS, FAST, [(1e6, 1e5, 1.0)]),
+    (1e4, 1e-23, 2e-17, 10 * PS, FAST, [(1e6, 1e8, 2.0)]),
+    (1e4, -1e-23, 2e-17, 10 * PS, FAST, [(1e6, 1e8, 1.0)]),
+    (1e4, 1e-23, 2e-17, 0.0, FAST, [(1e6, 1e8, 1.0)]),
+    (float("nan"), 1e-23, 2e-17, 10 * PS, FAST, [(1e6, 1e8, 1.0)]),
+])
+def test_node_variance_refuses_a_bad_band_or_bad_noise(arguments):
     with pytest.raises(noise.NoiseError):
-        noise.node_variance(1e4, 1e-23, 2e-17, 10 * PS, FAST, 2e9)
+        noise.node_variance(*arguments)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_case_in_both_orders(order):
+    cases = [(("1g6", 73, "rise"), {"a": 3.0, "b": 1.0}), (("3g2", 24, "fall"), {"a": 2.0, "b": 1.5})]
+    if order:
+        cases.reverse()
+    assert noise.worst_case(dict(cases)) == ("1g6", 73, "rise")
+    cases[0 if order else 1][1]["b"] = 2.5
+    assert noise.worst_case(dict(cases)) == ("3g2", 24, "fall")
+
+
+@pytest.mark.parametrize("variances", [{}, {"k": {}}, {"k": {"a": float("nan")}}, {"k": {"a": -1.0}}])
+def test_worst_case_refuses_missing_or_garbled_variances(variances):
     with pytest.raises(noise.NoiseError):
-        noise.node_variance(1e4, -1e-23, 2e-17, 10 * PS, FAST, 1e6)
-    with pytest.raises(noise.NoiseError):
-        noise.node_variance(1e4, 1e-23, 2e-17, 0.0, FAST, 1e6)
+        noise.worst_case(variances)
 
 
 def test_rms_ps_adds_variances():

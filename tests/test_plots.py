@@ -40,10 +40,10 @@ def test_tuning_series_in_corner_order_with_fine_rows_in_place(tmp_path):
     assert list(series) == ["tt", "ss", "ff"]
     codes, delays = series["tt"]
     assert codes[0] == 0 and codes[-1] == 184
-    assert delays[0] == pytest.approx(30.536)
-    assert delays[list(codes).index(40)] == pytest.approx(75.959)  # the fine run's row, not the coarse 75.958
-    assert delays[list(codes).index(41)] == pytest.approx(77.009)
-    assert series["ss"][1][-1] == pytest.approx(331.50, abs=0.01)
+    assert delays[0] == pytest.approx(26.313)
+    assert delays[list(codes).index(40)] == pytest.approx(71.593)  # the fine run's row, not the coarse 71.594
+    assert delays[list(codes).index(41)] == pytest.approx(72.866)
+    assert series["ss"][1][-1] == pytest.approx(325.35, abs=0.01)
     assert run.missing == []
 
 

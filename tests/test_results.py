@@ -39,7 +39,7 @@ def test_readme_status_is_signoffs_own():
 
 def test_figures_of_a_bench_log():
     found = results.figures_of(RUN / "spec/loop/tt/command.log")
-    assert found["quarter_error_ps"] == "2.450"
+    assert found["quarter_error_ps"] == "3.491"
     assert "quarter" not in found and found["locked"] == "1"
 
 

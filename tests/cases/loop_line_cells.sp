@@ -17,6 +17,13 @@ NM3 Y A mid VSS nmos_slvt l=20n nfin=4
 NM4 mid B VSS VSS nmos_slvt l=20n nfin=4
 .ends nand2_s4
 
+.subckt nand2_s6 A B Y VDD VSS
+NM1 Y A VDD VDD pmos_slvt l=20n nfin=6
+NM2 Y B VDD VDD pmos_slvt l=20n nfin=6
+NM3 Y A mid VSS nmos_slvt l=20n nfin=6
+NM4 mid B VSS VSS nmos_slvt l=20n nfin=6
+.ends nand2_s6
+
 .subckt nand3_s4 A B C Y VDD VSS
 NM1 Y A VDD VDD pmos_slvt l=20n nfin=4
 NM2 Y B VDD VDD pmos_slvt l=20n nfin=4

@@ -22,6 +22,15 @@ that was made. Runs named here are schematic runs at the corner given.
   gating went into the NAND3 entry gates, and the gate loads became capacitors of the
   same TT value (0.496 fF, from a charge run of an inv_s4 input). Two lines and the
   dummy fell from 1668 to 1344 transistors.
+- **Random jitter at the 1.6 GHz end of the range missed its limit.** With 4-fin chain
+  gates the estimate at the worst code between the ends was 0.524 ps rms at SS (code 72,
+  chain O alone carrying the edge through its taps), against 0.5 ps. Line A's chains
+  carried 0.245 of the 0.275 ps², 0.145 of it on the unloaded NAND2 outputs. The chain
+  gates have 6 fins, and the stage capacitors 0.90 fF so that the stage delay stays
+  within 0.3% (0.744 fF, 1.5 times the old value, gave 5% less at SS, because the wire
+  load does not grow with the gates). The estimate fell to 0.381 ps at SS, the rising
+  edge's mismatch σ at TT from 0.54 to 0.37 ps, and the power at TT rose from 0.501 to
+  0.560 mW (runs outside CI on a copy of the tree).
 - **The coarse step spreads more over corners with capacitor loads.** An ideal
   capacitor follows `cscale`, not the devices, so it reads 0.57 fF at SS against a
   gate's 0.44 fF, and 0.42 fF at FF against 0.58 fF. The coarse step moved from 11.9 to
@@ -188,6 +197,19 @@ that was made. Runs named here are schematic runs at the corner given.
   vdd/2 at the start.
 - **The WAKE limit-cycle span read three steps.** It was counted from settling and took in
   the last approach steps. It is now counted from the first reversal.
+- **The loop run showed half a TRACK limit-cycle period.** It ended after two TRACK
+  corrections. It now starts 6 fine steps off with a WAKE of 10 and ends after three
+  TRACK corrections in the same 30.5 ns, one whole period at TT, SS and FF. The model's
+  error moved from 8.9/4.2/2.9% to 10.8/6.1/4.9% (TT/SS/FF, runs outside CI), dither
+  stayed as it was, and the systematic error moved by up to 0.06 ps.
+- **Larger mismatch decks cost more CPU a core.** Decks of 18, 6 and 3 cores took 705, 530
+  and 469 CPU seconds at TT, because the cores of one deck share its time steps. Decks
+  hold 3 cores, and the nominal delay moved by 0.04 ps.
+- **The rising edge's mismatch was taken as half the lines' difference.** The loop holds
+  only a_fall + b_fall, so the rising edge's error per seed is a_rise − (a_fall + b_fall)/2.
+  On the same 16 seeds the quarter error went from 2.46/1.73/2.46 to 3.03/2.94/3.35 ps
+  (TT/SS/FF, mismatch runs outside CI with the systematic errors of the CI run of commit
+  3d9d2d0), over the stretch row's 3 ps at TT and FF and within the 5 ps limit.
 
 ## Model
 
@@ -216,9 +238,31 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   missed by about 440 ps with the kit's RVT cells and the platform's adder map, which
   places FAx1 and HAxp5 cells. Without the adder map it missed by about 170 ps at
   floorplan. The flow now maps adders with the other logic and uses LVT cells, and the
-  path meets with 22.9 ps to spare. That slack is all that the first `lead` flop has to
-  resolve at this corner, where the MTBF takes 460 ps (`signoff/pending`,
-  `lead_fall_resolution`).
+  path meets with 22.9 ps to spare. That slack was all that the first `lead` flop had to
+  resolve at this corner, where the MTBF took 460 ps. `lead_fall` now only selects
+  between two next states computed from registered state (`doc/registers.md`, Lead
+  sample), and the routed paths leave it 374.8 ps against the SDC's 370 ps.
+- **Synthesis dropped the kept selection module by name.** `SYNTH_KEEP_MODULES =
+  qdll_lead_select` stopped synthesis with "No such module", because yosys-slang names
+  the module `qdll_lead_select$qdll_ctrl.select`. The RTL marks the module
+  `(* keep_hierarchy *)` instead.
+- **A lead resolution bound of 400 ps could not be met.** The routed paths left 386.7 ps
+  and repair could not close the gap: the tree from `lead_fall` to 91 flops costs about
+  66 ps of clock-to-output, 18 to 24 ps of inverter, 60 ps of buffers, one AO21 and 20 ps
+  of set-up, and the inverted-clock flop gets its clock later than the capture flops. The
+  SDC's bound is 370 ps.
+- **The SDC's single-flop query matched a tie cell.** `get_cells lead_fall*` also matched
+  the TIEHI cell that the flow places for the flop's set pin, and the sign-off STA
+  stopped. The SDC selects `lead_fall*/CLK`.
+- **OpenROAD's STA reused a path end.** A path end from `find_timing_paths` is reused by
+  the next query, which printed the hold slack as lead's set-up slack. `flow/sta.tcl`
+  prints each slack at once, and takes the resolution as the max-delay slack plus
+  `lead_resolution`.
+- **The lead window's delays were taken before the port's driver.** `d_fall` came from
+  div4's output and `d_lead` from the lead buffer's output, while OpenSTA adds only part
+  of the driving cell's delay at the ports (9.7 to 12.2 ps at ck_ctl, 1.4 to 2.2 ps at
+  lead, slow corner). Both are now measured after the kit buffer, and d_fall at SS went
+  from 25.9 to 37.5 ps.
 - **The clock tree took most of the codes' budget.** The codes must leave within
   244.5 ps of ck_ctl at the port. The default root (BUFx8) gave 80 ps edges and 113 ps
   of insertion delay, which left 9 ps. A tree of BUFx12f to BUFx24 gives 107 ps and
@@ -231,6 +275,17 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
 
 ## Benches and kit
 
+- **The model bench's periodic run read as short at FF with the 6-fin chains.** The deck
+  printed its stop time to six digits, 4 to 5 fs before the unrounded stop, which the
+  read-back check then compared against. The bench now rounds the stop time once and
+  uses it for both.
+- **The line bench's settling run lost 5.6 CPU minutes at FF** when KLU found no
+  operating point before the default solver took over. It now runs on the default
+  solver alone, in 2 to 16 CPU seconds, with node voltages within 1 µV of KLU's.
+- **CI's flow started 32 minutes in and ended last.** signoff starts runs in the order of
+  the rows, and the flow is the fifteenth. signoff now runs ten benches at a time with
+  the unit tests beside it, and the fault `line_stage_tap`, which reran the model bench
+  at every corner, is judged on a copy of `cold_lock_1g6` at the typical corner.
 - **The model bench's coarse run failed at SS with doubled wire loads.** Its 40 ps test
   pulse came out of the line at code 184 only 28 ps wide, and outbuf reached 0.36 V, so
   the last output edge was missing. The pulse is 60 ps wide. A clock in range is high

@@ -44,6 +44,51 @@ A step that needs a chain move waits one cycle: the idle chain shifts first and 
 step follows at the next edge. ACQUIRE and WAKE take their next decision after it, and
 in WAKE that cycle counts towards wake_count. TRACK keeps its N_bw cadence.
 
+## Lead sample
+
+`lead_fall` does not feed the decision logic. The next state is computed twice from
+registered state and the register port, once as if the sample were 0 and once as if it
+were 1, and `lead_fall` selects between the two through one 2:1 selection in front of
+each of the 91 flops that depend on it (`qdll_lead_select`, kept as a module of its own
+through synthesis, so that ABC cannot fold the selection back into the logic). The flush
+and timer counters do not depend on `lead` and bypass it. Behaviour and cycle counts are
+those of a single decision path: a Yosys equivalence check (`equiv_simple` and
+`equiv_induct` on the previous and the new RTL) proves every register and output equal,
+and the logic bench, the reset test and the controller testbenches pass unchanged.
+
+We chose the selection over a second flop on the rising edge. That flop would add a
+controller cycle of loop delay, and WAKE's every-cycle corrections could then swing by
+±2 steps (Digital Delay Lock Techniques, Sect. 6.6.3). The selection keeps the loop delay,
+at the cost of a larger controller.
+
+| routed controller, slow corner, 5% derate | before | after |
+|---|---|---|
+| cells from `lead_fall` to the worst flop | 13 (`sel_e[2]`) | 6 (`sel_o[0]`): an inverter, four of the select tree's buffers and inverters, one AO21 |
+| time left to the first flop to resolve | 22.9 ps | 374.8 ps |
+| cells | 2032 | 3099 |
+| standard-cell area | 223 um² | 325 um² |
+
+The figures before come from the flow bench on the previous RTL, whose 22.9 ps is also the
+figure of the CI run of commit 3d9d2d0, and those after from a `signoff sim` of the flow
+bench on this RTL. Both are OpenSTA on the routed layout.
+
+The SDC sets `lead_resolution` to 370 ps and holds every path from `lead_fall` to
+T_ctl/2 − 370 ps = 255 ps with a `set_max_delay`. OpenSTA counts both clocks' insertion
+delays in that check, as it does in the half-cycle one, so the slack of the max delay plus
+370 ps is the time left to resolve. The flow bench prints it as `lead_resolution_ps`, and
+the model bench's MTBF takes 370 ps as the first flop's resolution time
+(`mtbf_flop_time_ps`). With it the MTBF is 12.4 log10 years at SS and 35.9 at FF (model
+bench, schematic, `signoff sim` at each corner), against the 10 that `detector_mtbf`
+requires. At SS the flop's time constant is 6.3 ps and may grow to 6.9 ps before the MTBF
+falls to 10^10 years (`flop_tau_ps` and `mtbf_flop_tau_limit_ps`). A bound of 400 ps was tried first, and the routed
+paths fell 13 ps short of it (386.7 ps left), since the select tree must reach 91 flops.
+
+`lead` itself is held to a window against the falling edge of `ck_ctl` (`set_input_delay
+-clock_fall`, maximum and minimum), from the divider's and the detector's delays in the
+SDC. OpenSTA checks the set-up and hold of `lead_fall` against it with the clock tree's
+insertion delay, and the flow bench prints both slacks (`lead_setup_slack_slow_ps` and
+`lead_hold_slack_slow_ps`).
+
 ## Search
 
 SEARCH works on coarse codes with f = 0. It probes c = 0, then c = 1, 3, 7, 15 and 23

@@ -8,20 +8,19 @@ sweep of every coarse code at f = 0 and a fine sweep over the two coarse steps a
 no simulation of its own, and the ripple bench takes from them the code nearest T/4 at
 1.6 GHz, at which it holds line A.
 
-They were made at commit 918122f, before the line bench's transients took `.options klu`
-(which moves edge times by under 0.01 ps), by
+They were made by the line bench with 6-fin chain gates, by
 
 ```
-signoff sim signoff/qdll.toml line --corner tt -j 1 --out build/signoff/tables-tt
-signoff sim signoff/qdll.toml line --corner ss -j 1 --out build/signoff/tables-ss
-signoff sim signoff/qdll.toml line --corner ff -j 1 --out build/signoff/tables-ff
+signoff sim signoff/qdll.toml line --corner tt --out build/line-tt
+signoff sim signoff/qdll.toml line --corner ss --out build/line-ss
+signoff sim signoff/qdll.toml line --corner ff --out build/line-ff
 ```
 
-and copied unchanged from `build/signoff/tables-CORNER/spec/line/CORNER/line_delays.csv`.
+and copied unchanged from `build/line-CORNER/spec/line/CORNER/line_delays.csv`.
 They must be made again when the line, its cells or its load change.
 
 | corner | Dmin | Dmax | coarse step |
 |---|---|---|---|
-| tt | 30.54 ps | 239.76 ps | 9.097 ps |
-| ss | 39.42 ps | 331.50 ps | 12.699 ps |
-| ff | 25.19 ps | 183.12 ps | 6.867 ps |
+| tt | 26.31 ps | 235.08 ps | 9.077 ps |
+| ss | 34.06 ps | 325.34 ps | 12.665 ps |
+| ff | 21.59 ps | 179.29 ps | 6.856 ps |
