@@ -254,6 +254,9 @@ wrdata power.txt {' '.join(vectors)}
 """), nets
 
 
+KLU_OPTION = ".options klu\n"
+
+
 def analog_power(corner, code, clock_load):
     """Mean power of each block, of the parts outside the IP, and the settling of the window.
 
@@ -268,7 +271,14 @@ def analog_power(corner, code, clock_load):
     stop = start + AVERAGE_CYCLES * PERIOD
     deck, nets = power_deck(corner, code, supplies, subckt, stop, clock_load)
     folder = corner["dir"] / "power"
-    spice.run(deck, folder, "power")
+    try:
+        spice.run(deck, folder, "power")
+    except spice.SimulationError:
+        # KLU finds no operating point of the core at some line codes, where the default
+        # solver does, as in the model bench's line runs.
+        if deck.count(KLU_OPTION) != 1:
+            raise
+        spice.run(deck.replace(KLU_OPTION, ""), folder, "power")
     time, signals = spice.read_wrdata(folder / "power.txt", stop=stop)
     if len(signals) != len(nets) + 5:
         raise BenchError(f"the power run wrote {len(signals)} signals, not {len(nets) + 5}")

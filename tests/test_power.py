@@ -317,3 +317,42 @@ def test_controller_activity_covers_the_window(tmp_path):
     # Every flop's clock pin and the inverter of the falling-edge flop hang on ck_ctl.
     flops = sum(count for cell, count in counts.items() if cell.startswith("DFF"))
     assert 0.3e-15 * flops < clock_load < 0.7e-15 * (flops + 1)
+
+
+# SOLVER
+
+class ReadBack(Exception):
+    pass
+
+
+def solver_run(monkeypatch, tmp_path, deck):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if power.KLU_OPTION in text:
+            raise spice.SimulationError("doAnalyses: TRAN: Timestep too small")
+
+    def read(path, stop=None):
+        raise ReadBack
+
+    monkeypatch.setattr(power.spice, "run", run)
+    monkeypatch.setattr(power.spice, "read_wrdata", read)
+    monkeypatch.setattr(power, "power_deck", lambda *args: (deck, []))
+    return decks
+
+
+def test_power_run_repeats_on_the_default_solver_when_klu_fails(monkeypatch, tmp_path):
+    decks = solver_run(monkeypatch, tmp_path, "* power\n.options klu\ntran 1p 1n\n")
+    with pytest.raises(ReadBack):
+        power.analog_power({"vdd": VDD, "dir": tmp_path}, 45, 1e-15)
+    assert len(decks) == 2
+    assert power.KLU_OPTION in decks[0] and power.KLU_OPTION not in decks[1]
+    assert decks[1] == "* power\ntran 1p 1n\n"
+
+
+def test_power_run_with_an_unclear_solver_line_fails_at_once(monkeypatch, tmp_path):
+    decks = solver_run(monkeypatch, tmp_path, "* power\n.options klu\n.options klu\n")
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        power.analog_power({"vdd": VDD, "dir": tmp_path}, 45, 1e-15)
+    assert len(decks) == 1
