@@ -254,7 +254,18 @@ wrdata power.txt {' '.join(vectors)}
 """), nets
 
 
-KLU_OPTION = ".options klu\n"
+SUPPLY_LINE = "Vdd VDD 0 {vdd}\n"
+
+
+def ramp_start(deck):
+    """The deck started from a supply ramp with uic, as the loop bench's loop deck starts,
+    for a core that gives ngspice no operating point (with 6-fin chain gates at TT, under
+    KLU and the default solver alike)."""
+    analyses = re.findall(r"(?m)^tran .*$", deck)
+    if deck.count(SUPPLY_LINE) != 1 or len(analyses) != 1 or analyses[0].endswith(" uic"):
+        raise BenchError("the power deck holds no single supply line and tran line to start from a ramp")
+    ramp = f"Vdd VDD 0 pwl(0 0 {loop.POWER_RAMP:.6g} {{vdd}})\n"
+    return deck.replace(SUPPLY_LINE, ramp).replace(analyses[0], analyses[0] + " uic")
 
 
 def analog_power(corner, code, clock_load):
@@ -274,11 +285,7 @@ def analog_power(corner, code, clock_load):
     try:
         spice.run(deck, folder, "power")
     except spice.SimulationError:
-        # KLU finds no operating point of the core at some line codes, where the default
-        # solver does, as in the model bench's line runs.
-        if deck.count(KLU_OPTION) != 1:
-            raise
-        spice.run(deck.replace(KLU_OPTION, ""), folder, "power")
+        spice.run(ramp_start(deck), folder, "power")
     time, signals = spice.read_wrdata(folder / "power.txt", stop=stop)
     if len(signals) != len(nets) + 5:
         raise BenchError(f"the power run wrote {len(signals)} signals, not {len(nets) + 5}")

@@ -319,19 +319,22 @@ def test_controller_activity_covers_the_window(tmp_path):
     assert 0.3e-15 * flops < clock_load < 0.7e-15 * (flops + 1)
 
 
-# SOLVER
+# RAMP START
+
+DECK = "* power\nVdd VDD 0 {vdd}\nVss VSS 0 0\n.control\ntran 1p 5.1e-09 0 1p\n.endc\n"
+
 
 class ReadBack(Exception):
     pass
 
 
-def solver_run(monkeypatch, tmp_path, deck):
+def ramp_run(monkeypatch, tmp_path, deck):
     decks = []
 
     def run(text, folder, name):
         decks.append(text)
-        if power.KLU_OPTION in text:
-            raise spice.SimulationError("doAnalyses: TRAN: Timestep too small")
+        if " uic" not in text:
+            raise spice.SimulationError("doAnalyses: TRAN: Timestep too small; initial timepoint")
 
     def read(path, stop=None):
         raise ReadBack
@@ -342,17 +345,23 @@ def solver_run(monkeypatch, tmp_path, deck):
     return decks
 
 
-def test_power_run_repeats_on_the_default_solver_when_klu_fails(monkeypatch, tmp_path):
-    decks = solver_run(monkeypatch, tmp_path, "* power\n.options klu\ntran 1p 1n\n")
+def test_ramp_start_ramps_the_supply_and_skips_the_operating_point():
+    ramped = power.ramp_start(DECK)
+    assert "Vdd VDD 0 pwl(0 0 1e-10 {vdd})\n" in ramped and "Vdd VDD 0 {vdd}\n" not in ramped
+    assert "tran 1p 5.1e-09 0 1p uic\n" in ramped
+    assert ramped.count("uic") == 1
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("Vdd VDD 0 {vdd}\n", ""), DECK + "tran 1p 2n\n",
+                                  DECK.replace("0 1p\n", "0 1p uic\n")])
+def test_ramp_start_of_an_unclear_deck_fails(deck):
+    with pytest.raises(power.BenchError, match="single supply line and tran line"):
+        power.ramp_start(deck)
+
+
+def test_power_run_repeats_from_a_ramp_when_the_operating_point_fails(monkeypatch, tmp_path):
+    decks = ramp_run(monkeypatch, tmp_path, DECK)
     with pytest.raises(ReadBack):
         power.analog_power({"vdd": VDD, "dir": tmp_path}, 45, 1e-15)
     assert len(decks) == 2
-    assert power.KLU_OPTION in decks[0] and power.KLU_OPTION not in decks[1]
-    assert decks[1] == "* power\ntran 1p 1n\n"
-
-
-def test_power_run_with_an_unclear_solver_line_fails_at_once(monkeypatch, tmp_path):
-    decks = solver_run(monkeypatch, tmp_path, "* power\n.options klu\n.options klu\n")
-    with pytest.raises(spice.SimulationError, match="Timestep too small"):
-        power.analog_power({"vdd": VDD, "dir": tmp_path}, 45, 1e-15)
-    assert len(decks) == 1
+    assert " uic" not in decks[0] and decks[1] == power.ramp_start(DECK)

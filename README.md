@@ -74,9 +74,9 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenSTA, OpenROAD with the stock flow
 under `$FLOW_HOME`, and KLayout. `make` installs the Python packages of `requirements.txt`
 (NumPy, SciPy, pytest, cocotb and Matplotlib) on its first run. Only a `signoff run` whose last line
-is SIGNOFF PASS is signed off. Every row of the specification is now built, and the last
-run ended SIGNOFF PASS. `signoff/pending` still lists open items of the project's own
-(keys with no colon), which signoff does not judge.
+is SIGNOFF PASS is signed off. Every row of the specification is built. The last whole
+run ended SIGNOFF FAIL, as told below. `signoff/pending` lists what is open, with the
+project's own items under keys with no colon, which signoff does not judge.
 
 Run the closed transistor loop at the typical corner (about 40 minutes, on one core with a
 second ngspice process for the mismatch run during the first ten):
@@ -92,30 +92,36 @@ make test
 ```
 
 `.ci/run` installs what these need, builds everything and runs `make test`. signoff runs
-nine benches at a time, and every command bench but the loop's lowers its priority, so
-that the three loop runs, the longest, keep their cores. The last whole run, on a clean
-clone of commit 3d9d2d0 with an empty HOME, passed (SIGNOFF PASS, 770 unit tests passed
-and one listed miss) in 57.5 minutes on 8 cores: 2.3 minutes of build and unit tests,
-44 minutes of benches and 11 of faults. The run before it, of commit cafe6c4 with the
-same benches, took 67.1 minutes on the same machine, with every figure equal and every
-bench 16 to 24% more CPU time, so CI's time sits near its 60-minute budget and above its
-50-minute aim. The benches took these CPU minutes in the run of 3d9d2d0 (getrusage of
-their ngspice, Yosys, OpenSTA and OpenROAD children):
+ten benches at a time with the unit tests beside it, and every command bench but the
+loop's lowers its priority, so that the three loop runs, the longest, keep their cores.
+
+The last whole run, on a clean clone of commit 97fcc7d with an empty HOME, ended SIGNOFF
+FAIL in 56.6 minutes on 8 cores (46 minutes of benches, 10 of faults, the unit tests
+beside them): 969 unit tests passed with one listed miss, the four faults were caught,
+and 34 of 37 spec items passed. The `ripple` bench ran past its 15-minute time-out at
+every corner, the `power` bench's core gave ngspice no operating point with the 6-fin
+chain gates, and `random_jitter_range` read 0.532 ps rms at TT against 0.5. The commit
+after it gives the ripple bench 30 minutes and starts the power run from a supply ramp
+when the operating point fails, and lists `random_jitter_range` in `signoff/pending`.
+The benches took these CPU minutes in that run (getrusage of their ngspice, Yosys,
+OpenSTA and OpenROAD children):
 
 | bench | TT | SS | FF | largest part |
 |---|---|---|---|---|
-| loop | 42.1 | 40.1 | 46.7 | loop run 27.4 to 32.3, mismatch run 9.0 to 10.5, static run 3.7 to 4.5 |
-| line | 23.8 | 22.9 | 28.7 | walk 13.8 to 14.6 |
-| model | 16.8 | 15.3 | 17.8 | |
-| ripple | 6.6 | 6.4 | 6.9 | |
-| power | 9.0 | | | static runs and the core in lock |
-| flow | 16.7 | | | detailed routing, on four threads |
+| loop | 44.1 | 41.9 | 45.7 | loop run 28.7 to 31.4, mismatch run 9.1 to 10.2, static run 4.1 to 4.2 |
+| line | 23.2 | 23.0 | 23.4 | walk 12.0 to 12.6 |
+| model | 19.9 | 15.7 | 17.6 | noise estimate 2.5 to 4.7 |
+| flow | 25.5 | | | detailed routing, on four threads |
 
-The `clkdet` and `div4` runs (15 each) print no CPU time. signoff starts runs in the
-order of the rows, so the flow and the crossing runs start last, and the faults follow
-the benches: the fault `line_stage_tap` reruns the `model` bench at every corner, and
-`flow_lead_edge` the whole flow. The benches in the table alone take about 300 CPU
-minutes, so a machine with 2 cores would run well past CI's 120-minute limit.
+The `ripple` and `power` runs gave no figure in that run (6.4 to 6.9 and 9.0 CPU minutes
+in the run of commit 3d9d2d0), and the `clkdet` and `div4` runs (15 each) print no CPU
+time. signoff starts runs in the order of the rows, so the flow and the crossing runs
+start last, and the faults follow the benches: the fault `line_stage_tap` reruns the
+`model` bench at TT, and `flow_lead_edge` the whole flow. The benches take about 310
+CPU minutes, so a machine with 2 cores would run well past CI's 120-minute limit. The
+results below are from the passing run of commit 3d9d2d0, before the 6-fin chain gates,
+the selection behind `lead_fall` and the per-edge mismatch; the rows of the later run
+are in `doc/failures.md` and `signoff/pending`.
 
 `make line-walk` walks all 23 coarse boundaries at TT, SS and FF (about two hours a
 corner), and `make -j2 wire2` runs every bench with a row at doubled wire loads (0.30 fF

@@ -30,7 +30,12 @@ that was made. Runs named here are schematic runs at the corner given.
   within 0.3% (0.744 fF, 1.5 times the old value, gave 5% less at SS, because the wire
   load does not grow with the gates). The estimate fell to 0.381 ps at SS, the rising
   edge's mismatch σ at TT from 0.54 to 0.37 ps, and the power at TT rose from 0.501 to
-  0.560 mW (runs outside CI on a copy of the tree).
+  0.560 mW (runs outside CI on a copy of the tree). In the CI run of commit 97fcc7d the
+  quarter error fell to 1.67 to 2.00 ps, within the stretch row, but the estimate at TT
+  rose to 0.532 ps at code 104 (0.296 ps with 4-fin gates) and `random_jitter_ps` at TT
+  from 0.249 to 0.455 ps, while SS fell. The TT kick code (45) splits its weight 5/8 and
+  3/8 between the chains, and the estimate scales chain nodes by their weight from there,
+  so that scaling is suspect. The row stands in `signoff/pending`.
 - **The coarse step spreads more over corners with capacitor loads.** An ideal
   capacitor follows `cscale`, not the devices, so it reads 0.57 fF at SS against a
   gate's 0.44 fF, and 0.42 fF at FF against 0.58 fF. The coarse step moved from 11.9 to
@@ -275,6 +280,15 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
 
 ## Benches and kit
 
+- **The power bench's core gave no operating point with the 6-fin chain gates** at TT,
+  under KLU and the default solver alike (CI run of commit 97fcc7d and a run outside CI),
+  while the same core with the dummy's two chain gates at 4 fins solved. The power run
+  now repeats from a supply ramp with `uic`, as the loop bench's loop deck starts, when
+  its operating point fails.
+- **The ripple bench ran past its 15-minute time-out at every corner** in the CI run of
+  commit 97fcc7d, where ten runs and the unit tests shared the cores and the bench ran at
+  lowered priority. It took 6.4 to 6.9 CPU minutes in the run of commit 3d9d2d0. Its
+  time-out is 30 minutes.
 - **The model bench's periodic run read as short at FF with the 6-fin chains.** The deck
   printed its stop time to six digits, 4 to 5 fs before the unrounded stop, which the
   read-back check then compared against. The bench now rounds the stop time once and
