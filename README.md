@@ -100,9 +100,13 @@ FAIL in 56.6 minutes on 8 cores (46 minutes of benches, 10 of faults, the unit t
 beside them): 969 unit tests passed with one listed miss, the four faults were caught,
 and 34 of 37 spec items passed. The `ripple` bench ran past its 15-minute time-out at
 every corner, the `power` bench's core gave ngspice no operating point with the 6-fin
-chain gates, and `random_jitter_range` read 0.532 ps rms at TT against 0.5. The commit
-after it gives the ripple bench 30 minutes and starts the power run from a supply ramp
-when the operating point fails, and lists `random_jitter_range` in `signoff/pending`.
+chain gates, and `random_jitter_range` read 0.532 ps rms at TT against 0.5. A run of
+commit cabfef1, which gives the ripple bench 30 minutes, lists `random_jitter_range` in
+`signoff/pending` and retries the power run on the default solver, ended SIGNOFF FAIL in
+55.4 minutes: 35 of 37 spec items passed, ripple met (2.93, 3.70 and 2.31 ps at TT, SS
+and FF, 6.1 to 6.5 CPU minutes), and the power run still found no operating point. The
+commit after it starts the power run from a supply ramp when the operating point fails,
+which met 0.561 mW at TT in a run outside CI; it has had no whole CI run.
 The benches took these CPU minutes in that run (getrusage of their ngspice, Yosys,
 OpenSTA and OpenROAD children):
 
