@@ -224,12 +224,27 @@ def detector_run(setup, lead, name):
     return result
 
 
-def flip_search(decide, low, high, steps):
+def flip_search(decide, low, high, steps, near=None, depth=0):
     """Bracket the data lead at which the decision flips from 0 to 1.
 
     DECIDE maps a lead to 0, 1 or None (no clean decision). Returns the last lead
     known to give 0, the first known to give 1, and the results at both.
+
+    With NEAR, the search first tries the bracket DEPTH halvings down that holds
+    NEAR, and where that brackets the flip it skips the halvings above it. The
+    runs it then makes are those the whole search would make, so DECIDE should
+    keep its results for a lead that it is asked for twice.
     """
+    if near is not None and depth:
+        inner_low, inner_high = low, high
+        for _ in range(depth):
+            middle = (inner_low + inner_high) / 2
+            if near < middle:
+                inner_high = middle
+            else:
+                inner_low = middle
+        if decide(inner_low)["decision"] == 0 and decide(inner_high)["decision"] == 1:
+            low, high, steps = inner_low, inner_high, steps - depth
     results = {low: decide(low), high: decide(high)}
     if results[low]["decision"] != 0 or results[high]["decision"] != 1:
         raise SimulationError(f"detector gives {results[low]['decision']} at {low:.3e} s and "

@@ -261,7 +261,7 @@ def flop_tau(setup):
             if len(leads) >= FIT_POINTS:
                 break
             lead = edge + sign * offset
-            found = simulate(lead, f"tau_{side}{index}")["decisions"][tag]
+            found = simulate(lead, f"flop_tau_{side}{index}")["decisions"][tag]
             if found != settled:
                 raise SimulationError(f"flop copy {tag} gives {found} {offset:.3e} s beyond the bracket "
                                       f"on the {side} side, not {settled}")

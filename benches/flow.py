@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import pathlib
 import re
@@ -18,6 +19,7 @@ REPORTS = "orfs/reports/asap7/qdll_ctrl/base"
 LOGS = "orfs/logs/asap7/qdll_ctrl/base"
 ELECTRICAL = ("max slew", "max capacitance", "max fanout")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+THREADS = 4
 
 
 class FlowError(RuntimeError):
@@ -181,10 +183,39 @@ def cpu_minutes():
     return sum(usage.ru_utime + usage.ru_stime for usage in spent) / 60
 
 
-def run_flow(folder):
+def busy_cores(text):
+    """Cores that other processes keep busy, from /proc/loadavg. The one-minute load average
+    still counts the flow's own steps of the last minute, so the entities runnable now, less
+    the one reading the file, bound it where they are fewer."""
+    fields = text.split()
+    if len(fields) != 5 or not re.fullmatch(r"\d+/\d+", fields[3]):
+        raise FlowError(f"unreadable load: {text.strip()[:80]}")
+    try:
+        load = float(fields[0])
+    except ValueError:
+        raise FlowError(f"unreadable load average: {fields[0][:20]}") from None
+    return min(load, max(0, int(fields[3].split("/")[0]) - 1))
+
+
+def thread_count(busy, cores):
+    """The detailed router's threads: THREADS while other benches keep the machine busy, and
+    every idle core when there are more."""
+    if not cores or cores < 1 or not busy >= 0:
+        raise FlowError(f"no thread count from {busy} busy of {cores} cores")
+    return min(cores, max(THREADS, cores - math.ceil(busy)))
+
+
+def route_threads(text):
+    """Threads that the detailed router's log reports."""
+    return int(only(r"^\[INFO ORD-0030\] Using (\d+) thread\(s\)\.\s*$", text, "router threads"))
+
+
+def run_flow(folder, threads=None):
+    """Runs flow/run.sh, which takes the router's thread count from the load unless given one."""
     log = pathlib.Path(folder) / "run.log"
+    command = ["bash", str(FLOW), str(folder)] + ([] if threads is None else [str(threads)])
     with open(log, "w") as output:
-        done = subprocess.run(["bash", str(FLOW), str(folder)], stdout=output, stderr=subprocess.STDOUT, cwd=ROOT)
+        done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT)
     if done.returncode:
         flow_log = pathlib.Path(folder) / "flow.log"
         tail = flow_log.read_text(errors="replace").splitlines()[-5:] if flow_log.is_file() else []
@@ -192,6 +223,13 @@ def run_flow(folder):
 
 
 def main():
+    if sys.argv[1:] == ["threads"]:
+        try:
+            print(thread_count(busy_cores(read("/proc/loadavg")), os.cpu_count()))
+        except FlowError as error:
+            print(f"flow bench: {error}", file=sys.stderr)
+            return 1
+        return 0
     spice.lower_priority()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -200,6 +238,7 @@ def main():
     try:
         run_flow(folder)
         figures = collect(folder)
+        figures["route_threads"] = route_threads(read(pathlib.Path(folder) / LOGS / "5_2_route.log"))
     except FlowError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@ import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 
 import numpy as np
 
@@ -46,6 +47,8 @@ TEMP_MIDDLE = (-40 + 125) / 2
 # DETECTOR
 FLIP_SPAN = 8e-12  # data lead at the source; the flip sat at +4.0 ps at SS
 FLIP_STEPS = 9  # brackets the flip within 31 fs
+FLIP_NEAR = 3e-12  # the flip sat at +2.8 to +4.0 ps at the corners
+FLIP_DEPTH = 3  # halvings to the 2 ps bracket that the search tries first
 TAU_NEAR = 50e-15  # runs from TAU_NEAR to TAU_REACH off the flip enter the time-constant fit:
 TAU_REACH = 400e-15  # nearer, the bracket's own width skews the offset, farther, the latch is not regenerating
 WINDOW_LEAD = 25e-12  # data lead either side of the flip at which d_lead is taken for lead's input window
@@ -59,11 +62,13 @@ PERIODIC_TARGET = 1.25  # 2·D in periods, midway between T and 3T/2
 
 # RANDOM JITTER
 KICK_CHARGE = 20e-18  # 10 aC gave the same sensitivities within 4%
-KICK_WIDTH = 2e-12  # base of the triangular current pulse
+KICK_WIDTH = 6e-12  # base of the triangular current pulse, three time steps at KICK_STEP
 KICK_LEAD = 0.25  # kick centre ahead of the node's mid-rail crossing, in 10-90% times
 KICK_WARM = 1
 KICK_REFERENCE_EVERY = 8
-KICK_REFERENCES = 3
+KICK_REFERENCES = 2  # per run; the unkicked edges of a run agree within 0.02 fs
+KICK_RUNS = 2  # runs that share the kicks of one code, side by side where workers are free
+KICK_CHARGE_SPREAD = 0.3  # largest part of the charge that a run's time points may miss or add
 KICK_STEP = "2p"  # coarser than the sweeps' 1p, since only differences between edges of one run are read
 KICK_FALLBACK_STEP = "1p"
 PATH_MARGIN = 2 * STAGE_BOUND
@@ -72,6 +77,7 @@ SLOWEST_N_BW = 15  # largest N_bw register value, so the slowest correction rate
 BIAS_FILTER = ("1e9", "1")  # ohms and farads that keep a bias copy's noise off the gate under test
 CHAIN_GATE = "nand2_s6"  # every nand2 of the lines' chains
 CHAIN_OUTPUTS = {"e": "xa.ye0", "o": "xa.odd"}  # where each chain drives the interpolator
+OPPOSITE = {"q": "p", "y": "w"}  # chain nodes that take the kick of the node before them on the other edge
 EDGES = ("rise", "fall")
 JITTER_BLOCKS = ("inbuf", "line", "outbuf")
 JITTER_SOURCES = ("thermal", "flicker")
@@ -104,8 +110,7 @@ def nodesets(levels):
     lines = []
     items = list(levels.items())
     for index in range(0, len(items), 8):
-        chunk = items[index:index + 8]
-        lines.append(".nodeset " + " ".join(f"v({net})={'{vdd}' if level else '0'}" for net, level in chunk))
+        lines.append(".nodeset " + " ".join(f"v({net})={level}" for net, level in items[index:index + 8]))
     return lines
 
 
@@ -121,7 +126,8 @@ def supply_source(steps):
     return "Vdd VDD 0 pwl(" + " ".join(points) + ")"
 
 
-def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=False, extra=(), probes=None, step="1p"):
+def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=False, extra=(), probes=None, step="1p",
+              settle=False):
     """Line A in place: inbuf through a source resistor, codes through kit buffers,
     and on its output the loads it has in the core (line B's input and an outbuf input
     in `dummy`, outbuf into 20 fF, inv_fb's copy with the detector copy)."""
@@ -161,14 +167,20 @@ def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=Fal
         lines.append(f"Cw_{port} {port} VSS {{cwire*cscale}}")
 
     # Every net is seeded with its level while the clock is low, since the operating
-    # point does not converge at SS and FF otherwise.
+    # point does not converge at SS and FF otherwise. Where the settling run has
+    # written its node voltages, they take over, and the operating point needs a few
+    # iterations in place of about a thousand.
     first = changes[0][1].bits()
     seeds = {"en": 1, "ck_in": 0, "xinbuf.b1": 1, "xinbuf.b2": 0, "xinbuf.b3": 1, "ck0": 0, "ckr": 0,
              "ck90": 0, "xout.mid": 1, "ck_out": 0, "ckfb_copy": 1, "lead_copy": 0, "leadb_copy": 1}
     for port in ports:
         seeds[port] = seeds[f"{port}_src"] = first[port]
     seeds.update(line_bench.idle_levels("xa", first))
-    lines += nodesets(seeds)
+    levels = {net: "{vdd}" if level else "0" for net, level in seeds.items()}
+    if setup.get("settled"):
+        levels.update({net: f"{value:.6g}" for net, value in
+                       line_bench.settled_values(setup["settled"], first, setup["settled"]["voltages"], ports).items()})
+    lines += nodesets(levels)
 
     lines += [
         "",
@@ -183,20 +195,38 @@ def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=Fal
         "Cw_ck_out ck_out VSS {cwire*cscale}",
         "Cw_ckfb_copy ckfb_copy VSS {cwire*cscale}",
         "",
-    ] + list(extra) + [
-        ".options method=trap reltol=1e-4" + (" klu" if klu else ""),
-        f".tran {step} {stop:.6e}",
-        ".control",
-        "run",
-        "rusage all",
-        f"wrdata {name}.dat " + " ".join(f"v({net})" for net in (probes or ("ck_in", "ck0", "ck90", "ck_out"))),
-        ".endc",
-        ".end",
-    ]
+    ] + list(extra) + [".options method=trap reltol=1e-4" + (" klu" if klu else "")]
+    if settle:
+        lines += [".control", "op", "rusage all", f"wrnodev {name}.ic"]
+    else:
+        lines += [f".tran {step} {stop:.6e}", ".control", "run", "rusage all",
+                  f"wrdata {name}.dat " + " ".join(f"v({net})" for net in (probes or ("ck_in", "ck0", "ck90", "ck_out")))]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # STATIC SWEEP
+
+def settle_line(setup, name="settle"):
+    """Node voltages of the line deck at its operating point, at the line bench's
+    settling code, which holds each kind of select at both levels, so that every
+    later deck finds a counterpart for each of its nets."""
+    changes = [(0.0, codes.setting(line_bench.SETTLE_CODE))]
+    stop = 1e-9
+    clock = [(0.0, 0.0), (stop, 0.0)]
+    folder = setup["dir"] / name
+    try:
+        log = spice.run(line_deck(setup, clock, changes, stop, name, settle=True), folder, name)
+    except spice.SimulationError:
+        written = folder / f"{name}.log"
+        if not written.is_file() or "operating point could not" not in written.read_text(errors="replace"):
+            raise
+        print(f"model bench: run {name} found no operating point with the default solver, repeated under KLU")
+        log = spice.run(line_deck(setup, clock, changes, stop, name, klu=True, settle=True), folder, name)
+    seconds = spice.cpu_seconds(log)
+    print(f"model bench: run {name} took {seconds if seconds is not None else 'unknown'} s of CPU")
+    return {"voltages": line_bench.read_settled(folder / f"{name}.ic"), "bits": changes[0][1].bits()}
+
 
 def sweep_plan(sweep, bounds, supply_offsets=None):
     """Rising edges, stop time and code changes of a static sweep, one cycle per code."""
@@ -404,12 +434,12 @@ def detector_figures(setup):
     count = iter(range(100))
 
     def decide(lead, name=None):
-        result = detector_runs.detector_run(setup, lead, name or f"pd{next(count):02d}")
-        results[lead] = result
-        return result
+        if lead not in results:
+            results[lead] = detector_runs.detector_run(setup, lead, name or f"pd{next(count):02d}")
+        return results[lead]
 
     sides = []
-    low, high, at_low, at_high = detector_runs.flip_search(decide, -FLIP_SPAN, FLIP_SPAN, FLIP_STEPS)
+    low, high, at_low, at_high = detector_runs.flip_search(decide, -FLIP_SPAN, FLIP_SPAN, FLIP_STEPS, FLIP_NEAR, FLIP_DEPTH)
     figures = {
         "pd_offset_ck_ps": (at_low["offset_ck"] + at_high["offset_ck"]) / 2 * 1e12,
         "pd_offset_ps": (at_low["offset"] + at_high["offset"]) / 2 * 1e12,
@@ -449,18 +479,18 @@ def detector_figures(setup):
 # RANDOM JITTER
 
 def jitter_nodes(code, idle=False):
-    """The nodes that carry an edge from ck_in to ck_out at CODE, one kicked node for
-    each kind of stage, with the number of such nodes in the path.
+    """The nodes that carry an edge from ck_in to ck_out at CODE, one entry for each kind
+    of stage and direction, with the number of such nodes in the path.
 
     Each entry is (label, net, count, kind, block). Below a chain's entry every stage
     is four nand2 gates driven on pin A, where p and q carry the stage capacitor and w
-    and y do not. Consecutive nodes switch in opposite directions, so q's rising edge
-    is p's falling one and the kick on p, taken on both output edges, stands for both
-    (count 2j), as the kick on w does for w, the inner y nodes, and on chain O also yo0
-    and offa, which carry the same load. ye0 and odd drive the interpolator and are
-    kicked on their own. A chain with no interpolator weight moves no output edge and is
-    left out, unless IDLE is set: its entry is still selected, so it carries the edge
-    as far as its own output.
+    and y do not, and chain O's offa carries the same capacitor as p. Consecutive nodes
+    switch in opposite directions. p, offa and w switch with the kicked p and w, while q
+    and the inner y nodes switch the other way and take the kick of p or w on the other
+    ck_in edge (OPPOSITE). ye0 and odd drive the interpolator and are kicked on their
+    own. A chain with no interpolator weight moves no output edge and is left out,
+    unless IDLE is set: its entry is still selected, so it carries the edge as far as
+    its own output.
     """
     current = codes.setting(code)
     nodes = [
@@ -475,12 +505,15 @@ def jitter_nodes(code, idle=False):
         j = tap // 2
         nodes += [(f"{chain}_entry", f"xa.a{chain}{j}", 1, "nand3_a", "line"),
                   (f"{chain}_entry_y", f"xa.y{chain}{j}", 1, "nand2_b", "line")]
-        light = 2 * j - 1 if chain == "e" else 2 * j + 1
+        inner = j - 1 if chain == "e" else j
         if j:
-            nodes += [(f"{chain}_p", f"xa.p{chain}{j}", 2 * j, "nand2_a", "line"),
-                      (f"{chain}_w", f"xa.w{chain}{j}", light, "nand2_a", "line")]
+            nodes += [(f"{chain}_p", f"xa.p{chain}{j}", j + (chain == "o"), "nand2_a", "line"),
+                      (f"{chain}_q", f"xa.q{chain}{j}", j, "nand2_a", "line"),
+                      (f"{chain}_w", f"xa.w{chain}{j}", j, "nand2_a", "line")]
         elif chain == "o":
             nodes.append(("o_offa", "xa.offa", 1, "nand2_a", "line"))
+        if inner > 0:
+            nodes.append((f"{chain}_y", f"xa.y{chain}{j - 1}", inner, "nand2_a", "line"))
         if chain == "e" and j:
             nodes.append(("e_end", "xa.ye0", 1, "nand2_a", "line"))
         if chain == "o":
@@ -494,6 +527,41 @@ def jitter_nodes(code, idle=False):
     return nodes
 
 
+def kicked_as(label):
+    """The kicked label whose edges stand for LABEL, and True where they are taken on the other ck_in edge."""
+    chain = chain_of(label)
+    role = label[2:] if chain else None
+    if role in OPPOSITE:
+        return f"{chain}_{OPPOSITE[role]}", True
+    return label, False
+
+
+def other_edge(edge):
+    return {"rise": "fall", "fall": "rise"}[edge]
+
+
+def kick_groups(labels):
+    """Labels kicked in one cycle: each node of chain E with one of chain O, since each
+    chain is read at its own output and the other chain's kick moves it by less than 1%,
+    and every other node alone.
+
+    Chain O's nodes are paired one place on, so that the two chains' shifts in a cycle are
+    not alike, which the fit of the interpolator's gains needs.
+    """
+    chains = {chain: [label for label in labels if chain_of(label) == chain] for chain in CHAIN_OUTPUTS}
+    chains["o"] = chains["o"][1:] + chains["o"][:1]
+    groups = [(label,) for label in labels if not chain_of(label)]
+    for index in range(max(len(members) for members in chains.values())):
+        groups.append(tuple(members[index] for members in chains.values() if index < len(members)))
+    return groups
+
+
+def kick_points(centre, charge):
+    """Times and currents of one triangular pulse of CHARGE centred at CENTRE."""
+    peak = 2 * charge / KICK_WIDTH
+    return np.array([centre - KICK_WIDTH / 2, centre, centre + KICK_WIDTH / 2]), np.array([0.0, peak, 0.0])
+
+
 def kick_source(net, centres, charge):
     """Triangular current pulses of CHARGE into NET, centred at CENTRES.
 
@@ -502,18 +570,18 @@ def kick_source(net, centres, charge):
     0.1 ps against the unkicked ones at the same step settings. The table ends on a
     flat segment, since a behavioural pwl extends its last segment's slope beyond it.
     """
-    peak = 2 * charge / KICK_WIDTH
     points = [(0.0, 0.0)]
     for centre in sorted(centres):
-        points += [(centre - KICK_WIDTH / 2, 0.0), (centre, peak), (centre + KICK_WIDTH / 2, 0.0)]
+        points += list(zip(*kick_points(centre, charge)))
     points.append((points[-1][0] + KICK_WIDTH, 0.0))
     pairs = ", ".join(f"{when:.6e}, {value:.6g}" for when, value in points)
     return f"Bkick_{net.replace('.', '_')} VSS {net} I = pwl(time, {pairs})"
 
 
 def kick_plan(labels, warm=KICK_WARM, every=KICK_REFERENCE_EVERY, references=KICK_REFERENCES):
-    """Label kicked in each cycle, None for an unkicked one: WARM cycles first, then
-    every EVERY-th cycle unkicked, and unkicked cycles at the end up to REFERENCES."""
+    """Label, or group of labels, kicked in each cycle, None for an unkicked one: WARM
+    cycles first, then every EVERY-th cycle unkicked, and unkicked cycles at the end up
+    to REFERENCES."""
     plan = [None] * warm
     pending = list(labels)
     while pending:
@@ -531,17 +599,12 @@ def jitter_run(setup, code, plan, offsets, name, probes, line_delay):
     "rise" or "fall" of ck_in. Returns the time, the probed waves, the source edges and
     the CPU seconds of the run and of a failed first attempt (None where unknown).
     """
-    start = 100e-12
-    rises = start + FAST_PERIOD * np.arange(len(plan))
+    rises = kick_rises(plan)
     stop = rises[-1] + FAST_PERIOD / 2 + CLOCK_EDGE + line_delay + PATH_MARGIN
     clock = line_bench.clock_points(rises, FAST_PERIOD / 2, setup["vdd"], stop)
     centres = {}
-    for index, label in enumerate(plan):
-        if label is None:
-            continue
-        for edge in ("rise", "fall"):
-            net, offset = offsets[(label, edge)]
-            centres.setdefault(net, []).append(source_edges(rises[index:index + 1], edge)[0] + offset)
+    for (index, label, edge), (net, centre) in kick_centres(plan, offsets).items():
+        centres.setdefault(net, []).append(centre)
     extra = ["* CHARGE KICKS"] + [kick_source(net, times, KICK_CHARGE) for net, times in centres.items()] + [""]
     folder = setup["dir"] / name
 
@@ -565,6 +628,23 @@ def jitter_run(setup, code, plan, offsets, name, probes, line_delay):
     spent.append(seconds)
     time, waves = spice.read_wrdata(folder / f"{name}.dat", stop=stop)
     return time, dict(zip(probes, waves)), rises, total_seconds(spent)
+
+
+def kick_rises(plan):
+    return 100e-12 + FAST_PERIOD * np.arange(len(plan))
+
+
+def kick_centres(plan, offsets):
+    """Net and kick centre for every (cycle, label, edge) of PLAN, whose entries are
+    groups of labels or None, from OFFSETS of (label, edge) to (net, offset)."""
+    rises = kick_rises(plan)
+    centres = {}
+    for index, group in enumerate(plan):
+        for label in group or ():
+            for edge in EDGES:
+                net, offset = offsets[(label, edge)]
+                centres[(index, label, edge)] = (net, source_edges(rises[index:index + 1], edge)[0] + offset)
+    return centres
 
 
 def total_seconds(spent):
@@ -701,45 +781,100 @@ def stage_noise(setup, kinds, current, name="noise"):
     return levels, seconds
 
 
-def random_jitter(setup, code, line_delay):
+def random_jitter(setup, code, line_delay, submit=None):
     """Kicks and noise levels at CODE at 3.2 GHz: each node's sensitivity at ck_out, a
-    chain node's also at its own chain's output, each node's transition time, each
-    kind's noise current, and the CPU seconds of the runs."""
+    chain node's at its own chain's output instead, each node's transition time, each
+    kind's noise current, the shifts of ck_out with those of both chain outputs for the
+    interpolator's gains, and the CPU seconds of the runs. The kicks are shared among
+    KICK_RUNS runs, which SUBMIT (a pool's submit, or Deferred) may start side by side."""
+    submit = submit or Deferred
     nodes = jitter_nodes(code, idle=True)
     vdd = setup["vdd"]
-    probes = ["ck_in", "ck_out"] + [net for _, net, *_ in nodes if net not in ("ck_in", "ck_out")]
+    kicked = [(label, net) for label, net, *_ in nodes if not kicked_as(label)[1]]
+    probes = ["ck_in", "ck_out"] + [net for _, net in kicked if net not in ("ck_in", "ck_out")]
     spent = []
 
     # PILOT
     time, waves, rises, seconds = jitter_run(setup, code, [None], {}, "jitter_pilot", probes, line_delay)
     spent.append(seconds)
-    timing = node_timing(time, waves, nodes, rises, vdd, line_delay)
+    timing = node_timing(time, waves, kicked, rises, vdd, line_delay)
 
     # KICKS
-    labels = [label for label, *_ in nodes]
-    plan = kick_plan(labels)
+    groups = kick_groups([label for label, _ in kicked])
+    plans = [kick_plan(groups[index::KICK_RUNS]) for index in range(KICK_RUNS)]
     offsets = {key: (net, offset) for key, (net, offset, *_) in timing.items()}
     outputs = ["ck_out"] + list(CHAIN_OUTPUTS.values())
-    time, waves, rises, seconds = jitter_run(setup, code, plan, offsets, "jitter_kicks", ["ck_in"] + outputs, line_delay)
-    spent.append(seconds)
-    shifts, floor = {net: {} for net in outputs}, {}
-    for net in outputs:
-        delays = output_delays(time, waves[net], rises, vdd, line_delay)
-        for edge in EDGES:
+    tasks = [partial(jitter_run, setup, code, plan, offsets, f"jitter_kicks{index}", ["ck_in"] + outputs, line_delay)
+             for index, plan in enumerate(plans)]
+    started = [submit(task) for task in tasks[1:]]
+    runs = [tasks[0]()] + [settle(future, task) for future, task in zip(started, tasks[1:])]
+    shifts = {net: {edge: {} for edge in EDGES} for net in outputs}
+    floor = {edge: 0.0 for edge in EDGES}
+    mixed = {edge: [] for edge in EDGES}
+    for plan, (time, waves, rises, seconds) in zip(plans, runs):
+        spent.append(seconds)
+
+        # A 2 ps pulse at 2 ps steps delivered 0.1 to 1.9 times its charge at TT and SS, by
+        # where the time points fell, so each kick is divided by what its run delivered.
+        delivered = {}
+        for (index, label, edge), (net, centre) in kick_centres(plan, offsets).items():
             try:
-                shifts[net][edge], spread = noise.kick_sensitivity(delays[edge][KICK_WARM:], plan[KICK_WARM:], KICK_CHARGE)
+                charge = noise.delivered_charge(time, *kick_points(centre, KICK_CHARGE))
             except noise.NoiseError as error:
-                raise spice.SimulationError(f"jitter kicks, {edge} edges at {net}: {error}") from None
-            if net == "ck_out":
-                floor[edge] = spread
-    chain = {edge: {label: shifts[CHAIN_OUTPUTS[label[0]]][edge][label] for label in labels if chain_of(label)}
+                raise spice.SimulationError(f"jitter kicks, {label} on {edge} edges: {error}") from None
+            if abs(charge / KICK_CHARGE - 1) > KICK_CHARGE_SPREAD:
+                raise spice.SimulationError(f"jitter kicks: the run's time points deliver {charge / KICK_CHARGE:.2f} "
+                                            f"of the kick on {label} on {edge} edges")
+            delivered[(label, edge)] = charge
+        delays = {net: output_delays(time, waves[net], rises, vdd, line_delay) for net in outputs}
+        for net in outputs:
+            for edge in EDGES:
+                reads = [kick_read(group, net) for group in plan]
+                keep = [index for index in range(KICK_WARM, len(plan)) if reads[index] != UNREAD]
+                charges = {label: delivered[(label, edge)] for label in map(reads.__getitem__, keep) if label}
+                try:
+                    found, spread = noise.kick_sensitivity(delays[net][edge][keep], [reads[index] for index in keep],
+                                                           KICK_CHARGE, KICK_REFERENCES, charges)
+                except noise.NoiseError as error:
+                    raise spice.SimulationError(f"jitter kicks, {edge} edges at {net}: {error}") from None
+                shifts[net][edge].update(found)
+                if net == "ck_out":
+                    floor[edge] = max(floor[edge], spread)
+        for edge in EDGES:
+            reference = {net: np.median([delays[net][edge][index] for index in range(KICK_WARM, len(plan))
+                                         if plan[index] is None]) for net in outputs}
+            for index, group in enumerate(plan):
+                if group and any(chain_of(label) for label in group):
+                    mixed[edge].append(tuple(delays[net][edge][index] - reference[net] for net in outputs))
+    chain = {edge: {label: shifts[CHAIN_OUTPUTS[chain_of(label)]][edge][label] for label, _ in kicked if chain_of(label)}
              for edge in EDGES}
 
     # NOISE
     levels, seconds = stage_noise(setup, sorted({kind for *_, kind, _ in nodes}), codes.setting(code))
     spent.append(seconds)
-    return {"code": code, "timing": timing, "output": shifts["ck_out"], "chain": chain, "floor": floor,
-            "levels": levels, "cpu_seconds": total_seconds(spent)}
+    return {"code": code, "timing": timing, "output": shifts["ck_out"], "chain": chain, "mixed": mixed,
+            "floor": floor, "levels": levels, "cpu_seconds": total_seconds(spent)}
+
+
+UNREAD = "unread"
+
+
+def kick_read(group, net):
+    """Label whose kick NET shows in a cycle kicked with GROUP, None for an unkicked cycle,
+    and UNREAD where the kicks of two nodes move it together or the kick is not its to read."""
+    if group is None:
+        return None
+    if net in CHAIN_OUTPUTS.values():
+        chain = next(chain for chain, output in CHAIN_OUTPUTS.items() if output == net)
+        found = [label for label in group if chain_of(label) == chain]
+        return found[0] if found else UNREAD
+    return group[0] if len(group) == 1 else UNREAD
+
+
+def settle(future, task):
+    """Result of a submitted TASK, which this thread runs itself where no worker has started it."""
+    cancel = getattr(future, "cancel", None)
+    return task() if cancel is not None and cancel() else future.result()
 
 
 def chain_of(label):
@@ -752,7 +887,7 @@ def kicked_stand_in(measured, label, net):
     the node in the same place of a stage, on the same chain or else on the other one.
     A chain's output node drives the interpolator, so it only stands for another output."""
     kicked = {(name, kicked_net in CHAIN_OUTPUTS.values())
-              for name, kicked_net, *_ in jitter_nodes(measured["code"], idle=True)}
+              for name, kicked_net, *_ in jitter_nodes(measured["code"], idle=True) if not kicked_as(name)[1]}
     at_output = net in CHAIN_OUTPUTS.values()
     other = {"e": "o", "o": "e"}[chain_of(label)] + label[1:]
     for candidate in (label, other):
@@ -765,53 +900,60 @@ def path_variance(measured, code, period, corner):
     """Variance by edge, block and source at CODE and PERIOD, from the kicks and noise
     levels of MEASURED at its own code, and one table row a node and edge.
 
-    A chain node moves ck_out by its shift at its chain's output times the chain's
-    interpolator weight at CODE. inbuf, the mix node, the restorer and outbuf keep the
-    sensitivity kicked at MEASURED's code. Line A keeps LOOP_SHARE of its variance
-    below CORNER and all of it above, and inbuf and outbuf keep all of it, in the band
-    from FLICKER_FLOOR to half the input rate.
+    A chain node moves ck_out by its shift at its chain's output times the gain of the
+    interpolator from that chain. The gains of the two chains add up to one, and the
+    variance is largest where one of them is one, so the chain whose nodes give more
+    variance is taken to carry the edge alone. inbuf, the mix node, the restorer and
+    outbuf keep the sensitivity kicked at MEASURED's code. Line A keeps LOOP_SHARE of
+    its variance below CORNER and all of it above, and inbuf and outbuf keep all of it,
+    in the band from FLICKER_FLOOR to half the input rate.
     """
     current = codes.setting(code)
-    weights = {"e": current.weight_e() / codes.SLICES, "o": current.weight_o() / codes.SLICES}
+    carrying = [chain for chain, weight in (("e", current.weight_e()), ("o", current.weight_o())) if weight]
     bands = {"line": noise.band(period, noise.FLICKER_FLOOR, corner, noise.LOOP_SHARE),
              "other": noise.band(period, noise.FLICKER_FLOOR)}
-    variance = {edge: {(block, source): 0.0 for block in JITTER_BLOCKS for source in JITTER_SOURCES} for edge in EDGES}
-    rows = []
+    empty = {(block, source): 0.0 for block in JITTER_BLOCKS for source in JITTER_SOURCES}
+    parts = {owner: {edge: dict(empty) for edge in EDGES} for owner in [None] + carrying}
+    found = {owner: {edge: [] for edge in EDGES} for owner in parts}
     for label, net, count, kind, block in jitter_nodes(code):
         chain = chain_of(label)
-        kicked = kicked_stand_in(measured, label, net) if chain else label
+        stand, flipped = kicked_as(label)
+        kicked = kicked_stand_in(measured, stand, net) if chain else label
         if kind not in measured["levels"]:
             raise spice.SimulationError(f"jitter: no noise level of {kind}")
         white, flicker = measured["levels"][kind]
         for edge in EDGES:
+            taken = other_edge(edge) if flipped else edge
             try:
-                if chain:
-                    gain = measured["chain"][edge][kicked] * weights[chain]
-                else:
-                    gain = measured["output"][edge][kicked]
-                duration = measured["timing"][(kicked, edge)][2]
+                gain = measured["chain" if chain else "output"][taken][kicked]
+                duration = measured["timing"][(kicked, taken)][2]
             except KeyError:
                 raise spice.SimulationError(
-                    f"jitter: no kick of {kicked} on {edge} edges at code {measured['code']}") from None
+                    f"jitter: no kick of {kicked} on {taken} edges at code {measured['code']}") from None
             try:
                 thermal, slow = noise.node_variance(gain, white, flicker, duration, period, bands.get(block, bands["other"]))
             except noise.NoiseError as error:
                 raise spice.SimulationError(f"jitter at code {code}, {label}: {error}") from None
-            variance[edge][(block, "thermal")] += count * thermal
-            variance[edge][(block, "flicker")] += count * slow
-            rows.append((edge, label, net, count, kind, kicked, gain, duration, white, flicker, thermal, slow))
+            parts[chain][edge][(block, "thermal")] += count * thermal
+            parts[chain][edge][(block, "flicker")] += count * slow
+            source = f"{kicked} {taken}" if flipped else kicked
+            found[chain][edge].append((edge, label, net, count, kind, source, gain, duration, white, flicker, thermal, slow))
+    variance, rows = {}, []
+    for edge in EDGES:
+        worst = max(carrying, key=lambda chain: sum(parts[chain][edge].values()))
+        variance[edge] = {key: parts[None][edge][key] + parts[worst][edge][key] for key in empty}
+        rows += found[None][edge] + found[worst][edge]
     return variance, rows
 
 
-def interpolator_gain(measured, chain, edge):
-    """Shift at ck_out over the shift at the chain's own output, fitted over the chain's
-    kicked nodes: near the chain's weight over 8 where the interpolator is linear."""
-    labels = [label for label in measured["chain"][edge] if chain_of(label) == chain]
-    local = np.array([measured["chain"][edge][label] for label in labels])
-    output = np.array([measured["output"][edge].get(label, np.nan) for label in labels])
-    if not labels or not np.all(np.isfinite(output)) or not np.any(local):
-        raise spice.SimulationError(f"jitter: no kick on chain {chain} to fit its interpolator gain on {edge} edges")
-    return float(local @ output / (local @ local))
+def interpolator_gains(measured, edge):
+    """Gains from chain E's and chain O's outputs to ck_out, fitted over the cycles that
+    kicked chain nodes, each shift of ck_out taken as their sum over both outputs."""
+    shifts = np.array(measured["mixed"][edge], dtype=float).reshape(-1, 3)
+    if shifts.shape[0] < 2 or not np.all(np.isfinite(shifts)) or np.linalg.matrix_rank(shifts[:, 1:]) < 2:
+        raise spice.SimulationError(f"jitter: chain kicks do not fix the interpolator's gains on {edge} edges")
+    (gain_e, gain_o), *_ = np.linalg.lstsq(shifts[:, 1:], shifts[:, 0], rcond=None)
+    return {"e": float(gain_e), "o": float(gain_o)}
 
 
 def limit_codes(line, detector, period):
@@ -861,8 +1003,8 @@ def jitter_figures(measured, targets, span=None):
     rows, notes, estimates = [], [], {}
     for edge in EDGES:
         figures[f"jitter_kick_floor_{edge}_fs"] = measured["floor"][edge] * KICK_CHARGE * 1e15
-        for chain in CHAIN_OUTPUTS:
-            figures[f"jitter_gain_{chain}_{edge}"] = interpolator_gain(measured, chain, edge)
+        for chain, gain in interpolator_gains(measured, edge).items():
+            figures[f"jitter_gain_{chain}_{edge}"] = gain
     for name, (period, found) in targets.items():
         if not found:
             notes.append(f"random jitter: the line does not reach a quarter period at {name}, "
@@ -988,11 +1130,14 @@ class Deferred:
         return self.task()
 
 
-def worker_count(load, cores):
-    """Runs beside the main one: WORKERS where the machine has the cores to spare,
-    none where other benches keep it busy, since every run slows when more runs
-    than cores share it. The figures do not depend on it."""
-    return WORKERS if load + 1 + WORKERS <= cores else 0
+def worker_count(cores):
+    """Runs beside the main one: WORKERS, and one more for each kick run after the first.
+
+    The bench runs at lowered priority, so these runs take idle cores and the share of
+    other lowered benches, never the loop runs'. A count from the load average at the
+    start left the bench serial in CI's faults phase, where most cores soon fall idle.
+    The figures do not depend on it."""
+    return WORKERS + KICK_RUNS - 1 if cores > 1 else 0
 
 
 def main():
@@ -1021,14 +1166,15 @@ def main():
         error = float(detector.phase_error(two_d, FAST_PERIOD))
         return found, (code, expected, error, periodic_check(setup, code, FAST_PERIOD, two_d, expected))
 
-    load, cores = os.getloadavg()[0], os.cpu_count() or 1
-    workers = worker_count(load, cores)
-    print(f"model bench: {workers} runs beside the main one (load average {load:.1f} on {cores} cores)")
+    cores = os.cpu_count() or 1
+    workers = worker_count(cores)
+    print(f"model bench: {workers} runs beside the main one on {cores} cores")
     with ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:
         submit = pool.submit if workers else Deferred
         second = submit(detector_then_periodic)
         try:
             # COARSE TABLE
+            setup["settled"] = settle_line(setup)
             coarse = static_sweep(setup, coarse_codes, coarse_bounds(coarse_codes), "coarse")
             rough = model.Line(coarse_codes, coarse["fall"])
             shared["line"], shared["duty"] = rough, coarse["duty"]
@@ -1047,7 +1193,7 @@ def main():
             if windows["3g2"][0] is None:
                 return hot, None
             jitter_code = int(round(windows["3g2"][1]))
-            return hot, random_jitter(setup, jitter_code, rough.delay(jitter_code))
+            return hot, random_jitter(setup, jitter_code, rough.delay(jitter_code), submit=submit)
 
         third = submit(temperature_then_jitter)
 
@@ -1171,11 +1317,11 @@ def main():
         notes += jitter_notes
         notes.append("random_jitter_ps is an estimate from .noise at each stage's switching threshold and charge-kick "
                      "sensitivities; the kit's model cards carry no noise parameters, so BSIM-CMG defaults apply")
-        notes.append(f"random jitter: the kicks run at the 3.2 GHz lock code {jitter['code']} alone; at every code, "
-                     "that one included, a chain node's shift at its own chain's output is weighted by the chain's "
-                     "interpolator weight, and the mix node, the restorer, inbuf and outbuf keep their kicked "
-                     "sensitivities; jitter_gain_* is the fitted gain from each chain's output to ck_out at the "
-                     "kicked code")
+        notes.append(f"random jitter: the kicks run at the 3.2 GHz lock code {jitter['code']} alone, each divided by "
+                     "the charge that its run's time points deliver; at every code the chain whose nodes give more "
+                     "variance is taken to carry the edge alone, since the interpolator's gains from the two chains "
+                     "add up to one (jitter_gain_* are those fitted at the kicked code), and the mix node, the "
+                     "restorer, inbuf and outbuf keep their kicked sensitivities")
         notes.append("random jitter: random_jitter_ps is the worse end, over the codes either side of each lock code "
                      "and those the model's limit cycle visits; random_jitter_range_ps is the worst code between "
                      "the ends, at the period that locks it")

@@ -45,13 +45,15 @@ LOAD_SUPPLY = "vdd_loads"  # kit buffers that stand in for the controller's lead
 # CONTROLLER
 RTL = ROOT / "rtl/qdll_ctrl.sv"
 TOP = "qdll_ctrl"
-LIBERTY = ("asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
-           "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
-           "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib")  # the flow's TC_NLDM_LIB_FILES at RVT
+FLOW_CONFIG = ROOT / "flow/config.mk"
+LIBERTY = ("asap7sc7p5t_AO_{vt}_TT_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_{vt}_TT_nldm_220122.lib.gz",
+           "asap7sc7p5t_OA_{vt}_TT_nldm_211120.lib.gz", "asap7sc7p5t_SIMPLE_{vt}_TT_nldm_211120.lib.gz",
+           "asap7sc7p5t_SEQ_{vt}_TT_nldm_220123.lib")  # the flow's TC_NLDM_LIB_FILES
+CELL_SUFFIX = {"RVT": "R", "LVT": "L", "SLVT": "SL"}
+MODEL_VT = "RVT"  # the platform ships Verilog cell models at RVT alone
 CELL_MODELS = "asap7sc7p5t_*_RVT_TT_*.v"
-TIE_HIGH = ("TIEHIx1_ASAP7_75t_R", "H")
-TIE_LOW = ("TIELOx1_ASAP7_75t_R", "L")
 OUTPUT_LOAD_CELL = "BUFx2_ASAP7_75t_R"  # every control reaches the lines through one
+OUTPUT_LOAD_LIBERTY = "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"
 CONTROL_PERIOD_PS = 4 * PERIOD * 1e12
 CLOCK_SLEW_PS = 20
 DUMP_SCOPE = "qdll_ctrl_dump/dut"
@@ -335,15 +337,36 @@ def dont_use(config_text):
     return patterns
 
 
-def liberty_files(platform):
-    files = [platform / "lib/NLDM" / name for name in LIBERTY]
+def flow_vt(config_text):
+    """The threshold flavour of the flow's cells, ASAP7_USE_VT of its config.mk (RVT when unset, as in the
+    platform)."""
+    found = re.findall(r"^\s*export\s+ASAP7_USE_VT\s*\??=\s*(\S*)", config_text, re.MULTILINE)
+    if not found or not found[-1]:
+        return "RVT"
+    if found[-1] not in CELL_SUFFIX:
+        raise BenchError(f"unknown ASAP7_USE_VT {found[-1]} in the flow's config.mk")
+    return found[-1]
+
+
+def tie_cells(vt):
+    suffix = CELL_SUFFIX[vt]
+    return (f"TIEHIx1_ASAP7_75t_{suffix}", "H"), (f"TIELOx1_ASAP7_75t_{suffix}", "L")
+
+
+def model_names(netlist_text, vt):
+    """The netlist with every cell named as its twin among the Verilog models; the functions are the same."""
+    return re.sub(rf"\b(\w+_ASAP7_75t)_{CELL_SUFFIX[vt]}\b", rf"\1_{CELL_SUFFIX[MODEL_VT]}", netlist_text)
+
+
+def liberty_files(platform, vt):
+    files = [platform / "lib/NLDM" / name.format(vt=vt) for name in LIBERTY]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise BenchError(f"missing Liberty files: {', '.join(missing)}")
     return files
 
 
-def synthesis_script(libraries, patterns, netlist):
+def synthesis_script(libraries, patterns, netlist, vt):
     excluded = " ".join(f"-dont_use {pattern}" for pattern in patterns)
     liberty = " ".join(f"-liberty {path}" for path in libraries)
     flops = [path for path in libraries if "_SEQ_" in path.name]
@@ -357,16 +380,16 @@ def synthesis_script(libraries, patterns, netlist):
         f"abc {liberty} {excluded}",
         "splitnets",
         "opt_clean -purge",
-        f"hilomap -singleton -hicell {' '.join(TIE_HIGH)} -locell {' '.join(TIE_LOW)}",
+        "hilomap -singleton -hicell {} {} -locell {} {}".format(*(part for cell in tie_cells(vt) for part in cell)),
         "check -assert -mapped",
         f"write_verilog -noattr -nohex -nodec {netlist}",
     ]) + "\n"
 
 
-def synthesize(folder, libraries, patterns):
+def synthesize(folder, libraries, patterns, vt):
     netlist = folder / "qdll_ctrl_netlist.v"
     script = folder / "synth.ys"
-    script.write_text(synthesis_script(libraries, patterns, netlist))
+    script.write_text(synthesis_script(libraries, patterns, netlist, vt))
     result = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), str(script)],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode or not netlist.is_file():
@@ -445,7 +468,8 @@ def sta_script(libraries, netlist, vcd, load_pin):
 
 def run_sta(folder, libraries, netlist, vcd):
     script = folder / "power.tcl"
-    script.write_text(sta_script(libraries, netlist, vcd, f"{OUTPUT_LOAD_CELL}/A"))
+    load = flow_platform() / "lib/NLDM" / OUTPUT_LOAD_LIBERTY
+    script.write_text(sta_script(list(libraries) + [load], netlist, vcd, f"{OUTPUT_LOAD_CELL}/A"))
     result = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, cwd=folder)
     (folder / "sta.log").write_text(result.stdout + result.stderr)
@@ -525,14 +549,17 @@ def controller_power(folder):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
     platform = flow_platform()
-    libraries = liberty_files(platform)
+    vt = flow_vt(FLOW_CONFIG.read_text())
+    libraries = liberty_files(platform, vt)
     patterns = dont_use((platform / "config.mk").read_text())
-    netlist = synthesize(folder, libraries, patterns)
+    netlist = synthesize(folder, libraries, patterns, vt)
     counts = cell_counts(netlist.read_text())
 
     # The harness runs on the netlist itself, on the kit's cell models. A dump of the RTL
     # named only the ports of the netlist, and OpenSTA gave the rest a default activity.
-    vcd = dump_activity(folder, [netlist] + cell_models(platform))
+    modelled = folder / "qdll_ctrl_models.v"
+    modelled.write_text(model_names(netlist.read_text(), vt))
+    vcd = dump_activity(folder, [modelled] + cell_models(platform))
     first, last = vcd_span(vcd.read_text())
     if last - first < MIN_WINDOW:
         raise BenchError(f"the VCD covers {(last - first) * 1e9:.2f} ns, under {MIN_WINDOW * 1e9:.2f} ns of TRACK")
@@ -559,8 +586,9 @@ def main():
     # CONTROLLER
     rows, counts, window, annotated, clock_load = controller_power(corner["dir"] / "ctrl")
     ctrl = rows["Total"][3]
-    print("ctrl_uw is pre-route: the synthesized netlist with no wires or clock tree, "
-          "on the kit's TT Liberty, with the activity of a locked TRACK stretch")
+    print("ctrl_uw is pre-route: the synthesized netlist with no wires or clock tree, on the kit's TT Liberty "
+          f"of the flow's {flow_vt(FLOW_CONFIG.read_text())} cells, with the activity of a locked TRACK stretch, "
+          "simulated on the kit's RVT cell models under the same cell names")
     print(f"ctrl_cells = {sum(counts.values())}")
     print(f"ctrl_flops = {sum(count for cell, count in counts.items() if cell.startswith('DFF'))}")
     print(f"ctrl_window_ns = {window * 1e9:.2f}")

@@ -34,3 +34,9 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
 export PLACE_DENSITY = 0.55
+
+# ROUTING
+# The router takes the access points that global routing stored in the design instead of
+# searching them again, which saves about 1.5 CPU minutes and gave the same route. These
+# arguments replace the stock ones, so its iteration limit and report step are repeated here.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1

@@ -1,20 +1,35 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR)
+# Usage: flow/run.sh [FOLDER [THREADS]]   (FOLDER defaults to $SIGNOFF_DIR; THREADS, the
+# detailed router's, defaults to a count from the machine's load when routing starts)
 set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
 folder=${1:-${SIGNOFF_DIR:?give a folder or set SIGNOFF_DIR}}
+threads=${2:-}
+
+check_threads() {
+    if [[ ! $1 =~ ^[1-9][0-9]*$ ]]; then
+        echo "flow/run.sh: the thread count '$1' is not a positive whole number" >&2
+        exit 2
+    fi
+}
+
+[[ -z $threads ]] || check_threads "$threads"
 mkdir -p "$folder"
 folder=$(cd "$folder" && pwd)
 work=$folder/orfs
 rm -rf "$work"
 
-# Four threads: detailed routing is two thirds of the flow, and CI reruns the flow for its
-# fault after every other bench, so the threads cut that wait. The bench runs at low priority.
-orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" FLOW_HOME="$FLOW_HOME" WORK_HOME="$work" NUM_CORES=4)
+orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" FLOW_HOME="$FLOW_HOME" WORK_HOME="$work")
 
 # STOCK FLOW
-"${orfs[@]}" finish > "$folder/flow.log" 2>&1
+# Placement, clock tree and global routing always run on four threads, so that the layout does
+# not depend on the load. The detailed router gave the same route on four and eight threads, so
+# its count is chosen from the load at the moment it starts.
+"${orfs[@]}" NUM_CORES=4 5_1_grt > "$folder/flow.log" 2>&1
+threads=${threads:-$(python3 "$here/../benches/flow.py" threads)}
+check_threads "$threads"
+"${orfs[@]}" NUM_CORES="$threads" finish >> "$folder/flow.log" 2>&1
 
 # SIGN-OFF TIMING, ONE CORNER A SESSION
 results=$work/results/asap7/qdll_ctrl/base

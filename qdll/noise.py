@@ -98,29 +98,50 @@ def band(period, floor, corner=None, share=1.0):
 
 # KICK RESPONSE
 
-def kick_sensitivity(delays, labels, charge, least_references=3):
+def kick_sensitivity(delays, labels, charge, least_references=3, delivered=None):
     """Edge shift per unit charge (s/C) for every kicked edge, and the spread of the
     unkicked edges in the same units.
 
     DELAYS are input-to-output delays of edges of one direction, and LABELS name the
-    node kicked before each of them, or None for an unkicked reference edge.
+    node kicked before each of them, or None for an unkicked reference edge. A label
+    in DELIVERED is divided by the charge given there instead of CHARGE.
     """
     delays = _finite(delays, "delays")
     labels = list(labels)
-    charge = float(charge)
-    if not np.isfinite(charge) or charge == 0:
-        raise NoiseError(f"kick charge {charge} is not a usable number")
+    kicked = [label for label in labels if label is not None]
+    charges = {label: float(charge) for label in kicked}
+    charges.update({label: float(value) for label, value in (delivered or {}).items() if label in charges})
+    for label, value in [(None, float(charge))] + list(charges.items()):
+        if not np.isfinite(value) or value == 0:
+            raise NoiseError(f"kick charge {value} of {label or 'every node'} is not a usable number")
     if len(labels) != delays.size:
         raise NoiseError(f"{delays.size} delays and {len(labels)} labels")
-    kicked = [label for label in labels if label is not None]
     if len(set(kicked)) != len(kicked):
         raise NoiseError("a node is kicked on two edges of the same direction")
     reference = delays[[label is None for label in labels]]
     if reference.size < least_references:
         raise NoiseError(f"{reference.size} unkicked edges, {least_references} needed as the reference")
     middle = np.median(reference)
-    shifts = {label: (delay - middle) / charge for label, delay in zip(labels, delays) if label is not None}
-    return shifts, float(np.std(reference) / abs(charge))
+    shifts = {label: (delay - middle) / charges[label] for label, delay in zip(labels, delays) if label is not None}
+    return shifts, float(np.std(reference) / abs(float(charge)))
+
+
+def delivered_charge(time, pulse_time, pulse_current):
+    """Charge that a current table, zero outside its span, delivers at the time points of
+    a transient, by the trapezoidal rule that the simulator integrates with."""
+    time = _finite(time, "time")
+    pulse_time = _finite(pulse_time, "pulse time")
+    pulse_current = _finite(pulse_current, "pulse current")
+    if pulse_time.size != pulse_current.size or pulse_time.size < 2:
+        raise NoiseError("a pulse needs two or more points, as many times as currents")
+    if np.any(np.diff(pulse_time) < 0) or np.any(np.diff(time) < 0):
+        raise NoiseError("time runs backwards")
+    inside = np.flatnonzero((time > pulse_time[0]) & (time < pulse_time[-1]))
+    if inside.size == 0:
+        raise NoiseError(f"no time point inside the pulse from {pulse_time[0]:.4g} to {pulse_time[-1]:.4g} s")
+    points = time[max(inside[0] - 1, 0):inside[-1] + 2]
+    current = np.interp(points, pulse_time, pulse_current, left=0.0, right=0.0)
+    return float(np.sum(np.diff(points) * (current[1:] + current[:-1]) / 2))
 
 
 def ramp_duration(time, wave, vdd, start, stop):

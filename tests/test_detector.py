@@ -77,6 +77,55 @@ def test_flip_search_refuses_a_reversed_detector():
         detector.flip_search(reversed_detector, -8 * PS, 8 * PS, 4)
 
 
+def recording(decide):
+    """DECIDE that keeps its results, as the bench's does, and the leads it ran."""
+    results, leads = {}, []
+
+    def cached(lead):
+        if lead not in results:
+            leads.append(lead)
+            results[lead] = decide(lead)
+        return results[lead]
+    return cached, leads
+
+
+@pytest.mark.parametrize("flip", [3.2 * PS, 2.05 * PS, 3.97 * PS])
+def test_flip_search_from_a_near_bracket_makes_the_runs_of_the_whole_search_below_it(flip):
+    whole, whole_leads = recording(fake_detector(flip))
+    near, near_leads = recording(fake_detector(flip))
+    expected = detector.flip_search(whole, -8 * PS, 8 * PS, 9)
+    found = detector.flip_search(near, -8 * PS, 8 * PS, 9, 3 * PS, 3)
+    assert found[:2] == expected[:2]
+    assert found[1] - found[0] == pytest.approx(16 * PS / 2 ** 9)
+    # the 2 to 4 ps bracket spares the ends and the first halving at 0
+    assert set(near_leads) == set(whole_leads) - {-8 * PS, 8 * PS, 0.0}
+    assert len(near_leads) == len(whole_leads) - 3
+
+
+@pytest.mark.parametrize("flip", [5.3 * PS, 1.2 * PS, -6.1 * PS])
+def test_flip_search_beyond_the_near_bracket_falls_back_to_the_whole_search(flip):
+    whole, whole_leads = recording(fake_detector(flip))
+    near, near_leads = recording(fake_detector(flip))
+    expected = detector.flip_search(whole, -8 * PS, 8 * PS, 9)
+    assert detector.flip_search(near, -8 * PS, 8 * PS, 9, 3 * PS, 3)[:2] == expected[:2]
+    assert set(whole_leads) <= set(near_leads) and len(near_leads) <= len(whole_leads) + 1
+
+
+def test_flip_search_from_a_near_bracket_keeps_an_unclean_window():
+    whole, _ = recording(fake_detector(3.2 * PS, 0.3 * PS))
+    near, _ = recording(fake_detector(3.2 * PS, 0.3 * PS))
+    low, high, _, _ = detector.flip_search(near, -8 * PS, 8 * PS, 12, 3 * PS, 3)
+    assert 2.8 * PS < low < 2.9 * PS and 3.5 * PS < high < 3.6 * PS
+    assert (low, high) == detector.flip_search(whole, -8 * PS, 8 * PS, 12)[:2]
+
+
+def test_flip_search_from_a_near_bracket_refuses_a_reversed_detector():
+    def reversed_detector(lead):
+        return {"decision": int(lead < 0)}
+    with pytest.raises(SimulationError):
+        detector.flip_search(recording(reversed_detector)[0], -8 * PS, 8 * PS, 6, 3 * PS, 3)
+
+
 def test_flip_search_refuses_a_non_monotonic_detector():
     def noisy(lead):
         if abs(lead) < 1 * PS:

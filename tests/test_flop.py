@@ -100,7 +100,7 @@ def test_search_fails_on_an_unclean_run_beyond_the_bracket(monkeypatch, tmp_path
     def stuck(path):
         lead, name = names[-1]
         time, wave = synthetic_waves(lead, copies)
-        if name.startswith("tau_"):
+        if name.startswith("flop_tau_"):
             after = time > CLOCK_CROSSING + 20 * PS
             for net in ("qa", "qna", "qb", "qnb"):
                 wave[net][after] = VDD / 2

@@ -160,6 +160,67 @@ def test_run_folder_with_a_missing_report_fails(tmp_path, missing):
         flow.collect(folder, sdc(tmp_path))
 
 
+# THREADS
+@pytest.mark.parametrize("busy, cores, threads", [(0.0, 8, 8), (2.3, 8, 5), (3.0, 8, 5), (6.9, 8, 4), (11.0, 8, 4),
+                                                  (0.0, 2, 2), (0.0, 16, 16)])
+def test_threads_from_the_busy_cores(busy, cores, threads):
+    assert flow.thread_count(busy, cores) == threads
+
+
+@pytest.mark.parametrize("busy, cores", [(-1.0, 8), (float("nan"), 8), (1.0, 0), (1.0, None)])
+def test_threads_from_a_garbled_load_fail(busy, cores):
+    with pytest.raises(flow.FlowError):
+        flow.thread_count(busy, cores)
+
+
+@pytest.mark.parametrize("text, busy", [("5.70 4.75 4.89 3/812 4411\n", 2), ("2.25 3.40 4.10 7/790 4410\n", 2.25),
+                                        ("0.00 0.01 0.05 1/300 17\n", 0)])
+def test_busy_cores_take_the_lower_of_the_load_and_the_runnable(text, busy):
+    assert flow.busy_cores(text) == busy
+
+
+@pytest.mark.parametrize("text", ["", "5.70 4.75 4.89\n", "high 4.75 4.89 3/812 4411\n", "5.70 4.75 4.89 3 4411\n"])
+def test_garbled_load_file_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.busy_cores(text)
+
+
+def test_threads_printed_for_the_flow_script(tmp_path, monkeypatch, capsys):
+    load = tmp_path / "loadavg"
+    load.write_text("6.10 5.00 4.00 3/700 1234\n")
+    real_read = flow.read
+    monkeypatch.setattr(flow, "read", lambda path: real_read(load if str(path) == "/proc/loadavg" else path))
+    monkeypatch.setattr(flow.sys, "argv", ["flow.py", "threads"])
+    monkeypatch.setattr(flow.os, "cpu_count", lambda: 8)
+    assert flow.main() == 0
+    assert capsys.readouterr().out == "6\n"
+
+
+def test_router_threads_from_its_log():
+    assert flow.route_threads(case("flow_route_threads.log")) == 6
+
+
+@pytest.mark.parametrize("name", ["flow_layout.log", "flow_route_threads_twice.log"])
+def test_router_log_without_one_thread_count_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.route_threads(case(name))
+
+
+def test_flow_script_gets_the_thread_count(tmp_path, monkeypatch):
+    script = tmp_path / "run.sh"
+    script.write_text("echo \"$2\" > \"$1/threads\"\n")
+    monkeypatch.setattr(flow, "FLOW", script)
+    flow.run_flow(tmp_path, 6)
+    assert (tmp_path / "threads").read_text() == "6\n"
+
+
+@pytest.mark.parametrize("threads", ["0", "four", "-2", "4.5"])
+def test_flow_script_refuses_a_garbled_thread_count(tmp_path, threads):
+    with pytest.raises(flow.FlowError, match="exit 2"):
+        flow.run_flow(tmp_path, threads)
+    assert not (tmp_path / "orfs").exists()
+
+
 def test_failed_flow_script_fails(tmp_path, monkeypatch):
     script = tmp_path / "run.sh"
     script.write_text("echo 'routing stopped' > \"$1/flow.log\"\nexit 2\n")

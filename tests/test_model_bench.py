@@ -273,8 +273,9 @@ def path_counts(code):
 def test_jitter_nodes_count_every_gate_of_the_path():
     # code 41: chain O enters at tap 5 (j = 2) with weight 7, chain E at tap 6 (j = 3) with weight 1
     counts = path_counts(41)
-    assert counts["e_p"] == 6 and counts["e_w"] == 5 and counts["e_end"] == 1
-    assert counts["o_p"] == 4 and counts["o_w"] == 5 and counts["o_odd"] == 1
+    assert (counts["e_p"], counts["e_q"], counts["e_w"], counts["e_y"], counts["e_end"]) == (3, 3, 3, 2, 1)
+    # offa carries p's capacitor and switches with p; y0 to y1 switch against w
+    assert (counts["o_p"], counts["o_q"], counts["o_w"], counts["o_y"], counts["o_odd"]) == (3, 2, 2, 2, 1)
     line_gates = sum(count for label, count in counts.items() if label[:2] in ("e_", "o_"))
     assert line_gates == (2 + 4 * 3) + (2 + 4 * 2 + 2)
     assert sum(1 for node in bench.jitter_nodes(41) if node[4] == "inbuf") == 4
@@ -289,13 +290,48 @@ def test_jitter_nodes_leave_out_a_chain_without_weight():
 def test_jitter_nodes_list_an_idle_chain_when_asked():
     # code 24: chain E carries no weight but holds tap 4 (j = 2), so it still carries the edge to ye0
     counts = {label: count for label, _, count, *_ in bench.jitter_nodes(24, idle=True)}
-    assert counts["e_p"] == 4 and counts["e_w"] == 3 and counts["e_end"] == 1
-    assert counts["o_p"] == 2
+    assert (counts["e_p"], counts["e_q"], counts["e_w"], counts["e_y"], counts["e_end"]) == (2, 2, 2, 1, 1)
+    assert (counts["o_p"], counts["o_q"], counts["o_w"], counts["o_y"]) == (2, 1, 1, 1)
 
 
 def test_jitter_nodes_at_the_first_taps():
-    assert "o_offa" in path_counts(8)
-    assert "e_p" not in path_counts(0)
+    assert "o_offa" in path_counts(8) and "o_y" not in path_counts(8)
+    assert "e_p" not in path_counts(0) and "e_y" not in path_counts(0)
+    assert path_counts(16)["e_p"] == 1 and "e_y" not in path_counts(16)
+
+
+def test_only_nodes_that_switch_with_their_kick_are_kicked():
+    assert bench.kicked_as("e_q") == ("e_p", True) and bench.kicked_as("o_y") == ("o_w", True)
+    assert bench.kicked_as("o_p") == ("o_p", False) and bench.kicked_as("inbuf_b1") == ("inbuf_b1", False)
+
+
+def test_kick_groups_pair_the_chains_and_keep_the_rest_alone():
+    labels = ["inbuf_b1", "e_entry", "e_p", "o_entry", "o_p", "mix"]
+    groups = bench.kick_groups(labels)
+    assert ("inbuf_b1",) in groups and ("mix",) in groups
+    assert ("e_entry", "o_p") in groups and ("e_p", "o_entry") in groups
+    assert sorted(label for group in groups for label in group) == sorted(labels)
+
+
+def test_kick_read_separates_the_chains_and_refuses_a_shared_edge():
+    assert bench.kick_read(("e_p", "o_p"), "xa.ye0") == "e_p"
+    assert bench.kick_read(("e_p", "o_p"), "xa.odd") == "o_p"
+    assert bench.kick_read(("e_p", "o_p"), "ck_out") == bench.UNREAD
+    assert bench.kick_read(("mix",), "ck_out") == "mix"
+    assert bench.kick_read(None, "xa.odd") is None
+    assert bench.kick_read(("e_p",), "xa.odd") == bench.UNREAD
+    # an inbuf kick moves both chain outputs, so it is neither read there nor a reference
+    assert bench.kick_read(("inbuf_b1",), "xa.odd") == bench.UNREAD
+
+
+def test_kick_centres_follow_each_cycle_and_edge():
+    offsets = {("a", "rise"): ("n1", 30 * PS), ("a", "fall"): ("n1", 40 * PS),
+               ("b", "rise"): ("n2", 50 * PS), ("b", "fall"): ("n2", 60 * PS)}
+    centres = bench.kick_centres([None, ("a", "b"), None], offsets)
+    rise = 100 * PS + FAST + bench.CLOCK_EDGE / 2
+    assert centres[(1, "a", "rise")] == ("n1", pytest.approx(rise + 30 * PS))
+    assert centres[(1, "b", "fall")] == ("n2", pytest.approx(rise + FAST / 2 + 60 * PS))
+    assert len(centres) == 4
 
 
 def test_kick_plan_has_references_between_and_after():
@@ -316,6 +352,29 @@ def test_kick_source_carries_its_charge():
     assert np.all(np.diff(times) > 0)
     assert currents[0] == currents[-1] == currents[-2] == 0
     assert np.trapezoid(currents, times) == pytest.approx(2 * 20e-18, rel=1e-3)
+
+
+def test_kick_points_hold_the_charge_the_runs_deliver():
+    times, currents = bench.kick_points(300 * PS, 20e-18)
+    assert times[-1] - times[0] == pytest.approx(bench.KICK_WIDTH)
+    fine = np.arange(200, 400, 0.25) * PS
+    assert bench.noise.delivered_charge(fine, times, currents) == pytest.approx(20e-18, rel=1e-9)
+    for phase in np.linspace(0, 2, 5):
+        coarse = (np.arange(200, 400, 2.0) + phase) * PS
+        share = bench.noise.delivered_charge(coarse, times, currents) / 20e-18
+        assert abs(share - 1) < bench.KICK_CHARGE_SPREAD
+
+
+def test_settle_runs_a_task_that_no_worker_started():
+    class Waiting:
+        def cancel(self):
+            return True
+
+        def result(self):
+            raise AssertionError("a cancelled task has no result")
+
+    assert bench.settle(Waiting(), lambda: 5) == 5
+    assert bench.settle(bench.Deferred(lambda: 6), lambda: 7) == 6
 
 
 def test_edge_pairs_known_answer():
@@ -373,11 +432,12 @@ def fake_main(monkeypatch, tmp_path, capsys):
     def periodic_check(setup, code, period, two_d, expected):
         return {"decisions": np.full(10, expected), "errors": np.zeros(10), "agrees": 1}
 
-    def random_jitter(setup, code, line_delay):
+    def random_jitter(setup, code, line_delay, submit=None):
         return kicks(code, output={"inbuf_b1": KICK_SHIFT}, levels={"inv_s4": (0.0, FLICKER)})
 
     gate = (12.9, 21.6e3, 3.7e-15)
     monkeypatch.setattr(bench.spice, "corner", lambda: setup)
+    monkeypatch.setattr(bench, "settle_line", lambda setup: None)
     monkeypatch.setattr(bench, "static_sweep", static_sweep)
     monkeypatch.setattr(bench, "detector_figures", detector_figures)
     monkeypatch.setattr(bench, "periodic_check", periodic_check)
@@ -443,12 +503,10 @@ def test_main_prints_the_jitter_transfer_and_duty_figures(monkeypatch, tmp_path,
         assert figure[f"duty{percent}_quarter_formula_ps"] == pytest.approx(formula, abs=1e-9)
 
 
-def test_worker_count_leaves_a_busy_machine_to_others():
-    assert bench.worker_count(0.0, 8) == bench.WORKERS
-    assert bench.worker_count(8 - 1 - bench.WORKERS, 8) == bench.WORKERS
-    assert bench.worker_count(8 - 1 - bench.WORKERS + 0.5, 8) == 0
-    assert bench.worker_count(12.0, 8) == 0
-    assert bench.worker_count(0.0, 2) == 0
+def test_worker_count_gives_every_kick_run_a_worker():
+    assert bench.worker_count(8) == bench.WORKERS + bench.KICK_RUNS - 1
+    assert bench.worker_count(2) == bench.WORKERS + bench.KICK_RUNS - 1
+    assert bench.worker_count(1) == 0
 
 
 def test_deferred_runs_its_task_only_when_asked():
@@ -460,9 +518,9 @@ def test_deferred_runs_its_task_only_when_asked():
 
 def test_main_gives_the_same_figures_serial_and_in_parallel(monkeypatch, tmp_path, capsys):
     printed = []
-    for load in (0.0, 50.0):
-        monkeypatch.setattr(bench.os, "getloadavg", lambda: (load, load, load))
-        folder = tmp_path / f"load{load:g}"
+    for cores in (8, 1):
+        monkeypatch.setattr(bench.os, "cpu_count", lambda: cores)
+        folder = tmp_path / f"cores{cores}"
         folder.mkdir()
         printed.append([line for line in fake_main(monkeypatch, folder, capsys)
                         if "beside the main one" not in line and not line.startswith("cpu_seconds")])
@@ -520,8 +578,10 @@ def kicks(code, output=None, chain=None, levels=None, fall_scale=1.0):
     kinds = {kind for *_, kind, _ in nodes}
     found = {kind: (0.0, 0.0) for kind in kinds}
     found.update(levels or {})
+    # ck_out moves by half of each chain output's shift
+    mixed = [(0.5 * PS, 1 * PS, 0.0), (0.5 * PS, 0.0, 1 * PS), (1.5 * PS, 2 * PS, 1 * PS)]
     return {"code": code, "timing": timing, "output": shifts, "chain": local, "floor": {"rise": 0.0, "fall": 0.0},
-            "levels": found, "cpu_seconds": 30.0}
+            "mixed": {"rise": mixed, "fall": mixed}, "levels": found, "cpu_seconds": 30.0}
 
 
 def white_share(period, corner, share):
@@ -529,24 +589,40 @@ def white_share(period, corner, share):
     return (share * (corner - 1e4) + (top - corner)) / top
 
 
-def test_path_variance_weights_a_chain_node_by_its_interpolator_weight():
-    # code 41: chain O at tap 5 (j = 2, four p and q nodes) with weight 7/8; code 44: weight 4/8
-    measured = kicks(41, chain={"o_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
+@pytest.mark.parametrize("noisy, quiet", [("o", "e"), ("e", "o")])
+def test_path_variance_takes_the_noisier_chain_at_full_gain(noisy, quiet):
+    # code 44: chain O at tap 5 (j = 2) and chain E at tap 6 (j = 3), four slices each.
+    # A weight of 4/8 on each chain would give a quarter of this.
+    measured = kicks(41, chain={f"{noisy}_p": KICK_SHIFT, f"{quiet}_p": 0.5 * KICK_SHIFT},
+                     levels={"nand2_a": (WHITE, 0.0)})
     corner = 8e6
     share = white_share(FAST, corner, 0.5)
-    for code, weight in ((41, 7 / 8), (44, 4 / 8)):
-        variance, rows = bench.path_variance(measured, code, FAST, corner)
-        expected = 4 * (KICK_SHIFT * weight) ** 2 * WHITE / 2 * KICK_TIME * share
-        assert variance["rise"][("line", "thermal")] == pytest.approx(expected, rel=1e-9)
-        assert variance["rise"][("inbuf", "thermal")] == 0
-        assert sum(row[-2] for row in rows if row[0] == "rise") == pytest.approx(expected, rel=1e-9)
+    nodes = {"o": 3 + 2, "e": 3 + 3}  # p with offa on chain O, and q
+    variance, rows = bench.path_variance(measured, 44, FAST, corner)
+    expected = nodes[noisy] * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * share
+    assert variance["rise"][("line", "thermal")] == pytest.approx(expected, rel=1e-9)
+    assert variance["rise"][("inbuf", "thermal")] == 0
+    assert sum(row[3] * row[-2] for row in rows if row[0] == "rise") == pytest.approx(expected, rel=1e-9)
+    assert not any(row[1].startswith(f"{quiet}_") for row in rows)
+
+
+def test_path_variance_takes_the_other_edge_for_nodes_that_switch_against_their_kick():
+    # code 72: chain O alone at tap 9 (j = 4). p switches on rising ck_in edges with a shift
+    # of 1e4 s/C and on falling ones with 2e3 s/C, so the four q nodes take 2e3 on rising edges.
+    measured = kicks(41, chain={"o_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
+    measured["chain"]["fall"]["o_p"] = 0.2 * KICK_SHIFT
+    variance, rows = bench.path_variance(measured, 72, SLOW, 4e6)
+    unit = KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(SLOW, 4e6, 0.5)
+    assert variance["rise"][("line", "thermal")] == pytest.approx((5 + 4 * 0.04) * unit, rel=1e-9)
+    assert variance["fall"][("line", "thermal")] == pytest.approx((5 * 0.04 + 4) * unit, rel=1e-9)
+    assert ("rise", "o_q", "xa.qo4", 4, "nand2_a", "o_p fall") == next(row[:6] for row in rows if row[1] == "o_q" and row[0] == "rise")
 
 
 def test_path_variance_counts_every_stage_at_a_longer_code():
-    # code 72 (c = 9): chain O alone at tap 9, j = 4, eight p and q nodes at full weight
+    # code 72 (c = 9): chain O alone at tap 9, j = 4, nine p, offa and q nodes at full weight
     measured = kicks(41, chain={"o_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
     variance, _ = bench.path_variance(measured, 72, SLOW, 4e6)
-    expected = 8 * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(SLOW, 4e6, 0.5)
+    expected = 9 * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(SLOW, 4e6, 0.5)
     assert variance["rise"][("line", "thermal")] == pytest.approx(expected, rel=1e-9)
 
 
@@ -574,6 +650,59 @@ def test_kicked_stand_in_takes_the_other_chain_where_a_stage_was_not_kicked():
     assert bench.kicked_stand_in(kicks(0), "e_entry_y", "xa.ye0") == "e_entry_y"
 
 
+def fake_kick_runs(monkeypatch, sensitivity, gains):
+    """random_jitter() around runs on a 2 ps time grid, where each kick moves its own net's
+    edge by SENSITIVITY times the charge that the grid delivers, chain outputs reach ck_out
+    through GAINS, and inbuf nodes move every output."""
+    grid = np.arange(0, 20000, 2.0) * PS + 0.7 * PS
+
+    def jitter_run(setup, code, plan, offsets, name, probes, line_delay):
+        rises = bench.kick_rises(plan)
+        delivered = {(index, label, edge): bench.noise.delivered_charge(grid, *bench.kick_points(centre, bench.KICK_CHARGE))
+                     for (index, label, edge), (net, centre) in bench.kick_centres(plan, offsets).items()}
+        waves = {net: {edge: np.full(len(plan), 100 * PS) for edge in bench.EDGES} for net in probes}
+        for (index, label, edge), charge in delivered.items():
+            shift = sensitivity[edge][label] * charge
+            chain = bench.chain_of(label)
+            if chain:
+                waves[bench.CHAIN_OUTPUTS[chain]][edge][index] += shift
+                waves["ck_out"][edge][index] += gains[chain] * shift
+            else:
+                waves["ck_out"][edge][index] += shift
+                if label.startswith("inbuf"):
+                    for output in bench.CHAIN_OUTPUTS.values():
+                        waves[output][edge][index] += shift
+        return grid, waves, rises, 10.0
+
+    def node_timing(time, waves, nodes, rises, vdd, line_delay):
+        return {(label, edge): (net, (17.3 + 2.9 * index + (edge == "fall")) * PS, 10 * PS, 30 * PS)
+                for index, (label, net) in enumerate(nodes) for edge in bench.EDGES}
+
+    monkeypatch.setattr(bench, "jitter_run", jitter_run)
+    monkeypatch.setattr(bench, "node_timing", node_timing)
+    monkeypatch.setattr(bench, "output_delays", lambda time, wave, rises, vdd, line_delay: wave)
+    monkeypatch.setattr(bench, "stage_noise", lambda setup, kinds, current: ({kind: (WHITE, 0.0) for kind in kinds}, 1.0))
+
+
+@pytest.mark.parametrize("parallel", [False, True])
+def test_random_jitter_divides_each_kick_by_its_delivered_charge(monkeypatch, parallel):
+    from concurrent.futures import ThreadPoolExecutor
+    kicked = [label for label, *_ in bench.jitter_nodes(46, idle=True) if not bench.kicked_as(label)[1]]
+    sensitivity = {edge: {label: (1 + index) * 1e3 * (1 if edge == "rise" else -0.5) for index, label in enumerate(kicked)}
+                   for edge in bench.EDGES}
+    gains = {"e": 0.96, "o": 0.04}
+    fake_kick_runs(monkeypatch, sensitivity, gains)
+    setup = {"name": "tt", "dir": None, "vdd": VDD}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        measured = bench.random_jitter(setup, 46, 80 * PS, submit=pool.submit if parallel else None)
+    for edge in bench.EDGES:
+        for label in kicked:
+            found = measured["chain" if bench.chain_of(label) else "output"][edge][label]
+            assert found == pytest.approx(sensitivity[edge][label], rel=1e-9)
+        assert bench.interpolator_gains(measured, edge) == pytest.approx(gains, rel=1e-6)
+    assert measured["cpu_seconds"] == pytest.approx(10.0 * (1 + bench.KICK_RUNS) + 1.0)
+
+
 @pytest.mark.parametrize("damage", ["level", "nan", "timing", "chain"])
 def test_path_variance_refuses_missing_or_garbled_kicks(damage):
     measured = kicks(41, chain={"o_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
@@ -595,14 +724,15 @@ def test_jitter_figures_pick_the_worse_frequency(reverse):
     if reverse:
         targets.reverse()
 
-    # Chain noise alone: code 72 has eight p and q nodes at full weight, code 24 two.
+    # Chain noise alone: code 73 puts chain E at tap 10 with ten p and q nodes, code 72 chain O
+    # alone at tap 9 with nine p, offa and q nodes, and code 24 chain O at tap 3 with three.
     measured = kicks(41, chain={"o_p": KICK_SHIFT, "e_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
     figures, rows, notes = bench.jitter_figures(measured, dict(targets))
     corner = bench.noise.loop_corner(SLOW, bench.SLOWEST_N_BW)
-    expected = np.sqrt(8 * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(SLOW, corner, 0.5)) / PS
+    expected = np.sqrt(10 * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(SLOW, corner, 0.5)) / PS
     assert figures["random_jitter_ps"] == pytest.approx(expected, rel=1e-9)
     assert figures["random_jitter_1g6_line_thermal_ps"] == pytest.approx(expected, rel=1e-9)
-    assert (figures["jitter_code"], figures["jitter_worst_ghz"]) == (72, pytest.approx(1.6))
+    assert (figures["jitter_code"], figures["jitter_worst_ghz"]) == (73, pytest.approx(1.6))
     assert figures["random_jitter_3g2_ps"] < figures["random_jitter_1g6_ps"]
     assert not notes and {row[0] for row in rows} == {"3g2", "1g6"}
 
@@ -623,13 +753,15 @@ def test_jitter_figures_give_no_estimate_without_both_frequencies():
     assert any("1g6" in note for note in notes)
 
 
-def test_interpolator_gain_known_answer():
-    measured = kicks(41, output={"o_p": 0.875 * KICK_SHIFT, "o_w": 0.875 * 2 * KICK_SHIFT},
-                     chain={"o_p": KICK_SHIFT, "o_w": 2 * KICK_SHIFT, "e_p": KICK_SHIFT, "o_entry": 0.0})
-    assert bench.interpolator_gain(measured, "o", "rise") == pytest.approx(0.875)
-    assert bench.interpolator_gain(measured, "e", "rise") == pytest.approx(0.0)
-    with pytest.raises(bench.spice.SimulationError):
-        bench.interpolator_gain(kicks(41, chain={"o_entry": 0.0}), "o", "rise")
+@pytest.mark.parametrize("late", ["e", "o"])
+def test_interpolator_gains_known_answer(late):
+    gains = {"e": 0.96, "o": 0.04} if late == "e" else {"e": 0.04, "o": 0.96}
+    pairs = [(2 * PS, 1 * PS), (0.5 * PS, 3 * PS), (1 * PS, 0.0), (-1 * PS, 2 * PS)]
+    measured = {"mixed": {"rise": [(gains["e"] * e + gains["o"] * o, e, o) for e, o in pairs]}}
+    assert bench.interpolator_gains(measured, "rise") == pytest.approx(gains)
+    for broken in ([], [(1 * PS, 1 * PS, 1 * PS), (2 * PS, 2 * PS, 2 * PS)], [(np.nan, 1 * PS, 0.0), (1 * PS, 0.0, 1 * PS)]):
+        with pytest.raises(bench.spice.SimulationError):
+            bench.interpolator_gains({"mixed": {"rise": broken}}, "rise")
 
 
 def test_limit_codes_hold_both_sides_of_the_lock_code_and_leave_the_detector_alone():
@@ -652,14 +784,16 @@ def test_range_codes_span_both_ends_at_their_lock_periods():
 
 
 def test_jitter_figures_give_the_worst_code_between_the_ends():
-    # chain O's p nodes alone: code 72 holds chain O alone at tap 9, eight p and q nodes at full weight
+    # chain O's p nodes alone: codes 65 to 74 all hold chain O at tap 9, nine p, offa and q
+    # nodes taken at full gain, and the shortest period of them, code 65's, leaves the most
+    # white noise above the loop corner
     measured = kicks(41, chain={"o_p": KICK_SHIFT}, levels={"nand2_a": (WHITE, 0.0)})
-    period = 0.97 * SLOW
-    span = [(code, FAST + (period - FAST) * code / 72) for code in range(24, 75)]
+    span = [(code, FAST + (0.97 * SLOW - FAST) * code / 72) for code in range(24, 75)]
     figures, rows, _ = bench.jitter_figures(measured, {"3g2": (FAST, [24, 25]), "1g6": (SLOW, [73, 74])}, span)
+    period = dict(span)[65]
     corner = bench.noise.loop_corner(period, bench.SLOWEST_N_BW)
-    expected = np.sqrt(8 * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(period, corner, 0.5)) / PS
-    assert figures["jitter_range_code"] == 72
+    expected = np.sqrt(9 * KICK_SHIFT ** 2 * WHITE / 2 * KICK_TIME * white_share(period, corner, 0.5)) / PS
+    assert figures["jitter_range_code"] == 65
     assert figures["random_jitter_range_ps"] == pytest.approx(expected, rel=1e-9)
     assert figures["jitter_range_ghz"] == pytest.approx(1e-9 / period)
     assert figures["random_jitter_range_ps"] > figures["random_jitter_ps"]

@@ -95,6 +95,50 @@ def test_kick_sensitivity_refuses_bad_plans(labels):
         noise.kick_sensitivity(np.full(5, 100 * PS), labels, 5 * AC)
 
 
+def test_kick_sensitivity_divides_by_the_delivered_charge():
+    delays = np.array([100.0, 100.010, 100.010, 100.0, 100.0]) * PS
+    shifts, _ = noise.kick_sensitivity(delays, [None, "full", "double", None, None], 5 * AC,
+                                       delivered={"double": 10 * AC, "absent": 1 * AC})
+    assert shifts["full"] == pytest.approx(10e-15 / 5e-18, rel=1e-6)
+    assert shifts["double"] == pytest.approx(10e-15 / 10e-18, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_sensitivity(delays, [None, "full", "double", None, None], 5 * AC, delivered={"double": 0.0})
+
+
+TRIANGLE = (np.array([-1.0, 0.0, 1.0]) * PS, np.array([0.0, 10e-6, 0.0]))  # 10 aC over a 2 ps base
+
+
+@pytest.mark.parametrize("step, phase, share", [(2.0, 0.0, 2.0), (2.0, 0.5, 1.0), (2.0, 0.9, 0.2),
+                                                (1.0, 0.0, 1.0), (1.0, 0.3, 1.0), (0.5, 0.2, 1.0)])
+def test_delivered_charge_known_answer(step, phase, share):
+    # a 2 ps pulse at 2 ps time steps gets twice its charge or a fraction, by where the points fall
+    time = (np.arange(-10, 10, step) + phase) * PS
+    assert noise.delivered_charge(time, *TRIANGLE) == pytest.approx(share * 10 * AC, rel=1e-9)
+
+
+def test_delivered_charge_of_a_wide_pulse_at_coarse_steps_stays_near_its_charge():
+    times, currents = np.array([-3.0, 0.0, 3.0]) * PS, np.array([0.0, 2 * 10 * AC / (6 * PS), 0.0])
+    for phase in np.linspace(0, 2, 9):
+        time = (np.arange(-10, 10, 2.0) + phase) * PS
+        assert noise.delivered_charge(time, times, currents) == pytest.approx(10 * AC, rel=0.12)
+
+
+@pytest.mark.parametrize("damage", ["outside", "backwards", "nan", "short"])
+def test_delivered_charge_refuses_garbled_input(damage):
+    time, pulse = np.arange(-10, 10, 0.5) * PS, TRIANGLE
+    if damage == "outside":
+        time = np.arange(2, 10, 0.5) * PS
+    elif damage == "backwards":
+        time = time[::-1]
+    elif damage == "nan":
+        time = time.copy()
+        time[3] = np.nan
+    else:
+        pulse = (pulse[0][:1], pulse[1][:1])
+    with pytest.raises(noise.NoiseError):
+        noise.delivered_charge(time, *pulse)
+
+
 def test_kick_sensitivity_refuses_garbled_delays():
     with pytest.raises(noise.NoiseError):
         noise.kick_sensitivity([100 * PS, np.nan, 100 * PS, 100 * PS], [None, "a", None, None], 5 * AC)

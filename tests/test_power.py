@@ -301,9 +301,37 @@ def test_dump_scope_is_the_wrapper():
 
 # CONTROLLER ON THE KIT
 
+def test_flow_vt():
+    assert power.flow_vt("export ASAP7_USE_VT = LVT\n") == "LVT"
+    assert power.flow_vt("export ASAP7_USE_VT ?= SLVT\nexport ASAP7_USE_VT = LVT\n") == "LVT"
+    assert power.flow_vt("export CORNER = WC\n") == "RVT"
+    with pytest.raises(power.BenchError):
+        power.flow_vt("export ASAP7_USE_VT = XVT\n")
+
+
+def test_flow_vt_of_the_flow():
+    assert power.flow_vt(power.FLOW_CONFIG.read_text()) == "LVT"
+
+
+def test_tie_cells_follow_the_vt():
+    assert power.tie_cells("LVT") == (("TIEHIx1_ASAP7_75t_L", "H"), ("TIELOx1_ASAP7_75t_L", "L"))
+    assert power.tie_cells("RVT")[0][0] == "TIEHIx1_ASAP7_75t_R"
+
+
+def test_model_names():
+    text = "  DFFASRHQNx1_ASAP7_75t_L _12_ (.CLK(ck_ctl));\n  INVx1_ASAP7_75t_L x_L (.A(a_L));\n"
+    assert power.model_names(text, "LVT") == (
+        "  DFFASRHQNx1_ASAP7_75t_R _12_ (.CLK(ck_ctl));\n  INVx1_ASAP7_75t_R x_L (.A(a_L));\n")
+    assert power.model_names("  INVx1_ASAP7_75t_SL u1 (.A(a));\n", "SLVT") == "  INVx1_ASAP7_75t_R u1 (.A(a));\n"
+    assert power.model_names("  INVx1_ASAP7_75t_R u1 (.A(a));\n", "RVT") == "  INVx1_ASAP7_75t_R u1 (.A(a));\n"
+
+
 def test_platform_files():
     platform = power.flow_platform()
-    assert len(power.liberty_files(platform)) == len(power.LIBERTY)
+    assert len(power.liberty_files(platform, "LVT")) == len(power.LIBERTY)
+    assert all("_LVT_" in path.name for path in power.liberty_files(platform, "LVT"))
+    with pytest.raises(power.BenchError):
+        power.liberty_files(platform, "XVT")
     assert len(power.cell_models(platform)) == len(power.LIBERTY)
     assert power.dont_use((platform / "config.mk").read_text())
 
@@ -313,6 +341,7 @@ def test_controller_activity_covers_the_window(tmp_path):
     assert window == pytest.approx(power_dump.TRACK_CYCLES * 4 * T, rel=1e-9)
     assert annotated > 2 * sum(counts.values())
     assert rows["Total"][3] > 0
+    assert all(cell.endswith("_ASAP7_75t_L") for cell in counts)
 
     # Every flop's clock pin and the inverter of the falling-edge flop hang on ck_ctl.
     flops = sum(count for cell, count in counts.items() if cell.startswith("DFF"))

@@ -35,7 +35,14 @@ that was made. Runs named here are schematic runs at the corner given.
   rose to 0.532 ps at code 104 (0.296 ps with 4-fin gates) and `random_jitter_ps` at TT
   from 0.249 to 0.455 ps, while SS fell. The TT kick code (45) splits its weight 5/8 and
   3/8 between the chains, and the estimate scales chain nodes by their weight from there,
-  so that scaling is suspect. The row stands in `signoff/pending`.
+  so that scaling is suspect. The TT figure was the estimator's. The 2 ps kick pulses at
+  2 ps time steps, which repeat every cycle, delivered 0.10 to 1.87 times their charge by
+  where the time points fell (exactly only in FF's 1 ps fallback). q and the inner y
+  nodes also took the kick of p and w on the same edge, and split codes were scaled by
+  w/8 where the late chain's gain is 0.97 at 6/8. The kicks now use 6 ps pulses divided
+  by the charge their run delivers, take the other edge for nodes that switch against
+  their kick, and bound a split code by its noisier chain. TT reads 0.282 ps, SS 0.383
+  and FF 0.177 (`model` bench, schematic, runs outside CI).
 - **The coarse step spreads more over corners with capacitor loads.** An ideal
   capacitor follows `cscale`, not the devices, so it reads 0.57 fF at SS against a
   gate's 0.44 fF, and 0.42 fF at FF against 0.58 fF. The coarse step moved from 11.9 to
@@ -233,6 +240,19 @@ that was made. Runs named here are schematic runs at the corner given.
   small still let the line reach the 1.6 GHz end at FF (158 ps against 156 ps). The fault
   that stands is a chain stage wired to the wrong tap.
 
+- **Every line deck of the model bench spent 1,000 to 2,000 Newton iterations** (6 to 14
+  CPU s) on its operating point. One settling run now writes the node voltages, which
+  every later deck takes as nodesets, so each operating point takes about 5 iterations,
+  and the delays are unchanged within 0.0002 fs.
+- **Sharing one kit buffer among the held selects moved the line's delays** by up to
+  30 fs, and `relock_cycles_1g6` at SS by 8 cycles, so each select keeps its own buffer
+  in the model bench's decks.
+- **The flop's time-constant runs overwrote the detector's run folders** (both were named
+  `tau_lead0` and so on). They are now `flop_tau_*`. No figure had changed.
+- **The model bench ran serially in CI's faults phase.** It chose its extra runs from the
+  load average when it started, which still counted the benches just ended. It now always
+  starts them at its lowered priority.
+
 ## Controller flow
 
 Figures here are from the `flow` bench on the routed layout, with OpenSTA at the kit's
@@ -276,10 +296,26 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   update. `flow/sta.tcl` runs `report_check_types -max_fanout` first.
 - **Detailed routing takes two thirds of the flow's CPU time.** At 55% utilization the
   flow took 24.4 CPU minutes, and at 30% the slow-corner setup slack fell to −4 ps. At
-  40% on one thread it takes 18.5 minutes.
+  40% the router's first three iterations reroute every box that holds a violation (653,
+  81 and 34), and the route closes at the fourth. One site of cell padding in detailed
+  placement, or M5 as the top routing layer, left violations after the fourth iteration,
+  and the router's stubborn-tiles pass then raised routing from 15.7 to 22.3 and 17.1 CPU
+  minutes, so both were dropped. The router now takes the access points that global
+  routing stored (the same DEF, byte for byte), and its thread count, 4 to 8, is chosen
+  from the load when it starts. The `flow` bench took 7.3 minutes and 18.6 CPU minutes on
+  6 router threads against 12.3 minutes and 24.2 on 4 (runs outside CI at different
+  loads, routed layout). A change to the RTL or SDC can move the route into a
+  stubborn-tiles pass, which cost 3 to 9 CPU minutes here.
 
 ## Benches and kit
 
+- **The power bench costed the controller on other cells than the layout's.** It
+  synthesized the controller with the kit's RVT cells, while the flow places LVT cells,
+  whose TT Liberty gives about ten times the leakage (2.8 nW against 0.3 nW for
+  DFFASRHQNx1). The bench now takes the threshold flavour from the flow's configuration.
+  The kit has Verilog models at RVT only, so the activity run simulates the netlist with
+  each cell named as its RVT twin. At TT the controller's share rose from 195.9 to
+  205.7 µW (runs outside CI).
 - **The power bench's core gave no operating point with the 6-fin chain gates** at TT,
   under KLU and the default solver alike (CI run of commit 97fcc7d and a run outside CI),
   while the same core with the dummy's two chain gates at 4 fins solved. The power run
