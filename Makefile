@@ -65,8 +65,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # logic and flow, then the short clkdet and div4 runs. Ten at once start the three loop runs,
 # the longest, with the line runs and the TT model run, and the flow starts when that model
 # run ends, where with nine it waited for the first loop run. With eleven or more, the serial
-# line and model runs share too few cores and end last. The other command benches lower their
-# own priority, so that the loop runs keep their cores.
+# line and model runs share too few cores and end last. The command benches other than the loop
+# and line benches lower their own priority, so that the loop and line runs keep their cores.
 RUN_JOBS ?= 10
 
 # The unit tests take one core for about two minutes, so they run beside the signoff runs and

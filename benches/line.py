@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from qdll import codes, measure  # noqa: E402
 from qdll.measure import edge_delays, edge_times, worst  # noqa: E402
-from qdll.spice import SimulationError, corner, cpu_seconds, lower_priority, read_wrdata, run, spent  # noqa: E402
+from qdll.spice import SimulationError, corner, cpu_seconds, read_wrdata, run, spent  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FAST_PERIOD = 312.5e-12
@@ -740,7 +740,8 @@ def cpu_report(parts, total, runs, wall):
 
 
 def main():
-    lower_priority()
+    # Normal priority, like the loop runs: the bench runs one deck at a time, and at lowered
+    # priority it ended last in CI, 45 minutes after it started, for 22 CPU minutes.
     started, runs_before = spent()
     wall_start = monotonic()
     setup = corner()

@@ -48,9 +48,10 @@ LOWER_PRIORITY = 10  # nice increment of the benches that yield to the loop run
 def lower_priority():
     """Let this process and the ngspice runs it starts yield the processor.
 
-    CI starts nine runs at once on eight cores, and the loop bench's transistor loop, the
-    longest of them, then took two thirds of a core. Every other command bench, and the
-    loop bench's own mismatch run, call this first, so that the loop runs keep their cores.
+    CI starts ten runs at once on eight cores, and the loop bench's transistor loop, the
+    longest of them, then took two thirds of a core. Every other command bench but the
+    line bench, which runs one deck at a time, and the loop bench's own mismatch run call
+    this first, so that the loop and line runs keep their cores.
     """
     return os.nice(LOWER_PRIORITY)
 

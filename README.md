@@ -93,7 +93,8 @@ make test
 
 `.ci/run` installs what these need, builds everything and runs `make test`. signoff runs
 ten benches at a time with the unit tests beside it, and every command bench but the
-loop's lowers its priority, so that the three loop runs, the longest, keep their cores.
+loop's and the line's lowers its priority, so that the loop runs and the line runs, which
+take one deck at a time, keep their cores.
 
 The last whole run, on a clean clone of commit 97fcc7d with an empty HOME, ended SIGNOFF
 FAIL in 56.6 minutes on 8 cores (46 minutes of benches, 10 of faults, the unit tests
