@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 CELLS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all python cells kit test loop line line-walk wire2 results clean
+.PHONY: all python cells kit test loop line line-walk code-arrival wire2 results clean
 
 all: python cells kit ctrl
 
@@ -42,6 +42,11 @@ line: all
 # The walk through all 23 boundaries takes about two hours a corner, so it is a sweep outside CI.
 line-walk: all
 	$(SIGNOFF) sim sweeps/line-walk.toml line --corner tt,ss,ff -j 3
+
+# The boundary next to the 3.2 GHz code walked with the codes at the routed controller's
+# latest and earliest arrivals at the slow corner, outside CI.
+code-arrival: all
+	$(SIGNOFF) sim sweeps/code-arrival.toml line --corner ss --out build/code-arrival
 
 # Every bench with a row, at twice the wire load, outside CI. Run it with -j2. A failed run
 # leaves its exit status in build/wire2/RUN.status and the sweep goes on, so that the table

@@ -44,12 +44,61 @@ Cw_rep rep VSS {cwire*cscale}
 Cw_div4 div4 VSS {cwire*cscale}
 Cw_ctrl_alive ctrl_alive VSS {cwire*cscale}
 
-* Larger steps than 1 ps end in "timestep too small" at ck_in: 2 ps steps in 2 of the 15 runs
-* (TT at -40 C and 0.735 V, FF at -40 C and 0.665 V), 3 and 5 ps steps at TT.
+* RUN
+* Steps stay at 1 ps wherever anything switches. A step that fails to converge is
+* retried from its failed iterate, which the BSIM-CMG devices never recover from,
+* so at 2 ps 2 of the 15 runs ended in "timestep too small" at ck_in. In each stop,
+* from 0.5 ns after the controller's copy of ck_alive has fallen until 0.2 ns before
+* the clock returns, nostepsizelimit lets the step grow to tstop/50. Only stops set
+* before the run become breakpoints, and "time >" is used because "time =" can miss.
 .options method=trap
-.tran 1p 56.5n 0 1p
+.tran 1p 56.5n
 .control
+stop when time > 5.9n
+stop when time > 26n
+stop when time > 29.7n
+stop when time > 49.5n
 run
+
+* STOP LOW
+delete all
+stop when v(ctrl_alive) < 0.05
+stop when time > 26n
+resume
+delete all
+if time[length(time) - 1] < 25.4e-9
+  let settled = time[length(time) - 1] + 0.5e-9
+  stop when time > $&settled
+  resume
+  delete all
+  stop when time > 26n
+  set nostepsizelimit
+  resume
+  unset nostepsizelimit
+  delete all
+end
+stop when time > 29.7n
+resume
+
+* STOP HIGH
+delete all
+stop when v(ctrl_alive) < 0.05
+stop when time > 49.5n
+resume
+delete all
+if time[length(time) - 1] < 48.9e-9
+  let settled = time[length(time) - 1] + 0.5e-9
+  stop when time > $&settled
+  resume
+  delete all
+  stop when time > 49.5n
+  set nostepsizelimit
+  resume
+  unset nostepsizelimit
+  delete all
+end
+resume
+
 wrdata clkdet.dat v(ck0) v(ck_alive) v(xdet.hold)
 rusage
 .endc

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -18,6 +19,9 @@ MAX_STEP = 0.2e-12
 PRESET_FALL = 30e-12            # the clock source starts high and falls here
 FIRST_EDGE = 150e-12            # source time of the first detector clock edge
 CLEAN = 0.1                     # share of vdd a settled output may sit off its rail
+SHARED_UNTIL = (420e-12, 445e-12)  # ahead of the window runs' test data edges, and of the search runs'
+SHARED_GUARD = 5e-12            # a run starts from the latest shared time this far ahead of its test data edge
+SHARED_STEP = 1e-12             # largest time step up to the first shared time, where no figure is read
 
 
 # FIGURES FROM WAVEFORMS
@@ -53,8 +57,15 @@ def regeneration_fit(offsets, delays):
 
 # DECK
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
+def shifted(points, start):
+    """PWL POINTS from START on, with START moved to time zero."""
+    times, values = zip(*points)
+    return [(0.0, float(np.interp(start, times, values)))] + [(t - start, v) for t, v in points if t > start]
+
+
+def pwl(points, start=0.0):
+    """PWL source text of POINTS, taken from START on with START moved to time zero."""
+    return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in (shifted(points, start) if start else points)) + ")"
 
 
 def edges_to_points(start_level, toggles, vdd, stop):
@@ -68,14 +79,14 @@ def edges_to_points(start_level, toggles, vdd, stop):
     return points
 
 
-def clock_points(rises, period, vdd, stop):
+def clock_points(rises, period, vdd, stop, start=0.0):
     """A clock source that starts high, so the dividers' flops hold their preset state."""
     toggles = [PRESET_FALL] + [rise + half for rise in rises for half in (0, period / 2)]
-    return pwl(edges_to_points(1, toggles, vdd, stop))
+    return pwl(edges_to_points(1, toggles, vdd, stop), start)
 
 
-def data_points(toggles, vdd, stop):
-    return pwl(edges_to_points(1, toggles, vdd, stop))
+def data_points(toggles, vdd, stop, start=0.0):
+    return pwl(edges_to_points(1, toggles, vdd, stop), start)
 
 
 def wires(nets):
@@ -130,8 +141,10 @@ def detector_state(tag):
     return {f"xpd{tag}.t0": 0, f"xpd{tag}.t1": 1, f"xpd{tag}.t2": 0, f"q{tag}": 0, f"qb{tag}": 1}
 
 
-def deck(setup, body, probes, stop, name, initial, max_step=MAX_STEP):
-    """INITIAL maps latch and flop nodes to their level at the start, in units of vdd."""
+def deck(setup, body, probes, stop, name, initial, max_step=MAX_STEP, held=None, keep=False):
+    """INITIAL maps latch and flop nodes to their level at the start, in units of vdd.
+    HELD, where given, replaces it with node voltages in volts for every node, and
+    KEEP writes the node voltages at the stop time to NAME.ic."""
     vdd = setup["vdd"]
     lines = [
         f"* detector runs, {name}",
@@ -146,12 +159,13 @@ def deck(setup, body, probes, stop, name, initial, max_step=MAX_STEP):
     ] + body + [""]
 
     # Held latches are bistable, so the operating point needs every stored state given.
+    lines += held_lines(held) if held else [".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in initial.items())]
     lines += [
-        ".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in initial.items()),
         ".options method=trap klu",
         f".tran 0.1p {stop:.6e} 0 {max_step:.3e}",
         ".control",
         "run",
+    ] + ([f"wrnodev {name}.ic"] if keep else []) + [
         f"wrdata {name}.dat " + " ".join(f"v({net})" for net in probes),
         ".endc",
         ".end",
@@ -168,28 +182,122 @@ def simulate(setup, body, probes, stop, name, initial, max_step=MAX_STEP):
     return time, dict(zip(probes, columns))
 
 
+# SHARED START
+# Every detector run drives the same sources up to SHARED_UNTIL, ahead of its test data
+# edge. One run simulates that stretch and writes every node voltage at each of those
+# times, and the runs start from the latest that their data edge allows, held by .ic
+# through the operating point. The voltages carry the stack nodes' slow recovery as
+# well, so the edges that follow match a whole run's within 0.01 fs.
+
+def read_state(path, when):
+    """Node voltages that wrnodev wrote at simulation time WHEN."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no node voltages {path}")
+    text = path.read_text(errors="replace")
+    written = re.search(r"Recorded at simulation time:\s*(\S+)", text)
+    try:
+        at = float(written.group(1)) if written else None
+    except ValueError:
+        at = None
+    if at is None or abs(at - when) > 1e-6 * when:
+        raise SimulationError(f"{path} was not written at {when:.4g} s")
+    state = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+        try:
+            value = float(found.group(2)) if found else None
+        except ValueError:
+            value = None
+        if value is None or not np.isfinite(value):
+            raise SimulationError(f"{path}: unreadable line {line!r}")
+        state[found.group(1)] = value
+    if not state:
+        raise SimulationError(f"{path} holds no node voltage")
+    return state
+
+
+def driven(node):
+    """True for the supplies and the nets that a source sets directly."""
+    return node in ("vdd", "vss") or ("." not in node and "src" in node)
+
+
+def held_lines(state):
+    """.ic lines that hold every node of STATE but the driven ones."""
+    items = [f"v({node})={value:.6g}" for node, value in state.items() if not driven(node)]
+    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
+def resume(setup, body, probes, stop, name, start, keep=False):
+    """Waves of a run whose sources (BODY) begin at START's time, joined to START's own."""
+    until = start["until"]
+    folder = setup["dir"] / name
+    run(deck(setup, body, probes, stop - until, name, None, held=start["state"], keep=keep), folder, name)
+    time, columns = read_wrdata(folder / f"{name}.dat", stop=stop - until)
+    if len(columns) != len(probes):
+        raise SimulationError(f"{name}: {len(columns)} signals written, {len(probes)} expected")
+    before = start["time"] < until
+    waves = {probe: np.concatenate([start["waves"][probe][before], column]) for probe, column in zip(probes, columns)}
+    return np.concatenate([start["time"][before], time + until]), waves
+
+
 # DETECTOR DECISIONS
 # Two copies per run: one holds 0 and one holds 1 before the test edge, so every
 # decision is made against the opposite state and either side's settling shows.
 
-def detector_run(setup, lead, name):
-    """Decision, pin offset and resolution delays for a data lead LEAD at the source."""
-    vdd = setup["vdd"]
-    second = FIRST_EDGE + FAST_PERIOD
-    stop = second + FAST_PERIOD / 2 + 40e-12
-    clock = clock_points([FIRST_EDGE, second], FAST_PERIOD, vdd, stop)
+SECOND_EDGE = FIRST_EDGE + FAST_PERIOD  # the test edge
+STOP = SECOND_EDGE + FAST_PERIOD / 2 + 40e-12
+PROBES = ["ck0c"] + [f"{net}{tag}" for tag in "ab" for net in ("ck180", "ckr", "ckfb", "q", "qb", "lead_buf")]
+
+
+def detector_body(vdd, lead, start=0.0):
+    """Sources and circuit of a run with a data lead LEAD, with the sources taken from START on."""
+    clock = clock_points([FIRST_EDGE, SECOND_EDGE], FAST_PERIOD, vdd, STOP, start)
 
     # The data source is inverted by inv_fb, so ckfb rises where the source falls.
-    from_low = [FIRST_EDGE + FAST_PERIOD / 4, FIRST_EDGE + 0.6 * FAST_PERIOD, second - lead]
-    from_high = [FIRST_EDGE - FAST_PERIOD / 4, FIRST_EDGE + FAST_PERIOD / 4, second - lead]
+    from_low = [FIRST_EDGE + FAST_PERIOD / 4, FIRST_EDGE + 0.6 * FAST_PERIOD, SECOND_EDGE - lead]
+    from_high = [FIRST_EDGE - FAST_PERIOD / 4, FIRST_EDGE + FAST_PERIOD / 4, SECOND_EDGE - lead]
     body = clock_driver("c", clock, exact=False) + [
         "Xdiv_in ck0c div_in VDD VSS inv_s4 $ input stage of div4",
         "Cw_div_in div_in VSS {cwire*cscale}",
     ]
     for tag, toggles in (("a", from_low), ("b", from_high)):
-        body += data_driver(tag, data_points(toggles, vdd, stop), exact=False) + detector_lines(tag, "ck0c", f"ck180{tag}")
-    probes = ["ck0c"] + [f"{net}{tag}" for tag in "ab" for net in ("ck180", "ckr", "ckfb", "q", "qb", "lead_buf")]
-    time, wave = simulate(setup, body, probes, stop, name, {**detector_state("a"), **detector_state("b")})
+        body += data_driver(tag, data_points(toggles, vdd, STOP, start), exact=False) + detector_lines(tag, "ck0c", f"ck180{tag}")
+    return body
+
+
+def shared_start(setup, name="pd_start"):
+    """Node voltages at each time of SHARED_UNTIL and the waves before it, which the detector runs share."""
+    vdd = setup["vdd"]
+    first, *later = SHARED_UNTIL
+    folder = setup["dir"] / name
+    initial = {**detector_state("a"), **detector_state("b")}
+    run(deck(setup, detector_body(vdd, 0.0), PROBES, first, name, initial, SHARED_STEP, keep=True), folder, name)
+    time, columns = read_wrdata(folder / f"{name}.dat", stop=first)
+    if len(columns) != len(PROBES):
+        raise SimulationError(f"{name}: {len(columns)} signals written, {len(PROBES)} expected")
+    starts = [{"until": first, "state": read_state(folder / f"{name}.ic", first), "time": time,
+               "waves": dict(zip(PROBES, columns))}]
+    for index, until in enumerate(later, start=1):
+        stage, since = f"{name}{index}", starts[-1]["until"]
+        time, waves = resume(setup, detector_body(vdd, 0.0, since), PROBES, until, stage, starts[-1], keep=True)
+        state = read_state(setup["dir"] / stage / f"{stage}.ic", until - since)
+        starts.append({"until": until, "state": state, "time": time, "waves": waves})
+    return starts
+
+
+def detector_run(setup, lead, name, starts=None):
+    """Decision, pin offset and resolution delays for a data lead LEAD at the source,
+    from the latest of STARTS (a shared_start result) that comes ahead of its test data edge."""
+    vdd = setup["vdd"]
+    fitting = [start for start in starts or () if SECOND_EDGE - lead >= start["until"] + SHARED_GUARD]
+    if fitting:
+        start = max(fitting, key=lambda item: item["until"])
+        time, wave = resume(setup, detector_body(vdd, lead, start["until"]), PROBES, STOP, name, start)
+    else:
+        time, wave = simulate(setup, detector_body(vdd, lead), PROBES, STOP, name, {**detector_state("a"), **detector_state("b")})
 
     result = {"decisions": [], "resolve": {}, "lead_delay": {}}
     for tag, start in (("a", 0), ("b", 1)):

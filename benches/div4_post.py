@@ -10,12 +10,11 @@ from qdll import constraints  # noqa: E402
 from qdll.measure import crossings  # noqa: E402
 from qdll.spice import SimulationError, read_wrdata  # noqa: E402
 
-DATA = "div4.dat"
-STOP = 10.1e-9
-RATE_NAMES = ("3g2", "1g6")
+DATA = "div4_{}.dat"  # one file for each rate's run
+RATES = (("3g2", 5.1e-9), ("1g6", 10.1e-9))  # name and length of each run, 16 input cycles
 STATES = ("00", "01", "10", "11")
-BUFFERED = 2 * (1 + len(STATES))  # first column of ck_ctl at the controller, after each copy's kit buffer
-COLUMNS = BUFFERED + 2 * len(STATES) + 1  # per rate ck0 and each copy's ck_ctl, both rates buffered, the supply current
+BUFFERED = 1 + len(STATES)  # first column of ck_ctl at the controller, after each copy's kit buffer
+COLUMNS = BUFFERED + len(STATES) + 1  # ck0, each copy's ck_ctl, each copy's buffered ck_ctl, the supply current
 MIN_PERIODS = 3  # output periods each copy must give
 MIN_INPUT_CYCLES = 15
 HYSTERESIS = 0.1  # share of vdd
@@ -70,36 +69,43 @@ def average_power(time, current, vdd, start, stop):
     return -vdd * np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
 
 
-def figures(path, vdd):
-    time, signals = read_wrdata(path, stop=STOP)
+def rate_figures(path, stop, vdd):
+    """Counts, lags and d_fall of every copy in one rate's run, and the power of copy 00."""
+    time, signals = read_wrdata(path, stop=stop)
     if len(signals) != COLUMNS:
         raise SimulationError(f"{path} holds {len(signals)} signals, {COLUMNS} expected")
-    result = {}
-    worst = []
-    for index, rate in enumerate(RATE_NAMES):
-        first = index * (1 + len(STATES))
-        ck0 = signals[first]
-        counts, lags, drops = [], [], []
-        for offset, state in enumerate(STATES, start=1):
-            try:
-                count, lag = cycle_counts(time, ck0, signals[first + offset], vdd)
-                drops += list(fall_lags(time, ck0, signals[BUFFERED + index * len(STATES) + offset - 1], vdd))
-            except SimulationError as error:
-                raise SimulationError(f"copy {rate} {state}: {error}") from None
-            counts += list(count)
-            lags += list(lag)
-            if index == 0 and state == "00":
-                rises = crossings(time, signals[first + offset], vdd / 2, "rise", HYSTERESIS * vdd)
-                power = average_power(time, signals[-1], vdd, rises[-1 - MIN_PERIODS], rises[-1])
+    ck0 = signals[0]
+    counts, lags, drops = [], [], []
+    for offset, state in enumerate(STATES, start=1):
+        try:
+            count, lag = cycle_counts(time, ck0, signals[offset], vdd)
+            drops += list(fall_lags(time, ck0, signals[BUFFERED + offset - 1], vdd))
+        except SimulationError as error:
+            raise SimulationError(f"copy {state}: {error}") from None
+        counts += list(count)
+        lags += list(lag)
+    rises = crossings(time, signals[1], vdd / 2, "rise", HYSTERESIS * vdd)
+    power = average_power(time, signals[-1], vdd, rises[-1 - MIN_PERIODS], rises[-1])
+    return counts, lags, drops, power
+
+
+def figures(folder, vdd):
+    folder = pathlib.Path(folder)
+    result, worst, powers = {}, [], {}
+    for rate, stop in RATES:
+        try:
+            counts, lags, drops, powers[rate] = rate_figures(folder / DATA.format(rate), stop, vdd)
+        except SimulationError as error:
+            raise SimulationError(f"{rate}: {error}") from None
         result[f"ratio_{rate}"] = worst_ratio(counts)
         result[f"lag_{rate}_ps"] = max(lags) * 1e12
         result[f"d_fall_min_{rate}_ps"] = min(drops) * 1e12
         result[f"d_fall_max_{rate}_ps"] = max(drops) * 1e12
         worst.append(result[f"ratio_{rate}"])
     result["ratio"] = worst_ratio(worst)
-    result["power_3g2_uw"] = power * 1e6
-    result["d_fall_min_ps"] = min(result[f"d_fall_min_{rate}_ps"] for rate in RATE_NAMES)
-    result["d_fall_max_ps"] = max(result[f"d_fall_max_{rate}_ps"] for rate in RATE_NAMES)
+    result["power_3g2_uw"] = powers["3g2"] * 1e6
+    result["d_fall_min_ps"] = min(result[f"d_fall_min_{rate}_ps"] for rate, _ in RATES)
+    result["d_fall_max_ps"] = max(result[f"d_fall_max_{rate}_ps"] for rate, _ in RATES)
     return result
 
 
@@ -116,7 +122,7 @@ def main():
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        found = figures(folder / DATA, vdd)
+        found = figures(folder, vdd)
         found["d_fall_margin_ps"] = window_margin(found)
     except (KeyError, ValueError, SimulationError) as error:
         print(f"div4_post: {error}", file=sys.stderr)

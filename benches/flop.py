@@ -27,6 +27,8 @@ SETTLE = 150e-12  # from the ck_ctl crossing to the decision check
 STOP = CLOCK_FALL + SETTLE + 50e-12
 MAX_STEP = 0.5e-12
 SHUNT_OHMS = 1e10
+SHARED_UNTIL = 50e-12  # the runs drive the same sources up to here, and start from one run's node voltages there
+SHARED_GUARD = 4e-12
 
 FLIP_LOW = -25e-12  # lead of the data source edge over the clock source edge
 FLIP_HIGH = 5e-12
@@ -68,10 +70,13 @@ def held_state(tag, level, vdd):
     return " ".join(f"v({node})={value * vdd:g}" for node, value in nodes.items())
 
 
-def deck(setup, lead, name):
+def deck(setup, lead, name, start=None, stop=STOP, keep=False):
+    """A run at data lead LEAD to STOP, from the node voltages of START (a shared_start
+    result) where given, and writing its own at STOP where KEEP is set."""
     vdd = setup["vdd"]
-    clock = detector.pwl(detector.edges_to_points(1, [CLOCK_FALL], vdd, STOP))
-    data = detector.pwl(detector.edges_to_points(0, [CLOCK_FALL - lead], vdd, STOP))
+    since = start["until"] if start else 0.0
+    clock = detector.pwl(detector.edges_to_points(1, [CLOCK_FALL], vdd, STOP), since)
+    data = detector.pwl(detector.edges_to_points(0, [CLOCK_FALL - lead], vdd, STOP), since)
     sinks = [f"sink{index}" for index in range(CLOCK_SINKS)]
     lines = [
         f"* first controller flop, {name}",
@@ -99,12 +104,16 @@ def deck(setup, lead, name):
     # The flop's stacked nodes float between off devices, and at FF and -40 C the
     # operating point ended in NaN, so every node gets a shunt to ground. At 10 Gohm
     # it carries under 0.1 nA and holds a 1 fF node for microseconds.
+    if start:
+        lines += detector.held_lines(start["state"])
+    else:
+        lines.append(".ic " + " ".join(held_state(tag, held, vdd) for tag, held, *_ in COPIES))
     lines += [
-        ".ic " + " ".join(held_state(tag, held, vdd) for tag, held, *_ in COPIES),
         f".options method=trap klu rshunt={SHUNT_OHMS:g}",
-        f".tran 0.1p {STOP:.6e} 0 {MAX_STEP:.3e}",
+        f".tran 0.1p {stop - since:.6e} 0 {MAX_STEP:.3e}",
         ".control",
         "run",
+    ] + ([f"wrnodev {name}.ic"] if keep else []) + [
         f"wrdata {name}.dat " + " ".join(f"v({net})" for net in PROBES),
         ".endc",
         ".end",
@@ -112,11 +121,33 @@ def deck(setup, lead, name):
     return "\n".join(lines) + "\n"
 
 
-def read_run(path, stop=STOP):
-    time, columns = read_wrdata(path, stop=stop)
+def read_run(path, stop=STOP, start=None):
+    """Waves of a run to STOP, joined to those of START where the run began from it."""
+    since = start["until"] if start else 0.0
+    time, columns = read_wrdata(path, stop=stop - since)
     if len(columns) != len(PROBES):
         raise SimulationError(f"{path}: {len(columns)} signals written, {len(PROBES)} expected")
-    return time, dict(zip(PROBES, columns))
+    if not start:
+        return time, dict(zip(PROBES, columns))
+    before = start["time"] < since
+    waves = {probe: np.concatenate([start["waves"][probe][before], column]) for probe, column in zip(PROBES, columns)}
+    return np.concatenate([start["time"][before], time + since]), waves
+
+
+# SHARED START
+# The clock and data sources of every run stay flat up to SHARED_UNTIL, so one run
+# simulates that stretch and writes its node voltages, and the others start from them.
+
+def shared_start(setup, name="flop_start"):
+    folder = setup["dir"] / name
+    run(deck(setup, 0.0, name, stop=SHARED_UNTIL, keep=True), folder, name)
+    time, waves = read_run(folder / f"{name}.dat", stop=SHARED_UNTIL)
+    return {"until": SHARED_UNTIL, "state": detector.read_state(folder / f"{name}.ic", SHARED_UNTIL), "time": time,
+            "waves": waves}
+
+
+def starts_shared(lead, start):
+    return start is not None and CLOCK_FALL - lead >= start["until"] + SHARED_GUARD
 
 
 # FIGURES FROM WAVEFORMS
@@ -223,13 +254,15 @@ def flop_tau(setup):
     the larger of the two sides, and the details of the fits."""
     results = {}
     count = iter(range(100))
+    start = shared_start(setup)
 
     def simulate(lead, name=None):
         if lead not in results:
             name = name or f"flop{next(count):02d}"
             folder = setup["dir"] / name
-            run(deck(setup, lead, name), folder, name)
-            time, wave = read_run(folder / f"{name}.dat")
+            begin = start if starts_shared(lead, start) else None
+            run(deck(setup, lead, name, begin), folder, name)
+            time, wave = read_run(folder / f"{name}.dat", start=begin)
             try:
                 results[lead] = evaluate(time, wave, setup["vdd"])
             except SimulationError as error:

@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import os
@@ -9,7 +10,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from qdll import constraints, spice  # noqa: E402
+from qdll import codes, constraints, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow/run.sh"
@@ -64,6 +65,63 @@ def timing_figures(text):
 
 def worst_slack(figures):
     return min(figures["setup_ps"], figures["hold_ps"])
+
+
+# CODE ARRIVALS
+
+CODE_PORTS = tuple([f"sel_{chain}[{j}]" for chain in "eo" for j in range(codes.TAPS_PER_CHAIN)]
+                   + [f"wsel[{i}]" for i in range(codes.SLICES)])
+
+
+def code_arrivals(text):
+    """Latest and earliest arrival in ps of every line code at its port, counted from the rising
+    edge of ck_ctl at the controller's clock port, from one corner's OpenSTA log (flow/sta.tcl)."""
+    clock = {sense: float(only(rf"^ck_ctl port arrival {sense} ({NUMBER})\s*$", text, f"{sense} arrival of ck_ctl"))
+             for sense in ("max", "min")}
+    found = {"max": {}, "min": {}}
+    for line in text.splitlines():
+        if not line.startswith("code arrival"):
+            continue
+        parsed = re.fullmatch(rf"code arrival (max|min) (\S+) ({NUMBER})\s*", line)
+        if not parsed or parsed.group(2) not in CODE_PORTS:
+            raise FlowError(f"unreadable code arrival: {line.strip()[:80]}")
+        sense, port, value = parsed.groups()
+        if port in found[sense]:
+            raise FlowError(f"two {sense} arrivals of {port}")
+        found[sense][port] = float(value)
+    missing = [f"{sense} {port}" for sense in found for port in CODE_PORTS if port not in found[sense]]
+    if missing:
+        raise FlowError(f"no code arrival {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    return {port: (found["max"][port] - clock["max"], found["min"][port] - clock["min"]) for port in CODE_PORTS}
+
+
+def port_load(text):
+    """Largest capacitance in fF of the routed net at the ck_ctl port, from one corner's OpenSTA log."""
+    return float(only(rf"^ck_ctl port load max ({NUMBER})\s*$", text, "load of the ck_ctl port"))
+
+
+def write_arrivals(path, arrivals):
+    """One row a corner and port: latest and earliest arrival from ck_ctl at its port, in ps."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "port", "latest_ps", "earliest_ps"])
+        for corner, ports in arrivals.items():
+            for port, (latest, earliest) in ports.items():
+                writer.writerow([corner, port, f"{latest:.2f}", f"{earliest:.2f}"])
+
+
+def arrival_figures(folder):
+    """The latest and the earliest code arrival at the slow corner, with each corner's per-port
+    arrivals written to code_arrival.csv in FOLDER."""
+    folder = pathlib.Path(folder)
+    logs = {corner: read(folder / f"sta_{corner}.log") for corner in CORNERS}
+    arrivals = {corner: code_arrivals(text) for corner, text in logs.items()}
+    load = port_load(logs["slow"])
+    write_arrivals(folder / "code_arrival.csv", arrivals)
+    slow = arrivals["slow"].values()
+    return {"code_arrival_latest_ps": max(latest for latest, _ in slow),
+            "code_arrival_earliest_ps": min(earliest for _, earliest in slow),
+            "ck_ctl_port_load_ff": load}
 
 
 # ROUTED LAYOUT
@@ -239,6 +297,7 @@ def main():
         run_flow(folder)
         figures = collect(folder)
         figures["route_threads"] = route_threads(read(pathlib.Path(folder) / LOGS / "5_2_route.log"))
+        figures.update(arrival_figures(folder))
     except FlowError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
@@ -253,6 +312,10 @@ def main():
           "lead_fall_slack is the slack against the SDC's max delay from lead_fall")
     print("flow bench: lead_setup_slack and lead_hold_slack are lead's window against lead_fall, with the clock "
           "tree's insertion delay to that flop")
+    print("flow bench: code_arrival_latest_ps and code_arrival_earliest_ps are the latest max-path and the earliest "
+          "min-path arrival of any line code at its port at the slow corner, counted from ck_ctl rising at its port "
+          "(after the driving cell), with the 5% derate; code_arrival.csv holds every port at both corners; "
+          "ck_ctl_port_load_ff is the routed net at the ck_ctl port, which the kit buffer in front of it drives")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -24,15 +24,17 @@ CONTROLLER_CYCLE = 4
 
 COARSE_CODES = list(range(0, codes.TOP + 1, codes.SLICES))
 WARM_CYCLES = 1
-HIGH_TIME = 100e-12  # below the 3.2 GHz half period to save run time, delays read as with 1 ns cycles
+HIGH_TIME = 85e-12  # falling delays within 0.01 ps of a 100 ps high time; 60 ps moved them by 0.1 ps
 SOURCE_TO_LINE = 35e-12  # clock source edge start to line input, about 31 ps at SS
-SETTLE = 20e-12  # idle time after the latest output edge a cycle allows
-CODE_LEAD = 40e-12  # codes change this long before a rising input edge
+SETTLE = 10e-12  # idle time after the latest output edge a cycle allows
+CODE_LEAD = 20e-12  # codes change this long before a rising input edge
 BOUND_BASE = 45e-12  # delay bound of the coarse sweep, about 1.1 times the SS delay
 BOUND_SLOPE = 1.9e-12  # per code; the SS line takes about 1.85 ps a code with doubled wire loads
 FINE_BOUND = 1.05  # fine sweep bound over the measured delay at its top code
+PIPE_PERIOD = 190e-12  # coarse sweep cycle while the codes stay on one chain
 
-WALK_RELTOL = "1e-4"
+WALK_RELTOL = "1e-3"  # delays within 0.003 ps of reltol=1e-4, with 7% fewer Newton iterations
+LEAD_IN = 30e-12  # run time before the first clock edge of a deck
 WALK_STEP = "1p"
 WALK_MAX_STEP = "1p"
 WALK_TAIL = 2  # input cycles after the falling edge that takes the last change
@@ -88,6 +90,24 @@ def idle_levels(instance, bits):
 
 # MEASUREMENTS
 
+def checked_deadlines(deadlines):
+    deadlines = np.asarray(deadlines, dtype=float)
+    if deadlines.ndim != 1 or deadlines.size == 0 or not np.all(np.isfinite(deadlines)):
+        raise ValueError("deadlines must be one finite time per cycle")
+    return deadlines
+
+
+def driven_edges(time, clock_in, clock_out, vdd, edge, driven):
+    """Input and output edges of one polarity, where DRIVEN input edges were driven and each has one output edge."""
+    inputs = edge_times(time, clock_in, vdd, edge)
+    outputs = edge_times(time, clock_out, vdd, edge)
+    if inputs.size != driven:
+        raise ValueError(f"{inputs.size} input {edge} edges where {driven} were driven")
+    if outputs.size != inputs.size:
+        raise ValueError(f"{outputs.size} output {edge} edges for {inputs.size} input edges")
+    return inputs, outputs
+
+
 def sweep_delays(time, clock_in, clock_out, vdd, warm, deadlines):
     """Rising and falling delay of each measured cycle, after WARM cycles that are not.
 
@@ -95,18 +115,10 @@ def sweep_delays(time, clock_in, clock_out, vdd, warm, deadlines):
     way to the next. An output edge after that, a missing one or an extra one
     fails the sweep.
     """
-    deadlines = np.asarray(deadlines, dtype=float)
-    if deadlines.ndim != 1 or deadlines.size == 0 or not np.all(np.isfinite(deadlines)):
-        raise ValueError("deadlines must be one finite time per cycle")
-    count = deadlines.size
+    deadlines = checked_deadlines(deadlines)
     delays = []
     for edge in ("rise", "fall"):
-        inputs = edge_times(time, clock_in, vdd, edge)
-        outputs = edge_times(time, clock_out, vdd, edge)
-        if inputs.size != warm + count:
-            raise ValueError(f"{inputs.size} input {edge} edges where {warm + count} were driven")
-        if outputs.size != inputs.size:
-            raise ValueError(f"{outputs.size} output {edge} edges for {inputs.size} input edges")
+        inputs, outputs = driven_edges(time, clock_in, clock_out, vdd, edge, warm + deadlines.size)
         measured = edge_delays(inputs, outputs)[warm:]
         late = np.flatnonzero(inputs[warm:] + measured > deadlines)
         if late.size:
@@ -193,7 +205,7 @@ def static_delays(setup, sweep, bounds, name):
     idle level and the next rising edge already sees the new code. The deck is the
     walk's: line A with its load in the core, dummy standing for line B.
     """
-    start = 100e-12
+    start = LEAD_IN
     lengths = [HIGH_TIME + SOURCE_TO_LINE + bound + SETTLE + CODE_LEAD for bound in [bounds[0]] * WARM_CYCLES + list(bounds)]
     rises = start + np.concatenate([[0.0], np.cumsum(lengths[:-1])])
     stop = rises[-1] + lengths[-1]
@@ -208,6 +220,81 @@ def static_delays(setup, sweep, bounds, name):
     except ValueError as error:
         raise SimulationError(f"{name}: {error}") from None
     return rise, fall, seconds
+
+
+def ordered_delays(time, clock_in, clock_out, vdd, warm, deadlines):
+    """Rising and falling delay of each measured cycle, after WARM cycles that are not, with the
+    output edges taken in the order of the input edges.
+
+    An edge may leave the line after later edges have entered it. Each must
+    leave before its deadline, after its own input edge, and every input edge
+    must have exactly one output edge of its polarity.
+    """
+    deadlines = checked_deadlines(deadlines)
+    delays = []
+    for edge in ("rise", "fall"):
+        inputs, outputs = driven_edges(time, clock_in, clock_out, vdd, edge, warm + deadlines.size)
+        measured = outputs - inputs
+        if np.any(measured <= 0):
+            raise ValueError(f"{edge} edge {int(np.flatnonzero(measured <= 0)[0])} leaves the line before it enters")
+        late = np.flatnonzero(outputs[warm:] > deadlines)
+        if late.size:
+            k = late[0]
+            raise ValueError(f"{edge} edge of cycle {k} comes {(outputs[warm + k] - deadlines[k]) * 1e12:.1f} ps "
+                             "after its chain gave way")
+        delays.append(measured[warm:])
+    return delays[0], delays[1]
+
+
+def chain_groups(sweep):
+    """Coarse codes of SWEEP grouped by the chain that carries their weight, chain E first."""
+    groups = {}
+    for code in sweep:
+        if code % codes.SLICES:
+            raise ValueError(f"code {code} is not a coarse code")
+        groups.setdefault(code // codes.SLICES % 2, []).append(code)
+    return [groups[parity] for parity in sorted(groups)]
+
+
+def coarse_delays(setup, sweep, name):
+    """Rising and falling delay of every coarse code in SWEEP, and the run's CPU seconds.
+
+    Codes whose weight sits on the same chain follow each other every
+    PIPE_PERIOD, so the interpolator holds still and only the taps move. They
+    move while the input is low and after its falling edge has entered, and
+    the edges further down the chain run on. The chains swap once, when every
+    edge of the first group has left the line and settled.
+    """
+    groups = chain_groups(sweep)
+    if any(len({codes.setting(code).wsel for code in group}) != 1 for group in groups):
+        raise SimulationError(f"{name}: the interpolator would move inside a group")
+    rises = [LEAD_IN + PIPE_PERIOD * k for k in range(WARM_CYCLES)]
+    now = LEAD_IN + PIPE_PERIOD * WARM_CYCLES
+    changes, deadlines, order = [(0.0, codes.setting(groups[0][0]))], [], []
+    for group in groups:
+        for code in group:
+            if order:
+                changes.append((now - CODE_LEAD, codes.setting(code)))
+            rises.append(now)
+            order.append(code)
+            now += PIPE_PERIOD
+        flushed = rises[-1] + HIGH_TIME + SOURCE_TO_LINE + coarse_bounds(group[-1:])[0] + SETTLE
+        deadlines += [flushed] * len(group)
+        now = flushed + CODE_LEAD
+    stop = deadlines[-1]
+    clock = clock_points(np.array(rises), HIGH_TIME, setup["vdd"], stop)
+    time, (ck0, ck90), seconds = walk_simulate(setup, clock, stop, name, static=changes)
+    try:
+        entered = {edge: edge_times(time, ck0, setup["vdd"], edge) for edge in ("rise", "fall")}
+        early = [when for when, _ in changes[1:]
+                 if np.count_nonzero(entered["rise"] < when) != np.count_nonzero(entered["fall"] < when)]
+        if early:
+            raise ValueError(f"the code changes at {early[0] * 1e12:.1f} ps while ck0 is high")
+        rise, fall = ordered_delays(time, ck0, ck90, setup["vdd"], WARM_CYCLES, deadlines)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    index = [order.index(code) for code in sweep]
+    return rise[index], fall[index], seconds
 
 
 def coarse_bounds(sweep):
@@ -225,7 +312,7 @@ def write_table(path, rows):
 
 def characterize(setup):
     # COARSE CODES
-    rise, fall, coarse_seconds = static_delays(setup, COARSE_CODES, coarse_bounds(COARSE_CODES), "coarse")
+    rise, fall, coarse_seconds = coarse_delays(setup, COARSE_CODES, "coarse")
     rows = [("coarse", code, r, f) for code, r, f in zip(COARSE_CODES, rise, fall)]
     coarse_step = float(np.mean(np.diff(fall)))
     spare_low, spare_high = spare_steps(fall, QUARTER_FAST, QUARTER_SLOW)
@@ -295,12 +382,15 @@ def moving_ports(settings):
     return [port for port in first if any(current.bits()[port] != first[port] for current in settings)]
 
 
-def walk_deck(setup, clock, stop, name, static=None, flops=None, settle=False):
+def walk_deck(setup, clock, stop, name, static=None, flops=None, settle=False, arrivals=None, clock_load=None):
     """Line A in the core's surroundings, with dummy in place of line B.
 
     STATIC holds (time, setting) changes driven straight into the select
     buffers. FLOPS holds (time, setting) changes at the D inputs of
-    flip-flops clocked by ck_ctl, as the controller's outputs are. With
+    flip-flops clocked by ck_ctl, as the controller's outputs are, and
+    ARRIVALS, where given, the time by moving port from the crossing of
+    ck_ctl_buffered to the crossing of that port's flop output. CLOCK_LOAD,
+    in farads, adds the controller's clock port to ck_ctl_buffered. With
     SETTLE the deck only solves its operating point and writes its node
     voltages. Where setup holds "settled" node voltages, the operating point
     starts from them.
@@ -364,16 +454,25 @@ def walk_deck(setup, clock, stop, name, static=None, flops=None, settle=False):
         lines += [
             f".model walk_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1p fall_delay=1p",
             f".model walk_dac dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} t_rise=15p t_fall=15p",
-            ".model walk_flop0 d_dff clk_delay=19p rise_delay=1p fall_delay=1p ic=0",
-            ".model walk_flop1 d_dff clk_delay=19p rise_delay=1p fall_delay=1p ic=1",
-            "aclock [ck_ctl_buffered] [d_ck_ctl] walk_adc",
         ]
+        if arrivals is None:
+            lines += [".model walk_flop0 d_dff clk_delay=19p rise_delay=1p fall_delay=1p ic=0",
+                      ".model walk_flop1 d_dff clk_delay=19p rise_delay=1p fall_delay=1p ic=1"]
+            models = {port: f"walk_flop{first[port]}" for port in moving}
+        else:
+            # Each port's flop holds its own routed delay.
+            lines += [f".model walk_flop_{port} d_dff clk_delay={delay * 1e12:.4f}p rise_delay=1p fall_delay=1p "
+                      f"ic={first[port]}" for port, delay in flop_clock_delays(arrivals, moving).items()]
+            models = {port: f"walk_flop_{port}" for port in moving}
+        lines.append("aclock [ck_ctl_buffered] [d_ck_ctl] walk_adc")
+        if clock_load is not None:
+            lines.append(f"Cck_ctl_port ck_ctl_buffered VSS {clock_load:.6g} $ routed clock net of the controller")
         for port in moving:
             lines.append(f"V{port} {port}_next 0 {pwl(select_points(changes, port, vdd, stop))}")
         lines.append("anext [" + " ".join(f"{port}_next" for port in moving) + "] ["
                      + " ".join(f"d_{port}_next" for port in moving) + "] walk_adc")
         for port in moving:
-            lines.append(f"aflop_{port} d_{port}_next d_ck_ctl NULL NULL d_{port} NULL walk_flop{first[port]}")
+            lines.append(f"aflop_{port} d_{port}_next d_ck_ctl NULL NULL d_{port} NULL {models[port]}")
         lines.append("aout [" + " ".join(f"d_{port}" for port in moving) + "] ["
                      + " ".join(f"{port}_src" for port in moving) + "] walk_dac")
     for port in moving:
@@ -580,11 +679,11 @@ def expected_windows(inputs, polarity, changes, delays, guard):
     return rows
 
 
-def select_windows(time, levels, settings, controller, vdd):
+def select_windows(time, levels, settings, controller, vdd, reach=FAST_PERIOD / 2):
     """First and last select crossing of every scheduled change.
 
-    Change n must start after rising edge n of ck_ctl and be over within half
-    an input cycle, and no select may move anywhere else.
+    Change n must start after rising edge n of ck_ctl and be over within
+    REACH, and no select may move anywhere else.
     """
     ports = list(levels)
     crossed = {port: measure.crossings(time, levels[port], vdd / 2, hysteresis=EDGE_BAND * vdd) for port in ports}
@@ -596,7 +695,7 @@ def select_windows(time, levels, settings, controller, vdd):
             raise SimulationError(f"code change {n + 1} moves no select")
         if n >= controller.size:
             raise SimulationError(f"ck_ctl rose {controller.size} times for {len(settings) - 1} code changes")
-        opens, closes = controller[n], controller[n] + FAST_PERIOD / 2
+        opens, closes = controller[n], controller[n] + reach
         times = []
         for port in moved:
             inside = crossed[port][(crossed[port] > opens) & (crossed[port] < closes)]
@@ -644,7 +743,7 @@ def walk_boundary(setup, boundary, table, tolerance):
     forced = [code for code, _ in cycles]
     settings = [current for _, current in cycles]
     period = FAST_PERIOD
-    start = 100e-12
+    start = LEAD_IN
     changes = len(settings) - 1
     longest = max(max(table["rise"][code], table["fall"][code]) for code in forced)
     stop = start + (CONTROLLER_CYCLE * (changes - 1) + WALK_TAIL) * period + longest + WALK_END
@@ -727,6 +826,306 @@ def walk(setup, boundaries, tolerance, tables):
     return {"walk_table": table_seconds, "walk_decks": deck_seconds}
 
 
+# CODES AT THE ROUTED ARRIVAL
+
+ARRIVALS = ROOT / "flow" / "code_arrival_slow.csv"
+ARRIVAL_CORNER = "ss"  # corner of the routed controller's arrivals in ARRIVALS
+ARRIVAL_HEADER = ["port", "latest_ps", "earliest_ps"]
+ADC_DELAY = 1e-12  # walk_adc
+FLOP_DELAY = 1e-12  # rise_delay and fall_delay of the walk's flops, after clk_delay
+DAC_EDGE = 15e-12  # walk_dac ramp, crossing half way up
+ARRIVAL_ERROR = 2e-12  # largest error of a select source's crossing against its arrival
+
+
+def deck_port(name):
+    """Line port of a controller port name (sel_e[3] is sel_e3)."""
+    found = re.fullmatch(r"(sel_[eo]|wsel)\[(\d+)\]", name)
+    port = found and found.group(1) + found.group(2)
+    if not port or port not in codes.setting(0).bits():
+        raise ValueError(f"{name!r} is not a line code port")
+    return port
+
+
+def read_arrivals(path):
+    """Latest and earliest arrival in seconds of every line port ("ports") and the load of the controller's
+    clock port in farads ("load"), from the table generated from a flow run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no arrival table {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith("# generated by "):
+        raise SimulationError(f"{path} does not begin with the line of its generator")
+    load = re.fullmatch(r"# ck_ctl port load (\d+\.?\d*) fF", lines[1].strip()) if len(lines) > 1 else None
+    if not load or not 0 < float(load.group(1)) < 100:
+        raise SimulationError(f"{path} gives no load of the ck_ctl port on its second line")
+    rows = list(csv.reader(lines[2:]))
+    if not rows or rows[0] != ARRIVAL_HEADER:
+        raise SimulationError(f"{path} has no header {','.join(ARRIVAL_HEADER)}")
+    arrivals = {}
+    for row in rows[1:]:
+        try:
+            if len(row) != len(ARRIVAL_HEADER):
+                raise ValueError(f"{len(row)} fields")
+            port, latest, earliest = deck_port(row[0]), float(row[1]) * 1e-12, float(row[2]) * 1e-12
+        except ValueError as error:
+            raise SimulationError(f"{path}: unreadable row {','.join(row)!r}: {error}") from None
+        if port in arrivals:
+            raise SimulationError(f"{path} holds {row[0]} twice")
+        if not (np.isfinite(latest) and 0 < earliest <= latest):
+            raise SimulationError(f"{path}: {row[0]} arrives at {row[2]} ps at the earliest and {row[1]} ps at the latest")
+        arrivals[port] = (latest, earliest)
+    missing = [port for port in codes.setting(0).bits() if port not in arrivals]
+    if missing:
+        raise SimulationError(f"{path} holds no arrival of {', '.join(missing)}")
+    return {"ports": arrivals, "load": float(load.group(1)) * 1e-15}
+
+
+def arrival_table(setup):
+    """The routed arrivals, which hold at the slow corner alone."""
+    if setup["name"] != ARRIVAL_CORNER:
+        raise SimulationError(f"the arrivals in {ARRIVALS.name} are of corner {ARRIVAL_CORNER}, not {setup['name']}")
+    return read_arrivals(ARRIVALS)
+
+
+def flop_clock_delays(arrivals, ports):
+    """clk_delay of the flop of each of PORTS that puts the crossing of its source ARRIVALS[port]
+    after the crossing of ck_ctl_buffered."""
+    delays = {}
+    for port in ports:
+        delay = arrivals[port] - ADC_DELAY - FLOP_DELAY - DAC_EDGE / 2
+        if not delay > 0:
+            raise ValueError(f"{port} arrives {arrivals[port] * 1e12:.2f} ps after ck_ctl, before the walk's flops can")
+        delays[port] = delay
+    return delays
+
+
+def nearest_boundary(code):
+    """Coarse boundary nearest CODE, the lower of two as near."""
+    if not 0 <= code <= codes.TOP:
+        raise ValueError(f"code {code} outside 0..{codes.TOP}")
+    below = min(max(codes.SLICES * int(code // codes.SLICES), codes.BOUNDARIES[0]), codes.BOUNDARIES[-2])
+    above = below + codes.SLICES
+    return below if code - below <= above - code else above
+
+
+def source_errors(time, sources, settings, controller, arrivals, vdd):
+    """Time of each select source's crossing less its intended time, in change order.
+
+    Change n must move each of its ports once between rising edges n and n + 1
+    of ck_ctl_buffered (CONTROLLER), where it is due ARRIVALS[port] after
+    edge n, and no source may move anywhere else.
+    """
+    ports = list(sources)
+    crossed = {port: measure.crossings(time, sources[port], vdd / 2, hysteresis=EDGE_BAND * vdd) for port in ports}
+    used = dict.fromkeys(ports, 0)
+    errors = []
+    for n, (before, after) in enumerate(zip(settings, settings[1:])):
+        if n >= controller.size:
+            raise SimulationError(f"ck_ctl_buffered rose {controller.size} times for {len(settings) - 1} code changes")
+        closes = controller[n + 1] if n + 1 < controller.size else np.inf
+        for port in ports:
+            if before.bits()[port] == after.bits()[port]:
+                continue
+            inside = crossed[port][(crossed[port] > controller[n]) & (crossed[port] < closes)]
+            if inside.size != 1:
+                raise SimulationError(f"{port}_src crosses {inside.size} times after rising edge {n + 1} of "
+                                      "ck_ctl_buffered, not once")
+            used[port] += 1
+            errors.append(inside[0] - controller[n] - arrivals[port])
+    stray = [port for port in ports if crossed[port].size != used[port]]
+    if stray:
+        raise SimulationError(f"{', '.join(stray)} moved at the source outside the code changes")
+    if not errors:
+        raise SimulationError("no select source moved")
+    return np.asarray(errors)
+
+
+def outside_span(expected, edges, reach):
+    """Largest distance of an output edge outside the window it is matched to, zero where none is.
+
+    Windows and edges are matched as classify_edges matches them, and at least
+    one edge must match.
+    """
+    expected = np.asarray(expected, dtype=float).reshape(-1, 4)
+    edges = np.asarray(edges, dtype=float).reshape(-1, 2)
+    if not (np.all(np.isfinite(expected)) and np.all(np.isfinite(edges))):
+        raise ValueError("a window or an edge is not finite")
+    distances = []
+    for sign in (1, -1):
+        due = expected[expected[:, 0] == sign]
+        due = due[np.argsort(due[:, 1], kind="stable")]
+        actual = np.sort(edges[edges[:, 0] == sign, 1])
+        taken = np.zeros(actual.size, dtype=bool)
+        for _, nominal, low, high in due:
+            candidates = np.flatnonzero(~taken & (actual >= low - reach) & (actual <= high + reach))
+            if candidates.size:
+                j = candidates[np.argmin(np.abs(actual[candidates] - nominal))]
+                taken[j] = True
+                distances.append(max(actual[j] - high, low - actual[j], 0.0))
+    if not distances:
+        raise ValueError("no output edge matches a window")
+    return float(max(distances))
+
+
+def add_probes(deck, name, nets):
+    """DECK with NETS added to the end of its wrdata line."""
+    lines = deck.split("\n")
+    found = [index for index, text in enumerate(lines) if text.startswith(f"wrdata {name}.dat ")]
+    if len(found) != 1:
+        raise SimulationError(f"{name}: {len(found)} wrdata lines in the deck, 1 expected")
+    lines[found[0]] += "".join(f" v({net})" for net in nets)
+    return "\n".join(lines)
+
+
+def rise_lags(reference, later):
+    """Time from the last REFERENCE time before each of LATER to it."""
+    reference, later = np.asarray(reference, dtype=float), np.asarray(later, dtype=float)
+    index = np.searchsorted(reference, later) - 1
+    if later.size == 0 or np.any(index < 0):
+        raise SimulationError("an edge has no reference edge before it")
+    return later - reference[index]
+
+
+def arrival_boundary(setup, boundary, table, tolerance, arrivals, clock_load, deck):
+    """Figures and CPU seconds of one deck that walks BOUNDARY at the controller's cadence with
+    every select leaving the controller ARRIVALS[port] after ck_ctl_buffered rises, which
+    drives the controller's clock port (CLOCK_LOAD)."""
+    cycles = list(codes.walk(codes.boundary_codes(boundary)))
+    forced = [code for code, _ in cycles]
+    settings = [current for _, current in cycles]
+    moving = moving_ports(settings)
+    period = FAST_PERIOD
+    start = 100e-12
+    changes = len(settings) - 1
+    longest = max(max(table["rise"][code], table["fall"][code]) for code in forced)
+
+    # A routed code reaches the line after the rising ck0 edge that the walk's codes reach,
+    # so the run goes on one input cycle longer to judge as many edges after the last change.
+    stop = start + (CONTROLLER_CYCLE * (changes - 1) + WALK_TAIL + 1) * period + longest + WALK_END
+    count = int((stop - start) // period)
+    clock = clock_points(start + period * np.arange(count), period / 2 - CLOCK_EDGE, setup["vdd"], stop)
+    loads = [(0.0, settings[0])] + [(start + CONTROLLER_CYCLE * n * period, current)
+                                    for n, current in enumerate(settings[1:])]
+    name = f"arrival_{deck}"
+    try:
+        text = walk_deck(setup, clock, stop, name, flops=loads, arrivals={port: arrivals[port] for port in moving},
+                         clock_load=clock_load)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    text = add_probes(text, name, ["ck_ctl"] + [f"{port}_src" for port in moving])
+    _, seconds = run_deck(setup, text, name, stop)
+    time, signals = read_wrdata(setup["dir"] / f"{name}.dat", stop=stop)
+    if len(signals) != 4 + 2 * len(moving):
+        raise SimulationError(f"{name}: {len(signals)} signals, {4 + 2 * len(moving)} expected")
+    vdd = setup["vdd"]
+    ck0, ck90, ck_ctl_buffered = signals[:3]
+    levels = dict(zip(moving, signals[3:3 + len(moving)]))
+    ck_ctl = signals[3 + len(moving)]
+    sources = dict(zip(moving, signals[4 + len(moving):]))
+
+    # CONTROLLER PHASE AND SOURCES
+    controller = measure.edge_times(time, ck_ctl_buffered, vdd, "rise")
+    for n, (when, _) in enumerate(loads[1:]):
+        if n >= controller.size or not when + period / 4 < controller[n] < when + period:
+            raise SimulationError(f"{name}: ck_ctl does not rise one input cycle after code change {n + 1} is loaded")
+    buffer = rise_lags(measure.edge_times(time, ck_ctl, vdd, "rise"), controller)
+    errors = source_errors(time, sources, settings, controller, arrivals, vdd)
+    windows = select_windows(time, levels, settings, controller, vdd, reach=period)
+    in_force = [(-np.inf, forced[0])] + [(window[0], code) for window, code in zip(windows, forced[1:])]
+    select_buffer = max(float(np.max(rise_lags(measure.edge_times(time, sources[port], vdd, "both"),
+                                               measure.edge_times(time, levels[port], vdd, "both"))))
+                        for port in moving)
+
+    # SELECTS AGAINST THE EDGES IN LINE A
+    rises = measure.edge_times(time, ck0, vdd, "rise")
+    falls = measure.edge_times(time, ck0, vdd, "fall")
+    after_rise = rise_lags(rises, [first for first, _ in windows])
+    before_fall = [falls[np.searchsorted(falls, last)] - last for _, last in windows
+                   if np.searchsorted(falls, last) < falls.size]
+    if len(before_fall) != len(windows):
+        raise SimulationError(f"{name}: no falling ck0 edge after the last code change")
+    entered = [table["rise"][code] for code in forced[:-1]]
+
+    # EXPECTED AND ACTUAL EDGES
+    expected = []
+    for edge, sign in (("rise", 1), ("fall", -1)):
+        inputs = measure.edge_times(time, ck0, vdd, edge)
+        expected += expected_windows(inputs, sign, in_force, table[edge], SELECT_GUARD)
+    cutoff = stop - WALK_END
+    expected = [row for row in expected if row[3] + WALK_REACH <= cutoff]
+    last = max(row[3] for row in expected) + WALK_REACH
+    when, polarity, runts = measure.output_events(time, ck90, vdd, RUNT_WIDTH)
+    edges = [(p, t) for p, t in zip(polarity, when) if t <= last]
+    runts = [t for t in runts if t <= last]
+    record = setup["dir"] / f"{name}.csv"
+    measure.write_walk_record(record, expected, edges, runts)
+    expected, edges, runts = measure.read_walk_record(record)
+    counts, deviation = measure.classify_edges(expected, edges, runts, tolerance, WALK_REACH)
+    try:
+        outside = outside_span(expected, edges, WALK_REACH)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+    print(f"line bench: deck {name}, boundary {boundary}, codes {' '.join(map(str, forced))}, selects "
+          + ", ".join(f"{port} {arrivals[port] * 1e12:.2f}" for port in moving)
+          + f" ps after ck_ctl_buffered, sources {np.min(errors) * 1e12:+.2f} to {np.max(errors) * 1e12:+.2f} ps off")
+    print(f"line bench: deck {name}, selects reach line A {np.min(after_rise) * 1e12:.1f} to "
+          f"{np.max(after_rise) * 1e12:.1f} ps after a rising ck0 edge enters it (rising delay "
+          f"{min(entered) * 1e12:.1f} to {max(entered) * 1e12:.1f} ps) and settle {min(before_fall) * 1e12:.1f} ps or more "
+          f"before the next falling edge enters; {len(expected)} edges judged, late {counts['late']}, early "
+          f"{counts['early']}, missing {counts['missing']}, extra {counts['extra']}, runts {counts['runt']}")
+    return {"counts": counts, "deviation": deviation, "outside": outside,
+            "error": float(np.max(np.abs(errors))), "buffer": float(np.max(buffer)), "select_buffer": select_buffer,
+            "after_rise": float(np.min(after_rise)), "before_fall": float(min(before_fall))}, seconds
+
+
+def arrival_walk(setup, found, routed):
+    """Walk the boundary next to the 3.2 GHz code in both directions, once with every select at its
+    latest arrival and once at its earliest, and print the arrival figures; the CPU seconds of the
+    static table and of the decks. ROUTED holds the arrivals and the clock port's load."""
+    arrivals = routed["ports"]
+    boundary = nearest_boundary(found["codes"][0])
+    walked = sorted(set(codes.boundary_codes(boundary)))
+    static, table_seconds = walk_static(setup, walked, found["tables"])
+    table = {"rise": {code: static[code][1] for code in walked}, "fall": {code: static[code][2] for code in walked}}
+    write_table(setup["dir"] / "arrival_delays.csv", [static[code][:1] + (code,) + static[code][1:] for code in walked])
+    tolerance = found["largest_fine_step"]
+    results, deck_seconds = {}, 0.0
+    for deck, column in (("late", 0), ("early", 1)):
+        results[deck], seconds = arrival_boundary(setup, boundary, table, tolerance,
+                                                  {port: pair[column] for port, pair in arrivals.items()},
+                                                  routed["load"], deck)
+        deck_seconds += seconds
+    moving = moving_ports([current for _, current in codes.walk(codes.boundary_codes(boundary))])
+
+    print(f"line bench: arrivals from {ARRIVALS.relative_to(ROOT)}, counted from ck_ctl at the controller's port "
+          "(ck_ctl_buffered) to each select's source in front of its kit buffer, with the routed clock net of "
+          f"{routed['load'] * 1e15:.2f} fF on ck_ctl_buffered; the schematic line with the routed controller's "
+          "slow-corner timing")
+    print(f"arrival_boundary = {boundary}")
+    print(f"arrival_latest_ps = {max(arrivals[port][0] for port in moving) * 1e12:.2f}")
+    print(f"arrival_earliest_ps = {min(arrivals[port][1] for port in moving) * 1e12:.2f}")
+    for deck, result in results.items():
+        print(f"arrival_{deck}_glitches = {result['counts']['total']}")
+        print(f"arrival_{deck}_deviation_ps = {result['deviation'] * 1e12:.3f}")
+        print(f"arrival_{deck}_outside_ps = {result['outside'] * 1e12:.3f}")
+        print(f"arrival_{deck}_source_error_ps = {result['error'] * 1e12:.3f}")
+        print(f"arrival_{deck}_after_rise_ps = {result['after_rise'] * 1e12:.1f}")
+        print(f"arrival_{deck}_before_fall_ps = {result['before_fall'] * 1e12:.1f}")
+    error = max(result["error"] for result in results.values())
+    print(f"arrival_glitches = {sum(result['counts']['total'] for result in results.values())}")
+    print(f"arrival_outside_ps = {max(result['outside'] for result in results.values()) * 1e12:.3f}")
+    print(f"arrival_source_error_ps = {error * 1e12:.3f}")
+    print(f"arrival_clock_load_ff = {routed['load'] * 1e15:.2f}")
+    print(f"arrival_clock_buffer_ps = {max(result['buffer'] for result in results.values()) * 1e12:.2f}")
+    print(f"arrival_select_buffer_ps = {max(result['select_buffer'] for result in results.values()) * 1e12:.2f}")
+    print(f"arrival_tolerance_ps = {tolerance * 1e12:.3f}")
+    if error > ARRIVAL_ERROR:
+        raise SimulationError(f"a select source crosses {error * 1e12:.2f} ps from its arrival, more than "
+                              f"{ARRIVAL_ERROR * 1e12:.0f} ps")
+    return {"walk_table": table_seconds, "arrival_decks": deck_seconds}
+
+
 def cpu_report(parts, total, runs, wall):
     """Lines that give the CPU seconds of each part of the bench, the walk's, and the whole run's CPU minutes."""
     if total + 1e-6 < sum(parts.values()):
@@ -745,6 +1144,7 @@ def main():
     started, runs_before = spent()
     wall_start = monotonic()
     setup = corner()
+    arrivals = arrival_table(setup) if sys.argv[1:2] == ["arrival"] else None
     setup["settled"], settle_seconds = settle(setup)
     if len(sys.argv) > 1 and sys.argv[1] == "probe":
         sweep = [0, 1, 4, 7, 8, 16, 24, 176, 184]
@@ -763,7 +1163,10 @@ def main():
 
     # An edge may land up to one largest fine step outside the delays of the codes in
     # force while it crosses the line, since every correction of the loop moves it that far.
-    parts.update(walk(setup, boundaries, found["largest_fine_step"], found["tables"]))
+    if arrivals is None:
+        parts.update(walk(setup, boundaries, found["largest_fine_step"], found["tables"]))
+    else:
+        parts.update(arrival_walk(setup, found, arrivals))
     finished, runs_after = spent()
     for line in cpu_report(parts, finished - started, runs_after - runs_before, monotonic() - wall_start):
         print(line)

@@ -26,9 +26,10 @@ POWER_RAMP = 100e-12  # the loop starts from a supply ramp, since its latches an
 OFFSET_STEPS = 6  # preset below the lock code, in fine steps
 LOCK_TOLERANCE_STEPS = 2
 HOLD_CYCLES = 20  # input cycles, five controller cycles, that the phase must stay settled and the lock word high at the end
-SEGMENT_CYCLES = 5  # input cycles a static code is held; the last three are measured
-SEGMENT_MEASURED = 3
+SEGMENT_CYCLES = 5  # input cycles a code of static_deck is held
 PROBE_CODES = (0, 80)  # the lock code is interpolated between these; 80 is past it at FF
+PROBE_CYCLES = 1  # input cycles measured at each probe code; the delays repeat within 0.01 ps from the first cycle
+SWITCH_PHASE = 0.45  # of a period after a source rising edge: ck0 is high and that edge has left the lines
 
 # CONTROLLER SET-UP
 WAKE_COUNT = 10  # six steps, the overshoot, a chain move and two reversals: lock comes on the last WAKE step at TT and SS
@@ -59,10 +60,24 @@ RUN_CONTROL_CYCLES = 22.25  # synchroniser up to 3, flush 2, WAKE 10 and its exi
 MISMATCH_SEEDS = tuple(range(1, 17))
 MISMATCH_CORES = 3  # cores a deck: at TT, 469 CPU s for the run against 530 s with 6 and 705 s with 18
 MISMATCH_CLOCK_DELAY = 30e-12  # first clock edge after the start from settled node voltages
+MISMATCH_STOP = MISMATCH_CLOCK_DELAY + PERIOD + 3 * EDGE  # ck180 falling, the last edge of a rising-first deck
+SEED_STOP = MISMATCH_CLOCK_DELAY + 3 * PERIOD / 4 + 3 * EDGE  # ck90 rising, the last edge of a falling-first deck
 SETTLE_FACTOR = 1.3  # the idle chains settle from the far end, one whole line delay after the ramp
 SETTLE_MARGIN = 50e-12
 SHIFT_CHECK = 0.030  # V on every device of line A
 SHIFT_LEAST = 1e-12  # the shifted line must move by more than this
+
+# CORE OF THE PROBE AND MISMATCH DECKS
+# The dummy's closed entry gates and its two open entry paths are folded, device by device,
+# into one copy each with m. In the mismatch decks, which start from node voltages, div4
+# and clkdet are also cut to the inverter that loads ck0, with its own wire. The probe deck
+# keeps them, because the core cut so finds no operating point at FF.
+DUMMY_COPIES = ([[f"Xshut{index}", f"Cw_shut{index}"] for index in range(22)],
+                [["Xopen_e", "Xchain_e", "Cw_open_e", "Cw_chain_e"], ["Xopen_o", "Xchain_o", "Cw_open_o", "Cw_chain_o"]])
+INPUT_CELLS = {"div4": ("X0", "C0"), "clkdet": ("X0", "C0")}
+FOLDED = {"Xdummy": "dummy_folded"}
+CORE_CUTS = {"Xdiv": "div4_input", "Xdet": "clkdet_input"}
+UNDRIVEN = ("Cw_ck_ctl",)  # ck_ctl and ck_alive have no driver left in the cut core
 
 # MODEL
 MODEL_LATENCY = 1  # input cycles from a rising edge of ck_ctl until its code shows at the detector (transistor loop, TT)
@@ -110,6 +125,25 @@ def core_line():
             + "Xck_alive_buffer VSS VDD ck_alive_core ck_alive BUFx2_ASAP7_75t_R\n")
 
 
+def cut_blocks(corner, cut=True):
+    """Subcircuits that cut_core puts in place of the dummy and, with CUT, of div4 and clkdet."""
+    text = mismatch.fold_copies((ROOT / "blocks/dummy.sp").read_text(), corner["netlist"].read_text(), "dummy",
+                                "dummy_folded", DUMMY_COPIES)
+    for block, kept in INPUT_CELLS.items() if cut else ():
+        block_text = (ROOT / f"blocks/{block}.sp").read_text()
+        _, body = mismatch.subcircuits(block_text)[block]
+        removed = [line.split()[0] for line in body if line.split()[0] not in kept]
+        text += mismatch.rename_instances(block_text, block, f"{block}_input", {}, removed)
+    return text
+
+
+def cut_core(name, lines=None, cut=True):
+    """The core renamed NAME with its dummy folded, its lines replaced as LINES
+    ({instance: subcircuit}) gives, and with CUT div4 and clkdet cut to their input inverters."""
+    replacements = dict(FOLDED, **(CORE_CUTS if cut else {}), **(lines or {}))
+    return mismatch.rename_instances((ROOT / "blocks/core.sp").read_text(), "core", name, replacements, UNDRIVEN if cut else ())
+
+
 PROBES = ["xcore.ck0", "xcore.ck90", "xcore.ck180", "xcore.ckfb", "xcore.ckr"]
 
 
@@ -140,6 +174,46 @@ wrdata static.txt {probes}
 .endc
 .end
 """), start, stop
+
+
+def probe_deck(corner, code_list):
+    """Core at each code of CODE_LIST in turn, codes through kit buffers, for PROBE_CYCLES
+    measured input cycles each; returns the deck, the measurement windows and the stop time.
+
+    A code changes while ck0 is high in the cycle between two windows, which is not
+    measured. That cycle's falling edge meets the change in the lines and can reach the
+    detector early, so the detector may still take the old decision on the first rising
+    edge of the next window; segment_delays reads the rising edge after each falling edge.
+    """
+    span = (PROBE_CYCLES + 1) * PERIOD
+    starts = [CLOCK_DELAY + index * span for index in range(len(code_list))]
+    levels = [codes.setting(code).bits() for code in code_list]
+    drivers = ""
+    for port in CODE_PORTS:
+        values = [1 if port == "en" else level[port] for level in levels]
+        points = [(0, values[0])]
+        for index in range(1, len(values)):
+            switch = starts[index] - PERIOD + SWITCH_PHASE * PERIOD
+            points += [(switch, values[index - 1]), (switch + EDGE, values[index])]
+        text = " ".join(f"{time:.6g} {{vdd*{level}}}" for time, level in points)
+        drivers += f"Va_{port} a_{port} 0 pwl({text})\nXbuf_{port} VSS VDD a_{port} {port} BUFx2_ASAP7_75t_R\n"
+
+    # The last feedback edge comes up to a period after its ck0 falling edge at code 80.
+    stop = starts[-1] + span
+    windows = [(start, start + PROBE_CYCLES * PERIOD) for start in starts]
+    probes = " ".join(f"v({name})" for name in PROBES)
+    return (preamble(corner, f"qdll core at codes {', '.join(map(str, code_list))}, {corner['name']}")
+            + cut_blocks(corner, cut=False) + cut_core("core_folded", cut=False) + drivers
+            + core_line().replace(" VDD VSS core\n", " VDD VSS core_folded\n")
+            + "Xck_ctl_load VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
+            + "Xlead_load VSS VDD lead lead_buffered BUFx2_ASAP7_75t_R\n"
+            + f"""
+.control
+tran {TIME_STEP} {stop:.6g}
+wrdata static.txt {probes}
+.endc
+.end
+"""), windows, stop
 
 
 def register_sources(writes, rdata_addr, standby_release, reset_release):
@@ -205,21 +279,22 @@ wrdata loop.txt {probes}
 
 def static_runs(corner, code_list, name):
     """Block delays at each of the fixed codes, as segment_delays gives them."""
-    deck, start, stop = static_deck(corner, code_list)
+    deck, windows, stop = probe_deck(corner, code_list)
     folder = corner["dir"] / name
     spice.run(deck, folder, "static")
     time, signals = spice.read_wrdata(folder / "static.txt", stop=stop)
-    return segment_delays(time, signals, start, len(code_list), corner["vdd"])
+    return segment_delays(time, signals, windows, corner["vdd"])
 
 
-def segment_delays(time, signals, start, count, vdd):
-    """Mean delays of each held code from the probe waveforms of a static run.
+def segment_delays(time, signals, windows, vdd):
+    """Mean delays in each window (begin, end) of WINDOWS from the probe waveforms of a static run.
 
-    line_a, line_b and feedback follow a falling edge of ck0 through the two lines and
-    inv_fb to the rising edge of ckfb; replica is ck0 rising to ckr rising. The
-    detector phase error is their excess over T/2, in seconds. Each term is one
-    block's own delay, all under a period, so the error grows with the code and never
-    aliases, whatever the code.
+    line_a, line_b and feedback follow each falling edge of ck0 in the window through the
+    two lines and inv_fb to the rising edge of ckfb. replica is ck0 rising to ckr rising,
+    on the rising edge half a period after each of those falling edges, which is the
+    detector's decision on that feedback edge. The detector phase error is their excess
+    over T/2, in seconds. Each term is one block's own delay, all under a period, so the
+    error grows with the code and never aliases, whatever the code.
     """
     ck0, ck90, ck180, ckfb, ckr = signals[:5]
     edges = {name: {edge: measure.edge_times(time, wave, vdd, edge) for edge in ("rise", "fall")}
@@ -230,12 +305,11 @@ def segment_delays(time, signals, start, count, vdd):
         return reference + measure.edge_delays(reference, edges[name][edge], max_delay=PERIOD)
 
     segments = []
-    for index in range(count):
-        # The last cycle of a segment is left out, so every edge measured ran on its own code.
-        end = start + (index + 1) * SEGMENT_CYCLES * PERIOD - PERIOD
-        begin = end - SEGMENT_MEASURED * PERIOD
+    for begin, end in windows:
         falls = edges["ck0"]["fall"][(edges["ck0"]["fall"] >= begin) & (edges["ck0"]["fall"] < end)]
-        rises = edges["ck0"]["rise"][(edges["ck0"]["rise"] >= begin) & (edges["ck0"]["rise"] < end)]
+        rises = edges["ck0"]["rise"][(edges["ck0"]["rise"] >= begin + PERIOD / 2) & (edges["ck0"]["rise"] < end + PERIOD / 2)]
+        if falls.size == 0 or rises.size != falls.size:
+            raise ValueError(f"{falls.size} falling and {rises.size} rising edges of ck0 in the window from {begin:.6g} s")
         middle = follow(falls, "ck90", "fall")
         last = follow(middle, "ck180", "fall")
         feedback = follow(last, "ckfb", "rise")
@@ -247,9 +321,9 @@ def segment_delays(time, signals, start, count, vdd):
     return segments
 
 
-def segment_errors(time, signals, start, count, vdd):
-    """Detector phase error of each held code, from the probe waveforms of a static run."""
-    return [delays["error"] for delays in segment_delays(time, signals, start, count, vdd)]
+def segment_errors(time, signals, windows, vdd):
+    """Detector phase error in each window, from the probe waveforms of a static run."""
+    return [delays["error"] for delays in segment_delays(time, signals, windows, vdd)]
 
 
 def static_errors(corner, code_list, name):
@@ -277,16 +351,18 @@ def lock_code(corner):
 def core_variants(corner, entries):
     """Subcircuit text and name of a core for each entry (label, seed, shift).
 
-    A seed gives both lines their own draws; a shift (volts) goes on every device of
-    line A and leaves line B nominal; neither leaves the core as it is.
+    Every core is cut as cut_core gives. A seed gives both lines their own draws; a shift
+    (volts) goes on every device of line A and leaves line B nominal; neither leaves the
+    lines as they are.
     """
     line_text = (ROOT / "blocks/line.sp").read_text()
     cell_text = corner["netlist"].read_text()
-    core_text = (ROOT / "blocks/core.sp").read_text()
-    text, names = "", []
+    text, names = cut_blocks(corner), []
     for label, seed, shift in entries:
         if seed is None and shift is None:
-            names.append("core")
+            if "core_cut" not in names:
+                text += cut_core("core_cut")
+            names.append("core_cut")
             continue
         lines = {}
         for copy, instance in (("a", "Xline_a"), ("b", "Xline_b")):
@@ -297,17 +373,18 @@ def core_variants(corner, entries):
             text += netlist
             lines[instance] = name
         names.append(f"core_{label}")
-        text += mismatch.rename_instances(core_text, "core", names[-1], lines)
+        text += cut_core(names[-1], lines)
     return text, names
 
 
-def mismatch_deck(corner, code, entries, stop, initial=None):
+def mismatch_deck(corner, code, entries, stop, initial=None, falling=False):
     """Cores side by side, each on its own clock source, all on the same static code.
 
-    Without INITIAL the supply ramps up and the clock stays low, and the deck ends with
+    Without INITIAL the supply ramps up with the clock held low, and the deck ends with
     the node voltages written as .ic lines. With INITIAL (node voltages of such a run,
     core 0 nominal) every core starts from them, so the first clock edge needs no wait
-    for the lines' long idle chains to settle.
+    for the lines' long idle chains to settle. That edge rises, or falls with FALLING
+    from voltages settled with the clock high.
     """
     subcircuits, names = core_variants(corner, entries)
     bits = codes.setting(code).bits()
@@ -318,15 +395,15 @@ def mismatch_deck(corner, code, entries, stop, initial=None):
         value = f"pwl(0 0 {POWER_RAMP} {{vdd*{level}}})" if ramp else f"{{vdd*{level}}}"
         drivers += f"Va_{port} a_{port} 0 {value}\nXbuf_{port} VSS VDD a_{port} {port} BUFx2_ASAP7_75t_R\n"
     clock_delay = 2 * stop if ramp else MISMATCH_CLOCK_DELAY
+    levels = "{vdd} 0" if falling else "0 {vdd}"
+    clock = f"pulse({levels} {clock_delay:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
     cores, conditions = "", ""
     for index, (name, (_, seed, shift)) in enumerate(zip(names, entries)):
         core = f"core{index}"
-        cores += (f"Vclock_{core} {core}_source 0 pulse(0 {{vdd}} {clock_delay:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})\n"
+        cores += (f"Vclock_{core} {core}_source 0 {clock}\n"
                   f"Rclock_{core} {core}_source {core}_ck_in {SOURCE_OHMS}\n"
                   f"Cout_{core} {core}_ck_out VSS {{20f*cscale}}\n"
                   f"X{core} {core}_ck_in {core}_ck_out {core}_ck_ctl {core}_lead {core}_ck_alive " + " ".join(CODE_PORTS) + f" VDD VSS {name}\n"
-                  f"X{core}_ck_alive_load VSS VDD {core}_ck_alive {core}_ck_alive_buffered BUFx2_ASAP7_75t_R\n"
-                  f"X{core}_ck_ctl_load VSS VDD {core}_ck_ctl {core}_ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
                   f"X{core}_lead_load VSS VDD {core}_lead {core}_lead_buffered BUFx2_ASAP7_75t_R\n")
         if initial is not None:
             flattened = set() if seed is None and shift is None else {"xline_a"} if seed is None else {"xline_a", "xline_b"}
@@ -372,6 +449,32 @@ def read_conditions(path, stop):
     return values
 
 
+def settle_deck(corner, code, stop):
+    """Settling run of two nominal cores, core 0 with its clock held low and core 1 with
+    its clock held high, for the rising-first and the falling-first decks."""
+    deck = mismatch_deck(corner, code, [("nominal", None, None)] * 2, stop)
+    low = f"Vclock_core1 core1_source 0 pulse(0 {{vdd}} {2 * stop:.6g} "
+    if deck.count(low) != 1:
+        raise spice.SimulationError("the settling deck has no clock source of core 1")
+    start = deck.index(low)
+    end = deck.index("\n", start)
+    return deck[:start] + f"Vclock_core1 core1_source 0 pwl(0 0 {POWER_RAMP} {{vdd}})" + deck[end:]
+
+
+def start_conditions(values, index):
+    """Node voltages of settled core INDEX renamed as core 0, with the nets that the cores share."""
+    found = {}
+    for node, value in values.items():
+        core = re.match(r"(x?core)(\d+)([._].*)", node)
+        if core is None:
+            found[node] = value
+        elif int(core.group(2)) == index:
+            found[f"{core.group(1)}0{core.group(3)}"] = value
+    if not any(node.startswith("xcore0.") for node in found):
+        raise spice.SimulationError(f"the settling run holds no node of core {index}")
+    return found
+
+
 def core_conditions(initial, index, flattened, shared):
     """.ic lines for core INDEX from the nominal core 0; FLATTENED names its lines whose
     cell-internal nodes are flat (instance_node). SHARED adds the nets of the code drivers."""
@@ -390,9 +493,15 @@ def core_conditions(initial, index, flattened, shared):
     return "\n".join(lines) + "\n"
 
 
-def pair_delays(time, signals, vdd, count):
+def pair_delays(time, signals, vdd, count, falling=False):
     """Delays of line A (ck0 to ck90) and line B (ck90 to ck180) on the first rising and falling
-    clock edges of each of COUNT cores, probed as ck0, ck90, ck180 in turn."""
+    clock edges of each of COUNT cores, probed as ck0, ck90, ck180 in turn.
+
+    With FALLING the clock starts high, and line B is measured on the falling edge alone,
+    since the deck ends before ck180 rises.
+    """
+    if falling:
+        return falling_delays(time, signals, vdd, count)
     if len(signals) != 3 * count:
         raise ValueError(f"{len(signals)} probes for {count} cores")
     found = []
@@ -417,6 +526,32 @@ def pair_delays(time, signals, vdd, count):
     return found
 
 
+def falling_delays(time, signals, vdd, count):
+    """a_fall, b_fall and a_rise of each of COUNT cores whose clock starts high."""
+    if len(signals) != 3 * count:
+        raise ValueError(f"{len(signals)} probes for {count} cores")
+    found = []
+    for index in range(count):
+        ck0, ck90, ck180 = signals[3 * index:3 * index + 3]
+        edges = {name: {edge: measure.edge_times(time, wave, vdd, edge) for edge in ("rise", "fall")}
+                 for name, wave in (("ck0", ck0), ("ck90", ck90), ("ck180", ck180))}
+        fall = edges["ck0"]["fall"][:1]
+        if fall.size == 0:
+            raise ValueError(f"core {index} saw no clock edge")
+        early = [name for name in ("ck90", "ck180") for edge in ("rise", "fall") if np.any(edges[name][edge] < fall[0])]
+        if early or np.interp(fall[0], time, ck90) < vdd / 2 or np.interp(fall[0], time, ck180) < vdd / 2:
+            raise ValueError(f"core {index}: line outputs were not settled high at the first clock edge")
+        rise = edges["ck0"]["rise"][edges["ck0"]["rise"] > fall[0]][:1]
+        if rise.size == 0:
+            raise ValueError(f"core {index} saw no rising clock edge after the falling one")
+        middle = fall + measure.edge_delays(fall, edges["ck90"]["fall"], max_delay=PERIOD / 2)
+        last = middle + measure.edge_delays(middle, edges["ck180"]["fall"], max_delay=PERIOD / 2)
+        output = rise + measure.edge_delays(rise, edges["ck90"]["rise"], max_delay=PERIOD / 2)
+        found.append({"a_fall": float(middle[0] - fall[0]), "b_fall": float(last[0] - middle[0]),
+                      "a_rise": float(output[0] - rise[0])})
+    return found
+
+
 def settle_time(segments):
     """Supply ramp plus the longest delay of a line, extrapolated from the static run, with margin."""
     low, high = PROBE_CODES
@@ -425,23 +560,37 @@ def settle_time(segments):
     return POWER_RAMP + SETTLE_FACTOR * longest + SETTLE_MARGIN
 
 
+def mismatch_groups():
+    """Decks of the mismatch run as (falling, entries): the nominal and shifted cores rising
+    edge first, then the seeds falling edge first, at most MISMATCH_CORES to a deck.
+
+    The nominal and shifted cores' falling edges give the lock point and the known-answer
+    shift, and must follow a rising edge as they do in the running loop; a first falling
+    edge from settled voltages is 0.07 ps slower at TT. The seeds give only their spread,
+    which that offset leaves alone, so they start high and end when ck90 rises, a quarter
+    period sooner.
+    """
+    reference = [("nominal", None, None), ("shift", None, SHIFT_CHECK)]
+    seeds = [(f"seed{seed}", seed, None) for seed in MISMATCH_SEEDS]
+    count = -(-len(seeds) // MISMATCH_CORES)
+    return [(False, reference)] + [(True, [seeds[index] for index in part]) for part in np.array_split(np.arange(len(seeds)), count)]
+
+
 def mismatch_run(corner, code, settle):
     """Line delays of the nominal core, of the core with line A shifted, and of every seed."""
-    nominal = [("nominal", None, None)]
     folder = corner["dir"] / "settle"
-    spice.run(mismatch_deck(corner, code, nominal, settle), folder, "settle")
-    initial = read_conditions(folder / "settle.ic", settle)
+    spice.run(settle_deck(corner, code, settle), folder, "settle")
+    settled = read_conditions(folder / "settle.ic", settle)
+    initial = {False: start_conditions(settled, 0), True: start_conditions(settled, 1)}
 
-    entries = nominal + [("shift", None, SHIFT_CHECK)] + [(f"seed{seed}", seed, None) for seed in MISMATCH_SEEDS]
-    stop = MISMATCH_CLOCK_DELAY + PERIOD + 3 * EDGE
     results = {}
-    for first in range(0, len(entries), MISMATCH_CORES):
-        group = entries[first:first + MISMATCH_CORES]
-        folder = corner["dir"] / f"mismatch{first // MISMATCH_CORES}"
-        spice.run(mismatch_deck(corner, code, group, stop, initial), folder, "mismatch")
+    for index, (falling, group) in enumerate(mismatch_groups()):
+        stop = SEED_STOP if falling else MISMATCH_STOP
+        folder = corner["dir"] / f"mismatch{index}"
+        spice.run(mismatch_deck(corner, code, group, stop, initial[falling], falling), folder, "mismatch")
         time, signals = spice.read_wrdata(folder / "mismatch.txt", stop=stop)
         try:
-            delays = pair_delays(time, signals, corner["vdd"], len(group))
+            delays = pair_delays(time, signals, corner["vdd"], len(group), falling)
         except ValueError as error:
             raise spice.SimulationError(f"mismatch deck {folder}: {error}") from None
         results.update({label: found for (label, _, _), found in zip(group, delays)})

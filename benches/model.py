@@ -26,7 +26,7 @@ SLOW_PERIOD = 625e-12
 PERIODS = {"3g2": FAST_PERIOD, "1g6": SLOW_PERIOD}
 CLOCK_EDGE = 20e-12
 SOURCE_OHMS = 50
-WORKERS = 2  # beside the coarse and fine runs: the detector and periodic runs, the temperature and jitter runs
+WORKERS = 2  # beside the line runs: the detector and periodic runs, the flop, temperature and jitter runs
 
 # STATIC SWEEPS
 HIGH_TIME = 60e-12  # every edge crosses the line on its own; 40 ps shrank to a runt at code 184 at SS with doubled wires
@@ -37,12 +37,15 @@ BOUND_BASE = 45e-12
 BOUND_SLOPE = 2.0e-12  # per code; the SS line takes about 1.85 ps a code with doubled wire loads
 FINE_BOUND = 1.1
 FINE_REACH = 3  # fine codes each side of a lock code; the relock drift is interpolated beyond
-WARM_CYCLES = 1
+WARM_CYCLES = 0  # each deck starts from its operating point, and a first falling edge there is within 3 fs of a later one
+LEAD_IN = 20e-12  # from the operating point to the first source edge
 STAGE_BOUND = 80e-12  # inbuf and outbuf each take about 31 ps at SS
 COARSE_STEPS = (0, 1, 2, 3, 7, 15, 23)  # the search's probes and both chains' first taps
 SUPPLY_STEP = 0.010
 TEMP_CHANGE = 40.0
 TEMP_MIDDLE = (-40 + 125) / 2
+SETTLE_GMIN_FACTOR = 100
+SWEEP_RELTOL = "1e-3"  # 1e-4 took 6% more CPU and moved no edge of the fine run by over 3 fs
 
 # DETECTOR
 FLIP_SPAN = 8e-12  # data lead at the source; the flip sat at +4.0 ps at SS
@@ -67,8 +70,9 @@ KICK_LEAD = 0.25  # kick centre ahead of the node's mid-rail crossing, in 10-90%
 KICK_WARM = 1
 KICK_REFERENCE_EVERY = 8
 KICK_REFERENCES = 2  # per run; the unkicked edges of a run agree within 0.02 fs
-KICK_RUNS = 2  # runs that share the kicks of one code, side by side where workers are free
+KICK_RUNS = 1  # a second run found no worker free beside the periodic and fine runs, and repeated the warm cycle
 KICK_CHARGE_SPREAD = 0.3  # largest part of the charge that a run's time points may miss or add
+KICK_RELTOL = "1e-4"  # the kicks are read as differences of edges of one run
 KICK_STEP = "2p"  # coarser than the sweeps' 1p, since only differences between edges of one run are read
 KICK_FALLBACK_STEP = "1p"
 PATH_MARGIN = 2 * STAGE_BOUND
@@ -127,7 +131,7 @@ def supply_source(steps):
 
 
 def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=False, extra=(), probes=None, step="1p",
-              settle=False):
+              settle=False, reltol=SWEEP_RELTOL):
     """Line A in place: inbuf through a source resistor, codes through kit buffers,
     and on its output the loads it has in the core (line B's input and an outbuf input
     in `dummy`, outbuf into 20 fF, inv_fb's copy with the detector copy)."""
@@ -195,8 +199,11 @@ def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=Fal
         "Cw_ck_out ck_out VSS {cwire*cscale}",
         "Cw_ckfb_copy ckfb_copy VSS {cwire*cscale}",
         "",
-    ] + list(extra) + [".options method=trap reltol=1e-4" + (" klu" if klu else "")]
+    ] + list(extra) + [f".options method=trap reltol={reltol}" + (" klu" if klu else "")]
     if settle:
+        # The settling run reaches its operating point by gmin stepping. A gmin factor of
+        # 100 took 847 iterations at TT against 1,113 with the default, to voltages within 1 uV.
+        lines[-1] += f" gminfactor={SETTLE_GMIN_FACTOR}"
         lines += [".control", "op", "rusage all", f"wrnodev {name}.ic"]
     else:
         lines += [f".tran {step} {stop:.6e}", ".control", "run", "rusage all",
@@ -230,7 +237,7 @@ def settle_line(setup, name="settle"):
 
 def sweep_plan(sweep, bounds, supply_offsets=None):
     """Rising edges, stop time and code changes of a static sweep, one cycle per code."""
-    start = 100e-12
+    start = LEAD_IN
     lengths = [HIGH_TIME + SOURCE_TO_LINE + bound + SETTLE + CODE_LEAD for bound in [bounds[0]] * WARM_CYCLES + list(bounds)]
     rises = start + np.concatenate([[0.0], np.cumsum(lengths[:-1])])
     stop = rises[-1] + lengths[-1]
@@ -351,17 +358,21 @@ def aliased_errors(reference_edges, feedback_edges, period):
     return np.asarray(errors)
 
 
+def periodic_end(period, two_d, count):
+    """End of the periodic run: half a period after the COUNT-th ckr edge that follows
+    the first feedback edge, which comes about 2·D after ck0 first falls. Both ckr and
+    ckfb come at most PERIODIC_MARGIN after the source edges that cause them."""
+    first_feedback = loop_bench.CLOCK_DELAY + period / 2 + two_d + PERIODIC_MARGIN
+    first_source = loop_bench.CLOCK_DELAY + np.ceil((first_feedback - loop_bench.CLOCK_DELAY) / period) * period
+    return first_source + (count - 0.5) * period + loop_bench.EDGE / 2 + PERIODIC_MARGIN
+
+
 def periodic_check(setup, code, period, two_d, expected_lead, count=10):
     """COUNT reference cycles of the transistor core at a static code: the detector's
-    decisions and the aliased phase error, against the model's expected lead.
-
-    The run ends COUNT + 1 cycles after the first feedback edge, which comes about
-    2·D after ck0 first falls, so every decision taken sees a real ckfb edge.
-    """
+    decisions and the aliased phase error, against the model's expected lead."""
     deck, start, stop = loop_bench.static_deck(setup, [code] * PERIODIC_HOLDS)
-    first_feedback = loop_bench.CLOCK_DELAY + period / 2 + two_d + PERIODIC_MARGIN
     # The deck prints the stop time to six digits, and the read-back check compares against it.
-    end = float(f"{min(stop, first_feedback + (count + 1) * period):.6g}")
+    end = float(f"{min(stop, periodic_end(period, two_d, count)):.6g}")
 
     # The core gives no operating point at FF under KLU, so it starts from a supply
     # ramp as the loop bench's own loop deck does.
@@ -387,7 +398,7 @@ def periodic_check(setup, code, period, two_d, expected_lead, count=10):
 
 
 def periodic_decisions(time, ckr, ckfb, lead, vdd, period, expected_lead, count):
-    """The last COUNT decisions taken after the first ckfb edge that the lines delivered,
+    """The first COUNT decisions taken after the first ckfb edge that the lines delivered,
     their aliased errors, and 1 where every decision equals EXPECTED_LEAD.
 
     ckfb comes up high with the supply, so its first real rising edge is the one
@@ -403,7 +414,7 @@ def periodic_decisions(time, ckr, ckfb, lead, vdd, period, expected_lead, count)
     fed = edges > feedback[0]
     if np.count_nonzero(fed) < count:
         raise ValueError(f"{np.count_nonzero(fed)} reference cycles after the first feedback edge, not {count}")
-    decided, edges = decided[fed][-count:], edges[fed][-count:]
+    decided, edges = decided[fed][:count], edges[fed][:count]
     errors = aliased_errors(edges, feedback, period)
     return {"decisions": decided, "errors": errors, "agrees": int(np.all(decided == expected_lead))}
 
@@ -432,10 +443,11 @@ def detector_figures(setup):
     """
     results = {}
     count = iter(range(100))
+    start = detector_runs.shared_start(setup)
 
     def decide(lead, name=None):
         if lead not in results:
-            results[lead] = detector_runs.detector_run(setup, lead, name or f"pd{next(count):02d}")
+            results[lead] = detector_runs.detector_run(setup, lead, name or f"pd{next(count):02d}", start)
         return results[lead]
 
     sides = []
@@ -463,7 +475,7 @@ def detector_figures(setup):
 
     # d_lead, ck0 rising to lead at the controller, for lead's input window
     for sign, settled, edge in ((1, 1, "rise"), (-1, 0, "fall")):
-        result = detector_runs.detector_run(setup, flip + sign * WINDOW_LEAD, f"window_{edge}")
+        result = detector_runs.detector_run(setup, flip + sign * WINDOW_LEAD, f"window_{edge}", start)
         if result["decision"] != settled or settled not in result["lead_delay"]:
             raise spice.SimulationError(f"detector {sign * WINDOW_LEAD * 1e12:+.0f} ps from the flip gave no lead {edge}")
         figures[f"d_lead_{edge}_ps"] = result["lead_delay"][settled] * 1e12
@@ -611,7 +623,8 @@ def jitter_run(setup, code, plan, offsets, name, probes, line_delay):
     # At 2 ps steps the kick run stopped on "timestep too small" at ck_in at FF with doubled
     # wire loads, so such a run is repeated at 1 ps.
     def deck(step):
-        return line_deck(setup, clock, [(0.0, codes.setting(code))], stop, name, klu=True, extra=extra, probes=probes, step=step)
+        return line_deck(setup, clock, [(0.0, codes.setting(code))], stop, name, klu=True, extra=extra, probes=probes,
+                         step=step, reltol=KICK_RELTOL)
 
     spent = []
     try:
@@ -631,7 +644,7 @@ def jitter_run(setup, code, plan, offsets, name, probes, line_delay):
 
 
 def kick_rises(plan):
-    return 100e-12 + FAST_PERIOD * np.arange(len(plan))
+    return LEAD_IN + FAST_PERIOD * np.arange(len(plan))
 
 
 def kick_centres(plan, offsets):
@@ -1131,13 +1144,13 @@ class Deferred:
 
 
 def worker_count(cores):
-    """Runs beside the main one: WORKERS, and one more for each kick run after the first.
+    """Runs beside the main one, so that the bench holds three ngspice processes at most.
 
     The bench runs at lowered priority, so these runs take idle cores and the share of
     other lowered benches, never the loop runs'. A count from the load average at the
     start left the bench serial in CI's faults phase, where most cores soon fall idle.
     The figures do not depend on it."""
-    return WORKERS + KICK_RUNS - 1 if cores > 1 else 0
+    return WORKERS if cores > 1 else 0
 
 
 def main():
@@ -1153,7 +1166,6 @@ def main():
     def detector_then_periodic():
         found, shared["sides"] = detector_figures(setup)
         shared["latch"] = detector_runs.latch_tau(setup)
-        shared["flop"] = flop_runs.flop_tau(setup)
         coarse_ready.wait()
         if "line" not in shared:
             return found, None
@@ -1166,36 +1178,38 @@ def main():
         error = float(detector.phase_error(two_d, FAST_PERIOD))
         return found, (code, expected, error, periodic_check(setup, code, FAST_PERIOD, two_d, expected))
 
+    # OTHER TEMPERATURE, THEN THE JITTER KICKS AT THE 3.2 GHZ LOCK CODE, BESIDE THE FINE TABLES
+    def flop_then_jitter():
+        shared["flop"] = flop_runs.flop_tau(setup)
+        coarse_ready.wait()
+        if "line" not in shared:
+            return None, None
+        hot = static_sweep(setup, drift_codes, [FINE_BOUND * 1.3 * rough.delay(code) for code in drift_codes],
+                           "temperature", temp)
+        if windows["3g2"][0] is None:
+            return hot, None
+        jitter_code = int(round(windows["3g2"][1]))
+        return hot, random_jitter(setup, jitter_code, rough.delay(jitter_code), submit=submit)
+
     cores = os.cpu_count() or 1
     workers = worker_count(cores)
     print(f"model bench: {workers} runs beside the main one on {cores} cores")
     with ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:
         submit = pool.submit if workers else Deferred
         second = submit(detector_then_periodic)
+        third = submit(flop_then_jitter)
         try:
             # COARSE TABLE
             setup["settled"] = settle_line(setup)
             coarse = static_sweep(setup, coarse_codes, coarse_bounds(coarse_codes), "coarse")
             rough = model.Line(coarse_codes, coarse["fall"])
+            windows = {name: fine_window(rough, period, coarse["duty"]) for name, period in PERIODS.items()}
+            reached = [name for name in PERIODS if windows[name][0] is not None]
+            temp = other_temperature(setup["temp"])
+            drift_codes = sorted({int(round(windows[name][1])) for name in reached}) or [codes.TOP]
             shared["line"], shared["duty"] = rough, coarse["duty"]
         finally:
             coarse_ready.set()
-
-        # OTHER TEMPERATURE, THEN THE JITTER KICKS AT THE 3.2 GHZ LOCK CODE, BESIDE THE FINE TABLES
-        windows = {name: fine_window(rough, period, coarse["duty"]) for name, period in PERIODS.items()}
-        reached = [name for name in PERIODS if windows[name][0] is not None]
-        temp = other_temperature(setup["temp"])
-        drift_codes = sorted({int(round(windows[name][1])) for name in reached}) or [codes.TOP]
-
-        def temperature_then_jitter():
-            hot = static_sweep(setup, drift_codes, [FINE_BOUND * 1.3 * rough.delay(code) for code in drift_codes],
-                               "temperature", temp)
-            if windows["3g2"][0] is None:
-                return hot, None
-            jitter_code = int(round(windows["3g2"][1]))
-            return hot, random_jitter(setup, jitter_code, rough.delay(jitter_code), submit=submit)
-
-        third = submit(temperature_then_jitter)
 
         # FINE TABLES AND SUPPLY STEPS
         fine_codes = [code for name in reached for code in windows[name][0] if code not in coarse_codes]

@@ -32,15 +32,16 @@ set_load 2.0 $host_outputs
 # range below holds the schematic figures of a signoff sim with about 2 ps to spare. The
 # benches print how far their figures sit inside it (d_fall_margin_ps, d_lead_margin_ps),
 # so a circuit change that moves one outside cannot go unnoticed.
-#   d_fall, ck0 falling to ck_ctl falling: 21.8 ps (FF) to 37.5 ps (SS), div4 bench
-#           (d_fall_min_ps and d_fall_max_ps) at TT, SS and FF and their crossings.
+#   d_fall, ck0 falling to ck_ctl falling: 27.5 ps (FF) to 52.1 ps (SS), div4 bench
+#           (d_fall_min_ps and d_fall_max_ps) at TT, SS and FF and their crossings, with
+#           the kit buffer driving the routed clock net at the port.
 #   d_lead, ck0 rising to lead, 25 ps of data lead either side of the detector's flip:
 #           19.8 ps (FF, lead rising) to 41.2 ps (SS, lead falling), model bench
 #           (d_lead_rise_ps and d_lead_fall_ps) at TT, SS and FF. Slower resolutions near
 #           the flip are the MTBF row's.
 set half_input [expr {$clk_period / 8.0}]
-set d_fall_min 19
-set d_fall_max 40
+set d_fall_min 25
+set d_fall_max 54
 set d_lead_min 17
 set d_lead_max 44
 
@@ -78,11 +79,19 @@ set_output_delay -clock ck_ctl -min 0 $host_outputs
 # compares at the decision which the next falling-edge sample reads, so the loop delay
 # stays at about 3 input cycles. The rising edge between them may be in a line while the
 # code changes, as any edge in flight may, and then takes a delay between the two codes.
-#   T - d_rise - t_buffer = 312.5 - 23 - 45 = 244.5 ps from the port's edge to the pins,
+# The budget counts from the ideal edge, which is ck_ctl at div4's output, where d_rise is
+# taken, and OpenSTA adds the kit buffer in front of the port inside it as the driving cell.
+#   T - d_rise - t_buffer = 312.5 - 23 - 45 = 244.5 ps from the ideal edge to the pins,
 #   d_rise = 23 ps, ck0 falling to ck_ctl rising, the largest in the divider section of
 #   the crossing runs (div4 bench, every corner and crossing),
 #   t_buffer = 45 ps, the kit's BUFx2 at its slow corner for loads up to 2.88 fF (the lead
 #   buffer's figure in the model bench's MTBF).
+# The driving cell is the buffer's LVT view at the kit's slow Liberty, 14.15 ps into the
+# routed clock net (4.36 fF), where the schematic's RVT buffer takes 25.5 ps into that load
+# at SS. The select buffers take 16.3 ps there into line A's selects, and line B's selects
+# on the same buffers add about 2 ps, so t_buffer also covers the 11 ps that the driving
+# cell leaves out (line bench in arrival mode at SS, arrival_clock_buffer_ps and
+# arrival_select_buffer_ps, schematic).
 set line_codes [get_ports {sel_e[*] sel_o[*] wsel[*]}]
 set_output_delay -clock ck_ctl -max 1005.5 $line_codes
 set_output_delay -clock ck_ctl -min 0 $line_codes

@@ -40,6 +40,51 @@ puts "lead_fall worst slack $lead_fall_slack"
 # its slack plus the part of the half cycle that the SDC keeps back.
 puts "lead_fall resolution [format %.2f [expr {$lead_fall_slack + $clk_period / 2 - $lead_max_delay}]]"
 
+# CODE ARRIVALS
+# Times from the ideal edge of ck_ctl. The driving cell's delay lies on the arc from the port
+# to its loads, so the clock reaches the port where it reaches those loads.
+proc code_arrival {port min_max} {
+  set times {}
+  foreach to {-rise_to -fall_to} {
+    set paths [find_timing_paths $to $port -path_delay $min_max]
+    if {[llength $paths] == 0} {
+      error "no timed path $to [get_full_name $port]"
+    }
+    lappend times [[lindex $paths 0] data_arrival_time]
+  }
+  return [sta::format_time [tcl::mathfunc::$min_max {*}$times] 2]
+}
+
+proc clock_port_arrival {min_max} {
+  set times {}
+  foreach pin [get_pins -of_objects [get_nets ck_ctl]] {
+    foreach vertex [$pin vertices] {
+      set path [sta::vertex_worst_arrival_path_rf $vertex rise $min_max]
+      if {$path ne "NULL"} {
+        lappend times [$path arrival]
+      }
+    }
+  }
+  if {[llength $times] == 0} {
+    error "no arrival of ck_ctl rising after its port"
+  }
+  return [sta::format_time [tcl::mathfunc::$min_max {*}$times] 2]
+}
+
+set code_ports {}
+foreach port [get_ports {sel_e[*] sel_o[*] wsel[*]}] {
+  lappend code_ports [get_full_name $port]
+}
+foreach name [lsort -dictionary $code_ports] {
+  foreach min_max {max min} {
+    puts "code arrival $min_max $name [code_arrival [get_ports $name] $min_max]"
+  }
+}
+foreach min_max {max min} {
+  puts "ck_ctl port arrival $min_max [clock_port_arrival $min_max]"
+}
+puts "ck_ctl port load max [sta::format_capacitance [[get_nets ck_ctl] capacitance [sta::cmd_scene] max] 2]"
+
 # PATHS
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap fanout}
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {slew cap fanout}

@@ -147,22 +147,123 @@ def flatten(line_text, cell_text, block, name, seed, copy, shift=None):
     return "\n".join(out) + "\n", offsets
 
 
-def rename_instances(block_text, block, name, replacements):
+def rename_instances(block_text, block, name, replacements, removed=()):
     """Subcircuit BLOCK of BLOCK_TEXT renamed NAME, with the instances in REPLACEMENTS
-    ({instance: subcircuit}) pointing at other subcircuits of the same ports."""
+    ({instance: subcircuit}) pointing at other subcircuits of the same ports, and the
+    elements named in REMOVED left out."""
     blocks = subcircuits(block_text)
     if block.lower() not in blocks:
         raise NetlistError(f"no subcircuit {block}")
     ports, body = blocks[block.lower()]
     wanted = {key.lower(): value for key, value in replacements.items()}
+    unused = {element.lower() for element in removed}
     out = [f".subckt {name} " + " ".join(ports)]
     for line in body:
         words = line.split()
+        if words[0].lower() in unused:
+            unused.remove(words[0].lower())
+            continue
         if words[0].lower() in wanted:
             words[-1] = wanted.pop(words[0].lower())
         out.append(" ".join(words))
-    if wanted:
-        raise NetlistError(f"no instance {', '.join(sorted(wanted))} in {block}")
+    if wanted or unused:
+        raise NetlistError(f"no element {', '.join(sorted(set(wanted) | unused))} in {block}")
+    out.append(f".ends {name}")
+    return "\n".join(out) + "\n"
+
+
+# FOLDING
+
+def fold_copies(block_text, cell_text, block, name, sets):
+    """Subcircuit NAME: BLOCK of BLOCK_TEXT expanded to devices, with each set of identical
+    copies in SETS folded into its first copy by m on every device and capacitor.
+
+    A set lists its copies, each as element names in the same order. The copies must use
+    the same cells and values on the same nets, apart from nets that no element outside
+    the copy touches, which must correspond one to one. Anything else raises, since
+    folding it would change the circuit.
+    """
+    blocks = subcircuits(block_text)
+    cells = subcircuits(cell_text)
+    if block.lower() not in blocks:
+        raise NetlistError(f"no subcircuit {block}")
+    ports, body = blocks[block.lower()]
+    elements = {}
+    for line in body:
+        words = line.split()
+        if words[0][0].upper() not in "XC":
+            raise NetlistError(f"unexpected element in {block}: {line!r}")
+        elements[words[0].lower()] = words
+
+    def nets(words):
+        return [net.lower() for net in (words[1:-1] if words[0][0].upper() == "X" else words[1:3])]
+
+    def kind(words):
+        return words[-1].lower() if words[0][0].upper() == "X" else words[3]
+
+    # COPIES AGAINST THE FIRST
+    count = {}
+    folded = set()
+    port_set = {port.lower() for port in ports}
+    for copies in sets:
+        copies = [[element.lower() for element in copy] for copy in copies]
+        first = copies[0]
+        for copy in copies:
+            missing = [element for element in copy if element not in elements or element in folded]
+            if missing or len(copy) != len(first):
+                raise NetlistError(f"copy {copy} of {block} is not a whole copy of {first}")
+            folded.update(copy)
+        for copy in copies:
+            inside = set(copy)
+            private = {net for element in copy for net in nets(elements[element])
+                       if net not in port_set and all(net not in nets(words) for other, words in elements.items() if other not in inside)}
+            mapping = {}
+            for element, reference in zip(copy, first):
+                words, model = elements[element], elements[reference]
+                if kind(words) != kind(model) or len(nets(words)) != len(nets(model)):
+                    raise NetlistError(f"{element} of {block} is no copy of {reference}")
+                for net, net_model in zip(nets(words), nets(model)):
+                    if net in private:
+                        if mapping.setdefault(net, net_model) != net_model:
+                            raise NetlistError(f"{element} of {block} is no copy of {reference}")
+                    elif net != net_model:
+                        raise NetlistError(f"{element} of {block} is no copy of {reference}: {net} against {net_model}")
+            if len(set(mapping.values())) != len(mapping):
+                raise NetlistError(f"copy {copy} of {block} joins nets that its first copy keeps apart")
+        for element in first:
+            count[element] = len(copies)
+
+    # DEVICES
+    out = [f".subckt {name} " + " ".join(ports)]
+    for element, words in elements.items():
+        if element in folded and element not in count:
+            continue
+        times = count.get(element, 1)
+        if words[0][0].upper() == "C":
+            value = words[3] if times == 1 else "{" + f"{times}*" + words[3].strip("{}") + "}"
+            out.append(" ".join(words[:3] + [value]))
+            continue
+        instance, cell = words[0], words[-1].lower()
+        if cell not in cells:
+            raise NetlistError(f"instance {instance} of {block} uses cell {cell}, which is not in the cell netlist")
+        cell_ports, cell_body = cells[cell]
+        if len(words) - 2 != len(cell_ports):
+            raise NetlistError(f"instance {instance} has {len(words) - 2} connections but {cell} has {len(cell_ports)} ports")
+        mapping = dict(zip((port.lower() for port in cell_ports), words[1:-1]))
+        for device_line in cell_body:
+            device_words = device_line.split()
+            if device_words[0][0].upper() != "N":
+                raise NetlistError(f"cell {cell} holds {device_words[0]}, not a BSIM-CMG device")
+            if any(word.lower().startswith("m=") for word in device_words[6:]):
+                raise NetlistError(f"cell {cell} gives {device_words[0]} a multiplier already")
+            terminals = []
+            for node in device_words[1:5]:
+                inner = f"{instance}_{node}".lower()
+                if node.lower() not in mapping and any(inner in nets(other) for other in elements.values()):
+                    raise NetlistError(f"inner node {inner} collides with a net of {block}")
+                terminals.append(mapping.get(node.lower(), inner))
+            multiplier = [f"m={times}"] if times > 1 else []
+            out.append(" ".join([f"N{instance}_{device_words[0]}".lower(), *terminals, *device_words[5:], *multiplier]))
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 

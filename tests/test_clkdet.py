@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -211,3 +212,83 @@ def test_script_prints_figures(tmp_path):
     assert "detects = 0" in result.stdout
     assert "fall_after_stop_ns" not in result.stdout
     assert "fall_after_stop_ns not measured" in result.stderr
+
+
+# DECK'S RUN CONTROL
+
+DECK = ROOT / "benches" / "clkdet.sp"
+
+
+def control_lines():
+    text = DECK.read_text()
+    block = text[text.index("\n.control\n") + 10:text.index("\n.endc\n")]
+    return [line.strip() for line in block.splitlines() if line.strip() and not line.strip().startswith("*")]
+
+
+def paths(lines):
+    """Every sequence of commands through the block's if/else/end branches."""
+    if "if" not in [line.split()[0] for line in lines]:
+        return [lines]
+    start = next(index for index, line in enumerate(lines) if line.split()[0] == "if")
+    end = next(index for index in range(start, len(lines)) if lines[index] == "end")
+    body = lines[start + 1:end]
+    split = body.index("else") if "else" in body else len(body)
+    rest = paths(lines[end + 1:])
+    return [lines[:start] + branch + tail for branch in (body[:split], body[split + 1:]) for tail in rest]
+
+
+def seconds(word):
+    scale = {"n": 1e-9, "p": 1e-12}.get(word[-1])
+    return float(word[:-1]) * scale if scale else float(word)
+
+
+def before_run(lines):
+    return lines[:lines.index("run")]
+
+
+def test_long_steps_end_on_a_breakpoint():
+    lines = control_lines()
+    breakpoints = {line for line in before_run(lines) if line.startswith("stop when time > ")}
+    for path in paths(lines[lines.index("run"):]):
+        lifted, active = False, set(breakpoints)
+        for line in path:
+            if line == "set nostepsizelimit":
+                lifted = True
+            elif line == "unset nostepsizelimit":
+                lifted = False
+            elif line == "delete all":
+                active = set()
+            elif line.startswith("stop when "):
+                active.add(line)
+            elif line == "resume" and lifted:
+                assert active & breakpoints, path
+                assert not any("$" in stop for stop in active), path
+        assert not lifted
+
+
+def test_every_path_runs_to_the_end():
+    lines = control_lines()
+    for path in paths(lines[lines.index("run"):]):
+        last = max(index for index, line in enumerate(path) if line == "resume")
+        active = set(before_run(lines))
+        for line in path[:last]:
+            if line == "delete all":
+                active = set()
+            elif line.startswith("stop when "):
+                active.add(line)
+        assert not active, path
+
+
+def test_long_steps_stay_inside_the_stops():
+    text = DECK.read_text()
+    slow = re.search(r"^Vslow1 .*pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+) (\d+)\)", text, re.M).groups()
+    delay, rise, fall, width, period = map(seconds, slow[:5])
+    last_edge = delay + (int(slow[5]) - 1) * period + rise + width + fall
+    return_low = seconds(re.search(r"^Vfast2 .*pulse\(0 \{vdd\} (\S+) ", text, re.M).group(1))
+    high = [seconds(word) for word in re.search(r"^Vhigh .*pwl\(0 0 (\S+) 0 (\S+) \{vdd\} (\S+) \{vdd\}", text, re.M).groups()]
+    times = [seconds(line.split()[-1]) for line in before_run(control_lines()) if line.startswith("stop when time > ")]
+    assert len(times) == 4
+    assert times[0] >= last_edge + 0.9e-9
+    assert times[1] <= return_low - 0.2e-9
+    assert times[2] >= high[1] + 0.9e-9
+    assert times[3] <= high[2] - 0.2e-9

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -232,3 +233,135 @@ def test_lead_delay_needs_a_moving_buffer(monkeypatch):
     result = detector.detector_run({"vdd": VDD}, 0.0, "fake")
     assert result["decision"] == 1
     assert result["lead_delay"] == {}
+
+
+# SHARED START
+
+def test_shifted_points_start_with_the_level_there():
+    points = [(0.0, 0.0), (10 * PS, 0.0), (30 * PS, 1.0), (50 * PS, 1.0)]
+    found = detector.shifted(points, 20 * PS)
+    assert [t for t, _ in found] == pytest.approx([0.0, 10 * PS, 30 * PS])
+    assert [v for _, v in found] == pytest.approx([0.5, 1.0, 1.0])
+    assert detector.pwl(points, 20 * PS).startswith("pwl(0.000000000e+00 0.5 1.000000000e-11 1 ")
+
+
+STATE_TEXT = """* Intermediate Transient Solution
+* Circuit: * detector runs, pd_start
+* Recorded at simulation time: 4.2e-10
+.ic v(vdd) = 0.7
+.ic v(ck_srcc) = 0
+.ic v(ck0c) = 1.61553e-05
+.ic v(xpda.xb2.mid) = -0.0477784
+.ic v(qb) = 0.699991
+"""
+
+
+def test_read_state_known_answer(tmp_path):
+    path = tmp_path / "start.ic"
+    path.write_text(STATE_TEXT)
+    state = detector.read_state(path, 420 * PS)
+    assert state == {"vdd": 0.7, "ck_srcc": 0.0, "ck0c": pytest.approx(1.61553e-05),
+                     "xpda.xb2.mid": pytest.approx(-0.0477784), "qb": pytest.approx(0.699991)}
+
+
+@pytest.mark.parametrize("text", [STATE_TEXT.replace("4.2e-10", "4.3e-10"), STATE_TEXT.replace("Recorded at", "Taken at"),
+                                  STATE_TEXT + ".ic v(qa) = x\n", STATE_TEXT + ".ic v(qa) = nan\n",
+                                  STATE_TEXT + "v(qa) 0.1\n", "\n".join(STATE_TEXT.splitlines()[:3])])
+def test_read_state_refuses_a_wrong_time_or_a_garbled_line(tmp_path, text):
+    path = tmp_path / "start.ic"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        detector.read_state(path, 420 * PS)
+
+
+def test_read_state_needs_the_file(tmp_path):
+    with pytest.raises(SimulationError):
+        detector.read_state(tmp_path / "none.ic", 420 * PS)
+
+
+def test_held_lines_hold_every_node_but_the_supplies_and_sources():
+    state = {"vdd": 0.7, "vss": 0.0, "ck_srcc": 0.7, "src": 0.0, "sel_e0_src": 0.7, "ck0c": 1e-5, "xpda.src": 0.3}
+    state.update({f"n{index}": index / 100 for index in range(9)})
+    lines = detector.held_lines(state)
+    held = dict(re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(lines)))
+    assert set(held) == {"ck0c", "xpda.src"} | {f"n{index}" for index in range(9)}
+    assert float(held["ck0c"]) == pytest.approx(1e-5) and float(held["n8"]) == pytest.approx(0.08)
+    assert all(line.startswith(".ic ") and line.count("v(") <= 8 for line in lines) and len(lines) == 2
+
+
+def fake_resume(calls, moves):
+    simulate = fake_simulation(moves)
+
+    def resume(setup, body, probes, stop, name, start):
+        calls.append((start["until"], body))
+        return simulate(setup, body, probes, stop, name, None)
+    return resume
+
+
+@pytest.mark.parametrize("lead, used", [(8 * PS, 445 * PS), (30 * PS, 420 * PS), (40 * PS, None)])
+def test_detector_run_starts_from_the_latest_shared_time_ahead_of_its_data_edge(monkeypatch, lead, used):
+    calls = []
+    simulate = fake_simulation({"a": (20 * PS, 35 * PS)})
+
+    def whole(setup, body, probes, stop, name, initial, max_step=None):
+        calls.append((None, body))
+        return simulate(setup, body, probes, stop, name, initial)
+    monkeypatch.setattr(detector, "simulate", whole)
+    monkeypatch.setattr(detector, "resume", fake_resume(calls, {"a": (20 * PS, 35 * PS)}))
+    detector.detector_run({"vdd": VDD}, lead, "fake", [{"until": until} for until in detector.SHARED_UNTIL])
+    assert [kind for kind, _ in calls] == [used]
+    clock = next(line for line in calls[0][1] if line.startswith("Vckc"))
+    first = float(re.search(r"pwl\(\S+ (\S+)", clock).group(1))
+    # the clock source is low at the shared times and high at the start of a whole run
+    assert first == (VDD if used is None else 0)
+
+
+def test_resume_joins_the_shared_waves(monkeypatch, tmp_path):
+    decks = []
+    until = detector.SHARED_UNTIL[0]
+    start = {"until": until, "state": {"qa": 0.7, "ck_srcc": 0.0},
+             "time": np.array([0.0, 200 * PS, until]), "waves": {"q": np.array([0.1, 0.2, 0.3])}}
+    monkeypatch.setattr(detector, "run", lambda deck, folder, name: decks.append(deck))
+    monkeypatch.setattr(detector, "read_wrdata", lambda path, stop: (np.array([0.0, stop]), [np.array([0.4, 0.5])]))
+    time, waves = detector.resume({"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}, [], ["q"],
+                                  until + 100 * PS, "pd00", start)
+    assert time == pytest.approx([0.0, 200 * PS, until, until + 100 * PS])
+    assert waves["q"] == pytest.approx([0.1, 0.2, 0.4, 0.5])
+    assert ".ic v(qa)=0.7" in decks[0] and "ck_srcc" not in decks[0]
+    assert ".tran 0.1p 1.000000e-10 0 " in decks[0]
+
+    monkeypatch.setattr(detector, "read_wrdata", lambda path, stop: (np.array([0.0, stop]), []))
+    with pytest.raises(SimulationError):
+        detector.resume({"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}, [], ["q"], until + 100 * PS, "pd00", start)
+
+
+def test_shared_start_stops_ahead_of_every_data_edge_the_runs_take():
+    # the window runs take the flip, which sits 4 ps out at most, plus 25 ps
+    # and the search runs 8 ps at most
+    assert detector.SECOND_EDGE - 29 * PS >= detector.SHARED_UNTIL[0] + detector.SHARED_GUARD
+    assert detector.SECOND_EDGE - 8 * PS >= detector.SHARED_UNTIL[-1] + detector.SHARED_GUARD
+    assert detector.FIRST_EDGE + 0.6 * detector.FAST_PERIOD + 60 * PS < detector.SHARED_UNTIL[0]
+
+
+def test_shared_start_writes_the_state_at_each_shared_time(monkeypatch, tmp_path):
+    decks = {}
+
+    def fake_run(deck, folder, name):
+        decks[name] = deck
+        stop = float(re.search(r"^\.tran 0\.1p (\S+)", deck, re.M).group(1))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.ic").write_text(f"* Recorded at simulation time: {stop:.6e}\n.ic v(qa) = {len(decks) / 10}\n")
+
+    def fake_read(path, stop):
+        return np.array([0.0, stop / 2, stop]), [np.full(3, float(len(decks)))] * len(detector.PROBES)
+    monkeypatch.setattr(detector, "run", fake_run)
+    monkeypatch.setattr(detector, "read_wrdata", fake_read)
+    starts = detector.shared_start({"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"})
+    first, second = detector.SHARED_UNTIL
+    assert [start["until"] for start in starts] == [first, second]
+    assert [start["state"] for start in starts] == [{"qa": 0.1}, {"qa": 0.2}]
+    assert "wrnodev pd_start.ic" in decks["pd_start"] and ".ic v(xpda.t0)=0 " in decks["pd_start"]
+    assert f" 0 {detector.SHARED_STEP:.3e}" in decks["pd_start"] and f" 0 {detector.MAX_STEP:.3e}" in decks["pd_start1"]
+    assert ".ic v(qa)=0.1" in decks["pd_start1"] and f".tran 0.1p {second - first:.6e} " in decks["pd_start1"]
+    assert starts[1]["time"] == pytest.approx([0.0, first / 2, first, first + (second - first) / 2, second])
+    assert starts[1]["waves"]["qa"] == pytest.approx([1, 1, 2, 2, 2])

@@ -50,30 +50,29 @@ def write_wrdata(path, time, signals):
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
-def synthetic(path, ratios=None, current=-10e-6, stop=post.STOP, fall_lags=None):
-    """A div4.dat with each copy dividing by RATIOS[rate] and a constant supply current."""
+def synthetic(folder, ratios=None, current=-10e-6, stops=None, fall_lags=None):
+    """One wrdata file for each rate, with each copy dividing by RATIOS[rate] and a constant supply
+    current (one for both rates, or one for each)."""
     ratios = ratios or {"3g2": 4, "1g6": 4}
+    currents = current if isinstance(current, dict) else {rate: current for rate, _ in post.RATES}
     fall_lags = fall_lags or {"3g2": FALL_LAG, "1g6": FALL_LAG}
-    time = np.arange(0, stop + STEP / 2, STEP)
-    signals, buffered = [], []
-    for rate in post.RATE_NAMES:
+    stops = stops or dict(post.RATES)
+    for rate, _ in post.RATES:
+        time = np.arange(0, stops[rate] + STEP / 2, STEP)
+        outputs, buffered = [], []
         for phase, state in enumerate(post.STATES):
             # the divider's own output falls LAG after ck0, and the buffered one FALL_LAG after it
             ck0, out = clock_and_output(time, PERIODS[rate], ratios[rate], phase, LAG)
-            if phase == 0:
-                signals.append(ck0)
-            signals.append(out)
+            outputs.append(out)
             buffered.append(clock_and_output(time, PERIODS[rate], ratios[rate], phase, fall_lags[rate])[1])
-    signals += buffered
-    signals.append(np.full(time.size, current))
-    write_wrdata(path, time, signals)
-    return path
+        write_wrdata(folder / post.DATA.format(rate), time, [ck0] + outputs + buffered + [np.full(time.size, currents[rate])])
+    return folder
 
 
 # RATIO, LAG AND POWER
 
 def test_divide_by_four(tmp_path):
-    found = post.figures(synthetic(tmp_path / "div4.dat"), VDD)
+    found = post.figures(synthetic(tmp_path), VDD)
     assert found["ratio_3g2"] == 4
     assert found["ratio_1g6"] == 4
     assert found["ratio"] == 4
@@ -92,7 +91,7 @@ WINDOW = "set d_fall_min 40\nset d_fall_max 60\nset d_lead_min 18\nset d_lead_ma
 @pytest.mark.parametrize("lags, low, high", [({"3g2": 53 * PS, "1g6": 58 * PS}, 53, 58),
                                              ({"3g2": 58 * PS, "1g6": 53 * PS}, 53, 58)])
 def test_fall_delay_range_in_either_order(tmp_path, lags, low, high):
-    found = post.figures(synthetic(tmp_path / "div4.dat", fall_lags=lags), VDD)
+    found = post.figures(synthetic(tmp_path, fall_lags=lags), VDD)
     assert (found["d_fall_min_ps"], found["d_fall_max_ps"]) == (pytest.approx(low, abs=0.5), pytest.approx(high, abs=0.5))
     sdc = tmp_path / "qdll_ctrl.sdc"
     sdc.write_text(WINDOW)
@@ -102,7 +101,7 @@ def test_fall_delay_range_in_either_order(tmp_path, lags, low, high):
 
 
 def test_fall_delay_without_a_window_fails(tmp_path):
-    found = post.figures(synthetic(tmp_path / "div4.dat"), VDD)
+    found = post.figures(synthetic(tmp_path), VDD)
     with pytest.raises(ValueError):
         post.window_margin(found, tmp_path / "none.sdc")
     sdc = tmp_path / "qdll_ctrl.sdc"
@@ -112,7 +111,7 @@ def test_fall_delay_without_a_window_fails(tmp_path):
 
 
 def test_divide_by_three_at_one_rate(tmp_path):
-    found = post.figures(synthetic(tmp_path / "div4.dat", {"3g2": 4, "1g6": 3}), VDD)
+    found = post.figures(synthetic(tmp_path, {"3g2": 4, "1g6": 3}), VDD)
     assert found["ratio_3g2"] == 4
     assert found["ratio_1g6"] == 3
     assert found["ratio"] == 3
@@ -120,7 +119,7 @@ def test_divide_by_three_at_one_rate(tmp_path):
 
 @pytest.mark.parametrize("ratios", [{"3g2": 3, "1g6": 4}, {"3g2": 4, "1g6": 3}])
 def test_worst_rate_in_either_order(tmp_path, ratios):
-    assert post.figures(synthetic(tmp_path / "div4.dat", ratios), VDD)["ratio"] == 3
+    assert post.figures(synthetic(tmp_path, ratios), VDD)["ratio"] == 3
 
 
 @pytest.mark.parametrize("counts, worst", [([4, 3, 4], 3), ([3, 4, 4], 3), ([4, 4, 6], 6), ([6, 4, 5], 6)])
@@ -128,8 +127,13 @@ def test_worst_count_in_either_order(counts, worst):
     assert post.worst_ratio(counts) == worst
 
 
+def test_power_from_the_fast_run(tmp_path):
+    found = post.figures(synthetic(tmp_path, current={"3g2": -10e-6, "1g6": -20e-6}), VDD)
+    assert found["power_3g2_uw"] == pytest.approx(7.0, rel=1e-3)
+
+
 def test_power_sign(tmp_path):
-    found = post.figures(synthetic(tmp_path / "div4.dat", current=+10e-6), VDD)
+    found = post.figures(synthetic(tmp_path, current=+10e-6), VDD)
     assert found["power_3g2_uw"] == pytest.approx(-7.0, rel=1e-3)
 
 
@@ -137,37 +141,49 @@ def test_power_sign(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SimulationError):
-        post.figures(tmp_path / "div4.dat", VDD)
+        post.figures(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("rate", ["3g2", "1g6"])
+def test_one_missing_rate_fails(tmp_path, rate):
+    (synthetic(tmp_path) / post.DATA.format(rate)).unlink()
+    with pytest.raises(SimulationError, match=rate):
+        post.figures(tmp_path, VDD)
 
 
 def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "div4.dat"
-    path.write_text("time v(ck0_f)\n1e-12 0.7 oops\n")
+    synthetic(tmp_path)
+    (tmp_path / post.DATA.format("3g2")).write_text("time v(ck0)\n1e-12 0.7 oops\n")
     with pytest.raises(SimulationError):
-        post.figures(path, VDD)
+        post.figures(tmp_path, VDD)
 
 
-def test_short_run_fails(tmp_path):
-    with pytest.raises(SimulationError):
-        post.figures(synthetic(tmp_path / "div4.dat", stop=post.STOP / 2), VDD)
+@pytest.mark.parametrize("rate", ["3g2", "1g6"])
+def test_short_run_fails(tmp_path, rate):
+    stops = dict(post.RATES)
+    stops[rate] /= 2
+    with pytest.raises(SimulationError, match=rate):
+        post.figures(synthetic(tmp_path, stops=stops), VDD)
 
 
 def test_missing_signal_fails(tmp_path):
-    path = tmp_path / "div4.dat"
-    time = np.arange(0, post.STOP + STEP / 2, STEP)
-    write_wrdata(path, time, [np.zeros(time.size)] * (post.COLUMNS - 1))
-    with pytest.raises(SimulationError):
-        post.figures(path, VDD)
+    synthetic(tmp_path)
+    stop = dict(post.RATES)["1g6"]
+    time = np.arange(0, stop + STEP / 2, STEP)
+    write_wrdata(tmp_path / post.DATA.format("1g6"), time, [np.zeros(time.size)] * (post.COLUMNS - 1))
+    with pytest.raises(SimulationError, match="signals"):
+        post.figures(tmp_path, VDD)
 
 
 def test_stopped_divider_fails(tmp_path):
-    path = tmp_path / "div4.dat"
-    time = np.arange(0, post.STOP + STEP / 2, STEP)
+    synthetic(tmp_path)
+    stop = dict(post.RATES)["3g2"]
+    time = np.arange(0, stop + STEP / 2, STEP)
     ck0, out = clock_and_output(time, PERIODS["3g2"], 4, 0)
     stuck = np.full(time.size, VDD)
-    write_wrdata(path, time, [ck0, out, stuck, out, out] * 2 + [out] * 8 + [np.zeros(time.size)])
-    with pytest.raises(SimulationError, match="stopped"):
-        post.figures(path, VDD)
+    write_wrdata(tmp_path / post.DATA.format("3g2"), time, [ck0, out, stuck, out, out] + [out] * 4 + [np.zeros(time.size)])
+    with pytest.raises(SimulationError, match="01.*stopped"):
+        post.figures(tmp_path, VDD)
 
 
 def test_main_fails_outside_signoff(monkeypatch, tmp_path):
@@ -179,7 +195,7 @@ def test_main_fails_outside_signoff(monkeypatch, tmp_path):
 
 
 def test_main_prints_figures(monkeypatch, tmp_path, capsys):
-    synthetic(tmp_path / "div4.dat", {"3g2": 4, "1g6": 3})
+    synthetic(tmp_path, {"3g2": 4, "1g6": 3})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     assert post.main() == 0
@@ -192,15 +208,20 @@ def test_main_prints_figures(monkeypatch, tmp_path, capsys):
 # DECK AGAINST POST
 
 def test_deck_writes_the_columns_that_post_reads():
+    lines = (BENCH.parent / "div4.sp").read_text().splitlines()
+    runs = [line.split() for line in lines if line.startswith("tran ")]
+    writes = [line.split() for line in lines if line.startswith("wrdata ")]
+    assert [float(words[2].rstrip("n")) * 1e-9 for words in runs] == pytest.approx([stop for _, stop in post.RATES])
+    assert [words[1] for words in writes] == [post.DATA.format(rate) for rate, _ in post.RATES]
+    expected = (["v(ck0)"] + [f"v(ctl{state})" for state in post.STATES]
+                + [f"v(ctrl{state})" for state in post.STATES] + ["i(vdd_power)"])
+    assert len(expected) == post.COLUMNS
+    for words in writes:
+        assert words[2:] == expected
+
+
+def test_deck_runs_the_rates_in_order():
     deck = (BENCH.parent / "div4.sp").read_text()
-    line = next(text for text in deck.splitlines() if text.startswith("wrdata "))
-    words = line.split()
-    assert words[1] == post.DATA
-    expected = []
-    for rate in ("f", "s"):
-        expected += [f"v(ck0_{rate})"] + [f"v(ctl_{rate}{state})" for state in post.STATES]
-    for rate in ("f", "s"):
-        expected += [f"v(ctrl_{rate}{state})" for state in post.STATES]
-    expected.append("i(vdd_power)")
-    assert words[2:] == expected
-    assert f".tran 0.5p {post.STOP * 1e9:g}n " in deck
+    assert ".param clock_high=136.25p clock_period=312.5p\n" in deck
+    second = deck[deck.index("wrdata " + post.DATA.format("3g2")):deck.index("wrdata " + post.DATA.format("1g6"))]
+    assert "alterparam clock_high=292.5p\nalterparam clock_period=625p\nreset\n" in second

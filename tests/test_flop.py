@@ -50,9 +50,10 @@ def synthetic_waves(lead, copies):
 def patch_runs(monkeypatch, copies):
     """Replace the simulator by the synthetic flop, and count the runs."""
     calls = []
-    monkeypatch.setattr(flop, "deck", lambda setup, lead, name: lead)
+    monkeypatch.setattr(flop, "shared_start", lambda setup: None)
+    monkeypatch.setattr(flop, "deck", lambda setup, lead, name, start=None: lead)
     monkeypatch.setattr(flop, "run", lambda lead, folder, name: calls.append(lead))
-    monkeypatch.setattr(flop, "read_run", lambda path: synthetic_waves(calls[-1], copies))
+    monkeypatch.setattr(flop, "read_run", lambda path, start=None: synthetic_waves(calls[-1], copies))
     return calls
 
 
@@ -94,10 +95,11 @@ def test_search_fails_on_a_flop_that_never_takes_new_data(monkeypatch, tmp_path)
 def test_search_fails_on_an_unclean_run_beyond_the_bracket(monkeypatch, tmp_path):
     copies = {"a": (-8.36 * PS, 5 * PS, 31 * PS), "b": (-9.37 * PS, 5 * PS, 31 * PS)}
     names = []
-    monkeypatch.setattr(flop, "deck", lambda setup, lead, name: lead)
+    monkeypatch.setattr(flop, "shared_start", lambda setup: None)
+    monkeypatch.setattr(flop, "deck", lambda setup, lead, name, start=None: lead)
     monkeypatch.setattr(flop, "run", lambda lead, folder, name: names.append((lead, name)))
 
-    def stuck(path):
+    def stuck(path, start=None):
         lead, name = names[-1]
         time, wave = synthetic_waves(lead, copies)
         if name.startswith("flop_tau_"):
@@ -306,3 +308,33 @@ def test_figures_print_each_side_in_picoseconds():
     assert found["flop_flip_lag_ps"] == pytest.approx(-3.0) and found["flop_fit_rms_lag_ps"] == pytest.approx(0.2)
     assert found["flop_flip_pin_lead_lead_ps"] == pytest.approx(4.7)
     assert found["flop_clock_to_q_ps"] == pytest.approx(31.7) and found["flop_runs"] == 27
+
+
+# SHARED START
+
+def test_deck_from_a_shared_start_shifts_the_sources_and_holds_its_state():
+    start = {"until": flop.SHARED_UNTIL, "state": {"qa": 0.7, "xflopa.sh": 0.0, "ck_src": 0.7, "lead_src": 0.0}}
+    text = flop.deck(SETUP, 3 * PS, "flop00", start)
+    assert source_edge(text, "Vck") == pytest.approx(flop.CLOCK_FALL - flop.SHARED_UNTIL)
+    assert source_edge(text, "Vck") - source_edge(text, "Vlead") == pytest.approx(3 * PS)
+    assert ".ic v(qa)=0.7 v(xflopa.sh)=0" in text and "ck_src)=" not in text and "lead_src)=" not in text
+    assert f".tran 0.1p {flop.STOP - flop.SHARED_UNTIL:.6e} " in text and "wrnodev" not in text
+    first = flop.deck(SETUP, 0.0, "flop_start", stop=flop.SHARED_UNTIL, keep=True)
+    assert f".tran 0.1p {flop.SHARED_UNTIL:.6e} " in first and "wrnodev flop_start.ic" in first
+
+
+def test_read_run_joins_a_shared_start(tmp_path):
+    until = flop.SHARED_UNTIL
+    rows = [[t] + [value for _ in flop.PROBES for value in (t, 0.5)] for t in np.linspace(0, flop.STOP - until, 5)]
+    np.savetxt(tmp_path / "run.dat", np.array(rows)[:, 1:])
+    start = {"until": until, "time": np.array([0.0, until / 2, until]),
+             "waves": {probe: np.array([0.1, 0.2, 0.3]) for probe in flop.PROBES}}
+    time, wave = flop.read_run(tmp_path / "run.dat", start=start)
+    assert time == pytest.approx(np.concatenate([[0.0, until / 2], until + np.linspace(0, flop.STOP - until, 5)]))
+    assert wave["qa"] == pytest.approx([0.1, 0.2] + [0.5] * 5)
+
+
+@pytest.mark.parametrize("lead, shared", [(flop.FLIP_HIGH, True), (flop.FLIP_LOW, True), (7 * PS, False)])
+def test_runs_start_from_the_shared_run_only_ahead_of_their_edges(lead, shared):
+    assert flop.starts_shared(lead, {"until": flop.SHARED_UNTIL}) == shared
+    assert not flop.starts_shared(lead, None)

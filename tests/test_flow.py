@@ -36,6 +36,59 @@ def test_timing_log_that_cannot_be_read_fails(name):
         flow.timing_figures(case(name))
 
 
+# CODE ARRIVALS
+def test_code_arrivals_count_from_the_clock_at_its_port():
+    arrivals = flow.code_arrivals(case("flow_sta_arrivals.log"))
+    assert list(arrivals) == list(flow.CODE_PORTS) and len(arrivals) == 32
+    assert arrivals["sel_e[0]"] == pytest.approx((216.5, 159.0))
+    assert arrivals["wsel[7]"] == pytest.approx((193.75, 149.25))
+    assert arrivals["sel_o[3]"] == pytest.approx((189.75, 162.75))
+
+
+def test_code_arrivals_with_min_lines_first():
+    arrivals = flow.code_arrivals(case("flow_sta_arrivals_reversed.log"))
+    assert arrivals["wsel[7]"] == pytest.approx((225.0, 160.25))
+    assert arrivals["sel_e[0]"] == pytest.approx((195.0, 138.0))
+
+
+@pytest.mark.parametrize("name", ["flow_sta_arrivals_garbled.log", "flow_sta_arrivals_no_port.log",
+                                  "flow_sta_arrivals_no_clock.log", "flow_sta_arrivals_twice.log",
+                                  "flow_sta_arrivals_unknown_port.log", "flow_sta_setup_worse.log"])
+def test_arrival_log_that_cannot_be_read_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.code_arrivals(case(name))
+
+
+@pytest.mark.parametrize("slow, fast, latest, earliest", [
+    ("flow_sta_arrivals.log", "flow_sta_arrivals_reversed.log", 216.5, 149.25),
+    ("flow_sta_arrivals_reversed.log", "flow_sta_arrivals.log", 225.0, 138.0)])
+def test_arrival_figures_take_the_slow_corner_in_either_order(tmp_path, slow, fast, latest, earliest):
+    shutil.copy(CASES / slow, tmp_path / "sta_slow.log")
+    shutil.copy(CASES / fast, tmp_path / "sta_fast.log")
+    figures = flow.arrival_figures(tmp_path)
+    assert figures["ck_ctl_port_load_ff"] == (3.25 if slow == "flow_sta_arrivals.log" else 5.10)
+    assert figures["code_arrival_latest_ps"] == pytest.approx(latest)
+    assert figures["code_arrival_earliest_ps"] == pytest.approx(earliest)
+    rows = (tmp_path / "code_arrival.csv").read_text().splitlines()
+    assert rows[0] == "corner,port,latest_ps,earliest_ps" and len(rows) == 1 + 2 * 32
+    assert rows[1].startswith("slow,sel_e[0],") and rows[33].startswith("fast,sel_e[0],")
+
+
+def test_port_load_known_answer_and_missing():
+    assert flow.port_load(case("flow_sta_arrivals_reversed.log")) == 5.10
+    with pytest.raises(flow.FlowError):
+        flow.port_load(case("flow_sta_arrivals_no_load.log"))
+
+
+@pytest.mark.parametrize("missing", ["sta_slow.log", "sta_fast.log"])
+def test_arrival_figures_without_a_log_fail(tmp_path, missing):
+    for corner in flow.CORNERS:
+        shutil.copy(CASES / "flow_sta_arrivals.log", tmp_path / f"sta_{corner}.log")
+    (tmp_path / missing).unlink()
+    with pytest.raises(flow.FlowError):
+        flow.arrival_figures(tmp_path)
+
+
 # ROUTED LAYOUT
 def test_clean_route_has_no_drc():
     assert flow.drc_count(case("flow_drc_clean.rpt")) == 0

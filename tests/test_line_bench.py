@@ -96,6 +96,155 @@ def test_sweep_delays_wrong_count_or_deadlines():
         line.sweep_delays(time, clock_in, clock_out, VDD, 1, [1e-9, np.nan])
 
 
+# SWEEP AND WALK SCHEDULES
+
+def source_edges(clock):
+    """Rising and falling edge starts of a clock from clock_points."""
+    cycles = (len(clock) - 2) // 4
+    return [point[0] for point in clock[1:1 + 4 * cycles:4]], [point[0] for point in clock[3:3 + 4 * cycles:4]]
+
+
+def line_traces(clock, stop, delays, entry=31 * PS):
+    """ck0 ENTRY behind the source clock, and ck90 behind ck0 by the (rise, fall) DELAYS of each cycle."""
+    rises, falls = source_edges(clock)
+    ck0, ck90 = [], []
+    for rise, fall, (rise_delay, fall_delay) in zip(rises, falls, delays):
+        ck0 += [(rise + entry, VDD), (fall + entry, 0.0)]
+        ck90 += [(rise + entry + rise_delay, VDD), (fall + entry + fall_delay, 0.0)]
+    time, first = square(ck0, stop)
+    _, second = square(ck90, stop)
+    return time, (first, second)
+
+
+def test_static_delays_schedule_known_answer(monkeypatch):
+    seen = {}
+    delays = [(40 * PS, 45 * PS), (40 * PS, 45 * PS), (55 * PS, 58 * PS)]
+
+    def fake_simulate(setup, clock, stop, name, static=None):
+        seen.update(clock=clock, stop=stop, changes=static)
+        return (*line_traces(clock, stop, delays), 12.0)
+
+    monkeypatch.setattr(line, "walk_simulate", fake_simulate)
+    rise, fall, seconds = line.static_delays({"vdd": VDD}, [0, 8], [50 * PS, 60 * PS], "coarse")
+
+    # A warm cycle at the first code, then one cycle a code: 85 ps high, 35 ps to the line,
+    # the bound, 10 ps to settle and 20 ps from the code change to the next rising edge.
+    rises, falls = source_edges(seen["clock"])
+    assert rises == pytest.approx([30 * PS, 230 * PS, 430 * PS], abs=1e-3 * PS)
+    assert falls == pytest.approx([115 * PS, 315 * PS, 515 * PS], abs=1e-3 * PS)
+    assert seen["stop"] == pytest.approx(640 * PS)
+    assert [when for when, _ in seen["changes"]] == pytest.approx([0.0, 410 * PS], abs=1e-3 * PS)
+    assert [current for _, current in seen["changes"]] == [line.codes.setting(0), line.codes.setting(8)]
+    assert rise == pytest.approx([40 * PS, 55 * PS], abs=0.05 * PS)
+    assert fall == pytest.approx([45 * PS, 58 * PS], abs=0.05 * PS)
+    assert seconds == 12.0
+
+
+def test_static_delays_edge_after_the_code_change(monkeypatch):
+    # Code 0's falling edge crosses on ck0 at 351 ps and on ck90 70 ps later, 11 ps after code 8 comes in.
+    delays = [(40 * PS, 45 * PS), (40 * PS, 70 * PS), (55 * PS, 58 * PS)]
+    monkeypatch.setattr(line, "walk_simulate", lambda setup, clock, stop, name, static=None:
+                        (*line_traces(clock, stop, delays), 12.0))
+    with pytest.raises(line.SimulationError, match=r"fall edge of cycle 0 comes 11\.0 ps"):
+        line.static_delays({"vdd": VDD}, [0, 8], [50 * PS, 60 * PS], "coarse")
+
+
+def test_ordered_delays_edges_that_overtake_inputs():
+    # Delays beyond the 200 ps period, unequal, so the first output after an input is another edge's.
+    rise_delays = [230 * PS, 250 * PS, 215 * PS, 205 * PS]
+    fall_delays = [235 * PS, 262 * PS, 220 * PS, 210 * PS]
+    time, clock_in, clock_out = clock_pair(rise_delays, fall_delays, period=200 * PS)
+    rise, fall = line.ordered_delays(time, clock_in, clock_out, VDD, 1, [time[-1]] * 3)
+    assert rise == pytest.approx(rise_delays[1:], abs=0.05 * PS)
+    assert fall == pytest.approx(fall_delays[1:], abs=0.05 * PS)
+    rise, fall = line.ordered_delays(time, clock_in, clock_out, VDD, 2, [time[-1]] * 2)
+    assert rise == pytest.approx(rise_delays[2:], abs=0.05 * PS)
+
+
+def test_ordered_delays_bad_edges():
+    delays = [230 * PS] * 4
+    time, clock_in, clock_out = clock_pair(delays, delays, period=200 * PS, drop=6)
+    with pytest.raises(ValueError, match="output rise edges"):
+        line.ordered_delays(time, clock_in, clock_out, VDD, 1, [time[-1]] * 3)
+    time, clock_in, clock_out = clock_pair(delays, delays, period=200 * PS, extra=60 * PS, drop=6)
+    with pytest.raises(ValueError, match="before it enters"):
+        line.ordered_delays(time, clock_in, clock_out, VDD, 1, [time[-1]] * 3)
+    time, clock_in, clock_out = clock_pair(delays, delays, period=200 * PS)
+    # The last falling edge crosses at 755 ps on the input and at 985 ps on the output.
+    with pytest.raises(ValueError, match=r"fall edge of cycle 2 comes 5\.0 ps"):
+        line.ordered_delays(time, clock_in, clock_out, VDD, 1, [time[-1], time[-1], 980 * PS])
+    with pytest.raises(ValueError):
+        line.ordered_delays(time, clock_in, clock_out, VDD, 1, [time[-1]] * 4)
+
+
+def test_chain_groups():
+    assert line.chain_groups([0, 8, 16, 184, 96]) == [[0, 16, 96], [8, 184]]
+    assert line.chain_groups([8, 24]) == [[8, 24]]
+    with pytest.raises(ValueError):
+        line.chain_groups([0, 9])
+
+
+COARSE_RUN = {(80, 0): (200 * PS, 205 * PS), (80, 1): (200 * PS, 205 * PS), (96, 2): (215 * PS, 220 * PS),
+              (8, 3): (45 * PS, 50 * PS)}
+
+
+def test_coarse_delays_schedule_known_answer(monkeypatch):
+    seen = {}
+
+    def fake_simulate(setup, clock, stop, name, static=None):
+        seen.update(clock=clock, stop=stop, changes=static)
+        return (*line_traces(clock, stop, list(COARSE_RUN.values())), 7.0)
+
+    monkeypatch.setattr(line, "walk_simulate", fake_simulate)
+    rise, fall, seconds = line.coarse_delays({"vdd": VDD}, [80, 96, 8], "coarse")
+
+    # Codes 80 and 96 (chain E) 190 ps apart after a warm cycle, then code 8 (chain O) once code
+    # 96's bound of 227.4 ps and 10 ps of settling have passed, and a code lead of 20 ps.
+    rises, falls = source_edges(seen["clock"])
+    assert rises == pytest.approx([30 * PS, 220 * PS, 410 * PS, 787.4 * PS], abs=1e-3 * PS)
+    assert np.array(falls) - np.array(rises) == pytest.approx([85 * PS] * 4)
+    assert [when for when, _ in seen["changes"]] == pytest.approx([0.0, 390 * PS, 767.4 * PS], abs=1e-3 * PS)
+    assert [current for _, current in seen["changes"]] == [line.codes.setting(code) for code in (80, 96, 8)]
+    assert seen["stop"] == pytest.approx((787.4 + 85 + 35 + 60.2 + 10) * PS)
+    assert rise == pytest.approx([200 * PS, 215 * PS, 45 * PS], abs=0.05 * PS)
+    assert fall == pytest.approx([205 * PS, 220 * PS, 50 * PS], abs=0.05 * PS)
+    assert seconds == 7.0
+
+
+def test_coarse_delays_code_change_while_the_input_is_high(monkeypatch):
+    monkeypatch.setattr(line, "PIPE_PERIOD", 120 * PS)
+    monkeypatch.setattr(line, "walk_simulate", lambda setup, clock, stop, name, static=None:
+                        (*line_traces(clock, stop, list(COARSE_RUN.values())), 7.0))
+    with pytest.raises(line.SimulationError, match="while ck0 is high"):
+        line.coarse_delays({"vdd": VDD}, [80, 96, 8], "coarse")
+
+
+def test_walk_boundary_schedule(monkeypatch):
+    seen = {}
+
+    class Captured(Exception):
+        pass
+
+    def fake_simulate(setup, clock, stop, name, static=None, flops=None):
+        seen.update(clock=clock, stop=stop, loads=flops, name=name)
+        raise Captured
+
+    monkeypatch.setattr(line, "walk_simulate", fake_simulate)
+    table = {"rise": {23: 70 * PS, 24: 75 * PS, 25: 80 * PS}, "fall": {23: 72 * PS, 24: 77 * PS, 25: 81 * PS}}
+    with pytest.raises(Captured):
+        line.walk_boundary({"vdd": VDD}, 24, table, 1.5 * PS)
+
+    # Six code changes four input cycles apart from the first clock edge at 30 ps, two input
+    # cycles after the last one, then the longest delay and 60 ps.
+    assert seen["name"] == "walk_24"
+    assert seen["stop"] == pytest.approx((30 + 22 * 312.5 + 81 + 60) * PS)
+    rises, falls = source_edges(seen["clock"])
+    assert len(rises) == 22 and rises[0] == pytest.approx(30 * PS)
+    assert np.diff(rises) == pytest.approx([312.5 * PS] * 21)
+    assert np.array(falls) - np.array(rises) == pytest.approx([156.25 * PS - line.CLOCK_EDGE] * 22)
+    assert [when for when, _ in seen["loads"]] == pytest.approx([0.0] + [(30 + 1250 * n) * PS for n in range(6)])
+
+
 # SPARE STEPS
 
 def test_coarse_position_interpolates():
@@ -324,7 +473,7 @@ def test_settle_runs_on_the_default_solver_and_is_not_repeated(tmp_path, monkeyp
     monkeypatch.setattr(line, "run", fake_run)
     with pytest.raises(line.SimulationError):
         line.settle(walk_setup(tmp_path))
-    assert len(decks) == 1 and "\n.options method=trap reltol=1e-4\n" in decks[0] and "klu" not in decks[0]
+    assert len(decks) == 1 and "\n.options method=trap reltol=1e-3\n" in decks[0] and "klu" not in decks[0]
     assert "\nop\n" in decks[0] and "wrnodev settle.ic" in decks[0]
 
 

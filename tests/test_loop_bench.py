@@ -243,44 +243,89 @@ def test_loop_file_short_of_probes_fails(tmp_path):
 
 # STATIC RUNS
 
-def static_run(line_a, line_b, feedback, replica, count=2):
-    start = loop.CLOCK_DELAY + T
-    stop = start + count * loop.SEGMENT_CYCLES * T
+def probe_windows(tmp_path, count=2):
+    _, windows, stop = loop.probe_deck(deck_corner(tmp_path), [0, 80, 40][:count])
+    return windows, stop
+
+
+def static_run(tmp_path, line_a, line_b, feedback, replica, between=(0, 0), count=2):
+    """Probe waveforms with per-code delays in each window. The falling edges between windows
+    run BETWEEN[0] slower than the previous code, and the replica of the rising edge after each
+    of those, and of the first rising edge, is BETWEEN[1] slower."""
+    windows, stop = probe_windows(tmp_path, count)
     time = np.arange(0, stop, STEP)
-    rises = start - T / 2 + T * np.arange(int(stop / T) + 1)
+    rises = loop.CLOCK_DELAY + INBUF + T * np.arange(int(stop / T) + 1)
     falls = rises + T / 2
-    segment = np.clip(((falls - start) // (loop.SEGMENT_CYCLES * T)).astype(int), 0, count - 1)
-    ck90_fall = falls + np.take(line_a, segment)
-    ck180_fall = ck90_fall + np.take(line_b, segment)
+    code = np.array([sum(rise >= begin for begin, _ in windows) - 1 for rise in rises])
+    inside = np.array([any(begin <= rise < end for begin, end in windows) for rise in rises])
+    offset = np.where(inside, 0, between[0])
+    ck90_fall = falls + np.take(line_a, code) + offset
+    ck180_fall = ck90_fall + np.take(line_b, code) + offset
     ckfb_rise = ck180_fall + feedback
+    after_measured = np.concatenate([[False], inside[:-1]])
     signals = [
         wave(time, rises, falls),
         wave(time, ck90_fall - T / 2, ck90_fall),
         wave(time, ck180_fall - T / 2, ck180_fall),
         clock(time, ckfb_rise, T / 2),
-        clock(time, rises + replica, T / 2),
+        clock(time, rises + replica + np.where(after_measured, 0, between[1]), T / 2),
     ]
-    return time, signals, start
+    return time, signals, windows
 
 
-def test_static_error_known_answer():
-    time, signals, start = static_run([70e-12, 90e-12], [71e-12, 91e-12], 6e-12, 5e-12)
-    low, high = loop.segment_errors(time, signals, start, 2, VDD)
+def test_static_error_known_answer(tmp_path):
+    time, signals, windows = static_run(tmp_path, [70e-12, 90e-12], [71e-12, 91e-12], 6e-12, 5e-12)
+    low, high = loop.segment_errors(time, signals, windows, VDD)
     assert low == pytest.approx(70e-12 + 71e-12 + 6e-12 - T / 2 - 5e-12, abs=0.05e-12)
     assert high == pytest.approx(90e-12 + 91e-12 + 6e-12 - T / 2 - 5e-12, abs=0.05e-12)
 
 
-def test_static_error_sign_follows_replica():
-    time, signals, start = static_run([78e-12, 78e-12], [78e-12, 78e-12], 5e-12, 9e-12)
-    errors = loop.segment_errors(time, signals, start, 2, VDD)
+def test_static_error_leaves_the_switching_cycle_out(tmp_path):
+    time, signals, windows = static_run(tmp_path, [70e-12, 90e-12], [71e-12, 91e-12], 6e-12, 5e-12, between=(20e-12, 2e-12))
+    low, high = loop.segment_errors(time, signals, windows, VDD)
+    assert low == pytest.approx(70e-12 + 71e-12 + 6e-12 - T / 2 - 5e-12, abs=0.05e-12)
+    assert high == pytest.approx(90e-12 + 91e-12 + 6e-12 - T / 2 - 5e-12, abs=0.05e-12)
+
+
+def test_static_error_sign_follows_replica(tmp_path):
+    time, signals, windows = static_run(tmp_path, [78e-12, 78e-12], [78e-12, 78e-12], 5e-12, 9e-12)
+    errors = loop.segment_errors(time, signals, windows, VDD)
     assert errors == pytest.approx([-4e-12 - 0.25e-12, -4e-12 - 0.25e-12], abs=0.05e-12)
 
 
-def test_static_error_without_feedback_edges_fails():
-    time, signals, start = static_run([70e-12, 90e-12], [71e-12, 91e-12], 6e-12, 5e-12)
+def test_static_error_without_feedback_edges_fails(tmp_path):
+    time, signals, windows = static_run(tmp_path, [70e-12, 90e-12], [71e-12, 91e-12], 6e-12, 5e-12)
     signals[3] = np.zeros_like(time)
     with pytest.raises(ValueError):
-        loop.segment_errors(time, signals, start, 2, VDD)
+        loop.segment_errors(time, signals, windows, VDD)
+
+
+def test_static_run_cut_before_the_last_feedback_fails(tmp_path):
+    time, signals, windows = static_run(tmp_path, [70e-12, 200e-12], [71e-12, 201e-12], 6e-12, 5e-12)
+    keep = time < windows[-1][1] + 0.2e-9
+    with pytest.raises(ValueError):
+        loop.segment_errors(time[keep], [signal[keep] for signal in signals], windows, VDD)
+
+
+def test_probe_deck_changes_codes_between_windows(tmp_path):
+    deck, windows, stop = loop.probe_deck(deck_corner(tmp_path), [0, 80])
+    assert len(windows) == 2
+    for begin, end in windows:
+        assert end - begin == pytest.approx(loop.PROBE_CYCLES * T)
+    # one whole unmeasured cycle between the windows, and a period after the last falling edge
+    assert windows[1][0] - windows[0][1] == pytest.approx(T)
+    assert stop == pytest.approx(windows[1][1] + T)
+    assert windows[0][0] == pytest.approx(loop.CLOCK_DELAY)
+    # the code changes in the unmeasured cycle, after its source edge and before ck0 falls
+    switch = windows[1][0] - T + loop.SWITCH_PHASE * T
+    assert windows[0][1] < switch < windows[1][0] - T / 2
+    low, high = codes.setting(0).bits(), codes.setting(80).bits()
+    changed = [port for port in loop.CODE_PORTS[1:] if low[port] != high[port]]
+    assert changed
+    for port in changed:
+        before, after = pwl_levels(deck, f"a_{port}", [switch - 1e-12, switch + loop.EDGE + 1e-12])
+        assert (before, after) == (low[port], high[port])
+    assert f"tran 1p {stop:.6g}\n" in deck
 
 
 # READ-BACK
@@ -358,6 +403,64 @@ def test_pair_delays_fail_on_unsettled_or_missing_edges():
         loop.pair_delays(time, missing, VDD, 1)
     with pytest.raises(ValueError):
         loop.pair_delays(time, signals, VDD, 2)
+
+
+def falling_waves(time, fall, delays):
+    """ck0, ck90 and ck180 for one core that starts high, from the first falling edge and the
+    delays (a_fall, b_fall, a_rise); the rising edge comes half a period after the falling one."""
+    a_fall, b_fall, a_rise = delays
+    rise = fall + T / 2
+    high = VDD * np.ones_like(time)
+    return [high - wave(time, [fall], [rise]), high - wave(time, [fall + a_fall], [rise + a_rise]),
+            high - wave(time, [fall + a_fall + b_fall], [])]
+
+
+def test_falling_pair_delays_known_answer():
+    time = np.arange(0, loop.SEED_STOP, 0.5e-12)
+    fall = loop.MISMATCH_CLOCK_DELAY + INBUF
+    signals = falling_waves(time, fall, (78e-12, 75e-12, 76e-12)) + falling_waves(time, fall, (77e-12, 77.5e-12, 74e-12))
+    found = loop.pair_delays(time, signals, VDD, 2, falling=True)
+    assert found[0] == pytest.approx({"a_fall": 78e-12, "b_fall": 75e-12, "a_rise": 76e-12}, abs=0.02e-12)
+    assert found[1] == pytest.approx({"a_fall": 77e-12, "b_fall": 77.5e-12, "a_rise": 74e-12}, abs=0.02e-12)
+
+
+def test_falling_pair_delays_fail_on_unsettled_short_or_missing_edges():
+    time = np.arange(0, loop.SEED_STOP, 0.5e-12)
+    fall = loop.MISMATCH_CLOCK_DELAY + INBUF
+    signals = falling_waves(time, fall, (78e-12, 75e-12, 76e-12))
+    unsettled = list(signals)
+    unsettled[1] = unsettled[1] - wave(time, [10e-12], [30e-12])
+    low = list(signals)
+    low[2] = VDD - low[2]  # ck180 low at the first edge, as a core that started low
+    missing = list(signals)
+    missing[2] = VDD * np.ones_like(time)
+    for case in (unsettled, low, missing):
+        with pytest.raises(ValueError):
+            loop.pair_delays(time, case, VDD, 1, falling=True)
+    cut = time < fall + T / 2 + 60e-12  # ended before ck90 rose
+    with pytest.raises(ValueError):
+        loop.pair_delays(time[cut], [signal[cut] for signal in signals], VDD, 1, falling=True)
+    with pytest.raises(ValueError):
+        loop.pair_delays(time, signals, VDD, 2, falling=True)
+    # a rising-first core read as falling-first
+    with pytest.raises(ValueError):
+        loop.pair_delays(time, pair_waves(time, (50e-12, 50e-12 + T / 2), ((76e-12, 77e-12), (78e-12, 75e-12))), VDD, 1, falling=True)
+
+
+def test_seed_stop_covers_the_rising_edge_through_line_a():
+    # inbuf and line A at T/4 after the rising edge, half a period after the first edge, leave 15 ps
+    last = loop.MISMATCH_CLOCK_DELAY + loop.EDGE / 2 + INBUF + T / 2 + T / 4
+    assert loop.SEED_STOP - last > 15e-12
+    assert loop.MISMATCH_STOP - (last + T / 4) > 15e-12
+
+
+def test_mismatch_groups_run_the_reference_rising_and_every_seed_falling():
+    groups = loop.mismatch_groups()
+    assert groups[0] == (False, [("nominal", None, None), ("shift", None, loop.SHIFT_CHECK)])
+    assert all(falling for falling, _ in groups[1:])
+    labels = [label for _, group in groups[1:] for label, _, _ in group]
+    assert labels == [f"seed{seed}" for seed in loop.MISMATCH_SEEDS]
+    assert [len(group) for _, group in groups[1:]] == [3, 3, 3, 3, 2, 2]
 
 
 BOUND_16 = np.sqrt(15 / 7.261)  # 95% upper bound of sigma over its estimate from 16 seeds, from a chi-square table
@@ -525,8 +628,11 @@ def test_settling_deck_ramps_and_writes_node_voltages(tmp_path):
     deck = loop.mismatch_deck(deck_corner(tmp_path), 41, [("nominal", None, None)], 460e-12)
     assert "Vdd VDD 0 pwl(0 0 1e-10 {vdd})" in deck
     assert "tran 1p 4.6e-10 uic\nwrnodev settle.ic" in deck
+    assert "Vclock_core0 core0_source 0 pulse(0 {vdd} 9.2e-10 " in deck
     assert "Xcore0 core0_ck_in core0_ck_out core0_ck_ctl core0_lead core0_ck_alive en sel_e0" in deck
-    assert deck.count(".subckt") == 0 and ".ic " not in deck
+    assert ".ic " not in deck
+    assert re.findall(r"^\.subckt (\S+)", deck, re.M) == ["dummy_folded", "div4_input", "clkdet_input", "core_cut"]
+    assert " VDD VSS core_cut\n" in deck and "ck_ctl_load" not in deck
 
 
 def test_seed_deck_starts_every_core_from_the_settled_voltages(tmp_path):
@@ -534,6 +640,7 @@ def test_seed_deck_starts_every_core_from_the_settled_voltages(tmp_path):
     entries = [("nominal", None, None), ("shift", None, 0.03), ("seed4", 4, None)]
     deck = loop.mismatch_deck(deck_corner(tmp_path), 41, entries, 400e-12, initial)
     assert "tran 1p 4e-10\n" in deck and " uic" not in deck
+    assert "Vclock_core2 core2_source 0 pulse(0 {vdd} 3e-11 " in deck
     assert deck.count(".ic v(en)") == 1
     assert ".ic v(xcore1.xline_b.xae0.mid1)=0.003" in deck  # line B of the shifted core stays nominal
     assert ".ic v(xcore2.xline_b.xae0_mid1)=0.003" in deck
@@ -543,6 +650,50 @@ def test_seed_deck_starts_every_core_from_the_settled_voltages(tmp_path):
     assert "Xline_a ck0 ck90 en" in deck and " line_seed4_a\n" in deck
     assert "delvtrand=3.000000e-02" in deck
     assert "v(xcore2.ck180)" in deck
+    falling = loop.mismatch_deck(deck_corner(tmp_path), 41, entries, 330e-12, initial, falling=True)
+    assert "Vclock_core0 core0_source 0 pulse({vdd} 0 3e-11 " in falling and "tran 1p 3.3e-10\n" in falling
+
+
+
+def test_settling_deck_holds_one_clock_low_and_one_high(tmp_path):
+    deck = loop.settle_deck(deck_corner(tmp_path), 41, 460e-12)
+    assert "Vclock_core0 core0_source 0 pulse(0 {vdd} 9.2e-10 " in deck
+    assert "Vclock_core1 core1_source 0 pwl(0 0 1e-10 {vdd})\n" in deck
+    assert deck.count(".subckt core_cut ") == 1 and deck.count(" VDD VSS core_cut\n") == 2
+    assert "tran 1p 4.6e-10 uic\nwrnodev settle.ic" in deck
+
+
+def test_start_conditions_take_one_settled_core():
+    values = {"en": 0.7, "xcore0.ck0": 0.0, "core0_ck_in": 0.0, "xcore1.ck0": 0.7, "core1_ck_in": 0.7,
+              "xcore1.xline_a.xae0.mid1": 0.2, "xcore10.ck0": 0.5}
+    assert loop.start_conditions(values, 0) == {"en": 0.7, "xcore0.ck0": 0.0, "core0_ck_in": 0.0}
+    assert loop.start_conditions(values, 1) == {"en": 0.7, "xcore0.ck0": 0.7, "core0_ck_in": 0.7, "xcore0.xline_a.xae0.mid1": 0.2}
+    with pytest.raises(loop.spice.SimulationError):
+        loop.start_conditions(values, 2)
+
+
+def test_cut_core_keeps_the_loads_of_the_probed_nodes(tmp_path):
+    text = loop.cut_blocks(deck_corner(tmp_path))
+    blocks = loop.mismatch.subcircuits(text)
+    assert sorted(blocks) == ["clkdet_input", "div4_input", "dummy_folded"]
+    assert blocks["div4_input"] == (["ck", "out", "VDD", "VSS"], ["X0 ck ckb VDD VSS inv_s4", "C0 ckb VSS {cwire*cscale}"])
+    assert blocks["clkdet_input"][1] == ["X0 ck ckb VDD VSS inv_s1", "C0 ckb VSS {cwire*cscale}"]
+    cut = loop.mismatch.subcircuits(loop.cut_core("core_x", {"Xline_a": "line_x"}))["core_x"][1]
+    instances = {line.split()[0]: line.split()[-1] for line in cut if line.startswith("X")}
+    assert instances["Xdummy"] == "dummy_folded" and instances["Xdiv"] == "div4_input" and instances["Xdet"] == "clkdet_input"
+    assert instances["Xline_a"] == "line_x" and instances["Xline_b"] == "line" and instances["Xpd"] == "pd"
+    assert not any(line.startswith("Cw_ck_ctl ") for line in cut) and any(line.startswith("Cw_lead ") for line in cut)
+    whole = loop.mismatch.subcircuits(loop.cut_core("core_y", cut=False))["core_y"][1]
+    instances = {line.split()[0]: line.split()[-1] for line in whole if line.startswith("X")}
+    assert instances["Xdummy"] == "dummy_folded" and instances["Xdiv"] == "div4" and instances["Xdet"] == "clkdet"
+    assert any(line.startswith("Cw_ck_ctl ") for line in whole)
+
+
+def test_probe_deck_keeps_div4_and_clkdet(tmp_path):
+    deck, _, _ = loop.probe_deck(deck_corner(tmp_path), [0, 80])
+    assert re.findall(r"^\.subckt (\S+)", deck, re.M) == ["dummy_folded", "core_folded"]
+    assert "ck_alive_core " + " ".join(loop.CODE_PORTS) + " VDD VSS core_folded\n" in deck
+    assert "Xck_ctl_load VSS VDD ck_ctl " in deck and "Xck_alive_buffer " in deck
 
 
 # LOOP DECK

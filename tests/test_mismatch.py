@@ -105,6 +105,13 @@ def test_flatten_and_rename_fail_on_bad_netlists():
         mismatch.rename_instances(LINE, "pair", "pair_x", {"Xline_c": "line_x"})
 
 
+def test_rename_instances_leaves_out_removed_elements():
+    text = mismatch.rename_instances(LINE, "line", "line_x", {}, removed=["Xbuf", "cw_mid"])
+    assert mismatch.logical_lines(text) == [".subckt line_x in out en VDD VSS", "Xgate in en mid VDD VSS nand2_s4", ".ends line_x"]
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.rename_instances(LINE, "line", "line_x", {}, removed=["Xother"])
+
+
 def test_inner_node_that_collides_fails():
     line = LINE.replace("Cw_mid mid VSS", "Cw_mid xgate_mid VSS")
     with pytest.raises(mismatch.NetlistError):
@@ -127,3 +134,73 @@ def test_whole_line_flattens_with_one_offset_a_device():
     assert {4, 6} <= set(fins.values())
     scaled = [value * math.sqrt(fins[device]) for device, value in offsets.items()]
     assert np.std(scaled) == pytest.approx(mismatch.SIGMA_ONE_FIN, rel=0.1)
+
+
+# FOLDING
+
+FAN = (CASES / "fold_block.sp").read_text()
+FAN_SETS = ([[f"Xshut{index}", f"Cw_shut{index}"] for index in range(3)],
+            [["Xopen_e", "Xend_e", "Cw_open_e"], ["Xopen_o", "Xend_o", "Cw_open_o"]])
+
+
+def test_fold_copies_known_answer():
+    text = mismatch.fold_copies(FAN, CELLS, "fan", "fan_folded", FAN_SETS)
+    lines = mismatch.logical_lines(text)
+    assert lines[0] == ".subckt fan_folded in out VDD VSS" and lines[-1] == ".ends fan_folded"
+    rows = {row[0]: row for row in devices(text)}
+    # 4 + 4 + 2 + 2 devices: one closed gate, one path, and the block's own inverter
+    assert len(rows) == 12
+    assert rows["nxshut0_nm1"][1:] == ["shut0", "in", "VDD", "VDD", "pmos_slvt", "l=20n", "nfin=4", "m=3"]
+    assert rows["nxshut0_nm4"][1:5] == ["xshut0_mid", "VSS", "VSS", "VSS"] and rows["nxshut0_nm4"][-1] == "m=3"
+    assert rows["nxopen_e_nm3"][-1] == "m=2" and rows["nxend_e_nm1"][1:3] == ["end_e", "open_e"] and rows["nxend_e_nm1"][-1] == "m=2"
+    assert rows["nxout_nm1"][-1] == "nfin=4"
+    assert "Cw_shut0 shut0 VSS {3*cwire*cscale}" in lines
+    assert "Cw_open_e open_e VSS {2*cwire*cscale}" in lines
+    assert not any("shut1" in line or "open_o" in line for line in lines)
+
+
+def test_fold_copies_refuses_copies_that_differ():
+    # a closed gate on another input
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN.replace("Xshut2 in VSS", "Xshut2 out VSS"), CELLS, "fan", "fan_folded", FAN_SETS)
+    # a private net that reaches outside its copy
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN.replace("Xout in out", "Xout shut1 out"), CELLS, "fan", "fan_folded", FAN_SETS)
+    # another cell, another capacitor value
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN.replace("Xend_o open_o end_o VDD VSS inv_s4", "Xend_o open_o end_o VDD VSS nand2_s4"),
+                             CELLS, "fan", "fan_folded", FAN_SETS)
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN.replace("Cw_shut1 shut1 VSS {cwire*cscale}", "Cw_shut1 shut1 VSS {2*cwire*cscale}"),
+                             CELLS, "fan", "fan_folded", FAN_SETS)
+    # a copy that joins two nets its first copy keeps apart
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN.replace("Xend_o open_o end_o", "Xend_o open_o open_o"), CELLS, "fan", "fan_folded", FAN_SETS)
+
+
+def test_fold_copies_refuses_multipliers_and_colliding_nodes():
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN, CELLS.replace("nfin=4\nNM2", "nfin=4 m=2\nNM2", 1), "fan", "fan_folded", FAN_SETS)
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN.replace("Xout in out", "Xout in xshut0_mid"), CELLS, "fan", "fan_folded", FAN_SETS)
+
+
+def test_fold_copies_refuses_missing_or_repeated_elements():
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN, CELLS, "fan", "fan_folded", ([["Xshut0"], ["Xshut9"]],))
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN, CELLS, "fan", "fan_folded", ([["Xshut0"], ["Xshut1"]], [["Xshut1"], ["Xshut2"]]))
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN, CELLS, "fan", "fan_folded", ([["Xshut0", "Cw_shut0"], ["Xshut1"]],))
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.fold_copies(FAN, CELLS, "nofan", "fan_folded", FAN_SETS)
+
+
+def test_whole_dummy_folds_to_one_gate_a_group():
+    dummy = (ROOT / "blocks/dummy.sp").read_text()
+    cells = (CASES / "loop_line_cells.sp").read_text()
+    sets = ([[f"Xshut{index}", f"Cw_shut{index}"] for index in range(22)],
+            [["Xopen_e", "Xchain_e", "Cw_open_e", "Cw_chain_e"], ["Xopen_o", "Xchain_o", "Cw_open_o", "Cw_chain_o"]])
+    text = mismatch.fold_copies(dummy, cells, "dummy", "dummy_folded", sets)
+    multipliers = [row[-1] for row in devices(text)]
+    assert multipliers.count("m=22") == 6 and multipliers.count("m=2") == 10 and len(multipliers) == 20

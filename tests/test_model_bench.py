@@ -116,6 +116,26 @@ def test_periodic_decisions_need_ten_fed_cycles():
         bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 1, 10)
 
 
+def test_periodic_decisions_take_the_first_fed_cycles():
+    # ckfb's first real rise is its second, so eleven cycles are fed, and the last reads 0
+    time, ckr, ckfb, lead = periodic_waves(1, 400 * PS, 20 * PS)
+    lead[time > 100 * PS + 13 * FAST] = 0
+    assert bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 1, 11)["agrees"] == 0
+    result = bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 1, 10)
+    assert result["agrees"] == 1
+    assert list(result["decisions"]) == [1] * 10
+
+
+@pytest.mark.parametrize("two_d, first_source", [(390 * PS, 725 * PS), (90 * PS, 412.5 * PS)])
+def test_periodic_end_reads_the_tenth_fed_cycle(two_d, first_source):
+    # the first source edge at or after the latest first feedback, ckr up to the margin after
+    # its mid-point, nine more cycles and half a period to the read
+    end = bench.periodic_end(FAST, two_d, 10)
+    assert end == pytest.approx(first_source + 9.5 * FAST + 10 * PS + bench.PERIODIC_MARGIN)
+    feedback = bench.loop_bench.CLOCK_DELAY + FAST / 2 + two_d + bench.PERIODIC_MARGIN
+    assert first_source >= feedback > first_source - FAST
+
+
 def test_periodic_decisions_need_feedback():
     time, ckr, _, lead = periodic_waves(1, 0, 20 * PS)
     with pytest.raises(ValueError):
@@ -217,10 +237,10 @@ def test_periodic_code_refuses_an_aliasing_code():
 
 def test_sweep_plan_steps_the_supply_between_cycles():
     rises, stop, changes, supply = bench.sweep_plan([40, 41, 41, 41], [50 * PS] * 4, [0.0, 0.0, 0.01, -0.01])
-    assert len(rises) == 5 and len(changes) == 4
+    assert len(rises) == 4 + bench.WARM_CYCLES and len(changes) == 4
     assert [offset for _, offset in supply] == [0.01, -0.01]
-    assert supply[0][0] == pytest.approx(rises[3] - bench.CODE_LEAD)
-    assert supply[1][0] == pytest.approx(rises[4] - bench.CODE_LEAD)
+    assert supply[0][0] == pytest.approx(rises[bench.WARM_CYCLES + 2] - bench.CODE_LEAD)
+    assert supply[1][0] == pytest.approx(rises[bench.WARM_CYCLES + 3] - bench.CODE_LEAD)
     text = bench.supply_source(supply)
     assert text.startswith("Vdd VDD 0 pwl(0 {vdd} ") and "{vdd+0.01}" in text and "{vdd+-0.01}" in text
     assert bench.supply_source(None) == "Vdd VDD 0 {vdd}"
@@ -328,7 +348,7 @@ def test_kick_centres_follow_each_cycle_and_edge():
     offsets = {("a", "rise"): ("n1", 30 * PS), ("a", "fall"): ("n1", 40 * PS),
                ("b", "rise"): ("n2", 50 * PS), ("b", "fall"): ("n2", 60 * PS)}
     centres = bench.kick_centres([None, ("a", "b"), None], offsets)
-    rise = 100 * PS + FAST + bench.CLOCK_EDGE / 2
+    rise = bench.LEAD_IN + FAST + bench.CLOCK_EDGE / 2
     assert centres[(1, "a", "rise")] == ("n1", pytest.approx(rise + 30 * PS))
     assert centres[(1, "b", "fall")] == ("n2", pytest.approx(rise + FAST / 2 + 60 * PS))
     assert len(centres) == 4
@@ -503,9 +523,9 @@ def test_main_prints_the_jitter_transfer_and_duty_figures(monkeypatch, tmp_path,
         assert figure[f"duty{percent}_quarter_formula_ps"] == pytest.approx(formula, abs=1e-9)
 
 
-def test_worker_count_gives_every_kick_run_a_worker():
-    assert bench.worker_count(8) == bench.WORKERS + bench.KICK_RUNS - 1
-    assert bench.worker_count(2) == bench.WORKERS + bench.KICK_RUNS - 1
+def test_worker_count_keeps_three_ngspice_processes_at_most():
+    assert bench.worker_count(8) == 2
+    assert bench.worker_count(2) == 2
     assert bench.worker_count(1) == 0
 
 
@@ -806,7 +826,8 @@ def test_jitter_figures_give_the_worst_code_between_the_ends():
 def fake_detector_run(flip, rise_delay, fall_delay):
     """A detector that flips at FLIP, resolves as an ideal latch of 3 ps and moves lead
     RISE_DELAY or FALL_DELAY after ck0."""
-    def detector_run(setup, lead, name):
+    def detector_run(setup, lead, name, start=None):
+        assert start == "shared"
         offset = abs(lead - flip)
         decision = int(lead > flip)
         resolve = 60 * PS - 3 * PS * np.log(max(offset, 1 * FS) / FS)
@@ -819,6 +840,7 @@ def fake_detector_run(flip, rise_delay, fall_delay):
 def use_window(monkeypatch, path):
     read = bench.constraints.lead_window_ps
     monkeypatch.setattr(bench.constraints, "lead_window_ps", lambda: read(path))
+    monkeypatch.setattr(bench.detector_runs, "shared_start", lambda setup: "shared")
 
 
 def window_sdc(tmp_path):
@@ -847,8 +869,8 @@ def test_lead_delay_without_a_window_fails(monkeypatch, tmp_path):
 def test_lead_delay_without_a_moving_lead_fails(monkeypatch, tmp_path):
     run = fake_detector_run(1.3 * PS, 20 * PS, 41 * PS)
 
-    def no_buffer_edge(setup, lead, name):
-        result = run(setup, lead, name)
+    def no_buffer_edge(setup, lead, name, start=None):
+        result = run(setup, lead, name, start)
         if name.startswith("window"):
             result["lead_delay"] = {}
         return result

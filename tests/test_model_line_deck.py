@@ -116,3 +116,15 @@ def test_settle_line_fails_without_node_voltages(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.spice, "run", run)
     with pytest.raises(spice.SimulationError, match="no node voltages"):
         bench.settle_line(setup_in(tmp_path))
+
+
+# TOLERANCES
+
+def test_sweeps_and_kicks_take_their_own_tolerance(tmp_path):
+    assert f"reltol={bench.SWEEP_RELTOL}" in deck_for(setup_in(tmp_path), [40])
+    assert f"reltol={bench.KICK_RELTOL} klu" in deck_for(setup_in(tmp_path), [40], klu=True, reltol=bench.KICK_RELTOL)
+
+
+def test_only_the_settling_run_steps_gmin_coarsely(tmp_path):
+    assert f"gminfactor={bench.SETTLE_GMIN_FACTOR}" in deck_for(setup_in(tmp_path), [40], settle=True)
+    assert "gminfactor" not in deck_for(setup_in(tmp_path), [40])

@@ -78,8 +78,9 @@ is SIGNOFF PASS is signed off. Every row of the specification is built. The last
 run ended SIGNOFF PASS, as told below. `signoff/pending` lists what is open, with the
 project's own items under keys with no colon, which signoff does not judge.
 
-Run the closed transistor loop at the typical corner (about 40 minutes, on one core with a
-second ngspice process for the mismatch run during the first ten):
+Run the closed transistor loop at the typical corner (about 20 to 40 minutes on one core,
+depending on the machine, with a second ngspice process for the mismatch run during the
+first few minutes):
 
 ```
 make loop
@@ -119,8 +120,10 @@ need about 41 minutes on 8 cores, and the faults phase is set by the flow's reru
 bench at lowered priority), also ended SIGNOFF PASS, in 54.8 minutes.
 
 `make line-walk` walks all 23 coarse boundaries at TT, SS and FF (about two hours a
-corner), and `make -j2 wire2` runs every bench with a row at doubled wire loads (0.30 fF
-on every local net, `sweeps/wire2.toml`); both are kept out of CI, and their records are
+corner), `make code-arrival` walks the boundary next to the 3.2 GHz code at SS with the
+codes at the routed controller's arrival times (`flow/code_arrival_slow.csv`), and
+`make -j2 wire2` runs every bench with a row at doubled wire loads (0.30 fF
+on every local net, `sweeps/wire2.toml`); all three are kept out of CI, and their records are
 in `doc/datasheet.md`. `make results` writes the tables below from the last
 `signoff run`, fills the generated tables of `doc/datasheet.md` and draws its plots into
 `doc/img/`; `RUN=` names another run folder and `RUN_LABEL=` the run.

@@ -872,3 +872,26 @@ The deviation is taken from the delay of the code in force, so an edge that cros
 line during a change can stand further from it than the tolerance while it stays inside
 its window. The walk run time is ngspice's wall-clock time for the boundary decks and the
 static table of the 68 walked codes, on a machine that ran other sweeps beside it.
+
+### Codes at the routed arrival
+
+The walk decks change the codes about 20 ps after ck_ctl reaches the controller, where
+the routed controller's codes leave it 161 to 213 ps later at the kit's slow corner.
+`make code-arrival` walks the boundary next to the 3.2 GHz code at SS with the routed
+timing instead. Each moving select leaves a flop of its own, in front of its kit buffer,
+at the latest or the earliest arrival that the flow bench's OpenSTA gives with the 5%
+derate (`flow/code_arrival_slow.csv`, from a flow bench run on the controller and
+constraints of commit 9a940b3), and ck_ctl's kit buffer drives the routed clock net of
+4.36 fF. It ran once at SS, on the schematic line with the routed controller's timing
+(`signoff sim sweeps/code-arrival.toml line --corner ss`, boundary 24, tolerance 2.16 ps).
+
+| deck | selects after ck_ctl at the port | selects reach line A after a rising edge enters | last select before the next falling edge enters | glitches | largest deviation | furthest outside the two codes' delays |
+|---|---|---|---|---|---|---|
+| late | 199.2 to 205.2 ps | 86.4 ps | 41.9 ps | 0 | −0.11 ps | 0.11 ps |
+| early | 163.8 to 168.8 ps | 50.9 ps | 78.5 ps | 0 | 1.58 ps | 0.28 ps |
+
+In the early deck the selects change while the rising edge is inside line A, whose delay
+there is 73.6 to 75.9 ps. Steady edges sit 0.06 to 0.11 ps from the static delays of
+their codes, and the edges in flight at most 0.28 ps outside the span of the two codes,
+well inside the tolerance but not strictly between them. ck_ctl's kit buffer took 25.5 ps
+into the routed net, against 14.15 ps for OpenSTA's driving cell.

@@ -125,6 +125,16 @@ that was made. Runs named here are schematic runs at the corner given.
   ratio of 4 at every corner and at −40 and 125 °C with 0.665 and 0.735 V, where a copy
   with the TSPC flops gives 3. The divider takes 3.8 µW at 3.2 GHz, TT.
 
+- **d_fall was taken with the kit buffer driving one wire load.** The div4 bench loaded
+  the buffer in front of the controller's ck_ctl port with 0.15 fF, where it drives the
+  routed clock net (4.36 fF in the flow bench's slow-corner OpenSTA). With that net on the
+  buffer, d_fall at SS, 125 °C and 0.665 V is 52.1 ps against the 40 ps that `lead`'s
+  window in the SDC assumed, so `lead_window_d_fall` read 2.5 ps of margin where it had
+  −12.1 ps. The bench now loads each buffer with 4.4 fF, scaled with the corner, and the
+  window takes d_fall from 25 to 54 ps (27.5 to 52.1 ps over every corner and crossing).
+  The routed controller still meets: 3.67 ps of slack at the slow corner and 50.9 ps of
+  hold on `lead` (runs outside CI).
+
 ## Clock detector
 
 - **The first `clkdet` never raised `ck_alive`.** A three-inverter pulse with four-fin
@@ -307,6 +317,16 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   loads, routed layout). A change to the RTL or SDC can move the route into a
   stubborn-tiles pass, which cost 3 to 9 CPU minutes here.
 
+- **OpenSTA's driving cell at ck_ctl is 11 ps faster than the buffer it stands for.**
+  The LVT BUFx2 at the kit's slow Liberty gives 14.15 ps into the routed clock net, and the
+  schematic's RVT buffer takes 25.5 ps into the same 4.36 fF at SS. The codes' budget
+  counts from ck_ctl at div4's output, so OpenSTA places the clock tree 11 ps early.
+  Taking that out of the budget (output delay 1017.5 ps) re-placed the controller and
+  failed the slow corner by 4.87 ps on sel_o[9]. The budget stands, because its 45 ps for
+  the select buffer is 26 ps more than the 16.3 to 18.4 ps that the buffer takes into both
+  lines' selects, and the SDC says so. The boundary next to the 3.2 GHz code walked at the
+  routed arrivals showed no glitch (datasheet, Walk through every coarse boundary).
+
 ## Benches and kit
 
 - **The power bench costed the controller on other cells than the layout's.** It
@@ -409,3 +429,46 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   buffer that the loop, model and flop benches put on ck_ctl. After routing, div4 drives
   the clock tree's first buffer instead. The timing of ck_ctl against `lead` with the
   routed tree's input load has not been simulated.
+- **"Timestep too small" at ck_in comes from the device models, not from the source
+  edge.** ngspice's OSDI loader evaluates a device at the last iterate, so after a step
+  fails, the retry starts from the failed point, and BSIM-CMG has no voltage limiting to
+  pull it back. Every retry then fails down to the smallest step. A 1 mΩ source
+  resistor, 10 to 20 fF at ck_in, itl4, gmin, xmu and reltol 1e-4 did not prevent it at
+  2 ps steps, and gear avoided it once but moved clkdet's hold level by 1.7%. Steps stay
+  at 1 ps wherever anything switches. At 2 ps, d_fall moved by 2.1% at TT, not the 0.3%
+  written above.
+- **The div4 and clkdet decks simulated what no figure read.** Every divider copy settles
+  in its first period, so the 32 cycles of 3.2 GHz in the 10.1 ns run repeated the same
+  lags and power. The deck now holds one set of the four power-up copies and runs 16
+  cycles at each rate, one rate after the other (31 against 46 CPU seconds at SS). The
+  clkdet deck lets the step grow only while the clock is stopped, from 0.5 ns after the
+  controller's copy of ck_alive has fallen to 0.2 ns before the clock returns (13 to 18
+  against 33 CPU seconds). A trigger on ck_alive itself failed 2 of 15 runs, because the
+  Schmitt output and the kit buffer were still switching. Every printed figure moved by
+  under 0.03%.
+- **`stop when time = X` can miss its time point**, since it compares within a few ulps,
+  and a div4 trial then ran into an edge with long steps. The decks use `time >`.
+- **`.ic` with `uic` from written node voltages starts BSIM-CMG nodes wrong** (0.35 to
+  0.82 V where 0 or vdd was written). The detector and flop runs of the model bench now
+  share one run up to their data edge and restart from its node voltages without `uic`,
+  holding every node through the operating point, which matched a whole run within
+  0.01 fs. A restart of the kick runs moved the first kicked edge by 0.1 ps and raised
+  inbuf's thermal jitter from 0.070 to 0.109 ps, so the kick runs do not restart.
+- **The model bench's line sweeps ran at reltol 1e-4** with a warm cycle and a 100 ps
+  lead-in that no figure needed. At 1e-3 without them every figure that a row or the model takes moved by under 0.3%.
+  A 40 ps high time in place of 60 ps moved the fine falling delays by 0.7 to 1.2 ps at
+  SS, and 1.5 ps steps in the periodic run moved its core error by 1.9 ps at TT, so both
+  stay. The bench took 22 to 25% less CPU at TT and SS.
+- **The loop bench's lock probe read the old detector decision after a code change.** Its
+  new three-cycle deck changes the code while ck0 is high, and the switching cycle's
+  falling edge reached the detector early, so the replica read 3.608 instead of 3.521 ps
+  at TT. Each measured falling edge is now paired with the rising edge half a period
+  later. The probe deck holds the whole core, because the core with div4 and clkdet cut
+  to their input inverters finds no operating point at FF. Only the mismatch decks, which
+  start from `.ic`, use the cut core, and its nominal delays moved by under 0.02 ps.
+- **A first falling edge from settled voltages is 0.07 to 0.08 ps slower** than one that
+  follows a rising edge. The nominal and shifted cores of the mismatch run stay rising
+  edge first, so the shift check keeps its figure, and the seeds go falling edge first,
+  where the offset cancels out of their spread. The mismatch run took 31 to 51% less CPU.
+- **The low-clock settling run of the mismatch cores aborts with steps of 4 ps or more**
+  ("timestep too small" at `en`), and it stays at 1 ps.
