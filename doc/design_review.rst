@@ -280,7 +280,8 @@ Review of the controller, model and corners
        not check where ck_ctl's falling edge samples it.
      - serious
      - The SDC gives ``lead`` a window against ck_ctl's falling edge from d_fall
-       (``div4`` bench) and d_lead (``model`` bench), both measured after the kit buffer.
+       (``div4`` bench) and d_lead (``model`` bench), both measured after the kit buffer,
+       which in the ``div4`` bench drives the routed clock net's 4.4 fF.
      - ``flow`` bench set-up and hold slack of the ``lead`` flop at the slow and fast
        corners; rows ``lead_window_d_fall``, ``lead_window_d_fall_crossings`` and
        ``lead_window_d_lead``.

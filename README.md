@@ -74,9 +74,11 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenSTA, OpenROAD with the stock flow
 under `$FLOW_HOME`, and KLayout. `make` installs the Python packages of `requirements.txt`
 (NumPy, SciPy, pytest, cocotb and Matplotlib) on its first run. Only a `signoff run` whose last line
-is SIGNOFF PASS is signed off. Every row of the specification is built. The last whole
-run ended SIGNOFF PASS, as told below. `signoff/pending` lists what is open, with the
-project's own items under keys with no colon, which signoff does not judge.
+is SIGNOFF PASS is signed off. Every row of the specification is built. Four rows added
+since, for the input duty (45 to 55%) and the offset mode, are not built yet, so the last
+whole run ended SIGNOFF OPEN on those four alone, as told below. `signoff/pending` lists
+what is open, with the project's own items under keys with no colon, which signoff does
+not judge.
 
 Run the closed transistor loop at the typical corner (about 20 to 40 minutes on one core,
 depending on the machine, with a second ngspice process for the mismatch run during the
@@ -97,27 +99,36 @@ ten benches at a time with the unit tests beside it, and every command bench but
 loop's and the line's lowers its priority, so that the loop runs and the line runs, which
 take one deck at a time, keep their cores.
 
-The last whole run, on a clean clone of commit 462dda8 with an empty HOME, ended SIGNOFF
-PASS in 53.8 minutes on 8 cores (44.9 minutes of benches, 8.6 of faults, the unit tests
-beside them): 1043 unit tests passed with one listed miss, 37 of 37 spec items passed and
-the four faults were caught. CI's aim of 50 minutes is not met. The benches took these CPU
-minutes in that run (getrusage of their ngspice, Yosys, OpenSTA and OpenROAD children):
+The last whole run, on a clean clone of commit 75953ad with an empty HOME, ended SIGNOFF
+OPEN in 25.7 minutes on 8 cores (21.3 minutes of benches, 4.2 of faults, the unit tests
+beside them): 1173 unit tests passed with one listed miss, 37 of 41 spec items passed,
+the four open items are the input-duty and offset rows of `signoff/pending`, and the four
+faults were caught. The same CI of commit 9a940b3, the design before the bench changes of
+75953ad, took 26.2 minutes on the same machine, where a CI of commit 462dda8 had taken
+53.8 minutes on another. The CPU time of one run differs by about two times between
+machines of this kind, so runs are compared on one machine. The benches took these CPU
+minutes (getrusage of their ngspice, Yosys, OpenSTA and OpenROAD children), TT/SS/FF:
 
-| bench | TT | SS | FF | largest part |
-|---|---|---|---|---|
-| loop | 40.9 | 40.1 | 43.1 | loop run 28.4 to 30.1, mismatch run 8.0 to 9.2, static run 3.3 to 3.8 |
-| line | 20.7 | 24.2 | 24.4 | walk decks 12.4 to 13.5 |
-| model | 14.8 | 14.6 | 14.7 | periodic run, about 4 |
-| ripple | 6.7 | 6.4 | 6.9 | |
-| power | 9.7 | | | static run 4.0, core 5.4 |
-| flow | 22.2 | | | detailed routing, on 4 to 8 threads chosen from the load |
+| bench | 75953ad | 9a940b3, same machine | parts, 75953ad (9a940b3) |
+|---|---|---|---|
+| loop | 21.4 / 19.9 / 21.9 | 20.6 / 19.4 / 21.7 | loop run 16.8 / 15.6 / 17.2 (14.1 / 13.3 / 15.0), mismatch run 3.7 / 3.4 / 3.9 (4.4 / 4.1 / 4.6), static run 0.9 (2.0 to 2.1) |
+| line | 9.8 / 9.4 / 9.9 | 10.2 / 9.8 / 10.3 | walk decks 5.9 to 6.2 (5.1 to 5.5), coarse sweep 1.5 to 1.7 (2.6 to 2.7) |
+| model | 6.8 / 6.4 / 6.7 | 7.7 / 7.2 / 7.4 | |
+| ripple | 3.8 / 3.6 / 3.9 | 3.3 / 3.2 / 3.4 | |
+| power | 4.7 | 5.2 | |
+| flow | 13.0 | 11.8 | detailed routing, on 4 to 8 threads chosen from the load |
 
-The `clkdet` and `div4` runs (15 each, about 1 and 2 minutes of wall time each) print no
-CPU time. With the unit tests the benches take about 330 CPU minutes, so the benches alone
-need about 41 minutes on 8 cores, and the faults phase is set by the flow's rerun for
-`flow_lead_edge` (8.6 minutes). A machine with 2 cores would run well past CI's
-120-minute limit. The run before it, of commit 24a87bd (the same design with the line
-bench at lowered priority), also ended SIGNOFF PASS, in 54.8 minutes.
+The `clkdet` and `div4` runs (15 each) print no CPU time. Runs of the old and new decks
+side by side outside CI took 35% less CPU for div4, 45 to 60% less for clkdet, 22 to 25%
+less for the model bench, 18 to 19% fewer Newton iterations for the line bench, and 31 to
+51% less for the loop bench's static and mismatch runs. In the two CI runs, the unchanged
+loop run and ripple runs took 12 to 19% more CPU in the second than in the first, so CPU
+minutes of runs at different loads compare only to about 20%, and the total of the table,
+141 CPU minutes, is the same in both. On this machine CI is not set by its CPU total but by
+its longest chains: the loop runs end about 18 minutes in, and the flow, which starts
+12 minutes in when a run's place frees, ends the spec phase at 21 minutes. A machine with
+2 cores would need over 70 minutes for the benches alone, and a machine half as fast would
+run past CI's 120-minute limit.
 
 `make line-walk` walks all 23 coarse boundaries at TT, SS and FF (about two hours a
 corner), `make code-arrival` walks the boundary next to the 3.2 GHz code at SS with the
@@ -139,63 +150,67 @@ from the `signoff run` named in each row.
 <!-- results: generated by doc/results.py from a signoff run; do not edit -->
 | row | limit | figure | corner | status | run |
 |---|---|---|---|---|---|
-| range_low | ≥ 1 coarse steps | 5.706, 3.481, 8.24 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| range_high | ≥ 1 coarse steps | 8.696, 13.357, 3.378 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| glitch | ≤ 0 edges | 0, 0, 0 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| supply_jitter | ≤ 6 ps | 2.9323, 3.6983, 2.3057 | tt, ss, ff | met | `ripple` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| lock_tt | ≥ 1 | 1 | tt | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| lock_corners | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| quarter_error | ≤ 5 ps | 1.898, 2, 1.668 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| quarter_error_stretch | ≤ 3 ps | 1.898, 2, 1.668 | tt, ss, ff | stretch, gates nothing | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| dither | ≤ 8 ps | 2.61, 4.279, 2.439 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| model_agreement | ≤ 20 % | 11.89, 8.54, 10.81 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| cold_lock_1g6 | ≤ 512 cycles | 200, 208, 224 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| cold_lock_3g2 | ≤ 512 cycles | 180, 172, 200 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| relock_1g6 | ≤ 128 cycles | 56, 48, 64 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| relock_3g2 | ≤ 128 cycles | 44, 40, 52 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| random_jitter | ≤ 0.5 ps rms | 0.281972, 0.383298, 0.177006 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| power | ≤ 0.8 mW | 0.5714 | tt | met | `power` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| logic_cases | ≥ 8 | 46 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| logic_failures | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| logic_reset | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| flow_violations | ≤ 0 | 0 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| flow_slack_slow | ≥ 0 ps | 4.79 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| flow_slack_fast | ≥ 0 ps | 22.78 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| periodic_detector | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| detector_mtbf | ≥ 10 log10 years | 21.606, 12.5615, 35.9311 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| random_jitter_range | ≤ 0.5 ps rms | 0.281972, 0.383299, 0.177006 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| lead_window_d_lead | ≥ 0 ps | 7.9218, 2.83113, 2.79994 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| cold_lock_1g6_tt | ≤ 512 cycles | 200 | tt | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| clkdet_detects | ≥ 1 and ≤ 1 | 1, 1, 1 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| clkdet_detects_crossings | ≥ 1 and ≤ 1 | 1 to 1 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| clkdet_fall_ns | ≤ 20 ns | 4.00637, 6.93784, 2.31615 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| clkdet_fall_ns_crossings | ≤ 20 ns | 2.31615 to 6.93784 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| clkdet_alive_min | ≥ 0.8 of vdd | 0.99988, 0.999744, 0.999786 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| clkdet_return_cycles | ≤ 8 input cycles | 3, 3, 3 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| div4_ratio | ≥ 4 and ≤ 4 input cycles | 4, 4, 4 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| div4_ratio_crossings | ≥ 4 and ≤ 4 input cycles | 4 to 4 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| lead_window_d_fall | ≥ 0 ps | 8.84828, 2.51623, 2.76157 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| lead_window_d_fall_crossings | ≥ 0 ps | 2.51623 to 10.2296 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 462dda8 |
-| lead_resolution | ≥ 0 ps | 4.79 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 462dda8 |
+| range_low | ≥ 1 coarse steps | 5.71, 3.482, 8.244 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| range_high | ≥ 1 coarse steps | 8.69, 13.353, 3.368 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| glitch | ≤ 0 edges | 0, 0, 0 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| supply_jitter | ≤ 6 ps | 2.9323, 3.6983, 2.3057 | tt, ss, ff | met | `ripple` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| lock_tt | ≥ 1 | 1 | tt | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| lock_corners | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| quarter_error | ≤ 5 ps | 1.908, 2, 1.642 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| quarter_error_stretch | ≤ 3 ps | 1.908, 2, 1.642 | tt, ss, ff | stretch, gates nothing | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| dither | ≤ 8 ps | 2.61, 4.279, 2.439 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| model_agreement | ≤ 20 % | 12.13, 8.65, 10.81 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| cold_lock_1g6 | ≤ 512 cycles | 200, 208, 224 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| cold_lock_3g2 | ≤ 512 cycles | 180, 172, 200 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| relock_1g6 | ≤ 128 cycles | 56, 48, 64 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| relock_3g2 | ≤ 128 cycles | 44, 40, 52 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| random_jitter | ≤ 0.5 ps rms | 0.281941, 0.383295, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| power | ≤ 0.8 mW | 0.5714 | tt | met | `power` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| logic_cases | ≥ 8 | 46 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
+| logic_failures | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
+| logic_reset | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
+| flow_violations | ≤ 0 | 0 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
+| flow_slack_slow | ≥ 0 ps | 3.67 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
+| flow_slack_fast | ≥ 0 ps | 22.78 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
+| cold_lock_duty | ≤ 512 cycles | not measured |  | open: the model bench does not print cold_lock_duty_cycles yet: its detector takes duty as an offset of a half-period window, and the search with the probe at c = 11 is not built |  |
+| detector_duty | ≥ 1 | not measured |  | open: the model bench does not print duty_detector_agrees yet: the transistor reference cycles at 45% input duty are not built |  |
+| offset_range | ≥ 16 fine steps | not measured |  | open: the offset mode is not built, so the line bench prints no offset_range_steps |  |
+| offset_linearity | ≤ 1 fine steps | not measured |  | open: the offset mode is not built, so the loop bench prints no offset_inl_steps |  |
+| periodic_detector | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| detector_mtbf | ≥ 10 log10 years | 21.6025, 12.5627, 35.9316 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| random_jitter_range | ≤ 0.5 ps rms | 0.281941, 0.383296, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| lead_window_d_lead | ≥ 0 ps | 7.92181, 2.83113, 2.79994 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| cold_lock_1g6_tt | ≤ 512 cycles | 200 | tt | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| clkdet_detects | ≥ 1 and ≤ 1 | 1, 1, 1 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| clkdet_detects_crossings | ≥ 1 and ≤ 1 | 1 to 1 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| clkdet_fall_ns | ≤ 20 ns | 4.00637, 6.93784, 2.31615 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| clkdet_fall_ns_crossings | ≤ 20 ns | 2.31615 to 6.93784 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| clkdet_alive_min | ≥ 0.8 of vdd | 0.99988, 0.999744, 0.999786 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| clkdet_return_cycles | ≤ 8 input cycles | 3, 3, 3 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| div4_ratio | ≥ 4 and ≤ 4 input cycles | 4, 4, 4 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| div4_ratio_crossings | ≥ 4 and ≤ 4 input cycles | 4 to 4 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| lead_window_d_fall | ≥ 0 ps | 11.923, 1.88662, 2.46569 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| lead_window_d_fall_crossings | ≥ 0 ps | 1.88662 to 14.1901 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
+| lead_resolution | ≥ 0 ps | 3.67 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
 
-Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone of commit 462dda8):
+Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone of commit 75953ad):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
-| dmin_ps | 21.59 | 34.06 | 26.31 |
+| dmin_ps | 21.58 | 34.05 | 26.29 |
 | coarse_step_ps | 6.856 | 12.665 | 9.077 |
-| spare_low_steps | 8.240 | 3.481 | 5.706 |
-| spare_high_steps | 3.378 | 13.357 | 8.696 |
-| largest_fine_step_lsb | 1.299 | 1.348 | 1.331 |
-| largest_fine_step_ps | 1.135 | 2.155 | 1.539 |
-| rise_fall_skew_ps | 0.989 | 1.192 | 1.225 |
+| spare_low_steps | 8.244 | 3.482 | 5.710 |
+| spare_high_steps | 3.368 | 13.353 | 8.690 |
+| largest_fine_step_lsb | 1.298 | 1.347 | 1.330 |
+| largest_fine_step_ps | 1.135 | 2.155 | 1.538 |
+| rise_fall_skew_ps | 0.987 | 1.198 | 1.239 |
 | glitches | 0 | 0 | 0 |
 
-Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone of commit 462dda8):
+Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone of commit 75953ad):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
-| lock_code_estimate | 65.07 | 27.18 | 44.83 |
+| lock_code_estimate | 65.06 | 27.18 | 44.83 |
 | preset_code | 59 | 21 | 39 |
 | wake_count_set | 10 | 10 | 10 |
 | n_bw_set | 2 | 2 | 2 |
@@ -207,36 +222,36 @@ Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone 
 | dither_wake_pp_ps | 2.439 | 4.279 | 2.61 |
 | dither_track_pp_ps | 1.164 | 2.124 | 1.243 |
 | mismatch_seeds | 16 | 16 | 16 |
-| mismatch_sigma_rise_ps | 0.392 | 0.498 | 0.369 |
-| mismatch_sigma_fall_ps | 0.152 | 0.254 | 0.205 |
-| quarter_error_rise_ps | 1.668 | 1.665 | 1.898 |
-| quarter_error_fall_ps | 0.903 | 2.000 | 1.001 |
-| quarter_error_ps | 1.668 | 2.000 | 1.898 |
-| model_error_pct | 10.81 | 8.54 | 11.89 |
+| mismatch_sigma_rise_ps | 0.384 | 0.508 | 0.372 |
+| mismatch_sigma_fall_ps | 0.154 | 0.254 | 0.208 |
+| quarter_error_rise_ps | 1.642 | 1.693 | 1.908 |
+| quarter_error_fall_ps | 0.910 | 2.000 | 1.008 |
+| quarter_error_ps | 1.642 | 2.000 | 1.908 |
+| model_error_pct | 10.81 | 8.65 | 12.13 |
 | limit_cycle_span_steps | 1 | 1 | 1 |
 | start_offset_steps | 6.5 | 5.5 | 5.5 |
-| cpu_seconds | 2585.0 | 2404.1 | 2455.8 |
+| cpu_seconds | 1314.0 | 1192.2 | 1286.4 |
 
-Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone of commit 462dda8):
+Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone of commit 75953ad):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
-| detector_offset_ps | 0.46846 | 0.425783 | 0.511088 |
+| detector_offset_ps | 0.468432 | 0.426203 | 0.510864 |
 | pd_window_ps | 0.0625 | 0.03125 | 0.03125 |
-| pd_tau_ps | 2.52668 | 4.97391 | 3.17885 |
+| pd_tau_ps | 2.52756 | 4.97376 | 3.17932 |
 | cold_lock_cycles_1g6 | 224 | 208 | 200 |
 | cold_lock_cycles_3g2 | 200 | 172 | 180 |
 | relock_cycles_1g6 | 64 | 48 | 56 |
 | relock_cycles_3g2 | 52 | 40 | 44 |
-| relock_drift_steps_1g6 | -7.48363 | 4.15275 | -5.44619 |
-| relock_drift_steps_3g2 | -4.30723 | 1.40653 | -2.42938 |
-| limit_cycle_span_ps_3g2 | 1.01813 | 2.13733 | 1.1611 |
+| relock_drift_steps_1g6 | -7.48346 | 4.15308 | -5.44549 |
+| relock_drift_steps_3g2 | -4.30691 | 1.40435 | -2.43124 |
+| limit_cycle_span_ps_3g2 | 1.01786 | 2.13744 | 1.16248 |
 | periodic_code | 184 | 96 | 152 |
 | periodic_sign_agrees | 1 | 1 | 1 |
 | pd_latch_tau_ps | 5.07542 | 8.48299 | 6.70497 |
-| flop_tau_ps | 3.47344 | 6.27381 | 4.79277 |
-| mtbf_window_fs | 0.00172874 | 1.9049 | 0.076753 |
-| random_jitter_ps | 0.177006 | 0.383298 | 0.281972 |
-| random_jitter_range_ps | 0.177006 | 0.383299 | 0.281972 |
-| cpu_seconds | 883.028 | 875.083 | 890.414 |
+| flop_tau_ps | 3.4734 | 6.27351 | 4.79335 |
+| mtbf_window_fs | 0.00172829 | 1.90487 | 0.0767448 |
+| random_jitter_ps | 0.177008 | 0.383295 | 0.281941 |
+| random_jitter_range_ps | 0.177008 | 0.383296 | 0.281941 |
+| cpu_seconds | 400.209 | 384.393 | 408.808 |
 <!-- results end -->

@@ -472,3 +472,19 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   where the offset cancels out of their spread. The mismatch run took 31 to 51% less CPU.
 - **The low-clock settling run of the mismatch cores aborts with steps of 4 ps or more**
   ("timestep too small" at `en`), and it stays at 1 ps.
+- **The line bench's coarse sweep held each code for a whole settled cycle.** Its decks ran
+  at reltol 1e-4, where the other benches run at ngspice's default, and every coarse code
+  waited for the line to empty. The decks now run at 1e-3 (delays within 0.003 ps), and
+  the codes whose weight sits on one chain follow each other every 190 ps, with the taps
+  moving while the input is low and the output edges matched to the input edges in order.
+  Coarse iterations fell from 36k to 20k at SS with the delays within 0.07 ps, and the
+  bench from 148k to 120k. Larger steps in the walk decks moved boundary 80's deviation at
+  SS from 1.94 to 2.29 ps at 1.5 ps and to 2.75 ps at 2 ps, over the 2.16 ps tolerance,
+  and dropping the warm cycle moved the first fine code's rising delay by 0.13 ps, so both
+  stay. The walk decks remain three quarters of the bench, 22 input cycles each at the
+  controller's cadence and 1 ps steps.
+- **CPU time of the same work moves by 15 to 40% with the load.** The fine sweep took 75
+  and 104 CPU seconds for the same 16,505 iterations, and the unchanged loop run took 12 to
+  19% more CPU in one CI run than in the CI run before it on the same machine. Bench
+  changes are compared side by side, or by ngspice's iteration counts, and CI runs on the
+  same machine.
