@@ -34,7 +34,7 @@ include rtl/ctrl.mk
 
 # BENCHES
 loop: all
-	$(SIGNOFF) sim signoff/qdll.toml loop --corner tt
+	$(SIGNOFF) sim sweeps/loop.toml loop --corner tt
 
 line: all
 	$(SIGNOFF) sim signoff/qdll.toml line --corner ss

@@ -82,7 +82,8 @@ not judge.
 
 Run the closed transistor loop at the typical corner (about 20 to 40 minutes on one core,
 depending on the machine, with a second ngspice process for the mismatch run during the
-first few minutes):
+first few minutes). It prints the loop bench's figures through `sweeps/loop.toml`, which
+holds no rows, and `make test` judges them:
 
 ```
 make loop
