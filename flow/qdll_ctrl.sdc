@@ -26,8 +26,10 @@ set_load 2.0 $host_outputs
 
 # LEAD WINDOW
 # lead changes once an input cycle, d_lead after ck0 rises, and ck_ctl falls d_fall after
-# ck0 falls. The edge at the port samples the decision of the ck0 rise half an input cycle
-# before it, so lead is stable from -T/2 - d_fall + d_lead to T/2 - d_fall + d_lead.
+# ck0 falls. ck0 is high for d·T, and the supported input duty d is 45 to 55%. The edge at
+# the port samples the decision of the ck0 rise d·T + d_fall before it, so lead is stable
+# from -d·T - d_fall + d_lead to (1 - d)·T - d_fall + d_lead. Set-up is tightest at 45% and
+# hold at 55%, and both take the shorter of ck0's two phases, 0.45·T (short_phase).
 # Both delays end at the output of the kit buffer in front of the controller, and each
 # range below holds the schematic figures of a signoff sim with about 2 ps to spare. The
 # benches print how far their figures sit inside it (d_fall_margin_ps, d_lead_margin_ps),
@@ -39,15 +41,15 @@ set_load 2.0 $host_outputs
 #           19.8 ps (FF, lead rising) to 41.2 ps (SS, lead falling), model bench
 #           (d_lead_rise_ps and d_lead_fall_ps) at TT, SS and FF. Slower resolutions near
 #           the flip are the MTBF row's.
-set half_input [expr {$clk_period / 8.0}]
+set short_phase [expr {0.45 * $clk_period / 4.0}]
 set d_fall_min 25
 set d_fall_max 54
 set d_lead_min 17
 set d_lead_max 44
 
 # -max counts from the falling edge before the sampling one, -min from the sampling edge.
-set_input_delay -clock ck_ctl -clock_fall -max [expr {$clk_period - $half_input - $d_fall_min + $d_lead_max}] [get_ports lead]
-set_input_delay -clock ck_ctl -clock_fall -min [expr {$half_input - $d_fall_max + $d_lead_min}] [get_ports lead]
+set_input_delay -clock ck_ctl -clock_fall -max [expr {$clk_period - $short_phase - $d_fall_min + $d_lead_max}] [get_ports lead]
+set_input_delay -clock ck_ctl -clock_fall -min [expr {$short_phase - $d_fall_max + $d_lead_min}] [get_ports lead]
 
 # LEAD SAMPLE TO THE DECISION FLOPS
 # lead_fall only selects between two precomputed next states in front of each flop that it

@@ -23,6 +23,10 @@ WAKE_FLUSH = 2
 REARM_STEPS = 24
 COARSE_MAX = 23
 PROBE_PHASES = 4  # one settle cycle, three samples
+# Probe after a "too short" probe. From c = 7 the next probe is 11, not 15: a probe that
+# follows a "too short" one must not pass 2·D_r = T where the last one sat under (1 - d)·T,
+# so successive probes' delays stay under 1/(1 - d) apart, at 45 to 55% input duty.
+NEXT_PROBE = {0: 1, 1: 3, 3: 7, 7: 11, 11: 15, 15: COARSE_MAX}
 
 # REGISTER MAP
 ADDR_NBW = 0x0
@@ -32,7 +36,7 @@ ADDR_PRESET = 0x3
 ADDR_COMMAND = 0x4
 COMMAND_LOAD = 0x01
 COMMAND_SEARCH = 0x02
-REGISTER_RANGES = {"n_bw": (2, 15), "wake_count": (0, 255), "lol_count": (1, 15), "preset": (0, TOP)}
+REGISTER_RANGES = {"n_bw": (2, 15), "wake_count": (0, 255), "lol_count": (2, 15), "preset": (0, TOP)}
 REGISTER_NAMES = {ADDR_NBW: "n_bw", ADDR_WAKE: "wake_count", ADDR_LOL: "lol_count", ADDR_PRESET: "preset"}
 
 # The RTL samples lead on ck_ctl's falling edge and decides on it at the next rising edge,
@@ -196,14 +200,19 @@ def drifted(line, sens, temp_change=0.0, vdd_change=0.0):
 class Detector:
     """Bang-bang detector, periodic in the input period T (Digital Delay Lock Techniques, Sect. 6.4).
 
-    Its phase error is e = T/2 - ((2·D + offset) mod T), in (-T/2, T/2]. That is the
-    rising edge of ckr minus the rising edge of ckfb nearest to it, so e > 0 means the
-    lines are short. `lead` is 1 (step up) for e > window/2, 0 for e < -window/2, and
-    drawn from a seeded generator inside the window. OFFSET is the detector's flip
-    point as ck0 rising minus ck180 falling, so the loop settles at 2·D = T/2 - offset.
+    ck0 rises at 0 and falls at DUTY·T (high time over T). The lines carry both edges, so
+    ck180 falls 2·D_f after each falling edge of ck0 and rises 2·D_r after each rising
+    edge. The detector reads ckfb, ck180 inverted, at ck0's rising edge: `lead` is 1
+    ("too short", step up) while ck180 is low there, from 2·D_f after a falling edge to
+    2·D_r after the next rising edge, and 0 otherwise. With equal delays the "too long"
+    window is DUTY·T wide, from 2·D = (1 - DUTY)·T to 2·D = T (design review, finding 21).
+    OFFSET is the flip point as ck0 rising minus ck180's edge, taken alike for both of
+    ck180's edges, so the loop settles at 2·D_f = (1 - DUTY)·T - offset. Within WINDOW/2
+    of either of ck180's edges `lead` is drawn from a seeded generator.
 
-    The lines carry ck0's falling edge, so an input of duty cycle DUTY (high time over T)
-    puts that edge (DUTY - 1/2)·T late and the loop settles at 2·D = (1 - DUTY)·T - offset.
+    phase_error is e = T/2 - ((2·D_f + offset + (DUTY - 1/2)·T) mod T), in (-T/2, T/2]:
+    ckr's rising edge minus ckfb's rising edge nearest to it, positive when the lines
+    are short, which is the loop's error near lock.
     """
 
     def __init__(self, offset=0.0, window=0.0, seed=1):
@@ -215,17 +224,25 @@ class Detector:
         self.random = np.random.default_rng(seed)
 
     def phase_error(self, two_d, period, duty=0.5):
-        if not (isinstance(duty, numbers.Real) and 0 < duty < 1):
-            raise ModelError(f"duty cycle {duty!r} is not between 0 and 1")
+        _duty(duty)
         return period / 2 - np.mod(two_d + self.offset + (duty - 0.5) * period, period)
 
-    def lead(self, two_d, period, duty=0.5):
-        error = self.phase_error(two_d, period, duty)
-        if error > self.window / 2:
-            return 1
-        if error < -self.window / 2:
-            return 0
-        return int(self.random.integers(2))
+    def lead(self, two_d, period, duty=0.5, two_d_rise=None):
+        """Decision at one rising edge of ck0. TWO_D is both lines' falling delay 2·D_f, and
+        TWO_D_RISE their rising delay 2·D_r (default: equal to TWO_D)."""
+        _duty(duty)
+        two_d_rise = two_d if two_d_rise is None else two_d_rise
+        since_fall = float(np.mod(-(duty * period + two_d + self.offset), period))
+        since_rise = float(np.mod(-(two_d_rise + self.offset), period))
+        nearest = min(since_fall, period - since_fall, since_rise, period - since_rise)
+        if nearest <= self.window / 2:
+            return int(self.random.integers(2))
+        return int(since_fall < since_rise)
+
+
+def _duty(duty):
+    if isinstance(duty, (bool, np.bool_)) or not (isinstance(duty, numbers.Real) and 0 < duty < 1):
+        raise ModelError(f"duty cycle {duty!r} is not between 0 and 1")
 
 
 # CONTROLLER
@@ -487,8 +504,8 @@ class Controller:
         self.en = int(new.state != STANDBY)
 
     # SEARCH
-    # Doubling probes at f = 0 from c = 0 until the first "too long", then bisection of
-    # the last interval (Digital Delay Lock Techniques, Sect. 6.6.4). A probe settles one
+    # Probes at f = 0 of c = 0, 1, 3, 7, 11, 15, 23 (NEXT_PROBE) until the first "too long",
+    # then bisection of the last interval (Digital Delay Lock Techniques, Sect. 6.6.4). A probe settles one
     # cycle (phase 0) and is read by a majority of the samples of phases 1 to 3.
 
     def _search(self, old, new):
@@ -512,7 +529,7 @@ class Controller:
         elif not old.bisect and short and old.probe == COARSE_MAX:
             new.parked, new.oor, new.oor_fast = 1, 1, 0
         elif not old.bisect and short:
-            new.probe = COARSE_MAX if old.probe == 15 else 2 * old.probe + 1
+            new.probe = NEXT_PROBE[old.probe]
         elif high - low == 1:
             new.probe = low
             new.finishing = 1
@@ -593,13 +610,15 @@ class Trace:
         return self.first(self.lock == 1)
 
 
-def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=None, duty=0.5):
+def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=None, duty=0.5, rise=None):
     """Close the loop for CYCLES controller cycles and return the Trace.
 
-    INPUTS maps a row index to the Inputs of that rising edge (default: running). LINE_B,
-    when given, is the second line's table; otherwise both lines follow LINE. LINE may be
-    a callable of the row index returning a Line, for drift during the run. DUTY is the
-    input's duty cycle, which moves the falling edge that the lines carry.
+    INPUTS maps a row index to the Inputs of that rising edge (default: running). LINE
+    holds the lines' falling delays (ck0's falling edge) and RISE, when given, their
+    rising delays; otherwise both edges take LINE's. LINE_B, when given, is the second
+    line's falling table; otherwise both lines follow LINE. LINE and RISE may be
+    callables of the row index returning a Line, for drift during the run. DUTY is the
+    input's duty cycle, which places the falling edge that the lines carry.
     """
     inputs = inputs or {}
     rows = {name: [] for name in ("cycles", "state", "code", "lock", "oor", "error")}
@@ -610,8 +629,12 @@ def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=Non
         second = line_b or line_now
         if controller.en:
             two_d = line_now.delay(controller.code) + second.delay(controller.code)
+            two_d_rise = None
+            if rise is not None:
+                rise_now = rise(row) if callable(rise) else rise
+                two_d_rise = 2 * rise_now.delay(controller.code)
             error = float(detector.phase_error(two_d, period, duty))
-            lead = detector.lead(two_d, period, duty)
+            lead = detector.lead(two_d, period, duty, two_d_rise)
         else:
             error = np.nan
         controller.falling_edge(lead)
@@ -624,9 +647,10 @@ def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=Non
     return Trace(**{name: np.asarray(values) for name, values in rows.items()})
 
 
-def cold_lock(line, detector, period, cycles=256, duty=0.5, loop_delay=LOOP_DELAY):
-    """Trace from reset release, every register at its reset value."""
-    return run_loop(Controller(loop_delay=loop_delay), line, detector, period, cycles, duty=duty)
+def cold_lock(line, detector, period, cycles=256, duty=0.5, loop_delay=LOOP_DELAY, rise=None):
+    """Trace from reset release, every register at its reset value. RISE is the lines'
+    rising-delay table, as run_loop takes it."""
+    return run_loop(Controller(loop_delay=loop_delay), line, detector, period, cycles, duty=duty, rise=rise)
 
 
 def locked_quarter_error(line, detector, period, duty=0.5, cycles=512, window=64, loop_delay=LOOP_DELAY):
@@ -754,7 +778,12 @@ def jitter_transfer(line, detector, period, frequency, amplitude, cycles=640, se
     omega = 2 * np.pi / cycles_per_period
     inputs, outputs = _modulated_run(line, detector, period, omega, amplitude, cycles, settle, loop_delay)
     _, still = _modulated_run(line, detector, period, omega, 0.0, cycles, settle, loop_delay)
-    ratio = modulation_component(outputs, cycles_per_period) / modulation_component(inputs, cycles_per_period)
+    # The limit cycle of TRACK has a component at the modulation frequency where that
+    # falls on one of its harmonics (100 MHz at 3.2 GHz, eight controller cycles), so the
+    # unmodulated run's output is taken out before the component is read (design review,
+    # finding 24).
+    ratio = (modulation_component(outputs - still, cycles_per_period)
+             / modulation_component(inputs, cycles_per_period))
     return Transfer(float(abs(ratio)), float(np.angle(ratio)), abs(modulation_component(still, cycles_per_period)))
 
 

@@ -246,6 +246,14 @@ def test_jitter_transfer_gives_the_limit_cycle_apart():
     assert doubled.limit_cycle == pytest.approx(2 * transfer.limit_cycle, rel=1e-6)
 
 
+def test_jitter_transfer_takes_the_limit_cycle_out():
+    # Design review, finding 24: at 100 MHz the modulation falls on TRACK's limit cycle.
+    # With the unmodulated run's output taken out, the slow modulation passes whole.
+    for amplitude in (5 * PS, 20 * PS):
+        transfer = model.jitter_transfer(linear(), model.Detector(), FAST, 100e6, amplitude)
+        assert transfer.gain == pytest.approx(1, abs=0.02)
+
+
 def test_jitter_transfer_refuses_a_run_of_no_whole_periods():
     with pytest.raises(model.ModelError, match="not a whole number"):
         model.jitter_transfer(linear(), model.Detector(), FAST, 10e6, 5 * PS, cycles=500)
@@ -276,10 +284,71 @@ def test_duty_cycle_moves_the_detector_flip():
     assert detector.lead(170 * PS, FAST, 0.45) == 1 and detector.lead(170 * PS, FAST) == 0
 
 
-@pytest.mark.parametrize("duty", [0.0, 1.0, -0.2, float("nan"), None, "0.5"])
+@pytest.mark.parametrize("duty", [0.0, 1.0, -0.2, float("nan"), None, "0.5", True])
 def test_detector_refuses_a_duty_cycle_outside_zero_to_one(duty):
     with pytest.raises(model.ModelError, match="duty cycle"):
         model.Detector().phase_error(150 * PS, FAST, duty)
+    with pytest.raises(model.ModelError, match="duty cycle"):
+        model.Detector().lead(150 * PS, FAST, duty)
+
+
+@pytest.mark.parametrize("two_d, lead", [
+    # 45% duty at 312.5 ps: "too long" from 2·D = 0.55·T = 171.875 ps to T, d·T wide
+    (170 * PS, 1), (174 * PS, 0), (250 * PS, 0), (310 * PS, 0), (315 * PS, 1),
+    # past T the low time of ck180 straddles ck0's rising edge again up to T + 0.55·T
+    (480 * PS, 1), (486 * PS, 0),
+])
+def test_detector_too_long_window_is_the_high_time_wide(two_d, lead):
+    assert model.Detector().lead(two_d, FAST, 0.45) == lead
+
+
+def test_detector_rising_delays_move_only_the_upper_end():
+    # 45% duty, T = 312.5 ps. The falling delays set the lower end at 171.875 ps and the
+    # rising delays the upper end at T.
+    detector = model.Detector()
+    assert detector.lead(250 * PS, FAST, 0.45, two_d_rise=310 * PS) == 0
+    assert detector.lead(250 * PS, FAST, 0.45, two_d_rise=315 * PS) == 1
+    for rise in (160 * PS, 250 * PS, 305 * PS):
+        assert detector.lead(170 * PS, FAST, 0.45, two_d_rise=rise) == 1
+        assert detector.lead(174 * PS, FAST, 0.45, two_d_rise=rise) == 0
+    # the falling delays alone do not move the upper end
+    assert detector.lead(300 * PS, FAST, 0.45, two_d_rise=310 * PS) == 0
+    assert detector.lead(300 * PS, FAST, 0.45, two_d_rise=316 * PS) == 1
+
+
+def test_detector_window_covers_the_rising_edge_too():
+    detector = model.Detector(window=2 * PS, seed=5)
+    draws = [detector.lead(250 * PS, FAST, 0.45, two_d_rise=FAST + 0.2 * PS) for _ in range(200)]
+    assert 60 < sum(draws) < 140
+    assert all(detector.lead(250 * PS, FAST, 0.45, two_d_rise=FAST + 1.2 * PS) == 1 for _ in range(50))
+
+
+def ss_lines():
+    table = CASES / "line_table_ss.csv"
+    return model.Line.from_table(table, "fall"), model.Line.from_table(table, "rise")
+
+
+def test_ss_alias_at_45_percent_duty_reads_as_the_review_found():
+    # Design review, finding 21: SS, 45% duty, 2.212 GHz (T = 452.1 ps, low time 248.6 ps)
+    fall, rise = ss_lines()
+    period = 1 / 2.212e9
+    reads = {c: model.Detector().lead(2 * fall.delay(8 * c), period, 0.45, 2 * rise.delay(8 * c))
+             for c in (7, 11, 15, 23)}
+    assert reads == {7: 1, 11: 0, 15: 1, 23: 1}
+    assert 2 * fall.delay(56) == pytest.approx(245.4 * PS, abs=0.1 * PS)
+    assert 2 * rise.delay(120) == pytest.approx(455.2 * PS, abs=0.1 * PS)
+
+
+def test_ss_alias_parks_the_doubling_search_and_the_new_one_locks(monkeypatch):
+    fall, rise = ss_lines()
+    period = 1 / 2.212e9
+    trace = model.cold_lock(fall, model.Detector(), period, 200, duty=0.45, rise=rise)
+    assert trace.lock_cycles() is not None and trace.oor[-1] == 0
+    assert abs(2 * fall.delay(trace.code[-1]) - 0.55 * period) < 2 * (fall.delay(8) - fall.delay(0))
+    monkeypatch.setitem(model.NEXT_PROBE, 7, 15)
+    doubling = model.cold_lock(fall, model.Detector(), period, 200, duty=0.45, rise=rise)
+    assert doubling.lock_cycles() is None
+    assert (doubling.state[-1], doubling.code[-1], doubling.oor[-1]) == (model.SEARCH, model.TOP, 1)
 
 
 # SEARCH
@@ -295,9 +364,15 @@ def test_search_probes_then_bisects_to_the_lock_step():
 
 
 def test_search_bisects_the_upper_interval():
-    # lock code 126.25, coarse step 15: 15 short, 23 long, then 19, 17 long and 16 long
+    # lock code 126.25, coarse step 15: 11 and 15 short, 23 long, then 19, 17 long and 16 long
     trace = model.cold_lock(linear(), model.Detector(), SLOW, 200)
-    assert probes(trace) == [8 * c for c in (0, 1, 3, 7, 15, 23, 19, 17, 16, 15)]
+    assert probes(trace) == [8 * c for c in (0, 1, 3, 7, 11, 15, 23, 19, 17, 16, 15)]
+
+
+def test_search_probes_eleven_between_seven_and_fifteen():
+    # lock code 76.25, coarse step 9: 7 short, 11 long, then 9 short and 10 long
+    trace = model.cold_lock(linear(), model.Detector(), 425 * PS, 200)
+    assert probes(trace) == [8 * c for c in (0, 1, 3, 7, 11, 9, 10, 9)]
 
 
 def test_search_never_probes_past_twice_the_lock_code():
@@ -480,7 +555,7 @@ def test_controller_refuses_a_negative_loop_delay():
 @pytest.mark.parametrize("name, value, held", [
     ("n_bw", 0, 2), ("n_bw", 1, 2), ("n_bw", 2, 2), ("n_bw", 15, 15), ("n_bw", 16, 15), ("n_bw", 255, 15),
     ("n_bw", np.int64(7), 7), ("n_bw", 6.0, 6),
-    ("lol_count", 0, 1), ("lol_count", 1, 1), ("lol_count", 16, 15),
+    ("lol_count", 0, 2), ("lol_count", 1, 2), ("lol_count", 2, 2), ("lol_count", 16, 15),
     ("wake_count", 0, 0), ("wake_count", 255, 255),
 ])
 def test_controller_clamps_its_arguments_as_the_registers_do(name, value, held):
@@ -522,7 +597,7 @@ def test_register_clamps():
         controller.rising_edge()
     for address, data in ((model.ADDR_NBW, 1), (model.ADDR_LOL, 0), (model.ADDR_PRESET, 200)):
         controller.rising_edge(model.Inputs(reg_we=1, reg_addr=address, reg_wdata=data))
-    assert (controller.n_bw, controller.lol_count, controller.preset) == (2, 1, 184)
+    assert (controller.n_bw, controller.lol_count, controller.preset) == (2, 2, 184)
     for address, data in ((model.ADDR_NBW, 16), (model.ADDR_LOL, 200), (model.ADDR_WAKE, 255)):
         controller.rising_edge(model.Inputs(reg_we=1, reg_addr=address, reg_wdata=data))
     assert (controller.n_bw, controller.lol_count, controller.wake_count) == (15, 15, 255)

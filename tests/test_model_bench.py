@@ -514,7 +514,10 @@ def test_main_prints_the_jitter_transfer_and_duty_figures(monkeypatch, tmp_path,
     # 16 input cycles, the period of 100 MHz: that fundamental is 1.15 / (16 sin(π/32)) ps.
     assert figure["jitter_transfer_limit_cycle_ps_100mhz"] == pytest.approx(1.15 / (16 * np.sin(np.pi / 32)), rel=1e-4)
     assert figure["jitter_transfer_limit_cycle_ps_10mhz"] == pytest.approx(0, abs=1e-6)
-    assert figure["jitter_transfer_100mhz"] > figure["jitter_transfer_100mhz_20ps"]
+    # With the unmodulated run's output taken out (design review, finding 24), 100 MHz
+    # passes whole at both amplitudes, as 10 and 400 MHz do.
+    for name in ("jitter_transfer_100mhz", "jitter_transfer_100mhz_20ps"):
+        assert figure[name] == pytest.approx(1, abs=0.02)
 
     # With the 0.4 ps offset the loop settles on codes 48 and 49 at 45%, 41 and 42 at 50%
     # and 34 and 35 at 55%; line A's mean is 30 + 1.15 (k + 0.5) ps against T/4.
