@@ -737,6 +737,26 @@ def walk_static(setup, walked, tables):
     return {code: found[code] for code in walked}, seconds
 
 
+def judge_walk(setup, name, time, ck0, ck90, vdd, in_force, table, stop, tolerance):
+    """ck90's expected and actual edges of a walk deck, written to and read back from its record,
+    with the counts and the largest deviation from classify_edges."""
+    expected = []
+    for edge, sign in (("rise", 1), ("fall", -1)):
+        inputs = measure.edge_times(time, ck0, vdd, edge)
+        expected += expected_windows(inputs, sign, in_force, table[edge], SELECT_GUARD)
+    cutoff = stop - WALK_END
+    expected = [row for row in expected if row[3] + WALK_REACH <= cutoff]
+    last = max(row[3] for row in expected) + WALK_REACH
+    when, polarity, runts = measure.output_events(time, ck90, vdd, RUNT_WIDTH)
+    edges = [(p, t) for p, t in zip(polarity, when) if t <= last]
+    runts = [t for t in runts if t <= last]
+    record = setup["dir"] / f"{name}.csv"
+    measure.write_walk_record(record, expected, edges, runts)
+    expected, edges, runts = measure.read_walk_record(record)
+    counts, deviation = measure.classify_edges(expected, edges, runts, tolerance, WALK_REACH)
+    return expected, edges, runts, counts, deviation
+
+
 def walk_boundary(setup, boundary, table, tolerance):
     """Counts, largest deviation and CPU seconds of one short deck at the controller's cadence across BOUNDARY."""
     cycles = list(codes.walk(codes.boundary_codes(boundary)))
@@ -769,19 +789,7 @@ def walk_boundary(setup, boundary, table, tolerance):
     in_force = [(-np.inf, forced[0])] + [(window[0], code) for window, code in zip(windows, forced[1:])]
 
     # EXPECTED AND ACTUAL EDGES
-    expected = []
-    for edge, sign in (("rise", 1), ("fall", -1)):
-        inputs = measure.edge_times(time, ck0, vdd, edge)
-        expected += expected_windows(inputs, sign, in_force, table[edge], SELECT_GUARD)
-    cutoff = stop - WALK_END
-    expected = [row for row in expected if row[3] + WALK_REACH <= cutoff]
-    last = max(row[3] for row in expected) + WALK_REACH
-    when, polarity, runts = measure.output_events(time, ck90, vdd, RUNT_WIDTH)
-    edges = [(p, t) for p, t in zip(polarity, when) if t <= last]
-    runts = [t for t in runts if t <= last]
-    record = setup["dir"] / f"{name}.csv"
-    measure.write_walk_record(record, expected, edges, runts)
-    counts, deviation = measure.classify_edges(*measure.read_walk_record(record), tolerance, WALK_REACH)
+    expected, _, _, counts, deviation = judge_walk(setup, name, time, ck0, ck90, vdd, in_force, table, stop, tolerance)
 
     chain = codes.moving_chain(boundary)
     print(f"line bench: boundary {boundary} ({'no chain moves' if chain is None else f'chain {chain.upper()} moves'}), "
@@ -950,18 +958,8 @@ def outside_span(expected, edges, reach):
     edges = np.asarray(edges, dtype=float).reshape(-1, 2)
     if not (np.all(np.isfinite(expected)) and np.all(np.isfinite(edges))):
         raise ValueError("a window or an edge is not finite")
-    distances = []
-    for sign in (1, -1):
-        due = expected[expected[:, 0] == sign]
-        due = due[np.argsort(due[:, 1], kind="stable")]
-        actual = np.sort(edges[edges[:, 0] == sign, 1])
-        taken = np.zeros(actual.size, dtype=bool)
-        for _, nominal, low, high in due:
-            candidates = np.flatnonzero(~taken & (actual >= low - reach) & (actual <= high + reach))
-            if candidates.size:
-                j = candidates[np.argmin(np.abs(actual[candidates] - nominal))]
-                taken[j] = True
-                distances.append(max(actual[j] - high, low - actual[j], 0.0))
+    matches, _ = measure.match_edges(expected, edges, reach)
+    distances = [max(when - high, low - when, 0.0) for (_, low, high), when in matches if when is not None]
     if not distances:
         raise ValueError("no output edge matches a window")
     return float(max(distances))
@@ -1047,20 +1045,8 @@ def arrival_boundary(setup, boundary, table, tolerance, arrivals, clock_load, de
     entered = [table["rise"][code] for code in forced[:-1]]
 
     # EXPECTED AND ACTUAL EDGES
-    expected = []
-    for edge, sign in (("rise", 1), ("fall", -1)):
-        inputs = measure.edge_times(time, ck0, vdd, edge)
-        expected += expected_windows(inputs, sign, in_force, table[edge], SELECT_GUARD)
-    cutoff = stop - WALK_END
-    expected = [row for row in expected if row[3] + WALK_REACH <= cutoff]
-    last = max(row[3] for row in expected) + WALK_REACH
-    when, polarity, runts = measure.output_events(time, ck90, vdd, RUNT_WIDTH)
-    edges = [(p, t) for p, t in zip(polarity, when) if t <= last]
-    runts = [t for t in runts if t <= last]
-    record = setup["dir"] / f"{name}.csv"
-    measure.write_walk_record(record, expected, edges, runts)
-    expected, edges, runts = measure.read_walk_record(record)
-    counts, deviation = measure.classify_edges(expected, edges, runts, tolerance, WALK_REACH)
+    expected, edges, runts, counts, deviation = judge_walk(setup, name, time, ck0, ck90, vdd, in_force, table, stop,
+                                                           tolerance)
     try:
         outside = outside_span(expected, edges, WALK_REACH)
     except ValueError as error:

@@ -151,16 +151,8 @@ def static_deck(corner, code_list):
     """Core with its codes driven through kit buffers, holding each code of CODE_LIST in turn."""
     hold = SEGMENT_CYCLES * PERIOD
     start = CLOCK_DELAY + PERIOD
-    levels = [codes.setting(code).bits() for code in code_list]
-    drivers = ""
-    for port in CODE_PORTS:
-        values = [1 if port == "en" else level[port] for level in levels]
-        points = [(0, values[0])]
-        for index in range(1, len(values)):
-            switch = start + index * hold - PERIOD / 4  # while ck0 is high, away from the falling edge
-            points += [(switch, values[index - 1]), (switch + EDGE, values[index])]
-        text = " ".join(f"{time:.6g} {{vdd*{level}}}" for time, level in points)
-        drivers += f"Va_{port} a_{port} 0 pwl({text})\nXbuf_{port} VSS VDD a_{port} {port} BUFx2_ASAP7_75t_R\n"
+    # each change while ck0 is high, away from the falling edge
+    drivers = code_drivers(code_list, [start + index * hold - PERIOD / 4 for index in range(1, len(code_list))])
     stop = start + len(code_list) * hold
     probes = " ".join(f"v({name})" for name in PROBES)
     return (preamble(corner, f"qdll core at codes {', '.join(map(str, code_list))}, {corner['name']}")
@@ -176,6 +168,21 @@ wrdata static.txt {probes}
 """), start, stop
 
 
+def code_drivers(code_list, switches):
+    """Sources and kit buffers of the code ports, holding each code of CODE_LIST in turn and
+    moving to the next at each time of SWITCHES."""
+    levels = [codes.setting(code).bits() for code in code_list]
+    drivers = ""
+    for port in CODE_PORTS:
+        values = [1 if port == "en" else level[port] for level in levels]
+        points = [(0, values[0])]
+        for index, switch in enumerate(switches, start=1):
+            points += [(switch, values[index - 1]), (switch + EDGE, values[index])]
+        text = " ".join(f"{time:.6g} {{vdd*{level}}}" for time, level in points)
+        drivers += f"Va_{port} a_{port} 0 pwl({text})\nXbuf_{port} VSS VDD a_{port} {port} BUFx2_ASAP7_75t_R\n"
+    return drivers
+
+
 def probe_deck(corner, code_list):
     """Core at each code of CODE_LIST in turn, codes through kit buffers, for PROBE_CYCLES
     measured input cycles each; returns the deck, the measurement windows and the stop time.
@@ -187,16 +194,7 @@ def probe_deck(corner, code_list):
     """
     span = (PROBE_CYCLES + 1) * PERIOD
     starts = [CLOCK_DELAY + index * span for index in range(len(code_list))]
-    levels = [codes.setting(code).bits() for code in code_list]
-    drivers = ""
-    for port in CODE_PORTS:
-        values = [1 if port == "en" else level[port] for level in levels]
-        points = [(0, values[0])]
-        for index in range(1, len(values)):
-            switch = starts[index] - PERIOD + SWITCH_PHASE * PERIOD
-            points += [(switch, values[index - 1]), (switch + EDGE, values[index])]
-        text = " ".join(f"{time:.6g} {{vdd*{level}}}" for time, level in points)
-        drivers += f"Va_{port} a_{port} 0 pwl({text})\nXbuf_{port} VSS VDD a_{port} {port} BUFx2_ASAP7_75t_R\n"
+    drivers = code_drivers(code_list, [start - PERIOD + SWITCH_PHASE * PERIOD for start in starts[1:]])
 
     # The last feedback edge comes up to a period after its ck0 falling edge at code 80.
     stop = starts[-1] + span
@@ -502,19 +500,8 @@ def pair_delays(time, signals, vdd, count, falling=False):
     """
     if falling:
         return falling_delays(time, signals, vdd, count)
-    if len(signals) != 3 * count:
-        raise ValueError(f"{len(signals)} probes for {count} cores")
     found = []
-    for index in range(count):
-        ck0, ck90, ck180 = signals[3 * index:3 * index + 3]
-        edges = {name: {edge: measure.edge_times(time, wave, vdd, edge) for edge in ("rise", "fall")}
-                 for name, wave in (("ck0", ck0), ("ck90", ck90), ("ck180", ck180))}
-        start = edges["ck0"]["rise"][:1]
-        if start.size == 0:
-            raise ValueError(f"core {index} saw no clock edge")
-        early = [name for name in ("ck90", "ck180") for edge in ("rise", "fall") if np.any(edges[name][edge] < start[0])]
-        if early or np.interp(start[0], time, ck90) > vdd / 2 or np.interp(start[0], time, ck180) > vdd / 2:
-            raise ValueError(f"core {index}: line outputs were not settled low at the first clock edge")
+    for index, edges, start in settled_cores(time, signals, vdd, count, "rise"):
         delays = {}
         for edge in ("rise", "fall"):
             first = edges["ck0"][edge][:1]
@@ -528,19 +515,8 @@ def pair_delays(time, signals, vdd, count, falling=False):
 
 def falling_delays(time, signals, vdd, count):
     """a_fall, b_fall and a_rise of each of COUNT cores whose clock starts high."""
-    if len(signals) != 3 * count:
-        raise ValueError(f"{len(signals)} probes for {count} cores")
     found = []
-    for index in range(count):
-        ck0, ck90, ck180 = signals[3 * index:3 * index + 3]
-        edges = {name: {edge: measure.edge_times(time, wave, vdd, edge) for edge in ("rise", "fall")}
-                 for name, wave in (("ck0", ck0), ("ck90", ck90), ("ck180", ck180))}
-        fall = edges["ck0"]["fall"][:1]
-        if fall.size == 0:
-            raise ValueError(f"core {index} saw no clock edge")
-        early = [name for name in ("ck90", "ck180") for edge in ("rise", "fall") if np.any(edges[name][edge] < fall[0])]
-        if early or np.interp(fall[0], time, ck90) < vdd / 2 or np.interp(fall[0], time, ck180) < vdd / 2:
-            raise ValueError(f"core {index}: line outputs were not settled high at the first clock edge")
+    for index, edges, fall in settled_cores(time, signals, vdd, count, "fall"):
         rise = edges["ck0"]["rise"][edges["ck0"]["rise"] > fall[0]][:1]
         if rise.size == 0:
             raise ValueError(f"core {index} saw no rising clock edge after the falling one")
@@ -550,6 +526,26 @@ def falling_delays(time, signals, vdd, count):
         found.append({"a_fall": float(middle[0] - fall[0]), "b_fall": float(last[0] - middle[0]),
                       "a_rise": float(output[0] - rise[0])})
     return found
+
+
+def settled_cores(time, signals, vdd, count, first):
+    """Each core's index, its edges of ck0, ck90 and ck180, and ck0's first edge of kind FIRST,
+    once the line outputs are checked to have settled before that edge at ck0's level."""
+    if len(signals) != 3 * count:
+        raise ValueError(f"{len(signals)} probes for {count} cores")
+    level = "low" if first == "rise" else "high"
+    for index in range(count):
+        ck0, ck90, ck180 = signals[3 * index:3 * index + 3]
+        edges = {name: {edge: measure.edge_times(time, wave, vdd, edge) for edge in ("rise", "fall")}
+                 for name, wave in (("ck0", ck0), ("ck90", ck90), ("ck180", ck180))}
+        start = edges["ck0"][first][:1]
+        if start.size == 0:
+            raise ValueError(f"core {index} saw no clock edge")
+        early = [name for name in ("ck90", "ck180") for edge in ("rise", "fall") if np.any(edges[name][edge] < start[0])]
+        wrong = [(np.interp(start[0], time, wave) > vdd / 2) != (level == "high") for wave in (ck90, ck180)]
+        if early or any(wrong):
+            raise ValueError(f"core {index}: line outputs were not settled {level} at the first clock edge")
+        yield index, edges, start
 
 
 def settle_time(segments):

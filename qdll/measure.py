@@ -504,6 +504,28 @@ def classify_edges(expected, edges, runts, tolerance, reach):
 
     counts = {"late": 0, "early": 0, "missing": 0, "extra": 0, "runt": int(runts.size)}
     deviations = []
+    matches, counts["extra"] = match_edges(expected, edges, reach)
+    for (nominal, low, high), when in matches:
+        if when is None:
+            counts["missing"] += 1
+            continue
+        if when > high + tolerance:
+            counts["late"] += 1
+        elif when < low - tolerance:
+            counts["early"] += 1
+        deviations.append(when - nominal)
+    counts["total"] = sum(counts.values())
+    if not deviations:
+        return counts, float("nan")
+    deviations = np.asarray(deviations)
+    return counts, float(deviations[np.argmax(np.abs(deviations))])
+
+
+def match_edges(expected, edges, reach):
+    """Each window of EXPECTED, (nominal, low, high), with the output edge of its polarity
+    matched to it or None, and the count of edges left unmatched. A window takes the
+    untaken edge within REACH of it that lies nearest its nominal time, earliest window first."""
+    matches, extra = [], 0
     for sign in (1, -1):
         due = expected[expected[:, 0] == sign]
         due = due[np.argsort(due[:, 1], kind="stable")]
@@ -512,21 +534,13 @@ def classify_edges(expected, edges, runts, tolerance, reach):
         for _, nominal, low, high in due:
             candidates = np.flatnonzero(~taken & (actual >= low - reach) & (actual <= high + reach))
             if candidates.size == 0:
-                counts["missing"] += 1
+                matches.append(((nominal, low, high), None))
                 continue
             j = candidates[np.argmin(np.abs(actual[candidates] - nominal))]
             taken[j] = True
-            if actual[j] > high + tolerance:
-                counts["late"] += 1
-            elif actual[j] < low - tolerance:
-                counts["early"] += 1
-            deviations.append(actual[j] - nominal)
-        counts["extra"] += int(np.count_nonzero(~taken))
-    counts["total"] = sum(counts.values())
-    if not deviations:
-        return counts, float("nan")
-    deviations = np.asarray(deviations)
-    return counts, float(deviations[np.argmax(np.abs(deviations))])
+            matches.append(((nominal, low, high), float(actual[j])))
+        extra += int(np.count_nonzero(~taken))
+    return matches, extra
 
 
 def write_walk_record(path, expected, edges, runts):
