@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from qdll import kit, measure, spice  # noqa: E402
+from qdll import kit, measure, model, spice  # noqa: E402
 
 BUFFER = "BUFx2_ASAP7_75t_R"
 
@@ -52,7 +52,7 @@ def search_codes(period=PERIOD):
     while high is None:
         if coarse == COARSE_MAX:
             return [8 * coarse for coarse in probes]
-        coarse = COARSE_MAX if coarse == 15 else 2 * coarse + 1
+        coarse = model.NEXT_PROBE[coarse]
         probes.append(coarse)
         if short(coarse):
             low = coarse

@@ -298,3 +298,70 @@ Review of the controller, model and corners
      - ``tests/test_model.py`` (limit cycle against Eq. 6.39 and 6.40 of Digital Delay
        Lock Techniques, Sect. 6.6.3, for several N_d and N_bw; bad inputs; the relock
        budget 8 + 4·(n + b + 5)); ``tests/test_mtbf.py``.
+
+Review of the lead selection, the code timing and the input duty
+-----------------------------------------------------------------
+
+This review read the controller, the flow's constraints, the line walk, the MTBF and the
+register map, and did its arithmetic on the committed line tables. Finding 25 comes from a
+second reading of the revised plan's duty text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The search aliased below 50% input duty. The detector's "too long" window runs
+       from 2·D_f = (1 − d)·T to 2·D_r = T, which is d·T wide and not T/2. At SS, 45% and
+       2.212 GHz, c = 7 read "too short" (2·D_f 245.4 ps against a low time of
+       248.6 ps), c = 15 read "too short" because 2·D_r (455.2 ps) had passed T
+       (452.1 ps), c = 23 too, and the search parked as "too slow". The transistor core
+       with the codes held read the same at both probes. The model took duty as an offset
+       of a T/2 window, so it locked there.
+     - serious
+     - The search probes c = 11 between 7 and 15, so successive probes stay under
+       1/(1 − d) apart at 40 to 60% duty. The model's detector reads "too short" from
+       2·D_f after each falling edge of ck0 to 2·D_r after each rising edge, from the
+       corner's rise and fall tables. The supported input duty is 45 to 55%, and the
+       SDC's ``lead`` window takes the shorter of ck0's two phases, 0.45·T.
+     - ``model`` bench ``cold_lock_duty`` (45% and 55%, 1.6 to 3.2 GHz in 10 MHz steps)
+       and ``detector_duty`` (ten transistor reference cycles at 45%); ``logic`` bench
+       searches at 45% and 55% with every table in the bands that aliased;
+       ``tests/test_model.py`` (the SS case parks with the doubling probes and locks with
+       the new ones).
+   * - 22
+     - A lol count of 1 raised ``lol`` at every first TRACK correction, so ``lock``
+       never held.
+     - minor
+     - The lol count is clamped to 2 to 15.
+     - ``logic`` bench clamp case; ``tests/test_model.py`` register clamps.
+   * - 23
+     - Two first budgets were missed and not restated: the detector latch's time constant
+       (8.5 ps at SS against 7 ps) and the random jitter (0.38 ps rms at SS against 0.2 ps).
+     - minor
+     - The as-built figures replace the first budgets. Both rows hold their limits with
+       them, and the datasheet gives the latch's time constant and the random jitter by
+       source at each corner.
+     - ``model`` bench ``detector_mtbf``, ``random_jitter`` and ``random_jitter_range``.
+   * - 24
+     - The input-jitter transfer mixed in TRACK's limit cycle. At 100 MHz the modulation
+       falls on the limit cycle's fundamental at 3.2 GHz, and the gain read 0.85 at 5 ps
+       and 1.04 at 20 ps.
+     - minor
+     - The unmodulated run's output is taken out before the component at the modulation
+       frequency is read.
+     - ``model`` bench ``jitter_transfer_100mhz`` and ``jitter_transfer_100mhz_20ps``;
+       ``tests/test_model.py``.
+   * - 25
+     - At 40% duty and 1.6 GHz each line must give 187.5 ps, past the FF line's longest
+       delay of 179.3 ps, so c = 23 reads "too short" and the search parks as "too slow"
+       from 1.600 to 1.673 GHz.
+     - serious
+     - The supported input duty is 45 to 55%. At 45% and 1.6 GHz the FF line keeps 1.08
+       coarse steps spare, and at 55% and 3.2 GHz the SS line keeps 2.86.
+     - ``model`` bench ``cold_lock_duty`` at both ends of the range.

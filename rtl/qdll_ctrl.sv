@@ -89,7 +89,8 @@ module qdll_ctrl (
       case (reg_addr)
         ADDR_NBW:    n_bw       <= (reg_wdata[7:0] < 8'd2) ? 4'd2 : (reg_wdata[7:0] > 8'd15) ? 4'd15 : reg_wdata[3:0];
         ADDR_WAKE:   wake_count <= reg_wdata;
-        ADDR_LOL:    lol_count  <= (reg_wdata[7:0] < 8'd1) ? 4'd1 : (reg_wdata[7:0] > 8'd15) ? 4'd15 : reg_wdata[3:0];
+        // every correction is a run of at least one, so the lol count starts at 2
+        ADDR_LOL:    lol_count  <= (reg_wdata[7:0] < 8'd2) ? 4'd2 : (reg_wdata[7:0] > 8'd15) ? 4'd15 : reg_wdata[3:0];
         ADDR_PRESET: preset     <= (reg_wdata > CODE_MAX) ? CODE_MAX : reg_wdata;
         default: ;
       endcase
@@ -201,7 +202,7 @@ module qdll_ctrl (
 
     // SEARCH DECISION
     logic       probe_short, interval_done;
-    logic [4:0] next_low, next_high, doubled;
+    logic [4:0] next_low, next_high, next_probe;
     logic [7:0] distance;
 
     always_comb begin
@@ -209,8 +210,13 @@ module qdll_ctrl (
       next_low      = probe_short ? probe : low;
       next_high     = probe_short ? high : probe;
       interval_done = next_high - next_low == 5'd1;
-      doubled       = (probe == 5'd15) ? COARSE_MAX : {probe[3:0], 1'b1};
       distance      = (code > reference) ? code - reference : reference - code;
+      case (probe)
+        5'd7:    next_probe = 5'd11;
+        5'd11:   next_probe = 5'd15;
+        5'd15:   next_probe = COARSE_MAX;
+        default: next_probe = {probe[3:0], 1'b1};
+      endcase
     end
 
     // NEXT STATE
@@ -299,8 +305,11 @@ module qdll_ctrl (
           else flush_next = flush - 3'd1;
         end
 
-        // Probes double up from c = 0 until the first "too long", then the last
+        // Probes c = 0, 1, 3, 7, 11, 15, 23 until the first "too long", then the last
         // interval is bisected. The result waits out one settle cycle in place.
+        // Probe 11 is placed between 7 and 15 because the "too long" window is only
+        // d*T wide at input duty d. At 45% duty a jump from 7 to 15 can carry 2*D_r
+        // past T, where the detector reads "too short" again.
         SEARCH: begin
           if (finishing) begin
             state_next = ACQUIRE;
@@ -322,7 +331,7 @@ module qdll_ctrl (
                 oor_next      = 1'b1;
                 oor_fast_next = 1'b0;
               end else if (!bisect && probe_short) begin
-                probe_next = doubled;
+                probe_next = next_probe;
               end else if (interval_done) begin
                 probe_next     = next_low;
                 finishing_next = 1'b1;

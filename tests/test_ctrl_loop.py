@@ -83,12 +83,12 @@ def test_run_without_wake_fails():
 def test_search_codes_known_lock_points():
     # 45 ps plus 10 ps a coarse step against T/4: 78.1 ps at 3.2 GHz, 156.3 ps at 1.6 GHz
     assert run_loop.search_codes(312.5e-12) == [0, 8, 24, 56, 40, 32, 24]
-    assert run_loop.search_codes(625e-12) == [0, 8, 24, 56, 120, 88, 104, 96, 88]
+    assert run_loop.search_codes(625e-12) == [0, 8, 24, 56, 88, 120, 104, 96, 88]
 
 
 def test_search_codes_out_of_range():
     assert run_loop.search_codes(100e-12) == [0]
-    assert run_loop.search_codes(2e-9) == [0, 8, 24, 56, 120, 184]
+    assert run_loop.search_codes(2e-9) == [0, 8, 24, 56, 88, 120, 184]
 
 
 def cold_codes(probe_lengths=(4, 4, 4, 4, 4)):

@@ -187,14 +187,104 @@ def test_setting_from_the_select_outputs():
     assert harness.setting_of(0, 1, 0) is None
 
 
+def cold_edges(line, count=200):
+    model = plant.model
+    return [line.edge(model.Inputs(rst_n=0))] * 3 + [line.edge(model.Inputs())] * count
+
+
 def test_model_count_on_a_cold_start():
     line = plant.Plant("tt", 3.2e9)
-    model = plant.model
-    edges = [(model.Inputs(rst_n=0), line.line, line.period)] * 3
-    edges += [(model.Inputs(), line.line, line.period)] * 200
+    edges = cold_edges(line)
     took = plant.model_lock_after(edges, 3)
     assert took is not None and took % 4 == 0
     assert plant.model_lock_after(edges[:3 + took // 4 - 1], 3) is None
+
+
+# INPUT DUTY
+def test_duty_moves_the_lock_point():
+    # 2D_f settles at (1 - d)T: 171.9 ps at 45% and 140.6 ps at 55%, 3.2 GHz
+    lines = {duty: plant.Plant("tt", 3.2e9, duty) for duty in (0.55, 0.45)}
+    assert lines[0.45].target() == pytest.approx(171.875e-12)
+    assert lines[0.55].target() == pytest.approx(140.625e-12)
+    for duty, line in lines.items():
+        code = line.lock_code()
+        assert 2 * line.delay(code) == pytest.approx(line.target(), rel=1e-3)
+        assert line.at_quarter(round(code))
+    assert lines[0.45].lock_code() > plant.Plant("tt", 3.2e9).lock_code() > lines[0.55].lock_code()
+    assert not lines[0.55].at_quarter(round(lines[0.45].lock_code()))
+
+
+def test_detector_reads_the_rising_delays_at_duty():
+    # SS, 45%, 2.212 GHz: c = 15 reads "too short" only because 2D_r = 455.2 ps has passed T = 452.1 ps
+    line = plant.Plant("ss", 2.212e9, 0.45)
+    assert 2 * line.rise.delay(120) > line.period > 2 * line.line.delay(120)
+    assert {c: line.lead(8 * c) for c in (7, 11, 15, 23)} == {7: 1, 11: 0, 15: 1, 23: 1}
+    assert plant.Plant("ss", 2.212e9).lead(56) == 0
+
+
+def test_drift_moves_both_edges():
+    line = plant.Plant("tt", 1.6e9, 0.45)
+    rise, fall = line.rise.delay(100), line.line.delay(100)
+    line.drift(40.0)
+    assert line.rise.delay(100) / rise == pytest.approx(line.line.delay(100) / fall)
+    assert line.rise.delay(100) > rise
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_inputs_beyond_reach_at_duty(duty):
+    line = plant.Plant("ff", 3.2e9, duty)
+    fast, slow = line.beyond_reach("fast"), line.beyond_reach("slow")
+    assert 2 * line.table.delay(0) * fast == pytest.approx(1.25 * (1 - duty))
+    line.set_rate(fast)
+    assert line.lead(0) == 0
+    line.set_rate(slow)
+    assert line.lead(codes.TOP) == 1
+
+
+def test_model_count_takes_duty_and_rising_delays(monkeypatch):
+    model = plant.model
+    line = plant.Plant("ss", 2.212e9, 0.45)
+    edges = cold_edges(line)
+    took = plant.model_lock_after(edges, 3)
+    trace = model.cold_lock(line.line, model.Detector(seed=1), line.period, 200, duty=0.45, rise=line.rise)
+    assert took == trace.lock_cycles()
+    halves = [(inputs, fall, rise, period, 0.5) for inputs, fall, rise, period, _ in edges]
+    assert plant.model_lock_after(halves, 3) != took
+
+    # from c = 7 straight to 15 the search parks on the rising delays, and not on the falling ones
+    monkeypatch.setitem(model.NEXT_PROBE, 7, 15)
+    falls = [(inputs, fall, fall, period, duty) for inputs, fall, _, period, duty in edges]
+    assert plant.model_lock_after(edges, 3) is None
+    assert plant.model_lock_after(falls, 3) is not None
+
+
+@pytest.mark.parametrize("where, frequency", [(where, frequency) for where, rates in catalogue.ALIAS_RATES.items()
+                                              for frequency in rates])
+def test_alias_rates_park_a_search_from_seven_to_fifteen(monkeypatch, where, frequency):
+    corner, duty = where
+    line = plant.Plant(corner, frequency, duty)
+    took = plant.model_lock_after(cold_edges(line), 3)
+    assert took is not None and took <= catalogue.COLD_LOCK_CYCLES
+    monkeypatch.setitem(plant.model.NEXT_PROBE, 7, 15)
+    assert plant.model_lock_after(cold_edges(line), 3) is None
+
+
+def test_rate_names():
+    assert [catalogue.rate_name(rate) for rate in (1.6e9, 3.2e9, 2.212e9, 3.063e9, 2.24e9)] == [
+        "1g6", "3g2", "2g212", "3g063", "2g24"]
+
+
+def test_catalogue_covers_every_table_duty_and_band():
+    cases = {case.name: case for case in catalogue.catalogue()}
+    assert len(cases) == len(catalogue.catalogue())
+    searches = {(o["corner"], o["duty"], o["frequency"]) for o in
+                (case.options for case in cases.values() if case.kind == "duty_search")}
+    for corner in catalogue.CORNERS:
+        for duty in (0.45, 0.55):
+            assert {(corner, duty, 1.6e9), (corner, duty, 3.2e9)} <= searches
+    assert {("ss", 0.45, 2.198e9), ("ss", 0.45, 2.241e9), ("tt", 0.45, 3.032e9), ("tt", 0.45, 3.063e9)} <= searches
+    assert cases["duty_search_ss_45_2g212"].options == {"corner": "ss", "frequency": 2.212e9, "duty": 0.45}
+    assert cases["lol_clamp"].kind == "lol_clamp"
 
 
 # THE WHOLE BENCH ON THE CONTROLLER

@@ -287,7 +287,10 @@ module tb_ctrl;
     write(4'h0, 8'd4);
     write(4'h3, 8'd200); read(4'h3, value); check(value == 8'd184, $sformatf("preset 200 read %0d", value));
     write(4'h3, 8'd184); read(4'h3, value); check(value == 8'd184, $sformatf("preset 184 read %0d", value));
-    write(4'h2, 8'd0);   read(4'h2, value); check(value == 8'd1, $sformatf("lol count 0 read %0d", value));
+    write(4'h2, 8'd0);   read(4'h2, value); check(value == 8'd2, $sformatf("lol count 0 read %0d", value));
+    write(4'h2, 8'd1);   read(4'h2, value); check(value == 8'd2, $sformatf("lol count 1 read %0d", value));
+    write(4'h2, 8'd2);   read(4'h2, value); check(value == 8'd2, $sformatf("lol count 2 read %0d", value));
+    write(4'h2, 8'd16);  read(4'h2, value); check(value == 8'd15, $sformatf("lol count 16 read %0d", value));
     write(4'h2, 8'd8);
 
     // CODE MAPPING THROUGH PRESET LOADS
@@ -435,7 +438,7 @@ module tb_ctrl;
     wait_state(SEARCH, 60, "lol");
     check(lol && !lock, $sformatf("lol %b lock %b on entering SEARCH", lol, lock));
     check(dut.code == 0, "lol search did not start from c = 0");
-    expected = '{0, 1, 3, 7, 15, 11, 9, 8};
+    expected = '{0, 1, 3, 7, 11, 9, 8};
     follow_search(7, "lol");
     check(!lol, "lol still set in ACQUIRE");
     wait_lock(40, "after lol");
@@ -461,19 +464,19 @@ module tb_ctrl;
     hold_lock(26, 60, "lock point 26.5");
 
     target_x2 = 201;
-    expected = '{0, 1, 3, 7, 15, 11, 13, 12};
+    expected = '{0, 1, 3, 7, 11, 15, 13, 12};
     cold_start(12, "lock point 100.5");
     wait_lock(40, "lock point 100.5");
     hold_lock(100, 60, "lock point 100.5");
 
     target_x2 = 361;
-    expected = '{0, 1, 3, 7, 15, 23, 19, 21, 22};
+    expected = '{0, 1, 3, 7, 11, 15, 23, 19, 21, 22};
     cold_start(22, "lock point 180.5");
     wait_lock(40, "lock point 180.5");
     hold_lock(180, 60, "lock point 180.5");
 
     target_x2 = 367;
-    expected = '{0, 1, 3, 7, 15, 23, 19, 21, 22};
+    expected = '{0, 1, 3, 7, 11, 15, 23, 19, 21, 22};
     cold_start(22, "lock point 183.5");
     wait_lock(40, "lock point 183.5");
     hold_lock(183, 60, "lock point 183.5");
@@ -504,7 +507,7 @@ module tb_ctrl;
 
     // OUT OF RANGE, SLOW: PARKED AT 184, LEFT BY STANDBY
     target_x2 = 400;
-    expected = '{0, 1, 3, 7, 15, 23};
+    expected = '{0, 1, 3, 7, 11, 15, 23};
     cold_start(PARK_SLOW, "too slow");
     cycles(100);
     check(dut.state == SEARCH && dut.code == 184 && oor && !oor_fast && !lock, "slow park did not hold");
@@ -543,7 +546,7 @@ module tb_ctrl;
     plant_mode = 2;
     period_fs = 625000;
     dmin_fs = 30500;
-    expected = '{0, 1, 3, 7, 15, 11, 13, 14};
+    expected = '{0, 1, 3, 7, 11, 15, 13, 14};
     cold_start(13, "1.6 GHz");
     wait_lock(40, "1.6 GHz");
     hold_lock(110, 60, "1.6 GHz");
@@ -564,7 +567,7 @@ module tb_ctrl;
 
     period_fs = 625000;
     wake_after_change(1'b1, "3.2 to 1.6 GHz");
-    expected = '{0, 1, 3, 7, 15, 11, 13, 14};
+    expected = '{0, 1, 3, 7, 11, 15, 13, 14};
     follow_search(14, "3.2 to 1.6 GHz");
     wait_lock(40, "3.2 to 1.6 GHz");
     hold_lock(119, 300, "3.2 to 1.6 GHz");
@@ -595,12 +598,12 @@ module tb_ctrl;
     target_x2 = 400;
     wait_state(SEARCH, 60, "past the top");
     check(lol && !lock, "past the top: no lol");
-    expected = '{0, 1, 3, 7, 15, 23};
+    expected = '{0, 1, 3, 7, 11, 15, 23};
     follow_search(PARK_SLOW, "past the top");
 
     target_x2 = 367;
     write(4'h4, 8'h02);
-    expected = '{0, 1, 3, 7, 15, 23, 19, 21, 22};
+    expected = '{0, 1, 3, 7, 11, 15, 23, 19, 21, 22};
     follow_search(22, "sweep down start");
     wait_lock(40, "sweep down start");
     cycles(40);

@@ -4,7 +4,7 @@ from cocotb.triggers import Timer
 import plant as plants
 from catalogue import (COLD_LOCK_CYCLES, COUNT_TOLERANCE, DRIFT_KELVIN, LONG_WAKE, RATE_CHANGE_KELVIN, RATES,
                        RELOCK_CYCLES, SHORT_WAKE, SHORT_WAKES, catalogue)
-from harness import CODE, COMMAND, LOAD, NBW, PRESET, SEARCH_COMMAND, WAKE_COUNT, Harness, level
+from harness import CODE, COMMAND, LOAD, LOL_COUNT, NBW, PRESET, SEARCH_COMMAND, WAKE_COUNT, Harness, level
 
 CASES = {case.name: case for case in catalogue()}
 SETTLED_CYCLES = 32      # controller cycles a lock must hold before the next step of a case
@@ -16,8 +16,8 @@ class Miss(Exception):
 
 
 # COMMON STEPS
-async def start(dut, corner, frequency):
-    harness = Harness(dut, plants.Plant(corner, frequency))
+async def start(dut, corner, frequency, duty=0.5):
+    harness = Harness(dut, plants.Plant(corner, frequency, duty))
     harness.start()
     await harness.run(3)
     harness.set(rst_n=1)
@@ -45,7 +45,7 @@ async def hold_lock(harness, cycles=SETTLED_CYCLES):
 def quarter_text(harness):
     record = harness.records[-1]
     return (f"code {record.code}, 2D = {2 * record.delay * 1e12:.1f} ps, "
-            f"T/2 = {record.period * 0.5e12:.1f} ps")
+            f"(1 - d)T = {harness.plant.target() * 1e12:.1f} ps")
 
 
 async def cold_lock(harness):
@@ -254,6 +254,45 @@ async def case_count_cold_lock(dut, corner, rate):
     return harness, detail
 
 
+async def case_duty_search(dut, corner, frequency, duty):
+    harness = await start(dut, corner, frequency, duty)
+    release = len(harness.edges)
+    took = await until_lock(harness, 2 * COLD_LOCK_CYCLES)
+    predicted = plants.model_lock_after(harness.edges, release)
+    detail = f"RTL lock after {took} input cycles, model {predicted}, {quarter_text(harness)}"
+    if took is None:
+        raise Miss(detail)
+    await hold_lock(harness)
+    if took > COLD_LOCK_CYCLES or took != predicted:
+        raise Miss(detail)
+    return harness, detail
+
+
+async def case_lol_clamp(dut, corner, rate):
+    harness = await start(dut, corner, RATES[rate])
+    readings = {}
+    for value in (0, 1, 16, 0):
+        await harness.write(LOL_COUNT, value)
+        readings[value] = await harness.read(LOL_COUNT)
+    detail = f"lol count 0 reads {readings[0]}, 1 reads {readings[1]}, 16 reads {readings[16]}"
+    took = await until_lock(harness, 2 * COLD_LOCK_CYCLES)
+    if readings != {0: 2, 1: 2, 16: 15} or took is None:
+        raise Miss(f"{detail}; lock after {took} input cycles at lol count {readings[0]}")
+
+    # every TRACK correction of the limit cycle must pass without lol
+    first = len(harness.records)
+    await hold_lock(harness, 4 * SETTLED_CYCLES)
+    held = harness.records[first:]
+    raised = sum(record.lol == 1 for record in held)
+    states = set(states_since(harness, first))
+    visited = {record.code for record in held}
+    detail += (f"; at lol count 2 lock after {took} input cycles, then {len(held)} cycles in {sorted(states)} "
+               f"on codes {sorted(visited)} with lol in {raised}")
+    if raised or states != {"TRACK"} or len(visited) < 2:
+        raise Miss(detail)
+    return harness, detail
+
+
 async def case_count_relock(dut, corner, rate):
     harness, took, shift, release = await locked_then_drift(dut, corner, rate)
     predicted = plants.model_lock_after(harness.edges, release)
@@ -274,6 +313,8 @@ SCENARIOS = {
     "reset_in_lock": lambda dut, o: case_reset_in_lock(dut, o["corner"], o["rate"]),
     "count_cold_lock": lambda dut, o: case_count_cold_lock(dut, o["corner"], o["rate"]),
     "count_relock": lambda dut, o: case_count_relock(dut, o["corner"], o["rate"]),
+    "duty_search": lambda dut, o: case_duty_search(dut, o["corner"], o["frequency"], o["duty"]),
+    "lol_clamp": lambda dut, o: case_lol_clamp(dut, o["corner"], o["rate"]),
 }
 
 

@@ -11,6 +11,13 @@ RATE_CHANGE_KELVIN = 10.0    # heating in standby, so 2D sits clear above T afte
 LONG_WAKE = 255
 SHORT_WAKE = 4
 SHORT_WAKES = 12
+DUTIES = (0.45, 0.55)
+
+# Rates at which a search that went from c = 7 straight to 15 parked as too slow at 45%
+# duty, in the model on the committed tables (1 MHz grid: SS 2.198 to 2.241 GHz, TT
+# 3.032 to 3.063 GHz, none at FF or at 55%). Both ends and one rate inside each band.
+ALIAS_RATES = {("ss", 0.45): (2.198e9, 2.212e9, 2.241e9),
+               ("tt", 0.45): (3.032e9, 3.048e9, 3.063e9)}
 
 
 @dataclass(frozen=True)
@@ -19,6 +26,11 @@ class Case:
     kind: str
     expect: str
     options: dict = field(default_factory=dict)
+
+
+def rate_name(frequency):
+    """1.6e9 as 1g6, 2.212e9 as 2g212."""
+    return f"{frequency / 1e9:.3f}".rstrip("0").replace(".", "g")
 
 
 def catalogue():
@@ -92,6 +104,21 @@ def catalogue():
                               f"RTL relock count after a 40 C drift within {COUNT_TOLERANCE} input cycles "
                               "of the model's controller",
                               {"corner": corner, "rate": rate}))
+
+    # INPUT DUTY
+    searches = [(corner, duty, RATES[rate]) for corner in CORNERS for duty in DUTIES for rate in RATES]
+    searches += [(corner, duty, frequency) for (corner, duty), rates in ALIAS_RATES.items() for frequency in rates]
+    for corner, duty, frequency in searches:
+        percent = round(100 * duty)
+        cases.append(Case(f"duty_search_{corner}_{percent}_{rate_name(frequency)}", "duty_search",
+                          f"at {percent}% input duty, lock with 2D_f within one coarse step of (1 - d)T within "
+                          f"{COLD_LOCK_CYCLES} input cycles of reset, and the RTL's count equal to the model's",
+                          {"corner": corner, "frequency": frequency, "duty": duty}))
+
+    # LOL COUNT
+    cases.append(Case("lol_clamp", "lol_clamp",
+                      "lol count 0 and 1 read 2, 16 reads 15; at lol count 2 lock holds in TRACK with no lol",
+                      {"corner": "tt", "rate": "3g2"}))
     return cases
 
 

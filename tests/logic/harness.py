@@ -64,7 +64,7 @@ class Harness:
         self.violations = []
         self.writes = []
         self.changes = {}
-        self.edges = []        # (inputs, line, period) at every rising edge, for the model's controller
+        self.edges = []        # Plant.edge() at every rising edge, for the model's controller
         self.address = STATUS
         self.parked = 0        # cycles the address has rested on STATUS
         self.before = None
@@ -118,7 +118,7 @@ class Harness:
         dut = self.dut
         before = self.before if self.before is not None else self.setting()
 
-        self.edges.append((self.inputs(), self.plant.line, self.plant.period))
+        self.edges.append(self.plant.edge(self.inputs()))
         dut.ck_ctl.value = 1
         await Timer(2 * quarter, "fs")
         self.decide(before)
@@ -161,7 +161,7 @@ class Harness:
             self.fail("lock set while the lines are gated")
         if record.lock == 1 and code is not None and not self.plant.at_quarter(code):
             self.fail(f"lock set at code {code}, 2D = {2 * delay * 1e12:.1f} ps against "
-                      f"T/2 = {self.plant.period * 0.5e12:.1f} ps")
+                      f"(1 - d)T = {self.plant.target() * 1e12:.1f} ps")
 
     # REGISTER PORT
     # Inputs change a quarter of a controller cycle after the falling edge, so

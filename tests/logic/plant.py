@@ -25,62 +25,80 @@ def table(corner):
 
 
 class Plant:
-    """Both lines on one table and the bang-bang detector, from the phase-domain model."""
+    """Both lines on one table and the bang-bang detector, from the phase-domain model.
 
-    def __init__(self, corner, frequency):
+    `line` holds the falling delays (ck0's falling edge) and `rise` the rising ones.
+    DUTY is the input's high time over its period.
+    """
+
+    def __init__(self, corner, frequency, duty=0.5):
         self.corner = corner
-        self.table = model.Line.from_table(table(corner))
+        path = table(corner)
+        self.table = model.Line.from_table(path, "fall")
         self.line = self.table
+        self.rise = model.Line.from_table(path, "rise")
         self.detector = model.Detector(seed=1)
         self.period = 1.0 / frequency
+        self.duty = duty
 
     def delay(self, code):
         return self.line.delay(code)
 
     def lead(self, code):
-        return self.detector.lead(2 * self.line.delay(code), self.period)
+        return self.detector.lead(2 * self.line.delay(code), self.period, self.duty, 2 * self.rise.delay(code))
+
+    def target(self):
+        """2·D_f at lock, (1 - d)·T."""
+        return (1 - self.duty) * self.period
 
     def lock_code(self):
-        return self.line.lock_code(self.period)
+        # lock_code() finds 2D + offset = T/2, so the duty enters as an offset of (d - 1/2)·T
+        return self.line.lock_code(self.period, (self.duty - 0.5) * self.period)
 
     def at_quarter(self, code):
-        """2D within one coarse step of T/2, taken as the code within 8 of the lock code."""
+        """2·D_f within one coarse step of (1 - d)·T, taken as the code within 8 of the lock code."""
         target = self.lock_code()
         return target is not None and abs(code - target) <= codes.SLICES
 
     def beyond_reach(self, side):
-        """An input frequency that no code can bring to 2D = T/2."""
+        """An input frequency that no code can bring to 2·D_f = (1 - d)·T."""
         if side == "fast":
-            return REACH_MARGIN / (4 * self.table.delay(0))
-        return 1 / (REACH_MARGIN * 4 * self.table.delay(codes.TOP))
+            return REACH_MARGIN * (1 - self.duty) / (2 * self.table.delay(0))
+        return (1 - self.duty) / (REACH_MARGIN * 2 * self.table.delay(codes.TOP))
+
+    def edge(self, inputs):
+        """What the model's controller needs of one rising edge: (inputs, fall, rise, period, duty)."""
+        return inputs, self.line, self.rise, self.period, self.duty
 
     def set_rate(self, frequency):
         self.period = 1.0 / frequency
 
     def drift(self, kelvin):
-        """Shift the line by KELVIN; return the change of D in seconds at the lock code before the shift."""
+        """Shift both edges' delays by KELVIN; return the change of D_f in seconds at the lock code before the shift."""
         before = self.line
         code = self.lock_code() or 0.0
         sensitivity = model.Sensitivity((0, codes.TOP), (DRIFT_PER_KELVIN,) * 2, (0.0, 0.0))
         self.line = model.drifted(self.line, sensitivity, temp_change=kelvin)
+        self.rise = model.drifted(self.rise, sensitivity, temp_change=kelvin)
         return self.line.delay(code) - before.delay(code)
 
 
 def model_lock_after(edges, first):
     """Input cycles from edge FIRST to the model controller's first lock, under the same inputs and lines.
 
-    EDGES holds the inputs, line and period of every rising edge of the RTL's run.
-    The model's controller runs through all of them with its own detector, and
-    its count is taken as the harness takes the RTL's: 4 input cycles an edge,
-    the edge FIRST included.
+    EDGES holds Plant.edge() of every rising edge of the RTL's run: the inputs, the
+    falling and rising delays, the period and the duty cycle. The model's controller
+    runs through all of them with its own detector, and its count is taken as the
+    harness takes the RTL's: 4 input cycles an edge, the edge FIRST included.
     """
     controller = model.Controller()
     detector = model.Detector(seed=1)
     lead = 0
-    for index, (inputs, line, period) in enumerate(edges):
+    for index, (inputs, fall, rise, period, duty) in enumerate(edges):
         controller.rising_edge(inputs)
         if controller.en:
-            lead = detector.lead(2 * line.delay(controller.code), period)
+            code = controller.code
+            lead = detector.lead(2 * fall.delay(code), period, duty, 2 * rise.delay(code))
         controller.falling_edge(lead)
         if index >= first and controller.lock:
             return model.INPUT_CYCLES_PER_CONTROL * (index - first + 1)

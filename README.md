@@ -20,11 +20,12 @@ The two lines run in series on the same codes, and `inv_fb` closes them to half 
 period, so each line gives T/4. The detector is a three-RS-latch bang-bang flop clocked
 through `rep`, which stands in for `inv_fb`'s delay on the clock side. The controller
 (SystemVerilog, clocked at ck_in/4 by a static divider) finds the coarse tap by a
-doubling search and bisection, then runs a bang-bang filter on the code k = 8c + f:
+search over c = 0, 1, 3, 7, 11, 15, 23 and bisection, then runs a bang-bang filter on the code k = 8c + f:
 coarse tap c on two NAND distributed-mux chains and fine weight f/8 on an 8-slice
 tri-state interpolator. `clkdet` holds `ck_alive` high while ck0 toggles and lets it
 fall within 20 ns of a stopped clock, so the controller drops `lock` and wakes again
-when the clock returns.
+when the clock returns. The input duty cycle may be 45 to 55%, and both edges of ck90
+move by (1 − 2d)·T/4 with it.
 
 | block | file | topology |
 |---|---|---|

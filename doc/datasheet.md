@@ -102,7 +102,7 @@ register timing are given in `doc/registers.md`. Counts below are input cycles.
 | state | action | length |
 |---|---|---|
 | STARTUP | lines enabled, codes held while the lines flush | 32 |
-| SEARCH | f = 0, probes c = 0, 1, 3, 7, 15 and 23 until one reads "too long", then bisects down to adjacent taps. Each probe settles for one controller cycle and takes a majority of three samples | 16 a probe, 148 at most |
+| SEARCH | f = 0, probes c = 0, 1, 3, 7, 11, 15 and 23 until one reads "too long", then bisects down to adjacent taps. Each probe settles for one controller cycle and takes a majority of three samples | 16 a probe, 164 at most |
 | ACQUIRE | one bang-bang correction of k each controller cycle, until the first reversal | 4 a correction |
 | TRACK | one correction every N_bw controller cycles | 4·N_bw a correction |
 | STANDBY | `en` low, codes held, `lock` cleared | |
@@ -152,7 +152,7 @@ agrees with it.
 |---|---|---|---|---|---|
 | 0x0 | N_bw | R/W | [3:0] | 4 | clamped to 2 to 15 |
 | 0x1 | wake_count | R/W | [7:0] | 32 | corrections after a wake |
-| 0x2 | lol count | R/W | [3:0] | 8 | corrections in one direction that raise `lol`, clamped to 1 to 15 |
+| 0x2 | lol count | R/W | [3:0] | 8 | corrections in one direction that raise `lol`, clamped to 2 to 15 |
 | 0x3 | preset code | R/W | [7:0] | 0 | clamped to 184 |
 | 0x4 | command | W | [0] LOAD, [1] SEARCH | | LOAD acts only while `en` is low, and the next wake starts from the preset code. SEARCH starts a new search, except in STANDBY and STARTUP. Reads 0. |
 | 0x8 | code k | R | [7:0] | 0 | |
@@ -315,10 +315,18 @@ Terms in ps at 3.2 GHz. The offsets come from the `model` bench's schematic runs
 
 ### Input duty cycle
 
-The lines lock to ck0's low time, 2·D = (1 − d)·T for a duty cycle d. The 90° point then
-moves by (1 − 2d)·T/4, which is half of the duty error in time: 1.56 ps for each 1% of
-duty error at 3.2 GHz and 3.13 ps at 1.6 GHz. A duty cycle above 50% makes the delay
-shorter. No trim corrects it, so the input's own duty error adds to the quarter error.
+The supported input duty cycle is 45 to 55%. The lines lock to ck0's low time,
+2·D_f = (1 − d)·T for a duty cycle d. Both edges of ck90 then move by (1 − 2d)·T/4, which is
+half of the duty error in time: 1.56 ps for each 1% of duty error at 3.2 GHz and 3.13 ps at
+1.6 GHz. A duty cycle above 50% makes the delay shorter. No trim corrects it, so the
+input's own duty error adds to the quarter error.
+
+The detector reads "too short" from 2·D_f after each falling edge of ck0 to 2·D_r after the
+next rising edge, so its "too long" window is d·T wide and ends where 2·D_r reaches T. The
+search probes c = 0, 1, 3, 7, 11, 15 and 23 and then bisects, which keeps every probe after
+a "too short" one under that end at 40 to 60% duty. Below 45% the FF line cannot reach the
+lock point at 1.6 GHz (each line must give 0.3·T at 40%, 187.5 ps, against its longest
+delay of 179.3 ps), and the `lead` window in the controller's constraints holds 45 to 55%.
 
 inbuf distorts ck0's high time too. The `model` bench measures that distortion on its
 static sweeps (60 ps high pulses) and adds it to the detector offset that the model uses.

@@ -185,6 +185,20 @@ that was made. Runs named here are schematic runs at the corner given.
   `PYTEST_CURRENT_TEST`, which the logic bench clears while the runner works. cocotb also
   renames parametrized tests with long names to index numbers, so each case is passed as
   a `cocotb.Param` with its name.
+- **The search aliased at 45% input duty.** The doubling probes went from c = 7 to 15,
+  and with ck0 high for d·T the detector reads "too long" only while 2·D_f is past
+  (1 − d)·T and 2·D_r is short of T. At SS and 2.212 GHz c = 7 read "too short" by
+  3 ps and c = 15 read "too short" again because 2·D_r had passed T by 3 ps, so the search
+  parked as "too slow". The model missed it because its detector took duty as an offset of
+  a T/2 window and read the falling delays alone. The search now probes c = 11 between 7
+  and 15, and the model's detector takes both edges' delays.
+- **The logic bench could not show the duty alias.** Its plant ran both lines on the
+  falling table at 50% duty, and the alias needs 2·D_r past T. The plant now takes the
+  input duty and the table's rising delays, and the model's count beside the RTL's reads
+  them the same way. With the doubling RTL every case in the two bands parks as too slow.
+- **A lol count of 1 stopped TRACK.** Every TRACK decision has a run length of at least
+  one, so the first one raised `lol` and started a new search. The register clamps the
+  count to 2 to 15.
 
 ## Loop
 
@@ -262,6 +276,10 @@ that was made. Runs named here are schematic runs at the corner given.
 - **The model bench ran serially in CI's faults phase.** It chose its extra runs from the
   load average when it started, which still counted the benches just ended. It now always
   starts them at its lowered priority.
+- **The input-jitter transfer read 0.85 and 1.04 at 100 MHz.** The modulation falls on
+  TRACK's limit cycle there (eight controller cycles at 3.2 GHz), and the component at
+  that frequency held the limit cycle's own. The unmodulated run's output is now taken out
+  first.
 
 ## Controller flow
 

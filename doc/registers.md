@@ -9,7 +9,7 @@ rises.
 |---|---|---|---|---|---|
 | 0x0 | N_bw | R/W | [3:0] | 4 | writes below 2 read back 2, above 15 read back 15 |
 | 0x1 | wake_count | R/W | [7:0] | 32 | correction cycles after a wake |
-| 0x2 | lol count | R/W | [3:0] | 8 | corrections in one direction that raise `lol`, clamped to 1 to 15 |
+| 0x2 | lol count | R/W | [3:0] | 8 | corrections in one direction that raise `lol`, writes below 2 read back 2, above 15 read back 15 |
 | 0x3 | preset code | R/W | [7:0] | 0 | clamped to 184 |
 | 0x4 | command | W | [0] LOAD, [1] SEARCH | | LOAD acts only while `en` is low, and the next wake starts from the preset code. SEARCH starts a new search from ACQUIRE, TRACK, WAKE or SEARCH, and is ignored in STANDBY and STARTUP. Reads 0. |
 | 0x8 | code k | R | [7:0] | 0 | |
@@ -35,7 +35,7 @@ controller cycles, with input cycles (four to a controller cycle) in parentheses
 | STARTUP | 8 (32) | lines enabled, codes held |
 | SEARCH, each probe | 4 (16) | 1 settle cycle, then 3 samples voted by majority |
 | SEARCH, result | 1 (4) | the result is placed and settles, then ACQUIRE |
-| SEARCH, whole | 4p + 1 to a result, 4p to a park, at most 37 (148) | p = 2 to 9 probes for a result, 1 or 6 for a park |
+| SEARCH, whole | 4p + 1 to a result, 4p to a park, at most 41 (164) | p = 2 to 10 probes for a result, 1 or 7 for a park |
 | ACQUIRE | 1 (4) a correction | until the first reversal |
 | TRACK | N_bw (4·N_bw) a correction, 4 (16) by default | |
 | WAKE | 2 (8) flush, then wake_count (4·wake_count), 32 (128) by default | then TRACK |
@@ -91,12 +91,22 @@ insertion delay, and the flow bench prints both slacks (`lead_setup_slack_slow_p
 
 ## Search
 
-SEARCH works on coarse codes with f = 0. It probes c = 0, then c = 1, 3, 7, 15 and 23
+SEARCH works on coarse codes with f = 0. It probes c = 0, then c = 1, 3, 7, 11, 15 and 23
 until the first probe that reads "too long", and then bisects the last interval down to
 adjacent taps. The result is the longest code that read "too short". Every probe places
 both chains as a preset load does, with the code's own tap on one chain and the idle
 chain on the neighbouring tap. Nothing is locked during a search, and the settle cycle
 absorbs the move.
+
+The probe at c = 11 is there for the input duty cycle d. The detector reads "too long"
+only while 2·D_f has passed (1 − d)·T and 2·D_r has not yet passed T, a window d·T wide.
+A probe that jumps from below the window to beyond it reads "too short" again, and the
+search runs on to c = 23 and parks as too slow. Going from c = 7 straight to 15 did this
+at 45% duty at SS from 2.198 to 2.241 GHz and at TT from 3.032 to 3.063 GHz (phase-domain
+model on the line tables of the logic bench, 1 MHz steps). With c = 11 in between, every
+rate of the same grid from 1.6 to 3.2 GHz locks within 512 input cycles at 45, 50 and 55%
+duty on all three tables. The logic bench runs the RTL's search at both ends of the range
+at 45 and 55% duty on every table, and at both ends of each band and one rate inside it.
 
 - c = 0 reading "too long" parks the code at 0 with `oor` and `oor_fast` set.
 - c = 23 reading "too short" parks the code at 184 with `oor` set and `oor_fast` low.
@@ -114,7 +124,9 @@ absorbs the move.
   standby, a stopped clock, `lol` and any entry to SEARCH.
 - In TRACK, a run of corrections in one direction as long as the lol count raises `lol`,
   clears `lock` and starts a search. `lol` stays set through that search and clears on
-  entry to ACQUIRE or WAKE.
+  entry to ACQUIRE or WAKE. Every correction starts a run of one, so a lol count of 1
+  would raise `lol` at the first correction in TRACK. The count is therefore held to 2
+  or more.
 - A reference code is loaded with k on every cycle that `lock` is set, at the end of
   every search (result or park) and at every preset load.
 - In ACQUIRE, TRACK or WAKE with `lock` low, the controller starts a search once k is 24
