@@ -40,6 +40,8 @@ FINE_REACH = 3  # fine codes each side of a lock code; the relock drift is inter
 WARM_CYCLES = 0  # each deck starts from its operating point, and a first falling edge there is within 3 fs of a later one
 LEAD_IN = 20e-12  # from the operating point to the first source edge
 STAGE_BOUND = 80e-12  # inbuf and outbuf each take about 31 ps at SS
+# The search also probes c = 11, which the table interpolates from c = 7 and 15: on the
+# line bench's whole coarse sweeps it sits on that straight line within 0.01 ps.
 COARSE_STEPS = (0, 1, 2, 3, 7, 15, 23)  # the search's probes and both chains' first taps
 SUPPLY_STEP = 0.010
 TEMP_CHANGE = 40.0
@@ -62,6 +64,11 @@ PERIODIC_SS_COARSE = 12
 PERIODIC_HOLDS = 3  # static segments of five input cycles, cut short after ten decisions
 PERIODIC_MARGIN = 60e-12  # inbuf, inv_fb and the detector's own delay
 PERIODIC_TARGET = 1.25  # 2·D in periods, midway between T and 3T/2
+
+# DETECTOR AT 45% INPUT DUTY ON TRANSISTORS
+DUTY_CHECK = 0.45
+DUTY_CHECK_CYCLES = 10
+DUTY_CHECK_STEP = 10e-15  # the check's period is rounded to this, so that the deck carries it exactly
 
 # RANDOM JITTER
 KICK_CHARGE = 20e-18  # 10 aC gave the same sensitivities within 4%
@@ -106,6 +113,12 @@ SUPPLY_RIPPLE_FREQ = 100e6
 TRANSFER_FREQUENCIES = (10e6, 100e6, 400e6)
 TRANSFER_AMPLITUDES = (5e-12, 20e-12)  # the bare jitter_transfer names take the first
 DUTY_CYCLES = (0.45, 0.5, 0.55)
+DUTY_LIMITS = (0.45, 0.55)  # the supported input duty
+DUTY_RATE_LOW = 1.6e9
+DUTY_RATE_STEP = 10e6
+DUTY_RATES = 161  # 1.6 to 3.2 GHz
+DUTY_NO_LOCK = COLD_CYCLES * model.INPUT_CYCLES_PER_CONTROL  # input cycles given to a run that parks or never locks
+MTBF_DUTIES = (0.5, 0.45)  # the first flop samples lead when ck0 falls, so the lower duty leaves less time
 
 
 # DECK
@@ -358,11 +371,12 @@ def aliased_errors(reference_edges, feedback_edges, period):
     return np.asarray(errors)
 
 
-def periodic_end(period, two_d, count):
+def periodic_end(period, two_d, count, duty=0.5):
     """End of the periodic run: half a period after the COUNT-th ckr edge that follows
-    the first feedback edge, which comes about 2·D after ck0 first falls. Both ckr and
-    ckfb come at most PERIODIC_MARGIN after the source edges that cause them."""
-    first_feedback = loop_bench.CLOCK_DELAY + period / 2 + two_d + PERIODIC_MARGIN
+    the first feedback edge, which comes about 2·D after ck0 first falls, DUTY·T after
+    it rose. Both ckr and ckfb come at most PERIODIC_MARGIN after the source edges that
+    cause them."""
+    first_feedback = loop_bench.CLOCK_DELAY + duty * period + two_d + PERIODIC_MARGIN
     first_source = loop_bench.CLOCK_DELAY + np.ceil((first_feedback - loop_bench.CLOCK_DELAY) / period) * period
     return first_source + (count - 0.5) * period + loop_bench.EDGE / 2 + PERIODIC_MARGIN
 
@@ -417,6 +431,79 @@ def periodic_decisions(time, ckr, ckfb, lead, vdd, period, expected_lead, count)
     decided, edges = decided[fed][:count], edges[fed][:count]
     errors = aliased_errors(edges, feedback, period)
     return {"decisions": decided, "errors": errors, "agrees": int(np.all(decided == expected_lead))}
+
+
+# DETECTOR AT 45% INPUT DUTY
+
+def rising_line(table_codes, rise, high_error):
+    """The lines' rising delays as the model's detector takes them. The model gives both
+    of ck180's edges the detector's offset, which holds ck0's high-time error for the
+    falling edge alone, so half of that error comes off each line's rising delay."""
+    return model.Line(table_codes, np.asarray(rise, dtype=float) - high_error / 2)
+
+
+def half_window_lead(two_d, period, duty, offset):
+    """Decision of a detector that takes duty as an offset of a T/2-wide window: "too
+    long" (0) while 2·D_f + offset lies in ((1 - DUTY)·T, (1.5 - DUTY)·T) modulo T."""
+    phase = float(np.mod(two_d + offset - (1 - duty) * period, period))
+    return int(not 0 < phase < period / 2)
+
+
+def duty_check_point(line, rise, detector, candidates, duty=DUTY_CHECK):
+    """Code and period of the transistor check at DUTY, and the model's and the T/2
+    window's reads there; None where no code fits.
+
+    Of CANDIDATES, the code is the one with the shortest period within the range at
+    which the model's detector reads "too short" and the T/2 window "too long". Its
+    period puts ck180's rising edge as far past ck0's (2·D_r + offset - T) as the
+    window's far end lies past ck180's falling edge ((1.5 - DUTY)·T - 2·D_f - offset).
+    """
+    best = None
+    for code in candidates:
+        two_d, two_d_rise = 2 * line.delay(code), 2 * rise.delay(code)
+        period = (two_d + two_d_rise + 2 * detector.offset) / (2.5 - duty)
+        period = round(period / DUTY_CHECK_STEP) * DUTY_CHECK_STEP
+        if not FAST_PERIOD <= period <= SLOW_PERIOD or (best and best[1] <= period):
+            continue
+        reader = model.Detector(detector.offset, detector.window, detector.seed)
+        reads = (reader.lead(two_d, period, duty, two_d_rise), half_window_lead(two_d, period, duty, detector.offset))
+        if reads == (1, 0):
+            best = (int(code), period) + reads
+    return best
+
+
+def duty_check(setup, code, period, two_d, expected_lead, duty=DUTY_CHECK, count=DUTY_CHECK_CYCLES):
+    """COUNT reference cycles of the transistor core at CODE, its input at DUTY and
+    PERIOD through the loop bench's source resistor and edges: the detector's
+    decisions and aliased errors, as periodic_decisions reads them."""
+    deck, _, stop = loop_bench.probe_deck(setup, [code])
+    # The run holds a spare cycle: from the supply ramp ckfb came up low at TT, and
+    # periodic_decisions counts its first rise only after its first fall.
+    end = float(f"{periodic_end(period, two_d, count + 1, duty):.6g}")
+    edge, delay = loop_bench.EDGE, loop_bench.CLOCK_DELAY
+    clock = f"pulse(0 {{vdd}} {delay} {edge} {edge} {loop_bench.PERIOD / 2 - edge} {loop_bench.PERIOD})"
+    # Its core, as the periodic run's, starts from a supply ramp, since at code 120 at SS it
+    # gives no operating point under KLU.
+    edits = {
+        "Vdd VDD 0 {vdd}": f"Vdd VDD 0 pwl(0 0 {loop_bench.POWER_RAMP} {{vdd}})",
+        clock: f"pulse(0 {{vdd}} {delay} {edge} {edge} {duty * period - edge:.9g} {period:.9g})",
+        f"tran {loop_bench.TIME_STEP} {stop:.6g}": f"tran {loop_bench.TIME_STEP} {end:.6g} uic",
+        "wrdata static.txt ": "wrdata static.txt v(lead) ",
+    }
+    for old, new in edits.items():
+        if deck.count(old) != 1:
+            raise spice.SimulationError(f"the probe deck of benches/loop.py no longer holds '{old}' once")
+        deck = deck.replace(old, new)
+    folder = setup["dir"] / "duty"
+    seconds = spice.cpu_seconds(spice.run(deck, folder, "static"))
+    print(f"model bench: run duty took {seconds if seconds is not None else 'unknown'} s of CPU")
+    time, signals = spice.read_wrdata(folder / "static.txt", stop=end)
+    ckr = signals[1 + loop_bench.PROBES.index("xcore.ckr")]
+    ckfb = signals[1 + loop_bench.PROBES.index("xcore.ckfb")]
+    try:
+        return periodic_decisions(time, ckr, ckfb, signals[0], setup["vdd"], period, expected_lead, count)
+    except ValueError as error:
+        raise spice.SimulationError(f"duty run: {error}") from None
 
 
 # DETECTOR
@@ -1056,28 +1143,85 @@ def jitter_figures(measured, targets, span=None):
     return figures, rows, notes
 
 
+# MTBF
+
+def detector_resolution_time(period, duty):
+    """Resolution time of the detector: from ckr's edge to the first flop's sampling edge,
+    which follows ck0's falling edge, less the lead buffer's delay and the flop's set-up."""
+    return duty * period - LEAD_BUFFER - FLOP_SETUP
+
+
+def mtbf_at_duty(anchors, detector_tau, resolution, flop_time, flop_tau, duty, period=FAST_PERIOD):
+    """log10 years of MTBF at DUTY, with the window and the detector time it takes."""
+    time = detector_resolution_time(period, duty)
+    window = mtbf.window_from(anchors, detector_tau, time)
+    log_probability = mtbf.failure_log(window, resolution, model.INPUT_CYCLES_PER_CONTROL, [(flop_time, flop_tau)])
+    return mtbf.mtbf_log10_years(period, log_probability), window, time
+
+
 # MODEL PREDICTIONS
 
-def lock_within(line, detector, period, code):
-    """True when 2·D at CODE lies within one coarse step of the lock point 2·D = T/2 - offset."""
-    return abs(2 * line.delay(code) + detector.offset - period / 2) <= line.coarse_step()
+def lock_within(line, detector, period, code, duty=0.5):
+    """True when 2·D_f at CODE lies within one coarse step of the lock point 2·D_f = (1 - DUTY)·T - offset."""
+    return abs(2 * line.delay(code) + detector.offset - (1 - duty) * period) <= line.coarse_step()
 
 
-def cold_lock_figure(line, detector, period):
-    """Cycles from reset release to `lock`, and the reason where it is not counted."""
-    trace = model.cold_lock(line, detector, period, COLD_CYCLES)
+def cold_lock_figure(line, detector, period, duty=0.5, rise=None):
+    """Cycles from reset release to `lock`, and the reason where it is not counted. RISE
+    is the lines' rising-delay table, where it differs from LINE's falling delays."""
+    trace = model.cold_lock(line, detector, period, COLD_CYCLES, duty, rise=rise)
     cycles = trace.lock_cycles()
     if cycles is None:
         flagged = ", out of range (oor set)" if trace.oor[-1] else ""
         return NOT_COUNTED, f"no lock in {COLD_CYCLES * 4} input cycles{flagged}", trace
     index = int(np.flatnonzero(trace.lock == 1)[0])
     final = trace.code[-1]
-    if not lock_within(line, detector, period, final):
+    point = "T/2" if duty == 0.5 else f"{1 - duty:g}·T"
+    if not lock_within(line, detector, period, final, duty):
         return NOT_COUNTED, (f"lock set at cycle {cycles} but the loop settles at code {final}, "
-                             f"2·D = {2 * line.delay(final) * 1e12:.1f} ps, over a coarse step from T/2"), trace
-    if not lock_within(line, detector, period, trace.code[index]):
-        return NOT_COUNTED, f"lock set at code {trace.code[index]}, over a coarse step from T/2", trace
+                             f"2·D = {2 * line.delay(final) * 1e12:.1f} ps, over a coarse step from {point}"), trace
+    if not lock_within(line, detector, period, trace.code[index], duty):
+        return NOT_COUNTED, f"lock set at code {trace.code[index]}, over a coarse step from {point}", trace
     return cycles, "", trace
+
+
+def duty_rates():
+    return [DUTY_RATE_LOW + DUTY_RATE_STEP * index for index in range(DUTY_RATES)]
+
+
+def duty_lock_sweep(line, rise, detector, duty, rates):
+    """Worst cold lock in input cycles over RATES (Hz) at DUTY, the first rate that gives
+    it, and a reason for each run not counted, which counts as DUTY_NO_LOCK. Every run
+    takes a fresh copy of DETECTOR with its seed, so that no run depends on the others."""
+    rates = np.asarray(rates, dtype=float)
+    if rates.ndim != 1 or rates.size == 0 or not np.all(np.isfinite(rates)) or np.any(rates <= 0):
+        raise model.ModelError(f"the duty sweep needs positive rates, not {rates}")
+    worst, worst_rate, failures = None, None, []
+    for rate in rates:
+        fresh = model.Detector(detector.offset, detector.window, detector.seed)
+        cycles, reason, _ = cold_lock_figure(line, fresh, 1 / rate, duty, rise)
+        if reason:
+            cycles = DUTY_NO_LOCK
+            failures.append(f"{rate / 1e9:.2f} GHz: {reason}")
+        if worst is None or cycles > worst:
+            worst, worst_rate = cycles, float(rate)
+    return worst, worst_rate, failures
+
+
+def duty_lock_figures(line, rise, detector, rates):
+    """cold_lock_duty figures: the worst cold lock over RATES at either end of the
+    supported duty, with its rate and duty, the runs not counted at each end, the worst
+    at 50% over the same rates, and a note for each duty with runs not counted."""
+    results = {duty: duty_lock_sweep(line, rise, detector, duty, rates) for duty in DUTY_LIMITS + (0.5,)}
+    notes = [f"cold lock at {duty:.0%} duty: {len(failures)} of {len(rates)} rates count as {DUTY_NO_LOCK} cycles, "
+             f"first {failures[0]}" for duty, (_, _, failures) in results.items() if failures]
+    worst = max(DUTY_LIMITS, key=lambda duty: results[duty][0])
+    cycles, rate, _ = results[worst]
+    figures = {"cold_lock_duty_cycles": cycles, "cold_lock_duty_worst_ghz": rate / 1e9, "cold_lock_duty_worst_duty": worst}
+    for duty in DUTY_LIMITS:
+        figures[f"cold_lock_duty{duty * 100:g}_failed_rates"] = len(results[duty][2])
+    figures["cold_lock_duty50_cycles"] = results[0.5][0]
+    return figures, notes
 
 
 def limit_cycle(cycles, code_series):
@@ -1161,10 +1305,15 @@ def main():
     notes = []
     coarse_codes = [step * codes.SLICES for step in COARSE_STEPS]
     coarse_ready = threading.Event()
+    detector_ready = threading.Event()
     shared = {}
 
     def detector_then_periodic():
-        found, shared["sides"] = detector_figures(setup)
+        try:
+            found, shared["sides"] = detector_figures(setup)
+            shared["found"] = found
+        finally:
+            detector_ready.set()
         shared["latch"] = detector_runs.latch_tau(setup)
         coarse_ready.wait()
         if "line" not in shared:
@@ -1191,6 +1340,20 @@ def main():
         jitter_code = int(round(windows["3g2"][1]))
         return hot, random_jitter(setup, jitter_code, rough.delay(jitter_code), submit=submit)
 
+    # DETECTOR AT 45% INPUT DUTY, ON THE FIRST WORKER FREE
+    def duty_on_transistors():
+        coarse_ready.wait()
+        detector_ready.wait()
+        if "line" not in shared or "found" not in shared:
+            return None
+        found = shared["found"]
+        detector = model.Detector(found["pd_offset_ck_ps"] * 1e-12 + shared["duty"], found["pd_window_ps"] * 1e-12)
+        point = duty_check_point(shared["line"], shared["rise"], detector, coarse_codes)
+        if point is None:
+            return None
+        code, period, expected, _ = point
+        return point, duty_check(setup, code, period, 2 * shared["line"].delay(code), expected)
+
     cores = os.cpu_count() or 1
     workers = worker_count(cores)
     print(f"model bench: {workers} runs beside the main one on {cores} cores")
@@ -1198,6 +1361,7 @@ def main():
         submit = pool.submit if workers else Deferred
         second = submit(detector_then_periodic)
         third = submit(flop_then_jitter)
+        fourth = submit(duty_on_transistors)
         try:
             # COARSE TABLE
             setup["settled"] = settle_line(setup)
@@ -1208,6 +1372,7 @@ def main():
             temp = other_temperature(setup["temp"])
             drift_codes = sorted({int(round(windows[name][1])) for name in reached}) or [codes.TOP]
             shared["line"], shared["duty"] = rough, coarse["duty"]
+            shared["rise"] = rising_line(coarse_codes, coarse["rise"], coarse["duty"])
         finally:
             coarse_ready.set()
 
@@ -1219,14 +1384,18 @@ def main():
         fine = static_sweep(setup, sweep, [FINE_BOUND * rough.delay(code) for code in sweep], "fine", None, offsets)
         hot, jitter = third.result()
         found, periodic = second.result()
+        duty_run = fourth.result()
 
     # LINE TABLE
     count = len(fine_codes)
     table = dict(zip(coarse_codes, coarse["fall"]))
     table.update(dict(zip(fine_codes, fine["fall"][:count])))
+    rise_table = dict(zip(coarse_codes, coarse["rise"]))
+    rise_table.update(dict(zip(fine_codes, fine["rise"][:count])))
     ordered = sorted(table)
     line = model.Line(ordered, [table[code] for code in ordered])
     duty = float(np.mean([coarse["duty"], fine["duty"]]))
+    rise = rising_line(ordered, [rise_table[code] for code in ordered], duty)
     detector = model.Detector(found["pd_offset_ck_ps"] * 1e-12 + duty, found["pd_window_ps"] * 1e-12, seed=setup["seed"])
     figures.update(found)
     figures["ck0_high_time_error_ps"] = duty * 1e12
@@ -1305,6 +1474,27 @@ def main():
         figures[f"{name}_quarter_error_ps"] = model.locked_quarter_error(line, detector, FAST_PERIOD, duty) * 1e12
         figures[f"{name}_quarter_formula_ps"] = (1 - 2 * duty) * FAST_PERIOD / 4 * 1e12
 
+    # COLD LOCK OVER THE RANGE AT 45% AND 55% INPUT DUTY
+    found_duty, duty_notes = duty_lock_figures(line, rise, detector, duty_rates())
+    figures.update(found_duty)
+    notes += duty_notes
+
+    # DETECTOR AT 45% INPUT DUTY ON TRANSISTORS
+    if duty_run is None:
+        notes.append(f"duty check: no measured coarse code within the range reads 'too short' on the model's "
+                     f"detector and 'too long' on a T/2 window at {DUTY_CHECK:.0%} duty, so it fails")
+        figures["duty_detector_agrees"] = 0
+    else:
+        (code, period, expected, window_read), check = duty_run
+        figures["duty_check_code"] = code
+        figures["duty_check_ghz"] = 1e-9 / period
+        figures["duty_model_lead"] = expected
+        figures["duty_half_window_lead"] = window_read
+        figures["duty_core_lead_mean"] = float(np.mean(check["decisions"]))
+        figures["duty_core_error_ps"] = float(np.mean(check["errors"])) * 1e12
+        figures["duty_rise_past_period_ps"] = (2 * rise_table[code] - period) * 1e12
+        figures["duty_detector_agrees"] = int(check["agrees"] and expected != window_read)
+
     # PERIODIC DETECTOR
     if periodic is None:
         notes.append("periodic check: the line has no code with T < 2·D < 3T/2 at 3.2 GHz, so it fails")
@@ -1357,8 +1547,9 @@ def main():
 
     # MTBF OF THE LEAD SYNCHRONISER
     # Digital Delay Lock Techniques, Sect. 6.4.1, Eq. 6.29 and 6.30. The detector resolves
-    # from the ckr edge until the first flop samples lead on ck_ctl's falling edge, half an
-    # input cycle later, less the lead buffer's delay and that flop's set-up time. The
+    # from the ckr edge until the first flop samples lead on ck_ctl's falling edge, which
+    # follows ck0's falling edge, so for the input's high time, less the lead buffer's
+    # delay and that flop's set-up time. It is taken at 50% and 45% duty. The
     # first flop then resolves for the controller SDC's lead_resolution, which its max
     # delay to the decision flops leaves and the flow bench checks on the routed paths.
     # The window is carried from each side's run nearest the flip along the larger of the
@@ -1382,23 +1573,29 @@ def main():
     else:
         below = int(min(np.floor(lock), codes.TOP - 1))
         resolution = line.delay(below + 1) - line.delay(below)
-        detector_time = FAST_PERIOD / 2 - LEAD_BUFFER - FLOP_SETUP
         try:
             flop_time = constraints.lead_resolution_ps() * 1e-12
         except constraints.ConstraintError as error:
             raise spice.SimulationError(f"mtbf: {error}") from None
-        window = mtbf.window_from([side["anchor"] for side in shared["sides"]], detector_tau, detector_time)
-        log_probability = mtbf.failure_log(window, resolution, model.INPUT_CYCLES_PER_CONTROL,
-                                           [(flop_time, flop_tau)])
+        anchors = [side["anchor"] for side in shared["sides"]]
+        by_duty = {duty: mtbf_at_duty(anchors, detector_tau, resolution, flop_time, flop_tau, duty)
+                   for duty in MTBF_DUTIES}
+        worst = min(MTBF_DUTIES, key=lambda duty: by_duty[duty][0])
+        years, window, detector_time = by_duty[worst]
         figures["mtbf_detector_time_ps"] = detector_time * 1e12
         figures["mtbf_flop_time_ps"] = flop_time * 1e12
         figures["mtbf_window_fs"] = window * 1e15
         figures["mtbf_window_fit_fs"] = mtbf.window_at([side["fit"] for side in shared["sides"]], detector_time) * 1e15
         figures["mtbf_step_ps"] = resolution * 1e12
         figures["mtbf_tau_ps"] = detector_tau * 1e12
-        figures["mtbf_log10_years"] = mtbf.mtbf_log10_years(FAST_PERIOD, log_probability)
+        for duty in MTBF_DUTIES:
+            figures[f"mtbf_log10_years_duty{duty * 100:g}"] = by_duty[duty][0]
+        figures["mtbf_worst_duty"] = worst
+        figures["mtbf_log10_years"] = years
         figures["mtbf_flop_tau_limit_ps"] = mtbf.longest_tau(window, resolution, model.INPUT_CYCLES_PER_CONTROL, [],
                                                              flop_time, FAST_PERIOD, MTBF_FLOOR) * 1e12
+        notes.append(f"mtbf: mtbf_log10_years is the worse of {' and '.join(f'{duty:.0%}' for duty in MTBF_DUTIES)} "
+                     "input duty, and the detector time, windows and flop time constant limit are taken there")
         notes.append("mtbf: the first flop is the kit's DFFASRHQNx1 on an inverted ck_ctl, its time constant from "
                      "benches/flop.py; mtbf_flop_tau_limit_ps is the flop time constant at which the MTBF falls "
                      "to 1e10 years")

@@ -317,6 +317,15 @@ def duty_term(run, corner):
     return -run.figure("model", corner, "ck0_high_time_error_ps") / 2
 
 
+def duty_reads(run, corner):
+    """The duty-aware model's and the T/2 window's reads at the transistor check, as words."""
+    words = {1.0: "too short", 0.0: "too long"}
+    reads = [run.figure("model", corner, name) for name in ("duty_model_lead", "duty_half_window_lead")]
+    if any(read not in words for read in reads):
+        raise DatasheetError(f"spec/model/{corner}: a detector read of {reads} is neither 0 nor 1")
+    return " / ".join(words[read] for read in reads)
+
+
 def pair_term(run, corner):
     return run.figure("loop", corner, "nominal_skew_ab_fall_ps") / 2
 
@@ -352,7 +361,20 @@ DUTY_ROWS = [
 ] + [row for duty in (45, 50, 55) for row in (
     (f"Model's locked quarter error at {duty}% duty (ps)", printed("model", f"duty{duty}_quarter_error_ps"), "{:+.2f}"),
     (f"(1 - 2d)·T/4 at {duty}% duty (ps)", printed("model", f"duty{duty}_quarter_formula_ps"), "{:+.2f}"),
-)]
+)] + [
+    ("**Worst cold lock at 45 and 55% duty, 1.6 to 3.2 GHz (input cycles)**", printed("model", "cold_lock_duty_cycles"), "{:.0f}"),
+    ("Its rate (GHz)", printed("model", "cold_lock_duty_worst_ghz"), "{:.2f}"),
+    ("Its duty (%)", printed("model", "cold_lock_duty_worst_duty", 100.0), "{:.0f}"),
+    ("Rates that park or never lock at 45% duty", printed("model", "cold_lock_duty45_failed_rates"), "{:.0f}"),
+    ("Rates that park or never lock at 55% duty", printed("model", "cold_lock_duty55_failed_rates"), "{:.0f}"),
+    ("Worst cold lock at 50% duty over the same rates (input cycles)", printed("model", "cold_lock_duty50_cycles"), "{:.0f}"),
+    ("Transistor check at 45% duty: coarse code", printed("model", "duty_check_code"), "{:.0f}"),
+    ("Its rate (GHz)", printed("model", "duty_check_ghz"), "{:.3f}"),
+    ("2·D_r − T there (ps)", printed("model", "duty_rise_past_period_ps"), "{:+.2f}"),
+    ("Duty-aware model's read, T/2 window's read", duty_reads, "{}"),
+    ("Core's mean decision over ten cycles", printed("model", "duty_core_lead_mean"), "{:.2f}"),
+    ("**Core agrees with the duty-aware model**", printed("model", "duty_detector_agrees"), "{:.0f}"),
+]
 
 JITTER_ROWS = [
     ("Code of the worse end", printed("model", "jitter_code"), "{:.0f}"),
@@ -394,14 +416,16 @@ MTBF_ROWS = [
     ("Latch node capacitance (fF)", printed("model", "pd_latch_node_ff"), "{:.2f}"),
     ("Time constant of the transient fits (ps)", printed("model", "pd_tau_ps"), "{:.2f}"),
     ("τd, the larger of the two (ps)", printed("model", "mtbf_tau_ps"), "{:.2f}"),
-    ("td, detector resolution time (ps)", printed("model", "mtbf_detector_time_ps"), "{:.2f}"),
-    ("W(td), window carried along τd (fs)", printed("model", "mtbf_window_fs"), "{:.3g}"),
+    ("td, detector resolution time at the worse duty (ps)", printed("model", "mtbf_detector_time_ps"), "{:.2f}"),
+    ("W(td), window carried along τd, at the worse duty (fs)", printed("model", "mtbf_window_fs"), "{:.3g}"),
     ("Window from the fits' own slopes (fs)", printed("model", "mtbf_window_fit_fs"), "{:.3g}"),
     ("dr, fine step at the 3.2 GHz code (ps)", printed("model", "mtbf_step_ps"), "{:.2f}"),
     ("τf, first flop's time constant (ps)", printed("model", "flop_tau_ps"), "{:.2f}"),
     ("tf, first flop's resolution time (ps)", printed("model", "mtbf_flop_time_ps"), "{:.2f}"),
     ("τf at which the MTBF falls to 10^10 years (ps)", printed("model", "mtbf_flop_tau_limit_ps"), "{:.1f}"),
-    ("**MTBF (log10 years)**", printed("model", "mtbf_log10_years"), "{:.1f}"),
+    ("MTBF at 50% duty (log10 years)", printed("model", "mtbf_log10_years_duty50"), "{:.1f}"),
+    ("MTBF at 45% duty (log10 years)", printed("model", "mtbf_log10_years_duty45"), "{:.1f}"),
+    ("**MTBF, the worse of the two (log10 years)**", printed("model", "mtbf_log10_years"), "{:.1f}"),
 ]
 
 

@@ -234,6 +234,30 @@ def test_duty_distortion_moves_the_quarter_by_minus_half():
     assert cells(lines, "(1 - 2d)·T/4 at 55% duty (ps)") == ["-7.81", "-7.81"]
 
 
+def test_duty_rows_give_the_worst_lock_and_both_reads_in_order():
+    run = case_run()
+    lines = datasheet.corner_table(run, datasheet.DUTY_ROWS, corners=("tt", "ss"))
+    assert cells(lines, "**Worst cold lock at 45 and 55% duty, 1.6 to 3.2 GHz (input cycles)**") == ["256", "208"]
+    assert cells(lines, "Its duty (%)") == ["45", "55"]
+    assert cells(lines, "Duty-aware model's read, T/2 window's read") == ["too short / too long", "too long / too short"]
+    assert cells(lines, "**Core agrees with the duty-aware model**") == ["1", "0"]
+
+
+@pytest.mark.parametrize("value", ["0.5", "2"])
+def test_duty_read_that_is_not_a_decision_fails(tmp_path, value):
+    folder = copied_run(tmp_path)
+    log = folder / "spec/model/tt/command.log"
+    log.write_text(log.read_text().replace("duty_model_lead = 1\n", f"duty_model_lead = {value}\n"))
+    with pytest.raises(datasheet.DatasheetError, match="neither 0 nor 1"):
+        datasheet.duty_reads(datasheet.Run(folder, "copy"), "tt")
+
+
+def test_mtbf_rows_give_both_duties():
+    lines = datasheet.corner_table(case_run(), datasheet.MTBF_ROWS, corners=("tt", "ss"))
+    assert cells(lines, "MTBF at 50% duty (log10 years)") == ["21.6", "12.6"]
+    assert cells(lines, "MTBF at 45% duty (log10 years)") == ["20.6", "11.8"]
+
+
 def test_transfer_rows_run_from_the_lowest_frequency_whatever_the_printed_order(tmp_path):
     expected = [f"Gain at {frequency} MHz, 5 ps" for frequency in ("10", "100", "400")]
     assert [label for label, *_ in datasheet.transfer_rows(case_run())][::4] == expected

@@ -284,6 +284,251 @@ def test_relock_figure_reports_no_lock():
     assert cycles == bench.NOT_COUNTED and reason
 
 
+# INPUT DUTY: COLD LOCK OVER THE RANGE
+
+@pytest.mark.parametrize("duty, inside, outside", [(0.45, 56, 48), (0.5, 48, 56), (0.55, 40, 48)])
+def test_lock_within_takes_the_lock_point_of_the_duty(duty, inside, outside):
+    # linear() has 2·D = 60 ps + 2 ps a code and 8 ps coarse steps, and locks where
+    # 2·D_f = (1 - duty)·T: at codes 55.9, 48.1 and 40.3
+    assert bench.lock_within(linear(), model.Detector(), FAST, inside, duty)
+    assert not bench.lock_within(linear(), model.Detector(), FAST, outside, duty)
+
+
+@pytest.mark.parametrize("duty, cycles, lock", [(0.45, 192, 55.94), (0.55, 164, 40.31)])
+def test_cold_lock_figure_settles_at_the_lock_point_of_the_duty(duty, cycles, lock):
+    counted, reason, trace = bench.cold_lock_figure(linear(), model.Detector(), FAST, duty)
+    assert (counted, reason) == (cycles, "")
+    assert abs(trace.code[-1] - lock) <= 1
+
+
+def test_cold_lock_figure_reads_the_rising_delays():
+    # Lines that rise 60 ps later than they fall, at 330 ps and 45%: at c = 11, 2·D_f = 236 ps
+    # lies past 0.55·T, but ck180 rises 26 ps after ck0 does, so the probe reads "too short"
+    # and the search runs on to c = 23 and parks. On the falling delays alone it locks at 60.75.
+    line = linear()
+    rise = model.Line(CODES, line.delays + 60 * PS)
+    cycles, reason, _ = bench.cold_lock_figure(line, model.Detector(), 330 * PS, 0.45, rise)
+    assert cycles == bench.NOT_COUNTED and "oor" in reason
+    cycles, reason, trace = bench.cold_lock_figure(line, model.Detector(), 330 * PS, 0.45)
+    assert reason == "" and abs(trace.code[-1] - 60.75) <= 1
+
+
+def test_duty_rates_step_10_mhz_over_the_range():
+    rates = bench.duty_rates()
+    assert rates[0] == 1.6e9 and rates[-1] == pytest.approx(3.2e9) and len(rates) == 161
+    assert np.diff(rates) == pytest.approx(np.full(160, 10e6))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_duty_lock_sweep_takes_the_worst_rate_in_either_order(order):
+    # 192, 208 and 180 cycles at 45% duty
+    rates = [1 / FAST, 1 / (500 * PS), 1 / (400 * PS)][::order]
+    cycles, rate, failures = bench.duty_lock_sweep(linear(), linear(), model.Detector(), 0.45, rates)
+    assert (cycles, rate, failures) == (208, pytest.approx(2e9), [])
+
+
+def test_duty_lock_sweep_counts_a_parked_search_as_the_run_limit():
+    short = linear(step=4 * PS)  # 2·D reaches 244 ps, short of 0.55 of 625 ps
+    cycles, rate, failures = bench.duty_lock_sweep(short, short, model.Detector(), 0.45, [1 / SLOW, 1 / FAST])
+    assert (cycles, rate) == (2048, pytest.approx(1.6e9))
+    assert len(failures) == 1 and failures[0].startswith("1.60 GHz") and "oor" in failures[0]
+    assert bench.DUTY_NO_LOCK == 2048 > 512
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_duty_lock_sweep_gives_each_rate_a_fresh_detector(order):
+    # With an 8 ps window each rate run alone takes 188, 176 and 204 cycles; one detector
+    # carried from run to run in this order would give 188, 192 and 180.
+    detector = model.Detector(0.0, 8 * PS, seed=3)
+    rates = [1 / FAST, 1 / (330 * PS), 1 / (420 * PS)][::order]
+    alone = {rate: bench.duty_lock_sweep(linear(), linear(), detector, 0.55, [rate])[0] for rate in rates}
+    assert sorted(alone.values()) == [176, 188, 204]
+    cycles, rate, _ = bench.duty_lock_sweep(linear(), linear(), detector, 0.55, rates)
+    assert (cycles, rate) == (204, pytest.approx(1 / (420 * PS)))
+    assert detector.random.integers(1 << 30) == model.Detector(seed=3).random.integers(1 << 30)
+
+
+@pytest.mark.parametrize("rates", [[], [0.0], [float("nan")], [[1e9, 2e9]], [-1.6e9]])
+def test_duty_lock_sweep_refuses_garbled_rates(rates):
+    with pytest.raises(model.ModelError):
+        bench.duty_lock_sweep(linear(), linear(), model.Detector(), 0.45, rates)
+
+
+@pytest.mark.parametrize("line, rate, failing, fifty", [
+    (linear(dmin=75 * PS), 1 / FAST, 0.55, 112),  # 2·D_min = 150 ps, past 0.45·T
+    (linear(step=5.6 * PS), 1 / SLOW, 0.45, 244),  # 2·D_max = 317.6 ps, short of 0.55·T
+])
+def test_duty_lock_figures_take_the_failing_end(line, rate, failing, fifty):
+    figures, notes = bench.duty_lock_figures(line, line, model.Detector(), [rate])
+    other = 0.45 if failing == 0.55 else 0.55
+    assert figures["cold_lock_duty_cycles"] == 2048
+    assert figures["cold_lock_duty_worst_duty"] == failing
+    assert figures["cold_lock_duty_worst_ghz"] == pytest.approx(rate / 1e9)
+    assert figures[f"cold_lock_duty{failing * 100:g}_failed_rates"] == 1
+    assert figures[f"cold_lock_duty{other * 100:g}_failed_rates"] == 0
+    assert figures["cold_lock_duty50_cycles"] == fifty
+    assert len(notes) == 1 and notes[0].startswith(f"cold lock at {failing:.0%} duty: 1 of 1 rates")
+
+
+def test_duty_lock_figures_without_rates_fail():
+    with pytest.raises(model.ModelError):
+        bench.duty_lock_figures(linear(), linear(), model.Detector(), [])
+
+
+# INPUT DUTY: THE DETECTOR ON TRANSISTORS
+
+@pytest.mark.parametrize("two_d, offset, lead", [
+    (170 * PS, 0.0, 1), (200 * PS, 0.0, 0), (300 * PS, 0.0, 0), (330 * PS, 0.0, 1), (200 * PS + FAST, 0.0, 0),
+    (165 * PS, 10 * PS, 0), (165 * PS, -10 * PS, 1),
+])
+def test_half_window_lead_opens_at_the_falling_edge(two_d, offset, lead):
+    # at 45% and 3.2 GHz the T/2 window runs from 2·D_f + offset = 171.875 to 328.125 ps
+    assert bench.half_window_lead(two_d, FAST, 0.45, offset) == lead
+
+
+@pytest.mark.parametrize("error, lead", [(1 * PS, 1), (-1 * PS, 0)])
+def test_rising_line_puts_the_rising_edge_where_the_transistors_have_it(error, lead):
+    # ck0 stays high 3 ps longer than the source, which the detector's offset carries.
+    # ck180 rises 1 ps after ck0 does ("too short") or 1 ps before it ("too long"); without
+    # the correction, or with its sign swapped, both would read "too short".
+    offset_ck, high_error = 0.5 * PS, 3 * PS
+    two_d_rise = FAST + error - offset_ck
+    rise = bench.rising_line([0, model.TOP], [two_d_rise / 2, two_d_rise / 2 + 100 * PS], high_error)
+    assert rise.delay(0) == pytest.approx(two_d_rise / 2 - 1.5 * PS)
+    detector = model.Detector(offset_ck + high_error)
+    assert detector.lead(250 * PS, FAST, 0.45, 2 * rise.delay(0)) == lead
+
+
+def test_rising_line_refuses_garbled_delays():
+    with pytest.raises(model.ModelError):
+        bench.rising_line([0, model.TOP], [40 * PS, float("nan")], 0.0)
+    with pytest.raises(model.ModelError):
+        bench.rising_line([0, model.TOP], [40 * PS], 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_duty_check_point_takes_the_shortest_period_with_the_rising_edge_midway(order):
+    # 2·D_f = 360 and 488 ps at codes 120 and 184, the lines rising 5 ps later: the
+    # periods are (2·D_f + 2·D_r + 0.8 ps) / 2.05, 356.49 and 481.37 ps
+    line = linear(dmin=60 * PS)
+    rise = model.Line(CODES, line.delays + 5 * PS)
+    detector = model.Detector(0.4 * PS, 0.03125 * PS)
+    code, period, model_lead, window_lead = bench.duty_check_point(line, rise, detector, [0, 56, 120, 184][::order])
+    assert (code, model_lead, window_lead) == (120, 1, 0)
+    assert period == pytest.approx(356.49 * PS, abs=0.006 * PS)
+    # ck180 rises as far past ck0 as the T/2 window's end lies past ck180's falling edge
+    assert 370.4 * PS - period == pytest.approx(1.05 * period - 360.4 * PS, abs=0.02 * PS)
+
+
+def test_duty_check_point_leaves_out_codes_beyond_the_range():
+    # at code 120, 2·D = 300 and 310 ps ask for 297.95 ps, a rate above 3.2 GHz
+    line = linear()
+    point = bench.duty_check_point(line, model.Line(CODES, line.delays + 5 * PS), model.Detector(0.4 * PS), [0, 56, 120, 184])
+    assert point[:1] == (184,) and point[1] == pytest.approx(422.83 * PS, abs=0.006 * PS)
+    assert bench.duty_check_point(line, line, model.Detector(), [0, 56]) is None
+
+
+def test_duty_check_point_needs_the_reads_to_differ():
+    # lines rising 20 ps sooner than they fall: ck180 rises before ck0, so both read "too long"
+    line = linear(dmin=60 * PS)
+    assert bench.duty_check_point(line, model.Line(CODES, line.delays - 20 * PS), model.Detector(0.4 * PS),
+                                  [0, 56, 120, 184]) is None
+
+
+def test_duty_check_point_refuses_a_code_off_the_line():
+    with pytest.raises(model.ModelError):
+        bench.duty_check_point(linear(), linear(), model.Detector(), [120, 200])
+
+
+@pytest.mark.parametrize("duty, first_source", [(0.45, 541 * PS), (0.5, 982 * PS)])
+def test_periodic_end_follows_the_first_falling_edge_at_the_duty(duty, first_source):
+    # ck0 falls 198.45 or 220.5 ps after it rises; 170 ps of lines and the 60 ps margin
+    # put the first feedback before or after the second source edge at 541 ps
+    end = bench.periodic_end(441 * PS, 170 * PS, 10, duty)
+    assert end == pytest.approx(first_source + 9.5 * 441 * PS + 10 * PS + bench.PERIODIC_MARGIN)
+
+
+def fake_probe_deck(corner, code_list):
+    deck = (bench.loop_bench.preamble(corner, "core at " + str(code_list)) + "Xcore ck_in ck_out core\n.control\n"
+            + "tran 1p 7.25e-10\nwrdata static.txt v(xcore.ck0) v(xcore.ck90) v(xcore.ck180) v(xcore.ckfb) v(xcore.ckr)\n"
+            + ".endc\n.end\n")
+    return deck, [(4.125e-10, 7.25e-10)], 7.25e-10
+
+
+def duty_runs(monkeypatch, level, feedback_start=600 * PS, probe_deck=fake_probe_deck):
+    """duty_check's decks, on a core that decides LEVEL at 441 ps from FEEDBACK_START on."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return ""
+
+    def read(path, stop):
+        time, ckr, ckfb, lead = periodic_waves(level, feedback_start, -200 * PS, cycles=16, period=441 * PS)
+        return time, [lead, ckr * 0, ckr * 0, ckr * 0, ckfb, ckr]
+
+    monkeypatch.setattr(bench.loop_bench, "probe_deck", probe_deck)
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.spice, "read_wrdata", read)
+    return decks
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_duty_check_drives_the_core_at_45_percent_through_the_source(monkeypatch, tmp_path, level):
+    decks = duty_runs(monkeypatch, level)
+    setup = {"name": "ss", "dir": tmp_path, "vdd": VDD, "header": "h", "netlist": "n"}
+    result = bench.duty_check(setup, 120, 441 * PS, 448 * PS, 1)
+    assert list(result["decisions"]) == [level] * 10 and result["agrees"] == level
+    assert result["errors"] == pytest.approx([-200 * PS] * 10, abs=0.05 * PS)
+    deck = decks[0]
+    # 0.45 of 441 ps between the mid-points of 20 ps edges, through the loop bench's 50 ohms
+    assert "Vclock source 0 pulse(0 {vdd} 1e-10 2e-11 2e-11 1.7845e-10 4.41e-10)\n" in deck
+    assert "Rclock source ck_in 50\n" in deck
+    assert "Vdd VDD 0 pwl(0 0 1e-10 {vdd})" in deck
+    # a spare cycle, since periodic_decisions may pass over ckfb's first rise
+    assert f"tran 1p {bench.periodic_end(441 * PS, 448 * PS, 11, 0.45):.6g} uic\n" in deck
+    assert "wrdata static.txt v(lead) v(xcore.ck0) " in deck
+
+
+def test_duty_check_refuses_a_clock_it_cannot_set(monkeypatch, tmp_path):
+    def other_clock(corner, code_list):
+        deck, windows, stop = fake_probe_deck(corner, code_list)
+        return deck.replace(" pulse(0 {vdd} ", " pulse(0 0.7 "), windows, stop
+
+    duty_runs(monkeypatch, 1, probe_deck=other_clock)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.duty_check({"name": "ss", "dir": tmp_path, "vdd": VDD, "header": "h", "netlist": "n"},
+                         120, 441 * PS, 448 * PS, 1)
+
+
+def test_duty_check_needs_ten_fed_cycles(monkeypatch, tmp_path):
+    duty_runs(monkeypatch, 1, feedback_start=3000 * PS)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.duty_check({"name": "ss", "dir": tmp_path, "vdd": VDD, "header": "h", "netlist": "n"},
+                         120, 441 * PS, 448 * PS, 1)
+
+
+# MTBF AT THE INPUT DUTY
+
+@pytest.mark.parametrize("duty, time", [(0.5, 81.25 * PS), (0.45, 65.625 * PS), (0.55, 96.875 * PS)])
+def test_detector_resolution_time_is_the_high_time_less_buffer_and_set_up(duty, time):
+    assert bench.detector_resolution_time(FAST, duty) == pytest.approx(time)
+
+
+def test_mtbf_at_45_percent_loses_the_shorter_high_time():
+    anchors = [(100 * FS, 40 * PS), (100 * FS, 42 * PS)]
+    high = bench.mtbf_at_duty(anchors, 6.7 * PS, 1.15 * PS, 380 * PS, 4.8 * PS, 0.5)
+    low = bench.mtbf_at_duty(anchors, 6.7 * PS, 1.15 * PS, 380 * PS, 4.8 * PS, 0.45)
+    assert (high[2], low[2]) == (pytest.approx(81.25 * PS), pytest.approx(65.625 * PS))
+    assert low[1] / high[1] == pytest.approx(np.exp(15.625 / 6.7))
+    assert high[0] - low[0] == pytest.approx(15.625 / 6.7 / np.log(10))
+
+
+def test_mtbf_at_duty_refuses_a_missing_anchor():
+    with pytest.raises(bench.mtbf.MtbfError):
+        bench.mtbf_at_duty([], 6.7 * PS, 1.15 * PS, 380 * PS, 4.8 * PS, 0.45)
+
+
 # RANDOM JITTER
 
 def path_counts(code):
@@ -435,13 +680,18 @@ def test_noise_deck_holds_each_kind_at_its_threshold_with_the_right_slices():
 
 # MAIN ON STUBBED RUNS
 
-def fake_main(monkeypatch, tmp_path, capsys):
-    """The bench's main() around fake runs; returns the lines it printed."""
+DUTY_RUNS = []
+
+
+def fake_main(monkeypatch, tmp_path, capsys, core_lead=None, rise_skew=0.0):
+    """The bench's main() around fake runs; returns the lines it printed. The core at
+    45% duty decides CORE_LEAD, or as the model expects, and the lines rise RISE_SKEW
+    later than they fall."""
     setup = {"name": "tt", "dir": tmp_path, "vdd": VDD, "temp": 25.0, "seed": 1, "header": "h", "netlist": "n"}
 
     def static_sweep(setup, sweep, bounds, name, temp=None, supply_offsets=None):
         fall = 30 * PS + np.asarray(sweep, dtype=float) * 1.15 * PS
-        return {"rise": fall, "fall": fall, "path": fall + 50 * PS, "duty": 0.0}
+        return {"rise": fall + rise_skew, "fall": fall, "path": fall + 50 * PS, "duty": 0.0}
 
     def detector_figures(setup):
         figures = {"pd_offset_ck_ps": 0.4, "pd_offset_ps": 0.4, "pd_window_ps": 0.03125, "pd_tau_lead_ps": 3.0,
@@ -455,6 +705,11 @@ def fake_main(monkeypatch, tmp_path, capsys):
     def random_jitter(setup, code, line_delay, submit=None):
         return kicks(code, output={"inbuf_b1": KICK_SHIFT}, levels={"inv_s4": (0.0, FLICKER)})
 
+    def duty_check(setup, code, period, two_d, expected):
+        DUTY_RUNS.append((code, period, two_d, expected))
+        decided = np.full(10, expected if core_lead is None else core_lead)
+        return {"decisions": decided, "errors": np.full(10, -150 * PS), "agrees": int(np.all(decided == expected))}
+
     gate = (12.9, 21.6e3, 3.7e-15)
     monkeypatch.setattr(bench.spice, "corner", lambda: setup)
     monkeypatch.setattr(bench, "settle_line", lambda setup: None)
@@ -462,6 +717,9 @@ def fake_main(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "detector_figures", detector_figures)
     monkeypatch.setattr(bench, "periodic_check", periodic_check)
     monkeypatch.setattr(bench, "random_jitter", random_jitter)
+    monkeypatch.setattr(bench, "duty_check", duty_check)
+    # three rates keep the model's duty sweep short; duty_lock_figures has its own tests
+    monkeypatch.setattr(bench, "duty_rates", lambda: [1.6e9, 2.4e9, 3.2e9])
     monkeypatch.setattr(bench.detector_runs, "latch_tau", lambda setup: (6.7 * PS, {"t2": gate, "t3": gate}))
     flop = {"sides": {"lead": (4.7 * PS, 60 * PS, -4.0 * PS, 0.1 * PS), "lag": (4.8 * PS, 55 * PS, -3.0 * PS, 0.1 * PS)},
             "pin_leads": {"lead": 4.7 * PS, "lag": 3.7 * PS}, "clock_to_q": 31.7 * PS, "clock_edge": 17.2 * PS, "runs": 27}
@@ -490,14 +748,22 @@ def test_main_prints_the_noise_and_mtbf_figures(monkeypatch, tmp_path, capsys):
     assert float(printed["flop_tau_lead_ps"]) == pytest.approx(4.7)
 
     # Window from both anchors along the latch's 6.7 ps, the flop's own 4.8 ps after it.
-    detector_time = FAST / 2 - 45 * PS - 30 * PS
+    # The detector resolves for the input's high time less 75 ps, which is worse at 45%.
     flop_time = 380 * PS
-    window = 100 * FS * (np.exp(-(detector_time - 40 * PS) / (6.7 * PS)) + np.exp(-(detector_time - 42 * PS) / (6.7 * PS)))
     step = 1.15 * PS
-    probability = window / (2 * 4 * step) * np.exp(-flop_time / (4.8 * PS))
-    years = FAST / probability / (365.25 * 24 * 3600)
+    years = {}
+    for percent in (50, 45):
+        detector_time = percent / 100 * FAST - 45 * PS - 30 * PS
+        window = 100 * FS * (np.exp(-(detector_time - 40 * PS) / (6.7 * PS))
+                             + np.exp(-(detector_time - 42 * PS) / (6.7 * PS)))
+        probability = window / (2 * 4 * step) * np.exp(-flop_time / (4.8 * PS))
+        years[percent] = np.log10(FAST / probability / (365.25 * 24 * 3600))
+        assert float(printed[f"mtbf_log10_years_duty{percent}"]) == pytest.approx(years[percent], abs=1e-3)
+    assert years[50] - years[45] == pytest.approx(15.625 / 6.7 / np.log(10), rel=1e-9)
     assert float(printed["mtbf_window_fs"]) == pytest.approx(window / FS, rel=1e-4)
-    assert float(printed["mtbf_log10_years"]) == pytest.approx(np.log10(years), abs=1e-3)
+    assert float(printed["mtbf_detector_time_ps"]) == pytest.approx(65.625)
+    assert float(printed["mtbf_worst_duty"]) == 0.45
+    assert float(printed["mtbf_log10_years"]) == pytest.approx(years[45], abs=1e-3)
     assert float(printed["mtbf_flop_time_ps"]) == pytest.approx(380)
     assert float(printed["mtbf_flop_tau_limit_ps"]) > 4.8
 
@@ -524,6 +790,42 @@ def test_main_prints_the_jitter_transfer_and_duty_figures(monkeypatch, tmp_path,
     for percent, below, formula in ((45, 48, 7.8125), (50, 41, 0.0), (55, 34, -7.8125)):
         assert figure[f"duty{percent}_quarter_error_ps"] == pytest.approx(30 + 1.15 * (below + 0.5) - 78.125, abs=1e-6)
         assert figure[f"duty{percent}_quarter_formula_ps"] == pytest.approx(formula, abs=1e-9)
+
+
+def test_main_prints_the_input_duty_figures(monkeypatch, tmp_path, capsys):
+    DUTY_RUNS.clear()
+    printed = dict(line.split(" = ") for line in fake_main(monkeypatch, tmp_path, capsys) if " = " in line)
+    # the stubbed lines give 2·D = 336 ps at code 120, and the offset is 0.4 ps: the check
+    # runs at (336 + 336 + 0.8) / 2.05 = 328.2 ps, where ck180 rises 7.8 ps after ck0
+    assert DUTY_RUNS[-1][:2] == (120, pytest.approx(328.2 * PS, abs=0.006 * PS))
+    assert DUTY_RUNS[-1][2:] == (pytest.approx(336 * PS), 1)
+    assert int(printed["duty_check_code"]) == 120
+    assert float(printed["duty_check_ghz"]) == pytest.approx(1e3 / 328.2, abs=1e-4)
+    assert float(printed["duty_rise_past_period_ps"]) == pytest.approx(7.8, abs=0.006)
+    assert (int(printed["duty_model_lead"]), int(printed["duty_half_window_lead"])) == (1, 0)
+    assert float(printed["duty_core_lead_mean"]) == 1
+    assert float(printed["duty_core_error_ps"]) == pytest.approx(-150)
+    assert int(printed["duty_detector_agrees"]) == 1
+    assert int(printed["cold_lock_duty_cycles"]) <= 512
+    assert float(printed["cold_lock_duty_worst_duty"]) in (0.45, 0.55)
+    assert float(printed["cold_lock_duty_worst_ghz"]) in (1.6, 2.4, 3.2)
+    assert int(printed["cold_lock_duty45_failed_rates"]) == int(printed["cold_lock_duty55_failed_rates"]) == 0
+    assert int(printed["cold_lock_duty50_cycles"]) <= 512
+
+
+def test_main_fails_the_duty_check_where_the_core_reads_the_half_window(monkeypatch, tmp_path, capsys):
+    printed = dict(line.split(" = ") for line in fake_main(monkeypatch, tmp_path, capsys, core_lead=0) if " = " in line)
+    assert float(printed["duty_core_lead_mean"]) == 0
+    assert int(printed["duty_detector_agrees"]) == 0
+
+
+def test_main_fails_the_duty_check_where_no_code_fits(monkeypatch, tmp_path, capsys):
+    # lines rising 20 ps sooner than they fall read "too long" both ways
+    DUTY_RUNS.clear()
+    lines = fake_main(monkeypatch, tmp_path, capsys, rise_skew=-20 * PS)
+    printed = dict(line.split(" = ") for line in lines if " = " in line)
+    assert int(printed["duty_detector_agrees"]) == 0 and "duty_check_code" not in printed
+    assert DUTY_RUNS == [] and any(line.startswith("model bench: duty check:") for line in lines)
 
 
 def test_worker_count_keeps_three_ngspice_processes_at_most():

@@ -60,12 +60,12 @@ Techniques, Sect. 6.4.1.
 | bench | what it runs | rows |
 |---|---|---|
 | `line` | line A with its loads in the core (`dummy` for line B, the feedback inverter and detector copies) and div4 on ck0, codes through kit buffers: coarse sweep and fine sweep around the 3.2 GHz code; a code walk at the controller's cadence over the boundaries next to the 1.6 and 3.2 GHz codes and the first and last boundary, both directions, from short decks at preset codes | range_low, range_high, glitch |
-| `model` | the line's delays, the detector's offset, window and time constant, and the delay 40 °C toward mid-range, fed to the model; ten transistor reference cycles at T < 2·D < 3T/2; the noise estimate over the range, the detector latch's small-signal time constant and the time constant of the controller's first flop (the kit's DFFASRHQNx1) | cold_lock, relock, random_jitter, random_jitter_range, periodic_detector, detector_mtbf, lead_window_d_lead |
+| `model` | the line's rising and falling delays, the detector's offset, window and time constant, and the delay 40 °C toward mid-range, fed to the model; cold lock at 45% and 55% input duty over the range; ten transistor reference cycles at T < 2·D < 3T/2, and ten at 45% duty where the rising delays decide; the noise estimate over the range, the detector latch's small-signal time constant and the time constant of the controller's first flop (the kit's DFFASRHQNx1) | cold_lock, cold_lock_duty, relock, random_jitter, random_jitter_range, periodic_detector, detector_duty, detector_mtbf, lead_window_d_lead |
 | `loop` | the transistor loop with the controller in d_cosim from 6 fine steps off, through WAKE into one whole period of TRACK's limit cycle; a fixed-seed mismatch run of line pairs; the model on the same start | lock, dither, quarter_error, model_agreement |
 | `div4` | the divider driven by inbuf, four power-up states, 1.6 and 3.2 GHz | div4_ratio, div4_ratio_crossings, lead_window_d_fall, lead_window_d_fall_crossings |
 | `ripple` | inbuf, line A at the corner's 1.6 GHz code from the committed line tables, outbuf into 20 fF and line A's core loads with `dummy` for line B; one cycle each at vdd ± 7 mV, then 14 mV p-p at 100 MHz on vdd for 15 ns | supply_jitter |
 | `clkdet` | the clock detector on inbuf with ck0's other first gates: 3.2 and 1.6 GHz, a stop low, a stop high and the returns | clkdet_detects, clkdet_fall_ns, clkdet_alive_min, clkdet_return_cycles and their crossings |
-| `logic` | the controller's RTL in Icarus under cocotb, closed around the model with the committed line tables (`tests/cases/line_table_*.csv`), and the reset test | logic_cases, logic_failures, logic_reset |
+| `logic` | the controller's RTL in Icarus under cocotb, closed around the model with the committed line tables (`tests/cases/line_table_*.csv`), at 50% input duty and, for searches, at 45% and 55%, and the reset test | logic_cases, logic_failures, logic_reset |
 | `power` | the transistor core at 3.2 GHz at its own lock code, each block on its own supply, averaged over eight input cycles; the controller synthesized by Yosys, with the activity of a locked TRACK run of its netlist in Icarus, in OpenSTA's `report_power` | power |
 | `flow` | the controller through the stock OpenROAD flow on the kit's cells (`flow/`), then OpenSTA on the routed result at the slow and fast corners alone with a 5% derate | flow_violations, flow_slack_slow, flow_slack_fast, lead_resolution |
 

@@ -618,8 +618,9 @@ W(td) = Σ δs · exp(−(td − ts)/τd), over the two sides of the flip
   on each side. τd is the larger of the latch's small-signal time constant (an `.ac`
   analysis at its balance point) and the slope of the transient fits, because the fits
   run 50 to 400 fs off the flip, where the delay grows more slowly than near it.
-- td is half an input cycle, from the ckr edge to ck_ctl's falling edge, less the lead
-  buffer's delay (45 ps) and the first flop's set-up time (30 ps).
+- td is ck0's high time d·T, from the ckr edge to ck_ctl's falling edge, less the lead
+  buffer's delay (45 ps) and the first flop's set-up time (30 ps). The bench takes it at
+  50% and at 45% duty, the shortest supported high time, and the row takes the worse.
 - tf is the controller SDC's `lead_resolution`, 370 ps: the time that the routed paths
   from `lead_fall` leave the first flop beyond its own clock-to-output time and the next
   flop's set-up, at the kit's slow corner with the 5% derate. The SDC holds those paths

@@ -280,6 +280,12 @@ that was made. Runs named here are schematic runs at the corner given.
   TRACK's limit cycle there (eight controller cycles at 3.2 GHz), and the component at
   that frequency held the limit cycle's own. The unmodulated run's output is now taken out
   first.
+- **The core at code 120 at SS found no operating point for the 45% duty check**
+  ("timestep too small" at `ck_in` under KLU). The run starts from a supply ramp with
+  `uic`, as the periodic run does.
+- **The 45% duty check read nine decisions at TT.** After the supply ramp ckfb came up
+  low, and the decision reader counts from ckfb's first rise after its first fall. The run
+  now holds one spare cycle.
 
 ## Controller flow
 
