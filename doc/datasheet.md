@@ -523,8 +523,9 @@ The controller runs through the stock OpenROAD flow on the kit's cells. The rows
 design-rule violation and no negative slack at the slow and fast corners, with a 5%
 derate. The SDC gives `lead` an arrival window against ck_ctl's falling edge, from d_fall
 (ck0 falling to ck_ctl falling after the kit buffer, `div4` bench) and d_lead (ck0 rising
-to `lead` after the kit buffer, `model` bench), so OpenSTA checks the falling-edge flop's
-set-up and hold with the clock tree's insertion delay. The rows `lead_window_d_fall`,
+to `lead` after the kit buffer, `model` bench) and ck0's shorter phase at 45 to 55% input
+duty, so OpenSTA checks the falling-edge flop's set-up and hold with the clock tree's
+insertion delay at every supported duty. The rows `lead_window_d_fall`,
 `lead_window_d_fall_crossings` and `lead_window_d_lead` fail when those delays leave the
 ranges the SDC assumes, and `lead_resolution` when the routed paths from `lead_fall`
 leave less than the SDC's `lead_resolution` that the MTBF takes.

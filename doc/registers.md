@@ -85,7 +85,9 @@ paths fell 13 ps short of it (386.7 ps left), since the select tree must reach 9
 
 `lead` itself is held to a window against the falling edge of `ck_ctl` (`set_input_delay
 -clock_fall`, maximum and minimum), from the divider's and the detector's delays in the
-SDC. OpenSTA checks the set-up and hold of `lead_fall` against it with the clock tree's
+SDC. The detector decides at ck0's rising edge and `lead_fall` samples after ck0 falls, so
+the window takes ck0's shorter phase at the supported input duty, 0.45·T: set-up is
+tightest at 45% and hold at 55%. OpenSTA checks the set-up and hold of `lead_fall` against it with the clock tree's
 insertion delay, and the flow bench prints both slacks (`lead_setup_slack_slow_ps` and
 `lead_hold_slack_slow_ps`).
 
