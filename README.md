@@ -75,9 +75,9 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenSTA, OpenROAD with the stock flow
 under `$FLOW_HOME`, and KLayout. `make` installs the Python packages of `requirements.txt`
 (NumPy, SciPy, pytest, cocotb and Matplotlib) on its first run. Only a `signoff run` whose last line
-is SIGNOFF PASS is signed off. Every row of the specification is built. Four rows added
-since, for the input duty (45 to 55%) and the offset mode, are not built yet, so the last
-whole run ended SIGNOFF OPEN on those four alone, as told below. `signoff/pending` lists
+is SIGNOFF PASS is signed off. Every row of the specification is built, with the input
+duty rows (45 to 55%) added since. The two rows of the offset mode are not built yet, so
+the last whole run ended SIGNOFF OPEN on those two alone, as told below. `signoff/pending` lists
 what is open, with the project's own items under keys with no colon, which signoff does
 not judge.
 
@@ -101,36 +101,33 @@ ten benches at a time with the unit tests beside it, and every command bench but
 loop's and the line's lowers its priority, so that the loop runs and the line runs, which
 take one deck at a time, keep their cores.
 
-The last whole run, on a clean clone of commit 75953ad with an empty HOME, ended SIGNOFF
-OPEN in 25.7 minutes on 8 cores (21.3 minutes of benches, 4.2 of faults, the unit tests
-beside them): 1173 unit tests passed with one listed miss, 37 of 41 spec items passed,
-the four open items are the input-duty and offset rows of `signoff/pending`, and the four
-faults were caught. The same CI of commit 9a940b3, the design before the bench changes of
-75953ad, took 26.2 minutes on the same machine, where a CI of commit 462dda8 had taken
-53.8 minutes on another. The CPU time of one run differs by about two times between
-machines of this kind, so runs are compared on one machine. The benches took these CPU
-minutes (getrusage of their ngspice, Yosys, OpenSTA and OpenROAD children), TT/SS/FF:
+The last whole run, on a clean clone of commit edaf3a3 with an empty HOME, ended SIGNOFF
+OPEN in 27.3 minutes on 8 cores (21.9 minutes of benches, 5.2 of faults, the unit tests
+beside them): 1257 unit tests passed with one listed miss, 39 of 41 spec items passed,
+the two open items are the offset rows of `signoff/pending`, and the four faults were
+caught. The CI of commit 75953ad, before the input-duty work, took 25.7 minutes on the
+same machine, where a CI of commit 462dda8 had taken 53.8 minutes on another. The CPU
+time of one run differs by about two times between machines of this kind, so runs are
+compared on one machine. The benches took these CPU minutes (getrusage of their ngspice,
+Yosys, OpenSTA and OpenROAD children), TT/SS/FF:
 
-| bench | 75953ad | 9a940b3, same machine | parts, 75953ad (9a940b3) |
+| bench | edaf3a3 | 75953ad, same machine | parts, edaf3a3 (75953ad) |
 |---|---|---|---|
-| loop | 21.4 / 19.9 / 21.9 | 20.6 / 19.4 / 21.7 | loop run 16.8 / 15.6 / 17.2 (14.1 / 13.3 / 15.0), mismatch run 3.7 / 3.4 / 3.9 (4.4 / 4.1 / 4.6), static run 0.9 (2.0 to 2.1) |
-| line | 9.8 / 9.4 / 9.9 | 10.2 / 9.8 / 10.3 | walk decks 5.9 to 6.2 (5.1 to 5.5), coarse sweep 1.5 to 1.7 (2.6 to 2.7) |
-| model | 6.8 / 6.4 / 6.7 | 7.7 / 7.2 / 7.4 | |
-| ripple | 3.8 / 3.6 / 3.9 | 3.3 / 3.2 / 3.4 | |
-| power | 4.7 | 5.2 | |
-| flow | 13.0 | 11.8 | detailed routing, on 4 to 8 threads chosen from the load |
+| loop | 19.4 / 18.4 / 20.3 | 21.4 / 19.9 / 21.9 | loop run 15.1 / 14.3 / 15.9 (16.8 / 15.6 / 17.2), mismatch run 3.4 / 3.2 / 3.5 (3.7 / 3.4 / 3.9), static run 0.8 to 0.9 (0.9) |
+| line | 8.8 / 8.5 / 9.0 | 9.8 / 9.4 / 9.9 | walk decks 5.2 to 5.5 (5.9 to 6.2), coarse sweep 1.4 to 1.5 (1.5 to 1.7) |
+| model | 8.6 / 8.2 / 8.5 | 6.8 / 6.4 / 6.7 | the ten reference cycles at 45% input duty, 1.8 to 2.4 outside CI |
+| ripple | 3.6 / 3.4 / 3.6 | 3.8 / 3.6 / 3.9 | |
+| power | 4.3 | 4.7 | |
+| flow | 16.5 | 13.0 | detailed routing, on 4 to 8 threads chosen from the load |
 
-The `clkdet` and `div4` runs (15 each) print no CPU time. Runs of the old and new decks
-side by side outside CI took 35% less CPU for div4, 45 to 60% less for clkdet, 22 to 25%
-less for the model bench, 18 to 19% fewer Newton iterations for the line bench, and 31 to
-51% less for the loop bench's static and mismatch runs. In the two CI runs, the unchanged
-loop run and ripple runs took 12 to 19% more CPU in the second than in the first, so CPU
-minutes of runs at different loads compare only to about 20%, and the total of the table,
-141 CPU minutes, is the same in both. On this machine CI is not set by its CPU total but by
-its longest chains: the loop runs end about 18 minutes in, and the flow, which starts
-12 minutes in when a run's place frees, ends the spec phase at 21 minutes. A machine with
-2 cores would need over 70 minutes for the benches alone, and a machine half as fast would
-run past CI's 120-minute limit.
+The `clkdet` and `div4` runs (15 each) print no CPU time. The loop, line and ripple decks
+did not change between the two runs, and took 5 to 10% less CPU in the second, so CPU
+minutes of runs at different loads compare only to about 10 to 20%. On this machine CI is
+not set by its CPU total (141 CPU minutes in the table) but by its longest chains: the loop
+runs end about 17 minutes in, the model runs at 19, and the flow, which starts when a
+run's place frees, ends the spec phase at 22 minutes. A machine with 2 cores would need
+over 70 minutes for the benches alone, and a machine half as fast would run past CI's
+120-minute limit.
 
 `make line-walk` walks all 23 coarse boundaries at TT, SS and FF (about two hours a
 corner), `make code-arrival` walks the boundary next to the 3.2 GHz code at SS with the
@@ -152,50 +149,50 @@ from the `signoff run` named in each row.
 <!-- results: generated by doc/results.py from a signoff run; do not edit -->
 | row | limit | figure | corner | status | run |
 |---|---|---|---|---|---|
-| range_low | ≥ 1 coarse steps | 5.71, 3.482, 8.244 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| range_high | ≥ 1 coarse steps | 8.69, 13.353, 3.368 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| glitch | ≤ 0 edges | 0, 0, 0 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| supply_jitter | ≤ 6 ps | 2.9323, 3.6983, 2.3057 | tt, ss, ff | met | `ripple` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| lock_tt | ≥ 1 | 1 | tt | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| lock_corners | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| quarter_error | ≤ 5 ps | 1.908, 2, 1.642 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| quarter_error_stretch | ≤ 3 ps | 1.908, 2, 1.642 | tt, ss, ff | stretch, gates nothing | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| dither | ≤ 8 ps | 2.61, 4.279, 2.439 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| model_agreement | ≤ 20 % | 12.13, 8.65, 10.81 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| cold_lock_1g6 | ≤ 512 cycles | 200, 208, 224 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| cold_lock_3g2 | ≤ 512 cycles | 180, 172, 200 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| relock_1g6 | ≤ 128 cycles | 56, 48, 64 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| relock_3g2 | ≤ 128 cycles | 44, 40, 52 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| random_jitter | ≤ 0.5 ps rms | 0.281941, 0.383295, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| power | ≤ 0.8 mW | 0.5714 | tt | met | `power` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| logic_cases | ≥ 8 | 46 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
-| logic_failures | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
-| logic_reset | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
-| flow_violations | ≤ 0 | 0 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
-| flow_slack_slow | ≥ 0 ps | 3.67 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
-| flow_slack_fast | ≥ 0 ps | 22.78 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
-| cold_lock_duty | ≤ 512 cycles | not measured |  | open: the model bench does not print cold_lock_duty_cycles yet: its detector takes duty as an offset of a half-period window, and the search with the probe at c = 11 is not built |  |
-| detector_duty | ≥ 1 | not measured |  | open: the model bench does not print duty_detector_agrees yet: the transistor reference cycles at 45% input duty are not built |  |
+| range_low | ≥ 1 coarse steps | 5.71, 3.482, 8.244 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| range_high | ≥ 1 coarse steps | 8.69, 13.353, 3.368 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| glitch | ≤ 0 edges | 0, 0, 0 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| supply_jitter | ≤ 6 ps | 2.9323, 3.6983, 2.3057 | tt, ss, ff | met | `ripple` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| lock_tt | ≥ 1 | 1 | tt | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| lock_corners | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| quarter_error | ≤ 5 ps | 1.908, 2, 1.642 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| quarter_error_stretch | ≤ 3 ps | 1.908, 2, 1.642 | tt, ss, ff | stretch, gates nothing | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| dither | ≤ 8 ps | 2.61, 4.279, 2.439 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| model_agreement | ≤ 20 % | 12.13, 8.65, 10.81 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| cold_lock_1g6 | ≤ 512 cycles | 200, 192, 240 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| cold_lock_3g2 | ≤ 512 cycles | 180, 172, 184 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| relock_1g6 | ≤ 128 cycles | 56, 48, 64 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| relock_3g2 | ≤ 128 cycles | 44, 40, 52 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| random_jitter | ≤ 0.5 ps rms | 0.281941, 0.383295, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| power | ≤ 0.8 mW | 0.5703 | tt | met | `power` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| logic_cases | ≥ 8 | 65 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| logic_failures | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| logic_reset | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| flow_violations | ≤ 0 | 0 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| flow_slack_slow | ≥ 0 ps | 13.6 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| flow_slack_fast | ≥ 0 ps | 22.57 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| cold_lock_duty | ≤ 512 cycles | 256, 208, 256 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| detector_duty | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
 | offset_range | ≥ 16 fine steps | not measured |  | open: the offset mode is not built, so the line bench prints no offset_range_steps |  |
 | offset_linearity | ≤ 1 fine steps | not measured |  | open: the offset mode is not built, so the loop bench prints no offset_inl_steps |  |
-| periodic_detector | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| detector_mtbf | ≥ 10 log10 years | 21.6025, 12.5627, 35.9316 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| random_jitter_range | ≤ 0.5 ps rms | 0.281941, 0.383296, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| lead_window_d_lead | ≥ 0 ps | 7.92181, 2.83113, 2.79994 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| cold_lock_1g6_tt | ≤ 512 cycles | 200 | tt | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| clkdet_detects | ≥ 1 and ≤ 1 | 1, 1, 1 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| clkdet_detects_crossings | ≥ 1 and ≤ 1 | 1 to 1 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| clkdet_fall_ns | ≤ 20 ns | 4.00637, 6.93784, 2.31615 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| clkdet_fall_ns_crossings | ≤ 20 ns | 2.31615 to 6.93784 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| clkdet_alive_min | ≥ 0.8 of vdd | 0.99988, 0.999744, 0.999786 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| clkdet_return_cycles | ≤ 8 input cycles | 3, 3, 3 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| div4_ratio | ≥ 4 and ≤ 4 input cycles | 4, 4, 4 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| div4_ratio_crossings | ≥ 4 and ≤ 4 input cycles | 4 to 4 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| lead_window_d_fall | ≥ 0 ps | 11.923, 1.88662, 2.46569 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| lead_window_d_fall_crossings | ≥ 0 ps | 1.88662 to 14.1901 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 75953ad |
-| lead_resolution | ≥ 0 ps | 3.67 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 75953ad |
+| periodic_detector | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| detector_mtbf | ≥ 10 log10 years | 20.5905, 11.7628, 34.5946 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| random_jitter_range | ≤ 0.5 ps rms | 0.281941, 0.383296, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| lead_window_d_lead | ≥ 0 ps | 7.92181, 2.83113, 2.79994 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| cold_lock_1g6_tt | ≤ 512 cycles | 200 | tt | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| clkdet_detects | ≥ 1 and ≤ 1 | 1, 1, 1 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| clkdet_detects_crossings | ≥ 1 and ≤ 1 | 1 to 1 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| clkdet_fall_ns | ≤ 20 ns | 4.00637, 6.93784, 2.31615 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| clkdet_fall_ns_crossings | ≤ 20 ns | 2.31615 to 6.93784 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| clkdet_alive_min | ≥ 0.8 of vdd | 0.99988, 0.999744, 0.999786 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| clkdet_return_cycles | ≤ 8 input cycles | 3, 3, 3 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| div4_ratio | ≥ 4 and ≤ 4 input cycles | 4, 4, 4 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| div4_ratio_crossings | ≥ 4 and ≤ 4 input cycles | 4 to 4 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| lead_window_d_fall | ≥ 0 ps | 11.923, 1.88662, 2.46569 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| lead_window_d_fall_crossings | ≥ 0 ps | 1.88662 to 14.1901 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit edaf3a3 |
+| lead_resolution | ≥ 0 ps | 13.6 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit edaf3a3 |
 
-Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone of commit 75953ad):
+Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone of commit edaf3a3):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
@@ -208,7 +205,7 @@ Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone 
 | rise_fall_skew_ps | 0.987 | 1.198 | 1.239 |
 | glitches | 0 | 0 | 0 |
 
-Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone of commit 75953ad):
+Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone of commit edaf3a3):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
@@ -232,17 +229,17 @@ Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone 
 | model_error_pct | 10.81 | 8.65 | 12.13 |
 | limit_cycle_span_steps | 1 | 1 | 1 |
 | start_offset_steps | 6.5 | 5.5 | 5.5 |
-| cpu_seconds | 1314.0 | 1192.2 | 1286.4 |
+| cpu_seconds | 1216.7 | 1101.6 | 1164.1 |
 
-Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone of commit 75953ad):
+Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone of commit edaf3a3):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
 | detector_offset_ps | 0.468432 | 0.426203 | 0.510864 |
 | pd_window_ps | 0.0625 | 0.03125 | 0.03125 |
 | pd_tau_ps | 2.52756 | 4.97376 | 3.17932 |
-| cold_lock_cycles_1g6 | 224 | 208 | 200 |
-| cold_lock_cycles_3g2 | 200 | 172 | 180 |
+| cold_lock_cycles_1g6 | 240 | 192 | 200 |
+| cold_lock_cycles_3g2 | 184 | 172 | 180 |
 | relock_cycles_1g6 | 64 | 48 | 56 |
 | relock_cycles_3g2 | 52 | 40 | 44 |
 | relock_drift_steps_1g6 | -7.48346 | 4.15308 | -5.44549 |
@@ -252,8 +249,8 @@ Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone
 | periodic_sign_agrees | 1 | 1 | 1 |
 | pd_latch_tau_ps | 5.07542 | 8.48299 | 6.70497 |
 | flop_tau_ps | 3.4734 | 6.27351 | 4.79335 |
-| mtbf_window_fs | 0.00172829 | 1.90487 | 0.0767448 |
+| mtbf_window_fs | 0.0375507 | 12.0171 | 0.789063 |
 | random_jitter_ps | 0.177008 | 0.383295 | 0.281941 |
 | random_jitter_range_ps | 0.177008 | 0.383296 | 0.281941 |
-| cpu_seconds | 400.209 | 384.393 | 408.808 |
+| cpu_seconds | 507.346 | 493.56 | 515.115 |
 <!-- results end -->

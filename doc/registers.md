@@ -79,7 +79,9 @@ delays in that check, as it does in the half-cycle one, so the slack of the max 
 the model bench's MTBF takes 370 ps as the first flop's resolution time
 (`mtbf_flop_time_ps`). With it the MTBF is 12.4 log10 years at SS and 35.9 at FF (model
 bench, schematic, `signoff sim` at each corner), against the 10 that `detector_mtbf`
-requires. At SS the flop's time constant is 6.3 ps and may grow to 6.9 ps before the MTBF
+requires. At 45% input duty the detector has 15.6 ps less to resolve, and the row takes
+that worse figure, 11.8 log10 years at SS and 34.6 at FF (model bench, schematic, signoff
+run in .ci/run on a clean clone of commit edaf3a3). At SS the flop's time constant is 6.3 ps and may grow to 6.9 ps before the MTBF
 falls to 10^10 years (`flop_tau_ps` and `mtbf_flop_tau_limit_ps`). A bound of 400 ps was tried first, and the routed
 paths fell 13 ps short of it (386.7 ps left), since the select tree must reach 91 flops.
 
