@@ -390,25 +390,33 @@ def periodic_check(setup, code, period, two_d, expected_lead, count=10):
 
     # The core gives no operating point at FF under KLU, so it starts from a supply
     # ramp as the loop bench's own loop deck does.
+    decisions, _ = reference_cycles(setup, deck, stop, end, {}, "periodic", period, expected_lead, count)
+    return decisions
+
+
+def reference_cycles(setup, deck, stop, end, edits, name, period, expected_lead, count):
+    """Run a core deck of the loop bench from a supply ramp to END with lead probed, with
+    EDITS made as well, and read COUNT of its detector's decisions as periodic_decisions
+    does. Returns them and the run's log."""
     edits = {
         "Vdd VDD 0 {vdd}": f"Vdd VDD 0 pwl(0 0 {loop_bench.POWER_RAMP} {{vdd}})",
         f"tran {loop_bench.TIME_STEP} {stop:.6g}": f"tran {loop_bench.TIME_STEP} {end:.6g} uic",
         "wrdata static.txt ": "wrdata static.txt v(lead) ",
+        **edits,
     }
     for old, new in edits.items():
         if deck.count(old) != 1:
             raise spice.SimulationError(f"the core deck of benches/loop.py no longer holds '{old}' once")
         deck = deck.replace(old, new)
-    folder = setup["dir"] / "periodic"
-    spice.run(deck, folder, "static")
+    folder = setup["dir"] / name
+    log = spice.run(deck, folder, "static")
     time, signals = spice.read_wrdata(folder / "static.txt", stop=end)
-    lead = signals[0]
     ckr = signals[1 + loop_bench.PROBES.index("xcore.ckr")]
     ckfb = signals[1 + loop_bench.PROBES.index("xcore.ckfb")]
     try:
-        return periodic_decisions(time, ckr, ckfb, lead, setup["vdd"], period, expected_lead, count)
+        return periodic_decisions(time, ckr, ckfb, signals[0], setup["vdd"], period, expected_lead, count), log
     except ValueError as error:
-        raise spice.SimulationError(f"periodic run: {error}") from None
+        raise spice.SimulationError(f"{name} run: {error}") from None
 
 
 def periodic_decisions(time, ckr, ckfb, lead, vdd, period, expected_lead, count):
@@ -484,26 +492,11 @@ def duty_check(setup, code, period, two_d, expected_lead, duty=DUTY_CHECK, count
     clock = f"pulse(0 {{vdd}} {delay} {edge} {edge} {loop_bench.PERIOD / 2 - edge} {loop_bench.PERIOD})"
     # Its core, as the periodic run's, starts from a supply ramp, since at code 120 at SS it
     # gives no operating point under KLU.
-    edits = {
-        "Vdd VDD 0 {vdd}": f"Vdd VDD 0 pwl(0 0 {loop_bench.POWER_RAMP} {{vdd}})",
-        clock: f"pulse(0 {{vdd}} {delay} {edge} {edge} {duty * period - edge:.9g} {period:.9g})",
-        f"tran {loop_bench.TIME_STEP} {stop:.6g}": f"tran {loop_bench.TIME_STEP} {end:.6g} uic",
-        "wrdata static.txt ": "wrdata static.txt v(lead) ",
-    }
-    for old, new in edits.items():
-        if deck.count(old) != 1:
-            raise spice.SimulationError(f"the probe deck of benches/loop.py no longer holds '{old}' once")
-        deck = deck.replace(old, new)
-    folder = setup["dir"] / "duty"
-    seconds = spice.cpu_seconds(spice.run(deck, folder, "static"))
+    clock_edit = {clock: f"pulse(0 {{vdd}} {delay} {edge} {edge} {duty * period - edge:.9g} {period:.9g})"}
+    decisions, log = reference_cycles(setup, deck, stop, end, clock_edit, "duty", period, expected_lead, count)
+    seconds = spice.cpu_seconds(log)
     print(f"model bench: run duty took {seconds if seconds is not None else 'unknown'} s of CPU")
-    time, signals = spice.read_wrdata(folder / "static.txt", stop=end)
-    ckr = signals[1 + loop_bench.PROBES.index("xcore.ckr")]
-    ckfb = signals[1 + loop_bench.PROBES.index("xcore.ckfb")]
-    try:
-        return periodic_decisions(time, ckr, ckfb, signals[0], setup["vdd"], period, expected_lead, count)
-    except ValueError as error:
-        raise spice.SimulationError(f"duty run: {error}") from None
+    return decisions
 
 
 # DETECTOR
