@@ -443,6 +443,12 @@ def periodic_decisions(time, ckr, ckfb, lead, vdd, period, expected_lead, count)
 
 # DETECTOR AT 45% INPUT DUTY
 
+def bench_detector(found, high_error, seed=1):
+    """The model's detector from the bench's detector runs, with ck0's high-time error
+    HIGH_ERROR (s) in its offset."""
+    return model.Detector(found["pd_offset_ck_ps"] * 1e-12 + high_error, found["pd_window_ps"] * 1e-12, seed=seed)
+
+
 def rising_line(table_codes, rise, high_error):
     """The lines' rising delays as the model's detector takes them. The model gives both
     of ck180's edges the detector's offset, which holds ck0's high-time error for the
@@ -451,10 +457,10 @@ def rising_line(table_codes, rise, high_error):
 
 
 def half_window_lead(two_d, period, duty, offset):
-    """Decision of a detector that takes duty as an offset of a T/2-wide window: "too
-    long" (0) while 2·D_f + offset lies in ((1 - DUTY)·T, (1.5 - DUTY)·T) modulo T."""
-    phase = float(np.mod(two_d + offset - (1 - duty) * period, period))
-    return int(not 0 < phase < period / 2)
+    """Decision of a detector that takes duty as an offset of a T/2-wide window, as the
+    model's phase error reads it alone: "too long" (0) while 2·D_f + offset lies in
+    ((1 - DUTY)·T, (1.5 - DUTY)·T) modulo T."""
+    return int(model.Detector(offset).phase_error(two_d, period, duty) > 0)
 
 
 def duty_check_point(line, rise, detector, candidates, duty=DUTY_CHECK):
@@ -1311,7 +1317,7 @@ def main():
         coarse_ready.wait()
         if "line" not in shared:
             return found, None
-        detector = model.Detector(found["pd_offset_ck_ps"] * 1e-12 + shared["duty"], found["pd_window_ps"] * 1e-12)
+        detector = bench_detector(found, shared["duty"])
         code = periodic_code(shared["line"], FAST_PERIOD, setup["name"])
         if code is None:
             return found, None
@@ -1340,7 +1346,7 @@ def main():
         if "line" not in shared or "found" not in shared:
             return None
         found = shared["found"]
-        detector = model.Detector(found["pd_offset_ck_ps"] * 1e-12 + shared["duty"], found["pd_window_ps"] * 1e-12)
+        detector = bench_detector(found, shared["duty"])
         point = duty_check_point(shared["line"], shared["rise"], detector, coarse_codes)
         if point is None:
             return None
@@ -1389,7 +1395,7 @@ def main():
     line = model.Line(ordered, [table[code] for code in ordered])
     duty = float(np.mean([coarse["duty"], fine["duty"]]))
     rise = rising_line(ordered, [rise_table[code] for code in ordered], duty)
-    detector = model.Detector(found["pd_offset_ck_ps"] * 1e-12 + duty, found["pd_window_ps"] * 1e-12, seed=setup["seed"])
+    detector = bench_detector(found, duty, setup["seed"])
     figures.update(found)
     figures["ck0_high_time_error_ps"] = duty * 1e12
     figures["detector_offset_ps"] = detector.offset * 1e12

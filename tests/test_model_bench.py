@@ -1183,3 +1183,12 @@ def test_lead_delay_without_a_moving_lead_fails(monkeypatch, tmp_path):
     use_window(monkeypatch, window_sdc(tmp_path))
     with pytest.raises(bench.spice.SimulationError):
         bench.detector_figures({"vdd": VDD})
+
+
+def test_bench_detector_takes_the_high_time_error_into_its_offset():
+    detector = bench.bench_detector({"pd_offset_ck_ps": 2.0, "pd_window_ps": 0.5}, -0.3 * PS, seed=7)
+    assert detector.offset == pytest.approx(1.7 * PS)
+    assert detector.window == pytest.approx(0.5 * PS)
+    assert detector.seed == 7
+    with pytest.raises(KeyError):
+        bench.bench_detector({"pd_offset_ck_ps": 2.0}, 0.0)
