@@ -25,9 +25,12 @@ export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 10
 
 # CLOCK TREE
-# The codes must leave within 244.5 ps of ck_ctl at the port, and the tree takes 110 ps of
-# that. The default root (BUFx8) gave 80 ps edges and left 9 ps of slack at the slow corner.
-export CTS_BUF_LIST = BUFx12f_ASAP7_75t_L BUFx16f_ASAP7_75t_L BUFx24_ASAP7_75t_L
+# BUFx4f leaves without dummy loads cut the tree from 253 to 78 uW at TT, and the BUFx12f root
+# keeps the port's load. BUFx2 leaves saved 15 uW more but left lead_fall 3 ps less time to
+# resolve. These arguments replace the stock ones, so clustering and clock-net repair are
+# repeated here.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -root_buf BUFx12f_ASAP7_75t_L -buf_list BUFx4f_ASAP7_75t_L
 
 # FLOORPLAN
 export CORE_UTILIZATION = 40

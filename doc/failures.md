@@ -324,8 +324,8 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   from 25.9 to 37.5 ps.
 - **The clock tree took most of the codes' budget.** The codes must leave within
   244.5 ps of ck_ctl at the port. The default root (BUFx8) gave 80 ps edges and 113 ps
-  of insertion delay, which left 9 ps. A tree of BUFx12f to BUFx24 gives 107 ps and
-  15 ps of slack.
+  of insertion delay, which left 9 ps. A tree of BUFx12f to BUFx24 gave 107 ps and
+  15 ps of slack, at 253 µW (see the tree sized to its flops below).
 - **OpenROAD crashed counting fanout violations** in a fresh session after any timing
   update. `flow/sta.tcl` runs `report_check_types -max_fanout` first.
 - **Detailed routing takes two thirds of the flow's CPU time.** At 55% utilization the
@@ -350,6 +350,46 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   the select buffer is 26 ps more than the 16.3 to 18.4 ps that the buffer takes into both
   lines' selects, and the SDC says so. The boundary next to the 3.2 GHz code walked at the
   routed arrivals showed no glitch (datasheet, Walk through every coarse boundary).
+
+- **The clock tree drew 253 µW at TT, more than the 142 flops that it clocks.** The BUFx12f
+  root and 16 BUFx24 leaves took most of it, part of that in driving 15 inverters that CTS
+  added as dummy loads to even out the leaves. Below 200 sinks CTS does not cluster, and its H-tree
+  stops at 16 leaves whatever the buffers (CTS_CLUSTER_SIZE 24 changed nothing), so the
+  trees tried differ only in their cells and dummy loads. Each was run to global routing
+  and read by OpenSTA with parasitics estimated from placement, the clock group at TT with
+  the default activity and the worst slack of the codes and from `lead_fall` at the slow
+  corner with the 5% derate.
+
+  | tree | clock group at TT (µW) | code slack, slow (ps) | `lead_fall` slack, slow (ps) |
+  |---|---|---|---|
+  | BUFx12f root, BUFx24 leaves, dummy loads (old) | 255 | 8.1 | 11.3 |
+  | BUFx12f root, BUFx24 leaves | 220 | 10.6 | 10.3 |
+  | BUFx4f only, dummy loads | 118 | −10.3 | 14.8 |
+  | BUFx4f only | 79 | 1.2 | 10.4 |
+  | BUFx8 root, BUFx4 leaves | 75 | 10.9 | 7.1 |
+  | BUFx12f root, BUFx6f leaves | 94 | 15.6 | 11.4 |
+  | BUFx12f root, BUFx4f leaves | 80 | 12.9 | 11.0 |
+  | BUFx12f root, BUFx4 leaves | 77 | 8.6 | 7.4 |
+  | BUFx12f root, BUFx2 leaves | 65 | 16.0 | 5.5 |
+
+  The flow now builds the tree with BUFx4f leaves. On the routed layout (`flow/run.sh`
+  with its SPEF, runs outside CI) the clock group fell from 253 to 78 µW at TT, the codes'
+  slack at the slow corner rose from 15.6 to 24.6 ps, and `lead_fall` leaves 380.0 ps
+  against the SDC's 370 ps (383.6 ps before). BUFx2 leaves gave 63 µW but only 376.8 ps,
+  and the offset mode will add flops behind `lead_fall`, so the 15 µW buy back 3.2 ps of
+  its margin. The BUFx12f root keeps the routed load at the `ck_ctl` port at 4.57 fF
+  (4.55 fF before), which the div4 bench's `d_fall` assumes.
+- **Clock gates on the host registers cost the codes their budget.** Yosys's `clockgate`,
+  run in the flow's synthesis hook, gates the four host registers (`n_bw`, `lol_count`,
+  `wake_count`, `preset`, 24 flops) with four ICGx1 cells and leaves the RTL as it is. The
+  search state takes its next value through `qdll_lead_select`, so synthesis finds no
+  enable for it, and a gate on it would put `lead_fall` in front of the gate's enable,
+  which left 247 ps of the 370 ps resolution time in one trial. On the synthesized
+  netlist with a locked TRACK activity the four gates took the controller from 204.7 to
+  182.3 µW. After CTS, though, the gates were taken for macros, the register tree was split
+  off and the two were balanced with a delay buffer, so every flop got its clock about
+  45 ps later, and the codes missed their 244.5 ps budget by 17.5 to 25.8 ps at the slow
+  corner. The clocks are not gated.
 
 ## Benches and kit
 
@@ -450,9 +490,9 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   driven by an input port, so div4 carries the clock pins' charge (29.3 µW against
   3.8 µW with one buffer as its load). Its output inverter then rises in 330 ps, and
   ck_ctl crosses 179 ps after the input's falling edge, against 34 ps with the one kit
-  buffer that the loop, model and flop benches put on ck_ctl. After routing, div4 drives
-  the clock tree's first buffer instead. The timing of ck_ctl against `lead` with the
-  routed tree's input load has not been simulated.
+  buffer that the loop, model and flop benches put on ck_ctl. The power bench now
+  loads div4 with the laid-out `ck_ctl` net, the clock tree's root buffer and its wire
+  (about 7 fF with the global route's estimate), and div4 draws 6.5 µW.
 - **"Timestep too small" at ck_in comes from the device models, not from the source
   edge.** ngspice's OSDI loader evaluates a device at the last iterate, so after a step
   fails, the retry starts from the failed point, and BSIM-CMG has no voltage limiting to
