@@ -55,13 +55,13 @@ Cw_ctl11 ctl11 VSS {cwire*cscale}
 Cw_ctrl11 ctrl11 VSS {cwire*cscale}
 
 * CONTROLLER CLOCK NET
-* Each kit buffer drives the routed clock net at the controller's ck_ctl port, 4.36 fF in
+* Each kit buffer drives the routed clock net at the controller's ck_ctl port, 4.57 fF in
 * the flow bench's slow-corner OpenSTA (ck_ctl_port_load_ff). With the one wire load alone,
 * d_fall came out 14.5 ps short at SS, 125 C and 0.665 V.
-Cport00 ctrl00 VSS {4.4f*cscale}
-Cport01 ctrl01 VSS {4.4f*cscale}
-Cport10 ctrl10 VSS {4.4f*cscale}
-Cport11 ctrl11 VSS {4.4f*cscale}
+Cport00 ctrl00 VSS {4.6f*cscale}
+Cport01 ctrl01 VSS {4.6f*cscale}
+Cport10 ctrl10 VSS {4.6f*cscale}
+Cport11 ctrl11 VSS {4.6f*cscale}
 
 * POWER-UP STATES
 * Each copy starts from one state (a, b) of the Johnson pair, in both runs.

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import pathlib
 import re
@@ -10,12 +11,13 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from qdll import benches, codes, measure, spice  # noqa: E402
+from qdll import benches, codes, constraints, measure, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 loop = benches.load("loop")
 logic = benches.load("logic")
+flow = benches.load("flow")
 
 PERIOD = loop.PERIOD
 MAX_STEP = "1p"
@@ -44,8 +46,10 @@ LOAD_SUPPLY = "vdd_loads"  # kit buffers that stand in for the controller's lead
 
 # CONTROLLER
 RTL = ROOT / "rtl/qdll_ctrl.sv"
-TOP = "qdll_ctrl"
+FLOW_SCRIPT = ROOT / "flow/run.sh"
 FLOW_CONFIG = ROOT / "flow/config.mk"
+FLOW_SDC = ROOT / "flow/qdll_ctrl.sdc"
+GLOBAL_ROUTE = "5_1_grt.odb"  # the clock tree is final here
 LIBERTY = ("asap7sc7p5t_AO_{vt}_TT_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_{vt}_TT_nldm_220122.lib.gz",
            "asap7sc7p5t_OA_{vt}_TT_nldm_211120.lib.gz", "asap7sc7p5t_SIMPLE_{vt}_TT_nldm_211120.lib.gz",
            "asap7sc7p5t_SEQ_{vt}_TT_nldm_220123.lib")  # the flow's TC_NLDM_LIB_FILES
@@ -53,12 +57,11 @@ CELL_SUFFIX = {"RVT": "R", "LVT": "L", "SLVT": "SL"}
 MODEL_VT = "RVT"  # the platform ships Verilog cell models at RVT alone
 CELL_MODELS = "asap7sc7p5t_*_RVT_TT_*.v"
 OUTPUT_LOAD_CELL = "BUFx2_ASAP7_75t_R"  # every control reaches the lines through one
-OUTPUT_LOAD_LIBERTY = "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"
 CONTROL_PERIOD_PS = 4 * PERIOD * 1e12
-CLOCK_SLEW_PS = 20
 DUMP_SCOPE = "qdll_ctrl_dump/dut"
 CLOCK_NET = "ck_ctl"
 MIN_WINDOW = 32 * 4 * PERIOD  # controller cycles of TRACK that the activity must cover
+MIN_ANNOTATED = 0.95  # share of the design's pins that must take their activity from the VCD
 
 
 class BenchError(RuntimeError):
@@ -244,7 +247,7 @@ def power_deck(corner, code, supplies, subckt, stop, clock_load):
             + "Xcore ck_in ck_out ck_ctl lead ck_alive_core " + " ".join(loop.CODE_PORTS) + " VDD VSS "
             + " ".join(supplies.values()) + " core_split\n"
             + f"Xck_alive_buffer VSS {LOAD_SUPPLY} ck_alive_core ck_alive {OUTPUT_LOAD_CELL}\n"
-            + f"Cck_ctl_load ck_ctl VSS {clock_load:.6g} $ the controller's clock pins\n"
+            + f"Cck_ctl_load ck_ctl VSS {clock_load:.6g} $ the laid-out ck_ctl net up to the clock tree's root\n"
             + f"Xlead_load VSS {LOAD_SUPPLY} lead lead_buffered {OUTPUT_LOAD_CELL}\n"
             + f""".save {' '.join(vectors)}
 
@@ -273,8 +276,8 @@ def ramp_start(deck):
 def analog_power(corner, code, clock_load):
     """Mean power of each block, of the parts outside the IP, and the settling of the window.
 
-    CLOCK_LOAD (F) stands on ck_ctl for the controller's clock pins, which OpenSTA leaves
-    out of the controller's power because an input port drives them."""
+    CLOCK_LOAD (F) stands on ck_ctl for the laid-out net up to the clock tree's root, whose charge
+    OpenSTA leaves out of the controller's power because an input port drives it."""
     vdd = corner["vdd"]
     subckt, supplies = split_supplies((ROOT / "blocks/core.sp").read_text(), block_ports())
     unnamed = sorted(set(supplies) ^ set(BLOCKS))
@@ -323,20 +326,6 @@ def flow_platform():
     return platform
 
 
-def dont_use(config_text):
-    """Cell patterns of the platform's DONT_USE_CELLS, from its config.mk."""
-    patterns = []
-    for line in config_text.splitlines():
-        found = re.match(r"\s*export\s+DONT_USE_CELLS\s*(\+?=)\s*(.*)$", line)
-        if found:
-            if found.group(1) == "=":
-                patterns = []
-            patterns += found.group(2).split("#")[0].split()
-    if not patterns:
-        raise BenchError("no DONT_USE_CELLS in the platform's config.mk")
-    return patterns
-
-
 def flow_vt(config_text):
     """The threshold flavour of the flow's cells, ASAP7_USE_VT of its config.mk (RVT when unset, as in the
     platform)."""
@@ -346,11 +335,6 @@ def flow_vt(config_text):
     if found[-1] not in CELL_SUFFIX:
         raise BenchError(f"unknown ASAP7_USE_VT {found[-1]} in the flow's config.mk")
     return found[-1]
-
-
-def tie_cells(vt):
-    suffix = CELL_SUFFIX[vt]
-    return (f"TIEHIx1_ASAP7_75t_{suffix}", "H"), (f"TIELOx1_ASAP7_75t_{suffix}", "L")
 
 
 def model_names(netlist_text, vt):
@@ -366,39 +350,8 @@ def liberty_files(platform, vt):
     return files
 
 
-def synthesis_script(libraries, patterns, netlist, vt):
-    excluded = " ".join(f"-dont_use {pattern}" for pattern in patterns)
-    liberty = " ".join(f"-liberty {path}" for path in libraries)
-    flops = [path for path in libraries if "_SEQ_" in path.name]
-    return "\n".join([f"read_liberty -lib {path}" for path in libraries] + [
-        f"read_slang {RTL} --top {TOP}",
-        f"hierarchy -check -top {TOP}",
-        f"synth -top {TOP} -flatten",
-        f"dfflibmap -liberty {flops[0]} {excluded}",
-        "opt",
-        "setundef -zero",
-        f"abc {liberty} {excluded}",
-        "splitnets",
-        "opt_clean -purge",
-        "hilomap -singleton -hicell {} {} -locell {} {}".format(*(part for cell in tie_cells(vt) for part in cell)),
-        "check -assert -mapped",
-        f"write_verilog -noattr -nohex -nodec {netlist}",
-    ]) + "\n"
-
-
-def synthesize(folder, libraries, patterns, vt):
-    netlist = folder / "qdll_ctrl_netlist.v"
-    script = folder / "synth.ys"
-    script.write_text(synthesis_script(libraries, patterns, netlist, vt))
-    result = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), str(script)],
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if result.returncode or not netlist.is_file():
-        raise BenchError(f"yosys exit {result.returncode}: {spice.tail(result.stdout + result.stderr)}")
-    return netlist
-
-
 def cell_counts(netlist_text):
-    """Instances of each kit cell in a Yosys netlist."""
+    """Instances of each kit cell in a Verilog netlist."""
     counts = {}
     for cell in re.findall(r"^\s*(\w+_ASAP7_75t_\w+)\s+\S+\s*\(", netlist_text, re.MULTILINE):
         counts[cell] = counts.get(cell, 0) + 1
@@ -414,24 +367,216 @@ def cell_models(platform):
     return models
 
 
-def dump_activity(folder, sources):
-    """VCD of the netlist's nets over a locked TRACK stretch of the logic bench's harness."""
-    runner = logic.load_cases_module("runner")
-    vcd = folder / "qdll_ctrl.vcd"
+def sdc_period_ps(path=FLOW_SDC):
+    """ck_ctl's period in the flow's SDC, which must be the controller cycle of the bench's 3.2 GHz."""
     try:
-        output, complaint = runner.dump(folder / "dump", sources, vcd)
-    except runner.RunnerError as error:
+        period = constraints.variable(constraints.read(path), "clk_period")
+    except constraints.ConstraintError as error:
         raise BenchError(str(error)) from None
+    if abs(period - CONTROL_PERIOD_PS) > 1e-6 * CONTROL_PERIOD_PS:
+        raise BenchError(f"the SDC clocks ck_ctl at {period:g} ps, not the bench's {CONTROL_PERIOD_PS:g} ps")
+    return period
+
+
+# LAYOUT
+
+def build_layout(folder):
+    """The stock flow with the flow bench's configuration through global routing, in FOLDER."""
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "run.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["bash", str(FLOW_SCRIPT), "--grt", str(folder)], stdout=output,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=ROOT)
+    design = folder / flow.RESULTS / GLOBAL_ROUTE
+    if done.returncode or not design.is_file():
+        flow_log = folder / "flow.log"
+        tail = flow_log.read_text(errors="replace").splitlines()[-3:] if flow_log.is_file() else []
+        raise BenchError(f"flow/run.sh --grt exit {done.returncode}, {'no' if not design.is_file() else 'with'} "
+                         f"{GLOBAL_ROUTE} (see {log}): " + " | ".join(tail))
+    return design
+
+
+def export_script(libraries, design, netlist):
+    return "\n".join([f"read_liberty {{{path}}}" for path in libraries] + [
+        f"read_db {{{design}}}",
+        "",
+        "# PHYSICAL-ONLY CELLS",
+        "# Tap cells have no Liberty view and no Verilog model, so every master without a",
+        "# Liberty cell is left out of the netlist and named in the log.",
+        "set physical {}",
+        "foreach inst [[ord::get_db_block] getInsts] {",
+        "  set master [[$inst getMaster] getName]",
+        "  if {[llength [get_lib_cells -quiet */$master]] == 0 && $master ni $physical} {",
+        "    lappend physical $master",
+        "  }",
+        "}",
+        "puts \"physical only cells [llength $physical]: [lsort $physical]\"",
+        f"write_verilog -remove_cells $physical {{{netlist}}}",
+        "",
+        "# CLOCK TREE",
+        "# Buffers and inverters reached from the port, each with the pins its output drives.",
+        f"set frontier [list [get_nets {CLOCK_NET}]]",
+        "set seen {}",
+        "set sinks 0",
+        "while {[llength $frontier] > 0} {",
+        "  set net [lindex $frontier 0]",
+        "  set frontier [lrange $frontier 1 end]",
+        "  foreach pin [get_pins -quiet -of_objects $net -filter \"direction == input\"] {",
+        "    set cell [get_cells -of_objects $pin]",
+        "    set lib_cell [get_lib_cells -of_objects $cell]",
+        "    if {[get_property $lib_cell is_buffer]} {",
+        "      set kind buffer",
+        "    } elseif {[get_property $lib_cell is_inverter]} {",
+        "      set kind inverter",
+        "    } else {",
+        "      incr sinks",
+        "      continue",
+        "    }",
+        "    set name [get_full_name $cell]",
+        "    if {$name in $seen} {",
+        "      error \"clock tree cell $name is reached twice\"",
+        "    }",
+        "    lappend seen $name",
+        "    set loads 0",
+        "    foreach output [get_pins -of_objects $cell -filter \"direction == output\"] {",
+        "      set next [get_nets -quiet -of_objects $output]",
+        "      if {$next ne \"\"} {",
+        "        lappend frontier $next",
+        "        incr loads [llength [get_pins -quiet -of_objects $next -filter \"direction == input\"]]",
+        "      }",
+        "    }",
+        "    puts \"clock tree cell $name [get_name $lib_cell] $kind $loads\"",
+        "  }",
+        "}",
+        "puts \"clock tree cell count [llength $seen]\"",
+        "puts \"clock tree sink count $sinks\"",
+    ]) + "\n"
+
+
+def power_script(libraries, design, sdc, rc, vcd):
+    return "\n".join([f"read_liberty {{{path}}}" for path in libraries] + [
+        f"read_db {{{design}}}",
+        f"read_sdc {{{sdc}}}",
+        f"source {{{rc}}}",
+        "set_propagated_clock [all_clocks]",
+        "",
+        "# PARASITICS",
+        "# The global route is read back from the design's stored guides.",
+        "if {![grt::have_routes]} {",
+        f"  error \"{GLOBAL_ROUTE} holds no global route\"",
+        "}",
+        "estimate_parasitics -global_routing",
+        "",
+        "# ACTIVITY AND POWER",
+        f"read_vcd -scope {DUMP_SCOPE} {{{vcd}}}",
+        "report_activity_annotation",
+        "report_power -digits 6",
+        "report_units",
+        f"report_net -digits 4 {CLOCK_NET}",
+    ]) + "\n"
+
+
+def run_openroad(folder, name, script):
+    """Runs SCRIPT in OpenROAD, with its log in FOLDER, and returns the log."""
+    path = folder / f"{name}.tcl"
+    path.write_text(script)
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(path)], capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL, cwd=folder)
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error\b|\[ERROR\b)", line)]
+    if result.returncode or errors:
+        raise BenchError(f"openroad {name}.tcl exit {result.returncode}: {errors[0] if errors else spice.tail(text)}")
+    return text
+
+
+# CLOCK TREE
+
+def read_clock_tree(text):
+    """Cells of the clock tree from the export log, instance -> (cell, buffer or inverter, pins that its output
+    drives), and the clock pins that the tree reaches."""
+    cells = {}
+    for line in text.splitlines():
+        if not line.startswith("clock tree cell ") or line.startswith("clock tree cell count"):
+            continue
+        found = re.fullmatch(r"clock tree cell (\S+) (\w+_ASAP7_75t_\w+) (buffer|inverter) (\d+)\s*", line)
+        if not found:
+            raise BenchError(f"unreadable clock tree line: {line.strip()[:80]}")
+        name, cell, kind, loads = found.groups()
+        if name in cells:
+            raise BenchError(f"clock tree cell {name} listed twice")
+        cells[name] = (cell, kind, int(loads))
+    count = re.findall(r"^clock tree cell count (\d+)\s*$", text, re.MULTILINE)
+    sinks = re.findall(r"^clock tree sink count (\d+)\s*$", text, re.MULTILINE)
+    if len(count) != 1 or len(sinks) != 1:
+        raise BenchError("no single cell and sink count of the clock tree")
+    if int(count[0]) != len(cells):
+        raise BenchError(f"the clock tree counts {count[0]} cells and lists {len(cells)}")
+    if not cells or not int(sinks[0]):
+        raise BenchError("no clock tree between ck_ctl and the flops")
+    return cells, int(sinks[0])
+
+
+TREE_KINDS = ("buffers", "inverters", "dummy loads")
+
+
+def tree_summary(cells):
+    """Counts of each cell of the clock tree, by kind: buffers and inverters that drive a net of the tree, and
+    dummy loads, whose output drives nothing. The commonest cell comes first."""
+    summary = {kind: {} for kind in TREE_KINDS}
+    for cell, kind, loads in cells.values():
+        group = summary[f"{kind}s" if loads else "dummy loads"]
+        group[cell] = group.get(cell, 0) + 1
+    return {kind: dict(sorted(found.items(), key=lambda item: (-item[1], item[0]))) for kind, found in summary.items()}
+
+
+# ACTIVITY
+
+def read_trace(text):
+    """Cycles of a power_dump trace, each a tuple of its fields, numbered from 0 without a gap."""
+    fields = len(logic.load_cases_module("power_dump").TRACE_FIELDS)
+    cycles = []
+    for number, line in enumerate(text.splitlines()):
+        values = tuple(line.split())
+        if len(values) != fields or values[0] != str(number):
+            raise BenchError(f"trace line {number + 1} is not cycle {number} with {fields} fields: {line[:80]!r}")
+        cycles.append(values)
+    if not cycles:
+        raise BenchError("empty trace")
+    return cycles
+
+
+def compare_traces(netlist_text, rtl_text):
+    """Controller cycles in which the netlist's outputs read as the RTL's, all of them or a BenchError."""
+    netlist, rtl = read_trace(netlist_text), read_trace(rtl_text)
+    for netlist_cycle, rtl_cycle in zip(netlist, rtl):
+        if netlist_cycle != rtl_cycle:
+            raise BenchError(f"the netlist's outputs differ from the RTL's in cycle {netlist_cycle[0]}: "
+                             f"{' '.join(netlist_cycle[1:])} against {' '.join(rtl_cycle[1:])}")
+    if len(netlist) != len(rtl):
+        raise BenchError(f"the netlist ran {len(netlist)} cycles and the RTL {len(rtl)}")
+    return len(netlist)
+
+
+def dump_activity(folder, sources, label):
+    """VCD of the nets of SOURCES over a locked TRACK stretch of the logic bench's harness, and the trace of
+    the outputs through the whole run."""
+    runner = logic.load_cases_module("runner")
+    vcd, trace = folder / "qdll_ctrl.vcd", folder / "trace.txt"
+    try:
+        output, complaint = runner.dump(folder, sources, vcd, trace)
+    except runner.RunnerError as error:
+        raise BenchError(f"{label}: {error}") from None
     for line in output.splitlines():
         if line.startswith("case "):
-            print(line)
+            print(f"{label} {line}")
     try:
         verdicts = logic.case_verdicts(output, ["power_dump"])
     except logic.BenchError as error:
-        raise BenchError(str(error)) from None
+        raise BenchError(f"{label}: {error}") from None
     if complaint or not verdicts["power_dump"]:
-        raise BenchError(complaint or "the harness did not hold lock in TRACK through the dump")
-    return vcd
+        raise BenchError(f"{label}: {complaint or 'the harness did not hold lock in TRACK through the dump'}")
+    return vcd, trace
 
 
 def vcd_span(text):
@@ -451,48 +596,44 @@ def vcd_span(text):
     return values[0] * unit, values[-1] * unit
 
 
-def sta_script(libraries, netlist, vcd, load_pin):
-    return "\n".join([f"read_liberty {path}" for path in libraries] + [
-        f"read_verilog {netlist}",
-        f"link_design {TOP}",
-        f"create_clock -name ck_ctl -period {CONTROL_PERIOD_PS:.6g} [get_ports ck_ctl]",
-        f"set_input_transition {CLOCK_SLEW_PS} [all_inputs]",
-        f"set_load -pin_load [get_property [get_lib_pins */{load_pin}] capacitance] [all_outputs]",
-        f"read_vcd -scope {DUMP_SCOPE} {vcd}",
-        "report_activity_annotation",
-        "report_power -digits 6",
-        "report_units",
-        f"report_net -digits 4 {CLOCK_NET}",
-    ]) + "\n"
+# POWER REPORTS
 
-
-def run_sta(folder, libraries, netlist, vcd):
-    script = folder / "power.tcl"
-    load = flow_platform() / "lib/NLDM" / OUTPUT_LOAD_LIBERTY
-    script.write_text(sta_script(list(libraries) + [load], netlist, vcd, f"{OUTPUT_LOAD_CELL}/A"))
-    result = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, cwd=folder)
-    (folder / "sta.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*Error\b", line)]
-    if result.returncode or errors:
-        raise BenchError(f"sta exit {result.returncode}: {errors[0] if errors else spice.tail(result.stderr)}")
-    return result.stdout
+def check_vcd_clock(text):
+    """OpenSTA takes the clock network's activity from the SDC's clock and only warns when the VCD's clock runs
+    at another period, so that warning fails the bench."""
+    found = re.findall(r"^.*STA-1452.*$", text, re.MULTILINE)
+    if found:
+        raise BenchError(found[0].strip())
 
 
 def read_annotation(text):
-    """Pins annotated from the VCD and pins left unannotated, from report_activity_annotation."""
-    annotated = re.findall(r"^\s*vcd\s+(\d+)\s*$", text, re.MULTILINE)
-    missing = re.findall(r"^\s*unannotated\s+(\d+)\s*$", text, re.MULTILINE)
-    if len(annotated) != 1 or len(missing) != 1:
-        raise BenchError("no activity annotation summary (vcd and unannotated counts) in the report")
-    return int(annotated[0]), int(missing[0])
+    """Share of the design's pins that took their activity from the VCD, and the pins counted, from
+    report_activity_annotation's summary (vcd, saif and input rows, then unannotated)."""
+    counts = {}
+    for source in ("vcd", "saif", "input", "unannotated"):
+        found = re.findall(rf"^\s*{source}\s+(\d+)\s*$", text, re.MULTILINE)
+        if len(found) > 1 or (not found and source in ("vcd", "unannotated")):
+            raise BenchError(f"the activity annotation summary has {len(found)} {source} rows")
+        counts[source] = int(found[0]) if found else 0
+    pins = sum(counts.values())
+    if not pins:
+        raise BenchError("the activity annotation counts no pins")
+    return counts["vcd"] / pins, pins
 
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
+@dataclasses.dataclass
+class NetLoad:
+    total: float       # F, the larger end of report_net's range
+    wire: float        # F
+    loads: list        # (pin, cell) of every load pin
+
+
 def read_net_load(text, net):
-    """Load of NET (F), the larger end of the range that report_net gives, in report_units' unit."""
+    """Load of NET from report_net, in report_units' capacitance unit: its total and wire capacitance and its
+    load pins."""
     unit = re.findall(r"^\s*capacitance\s+1([fpnum]?)F\s*$", text, re.MULTILINE)
     if len(unit) != 1:
         raise BenchError("no capacitance unit from report_units")
@@ -501,12 +642,21 @@ def read_net_load(text, net):
         raise BenchError(f"no report_net of {net}")
     number = r"(\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
     total = re.findall(rf"^\s*Total capacitance:\s*{number}(?:-{number})?\s*$", block.group(1), re.MULTILINE)
-    if len(total) != 1:
-        raise BenchError(f"no total capacitance of {net}")
+    wire = re.findall(rf"^\s*Wire capacitance:\s*{number}(?:-{number})?\s*$", block.group(1), re.MULTILINE)
+    if len(total) != 1 or len(wire) != 1:
+        raise BenchError(f"no single total and wire capacitance of {net}")
     low, high = (float(value) for value in (total[0][0], total[0][1] or total[0][0]))
-    if not 0 < low <= high:
-        raise BenchError(f"capacitance range {low} to {high} of {net} is not positive and ordered")
-    return high * UNITS[unit[0]]
+    wire_low, wire_high = (float(value) for value in (wire[0][0], wire[0][1] or wire[0][0]))
+    if not 0 < low <= high or not 0 <= wire_low <= wire_high <= high:
+        raise BenchError(f"capacitance of {net}, {low} to {high} with {wire_low} to {wire_high} of wire, "
+                         "is not positive and ordered")
+    pins = block.group(1).split("Load pins", 1)
+    loads = re.findall(r"^\s*(\S+) input \((\w+)\)", pins[1], re.MULTILINE) if len(pins) == 2 else []
+    stated = re.findall(r"^\s*Number of loads:\s*(\d+)\s*$", block.group(1), re.MULTILINE)
+    if not loads or len(stated) != 1 or int(stated[0]) != len(loads):
+        raise BenchError(f"the load pins of {net} are not listed as counted")
+    scale = UNITS[unit[0]]
+    return NetLoad(high * scale, wire_high * scale, loads)
 
 
 POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
@@ -539,37 +689,66 @@ def read_power_report(text):
     return rows
 
 
-def controller_power(folder):
-    """Pre-route power of the synthesized controller with the activity of a locked TRACK stretch.
+@dataclasses.dataclass
+class Controller:
+    rows: dict         # report_power's rows (W)
+    counts: dict       # cells of the netlist
+    tree: dict         # clock tree cells: instance -> (cell, kind, fanout)
+    sinks: int         # clock pins that the tree reaches
+    window: float      # span of the activity (s)
+    cycles: int        # controller cycles in which the netlist's outputs matched the RTL's
+    share: float       # pins annotated from the VCD
+    pins: int
+    root: NetLoad      # the ck_ctl net as laid out
+    flow_cpu: float    # CPU minutes of the flow through global routing
 
-    Returns the rows of report_power (W), the netlist's cell counts, the span of the
-    activity (s), the pins it annotated and the load of the controller's clock pins (F)."""
+
+def controller_power(folder):
+    """Power of the controller as laid out after clock-tree synthesis and global routing, with the parasitics
+    that the flow estimates from the global route and the activity of a locked TRACK stretch simulated on the
+    laid-out netlist itself."""
     folder.mkdir(parents=True, exist_ok=True)
-    for tool in ("yosys", "sta", "iverilog", "vvp"):
+    for tool in ("make", "openroad", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
     platform = flow_platform()
     vt = flow_vt(FLOW_CONFIG.read_text())
     libraries = liberty_files(platform, vt)
-    patterns = dont_use((platform / "config.mk").read_text())
-    netlist = synthesize(folder, libraries, patterns, vt)
+    sdc_period_ps()
+
+    # LAYOUT THROUGH GLOBAL ROUTING
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    design = build_layout(folder / "flow")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    flow_cpu = ((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)) / 60
+
+    # NETLIST AND CLOCK TREE
+    netlist = folder / "qdll_ctrl_grt.v"
+    exported = run_openroad(folder, "export", export_script(libraries, design, netlist))
+    tree, sinks = read_clock_tree(exported)
     counts = cell_counts(netlist.read_text())
 
-    # The harness runs on the netlist itself, on the kit's cell models. A dump of the RTL
-    # named only the ports of the netlist, and OpenSTA gave the rest a default activity.
+    # ACTIVITY
+    # The kit's flop models have no delay, so a flop behind more clock buffers than its neighbour
+    # could take the neighbour's new value on the same edge. The netlist's outputs are held against
+    # an RTL run of the same harness in every cycle to catch such a race.
     modelled = folder / "qdll_ctrl_models.v"
     modelled.write_text(model_names(netlist.read_text(), vt))
-    vcd = dump_activity(folder, [modelled] + cell_models(platform))
+    vcd, trace = dump_activity(folder / "dump", [modelled] + cell_models(platform), "netlist")
+    _, reference = dump_activity(folder / "rtl", [RTL], "rtl")
+    cycles = compare_traces(trace.read_text(), reference.read_text())
     first, last = vcd_span(vcd.read_text())
     if last - first < MIN_WINDOW:
         raise BenchError(f"the VCD covers {(last - first) * 1e9:.2f} ns, under {MIN_WINDOW * 1e9:.2f} ns of TRACK")
 
-    report = run_sta(folder, libraries, netlist, vcd)
-    annotated, missing = read_annotation(report)
-    if missing or not annotated:
-        raise BenchError(f"{missing} of {annotated + missing} pins have no activity from the VCD")
-    rows = read_power_report(report)
-    return rows, counts, last - first, annotated, read_net_load(report, CLOCK_NET)
+    # POWER
+    report = run_openroad(folder, "power", power_script(libraries, design, FLOW_SDC, platform / "setRC.tcl", vcd))
+    check_vcd_clock(report)
+    share, pins = read_annotation(report)
+    if share < MIN_ANNOTATED:
+        raise BenchError(f"the VCD annotates {share:.1%} of {pins} pins, under {MIN_ANNOTATED:.0%}")
+    return Controller(read_power_report(report), counts, tree, sinks, last - first, cycles, share, pins,
+                      read_net_load(report, CLOCK_NET), flow_cpu)
 
 
 # BENCH
@@ -584,19 +763,32 @@ def main():
         return ((now.ru_utime - before.ru_utime) + (now.ru_stime - before.ru_stime)) / 60
 
     # CONTROLLER
-    rows, counts, window, annotated, clock_load = controller_power(corner["dir"] / "ctrl")
+    controller = controller_power(corner["dir"] / "ctrl")
+    rows, counts, root = controller.rows, controller.counts, controller.root
     ctrl = rows["Total"][3]
-    print("ctrl_uw is pre-route: the synthesized netlist with no wires or clock tree, on the kit's TT Liberty "
-          f"of the flow's {flow_vt(FLOW_CONFIG.read_text())} cells, with the activity of a locked TRACK stretch, "
-          "simulated on the kit's RVT cell models under the same cell names")
+    print("ctrl_uw is the controller as laid out: the stock flow with the flow bench's configuration through "
+          "clock-tree synthesis and global routing, wire parasitics estimated from the global route, propagated "
+          f"clocks, the kit's TT Liberty of the flow's {flow_vt(FLOW_CONFIG.read_text())} cells, and the activity "
+          "of a locked TRACK stretch simulated on that netlist with the kit's RVT cell models under the same cell "
+          "names")
+    print("the netlist's outputs, as the harness reads them once a controller cycle, matched an RTL run of the same "
+          f"harness in all {controller.cycles} cycles of the run")
     print(f"ctrl_cells = {sum(counts.values())}")
     print(f"ctrl_flops = {sum(count for cell, count in counts.items() if cell.startswith('DFF'))}")
-    print(f"ctrl_window_ns = {window * 1e9:.2f}")
-    print(f"ctrl_annotated_pins = {annotated}")
-    for name in ("Sequential", "Combinational", "Clock"):
+    summary = tree_summary(controller.tree)
+    for kind in TREE_KINDS:
+        print(f"ctrl_clock_{kind.replace(' ', '_')} = {sum(summary[kind].values())}")
+    print(f"ctrl_clock_sinks = {controller.sinks}")
+    print("ctrl clock tree: " + "; ".join(f"{kind} " + ", ".join(f"{count} {cell}" for cell, count in found.items())
+                                          for kind, found in summary.items() if found))
+    print(f"ctrl_window_ns = {controller.window * 1e9:.2f}")
+    print(f"ctrl_pins = {controller.pins}")
+    print(f"ctrl_annotated_share = {controller.share:.4f}")
+    for name in ("Clock", "Sequential", "Combinational"):
         print(f"ctrl_{name.lower()}_uw = {rows[name][3] * 1e6:.3f}")
     print(f"ctrl_uw = {ctrl * 1e6:.3f}")
-    print(f"ctrl_clock_pins_ff = {clock_load * 1e15:.3f}")
+    print(f"ctrl_ck_ctl_net_ff = {root.total * 1e15:.3f}")
+    print(f"ctrl_ck_ctl_wire_ff = {root.wire * 1e15:.3f}")
     cpu_ctrl = cpu_minutes()
 
     # LOCK CODE FROM THE STATIC RUNS
@@ -607,14 +799,16 @@ def main():
     cpu_static = cpu_minutes() - cpu_ctrl
 
     # ANALOG BLOCKS
-    found, outside, per_control = analog_power(corner, code, clock_load)
+    found, outside, per_control = analog_power(corner, code, root.total)
     print(f"settle_cycles = {SETTLE_CYCLES}")
     print(f"average_cycles = {AVERAGE_CYCLES}")
     for index, value in enumerate(per_control):
         print(f"supply_uw_control_cycle{index} = {value * corner['vdd'] * 1e6:.3f}")
     if not settled(per_control):
         raise BenchError(f"supply current still moving in the window: {per_control}")
-    print("div4 drives the controller's clock pins, so div4_uw holds their charge")
+    print(f"div4 drives the laid-out ck_ctl net, {root.total * 1e15:.2f} fF in the power run: the input pin "
+          + ", ".join(f"{pin} ({cell})" for pin, cell in root.loads)
+          + f" and {root.wire * 1e15:.2f} fF of wire, so div4_uw holds its charge and ctrl_clock_uw the tree's")
     for name, value in found.items():
         print(f"{name}_uw = {value * 1e6:.3f}")
     analog = sum(found.values())
@@ -629,6 +823,7 @@ def main():
 
     # TOTAL
     print(f"total_mw = {(analog + ctrl) * 1e3:.4f}")
+    print(f"cpu_flow_minutes = {controller.flow_cpu:.2f}")
     print(f"cpu_ctrl_minutes = {cpu_ctrl:.2f}")
     print(f"cpu_static_minutes = {cpu_static:.2f}")
     print(f"cpu_analog_minutes = {cpu_minutes() - cpu_ctrl - cpu_static:.2f}")

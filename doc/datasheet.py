@@ -34,7 +34,7 @@ SOURCES = {
     "model.mtbf_log10_years": "estimate from schematic runs",
     "model.periodic_sign_agrees": "schematic core against the model",
     "loop.model_error_pct": "model against the schematic loop",
-    "power.total_mw": "schematic, controller pre-route",
+    "power.total_mw": "schematic, controller laid out with estimated parasitics",
 }
 BENCH_SOURCES = {
     "logic": "RTL in Icarus around the model",
@@ -471,6 +471,11 @@ def power_blocks():
     return dict(blocks)
 
 
+CONTROLLER_ROWS = (("Controller, clock tree", "ctrl_clock_uw"), ("Controller, sequential", "ctrl_sequential_uw"),
+                   ("Controller, combinational", "ctrl_combinational_uw"),
+                   ("**Controller, laid out**", "ctrl_uw"))
+
+
 def power_table(run, instances, blocks):
     """Power of every block of BLOCKS (instance -> printed name), the controller and the total."""
     try:
@@ -489,15 +494,17 @@ def power_table(run, instances, blocks):
         return f"| {label} | {instance} | {power:.1f} | {f'{power / total:.1%}' if share else 'not in the total'} |"
 
     lines = [f"Power at 3.2 GHz in lock at {corner.upper()}, from the `power` bench in {run.label}. The analog blocks "
-             "are schematic simulations, and the controller is its synthesized netlist before routing, with the "
-             "switching activity of a locked TRACK stretch.", "",
+             "are schematic simulations. The controller is laid out: the flow bench's configuration after clock-tree "
+             "synthesis and global routing, with the wire parasitics that the flow estimates from the global route "
+             "and the switching activity of a locked TRACK stretch simulated on that netlist. The clock-tree row holds "
+             "the tree's buffers and dummy loads, the flops' clock pins count in the sequential row, and div4's row "
+             "holds the ck_ctl net up to the tree's root, which div4 drives.", "",
              "| Block | Instance | Power (µW) | Share |", "|---|---|---|---|"]
     for instance, name in blocks.items():
         lines.append(row(instances.get(instance[1:].lower(), ""), instance, f"{name}_uw"))
     lines.append(row("**Analog blocks**", "", "analog_uw"))
-    for name in run.names("power", r"ctrl_[a-z]+_uw", (corner,)):
-        lines.append(row(f"ctrl, {name[len('ctrl_'):-len('_uw')]}", "", name))
-    lines.append(row("**Controller, pre-route**", "", "ctrl_uw"))
+    for label, name in CONTROLLER_ROWS:
+        lines.append(row(label, "", name))
     lines.append(f"| **Total** | | **{total:.1f}** | |")
     for name in run.names("power", r"outside_[a-z_]+_uw", (corner,)):
         lines.append(row(f"outside the IP, {name[len('outside_'):-len('_uw')].replace('_', ' ')}", "", name, share=False))
@@ -524,11 +531,13 @@ def routed_power_sentence(run, flow_corner):
         routed = run.figure("flow", flow_corner, "flow_power_uw")
     except Missing as missing:
         run.note(str(missing))
-        return f"The controller's pre-route power cannot be set against the routed flow's own report: {missing}."
+        return f"The controller's laid-out power cannot be set against the routed flow's own report: {missing}."
     change = routed - control
     relative = f" ({change / control:+.0%})" if control else ""
-    return (f"The controller's power in the power table is pre-route, {control:.1f} µW. The routed flow's own "
-            f"report gives {routed:.1f} µW, {change:+.1f} µW{relative} against it.")
+    return (f"The power table's controller, {control:.1f} µW, is its layout after global routing, costed at TT "
+            f"with a simulated TRACK activity. The routed flow's own report gives {routed:.1f} µW, {change:+.1f} µW"
+            f"{relative} against it, with the flow's default activity at the larger of its slow and fast corners, "
+            "so the two are not expected to agree.")
 
 
 def sections(run, specs, values, statuses, pending, instances, power):

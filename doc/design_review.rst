@@ -365,3 +365,37 @@ second reading of the revised plan's duty text.
      - The supported input duty is 45 to 55%. At 45% and 1.6 GHz the FF line keeps 1.08
        coarse steps spare, and at 55% and 3.2 GHz the SS line keeps 2.86.
      - ``model`` bench ``cold_lock_duty`` at both ends of the range.
+
+The controller's power after routing
+------------------------------------
+
+This finding is a measurement, not a reading: OpenSTA on the routed controller of the flow
+bench, with its final netlist and parasitics, the kit's TT Liberty and the clock propagated
+through the built tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 29
+     - The power row took the controller from its synthesized netlist with an ideal clock
+       (205 µW, 0.3 µW of it clock) and charged the 142 clock pins to div4. The routed
+       tree, a BUFx12f root, 16 BUFx24 leaves and 15 dummy loads, drew 253 µW at TT, and
+       the routed controller 482 µW, which puts the total over 0.8 mW.
+     - serious
+     - The ``power`` bench builds the controller through clock-tree synthesis and global
+       routing with the flow's configuration, simulates that netlist for its activity
+       (95% of its pins or more annotated, its outputs equal to the RTL's in every
+       cycle), and loads
+       div4 with the laid-out ``ck_ctl`` net. The tree is now 16 BUFx4f leaves under the
+       BUFx12f root with no dummy loads. Clock gates on the host registers were tried and
+       dropped, because CTS delayed every flop's clock by about 45 ps and the codes missed
+       their budget. The controller still draws about twice the plan's 150 µW, and its
+       142 asynchronous-reset flops are the largest part (154 µW at TT).
+     - ``power`` bench ``power`` (the controller as laid out, split into clock tree,
+       sequential and combinational); ``flow`` bench slack rows and ``lead_resolution``.

@@ -31,10 +31,10 @@ set_load 2.0 $host_outputs
 # from -d·T - d_fall + d_lead to (1 - d)·T - d_fall + d_lead. Set-up is tightest at 45% and
 # hold at 55%, and both take the shorter of ck0's two phases, 0.45·T (short_phase).
 # Both delays end at the output of the kit buffer in front of the controller, and each
-# range below holds the schematic figures of a signoff sim with about 2 ps to spare. The
+# range below holds the schematic figures of a signoff sim with 1.3 ps or more to spare. The
 # benches print how far their figures sit inside it (d_fall_margin_ps, d_lead_margin_ps),
 # so a circuit change that moves one outside cannot go unnoticed.
-#   d_fall, ck0 falling to ck_ctl falling: 27.5 ps (FF) to 52.1 ps (SS), div4 bench
+#   d_fall, ck0 falling to ck_ctl falling: 27.7 ps (FF) to 52.7 ps (SS), div4 bench
 #           (d_fall_min_ps and d_fall_max_ps) at TT, SS and FF and their crossings, with
 #           the kit buffer driving the routed clock net at the port.
 #   d_lead, ck0 rising to lead, 25 ps of data lead either side of the detector's flip:
@@ -88,9 +88,9 @@ set_output_delay -clock ck_ctl -min 0 $host_outputs
 #   the crossing runs (div4 bench, every corner and crossing),
 #   t_buffer = 45 ps, the kit's BUFx2 at its slow corner for loads up to 2.88 fF (the lead
 #   buffer's figure in the model bench's MTBF).
-# The driving cell is the buffer's LVT view at the kit's slow Liberty, 14.15 ps into the
-# routed clock net (4.36 fF), where the schematic's RVT buffer takes 25.5 ps into that load
-# at SS. The select buffers take 16.3 ps there into line A's selects, and line B's selects
+# The driving cell is the buffer's LVT view at the kit's slow Liberty, 14.8 ps into the
+# routed clock net (4.57 fF), where the schematic's RVT buffer takes 26.2 ps into that load
+# at SS. The select buffers take 16.1 ps there into line A's selects, and line B's selects
 # on the same buffers add about 2 ps, so t_buffer also covers the 11 ps that the driving
 # cell leaves out (line bench in arrival mode at SS, arrival_clock_buffer_ps and
 # arrival_select_buffer_ps, schematic).

@@ -1,11 +1,21 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh [FOLDER [THREADS]]   (FOLDER defaults to $SIGNOFF_DIR; THREADS, the
-# detailed router's, defaults to a count from the machine's load when routing starts)
+# Usage: flow/run.sh [--grt] [FOLDER [THREADS]]   (FOLDER defaults to $SIGNOFF_DIR; THREADS, the
+# detailed router's, defaults to a count from the machine's load when routing starts; --grt stops
+# after global routing, where the clock tree is final, with no detailed route, timing or layout checks)
 set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
+through_grt=0
+if [[ ${1:-} == --grt ]]; then
+    through_grt=1
+    shift
+fi
 folder=${1:-${SIGNOFF_DIR:?give a folder or set SIGNOFF_DIR}}
 threads=${2:-}
+if (( through_grt )) && [[ -n $threads ]]; then
+    echo "flow/run.sh: --grt runs no detailed router, so it takes no thread count" >&2
+    exit 2
+fi
 
 check_threads() {
     if [[ ! $1 =~ ^[1-9][0-9]*$ ]]; then
@@ -27,6 +37,9 @@ orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" FLOW_HOME="$FLOW_HOME
 # not depend on the load. The detailed router gave the same route on four and eight threads, so
 # its count is chosen from the load at the moment it starts.
 "${orfs[@]}" NUM_CORES=4 5_1_grt > "$folder/flow.log" 2>&1
+if (( through_grt )); then
+    exit 0
+fi
 threads=${threads:-$(python3 "$here/../benches/flow.py" threads)}
 check_threads "$threads"
 "${orfs[@]}" NUM_CORES="$threads" finish >> "$folder/flow.log" 2>&1

@@ -186,7 +186,8 @@ def test_crossing_row_shows_each_corner_span_and_worst_point():
 
 def test_pending_row_is_open_and_not_counted_missing():
     lines, run = spec_lines()
-    assert cells(lines, "power") == ["≤ 0.8 mW", "not measured", "", "", "", "", "", "schematic, controller pre-route",
+    assert cells(lines, "power") == ["≤ 0.8 mW", "not measured", "", "", "", "", "",
+                                     "schematic, controller laid out with estimated parasitics",
                                      "not measured; open: the power bench is not built yet"]
     assert not any("power" in message for message in run.missing)
 
@@ -300,11 +301,14 @@ def test_power_by_block_names_each_instance_block_and_share():
     assert [line for line in lines if "Xline_" in line] == ["| line | Xline_a | 150.0 | 28.1% |",
                                                             "| line | Xline_b | 150.0 | 28.1% |"]
     assert cells(lines, "**Analog blocks**") == ["", "434.0", "81.3%"]
-    assert cells(lines, "ctrl, clock") == ["", "15.0", "2.8%"]
-    assert cells(lines, "**Controller, pre-route**") == ["", "100.0", "18.7%"]
+    assert cells(lines, "Controller, clock tree") == ["", "15.0", "2.8%"]
+    assert cells(lines, "Controller, sequential") == ["", "60.0", "11.2%"]
+    assert cells(lines, "Controller, combinational") == ["", "25.0", "4.7%"]
+    assert cells(lines, "**Controller, laid out**") == ["", "100.0", "18.7%"]
     assert cells(lines, "**Total**") == ["", "**534.0**", ""]
     assert cells(lines, "outside the IP, code buffers") == ["", "30.5", "not in the total"]
-    assert "before routing" in lines[0] and "the test case" in lines[0]
+    assert "after clock-tree synthesis and global routing" in lines[0] and "the test case" in lines[0]
+    assert "pre-route" not in "\n".join(lines)
     assert run.missing == ["spec/power/tt/command.log prints no clkdet_uw"]
     assert cells(lines, "clkdet") == ["Xdet", "missing", ""]
 
@@ -323,16 +327,18 @@ def test_core_instances_follow_continued_lines():
     assert found["div"] == "div4" and found["det"] == "clkdet" and found["fb_copy"] == "inv_fb"
 
 
-def test_routed_power_above_and_below_pre_route(tmp_path):
+def test_routed_power_above_and_below_the_laid_out_controller(tmp_path):
     run = case_run()
     lines = datasheet.flow_table(run)
     assert cells(lines, "cells") == ["812"]
-    assert lines[-1] == ("The controller's power in the power table is pre-route, 100.0 µW. The routed flow's own "
-                         "report gives 120.0 µW, +20.0 µW (+20%) against it.")
+    assert lines[-1] == ("The power table's controller, 100.0 µW, is its layout after global routing, costed at TT "
+                         "with a simulated TRACK activity. The routed flow's own report gives 120.0 µW, +20.0 µW (+20%) "
+                         "against it, with the flow's default activity at the larger of its slow and fast corners, so "
+                         "the two are not expected to agree.")
     folder = copied_run(tmp_path)
     shutil.copy(CASES / "datasheet_flow_lower.log", folder / "spec/flow/tt/command.log")
     lines = datasheet.flow_table(datasheet.Run(folder, "copy"))
-    assert lines[-1].endswith("gives 80.0 µW, -20.0 µW (-20%) against it.")
+    assert "gives 80.0 µW, -20.0 µW (-20%) against it," in lines[-1]
 
 
 def test_missing_power_bench_is_said_and_listed(tmp_path):
@@ -341,7 +347,7 @@ def test_missing_power_bench_is_said_and_listed(tmp_path):
     run = datasheet.Run(folder, "copy")
     lines = datasheet.power_table(run, {}, POWER_BLOCKS)
     assert lines == ["The power table needs the `power` bench's log in copy: no spec/power/tt/command.log."]
-    assert datasheet.flow_table(run)[-1].startswith("The controller's pre-route power cannot be set against")
+    assert datasheet.flow_table(run)[-1].startswith("The controller's laid-out power cannot be set against")
     assert run.missing == ["no spec/power/tt/command.log"]
 
 

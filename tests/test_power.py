@@ -1,4 +1,7 @@
+import os
 import pathlib
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -235,29 +238,155 @@ def test_doubled_row_fails():
         power.read_power_report(text.replace(row, row + "\n" + row))
 
 
-def test_annotation_is_read():
-    assert power.read_annotation((CASES / "power_report.txt").read_text()) == (4613, 0)
+def test_laid_out_report_is_read():
+    text = (CASES / "power_grt_report.txt").read_text()
+    rows = power.read_power_report(text)
+    assert rows["Clock"][3] == pytest.approx(2.618862e-04)
+    assert rows["Sequential"][3] == pytest.approx(1.540027e-04)
+    assert rows["Combinational"][3] == pytest.approx(7.874182e-05)
+    assert rows["Total"][3] == pytest.approx(4.946308e-04)
+    assert power.read_annotation(text) == (pytest.approx(1.0), 9877)
+
+
+def test_annotation_share_is_read():
+    share, pins = power.read_annotation((CASES / "power_annotation.txt").read_text())
+    assert pins == 9383 + 12 + 482
+    assert share == pytest.approx(9383 / 9877, rel=1e-9)
+    assert share < power.MIN_ANNOTATED
+    assert power.read_annotation((CASES / "power_report.txt").read_text()) == (pytest.approx(1.0), 4613)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("unannotated   482", "missing   482"),
+    ("vcd          9383", "saif          9383"),
+    ("vcd          9383", "vcd          9383\nvcd          9383"),
+    ("input          12", "input          12\ninput          12"),
+])
+def test_garbled_annotation_fails(old, new):
+    text = (CASES / "power_annotation.txt").read_text()
+    assert old in text
     with pytest.raises(power.BenchError):
-        power.read_annotation((CASES / "power_report.txt").read_text().replace("unannotated", "missing"))
+        power.read_annotation(text.replace(old, new))
+
+
+def test_no_pins_fails():
+    with pytest.raises(power.BenchError, match="no pins"):
+        power.read_annotation("vcd 0\nunannotated 0\n")
 
 
 def test_clock_net_load_is_read():
-    assert power.read_net_load((CASES / "power_net.txt").read_text(), "ck_ctl") == pytest.approx(65.8888e-15)
+    load = power.read_net_load((CASES / "power_net.txt").read_text(), "ck_ctl")
+    assert load.total == pytest.approx(7.0115e-15)
+    assert load.wire == pytest.approx(4.5737e-15)
+    assert load.loads == [("clkbuf_0_ck_ctl/A", "BUFx12f_ASAP7_75t_L")]
     text = (CASES / "power_net.txt").read_text().replace("capacitance 1fF", "capacitance 1pF")
-    assert power.read_net_load(text, "ck_ctl") == pytest.approx(65.8888e-12)
+    assert power.read_net_load(text, "ck_ctl").total == pytest.approx(7.0115e-12)
+
+
+def test_wire_range_of_a_parasitics_file_is_read():
+    text = (CASES / "power_net.txt").read_text().replace("Wire capacitance: 4.5737", "Wire capacitance: 2.2884-4.5737")
+    assert power.read_net_load(text, "ck_ctl").wire == pytest.approx(4.5737e-15)
 
 
 @pytest.mark.parametrize("old, new", [
     ("capacitance 1fF", "capacitance 1F/m"),
     ("Net ck_ctl", "Net lead"),
-    (" Total capacitance: 47.5284-65.8888", " Total capacitance: 65.8888-47.5284"),
-    (" Total capacitance: 47.5284-65.8888", " Total capacitance: unknown"),
+    (" Total capacitance: 6.4696-7.0115", " Total capacitance: 7.0115-6.4696"),
+    (" Total capacitance: 6.4696-7.0115", " Total capacitance: unknown"),
+    (" Wire capacitance: 4.5737", " Wire capacitance: 9.1474"),
+    (" Wire capacitance: 4.5737", ""),
+    (" Number of loads: 1", " Number of loads: 2"),
+    (" clkbuf_0_ck_ctl/A input (BUFx12f_ASAP7_75t_L)", " clkbuf_0_ck_ctl/A"),
 ])
 def test_garbled_net_report_fails(old, new):
     text = (CASES / "power_net.txt").read_text()
     assert old in text
     with pytest.raises(power.BenchError):
         power.read_net_load(text.replace(old, new), "ck_ctl")
+
+
+# CLOCK TREE
+
+def test_clock_tree_is_read():
+    cells, sinks = power.read_clock_tree((CASES / "power_tree.log").read_text())
+    assert sinks == 16
+    assert cells["clkbuf_0_ck_ctl"] == ("BUFx12f_ASAP7_75t_L", "buffer", 2)
+    assert cells["clkload0"] == ("CKINVDCx5p33_ASAP7_75t_L", "inverter", 0)
+    assert power.tree_summary(cells) == {
+        "buffers": {"BUFx24_ASAP7_75t_L": 2, "BUFx12f_ASAP7_75t_L": 1},
+        "inverters": {"INVx1_ASAP7_75t_L": 1},
+        "dummy loads": {"CKINVDCx5p33_ASAP7_75t_L": 1}}
+
+
+def test_tree_summary_in_either_order():
+    lines = (CASES / "power_tree.log").read_text().splitlines()
+    cells = [line for line in lines if line.startswith("clock tree cell ") and " count " not in line]
+    others = [line for line in lines if line not in cells]
+    forward = power.tree_summary(power.read_clock_tree("\n".join(others + cells))[0])
+    backward = power.tree_summary(power.read_clock_tree("\n".join(others + cells[::-1]))[0])
+    assert forward == backward
+    assert list(forward["buffers"].items()) == list(backward["buffers"].items()) == [
+        ("BUFx24_ASAP7_75t_L", 2), ("BUFx12f_ASAP7_75t_L", 1)]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("clock tree cell count 5", "clock tree cell count 4"),
+    ("clock tree cell count 5", ""),
+    ("clock tree sink count 16", "clock tree sink count 0"),
+    ("clkload0 CKINVDCx5p33_ASAP7_75t_L inverter 0", "clkload0 CKINVDCx5p33_ASAP7_75t_L inverter"),
+    ("clkload0 CKINVDCx5p33_ASAP7_75t_L inverter 0", "clkload0 CKINVDCx5p33_ASAP7_75t_L gate 0"),
+    ("clkload0 CKINVDCx5p33_ASAP7_75t_L", "clkbuf_0_ck_ctl CKINVDCx5p33_ASAP7_75t_L"),
+])
+def test_garbled_clock_tree_fails(old, new):
+    text = (CASES / "power_tree.log").read_text()
+    assert old in text
+    with pytest.raises(power.BenchError):
+        power.read_clock_tree(text.replace(old, new))
+
+
+def test_no_clock_tree_fails():
+    with pytest.raises(power.BenchError):
+        power.read_clock_tree("clock tree cell count 0\nclock tree sink count 142\n")
+
+
+# NETLIST AGAINST RTL
+
+def test_equal_traces_count_their_cycles():
+    text = (CASES / "power_trace.txt").read_text()
+    assert power.compare_traces(text, text) == 10
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_trace_difference_names_its_cycle_in_either_order(swap):
+    text = (CASES / "power_trace.txt").read_text()
+    changed = text.replace("8 TRACK 1 0 0 0 1 45", "8 TRACK 1 0 0 0 1 46")
+    first, second = (changed, text) if swap else (text, changed)
+    with pytest.raises(power.BenchError, match="cycle 8"):
+        power.compare_traces(first, second)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("9 TRACK 1 0 0 0 1 44\n", ""),
+    ("5 SEARCH 0 0 0 0 1 20", "6 SEARCH 0 0 0 0 1 20"),
+    ("5 SEARCH 0 0 0 0 1 20", "5 SEARCH 0 0 0 0 1"),
+])
+def test_short_or_garbled_trace_fails(old, new):
+    text = (CASES / "power_trace.txt").read_text()
+    assert old in text
+    with pytest.raises(power.BenchError):
+        power.compare_traces(text.replace(old, new), text)
+    with pytest.raises(power.BenchError):
+        power.compare_traces(text, text.replace(old, new))
+
+
+def test_empty_trace_fails():
+    with pytest.raises(power.BenchError, match="empty"):
+        power.compare_traces("", "")
+
+
+def test_trace_fields_are_the_harness_records():
+    assert power_dump.TRACE_FIELDS[0] == "index"
+    assert len(power_dump.TRACE_FIELDS) == len((CASES / "power_trace.txt").read_text().splitlines()[0].split())
 
 
 def test_vcd_span():
@@ -280,17 +409,9 @@ def test_vcd_with_one_time_fails():
         power.vcd_span(text)
 
 
-def test_dont_use_patterns():
-    text = (CASES / "power_config.mk").read_text()
-    assert power.dont_use(text) == ["TINY*", "*slow_*", "SCAN*"]
-    assert power.dont_use(text + "export DONT_USE_CELLS = ONLY*\n") == ["ONLY*"]
-    with pytest.raises(power.BenchError):
-        power.dont_use(text.replace("DONT_USE_CELLS", "KEEP_CELLS"))
-
-
 def test_cell_counts():
     assert power.cell_counts((CASES / "power_netlist.v").read_text()) == {
-        "DFFASRHQNx1_ASAP7_75t_R": 1, "INVx1_ASAP7_75t_R": 2, "TIEHIx1_ASAP7_75t_R": 1}
+        "DFFASRHQNx1_ASAP7_75t_R": 1, "INVx1_ASAP7_75t_R": 2, "BUFx2_ASAP7_75t_R": 1, "TIEHIx1_ASAP7_75t_R": 1}
     with pytest.raises(power.BenchError):
         power.cell_counts("module empty();\nendmodule\n")
 
@@ -313,11 +434,6 @@ def test_flow_vt_of_the_flow():
     assert power.flow_vt(power.FLOW_CONFIG.read_text()) == "LVT"
 
 
-def test_tie_cells_follow_the_vt():
-    assert power.tie_cells("LVT") == (("TIEHIx1_ASAP7_75t_L", "H"), ("TIELOx1_ASAP7_75t_L", "L"))
-    assert power.tie_cells("RVT")[0][0] == "TIEHIx1_ASAP7_75t_R"
-
-
 def test_model_names():
     text = "  DFFASRHQNx1_ASAP7_75t_L _12_ (.CLK(ck_ctl));\n  INVx1_ASAP7_75t_L x_L (.A(a_L));\n"
     assert power.model_names(text, "LVT") == (
@@ -333,19 +449,155 @@ def test_platform_files():
     with pytest.raises(power.BenchError):
         power.liberty_files(platform, "XVT")
     assert len(power.cell_models(platform)) == len(power.LIBERTY)
-    assert power.dont_use((platform / "config.mk").read_text())
 
 
-def test_controller_activity_covers_the_window(tmp_path):
-    rows, counts, window, annotated, clock_load = power.controller_power(tmp_path)
-    assert window == pytest.approx(power_dump.TRACK_CYCLES * 4 * T, rel=1e-9)
-    assert annotated > 2 * sum(counts.values())
-    assert rows["Total"][3] > 0
-    assert all(cell.endswith("_ASAP7_75t_L") for cell in counts)
+def test_sdc_clocks_the_controller_cycle(tmp_path):
+    assert power.sdc_period_ps() == pytest.approx(1250)
+    sdc = tmp_path / "ctrl.sdc"
+    sdc.write_text(power.FLOW_SDC.read_text().replace("set clk_period 1250", "set clk_period 625"))
+    with pytest.raises(power.BenchError, match="625"):
+        power.sdc_period_ps(sdc)
 
-    # Every flop's clock pin and the inverter of the falling-edge flop hang on ck_ctl.
-    flops = sum(count for cell, count in counts.items() if cell.startswith("DFF"))
-    assert 0.3e-15 * flops < clock_load < 0.7e-15 * (flops + 1)
+
+# FLOW THROUGH GLOBAL ROUTING
+
+def fake_tools(tmp_path):
+    """A make and an openroad that only write their arguments to calls.txt."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for tool in ("make", "openroad"):
+        (tools / tool).write_text(f"#!/bin/sh\necho {tool} \"$@\" >> {tmp_path / 'calls.txt'}\n")
+        (tools / tool).chmod(0o755)
+    return dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", FLOW_HOME=str(tmp_path / "flow_home"))
+
+
+def test_flow_stops_after_global_routing(tmp_path):
+    environment = fake_tools(tmp_path)
+    done = subprocess.run(["bash", str(power.FLOW_SCRIPT), "--grt", str(tmp_path / "run")], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    calls = (tmp_path / "calls.txt").read_text().splitlines()
+    assert len(calls) == 1
+    assert calls[0].startswith("make -C ") and calls[0].endswith(" NUM_CORES=4 5_1_grt")
+    assert f"DESIGN_CONFIG={power.FLOW_CONFIG}" in calls[0].split()
+
+
+def test_flow_through_global_routing_takes_no_thread_count(tmp_path):
+    environment = fake_tools(tmp_path)
+    done = subprocess.run(["bash", str(power.FLOW_SCRIPT), "--grt", str(tmp_path / "run"), "4"], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and "thread count" in done.stderr
+    assert not (tmp_path / "calls.txt").exists()
+
+
+def test_failed_flow_fails_the_bench(tmp_path, monkeypatch):
+    script = tmp_path / "run.sh"
+    script.write_text("#!/bin/sh\necho 'make: *** [5_1_grt] Error 1' > \"$2/flow.log\"\nexit 2\n")
+    monkeypatch.setattr(power, "FLOW_SCRIPT", script)
+    with pytest.raises(power.BenchError, match="exit 2, no 5_1_grt.odb.*Error 1"):
+        power.build_layout(tmp_path / "flow")
+
+
+# SCRIPTS ON A TOY LAYOUT
+# A buffer clocks two flops, with tap cells, placed and globally routed on the kit's LVT cells.
+
+@pytest.fixture(scope="module")
+def toy(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("toy")
+    platform = power.flow_platform()
+    libraries = power.liberty_files(platform, "LVT")
+    design = folder / "toy.odb"
+    environment = dict(os.environ, QDLL_PLATFORM=str(platform), QDLL_LIBS=" ".join(map(str, libraries)),
+                       QDLL_NETLIST=str(CASES / "power_toy_ctrl.v"), QDLL_DESIGN=str(design))
+    built = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(CASES / "power_toy_layout.tcl")],
+                           capture_output=True, text=True, env=environment, cwd=folder)
+    assert built.returncode == 0 and design.is_file(), built.stdout[-2000:] + built.stderr[-2000:]
+    return folder, platform, libraries, design
+
+
+def toy_vcd(folder, platform, netlist, half):
+    run = folder / f"dump_{half}"
+    run.mkdir(exist_ok=True)
+    models = run / "models.v"
+    models.write_text(power.model_names(netlist.read_text(), "LVT"))
+    sources = [CASES / "power_toy_dump.v", models] + power.cell_models(platform)
+    subprocess.run(["iverilog", "-o", str(run / "toy.vvp"), f"-Pqdll_ctrl_dump.HALF={half}"] + list(map(str, sources)),
+                   check=True, capture_output=True)
+    subprocess.run(["vvp", "-n", str(run / "toy.vvp")], check=True, capture_output=True, cwd=run)
+    return run / "qdll_ctrl.vcd"
+
+
+def toy_power(toy, vcd):
+    _, platform, libraries, design = toy
+    script = power.power_script(libraries, design, CASES / "power_toy_ctrl.sdc", platform / "setRC.tcl", vcd)
+    return power.run_openroad(vcd.parent, "power", script)
+
+
+@pytest.fixture(scope="module")
+def toy_netlist(toy):
+    folder, _, libraries, design = toy
+    netlist = folder / "toy_grt.v"
+    return netlist, power.run_openroad(folder, "export", power.export_script(libraries, design, netlist))
+
+
+def test_toy_export_drops_tap_cells_and_finds_the_tree(toy_netlist):
+    netlist, log = toy_netlist
+    assert "physical only cells 1: TAPCELL_ASAP7_75t_L" in log
+    assert "TAPCELL" not in netlist.read_text()
+    assert power.cell_counts(netlist.read_text()) == {"BUFx4_ASAP7_75t_L": 1, "DFFHQNx1_ASAP7_75t_L": 2,
+                                                      "INVx1_ASAP7_75t_L": 1}
+    assert power.read_clock_tree(log) == ({"root_buffer": ("BUFx4_ASAP7_75t_L", "buffer", 2)}, 2)
+
+
+def test_toy_power_takes_every_pin_from_the_vcd_and_its_routed_clock_net(toy, toy_netlist, tmp_path):
+    report = toy_power(toy, toy_vcd(tmp_path, toy[1], toy_netlist[0], 625))
+
+    # Ports 3, buffer 2, flops 3 each, inverter 2.
+    assert power.read_annotation(report) == (pytest.approx(1.0), 13)
+    load = power.read_net_load(report, "ck_ctl")
+    assert load.loads == [("root_buffer/A", "BUFx4_ASAP7_75t_L")]
+    assert 0 < load.wire < load.total
+    rows = power.read_power_report(report)
+    assert rows["Clock"][3] > 0 and rows["Sequential"][3] > 0
+
+
+def test_toy_logic_power_follows_the_vcd(toy, toy_netlist, tmp_path):
+    fast_report = toy_power(toy, toy_vcd(tmp_path, toy[1], toy_netlist[0], 625))
+    slow_report = toy_power(toy, toy_vcd(tmp_path, toy[1], toy_netlist[0], 1250))
+    fast, slow = power.read_power_report(fast_report), power.read_power_report(slow_report)
+
+    # Half the toggles, half the inverter's internal and switching power.
+    for column in (0, 1):
+        assert slow["Combinational"][column] == pytest.approx(fast["Combinational"][column] / 2, rel=0.01)
+    power.check_vcd_clock(fast_report)
+    with pytest.raises(power.BenchError, match="differs"):
+        power.check_vcd_clock(slow_report)
+
+
+def test_toy_clock_tree_power_follows_the_sdc_clock(toy, toy_netlist, tmp_path):
+    _, platform, libraries, design = toy
+    vcd = toy_vcd(tmp_path, platform, toy_netlist[0], 625)
+    rows = {}
+    for period in (1250, 2500):
+        sdc = tmp_path / f"toy_{period}.sdc"
+        sdc.write_text((CASES / "power_toy_ctrl.sdc").read_text().replace("-period 1250", f"-period {period}"))
+        script = power.power_script(libraries, design, sdc, platform / "setRC.tcl", vcd)
+        rows[period] = power.read_power_report(power.run_openroad(vcd.parent, f"power_{period}", script))
+
+    # OpenSTA takes the clock network's activity from the SDC's clock, whatever the VCD holds.
+    for column in (0, 1):
+        assert rows[2500]["Clock"][column] == pytest.approx(rows[1250]["Clock"][column] / 2, rel=0.01)
+
+
+def test_toy_vcd_without_the_inverter_annotates_eleven_of_thirteen_pins(toy, toy_netlist, tmp_path):
+    vcd = toy_vcd(tmp_path, toy[1], toy_netlist[0], 625)
+    text = vcd.read_text()
+    scope = re.search(r"\$scope module out \$end.*?\$upscope \$end\n", text, re.DOTALL)
+    assert scope
+    vcd.write_text(text.replace(scope.group(0), ""))
+    share, pins = power.read_annotation(toy_power(toy, vcd))
+    assert pins == 13
+    assert share == pytest.approx(11 / 13)
 
 
 # RAMP START

@@ -22,6 +22,8 @@ module toy(ck, d, q);
     .A(_0_),
     .Y(_5_)
   );
+  BUFx2_ASAP7_75t_R \select/place3  (.A(d),
+    .Y(_7_));
   TIEHIx1_ASAP7_75t_R _6_ (
     .H(_1_)
   );

@@ -81,12 +81,13 @@ DUMP_TOP = "qdll_ctrl_dump"
 DUMP_MODULE = "power_dump"
 
 
-def dump(folder, sources, vcd):
+def dump(folder, sources, vcd, trace=None):
     """Run the locked TRACK stretch of power_dump on SOURCES and write the controller's nets to VCD.
 
-    SOURCES hold a module qdll_ctrl, such as a synthesized netlist with its cell
-    models. Returns the simulator's log text and its complaint (None when it ended
-    normally).
+    SOURCES hold a module qdll_ctrl, such as the RTL or a netlist with its cell
+    models. TRACE, when given, receives the outputs that the harness read in every
+    controller cycle. Returns the simulator's log text and its complaint (None when
+    it ended normally).
     """
     Icarus = icarus_runner("Icarus")
 
@@ -105,6 +106,11 @@ def dump(folder, sources, vcd):
     log = folder / "dump.log"
     vcd = pathlib.Path(vcd).resolve()
     vcd.unlink(missing_ok=True)
+    plusargs = [f"+power_vcd={vcd}"]
+    if trace is not None:
+        trace = pathlib.Path(trace).resolve()
+        trace.unlink(missing_ok=True)
+        plusargs.append(f"+power_trace={trace}")
     for path in (str(HERE), str(ROOT)):
         if path not in sys.path:
             sys.path.insert(0, path)
@@ -118,11 +124,13 @@ def dump(folder, sources, vcd):
 
     complaint = simulate(runner, "the dump", hdl_toplevel=DUMP_TOP, test_module=DUMP_MODULE, build_dir=build,
                          test_dir=folder, results_xml=str(folder / "results.xml"), log_file=log,
-                         plusargs=[f"+power_vcd={vcd}"])
+                         plusargs=plusargs)
     if not log.exists():
         raise RunnerError(complaint or "the dump left no log")
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise RunnerError(complaint or f"the dump wrote no VCD to {vcd}")
+    if trace is not None and not trace.is_file():
+        raise RunnerError(complaint or f"the dump wrote no trace to {trace}")
     return log.read_text(), complaint
 
 

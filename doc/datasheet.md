@@ -496,7 +496,8 @@ Figures of the `model` bench (schematic supply steps and the model's ripple form
 
 The specification holds the power at 3.2 GHz at the typical corner to 0.8 mW, with the
 controller and the divider included. The `power` bench runs the core in lock with each
-block on its own supply branch, and adds the controller's power before routing. The kit
+block on its own supply branch, and adds the controller as laid out, with its clock tree
+and wire parasitics after global routing. The kit
 buffers that drive the codes or stand in for the controller's inputs, and the clock
 source, lie outside the IP and are listed apart from the total.
 
@@ -908,22 +909,22 @@ static table of the 68 walked codes, on a machine that ran other sweeps beside i
 ### Codes at the routed arrival
 
 The walk decks change the codes about 20 ps after ck_ctl reaches the controller, where
-the routed controller's codes leave it 161 to 213 ps later at the kit's slow corner.
+the routed controller's codes leave it 154 to 205 ps later at the kit's slow corner.
 `make code-arrival` walks the boundary next to the 3.2 GHz code at SS with the routed
 timing instead. Each moving select leaves a flop of its own, in front of its kit buffer,
 at the latest or the earliest arrival that the flow bench's OpenSTA gives with the 5%
-derate (`flow/code_arrival_slow.csv`, from a flow bench run on the controller and
-constraints of commit 9a940b3), and ck_ctl's kit buffer drives the routed clock net of
-4.36 fF. It ran once at SS, on the schematic line with the routed controller's timing
-(`signoff sim sweeps/code-arrival.toml line --corner ss`, boundary 24, tolerance 2.16 ps).
+derate (`flow/code_arrival_slow.csv`, from a flow bench run on the controller, clock
+tree and constraints of commit 7427617), and ck_ctl's kit buffer drives the routed clock
+net of 4.57 fF. It ran once at SS, on the schematic line with the routed controller's
+timing (`signoff sim sweeps/code-arrival.toml line --corner ss` on commit bea76ee,
+boundary 24, tolerance 2.16 ps).
 
 | deck | selects after ck_ctl at the port | selects reach line A after a rising edge enters | last select before the next falling edge enters | glitches | largest deviation | furthest outside the two codes' delays |
 |---|---|---|---|---|---|---|
-| late | 199.2 to 205.2 ps | 86.4 ps | 41.9 ps | 0 | −0.11 ps | 0.11 ps |
-| early | 163.8 to 168.8 ps | 50.9 ps | 78.5 ps | 0 | 1.58 ps | 0.28 ps |
+| late | 193.3 to 199.5 ps | 81.3 ps | 48.5 ps | 0 | 0.13 ps | 0.13 ps |
+| early | 158.2 to 164.7 ps | 46.4 ps | 83.3 ps | 0 | 1.51 ps | 0.19 ps |
 
 In the early deck the selects change while the rising edge is inside line A, whose delay
-there is 73.6 to 75.9 ps. Steady edges sit 0.06 to 0.11 ps from the static delays of
-their codes, and the edges in flight at most 0.28 ps outside the span of the two codes,
-well inside the tolerance but not strictly between them. ck_ctl's kit buffer took 25.5 ps
-into the routed net, against 14.15 ps for OpenSTA's driving cell.
+there is 73.6 to 76.0 ps. The edges in flight lie at most 0.19 ps outside the span of the
+two codes, well inside the tolerance but not strictly between them. ck_ctl's kit buffer
+took 26.2 ps into the routed net.

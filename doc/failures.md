@@ -378,7 +378,9 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   against the SDC's 370 ps (383.6 ps before). BUFx2 leaves gave 63 µW but only 376.8 ps,
   and the offset mode will add flops behind `lead_fall`, so the 15 µW buy back 3.2 ps of
   its margin. The BUFx12f root keeps the routed load at the `ck_ctl` port at 4.57 fF
-  (4.55 fF before), which the div4 bench's `d_fall` assumes.
+  (4.55 fF before). The div4 deck still held 4.4 fF from an earlier route and now holds
+  4.6 fF, which moved `d_fall` at SS, 125 °C and 0.665 V from 52.1 to 52.7 ps and its
+  margin in the SDC's window from 1.89 to 1.31 ps (div4 bench, schematic).
 - **Clock gates on the host registers cost the codes their budget.** Yosys's `clockgate`,
   run in the flow's synthesis hook, gates the four host registers (`n_bw`, `lol_count`,
   `wake_count`, `preset`, 24 flops) with four ICGx1 cells and leaves the RTL as it is. The
