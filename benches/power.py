@@ -316,6 +316,12 @@ def analog_power(corner, code, clock_load):
 
 # CONTROLLER
 
+def children_cpu_minutes():
+    """CPU minutes of the bench's finished child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def flow_platform():
     home = os.environ.get("FLOW_HOME")
     if not home:
@@ -717,10 +723,9 @@ def controller_power(folder):
     sdc_period_ps()
 
     # LAYOUT THROUGH GLOBAL ROUTING
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu_minutes()
     design = build_layout(folder / "flow")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    flow_cpu = ((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)) / 60
+    flow_cpu = children_cpu_minutes() - before
 
     # NETLIST AND CLOCK TREE
     netlist = folder / "qdll_ctrl_grt.v"
@@ -756,11 +761,10 @@ def controller_power(folder):
 def main():
     spice.lower_priority()
     corner = spice.corner()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu_minutes()
 
     def cpu_minutes():
-        now = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return ((now.ru_utime - before.ru_utime) + (now.ru_stime - before.ru_stime)) / 60
+        return children_cpu_minutes() - before
 
     # CONTROLLER
     controller = controller_power(corner["dir"] / "ctrl")
