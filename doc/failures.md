@@ -392,6 +392,11 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   off and the two were balanced with a delay buffer, so every flop got its clock about
   45 ps later, and the codes missed their 244.5 ps budget by 17.5 to 25.8 ps at the slow
   corner. The clocks are not gated.
+- **A synthesis hook that flattened the controller dissolved the lead selection.** The
+  first clock-gating hook removed every `keep_hierarchy` before synthesis, so
+  `qdll_lead_select` was merged into the decision logic, and the paths from `lead_fall`
+  grew to five gate levels and missed the SDC's bound by 113.5 ps at the slow corner. A
+  hook in the flow's synthesis must leave the hierarchy as the RTL marks it.
 
 ## Benches and kit
 
