@@ -58,6 +58,8 @@ WIRE2_BASE ?= build/signoff/qdll/spec/values.csv
 wire2: $(WIRE2_RUNS:%=build/wire2/%.status)
 	$(PYTHON) doc/wire_table.py --check --base "last signoff run=$(WIRE2_BASE)" \
 		--doubled $(wildcard $(WIRE2_RUNS:%=build/wire2/%/spec/values.csv)) > build/wire2/table.md
+	$(PYTHON) doc/wire_table.py --check --table offset --base "last signoff run=$(WIRE2_BASE)" \
+		--doubled $(wildcard $(WIRE2_RUNS:%=build/wire2/%/spec/values.csv)) > build/wire2/table_offset.md
 
 build/wire2/%.status: sweeps/wire2.toml sweeps/wire2.sp | all
 	@mkdir -p build/wire2

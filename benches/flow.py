@@ -69,8 +69,10 @@ def worst_slack(figures):
 
 # CODE ARRIVALS
 
-CODE_PORTS = tuple([f"sel_{chain}[{j}]" for chain in "eo" for j in range(codes.TAPS_PER_CHAIN)]
-                   + [f"wsel[{i}]" for i in range(codes.SLICES)])
+LINES = ("", "_b")  # port suffix of line A and of line B
+CODE_PORTS = tuple(name for line in LINES
+                   for name in [f"sel_{chain}{line}[{j}]" for chain in "eo" for j in range(codes.TAPS_PER_CHAIN)]
+                   + [f"wsel{line}[{i}]" for i in range(codes.SLICES)])
 
 
 def code_arrivals(text):

@@ -157,6 +157,56 @@ def spare_steps(delays, low_target, high_target):
     return low, len(delays) - 1 - high
 
 
+def lock_delay(period, duty):
+    """Delay of each line at lock for an input of PERIOD whose high time is DUTY of it."""
+    if not (period > 0 and 0 < duty < 1):
+        raise ValueError(f"period {period} s and duty {duty} make no input clock")
+    return (1 - duty) * period / 2
+
+
+def offset_room(delays, target):
+    """Lock code at which a coarse table reaches TARGET, and the offset, in fine steps and not
+    rounded, at which the lines at that code plus and less the offset keep one coarse step spare.
+
+    The room is negative where the lock code itself has less than a step spare. A fine
+    step is an eighth of its coarse step here, as in the spare steps.
+    """
+    low, high = spare_steps(delays, target, target)
+    return codes.SLICES * low, codes.SLICES * (min(low, high) - 1)
+
+
+def offset_range(delays, targets):
+    """Largest whole offset, never below 0, that keeps both lines a coarse step spare at both ends
+    at every lock delay in TARGETS, and the lock code and offset room of each target."""
+    targets = list(targets)
+    if not targets or not all(np.isfinite(target) and target > 0 for target in targets):
+        raise ValueError(f"lock delays {targets} are not positive times")
+    rooms = [offset_room(delays, target) for target in targets]
+    least = min(room for _, room in rooms)
+    return max(int(np.floor(round(least, 9))), 0), rooms
+
+
+def offset_report(fall):
+    """Printed lines of the offset range figures from the coarse table of falling delays."""
+    # Line A at k + d and line B at k - d trade places when d changes sign, so the
+    # range found for positive d holds for negative d too.
+    ranges, notes, lines = {}, [], []
+    for name, duty in (("", 0.5), ("_duty45", 0.45), ("_duty55", 0.55)):
+        ranges[name], rooms = offset_range(fall, [lock_delay(period, duty) for period in (FAST_PERIOD, SLOW_PERIOD)])
+        for rate, (lock, room) in zip(("3.2", "1.6"), rooms):
+            notes.append(f"{rate} GHz at {duty:.0%} duty, lock code {lock:.1f}, room {room:.2f} fine steps")
+            if room < 0:
+                lines.append(f"line bench: at {duty:.0%} duty the {rate} GHz lock code {lock:.1f} keeps "
+                             f"{room / codes.SLICES + 1:.2f} coarse steps spare even at offset 0, under one, "
+                             f"so offset_range{name}_steps reads 0")
+    ranges["_3g2"], _ = offset_range(fall, [QUARTER_FAST])
+    ranges["_1g6"], _ = offset_range(fall, [QUARTER_SLOW])
+    lines.append("line bench: offset range from the coarse falling delays, with a fine step taken as an eighth "
+                 "of its coarse step; " + "; ".join(notes))
+    lines += [f"offset_range{name}_steps = {ranges[name]}" for name in ("", "_3g2", "_1g6", "_duty45", "_duty55")]
+    return lines
+
+
 def fine_steps(fine_codes, delays):
     """Every step of a fine table, in seconds and in LSB of its own coarse step, by the code it ends on.
 
@@ -346,6 +396,9 @@ def characterize(setup):
     print(f"largest_fine_step_ps = {step_seconds * 1e12:.3f}")
     print(f"smallest_fine_step_lsb = {low_lsb:.3f}")
     print(f"rise_fall_skew_ps = {skew * 1e12:.3f}")
+
+    for text in offset_report(fall):
+        print(text)
     return {"largest_fine_step": step_seconds,
             "codes": [codes.SLICES * float(np.clip(coarse_position(fall, target), 0, len(COARSE_CODES) - 1))
                       for target in (QUARTER_FAST, QUARTER_SLOW)],

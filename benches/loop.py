@@ -79,6 +79,11 @@ FOLDED = {"Xdummy": "dummy_folded"}
 CORE_CUTS = {"Xdiv": "div4_input", "Xdet": "clkdet_input"}
 UNDRIVEN = ("Cw_ck_ctl",)  # ck_ctl and ck_alive have no driver left in the cut core
 
+# OFFSET RUN
+OFFSET_SPLITS = (0, -16, -8, 8, 16)  # line A at k + d and line B at k - d, segment by segment
+OFFSET_CYCLES = 1  # measured input cycles a segment: at TT the second repeated the first within 0.003 ps
+OFFSET_PROBES = ["xcore.ck0", "xcore.ck90", "xcore.ck180"]
+
 # MODEL
 MODEL_LATENCY = 1  # input cycles from a rising edge of ck_ctl until its code shows at the detector (transistor loop, TT)
 
@@ -92,8 +97,9 @@ COMMAND_LOAD = 0x01
 STATE_TRACK = 3
 STATE_WAKE = 5
 
-CODE_PORTS = (["en"] + [f"sel_e{j}" for j in range(12)] + [f"sel_o{j}" for j in range(12)]
-              + [f"wsel{i}" for i in range(8)])
+LINE_A_PORTS = [f"sel_e{j}" for j in range(12)] + [f"sel_o{j}" for j in range(12)] + [f"wsel{i}" for i in range(8)]
+LINE_B_PORTS = [f"sel_e_b{j}" for j in range(12)] + [f"sel_o_b{j}" for j in range(12)] + [f"wsel_b{i}" for i in range(8)]
+CODE_PORTS = ["en"] + LINE_A_PORTS + LINE_B_PORTS
 
 
 # DECK PIECES
@@ -155,7 +161,7 @@ def static_deck(corner, code_list):
     drivers = code_drivers(code_list, [start + index * hold - PERIOD / 4 for index in range(1, len(code_list))])
     stop = start + len(code_list) * hold
     probes = " ".join(f"v({name})" for name in PROBES)
-    return (preamble(corner, f"qdll core at codes {', '.join(map(str, code_list))}, {corner['name']}")
+    return (preamble(corner, f"qdll core at codes {', '.join(map(code_label, code_list))}, {corner['name']}")
             + drivers + core_line()
             + "Xck_ctl_load VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
             + "Xlead_load VSS VDD lead lead_buffered BUFx2_ASAP7_75t_R\n"
@@ -168,13 +174,37 @@ wrdata static.txt {probes}
 """), start, stop
 
 
+def line_codes(code):
+    """Codes of line A and line B: CODE is one code for both or a pair (line A, line B)."""
+    if isinstance(code, (int, np.integer)):
+        return int(code), int(code)
+    code_a, code_b = code
+    return int(code_a), int(code_b)
+
+
+def code_label(code):
+    code_a, code_b = line_codes(code)
+    return str(code_a) if code_a == code_b else f"{code_a}/{code_b}"
+
+
+def code_levels(code):
+    """Level of every code port for CODE (see line_codes), with en high."""
+    code_a, code_b = line_codes(code)
+    bits_a, bits_b = codes.setting(code_a).bits(), codes.setting(code_b).bits()
+    levels = {"en": 1}
+    levels.update({port: bits_a[port] for port in LINE_A_PORTS})
+    levels.update({port: bits_b[own] for own, port in zip(LINE_A_PORTS, LINE_B_PORTS)})
+    return levels
+
+
 def code_drivers(code_list, switches):
     """Sources and kit buffers of the code ports, holding each code of CODE_LIST in turn and
-    moving to the next at each time of SWITCHES."""
-    levels = [codes.setting(code).bits() for code in code_list]
+    moving to the next at each time of SWITCHES. A code is one for both lines or a pair
+    (line A, line B), and each line's selects have their own buffers."""
+    levels = [code_levels(code) for code in code_list]
     drivers = ""
     for port in CODE_PORTS:
-        values = [1 if port == "en" else level[port] for level in levels]
+        values = [level[port] for level in levels]
         points = [(0, values[0])]
         for index, switch in enumerate(switches, start=1):
             points += [(switch, values[index - 1]), (switch + EDGE, values[index])]
@@ -200,7 +230,7 @@ def probe_deck(corner, code_list):
     stop = starts[-1] + span
     windows = [(start, start + PROBE_CYCLES * PERIOD) for start in starts]
     probes = " ".join(f"v({name})" for name in PROBES)
-    return (preamble(corner, f"qdll core at codes {', '.join(map(str, code_list))}, {corner['name']}")
+    return (preamble(corner, f"qdll core at codes {', '.join(map(code_label, code_list))}, {corner['name']}")
             + cut_blocks(corner, cut=False) + cut_core("core_folded", cut=False) + drivers
             + core_line().replace(" VDD VSS core\n", " VDD VSS core_folded\n")
             + "Xck_ctl_load VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
@@ -385,11 +415,11 @@ def mismatch_deck(corner, code, entries, stop, initial=None, falling=False):
     from voltages settled with the clock high.
     """
     subcircuits, names = core_variants(corner, entries)
-    bits = codes.setting(code).bits()
+    levels = code_levels(code)
     ramp = initial is None
     drivers = ""
     for port in CODE_PORTS:
-        level = 1 if port == "en" else bits[port]
+        level = levels[port]
         value = f"pwl(0 0 {POWER_RAMP} {{vdd*{level}}})" if ramp else f"{{vdd*{level}}}"
         drivers += f"Va_{port} a_{port} 0 {value}\nXbuf_{port} VSS VDD a_{port} {port} BUFx2_ASAP7_75t_R\n"
     clock_delay = 2 * stop if ramp else MISMATCH_CLOCK_DELAY
@@ -593,20 +623,25 @@ def mismatch_run(corner, code, settle):
     return results
 
 
-def start_mismatch(corner, code, settle):
-    """Mismatch run in a forked child beside the loop run; returns the child and the end of its pipe."""
+def side_runs(corner, code, settle):
+    """Mismatch and offset runs at CODE, one after the other; the offset run comes with its CPU seconds."""
+    return {"mismatch": mismatch_run(corner, code, settle), "offset": offset_run(corner, code, settle)}
+
+
+def start_side_runs(corner, code, settle):
+    """side_runs in a forked child beside the loop run; returns the child and the end of its pipe."""
     context = multiprocessing.get_context("fork")
     receiver, sender = context.Pipe(duplex=False)
-    child = context.Process(target=mismatch_child, args=(corner, code, settle, sender))
+    child = context.Process(target=side_child, args=(corner, code, settle, sender))
     child.start()
     sender.close()
     return child, receiver
 
 
-def mismatch_child(corner, code, settle, sender):
+def side_child(corner, code, settle, sender):
     spice.lower_priority()
     try:
-        outcome = ("results", mismatch_run(corner, code, settle))
+        outcome = ("results", side_runs(corner, code, settle))
     except Exception as error:  # raised again in the parent
         outcome = ("error", f"{type(error).__name__}: {error}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -614,17 +649,17 @@ def mismatch_child(corner, code, settle, sender):
     sender.close()
 
 
-def finish_mismatch(child, receiver):
-    """Results of the mismatch child, and the CPU seconds of the child and its simulations."""
+def finish_side_runs(child, receiver):
+    """Results of the side-run child, and the CPU seconds of the child and its simulations."""
     try:
         kind, payload, cpu = receiver.recv()
     except EOFError:
         kind, payload, cpu = "error", "the child ended without a result", None
     child.join()
     if kind != "results":
-        raise spice.SimulationError(f"mismatch run: {payload}")
+        raise spice.SimulationError(f"run beside the loop: {payload}")
     if child.exitcode != 0:
-        raise spice.SimulationError(f"mismatch run ended with exit code {child.exitcode}")
+        raise spice.SimulationError(f"the runs beside the loop ended with exit code {child.exitcode}")
     return payload, cpu
 
 
@@ -648,6 +683,121 @@ def check_shift(figures):
                                     f"and line B by {figures['shift_b_ps']:.3f} ps: the offset is not taking effect")
 
 
+# OFFSET RUN
+
+def offset_deck(corner, code, settle):
+    """The whole core at CODE with line A at CODE + d and line B at CODE - d for each d of
+    OFFSET_SPLITS in turn; returns the deck, the measurement windows and the stop time.
+
+    The core is the loop deck's, which gives no operating point at FF, so the deck starts
+    from a supply ramp and the first window waits until SETTLE (s) has passed.
+    """
+    reach = max(map(abs, OFFSET_SPLITS))
+    if not reach <= code <= codes.TOP - reach:
+        raise spice.SimulationError(f"code {code} leaves no room for offsets of {reach} either way")
+    code_list = [(code + split, code - split) for split in OFFSET_SPLITS]
+    span = (OFFSET_CYCLES + 1) * PERIOD
+    first = CLOCK_DELAY + PERIOD * max(1, int(np.ceil((settle - CLOCK_DELAY) / PERIOD)))
+    starts = [first + index * span for index in range(len(code_list))]
+    drivers = code_drivers(code_list, [start - PERIOD + SWITCH_PHASE * PERIOD for start in starts[1:]])
+    stop = starts[-1] + span
+    windows = [(start, start + OFFSET_CYCLES * PERIOD) for start in starts]
+    probes = " ".join(f"v({name})" for name in OFFSET_PROBES)
+    return (preamble(corner, f"qdll core with the lines split about code {code}, {corner['name']}", power_up=True)
+            + drivers + core_line()
+            + "Xck_ctl_load VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
+            + "Xlead_load VSS VDD lead lead_buffered BUFx2_ASAP7_75t_R\n"
+            + f""".save {probes}
+
+.control
+tran {TIME_STEP} {stop:.6g} uic
+wrdata offset.txt {probes}
+.endc
+.end
+"""), windows, stop
+
+
+def offset_delays(time, signals, windows, vdd):
+    """Line A (ck0 to ck90) and both lines (ck0 to ck180) in each window of WINDOWS, as the
+    mean over the window's ck0 edges, on the rising and on the falling edge."""
+    if len(signals) != len(OFFSET_PROBES):
+        raise ValueError(f"{len(signals)} probes, not {len(OFFSET_PROBES)}")
+    edges = [{edge: measure.edge_times(time, wave, vdd, edge) for edge in ("rise", "fall")} for wave in signals]
+    found = []
+    for begin, end in windows:
+        delays = {}
+        for edge in ("rise", "fall"):
+            starts = edges[0][edge][(edges[0][edge] >= begin) & (edges[0][edge] < end)]
+            if starts.size == 0:
+                raise ValueError(f"no {edge} edge of ck0 in the window from {begin:.6g} s")
+            middle = starts + measure.edge_delays(starts, edges[1][edge], max_delay=PERIOD / 2)
+            last = middle + measure.edge_delays(middle, edges[2][edge], max_delay=PERIOD / 2)
+            delays[f"a_{edge}"] = float(np.mean(middle - starts))
+            delays[f"sum_{edge}"] = float(np.mean(last - starts))
+        found.append(delays)
+    return found
+
+
+def split_name(split):
+    return f"{'m' if split < 0 else 'p'}{abs(split)}"
+
+
+def offset_figures(delays, splits=OFFSET_SPLITS):
+    """Figures of the offset run from the delays of each segment (offset_delays), whose
+    offsets are SPLITS in order.
+
+    ck90's shift at each d is line A's delay against d = 0. Each edge has its own straight
+    line through the shifts at the two outer offsets, and the fine step is the mean slope of
+    the two. The INL is the larger distance of the inner offsets from that line, in fine steps.
+    """
+    if len(delays) != len(splits) or sorted(splits) != sorted(set(splits)) or 0 not in splits:
+        raise ValueError(f"{len(delays)} segments for the offsets {splits}")
+    by_split = dict(zip(splits, delays))
+    outer = max(map(abs, splits))
+    if outer not in by_split or -outer not in by_split:
+        raise ValueError(f"the offsets {splits} hold no pair of outer points +-{outer}")
+    inner = [split for split in splits if split and abs(split) != outer]
+    if not inner:
+        raise ValueError(f"no offset inside +-{outer}")
+    shift, change, slope = {}, {}, {}
+    for edge in ("rise", "fall"):
+        shift[edge] = {split: by_split[split][f"a_{edge}"] - by_split[0][f"a_{edge}"] for split in splits}
+        change[edge] = {split: by_split[split][f"sum_{edge}"] - by_split[0][f"sum_{edge}"] for split in splits}
+        slope[edge] = (shift[edge][outer] - shift[edge][-outer]) / (2 * outer)
+    gain = (slope["rise"] + slope["fall"]) / 2
+    if not (slope["rise"] > 0 and slope["fall"] > 0):
+        raise ValueError(f"ck90 moves by {slope['rise'] * 1e12:.4g} ps (rising) and {slope['fall'] * 1e12:.4g} ps "
+                         "(falling) a step of offset, where a larger line A code must delay it")
+
+    found = {"offset_gain_ps": gain * 1e12}
+    for edge in ("rise", "fall"):
+        centre = (shift[edge][outer] + shift[edge][-outer]) / 2
+        found[f"offset_inl_{edge}_steps"] = max(abs(shift[edge][split] - centre - slope[edge] * split) for split in inner) / gain
+    found["offset_inl_steps"] = max(found["offset_inl_rise_steps"], found["offset_inl_fall_steps"])
+    for split in splits:
+        if split:
+            found[f"offset_shift_{split_name(split)}_ps"] = (shift["rise"][split] + shift["fall"][split]) / 2 * 1e12
+            found[f"offset_sum_change_{split_name(split)}_ps"] = (change["rise"][split] + change["fall"][split]) / 2 * 1e12
+    return found
+
+
+def read_offset(path, windows, stop, vdd):
+    """Figures of a finished offset run."""
+    time, signals = spice.read_wrdata(path, stop=stop)
+    try:
+        return offset_figures(offset_delays(time, signals, windows, vdd))
+    except ValueError as error:
+        raise spice.SimulationError(f"offset run {path}: {error}") from None
+
+
+def offset_run(corner, code, settle):
+    """Figures of the offset run at CODE, and the run's CPU seconds."""
+    deck, windows, stop = offset_deck(corner, code, settle)
+    folder = corner["dir"] / "offset"
+    log = spice.run(deck, folder, "offset")
+    return read_offset(folder / "offset.txt", windows, stop, corner["vdd"]), log.cpu_seconds
+
+
 # LOOP RUN
 
 def decode(time, bits, sample_times, vdd):
@@ -660,8 +810,10 @@ def decode(time, bits, sample_times, vdd):
 
 
 def decode_codes(time, selects, sample_times, vdd):
-    """Code in force at each instant, from the sel_e, sel_o and wsel waveforms; -1 where the
-    selects carry no code (a chain moving, or not one-hot)."""
+    """Code in force at each instant, from one line's sel_e, sel_o and wsel waveforms; -1 where
+    the selects carry no code (a chain moving, or not one-hot)."""
+    if len(selects) != len(LINE_A_PORTS):
+        raise ValueError(f"{len(selects)} select waveforms for the {len(LINE_A_PORTS)} selects of a line")
     levels = [np.interp(sample_times, time, wave) > vdd / 2 for wave in selects]
     chain_e, chain_o, weights = levels[:12], levels[12:24], levels[24:32]
     found = []
@@ -701,7 +853,8 @@ def analyse(path, vdd, preset, detector_step, stop, release):
         raise spice.SimulationError(f"{path} holds {len(signals)} signals, not {len(LOOP_PROBES)}")
     ck0, ck90, ck180, ckfb, ckr, ck_out, ck_ctl, lead, lock = signals[:9]
     rdata = signals[9:17]
-    selects = signals[17:]
+    selects_a = signals[17:17 + len(LINE_A_PORTS)]
+    selects_b = signals[17 + len(LINE_A_PORTS):]
     found = {}
 
     # PER-CYCLE PHASE ERROR AT THE DETECTOR
@@ -730,8 +883,13 @@ def analyse(path, vdd, preset, detector_step, stop, release):
     states = (decode(time, rdata, samples, vdd) >> 3) & 7
     masked = (samples > PRESET_WRITE) & (samples < NBW_WRITE + WRITE_HOLD + 2 * CONTROL)  # reads of the written registers
     states = np.where(masked, -1, states)
-    code_series = decode_codes(time, selects, samples, vdd)
+    code_series = decode_codes(time, selects_a, samples, vdd)
     trajectory = ((cycle_times - origin) / PERIOD, phase)
+
+    # The run never writes the offset register, so line B must follow line A edge for edge.
+    split = np.flatnonzero(decode_codes(time, selects_b, samples, vdd) != code_series)
+    if split.size:
+        raise spice.SimulationError(f"line B's code differs from line A's at the controller sample at {samples[split[0]]:.6g} s")
 
     # WAKE FROM THE PRESET
     loaded = code_series[samples > LOAD_WRITE + CONTROL + PERIOD]
@@ -879,9 +1037,9 @@ def main():
     print(f"n_bw_set = {N_BW}")
     cpu_static = cpu()
 
-    # MISMATCH RUN BESIDE THE LOOP RUN
+    # MISMATCH AND OFFSET RUNS BESIDE THE LOOP RUN
     sys.stdout.flush()  # the forked child would print the buffer again
-    child, receiver = start_mismatch(corner, mismatch_code, settle_time(segments))
+    child, receiver = start_side_runs(corner, mismatch_code, settle_time(segments))
 
     # LOOP RUN
     try:
@@ -891,8 +1049,9 @@ def main():
         spice.run(deck, folder, "loop")
         found, trajectory = analyse(folder / "loop.txt", vdd, preset, detector_step, stop, release)
     finally:
-        results, cpu_mismatch = finish_mismatch(child, receiver)
-    cpu_loop = cpu() - cpu_static - cpu_mismatch
+        side, cpu_side = finish_side_runs(child, receiver)
+    results, (offset, cpu_offset) = side["mismatch"], side["offset"]
+    cpu_loop = cpu() - cpu_static - cpu_side
     print_figures(found, ["locked", "phase_settled", "lock_held", "lock_cycles", "final_error_steps", "settle_cycles",
                           "track_entry_cycles", "systematic_error_rise_ps", "systematic_error_fall_ps", "systematic_error_ps",
                           "dither_wake_pp_ps", "dither_track_pp_ps", "dither_pp_ps", "limit_cycle_span_steps",
@@ -920,6 +1079,12 @@ def main():
         print(f"quarter error {total:.2f} ps on the {'rising' if edge == 'rise' else 'falling'} edge, against the stretch row's 3 ps: "
               f"{'met' if total <= 3 else 'missed'} by {abs(3 - total):.2f} ps")
 
+    # OFFSET FIGURES
+    print(f"offset_code = {mismatch_code}")
+    print_figures(offset, ["offset_inl_steps", "offset_inl_rise_steps", "offset_inl_fall_steps", "offset_gain_ps"]
+                  + [f"offset_shift_{split_name(split)}_ps" for split in OFFSET_SPLITS if split]
+                  + [f"offset_sum_change_{split_name(split)}_ps" for split in OFFSET_SPLITS if split])
+
     # MODEL COMPARISON
     if found["phase_settled"]:
         lock_point = (mismatch_code, (nominal["a_fall"] + nominal["b_fall"]) / 2)
@@ -935,7 +1100,8 @@ def main():
 
     print(f"cpu_static_seconds = {cpu_static:.1f}")
     print(f"cpu_loop_seconds = {cpu_loop:.1f}")
-    print(f"cpu_mismatch_seconds = {cpu_mismatch:.1f}")
+    print(f"cpu_mismatch_seconds = {cpu_side - cpu_offset:.1f}")
+    print(f"cpu_offset_seconds = {cpu_offset:.1f}")
     print(f"cpu_seconds = {cpu():.1f}")
     if not found["locked"]:
         return 0

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from qdll import benches, codes, constraints, measure, spice  # noqa: E402
+from qdll import benches, constraints, measure, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -231,11 +231,11 @@ def power_deck(corner, code, supplies, subckt, stop, clock_load):
     # At the lock code the operating point failed at TT, through gmin and source stepping,
     # so the deck starts at code 0 as the static runs do and takes the lock code in its
     # first cycle, at the phase where the static runs change codes.
-    before, after = codes.setting(0).bits(), codes.setting(code).bits()
+    before, after = loop.code_levels(0), loop.code_levels(code)
     switch = loop.CLOCK_DELAY + PERIOD - PERIOD / 4
     drivers = ""
     for port in loop.CODE_PORTS:
-        first, last = (1, 1) if port == "en" else (before[port], after[port])
+        first, last = before[port], after[port]
         drivers += (f"Va_{port} a_{port} 0 pwl(0 {{vdd*{first}}} {switch:.6g} {{vdd*{first}}} "
                     f"{switch + loop.EDGE:.6g} {{vdd*{last}}})\n"
                     f"Xbuf_{port} VSS {CODE_SUPPLY} a_{port} {port} {OUTPUT_LOAD_CELL}\n")

@@ -429,6 +429,33 @@ MTBF_ROWS = [
 ]
 
 
+OFFSET_STEPS = (-16, -8, 8, 16)
+
+
+def offset_tag(step):
+    """Name part of a split by STEP fine steps in the loop bench's figures: m16 for -16, p8 for +8."""
+    if not step:
+        raise ValueError("the loop bench prints no figure of the unsplit run")
+    return f"{'m' if step < 0 else 'p'}{abs(step)}"
+
+
+OFFSET_LINE_ROWS = [
+    ("**Offset range at 50% duty, both lock codes (fine steps)**", printed("line", "offset_range_steps"), "{:.0f}"),
+    ("At the 3.2 GHz lock code alone", printed("line", "offset_range_3g2_steps"), "{:.0f}"),
+    ("At the 1.6 GHz lock code alone", printed("line", "offset_range_1g6_steps"), "{:.0f}"),
+    ("Offset range at 45% duty, both lock codes", printed("line", "offset_range_duty45_steps"), "{:.0f}"),
+    ("Offset range at 55% duty, both lock codes", printed("line", "offset_range_duty55_steps"), "{:.0f}"),
+]
+
+OFFSET_LOOP_ROWS = [("Lock code k of the split runs", printed("loop", "offset_code"), "{:g}")] + [
+    (f"ck90's shift at δ = {step:+d} (ps)", printed("loop", f"offset_shift_{offset_tag(step)}_ps"), "{:+.2f}")
+    for step in OFFSET_STEPS] + [
+    ("Gain, slope through δ = ±16 (ps a step)", printed("loop", "offset_gain_ps"), "{:.3f}"),
+    ("**Largest deviation from that line (fine steps)**", printed("loop", "offset_inl_steps"), "{:.2f}"),
+] + [(f"Change of ck0 to ck180 at δ = {step:+d} (ps)", printed("loop", f"offset_sum_change_{offset_tag(step)}_ps"),
+      "{:+.2f}") for step in OFFSET_STEPS]
+
+
 def no_transfer(run, corner):
     run.log("model", corner)
     raise Missing(f"spec/model/{corner}/command.log prints no jitter_transfer_*mhz figure")
@@ -561,6 +588,9 @@ def sections(run, specs, values, statuses, pending, instances, power):
     blocks["power"] = power_table(run, instances, power)
     blocks["flow"] = flow_table(run)
     blocks["mtbf"] = [sentence("model", "estimate from schematic runs", run), ""] + corner_table(run, MTBF_ROWS)
+    blocks["offset"] = ([sentence("line", "line A in place, schematic", run), ""] + corner_table(run, OFFSET_LINE_ROWS)
+                        + ["", sentence("loop", "whole core with the lines split, schematic", run), ""]
+                        + corner_table(run, OFFSET_LOOP_ROWS))
     return blocks
 
 

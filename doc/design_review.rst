@@ -399,3 +399,55 @@ through the built tree.
        142 asynchronous-reset flops are the largest part (154 µW at TT).
      - ``power`` bench ``power`` (the controller as laid out, split into clock tree,
        sequential and combinational); ``flow`` bench slack rows and ``lead_resolution``.
+
+Review of the offset mode
+-------------------------
+
+A second reading of the revised plan's offset mode, with arithmetic on the committed line
+tables, found the three faults below before the mode was built. Each fix is in the
+controller, the model and the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - The offset's ±16 steps hold only from about 49% to 54% input duty. At FF, 1.6 GHz
+       and 45% duty each line must give 171.9 ps, so k = 175.2 and line A at k + 16 would
+       need code 191. At SS, 3.2 GHz and 60% duty k = 18, and line B at k − 16 keeps a
+       quarter of a coarse step spare.
+     - serious
+     - The row ``offset_range`` holds at 50% duty. The offset available at 45% and 55% is
+       printed beside it, and ``offset_pending`` tells the host that its offset is not
+       applied.
+     - ``line`` bench ``offset_range`` with ``offset_range_duty45_steps`` and
+       ``offset_range_duty55_steps``; ``tests/test_line_bench.py``.
+   * - 27
+     - Only the loop's corrections were bounded, so the lines' own codes could leave 0 to
+       184. At FF, locked at 3.2 GHz with k = 66 and an offset of +31, a preset load of 157
+       for 1.6 GHz puts line A at 188, which needs a tap that does not exist. At SS with
+       k = 28 and +31 the walk takes line B to 0 and then wraps to 255.
+     - serious
+     - Every bound is on each line's own code. The walk stops at a code end, a preset load
+       clips the applied offset, and a correction that would take either code past an end
+       first makes the offset give way by one step toward 0.
+     - ``logic`` bench cases ``offset_preset_ff`` and ``offset_end_*`` (each table, both
+       lock codes, +31 and −31), with both codes inside 0 to 184 checked every cycle;
+       ``tests/test_model.py``.
+   * - 28
+     - A correction and an offset step on the same edge moved line A by two codes, 4.29 ps
+       at SS, and a walk from −31 to +31 took more cycles than the plan said.
+     - minor
+     - The walk skips every cycle on which TRACK corrects. Each line moves by at most one
+       code at an edge. A walk from −31 to +31 takes up to 126 controller cycles in the
+       model and the RTL on the committed tables, where the plan estimated 77, because a
+       correction against the walk next to a coarse boundary shifts back the chain that
+       the walk had just moved.
+     - ``logic`` bench cases ``offset_walk_*`` and ``offset_reversed``, with the one-code
+       rule checked every cycle and the RTL's codes equal to the model's;
+       ``tests/test_model.py`` (a walk to +16 and back counted by hand).

@@ -109,6 +109,32 @@ def jitter_series(run):
     return found
 
 
+def offset_series(run):
+    """corner -> (offsets, ck90's shift in ps) of the loop bench's split runs, with no shift at offset 0."""
+    found = {}
+    for corner in CORNERS:
+        try:
+            shifts = {step: run.figure("loop", corner, f"offset_shift_{datasheet.offset_tag(step)}_ps")
+                      for step in datasheet.OFFSET_STEPS}
+        except datasheet.Missing as missing:
+            run.note(str(missing))
+            continue
+        shifts[0] = 0.0
+        steps = sorted(shifts)
+        found[corner] = (np.array(steps, dtype=float), np.array([shifts[step] for step in steps]))
+    return found
+
+
+def end_line(offsets, shifts, at):
+    """Shift at each of AT on the straight line through the shifts at the lowest and highest offsets."""
+    offsets, shifts = np.asarray(offsets, dtype=float), np.asarray(shifts, dtype=float)
+    low, high = int(np.argmin(offsets)), int(np.argmax(offsets))
+    if offsets.shape != shifts.shape or offsets[low] == offsets[high]:
+        raise PlotError("the straight line needs shifts at two different offsets")
+    slope = (shifts[high] - shifts[low]) / (offsets[high] - offsets[low])
+    return shifts[low] + slope * (np.asarray(at, dtype=float) - offsets[low])
+
+
 # DRAWING
 
 def save(figure, path):
@@ -167,6 +193,22 @@ def draw_jitter(series, path):
     save(figure, path)
 
 
+def draw_offset(series, path):
+    figure, axes = plt.subplots(figsize=SIZE, layout="constrained")
+    for corner, (offsets, shifts) in series.items():
+        ends = np.array([offsets.min(), offsets.max()])
+        axes.plot(ends, end_line(offsets, shifts, ends), "--", color=COLOURS[corner], linewidth=0.8)
+        axes.plot(offsets, shifts, "o", color=COLOURS[corner], markersize=4, label=corner.upper())
+    axes.axhline(0, color="grey", linewidth=0.6)
+    axes.axvline(0, color="grey", linewidth=0.6)
+    axes.set_xticks(sorted(set(datasheet.OFFSET_STEPS) | {0}))
+    axes.set_xlabel("applied offset δ (fine steps)")
+    axes.set_ylabel("shift of ck90 (ps)")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left")
+    save(figure, path)
+
+
 # PLOTS
 
 def corner_words(corners):
@@ -208,7 +250,20 @@ def jitter_plot(run, path, link):
             f"runs (BSIM-CMG default noise), as the `model` bench prints it in {run.label}.")
 
 
-PLOTS = {"line_tuning": tuning_plot, "loop_lock": trajectory_plot, "random_jitter": jitter_plot}
+def offset_plot(run, path, link):
+    series = offset_series(run)
+    if not series:
+        raise PlotError("no loop bench log with ck90's shifts of the split runs in the run")
+    draw_offset(series, path)
+    return (f"![Shift of ck90 against the offset]({link})\n\n"
+            f"Shift of ck90 against the applied offset at the 3.2 GHz lock code, {corner_words(series)}, from static "
+            f"runs of the whole core with line A at k + δ and line B at k − δ (schematic). Each dashed line runs "
+            f"through its corner's shifts at δ = ±16, and its slope is the gain figure. From the `loop` bench in "
+            f"{run.label}.")
+
+
+PLOTS = {"line_tuning": tuning_plot, "loop_lock": trajectory_plot, "random_jitter": jitter_plot,
+         "loop_offset": offset_plot}
 
 
 def make(run, images, document, names=PLOTS):

@@ -17,9 +17,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs]
 set_max_fanout 20 [current_design]
 
-# Each code drives one kit buffer (input 0.51 fF) and its route. Status and read-back go
-# to the host over a longer route.
-set codes [get_ports {sel_e[*] sel_o[*] wsel[*] en}]
+# Each code of either line drives one kit buffer (input 0.51 fF) and its route. Status and
+# read-back go to the host over a longer route.
+set codes [get_ports {sel_e[*] sel_o[*] wsel[*] sel_e_b[*] sel_o_b[*] wsel_b[*] en}]
 set host_outputs [get_ports {reg_rdata[*] lock lol oor oor_fast}]
 set_load 1.0 $codes
 set_load 2.0 $host_outputs
@@ -90,11 +90,13 @@ set_output_delay -clock ck_ctl -min 0 $host_outputs
 #   buffer's figure in the model bench's MTBF).
 # The driving cell is the buffer's LVT view at the kit's slow Liberty, 14.8 ps into the
 # routed clock net (4.57 fF), where the schematic's RVT buffer takes 26.2 ps into that load
-# at SS. The select buffers take 16.1 ps there into line A's selects, and line B's selects
-# on the same buffers add about 2 ps, so t_buffer also covers the 11 ps that the driving
-# cell leaves out (line bench in arrival mode at SS, arrival_clock_buffer_ps and
-# arrival_select_buffer_ps, schematic).
-set line_codes [get_ports {sel_e[*] sel_o[*] wsel[*]}]
+# at SS. The select buffers take 16.1 ps there into line A's selects, so t_buffer also covers
+# the 11 ps that the driving cell leaves out (line bench in arrival mode at SS,
+# arrival_clock_buffer_ps and arrival_select_buffer_ps, schematic, from the run before
+# line B had buffers of its own). Line B's codes go to buffers of their own and are held to
+# the same budget, which leaves them a quarter cycle spare, because the compared edge
+# reaches line B after it leaves line A.
+set line_codes [get_ports {sel_e[*] sel_o[*] wsel[*] sel_e_b[*] sel_o_b[*] wsel_b[*]}]
 set_output_delay -clock ck_ctl -max 1005.5 $line_codes
 set_output_delay -clock ck_ctl -min 0 $line_codes
 

@@ -72,7 +72,7 @@ proc clock_port_arrival {min_max} {
 }
 
 set code_ports {}
-foreach port [get_ports {sel_e[*] sel_o[*] wsel[*]}] {
+foreach port [get_ports {sel_e[*] sel_o[*] wsel[*] sel_e_b[*] sel_o_b[*] wsel_b[*]}] {
   lappend code_ports [get_full_name $port]
 }
 foreach name [lsort -dictionary $code_ports] {

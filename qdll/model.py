@@ -34,10 +34,12 @@ ADDR_WAKE = 0x1
 ADDR_LOL = 0x2
 ADDR_PRESET = 0x3
 ADDR_COMMAND = 0x4
+ADDR_OFFSET = 0x5
 COMMAND_LOAD = 0x01
 COMMAND_SEARCH = 0x02
 REGISTER_RANGES = {"n_bw": (2, 15), "wake_count": (0, 255), "lol_count": (2, 15), "preset": (0, TOP)}
 REGISTER_NAMES = {ADDR_NBW: "n_bw", ADDR_WAKE: "wake_count", ADDR_LOL: "lol_count", ADDR_PRESET: "preset"}
+OFFSET_MAX = 31
 
 # The RTL samples lead on ck_ctl's falling edge and decides on it at the next rising edge,
 # which registers the code that the lines take at once. Every decision therefore sees the
@@ -68,6 +70,23 @@ def register_value(name, value):
         raise ModelError(f"{name} is {number}, which the 8-bit register port cannot carry")
     low, high = REGISTER_RANGES[name]
     return min(max(number, low), high)
+
+
+def offset_value(value):
+    """The offset register after a write of the byte VALUE, read as two's complement."""
+    number = whole_number(value, "offset")
+    if not 0 <= number <= 0xFF:
+        raise ModelError(f"offset is {number}, which the 8-bit register port cannot carry")
+    signed = number - 0x100 if number & 0x80 else number
+    return min(max(signed, -OFFSET_MAX), OFFSET_MAX)
+
+
+def offset_byte(offset):
+    """The byte that writes the signed OFFSET, two's complement."""
+    number = whole_number(offset, "offset")
+    if not -0x80 <= number <= 0x7F:
+        raise ModelError(f"offset {number} does not fit one signed byte")
+    return number & 0xFF
 
 
 # LINE
@@ -267,7 +286,9 @@ class Controller:
     """rtl/qdll_ctrl.sv cycle for cycle: call falling_edge(lead) and rising_edge(inputs) in turn.
 
     Every register of the RTL is an attribute of the same name (tap indices index_e and
-    index_o stand for the one-hot sel_e and sel_o). `lead_fall` is the detector output
+    index_o stand for the one-hot sel_e and sel_o, and index_e_b, index_o_b and wsel_b are
+    line B's). Line A takes the code k + d and line B k - d, where k is `code` and d is
+    `applied`, the offset in force. `lead_fall` is the detector output
     taken at the falling edge of ck_ctl, and the rising edge decides on it. Reset
     (rst_n low) is asynchronous: reset() clears everything, and the two-flop reset
     synchroniser lets the state machine run from the third rising edge after release.
@@ -298,6 +319,7 @@ class Controller:
         self.lead_delayed = [0] * self.loop_delay
         self.decision = 0
         self.n_bw, self.wake_count, self.lol_count, self.preset = 4, 32, 8, 0
+        self.offset = 0
         self._clear_core()
 
     def _clear_core(self):
@@ -311,9 +333,25 @@ class Controller:
     def lock(self):
         return self.lock_q
 
+    @property
+    def code_a(self):
+        return self.code + self.applied
+
+    @property
+    def code_b(self):
+        return self.code - self.applied
+
+    @property
+    def offset_pending(self):
+        return int(self.offset != self.applied)
+
     def setting(self):
-        """The select setting driven to the lines."""
+        """The select setting driven to line A."""
         return codes.Setting(2 * self.index_e, 2 * self.index_o + 1, self.wsel)
+
+    def setting_b(self):
+        """The select setting driven to line B."""
+        return codes.Setting(2 * self.index_e_b, 2 * self.index_o_b + 1, self.wsel_b)
 
     # CLOCK EDGES
 
@@ -345,7 +383,7 @@ class Controller:
         self._next(inputs, standby_sync, lost_sync)
 
     def _registers(self, inputs):
-        self._old = (self.n_bw, self.wake_count, self.lol_count, self.preset)
+        self._old = (self.n_bw, self.wake_count, self.lol_count, self.preset, self.offset)
         self._load_request = self._search_request = False
         if not inputs.reg_we:
             return
@@ -357,22 +395,11 @@ class Controller:
         name = REGISTER_NAMES.get(inputs.reg_addr)
         if name is not None:
             setattr(self, name, register_value(name, data))
-
-    def _step(self, up):
-        """Code, chain moves and tap indices of one step from the current code."""
-        step_code = self.code + 1 if up else self.code - 1
-        blocked = (self.code == TOP) if up else (self.code == 0)
-        coarse, fine = divmod(step_code, SLICES)
-        use_e = coarse % 2 == 0 or fine != 0
-        use_o = coarse % 2 == 1 or fine != 0
-        need_e = coarse // 2 + coarse % 2
-        need_o = coarse // 2
-        move_e = use_e and self.index_e != need_e
-        move_o = use_o and self.index_o != need_o
-        return step_code, blocked, need_e, need_o, move_e, move_o
+        if inputs.reg_addr == ADDR_OFFSET:
+            self.offset = offset_value(data)
 
     def _next(self, inputs, standby_sync, lost_sync):
-        n_bw, wake_count, lol_count, preset = self._old
+        n_bw, wake_count, lol_count, preset, offset = self._old
         old = _Snapshot(**{field.name: getattr(self, field.name) for field in dataclasses.fields(_Snapshot)})
         new = dataclasses.replace(old)
         new.pending = 0
@@ -380,7 +407,12 @@ class Controller:
         new.reference = old.code if old.lock_q else old.reference
         lost_lock = 0
         up = old.pending_up if old.pending else self.decision
-        step_code, blocked, need_e, need_o, move_e, move_o = self._step(up)
+        step = 1 if up else -1
+        code_a, code_b = old.code + old.applied, old.code - old.applied
+        blocked = (old.code == TOP) if up else (old.code == 0)
+        give_way = not (_inside(code_a + step) and _inside(code_b + step))
+        line_a = _line_step(code_a, old.index_e, old.index_o, up)
+        line_b = _line_step(code_b, old.index_e_b, old.index_o_b, up)
 
         # correction schedule
         decide = 0
@@ -413,17 +445,27 @@ class Controller:
             if blocked:
                 new.oor = 1
                 new.oor_fast = int(not up)
-            elif move_e or move_o:
-                if move_e:
-                    new.index_e = old.index_e + (1 if need_e > old.index_e else -1)
-                if move_o:
-                    new.index_o = old.index_o + (1 if need_o > old.index_o else -1)
+            elif give_way:
+                # A line's code would pass an end, so the offset steps toward 0 first and
+                # the correction stays pending (design review, finding 27).
+                _offset_step(old, new, -1 if old.applied > 0 else 1)
+                new.pending = 1
+                new.pending_up = up
+            elif _moves(new, line_a, line_b):
                 new.pending = 1
                 new.pending_up = up
             else:
-                new.code = step_code
-                new.wsel = weights((step_code >> 3) & 1, step_code & 7)
+                new.code = old.code + step
+                new.wsel = line_a.weights
+                new.wsel_b = line_b.weights
                 new.oor = new.oor_fast = 0
+
+        # offset walk on TRACK's idle cycles, one step toward the register, not past an end
+        walk = old.state == TRACK and not step_request and old.applied != offset
+        if walk:
+            toward = 1 if offset > old.applied else -1
+            if _inside(code_a + toward) and _inside(code_b - toward):
+                _offset_step(old, new, toward)
 
         # sequencing
         if old.state == STARTUP:
@@ -454,7 +496,9 @@ class Controller:
                 new.run = 0
         elif old.state == STANDBY:
             if self._load_request:
-                _place(new, preset)
+                # the applied offset is clipped so that both codes stay in 0..184 (finding 27)
+                reach = min(preset, TOP - preset)
+                _place(new, preset, max(-reach, min(old.applied, reach)))
                 new.reference = preset
             if not standby_sync:
                 new.state = WAKE
@@ -541,13 +585,66 @@ class Controller:
             new.reference = new.code
 
 
-def _place(registers, code):
-    """Code, taps and weights of CODE as a preset load places them."""
+def _inside(code):
+    return 0 <= code <= TOP
+
+
+def _placement(code):
+    """Tap indices and weights of CODE as a preset load places them."""
     coarse, fine = divmod(code, SLICES)
+    return 11 if coarse == 23 else (coarse + 1) // 2, coarse // 2, weights(coarse % 2, fine)
+
+
+def _place(registers, code, applied=0):
+    """Both lines placed at CODE + APPLIED and CODE - APPLIED."""
     registers.code = code
-    registers.index_e = 11 if coarse == 23 else (coarse + 1) // 2
-    registers.index_o = coarse // 2
-    registers.wsel = weights(coarse % 2, fine)
+    registers.applied = applied
+    registers.index_e, registers.index_o, registers.wsel = _placement(code + applied)
+    registers.index_e_b, registers.index_o_b, registers.wsel_b = _placement(code - applied)
+
+
+@dataclasses.dataclass(frozen=True)
+class _LineStep:
+    """One line's step from its code: chain moves it needs first, and its weights after."""
+    index_e: int
+    index_o: int
+    move_e: bool
+    move_o: bool
+    weights: tuple
+
+
+def _line_step(code, index_e, index_o, up):
+    step_code = code + 1 if up else code - 1
+    coarse, fine = divmod(step_code, SLICES)
+    use_e = coarse % 2 == 0 or fine != 0
+    use_o = coarse % 2 == 1 or fine != 0
+    need_e = coarse // 2 + coarse % 2
+    need_o = coarse // 2
+    move_e = use_e and index_e != need_e
+    move_o = use_o and index_o != need_o
+    next_e = index_e + (1 if need_e > index_e else -1) if move_e else index_e
+    next_o = index_o + (1 if need_o > index_o else -1) if move_o else index_o
+    return _LineStep(next_e, next_o, move_e, move_o, weights((step_code >> 3) & 1, step_code & 7))
+
+
+def _moves(new, line_a, line_b):
+    """Shift the chains that LINE_A's and LINE_B's steps need moved; True if any did."""
+    if not (line_a.move_e or line_a.move_o or line_b.move_e or line_b.move_o):
+        return False
+    new.index_e, new.index_o = line_a.index_e, line_a.index_o
+    new.index_e_b, new.index_o_b = line_b.index_e, line_b.index_o
+    return True
+
+
+def _offset_step(old, new, toward):
+    """One offset step of TOWARD (+1 or -1): line A's code moves with it and line B's against
+    it. Where either line needs a chain move, only the chains shift this cycle."""
+    line_a = _line_step(old.code + old.applied, old.index_e, old.index_o, toward > 0)
+    line_b = _line_step(old.code - old.applied, old.index_e_b, old.index_o_b, toward < 0)
+    if not _moves(new, line_a, line_b):
+        new.applied = old.applied + toward
+        new.wsel = line_a.weights
+        new.wsel_b = line_b.weights
 
 
 @dataclasses.dataclass
@@ -557,6 +654,10 @@ class _Snapshot:
     index_e: int = 0
     index_o: int = 0
     wsel: tuple = (0,) * SLICES
+    applied: int = 0
+    index_e_b: int = 0
+    index_o_b: int = 0
+    wsel_b: tuple = (0,) * SLICES
     flush: int = STARTUP_FLUSH
     timer: int = 0
     interval: int = 0
@@ -589,8 +690,8 @@ class Trace:
 
     cycles: input cycles from the release (reset or standby) to that edge, 4 per
     controller cycle, with the release taken just after the edge before the first row.
-    code, state, lock, oor: the controller's registers just after the edge.
-    error: the detector's phase error in seconds for the code in force after the edge,
+    code, state, lock, oor, applied: the controller's registers just after the edge.
+    error: the detector's phase error in seconds for the codes in force after the edge,
     as Detector.phase_error gives it (ckr rising minus ckfb rising, positive when the
     lines are short); NaN while the lines are gated.
     """
@@ -600,6 +701,15 @@ class Trace:
     lock: np.ndarray
     oor: np.ndarray
     error: np.ndarray
+    applied: np.ndarray
+
+    @property
+    def code_a(self):
+        return self.code + self.applied
+
+    @property
+    def code_b(self):
+        return self.code - self.applied
 
     def first(self, mask):
         """Input cycles at the first row where MASK holds, or None."""
@@ -615,24 +725,25 @@ def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=Non
 
     INPUTS maps a row index to the Inputs of that rising edge (default: running). LINE
     holds the lines' falling delays (ck0's falling edge) and RISE, when given, their
-    rising delays; otherwise both edges take LINE's. LINE_B, when given, is the second
-    line's falling table; otherwise both lines follow LINE. LINE and RISE may be
-    callables of the row index returning a Line, for drift during the run. DUTY is the
-    input's duty cycle, which places the falling edge that the lines carry.
+    rising delays; otherwise both edges take LINE's. LINE_B, when given, is line B's
+    falling table; otherwise both lines follow LINE. LINE and RISE may be callables of
+    the row index returning a Line, for drift during the run. DUTY is the input's duty
+    cycle, which places the falling edge that the lines carry. Line A sits at the
+    controller's code_a and line B at its code_b.
     """
     inputs = inputs or {}
-    rows = {name: [] for name in ("cycles", "state", "code", "lock", "oor", "error")}
+    rows = {name: [] for name in ("cycles", "state", "code", "lock", "oor", "error", "applied")}
     lead = controller.lead_fall
     for row in range(cycles):
         controller.rising_edge(inputs.get(row, Inputs()))
         line_now = line(row) if callable(line) else line
         second = line_b or line_now
         if controller.en:
-            two_d = line_now.delay(controller.code) + second.delay(controller.code)
+            two_d = line_now.delay(controller.code_a) + second.delay(controller.code_b)
             two_d_rise = None
             if rise is not None:
                 rise_now = rise(row) if callable(rise) else rise
-                two_d_rise = 2 * rise_now.delay(controller.code)
+                two_d_rise = rise_now.delay(controller.code_a) + rise_now.delay(controller.code_b)
             error = float(detector.phase_error(two_d, period, duty))
             lead = detector.lead(two_d, period, duty, two_d_rise)
         else:
@@ -644,6 +755,7 @@ def run_loop(controller, line, detector, period, cycles, inputs=None, line_b=Non
         rows["lock"].append(controller.lock)
         rows["oor"].append(controller.oor)
         rows["error"].append(error)
+        rows["applied"].append(controller.applied)
     return Trace(**{name: np.asarray(values) for name, values in rows.items()})
 
 
@@ -667,7 +779,7 @@ def locked_quarter_error(line, detector, period, duty=0.5, cycles=512, window=64
     trace = cold_lock(line, detector, period, cycles, duty, loop_delay)
     if not np.all(trace.lock[-window:] == 1):
         raise ModelError(f"no steady lock over the last {window} of {cycles} controller cycles at duty cycle {duty}")
-    return float(np.mean(line.delay(trace.code[-window:]))) - period / 4
+    return float(np.mean(line.delay(trace.code_a[-window:]))) - period / 4
 
 
 def wake_response(line, detector, period, preset, n_bw=4, wake_count=32, cycles=40, loop_delay=LOOP_DELAY):
@@ -797,12 +909,13 @@ def _modulated_run(line, detector, period, omega, amplitude, cycles, settle, loo
     inputs, outputs = [], []
     for row in range(cycles):
         controller.rising_edge(Inputs())
-        delay = line.delay(controller.code)
+        delay = line.delay(controller.code_a)
+        two_d = delay + line.delay(controller.code_b)
         first = INPUT_CYCLES_PER_CONTROL * row
         phase = amplitude * np.sin(omega * np.arange(first, first + INPUT_CYCLES_PER_CONTROL))
         inputs += list(phase)
         outputs += list(phase + delay)
         sample = first + INPUT_CYCLES_PER_CONTROL // 2
         seen = amplitude * (np.sin(omega * sample) - np.sin(omega * (sample - 0.5)))
-        controller.falling_edge(detector.lead(2 * delay - seen, period))
+        controller.falling_edge(detector.lead(two_d - seen, period))
     return np.asarray(inputs), np.asarray(outputs)

@@ -13,7 +13,7 @@ $(CTRL_SO): $(CTRL_RTL) rtl/ctrl.mk
 	cd $(CTRL_BUILD) && ngspice vlnggen -- --top-module qdll_ctrl_cosim \
 		$(addprefix $(CURDIR)/,$(CTRL_RTL)) > vlnggen.log 2>&1
 	@test -f $(CTRL_BUILD)/.so || { echo "vlnggen built no library (see $(CTRL_BUILD)/vlnggen.log)"; exit 1; }
-	@printf 'ins\nchains\nstatus\n' > $(CTRL_BUILD)/expected_ports.txt
+	@printf 'ins\nchains\nchains_b\nstatus\n' > $(CTRL_BUILD)/expected_ports.txt
 	@cat $(CTRL_BUILD)/_obj_dir/inputs.h $(CTRL_BUILD)/_obj_dir/outputs.h \
 		| sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' > $(CTRL_BUILD)/ports.txt
 	@cmp -s $(CTRL_BUILD)/ports.txt $(CTRL_BUILD)/expected_ports.txt || \

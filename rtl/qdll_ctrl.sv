@@ -10,9 +10,12 @@ module qdll_ctrl (
     input  logic [3:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
     output logic [7:0]  reg_rdata,
-    output logic [11:0] sel_e,     // chain E, tap 2j
-    output logic [11:0] sel_o,     // chain O, tap 2j+1
+    output logic [11:0] sel_e,     // line A chain E, tap 2j
+    output logic [11:0] sel_o,     // line A chain O, tap 2j+1
     output logic [7:0]  wsel,
+    output logic [11:0] sel_e_b,   // line B
+    output logic [11:0] sel_o_b,
+    output logic [7:0]  wsel_b,
     output logic        en,
     output logic        lock,
     output logic        lol,
@@ -33,17 +36,22 @@ module qdll_ctrl (
   localparam logic [2:0] WAKE_FLUSH    = 3'd2;  // 2 cycles after en rises
   localparam logic [4:0] COARSE_MAX    = 5'd23;
   localparam logic [7:0] REARM_STEPS   = 8'd24;
+  localparam logic signed [5:0] OFFSET_MAX = 6'sd31;
 
   localparam logic [3:0] ADDR_NBW     = 4'h0;
   localparam logic [3:0] ADDR_WAKE    = 4'h1;
   localparam logic [3:0] ADDR_LOL     = 4'h2;
   localparam logic [3:0] ADDR_PRESET  = 4'h3;
   localparam logic [3:0] ADDR_COMMAND = 4'h4;
+  localparam logic [3:0] ADDR_OFFSET  = 4'h5;
+  localparam logic [3:0] ADDR_APPLIED = 4'h6;
   localparam logic [3:0] ADDR_CODE    = 4'h8;
   localparam logic [3:0] ADDR_TAP_E   = 4'h9;
   localparam logic [3:0] ADDR_TAP_O   = 4'hA;
   localparam logic [3:0] ADDR_STATUS  = 4'hB;
   localparam logic [3:0] ADDR_WSEL    = 4'hC;
+  localparam logic [3:0] ADDR_CODE_A  = 4'hD;
+  localparam logic [3:0] ADDR_CODE_B  = 4'hE;
 
   // RESET AND INPUT SYNCHRONISERS
   logic reset_meta, reset_n;
@@ -77,6 +85,7 @@ module qdll_ctrl (
   // REGISTERS
   logic [3:0] n_bw, lol_count;
   logic [7:0] wake_count, preset;
+  logic signed [5:0] offset;   // the applied offset walks toward it
   logic       load_request, search_request;
 
   always_ff @(posedge ck_ctl or negedge reset_n)
@@ -85,6 +94,7 @@ module qdll_ctrl (
       wake_count <= 8'd32;
       lol_count  <= 4'd8;
       preset     <= 8'd0;
+      offset     <= 6'sd0;
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_NBW:    n_bw       <= (reg_wdata[7:0] < 8'd2) ? 4'd2 : (reg_wdata[7:0] > 8'd15) ? 4'd15 : reg_wdata[3:0];
@@ -92,6 +102,8 @@ module qdll_ctrl (
         // every correction is a run of at least one, so the lol count starts at 2
         ADDR_LOL:    lol_count  <= (reg_wdata[7:0] < 8'd2) ? 4'd2 : (reg_wdata[7:0] > 8'd15) ? 4'd15 : reg_wdata[3:0];
         ADDR_PRESET: preset     <= (reg_wdata > CODE_MAX) ? CODE_MAX : reg_wdata;
+        ADDR_OFFSET: offset     <= ($signed(reg_wdata) > 8'sd31) ? OFFSET_MAX :
+                                   ($signed(reg_wdata) < -8'sd31) ? -OFFSET_MAX : 6'(reg_wdata);
         default: ;
       endcase
     end
@@ -101,16 +113,15 @@ module qdll_ctrl (
 
   // CONTROLLER STATE
   logic [2:0] state, state_next;
-  logic [7:0] code, code_next;
-  logic [11:0] sel_e_next, sel_o_next;
-  logic [7:0] wsel_next;
+  logic [11:0] sel_e_next, sel_o_next, sel_e_b_next, sel_o_b_next;
+  logic [7:0] wsel_next, wsel_b_next;
   logic [2:0] flush, flush_next;
   logic [7:0] timer, timer_next;
   logic [3:0] interval, interval_next;
   logic [3:0] run, run_next;
   logic [1:0] reversals, reversals_next;
   logic       last_up, last_up_next, have_last, have_last_next;
-  logic       pending, pending_next, pending_up, pending_up_next;
+  logic       pending, pending_next;         // a step waits for its chains, in direction last_up
   logic       lock_q, lock_next, lol_next, oor_next, oor_fast_next;
   logic [7:0] reference, reference_next;  // code the rearm rule measures from
 
@@ -122,21 +133,20 @@ module qdll_ctrl (
   logic       finishing, finishing_next;  // result applied, settling
   logic       parked, parked_next;
 
-  // CHAIN POSITIONS
-  logic [3:0] index_e, index_o;
-  always_comb begin
-    index_e = 4'd0;
-    index_o = 4'd0;
-    for (int j = 0; j < 12; j++) begin
-      if (sel_e[j]) index_e = index_e | 4'(j);
-      if (sel_o[j]) index_o = index_o | 4'(j);
-    end
-  end
-
   // slice i takes chain O when set
   function automatic logic [7:0] weights(input logic odd, input logic [2:0] fine);
     for (int i = 0; i < 8; i++)
       weights[i] = odd ? (3'(i) >= fine) : (3'(i) < fine);
+  endfunction
+
+  // code that a line's selects deliver; the even coarse codes fill wsel from slice 0
+  function automatic logic [7:0] line_code(input logic [3:0] at_e, input logic [3:0] at_o, input logic [7:0] slices);
+    logic odd;
+    logic [2:0] fine;
+    odd  = slices[7];
+    fine = 3'd0;
+    for (int i = 0; i < 8; i++) fine = fine + 3'(slices[i] != odd);
+    line_code = {odd ? at_o : at_e, odd, fine};
   endfunction
 
   function automatic logic [11:0] one_hot(input logic [3:0] position);
@@ -152,52 +162,122 @@ module qdll_ctrl (
                  weights(value[3], value[2:0])};
   endfunction
 
+  // lazy chain rule for one line stepping to target: {move_e, move_o, e_up, o_up}
+  function automatic logic [3:0] chain_moves(input logic [7:0] target, input logic [3:0] at_e, input logic [3:0] at_o);
+    logic [4:0] coarse;
+    logic [3:0] need_e, need_o;
+    logic       use_e, use_o;
+    coarse = target[7:3];
+    use_e  = !coarse[0] || target[2:0] != 3'd0;
+    use_o  =  coarse[0] || target[2:0] != 3'd0;
+    need_e = 4'(coarse >> 1) + 4'(coarse[0]);
+    need_o = 4'(coarse >> 1);
+    chain_moves = {use_e && at_e != need_e, use_o && at_o != need_o, need_e > at_e, need_o > at_o};
+  endfunction
+
+  function automatic logic [11:0] shifted(input logic [11:0] chain, input logic up);
+    shifted = up ? chain << 1 : chain >> 1;
+  endfunction
+
+  // LINE CODES AND CHAIN POSITIONS
+  // Each line's code is read back from its own selects, and the code k and the applied
+  // offset d from the two codes, so none of them takes a flop behind the lead selection.
+  logic [7:0] code_a, code_b, code;
+  logic signed [5:0] applied;  // offset d: line A at code + d, line B at code - d
+  logic [3:0] index_e, index_o, index_e_b, index_o_b;
+  always_comb begin
+    index_e   = 4'd0;
+    index_o   = 4'd0;
+    index_e_b = 4'd0;
+    index_o_b = 4'd0;
+    for (int j = 0; j < 12; j++) begin
+      if (sel_e[j])   index_e   = index_e | 4'(j);
+      if (sel_o[j])   index_o   = index_o | 4'(j);
+      if (sel_e_b[j]) index_e_b = index_e_b | 4'(j);
+      if (sel_o_b[j]) index_o_b = index_o_b | 4'(j);
+    end
+    code_a  = line_code(index_e, index_o, wsel);
+    code_b  = line_code(index_e_b, index_o_b, wsel_b);
+    // the two codes differ by 2d, so they share bit 0
+    code    = {1'b0, code_a[7:1]} + {1'b0, code_b[7:1]} + {7'd0, code_a[0]};
+    applied = 6'(code_a[7:1] - code_b[7:1]);
+  end
+
+  // applied offset after a preset load, within both lines' ends
+  logic [7:0] preset_room;
+  logic [5:0] applied_size;
+  logic signed [5:0] clipped;
+  always_comb begin
+    preset_room  = (preset < 8'd92) ? preset : CODE_MAX - preset;
+    applied_size = applied[5] ? -applied : applied;
+    if ({2'd0, applied_size} <= preset_room) clipped = applied;
+    else clipped = applied[5] ? -$signed(6'(preset_room)) : $signed(6'(preset_room));
+  end
 
   // NEXT STATE FOR EACH LEAD SAMPLE
   // lead_fall arrives half a controller cycle after the rest of the state, so the decision
   // logic runs twice on registered state, once for each value of the sample, and lead_fall
   // only selects between the two results in front of the flops. Inside each block
   // lead_fall is that block's constant, and the *_next names are the block's own.
-  localparam int LEAD_BITS = 91;  // next-state bits that depend on lead_fall
-  logic [LEAD_BITS+10:0] candidate [2];
+  localparam int LEAD_BITS = 99;  // next-state bits that depend on lead_fall
+  localparam int FREE_BITS = 26;  // and those that do not
+  logic [LEAD_BITS+FREE_BITS-1:0] candidate [2];
   logic [LEAD_BITS-1:0]  chosen;
 
   for (genvar value = 0; value < 2; value++) begin : given_lead
     localparam logic lead_fall = 1'(value);
 
     logic [2:0]  state_next;
-    logic [7:0]  code_next;
-    logic [11:0] sel_e_next, sel_o_next;
-    logic [7:0]  wsel_next;
+    logic [11:0] sel_e_next, sel_o_next, sel_e_b_next, sel_o_b_next;
+    logic [7:0]  wsel_next, wsel_b_next;
     logic [2:0]  flush_next;
     logic [7:0]  timer_next;
     logic [3:0]  interval_next, run_next;
     logic [1:0]  reversals_next;
-    logic        last_up_next, have_last_next, pending_next, pending_up_next;
+    logic        last_up_next, have_last_next, pending_next;
     logic        lock_next, lol_next, oor_next, oor_fast_next;
     logic [7:0]  reference_next;
     logic [4:0]  probe_next, low_next, high_next;
     logic [1:0]  phase_next, votes_next;
     logic        bisect_next, finishing_next, parked_next;
 
-    // STEP OR CHAIN MOVE
-    logic       step_request, step_up, step_blocked, move_e, move_o;
-    logic [7:0] step_code;
-    logic [4:0] step_coarse;
-    logic [3:0] need_e, need_o;
-    logic       use_e, use_o;
+    // STEP, OFFSET STEP OR CHAIN MOVE
+    // A correction moves both line codes with the code. An offset step (the walk, or
+    // the give-way of a correction that would push one line past an end) moves them
+    // apart with the code held.
+    logic       decide, step_request, step_up, step_blocked, give_way;
+    logic       walk, offset_up, offset_request, up_a, up_b;
+    logic [7:0] target_a, target_b;
+    logic [3:0] moves_a, moves_b;
+    logic       move;
 
     always_comb begin
-      step_up      = pending ? pending_up : lead_fall;
+      case (state)
+        ACQUIRE: decide = !pending;
+        TRACK:   decide = !pending && interval == 4'd0;
+        WAKE:    decide = !pending && flush == 3'd0 && timer != 8'd0;
+        default: decide = 1'b0;
+      endcase
+      step_request = decide || pending;
+      step_up      = pending ? last_up : lead_fall;
       step_blocked = step_up ? (code == CODE_MAX) : (code == 8'd0);
-      step_code    = step_up ? code + 8'd1 : code - 8'd1;
-      step_coarse  = step_code[7:3];
-      use_e  = !step_coarse[0] || step_code[2:0] != 3'd0;
-      use_o  =  step_coarse[0] || step_code[2:0] != 3'd0;
-      need_e = 4'(step_coarse >> 1) + 4'(step_coarse[0]);
-      need_o = 4'(step_coarse >> 1);
-      move_e = use_e && index_e != need_e;
-      move_o = use_o && index_o != need_o;
+      give_way     = step_request && !step_blocked
+                     && (step_up ? (code_a == CODE_MAX || code_b == CODE_MAX) : (code_a == 8'd0 || code_b == 8'd0));
+
+      // the walk runs only on TRACK's cycles without a correction
+      walk = state == TRACK && !step_request && offset != applied
+             && !((offset > applied) ? (code_a == CODE_MAX || code_b == 8'd0)
+                                     : (code_a == 8'd0 || code_b == CODE_MAX));
+      offset_up      = give_way ? applied < 6'sd0 : offset > applied;
+      offset_request = give_way || walk;
+
+      up_a     = offset_request ? offset_up : step_up;
+      up_b     = offset_request ? !offset_up : step_up;
+      target_a = up_a ? code_a + 8'd1 : code_a - 8'd1;
+      target_b = up_b ? code_b + 8'd1 : code_b - 8'd1;
+      moves_a  = chain_moves(target_a, index_e, index_o);
+      moves_b  = chain_moves(target_b, index_e_b, index_o_b);
+      move     = moves_a[3] || moves_a[2] || moves_b[3] || moves_b[2];
     end
 
     // SEARCH DECISION
@@ -220,49 +300,39 @@ module qdll_ctrl (
     end
 
     // NEXT STATE
-    logic decide, reversal, lost_lock, search_entry;
+    logic reversal, lost_lock, search_entry;
 
     always_comb begin
       state_next      = state;
-      code_next       = code;
       sel_e_next      = sel_e;
       sel_o_next      = sel_o;
       wsel_next       = wsel;
+      sel_e_b_next    = sel_e_b;
+      sel_o_b_next    = sel_o_b;
+      wsel_b_next     = wsel_b;
       flush_next      = flush;
       timer_next      = timer;
-      interval_next   = interval;
+      interval_next   = (state == TRACK) ? interval : n_bw - 4'd1;
       run_next        = run;
       reversals_next  = reversals;
       last_up_next    = last_up;
       have_last_next  = have_last;
       pending_next    = 1'b0;
-      pending_up_next = pending_up;
       lock_next       = lock_q;
       lol_next        = lol;
       oor_next        = oor;
       oor_fast_next   = oor_fast;
-      reference_next  = lock_q ? code : reference;
+      reference_next  = (lock_q || (state == SEARCH && (finishing || parked))) ? code : reference;
       probe_next      = probe;
       low_next        = low;
       high_next       = high;
-      phase_next      = phase;
+      phase_next      = (state == SEARCH) ? phase : 2'd0;
       votes_next      = votes;
       bisect_next     = bisect;
       finishing_next  = 1'b0;
       parked_next     = parked;
-      decide          = 1'b0;
-      step_request    = 1'b0;
       lost_lock       = 1'b0;
-
-      // correction schedule
-      case (state)
-        ACQUIRE: decide = !pending;
-        TRACK:   decide = !pending && interval == 4'd0;
-        WAKE:    decide = !pending && flush == 3'd0 && timer != 8'd0;
-        default: ;
-      endcase
-      step_request = decide || pending;
-      reversal     = decide && have_last && (lead_fall != last_up);
+      reversal        = decide && have_last && (lead_fall != last_up);
 
       // direction history
       if (decide) begin
@@ -280,22 +350,26 @@ module qdll_ctrl (
         end
       end
 
-      // code and chains; a chain that must move shifts first and the step waits a cycle
-      if (step_request) begin
-        if (step_blocked) begin
-          oor_next      = 1'b1;
-          oor_fast_next = !step_up;
-        end else if (move_e || move_o) begin
-          if (move_e) sel_e_next = (need_e > index_e) ? sel_e << 1 : sel_e >> 1;
-          if (move_o) sel_o_next = (need_o > index_o) ? sel_o << 1 : sel_o >> 1;
-          pending_next    = 1'b1;
-          pending_up_next = step_up;
+      // code, offset and chains; a chain that must move shifts first and the step waits a cycle
+      if (step_request && step_blocked) begin
+        oor_next      = 1'b1;
+        oor_fast_next = !step_up;
+      end else if (step_request || offset_request) begin
+        if (move) begin
+          if (moves_a[3]) sel_e_next   = shifted(sel_e, moves_a[1]);
+          if (moves_a[2]) sel_o_next   = shifted(sel_o, moves_a[0]);
+          if (moves_b[3]) sel_e_b_next = shifted(sel_e_b, moves_b[1]);
+          if (moves_b[2]) sel_o_b_next = shifted(sel_o_b, moves_b[0]);
         end else begin
-          code_next = step_code;
-          wsel_next = weights(step_code[3], step_code[2:0]);
-          oor_next      = 1'b0;
-          oor_fast_next = 1'b0;
+          wsel_next   = weights(target_a[3], target_a[2:0]);
+          wsel_b_next = weights(target_b[3], target_b[2:0]);
+          if (!offset_request) begin
+            oor_next      = 1'b0;
+            oor_fast_next = 1'b0;
+          end
         end
+        // the correction waits for the chains and for the offset to give way
+        if (step_request && (move || give_way)) pending_next = 1'b1;
       end
 
       // sequencing
@@ -340,16 +414,14 @@ module qdll_ctrl (
                 bisect_next = 1'b1;
               end
               {sel_e_next, sel_o_next, wsel_next} = placement({probe_next, 3'd0});
-              code_next = {probe_next, 3'd0};
-              if (parked_next || finishing_next) reference_next = code_next;
+              {sel_e_b_next, sel_o_b_next, wsel_b_next} = placement({probe_next, 3'd0});
             end
           end
         end
 
         ACQUIRE: if (reversal) begin
-          state_next    = TRACK;
-          interval_next = n_bw - 4'd1;
-          run_next      = 4'd0;
+          state_next = TRACK;
+          run_next   = 4'd0;
         end
 
         TRACK: begin
@@ -363,17 +435,16 @@ module qdll_ctrl (
           end else if (timer != 8'd0) begin
             timer_next = timer - 8'd1;
           end else if (!pending) begin
-            state_next    = TRACK;
-            interval_next = n_bw - 4'd1;
-            run_next      = 4'd0;
+            state_next = TRACK;
+            run_next   = 4'd0;
           end
         end
 
         STANDBY: begin
           if (load_request) begin
-            code_next      = preset;
             reference_next = preset;
-            {sel_e_next, sel_o_next, wsel_next} = placement(preset);
+            {sel_e_next, sel_o_next, wsel_next} = placement(preset + {{2{clipped[5]}}, clipped});
+            {sel_e_b_next, sel_o_b_next, wsel_b_next} = placement(preset - {{2{clipped[5]}}, clipped});
           end
           if (!standby_sync) begin
             state_next = WAKE;
@@ -424,8 +495,8 @@ module qdll_ctrl (
         lock_next      = 1'b0;
         oor_next       = 1'b0;
         oor_fast_next  = 1'b0;
-        code_next      = 8'd0;
         {sel_e_next, sel_o_next, wsel_next} = placement(8'd0);
+        {sel_e_b_next, sel_o_b_next, wsel_b_next} = placement(8'd0);
       end
 
       // fresh acquisition history on entry to ACQUIRE or WAKE
@@ -438,36 +509,47 @@ module qdll_ctrl (
       end
     end
 
-    assign candidate[value] = {state_next, code_next, sel_e_next, sel_o_next, wsel_next, interval_next, run_next,
-                               reversals_next, last_up_next, have_last_next, pending_next, pending_up_next,
-                               lock_next, lol_next, oor_next, oor_fast_next, reference_next, probe_next, low_next,
-                               high_next, phase_next, votes_next, bisect_next, finishing_next, parked_next,
-                               flush_next, timer_next};
+    assign candidate[value] = {state_next, sel_e_next, sel_o_next, wsel_next, sel_e_b_next, sel_o_b_next,
+                               wsel_b_next, run_next, reversals_next, last_up_next, pending_next,
+                               lock_next, lol_next, oor_next, oor_fast_next, probe_next, low_next, high_next,
+                               votes_next, bisect_next, finishing_next, parked_next,
+                               interval_next, have_last_next, reference_next, phase_next, flush_next, timer_next};
   end
 
   // LEAD SELECTION
+  // The sample and its inverse enter the selection as two ports, so that each bit maps to
+  // a single AND-OR gate behind them rather than an AND ahead of an AND-OR.
+  logic lead_fall_n;
+  assign lead_fall_n = !lead_fall;
+
   qdll_lead_select select (
-      .lead_fall (lead_fall),
-      .if_low    (candidate[0][LEAD_BITS+10:11]),
-      .if_high   (candidate[1][LEAD_BITS+10:11]),
-      .chosen    (chosen)
+      .lead_fall   (lead_fall),
+      .lead_fall_n (lead_fall_n),
+      .if_low      (candidate[0][LEAD_BITS+FREE_BITS-1:FREE_BITS]),
+      .if_high     (candidate[1][LEAD_BITS+FREE_BITS-1:FREE_BITS]),
+      .chosen      (chosen)
   );
 
-  assign {state_next, code_next, sel_e_next, sel_o_next, wsel_next, interval_next, run_next, reversals_next,
-          last_up_next, have_last_next, pending_next, pending_up_next, lock_next, lol_next, oor_next,
-          oor_fast_next, reference_next, probe_next, low_next, high_next, phase_next, votes_next, bisect_next,
-          finishing_next, parked_next} = chosen;
+  assign {state_next, sel_e_next, sel_o_next, wsel_next, sel_e_b_next, sel_o_b_next, wsel_b_next,
+          run_next, reversals_next, last_up_next, pending_next, lock_next, lol_next, oor_next,
+          oor_fast_next, probe_next, low_next, high_next, votes_next, bisect_next, finishing_next,
+          parked_next} = chosen;
 
-  // flush and timer never depend on lead_fall
-  assign {flush_next, timer_next} = candidate[0][10:0];
+  // The counters, have_last, the reference and the search phase never depend on lead_fall.
+  // The interval is reloaded outside TRACK, the phase cleared outside SEARCH and the
+  // reference taken in the cycle after a search ends, where the rules first read them.
+  assign {interval_next, have_last_next, reference_next, phase_next, flush_next, timer_next} =
+      candidate[0][FREE_BITS-1:0];
 
   always_ff @(posedge ck_ctl or negedge reset_n)
     if (!reset_n) begin
       state      <= STARTUP;
-      code       <= 8'd0;
       sel_e      <= 12'd1;
       sel_o      <= 12'd1;
       wsel       <= 8'd0;
+      sel_e_b    <= 12'd1;
+      sel_o_b    <= 12'd1;
+      wsel_b     <= 8'd0;
       en         <= 1'b0;
       flush      <= STARTUP_FLUSH;
       timer      <= 8'd0;
@@ -477,7 +559,6 @@ module qdll_ctrl (
       last_up    <= 1'b0;
       have_last  <= 1'b0;
       pending    <= 1'b0;
-      pending_up <= 1'b0;
       lock_q     <= 1'b0;
       lol        <= 1'b0;
       oor        <= 1'b0;
@@ -493,10 +574,12 @@ module qdll_ctrl (
       parked     <= 1'b0;
     end else begin
       state      <= state_next;
-      code       <= code_next;
       sel_e      <= sel_e_next;
       sel_o      <= sel_o_next;
       wsel       <= wsel_next;
+      sel_e_b    <= sel_e_b_next;
+      sel_o_b    <= sel_o_b_next;
+      wsel_b     <= wsel_b_next;
       en         <= state_next != STANDBY;
       flush      <= flush_next;
       timer      <= timer_next;
@@ -506,7 +589,6 @@ module qdll_ctrl (
       last_up    <= last_up_next;
       have_last  <= have_last_next;
       pending    <= pending_next;
-      pending_up <= pending_up_next;
       lock_q     <= lock_next;
       lol        <= lol_next;
       oor        <= oor_next;
@@ -533,11 +615,15 @@ module qdll_ctrl (
       ADDR_WAKE:   reg_rdata <= wake_count;
       ADDR_LOL:    reg_rdata <= {4'd0, lol_count};
       ADDR_PRESET: reg_rdata <= preset;
+      ADDR_OFFSET: reg_rdata <= {{2{offset[5]}}, offset};
+      ADDR_APPLIED: reg_rdata <= {{2{applied[5]}}, applied};
       ADDR_CODE:   reg_rdata <= code;
       ADDR_TAP_E:  reg_rdata <= {3'd0, index_e, 1'b0};
       ADDR_TAP_O:  reg_rdata <= {3'd0, index_o, 1'b1};
-      ADDR_STATUS: reg_rdata <= {1'b0, oor_fast, state, oor, lol, lock};
+      ADDR_STATUS: reg_rdata <= {offset != applied, oor_fast, state, oor, lol, lock};
       ADDR_WSEL:   reg_rdata <= wsel;
+      ADDR_CODE_A: reg_rdata <= code_a;
+      ADDR_CODE_B: reg_rdata <= code_b;
       default:     reg_rdata <= 8'd0;
     endcase
 
@@ -551,11 +637,12 @@ endmodule
 (* keep_hierarchy *)
 module qdll_lead_select (
     input  logic        lead_fall,
-    input  logic [90:0] if_low,
-    input  logic [90:0] if_high,
-    output logic [90:0] chosen
+    input  logic        lead_fall_n,  // inverse of lead_fall
+    input  logic [98:0] if_low,
+    input  logic [98:0] if_high,
+    output logic [98:0] chosen
 );
 
-  assign chosen = lead_fall ? if_high : if_low;
+  assign chosen = ({99{lead_fall}} & if_high) | ({99{lead_fall_n}} & if_low);
 
 endmodule

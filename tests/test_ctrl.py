@@ -44,12 +44,14 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert verdict(output) == "PASS"
 
 
-def test_reset_bench_catches_an_unreset_output(tmp_path):
-    # a copy of the controller whose wsel register has no reset value
+@pytest.mark.parametrize("reset_line", ["      wsel       <= 8'd0;\n", "      wsel_b     <= 8'd0;\n",
+                                        "      offset     <= 6'sd0;\n"])
+def test_reset_bench_catches_an_unreset_output(tmp_path, reset_line):
+    # a copy of the controller with one register left without its reset value
     broken = tmp_path / "qdll_ctrl.sv"
     text = RTL.read_text()
-    assert "      wsel       <= 8'd0;\n" in text
-    broken.write_text(text.replace("      wsel       <= 8'd0;\n", "", 1))
+    assert text.count(reset_line) == 1
+    broken.write_text(text.replace(reset_line, "", 1))
     output = simulate(tmp_path, "tb_reset", rtl=broken)
     assert figure(output, "unknowns") > 0
     assert verdict(output) == "FAIL"
@@ -67,7 +69,7 @@ def test_controller_bench(tmp_path):
     ("weights[i] = odd ? (3'(i) >= fine) : (3'(i) < fine);",
      "weights[i] = odd ? (3'(i) < fine) : (3'(i) >= fine);",
      "even and odd slice maps swapped"),
-    ("use_e  = !step_coarse[0] || step_code[2:0] != 3'd0;",
+    ("use_e  = !coarse[0] || target[2:0] != 3'd0;",
      "use_e  = 1'b1;",
      "chain E moves eagerly"),
     ("ADDR_NBW:    n_bw       <= (reg_wdata[7:0] < 8'd2) ? 4'd2",
@@ -100,9 +102,12 @@ def test_controller_bench(tmp_path):
     ("if (lost_lock) state_next = SEARCH;",
      "if (1'b0) state_next = SEARCH;",
      "lol does not search"),
-    ("reference_next  = lock_q ? code : reference;",
-     "reference_next  = reference;",
+    ("reference_next  = (lock_q || (state == SEARCH && (finishing || parked))) ? code : reference;",
+     "reference_next  = (state == SEARCH && (finishing || parked)) ? code : reference;",
      "reference does not follow the locked code"),
+    ("reference_next  = (lock_q || (state == SEARCH && (finishing || parked))) ? code : reference;",
+     "reference_next  = lock_q ? code : reference;",
+     "reference not taken at the end of a search"),
     ("localparam logic [7:0] REARM_STEPS   = 8'd24;",
      "localparam logic [7:0] REARM_STEPS   = 8'd32;",
      "rearm at four coarse steps"),
@@ -112,6 +117,42 @@ def test_controller_bench(tmp_path):
     ("wake_count <= 8'd32;",
      "wake_count <= 8'd16;",
      "wake_count resets to 16"),
+    ("ADDR_OFFSET: offset     <= ($signed(reg_wdata) > 8'sd31)",
+     "ADDR_OFFSET: offset     <= ($signed(reg_wdata) > 8'sd32)",
+     "offset clamp lets 32 through"),
+    ("($signed(reg_wdata) < -8'sd31) ? -OFFSET_MAX",
+     "($signed(reg_wdata) < -8'sd32) ? -OFFSET_MAX",
+     "offset clamp lets -32 through"),
+    ("walk = state == TRACK && !step_request && offset != applied",
+     "walk = state == TRACK && offset != applied",
+     "offset walks on correction cycles"),
+    ("walk = state == TRACK && !step_request && offset != applied",
+     "walk = (state == TRACK || state == WAKE) && !step_request && offset != applied",
+     "offset walks in WAKE"),
+    ("!((offset > applied) ? (code_a == CODE_MAX || code_b == 8'd0)",
+     "!((offset > applied) ? (code_b == 8'd0)",
+     "walk takes line A past 184"),
+    ("give_way     = step_request && !step_blocked",
+     "give_way     = 1'b0 && !step_blocked",
+     "corrections push a line past an end"),
+    ("offset_up      = give_way ? applied < 6'sd0 : offset > applied;",
+     "offset_up      = give_way ? applied > 6'sd0 : offset > applied;",
+     "give-way away from 0"),
+    ("moves_b  = chain_moves(target_b, index_e_b, index_o_b);",
+     "moves_b = 4'd0;",
+     "line B steps without its chain moves"),
+    ("placement(preset - {{2{clipped[5]}}, clipped});",
+     "placement(preset - {{2{applied[5]}}, applied});",
+     "preset load keeps an offset that takes line B out of the range"),
+    ("{sel_e_b_next, sel_o_b_next, wsel_b_next} = placement(8'd0);",
+     ";",
+     "search keeps line B's code"),
+    ("ADDR_STATUS: reg_rdata <= {offset != applied, oor_fast",
+     "ADDR_STATUS: reg_rdata <= {1'b0, oor_fast",
+     "no offset_pending in the status"),
+    ("ADDR_CODE_B: reg_rdata <= code_b;",
+     "ADDR_CODE_B: reg_rdata <= code_a;",
+     "CODE_B reads line A"),
 ])
 def test_controller_bench_catches(tmp_path, original, mutant, reason):
     text = RTL.read_text()
@@ -130,4 +171,4 @@ def test_cosim_library_builds_with_expected_ports():
     build = subprocess.run(["make", "-s", "-C", str(ROOT), "ctrl"], capture_output=True, text=True, timeout=600)
     assert build.returncode == 0, build.stdout + build.stderr
     assert (ROOT / "build/ctrl/qdll_ctrl_cosim.so").is_file()
-    assert (ROOT / "build/ctrl/ports.txt").read_text().split() == ["ins", "chains", "status"]
+    assert (ROOT / "build/ctrl/ports.txt").read_text().split() == ["ins", "chains", "chains_b", "status"]

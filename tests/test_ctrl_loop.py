@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -122,3 +123,17 @@ def test_search_check_rejects_a_wrong_order():
 def test_search_check_without_acquire_fails():
     with pytest.raises(run_loop.spice.SimulationError):
         run_loop.search_check(np.array([0] * 14 + [8] * 4 + [24] * 10))
+
+
+# CONTROLLER AND LINES IN THE BEHAVIOURAL DECK
+def logical_lines(path):
+    return re.sub(r"\n\+", " ", path.read_text()).splitlines()
+
+
+def test_behavioural_deck_wires_each_line_to_its_own_selects():
+    header = next(line for line in logical_lines(ROOT / "rtl/ctrl.sp") if line.startswith(".subckt ctrl "))
+    lines = {line.split()[0]: line.split() for line in logical_lines(ROOT / "behav/loop.sp") if line.startswith("X")}
+    assert lines["Xctrl"][1:-1] == header.split()[2:]
+    assert lines["Xline_a"][4:36] == [f"sel_e{j}" for j in range(12)] + [f"sel_o{j}" for j in range(12)] + [f"wsel{i}" for i in range(8)]
+    assert lines["Xline_b"][4:36] == ([f"sel_e_b{j}" for j in range(12)] + [f"sel_o_b{j}" for j in range(12)]
+                                      + [f"wsel_b{i}" for i in range(8)])

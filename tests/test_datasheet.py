@@ -397,3 +397,90 @@ def test_main_writes_nothing_on_garbled_values(tmp_path, capsys, monkeypatch):
     assert status == 1
     assert "is not a number" in capsys.readouterr().err
     assert target.read_text() == before
+
+
+# OFFSET MODE
+
+OFFSET_RUN = CASES / "offset_run"
+
+
+def offset_run(label="the offset case"):
+    return datasheet.Run(OFFSET_RUN, label)
+
+
+def test_offset_tag_names_each_split():
+    assert [datasheet.offset_tag(step) for step in datasheet.OFFSET_STEPS] == ["m16", "m8", "p8", "p16"]
+    with pytest.raises(ValueError):
+        datasheet.offset_tag(0)
+
+
+def test_offset_line_rows_per_corner():
+    run = offset_run()
+    lines = datasheet.corner_table(run, datasheet.OFFSET_LINE_ROWS)
+    assert cells(lines, "**Offset range at 50% duty, both lock codes (fine steps)**") == ["29", "19", "20"]
+    assert cells(lines, "At the 3.2 GHz lock code alone") == ["29", "19", "49"]
+    assert cells(lines, "At the 1.6 GHz lock code alone") == ["53", "98", "20"]
+    assert cells(lines, "Offset range at 45% duty, both lock codes") == ["35", "25", "0"]
+    assert cells(lines, "Offset range at 55% duty, both lock codes") == ["22", "13", "26"]
+    assert run.missing == []
+
+
+def test_offset_loop_rows_keep_each_sign():
+    run = offset_run()
+    lines = datasheet.corner_table(run, datasheet.OFFSET_LOOP_ROWS)
+    assert cells(lines, "Lock code k of the split runs") == ["41", "24", "61"]
+    assert cells(lines, "ck90's shift at δ = -16 (ps)") == ["-18.40", "-25.60", "-13.90"]
+    assert cells(lines, "ck90's shift at δ = -8 (ps)") == ["-9.10", "-13.20", "-7.00"]
+    assert cells(lines, "ck90's shift at δ = +8 (ps)") == ["+9.30", "+12.40", "+6.80"]
+    assert cells(lines, "ck90's shift at δ = +16 (ps)") == ["+18.00", "+24.80", "+13.50"]
+    assert cells(lines, "Gain, slope through δ = ±16 (ps a step)") == ["1.137", "1.575", "0.856"]
+    assert cells(lines, "**Largest deviation from that line (fine steps)**") == ["0.21", "0.55", "0.30"]
+    assert cells(lines, "Change of ck0 to ck180 at δ = -16 (ps)") == ["+0.35", "-0.25", "+0.15"]
+    assert cells(lines, "Change of ck0 to ck180 at δ = +8 (ps)") == ["-0.12", "+0.08", "-0.02"]
+    assert run.missing == []
+
+
+def test_offset_block_names_both_benches_and_the_run():
+    run = offset_run()
+    blocks = datasheet.sections(run, {}, {}, {}, {}, {}, {})
+    text = "\n".join(blocks["offset"])
+    assert "Figures of the `line` bench (line A in place, schematic) in the offset case." in text
+    assert "Figures of the `loop` bench (whole core with the lines split, schematic) in the offset case." in text
+    assert text.count("| Figure | TT | SS | FF |") == 2
+
+
+def test_offset_figures_missing_from_a_corner_are_marked_and_listed(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(OFFSET_RUN, folder)
+    shutil.rmtree(folder / "spec/loop/ff")
+    log = folder / "spec/line/ss/command.log"
+    log.write_text(log.read_text().replace("offset_range_duty55_steps = 13\n", ""))
+    run = datasheet.Run(folder, "copy")
+    lines = datasheet.corner_table(run, datasheet.OFFSET_LINE_ROWS + datasheet.OFFSET_LOOP_ROWS)
+    assert cells(lines, "Offset range at 55% duty, both lock codes") == ["22", "missing", "26"]
+    assert cells(lines, "Gain, slope through δ = ±16 (ps a step)") == ["1.137", "1.575", "missing"]
+    assert run.missing == ["spec/line/ss/command.log prints no offset_range_duty55_steps",
+                           "no spec/loop/ff/command.log"]
+
+
+def test_garbled_offset_figure_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(OFFSET_RUN, folder)
+    log = folder / "spec/loop/tt/command.log"
+    log.write_text(log.read_text().replace("offset_inl_steps = 0.21", "offset_inl_steps = 0.2l"))
+    with pytest.raises(datasheet.DatasheetError, match="offset_inl_steps: '0.2l' is not a number"):
+        datasheet.corner_table(datasheet.Run(folder, "copy"), datasheet.OFFSET_LOOP_ROWS)
+
+
+def test_offset_rows_of_the_specification_table():
+    run = offset_run()
+    limits = wire_table.specs_of(ROOT / "signoff/qdll.limits.toml")
+    specs = {name: limits[name] for name in ("offset_range", "offset_linearity")}
+    values = datasheet.read_values(OFFSET_RUN / "spec/values.csv")
+    statuses = results.read_statuses(OFFSET_RUN / "spec/table.md")
+    lines = datasheet.spec_table(run, specs, values, statuses, {})
+    assert cells(lines, "offset_range") == ["≥ 16 fine steps", "19", "ss", "+3", "29", "19", "20", "schematic",
+                                            "met on the schematic"]
+    assert cells(lines, "offset_linearity") == ["≤ 1 fine steps", "0.55", "ss", "+0.45", "0.21", "0.55", "0.3",
+                                                "schematic", "met on the schematic"]
+    assert run.missing == []

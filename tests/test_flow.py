@@ -39,19 +39,29 @@ def test_timing_log_that_cannot_be_read_fails(name):
 # CODE ARRIVALS
 def test_code_arrivals_count_from_the_clock_at_its_port():
     arrivals = flow.code_arrivals(case("flow_sta_arrivals.log"))
-    assert list(arrivals) == list(flow.CODE_PORTS) and len(arrivals) == 32
+    assert list(arrivals) == list(flow.CODE_PORTS) and len(arrivals) == 64
     assert arrivals["sel_e[0]"] == pytest.approx((216.5, 159.0))
     assert arrivals["wsel[7]"] == pytest.approx((193.75, 149.25))
     assert arrivals["sel_o[3]"] == pytest.approx((189.75, 162.75))
+    assert arrivals["sel_o_b[3]"] == pytest.approx((226.0, 164.75))
+    assert arrivals["wsel_b[7]"] == pytest.approx((191.75, 139.0))
+
+
+def test_code_ports_of_both_lines():
+    assert flow.CODE_PORTS[:2] == ("sel_e[0]", "sel_e[1]") and flow.CODE_PORTS[31] == "wsel[7]"
+    assert flow.CODE_PORTS[32:34] == ("sel_e_b[0]", "sel_e_b[1]") and flow.CODE_PORTS[-1] == "wsel_b[7]"
+    assert len(set(flow.CODE_PORTS)) == 64
 
 
 def test_code_arrivals_with_min_lines_first():
     arrivals = flow.code_arrivals(case("flow_sta_arrivals_reversed.log"))
     assert arrivals["wsel[7]"] == pytest.approx((225.0, 160.25))
     assert arrivals["sel_e[0]"] == pytest.approx((195.0, 138.0))
+    assert arrivals["wsel_b[7]"] == pytest.approx((223.0, 162.25))
 
 
 @pytest.mark.parametrize("name", ["flow_sta_arrivals_garbled.log", "flow_sta_arrivals_no_port.log",
+                                  "flow_sta_arrivals_no_port_b.log",
                                   "flow_sta_arrivals_no_clock.log", "flow_sta_arrivals_twice.log",
                                   "flow_sta_arrivals_unknown_port.log", "flow_sta_setup_worse.log"])
 def test_arrival_log_that_cannot_be_read_fails(name):
@@ -60,7 +70,7 @@ def test_arrival_log_that_cannot_be_read_fails(name):
 
 
 @pytest.mark.parametrize("slow, fast, latest, earliest", [
-    ("flow_sta_arrivals.log", "flow_sta_arrivals_reversed.log", 216.5, 149.25),
+    ("flow_sta_arrivals.log", "flow_sta_arrivals_reversed.log", 226.0, 139.0),
     ("flow_sta_arrivals_reversed.log", "flow_sta_arrivals.log", 225.0, 138.0)])
 def test_arrival_figures_take_the_slow_corner_in_either_order(tmp_path, slow, fast, latest, earliest):
     shutil.copy(CASES / slow, tmp_path / "sta_slow.log")
@@ -70,8 +80,9 @@ def test_arrival_figures_take_the_slow_corner_in_either_order(tmp_path, slow, fa
     assert figures["code_arrival_latest_ps"] == pytest.approx(latest)
     assert figures["code_arrival_earliest_ps"] == pytest.approx(earliest)
     rows = (tmp_path / "code_arrival.csv").read_text().splitlines()
-    assert rows[0] == "corner,port,latest_ps,earliest_ps" and len(rows) == 1 + 2 * 32
-    assert rows[1].startswith("slow,sel_e[0],") and rows[33].startswith("fast,sel_e[0],")
+    assert rows[0] == "corner,port,latest_ps,earliest_ps" and len(rows) == 1 + 2 * 64
+    assert rows[1].startswith("slow,sel_e[0],") and rows[65].startswith("fast,sel_e[0],")
+    assert rows[33].startswith("slow,sel_e_b[0],")
 
 
 def test_port_load_known_answer_and_missing():

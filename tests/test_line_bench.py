@@ -277,6 +277,110 @@ def test_coarse_position_bad_table(delays):
         line.coarse_position(delays, 78.125 * PS)
 
 
+# OFFSET RANGE
+
+LINEAR = 40 * PS + 12 * PS * np.arange(24)
+
+
+def test_lock_delay_known_answer():
+    assert line.lock_delay(312.5 * PS, 0.5) == pytest.approx(78.125 * PS)
+    assert line.lock_delay(625 * PS, 0.45) == pytest.approx(171.875 * PS)
+    assert line.lock_delay(312.5 * PS, 0.55) == pytest.approx(70.3125 * PS)
+
+
+@pytest.mark.parametrize("period, duty", [(0.0, 0.5), (-312.5 * PS, 0.5), (312.5 * PS, 0.0), (312.5 * PS, 1.0)])
+def test_lock_delay_bad_input(period, duty):
+    with pytest.raises(ValueError):
+        line.lock_delay(period, duty)
+
+
+def test_offset_room_limited_by_the_low_end():
+    # 78.125 ps lies 38.125/12 coarse steps up: line B at k - d keeps a step down to d = 8 * (38.125/12 - 1).
+    lock, room = line.offset_room(LINEAR, 78.125 * PS)
+    assert lock == pytest.approx(8 * 38.125 / 12)
+    assert room == pytest.approx(8 * (38.125 / 12 - 1))
+
+
+def test_offset_room_limited_by_the_high_end():
+    # 290 ps lies 250/12 coarse steps up, 23 - 250/12 from the top, where line A at k + d runs out.
+    lock, room = line.offset_room(LINEAR, 290 * PS)
+    assert lock == pytest.approx(8 * 250 / 12)
+    assert room == pytest.approx(8 * (23 - 250 / 12 - 1))
+
+
+def test_offset_range_known_answer():
+    steps, rooms = line.offset_range(LINEAR, [78.125 * PS])
+    assert steps == 17
+    assert rooms[0][0] == pytest.approx(25.4167, abs=1e-4)
+    assert line.offset_range(LINEAR, [290 * PS])[0] == 9
+    assert line.offset_range(LINEAR, [156.25 * PS])[0] == 69
+
+
+def test_offset_range_takes_a_whole_step_reached_exactly():
+    # 88 ps is code 32 exactly, so d = 24 leaves line B one coarse step at code 8.
+    assert line.offset_range(LINEAR, [88 * PS])[0] == 24
+
+
+@pytest.mark.parametrize("targets, steps", [([78.125 * PS, 290 * PS], 9), ([290 * PS, 78.125 * PS], 9),
+                                            ([78.125 * PS, 156.25 * PS], 17), ([156.25 * PS, 78.125 * PS], 17)])
+def test_offset_range_takes_the_tighter_lock_code(targets, steps):
+    got, rooms = line.offset_range(LINEAR, targets)
+    assert got == steps
+    assert len(rooms) == 2
+
+
+@pytest.mark.parametrize("target", [46 * PS, 30 * PS, 310 * PS, 400 * PS])
+def test_offset_range_never_below_zero(target):
+    # Under a step spare at offset 0, at either end and inside or past the table.
+    steps, rooms = line.offset_range(LINEAR, [target])
+    assert steps == 0
+    assert rooms[0][1] < 0
+
+
+@pytest.mark.parametrize("delays", [[], [40 * PS], [40 * PS, float("nan")], [50 * PS, 40 * PS, 30 * PS], "garbled"])
+def test_offset_range_bad_table(delays):
+    with pytest.raises(ValueError):
+        line.offset_range(delays, [78.125 * PS])
+
+
+@pytest.mark.parametrize("targets", [[], [float("nan")], [0.0], [-78.125 * PS]])
+def test_offset_range_bad_targets(targets):
+    with pytest.raises(ValueError):
+        line.offset_range(LINEAR, targets)
+
+
+def report_figures(lines):
+    return {name.strip(): int(value) for name, value in (text.split("=") for text in lines if " = " in text)}
+
+
+def test_offset_report_known_answer():
+    # Lock delays 78.125 and 156.25 ps at 50% duty, 85.9375 and 171.875 ps at 45%, 70.3125 and 140.625 ps at 55%.
+    lines = line.offset_report(LINEAR)
+    assert report_figures(lines) == {"offset_range_steps": 17, "offset_range_3g2_steps": 17,
+                                     "offset_range_1g6_steps": 69, "offset_range_duty45_steps": 22,
+                                     "offset_range_duty55_steps": 12}
+    assert not any("even at offset 0" in text for text in lines)
+
+
+def test_offset_report_with_the_1g6_code_tighter():
+    # On 5 ps + 7 ps a step, 156.25 ps lies 151.25/7 steps up, 3.14 fine steps of room under the top,
+    # and 78.125 ps 73.125/7 steps up, 75.57 fine steps above the bottom.
+    figures = report_figures(line.offset_report(5 * PS + 7 * PS * np.arange(24)))
+    assert figures["offset_range_1g6_steps"] == 3
+    assert figures["offset_range_3g2_steps"] == 75
+    assert figures["offset_range_steps"] == 3
+
+
+def test_offset_report_notes_a_duty_without_a_spare_step():
+    # At 45% duty and 1.6 GHz, 171.875 ps is code 8 * 166.875/7 = 190.7 on that line, past its top.
+    lines = line.offset_report(5 * PS + 7 * PS * np.arange(24))
+    assert report_figures(lines)["offset_range_duty45_steps"] == 0
+    notes = [text for text in lines if "even at offset 0" in text]
+    assert len(notes) == 1
+    assert "45% duty the 1.6 GHz lock code 190.7 keeps -0.84 coarse steps" in notes[0]
+    assert "offset_range_duty45_steps reads 0" in notes[0]
+
+
 # FINE STEPS
 
 def fine_table(big_step_at, size=3.0):

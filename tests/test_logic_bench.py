@@ -287,6 +287,149 @@ def test_catalogue_covers_every_table_duty_and_band():
     assert cases["lol_clamp"].kind == "lol_clamp"
 
 
+# OFFSET MODE
+def test_detector_sees_the_sum_of_both_lines():
+    # TT, 3.2 GHz, lock code 44.7: line A at 60 alone reads "too long" (2D = 188.8 ps against
+    # T/2 = 156.25 ps), but with line B at 20 the sum is 143.3 ps and reads "too short"
+    line = plant.Plant("tt", 3.2e9)
+    assert (line.line.delay(60) + line.line.delay(20)) * 1e12 == pytest.approx(143.34, abs=0.01)
+    assert line.lead(60) == line.lead(60, 60) == 0
+    assert line.lead(60, 20) == line.lead(20, 60) == 1
+    assert line.lead(60, 40) == 0 and line.lead(20) == 1
+
+
+def test_model_codes_follow_an_offset_write():
+    line = plant.Plant("tt", 3.2e9)
+    model = plant.model
+    edges = cold_edges(line, 160)
+    write = model.Inputs(reg_we=1, reg_addr=harness.OFFSET, reg_wdata=0xF8)
+    edges[150] = line.edge(write)
+    found = plant.model_codes(edges)
+    assert all(code_a == code_b for _, code_a, code_b in found[:151])
+    state, code_a, code_b = found[-1]
+    assert state == "TRACK" and code_b - code_a in (12, 14, 16)
+
+
+def record(code, code_b, **fields):
+    values = dict(index=0, state=None, lock=1, lol=0, oor=0, oor_fast=0, en=1, code=code, delay=0.0,
+                  period=312.5e-12, code_b=code_b)
+    values.update(fields)
+    return harness.Cycle(**values)
+
+
+def checked(last, now):
+    bench = harness.Harness(None, plant.Plant("tt", 3.2e9))
+    bench.check_offset(last, now)
+    return bench.violations
+
+
+def test_loop_code_and_applied_from_both_lines():
+    assert (record(50, 40).loop_code, record(50, 40).applied) == (45, 5)
+    assert (record(40, 50).loop_code, record(40, 50).applied) == (45, -5)
+    assert record(50, 41).loop_code is None and record(None, 41).applied is None
+
+
+def test_offset_check_passes_single_steps():
+    assert checked(record(50, 40), record(51, 39)) == []
+    assert checked(record(50, 40), record(51, 41)) == []
+    assert checked(record(50, 40), record(50, 40)) == []
+
+
+@pytest.mark.parametrize("code, code_b", [(52, 40), (50, 38), (48, 40), (52, 38)])
+def test_two_steps_of_a_line_at_one_edge_fail(code, code_b):
+    assert "moved" in checked(record(50, 40), record(code, code_b))[0]
+
+
+@pytest.mark.parametrize("now", [record(0, 0), record(88, 88), record(184, 130, en=0)])
+def test_placements_may_jump(now):
+    assert checked(record(61, 29), now) == []
+
+
+@pytest.mark.parametrize("code, code_b, line", [(None, 40, "A"), (50, None, "B")])
+def test_a_line_without_a_code_fails(code, code_b, line):
+    assert f"line {line}" in checked(record(50, 40), record(code, code_b, en=0))[0]
+
+
+def test_odd_distance_between_the_lines_fails():
+    assert "odd" in checked(record(50, 40), record(51, 40))[0]
+
+
+@pytest.mark.parametrize("shown, good, bad", [
+    (harness.APPLIED, 0x05, 0xFB), (harness.CODE_A, 50, 40), (harness.CODE_B, 40, 50), (harness.CODE, 45, 50),
+    (harness.OFFSET, 0x10, 0x05)])
+def test_read_back_against_the_outputs(shown, good, bad):
+    last = record(50, 40, offset=16)
+    assert checked(last, record(50, 40, shown=shown, rdata=good)) == []
+    assert "reads" in checked(last, record(50, 40, shown=shown, rdata=bad))[0]
+
+
+def test_negative_offset_reads_as_twos_complement():
+    last = record(40, 50, offset=-31)
+    assert checked(last, record(40, 50, shown=harness.APPLIED, rdata=0xFB)) == []
+    assert checked(last, record(40, 50, shown=harness.OFFSET, rdata=0xE1)) == []
+    assert checked(last, record(40, 50, shown=harness.OFFSET, rdata=0x1F)) != []
+
+
+def test_status_bits_against_the_outputs():
+    # TRACK (3) locked: 0x19; offset_pending adds 0x80
+    walking, still = record(50, 40, offset=16), record(50, 40, offset=5)
+    assert checked(walking, record(50, 40, shown=harness.STATUS, rdata=0x99)) == []
+    assert checked(still, record(50, 40, shown=harness.STATUS, rdata=0x19)) == []
+    assert "offset_pending" in checked(walking, record(50, 40, shown=harness.STATUS, rdata=0x19))[0]
+    assert "offset_pending" in checked(still, record(50, 40, shown=harness.STATUS, rdata=0x99))[0]
+    assert "lock" in checked(still, record(50, 40, shown=harness.STATUS, rdata=0x18))[0]
+    assert checked(record(50, 40, offset=5, ck_alive=0), record(50, 40, shown=harness.STATUS, rdata=0x18)) == []
+
+
+def test_read_back_is_not_held_against_a_reset():
+    assert checked(record(50, 40, rst_n=0), record(0, 0, shown=harness.CODE_A, rdata=0)) == []
+    assert checked(record(50, 40), record(0, 0, shown=harness.CODE_A, rdata=0, rst_n=0)) == []
+
+
+class Pin:
+    value = 0
+
+
+class Port:
+    def __init__(self):
+        for name in ("reg_we", "reg_addr", "reg_wdata"):
+            setattr(self, name, Pin())
+
+
+def test_offset_checks_read_the_registers_in_turn():
+    bench = harness.Harness(Port(), plant.Plant("tt", 3.2e9))
+    bench.offset_checks = True
+    shown = []
+    for _ in range(2 * len(harness.ROTATION)):
+        bench.drive_port()
+        shown.append(bench.dut.reg_addr.value)
+    assert shown == 2 * list(harness.ROTATION)
+    assert shown[::2] == [harness.STATUS] * len(harness.ROTATION)
+    assert {harness.APPLIED, harness.CODE_A, harness.CODE_B, harness.CODE, harness.OFFSET} <= set(shown)
+
+
+@pytest.mark.parametrize("data, held", [(0x80, -31), (0xE0, -31), (0x20, 31), (0x7F, 31), (0xF0, -16), (0x10, 16)])
+def test_offset_write_sets_the_register_the_checks_expect(data, held):
+    bench = harness.Harness(Port(), plant.Plant("tt", 3.2e9))
+    bench.writes.append((harness.OFFSET, data))
+    bench.drive_port()
+    assert (bench.offset, bench.shown, bench.dut.reg_we.value) == (held, harness.OFFSET, 1)
+
+
+def test_catalogue_holds_the_offset_cases():
+    cases = {case.name: case for case in catalogue.catalogue()}
+    for corner in catalogue.CORNERS:
+        for rate in catalogue.RATES:
+            assert cases[f"offset_walk_{corner}_{rate}"].kind == "offset_walk"
+            assert cases[f"offset_end_{corner}_{rate}_plus"].options["sign"] == 1
+            assert cases[f"offset_end_{corner}_{rate}_minus"].options["sign"] == -1
+    assert cases["offset_preset_ff"].options == {"corner": "ff", "rate": "3g2", "end": "1g6"}
+    assert {cases[name].options["how"] for name in ("offset_rate_standby", "offset_rate_lol")} == {"standby", "lol"}
+    for name in ("offset_reversed", "offset_standby", "offset_stopped_clock", "offset_search", "offset_reset",
+                 "offset_clamps"):
+        assert cases[name].kind == name
+
+
 # THE WHOLE BENCH ON THE CONTROLLER
 def test_every_case_reports(tmp_path):
     verdicts = logic.run_cases(tmp_path)

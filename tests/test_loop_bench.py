@@ -50,9 +50,12 @@ STOP = loop.STANDBY_RELEASE + loop.RUN_CONTROL_CYCLES * loop.CONTROL
 TRACK_FROM = 18  # first controller edge after the release whose status reads TRACK
 
 
-def select_waves(time, edges, code_series):
-    """sel_e, sel_o and wsel waveforms that take each edge's code 20 ps after it."""
-    levels = [codes.setting(int(code)).bits() for code in code_series]
+def select_waves(time, edges, code_series, code_series_b=None):
+    """Both lines' sel_e, sel_o and wsel waveforms that take each edge's code 20 ps after it;
+    line B takes CODE_SERIES_B where given."""
+    if code_series_b is None:
+        code_series_b = code_series
+    levels = [loop.code_levels((int(code_a), int(code_b))) for code_a, code_b in zip(code_series, code_series_b)]
     waves = []
     for port in loop.CODE_PORTS[1:]:
         level = np.array([bits[port] for bits in levels])
@@ -62,7 +65,7 @@ def select_waves(time, edges, code_series):
 
 
 def loop_run(tmp_path, rise_delay, fall_delay, errors_after_wake, codes_per_cycle, dither_wake=0.0, dither_track=0.0,
-             lock_at=10, lock_drop=None, track_from=TRACK_FROM, garble_status=True):
+             lock_at=10, lock_drop=None, track_from=TRACK_FROM, garble_status=True, codes_b=None):
     """Waveforms of a loop run as the deck probes them. Dither alternates the rising output
     edges by DITHER_WAKE before TRACK and the falling ones by DITHER_TRACK in it. LOCK_AT and
     TRACK_FROM count controller edges after the release."""
@@ -91,6 +94,7 @@ def loop_run(tmp_path, rise_delay, fall_delay, errors_after_wake, codes_per_cycl
         for start, _, data in loop.WRITES:
             status[(controller > start) & (controller < start + loop.WRITE_HOLD)] = 33 if data is None else data
     code = np.take(codes_per_cycle, np.arange(controller.size), mode="clip")
+    code_b = code if codes_b is None else np.take(codes_b, np.arange(controller.size), mode="clip")
     bits = []
     for bit in range(8):
         level = (status >> bit) & 1
@@ -113,7 +117,7 @@ def loop_run(tmp_path, rise_delay, fall_delay, errors_after_wake, codes_per_cycl
         clock(time, controller, 2 * T),
         np.zeros_like(time),
         wave(time, *lock_edges),
-    ] + bits + select_waves(time, controller, code)
+    ] + bits + select_waves(time, controller, code, code_b)
     path = tmp_path / "loop.txt"
     write(path, time, signals)
     return path, ckr_rise[after], controller[first:]
@@ -229,6 +233,15 @@ def test_loop_run_that_ends_early_fails(tmp_path):
         loop.analyse(path, VDD, 44, DETECTOR_STEP, STOP + 5e-9, loop.STANDBY_RELEASE)
 
 
+def test_loop_with_line_b_on_its_own_code_fails(tmp_path):
+    walk = codes_walk(44, 52)
+    split = np.array(walk)
+    split[int(loop.STANDBY_RELEASE / loop.CONTROL) + 8] += 1
+    path, _, _ = loop_run(tmp_path, T / 4, T / 4, ramp_errors(-8, 40), walk, codes_b=split)
+    with pytest.raises(loop.spice.SimulationError, match="line B's code differs"):
+        analyse(path)
+
+
 def test_loop_missing_file_fails(tmp_path):
     with pytest.raises(loop.spice.SimulationError):
         loop.analyse(tmp_path / "none.txt", VDD, 44, DETECTOR_STEP, 1e-9, 0.0)
@@ -319,13 +332,188 @@ def test_probe_deck_changes_codes_between_windows(tmp_path):
     # the code changes in the unmeasured cycle, after its source edge and before ck0 falls
     switch = windows[1][0] - T + loop.SWITCH_PHASE * T
     assert windows[0][1] < switch < windows[1][0] - T / 2
-    low, high = codes.setting(0).bits(), codes.setting(80).bits()
+    low, high = loop.code_levels(0), loop.code_levels(80)
     changed = [port for port in loop.CODE_PORTS[1:] if low[port] != high[port]]
-    assert changed
+    assert "sel_e0" in changed and "sel_e_b0" in changed
     for port in changed:
         before, after = pwl_levels(deck, f"a_{port}", [switch - 1e-12, switch + loop.EDGE + 1e-12])
         assert (before, after) == (low[port], high[port])
     assert f"tran 1p {stop:.6g}\n" in deck
+
+
+# OFFSET RUN
+
+OFFSET_CODE = 50
+OFFSET_SETTLE = 500e-12
+LINE_A = (T / 4 - 2e-12, T / 4 + 1e-12)  # rising, falling at d = 0
+LINE_B = (T / 4 + 3e-12, T / 4 - 1e-12)
+
+
+def offset_windows(tmp_path):
+    _, windows, stop = loop.offset_deck(deck_corner(tmp_path), OFFSET_CODE, OFFSET_SETTLE)
+    return windows, stop
+
+
+def offset_waves(tmp_path, shift, change, between=8e-12):
+    """ck0, ck90 and ck180 of an offset run. SHIFT and CHANGE map each edge ("rise", "fall") to a
+    function of d giving ck90's shift and the change of ck0 to ck180. Edges of the unmeasured
+    cycles run BETWEEN later through line A."""
+    windows, stop = offset_windows(tmp_path)
+    time = np.arange(0, stop, STEP)
+    rises = loop.CLOCK_DELAY + INBUF + T * np.arange(int(stop / T) + 1)
+    span = (loop.OFFSET_CYCLES + 1) * T
+    segment = np.array([max([index for index, (begin, _) in enumerate(windows) if rise >= begin] or [0]) for rise in rises])
+    inside = np.array([any(begin <= rise < end for begin, end in windows) for rise in rises])
+    assert windows[1][0] - windows[0][0] == pytest.approx(span)
+    split = np.take(loop.OFFSET_SPLITS, segment)
+    lines = {}
+    for position, (edge, start) in enumerate((("rise", rises), ("fall", rises + T / 2))):
+        moved = np.array([shift[edge](d) for d in split]) + np.where(inside, 0, between)
+        summed = np.array([change[edge](d) for d in split])
+        lines[edge] = (start, start + LINE_A[position] + moved, start + LINE_A[position] + LINE_B[position] + summed)
+    signals = [wave(time, lines["rise"][index], lines["fall"][index]) for index in range(3)]
+    return time, signals, windows, stop
+
+
+def linear(gain, bends=None):
+    bends = bends or {}
+    return lambda d: gain * d + bends.get(d, 0.0)
+
+
+def test_offset_known_answer(tmp_path):
+    shift = {"rise": linear(1.5e-12, {-8: 0.3e-12}), "fall": linear(1.5e-12, {8: -0.6e-12})}
+    change = {"rise": linear(0.1e-12), "fall": linear(-0.05e-12)}
+    time, signals, windows, _ = offset_waves(tmp_path, shift, change)
+    found = loop.offset_figures(loop.offset_delays(time, signals, windows, VDD))
+    assert found["offset_gain_ps"] == pytest.approx(1.5, abs=0.005)
+    assert found["offset_inl_rise_steps"] == pytest.approx(0.2, abs=0.01)
+    assert found["offset_inl_fall_steps"] == pytest.approx(0.4, abs=0.01)
+    assert found["offset_inl_steps"] == pytest.approx(0.4, abs=0.01)
+    assert found["offset_shift_m16_ps"] == pytest.approx(-24.0, abs=0.02)
+    assert found["offset_shift_m8_ps"] == pytest.approx(-11.85, abs=0.02)
+    assert found["offset_shift_p8_ps"] == pytest.approx(11.7, abs=0.02)
+    assert found["offset_shift_p16_ps"] == pytest.approx(24.0, abs=0.02)
+    assert found["offset_sum_change_m16_ps"] == pytest.approx(-0.4, abs=0.02)
+    assert found["offset_sum_change_m8_ps"] == pytest.approx(-0.2, abs=0.02)
+    assert found["offset_sum_change_p8_ps"] == pytest.approx(0.2, abs=0.02)
+    assert found["offset_sum_change_p16_ps"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_offset_worse_edge_in_other_order(tmp_path):
+    shift = {"rise": linear(2e-12, {8: 1.2e-12}), "fall": linear(2e-12, {-8: -0.4e-12})}
+    change = {"rise": linear(0.0), "fall": linear(0.0)}
+    time, signals, windows, _ = offset_waves(tmp_path, shift, change)
+    found = loop.offset_figures(loop.offset_delays(time, signals, windows, VDD))
+    assert found["offset_inl_rise_steps"] == pytest.approx(0.6, abs=0.01)
+    assert found["offset_inl_fall_steps"] == pytest.approx(0.2, abs=0.01)
+    assert found["offset_inl_steps"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_offset_line_takes_the_outer_points_on_each_edge(tmp_path):
+    # the rising edge bends at the outer points alone, so its line is steeper and the inner points fall off it
+    shift = {"rise": linear(1e-12, {-16: -1.6e-12, 16: 1.6e-12}), "fall": linear(1e-12)}
+    change = {"rise": linear(0.0), "fall": linear(0.0)}
+    time, signals, windows, _ = offset_waves(tmp_path, shift, change)
+    found = loop.offset_figures(loop.offset_delays(time, signals, windows, VDD))
+    assert found["offset_gain_ps"] == pytest.approx(1.05, abs=0.005)
+    assert found["offset_inl_rise_steps"] == pytest.approx(0.8 / 1.05, abs=0.01)
+    assert found["offset_inl_fall_steps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_offset_line_a_moving_the_wrong_way_fails(tmp_path):
+    shift = {"rise": linear(-1.5e-12), "fall": linear(-1.5e-12)}
+    change = {"rise": linear(0.0), "fall": linear(0.0)}
+    time, signals, windows, _ = offset_waves(tmp_path, shift, change)
+    with pytest.raises(ValueError, match="larger line A code"):
+        loop.offset_figures(loop.offset_delays(time, signals, windows, VDD))
+
+
+def test_offset_figures_need_every_segment():
+    delays = [{"a_rise": d * 1e-12, "a_fall": d * 1e-12, "sum_rise": 0.0, "sum_fall": 0.0} for d in loop.OFFSET_SPLITS]
+    assert loop.offset_figures(delays)["offset_inl_steps"] == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        loop.offset_figures(delays[:-1])
+    with pytest.raises(ValueError):
+        loop.offset_figures(delays[:-1], splits=(0, -16, -8, 8))
+    with pytest.raises(ValueError):
+        loop.offset_figures(delays[:3], splits=(0, -16, 16))
+    with pytest.raises(KeyError):
+        loop.offset_figures(delays[:2] + [{"a_rise": 0.0}] + delays[3:])
+
+
+def test_offset_window_without_edges_fails(tmp_path):
+    shift = {"rise": linear(1.5e-12), "fall": linear(1.5e-12)}
+    change = {"rise": linear(0.0), "fall": linear(0.0)}
+    time, signals, windows, _ = offset_waves(tmp_path, shift, change)
+    begin, end = windows[2]
+    signals[1] = np.where((time > begin) & (time < end + T / 2), 0.0, signals[1])
+    with pytest.raises(ValueError):
+        loop.offset_delays(time, signals, windows, VDD)
+
+
+def test_offset_file_known_answer_and_failures(tmp_path):
+    shift = {"rise": linear(1.5e-12, {-8: 0.3e-12}), "fall": linear(1.5e-12)}
+    change = {"rise": linear(0.0), "fall": linear(0.0)}
+    time, signals, windows, stop = offset_waves(tmp_path, shift, change)
+    write(tmp_path / "offset.txt", time, signals)
+    found = loop.read_offset(tmp_path / "offset.txt", windows, stop - STEP, VDD)
+    assert found["offset_inl_steps"] == pytest.approx(0.2, abs=0.01)
+
+    # short of a probe, cut before the last window, missing and garbled
+    write(tmp_path / "short.txt", time, signals[:2])
+    with pytest.raises(loop.spice.SimulationError, match="2 probes"):
+        loop.read_offset(tmp_path / "short.txt", windows, stop - STEP, VDD)
+    keep = time < windows[-1][0]
+    write(tmp_path / "cut.txt", time[keep], [signal[keep] for signal in signals])
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_offset(tmp_path / "cut.txt", windows, stop - STEP, VDD)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_offset(tmp_path / "none.txt", windows, stop - STEP, VDD)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_offset(ROOT / "tests/cases/loop_offset_garbled.txt", windows, 1e-9, VDD)
+
+
+def test_offset_deck_splits_the_lines_segment_by_segment(tmp_path):
+    deck, windows, stop = loop.offset_deck(deck_corner(tmp_path), OFFSET_CODE, OFFSET_SETTLE)
+    assert len(windows) == len(loop.OFFSET_SPLITS)
+    assert windows[0][0] >= OFFSET_SETTLE and windows[0][0] - OFFSET_SETTLE < T
+    assert (windows[0][0] - loop.CLOCK_DELAY) / T == pytest.approx(round((windows[0][0] - loop.CLOCK_DELAY) / T))
+    for (begin, end), split in zip(windows, loop.OFFSET_SPLITS):
+        assert end - begin == pytest.approx(loop.OFFSET_CYCLES * T)
+        middle = [(begin + end) / 2]
+        levels = loop.code_levels((OFFSET_CODE + split, OFFSET_CODE - split))
+        for port in ("sel_e6", "sel_o6", "wsel1", "wsel7", "sel_e_b4", "sel_o_b4", "sel_e_b8", "wsel_b1", "wsel_b7"):
+            assert pwl_levels(deck, f"a_{port}", middle)[0] == levels[port], (split, port)
+    for (_, end), (begin, _) in zip(windows, windows[1:]):
+        assert begin - end == pytest.approx(T)
+        switch = begin - T + loop.SWITCH_PHASE * T
+        changed = [port for port in loop.CODE_PORTS if pwl_levels(deck, f"a_{port}", [switch - 1e-12])[0]
+                   != pwl_levels(deck, f"a_{port}", [switch + loop.EDGE + 1e-12])[0]]
+        assert changed
+        assert all(pwl_levels(deck, f"a_{port}", [end - 1e-12, begin + 1e-12]).tolist() in ([0, 1], [1, 0]) for port in changed)
+    assert stop == pytest.approx(windows[-1][1] + T)
+    assert "Vdd VDD 0 pwl(0 0 1e-10 {vdd})" in deck and f"tran 1p {stop:.6g} uic\n" in deck
+    assert " ".join(loop.CODE_PORTS) + " VDD VSS core\n" in deck and "core_folded" not in deck
+
+
+@pytest.mark.parametrize("code", [15, 169])
+def test_offset_deck_needs_room_either_way(tmp_path, code):
+    with pytest.raises(loop.spice.SimulationError):
+        loop.offset_deck(deck_corner(tmp_path), code, OFFSET_SETTLE)
+    loop.offset_deck(deck_corner(tmp_path), code + (1 if code < 100 else -1), OFFSET_SETTLE)
+
+
+def test_code_drivers_take_each_line_its_own_code():
+    drivers = loop.code_drivers([40, (45, 35)], [1e-9])
+    for port in loop.CODE_PORTS:
+        before, after = pwl_levels(drivers, f"a_{port}", [0.5e-9, 1.5e-9])
+        assert before == loop.code_levels(40)[port]
+        assert after == loop.code_levels((45, 35))[port]
+        assert f"Xbuf_{port} VSS VDD a_{port} {port} BUFx2_ASAP7_75t_R\n" in drivers
+    # code 45 holds even tap 6 and 35 even tap 4
+    split = loop.code_levels((45, 35))
+    assert (split["sel_e3"], split["sel_e2"], split["sel_e_b2"], split["sel_e_b3"]) == (1, 0, 1, 0)
+    assert sum(split[port] for port in loop.LINE_A_PORTS[24:]) == 3 and sum(split[port] for port in loop.LINE_B_PORTS[24:]) == 3
 
 
 # READ-BACK
@@ -342,15 +530,22 @@ def test_decode_known_answer():
 def test_decode_codes_known_answer():
     time = np.arange(0, 4e-9, STEP)
     edges = np.array([0.5e-9, 1.5e-9, 2.5e-9])
-    waves = select_waves(time, edges, [39, 40, 41])
-    found = loop.decode_codes(time, waves, edges + 0.5e-9, VDD)
-    assert list(found) == [39, 40, 41]
+    waves = select_waves(time, edges, [39, 40, 41], [45, 40, 33])
+    assert list(loop.decode_codes(time, waves[:32], edges + 0.5e-9, VDD)) == [39, 40, 41]
+    assert list(loop.decode_codes(time, waves[32:], edges + 0.5e-9, VDD)) == [45, 40, 33]
+
+
+def test_decode_codes_needs_one_line():
+    time = np.arange(0, 2e-9, STEP)
+    waves = select_waves(time, np.array([0.5e-9]), [41])
+    with pytest.raises(ValueError):
+        loop.decode_codes(time, waves, [1e-9], VDD)
 
 
 def test_decode_codes_marks_a_broken_select():
     time = np.arange(0, 2e-9, STEP)
     edges = np.array([0.5e-9])
-    waves = select_waves(time, edges, [41])
+    waves = select_waves(time, edges, [41])[:32]
     waves[0] = np.full_like(time, VDD)  # a second tap on chain E
     assert list(loop.decode_codes(time, waves, [1e-9], VDD)) == [-1]
 
@@ -706,6 +901,20 @@ def pwl_levels(deck, name, times):
     return np.interp(times, points[:, 0], points[:, 1])
 
 
+def subckt_header(path, name):
+    joined = re.sub(r"\n\+", " ", path.read_text())
+    return next(line.split()[2:] for line in joined.splitlines() if line.startswith(f".subckt {name} "))
+
+
+def test_loop_deck_connects_every_port_of_the_core_and_the_controller(tmp_path):
+    deck, _ = loop.loop_deck(deck_corner(tmp_path), 33, 30e-9)
+    instances = {line.split()[0]: line.split() for line in deck.splitlines() if line.startswith("X")}
+    renamed = {"ck_alive_core": "ck_alive", "ck_ctl_buffered": "ck_ctl", "lead_buffered": "lead"}
+    assert [renamed.get(node, node) for node in instances["Xcore"][1:-1]] == subckt_header(ROOT / "blocks/core.sp", "core")
+    assert [renamed.get(node, node) for node in instances["Xctrl"][1:-1]] == subckt_header(ROOT / "rtl/ctrl.sp", "ctrl")
+    assert "sel_e_b11" in instances["Xctrl"] and "wsel_b7" in instances["Xcore"]
+
+
 def test_loop_deck_writes_the_registers_in_order(tmp_path):
     deck, release = loop.loop_deck(deck_corner(tmp_path), 33, 30e-9)
     middles = np.array([start for start, _, _ in loop.WRITES]) + loop.WRITE_HOLD / 2
@@ -747,39 +956,43 @@ def test_limit_cycle_leaves_the_approach_out():
     assert list(loop.from_first_reversal(np.array([39, 40, 41]))) == [39, 40, 41]
 
 
-# MISMATCH CHILD
+# RUNS BESIDE THE LOOP
 
-def test_mismatch_child_returns_results_and_its_cpu(monkeypatch):
+def test_side_child_returns_both_results_and_its_cpu(monkeypatch):
     def burn(corner, code, settle):
         subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
         return {"nominal": {"a_fall": code * 1e-12}}
 
     monkeypatch.setattr(loop, "mismatch_run", burn)
+    monkeypatch.setattr(loop, "offset_run", lambda corner, code, settle: ({"offset_code": code, "settle": settle}, 12.5))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    child, receiver = loop.start_mismatch({}, 41, 1e-9)
-    results, cpu = loop.finish_mismatch(child, receiver)
+    child, receiver = loop.start_side_runs({}, 41, 1e-9)
+    results, cpu = loop.finish_side_runs(child, receiver)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    assert results == {"nominal": {"a_fall": 41e-12}}
+    assert results == {"mismatch": {"nominal": {"a_fall": 41e-12}}, "offset": ({"offset_code": 41, "settle": 1e-9}, 12.5)}
     spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     assert spent > 0.2
     assert cpu == pytest.approx(spent, rel=0.1, abs=0.05)
 
 
-def test_mismatch_child_failure_is_raised(monkeypatch):
+@pytest.mark.parametrize("failing", ["mismatch_run", "offset_run"])
+def test_side_child_failure_is_raised(monkeypatch, failing):
     def fail(corner, code, settle):
-        raise loop.spice.SimulationError("mismatch deck stopped early")
+        raise loop.spice.SimulationError(f"{failing} stopped early")
 
-    monkeypatch.setattr(loop, "mismatch_run", fail)
-    child, receiver = loop.start_mismatch({}, 41, 1e-9)
-    with pytest.raises(loop.spice.SimulationError, match="stopped early"):
-        loop.finish_mismatch(child, receiver)
+    monkeypatch.setattr(loop, "mismatch_run", lambda corner, code, settle: {})
+    monkeypatch.setattr(loop, "offset_run", lambda corner, code, settle: ({}, 1.0))
+    monkeypatch.setattr(loop, failing, fail)
+    child, receiver = loop.start_side_runs({}, 41, 1e-9)
+    with pytest.raises(loop.spice.SimulationError, match=f"{failing} stopped early"):
+        loop.finish_side_runs(child, receiver)
 
 
-def test_mismatch_child_that_dies_fails(monkeypatch):
+def test_side_child_that_dies_fails(monkeypatch):
     monkeypatch.setattr(loop, "mismatch_run", lambda corner, code, settle: os._exit(3))
-    child, receiver = loop.start_mismatch({}, 41, 1e-9)
+    child, receiver = loop.start_side_runs({}, 41, 1e-9)
     with pytest.raises(loop.spice.SimulationError, match="without a result"):
-        loop.finish_mismatch(child, receiver)
+        loop.finish_side_runs(child, receiver)
 
 
 def test_trajectory_file_reads_back_in_the_plot_script(tmp_path):

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from qdll import model
+from qdll import codes, model
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -610,3 +610,226 @@ def test_preset_load_only_in_standby():
     controller.rising_edge(model.Inputs(reg_we=1, reg_addr=model.ADDR_PRESET, reg_wdata=100))
     controller.rising_edge(model.Inputs(reg_we=1, reg_addr=model.ADDR_COMMAND, reg_wdata=model.COMMAND_LOAD))
     assert abs(controller.code - code) <= 1
+
+
+# OFFSET MODE
+
+def track_at(line, preset, n_bw=4, settle=30):
+    """A controller in TRACK from a wake at PRESET with wake_count 0, and its detector."""
+    detector = model.Detector()
+    controller = model.Controller()
+    writes = ((model.ADDR_NBW, n_bw), (model.ADDR_WAKE, 0), (model.ADDR_PRESET, preset),
+              (model.ADDR_COMMAND, model.COMMAND_LOAD))
+    setup = [model.Inputs(standby=1)] * 4 + [model.Inputs(standby=1, reg_we=1, reg_addr=address, reg_wdata=data)
+                                             for address, data in writes]
+    for edge in setup:
+        controller.rising_edge(edge)
+    controller.falling_edge(detector.lead(2 * line.delay(controller.code), FAST))
+    model.run_loop(controller, line, detector, FAST, settle)
+    assert controller.state == model.TRACK and controller.lock
+    return controller, detector
+
+
+def write_offset(offset):
+    return model.Inputs(reg_we=1, reg_addr=model.ADDR_OFFSET, reg_wdata=model.offset_byte(offset))
+
+
+def edges(controller, line, detector, count, inputs=None, period=FAST):
+    """One row an edge: the schedule before the edge (decide, pending) and the registers after it."""
+    rows = []
+    for row in range(count):
+        correcting = controller.state == model.TRACK and (controller.pending or controller.interval == 0)
+        model.run_loop(controller, line, detector, period, 1, {0: (inputs or {}).get(row, model.Inputs())})
+        rows.append({"correcting": correcting, "code": controller.code, "applied": controller.applied,
+                     "a": controller.code_a, "b": controller.code_b, "pending": controller.pending,
+                     "pending_up": controller.pending_up, "lock": controller.lock, "oor": controller.oor,
+                     "state": controller.state, "offset": controller.offset})
+    return rows
+
+
+def line_at(lock_code, step=2 * PS):
+    """A linear line whose lock point at FAST is LOCK_CODE."""
+    return linear(dmin=FAST / 4 - lock_code * step / 8, step=step)
+
+
+@pytest.mark.parametrize("written, held", [
+    (-128, -31), (-32, -31), (32, 31), (127, 31), (31, 31), (-31, -31), (5, 5), (-1, -1), (0, 0)])
+def test_offset_register_clamps_on_write(written, held):
+    controller = model.Controller()
+    for _ in range(3):
+        controller.rising_edge()
+    controller.rising_edge(write_offset(written))
+    assert controller.offset == held
+    assert controller.applied == 0 and controller.offset_pending == int(held != 0)
+
+
+@pytest.mark.parametrize("value", [None, 2.5, 256, -1, "5", True])
+def test_offset_byte_refuses_what_the_port_cannot_carry(value):
+    with pytest.raises(model.ModelError, match="offset"):
+        model.offset_value(value)
+
+
+def test_offset_byte_is_twos_complement():
+    assert [model.offset_byte(value) for value in (-128, -1, 0, 31, 127)] == [0x80, 0xFF, 0, 0x1F, 0x7F]
+    with pytest.raises(model.ModelError, match="offset"):
+        model.offset_byte(128)
+
+
+def test_walk_to_sixteen_and_back_takes_the_counted_cycles():
+    # Lock point 92.5, so TRACK corrects at every fourth edge (N_bw 4) between k = 92 and 93
+    # with no chain move while d = 0 (chains on taps 11 and 12). Edge 0 corrects k from 93 to
+    # 92 and writes +16. Out, line A climbs from 92 and line B falls from 92:
+    #   edges 4, 8, 12, 16, 20, 24 correct (6 cycles)
+    #   edges 9 and 21 finish corrections that waited for a chain of line B (2 cycles)
+    #   edges 5 (A onto 97), 19 (A onto 105, B onto 79) and 23 (B onto 79 again, after
+    #   edge 20 took its chain back for 81) only move chains (3 cycles)
+    #   the other 16 edges step the offset, so d reaches 16 at edge 27 (16 + 6 + 2 + 3)
+    # Edge 28 corrects k to 93 and writes 0. Back, over edges 29 to 53:
+    #   edges 32, 36, 40, 44, 48, 52 correct and edge 49 finishes one after a chain of line A
+    #   edges 34 (A onto 103, B onto 81) and 45 (B onto 89) only move chains
+    #   16 offset steps, so d is 0 at edge 53 (16 + 6 + 1 + 2 = 25 cycles)
+    line = line_at(92.5, step=4 * PS)
+    controller, detector = track_at(line, 92)
+    model.run_loop(controller, line, detector, FAST, 1)
+    while not (controller.interval == 0 and controller.code == 93):
+        model.run_loop(controller, line, detector, FAST, 1)
+    assert (controller.index_e, controller.index_o) == (6, 5)
+
+    rows = edges(controller, line, detector, 60, {0: write_offset(16), 28: write_offset(0)})
+    applied = [row["applied"] for row in rows]
+    assert rows[0]["code"] == 92 and rows[28]["code"] == 93
+    assert applied.index(16) == 27
+    assert applied[28:].index(0) == 53 - 28
+    assert set(applied[53:]) == {0}
+    assert [row["a"] for row in rows[25:29]] == [106, 107, 108, 109]
+    assert [row["b"] for row in rows[25:29]] == [78, 77, 76, 77]
+    assert all(row["lock"] for row in rows)
+
+
+@pytest.mark.parametrize("corner, period", [("tt", FAST), ("ss", SLOW), ("ff", FAST)])
+@pytest.mark.parametrize("offset", [31, -31, 16])
+def test_walk_never_runs_on_a_correction_cycle(corner, period, offset):
+    # A walk from -31 to +31 took at most 126 edges on these tables (chain waits included),
+    # so each walk gets 150.
+    line = model.Line.from_table(CASES / f"line_table_{corner}.csv")
+    controller = model.Controller()
+    detector = model.Detector(seed=3)
+    model.run_loop(controller, line, detector, period, 200)
+    assert controller.state == model.TRACK
+    rows = edges(controller, line, detector, 300, {0: write_offset(offset), 150: write_offset(-offset)}, period)
+    for before, after in zip(rows, rows[1:]):
+        if after["correcting"]:
+            assert after["applied"] == before["applied"]
+        else:
+            assert after["code"] == before["code"]
+        assert abs(after["a"] - before["a"]) <= 1 and abs(after["b"] - before["b"]) <= 1
+        assert 0 <= after["a"] <= model.TOP and 0 <= after["b"] <= model.TOP
+    assert rows[149]["applied"] == offset and rows[-1]["applied"] == -offset
+    assert all(row["lock"] and row["state"] == model.TRACK for row in rows)
+
+
+@pytest.mark.parametrize("offset, preset, clipped", [
+    (31, 157, 27), (-31, 157, -27), (31, 10, 10), (-31, 10, -10), (31, 92, 31), (-20, 184, 0), (12, 0, 0)])
+def test_preset_load_clips_the_applied_offset(offset, preset, clipped):
+    line = line_at(92.5, step=4 * PS)
+    controller, detector = track_at(line, 92)
+    model.run_loop(controller, line, detector, FAST, 100, {0: write_offset(offset)})
+    assert controller.applied == offset
+    standby = {row: model.Inputs(standby=1) for row in range(8)}
+    standby[4] = model.Inputs(standby=1, reg_we=1, reg_addr=model.ADDR_PRESET, reg_wdata=preset)
+    standby[5] = model.Inputs(standby=1, reg_we=1, reg_addr=model.ADDR_COMMAND, reg_wdata=model.COMMAND_LOAD)
+    model.run_loop(controller, line, detector, FAST, 8, standby)
+    assert controller.state == model.STANDBY
+    assert (controller.code, controller.applied, controller.offset) == (preset, clipped, offset)
+    assert codes.code_of(controller.setting()) == preset + clipped
+    assert codes.code_of(controller.setting_b()) == preset - clipped
+
+
+@pytest.mark.parametrize("lock_code, offset, end_line", [
+    (153.5, 31, "a"), (153.5, -31, "b"), (30.5, 31, "b"), (30.5, -31, "a")])
+def test_offset_gives_way_at_each_end(lock_code, offset, end_line):
+    line = line_at(lock_code)
+    controller, detector = track_at(line, int(lock_code))
+    rows = edges(controller, line, detector, 160, {0: write_offset(offset)})
+    end = model.TOP if lock_code > 92 else 0
+    up = int(end == model.TOP)
+    assert any(row[end_line] == end for row in rows)
+    assert all(0 <= row["a"] <= model.TOP and 0 <= row["b"] <= model.TOP for row in rows)
+    assert all(row["lock"] and not row["oor"] for row in rows)
+
+    # the first give-way: a correction cycle that moves d one step toward 0 and leaves k
+    yields = [index for index in range(1, len(rows)) if rows[index]["correcting"]
+              and abs(rows[index]["applied"]) < abs(rows[index - 1]["applied"])]
+    assert yields
+    first = yields[0]
+    before, now, after = rows[first - 1], rows[first], rows[first + 1]
+    assert before[end_line] == end and abs(before["applied"]) in (30, 31)
+    assert now["code"] == before["code"] and abs(now["applied"]) == abs(before["applied"]) - 1
+    assert now["pending"] and now["pending_up"] == up
+    assert after["code"] == before["code"] + (1 if up else -1) and after["applied"] == now["applied"]
+    assert after[end_line] == end
+
+
+def test_walk_stops_at_a_code_end():
+    # k alternates 153 and 154, so line A reaches 184 with d = 30 at k = 154 and the walk
+    # waits there until k is 153
+    line = line_at(153.5)
+    controller, detector = track_at(line, 153)
+    rows = edges(controller, line, detector, 120, {0: write_offset(31)})
+    held = [row for row in rows if row["code"] == 154 and row["a"] == model.TOP]
+    assert held and all(row["applied"] == 30 for row in held)
+    assert max(row["a"] for row in rows) == model.TOP
+
+
+def test_standby_holds_and_wake_keeps_the_offset():
+    line = line_at(92.5, step=4 * PS)
+    controller, detector = track_at(line, 92)
+    model.run_loop(controller, line, detector, FAST, 60, {0: write_offset(-12)})
+    assert controller.applied == -12
+    standby = {row: model.Inputs(standby=1) for row in range(10)}
+    standby[4] = write_offset(20)
+    standby[4].standby = 1
+    trace = model.run_loop(controller, line, detector, FAST, 10, standby)
+    assert set(trace.applied) == {-12} and controller.offset == 20
+
+    # no walk in WAKE, then TRACK walks on to the register
+    trace = model.run_loop(controller, line, detector, FAST, 120)
+    wake = trace.applied[trace.state == model.WAKE]
+    assert wake.size and set(wake) == {-12}
+    assert trace.applied[-1] == 20 and trace.lock[-1] == 1
+
+
+def test_search_runs_at_zero_offset_and_walks_back():
+    line = line_at(92.5, step=4 * PS)
+    controller, detector = track_at(line, 92)
+    model.run_loop(controller, line, detector, FAST, 60, {0: write_offset(10)})
+    assert controller.applied == 10
+    search = model.Inputs(reg_we=1, reg_addr=model.ADDR_COMMAND, reg_wdata=model.COMMAND_SEARCH)
+    trace = model.run_loop(controller, line, detector, FAST, 160, {0: search})
+    searching = trace.state != model.TRACK
+    assert trace.state[0] == model.SEARCH and trace.code[0] == 0
+    assert np.all(trace.applied[searching] == 0)
+    assert trace.applied[-1] == 10 and trace.lock[-1] == 1
+    assert trace.state[np.flatnonzero(trace.applied)[0]] == model.TRACK
+
+
+def test_reset_mid_walk_clears_the_offset():
+    line = line_at(92.5, step=4 * PS)
+    controller, detector = track_at(line, 92)
+    model.run_loop(controller, line, detector, FAST, 6, {0: write_offset(31)})
+    assert 0 < controller.applied < 31
+    controller.rising_edge(model.Inputs(rst_n=0))
+    assert (controller.offset, controller.applied, controller.code_a, controller.code_b) == (0, 0, 0, 0)
+    assert controller.setting_b() == controller.setting()
+
+
+def test_detector_sees_both_lines_at_their_own_codes():
+    # line A on a table 10 ps longer than line B's: the error is T/2 - (D_A(k + d) + D_B(k - d))
+    line_a, line_b = linear(dmin=40 * PS), linear(dmin=30 * PS)
+    controller, detector = track_at(linear(), 48)
+    model.run_loop(controller, linear(), detector, FAST, 40, {0: write_offset(4)})
+    assert controller.applied == 4
+    trace = model.run_loop(controller, line_a, detector, FAST, 1, line_b=line_b)
+    a, b = trace.code_a[0], trace.code_b[0]
+    assert a - b == 8
+    assert trace.error[0] == pytest.approx(FAST / 2 - (40 + a + 30 + b) * PS)

@@ -357,18 +357,20 @@ def test_equal_traces_count_their_cycles():
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_trace_difference_names_its_cycle_in_either_order(swap):
+@pytest.mark.parametrize("new", ["8 TRACK 1 0 0 0 1 46 45", "8 TRACK 1 0 0 0 1 45 46"])
+def test_trace_difference_names_its_cycle_in_either_order(swap, new):
     text = (CASES / "power_trace.txt").read_text()
-    changed = text.replace("8 TRACK 1 0 0 0 1 45", "8 TRACK 1 0 0 0 1 46")
+    changed = text.replace("8 TRACK 1 0 0 0 1 45 45", new)
+    assert changed != text
     first, second = (changed, text) if swap else (text, changed)
     with pytest.raises(power.BenchError, match="cycle 8"):
         power.compare_traces(first, second)
 
 
 @pytest.mark.parametrize("old, new", [
-    ("9 TRACK 1 0 0 0 1 44\n", ""),
-    ("5 SEARCH 0 0 0 0 1 20", "6 SEARCH 0 0 0 0 1 20"),
-    ("5 SEARCH 0 0 0 0 1 20", "5 SEARCH 0 0 0 0 1"),
+    ("9 TRACK 1 0 0 0 1 44 44\n", ""),
+    ("5 SEARCH 0 0 0 0 1 20 20", "6 SEARCH 0 0 0 0 1 20 20"),
+    ("5 SEARCH 0 0 0 0 1 20 20", "5 SEARCH 0 0 0 0 1 20"),
 ])
 def test_short_or_garbled_trace_fails(old, new):
     text = (CASES / "power_trace.txt").read_text()
@@ -385,7 +387,7 @@ def test_empty_trace_fails():
 
 
 def test_trace_fields_are_the_harness_records():
-    assert power_dump.TRACE_FIELDS[0] == "index"
+    assert power_dump.TRACE_FIELDS[0] == "index" and power_dump.TRACE_FIELDS[-2:] == ("code", "code_b")
     assert len(power_dump.TRACE_FIELDS) == len((CASES / "power_trace.txt").read_text().splitlines()[0].split())
 
 

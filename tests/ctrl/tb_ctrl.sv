@@ -6,12 +6,12 @@ module tb_ctrl;
   localparam logic [2:0] STARTUP = 3'd0, SEARCH = 3'd1, ACQUIRE = 3'd2, TRACK = 3'd3,
                          STANDBY = 3'd4, WAKE = 3'd5;
 
-  logic        ck_ctl = 1'b0, rst_n, lead, ck_alive = 1'b1, standby = 1'b1;
+  logic        ck_ctl = 1'b0, rst_n, lead = 1'b0, ck_alive = 1'b1, standby = 1'b1;
   logic        reg_we = 1'b0;
   logic [3:0]  reg_addr = 4'h0;
   logic [7:0]  reg_wdata = 8'h00;
-  logic [7:0]  reg_rdata, wsel;
-  logic [11:0] sel_e, sel_o;
+  logic [7:0]  reg_rdata, wsel, wsel_b;
+  logic [11:0] sel_e, sel_o, sel_e_b, sel_o_b;
   logic        en, lock, lol, oor, oor_fast;
 
   qdll_ctrl dut (.*);
@@ -29,48 +29,60 @@ module tb_ctrl;
   endtask
 
   // DETECTOR STAND-IN
-  // The plant reads the code that the line outputs really select, so the loop
+  // The plant reads the codes that both lines' outputs really select, so the loop
   // delay is one controller cycle as on chip. Mode 1 is a lock point between two
-  // codes (target_x2 is twice the lock point). Mode 2 is a line of delay
-  // dmin + k fine steps in a detector that is periodic in the input period.
+  // codes (target_x2 is twice the lock point, compared with the sum of the two
+  // line codes). Mode 2 is a pair of lines of delay dmin + k fine steps each in a
+  // detector that is periodic in the input period.
   int      plant_mode = 0;  // 0 forced_lead, 1 lock point, 2 periodic line
   bit      forced_lead = 1'b0;
   int      target_x2 = 53;
   longint  period_fs = 312500, dmin_fs = 30500, fine_fs = 1138;
   logic [3:0] flip_mask = 4'b0000;  // search samples the plant inverts, by phase
   int      tap_e, tap_o, slices_o, line_code;
+  int      tap_e_b, tap_o_b, slices_o_b, line_code_b;
   bit      flip;
 
   always_comb begin
     tap_e = 0;
     tap_o = 1;
+    tap_e_b = 0;
+    tap_o_b = 1;
     for (int j = 0; j < 12; j++) begin
       if (sel_e[j]) tap_e = 2 * j;
       if (sel_o[j]) tap_o = 2 * j + 1;
+      if (sel_e_b[j]) tap_e_b = 2 * j;
+      if (sel_o_b[j]) tap_o_b = 2 * j + 1;
     end
     slices_o = $countones(wsel);
     line_code = (8 - slices_o) * tap_e + slices_o * tap_o;
+    slices_o_b = $countones(wsel_b);
+    line_code_b = (8 - slices_o_b) * tap_e_b + slices_o_b * tap_o_b;
   end
 
-  function automatic bit plant_short(input int code);
+  function automatic bit plant_short(input int sum);
     longint twice;
-    if (plant_mode == 1) return 2 * code < target_x2;
-    twice = 2 * (dmin_fs + code * fine_fs);
+    if (plant_mode == 1) return sum < target_x2;
+    twice = 2 * dmin_fs + sum * fine_fs;
     return (twice % period_fs) < period_fs / 2;
   endfunction
 
   always @* flip = dut.state == SEARCH && !dut.parked && !dut.finishing && flip_mask[dut.phase];
 
-  always @(line_code, plant_mode, forced_lead, target_x2, period_fs, dmin_fs, fine_fs, flip)
-    lead = (plant_mode == 0) ? forced_lead : plant_short(line_code) ^ flip;
+  always @(line_code, line_code_b, plant_mode, forced_lead, target_x2, period_fs, dmin_fs, fine_fs, flip)
+    lead = (plant_mode == 0) ? forced_lead : plant_short(line_code + line_code_b) ^ flip;
 
   // CYCLE MONITOR
-  // Every cycle: one-hot chains and line code equal to the code. Outside SEARCH,
-  // either one fine step or one chain shifted by one place with no weight on it.
-  int   moves = 0;
-  logic [7:0]  last_code;
-  logic [11:0] last_e, last_o;
-  bit   monitor = 1'b0;
+  // Every cycle: one-hot chains and each line's code equal to code + d and code - d.
+  // Outside SEARCH, each line takes either one fine step or one chain shifted by one
+  // place with no weight on it. The applied offset moves only on TRACK's cycles
+  // without a correction, or as a give-way while a correction waits.
+  int   moves = 0, offset_steps = 0;
+  logic [7:0]  last_code, last_a, last_b;
+  logic [11:0] last_e, last_o, last_e_b, last_o_b;
+  logic signed [5:0] last_applied;
+  logic [2:0]  last_state;
+  bit   last_correction, monitor = 1'b0;
 
   function automatic int place(input logic [11:0] one_hot);
     for (int j = 0; j < 12; j++) if (one_hot[j]) return j;
@@ -83,36 +95,74 @@ module tb_ctrl;
     return (c % 2 == 0) ? low : ~low;
   endfunction
 
+  task automatic check_line(input string name, input int code, input int line, input logic [7:0] slices,
+                            input logic [11:0] chain_e, input logic [11:0] chain_o, input logic [11:0] was_e,
+                            input logic [11:0] was_o, input int was);
+    int moved_e, moved_o, step;
+    check($onehot(chain_e) && $onehot(chain_o), $sformatf("line %s chains not one-hot: %b %b", name, chain_e, chain_o));
+    check(code >= 0 && code <= 184, $sformatf("line %s code %0d out of 0 to 184", name, code));
+    check(line == code, $sformatf("line %s selects code %0d for %0d", name, line, code));
+    check(slices == weights(code), $sformatf("line %s wsel %b for code %0d", name, slices, code));
+    moved_e = place(chain_e) - place(was_e);
+    moved_o = place(chain_o) - place(was_o);
+    step = code - was;
+    if (en && dut.state != SEARCH) begin
+      check(moved_e * moved_e <= 1 && moved_o * moved_o <= 1, $sformatf("line %s chain jumped", name));
+      check(step * step <= 1, $sformatf("line %s code jumped from %0d to %0d", name, was, code));
+      check(!((moved_e != 0 || moved_o != 0) && step != 0), $sformatf("line %s chain moved in a step", name));
+      check(!(moved_e != 0 && moved_o != 0), $sformatf("line %s both chains moved", name));
+    end
+  endtask
+
   always @(posedge ck_ctl) begin
     #1;
     if (monitor && rst_n) begin
-      int moved_e, moved_o, step;
-      check($onehot(sel_e) && $onehot(sel_o), $sformatf("chains not one-hot: %b %b", sel_e, sel_o));
-      check(line_code == dut.code, $sformatf("line code %0d for code %0d (E %0d, O %0d, wsel %b)",
-                                              line_code, dut.code, tap_e, tap_o, wsel));
-      check(wsel == weights(dut.code), $sformatf("wsel %b for code %0d", wsel, dut.code));
-      moved_e = place(sel_e) - place(last_e);
-      moved_o = place(sel_o) - place(last_o);
-      step = int'(dut.code) - int'(last_code);
+      int code_a, code_b;
+      code_a = int'(dut.code) + int'(dut.applied);
+      code_b = int'(dut.code) - int'(dut.applied);
+      check_line("A", code_a, line_code, wsel, sel_e, sel_o, last_e, last_o, int'(last_a));
+      check_line("B", code_b, line_code_b, wsel_b, sel_e_b, sel_o_b, last_e_b, last_o_b, int'(last_b));
+      check(dut.applied >= -31 && dut.applied <= 31, $sformatf("applied offset %0d", dut.applied));
       if (en && dut.state != SEARCH) begin
-        check(moved_e * moved_e <= 1 && moved_o * moved_o <= 1, "chain jumped");
-        check(step * step <= 1, $sformatf("code jumped from %0d to %0d", last_code, dut.code));
-        check(!((moved_e != 0 || moved_o != 0) && step != 0), "chain moved in a step");
-        check(!(moved_e != 0 && moved_o != 0), "both chains moved");
-        if (moved_e != 0 || moved_o != 0) moves++;
+        if (sel_e != last_e || sel_o != last_o || sel_e_b != last_e_b || sel_o_b != last_o_b) moves++;
+        check(int'(dut.code) - int'(last_code) <= 1 && int'(last_code) - int'(dut.code) <= 1,
+              $sformatf("code jumped from %0d to %0d", last_code, dut.code));
+        if (dut.applied != last_applied) begin
+          offset_steps++;
+          check(dut.code == last_code, "offset step with a correction");
+          check(dut.applied - last_applied == 1 || last_applied - dut.applied == 1, "offset jumped");
+          if (last_correction)
+            check(dut.pending && (dut.applied < 0 ? -dut.applied : dut.applied)
+                                 < (last_applied < 0 ? -last_applied : last_applied),
+                  "offset moved on a correction cycle other than to give way");
+          else
+            check(last_state == TRACK, $sformatf("offset walked in state %0d", last_state));
+        end
       end
     end
     last_code = dut.code;
+    last_a = 8'(int'(dut.code) + int'(dut.applied));
+    last_b = 8'(int'(dut.code) - int'(dut.applied));
+    last_applied = dut.applied;
     last_e = sel_e;
     last_o = sel_o;
+    last_e_b = sel_e_b;
+    last_o_b = sel_o_b;
   end
 
-  // both chains as a preset load places them
+  // correction cycles, sampled before the edge that acts on them
+  always @(negedge ck_ctl) begin
+    last_correction = dut.given_lead[0].step_request;
+    last_state = dut.state;
+  end
+
+  // both chains of both lines as a preset load with no offset places them
   function automatic bit placed(input int code);
     int coarse = code / 8;
     return tap_e == ((coarse % 2 == 0) ? coarse : (coarse == 23 ? 22 : coarse + 1))
         && tap_o == ((coarse % 2 == 1) ? coarse : coarse + 1)
-        && wsel == weights(code);
+        && wsel == weights(code)
+        && tap_e_b == tap_e && tap_o_b == tap_o && wsel_b == wsel;
   endfunction
 
   // REGISTER PORT
@@ -130,6 +180,67 @@ module tb_ctrl;
     reg_addr = address;
     @(negedge ck_ctl);
     value = reg_rdata;
+  endtask
+
+  // read-back of the line codes and the applied offset against the state it was loaded from
+  task automatic check_read_back(input string name);
+    logic [7:0] code_a, code_b, applied, code, status;
+    logic [7:0] seen_a, seen_b, seen_applied, seen_code, seen_status;
+    @(negedge ck_ctl);
+    reg_addr = 4'hD;
+    code_a = dut.code_a;
+    @(negedge ck_ctl);
+    seen_a = reg_rdata;
+    reg_addr = 4'hE;
+    code_b = dut.code_b;
+    @(negedge ck_ctl);
+    seen_b = reg_rdata;
+    reg_addr = 4'h6;
+    applied = 8'(dut.applied);
+    @(negedge ck_ctl);
+    seen_applied = reg_rdata;
+    reg_addr = 4'h8;
+    code = dut.code;
+    @(negedge ck_ctl);
+    seen_code = reg_rdata;
+    reg_addr = 4'hB;
+    status = {dut.offset != dut.applied, oor_fast, dut.state, oor, lol, lock};
+    @(negedge ck_ctl);
+    seen_status = reg_rdata;
+    check(seen_a == code_a && seen_b == code_b && seen_applied == applied && seen_code == code && seen_status == status,
+          $sformatf("%s: read CODE_A %0d CODE_B %0d APPLIED %0d CODE %0d STATUS %b, expected %0d %0d %0d %0d %b", name,
+                    seen_a, seen_b, $signed(seen_applied), seen_code, seen_status, code_a, code_b, $signed(applied),
+                    code, status));
+  endtask
+
+  task automatic wait_applied(input int wanted, input int limit, output int count, input string name);
+    count = 0;
+    while (dut.applied != wanted && count < limit) begin
+      @(posedge ck_ctl) #2;
+      count++;
+    end
+    check(dut.applied == wanted, $sformatf("%s: applied offset %0d after %0d cycles, expected %0d",
+                                           name, dut.applied, count, wanted));
+  endtask
+
+  // in lock at an end: lock holds and the applied offset sits where its line meets the end
+  task automatic hold_at_end(input int low_code, input int written, input string name);
+    int lowest = 31, highest = -31, bad = 0, room;
+    write(4'h5, 8'(written));
+    cycles(60);
+    repeat (200) begin
+      @(posedge ck_ctl) #2;
+      lowest = (dut.applied < lowest) ? dut.applied : lowest;
+      highest = (dut.applied > highest) ? dut.applied : highest;
+      if (!(lock && dut.state == TRACK && dut.code >= low_code && dut.code <= low_code + 1)) bad++;
+    end
+    check(bad == 0, $sformatf("%s: %0d cycles out of locked TRACK on %0d to %0d", name, bad, low_code, low_code + 1));
+    room = (low_code < 92) ? low_code : 184 - low_code - 1;
+    if (written < 0) room = -room;
+    check((lowest == room && highest == room) || (lowest == room - 1 && highest == room)
+          || (lowest == room && highest == room + 1),
+          $sformatf("%s: applied offset %0d to %0d, expected next to %0d", name, lowest, highest, room));
+    check(oor == 1'b0, $sformatf("%s: oor set by the give-way", name));
   endtask
 
   function automatic logic [2:0] state_of(input logic [7:0] status);
@@ -634,6 +745,110 @@ module tb_ctrl;
     wait_state(SEARCH, 60, "past the bottom");
     expected = '{0};
     follow_search(PARK_FAST, "past the bottom");
+
+    // OFFSET REGISTER
+    write(4'h5, 8'h80); read(4'h5, value); check(value == 8'hE1, $sformatf("offset -128 read %0d", $signed(value)));
+    write(4'h5, 8'hE0); read(4'h5, value); check(value == 8'hE1, $sformatf("offset -32 read %0d", $signed(value)));
+    write(4'h5, 8'hE1); read(4'h5, value); check(value == 8'hE1, $sformatf("offset -31 read %0d", $signed(value)));
+    write(4'h5, 8'd32);  read(4'h5, value); check(value == 8'd31, $sformatf("offset 32 read %0d", $signed(value)));
+    write(4'h5, 8'd127); read(4'h5, value); check(value == 8'd31, $sformatf("offset 127 read %0d", $signed(value)));
+    write(4'h5, 8'd31);  read(4'h5, value); check(value == 8'd31, $sformatf("offset 31 read %0d", $signed(value)));
+    write(4'h5, 8'hFB); read(4'h5, value); check(value == 8'hFB, $sformatf("offset -5 read %0d", $signed(value)));
+    // parked, so the offset is not applied
+    check(dut.applied == 0, "offset applied in SEARCH");
+    read(4'hB, value);
+    check(value == {1'b1, 1'b1, SEARCH, 1'b1, lol, 1'b0}, $sformatf("parked with an offset: status %b", value));
+    write(4'h5, 8'd0);
+    read(4'hB, value);
+    check(value[7] == 1'b0, $sformatf("offset 0: status %b", value));
+
+    // OFFSET WALK IN TRACK
+    // Every walk cycle steps the offset or shifts a chain, so a 16-step walk at N_bw = 4
+    // takes 16 steps, the chain waits and the correction cycles between them.
+    plant_mode = 1;
+    target_x2 = 201;
+    write(4'h4, 8'h02);
+    expected = '{0, 1, 3, 7, 11, 15, 13, 12};
+    follow_search(12, "offset walk");
+    wait_lock(40, "offset walk");
+    cycles(20);
+    check_read_back("no offset");
+    offset_steps = 0;
+    write(4'h5, 8'd16);
+    wait_applied(16, 40, settle, "walk to +16");
+    check(settle >= 21, $sformatf("walk to +16 took %0d cycles", settle));
+    check(offset_steps == 16, $sformatf("walk to +16 took %0d offset steps", offset_steps));
+    hold_lock(100, 60, "offset +16");
+    check_read_back("offset +16");
+    write(4'h5, 8'hF0);
+    wait_applied(-16, 70, settle, "walk to -16");
+    check(settle >= 42, $sformatf("walk to -16 took %0d cycles", settle));
+    hold_lock(100, 60, "offset -16");
+    check_read_back("offset -16");
+
+    // write during a walk
+    write(4'h5, 8'd8);
+    cycles(8);
+    check(dut.applied > -16 && dut.applied < 0, $sformatf("applied offset %0d eight cycles into a walk", dut.applied));
+    write(4'h5, 8'hF4);
+    wait_applied(-12, 30, settle, "walk turned back");
+    hold_lock(100, 60, "offset -12");
+
+    // PRESET LOAD WITH AN OFFSET HELD
+    // The lines would leave 0 to 184 at the preset, so the load clips the offset.
+    standby = 1'b1;
+    cycles(4);
+    check(dut.state == STANDBY && dut.applied == -12, $sformatf("standby: state %0d applied %0d", dut.state, dut.applied));
+    write(4'h3, 8'd178);
+    write(4'h4, 8'h01);
+    cycles(1);
+    check(dut.code == 178 && dut.applied == -6, $sformatf("load 178 with offset -12: code %0d applied %0d",
+                                                         dut.code, dut.applied));
+    check_read_back("preset load with an offset");
+    write(4'h3, 8'd3);
+    write(4'h4, 8'h01);
+    cycles(1);
+    check(dut.code == 3 && dut.applied == -3, $sformatf("load 3 with offset -6: code %0d applied %0d",
+                                                       dut.code, dut.applied));
+    write(4'h3, 8'd100);
+    write(4'h4, 8'h01);
+    cycles(1);
+    check(dut.code == 100 && dut.applied == -3, $sformatf("load 100 with offset -3: code %0d applied %0d",
+                                                         dut.code, dut.applied));
+    standby = 1'b0;
+    wait_state(TRACK, 60, "wake with an offset");
+    check(dut.applied == -3, $sformatf("wake changed the offset to %0d", dut.applied));
+    wait_applied(-12, 40, settle, "walk after the wake");
+    hold_lock(100, 60, "offset -12 after the wake");
+
+    // SEARCH WITH AN OFFSET
+    write(4'h4, 8'h02);
+    #2;
+    expected = '{0, 1, 3, 7, 11, 15, 13, 12};
+    follow_search(12, "search with an offset");
+    wait_lock(40, "search with an offset");
+    wait_applied(-12, 40, settle, "walk after the search");
+
+    // OFFSET AT THE CODE ENDS
+    // Near 184 and 0 the walk stops at each line's own end, and a correction that would
+    // push a line past it makes the offset give way first.
+    target_x2 = 361;
+    write(4'h5, 8'd0);
+    write(4'h4, 8'h02);
+    expected = '{0, 1, 3, 7, 11, 15, 23, 19, 21, 22};
+    follow_search(22, "top end");
+    wait_lock(40, "top end");
+    hold_at_end(180, 31, "top end, line A");
+    hold_at_end(180, -31, "top end, line B");
+
+    target_x2 = 9;
+    write(4'h5, 8'd0);
+    write(4'h4, 8'h02);
+    expected = '{0, 1};
+    follow_search(0, "bottom end");
+    wait_lock(40, "bottom end");
+    hold_at_end(4, 31, "bottom end, line B");
+    hold_at_end(4, -31, "bottom end, line A");
 
     $display("checks = %0d", checks);
     $display("errors = %0d", errors);

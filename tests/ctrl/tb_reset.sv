@@ -7,8 +7,8 @@ module tb_reset;
   logic        reg_we = 1'b0;
   logic [3:0]  reg_addr = 4'h0;
   logic [7:0]  reg_wdata = 8'h00;
-  logic [7:0]  reg_rdata, wsel;
-  logic [11:0] sel_e, sel_o;
+  logic [7:0]  reg_rdata, wsel, wsel_b;
+  logic [11:0] sel_e, sel_o, sel_e_b, sel_o_b;
   logic        en, lock, lol, oor, oor_fast;
   int          checks = 0, unknowns = 0;
 
@@ -20,11 +20,11 @@ module tb_reset;
   // reduction, which is X when any bit is X or Z, is used instead.
   task automatic check_outputs(input string when);
     checks++;
-    if ((^{reg_rdata, sel_e, sel_o, wsel, en, lock, lol, oor, oor_fast}) === 1'bx) begin
+    if ((^{reg_rdata, sel_e, sel_o, wsel, sel_e_b, sel_o_b, wsel_b, en, lock, lol, oor, oor_fast}) === 1'bx) begin
       unknowns++;
       if (unknowns <= 10)
-        $display("FAIL unknown output %s at %0t: rdata=%b sel_e=%b sel_o=%b wsel=%b en=%b lock=%b lol=%b oor=%b oor_fast=%b",
-                 when, $time, reg_rdata, sel_e, sel_o, wsel, en, lock, lol, oor, oor_fast);
+        $display("FAIL unknown output %s at %0t: rdata=%b sel_e=%b sel_o=%b wsel=%b sel_e_b=%b sel_o_b=%b wsel_b=%b en=%b lock=%b lol=%b oor=%b oor_fast=%b",
+                 when, $time, reg_rdata, sel_e, sel_o, wsel, sel_e_b, sel_o_b, wsel_b, en, lock, lol, oor, oor_fast);
     end
   endtask
 
@@ -38,7 +38,7 @@ module tb_reset;
     for (int cycle = 0; cycle < 200; cycle++) begin
       @(posedge ck_ctl) #100 check_outputs("after reset");
       lead = cycle[2];
-      reg_addr = 4'(cycle % 13);
+      reg_addr = 4'(cycle % 16);
       @(negedge ck_ctl) #100 check_outputs("after reset");
     end
 

@@ -2,9 +2,12 @@ import cocotb
 from cocotb.triggers import Timer
 
 import plant as plants
-from catalogue import (COLD_LOCK_CYCLES, COUNT_TOLERANCE, DRIFT_KELVIN, LONG_WAKE, RATE_CHANGE_KELVIN, RATES,
-                       RELOCK_CYCLES, SHORT_WAKE, SHORT_WAKES, catalogue)
-from harness import CODE, COMMAND, LOAD, LOL_COUNT, NBW, PRESET, SEARCH_COMMAND, WAKE_COUNT, Harness, level
+from qdll import codes
+from catalogue import (COLD_LOCK_CYCLES, COUNT_TOLERANCE, DRIFT_KELVIN, LONG_WAKE, OFFSET_CLAMPS, OFFSET_MAX,
+                       OFFSET_WALK, RATE_CHANGE_KELVIN, RATES, RELOCK_CYCLES, SHORT_WAKE, SHORT_WAKES, WALK_CYCLES,
+                       catalogue)
+from harness import (APPLIED, CODE, COMMAND, LOAD, LOL_COUNT, NBW, OFFSET, PRESET, SEARCH_COMMAND, WAKE_COUNT,
+                     Harness, level, signed_byte)
 
 CASES = {case.name: case for case in catalogue()}
 SETTLED_CYCLES = 32      # controller cycles a lock must hold before the next step of a case
@@ -44,7 +47,8 @@ async def hold_lock(harness, cycles=SETTLED_CYCLES):
 
 def quarter_text(harness):
     record = harness.records[-1]
-    return (f"code {record.code}, 2D = {2 * record.delay * 1e12:.1f} ps, "
+    where = f"code {record.code}" if record.code == record.code_b else f"codes {record.code}/{record.code_b}"
+    return (f"{where}, 2D = {2 * record.delay * 1e12:.1f} ps, "
             f"(1 - d)T = {harness.plant.target() * 1e12:.1f} ps")
 
 
@@ -302,6 +306,281 @@ async def case_count_relock(dut, corner, rate):
     return harness, detail
 
 
+# OFFSET MODE
+# Every offset case turns on the harness's offset checks from reset: both codes inside
+# 0..184, at most one step a line at an edge outside a placement, and the read-back of
+# APPLIED, CODE_A, CODE_B, CODE, OFFSET and STATUS against the outputs.
+async def offset_start(dut, corner, frequency):
+    harness = Harness(dut, plants.Plant(corner, frequency))
+    harness.offset_checks = True
+    harness.start()
+    await harness.run(3)
+    harness.set(rst_n=1)
+    await harness.run()
+    return harness
+
+
+async def locked_with_offset(dut, corner, rate, offset=0):
+    harness = await offset_start(dut, corner, RATES[rate])
+    await cold_lock(harness)
+    await hold_lock(harness)
+    if offset:
+        await write_offset(harness, offset)
+        took = await walk_until(harness, offset)
+        if took is None:
+            raise Miss(f"the walk to {offset:+d} did not end in {WALK_CYCLES} cycles ({offset_text(harness)})")
+    return harness
+
+
+async def write_offset(harness, offset):
+    await harness.write(OFFSET, offset & 0xFF)
+
+
+async def walk_until(harness, offset, cycles=WALK_CYCLES):
+    """Controller cycles until line A's and line B's codes are OFFSET apart either way, or None."""
+    for count in range(1, cycles + 1):
+        await harness.run()
+        if harness.records[-1].applied == offset:
+            return count
+    return None
+
+
+def offset_text(harness):
+    record = harness.records[-1]
+    return f"d {record.applied}, codes {record.code}/{record.code_b}, lock {record.lock}"
+
+
+def lock_dropped(harness, first):
+    return next((record.index for record in harness.records[first:] if record.lock != 1), None)
+
+
+def model_mismatch(harness, first=0):
+    """The first cycle from FIRST at which the RTL's line codes differ from the model's, as text, or None."""
+    expected = plants.model_codes(harness.edges)
+    for record, (state, code_a, code_b) in zip(harness.records[first:], expected[first:]):
+        if (record.code, record.code_b) != (code_a, code_b):
+            return (f"cycle {record.index}: RTL codes {record.code}/{record.code_b}, "
+                    f"model {code_a}/{code_b} in {state}")
+    return None
+
+
+def compared(harness, detail, first=0):
+    mismatch = model_mismatch(harness, first)
+    if mismatch:
+        raise Miss(f"{detail}; against the model from cycle {first}: {mismatch}")
+    return detail + "; codes equal the model's in every cycle"
+
+
+async def case_offset_walk(dut, corner, rate):
+    harness = await locked_with_offset(dut, corner, rate)
+    first = len(harness.records)
+    took = {}
+    for offset in (OFFSET_WALK, -OFFSET_WALK):
+        await write_offset(harness, offset)
+        took[offset] = await walk_until(harness, offset)
+        if took[offset] is None:
+            raise Miss(f"the walk to {offset:+d} did not end in {WALK_CYCLES} cycles ({offset_text(harness)})")
+    await hold_lock(harness)
+    detail = (f"0 to {OFFSET_WALK:+d} in {took[OFFSET_WALK]} cycles, to {-OFFSET_WALK:+d} in "
+              f"{took[-OFFSET_WALK]}, {offset_text(harness)}")
+    dropped = lock_dropped(harness, first)
+    if dropped is not None:
+        raise Miss(f"{detail}; lock dropped at cycle {dropped}")
+    return harness, compared(harness, detail)
+
+
+async def case_offset_end(dut, corner, rate, sign):
+    harness = await locked_with_offset(dut, corner, rate)
+    first = len(harness.records)
+    offset = sign * OFFSET_MAX
+    await write_offset(harness, offset)
+    await harness.run(WALK_CYCLES)
+    held = harness.records[-WALK_CYCLES // 2:]
+    applied = {record.applied for record in held}
+
+    # line A walks toward the end of the offset's sign, line B toward the other
+    end_a, end_b = (codes.TOP, 0) if sign > 0 else (0, codes.TOP)
+    at_end = [record.index for record in held if record.code == end_a or record.code_b == end_b]
+    detail = (f"register {offset:+d}, applied over the last {len(held)} cycles {sorted(applied)}, "
+              f"a line at its end in {len(at_end)} of them, {offset_text(harness)}")
+    if applied != {offset} and not at_end:
+        raise Miss(f"{detail}; the walk stopped short of both the register and the line's end")
+    if any(record.oor for record in harness.records[first:]):
+        raise Miss(f"{detail}; oor set")
+    dropped = lock_dropped(harness, first)
+    if dropped is not None:
+        raise Miss(f"{detail}; lock dropped at cycle {dropped}")
+    return harness, compared(harness, detail)
+
+
+async def case_offset_preset(dut, corner, rate, end_rate):
+    harness = await locked_with_offset(dut, corner, rate, OFFSET_MAX)
+    before = offset_text(harness)
+    plant = harness.plant
+    target = plants.Plant(corner, RATES[end_rate])
+    preset = round(target.lock_code())
+    await standby(harness, 4)
+    await harness.write(PRESET, preset)
+    await harness.write(COMMAND, LOAD)
+    await harness.run(2)
+    loaded = harness.records[-1]
+    plant.set_rate(RATES[end_rate])
+    reach = min(preset, codes.TOP - preset)
+    wanted = (preset + min(OFFSET_MAX, reach), preset - min(OFFSET_MAX, reach))
+    await wake(harness)
+    took = await until_lock(harness, 4 * RELOCK_CYCLES)
+    detail = (f"{before} before standby; preset {preset} loaded as codes {loaded.code}/{loaded.code_b} "
+              f"(clipped {wanted[0]}/{wanted[1]}); lock after {took} input cycles of the wake, {quarter_text(harness)}")
+    if (loaded.code, loaded.code_b) != wanted or took is None or took > RELOCK_CYCLES:
+        raise Miss(detail)
+    await hold_lock(harness)
+    return harness, compared(harness, detail)
+
+
+async def case_offset_reversed(dut, corner, rate):
+    harness = await locked_with_offset(dut, corner, rate)
+    first = len(harness.records)
+    await write_offset(harness, OFFSET_WALK)
+    await harness.run(OFFSET_WALK // 2)
+    turned = harness.records[-1].applied
+    await write_offset(harness, -OFFSET_WALK)
+    took = await walk_until(harness, -OFFSET_WALK)
+    await hold_lock(harness)
+    furthest = max(record.applied for record in harness.records[first:])
+    detail = (f"write {-OFFSET_WALK:+d} at d = {turned} during the walk to {OFFSET_WALK:+d}, furthest d {furthest}, "
+              f"then {-OFFSET_WALK:+d} after {took} cycles, {offset_text(harness)}")
+    if took is None or not 0 < turned < OFFSET_WALK or furthest >= OFFSET_WALK:
+        raise Miss(detail)
+    dropped = lock_dropped(harness, first)
+    if dropped is not None:
+        raise Miss(f"{detail}; lock dropped at cycle {dropped}")
+    return harness, compared(harness, detail)
+
+
+async def case_offset_standby(dut, corner, rate):
+    harness = await locked_with_offset(dut, corner, rate, OFFSET_WALK)
+    first = len(harness.records)
+    await standby(harness, 8)
+    shift = harness.plant.drift(DRIFT_KELVIN[rate])
+    await wake(harness)
+    took = await until_lock(harness, 4 * RELOCK_CYCLES)
+    moved = sorted({record.applied for record in harness.records[first:]} - {OFFSET_WALK})
+    detail = (f"standby and wake at d = {OFFSET_WALK:+d}, drift {shift * 1e12:+.2f} ps a line, lock after {took} "
+              f"input cycles of the wake, other d seen {moved}, {quarter_text(harness)}")
+    if took is None or took > RELOCK_CYCLES or moved:
+        raise Miss(detail)
+    await hold_lock(harness)
+    return harness, compared(harness, detail)
+
+
+async def case_offset_stopped_clock(dut, corner, rate):
+    harness = await locked_with_offset(dut, corner, rate, OFFSET_WALK)
+    if harness.state() != "TRACK":
+        raise Miss(f"in {harness.state()}, not TRACK, before the stop")
+    lock_at_drop = await harness.stop_clock(100, ALIVE_FALL_NS)
+    first, returned = len(harness.records), harness.input_cycles
+    await harness.run(8)
+    states = states_since(harness, first)
+    took = None
+    if await until_lock(harness, 4 * RELOCK_CYCLES) is not None:
+        took = harness.input_cycles - returned
+    await hold_lock(harness)
+    moved = sorted({record.applied for record in harness.records[first:]} - {OFFSET_WALK})
+    detail = (f"lock {lock_at_drop} once ck_alive fell, states after return {states[:4]}, lock again after "
+              f"{took} input cycles, other d seen {moved}, {offset_text(harness)}")
+    if lock_at_drop != 0 or "WAKE" not in states or took is None or took > RELOCK_CYCLES or moved:
+        raise Miss(detail)
+    return harness, detail
+
+
+async def case_offset_search(dut, corner, rate):
+    harness = await locked_with_offset(dut, corner, rate, OFFSET_WALK)
+    await harness.write(COMMAND, SEARCH_COMMAND)
+    first = len(harness.records) - 1
+    took = await until_lock(harness, 2 * COLD_LOCK_CYCLES)
+    back = await walk_until(harness, OFFSET_WALK)
+    expected = plants.model_codes(harness.edges)
+    split = [record.index for record, (state, _, _) in zip(harness.records[first:], expected[first:])
+             if state != "TRACK" and record.applied != 0]
+    states = states_since(harness, first)
+    detail = (f"search command at d = {OFFSET_WALK:+d}: states {sorted(set(states))}, d not 0 outside TRACK in "
+              f"{len(split)} cycles, lock after {took} input cycles, d back to {OFFSET_WALK:+d} {back} cycles "
+              f"later, {offset_text(harness)}")
+    if "SEARCH" not in states or split or took is None or took > COLD_LOCK_CYCLES or back is None:
+        raise Miss(detail)
+    await hold_lock(harness)
+    return harness, compared(harness, detail)
+
+
+async def case_offset_rate(dut, corner, start_rate, end_rate, how):
+    harness = await locked_with_offset(dut, corner, start_rate, OFFSET_WALK)
+    first = len(harness.records)
+    if how == "standby":
+        await harness.write(WAKE_COUNT, LONG_WAKE)
+        await standby(harness, 8)
+        harness.plant.set_rate(RATES[end_rate])
+        harness.plant.drift(RATE_CHANGE_KELVIN)
+        await wake(harness)
+    else:
+        # lock from the old rate holds until lol, so it is not taken for a lock at the new one
+        harness.plant.set_rate(RATES[end_rate])
+        harness.held_over = True
+        for _ in range(WALK_CYCLES):
+            await harness.run()
+            if harness.records[-1].lock != 1:
+                break
+    took = await until_lock(harness, 4 * COLD_LOCK_CYCLES)
+    searched = "SEARCH" in states_since(harness, first)
+    lol = any(record.lol for record in harness.records[first:])
+    back = await walk_until(harness, OFFSET_WALK) if took is not None else None
+    detail = (f"{start_rate} to {end_rate} through {how} at d = {OFFSET_WALK:+d}: searched {searched}, lol {int(lol)}, "
+              f"lock after {took} input cycles, d back {back} cycles later, {quarter_text(harness)}")
+    if took is None or not searched or back is None or (how == "lol" and not lol):
+        raise Miss(detail)
+    await hold_lock(harness)
+    return harness, compared(harness, detail)
+
+
+async def case_offset_reset(dut, corner, rate):
+    harness = await locked_with_offset(dut, corner, rate)
+    await write_offset(harness, OFFSET_MAX)
+    await harness.run(8)
+    walking = harness.records[-1].applied
+    await Timer(round(harness.plant.period * 1e15 / 2), "fs")
+    dut.rst_n.value = 0
+    await Timer(1000, "fs")
+    await harness.run(3)
+    harness.set(rst_n=1)
+    await harness.run()
+    first = len(harness.records)
+    register = signed_byte(await harness.read(OFFSET))
+    applied = signed_byte(await harness.read(APPLIED))
+    took = await until_lock(harness, 2 * COLD_LOCK_CYCLES)
+    await hold_lock(harness)
+    split = [record.index for record in harness.records[first:] if record.applied != 0]
+    detail = (f"reset at d = {walking} on the walk to {OFFSET_MAX:+d}: OFFSET reads {register}, APPLIED {applied}, "
+              f"lines apart in {len(split)} cycles after, lock after {took} input cycles, {quarter_text(harness)}")
+    if not 0 < walking < OFFSET_MAX or register != 0 or applied != 0 or split or took is None:
+        raise Miss(detail)
+    if took > COLD_LOCK_CYCLES:
+        raise Miss(detail)
+    return harness, compared(harness, detail)
+
+
+async def case_offset_clamps(dut, corner, rate):
+    harness = await offset_start(dut, corner, RATES[rate])
+    await harness.run(4)
+    readings = {}
+    for written in OFFSET_CLAMPS:
+        await write_offset(harness, written)
+        readings[written] = signed_byte(await harness.read(OFFSET))
+    wanted = {written: max(-OFFSET_MAX, min(OFFSET_MAX, written)) for written in OFFSET_CLAMPS}
+    detail = ", ".join(f"{written} reads {value}" for written, value in readings.items())
+    if readings != wanted:
+        raise Miss(detail)
+    return harness, detail
+
+
 SCENARIOS = {
     "cold_lock": lambda dut, o: case_cold_lock(dut, o["corner"], o["rate"]),
     "out_of_range": lambda dut, o: case_out_of_range(dut, o["corner"], o["side"]),
@@ -315,6 +594,16 @@ SCENARIOS = {
     "count_relock": lambda dut, o: case_count_relock(dut, o["corner"], o["rate"]),
     "duty_search": lambda dut, o: case_duty_search(dut, o["corner"], o["frequency"], o["duty"]),
     "lol_clamp": lambda dut, o: case_lol_clamp(dut, o["corner"], o["rate"]),
+    "offset_walk": lambda dut, o: case_offset_walk(dut, o["corner"], o["rate"]),
+    "offset_end": lambda dut, o: case_offset_end(dut, o["corner"], o["rate"], o["sign"]),
+    "offset_preset": lambda dut, o: case_offset_preset(dut, o["corner"], o["rate"], o["end"]),
+    "offset_reversed": lambda dut, o: case_offset_reversed(dut, o["corner"], o["rate"]),
+    "offset_standby": lambda dut, o: case_offset_standby(dut, o["corner"], o["rate"]),
+    "offset_stopped_clock": lambda dut, o: case_offset_stopped_clock(dut, o["corner"], o["rate"]),
+    "offset_search": lambda dut, o: case_offset_search(dut, o["corner"], o["rate"]),
+    "offset_rate": lambda dut, o: case_offset_rate(dut, o["corner"], o["start"], o["end"], o["how"]),
+    "offset_reset": lambda dut, o: case_offset_reset(dut, o["corner"], o["rate"]),
+    "offset_clamps": lambda dut, o: case_offset_clamps(dut, o["corner"], o["rate"]),
 }
 
 

@@ -12,6 +12,10 @@ LONG_WAKE = 255
 SHORT_WAKE = 4
 SHORT_WAKES = 12
 DUTIES = (0.45, 0.55)
+OFFSET_WALK = 16             # fine steps, the specification's offset range
+OFFSET_MAX = 31              # the offset register's clamp
+OFFSET_CLAMPS = (-128, -32, 32, 127, 31, -31, 0)
+WALK_CYCLES = 200            # controller cycles a walk may take; -31 to +31 took up to 126 in the model
 
 # Rates at which a search that went from c = 7 straight to 15 parked as too slow at 45%
 # duty, in the model on the committed tables (1 MHz grid: SS 2.198 to 2.241 GHz, TT
@@ -119,6 +123,60 @@ def catalogue():
     cases.append(Case("lol_clamp", "lol_clamp",
                       "lol count 0 and 1 read 2, 16 reads 15; at lol count 2 lock holds in TRACK with no lol",
                       {"corner": "tt", "rate": "3g2"}))
+
+    # OFFSET MODE
+    # Every offset case also checks, in every controller cycle, both codes inside 0..184, at
+    # most one step a line at an edge outside a placement, and the read-back against the outputs.
+    for corner in CORNERS:
+        for rate in RATES:
+            cases.append(Case(f"offset_walk_{corner}_{rate}", "offset_walk",
+                              f"in TRACK the lines walk from 0 to {OFFSET_WALK:+d} and on to {-OFFSET_WALK:+d} "
+                              f"within {WALK_CYCLES} controller cycles each, lock held, codes equal to the model's",
+                              {"corner": corner, "rate": rate}))
+    for corner in CORNERS:
+        for rate in RATES:
+            for sign, name in ((1, "plus"), (-1, "minus")):
+                cases.append(Case(f"offset_end_{corner}_{rate}_{name}", "offset_end",
+                                  f"with the register at {sign * OFFSET_MAX:+d} the walk reaches it or stops with a "
+                                  "line at its own end, lock held, no oor, codes equal to the model's",
+                                  {"corner": corner, "rate": rate, "sign": sign}))
+    cases += [
+        Case("offset_preset_ff", "offset_preset",
+             f"locked at 3.2 GHz with d = {OFFSET_MAX:+d}, a preset load in standby for the 1.6 GHz lock code clips d "
+             f"so that both codes stay in 0..184, and the wake at 1.6 GHz locks within {RELOCK_CYCLES} input cycles",
+             {"corner": "ff", "rate": "3g2", "end": "1g6"}),
+        Case("offset_reversed", "offset_reversed",
+             f"a write of {-OFFSET_WALK:+d} half way through the walk to {OFFSET_WALK:+d} turns the walk at once, "
+             "lock held, codes equal to the model's",
+             {"corner": "tt", "rate": "3g2"}),
+        Case("offset_standby", "offset_standby",
+             f"standby and wake with d = {OFFSET_WALK:+d} after a 40 C drift: d held, lock within {RELOCK_CYCLES} "
+             "input cycles of the wake",
+             {"corner": "tt", "rate": "3g2"}),
+        Case("offset_stopped_clock", "offset_stopped_clock",
+             f"ck_alive low for 100 ns in TRACK with d = {OFFSET_WALK:+d}: lock clears, WAKE, lock again within "
+             f"{RELOCK_CYCLES} input cycles, d held",
+             {"corner": "tt", "rate": "3g2"}),
+        Case("offset_search", "offset_search",
+             f"a search command with d = {OFFSET_WALK:+d}: d = 0 outside TRACK, lock within {COLD_LOCK_CYCLES} input "
+             f"cycles, then d walks back to {OFFSET_WALK:+d}",
+             {"corner": "tt", "rate": "3g2"}),
+        Case("offset_rate_standby", "offset_rate",
+             f"a rate change from 1.6 to 3.2 GHz in standby with d = {OFFSET_WALK:+d}: SEARCH again, lock at 90 "
+             f"degrees, d walks back to {OFFSET_WALK:+d}",
+             {"corner": "tt", "start": "1g6", "end": "3g2", "how": "standby"}),
+        Case("offset_rate_lol", "offset_rate",
+             f"a rate change from 3.2 to 1.6 GHz in TRACK with d = {OFFSET_WALK:+d}: the old lock holds until lol, "
+             f"SEARCH, lock at 90 degrees, d walks back to {OFFSET_WALK:+d}",
+             {"corner": "tt", "start": "3g2", "end": "1g6", "how": "lol"}),
+        Case("offset_reset", "offset_reset",
+             f"reset during a walk to {OFFSET_MAX:+d}: OFFSET and APPLIED read 0, the lines stay together through "
+             f"the cold lock within {COLD_LOCK_CYCLES} input cycles",
+             {"corner": "tt", "rate": "3g2"}),
+        Case("offset_clamps", "offset_clamps",
+             "OFFSET writes of -128, -32, 32, 127, 31, -31 and 0 read -31, -31, 31, 31, 31, -31 and 0",
+             {"corner": "tt", "rate": "3g2"}),
+    ]
     return cases
 
 

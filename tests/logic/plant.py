@@ -28,7 +28,8 @@ class Plant:
     """Both lines on one table and the bang-bang detector, from the phase-domain model.
 
     `line` holds the falling delays (ck0's falling edge) and `rise` the rising ones.
-    DUTY is the input's high time over its period.
+    DUTY is the input's high time over its period. The detector sees the sum of line A's
+    delay at its code and line B's at its own.
     """
 
     def __init__(self, corner, frequency, duty=0.5):
@@ -44,8 +45,8 @@ class Plant:
     def delay(self, code):
         return self.line.delay(code)
 
-    def lead(self, code):
-        return self.detector.lead(2 * self.line.delay(code), self.period, self.duty, 2 * self.rise.delay(code))
+    def lead(self, code, code_b=None):
+        return lead_of(self.detector, self.edge(None), code, code if code_b is None else code_b)
 
     def target(self):
         """2·D_f at lock, (1 - d)·T."""
@@ -83,23 +84,41 @@ class Plant:
         return self.line.delay(code) - before.delay(code)
 
 
-def model_lock_after(edges, first):
-    """Input cycles from edge FIRST to the model controller's first lock, under the same inputs and lines.
+def lead_of(detector, edge, code_a, code_b):
+    """The detector's decision with line A at CODE_A and line B at CODE_B, on the lines of EDGE."""
+    _, fall, rise, period, duty = edge
+    return detector.lead(fall.delay(code_a) + fall.delay(code_b), period, duty, rise.delay(code_a) + rise.delay(code_b))
 
-    EDGES holds Plant.edge() of every rising edge of the RTL's run: the inputs, the
-    falling and rising delays, the period and the duty cycle. The model's controller
-    runs through all of them with its own detector, and its count is taken as the
-    harness takes the RTL's: 4 input cycles an edge, the edge FIRST included.
+
+def model_run(edges):
+    """The model's controller through EDGES, as Plant.edge() gives them for every rising edge of
+    the RTL's run (the inputs, the falling and rising delays, the period and the duty cycle).
+
+    It runs with its own detector, on its own codes, and yields itself after each edge.
     """
     controller = model.Controller()
     detector = model.Detector(seed=1)
     lead = 0
-    for index, (inputs, fall, rise, period, duty) in enumerate(edges):
-        controller.rising_edge(inputs)
+    for edge in edges:
+        controller.rising_edge(edge[0])
         if controller.en:
-            code = controller.code
-            lead = detector.lead(2 * fall.delay(code), period, duty, 2 * rise.delay(code))
+            lead = lead_of(detector, edge, controller.code_a, controller.code_b)
         controller.falling_edge(lead)
+        yield controller
+
+
+def model_lock_after(edges, first):
+    """Input cycles from edge FIRST to the model controller's first lock, under the same inputs and lines.
+
+    The count is taken as the harness takes the RTL's: 4 input cycles an edge, the edge
+    FIRST included.
+    """
+    for index, controller in enumerate(model_run(edges)):
         if index >= first and controller.lock:
             return model.INPUT_CYCLES_PER_CONTROL * (index - first + 1)
     return None
+
+
+def model_codes(edges):
+    """(state, line A's code, line B's code) of the model's controller after every edge."""
+    return [(controller.state, controller.code_a, controller.code_b) for controller in model_run(edges)]

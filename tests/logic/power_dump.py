@@ -5,7 +5,7 @@ from catalogue import RATES
 
 TRACK_CYCLES = 64  # controller cycles dumped, sixteen intervals of the default N_bw
 EXPECT = f"lock held and TRACK read back through {TRACK_CYCLES} dumped controller cycles at 3.2 GHz, TT"
-TRACE_FIELDS = ("index", "state", "lock", "lol", "oor", "oor_fast", "en", "code")
+TRACE_FIELDS = ("index", "state", "lock", "lol", "oor", "oor_fast", "en", "code", "code_b")
 
 
 def trace_lines(records):

@@ -22,8 +22,8 @@ parts are written by `make results` from a finished `signoff run`.
                                         sel_e, sel_o, wsel, en ─► line A, line B
 ```
 
-Two identical lines run in series on the same codes, and `inv_fb` closes them to half a
-period. The loop settles where ck180 falls as ck0 rises again, so 2·D equals ck0's low
+Two identical lines run in series, on the same codes unless the offset mode splits them,
+and `inv_fb` closes them to half a period. The loop settles where ck180 falls as ck0 rises again, so 2·D equals ck0's low
 time and each line gives T/4. The detector is clocked by ckr, taken from ck0 through
 `rep`, which stands in for `inv_fb`'s delay on the clock side. Line B drives `dummy`,
 a copy of a line's input and of outbuf's input, so both lines see the same load.
@@ -138,8 +138,10 @@ The IP is `core` (`blocks/core.sp`) with `qdll_ctrl` (`rtl/qdll_ctrl.sv`).
 | oor_fast | out | 1 | with `oor` set, the input is too fast for code 0 |
 | vdd, vss | supply | | 0.7 V ±5% |
 
-Inside the IP, `ctrl` drives `sel_e[11:0]`, `sel_o[11:0]`, `wsel[7:0]` and `en` of both
-lines, and reads `lead`, ck_ctl and `ck_alive` from the core.
+Inside the IP, `ctrl` drives `sel_e[11:0]`, `sel_o[11:0]` and `wsel[7:0]` of line A,
+`sel_e_b[11:0]`, `sel_o_b[11:0]` and `wsel_b[7:0]` of line B, and the common `en`. Both
+sets are equal while the applied offset is 0. It reads `lead`, ck_ctl and `ck_alive` from
+the core.
 
 ## Registers
 
@@ -155,13 +157,102 @@ agrees with it.
 | 0x2 | lol count | R/W | [3:0] | 8 | corrections in one direction that raise `lol`, clamped to 2 to 15 |
 | 0x3 | preset code | R/W | [7:0] | 0 | clamped to 184 |
 | 0x4 | command | W | [0] LOAD, [1] SEARCH | | LOAD acts only while `en` is low, and the next wake starts from the preset code. SEARCH starts a new search, except in STANDBY and STARTUP. Reads 0. |
+| 0x5 | OFFSET | R/W | [7:0] | 0 | offset mode |
+| 0x6 | APPLIED | R | [7:0] | 0 | offset mode |
 | 0x8 | code k | R | [7:0] | 0 | |
 | 0x9 | chain E tap | R | [7:0] | 0 | even, 0 to 22 |
 | 0xA | chain O tap | R | [7:0] | 1 | odd, 1 to 23 |
-| 0xB | status | R | [6] oor_fast, [5:3] state, [2] oor, [1] lol, [0] lock | 0 | state 0 STARTUP, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 STANDBY, 5 WAKE |
+| 0xB | status | R | [7] offset_pending, [6] oor_fast, [5:3] state, [2] oor, [1] lol, [0] lock | 0 | state 0 STARTUP, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 STANDBY, 5 WAKE |
 | 0xC | wsel | R | [7:0] | 0 | slice i on chain O when bit i is set |
+| 0xD | CODE_A | R | [7:0] | 0 | offset mode |
+| 0xE | CODE_B | R | [7:0] | 0 | offset mode |
 
-Other addresses read 0.
+Other addresses read 0. The code, the chain taps and `wsel` (0x8 to 0xA and 0xC) are
+line A's, and the code is k, the mean of the two lines' codes.
+
+## Offset mode
+
+The loop holds only the sum of the two lines' delays. Line A can therefore take the code
+k + δ and line B k − δ, where δ is the applied offset. The sum stays where the loop holds
+it, and ck90, with ck_out behind it, moves by about δ fine steps. The receive path uses
+this for eye training and per-lane deskew, with no extra line and without losing lock.
+With δ = 0 both lines take the same codes and the controller behaves exactly as it does
+without the offset mode.
+
+| address | name | access | bits | reset | notes |
+|---|---|---|---|---|---|
+| 0x5 | OFFSET | R/W | [7:0] | 0 | target offset in two's complement, clamped to −31 to +31 on write, and read back clamped |
+| 0x6 | APPLIED | R | [7:0] | 0 | applied offset δ, two's complement |
+| 0xD | CODE_A | R | [7:0] | 0 | line A's code, k + δ |
+| 0xE | CODE_B | R | [7:0] | 0 | line B's code, k − δ |
+| 0xB | status | R | [7] offset_pending | 0 | set while OFFSET and APPLIED differ |
+
+### The walk
+
+A write to OFFSET does not move the lines at once. The applied offset walks toward it.
+
+- It takes one fine step a controller cycle, in TRACK only.
+- It skips every cycle on which TRACK corrects, whether a decision or the deferred step of
+  a correction, so ck90 never moves by more than one fine step at an edge.
+- A step raises line A's code by one and lowers line B's by one at the same edge, or the
+  reverse, so the sum does not move.
+- Each line keeps its own lazy chain rule. Where either line's step needs a chain move,
+  that chain shifts first while it carries no weight, and the step follows on the next
+  walk cycle.
+
+A walk from −31 to +31 takes up to 126 controller cycles with these waits (N_bw = 4, the
+model's controller on the committed line tables, which the `logic` bench holds equal to
+the RTL cycle for cycle). A correction against the walk next to a coarse boundary can
+shift back a chain that the walk has just moved, and the walk then waits for it again.
+The host can poll `offset_pending` or APPLIED to see it end. A write during a walk gives
+it a new target.
+
+STANDBY holds the applied offset, and WAKE and ACQUIRE keep it without walking. Every
+search runs with δ = 0: on entry the applied offset is set to 0 and both lines are placed
+at the probe. OFFSET keeps its value, so the applied offset walks back to it once the loop
+is in TRACK again. Reset clears both.
+
+### Code ends
+
+Every bound is on each line's own code, 0 to 184, never on k alone.
+
+- The walk stops where a step would take k + δ or k − δ outside that range, and
+  `offset_pending` stays set.
+- A preset load sets k to the preset code and clips the applied offset to
+  min(preset, 184 − preset), keeping its sign.
+- The lock takes precedence. Where a correction would take either code past an end, the
+  applied offset first gives way by one step toward 0, and the correction follows on a
+  later cycle. `oor` is raised only with k itself at an end, which needs δ = 0.
+- `lock`, `lol`, the rearm rule and `oor` use k alone.
+
+### Range and linearity
+
+The offset range is the largest δ at which both lines keep one coarse step spare at both
+ends of the line, at the 1.6 and at the 3.2 GHz lock code. The `line` bench takes it from
+its coarse table of falling delays, on the same measure as the spare steps of the range
+rows, with a fine step taken as an eighth of its coarse step. The row `offset_range`
+requires 16 steps at 50% duty. An input duty cycle d moves each line's lock delay to
+(1 − d)·T/2, so the bench also prints the range at 45% and 55% duty. It can fall below 16
+there, since ±16 steps hold only from about 49% to 54% duty with the line's tables (the
+design review, finding 26). Past the range a line keeps less than a coarse step spare for
+drift, and the walk itself stops only at a code end, with `offset_pending` set. A range
+of 0 means that a lock code keeps less than one coarse step spare even at δ = 0, and the
+bench says which.
+
+The `loop` bench runs the whole core statically at the 3.2 GHz lock code with the lines
+split by δ = ±8 and ±16, and takes ck90's shift against δ = 0 as the mean of its rising
+and falling edges. The gain is the slope of the straight line through the shifts at
+δ = ±16, and is the shift of ck90 that one OFFSET step gives. The row `offset_linearity`
+holds every shift within one fine step of that line. The bench also prints the change of
+the sum, ck0 to ck180, which the closed loop corrects as it would a drift.
+
+<!-- datasheet offset: generated by doc/datasheet.py from no signoff run yet; do not edit -->
+The offset figures come from the first signoff run of the benches with the offset mode.
+<!-- datasheet offset end -->
+
+<!-- plot loop_offset: generated by doc/plots.py from no signoff run yet; do not edit -->
+The plot of ck90's shift comes from the first signoff run of the loop bench with the offset mode.
+<!-- plot loop_offset end -->
 
 ## Performance
 
@@ -823,6 +914,15 @@ SS figures by then (`build/signoff/qdll/spec/model/tt` and `ss`, schematic):
 | random_jitter (≤ 0.5 ps rms, estimate) | 0.200 | 0.382 | 0.202 | 0.358 | 0.175 |
 | periodic_detector (≥ 1) | 1 | 1 | 1 | 1 | 1 |
 | detector_mtbf (≥ 10 log10 years) | 29.8 | 18.7 | 29.8 | 16.4 | 44.6 |
+
+The offset rows came with the offset mode, after the 0.30 fF runs of the first table, so
+they have a table of their own. `doc/wire_table.py --table offset` writes it between its
+own markers from the `line` and `loop` runs of `sweeps/wire2.toml`, which have not been
+made yet.
+
+<!-- wire table offset: generated by doc/wire_table.py from two signoff values files; do not edit -->
+No 0.30 fF run of the offset rows has been made yet.
+<!-- wire table offset end -->
 
 ### What moved
 

@@ -12,11 +12,15 @@ rises.
 | 0x2 | lol count | R/W | [3:0] | 8 | corrections in one direction that raise `lol`, writes below 2 read back 2, above 15 read back 15 |
 | 0x3 | preset code | R/W | [7:0] | 0 | clamped to 184 |
 | 0x4 | command | W | [0] LOAD, [1] SEARCH | | LOAD acts only while `en` is low, and the next wake starts from the preset code. SEARCH starts a new search from ACQUIRE, TRACK, WAKE or SEARCH, and is ignored in STANDBY and STARTUP. Reads 0. |
+| 0x5 | offset | R/W | [7:0] | 0 | two's complement, writes below −31 read back −31, above 31 read back 31 |
+| 0x6 | applied offset δ | R | [7:0] | 0 | two's complement |
 | 0x8 | code k | R | [7:0] | 0 | |
-| 0x9 | chain E tap | R | [7:0] | 0 | even, 0 to 22 |
-| 0xA | chain O tap | R | [7:0] | 1 | odd, 1 to 23 |
-| 0xB | status | R | [6] oor_fast, [5:3] state, [2] oor, [1] lol, [0] lock | 0 | state 0 STARTUP, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 STANDBY, 5 WAKE |
-| 0xC | wsel | R | [7:0] | 0 | |
+| 0x9 | chain E tap | R | [7:0] | 0 | line A, even, 0 to 22 |
+| 0xA | chain O tap | R | [7:0] | 1 | line A, odd, 1 to 23 |
+| 0xB | status | R | [7] offset_pending, [6] oor_fast, [5:3] state, [2] oor, [1] lol, [0] lock | 0 | state 0 STARTUP, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 STANDBY, 5 WAKE. offset_pending is set while the applied offset differs from the offset register. |
+| 0xC | wsel | R | [7:0] | 0 | line A |
+| 0xD | code of line A | R | [7:0] | 0 | k + δ |
+| 0xE | code of line B | R | [7:0] | 0 | k − δ |
 
 `oor_fast` is also a port of `qdll_ctrl`. It is meaningful only while `oor` is set: 1
 when the input is too fast for code 0, 0 when it is too slow for code 184. The d_cosim
@@ -49,12 +53,42 @@ in WAKE that cycle counts towards wake_count. TRACK keeps its N_bw cadence.
 `lead_fall` does not feed the decision logic. The next state is computed twice from
 registered state and the register port, once as if the sample were 0 and once as if it
 were 1, and `lead_fall` selects between the two through one 2:1 selection in front of
-each of the 91 flops that depend on it (`qdll_lead_select`, kept as a module of its own
-through synthesis, so that ABC cannot fold the selection back into the logic). The flush
-and timer counters do not depend on `lead` and bypass it. Behaviour and cycle counts are
-those of a single decision path: a Yosys equivalence check (`equiv_simple` and
-`equiv_induct` on the previous and the new RTL) proves every register and output equal,
-and the logic bench, the reset test and the controller testbenches pass unchanged.
+each of the 99 flops that depend on it (`qdll_lead_select`, kept as a module of its own
+through synthesis, so that ABC cannot fold the selection back into the logic). Behaviour
+and cycle counts are those of a single decision path: a Yosys equivalence check
+(`equiv_simple` and `equiv_induct` on the previous and the new RTL) proved every register
+and output equal when the selection was introduced, and the logic bench, the reset test
+and the controller testbenches pass unchanged.
+
+The offset mode adds line B's 32 select flops behind the selection. We kept the set small
+in three ways, none of which changes an output:
+
+- k and δ have no flops. Each line's code is decoded from its own `sel_e`, `sel_o` and
+  `wsel`, and k and δ follow from the two codes.
+- The flush and timer counters, `have_last`, the interval counter, the search phase and
+  the rearm reference bypass the selection, because they never depend on the sample. The
+  interval is reloaded outside TRACK, the phase is cleared outside SEARCH, and the
+  reference takes the code in the cycle after a search ends, so that each holds its old
+  value wherever the rules read it.
+- A waiting correction keeps its direction in `last_up`, which always equals it.
+
+`lead_fall` and its inverse enter the module as two ports. Each bit then maps to one
+AO22 gate behind the select tree, where a single select input had given an AND2 ahead of
+an AO21. A simulation with `lead` unknown therefore gives unknown next states even where
+both candidates agree, so testbenches drive `lead` from time 0.
+
+| flow bench at the slow corner, routed, 5% derate | flops behind the selection | time left to resolve | flow_slack_slow | cells |
+|---|---|---|---|---|
+| before the offset mode (CI run of commit 65dfe62) | 91 | 379.98 ps | 9.98 ps | 2990 |
+| offset mode, 2:1 selection | 129 | 363.38 ps | −6.62 ps | 5063 |
+| offset mode, smaller set | 99 | 362.44 ps | −7.56 ps | 4659 |
+| offset mode, smaller set and AO22 selection | 99 | 381.00 ps | 10.21 ps | 4694 |
+
+The three offset-mode rows come from `signoff sim` of the flow bench on the uncommitted
+tree, one run each. Fewer flops alone did not help: the larger controller spreads them
+over a larger die, and the tree's buffers and wires grew with it. In the last row the
+worst setup path is no longer the lead selection but `wsel_b[7]` to its port (10.21 ps),
+and the codes arrive by 217.5 ps against the 244.5 ps budget.
 
 We chose the selection over a second flop on the rising edge. That flop would add a
 controller cycle of loop delay, and WAKE's every-cycle corrections could then swing by
@@ -83,7 +117,7 @@ requires. At 45% input duty the detector has 15.6 ps less to resolve, and the ro
 that worse figure, 11.8 log10 years at SS and 34.6 at FF (model bench, schematic, signoff
 run in .ci/run on a clean clone of commit edaf3a3). At SS the flop's time constant is 6.3 ps and may grow to 6.9 ps before the MTBF
 falls to 10^10 years (`flop_tau_ps` and `mtbf_flop_tau_limit_ps`). A bound of 400 ps was tried first, and the routed
-paths fell 13 ps short of it (386.7 ps left), since the select tree must reach 91 flops.
+paths fell 13 ps short of it (386.7 ps left), since the select tree then had to reach 91 flops.
 
 `lead` itself is held to a window against the falling edge of `ck_ctl` (`set_input_delay
 -clock_fall`, maximum and minimum), from the divider's and the detector's delays in the
@@ -92,6 +126,39 @@ the window takes ck0's shorter phase at the supported input duty, 0.45·T: set-u
 tightest at 45% and hold at 55%. OpenSTA checks the set-up and hold of `lead_fall` against it with the clock tree's
 insertion delay, and the flow bench prints both slacks (`lead_setup_slack_slow_ps` and
 `lead_hold_slack_slow_ps`).
+
+## Offset
+
+Line A runs at code k + δ and line B at k − δ, where δ is the applied offset. The loop
+holds the sum of the two lines' delays, so k behaves as before and ck90 moves by about δ
+fine steps. Each line has its own `sel_e`, `sel_o` and `wsel` (line B's carry the suffix
+`_b`), and `en` is common. With the offset register at 0 both lines carry the same codes,
+and every output is the same, cycle for cycle, as in the controller without the offset.
+
+δ walks toward the register by one step a cycle, in TRACK only, on the cycles that have
+no correction to make: neither a decision cycle nor a cycle on which a correction waits.
+An offset step raises one line's code and lowers the other's at the same edge, so k does
+not move. Every step, offset or correction, follows the lazy chain rule on each line's
+own code and chains. Where either line's step needs a chain move, the chains that must
+move shift that cycle while they carry no weight, and the step is taken on a later cycle.
+ck90 therefore never moves by more than one fine step at an edge.
+
+- At N_bw = 4 a walk of 16 steps took 28 cycles in the controller testbench at k = 100,
+  with the chain waits and the correction cycles between the steps.
+- SEARCH sets δ to 0 on entry and places both lines at its probes. ACQUIRE and WAKE keep
+  δ and do not walk, and STANDBY holds it. Reset clears δ and the register.
+- `lock`, `lol`, the rearm rule and `oor` use k alone.
+
+Every bound is on each line's own code:
+
+- The walk stops where its next step would take either line outside 0 to 184.
+- Where a correction would take either line past 0 or 184 while k itself can still move,
+  δ first gives way by one step toward 0 and the correction waits (`pending`) until both
+  lines can move. `oor` is not set in this case. With k at 0 or 184, δ is 0 and the
+  correction is blocked with `oor` as before.
+- A preset load sets k to the preset and clips δ, keeping its sign, to the smaller of
+  the preset and 184 minus the preset. Both lines are placed as a preset load places
+  their own codes.
 
 ## Search
 
