@@ -88,12 +88,11 @@ set_output_delay -clock ck_ctl -min 0 $host_outputs
 #   the crossing runs (div4 bench, every corner and crossing),
 #   t_buffer = 45 ps, the kit's BUFx2 at its slow corner for loads up to 2.88 fF (the lead
 #   buffer's figure in the model bench's MTBF).
-# The driving cell is the buffer's LVT view at the kit's slow Liberty, 14.8 ps into the
-# routed clock net (4.57 fF), where the schematic's RVT buffer takes 26.2 ps into that load
-# at SS. The select buffers take 16.1 ps there into line A's selects, so t_buffer also covers
+# The driving cell is the buffer's LVT view at the kit's slow Liberty, 16.8 ps into the
+# routed clock net (5.16 fF), where the schematic's RVT buffer takes 28.0 ps into that load
+# at SS. The select buffers take 16.3 ps there into line A's selects, so t_buffer also covers
 # the 11 ps that the driving cell leaves out (line bench in arrival mode at SS,
-# arrival_clock_buffer_ps and arrival_select_buffer_ps, schematic, from the run before
-# line B had buffers of its own). Line B's codes go to buffers of their own and are held to
+# arrival_clock_buffer_ps and arrival_select_buffer_ps, schematic). Line B's codes go to buffers of their own and are held to
 # the same budget, which leaves them a quarter cycle spare, because the compared edge
 # reaches line B after it leaves line A.
 set line_codes [get_ports {sel_e[*] sel_o[*] wsel[*] sel_e_b[*] sel_o_b[*] wsel_b[*]}]

@@ -100,10 +100,9 @@ ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenSTA, OpenROAD with the
 under `$FLOW_HOME`, and KLayout. `make` installs the Python packages of `requirements.txt`
 (NumPy, SciPy, pytest, cocotb and Matplotlib) on its first run. Only a `signoff run` whose last line
 is SIGNOFF PASS is signed off. Every row of the specification is built, with the input
-duty rows (45 to 55%) added since. The two rows of the offset mode are not built yet, so
-the last whole run ended SIGNOFF OPEN on those two alone, as told below. `signoff/pending` lists
-what is open, with the project's own items under keys with no colon, which signoff does
-not judge.
+duty rows (45 to 55%) and the offset mode's two rows added since, and the last whole run
+ended SIGNOFF PASS, as told below. `signoff/pending` lists what is open, the project's own
+items under keys with no colon, which signoff does not judge.
 
 Run the closed transistor loop at the typical corner (about 20 to 40 minutes on one core,
 depending on the machine, with a second ngspice process for the mismatch run during the
@@ -125,34 +124,36 @@ ten benches at a time with the unit tests beside it, and every command bench but
 loop's and the line's lowers its priority, so that the loop runs and the line runs, which
 take one deck at a time, keep their cores.
 
-The last whole run, on a clean clone of commit 65dfe62 with an empty HOME, ended SIGNOFF
-OPEN in 25.3 minutes on 8 cores (20.8 minutes of benches, 4.2 of faults, the unit tests
-beside them): 1292 unit tests passed with one listed miss, 39 of 41 spec items passed,
-the two open items are the offset rows of `signoff/pending`, and the four faults were
-caught. The CI of commit edaf3a3, before the controller was costed as laid out, took
-27.3 minutes on the machine of an earlier session of the same kind, and a CI of commit
-462dda8 had taken 53.8 minutes on another. The CPU time of one run differs by about two
-times between machines of this kind, so runs compare well only on one machine. The
-benches took these CPU minutes (getrusage of their ngspice, Yosys, OpenSTA and OpenROAD
-children), TT/SS/FF:
+The last whole run, on a clean clone of commit 36c27ad with an empty HOME, ended SIGNOFF
+PASS in 33.6 minutes on 8 cores (27.0 minutes of benches, 6.2 of faults, the unit tests
+beside them): 1452 unit tests passed with one listed miss, 41 of 41 spec items passed,
+and the four faults were caught. The CI of commit 65dfe62, before the offset mode, took
+25.3 minutes on the same machine, and a CI of commit 462dda8 had taken 53.8 minutes on
+another. The CPU time of one run differs by about two times between machines of this
+kind, so runs compare well only on one machine. The benches took these CPU minutes
+(getrusage of their ngspice, Yosys, OpenSTA and OpenROAD children), TT/SS/FF:
 
-| bench | 65dfe62 | edaf3a3, earlier machine | parts, 65dfe62 (edaf3a3) |
+| bench | 36c27ad | 65dfe62 | parts, 36c27ad (65dfe62) |
 |---|---|---|---|
-| loop | 18.3 / 17.2 / 19.2 | 19.4 / 18.4 / 20.3 | loop run 14.1 / 13.3 / 14.9 (15.1 / 14.3 / 15.9), mismatch run 3.1 / 2.9 / 3.3 (3.4 / 3.2 / 3.5), static run 0.9 to 1.1 (0.8 to 0.9) |
-| line | 8.6 / 8.3 / 8.7 | 8.8 / 8.5 / 9.0 | |
-| model | 8.0 / 7.7 / 8.0 | 8.6 / 8.2 / 8.5 | |
-| ripple | 3.3 / 3.2 / 3.4 | 3.6 / 3.4 / 3.6 | |
-| power | 9.1 | 4.3 | the flow through global routing 5.0 (none), the controller's simulation and power 0.2, the static and power runs of the core 3.9 |
-| flow | 13.0 | 16.5 | detailed routing, on 4 to 8 threads chosen from the load |
+| loop | 26.2 / 24.4 / 26.9 | 18.3 / 17.2 / 19.2 | loop run 18.7 / 17.6 / 19.4 (14.1 / 13.3 / 14.9), mismatch run 3.9 / 3.6 / 4.0 (3.1 / 2.9 / 3.3), offset run 2.3 / 2.2 / 2.2 (none), static run 1.1 to 1.2 (0.9 to 1.1) |
+| line | 10.4 / 10.2 / 10.7 | 8.6 / 8.3 / 8.7 | |
+| model | 9.9 / 9.3 / 9.5 | 8.0 / 7.7 / 8.0 | |
+| ripple | 3.9 / 3.8 / 4.0 | 3.3 / 3.2 / 3.4 | |
+| power | 12.1 | 9.1 | the flow through global routing 7.5 (5.0), the controller's simulation and power 0.2, the static and power runs of the core 4.5 (3.9) |
+| flow | 20.8 | 13.0 | detailed routing, on 4 to 8 threads chosen from the load |
 
-The `clkdet` and `div4` runs (15 each) print no CPU time. The loop, line and ripple decks
-did not change between the two runs, and took 3 to 10% less CPU on this machine, so CPU
-minutes of runs on different machines or at different loads compare only to about 10 to
-20%. CI is not set by its CPU total (136 CPU minutes in the table) but by its longest
-chains: in the run of commit 65dfe62 the loop runs ended about 15 minutes into the spec
-phase, the model runs at 18, and the flow and power runs, which start when a run's place
-frees, at 20. A machine with 2 cores would need over 70 minutes for the benches alone,
-and a machine half as fast would run past CI's 120-minute limit.
+The `clkdet` and `div4` runs (15 each) print no CPU time. The line, model and ripple
+benches did no more simulation in 36c27ad than in 65dfe62, and still took 18 to 24% more
+CPU, so the machine ran slower under this run's load. The loop bench's own growth is
+measured side by side instead: the loop decks of both commits, run together outside CI
+on one machine, took 1058 and 1167 CPU seconds (line B's 32 select buffers and their wires), so
+with the offset run the bench grows by about 4.1 CPU minutes a corner. The flow grew with
+the controller, from 2990 to 4694 cells. CI is not set by its CPU total (182 CPU minutes
+in the table) but by its longest chains: in the run of commit 36c27ad the line runs ended
+about 10 minutes into the spec phase, the loop and model runs at 22 to 23, and the flow
+and power runs, which start when a run's place frees, at 26. A machine with 2 cores
+would need over 90 minutes for the benches alone, and a machine half as fast would run
+past CI's 120-minute limit.
 
 `make line-walk` walks all 23 coarse boundaries at TT, SS and FF (about two hours a
 corner), `make code-arrival` walks the boundary next to the 3.2 GHz code at SS with the
@@ -175,50 +176,50 @@ from the `signoff run` named in each row.
 <!-- results: generated by doc/results.py from a signoff run; do not edit -->
 | row | limit | figure | corner | status | run |
 |---|---|---|---|---|---|
-| range_low | ≥ 1 coarse steps | 5.71, 3.482, 8.244 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| range_high | ≥ 1 coarse steps | 8.69, 13.353, 3.368 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| glitch | ≤ 0 edges | 0, 0, 0 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| supply_jitter | ≤ 6 ps | 2.9323, 3.6983, 2.3057 | tt, ss, ff | met | `ripple` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| lock_tt | ≥ 1 | 1 | tt | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| lock_corners | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| quarter_error | ≤ 5 ps | 1.908, 2, 1.642 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| quarter_error_stretch | ≤ 3 ps | 1.908, 2, 1.642 | tt, ss, ff | stretch, gates nothing | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| dither | ≤ 8 ps | 2.61, 4.279, 2.439 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| model_agreement | ≤ 20 % | 12.13, 8.65, 10.81 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| cold_lock_1g6 | ≤ 512 cycles | 200, 192, 240 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| cold_lock_3g2 | ≤ 512 cycles | 180, 172, 184 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| relock_1g6 | ≤ 128 cycles | 56, 48, 64 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| relock_3g2 | ≤ 128 cycles | 44, 40, 52 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| random_jitter | ≤ 0.5 ps rms | 0.281941, 0.383295, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| power | ≤ 0.8 mW | 0.6605 | tt | met | `power` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| logic_cases | ≥ 8 | 65 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| logic_failures | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| logic_reset | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| flow_violations | ≤ 0 | 0 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| flow_slack_slow | ≥ 0 ps | 9.98 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| flow_slack_fast | ≥ 0 ps | 20.19 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| cold_lock_duty | ≤ 512 cycles | 256, 208, 256 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| detector_duty | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| offset_range | ≥ 16 fine steps | not measured |  | open: the offset mode is not built, so the line bench prints no offset_range_steps |  |
-| offset_linearity | ≤ 1 fine steps | not measured |  | open: the offset mode is not built, so the loop bench prints no offset_inl_steps |  |
-| periodic_detector | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| detector_mtbf | ≥ 10 log10 years | 20.5905, 11.7628, 34.5946 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| random_jitter_range | ≤ 0.5 ps rms | 0.281941, 0.383296, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| lead_window_d_lead | ≥ 0 ps | 7.92181, 2.83113, 2.79994 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| cold_lock_1g6_tt | ≤ 512 cycles | 200 | tt | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| clkdet_detects | ≥ 1 and ≤ 1 | 1, 1, 1 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| clkdet_detects_crossings | ≥ 1 and ≤ 1 | 1 to 1 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| clkdet_fall_ns | ≤ 20 ns | 4.00637, 6.93784, 2.31615 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| clkdet_fall_ns_crossings | ≤ 20 ns | 2.31615 to 6.93784 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| clkdet_alive_min | ≥ 0.8 of vdd | 0.99988, 0.999744, 0.999786 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| clkdet_return_cycles | ≤ 8 input cycles | 3, 3, 3 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| div4_ratio | ≥ 4 and ≤ 4 input cycles | 4, 4, 4 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| div4_ratio_crossings | ≥ 4 and ≤ 4 input cycles | 4 to 4 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| lead_window_d_fall | ≥ 0 ps | 12.2725, 1.31357, 2.67953 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| lead_window_d_fall_crossings | ≥ 0 ps | 1.31357 to 13.93 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 65dfe62 |
-| lead_resolution | ≥ 0 ps | 9.98 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 65dfe62 |
+| range_low | ≥ 1 coarse steps | 5.71, 3.482, 8.244 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| range_high | ≥ 1 coarse steps | 8.69, 13.353, 3.368 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| glitch | ≤ 0 edges | 0, 0, 0 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| supply_jitter | ≤ 6 ps | 2.9323, 3.6983, 2.3057 | tt, ss, ff | met | `ripple` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| lock_tt | ≥ 1 | 1 | tt | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| lock_corners | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| quarter_error | ≤ 5 ps | 1.915, 1.997, 1.641 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| quarter_error_stretch | ≤ 3 ps | 1.915, 1.997, 1.641 | tt, ss, ff | stretch, gates nothing | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| dither | ≤ 8 ps | 2.608, 4.275, 2.456 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| model_agreement | ≤ 20 % | 12.01, 8.7, 11.01 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| cold_lock_1g6 | ≤ 512 cycles | 200, 192, 240 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| cold_lock_3g2 | ≤ 512 cycles | 180, 172, 184 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| relock_1g6 | ≤ 128 cycles | 56, 48, 64 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| relock_3g2 | ≤ 128 cycles | 44, 40, 52 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| random_jitter | ≤ 0.5 ps rms | 0.281941, 0.383295, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| power | ≤ 0.8 mW | 0.7088 | tt | met | `power` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| logic_cases | ≥ 8 | 92 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| logic_failures | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| logic_reset | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| flow_violations | ≤ 0 | 0 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| flow_slack_slow | ≥ 0 ps | 10.21 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| flow_slack_fast | ≥ 0 ps | 22.54 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| cold_lock_duty | ≤ 512 cycles | 256, 208, 256 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| detector_duty | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| offset_range | ≥ 16 fine steps | 37, 19, 18 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| offset_linearity | ≤ 1 fine steps | 0.2979, 0.1423, 0.3725 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| periodic_detector | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| detector_mtbf | ≥ 10 log10 years | 20.5905, 11.7628, 34.5946 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| random_jitter_range | ≤ 0.5 ps rms | 0.281941, 0.383296, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| lead_window_d_lead | ≥ 0 ps | 7.92181, 2.83113, 2.79994 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| cold_lock_1g6_tt | ≤ 512 cycles | 200 | tt | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| clkdet_detects | ≥ 1 and ≤ 1 | 1, 1, 1 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| clkdet_detects_crossings | ≥ 1 and ≤ 1 | 1 to 1 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| clkdet_fall_ns | ≤ 20 ns | 4.00637, 6.93784, 2.31615 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| clkdet_fall_ns_crossings | ≤ 20 ns | 2.31615 to 6.93784 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| clkdet_alive_min | ≥ 0.8 of vdd | 0.99988, 0.999744, 0.999786 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| clkdet_return_cycles | ≤ 8 input cycles | 3, 3, 3 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| div4_ratio | ≥ 4 and ≤ 4 input cycles | 4, 4, 4 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| div4_ratio_crossings | ≥ 4 and ≤ 4 input cycles | 4 to 4 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| lead_window_d_fall | ≥ 0 ps | 12.2725, 1.31357, 2.67953 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| lead_window_d_fall_crossings | ≥ 0 ps | 1.31357 to 13.93 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| lead_resolution | ≥ 0 ps | 11 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
 
-Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone of commit 65dfe62):
+Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone of commit 36c27ad):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
@@ -231,33 +232,33 @@ Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone 
 | rise_fall_skew_ps | 0.987 | 1.198 | 1.239 |
 | glitches | 0 | 0 | 0 |
 
-Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone of commit 65dfe62):
+Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone of commit 36c27ad):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
-| lock_code_estimate | 65.06 | 27.18 | 44.83 |
+| lock_code_estimate | 65.06 | 27.17 | 44.83 |
 | preset_code | 59 | 21 | 39 |
 | wake_count_set | 10 | 10 | 10 |
 | n_bw_set | 2 | 2 | 2 |
 | locked | 1 | 1 | 1 |
 | settle_cycles | 35 | 38 | 37 |
 | lock_cycles | 59 | 53 | 53 |
-| systematic_error_rise_ps | 0.4912 | 0.1704 | 0.7916 |
-| systematic_error_fall_ps | -0.4463 | -1.238 | -0.385 |
-| dither_wake_pp_ps | 2.439 | 4.279 | 2.61 |
-| dither_track_pp_ps | 1.164 | 2.124 | 1.243 |
+| systematic_error_rise_ps | 0.4937 | 0.1805 | 0.7937 |
+| systematic_error_fall_ps | -0.443 | -1.232 | -0.373 |
+| dither_wake_pp_ps | 2.456 | 4.275 | 2.608 |
+| dither_track_pp_ps | 1.173 | 2.122 | 1.242 |
 | mismatch_seeds | 16 | 16 | 16 |
-| mismatch_sigma_rise_ps | 0.384 | 0.508 | 0.372 |
-| mismatch_sigma_fall_ps | 0.154 | 0.254 | 0.208 |
-| quarter_error_rise_ps | 1.642 | 1.693 | 1.908 |
-| quarter_error_fall_ps | 0.910 | 2.000 | 1.008 |
-| quarter_error_ps | 1.642 | 2.000 | 1.908 |
-| model_error_pct | 10.81 | 8.65 | 12.13 |
+| mismatch_sigma_rise_ps | 0.382 | 0.511 | 0.374 |
+| mismatch_sigma_fall_ps | 0.154 | 0.255 | 0.209 |
+| quarter_error_rise_ps | 1.641 | 1.715 | 1.915 |
+| quarter_error_fall_ps | 0.906 | 1.997 | 0.999 |
+| quarter_error_ps | 1.641 | 1.997 | 1.915 |
+| model_error_pct | 11.01 | 8.70 | 12.01 |
 | limit_cycle_span_steps | 1 | 1 | 1 |
 | start_offset_steps | 6.5 | 5.5 | 5.5 |
-| cpu_seconds | 1151.0 | 1029.0 | 1098.8 |
+| cpu_seconds | 1611.1 | 1466.8 | 1569.0 |
 
-Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone of commit 65dfe62):
+Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone of commit 36c27ad):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
@@ -278,5 +279,5 @@ Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone
 | mtbf_window_fs | 0.0375507 | 12.0171 | 0.789063 |
 | random_jitter_ps | 0.177008 | 0.383295 | 0.281941 |
 | random_jitter_range_ps | 0.177008 | 0.383296 | 0.281941 |
-| cpu_seconds | 479.029 | 462.462 | 480.349 |
+| cpu_seconds | 568.805 | 558.979 | 591.739 |
 <!-- results end -->

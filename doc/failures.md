@@ -397,6 +397,15 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   `qdll_lead_select` was merged into the decision logic, and the paths from `lead_fall`
   grew to five gate levels and missed the SDC's bound by 113.5 ps at the slow corner. A
   hook in the flow's synthesis must leave the hierarchy as the RTL marks it.
+- **The offset mode's first controller missed the lead bound by 6.6 ps.** Both lines'
+  selects, k, the applied offset and the pending flags went through the lead selection,
+  129 flops against 91, and the controller grew from 2990 to 5063 cells on a larger die.
+  The routed paths from `lead_fall` left 363.4 ps against the SDC's 370 ps at the slow
+  corner. Taking k and the offset off flops (both are decoded from the lines' selects)
+  and moving the bits that never depend on the sample out of the selection cut it to 99
+  flops, but left 362.4 ps, because the select tree's wires grew with the die. Feeding
+  `lead_fall` and its inverse to the module as two ports, so that each bit maps to one
+  AO22 gate, gave 381.0 ps. Every run is in `doc/registers.md`, Lead sample.
 
 ## Benches and kit
 

@@ -84,8 +84,9 @@ both candidates agree, so testbenches drive `lead` from time 0.
 | offset mode, smaller set | 99 | 362.44 ps | −7.56 ps | 4659 |
 | offset mode, smaller set and AO22 selection | 99 | 381.00 ps | 10.21 ps | 4694 |
 
-The three offset-mode rows come from `signoff sim` of the flow bench on the uncommitted
-tree, one run each. Fewer flops alone did not help: the larger controller spreads them
+The first two offset-mode rows come from `signoff sim` of the flow bench on earlier
+versions of the RTL, one run each, and the last from the flow bench in the signoff run in
+.ci/run on a clean clone of commit 36c27ad. Fewer flops alone did not help: the larger controller spreads them
 over a larger die, and the tree's buffers and wires grew with it. In the last row the
 worst setup path is no longer the lead selection but `wsel_b[7]` to its port (10.21 ps),
 and the codes arrive by 217.5 ps against the 244.5 ps budget.
