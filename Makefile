@@ -44,7 +44,8 @@ line-walk: all
 	$(SIGNOFF) sim sweeps/line-walk.toml line --corner tt,ss,ff -j 3
 
 # The boundary next to the 3.2 GHz code walked with the codes at the routed controller's
-# latest and earliest arrivals at the slow corner, outside CI.
+# latest and earliest arrivals at the slow corner, outside CI. signoff exits 1 on the glitch
+# row, whose figure this mode prints as arrival_glitches, so the log gives the verdict.
 code-arrival: all
 	$(SIGNOFF) sim sweeps/code-arrival.toml line --corner ss --out build/code-arrival
 
