@@ -23,7 +23,7 @@ CLOCK_DELAY = 100e-12
 TIME_STEP = "1p"
 POWER_RAMP = 100e-12  # the loop starts from a supply ramp, since its latches and TSPC nodes give no operating point at FF
 
-OFFSET_STEPS = 6  # preset below the lock code, in fine steps
+PRESET_STEPS = 6  # preset below the lock code, in fine steps
 LOCK_TOLERANCE_STEPS = 2
 HOLD_CYCLES = 20  # input cycles, five controller cycles, that the phase must stay settled and the lock word high at the end
 SEGMENT_CYCLES = 5  # input cycles a code of static_deck is held
@@ -126,6 +126,11 @@ Cout ck_out VSS {{20f*cscale}}
 """
 
 
+# the controller's input buffers on ck_ctl and lead, in the decks without the controller
+PORT_LOADS = ("Xck_ctl_load VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
+              "Xlead_load VSS VDD lead lead_buffered BUFx2_ASAP7_75t_R\n")
+
+
 def core_line():
     return ("Xcore ck_in ck_out ck_ctl lead ck_alive_core " + " ".join(CODE_PORTS) + " VDD VSS core\n"
             + "Xck_alive_buffer VSS VDD ck_alive_core ck_alive BUFx2_ASAP7_75t_R\n")
@@ -163,8 +168,7 @@ def static_deck(corner, code_list):
     probes = " ".join(f"v({name})" for name in PROBES)
     return (preamble(corner, f"qdll core at codes {', '.join(map(code_label, code_list))}, {corner['name']}")
             + drivers + core_line()
-            + "Xck_ctl_load VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
-            + "Xlead_load VSS VDD lead lead_buffered BUFx2_ASAP7_75t_R\n"
+            + PORT_LOADS
             + f"""
 .control
 tran {TIME_STEP} {stop:.6g}
@@ -233,8 +237,7 @@ def probe_deck(corner, code_list):
     return (preamble(corner, f"qdll core at codes {', '.join(map(code_label, code_list))}, {corner['name']}")
             + cut_blocks(corner, cut=False) + cut_core("core_folded", cut=False) + drivers
             + core_line().replace(" VDD VSS core\n", " VDD VSS core_folded\n")
-            + "Xck_ctl_load VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
-            + "Xlead_load VSS VDD lead lead_buffered BUFx2_ASAP7_75t_R\n"
+            + PORT_LOADS
             + f"""
 .control
 tran {TIME_STEP} {stop:.6g}
@@ -705,8 +708,7 @@ def offset_deck(corner, code, settle):
     probes = " ".join(f"v({name})" for name in OFFSET_PROBES)
     return (preamble(corner, f"qdll core with the lines split about code {code}, {corner['name']}", power_up=True)
             + drivers + core_line()
-            + "Xck_ctl_load VSS VDD ck_ctl ck_ctl_buffered BUFx2_ASAP7_75t_R\n"
-            + "Xlead_load VSS VDD lead lead_buffered BUFx2_ASAP7_75t_R\n"
+            + PORT_LOADS
             + f""".save {probes}
 
 .control
@@ -1028,7 +1030,7 @@ def main():
     # STATIC RUNS
     segments = static_runs(corner, PROBE_CODES, "static")
     lock_estimate, detector_step = interpolate_lock(segments)
-    preset = max(0, int(round(lock_estimate)) - OFFSET_STEPS)
+    preset = max(0, int(round(lock_estimate)) - PRESET_STEPS)
     mismatch_code = int(round(lock_estimate))
     print(f"lock_code_estimate = {lock_estimate:.2f}")
     print(f"preset_code = {preset}")

@@ -232,7 +232,7 @@ def trajectory_plot(run, path, link):
         raise PlotError(f"no loop bench trajectory ({TRAJECTORY}) in the run")
     draw_trajectory(series, path)
     return (f"![Lock transient of the transistor loop and the model]({link})\n\n"
-            f"Phase error at the detector, cycle by cycle, from a preset {benches.load('loop').OFFSET_STEPS} fine steps "
+            f"Phase error at the detector, cycle by cycle, from a preset {benches.load('loop').PRESET_STEPS} fine steps "
             f"below lock through WAKE into "
             f"TRACK at 3.2 GHz, {corner_words(series)}. The dots are the transistor loop (schematic) and the line is the "
             f"model's prediction from the same start, both from the `loop` bench (`spec/loop/CORNER/{TRAJECTORY}`) "

@@ -164,10 +164,9 @@ async def case_rate_change(dut, corner, start_rate, end_rate, wakes):
     return harness, detail
 
 
-async def case_stopped_clock(dut, corner, rate):
-    harness = await start(dut, corner, RATES[rate])
-    await cold_lock(harness)
-    await hold_lock(harness)
+async def stop_in_track(harness):
+    """Stop the input clock for 100 ns in TRACK: lock as ck_alive fell, the first record after the
+    stop, the states of the 8 cycles after the return, and the input cycles to lock again or None."""
     if harness.state() != "TRACK":
         raise Miss(f"in {harness.state()}, not TRACK, before the stop")
     lock_at_drop = await harness.stop_clock(100, ALIVE_FALL_NS)
@@ -177,6 +176,14 @@ async def case_stopped_clock(dut, corner, rate):
     took = None
     if await until_lock(harness, 4 * RELOCK_CYCLES) is not None:
         took = harness.input_cycles - returned
+    return lock_at_drop, first, states, took
+
+
+async def case_stopped_clock(dut, corner, rate):
+    harness = await start(dut, corner, RATES[rate])
+    await cold_lock(harness)
+    await hold_lock(harness)
+    lock_at_drop, first, states, took = await stop_in_track(harness)
     detail = (f"lock {lock_at_drop} once ck_alive fell, states after return {states[:4]}, "
               f"lock again after {took} input cycles")
     if lock_at_drop != 0 or "WAKE" not in states or took is None or took > RELOCK_CYCLES:
@@ -475,15 +482,7 @@ async def case_offset_standby(dut, corner, rate):
 
 async def case_offset_stopped_clock(dut, corner, rate):
     harness = await locked_with_offset(dut, corner, rate, OFFSET_WALK)
-    if harness.state() != "TRACK":
-        raise Miss(f"in {harness.state()}, not TRACK, before the stop")
-    lock_at_drop = await harness.stop_clock(100, ALIVE_FALL_NS)
-    first, returned = len(harness.records), harness.input_cycles
-    await harness.run(8)
-    states = states_since(harness, first)
-    took = None
-    if await until_lock(harness, 4 * RELOCK_CYCLES) is not None:
-        took = harness.input_cycles - returned
+    lock_at_drop, first, states, took = await stop_in_track(harness)
     await hold_lock(harness)
     moved = sorted({record.applied for record in harness.records[first:]} - {OFFSET_WALK})
     detail = (f"lock {lock_at_drop} once ck_alive fell, states after return {states[:4]}, lock again after "

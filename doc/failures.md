@@ -199,6 +199,12 @@ that was made. Runs named here are schematic runs at the corner given.
 - **A lol count of 1 stopped TRACK.** Every TRACK decision has a run length of at least
   one, so the first one raised `lol` and started a new search. The register clamps the
   count to 2 to 15.
+- **The offset walk took up to 126 controller cycles from −31 to +31, not 77.** Next to
+  a coarse boundary a TRACK correction against the walk's direction needs the chain that
+  the walk has just shifted back where it was, and the walk then shifts it again. The
+  model and the RTL agree cycle for cycle on the committed tables. Pinning the chain for
+  the walk would delay the correction, which the lock must not wait for, so the walk
+  keeps the lazy chain rule and the datasheet and design review state 126 cycles.
 
 ## Loop
 
