@@ -542,10 +542,12 @@ def walk_deck(setup, clock, stop, name, static=None, flops=None, settle=False, a
         nets = list(setup["settled"]["voltages"]) + [f"held{level}" for level in held] + [f"xbheld{level}.an" for level in held]
         values.update({net: f"{value:.6g}" for net, value in
                        settled_values(setup["settled"], changes[0][1].bits(), nets, moving).items()})
-    items = list(values.items())
+    held = codes.enable_levels("xa")
+    items = [(net, value) for net, value in values.items() if net not in held]
     lines.append("")
     for index in range(0, len(items), 8):
         lines.append(".nodeset " + " ".join(f"v({net})={value}" for net, value in items[index:index + 8]))
+    lines += codes.enable_conditions(["xa"])
 
     if settle:
         analysis = ["op", "rusage all", f"wrnodev {name}.ic"]

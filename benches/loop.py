@@ -30,6 +30,7 @@ SEGMENT_CYCLES = 5  # input cycles a code of static_deck is held
 PROBE_CODES = (0, 80)  # the lock code is interpolated between these; 80 is past it at FF
 PROBE_CYCLES = 1  # input cycles measured at each probe code; the delays repeat within 0.01 ps from the first cycle
 SWITCH_PHASE = 0.45  # of a period after a source rising edge: ck0 is high and that edge has left the lines
+ENABLE_CYCLES = 2  # falling edges of a line's input that take en to its entry gates
 
 # CONTROLLER SET-UP
 WAKE_COUNT = 10  # six steps, the overshoot, a chain move and two reversals: lock comes on the last WAKE step at TT and SS
@@ -168,7 +169,7 @@ def static_deck(corner, code_list):
     probes = " ".join(f"v({name})" for name in PROBES)
     return (preamble(corner, f"qdll core at codes {', '.join(map(code_label, code_list))}, {corner['name']}")
             + drivers + core_line()
-            + PORT_LOADS
+            + PORT_LOADS + "\n".join(codes.enable_conditions(["xcore.xline_a", "xcore.xline_b"])) + "\n"
             + f"""
 .control
 tran {TIME_STEP} {stop:.6g}
@@ -237,7 +238,7 @@ def probe_deck(corner, code_list):
     return (preamble(corner, f"qdll core at codes {', '.join(map(code_label, code_list))}, {corner['name']}")
             + cut_blocks(corner, cut=False) + cut_core("core_folded", cut=False) + drivers
             + core_line().replace(" VDD VSS core\n", " VDD VSS core_folded\n")
-            + PORT_LOADS
+            + PORT_LOADS + "\n".join(codes.enable_conditions(["xcore.xline_a", "xcore.xline_b"])) + "\n"
             + f"""
 .control
 tran {TIME_STEP} {stop:.6g}
@@ -480,16 +481,41 @@ def read_conditions(path, stop):
     return values
 
 
-def settle_deck(corner, code, stop):
-    """Settling run of two nominal cores, core 0 with its clock held low and core 1 with
-    its clock held high, for the rising-first and the falling-first decks."""
+def settle_deck(corner, code, settle):
+    """Settling run of two nominal cores, core 0 with its clock left low and core 1 with
+    its clock left high, for the rising-first and the falling-first decks; returns the deck
+    and its stop time.
+
+    The clocks first run for 2 * ENABLE_CYCLES cycles, so that both lines' enable flops
+    have taken en whatever state the ramp left them in, and then rest for SETTLE (s).
+    """
+    cycles = 2 * ENABLE_CYCLES
+    rest = CLOCK_DELAY + cycles * PERIOD
+    stop = rest + settle
     deck = mismatch_deck(corner, code, [("nominal", None, None)] * 2, stop)
-    low = f"Vclock_core1 core1_source 0 pulse(0 {{vdd}} {2 * stop:.6g} "
-    if deck.count(low) != 1:
-        raise spice.SimulationError("the settling deck has no clock source of core 1")
-    start = deck.index(low)
-    end = deck.index("\n", start)
-    return deck[:start] + f"Vclock_core1 core1_source 0 pwl(0 0 {POWER_RAMP} {{vdd}})" + deck[end:]
+    points = [(0, 0)]
+    for index in range(cycles):
+        rise = CLOCK_DELAY + index * PERIOD
+        points += [(rise, 0), (rise + EDGE, 1), (rise + PERIOD / 2, 1), (rise + PERIOD / 2 + EDGE, 0)]
+    trains = {"core0": points, "core1": points + [(rest, 0), (rest + EDGE, 1)]}
+    for core, train in trains.items():
+        held = f"Vclock_{core} {core}_source 0 pulse(0 {{vdd}} {2 * stop:.6g} "
+        if deck.count(held) != 1:
+            raise spice.SimulationError(f"the settling deck has no clock source of {core}")
+        start = deck.index(held)
+        end = deck.index("\n", start)
+        text = " ".join(f"{time:.6g} {{vdd*{level}}}" for time, level in train)
+        deck = deck[:start] + f"Vclock_{core} {core}_source 0 pwl({text})" + deck[end:]
+    return deck, stop
+
+
+def check_enabled(values, vdd):
+    """Both lines of both settled cores must have en through to their entry gates."""
+    for core in (0, 1):
+        for line in ("xline_a", "xline_b"):
+            level = values.get(f"xcore{core}.{line}.eng")
+            if level is None or level < (1 - measure.RUNT_LOW) * vdd:
+                raise spice.SimulationError(f"the settling run left {line} of core {core} gated (eng at {level} V)")
 
 
 def start_conditions(values, index):
@@ -608,8 +634,10 @@ def mismatch_groups():
 def mismatch_run(corner, code, settle):
     """Line delays of the nominal core, of the core with line A shifted, and of every seed."""
     folder = corner["dir"] / "settle"
-    spice.run(settle_deck(corner, code, settle), folder, "settle")
-    settled = read_conditions(folder / "settle.ic", settle)
+    deck, stop = settle_deck(corner, code, settle)
+    spice.run(deck, folder, "settle")
+    settled = read_conditions(folder / "settle.ic", stop)
+    check_enabled(settled, corner["vdd"])
     initial = {False: start_conditions(settled, 0), True: start_conditions(settled, 1)}
 
     results = {}
@@ -700,7 +728,9 @@ def offset_deck(corner, code, settle):
         raise spice.SimulationError(f"code {code} leaves no room for offsets of {reach} either way")
     code_list = [(code + split, code - split) for split in OFFSET_SPLITS]
     span = (OFFSET_CYCLES + 1) * PERIOD
-    first = CLOCK_DELAY + PERIOD * max(1, int(np.ceil((settle - CLOCK_DELAY) / PERIOD)))
+    # From the ramp the enable flops may rest either way, so line A may drop a pulse until
+    # its flops have taken en, and line B until two of line A's pulses have loaded its own.
+    first = CLOCK_DELAY + PERIOD * max(2 * ENABLE_CYCLES + 1, int(np.ceil((settle - CLOCK_DELAY) / PERIOD)))
     starts = [first + index * span for index in range(len(code_list))]
     drivers = code_drivers(code_list, [start - PERIOD + SWITCH_PHASE * PERIOD for start in starts[1:]])
     stop = starts[-1] + span

@@ -197,7 +197,9 @@ def line_deck(setup, clock, changes, stop, name, temp=None, supply=None, klu=Fal
     if setup.get("settled"):
         levels.update({net: f"{value:.6g}" for net, value in
                        line_bench.settled_values(setup["settled"], first, setup["settled"]["voltages"], ports).items()})
-    lines += nodesets(levels)
+    held = codes.enable_levels("xa")
+    lines += nodesets({net: level for net, level in levels.items() if net not in held})
+    lines += codes.enable_conditions(["xa"])
 
     lines += [
         "",

@@ -140,6 +140,7 @@ def deck(setup, code, run_plan):
     items = list(seeds.items())
     for index in range(0, len(items), 8):
         lines.append(".nodeset " + " ".join(f"v({net})={'{vdd}' if level else '0'}" for net, level in items[index:index + 8]))
+    lines += codes.enable_conditions(["xa"])
 
     lines += [
         "",

@@ -28,6 +28,11 @@ Xshut19 in VSS VDD shut19 VDD VSS nand3_s4
 Xshut20 in VSS VDD shut20 VDD VSS nand3_s4
 Xshut21 in VSS VDD shut21 VDD VSS nand3_s4
 
+* ENABLE CLOCK AS A LINE PRESENTS IT
+Xenck in enck VDD VSS inv_s1
+Xen1 VSS enck en1b VDD VSS msff_s1 $ clock pins of the two enable flops
+Xen2 VSS enck en2 VDD VSS msff_s1
+
 * OUTBUF INPUT
 Xout1 in out_mid VDD VSS inv_s4
 Xout2 out_mid out_end VDD VSS inv_s16
@@ -40,6 +45,9 @@ Cw_chain_e chain_e VSS {cwire*cscale}
 Cw_chain_o chain_o VSS {cwire*cscale}
 Cw_out_mid out_mid VSS {cwire*cscale}
 Cw_out_end out_end VSS {cwire*cscale}
+Cw_enck enck VSS {cwire*cscale}
+Cw_en1b en1b VSS {cwire*cscale}
+Cw_en2 en2 VSS {cwire*cscale}
 Cw_shut0 shut0 VSS {cwire*cscale}
 Cw_shut1 shut1 VSS {cwire*cscale}
 Cw_shut2 shut2 VSS {cwire*cscale}

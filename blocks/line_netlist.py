@@ -15,6 +15,7 @@ CHAIN_GATE = "nand2_s6"
 # follows cscale and not the devices, so the coarse step spreads more over corners than
 # a gate load would.
 GATE_LOAD = "0.90f"
+ENABLE_NETS = ["enck", "en1b", "en2", "enb", "eng"]
 TARGET = pathlib.Path(__file__).resolve().parent / "line.sp"
 
 
@@ -32,14 +33,26 @@ def netlist():
     lines += ["+ " + " ".join(row) for row in rows[1:]]
     nets = [port for row in rows for port in row if port not in ("VDD", "VSS")]
 
+    # ENABLE
+    lines += ["", "* ENABLE",
+              "* en arrives at any phase of in, so it is taken on two falling edges of in. The",
+              "* entry gates then see it change only while in is low, and the first flop has a",
+              "* whole cycle to resolve.",
+              "Xenck in enck VDD VSS inv_s1 $ 1 fin keeps the clock load small",
+              "Xen1 en enck en1b VDD VSS msff_s1",
+              "Xen2 en1b enck en2 VDD VSS msff_s1",
+              "Xenb en2 enb VDD VSS inv_s4",
+              "Xeng enb eng VDD VSS inv_s16 $ settles the 24 entry gates early in the low phase"]
+    nets += ENABLE_NETS
+
     for chain in "eo":
         # ENTRY GATES
         lines += ["", f"* CHAIN {chain.upper()} ENTRY GATES",
-                  "* The clock goes on A, whose n device sits at the output, because sel and en are",
+                  "* The clock goes on A, whose n device sits at the output, because sel and eng are",
                   "* static and hold the stack below it discharged. On B or C the inner stack nodes",
                   "* would charge and discharge with every clock edge and slow the falling output."]
         for j in range(TAPS_PER_CHAIN):
-            lines.append(f"Xa{chain}{j} in sel_{chain}{j} en a{chain}{j} VDD VSS nand3_s4")
+            lines.append(f"Xa{chain}{j} in sel_{chain}{j} eng a{chain}{j} VDD VSS nand3_s4")
             nets.append(f"a{chain}{j}")
 
         # CHAIN

@@ -163,3 +163,30 @@ def walk_boundaries(codes_near):
     if nearest and len({moving_chain(b) for b in chosen} - {None}) < 2:
         chosen[-1] = nearest[-1][1]
     return sorted(set(chosen))
+
+
+# ENABLE FLOPS
+
+def _flop_levels(prefix, data):
+    """Nodes of an msff_s1 holding DATA while its clock input is high."""
+    return {f"{prefix}.ckn": 0, f"{prefix}.m": data, f"{prefix}.mb": 1 - data, f"{prefix}.mf": data,
+            f"{prefix}.s": 1 - data, f"{prefix}.sb": data}
+
+
+def enable_levels(instance):
+    """Level of every net of a line's enable flops while its input is low and en has been high for two cycles."""
+    levels = {f"{instance}.enck": 1, f"{instance}.en1b": 0, f"{instance}.en2": 1, f"{instance}.enb": 0, f"{instance}.eng": 1}
+    levels.update(_flop_levels(f"{instance}.xen1", 1))
+    levels.update(_flop_levels(f"{instance}.xen2", 0))
+    return levels
+
+
+def enable_conditions(instances):
+    """.ic lines that hold the enable flops of each line of INSTANCES as enable_levels gives them.
+
+    An operating point reached by gmin stepping leaves both flops' master latches low
+    whatever a .nodeset says, and a line then drops its second pulse. A transient's
+    operating point holds .ic nodes, so the flops start as a running line has them.
+    """
+    items = [f"v({net})={'{vdd}' if level else 0}" for instance in instances for net, level in enable_levels(instance).items()]
+    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]

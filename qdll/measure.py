@@ -474,6 +474,66 @@ def output_events(t, v, vdd, min_width):
     return when[kept], polarity[kept], np.sort(np.asarray(runts, dtype=float))
 
 
+def rail_pulses(t, v, vdd):
+    """Full-swing pulses and partial excursions of a clock trace.
+
+    The trace is in a rail zone below 20% or above 80% of vdd. A transition
+    leaves one zone and reaches the other, and is dated by its last crossing
+    of vdd/2 on the way. A full pulse lies between two transitions, with its
+    level (1 high, -1 low) and width. A partial excursion leaves a zone and
+    comes back to it without reaching the other, and is dated where it left,
+    with the far voltage it reached. The stretch before the first transition
+    and after the last is not a pulse.
+    """
+    time, value = _trace(t, v)
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise ValueError(f"vdd {vdd} is not positive")
+    zone = np.zeros(value.size, dtype=int)
+    zone[value > RUNT_HIGH * vdd] = 1
+    zone[value < RUNT_LOW * vdd] = -1
+    inside = np.flatnonzero(zone)
+    if inside.size == 0:
+        raise ValueError("the trace never reaches a rail zone")
+
+    transitions, partial = [], []
+    for last, following in zip(inside[:-1], inside[1:]):
+        if following == last + 1 and zone[following] == zone[last]:
+            continue
+        span = value[last + 1:following]
+        if zone[following] == zone[last]:
+            far = float(span.max() if zone[last] < 0 else span.min())
+            partial.append({"time": float(time[last + 1]), "from": int(zone[last]), "far_v": far})
+            continue
+        if zone[following] != zone[last]:
+            segment = value[last:following + 1]
+            above = segment >= vdd / 2
+            flips = np.flatnonzero(above[1:] != above[:-1])
+            k = last + flips[-1]
+            when = time[k] + (vdd / 2 - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+            transitions.append((float(when), int(zone[following])))
+
+    full = [{"start": start, "width": end - start, "level": level}
+            for (start, level), (end, _) in zip(transitions[:-1], transitions[1:])]
+    return {"full": full, "partial": partial}
+
+
+def glitches(pulses, min_width):
+    """Partial excursions and full pulses narrower than MIN_WIDTH from rail_pulses, in time
+    order, each with its start and end (where a partial excursion left its zone)."""
+    min_width = _number(min_width, "min_width")
+    if min_width <= 0:
+        raise ValueError(f"min_width {min_width} is not positive")
+    names = {1: "high", -1: "low"}
+    found = [{"time": pulse["start"], "end": pulse["start"] + pulse["width"],
+              "what": f"{names[pulse['level']]} pulse of {pulse['width'] * 1e12:.1f} ps"}
+             for pulse in pulses["full"] if pulse["width"] < min_width]
+    found += [{"time": excursion["time"], "end": excursion["time"],
+               "what": f"partial pulse from {names[excursion['from']]} reaching {excursion['far_v']:.3f} V"}
+              for excursion in pulses["partial"]]
+    return sorted(found, key=lambda glitch: glitch["time"])
+
+
 def classify_edges(expected, edges, runts, tolerance, reach):
     """Late, early, missing and extra edges and runts of a walk, and the largest deviation of a matched edge.
 

@@ -476,8 +476,11 @@ def test_offset_file_known_answer_and_failures(tmp_path):
 def test_offset_deck_splits_the_lines_segment_by_segment(tmp_path):
     deck, windows, stop = loop.offset_deck(deck_corner(tmp_path), OFFSET_CODE, OFFSET_SETTLE)
     assert len(windows) == len(loop.OFFSET_SPLITS)
-    assert windows[0][0] >= OFFSET_SETTLE and windows[0][0] - OFFSET_SETTLE < T
-    assert (windows[0][0] - loop.CLOCK_DELAY) / T == pytest.approx(round((windows[0][0] - loop.CLOCK_DELAY) / T))
+    # the first window waits for the settling and for both lines' enable flops
+    enabled = loop.CLOCK_DELAY + (2 * loop.ENABLE_CYCLES + 1) * T
+    assert windows[0][0] == pytest.approx(enabled)
+    _, late, _ = loop.offset_deck(deck_corner(tmp_path), OFFSET_CODE, enabled + 0.5 * T)
+    assert late[0][0] == pytest.approx(enabled + T)
     for (begin, end), split in zip(windows, loop.OFFSET_SPLITS):
         assert end - begin == pytest.approx(loop.OFFSET_CYCLES * T)
         middle = [(begin + end) / 2]
@@ -851,11 +854,28 @@ def test_seed_deck_starts_every_core_from_the_settled_voltages(tmp_path):
 
 
 def test_settling_deck_holds_one_clock_low_and_one_high(tmp_path):
-    deck = loop.settle_deck(deck_corner(tmp_path), 41, 460e-12)
-    assert "Vclock_core0 core0_source 0 pulse(0 {vdd} 9.2e-10 " in deck
-    assert "Vclock_core1 core1_source 0 pwl(0 0 1e-10 {vdd})\n" in deck
+    deck, stop = loop.settle_deck(deck_corner(tmp_path), 41, 460e-12)
+    rest = loop.CLOCK_DELAY + 2 * loop.ENABLE_CYCLES * T
+    assert stop == pytest.approx(rest + 460e-12)
     assert deck.count(".subckt core_cut ") == 1 and deck.count(" VDD VSS core_cut\n") == 2
-    assert "tran 1p 4.6e-10 uic\nwrnodev settle.ic" in deck
+    assert f"tran 1p {stop:.6g} uic\nwrnodev settle.ic" in deck
+    pulses = [loop.CLOCK_DELAY + (index + 0.25) * T for index in range(2 * loop.ENABLE_CYCLES)]
+    gaps = [loop.CLOCK_DELAY + (index + 0.75) * T for index in range(2 * loop.ENABLE_CYCLES)]
+    for core, last in (("core0", 0), ("core1", 1)):
+        source = deck.replace(f"Vclock_{core} {core}_source 0 pwl(", f"V{core}_source {core}_source 0 pwl(")
+        assert pwl_levels(source, f"{core}_source", pulses).tolist() == [1] * len(pulses)
+        assert pwl_levels(source, f"{core}_source", gaps).tolist() == [0] * len(gaps)
+        assert pwl_levels(source, f"{core}_source", [rest + T, stop]).tolist() == [last, last]
+
+
+def test_settled_cores_must_be_enabled():
+    values = {f"xcore{core}.{line}.eng": VDD for core in (0, 1) for line in ("xline_a", "xline_b")}
+    loop.check_enabled(values, VDD)
+    for net in values:
+        with pytest.raises(loop.spice.SimulationError, match="gated"):
+            loop.check_enabled(dict(values, **{net: 0.1 * VDD}), VDD)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.check_enabled({}, VDD)
 
 
 def test_start_conditions_take_one_settled_core():

@@ -733,3 +733,66 @@ def test_output_events_bad_input():
         measure.output_events(time, value, VDD, 0.0)
     with pytest.raises(ValueError):
         measure.output_events(time[:-1], value, VDD, WALK_RUNT_WIDTH)
+
+
+# RAIL PULSES
+
+def test_rail_pulses_clean():
+    # 40% duty: high pulses 160 ps, low pulses 240 ps, dated at vdd/2
+    time, value = square(RISES, FALLS)
+    pulses = measure.rail_pulses(time, value, VDD)
+    assert [pulse["level"] for pulse in pulses["full"]] == [1, -1] * 4 + [1]
+    assert near([pulse["start"] for pulse in pulses["full"]], np.sort(np.concatenate([RISES, FALLS]))[:-1])
+    assert near([pulse["width"] for pulse in pulses["full"]], [160 * PS, 240 * PS] * 4 + [160 * PS])
+    assert pulses["partial"] == []
+    assert measure.glitches(pulses, 150 * PS) == []
+
+
+def test_rail_pulses_narrow_pulse_counts_by_width():
+    # a full-swing pulse 40 ps wide in the middle of the low phase after the first fall
+    time, value = square(np.sort(np.append(RISES, 360 * PS)), np.sort(np.append(FALLS, 400 * PS)))
+    found = measure.glitches(measure.rail_pulses(time, value, VDD), 35 * PS)
+    assert found == []
+    found = measure.glitches(measure.rail_pulses(time, value, VDD), 45 * PS)
+    assert [glitch["what"] for glitch in found] == ["high pulse of 40.0 ps"]
+    assert found[0]["time"] == pytest.approx(360 * PS, abs=0.1 * PS)
+
+
+def test_rail_pulses_narrow_low_pulse():
+    # the high phase from 500 ps is cut low for 30 ps at 560 ps
+    time, value = square(np.sort(np.append(RISES, 590 * PS)), np.sort(np.append(FALLS, 560 * PS)))
+    found = measure.glitches(measure.rail_pulses(time, value, VDD), 100 * PS)
+    assert [glitch["what"] for glitch in found] == ["high pulse of 60.0 ps", "low pulse of 30.0 ps", "high pulse of 70.0 ps"]
+
+
+@pytest.mark.parametrize("center, height, origin, far", [
+    (420 * PS, 0.6 * VDD, "low", 0.6 * VDD),       # through vdd/2, short of 80%
+    (420 * PS, 0.4 * VDD, "low", 0.4 * VDD),       # out of the low zone, under vdd/2
+    (620 * PS, -0.55 * VDD, "high", 0.45 * VDD),   # from high, short of 20%
+])
+def test_rail_pulses_partial(center, height, origin, far):
+    time, value = square(RISES, FALLS)
+    pulses = measure.rail_pulses(time, bump(time, value, center, 30 * PS, height), VDD)
+    assert len(pulses["full"]) == 9
+    found = measure.glitches(pulses, 150 * PS)
+    assert len(found) == 1 and abs(found[0]["time"] - center) < 15 * PS
+    assert found[0]["what"].startswith(f"partial pulse from {origin} reaching")
+    assert pulses["partial"][0]["far_v"] == pytest.approx(far, abs=0.01)
+
+
+def test_rail_pulses_bump_inside_zone():
+    time, value = square(RISES, FALLS)
+    pulses = measure.rail_pulses(time, bump(time, value, 420 * PS, 30 * PS, 0.15 * VDD), VDD)
+    assert pulses["partial"] == [] and len(pulses["full"]) == 9
+
+
+def test_rail_pulses_bad_input():
+    time, value = square(RISES, FALLS)
+    with pytest.raises(ValueError):
+        measure.rail_pulses(time, np.where(time > 1e-9, np.nan, value), VDD)
+    with pytest.raises(ValueError):
+        measure.rail_pulses(time[:-1], value, VDD)
+    with pytest.raises(ValueError):
+        measure.rail_pulses(time, np.full(time.size, VDD / 2), VDD)
+    with pytest.raises(ValueError):
+        measure.glitches(measure.rail_pulses(time, value, VDD), 0.0)

@@ -203,4 +203,5 @@ def test_whole_dummy_folds_to_one_gate_a_group():
             [["Xopen_e", "Xchain_e", "Cw_open_e", "Cw_chain_e"], ["Xopen_o", "Xchain_o", "Cw_open_o", "Cw_chain_o"]])
     text = mismatch.fold_copies(dummy, cells, "dummy", "dummy_folded", sets)
     multipliers = [row[-1] for row in devices(text)]
-    assert multipliers.count("m=22") == 6 and multipliers.count("m=2") == 10 and len(multipliers) == 20
+    # 6 of the shut gates, 10 of the open paths, 4 of outbuf's input and 38 of the enable clock
+    assert multipliers.count("m=22") == 6 and multipliers.count("m=2") == 10 and len(multipliers) == 58
