@@ -53,7 +53,7 @@ code-arrival: all
 # leaves its exit status in build/wire2/RUN.status and the sweep goes on, so that the table
 # shows every run. A bench can exit 1 while it works, when a row it shares with a bench
 # that the sweep leaves out lacks its figure, so the table gives the verdict.
-WIRE2_RUNS := $(foreach bench,loop model line ripple clkdet div4,$(foreach corner,tt ss ff,$(bench)-$(corner)))
+WIRE2_RUNS := $(foreach bench,loop model line ripple glitch clkdet div4,$(foreach corner,tt ss ff,$(bench)-$(corner)))
 WIRE2_BASE ?= build/signoff/qdll/spec/values.csv
 
 wire2: $(WIRE2_RUNS:%=build/wire2/%.status)

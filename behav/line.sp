@@ -16,8 +16,22 @@ Bslices_o slices_o VSS V = (v(wsel0) + v(wsel1) + v(wsel2) + v(wsel3) + v(wsel4)
 + v(wsel6) + v(wsel7))/v(VDD)
 Bdelay delay VSS V = 1e9*dmin + 1e9*step/8*((8 - v(slices_o))*v(tap_e) + v(slices_o)*v(tap_o))
 
+* ENABLE
+* en reaches the gate on the second falling edge of in, as through the transistor line's
+* two flops: four latches, open in turn while in is high and while it is low. Each leaks
+* to its input, so that the gated line has a DC solution with en through.
+Bclock_high clock_high VSS V = 0.5*(1 + tanh((v(in) - v(VDD)/2)/10m))
+Clatch1 latch1 VSS 1p
+Blatch1 VSS latch1 I = (v(clock_high) + 1n)*(v(en) - v(latch1))
+Clatch2 latch2 VSS 1p
+Blatch2 VSS latch2 I = (1 - v(clock_high) + 1n)*(v(latch1) - v(latch2))
+Clatch3 latch3 VSS 1p
+Blatch3 VSS latch3 I = (v(clock_high) + 1n)*(v(latch2) - v(latch3))
+Clatch4 latch4 VSS 1p
+Blatch4 VSS latch4 I = (1 - v(clock_high) + 1n)*(v(latch3) - v(latch4))
+
 * GATED INPUT
-Bhigh high VSS V = 0.25*(1 + tanh((v(in) - v(VDD)/2)/10m))*(1 + tanh((v(en) - v(VDD)/2)/10m))
+Bhigh high VSS V = 0.25*(1 + tanh((v(in) - v(VDD)/2)/10m))*(1 + tanh((v(latch4) - v(VDD)/2)/10m))
 
 * DELAY PER EDGE
 * The delay is held from each input edge to the output edge it makes, so a

@@ -15,7 +15,7 @@ CHAIN_GATE = "nand2_s6"
 # follows cscale and not the devices, so the coarse step spreads more over corners than
 # a gate load would.
 GATE_LOAD = "0.90f"
-ENABLE_NETS = ["enck", "en1b", "en2", "enb", "eng"]
+ENABLE_NETS = ["enck", "enn", "en1", "en2b", "eng"]
 TARGET = pathlib.Path(__file__).resolve().parent / "line.sp"
 
 
@@ -37,12 +37,13 @@ def netlist():
     lines += ["", "* ENABLE",
               "* en arrives at any phase of in, so it is taken on two falling edges of in. The",
               "* entry gates then see it change only while in is low, and the first flop has a",
-              "* whole cycle to resolve.",
+              "* whole cycle to resolve. An inverter takes en first, because the flop's D is a",
+              "* transmission gate that would push charge back into the controller's net.",
               "Xenck in enck VDD VSS inv_s1 $ 1 fin keeps the clock load small",
-              "Xen1 en enck en1b VDD VSS msff_s1",
-              "Xen2 en1b enck en2 VDD VSS msff_s1",
-              "Xenb en2 enb VDD VSS inv_s4",
-              "Xeng enb eng VDD VSS inv_s16 $ settles the 24 entry gates early in the low phase"]
+              "Xenn en enn VDD VSS inv_s1",
+              "Xen1 enn enck en1 VDD VSS msff_s1",
+              "Xen2 en1 enck en2b VDD VSS msff_s1",
+              "Xeng en2b eng VDD VSS inv_s16 $ settles the 24 entry gates early in the low phase"]
     nets += ENABLE_NETS
 
     for chain in "eo":

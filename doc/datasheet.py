@@ -404,6 +404,30 @@ RIPPLE_ROWS = [
     ("Simulated over predicted", printed("ripple", "jitter_ratio"), "{:.2f}"),
 ]
 
+SLOW_QUARTER_PS = 1e12 / 1.6e9 / 4  # T/4 at the ripple bench's 1.6 GHz
+
+
+def insertion(edge):
+    return lambda run, corner: run.figure("ripple", corner, f"path_delay_{edge}_ps") - SLOW_QUARTER_PS
+
+
+INSERTION_ROWS = [
+    ("Code held (1.6 GHz)", printed("ripple", "code"), "{:.0f}"),
+    ("Path delay ck_in to ck_out, rising (ps)", printed("ripple", "path_delay_rise_ps"), "{:.1f}"),
+    ("Path delay ck_in to ck_out, falling (ps)", printed("ripple", "path_delay_fall_ps"), "{:.1f}"),
+    ("**Insertion delay, rising (ps)**", insertion("rise"), "{:.1f}"),
+    ("**Insertion delay, falling (ps)**", insertion("fall"), "{:.1f}"),
+]
+
+STANDBY_ROWS = [
+    ("Code held (3.2 GHz)", printed("glitch", "code"), "{:.0f}"),
+    ("Standby entries and wakes", printed("glitch", "standby_cases"), "{:.0f}"),
+    ("**Glitches on ck_out**", printed("glitch", "standby_glitches"), "{:.0f}"),
+    ("Narrowest high pulse of ck_out (ps)", printed("glitch", "narrowest_high_ps"), "{:.1f}"),
+    ("Last ck_out rise after en falls at the lines, at most (cycles)", printed("glitch", "entry_lag_max_cycles"), "{:.2f}"),
+    ("First ck_out rise after en rises at the lines, at most (cycles)", printed("glitch", "wake_lag_max_cycles"), "{:.2f}"),
+]
+
 SUPPLY_MODEL_ROWS = [
     ("Line supply sensitivity (ps/mV)", printed("model", "line_supply_ps_per_mv"), "{:.3f}"),
     ("Path supply sensitivity (ps/mV)", printed("model", "path_supply_ps_per_mv"), "{:.3f}"),
@@ -585,6 +609,9 @@ def sections(run, specs, values, statuses, pending, instances, power):
     blocks["supply"] = ([sentence("ripple", "schematic", run), ""] + corner_table(run, RIPPLE_ROWS)
                         + ["", sentence("model", "schematic supply steps and the model's ripple formula", run), ""]
                         + corner_table(run, SUPPLY_MODEL_ROWS))
+    blocks["insertion"] = ([sentence("ripple", "line A at the code nearest T/4 at 1.6 GHz, schematic", run), ""]
+                           + corner_table(run, INSERTION_ROWS))
+    blocks["standby"] = [sentence("glitch", "core at the 3.2 GHz lock code, schematic", run), ""] + corner_table(run, STANDBY_ROWS)
     blocks["power"] = power_table(run, instances, power)
     blocks["flow"] = flow_table(run)
     blocks["mtbf"] = [sentence("model", "estimate from schematic runs", run), ""] + corner_table(run, MTBF_ROWS)

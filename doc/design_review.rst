@@ -451,3 +451,13 @@ controller, the model and the benches.
      - ``logic`` bench cases ``offset_walk_*`` and ``offset_reversed``, with the one-code
        rule checked every cycle and the RTL's codes equal to the model's;
        ``tests/test_model.py`` (a walk to +16 and back counted by hand).
+   * - 30
+     - ``en`` switched the entry gates at any phase of ck0, so a standby entry or wake cut a ck_out pulse to 30 ps at TT.
+     - serious
+     - Each line takes ``en`` on two falling edges of its input.
+     - ``glitch`` bench ``standby_glitches``.
+   * - 31
+     - No document gave the insertion delay from ck_in to ck_out beyond T/4, which the loop does not hold.
+     - minor
+     - The datasheet's pins section gives it at each corner and asks for a matching delay in the data path.
+     - ``ripple`` bench path delays.

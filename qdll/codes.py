@@ -175,9 +175,9 @@ def _flop_levels(prefix, data):
 
 def enable_levels(instance):
     """Level of every net of a line's enable flops while its input is low and en has been high for two cycles."""
-    levels = {f"{instance}.enck": 1, f"{instance}.en1b": 0, f"{instance}.en2": 1, f"{instance}.enb": 0, f"{instance}.eng": 1}
-    levels.update(_flop_levels(f"{instance}.xen1", 1))
-    levels.update(_flop_levels(f"{instance}.xen2", 0))
+    levels = {f"{instance}.enck": 1, f"{instance}.enn": 0, f"{instance}.en1": 1, f"{instance}.en2b": 0, f"{instance}.eng": 1}
+    levels.update(_flop_levels(f"{instance}.xen1", 0))
+    levels.update(_flop_levels(f"{instance}.xen2", 1))
     return levels
 
 

@@ -484,3 +484,19 @@ def test_offset_rows_of_the_specification_table():
     assert cells(lines, "offset_linearity") == ["≤ 1 fine steps", "0.55", "ss", "+0.45", "0.21", "0.55", "0.3",
                                                 "schematic", "met on the schematic"]
     assert run.missing == []
+
+
+def test_insertion_delay_is_the_path_less_a_quarter_period():
+    # the case's ripple run at TT: 221.0 ps rising and 222.5 ps falling at 1.6 GHz
+    run = case_run()
+    text = "\n".join(datasheet.sections(run, {}, {}, {}, {}, {}, {})["insertion"])
+    assert "| **Insertion delay, rising (ps)** | 64.8 |" in text
+    assert "| **Insertion delay, falling (ps)** | 66.2 |" in text
+    assert "Figures of the `ripple` bench" in text and "in the test case." in text
+
+
+def test_standby_block_marks_a_missing_bench():
+    run = case_run()
+    lines = datasheet.sections(run, {}, {}, {}, {}, {}, {})["standby"]
+    assert any(line.startswith("| **Glitches on ck_out** | missing |") for line in lines)
+    assert any("glitch" in message for message in run.missing)

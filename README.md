@@ -86,6 +86,7 @@ Techniques, Sect. 6.4.1.
 | `line` | line A with its loads in the core (`dummy` for line B, the feedback inverter and detector copies) and div4 on ck0, codes through kit buffers: coarse sweep and fine sweep around the 3.2 GHz code; a code walk at the controller's cadence over the boundaries next to the 1.6 and 3.2 GHz codes and the first and last boundary, both directions, from short decks at preset codes; the offset range at both lock codes from the coarse table, at 50% duty and at 45% and 55% | range_low, range_high, glitch, offset_range |
 | `model` | the line's rising and falling delays, the detector's offset, window and time constant, and the delay 40 °C toward mid-range, fed to the model; cold lock at 45% and 55% input duty over the range; ten transistor reference cycles at T < 2·D < 3T/2, and ten at 45% duty where the rising delays decide; the noise estimate over the range, the detector latch's small-signal time constant and the time constant of the controller's first flop (the kit's DFFASRHQNx1) | cold_lock, cold_lock_duty, relock, random_jitter, random_jitter_range, periodic_detector, detector_duty, detector_mtbf, lead_window_d_lead |
 | `loop` | the transistor loop with the controller in d_cosim from 6 fine steps off, through WAKE into one whole period of TRACK's limit cycle; a fixed-seed mismatch run of line pairs; the model on the same start; the whole core at the 3.2 GHz lock code with the lines split by δ = −16, −8, 8 and 16 | lock, dither, quarter_error, model_agreement, offset_linearity |
+| `glitch` | the core at the 3.2 GHz lock code (dummy folded, div4 and clkdet cut to their input inverters), codes held, `en` through a kit buffer falling and rising three cycles later at eight phases of one ck0 cycle; ck_out pulses under 0.4·T and partial excursions counted | standby_glitches |
 | `div4` | the divider driven by inbuf, four power-up states, 1.6 and 3.2 GHz | div4_ratio, div4_ratio_crossings, lead_window_d_fall, lead_window_d_fall_crossings |
 | `ripple` | inbuf, line A at the corner's 1.6 GHz code from the committed line tables, outbuf into 20 fF and line A's core loads with `dummy` for line B; one cycle each at vdd ± 7 mV, then 14 mV p-p at 100 MHz on vdd for 15 ns | supply_jitter |
 | `clkdet` | the clock detector on inbuf with ck0's other first gates: 3.2 and 1.6 GHz, a stop low, a stop high and the returns | clkdet_detects, clkdet_fall_ns, clkdet_alive_min, clkdet_return_cycles and their crossings |
@@ -100,8 +101,10 @@ ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenSTA, OpenROAD with the
 under `$FLOW_HOME`, and KLayout. `make` installs the Python packages of `requirements.txt`
 (NumPy, SciPy, pytest, cocotb and Matplotlib) on its first run. Only a `signoff run` whose last line
 is SIGNOFF PASS is signed off. Every row of the specification is built, with the input
-duty rows (45 to 55%) and the offset mode's two rows added since, and the last whole run
-ended SIGNOFF PASS, as told below. `signoff/pending` lists what is open, the project's own
+duty rows (45 to 55%) and the offset mode's two rows added since. The locked limits have
+since gained rows for standby power, a lower band down to 0.8 GHz and a quadrant check,
+which are not built and stand in `signoff/pending`, and the offset linearity row now asks
+for every offset from −8 to 8, while the offset run splits the lines by ±8 and ±16 alone. `signoff/pending` lists what is open, the project's own
 items under keys with no colon, which signoff does not judge.
 
 Run the closed transistor loop at the typical corner (about 20 to 40 minutes on one core,

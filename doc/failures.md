@@ -62,6 +62,29 @@ that was made. Runs named here are schematic runs at the corner given.
   default solver finds it at once. A walk deck that misses its operating point under KLU
   is repeated with the default solver.
 
+- **A standby entry or a wake cut a pulse of ck_out to a runt.** `en` went straight to
+  the NAND3 entry gates, so an `en` edge that reached the lines while ck0 was high cut
+  that high phase at an entry or passed only its tail at a wake. With `en` stepped over
+  eight phases of a ck0 cycle at the 3.2 GHz lock code (`glitch` bench on the circuit of
+  commit 015d786), 6, 5 and 5 of 16 entries and wakes put a pulse under 0.4·T on ck_out
+  at TT, SS and FF, the narrowest 30.2, 62.0 and 27.0 ps. At TT they were the cases where
+  `en` landed up to about 111 ps into ck0's high phase. No bench had
+  switched `en` on transistors. Each line now takes `en` through two flops clocked on the
+  falling edges of its input, and the dummy copies their clock load. A latch transparent
+  while the input is low was not taken, because an `en` edge within its delay before the
+  rising edge still reaches the gates in the high phase. The bench then found no glitch
+  at TT, SS or FF (commit d5e510c).
+- **The benches' operating points left the new enable flops in the wrong state.** Gmin
+  stepping settled both master latches low whatever a `.nodeset` gave, so line A dropped
+  its second pulse in the loop bench's probe run, whose windows are one cycle long. The
+  decks that start from an operating point now hold the flops with `.ic`, and the decks
+  that start from a supply ramp wait four or five cycles for both lines' flops.
+- **The first enable flop pushed charge back into `en`.** Its D input is a transmission
+  gate, and in the power bench at TT the kit buffers of the codes and `en` took a mean
+  current of −0.11 µA from the lines, which the bench refuses as a branch current into a
+  supply. Each line now takes `en` through a 1-fin inverter, so `en` sees a gate alone, as
+  every other line input does.
+
 ## Detector and replica
 
 - **The detector flipped 3 ps off at TT.** In the usual six-gate form A2 is a NAND2
