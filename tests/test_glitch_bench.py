@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from qdll import benches, spice
+from qdll import benches, codes, model, spice
 
 glitch = benches.load("glitch")
 
@@ -160,3 +160,228 @@ def test_standby_deck_switches_en_alone(tmp_path):
         assert [index for index, pin in enumerate(line[:24]) if pin == "held1"] == [3, 12 + 2]
         assert line[24:] == ["held0"] * 4 + ["held1"] * 4
     assert " uic\n" in deck and deck.rstrip().endswith(".end")
+
+
+# SEARCH RUN
+def held(tap_e, tap_o, weight_o):
+    return codes.Setting(tap_e, tap_o, (1,) * weight_o + (0,) * (codes.SLICES - weight_o))
+
+
+class Scripted:
+    """A controller that goes through STATES with one setting pair a state, both lines alike."""
+
+    def __init__(self, states, settings):
+        self.rows = list(zip(states, settings))
+        self.row = -1
+        self.code = 0
+
+    def rising_edge(self):
+        self.row = min(self.row + 1, len(self.rows) - 1)
+        self.state, self.current = self.rows[self.row]
+
+    def falling_edge(self, lead):
+        pass
+
+    def setting(self):
+        return self.current
+
+    def setting_b(self):
+        return self.current
+
+
+def test_search_settings_come_from_the_controller():
+    rows = glitch.search_settings(44.72)
+    assert rows[-1][0] == model.ACQUIRE and {row[0] for row in rows[:-1]} <= {model.STARTUP, model.SEARCH}
+    steps = glitch.probe_steps(rows)
+    taps = [(glitch.weighted_tap(start[0]), glitch.weighted_tap(changes[-1][0])) for start, changes in steps]
+    assert taps == [(0, 1), (1, 3), (3, 7), (7, 5), (5, 6), (6, 5)]
+    # the controller places c = 3 with both chains at once
+    start, changes, moved = glitch.same_chain_step(steps)
+    assert moved == [1, 3] and start == (held(2, 1, 8),) * 2 and changes == [(held(4, 3, 8),) * 2]
+
+
+def test_a_placing_controller_gives_a_step_of_one_change():
+    states = [model.STARTUP] + [model.SEARCH] * 9 + [model.ACQUIRE]
+    settings = [held(0, 1, 0)] * 2 + [held(2, 1, 8)] * 4 + [held(4, 3, 8)] * 4 + [held(4, 3, 8)]
+    rows = glitch.search_settings(40, Scripted(states, settings))
+    start, changes, moved = glitch.same_chain_step(glitch.probe_steps(rows))
+    assert moved == [1, 3] and start == (held(2, 1, 8),) * 2 and changes == [(held(4, 3, 8),) * 2]
+    assert glitch.describe(start[0], changes[0][0]) == "chain E from tap 2 to 4, chain O from tap 1 to 3"
+
+
+def test_a_search_that_never_ends_fails():
+    with pytest.raises(ValueError, match="did not end"):
+        glitch.search_settings(1000)
+
+
+def test_probe_steps_group_changes_on_successive_edges():
+    a, b, c, d = held(0, 1, 0), held(2, 1, 8), held(2, 1, 0), held(2, 3, 0)
+    rows = [(model.SEARCH, setting, setting) for setting in (a, a, b, c, c, c, d, d)] + [(model.ACQUIRE, d, d)]
+    assert glitch.probe_steps(rows) == [((a, a), [(b, b), (c, c)]), ((c, c), [(d, d)])]
+
+
+def test_weighted_tap_reads_either_chain():
+    assert glitch.weighted_tap(held(4, 3, 0)) == 4
+    assert glitch.weighted_tap(held(4, 3, 8)) == 3
+    assert glitch.weighted_tap(held(4, 3, 5)) is None
+
+
+def test_same_chain_step_needs_one():
+    a, b = held(0, 1, 0), held(2, 1, 8)
+    with pytest.raises(ValueError, match="no probe step"):
+        glitch.same_chain_step([((a, a), [(b, b)])])
+    with pytest.raises(ValueError, match="not one tap"):
+        glitch.same_chain_step([((a, a), [(held(2, 1, 3),) * 2])])
+    with pytest.raises(ValueError, match="not one tap"):
+        glitch.same_chain_step([((a, b), [(b, b)])])
+
+
+def test_change_times_come_sooner_than_the_controller():
+    times = glitch.change_times(4, 0.25)
+    assert times[0] == pytest.approx(glitch.loop.CLOCK_DELAY + (glitch.START_CYCLES + 0.25) * T)
+    assert np.diff(times) == pytest.approx([3.75 * T] * 3)
+    # each change meets ck0 a quarter period earlier in its cycle than the one before
+    assert [((time - glitch.loop.CLOCK_DELAY) / T) % 1 for time in times] == pytest.approx([0.25, 0.0, 0.75, 0.5])
+
+
+def test_select_sources_buffer_each_moving_port():
+    start = (held(0, 1, 8),) * 2
+    changes = [(held(2, 1, 8),) * 2, (held(2, 1, 0),) * 2]
+    text, pins = glitch.select_sources(start, changes, [1e-9, 2e-9])
+    moving = {"sel_e0", "sel_e1", "sel_e_b0", "sel_e_b1"} | {f"wsel{i}" for i in range(8)} | {f"wsel_b{i}" for i in range(8)}
+    assert text.count("BUFx2_ASAP7_75t_R\n") == 2 + len(moving)
+    assert {line.split()[0][3:] for line in text.splitlines() if line.startswith("Va_")} == moving
+    wave = next(line for line in text.splitlines() if line.startswith("Va_wsel3 "))
+    levels = [word.strip("{}") for word in wave[wave.index("(") + 1:-1].split()[1::2]]
+    assert levels == ["vdd*1", "vdd*1", "vdd*1", "vdd*1", "vdd*0"]
+    assert wave.split("(")[1].split()[2] == "1e-09" and wave.split("(")[1].split()[6] == "2e-09"
+    pins = pins.split()
+    assert len(pins) == 64 and pins[0] == "sel_e0" and pins[12] == "held1" and pins[13] == "held0"
+    assert pins[32] == "sel_e_b0" and pins[44] == "held1"
+
+
+def test_search_deck_holds_en_and_starts_from_a_ramp(tmp_path):
+    corner = {"name": "tt", "header": tmp_path / "header.spice", "netlist": glitch.loop.ROOT / "tests/cases/loop_line_cells.sp",
+              "dir": tmp_path, "vdd": VDD}
+    start = (held(0, 1, 8),) * 2
+    changes = [(held(2, 1, 8),) * 2, (held(2, 1, 0),) * 2, (held(2, 3, 0),) * 2]
+    deck, times, stop = glitch.search_deck(corner, start, changes, 0.0)
+    assert len(times) == 3 and stop == pytest.approx(times[-1] + glitch.SEARCH_TAIL * T, rel=1e-5)
+    instance = next(line for line in deck.splitlines() if line.startswith("Xcore "))
+    assert instance.split()[6] == "held1" and len(instance.split()[7:-3]) == 64
+    assert " uic\n" in deck and "Vdd VDD 0 pwl(" in deck and deck.rstrip().endswith(".end")
+
+
+def search_wave(times, shifts, cut=None, partial=None, drop=None):
+    """ck_out and ck0 as the search deck probes them: ck_out is ck0 delayed by LINE, plus
+    SHIFTS[k] from the change at TIMES[k] on. CUT (time, width) adds a high pulse, PARTIAL a
+    time where ck_out dips to half vdd, DROP the time of a ck0 pulse that ck_out leaves out."""
+    stop = times[-1] + glitch.SEARCH_TAIL * T
+    time = np.arange(0, stop, STEP)
+    edges = np.arange(glitch.loop.CLOCK_DELAY, stop, T) + CK0_DELAY
+    rises, falls = [], []
+    for edge in edges:
+        if drop is not None and abs(edge - drop) < T / 2:
+            continue
+        earlier = [shift for when, shift in zip(times, shifts) if when <= edge]
+        delay = LINE + (earlier[-1] if earlier else 0.0)
+        rises.append(edge + delay)
+        falls.append(edge + T / 2 + delay)
+    if cut is not None:
+        rises.append(cut[0])
+        falls.append(cut[0] + cut[1])
+    ck_out = wave(time, sorted(rises), sorted(falls))
+    if partial is not None:
+        ck_out = np.where(np.abs(time - partial) < 5e-12, VDD / 2, ck_out)
+    return time, [ck_out, wave(time, edges, edges + T / 2)], stop
+
+
+def low_phase(after):
+    """A time where ck_out rests low, in the first cycle of ck0 that starts after AFTER."""
+    first = glitch.loop.CLOCK_DELAY + CK0_DELAY
+    return first + np.ceil((after - first) / T) * T + LINE + 0.65 * T
+
+
+def test_clean_search_step_has_no_glitch():
+    times = glitch.change_times(4, 0.25)
+    time, signals, stop = search_wave(times, [0, 0, 9e-12, 18e-12])
+    result = glitch.analyse_search(time, signals, times, stop, VDD)
+    assert result["glitches"] == [] and result["counts"] == [0, 0, 0, 0]
+    assert result["delay_before"] == pytest.approx(LINE, abs=1e-12)
+    assert result["delay_after"] == pytest.approx(LINE + 18e-12, abs=1e-12)
+    # the source's change at 0.25 T after its edge, and ck0 rising 30 ps after the source
+    assert result["after_ck0"] == pytest.approx([0.25 * T - CK0_DELAY, T - CK0_DELAY, 0.75 * T - CK0_DELAY,
+                                                 0.5 * T - CK0_DELAY], abs=0.5e-12)
+    glitch.check_shift(result, [1, 3])
+
+
+@pytest.mark.parametrize("change", [1, 2])
+def test_search_glitch_goes_to_the_change_before_it(change):
+    times = glitch.change_times(4, 0.0)
+    time, signals, stop = search_wave(times, [0] * 4, cut=(low_phase(times[change] + T), 40e-12))
+    result = glitch.analyse_search(time, signals, times, stop, VDD)
+    # the 40 ps pulse and the two parts of the low pulse it splits
+    expected = [0, 0, 0, 0]
+    expected[change] = 3
+    assert result["counts"] == expected
+    kinds = [glitch["what"].split(" of ")[0] for glitch in result["glitches"]]
+    assert kinds == ["low pulse", "high pulse", "low pulse"] and result["glitches"][1]["what"].startswith("high pulse of 40.")
+
+
+def test_search_partial_pulse_counts():
+    times = glitch.change_times(4, 0.0)
+    time, signals, stop = search_wave(times, [0] * 4, partial=low_phase(times[3]) - 0.4 * T)
+    result = glitch.analyse_search(time, signals, times, stop, VDD)
+    assert result["counts"] == [0, 0, 0, 1] and result["glitches"][0]["what"].startswith("partial pulse from high")
+
+
+@pytest.mark.parametrize("shift, counts", [(-20e-12, [0, 0, 0, 0]), (-40e-12, [0, 0, 1, 0])])
+def test_search_step_shortens_one_low_pulse(shift, counts):
+    # an earlier ck_out shortens the low pulse across the change to 0.5 T + SHIFT, against 0.4 T = 125 ps
+    times = glitch.change_times(4, 0.0)
+    time, signals, stop = search_wave(times, [0, 0, shift, shift])
+    assert glitch.analyse_search(time, signals, times, stop, VDD)["counts"] == counts
+
+
+def test_search_glitch_before_the_first_change_fails():
+    times = glitch.change_times(4, 0.0)
+    time, signals, stop = search_wave(times, [0] * 4, partial=times[0] - 0.5 * T)
+    with pytest.raises(spice.SimulationError, match="before the first change"):
+        glitch.analyse_search(time, signals, times, stop, VDD)
+
+
+def test_search_missing_pulse_fails():
+    times = glitch.change_times(4, 0.0)
+    time, signals, stop = search_wave(times, [0] * 4, drop=times[1] + 2 * T)
+    with pytest.raises(spice.SimulationError, match="did not pass every pulse"):
+        glitch.analyse_search(time, signals, times, stop, VDD)
+
+
+def test_search_garbled_trace_fails():
+    times = glitch.change_times(4, 0.0)
+    time, signals, stop = search_wave(times, [0] * 4)
+    signals[0] = np.where(time > times[1], np.nan, signals[0])
+    with pytest.raises(ValueError):
+        glitch.analyse_search(time, signals, times, stop, VDD)
+    time, signals, stop = search_wave(times, [0] * 4)
+    signals[1] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        glitch.analyse_search(time, signals, times, stop, VDD)
+
+
+@pytest.mark.parametrize("before, after, taps, passes", [
+    (50e-12, 68e-12, [1, 3], True), (68e-12, 50e-12, [3, 1], True), (68e-12, 50e-12, [1, 3], False),
+    (50e-12, 68e-12, [3, 1], False), (50e-12, 51e-12, [1, 3], False), (50e-12, 44e-12, [7, 5], True)])
+def test_check_shift_needs_the_step_sign_and_size(before, after, taps, passes):
+    result = {"delay_before": before, "delay_after": after}
+    if passes:
+        glitch.check_shift(result, taps)
+    else:
+        with pytest.raises(spice.SimulationError, match="moved"):
+            glitch.check_shift(result, taps)
+
+
+def test_out_delays_pair_each_ck0_edge():
+    ck0 = np.array([1e-9, 1.3e-9, 1.6e-9])
+    out = np.array([1.09e-9, 1.41e-9, 1.95e-9])
+    assert glitch.out_delays(ck0, out, T) == [(1e-9, pytest.approx(90e-12)), (1.3e-9, pytest.approx(110e-12))]

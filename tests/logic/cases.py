@@ -4,10 +4,10 @@ from cocotb.triggers import Timer
 import plant as plants
 from qdll import codes
 from catalogue import (COLD_LOCK_CYCLES, COUNT_TOLERANCE, DRIFT_KELVIN, LONG_WAKE, OFFSET_CLAMPS, OFFSET_MAX,
-                       OFFSET_WALK, RATE_CHANGE_KELVIN, RATES, RELOCK_CYCLES, SHORT_WAKE, SHORT_WAKES, WALK_CYCLES,
-                       catalogue)
-from harness import (APPLIED, CODE, COMMAND, LOAD, LOL_COUNT, NBW, OFFSET, PRESET, SEARCH_COMMAND, WAKE_COUNT,
-                     Harness, level, signed_byte)
+                       OFFSET_WALK, RATE_CHANGE_KELVIN, RATES, RELOCK_CYCLES, SHORT_WAKE, SHORT_WAKES, STOP_NS,
+                       WALK_CYCLES, catalogue)
+from harness import (APPLIED, CODE, COMMAND, LOAD, LOL_COUNT, NBW, OFFSET, PRESET, SEARCH_COMMAND, STATUS,
+                     WAKE_COUNT, Harness, level, signed_byte)
 
 CASES = {case.name: case for case in catalogue()}
 SETTLED_CYCLES = 32      # controller cycles a lock must hold before the next step of a case
@@ -187,6 +187,31 @@ async def case_stopped_clock(dut, corner, rate):
     detail = (f"lock {lock_at_drop} once ck_alive fell, states after return {states[:4]}, "
               f"lock again after {took} input cycles")
     if lock_at_drop != 0 or "WAKE" not in states or took is None or took > RELOCK_CYCLES:
+        raise Miss(detail)
+    await hold_lock(harness)
+    return harness, detail
+
+
+async def case_alive_first(dut, corner, rate, lead_ns):
+    harness = await start(dut, corner, RATES[rate])
+    await cold_lock(harness)
+    await hold_lock(harness)
+    if harness.state() != "TRACK":
+        raise Miss(f"in {harness.state()}, not TRACK, before the stop")
+    lock_at_drop, lock_at_return = await harness.stop_clock_alive_first(STOP_NS, ALIVE_FALL_NS, lead_ns)
+    first, returned = len(harness.records), harness.input_cycles
+    took = None
+    if await until_lock(harness, 4 * RELOCK_CYCLES) is not None:
+        took = harness.input_cycles - returned
+    before = harness.records[first:-1] if took is not None else harness.records[first:]
+    states = [record.state for record in before if record.state is not None]
+    status = [record.rdata & 1 for record in before if record.shown == STATUS and record.rdata is not None]
+    detail = (f"lock {lock_at_drop} once ck_alive fell, {lock_at_return} as ck_alive rose {lead_ns:.2f} ns ahead "
+              f"of ck_ctl, status lock bits {status[:4]} in states {states[:4]} before the relock, "
+              f"lock again after {took} input cycles")
+    if lock_at_drop != 0 or lock_at_return != 0 or any(status) or "WAKE" not in states:
+        raise Miss(detail)
+    if took is None or took > RELOCK_CYCLES:
         raise Miss(detail)
     await hold_lock(harness)
     return harness, detail
@@ -586,6 +611,7 @@ SCENARIOS = {
     "drift_relock": lambda dut, o: case_drift_relock(dut, o["corner"], o["rate"]),
     "rate_change": lambda dut, o: case_rate_change(dut, o["corner"], o["start"], o["end"], o["wakes"]),
     "stopped_clock": lambda dut, o: case_stopped_clock(dut, o["corner"], o["rate"]),
+    "alive_first": lambda dut, o: case_alive_first(dut, o["corner"], o["rate"], o["lead_ns"]),
     "preset_in_track": lambda dut, o: case_preset_in_track(dut, o["corner"], o["rate"]),
     "register_clamps": lambda dut, o: case_register_clamps(dut, o["corner"], o["rate"]),
     "reset_in_lock": lambda dut, o: case_reset_in_lock(dut, o["corner"], o["rate"]),

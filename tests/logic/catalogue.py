@@ -15,6 +15,8 @@ DUTIES = (0.45, 0.55)
 OFFSET_WALK = 16             # fine steps, the specification's offset range
 OFFSET_MAX = 31              # the offset register's clamp
 OFFSET_CLAMPS = (-128, -32, 32, 127, 31, -31, 0)
+STOP_NS = 30                 # input clock stop with ck_alive back before ck_ctl
+ALIVE_LEADS_NS = {"3g2": 0.44, "1g6": 1.5}
 WALK_CYCLES = 200            # controller cycles a walk may take; -31 to +31 took up to 126 in the model
 
 # Rates at which a search that went from c = 7 straight to 15 parked as too slow at 45%
@@ -85,6 +87,16 @@ def catalogue():
              "ck_alive low for 100 ns in TRACK: lock clears as ck_alive falls, WAKE when the clock returns, "
              f"lock again at 90 degrees within {RELOCK_CYCLES} input cycles",
              {"corner": "tt", "rate": "3g2"}),
+    ]
+    # ck_alive back ahead of ck_ctl's first edge: the transistor core's largest leads at TT and 3.2 GHz
+    # and at FF, 125 C and 1.6 GHz
+    for rate, lead_ns in ALIVE_LEADS_NS.items():
+        cases.append(Case(f"alive_first_{rate}", "alive_first",
+                          f"clock stopped {STOP_NS} ns in TRACK with ck_alive back {lead_ns} ns before ck_ctl's first "
+                          "edge: lock and the status lock bit low from the stop until the relock in WAKE, "
+                          f"which comes within {RELOCK_CYCLES} input cycles",
+                          {"corner": "tt", "rate": rate, "lead_ns": lead_ns}))
+    cases += [
         Case("preset_in_track", "preset_in_track",
              "a preset load in TRACK leaves the code and lock alone; the same load in standby starts the wake "
              "from the preset",

@@ -302,12 +302,27 @@ class Harness:
         after it, as the detector recharges only on returning edges. Returns lock
         as it reads just after ck_alive falls.
         """
-        self.dut.ck_ctl.value = 0
-        await Timer(round(detect_ns * 1e6), "fs")
-        self.dut.ck_alive.value = 0
-        await Timer(1000, "fs")
-        lock_at_drop = level(self.dut.lock)
+        lock_at_drop = await self.drop_alive(detect_ns)
         back = round(low_ns * 1e6) - 1000 - round(2.25 * self.plant.period / FEMTO)
         await Timer(back, "fs")
         self.set(ck_alive=1)
         return lock_at_drop
+
+    async def stop_clock_alive_first(self, stop_ns, detect_ns, lead_ns):
+        """Stop ck_ctl low for STOP_NS, with ck_alive low from DETECT_NS after the last edge
+        until LEAD_NS before ck_ctl's first rising edge, as the transistor core mostly has it.
+        Returns lock as it reads just after ck_alive falls and just after it rises again."""
+        lock_at_drop = await self.drop_alive(detect_ns)
+        await Timer(round((stop_ns - detect_ns - lead_ns) * 1e6) - 1000, "fs")
+        self.dut.ck_alive.value = 1
+        await Timer(1000, "fs")
+        lock_at_return = level(self.dut.lock)
+        await Timer(round(lead_ns * 1e6) - 1000, "fs")
+        return lock_at_drop, lock_at_return
+
+    async def drop_alive(self, detect_ns):
+        self.dut.ck_ctl.value = 0
+        await Timer(round(detect_ns * 1e6), "fs")
+        self.dut.ck_alive.value = 0
+        await Timer(1000, "fs")
+        return level(self.dut.lock)
