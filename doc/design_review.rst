@@ -365,6 +365,12 @@ second reading of the revised plan's duty text.
      - The supported input duty is 45 to 55%. At 45% and 1.6 GHz the FF line keeps 1.08
        coarse steps spare, and at 55% and 3.2 GHz the SS line keeps 2.86.
      - ``model`` bench ``cold_lock_duty`` at both ends of the range.
+   * - 30
+     - Locked before a clock stop, ``lock`` read 1 from ``ck_alive``'s return until
+       ck_ctl's first edge, and the status read on that edge gave TRACK with ``lock`` 1.
+     - minor
+     - ``lock`` is also gated by ``lost_sync``.
+     - ``logic`` bench ``alive_first_3g2`` and ``alive_first_1g6``.
 
 The controller's power after routing
 ------------------------------------

@@ -604,8 +604,9 @@ module qdll_ctrl (
       parked     <= parked_next;
     end
 
-  // lock drops at once when the input clock stops
-  assign lock = lock_q && ck_alive;
+  // lock drops at once when the input clock stops. ck_alive can return before the first
+  // ck_ctl edge, so lock stays low until that edge has taken the stop and lost_sync clears.
+  assign lock = lock_q && ck_alive && !lost_sync;
 
   // READ-BACK
   always_ff @(posedge ck_ctl or negedge reset_n)

@@ -109,6 +109,8 @@ register timing are given in `doc/registers.md`. Counts below are input cycles.
 | WAKE | two flush cycles, then one correction each controller cycle for `wake_count` cycles, then TRACK | 8 + 4·wake_count |
 
 - `lock` is set at the second reversal after ACQUIRE or WAKE begins.
+- After a clock stop `lock` stays low until the controller has taken the stop on ck_ctl's
+  first edge, even where `ck_alive` returns before that edge.
 - `lol` is raised in TRACK after a run of corrections in one direction as long as the
   lol count. It clears `lock` and starts a search.
 - With `lock` low in ACQUIRE, TRACK or WAKE, the controller searches again once k is 24

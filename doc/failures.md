@@ -205,6 +205,16 @@ that was made. Runs named here are schematic runs at the corner given.
   model and the RTL agree cycle for cycle on the committed tables. Pinning the chain for
   the walk would delay the correction, which the lock must not wait for, so the walk
   keeps the lazy chain rule and the datasheet and design review state 126 cycles.
+- **`lock` read 1 with stale codes when a stopped clock returned.** `lock` was `lock_q`
+  gated by `ck_alive`, and `lock_q` clears only on the first `ck_ctl` edge that sees
+  `lost_sync`. On the transistor core `ck_alive` mostly returns before that edge, so a
+  loop locked before the stop showed `lock` again for the gap, and the status read on
+  that edge gave TRACK with `lock` 1. The logic bench's stopped-clock step returned the
+  clock first and missed it. Its cases `alive_first_3g2` and `alive_first_1g6` raise
+  `ck_alive` 0.44 and 1.5 ns ahead of ck_ctl after a 30 ns stop, and on the RTL of commit
+  d5e510c both read `lock` 1 there and a status lock bit of 1 on that edge. `lock` is now
+  also gated by `lost_sync`, and both cases hold the pin and the bit low until the relock
+  in WAKE.
 
 ## Loop
 

@@ -212,7 +212,9 @@ at 45 and 55% duty on every table, and at both ends of each band and one rate in
   (without). It clears at the next step taken and on entry to SEARCH.
 - ACQUIRE has no `lol`. If the rate leaves the range during ACQUIRE, its corrections are
   blocked at one end, and it stays there with `oor` set until the SEARCH command.
-- `lock` is gated by `ck_alive`.
+- `lock` is gated by `ck_alive` and by the stop's synchroniser (`lost_sync`). ck_alive
+  can return before the first `ck_ctl` edge after a stop, and `lock` stays low until that
+  edge has taken the stop. The status read on that edge shows `lock` 0.
 - A clock stop, caught by an asynchronous set, sends ACQUIRE, TRACK and WAKE to WAKE, and
   STARTUP or SEARCH back to STARTUP.
 - `standby` passes through a two-flop synchroniser.
