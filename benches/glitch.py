@@ -159,7 +159,7 @@ def check_gating(found):
 SEARCH_STARTS = (0.0, 0.25)  # first change of each deck, of a period after a source rising edge
 CHANGE_CYCLES = 3.75  # input cycles between changes
 SEARCH_TAIL = 2.5  # input cycles after the last change
-SEARCH_CYCLES = 64  # controller cycles from reset that a cold search must end within
+SEARCH_CYCLES = 128  # controller cycles from reset that a cold search must end within, the longest 101
 SHIFT_PER_TAP = 1e-12  # ck_out must move at least this far for each tap the step moves
 SEARCH_PROBES = ["ck_out", "xcore.ck0"]
 

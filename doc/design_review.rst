@@ -371,6 +371,12 @@ second reading of the revised plan's duty text.
      - minor
      - ``lock`` is also gated by ``lost_sync``.
      - ``logic`` bench ``alive_first_3g2`` and ``alive_first_1g6``.
+   * - 31
+     - SEARCH moved the weighted chain between probes c = 1, 3 and 7, and ck_out took
+       pulses down to 37.3 ps at TT.
+     - minor
+     - Both lines walk to each probe one coarse step an edge.
+     - ``glitch`` bench ``search_glitches``.
 
 The controller's power after routing
 ------------------------------------

@@ -404,7 +404,8 @@ class Controller:
         new = dataclasses.replace(old)
         new.pending = 0
         new.finishing = 0
-        new.reference = old.code if old.lock_q else old.reference
+        searched = old.state == SEARCH and (old.finishing or old.parked)
+        new.reference = old.code if old.lock_q or searched else old.reference
         lost_lock = 0
         up = old.pending_up if old.pending else self.decision
         step = 1 if up else -1
@@ -549,14 +550,22 @@ class Controller:
 
     # SEARCH
     # Probes at f = 0 of c = 0, 1, 3, 7, 11, 15, 23 (NEXT_PROBE) until the first "too long",
-    # then bisection of the last interval (Digital Delay Lock Techniques, Sect. 6.6.4). A probe settles one
-    # cycle (phase 0) and is read by a majority of the samples of phases 1 to 3.
+    # then bisection of the last interval (Digital Delay Lock Techniques, Sect. 6.6.4). Both
+    # lines walk to each probe and to the result one coarse step an edge, and the walk holds
+    # phase 0. A probe then settles one cycle (phase 0) and is read by a majority of the
+    # samples of phases 1 to 3.
 
     def _search(self, old, new):
-        if old.finishing:
+        goal = SLICES * old.probe
+        arrived = old.code + old.applied == goal and old.code - old.applied == goal
+        if old.finishing and arrived:
             new.state = ACQUIRE
             return
         if old.parked:
+            return
+        if old.finishing or (old.phase == 0 and not arrived):
+            new.finishing = old.finishing
+            _walk(old, new, goal)
             return
         if old.phase != PROBE_PHASES - 1:
             new.phase = old.phase + 1
@@ -580,9 +589,7 @@ class Controller:
         else:
             new.probe = (low + high) // 2
             new.bisect = 1
-        _place(new, SLICES * new.probe)
-        if new.parked or new.finishing:
-            new.reference = new.code
+        _walk(old, new, SLICES * new.probe)
 
 
 def _inside(code):
@@ -614,7 +621,11 @@ class _LineStep:
 
 
 def _line_step(code, index_e, index_o, up):
-    step_code = code + 1 if up else code - 1
+    return _line_move(code + 1 if up else code - 1, index_e, index_o)
+
+
+def _line_move(step_code, index_e, index_o):
+    """One line's move to STEP_CODE by the lazy chain rule."""
     coarse, fine = divmod(step_code, SLICES)
     use_e = coarse % 2 == 0 or fine != 0
     use_o = coarse % 2 == 1 or fine != 0
@@ -634,6 +645,23 @@ def _moves(new, line_a, line_b):
     new.index_e, new.index_o = line_a.index_e, line_a.index_o
     new.index_e_b, new.index_o_b = line_b.index_e, line_b.index_o
     return True
+
+
+def _toward(code, goal):
+    """One coarse step of a search walk from CODE toward GOAL; every code in SEARCH has f = 0."""
+    return code + SLICES * ((goal > code) - (goal < code))
+
+
+def _walk(old, new, goal):
+    """One edge of the search's walk of both lines toward GOAL. Where either line's next code
+    needs a chain move, only the chains shift this edge, while they carry no weight."""
+    code_a, code_b = _toward(old.code + old.applied, goal), _toward(old.code - old.applied, goal)
+    line_a = _line_move(code_a, old.index_e, old.index_o)
+    line_b = _line_move(code_b, old.index_e_b, old.index_o_b)
+    if not _moves(new, line_a, line_b):
+        new.code, new.applied = (code_a + code_b) // 2, (code_a - code_b) // 2
+        new.wsel = line_a.weights
+        new.wsel_b = line_b.weights
 
 
 def _offset_step(old, new, toward):

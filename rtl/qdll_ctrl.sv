@@ -179,6 +179,13 @@ module qdll_ctrl (
     shifted = up ? chain << 1 : chain >> 1;
   endfunction
 
+  // one coarse step of a search walk toward GOAL; every code in SEARCH has f = 0
+  function automatic logic [7:0] toward(input logic [4:0] coarse, input logic [4:0] goal);
+    if (coarse < goal)      toward = {coarse + 5'd1, 3'd0};
+    else if (coarse > goal) toward = {coarse - 5'd1, 3'd0};
+    else                    toward = {coarse, 3'd0};
+  endfunction
+
   // LINE CODES AND CHAIN POSITIONS
   // Each line's code is read back from its own selects, and the code k and the applied
   // offset d from the two codes, so none of them takes a flop behind the lead selection.
@@ -213,6 +220,10 @@ module qdll_ctrl (
     if ({2'd0, applied_size} <= preset_room) clipped = applied;
     else clipped = applied[5] ? -$signed(6'(preset_room)) : $signed(6'(preset_room));
   end
+
+  // both lines at the probe's code
+  logic arrived;
+  assign arrived = code_a == {probe, 3'd0} && code_b == {probe, 3'd0};
 
   // NEXT STATE FOR EACH LEAD SAMPLE
   // lead_fall arrives half a controller cycle after the rest of the state, so the decision
@@ -280,16 +291,23 @@ module qdll_ctrl (
       move     = moves_a[3] || moves_a[2] || moves_b[3] || moves_b[2];
     end
 
-    // SEARCH DECISION
-    logic       probe_short, interval_done;
-    logic [4:0] next_low, next_high, next_probe;
-    logic [7:0] distance;
+    // SEARCH DECISION AND WALK
+    // Both lines walk to each probe one coarse step an edge, from the decision edge on. A
+    // step hands the whole weight to the other chain one tap away, and where that chain is
+    // elsewhere it moves first, while it carries no weight, and the step waits an edge.
+    logic       probe_short, interval_done, park_fast, park_slow;
+    logic [4:0] next_low, next_high, next_probe, heading;
+    logic [7:0] distance, walk_a, walk_b;
+    logic [3:0] walks_a, walks_b;
+    logic       walk_move;
 
     always_comb begin
       probe_short   = (votes + {1'b0, lead_fall}) >= 2'd2;
       next_low      = probe_short ? probe : low;
       next_high     = probe_short ? high : probe;
       interval_done = next_high - next_low == 5'd1;
+      park_fast     = !bisect && !probe_short && probe == 5'd0;
+      park_slow     = !bisect && probe_short && probe == COARSE_MAX;
       distance      = (code > reference) ? code - reference : reference - code;
       case (probe)
         5'd7:    next_probe = 5'd11;
@@ -297,10 +315,22 @@ module qdll_ctrl (
         5'd15:   next_probe = COARSE_MAX;
         default: next_probe = {probe[3:0], 1'b1};
       endcase
+
+      // probe after this edge
+      if (phase != 2'd3 || park_fast || park_slow) heading = probe;
+      else if (!bisect && probe_short) heading = next_probe;
+      else if (interval_done)          heading = next_low;
+      else                             heading = 5'((6'(next_low) + 6'(next_high)) >> 1);
+
+      walk_a    = toward(code_a[7:3], heading);
+      walk_b    = toward(code_b[7:3], heading);
+      walks_a   = chain_moves(walk_a, index_e, index_o);
+      walks_b   = chain_moves(walk_b, index_e_b, index_o_b);
+      walk_move = walks_a[3] || walks_a[2] || walks_b[3] || walks_b[2];
     end
 
     // NEXT STATE
-    logic reversal, lost_lock, search_entry;
+    logic reversal, lost_lock, search_entry, walking;
 
     always_comb begin
       state_next      = state;
@@ -332,6 +362,7 @@ module qdll_ctrl (
       finishing_next  = 1'b0;
       parked_next     = parked;
       lost_lock       = 1'b0;
+      walking         = 1'b0;
       reversal        = decide && have_last && (lead_fall != last_up);
 
       // direction history
@@ -380,13 +411,17 @@ module qdll_ctrl (
         end
 
         // Probes c = 0, 1, 3, 7, 11, 15, 23 until the first "too long", then the last
-        // interval is bisected. The result waits out one settle cycle in place.
+        // interval is bisected. Phase 0 holds while the lines walk, and each probe then
+        // settles one cycle in place, as the result does before ACQUIRE.
         // Probe 11 is placed between 7 and 15 because the "too long" window is only
         // d*T wide at input duty d. At 45% duty a jump from 7 to 15 can carry 2*D_r
         // past T, where the detector reads "too short" again.
         SEARCH: begin
-          if (finishing) begin
+          if (finishing && arrived) begin
             state_next = ACQUIRE;
+          end else if (finishing || (!parked && phase == 2'd0 && !arrived)) begin
+            finishing_next = finishing;
+            walking        = 1'b1;
           end else if (!parked) begin
             if (phase != 2'd3) begin
               phase_next = phase + 2'd1;
@@ -396,26 +431,31 @@ module qdll_ctrl (
               votes_next = 2'd0;
               low_next   = next_low;
               high_next  = next_high;
-              if (!bisect && !probe_short && probe == 5'd0) begin
+              probe_next = heading;
+              walking    = 1'b1;
+              if (park_fast) begin
                 parked_next   = 1'b1;
                 oor_next      = 1'b1;
                 oor_fast_next = 1'b1;
-              end else if (!bisect && probe_short && probe == COARSE_MAX) begin
+              end else if (park_slow) begin
                 parked_next   = 1'b1;
                 oor_next      = 1'b1;
                 oor_fast_next = 1'b0;
-              end else if (!bisect && probe_short) begin
-                probe_next = next_probe;
-              end else if (interval_done) begin
-                probe_next     = next_low;
-                finishing_next = 1'b1;
-              end else begin
-                probe_next  = 5'((6'(next_low) + 6'(next_high)) >> 1);
-                bisect_next = 1'b1;
+              end else if (bisect || !probe_short) begin
+                if (interval_done) finishing_next = 1'b1;
+                else bisect_next = 1'b1;
               end
-              {sel_e_next, sel_o_next, wsel_next} = placement({probe_next, 3'd0});
-              {sel_e_b_next, sel_o_b_next, wsel_b_next} = placement({probe_next, 3'd0});
             end
+          end
+
+          if (walking && walk_move) begin
+            if (walks_a[3]) sel_e_next   = shifted(sel_e, walks_a[1]);
+            if (walks_a[2]) sel_o_next   = shifted(sel_o, walks_a[0]);
+            if (walks_b[3]) sel_e_b_next = shifted(sel_e_b, walks_b[1]);
+            if (walks_b[2]) sel_o_b_next = shifted(sel_o_b, walks_b[0]);
+          end else if (walking) begin
+            wsel_next   = weights(walk_a[3], 3'd0);
+            wsel_b_next = weights(walk_b[3], 3'd0);
           end
         end
 

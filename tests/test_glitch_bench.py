@@ -195,9 +195,11 @@ def test_search_settings_come_from_the_controller():
     steps = glitch.probe_steps(rows)
     taps = [(glitch.weighted_tap(start[0]), glitch.weighted_tap(changes[-1][0])) for start, changes in steps]
     assert taps == [(0, 1), (1, 3), (3, 7), (7, 5), (5, 6), (6, 5)]
-    # the controller places c = 3 with both chains at once
+    # the lines walk from c = 1 to 3, a chain move or a coarse step an edge
     start, changes, moved = glitch.same_chain_step(steps)
-    assert moved == [1, 3] and start == (held(2, 1, 8),) * 2 and changes == [(held(4, 3, 8),) * 2]
+    assert moved == [1, 3] and start == (held(0, 1, 8),) * 2
+    assert [glitch.describe(before[0], after[0]) for before, after in zip([start] + changes, changes)] == [
+        "chain E from tap 0 to 2", "weight from tap 1 to 2", "chain O from tap 1 to 3", "weight from tap 2 to 3"]
 
 
 def test_a_placing_controller_gives_a_step_of_one_change():

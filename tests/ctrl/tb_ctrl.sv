@@ -112,6 +112,15 @@ module tb_ctrl;
       check(!((moved_e != 0 || moved_o != 0) && step != 0), $sformatf("line %s chain moved in a step", name));
       check(!(moved_e != 0 && moved_o != 0), $sformatf("line %s both chains moved", name));
     end
+
+    // the search's walk, but for the placement of c = 0 at a search's start
+    if (en && dut.state == SEARCH && last_state == SEARCH && !(code == 0 && placed(0))) begin
+      check(moved_e * moved_e <= 1 && moved_o * moved_o <= 1, $sformatf("line %s chain jumped in SEARCH", name));
+      check(!(moved_e != 0 && weights(was) != 8'hFF) && !(moved_o != 0 && weights(was) != 8'h00),
+            $sformatf("line %s moved a chain that carries weight in SEARCH", name));
+      check(!((moved_e != 0 || moved_o != 0) && step != 0), $sformatf("line %s chain moved in a step in SEARCH", name));
+      check(step == 0 || step == 8 || step == -8, $sformatf("line %s code jumped from %0d to %0d in SEARCH", name, was, code));
+    end
   endtask
 
   always @(posedge ck_ctl) begin
@@ -272,15 +281,33 @@ module tb_ctrl;
 
 
   // SEARCH FOLLOWER
-  // Entered in the cycle that SEARCH begins. Every probe in expected must hold
-  // its code, placed as a preset load places it, for four cycles, and the search
-  // must end on the result (one settle cycle, then ACQUIRE) or park.
+  // Entered in the cycle that SEARCH begins. The lines walk to every probe in expected,
+  // which must then hold its code, with the whole weight on its own tap, for four cycles,
+  // and the search must end on the result (one settle cycle, then ACQUIRE) or park.
   localparam int PARK_FAST = -1, PARK_SLOW = -2;
+  localparam int WALK_CYCLES = 48;  // two edges a tap across every coarse step
   int expected[$];
+
+  // both lines at CODE with the whole weight on its tap
+  function automatic bit on_tap(input int code);
+    int coarse = code / 8;
+    return ((coarse % 2 == 0) ? tap_e == coarse : tap_o == coarse) && wsel == weights(code)
+        && tap_e_b == tap_e && tap_o_b == tap_o && wsel_b == wsel;
+  endfunction
+
+  task automatic walk_to(input int code, input string name);
+    int count = 0;
+    while (dut.code != code && count < WALK_CYCLES) begin
+      @(posedge ck_ctl) #2;
+      count++;
+    end
+    check(dut.code == code, $sformatf("%s: the walk to code %0d stopped at %0d", name, code, dut.code));
+  endtask
 
   task automatic follow_search(input int result, input string name);
     foreach (expected[i]) begin
-      check(dut.state == SEARCH && dut.code == 8 * expected[i] && placed(8 * expected[i]) && !lock && !oor,
+      if (i > 0) walk_to(8 * expected[i], name);
+      check(dut.state == SEARCH && dut.code == 8 * expected[i] && on_tap(8 * expected[i]) && !lock && !oor,
             $sformatf("%s: probe %0d gave state %0d code %0d oor %b, expected c = %0d",
                       name, i, dut.state, dut.code, oor, expected[i]));
       repeat (3) begin
@@ -296,7 +323,8 @@ module tb_ctrl;
             $sformatf("%s: park gave state %0d code %0d oor %b oor_fast %b lock %b",
                       name, dut.state, dut.code, oor, oor_fast, lock));
     end else begin
-      check(dut.state == SEARCH && dut.code == 8 * result && placed(8 * result) && !oor,
+      walk_to(8 * result, name);
+      check(dut.state == SEARCH && dut.code == 8 * result && on_tap(8 * result) && !oor,
             $sformatf("%s: result state %0d code %0d, expected c = %0d", name, dut.state, dut.code, result));
       @(posedge ck_ctl) #2;
       check(dut.state == ACQUIRE && dut.code == 8 * result && dut.reference == 8 * result,

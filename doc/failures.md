@@ -215,6 +215,26 @@ that was made. Runs named here are schematic runs at the corner given.
   d5e510c both read `lock` 1 there and a status lock bit of 1 on that edge. `lock` is now
   also gated by `lost_sync`, and both cases hold the pin and the bit low until the relock
   in WAKE.
+- **SEARCH moved the chain that carried the weight.** Every probe was placed with both
+  chains at once, so a probe to another tap of the same chain (c = 1 to 3, 3 to 7, and 7
+  to 5 in the bisection) shifted the chain that carried the whole weight. The line bench's
+  walk and its glitch row step codes as TRACK does, so no bench saw it. The `glitch`
+  bench now drives the selects through the cold search's first such step (c = 1 to 3),
+  as the model's controller steps them, with each change at four phases of ck0. On the
+  controller of commit d5e510c the step's one change, about 50 ps after ck0 rose, left a
+  partial pulse on ck_out at TT, SS and FF (to 0.388, 0.349 and 0.486 V), and the step
+  c = 3 to 7 at the same phase three pulses at TT, the narrowest 37.3 ps (schematic, the
+  bench's search run outside CI). Both lines now walk to each probe and to the result one
+  coarse step an edge by the lazy chain rule, and the same run reads no glitch at TT, SS
+  and FF. The walks lengthen the search to at most 91 controller cycles. The `model`
+  bench at TT reads cold lock after 308 and 228 input cycles at 1.6 and 3.2 GHz (200 and
+  180 before) and 456 at worst at 45 and 55% duty (256). In the phase-domain model on the
+  logic bench's line tables, cold lock at 1.6 GHz went from 204/200/244 to 312/276/436
+  input cycles (TT/SS/FF), and the worst at 45 and 55% duty from 256/208/256 to
+  456/292/456, against 512. A walk from the running code to c = 0 at the start of a
+  search was tried as well, and the logic bench's search command from the park at 184 at
+  FF then took 576 input cycles to lock, against 512. The start of a search from a running
+  loop therefore still places code 0 in one edge.
 
 ## Loop
 

@@ -37,9 +37,10 @@ controller cycles, with input cycles (four to a controller cycle) in parentheses
 |---|---|---|
 | reset synchroniser | 2 (8) | `en` rises one cycle after it lets go |
 | STARTUP | 8 (32) | lines enabled, codes held |
-| SEARCH, each probe | 4 (16) | 1 settle cycle, then 3 samples voted by majority |
-| SEARCH, result | 1 (4) | the result is placed and settles, then ACQUIRE |
-| SEARCH, whole | 4p + 1 to a result, 4p to a park, at most 41 (164) | p = 2 to 10 probes for a result, 1 or 7 for a park |
+| SEARCH, walk to a probe | 1 (4) a coarse step, and 1 (4) for each chain move | the first edge is the decision edge of the probe before |
+| SEARCH, each probe | 4 (16) from the walk's last step | 1 settle cycle, then 3 samples voted by majority |
+| SEARCH, result | 1 (4) from the walk's last step | the result settles, then ACQUIRE |
+| SEARCH, whole | at most 91 (364) to a result, 67 (268) to a park | 2 to 10 probes for a result, 1 or 7 for a park |
 | ACQUIRE | 1 (4) a correction | until the first reversal |
 | TRACK | N_bw (4·N_bw) a correction, 4 (16) by default | |
 | WAKE | 2 (8) flush, then wake_count (4·wake_count), 32 (128) by default | then TRACK |
@@ -146,8 +147,8 @@ ck90 therefore never moves by more than one fine step at an edge.
 
 - At N_bw = 4 a walk of 16 steps took 28 cycles in the controller testbench at k = 100,
   with the chain waits and the correction cycles between the steps.
-- SEARCH sets δ to 0 on entry and places both lines at its probes. ACQUIRE and WAKE keep
-  δ and do not walk, and STANDBY holds it. Reset clears δ and the register.
+- SEARCH sets δ to 0 on entry and moves both lines together to its probes. ACQUIRE and
+  WAKE keep δ and do not walk, and STANDBY holds it. Reset clears δ and the register.
 - `lock`, `lol`, the rearm rule and `oor` use k alone.
 
 Every bound is on each line's own code:
@@ -165,10 +166,21 @@ Every bound is on each line's own code:
 
 SEARCH works on coarse codes with f = 0. It probes c = 0, then c = 1, 3, 7, 11, 15 and 23
 until the first probe that reads "too long", and then bisects the last interval down to
-adjacent taps. The result is the longest code that read "too short". Every probe places
-both chains as a preset load does, with the code's own tap on one chain and the idle
-chain on the neighbouring tap. Nothing is locked during a search, and the settle cycle
-absorbs the move.
+adjacent taps. The result is the longest code that read "too short". Nothing is locked
+during a search.
+
+Both lines walk to every probe and to the result one coarse step an edge, by the lazy
+chain rule that TRACK follows at a boundary. A step hands the whole weight to the other
+chain on the neighbouring tap. Where that chain is not there, it shifts first while it
+carries no weight, and the step waits one edge, so that the chain has flushed before it
+takes the weight. The walk starts on the decision edge of the probe before, and the
+probe's settle cycle follows the step that reaches it. A walk of n coarse steps takes n
+to 2n edges.
+
+The start of a search places both lines at c = 0 in one edge, as a preset load places
+them. From reset the lines are already there. A search that starts from a running loop
+(`lol`, the rearm rule or the SEARCH command) moves chains that carry weight on that
+edge, and ck_out can glitch there, with `lock` already low.
 
 The probe at c = 11 is there for the input duty cycle d. The detector reads "too long"
 only while 2·D_f has passed (1 − d)·T and 2·D_r has not yet passed T, a window d·T wide.
