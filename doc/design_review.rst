@@ -365,6 +365,18 @@ second reading of the revised plan's duty text.
      - The supported input duty is 45 to 55%. At 45% and 1.6 GHz the FF line keeps 1.08
        coarse steps spare, and at 55% and 3.2 GHz the SS line keeps 2.86.
      - ``model`` bench ``cold_lock_duty`` at both ends of the range.
+   * - 30
+     - Locked before a clock stop, ``lock`` read 1 from ``ck_alive``'s return until
+       ck_ctl's first edge, and the status read on that edge gave TRACK with ``lock`` 1.
+     - minor
+     - ``lock`` is also gated by ``lost_sync``.
+     - ``logic`` bench ``alive_first_3g2`` and ``alive_first_1g6``.
+   * - 31
+     - SEARCH moved the weighted chain between probes c = 1, 3 and 7, and ck_out took
+       pulses down to 37.3 ps at TT.
+     - minor
+     - Both lines walk to each probe one coarse step an edge.
+     - ``glitch`` bench ``search_glitches``.
 
 The controller's power after routing
 ------------------------------------
@@ -451,12 +463,12 @@ controller, the model and the benches.
      - ``logic`` bench cases ``offset_walk_*`` and ``offset_reversed``, with the one-code
        rule checked every cycle and the RTL's codes equal to the model's;
        ``tests/test_model.py`` (a walk to +16 and back counted by hand).
-   * - 30
+   * - 32
      - ``en`` switched the entry gates at any phase of ck0, so a standby entry or wake cut a ck_out pulse to 30 ps at TT.
      - serious
      - Each line takes ``en`` on two falling edges of its input.
      - ``glitch`` bench ``standby_glitches``.
-   * - 31
+   * - 33
      - No document gave the insertion delay from ck_in to ck_out beyond T/4, which the loop does not hold.
      - minor
      - The datasheet's pins section gives it at each corner and asks for a matching delay in the data path.
