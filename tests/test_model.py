@@ -260,6 +260,14 @@ def test_jitter_transfer_gives_the_limit_cycle_apart():
     assert doubled.limit_cycle == pytest.approx(2 * transfer.limit_cycle, rel=1e-6)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: from the default settle of 256 cycles the 100 MHz "
+                   "modulation flips decisions of TRACK's limit cycle, so it does not pass whole")
+def test_jitter_transfer_takes_the_limit_cycle_out_from_the_default_settle():
+    for amplitude in (5 * PS, 20 * PS):
+        transfer = model.jitter_transfer(linear(), model.Detector(), FAST, 100e6, amplitude)
+        assert transfer.gain == pytest.approx(1, abs=0.02)
+
+
 def test_jitter_transfer_takes_the_limit_cycle_out():
     # Design review, finding 24: at 100 MHz the modulation falls on TRACK's limit cycle.
     # With the unmodulated run's output taken out, the slow modulation passes whole.

@@ -346,6 +346,15 @@ that was made. Runs named here are schematic runs at the corner given.
   low, and the decision reader counts from ckfb's first rise after its first fall. The run
   now holds one spare cycle.
 
+- **The jitter transfer at 100 MHz depends on where the cold lock leaves the limit
+  cycle.** 100 MHz at 3.2 GHz falls on a harmonic of TRACK's limit cycle, and the
+  modulation flips some of its decisions at some of its phases, which taking out the
+  unmodulated run does not cancel. With the walking search the model's settle of 256
+  cycles ends at such a phase, and the stubbed line reads a gain of 1.06 against 1 ± 0.02
+  (the old search read 1.0 to 1.25 over settles of 248 to 263 cycles). The cases at the
+  default settle stay in `tests/test_model.py` and `tests/test_model_bench.py` as listed
+  misses, and a case at a settle of 252 cycles, where nothing flips, passes.
+
 ## Controller flow
 
 Figures here are from the `flow` bench on the routed layout, with OpenSTA at the kit's
