@@ -491,7 +491,8 @@ def settle_deck(corner, code, settle):
     """
     cycles = 2 * ENABLE_CYCLES
     rest = CLOCK_DELAY + cycles * PERIOD
-    stop = rest + settle
+    # The deck prints the stop time to six digits, and the read-back check compares against it.
+    stop = float(f"{rest + settle:.6g}")
     deck = mismatch_deck(corner, code, [("nominal", None, None)] * 2, stop)
     points = [(0, 0)]
     for index in range(cycles):

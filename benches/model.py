@@ -373,12 +373,21 @@ def aliased_errors(reference_edges, feedback_edges, period):
     return np.asarray(errors)
 
 
+def enabled_feedback(period, two_d, duty=0.5):
+    """Time after which every ckfb edge comes from a source pulse that both lines pass.
+    From the supply ramp the lines' enable flops may rest either way, so line A may drop
+    pulses until two falling edges have loaded its flops, and line B until two of line A's
+    pulses have loaded its own. Source pulse n feeds back about 2·D after it falls, and
+    the time lies half a period before the feedback of pulse 2 * ENABLE_CYCLES."""
+    return loop_bench.CLOCK_DELAY + (2 * loop_bench.ENABLE_CYCLES + duty) * period + two_d - period / 2
+
+
 def periodic_end(period, two_d, count, duty=0.5):
     """End of the periodic run: half a period after the COUNT-th ckr edge that follows
-    the first feedback edge, which comes about 2·D after ck0 first falls, DUTY·T after
-    it rose. Both ckr and ckfb come at most PERIODIC_MARGIN after the source edges that
-    cause them."""
-    first_feedback = loop_bench.CLOCK_DELAY + duty * period + two_d + PERIODIC_MARGIN
+    the first counted feedback edge, which comes about 2·D after ck0 falls in the first
+    pulse that both lines pass, DUTY·T after it rose. Both ckr and ckfb come at most
+    PERIODIC_MARGIN after the source edges that cause them."""
+    first_feedback = enabled_feedback(period, two_d, duty) + period / 2 + PERIODIC_MARGIN
     first_source = loop_bench.CLOCK_DELAY + np.ceil((first_feedback - loop_bench.CLOCK_DELAY) / period) * period
     return first_source + (count - 0.5) * period + loop_bench.EDGE / 2 + PERIODIC_MARGIN
 
@@ -392,14 +401,15 @@ def periodic_check(setup, code, period, two_d, expected_lead, count=10):
 
     # The core gives no operating point at FF under KLU, so it starts from a supply
     # ramp as the loop bench's own loop deck does.
-    decisions, _ = reference_cycles(setup, deck, stop, end, {}, "periodic", period, expected_lead, count)
+    decisions, _ = reference_cycles(setup, deck, stop, end, {}, "periodic", period, expected_lead, count,
+                                    enabled_feedback(period, two_d))
     return decisions
 
 
-def reference_cycles(setup, deck, stop, end, edits, name, period, expected_lead, count):
+def reference_cycles(setup, deck, stop, end, edits, name, period, expected_lead, count, since):
     """Run a core deck of the loop bench from a supply ramp to END with lead probed, with
-    EDITS made as well, and read COUNT of its detector's decisions as periodic_decisions
-    does. Returns them and the run's log."""
+    EDITS made as well, and read COUNT of its detector's decisions after the first feedback
+    edge past SINCE, as periodic_decisions does. Returns them and the run's log."""
     edits = {
         "Vdd VDD 0 {vdd}": f"Vdd VDD 0 pwl(0 0 {loop_bench.POWER_RAMP} {{vdd}})",
         f"tran {loop_bench.TIME_STEP} {stop:.6g}": f"tran {loop_bench.TIME_STEP} {end:.6g} uic",
@@ -416,14 +426,14 @@ def reference_cycles(setup, deck, stop, end, edits, name, period, expected_lead,
     ckr = signals[1 + loop_bench.PROBES.index("xcore.ckr")]
     ckfb = signals[1 + loop_bench.PROBES.index("xcore.ckfb")]
     try:
-        return periodic_decisions(time, ckr, ckfb, signals[0], setup["vdd"], period, expected_lead, count), log
+        return periodic_decisions(time, ckr, ckfb, signals[0], setup["vdd"], period, expected_lead, count, since), log
     except ValueError as error:
         raise spice.SimulationError(f"{name} run: {error}") from None
 
 
-def periodic_decisions(time, ckr, ckfb, lead, vdd, period, expected_lead, count):
-    """The first COUNT decisions taken after the first ckfb edge that the lines delivered,
-    their aliased errors, and 1 where every decision equals EXPECTED_LEAD.
+def periodic_decisions(time, ckr, ckfb, lead, vdd, period, expected_lead, count, since=0.0):
+    """The first COUNT decisions taken after the first ckfb edge past SINCE that the lines
+    delivered, their aliased errors, and 1 where every decision equals EXPECTED_LEAD.
 
     ckfb comes up high with the supply, so its first real rising edge is the one
     after its first falling edge.
@@ -433,6 +443,7 @@ def periodic_decisions(time, ckr, ckfb, lead, vdd, period, expected_lead, count)
     feedback = measure.edge_times(time, ckfb, vdd, "rise")
     if falls.size:
         feedback = feedback[feedback > falls[0]]
+    feedback = feedback[feedback > since]
     if feedback.size == 0:
         raise ValueError("no rising ckfb edge")
     fed = edges > feedback[0]
@@ -501,7 +512,8 @@ def duty_check(setup, code, period, two_d, expected_lead, duty=DUTY_CHECK, count
     # Its core, as the periodic run's, starts from a supply ramp, since at code 120 at SS it
     # gives no operating point under KLU.
     clock_edit = {clock: f"pulse(0 {{vdd}} {delay} {edge} {edge} {duty * period - edge:.9g} {period:.9g})"}
-    decisions, log = reference_cycles(setup, deck, stop, end, clock_edit, "duty", period, expected_lead, count)
+    decisions, log = reference_cycles(setup, deck, stop, end, clock_edit, "duty", period, expected_lead, count,
+                                      enabled_feedback(period, two_d, duty))
     seconds = spice.cpu_seconds(log)
     print(f"model bench: run duty took {seconds if seconds is not None else 'unknown'} s of CPU")
     return decisions

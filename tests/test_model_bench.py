@@ -126,14 +126,31 @@ def test_periodic_decisions_take_the_first_fed_cycles():
     assert list(result["decisions"]) == [1] * 10
 
 
-@pytest.mark.parametrize("two_d, first_source", [(390 * PS, 725 * PS), (90 * PS, 412.5 * PS)])
+@pytest.mark.parametrize("two_d, first_source", [(390 * PS, 725 * PS + 4 * FAST), (90 * PS, 412.5 * PS + 4 * FAST)])
 def test_periodic_end_reads_the_tenth_fed_cycle(two_d, first_source):
-    # the first source edge at or after the latest first feedback, ckr up to the margin after
-    # its mid-point, nine more cycles and half a period to the read
+    # the first source edge at or after the latest feedback of source pulse 4, the first
+    # that both lines' enable flops surely pass, ckr up to the margin after its mid-point,
+    # nine more cycles and half a period to the read
     end = bench.periodic_end(FAST, two_d, 10)
     assert end == pytest.approx(first_source + 9.5 * FAST + 10 * PS + bench.PERIODIC_MARGIN)
-    feedback = bench.loop_bench.CLOCK_DELAY + FAST / 2 + two_d + bench.PERIODIC_MARGIN
+    feedback = bench.loop_bench.CLOCK_DELAY + 4.5 * FAST + two_d + bench.PERIODIC_MARGIN
     assert first_source >= feedback > first_source - FAST
+
+
+def test_enabled_feedback_lies_between_the_feedback_of_pulses_3_and_4():
+    for two_d in (90 * PS, 390 * PS):
+        since = bench.enabled_feedback(FAST, two_d)
+        feedback = [bench.loop_bench.CLOCK_DELAY + (n + 0.5) * FAST + two_d for n in (3, 4)]
+        assert since == pytest.approx(feedback[1] - FAST / 2)
+        assert feedback[0] < since < feedback[1]
+
+
+def test_periodic_decisions_start_past_since():
+    # the lines drop pulses until 1500 ps, where lead still reads 1; only the later cycles count
+    time, ckr, ckfb, lead = periodic_waves(0, 400 * PS, 20 * PS)
+    lead[time < 1500 * PS] = VDD
+    assert bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 0, 8)["agrees"] == 0
+    assert bench.periodic_decisions(time, ckr, ckfb, lead, VDD, FAST, 0, 8, since=1400 * PS)["agrees"] == 1
 
 
 def test_periodic_decisions_need_feedback():
@@ -445,10 +462,11 @@ def test_duty_check_point_refuses_a_code_off_the_line():
         bench.duty_check_point(linear(), linear(), model.Detector(), [120, 200])
 
 
-@pytest.mark.parametrize("duty, first_source", [(0.45, 541 * PS), (0.5, 982 * PS)])
+@pytest.mark.parametrize("duty, first_source", [(0.45, 541 * PS + 4 * 441 * PS), (0.5, 982 * PS + 4 * 441 * PS)])
 def test_periodic_end_follows_the_first_falling_edge_at_the_duty(duty, first_source):
     # ck0 falls 198.45 or 220.5 ps after it rises; 170 ps of lines and the 60 ps margin
-    # put the first feedback before or after the second source edge at 541 ps
+    # put the feedback of source pulse 4, the first that both lines surely pass, before or
+    # after the source edge four periods past 541 ps
     end = bench.periodic_end(441 * PS, 170 * PS, 10, duty)
     assert end == pytest.approx(first_source + 9.5 * 441 * PS + 10 * PS + bench.PERIODIC_MARGIN)
 

@@ -78,7 +78,13 @@ that was made. Runs named here are schematic runs at the corner given.
   stepping settled both master latches low whatever a `.nodeset` gave, so line A dropped
   its second pulse in the loop bench's probe run, whose windows are one cycle long. The
   decks that start from an operating point now hold the flops with `.ic`, and the decks
-  that start from a supply ramp wait four or five cycles for both lines' flops.
+  that start from a supply ramp wait four or five cycles for both lines' flops. The first
+  CI run on the enable flops still failed twice. The settling deck's stop time, printed to
+  six digits, fell 0.1 fs short of the time the bench checked it against at SS and FF, so
+  the stop is now rounded as the deck prints it. And the model bench's periodic run at SS
+  counted decisions from a feedback edge that came before line B's flops had loaded, and
+  found nine fed cycles where it needs ten, so the periodic and duty runs now count from
+  the feedback of the fourth source pulse and run four cycles longer.
 - **The first enable flop pushed charge back into `en`.** Its D input is a transmission
   gate, and in the power bench at TT the kit buffers of the codes and `en` took a mean
   current of −0.11 µA from the lines, which the bench refuses as a branch current into a
