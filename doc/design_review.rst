@@ -98,7 +98,7 @@ Plan review
      - minor
      - Cycle counts corrected (about 230 cycles with the sampling of finding 9).
      - ``logic`` bench cycle counts of the RTL against the model's controller;
-       ``model`` bench cold-lock rows (168 to 216 input cycles at TT, SS and FF).
+       ``model`` bench cold-lock rows.
    * - 9
      - Sampled once, half an input cycle after the detector, ``lead`` had about 130 ps
        to resolve, an MTBF of seconds at SS.
@@ -473,3 +473,8 @@ controller, the model and the benches.
      - minor
      - The datasheet's pins section gives it at each corner and asks for a matching delay in the data path.
      - ``ripple`` bench path delays.
+   * - 34
+     - Published cold-lock counts came from the search before it walked, up to 82% fewer cycles, so training time planned from them fell short.
+     - minor
+     - Counts come from walking-search runs, or captions say they predate it.
+     - ``model`` bench cold-lock rows.
