@@ -104,10 +104,11 @@ is SIGNOFF PASS is signed off. Every row of the specification is built, with the
 duty rows (45 to 55%) and the offset mode's two rows added since. The locked limits have
 since gained rows for standby power, a lower band down to 0.8 GHz and a quadrant check,
 which are not built and stand in `signoff/pending`, and the offset linearity row now asks
-for every offset from −8 to 8, while the offset run splits the lines by ±8 and ±16 alone. `signoff/pending` lists what is open, the project's own
-items under keys with no colon, which signoff does not judge.
+for every offset from −8 to 8, while the offset run splits the lines by ±8 and ±16 alone.
+With those rows open, a whole run ends SIGNOFF OPEN. `signoff/pending` lists what is
+open, the project's own items under keys with no colon, which signoff does not judge.
 
-Run the closed transistor loop at the typical corner (about 20 to 40 minutes on one core,
+Run the closed transistor loop at the typical corner (about 25 to 50 minutes on one core,
 depending on the machine, with a second ngspice process for the mismatch run during the
 first few minutes). It prints the loop bench's figures through `sweeps/loop.toml`, which
 holds no rows, and `make test` judges them:
@@ -124,39 +125,38 @@ make test
 
 `.ci/run` installs what these need, builds everything and runs `make test`. signoff runs
 ten benches at a time with the unit tests beside it, and every command bench but the
-loop's and the line's lowers its priority, so that the loop runs and the line runs, which
+loop's, the line's and the glitch bench's lowers its priority, so that their runs, which
 take one deck at a time, keep their cores.
 
-The last whole run, on a clean clone of commit 36c27ad with an empty HOME, ended SIGNOFF
-PASS in 33.6 minutes on 8 cores (27.0 minutes of benches, 6.2 of faults, the unit tests
-beside them): 1452 unit tests passed with one listed miss, 41 of 41 spec items passed,
-and the four faults were caught. The CI of commit 65dfe62, before the offset mode, took
-25.3 minutes on the same machine, and a CI of commit 462dda8 had taken 53.8 minutes on
-another. The CPU time of one run differs by about two times between machines of this
-kind, so runs compare well only on one machine. The benches took these CPU minutes
-(getrusage of their ngspice, Yosys, OpenSTA and OpenROAD children), TT/SS/FF:
+The last whole run, on a clean clone of commit cb5f4b6 with an empty HOME, ended SIGNOFF
+OPEN in 74.7 minutes on 8 cores (62.6 minutes of benches, 11.6 of faults, the unit tests
+beside them): 1506 unit tests passed with three listed misses, 43 of 50 spec items
+passed, the seven that failed are the rows in `signoff/pending` that are not built, and
+the four faults were caught. That machine ran about 1.8 times slower than the one of the
+CI run of commit 36c27ad, which took 33.6 minutes: the line and ripple benches, whose
+decks have gained only the lines' two enable flops since, took 1.7 to 1.8 times the CPU. The CPU time of
+one run differs by about two times between machines of this kind, so runs compare well
+only on one machine. The benches took these CPU minutes (getrusage of their ngspice,
+Yosys, OpenSTA and OpenROAD children), TT/SS/FF:
 
-| bench | 36c27ad | 65dfe62 | parts, 36c27ad (65dfe62) |
+| bench | cb5f4b6 | 36c27ad, faster machine | parts, cb5f4b6 (36c27ad) |
 |---|---|---|---|
-| loop | 26.2 / 24.4 / 26.9 | 18.3 / 17.2 / 19.2 | loop run 18.7 / 17.6 / 19.4 (14.1 / 13.3 / 14.9), mismatch run 3.9 / 3.6 / 4.0 (3.1 / 2.9 / 3.3), offset run 2.3 / 2.2 / 2.2 (none), static run 1.1 to 1.2 (0.9 to 1.1) |
-| line | 10.4 / 10.2 / 10.7 | 8.6 / 8.3 / 8.7 | |
-| model | 9.9 / 9.3 / 9.5 | 8.0 / 7.7 / 8.0 | |
-| ripple | 3.9 / 3.8 / 4.0 | 3.3 / 3.2 / 3.4 | |
-| power | 12.1 | 9.1 | the flow through global routing 7.5 (5.0), the controller's simulation and power 0.2, the static and power runs of the core 4.5 (3.9) |
-| flow | 20.8 | 13.0 | detailed routing, on 4 to 8 threads chosen from the load |
+| loop | 49.6 / 46.9 / 52.7 | 26.2 / 24.4 / 26.9 | loop run 33.4 / 31.4 / 35.5 (18.7 / 17.6 / 19.4), mismatch run 8.9 / 8.6 / 9.4 (3.9 / 3.6 / 4.0), offset run 5.2 / 4.8 / 5.5 (2.3 / 2.2 / 2.2), static run 2.0 to 2.3 (1.1 to 1.2) |
+| line | 18.1 / 17.7 / 21.2 | 10.4 / 10.2 / 10.7 | |
+| model | 20.5 / 20.9 / 22.8 | 9.9 / 9.3 / 9.5 | |
+| ripple | 7.0 / 6.9 / 7.3 | 3.9 / 3.8 / 4.0 | |
+| glitch | 23.4 / 24.2 / 22.4 | none | standby run 15.0 / 15.0 / 14.4, search run 8.4 / 9.1 / 8.0 |
+| power | 22.5 | 12.1 | the flow through global routing 14.5 (7.5), the controller's simulation and power 0.4 (0.2), the static and power runs of the core 7.7 (4.5) |
+| flow | 39.8 | 20.8 | detailed routing, on 4 to 8 threads chosen from the load |
 
-The `clkdet` and `div4` runs (15 each) print no CPU time. The line, model and ripple
-benches did no more simulation in 36c27ad than in 65dfe62, and still took 18 to 24% more
-CPU, so the machine ran slower under this run's load. The loop bench's own growth is
-measured side by side instead: the loop decks of both commits, run together outside CI
-on one machine, took 1058 and 1167 CPU seconds (line B's 32 select buffers and their wires), so
-with the offset run the bench grows by about 4.1 CPU minutes a corner. The flow grew with
-the controller, from 2990 to 4694 cells. CI is not set by its CPU total (182 CPU minutes
-in the table) but by its longest chains: in the run of commit 36c27ad the line runs ended
-about 10 minutes into the spec phase, the loop and model runs at 22 to 23, and the flow
-and power runs, which start when a run's place frees, at 26. A machine with 2 cores
-would need over 90 minutes for the benches alone, and a machine half as fast would run
-past CI's 120-minute limit.
+The `clkdet` and `div4` runs (15 each) print no CPU time. The flow grew with the
+controller, from 4694 to 5204 cells. CI is not set by its CPU total (424 CPU minutes in
+the table) but by its longest chains and by the ten places of `signoff run -j 10`: in the
+run of commit cb5f4b6 the ripple runs, which lower their priority, held three places for
+28 to 30 minutes while they waited for the loop and line runs, so the glitch runs began
+at 29 to 40 minutes and ended at 62, after the loop runs (45 to 48 minutes). On a
+machine of the speed of the 36c27ad run the benches would take about 35 minutes
+(62.6 / 1.8, an estimate, not a run).
 
 `make line-walk` walks all 23 coarse boundaries at TT, SS and FF (about two hours a
 corner), `make code-arrival` walks the boundary next to the 3.2 GHz code at SS with the
@@ -179,108 +179,117 @@ from the `signoff run` named in each row.
 <!-- results: generated by doc/results.py from a signoff run; do not edit -->
 | row | limit | figure | corner | status | run |
 |---|---|---|---|---|---|
-| range_low | ≥ 1 coarse steps | 5.71, 3.482, 8.244 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| range_high | ≥ 1 coarse steps | 8.69, 13.353, 3.368 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| glitch | ≤ 0 edges | 0, 0, 0 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| supply_jitter | ≤ 6 ps | 2.9323, 3.6983, 2.3057 | tt, ss, ff | met | `ripple` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| lock_tt | ≥ 1 | 1 | tt | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| lock_corners | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| quarter_error | ≤ 5 ps | 1.915, 1.997, 1.641 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| quarter_error_stretch | ≤ 3 ps | 1.915, 1.997, 1.641 | tt, ss, ff | stretch, gates nothing | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| dither | ≤ 8 ps | 2.608, 4.275, 2.456 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| model_agreement | ≤ 20 % | 12.01, 8.7, 11.01 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| cold_lock_1g6 | ≤ 512 cycles | 200, 192, 240 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| cold_lock_3g2 | ≤ 512 cycles | 180, 172, 184 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| relock_1g6 | ≤ 128 cycles | 56, 48, 64 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| relock_3g2 | ≤ 128 cycles | 44, 40, 52 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| random_jitter | ≤ 0.5 ps rms | 0.281941, 0.383295, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| power | ≤ 0.8 mW | 0.7088 | tt | met | `power` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| logic_cases | ≥ 8 | 92 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| logic_failures | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| logic_reset | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| flow_violations | ≤ 0 | 0 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| flow_slack_slow | ≥ 0 ps | 10.21 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| flow_slack_fast | ≥ 0 ps | 22.54 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| cold_lock_duty | ≤ 512 cycles | 256, 208, 256 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| detector_duty | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| offset_range | ≥ 16 fine steps | 37, 19, 18 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| offset_linearity | ≤ 1 fine steps | 0.2979, 0.1423, 0.3725 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| periodic_detector | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| detector_mtbf | ≥ 10 log10 years | 20.5905, 11.7628, 34.5946 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| random_jitter_range | ≤ 0.5 ps rms | 0.281941, 0.383296, 0.177008 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| lead_window_d_lead | ≥ 0 ps | 7.92181, 2.83113, 2.79994 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| cold_lock_1g6_tt | ≤ 512 cycles | 200 | tt | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| clkdet_detects | ≥ 1 and ≤ 1 | 1, 1, 1 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| clkdet_detects_crossings | ≥ 1 and ≤ 1 | 1 to 1 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| clkdet_fall_ns | ≤ 20 ns | 4.00637, 6.93784, 2.31615 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| clkdet_fall_ns_crossings | ≤ 20 ns | 2.31615 to 6.93784 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| clkdet_alive_min | ≥ 0.8 of vdd | 0.99988, 0.999744, 0.999786 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| clkdet_return_cycles | ≤ 8 input cycles | 3, 3, 3 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| div4_ratio | ≥ 4 and ≤ 4 input cycles | 4, 4, 4 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| div4_ratio_crossings | ≥ 4 and ≤ 4 input cycles | 4 to 4 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| lead_window_d_fall | ≥ 0 ps | 12.2725, 1.31357, 2.67953 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| lead_window_d_fall_crossings | ≥ 0 ps | 1.31357 to 13.93 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit 36c27ad |
-| lead_resolution | ≥ 0 ps | 11 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit 36c27ad |
+| range_low | ≥ 1 coarse steps | 5.703, 3.476, 8.236 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| range_high | ≥ 1 coarse steps | 8.697, 13.359, 3.375 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| glitch | ≤ 0 edges | 0, 0, 0 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| supply_jitter | ≤ 6 ps | 2.9341, 3.6995, 2.2941 | tt, ss, ff | met | `ripple` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| lock_tt | ≥ 1 | 1 | tt | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| lock_corners | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| quarter_error | ≤ 5 ps | 1.985, 1.923, 1.693 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| quarter_error_stretch | ≤ 3 ps | 1.985, 1.923, 1.693 | tt, ss, ff | stretch, gates nothing | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| dither | ≤ 8 ps | 2.61, 4.273, 2.456 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| model_agreement | ≤ 20 % | 12.89, 9.23, 11.46 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| cold_lock_1g6 | ≤ 512 cycles | 308, 268, 432 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| cold_lock_3g2 | ≤ 512 cycles | 228, 228, 264 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| relock_1g6 | ≤ 128 cycles | 56, 48, 64 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| relock_3g2 | ≤ 128 cycles | 40, 40, 56 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| random_jitter | ≤ 0.5 ps rms | 0.28368, 0.382086, 0.181199 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| power | ≤ 0.8 mW | 0.7117 | tt | met | `power` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| standby_power | ≤ 0.1 mW | not measured |  | open: not built: the power bench measures the locked loop at 3.2 GHz alone, with no run in STANDBY |  |
+| logic_cases | ≥ 8 | 94 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| logic_failures | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| logic_reset | ≤ 0 | 0 | tt | met | `logic` bench, configured, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| flow_violations | ≤ 0 | 0 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| flow_slack_slow | ≥ 0 ps | 10.11 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| flow_slack_fast | ≥ 0 ps | 22.47 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| cold_lock_duty | ≤ 512 cycles | 456, 292, 456 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| detector_duty | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| offset_range | ≥ 16 fine steps | 37, 19, 19 | tt, ss, ff | met | `line` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| offset_linearity | ≤ 1 fine steps | 0.3001, 0.142, 0.3717 | tt, ss, ff | met | `loop` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| range_0g8 | ≥ 1 coarse steps | not measured |  | open: not built: the lines are sized for 1.6 to 3.2 GHz, and the line bench has no 0.8 GHz quarter period to reach |  |
+| cold_lock_low_band | ≤ 512 cycles | not measured |  | open: not built: the controller's search and the model bench cover 1.6 to 3.2 GHz alone |  |
+| relock_0g8 | ≤ 128 cycles | not measured |  | open: not built: the model bench's relock runs are at 1.6 and 3.2 GHz alone |  |
+| quadrant_check | ≥ 1 | not measured |  | open: not built: the design has no quadrant sampler |  |
+| supply_jitter_0g8 | ≤ 12 ps | not measured |  | open: not built: the ripple bench runs at 1.6 GHz alone |  |
+| random_jitter_0g8 | ≤ 1 ps rms | not measured |  | open: not built: the model bench estimates random jitter between the 3.2 and 1.6 GHz lock codes alone |  |
+| periodic_detector | ≥ 1 | 1, 1, 1 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| detector_mtbf | ≥ 10 log10 years | 20.5921, 11.7626, 34.5946 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| random_jitter_range | ≤ 0.5 ps rms | 0.28368, 0.382086, 0.1812 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| lead_window_d_lead | ≥ 0 ps | 7.92181, 2.83113, 2.79994 | tt, ss, ff | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| cold_lock_1g6_tt | ≤ 512 cycles | 308 | tt | met | `model` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| standby_glitches | ≤ 0 pulses | 0, 0, 0 | tt, ss, ff | met | `glitch` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| search_glitches | ≤ 0 pulses | 0, 0, 0 | tt, ss, ff | met | `glitch` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| clkdet_detects | ≥ 1 and ≤ 1 | 1, 1, 1 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| clkdet_detects_crossings | ≥ 1 and ≤ 1 | 1 to 1 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| clkdet_fall_ns | ≤ 20 ns | 4.00637, 6.93784, 2.31615 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| clkdet_fall_ns_crossings | ≤ 20 ns | 2.31615 to 6.93784 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| clkdet_alive_min | ≥ 0.8 of vdd | 0.99988, 0.999744, 0.999786 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| clkdet_return_cycles | ≤ 8 input cycles | 3, 3, 3 | tt, ss, ff | met | `clkdet` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| div4_ratio | ≥ 4 and ≤ 4 input cycles | 4, 4, 4 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| div4_ratio_crossings | ≥ 4 and ≤ 4 input cycles | 4 to 4 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| lead_window_d_fall | ≥ 0 ps | 12.2725, 1.31357, 2.67953 | tt, ss, ff | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| lead_window_d_fall_crossings | ≥ 0 ps | 1.31357 to 13.93 | 12 runs: ff, ss, tt at temp -40, 125; vdd 0.665, 0.735 | met | `div4` bench, schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
+| lead_resolution | ≥ 0 ps | 17.03 | tt | met | `flow` bench, configured, signoff run in .ci/run on a clean clone of commit cb5f4b6 |
 
-Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone of commit 36c27ad):
+Figures of the `line` bench (schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
-| dmin_ps | 21.58 | 34.05 | 26.29 |
+| dmin_ps | 21.64 | 34.12 | 26.35 |
 | coarse_step_ps | 6.856 | 12.665 | 9.077 |
-| spare_low_steps | 8.244 | 3.482 | 5.710 |
-| spare_high_steps | 3.368 | 13.353 | 8.690 |
-| largest_fine_step_lsb | 1.298 | 1.347 | 1.330 |
-| largest_fine_step_ps | 1.135 | 2.155 | 1.538 |
-| rise_fall_skew_ps | 0.987 | 1.198 | 1.239 |
+| spare_low_steps | 8.236 | 3.476 | 5.703 |
+| spare_high_steps | 3.375 | 13.359 | 8.697 |
+| largest_fine_step_lsb | 1.303 | 1.347 | 1.332 |
+| largest_fine_step_ps | 1.139 | 2.154 | 1.540 |
+| rise_fall_skew_ps | 0.988 | 1.221 | 1.256 |
 | glitches | 0 | 0 | 0 |
 
-Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone of commit 36c27ad):
+Figures of the `loop` bench (schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
-| lock_code_estimate | 65.06 | 27.17 | 44.83 |
+| lock_code_estimate | 64.99 | 27.12 | 44.77 |
 | preset_code | 59 | 21 | 39 |
 | wake_count_set | 10 | 10 | 10 |
 | n_bw_set | 2 | 2 | 2 |
 | locked | 1 | 1 | 1 |
 | settle_cycles | 35 | 38 | 37 |
 | lock_cycles | 59 | 53 | 53 |
-| systematic_error_rise_ps | 0.4937 | 0.1805 | 0.7937 |
-| systematic_error_fall_ps | -0.443 | -1.232 | -0.373 |
-| dither_wake_pp_ps | 2.456 | 4.275 | 2.608 |
-| dither_track_pp_ps | 1.173 | 2.122 | 1.242 |
+| systematic_error_rise_ps | 0.5491 | 0.2782 | 0.8648 |
+| systematic_error_fall_ps | -0.3866 | -1.157 | -0.319 |
+| dither_wake_pp_ps | 2.456 | 4.273 | 2.61 |
+| dither_track_pp_ps | 1.176 | 2.121 | 1.241 |
 | mismatch_seeds | 16 | 16 | 16 |
-| mismatch_sigma_rise_ps | 0.382 | 0.511 | 0.374 |
+| mismatch_sigma_rise_ps | 0.381 | 0.511 | 0.373 |
 | mismatch_sigma_fall_ps | 0.154 | 0.255 | 0.209 |
-| quarter_error_rise_ps | 1.641 | 1.715 | 1.915 |
-| quarter_error_fall_ps | 0.906 | 1.997 | 0.999 |
-| quarter_error_ps | 1.641 | 1.997 | 1.915 |
-| model_error_pct | 11.01 | 8.70 | 12.01 |
+| quarter_error_rise_ps | 1.693 | 1.812 | 1.985 |
+| quarter_error_fall_ps | 0.850 | 1.923 | 0.946 |
+| quarter_error_ps | 1.693 | 1.923 | 1.985 |
+| model_error_pct | 11.46 | 9.23 | 12.89 |
 | limit_cycle_span_steps | 1 | 1 | 1 |
 | start_offset_steps | 6.5 | 5.5 | 5.5 |
-| cpu_seconds | 1611.1 | 1466.8 | 1569.0 |
+| cpu_seconds | 3163.1 | 2811.4 | 2976.8 |
 
-Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone of commit 36c27ad):
+Figures of the `model` bench (schematic, signoff run in .ci/run on a clean clone of commit cb5f4b6):
 
 | figure | ff | ss | tt |
 |---|---|---|---|
-| detector_offset_ps | 0.468432 | 0.426203 | 0.510864 |
+| detector_offset_ps | 0.468608 | 0.422631 | 0.509347 |
 | pd_window_ps | 0.0625 | 0.03125 | 0.03125 |
 | pd_tau_ps | 2.52756 | 4.97376 | 3.17932 |
-| cold_lock_cycles_1g6 | 240 | 192 | 200 |
-| cold_lock_cycles_3g2 | 184 | 172 | 180 |
+| cold_lock_cycles_1g6 | 432 | 268 | 308 |
+| cold_lock_cycles_3g2 | 264 | 228 | 228 |
 | relock_cycles_1g6 | 64 | 48 | 56 |
-| relock_cycles_3g2 | 52 | 40 | 44 |
-| relock_drift_steps_1g6 | -7.48346 | 4.15308 | -5.44549 |
-| relock_drift_steps_3g2 | -4.30691 | 1.40435 | -2.43124 |
-| limit_cycle_span_ps_3g2 | 1.01786 | 2.13744 | 1.16248 |
+| relock_cycles_3g2 | 56 | 40 | 40 |
+| relock_drift_steps_1g6 | -7.49345 | 4.11211 | -5.45521 |
+| relock_drift_steps_3g2 | -4.30415 | 1.3942 | -2.16253 |
+| limit_cycle_span_ps_3g2 | 1.01777 | 2.13631 | 1.16679 |
 | periodic_code | 184 | 96 | 152 |
 | periodic_sign_agrees | 1 | 1 | 1 |
 | pd_latch_tau_ps | 5.07542 | 8.48299 | 6.70497 |
 | flop_tau_ps | 3.4734 | 6.27351 | 4.79335 |
 | mtbf_window_fs | 0.0375507 | 12.0171 | 0.789063 |
-| random_jitter_ps | 0.177008 | 0.383295 | 0.281941 |
-| random_jitter_range_ps | 0.177008 | 0.383296 | 0.281941 |
-| cpu_seconds | 568.805 | 558.979 | 591.739 |
+| random_jitter_ps | 0.181199 | 0.382086 | 0.28368 |
+| random_jitter_range_ps | 0.1812 | 0.382086 | 0.28368 |
+| cpu_seconds | 1368.45 | 1256.02 | 1231.83 |
 <!-- results end -->
