@@ -6,12 +6,12 @@ ran each block's shortest bench once at each of them, outside CI. Every figure o
 page comes from schematic simulations (no layout is drawn). The cold-lock and relock
 figures come from the phase-domain model, fed by the `model` bench's own schematic runs
 at that crossing. They predate the walking search, and no crossing has been run since.
-At the signoff corners (TT/SS/FF, `model` bench) the walking search takes cold lock to
-308/268/432 input cycles at 1.6 GHz and 228/228/264 at 3.2 GHz in the signoff run in
-.ci/run on a clean clone of commit c206124, from 200/192/240 and 180/172/184 with the
-earlier search in that of commit 36c27ad, 27 to 80% more. The crossings' cold-lock counts below would grow alike; that is
-an estimate from the corners, not a run. The relock counts moved by at most 4 cycles at
-those corners.
+At the signoff corners the walking search takes cold lock 27 to 80% longer (`model`
+bench, TT/SS/FF: 308/268/432 input cycles at 1.6 GHz and 228/228/264 at 3.2 GHz in the
+signoff run in .ci/run on a clean clone of commit cb5f4b6, against 200/192/240 and
+180/172/184 with the earlier search in that of commit 36c27ad). The crossings' cold-lock
+counts below would grow alike; that is an estimate from the corners, not a run. The
+relock counts moved by at most 4 cycles at those corners.
 
 | crossing | process | temperature | supply | rscale, cscale | options of `signoff sim` |
 |---|---|---|---|---|---|

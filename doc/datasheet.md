@@ -889,7 +889,7 @@ Every one of these runs predates the lines' enable flops and the walking search,
 `glitch` bench, with its rows `standby_glitches` and `search_glitches`, has not been run
 at 0.30 fF. The cold-lock counts in both tables below are therefore of the earlier search,
 at 0.15 fF as at 0.30 fF. With the walking search the signoff run in .ci/run on a clean
-clone of commit c206124 reads 308/268/432 input cycles at 1.6 GHz and 228/228/264 at
+clone of commit cb5f4b6 reads 308/268/432 input cycles at 1.6 GHz and 228/228/264 at
 3.2 GHz (TT/SS/FF, 0.15 fF, schematic); no walking-search run at 0.30 fF has been made.
 
 The 0.15 fF figures come from the CI run of commit d7d7ce1 on a clean clone, named in the

@@ -497,8 +497,11 @@ slow corner (0.63 V, 100 °C) and a 5% derate.
   its operating point fails.
 - **The ripple bench ran past its 15-minute time-out at every corner** in the CI run of
   commit 97fcc7d, where ten runs and the unit tests shared the cores and the bench ran at
-  lowered priority. It took 6.4 to 6.9 CPU minutes in the run of commit 3d9d2d0. Its
-  time-out is 30 minutes.
+  lowered priority. It took 6.4 to 6.9 CPU minutes in the run of commit 3d9d2d0, and its
+  time-out became 30 minutes. In the CI run of commit c206124, on a machine about 1.8
+  times slower (6.9 CPU minutes at TT), it waited 28 minutes at TT and SS behind the loop
+  and line runs and ran past 30 at FF, which made that run fail. Its time-out is 60
+  minutes now, and so is the glitch bench's, which took 23 to 25 minutes a corner there.
 - **The model bench's periodic run read as short at FF with the 6-fin chains.** The deck
   printed its stop time to six digits, 4 to 5 fs before the unrounded stop, which the
   read-back check then compared against. The bench now rounds the stop time once and
